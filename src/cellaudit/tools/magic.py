@@ -1,0 +1,141 @@
+"""Thin wrapper around Magic (sky130A tech): full-style DRC and extraction for LVS and simulation.
+
+Each call writes a small Tcl script and the tool's log under `work_dir` (a directory under
+build/), runs `magic -dnull -noconsole` with the kit magicrc and parses marker lines the script
+prints. Any failure (missing tool/kit/GDS, crash, timeout, a cell not in the GDS, a missing
+marker) raises CellAuditError naming the cell, 'magic' and the log.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..errors import CellAuditError
+from .common import DEFAULT_TIMEOUT, pdk_file, require_file, run_tool
+
+TOOL = "magic"
+MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
+
+# Load the GDS and check that the top cell came from it (magic 'load' of an unknown name would
+# silently create an empty cell and report 0 errors).
+_LOAD = r"""
+gds read $env(CA_GDS)
+if {[lsearch -exact [cellname list allcells] $env(CA_TOP)] < 0} {
+    puts "CA_ERROR top cell $env(CA_TOP) not in $env(CA_GDS)"
+    quit -noprompt
+}
+load $env(CA_TOP)
+select top cell
+"""
+
+_DRC = _LOAD + r"""
+expand
+drc style drc(full)
+drc on
+drc check
+drc catchup
+set ca_total [drc list count total]
+if {$ca_total eq ""} { set ca_total 0 }
+puts "CA_DRC_COUNT $ca_total"
+foreach {why boxes} [drc listall why] {
+    puts "CA_DRC_RULE [llength $boxes]\t$why"
+}
+puts "CA_DONE"
+quit -noprompt
+"""
+
+_EXTRACT = _LOAD + r"""
+if {$env(CA_PORTSPICE) ne ""} { readspice $env(CA_PORTSPICE) }
+extract do local
+extract all
+ext2spice lvs
+ext2spice subcircuit top on
+ext2spice -o $env(CA_LVS_OUT)
+puts "CA_LVS_DONE"
+if {$env(CA_RC_OUT) ne ""} {
+    ext2spice format ngspice
+    ext2spice cthresh 0
+    ext2spice rthresh 0
+    ext2sim labels on
+    ext2sim
+    extresist tolerance 10
+    extresist all
+    ext2spice extresist on
+    ext2spice subcircuit top on
+    ext2spice -o $env(CA_RC_OUT)
+    puts "CA_RC_DONE"
+}
+puts "CA_DONE"
+quit -noprompt
+"""
+
+
+@dataclass
+class DrcResult:
+    cell: str
+    count: int                      # `drc list count total`
+    boxes: int                      # sum of the per-rule box counts of `drc listall why`
+    rules: dict[str, int] = field(default_factory=dict)   # rule text -> box count
+    log: str = ""
+
+
+@dataclass
+class ExtractResult:
+    cell: str
+    lvs_netlist: Path
+    rc_netlist: Path | None
+    log: str = ""
+
+
+def _run(script: str, tag: str, top: str, gds: Path, work_dir: Path, env: dict, timeout: float):
+    gds = require_file(gds, top, TOOL, "GDS")
+    rc = pdk_file(MAGICRC, top, TOOL)
+    work_dir = Path(work_dir).resolve()
+    work_dir.mkdir(parents=True, exist_ok=True)
+    tcl = work_dir / f"{top}.{tag}.tcl"
+    tcl.write_text(script)
+    log = work_dir / f"{top}.{tag}.magic.log"
+    env = {"CA_GDS": str(Path(gds).resolve()), "CA_TOP": top, **env}
+    proc = run_tool(TOOL, ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)],
+                    cwd=work_dir, log_path=log, timeout=timeout, cell=top, env=env)
+    m = re.search(r"^CA_ERROR (.*)$", proc.stdout, re.M)
+    if m:
+        raise CellAuditError(f"{top}: {TOOL}: {m.group(1)} (log: {log})")
+    if "CA_DONE" not in proc.stdout:
+        raise CellAuditError(f"{top}: {TOOL}: {tag} script did not finish (log: {log})")
+    return proc.stdout, log
+
+
+def drc(gds: Path | str, top: str, work_dir: Path | str, timeout: float = DEFAULT_TIMEOUT) -> DrcResult:
+    """Full-style Magic DRC of `top` in `gds`."""
+    out, log = _run(_DRC, "drc", top, Path(gds), Path(work_dir), {}, timeout)
+    m = re.search(r"^CA_DRC_COUNT (\d+)\s*$", out, re.M)
+    if not m:
+        raise CellAuditError(f"{top}: {TOOL}: no DRC count in output (log: {log})")
+    rules: dict[str, int] = {}
+    for n, why in re.findall(r"^CA_DRC_RULE (\d+)\t(.*)$", out, re.M):
+        rules[why.strip()] = rules.get(why.strip(), 0) + int(n)
+    return DrcResult(top, int(m.group(1)), sum(rules.values()), rules, str(log))
+
+
+def extract(gds: Path | str, top: str, work_dir: Path | str, port_spice: Path | str | None = None,
+            rc: bool = True, timeout: float = DEFAULT_TIMEOUT) -> ExtractResult:
+    """Extract `top`: an `ext2spice lvs` netlist (<work_dir>/<top>.lvs.spice) and, with rc=True,
+    an RC-parasitic ngspice netlist (<work_dir>/<top>.rc.spice). Port order follows the
+    `.subckt` in `port_spice` (the hand-written schematic) when given."""
+    work_dir = Path(work_dir).resolve()
+    if port_spice is not None:
+        port_spice = require_file(port_spice, top, TOOL, "schematic").resolve()
+    lvs_out = work_dir / f"{top}.lvs.spice"
+    rc_out = work_dir / f"{top}.rc.spice" if rc else None
+    for p in (lvs_out, rc_out):
+        if p is not None and p.exists():
+            p.unlink()
+    env = {"CA_PORTSPICE": str(port_spice or ""), "CA_LVS_OUT": str(lvs_out),
+           "CA_RC_OUT": str(rc_out or "")}
+    out, log = _run(_EXTRACT, "extract", top, Path(gds), work_dir, env, timeout)
+    for p in (lvs_out, rc_out):
+        if p is not None and (not p.exists() or ".subckt" not in p.read_text().lower()):
+            raise CellAuditError(f"{top}: {TOOL}: extraction wrote no netlist {p.name} (log: {log})")
+    return ExtractResult(top, lvs_out, rc_out, str(log))

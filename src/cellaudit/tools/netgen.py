@@ -1,0 +1,62 @@
+"""Thin wrapper around netgen LVS with the kit setup ($PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl).
+
+The result is 'match' only when the report says "Circuits match uniquely" after "Final result";
+anything else is 'mismatch' (with the report path). A missing tool/kit/netlist, a crash or a
+timeout raises CellAuditError.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..errors import CellAuditError
+from .common import DEFAULT_TIMEOUT, pdk_file, require_file, run_tool
+
+TOOL = "netgen"
+SETUP = "sky130A/libs.tech/netgen/sky130A_setup.tcl"
+
+
+@dataclass
+class LvsResult:
+    cell: str
+    result: str          # 'match' or 'mismatch'
+    report: str          # netgen's LVS report (lvs.out)
+    log: str             # netgen's console log
+    reason: str = ""     # the final-result lines when not a match
+
+    @property
+    def ok(self) -> bool:
+        return self.result == "match"
+
+
+def parse_report(text: str) -> tuple[str, str]:
+    """('match'|'mismatch', final-result lines) from a netgen LVS report."""
+    idx = text.rfind("Final result")
+    if idx < 0:
+        return "mismatch", "no 'Final result' in report"
+    tail = text[idx:]
+    final = " ".join(l.strip() for l in tail.splitlines()[:3] if l.strip())
+    if re.search(r"Circuits match uniquely", tail):
+        return "match", final
+    return "mismatch", final
+
+
+def lvs(layout_spice: Path | str, layout_cell: str, schematic_spice: Path | str, schematic_cell: str,
+        work_dir: Path | str, timeout: float = DEFAULT_TIMEOUT) -> LvsResult:
+    layout_spice = require_file(layout_spice, layout_cell, TOOL, "layout netlist").resolve()
+    schematic_spice = require_file(schematic_spice, layout_cell, TOOL, "schematic").resolve()
+    setup = pdk_file(SETUP, layout_cell, TOOL)
+    work_dir = Path(work_dir).resolve()
+    work_dir.mkdir(parents=True, exist_ok=True)
+    report = work_dir / f"{layout_cell}.lvs.out"
+    if report.exists():
+        report.unlink()
+    log = work_dir / f"{layout_cell}.netgen.log"
+    run_tool(TOOL, ["netgen", "-batch", "lvs", f"{layout_spice} {layout_cell}",
+                    f"{schematic_spice} {schematic_cell}", str(setup), str(report), "-json"],
+             cwd=work_dir, log_path=log, timeout=timeout, cell=layout_cell)
+    if not report.exists():
+        raise CellAuditError(f"{layout_cell}: {TOOL}: no LVS report written (log: {log})")
+    result, final = parse_report(report.read_text(errors="replace"))
+    return LvsResult(layout_cell, result, str(report), str(log), "" if result == "match" else final)
