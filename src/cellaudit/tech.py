@@ -67,6 +67,18 @@ class Tech:
     def pclk_inset(self) -> float:
         return self.snap_up(self.rule("m2.2") / 2)
 
+    def audit_profile(self, site: str) -> dict:
+        """Rail/well/track/pclk/tap conventions the audit kit expects of cells on `site`:
+        the sc12t template itself, or an entry of template.yaml `audit_profiles`."""
+        t = self.template
+        if site == t["site"]["name"]:
+            return {"library": t.get("library"), "tracks": t["tracks"], "rails": t["rails"],
+                    "nwell": t["nwell"], "pclk": t.get("pclk"), "tap": t["tap"]}
+        prof = (t.get("audit_profiles") or {}).get(site)
+        if prof is None:
+            raise CellAuditError(f"{TECH_DIR / 'template.yaml'}: no audit profile for site '{site}'")
+        return prof
+
 
 @functools.lru_cache(maxsize=None)
 def load(rules_path: str | None = None) -> Tech:

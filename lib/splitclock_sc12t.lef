@@ -1,0 +1,731 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+UNITS
+  DATABASE MICRONS 1000 ;
+END UNITS
+
+SITE sc12t
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.460 BY 4.080 ;
+END sc12t
+
+MACRO splitclock_sc12t__buf_1
+  CLASS CORE ;
+  FOREIGN splitclock_sc12t__buf_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.760 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE sc12t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.375 1.365 0.545 1.955 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.215 0.430 2.385 1.100 ;
+        RECT 2.215 2.635 2.385 3.645 ;
+        RECT 2.215 0.680 2.385 3.225 ;
+    END
+  END X
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 2.760 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.760 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 2.760 4.080 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 2.760 2.040 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 2.760 0.085 ;
+      RECT 0.000 3.995 2.760 4.165 ;
+      RECT 0.375 0.000 0.545 0.815 ;
+      RECT 0.375 2.980 0.545 4.080 ;
+      RECT 0.835 0.485 1.005 0.815 ;
+      RECT 0.835 0.680 1.005 3.225 ;
+      RECT 0.835 1.445 1.925 1.615 ;
+      RECT 0.835 2.980 1.005 3.650 ;
+      RECT 1.755 0.000 1.925 1.100 ;
+      RECT 1.755 1.365 1.925 1.695 ;
+      RECT 1.755 2.635 1.925 4.080 ;
+  END
+END splitclock_sc12t__buf_1
+
+MACRO splitclock_sc12t__buf_2
+  CLASS CORE ;
+  FOREIGN splitclock_sc12t__buf_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.220 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE sc12t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.375 1.365 0.545 1.955 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.215 0.430 2.385 1.100 ;
+        RECT 2.215 2.635 2.385 3.645 ;
+        RECT 2.215 0.680 2.385 3.225 ;
+    END
+  END X
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 3.220 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.220 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 3.220 4.080 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.220 2.040 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 3.220 0.085 ;
+      RECT 0.000 3.995 3.220 4.165 ;
+      RECT 0.375 0.000 0.545 0.815 ;
+      RECT 0.375 2.980 0.545 4.080 ;
+      RECT 0.835 0.485 1.005 0.815 ;
+      RECT 0.835 0.680 1.005 3.225 ;
+      RECT 0.835 1.445 1.925 1.615 ;
+      RECT 0.835 2.980 1.005 3.650 ;
+      RECT 1.755 0.000 1.925 1.100 ;
+      RECT 1.755 1.365 1.925 1.695 ;
+      RECT 1.755 2.635 1.925 4.080 ;
+      RECT 2.675 0.000 2.845 1.100 ;
+      RECT 2.675 2.635 2.845 4.080 ;
+  END
+END splitclock_sc12t__buf_2
+
+MACRO splitclock_sc12t__conb_1
+  CLASS CORE ;
+  FOREIGN splitclock_sc12t__conb_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.840 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE sc12t ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.835 3.265 1.005 3.595 ;
+        RECT 1.295 1.365 1.465 1.695 ;
+        RECT 0.835 2.125 1.005 3.515 ;
+        RECT 0.835 2.125 1.465 2.295 ;
+        RECT 1.295 1.445 1.465 2.295 ;
+    END
+  END HI
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.835 0.485 1.005 0.815 ;
+        RECT 0.375 1.365 0.545 1.695 ;
+        RECT 0.835 0.565 1.005 1.615 ;
+        RECT 0.375 1.445 1.005 1.615 ;
+    END
+  END LO
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 1.840 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 1.840 4.080 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.840 2.040 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 1.840 0.085 ;
+      RECT 0.000 3.995 1.840 4.165 ;
+      RECT 0.375 3.265 0.545 4.080 ;
+      RECT 1.295 0.000 1.465 0.815 ;
+  END
+END splitclock_sc12t__conb_1
+
+MACRO splitclock_sc12t__decap_4
+  CLASS CORE SPACER ;
+  FOREIGN splitclock_sc12t__decap_4 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.840 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE sc12t ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 1.840 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 1.840 4.080 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.840 2.040 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 1.840 0.085 ;
+      RECT 0.000 3.995 1.840 4.165 ;
+      RECT 0.375 0.000 0.545 1.100 ;
+      RECT 0.375 0.680 0.545 2.295 ;
+      RECT 0.375 2.045 0.545 2.375 ;
+      RECT 0.375 2.635 0.545 4.080 ;
+      RECT 0.835 0.000 1.005 1.100 ;
+      RECT 0.835 1.365 1.005 1.695 ;
+      RECT 0.835 1.445 1.005 3.225 ;
+      RECT 0.835 2.635 1.005 4.080 ;
+      RECT 1.295 0.000 1.465 1.100 ;
+      RECT 1.295 2.635 1.465 4.080 ;
+  END
+END splitclock_sc12t__decap_4
+
+MACRO splitclock_sc12t__decap_8
+  CLASS CORE SPACER ;
+  FOREIGN splitclock_sc12t__decap_8 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.680 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE sc12t ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 3.680 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.680 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 3.680 4.080 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.680 2.040 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 3.680 0.085 ;
+      RECT 0.000 3.995 3.680 4.165 ;
+      RECT 0.375 0.000 0.545 1.100 ;
+      RECT 0.375 0.680 0.545 2.295 ;
+      RECT 0.375 2.045 0.545 2.375 ;
+      RECT 0.375 2.635 0.545 4.080 ;
+      RECT 0.835 0.000 1.005 1.100 ;
+      RECT 0.835 1.365 1.005 1.695 ;
+      RECT 0.835 1.445 1.005 3.225 ;
+      RECT 0.835 2.635 1.005 4.080 ;
+      RECT 1.295 0.000 1.465 1.100 ;
+      RECT 1.295 2.635 1.465 4.080 ;
+      RECT 1.755 0.000 1.925 1.100 ;
+      RECT 1.755 2.635 1.925 4.080 ;
+      RECT 2.215 0.000 2.385 1.100 ;
+      RECT 2.215 2.635 2.385 4.080 ;
+      RECT 2.675 0.000 2.845 1.100 ;
+      RECT 2.675 2.635 2.845 4.080 ;
+      RECT 3.135 0.000 3.305 1.100 ;
+      RECT 3.135 2.635 3.305 4.080 ;
+  END
+END splitclock_sc12t__decap_8
+
+MACRO splitclock_sc12t__fill_1
+  CLASS CORE SPACER ;
+  FOREIGN splitclock_sc12t__fill_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.460 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE sc12t ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 0.460 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.460 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 0.460 4.080 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.460 2.040 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 0.460 0.085 ;
+      RECT 0.000 3.995 0.460 4.165 ;
+  END
+END splitclock_sc12t__fill_1
+
+MACRO splitclock_sc12t__fill_2
+  CLASS CORE SPACER ;
+  FOREIGN splitclock_sc12t__fill_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.920 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE sc12t ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 0.920 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.920 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 0.920 4.080 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.920 2.040 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 0.920 0.085 ;
+      RECT 0.000 3.995 0.920 4.165 ;
+  END
+END splitclock_sc12t__fill_2
+
+MACRO splitclock_sc12t__fill_4
+  CLASS CORE SPACER ;
+  FOREIGN splitclock_sc12t__fill_4 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.840 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE sc12t ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 1.840 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 1.840 4.080 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.840 2.040 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 1.840 0.085 ;
+      RECT 0.000 3.995 1.840 4.165 ;
+  END
+END splitclock_sc12t__fill_4
+
+MACRO splitclock_sc12t__inv_1
+  CLASS CORE ;
+  FOREIGN splitclock_sc12t__inv_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.380 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE sc12t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.375 1.365 0.545 1.955 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.835 0.430 1.005 1.100 ;
+        RECT 0.835 2.635 1.005 3.645 ;
+        RECT 0.835 0.680 1.005 3.225 ;
+    END
+  END Y
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 1.380 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 1.380 4.080 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.380 2.040 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 1.380 0.085 ;
+      RECT 0.000 3.995 1.380 4.165 ;
+      RECT 0.375 0.000 0.545 1.100 ;
+      RECT 0.375 2.635 0.545 4.080 ;
+  END
+END splitclock_sc12t__inv_1
+
+MACRO splitclock_sc12t__inv_2
+  CLASS CORE ;
+  FOREIGN splitclock_sc12t__inv_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.840 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE sc12t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.375 1.365 0.545 1.955 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.835 0.430 1.005 1.100 ;
+        RECT 0.835 2.635 1.005 3.645 ;
+        RECT 0.835 0.680 1.005 3.225 ;
+    END
+  END Y
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 1.840 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 1.840 4.080 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.840 2.040 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 1.840 0.085 ;
+      RECT 0.000 3.995 1.840 4.165 ;
+      RECT 0.375 0.000 0.545 1.100 ;
+      RECT 0.375 2.635 0.545 4.080 ;
+      RECT 1.295 0.000 1.465 1.100 ;
+      RECT 1.295 2.635 1.465 4.080 ;
+  END
+END splitclock_sc12t__inv_2
+
+MACRO splitclock_sc12t__inv_4
+  CLASS CORE ;
+  FOREIGN splitclock_sc12t__inv_4 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.760 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE sc12t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.375 1.365 0.545 1.955 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.835 0.430 1.005 1.100 ;
+        RECT 1.755 0.430 1.925 1.100 ;
+        RECT 0.835 2.635 1.005 3.645 ;
+        RECT 1.755 2.635 1.925 3.645 ;
+        RECT 0.835 0.680 1.005 3.225 ;
+        RECT 1.755 0.680 1.925 3.225 ;
+        RECT 0.835 2.125 1.925 2.295 ;
+    END
+  END Y
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 2.760 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.760 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 2.760 4.080 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 2.760 2.040 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 2.760 0.085 ;
+      RECT 0.000 3.995 2.760 4.165 ;
+      RECT 0.375 0.000 0.545 1.100 ;
+      RECT 0.375 2.635 0.545 4.080 ;
+      RECT 1.295 0.000 1.465 1.100 ;
+      RECT 1.295 2.635 1.465 4.080 ;
+      RECT 2.215 0.000 2.385 1.100 ;
+      RECT 2.215 2.635 2.385 4.080 ;
+  END
+END splitclock_sc12t__inv_4
+
+MACRO splitclock_sc12t__tap_1
+  CLASS CORE WELLTAP ;
+  FOREIGN splitclock_sc12t__tap_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.920 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE sc12t ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 0.920 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.920 0.240 ;
+    END
+  END VGND
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 0.920 0.085 ;
+      RECT 0.000 3.995 0.920 4.165 ;
+      RECT 0.375 0.000 0.545 0.965 ;
+      RECT 0.375 3.115 0.545 4.080 ;
+  END
+END splitclock_sc12t__tap_1
+
+END LIBRARY
