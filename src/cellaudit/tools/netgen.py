@@ -42,11 +42,19 @@ def parse_report(text: str) -> tuple[str, str]:
     return "mismatch", final
 
 
+def has_subckt(path: Path, name: str) -> bool:
+    pat = re.compile(r"^\s*\.subckt\s+" + re.escape(name) + r"(\s|$)", re.I | re.M)
+    return bool(pat.search(Path(path).read_text(errors="replace")))
+
+
 def lvs(layout_spice: Path | str, layout_cell: str, schematic_spice: Path | str, schematic_cell: str,
         work_dir: Path | str, timeout: float = DEFAULT_TIMEOUT) -> LvsResult:
     layout_spice = require_file(layout_spice, layout_cell, TOOL, "layout netlist").resolve()
     schematic_spice = require_file(schematic_spice, layout_cell, TOOL, "schematic").resolve()
     setup = pdk_file(SETUP, layout_cell, TOOL)
+    for path, name, what in ((layout_spice, layout_cell, "layout netlist"), (schematic_spice, schematic_cell, "schematic")):
+        if not has_subckt(path, name):
+            raise CellAuditError(f"{layout_cell}: {TOOL}: {what} {path} has no .subckt {name}")
     work_dir = Path(work_dir).resolve()
     work_dir.mkdir(parents=True, exist_ok=True)
     report = work_dir / f"{layout_cell}.lvs.out"

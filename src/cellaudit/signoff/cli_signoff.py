@@ -1,0 +1,53 @@
+"""`cellaudit signoff --build DIR --jobs N [--cells PATTERN]`: registered by cellaudit.cli."""
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+
+from .runner import run_signoff
+
+
+def _fmt(v) -> str:
+    return "-" if v is None else str(v)
+
+
+def main(args: argparse.Namespace) -> int:
+    s = run_signoff(args.build, jobs=args.jobs, cells=args.cells, schematic_dir=args.schematics)
+    for name, e in list(s["cells"].items()) + [("array", s["array"])]:
+        line = (f"{'ok  ' if e['ok'] else 'FAIL'} {name}: magic {_fmt(e.get('drc_magic'))}"
+                f" ({_fmt(e.get('drc_magic_boxes'))} boxes), klayout {_fmt(e.get('drc_klayout'))}")
+        if name != "array":
+            line += f", lvs {_fmt(e.get('lvs'))}"
+        print(line)
+        for err in e.get("errors", []):
+            print(f"  error: {err}", file=sys.stderr)
+    n_bad = sum(not e["ok"] for e in s["cells"].values()) + (not s["array"]["ok"])
+    print(f"signoff: {len(s['cells']) + 1 - n_bad} passed, {n_bad} failed in {s['seconds']} s "
+          f"({os.path.join(args.build, 'signoff', 'summary.json')})")
+    return 0 if s["ok"] else 1
+
+
+def register(subparsers) -> argparse.ArgumentParser:
+    p = subparsers.add_parser("signoff", help="Magic/KLayout DRC and netgen LVS of every cell and an abutment array")
+    p.add_argument("--build", default="build", help="build directory holding gds/ (default: build)")
+    p.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel cells (default: all cores)")
+    p.add_argument("--cells", default=None, help="only cells whose name or <name> matches this glob")
+    p.add_argument("--schematics", default=None,
+                   help="directory of hand-written schematics <name>/<name>.spice (default: cells/ of the repo)")
+    p.set_defaults(func=main)
+    return p
+
+
+if __name__ == "__main__":  # standalone use until the main CLI wires it in
+    ap = argparse.ArgumentParser(prog="cellaudit")
+    register(ap.add_subparsers(dest="cmd", required=True))
+    a = ap.parse_args()
+    try:
+        sys.exit(a.func(a))
+    except Exception as exc:
+        from ..errors import CellAuditError
+        if isinstance(exc, CellAuditError):
+            print(f"error: {exc}", file=sys.stderr)
+            sys.exit(2)
+        raise

@@ -1,0 +1,160 @@
+"""The sign-off loop: per cell, Magic DRC(full) and the kit KLayout deck on the cell placed
+between two tap cells, Magic extraction + netgen LVS of the lone cell against its hand-written
+schematic; then both DRCs on the abutment array of the whole library. Cells run in a process
+pool. Results go to <build>/signoff/summary.json; a tool failure is recorded for its cell (one
+line naming cell, tool and log) and the other cells go on.
+"""
+from __future__ import annotations
+
+import fnmatch
+import json
+import os
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from .. import tech as techmod
+from ..errors import CellAuditError
+from ..tools import klayout, magic, netgen
+from . import arrays
+
+ARRAY_TOP_SUFFIX = "__abutment_array"
+TIMEOUTS = {"cell": 300.0, "array": 1800.0}
+
+
+def _rel(path) -> str:
+    try:
+        return os.path.relpath(path)
+    except ValueError:
+        return str(path)
+
+
+def find_cells(gds_dir: Path, pattern: str | None = None) -> list[Path]:
+    """One-cell GDS files <lib>__<name>.gds; `pattern` (fnmatch) matches the cell or its <name>."""
+    files = sorted(p for p in Path(gds_dir).glob("*.gds") if "__" in p.stem)
+    if pattern:
+        files = [p for p in files
+                 if fnmatch.fnmatchcase(p.stem, pattern) or fnmatch.fnmatchcase(p.stem.split("__", 1)[1], pattern)]
+    return files
+
+
+def tap_gds_for(gds: Path) -> Path:
+    return gds.parent / f"{arrays.lib_prefix(gds.stem)}__tap_1.gds"
+
+
+def _step(entry: dict, name: str, fn):
+    t0 = time.monotonic()
+    try:
+        return fn()
+    except CellAuditError as exc:
+        entry["errors"].append(str(exc))
+        return None
+    finally:
+        entry["times"][name] = round(time.monotonic() - t0, 2)
+
+
+def signoff_cell(gds: str, out_dir: str, schematic: str | None, timeout: float = TIMEOUTS["cell"]) -> dict:
+    """DRC (between taps) and LVS of one cell; never raises CellAuditError, records it instead."""
+    gds_p = Path(gds)
+    cell = gds_p.stem
+    work = Path(out_dir) / cell
+    work.mkdir(parents=True, exist_ok=True)
+    entry: dict = {"drc_magic": None, "drc_magic_boxes": None, "drc_klayout": None, "lvs": None,
+                   "logs": _rel(work), "errors": [], "times": {}}
+
+    def compose():
+        return arrays.between_taps(gds_p, tap_gds_for(gds_p), work / f"{cell}__taps.gds")
+    taps = _step(entry, "compose", compose)
+    if taps:
+        tpath, ttop = taps
+        r = _step(entry, "drc_magic", lambda: magic.drc(tpath, ttop, work, timeout=timeout))
+        if r:
+            entry.update(drc_magic=r.count, drc_magic_boxes=r.boxes, drc_magic_rules=r.rules)
+        k = _step(entry, "drc_klayout", lambda: klayout.run_deck(tpath, ttop, work, timeout=timeout))
+        if k:
+            entry.update(drc_klayout=k.count, drc_klayout_rules=k.rules)
+
+    def do_lvs():
+        if schematic is None or not Path(schematic).is_file():
+            raise CellAuditError(f"{cell}: netgen: hand-written schematic missing: {schematic}")
+        ext = magic.extract(gds_p, cell, work, port_spice=schematic, rc=True, timeout=timeout)
+        entry["rc_netlist"] = _rel(ext.rc_netlist)
+        return netgen.lvs(ext.lvs_netlist, cell, schematic, cell, work, timeout=timeout)
+    lv = _step(entry, "lvs", do_lvs)
+    if lv:
+        entry["lvs"] = lv.result
+        if not lv.ok:
+            entry["lvs_report"] = _rel(lv.report)
+            entry["lvs_reason"] = lv.reason
+    entry["ok"] = _entry_ok(entry, lvs=True)
+    return entry
+
+
+def signoff_array(gds_files: list[str], out_dir: str, timeout: float = TIMEOUTS["array"]) -> dict:
+    work = Path(out_dir) / "array"
+    work.mkdir(parents=True, exist_ok=True)
+    entry: dict = {"drc_magic": None, "drc_magic_boxes": None, "drc_klayout": None,
+                   "logs": _rel(work), "errors": [], "times": {}}
+    paths = [Path(g) for g in gds_files]
+
+    def compose():
+        lib = arrays.lib_prefix(paths[0].stem)
+        return arrays.abutment_array(paths, tap_gds_for(paths[0]), work / f"{lib}{ARRAY_TOP_SUFFIX}.gds",
+                                     f"{lib}{ARRAY_TOP_SUFFIX}")
+    info = _step(entry, "compose", compose)
+    if info:
+        entry.update(top=info.top, rows=info.rows, placements=info.placements,
+                     width=info.width, height=info.height)
+        r = _step(entry, "drc_magic", lambda: magic.drc(info.path, info.top, work, timeout=timeout))
+        if r:
+            entry.update(drc_magic=r.count, drc_magic_boxes=r.boxes, drc_magic_rules=r.rules)
+        k = _step(entry, "drc_klayout", lambda: klayout.run_deck(info.path, info.top, work, timeout=timeout))
+        if k:
+            entry.update(drc_klayout=k.count, drc_klayout_rules=k.rules)
+    entry["ok"] = _entry_ok(entry, lvs=False)
+    return entry
+
+
+def _entry_ok(e: dict, lvs: bool) -> bool:
+    return (not e["errors"] and e["drc_magic"] == 0 and e["drc_magic_boxes"] == 0
+            and e["drc_klayout"] == 0 and (not lvs or e["lvs"] == "match"))
+
+
+def run_signoff(build_dir: Path | str, jobs: int = 1, cells: str | None = None,
+                schematic_dir: Path | str | None = None, timeout: float | None = None) -> dict:
+    """Sign off every <build>/gds/<lib>__<name>.gds (or those matching `cells`); returns and writes
+    <build>/signoff/summary.json. `schematic_dir` holds <name>/<name>.spice (default: cells/)."""
+    build = Path(build_dir)
+    gds_dir = build / "gds"
+    files = find_cells(gds_dir, cells)
+    if not files:
+        raise CellAuditError(f"-: signoff: no cell GDS matching {cells or '*'} in {gds_dir}")
+    sch_dir = Path(schematic_dir) if schematic_dir else techmod.ROOT / "cells"
+    out_dir = build / "signoff"
+    out_dir.mkdir(parents=True, exist_ok=True)
+    t0 = time.monotonic()
+    results: dict = {}
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        fut_array = pool.submit(signoff_array, [str(f) for f in files], str(out_dir),
+                                timeout or TIMEOUTS["array"])
+        futs = {}
+        for f in files:
+            short = f.stem.split("__", 1)[1]
+            futs[f.stem] = pool.submit(signoff_cell, str(f), str(out_dir),
+                                       str(sch_dir / short / f"{short}.spice"), timeout or TIMEOUTS["cell"])
+        for name, fut in futs.items():
+            results[name] = _collect(fut, name)
+        array = _collect(fut_array, "array")
+    summary = {"cells": results, "array": array,
+               "ok": all(e["ok"] for e in results.values()) and array["ok"],
+               "seconds": round(time.monotonic() - t0, 1), "jobs": jobs}
+    (out_dir / "summary.json").write_text(json.dumps(summary, indent=2, sort_keys=False) + "\n")
+    return summary
+
+
+def _collect(fut, name: str) -> dict:
+    try:
+        return fut.result()
+    except Exception as exc:  # a worker that died: record it, keep the others
+        return {"drc_magic": None, "drc_magic_boxes": None, "drc_klayout": None, "lvs": None,
+                "errors": [f"{name}: signoff worker failed: {exc.__class__.__name__}: {exc}"], "ok": False}
