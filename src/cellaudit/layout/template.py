@@ -32,10 +32,15 @@ def frame(cv: Canvas, sites: int, implants: str | None = "logic", pclk: bool = F
     cv.rect("nwell", -ov, edge, w + ov, h + ov, "VPB")
     cv.label("nwell", "VPB", w / 2, (edge + h) / 2)
     cv.label("pwell", "VNB", w / 2, edge / 2)
-    if implants:
-        low, high = ("nsdm", "psdm") if implants == "logic" else ("psdm", "nsdm")
-        cv.rect(low, 0, 0, w, edge)
-        cv.rect(high, 0, edge, w, h)
+    if implants == "logic":
+        cv.rect("nsdm", 0, 0, w, edge)
+        cv.rect("psdm", 0, edge, w, h)
+    elif implants == "tap":
+        # Opposite implants to the logic cells beside it: keep nsd.2 clear of the n-well edge, so
+        # the tap's psdm never meets a neighbour's psdm corner to corner (and nsdm likewise).
+        gap = t.rule("nsd.2")
+        cv.rect("psdm", 0, 0, w, edge - gap)
+        cv.rect("nsdm", 0, edge + gap, w, h)
     if pclk:
         inset = t.pclk_inset
         half = tpl["pclk"]["width"] / 2

@@ -78,7 +78,7 @@ def signoff_cell(gds: str, out_dir: str, schematic: str | None, timeout: float =
         if schematic is None or not Path(schematic).is_file():
             raise CellAuditError(f"{cell}: netgen: hand-written schematic missing: {schematic}")
         ext = magic.extract(gds_p, cell, work, port_spice=schematic, rc=True, timeout=timeout)
-        entry["rc_netlist"] = _rel(ext.rc_netlist)
+        entry["rc_netlist"] = _rel(ext.rc_netlist or ext.lvs_netlist)
         return netgen.lvs(ext.lvs_netlist, cell, schematic, cell, work, timeout=timeout)
     lv = _step(entry, "lvs", do_lvs)
     if lv:

@@ -53,7 +53,13 @@ ext2spice lvs
 ext2spice subcircuit top on
 ext2spice -o $env(CA_LVS_OUT)
 puts "CA_LVS_DONE"
-if {$env(CA_RC_OUT) ne ""} {
+# extresist crashes Magic 8.3 on a cell without devices (tap, fill): no RC netlist for those,
+# the LVS netlist (ports only) is then the simulation netlist as well.
+set ca_fh [open $env(CA_LVS_OUT) r]
+set ca_devices [regexp -line -nocase {^\s*[xmrcdq]} [read $ca_fh]]
+close $ca_fh
+if {!$ca_devices} { puts "CA_NO_DEVICES" }
+if {$env(CA_RC_OUT) ne "" && $ca_devices} {
     ext2spice format ngspice
     ext2spice cthresh 0
     ext2spice rthresh 0
@@ -84,7 +90,8 @@ class DrcResult:
 class ExtractResult:
     cell: str
     lvs_netlist: Path
-    rc_netlist: Path | None
+    rc_netlist: Path | None          # None when rc=False or the cell has no devices
+    devices: bool = True
     log: str = ""
 
 
@@ -135,7 +142,10 @@ def extract(gds: Path | str, top: str, work_dir: Path | str, port_spice: Path | 
     env = {"CA_PORTSPICE": str(port_spice or ""), "CA_LVS_OUT": str(lvs_out),
            "CA_RC_OUT": str(rc_out or "")}
     out, log = _run(_EXTRACT, "extract", top, Path(gds), work_dir, env, timeout)
+    devices = "CA_NO_DEVICES" not in out
+    if not devices:
+        rc_out = None
     for p in (lvs_out, rc_out):
         if p is not None and (not p.exists() or ".subckt" not in p.read_text().lower()):
             raise CellAuditError(f"{top}: {TOOL}: extraction wrote no netlist {p.name} (log: {log})")
-    return ExtractResult(top, lvs_out, rc_out, str(log))
+    return ExtractResult(top, lvs_out, rc_out, str(log), devices)

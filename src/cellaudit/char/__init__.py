@@ -1,0 +1,1 @@
+"""Characterisation: power-clock generator and ngspice benches for DSCRL cells."""

@@ -1,0 +1,71 @@
+"""Run under `openroad -python`: read LEF files with OpenROAD's odb and print the library as JSON.
+
+Usage: openroad -python -no_splash -exit _odb_lefdump.py OUT.json LEF [LEF ...]
+All coordinates are written in nanometres (integers). Stand-alone: imports only odb/json/sys.
+"""
+import json
+import sys
+
+import odb  # provided by the openroad binary
+
+
+def nm(v, dbu):
+    return int(round(v * 1000 / dbu))
+
+
+def shapes(boxes, dbu):
+    out = []
+    for b in boxes:
+        layer = b.getTechLayer()
+        if layer is None:  # a VIA reference inside a pin/OBS
+            via = b.getTechVia() or b.getBlockVia()
+            name = via.getName() if via else "?"
+            out.append({"layer": None, "via": name,
+                        "rect": [nm(b.xMin(), dbu), nm(b.yMin(), dbu), nm(b.xMax(), dbu), nm(b.yMax(), dbu)]})
+            continue
+        out.append({"layer": layer.getName(),
+                    "rect": [nm(b.xMin(), dbu), nm(b.yMin(), dbu), nm(b.xMax(), dbu), nm(b.yMax(), dbu)]})
+    return out
+
+
+def main():
+    out_path, lefs = sys.argv[1], sys.argv[2:]
+    db = odb.dbDatabase.create()
+    libs = []
+    for path in lefs:
+        lib = odb.read_lef(db, path)
+        if lib is None:
+            print(f"LEFDUMP_ERROR {path}: odb could not read it", file=sys.stderr)
+            sys.exit(3)
+        libs.append((path, lib))
+    tech = db.getTech()
+    if tech is None:
+        print(f"LEFDUMP_ERROR {lefs[0]}: no technology (read the tech LEF first)", file=sys.stderr)
+        sys.exit(3)
+    dbu = tech.getDbUnitsPerMicron()
+    doc = {"lefs": lefs, "layers": {}, "sites": {}, "macros": {}}
+    for layer in tech.getLayers():
+        doc["layers"][layer.getName()] = {"type": layer.getType(), "direction": layer.getDirection()}
+    for path, lib in libs:
+        for site in lib.getSites():
+            doc["sites"][site.getName()] = {"width": nm(site.getWidth(), dbu), "height": nm(site.getHeight(), dbu),
+                                            "lef": path}
+        for m in lib.getMasters():
+            site = m.getSite()
+            pins = {}
+            for t in m.getMTerms():
+                geo = []
+                for p in t.getMPins():
+                    geo.extend(shapes(p.getGeometry(), dbu))
+                pins[t.getName()] = {"use": t.getSigType(), "direction": t.getIoType(), "shapes": geo}
+            ox, oy = m.getOrigin()
+            doc["macros"][m.getName()] = {
+                "lef": path, "class": m.getType(), "site": site.getName() if site else None,
+                "width": nm(m.getWidth(), dbu), "height": nm(m.getHeight(), dbu),
+                "origin": [nm(ox, dbu), nm(oy, dbu)],
+                "pins": pins, "obs": shapes(m.getObstructions(), dbu)}
+    with open(out_path, "w") as fh:
+        json.dump(doc, fh)
+
+
+main()

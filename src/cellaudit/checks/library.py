@@ -1,0 +1,260 @@
+"""The audited library: LEF read with OpenROAD's odb (through `openroad -python`), GDS read with
+klayout.db. Everything is held in integer nanometres (KLayout dbu 0.001 um)."""
+from __future__ import annotations
+
+import fnmatch
+import json
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ..errors import CellAuditError
+from ..tech import Tech
+
+DUMP_SCRIPT = Path(__file__).with_name("_odb_lefdump.py")
+POWER_USES = {"POWER", "GROUND"}
+# Layers checked by geometry. Others in the LEF (met3..met5, pwell) are reported, not compared.
+CONDUCTORS = ("li1", "met1", "met2")
+
+
+def um(v_nm: int | float) -> float:
+    return round(v_nm / 1000.0, 4)
+
+
+@dataclass
+class Pin:
+    name: str
+    use: str
+    direction: str
+    shapes: list  # [(layer, kdb.Box)]
+
+    def region(self, layer: str) -> kdb.Region:
+        r = kdb.Region()
+        for lay, box in self.shapes:
+            if lay == layer:
+                r.insert(box)
+        return r.merged()
+
+    @property
+    def is_power(self) -> bool:
+        return self.use in POWER_USES
+
+
+@dataclass
+class Cell:
+    name: str
+    lef: str
+    cls: str
+    site: str | None
+    width: int
+    height: int
+    origin: tuple
+    pins: dict
+    obs: list  # [(layer, kdb.Box)]
+    _merged: dict = field(default_factory=dict)   # layer name -> merged kdb.Region (lazy)
+    gds_raw: dict = field(default_factory=dict)   # layer name -> unmerged kdb.Region (vertices as drawn)
+    labels: list = field(default_factory=list)    # (layer name, text, x, y)
+    boundary: dict = field(default_factory=dict)  # 'prBoundary'/'areaid.standardc' -> kdb.Box or None
+
+    def layer(self, name: str) -> kdb.Region:
+        """Merged GDS drawing of a layer (empty Region if none)."""
+        if name not in self._merged:
+            raw = self.gds_raw.get(name)
+            self._merged[name] = raw.merged() if raw is not None else kdb.Region()
+        return self._merged[name]
+
+    def has_layer(self, name: str) -> bool:
+        return name in self.gds_raw
+
+    def obs_region(self, layer: str) -> kdb.Region:
+        r = kdb.Region()
+        for lay, box in self.obs:
+            if lay == layer:
+                r.insert(box)
+        return r.merged()
+
+    def net_of(self, layer: str, poly: kdb.Polygon) -> str | None:
+        """Net name of a merged GDS polygon: the label inside it on the same layer."""
+        for lay, text, x, y in self.labels:
+            if lay == layer and poly.inside(kdb.Point(x, y)):
+                return text
+        for lay, text, x, y in self.labels:  # labels drawn exactly on an edge
+            if lay == layer and kdb.Region(poly).interacting(kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))).count():
+                return text
+        return None
+
+
+@dataclass
+class Library:
+    cells: dict
+    site: str
+    site_w: int
+    site_h: int
+    profile: dict
+    lefs: list
+    gds_path: str
+    skipped: dict       # cell -> reason (other site)
+    layers: dict        # tech LEF layers
+
+
+def _start_odb(lefs: list[str]):
+    """Start the odb LEF reader in the background (it runs while we read the GDS)."""
+    exe = shutil.which("openroad")
+    if exe is None:
+        raise CellAuditError("openroad: not on PATH (needed to read LEF through odb)")
+    if not lefs:
+        raise CellAuditError("no --lef given")
+    for path in lefs:
+        if not os.path.isfile(path):
+            raise CellAuditError(f"{path}: LEF file not found")
+    tmp = tempfile.TemporaryDirectory(prefix="cellaudit_lef_")
+    out = os.path.join(tmp.name, "lef.json")
+    proc = subprocess.Popen([exe, "-python", "-no_splash", "-exit", str(DUMP_SCRIPT), out,
+                             *[os.path.abspath(p) for p in lefs]],
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, cwd=tmp.name)
+    return proc, tmp, out
+
+
+def _finish_odb(lefs, started) -> dict:
+    proc, tmp, out = started
+    with tmp:
+        try:
+            so, se = proc.communicate(timeout=300)
+        except subprocess.TimeoutExpired:
+            proc.kill()
+            raise CellAuditError(f"{lefs[-1]}: openroad timed out reading the LEF") from None
+        text = so + se
+        errors = [ln.strip() for ln in text.splitlines() if "[ERROR" in ln or "LEFDUMP_ERROR" in ln]
+        if proc.returncode != 0 or errors or not os.path.isfile(out):
+            joined = " ".join(errors)
+            bad = next((p for p in lefs if os.path.basename(p) in joined), lefs[-1])
+            why = errors[0] if errors else f"openroad exit {proc.returncode}"
+            raise CellAuditError(f"{bad}: LEF could not be read (truncated or malformed?): {why}")
+        with open(out) as fh:
+            doc = json.load(fh)
+    # report paths as the user gave them
+    absmap = {os.path.abspath(p): p for p in lefs}
+    for m in doc["macros"].values():
+        m["lef"] = absmap.get(m["lef"], m["lef"])
+    return doc
+
+
+def _box(rect):
+    return kdb.Box(*rect)
+
+
+def _read_gds(gds_path: str) -> kdb.Layout:
+    if not os.path.isfile(gds_path):
+        raise CellAuditError(f"{gds_path}: GDS file not found")
+    layout = kdb.Layout()
+    try:
+        layout.read(gds_path)
+    except RuntimeError as exc:
+        raise CellAuditError(f"{gds_path}: GDS could not be read: {str(exc).splitlines()[0]}") from None
+    return layout
+
+
+def _gds_cells(tech: Tech, layout: kdb.Layout, pats: list[str] | None) -> dict:
+    """name -> (drawing regions, labels, boundary boxes) for every GDS cell matching the patterns."""
+    scale = layout.dbu / 0.001
+    trans = kdb.ICplxTrans(scale) if abs(scale - 1) > 1e-12 else None
+    layer_idx = []
+    for purpose, table in tech.layers.items():
+        for name, (ln, dt) in table.items():
+            li = layout.find_layer(ln, dt)
+            if li is not None:
+                layer_idx.append((purpose, name, li))
+    out = {}
+    for gcell in layout.each_cell():
+        n = gcell.name
+        if pats and not any(fnmatch.fnmatchcase(n, p) for p in pats):
+            continue
+        raw, labels = {}, []
+        for purpose, lname, li in layer_idx:
+            it = gcell.begin_shapes_rec(li)
+            if purpose == "drawing":
+                reg = kdb.Region(it)
+                if trans:
+                    reg.transform(trans)
+                if not reg.is_empty():
+                    raw[lname] = reg
+            # texts on any purpose of a layer (label, pin, drawing) name its nets
+            for t in kdb.Texts(it).each():
+                if trans:
+                    t = t.transformed(trans)
+                labels.append((lname, t.string, t.x, t.y))
+        bnd = {b: (raw[b].bbox() if b in raw else None) for b in ("prBoundary", "areaid.standardc")}
+        out[n] = (raw, labels, bnd)
+    return out
+
+
+def load(tech: Tech, lefs: list[str], gds_path: str, site: str | None = None,
+         cells: str | None = None) -> Library:
+    pats = [p for p in re.split(r"[,\s]+", cells) if p] if cells else None
+    started = _start_odb(lefs)
+    try:
+        layout = _read_gds(gds_path)
+        gcells = _gds_cells(tech, layout, pats)   # while odb reads the LEF
+    except BaseException:
+        started[0].kill()
+        started[1].cleanup()
+        raise
+    doc = _finish_odb(lefs, started)
+    macros = doc["macros"]
+    if not macros:
+        raise CellAuditError(f"{lefs[-1]}: no MACRO in the LEF files")
+    for need in CONDUCTORS:
+        if need not in doc["layers"]:
+            raise CellAuditError(f"{lefs[0]}: missing layer '{need}' in the tech LEF")
+    if site is None:
+        counts = Counter(m["site"] for m in macros.values() if m["site"])
+        if not counts:
+            raise CellAuditError(f"{lefs[-1]}: no macro names a SITE (give --site)")
+        site = counts.most_common(1)[0][0]
+    if site not in doc["sites"]:
+        raise CellAuditError(f"{lefs[-1]}: unknown site '{site}' (LEF defines: {', '.join(sorted(doc['sites'])) or 'none'})")
+    for name, m in macros.items():
+        if m["site"] and m["site"] not in doc["sites"]:
+            raise CellAuditError(f"{m['lef']}: cell {name}: unknown site '{m['site']}'")
+    profile = tech.audit_profile(site)
+    sw, sh = doc["sites"][site]["width"], doc["sites"][site]["height"]
+
+    selected = sorted(macros)
+    if pats:
+        selected = [n for n in selected if any(fnmatch.fnmatchcase(n, p) for p in pats)]
+        if not selected:
+            raise CellAuditError(f"{lefs[-1]}: no LEF macro matches --cells '{cells}'")
+    skipped = {}
+    keep = []
+    for n in selected:
+        s = macros[n]["site"]
+        if s != site:
+            skipped[n] = f"site {s} (auditing site {site})"
+        else:
+            keep.append(n)
+    if not keep:
+        raise CellAuditError(f"{lefs[-1]}: no selected macro is on site '{site}'")
+
+    out = {}
+    for n in keep:
+        m = macros[n]
+        if n not in gcells:
+            raise CellAuditError(f"{gds_path}: cell {n} (LEF macro in {m['lef']}) is not in the GDS")
+        raw, labels, bnd = gcells[n]
+        pins = {}
+        for pname, p in m["pins"].items():
+            pins[pname] = Pin(pname, p["use"], p["direction"],
+                              [(s["layer"], _box(s["rect"])) for s in p["shapes"] if s["layer"]])
+        out[n] = Cell(name=n, lef=m["lef"], cls=m["class"], site=m["site"], width=m["width"],
+                      height=m["height"], origin=tuple(m["origin"]), pins=pins,
+                      obs=[(s["layer"], _box(s["rect"])) for s in m["obs"] if s["layer"]],
+                      gds_raw=raw, labels=labels, boundary=bnd)
+    return Library(cells=out, site=site, site_w=sw, site_h=sh, profile=profile, lefs=lefs,
+                   gds_path=gds_path, skipped=skipped, layers=doc["layers"])

@@ -1,0 +1,96 @@
+"""wells: n-well continuous across the cell in the n-well band (from the profile's n-well edge up to
+the row top, plus the overhang past both edges), and every diffusion within tap reach (LU.2 for n+
+diff to a p-tap, LU.3 for p+ diff to an n-tap) of its own tap, or of the library's tap cells placed
+at the declared maximum tap spacing."""
+from __future__ import annotations
+
+import math
+
+import klayout.db as kdb
+
+from .common import Ctx
+from .library import um
+from .report import Report
+
+NAME = "wells"
+
+
+def _far(diff: kdb.Region, taps: kdb.Region):
+    """Largest distance from a diff corner to the nearest tap shape (bbox distance); and where."""
+    tboxes = [p.bbox() for p in taps.each()]
+    worst, where = 0.0, None
+    for poly in diff.each():
+        for pt in poly.each_point_hull():
+            d = min(_box_dist(pt, tb) for tb in tboxes)
+            if d > worst:
+                worst, where = d, poly.bbox()
+    return worst, where
+
+
+def _box_dist(pt, b) -> float:
+    dx = max(b.left - pt.x, 0, pt.x - b.right)
+    dy = max(b.bottom - pt.y, 0, pt.y - b.top)
+    return math.hypot(dx, dy)
+
+
+def run(ctx: Ctx) -> Report:
+    lib, prof = ctx.lib, ctx.prof
+    edge = ctx.nm(prof["nwell"]["edge"])
+    ovh = ctx.nm(prof["nwell"]["overhang"])
+    lu2, lu3 = ctx.rule_nm("LU.2"), ctx.rule_nm("LU.3")
+    pitch = ctx.nm(prof["tap"]["max_spacing"])
+
+    info = {}
+    for name, c in lib.cells.items():
+        nw = c.layer("nwell")
+        tap, diff = c.layer("tap"), c.layer("diff")
+        info[name] = {"ntap": tap & nw, "ptap": tap - nw, "pdiff": diff & nw, "ndiff": diff - nw}
+    # the library's tap cells: both taps, no transistor diffusion
+    tapcells = {n: i for n, i in info.items()
+                if not i["ntap"].is_empty() and not i["ptap"].is_empty()
+                and i["pdiff"].is_empty() and i["ndiff"].is_empty()}
+    reach_in = None
+    if tapcells:
+        # distance from a tap cell's edge to its own tap diffusion (worst of the narrowest tap cell)
+        tn = min(tapcells, key=lambda n: lib.cells[n].width)
+        tc = lib.cells[tn]
+        tw = tc.width
+        d_t = max(min(b.left, tc.width - b.right) if False else min(abs(b.left), abs(tc.width - b.right))
+                  for b in [p.bbox() for p in (tapcells[tn]["ntap"] + tapcells[tn]["ptap"]).each()])
+        gap = pitch - tw
+        reach_in = gap / 2 + d_t
+    rules = {"nwell_edge": um(edge), "nwell_overhang": um(ovh), "LU.2": um(lu2), "LU.3": um(lu3),
+             "tap_max_spacing": um(pitch), "tap_cells": sorted(tapcells),
+             "worst_reach_via_tap_cells": um(reach_in) if reach_in is not None else None}
+    rep = Report(NAME, ctx.inputs, rules, lib.cells)
+    for name, c in lib.cells.items():
+        i = info[name]
+        nw = c.layer("nwell")
+        band = kdb.Region(kdb.Box(-ovh, edge, c.width + ovh, c.height))
+        gap = band - nw
+        if not gap.is_empty():
+            rep.add(name, "nwell.continuity", "error",
+                    f"n-well does not span the cell (x {um(-ovh)}..{um(c.width + ovh)}, y {um(edge)}.."
+                    f"{um(c.height)}): {gap.area() / 1e6:.3f} um2 missing", "nwell", gap.bbox())
+        for kind, diff, taps, lim, rid in (("n+ diff", i["ndiff"], i["ptap"], lu2, "LU.2"),
+                                          ("p+ diff", i["pdiff"], i["ntap"], lu3, "LU.3")):
+            if diff.is_empty():
+                continue
+            if not taps.is_empty():
+                worst, where = _far(diff, taps)
+                if worst >= lim:
+                    rep.add(name, rid, "error",
+                            f"{kind} {um(worst)} um from the cell's own tap (must be < {um(lim)})", "diff", where)
+                continue
+            if reach_in is None:
+                rep.add(name, rid, "error",
+                        f"{kind} has no tap in the cell and the library has no tap cell", "diff", diff.bbox())
+            elif c.width > pitch - lib.cells[min(tapcells, key=lambda n: lib.cells[n].width)].width:
+                rep.add(name, rid, "error",
+                        f"cell ({um(c.width)} um) wider than the gap between tap cells at the declared "
+                        f"{um(pitch)} um spacing, and has no tap of its own", "diff", diff.bbox())
+            elif reach_in >= lim:
+                rep.add(name, rid, "error",
+                        f"{kind} up to {um(reach_in)} um from a tap cell at the declared {um(pitch)} um "
+                        f"spacing (must be < {um(lim)}); the cell has no tap", "diff", diff.bbox())
+    return rep
