@@ -32,15 +32,17 @@ def frame(cv: Canvas, sites: int, implants: str | None = "logic", pclk: bool = F
     cv.rect("nwell", -ov, edge, w + ov, h + ov, "VPB")
     cv.label("nwell", "VPB", w / 2, (edge + h) / 2)
     cv.label("pwell", "VNB", w / 2, edge / 2)
+    # Logic implants overhang the rail edges by nsd.2/2, so they overlap the same implant of the
+    # flipped row beyond and never meet it only at a corner; taps carry the opposite implants,
+    # held nsd.2 off the n-well edge and nsd.2/2 off the rail edges, clear of every overhang.
+    gap = t.rule("nsd.2")
+    ov = t.snap_up(gap / 2)
     if implants == "logic":
-        cv.rect("nsdm", 0, 0, w, edge)
-        cv.rect("psdm", 0, edge, w, h)
+        cv.rect("nsdm", 0, -ov, w, edge)
+        cv.rect("psdm", 0, edge, w, h + ov)
     elif implants == "tap":
-        # Opposite implants to the logic cells beside it: keep nsd.2 clear of the n-well edge, so
-        # the tap's psdm never meets a neighbour's psdm corner to corner (and nsdm likewise).
-        gap = t.rule("nsd.2")
-        cv.rect("psdm", 0, 0, w, edge - gap)
-        cv.rect("nsdm", 0, edge + gap, w, h)
+        cv.rect("psdm", 0, ov, w, edge - gap)
+        cv.rect("nsdm", 0, edge + gap, w, h - ov)
     if pclk:
         inset = t.pclk_inset
         half = tpl["pclk"]["width"] / 2
