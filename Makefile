@@ -7,8 +7,8 @@ BUILD      := build
 JOBS       ?= $(shell nproc)
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all venv cells signoff test clean
-all: cells signoff
+.PHONY: all venv cells signoff test pytest area clean
+all: cells signoff area
 
 venv: $(VENV)/.stamp
 $(VENV)/.stamp: pyproject.toml
@@ -24,7 +24,13 @@ cells: venv
 signoff: cells
 	$(PY) -m cellaudit.cli signoff --build $(BUILD) --jobs $(JOBS)
 
-test: venv
+area: cells
+	$(PY) -m cellaudit.cli area --lef lib/splitclock_sc12t.lef --out reports/area.md
+
+# The tests: sign-off of every cell (fails on any DRC error or LVS mismatch), then pytest.
+test: signoff pytest
+
+pytest: cells
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
 clean:

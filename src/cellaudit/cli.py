@@ -17,6 +17,12 @@ def _build(args) -> int:
     return build(Path(args.out), args.cells)
 
 
+def _area(args) -> int:
+    from .area import report
+    print(report(Path(args.lef), Path(args.out)), end="")
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     ap = argparse.ArgumentParser(prog="cellaudit", description=__doc__)
     sub = ap.add_subparsers(dest="command", required=True)
@@ -24,6 +30,10 @@ def parser() -> argparse.ArgumentParser:
     b.add_argument("--out", default="build", help="build directory (default: build)")
     b.add_argument("--cells", default=None, help="glob over cell names (partial build; lib/ untouched)")
     b.set_defaults(func=_build)
+    a = sub.add_parser("area", help="write the area table of our LEF beside sky130_fd_sc_hd")
+    a.add_argument("--lef", default="lib/splitclock_sc12t.lef")
+    a.add_argument("--out", default="reports/area.md")
+    a.set_defaults(func=_area)
     for mod in PLUGINS:
         try:
             importlib.import_module(mod).register(sub)
