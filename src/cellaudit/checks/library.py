@@ -22,6 +22,9 @@ DUMP_SCRIPT = Path(__file__).with_name("_odb_lefdump.py")
 POWER_USES = {"POWER", "GROUND"}
 # Layers checked by geometry. Others in the LEF (met3..met5, pwell) are reported, not compared.
 CONDUCTORS = ("li1", "met1", "met2")
+# one step up the stack: layer -> (cut, upper layer); used to name unlabelled shapes
+UPWARD = {"diff": ("licon1", "li1"), "tap": ("licon1", "li1"), "poly": ("licon1", "li1"),
+          "li1": ("mcon", "met1"), "met1": ("via", "met2")}
 
 
 def um(v_nm: int | float) -> float:
@@ -80,15 +83,37 @@ class Cell:
                 r.insert(box)
         return r.merged()
 
-    def net_of(self, layer: str, poly: kdb.Polygon) -> str | None:
-        """Net name of a merged GDS polygon: the label inside it on the same layer."""
+    def net_of(self, layer: str, poly: kdb.Polygon, _depth: int = 0) -> str | None:
+        """Net name of a merged GDS polygon: a label inside it on the same layer, else the net of
+        the shape it connects to one layer up through a cut (li1 strap -> mcon -> met1 rail)."""
         for lay, text, x, y in self.labels:
             if lay == layer and poly.inside(kdb.Point(x, y)):
                 return text
-        for lay, text, x, y in self.labels:  # labels drawn exactly on an edge
-            if lay == layer and kdb.Region(poly).interacting(kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))).count():
-                return text
+        up = UPWARD.get(layer)
+        if up is None or _depth > 3:
+            return None
+        cut, upper = up
+        bb = poly.bbox()
+        for cpt in self._centres(cut):
+            if bb.contains(cpt) and poly.inside(cpt):
+                for upoly in self._polys(upper):
+                    if upoly.bbox().contains(cpt) and upoly.inside(cpt):
+                        net = self.net_of(upper, upoly, _depth + 1)
+                        if net:
+                            return net
         return None
+
+    def _polys(self, layer: str) -> list:
+        key = ("polys", layer)
+        if key not in self._merged:
+            self._merged[key] = list(self.layer(layer).each())
+        return self._merged[key]
+
+    def _centres(self, layer: str) -> list:
+        key = ("centres", layer)
+        if key not in self._merged:
+            self._merged[key] = [p.bbox().center() for p in self.layer(layer).each()]
+        return self._merged[key]
 
 
 @dataclass
@@ -180,7 +205,8 @@ def _gds_cells(tech: Tech, layout: kdb.Layout, pats: list[str] | None) -> dict:
         for purpose, lname, li in layer_idx:
             it = gcell.begin_shapes_rec(li)
             if purpose == "drawing":
-                reg = kdb.Region(it)
+                reg = kdb.Region()
+                reg.insert(it)          # a copy: Region(iter) would keep referring to the layout
                 if trans:
                     reg.transform(trans)
                 if not reg.is_empty():

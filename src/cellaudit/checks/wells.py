@@ -55,8 +55,8 @@ def run(ctx: Ctx) -> Report:
         tn = min(tapcells, key=lambda n: lib.cells[n].width)
         tc = lib.cells[tn]
         tw = tc.width
-        d_t = max(min(b.left, tc.width - b.right) if False else min(abs(b.left), abs(tc.width - b.right))
-                  for b in [p.bbox() for p in (tapcells[tn]["ntap"] + tapcells[tn]["ptap"]).each()])
+        d_t = max(min(min(b.left, tw - b.right) for b in (p.bbox() for p in tapcells[tn][k].each()))
+                  for k in ("ntap", "ptap"))
         gap = pitch - tw
         reach_in = gap / 2 + d_t
     rules = {"nwell_edge": um(edge), "nwell_overhang": um(ovh), "LU.2": um(lu2), "LU.3": um(lu3),

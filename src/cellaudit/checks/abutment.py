@@ -1,0 +1,236 @@
+"""abutment: every cell beside every cell (and itself), plain and mirrored, across the shared
+edge: spacing/short on diff, tap, poly, li1, met1, met2, nwell; rail and n-well continuity; two
+different power-clock nets touching.
+
+Pairwise is N^2, so each cell edge is reduced to its *edge profile*: per layer, the merged shapes
+within that layer's spacing rule of the edge (plus anything beyond it), moved so the edge is x=0
+and the cell body lies at x<0 (a left edge is mirrored). Placing cell B right of cell A, in any of
+R0/MY for each, puts one profile of A against the mirror image of one profile of B, so checking
+every unordered pair of distinct profiles (per layer) covers every pair and orientation. A flipped
+row (FS) mirrors both cells in y, which leaves every distance across the edge unchanged. Identical
+profiles are checked once: hd's 433 cells x 2 edges reduce to a few dozen profiles per layer."""
+from __future__ import annotations
+
+from collections import defaultdict
+
+import klayout.db as kdb
+
+from .common import PCLK_RE, Ctx
+from .library import um
+from .report import Report
+
+NAME = "abutment"
+LAYER_RULES = {"diff": "difftap.3", "tap": "difftap.3", "poly": "poly.2", "li1": "li.3",
+               "met1": "m1.2", "met2": "m2.2", "nwell": "nwell.2a"}
+SHARED = {"VPWR", "VGND", "VPB", "VNB"}   # nets shared by abutment: touching is a merge, not a short
+MIRROR = kdb.Trans(kdb.Trans.M90)          # x -> -x
+
+
+def _tag(c, layer, poly):
+    if layer == "nwell":
+        return "nwell"
+    net = c.net_of(layer, poly)
+    if net in SHARED and net in c.pins and c.pins[net].is_power:
+        return net
+    if net and PCLK_RE.match(net):
+        return "pclk:" + net          # a power-clock bar: different cells are different phases
+    return None                        # a private net of this instance
+
+
+def _profiles(ctx, c, layer, dist, ovh_max):
+    """(right, left) profiles of one layer: tuples of (tag, polygon) in edge frame."""
+    reg = c.layer(layer)
+    out = []
+    for side in ("right", "left"):
+        if side == "right":
+            t = kdb.Trans(-c.width, 0)
+        else:
+            t = MIRROR
+        win = kdb.Box(-dist, -10 * c.height, ovh_max, 11 * c.height)
+        items = []
+        if not reg.is_empty():
+            moved = reg.transformed(t)
+            for poly in moved.each():
+                if not poly.bbox().overlaps(win) and not poly.bbox().touches(win):
+                    continue
+                orig = poly.transformed(t.inverted())
+                tag = _tag(c, layer, orig)
+                clipped = kdb.Region(poly) & kdb.Region(win)
+                for cp in clipped.each():
+                    items.append((tag, cp, _boxes(cp)))
+        items.sort(key=lambda it: (str(it[0]), str(it[1])))
+        out.append(tuple(items))
+    return out
+
+
+def _key(items):
+    return tuple((it[0] or "*", str(it[1])) for it in items)
+
+
+def _boxes(poly) -> tuple:
+    """A Manhattan polygon as rectangles (x0, y0, x1, y1)."""
+    if poly.is_box():
+        b = poly.bbox()
+        return ((b.left, b.bottom, b.right, b.top),)
+    out = []
+    for tp in poly.decompose_trapezoids(1):
+        b = tp.bbox()
+        out.append((b.left, b.bottom, b.right, b.top))
+    return tuple(out)
+
+
+def _item_pair(a, b, layer, s):
+    """Violations of item a (profile frame, body x<0) against item b mirrored to x>0."""
+    ta, boxes_a = a[0], a[2]
+    tb = b[0]
+    boxes_b = [(-x1, y0, -x0, y1) for x0, y0, x1, y1 in b[2]]
+    touch = None
+    best = None
+    s2 = s * s
+    for ax0, ay0, ax1, ay1 in boxes_a:
+        for bx0, by0, bx1, by1 in boxes_b:
+            dx = max(0, bx0 - ax1, ax0 - bx1)
+            dy = max(0, by0 - ay1, ay0 - by1)
+            d2 = dx * dx + dy * dy
+            if d2 == 0:
+                touch = kdb.Box(max(ax0, bx0), max(ay0, by0), min(ax1, bx1), min(ay1, by1))
+                break
+            if d2 < s2 and (best is None or d2 < best[0]):
+                best = (d2, kdb.Box(min(ax1, bx1), min(ay1, by1), max(ax0, bx0), max(ay0, by0)))
+        if touch is not None:
+            break
+    if touch is not None:
+        if ta is not None and ta == tb and not ta.startswith("pclk:"):
+            return None           # the same shared net (rail, well) merging
+        if (ta or "").startswith("pclk:") and (tb or "").startswith("pclk:"):
+            what = f"power-clock bars {ta[5:]} and {tb[5:]} of two cells"
+        else:
+            what = f"{ta or 'a cell-internal net'} and {tb or 'a cell-internal net'}"
+        return ("abut.short", f"{layer} short across the edge: {what} touch", touch)
+    if best is not None:
+        d = best[0] ** 0.5
+        return (LAYER_RULES[layer], f"{layer} spacing {um(d)} um across the edge < {LAYER_RULES[layer]} {um(s)}",
+                best[1])
+    return None
+
+
+def _coverage(items, y0, y1):
+    """Which parts of the probe strip x in [-1, 0] and [0, 1], y in [y0, y1] this profile covers."""
+    reg = kdb.Region()
+    for it in items:
+        reg.insert(it[1])
+    left = reg & kdb.Region(kdb.Box(-1, y0, 0, y1))
+    right = reg & kdb.Region(kdb.Box(0, y0, 1, y1))
+    return left, right
+
+
+def run(ctx: Ctx) -> Report:
+    lib, prof = ctx.lib, ctx.prof
+    H = lib.site_h
+    rail_layer = prof["rails"]["layer"]
+    rail_w = ctx.nm(prof["rails"]["width"])
+    edge = ctx.nm(prof["nwell"]["edge"])
+    ovh = ctx.nm(prof["nwell"]["overhang"])
+    layers = [lay for lay in LAYER_RULES if lay in ctx.tech.layers["drawing"]]
+    svals = {lay: ctx.rule_nm(LAYER_RULES[lay]) for lay in layers}
+    rules = {LAYER_RULES[lay]: um(svals[lay]) for lay in layers}
+    rules.update({"rails": prof["rails"], "nwell": prof["nwell"], "orientations": ["R0", "MY", "MX", "R180"]})
+    rep = Report(NAME, ctx.inputs, rules, lib.cells)
+    ovh_max = max(ovh, rail_w) + 10 * max(svals.values())
+    names = sorted(lib.cells)
+
+    for layer in layers:
+        s = svals[layer]
+        groups = defaultdict(list)     # profile key -> [(cell, side)]
+        items_of = {}
+        for n in names:
+            right, left = _profiles(ctx, lib.cells[n], layer, s, ovh_max)
+            for side, items in (("right", right), ("left", left)):
+                k = _key(items)
+                groups[k].append((n, side))
+                items_of[k] = items
+        pkeys = list(groups)
+        pid = {k: i for i, k in enumerate(pkeys)}
+        gsize = [len(groups[k]) for k in pkeys]
+        # violations as (profile i, profile j, rule, msg, box in i's frame), i facing j
+        found = []
+
+        # 1. spacing / shorts, on unique items with a sweep over y
+        uitems = {}                    # item key -> [item, set of profile ids]
+        for k in pkeys:
+            for it in items_of[k]:
+                ik = (it[0] or "*", str(it[1]))
+                e = uitems.setdefault(ik, [it, set()])
+                e[1].add(pid[k])
+        ulist = sorted(uitems.values(), key=lambda e: e[0][1].bbox().bottom)
+        boxes = [e[0][1].bbox() for e in ulist]
+        for ia, (ea, ba) in enumerate(zip(ulist, boxes)):
+            for ib in range(ia, len(ulist)):
+                bb = boxes[ib]
+                if bb.bottom >= ba.top + s:
+                    break
+                if bb.top + s <= ba.bottom:
+                    continue
+                if ba.right + bb.right <= -s:      # x gap across the edge: -bb.right - ba.right
+                    continue
+                eb = ulist[ib]
+                v = _item_pair(ea[0], eb[0], layer, s)
+                if v is None:
+                    continue
+                rule, msg, box = v
+                for i in ea[1]:
+                    for j in eb[1]:
+                        found.append((i, j, rule, msg, box))
+                        if ia != ib or i != j:
+                            found.append((j, i, rule, msg, box.transformed(MIRROR)))
+
+        # 2. continuity of the shared rails / n-well across the edge (pairs of coverage signatures)
+        bands = []
+        if layer == rail_layer:
+            bands = [("abut.rail", -rail_w // 2, rail_w // 2), ("abut.rail", H - rail_w // 2, H + rail_w // 2)]
+        if layer == "nwell":
+            bands = [("abut.nwell", edge, H)]
+        for rule, y0, y1 in bands:
+            probe = kdb.Region(kdb.Box(-1, y0, 1, y1))
+            sig = defaultdict(list)
+            cov = {}
+            for k in pkeys:
+                left, right = _coverage(items_of[k], y0, y1)
+                sk = (str(left), str(right))
+                sig[sk].append(pid[k])
+                cov[sk] = (left, right)
+            skeys = list(sig)
+            for a_i, sa in enumerate(skeys):
+                for sb in skeys[a_i:]:
+                    la, ra_ = cov[sa]
+                    lb, rb_ = cov[sb]
+                    both = la + ra_ + lb.transformed(MIRROR) + rb_.transformed(MIRROR)
+                    if (probe - both).is_empty():
+                        continue
+                    box = kdb.Box(-ovh, y0, ovh, y1)
+                    msg = f"{layer} not continuous across the edge (y {um(y0)}..{um(y1)})"
+                    for i in sig[sa]:
+                        for j in sig[sb]:
+                            found.append((i, j, rule, msg, box))
+                            if sa != sb or i != j:
+                                found.append((j, i, rule, msg, box))
+
+        # 3. one finding per (cell edge, rule): how many neighbour edges it fails against, one example
+        agg = {}
+        for i, j, rule, msg, box in found:
+            e = agg.get((i, rule))
+            if e is None:
+                agg[(i, rule)] = [{j}, msg, box, j]
+            else:
+                e[0].add(j)
+        for (i, rule), (js, msg, box, j0) in agg.items():
+            count = sum(gsize[j] for j in js)
+            nb, nb_side = groups[pkeys[j0]][0]
+            for n, side in groups[pkeys[i]]:
+                c = lib.cells[n]
+                t = kdb.Trans(c.width, 0) if side == "right" else MIRROR
+                rep.add(n, rule, "error",
+                        f"{side} edge: {msg}, against the {nb_side} edge of {nb}"
+                        + (f" (and {count - 1} other cell edges)" if count > 1 else ""),
+                        layer, box.transformed(t))
+    return rep
