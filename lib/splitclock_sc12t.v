@@ -59,6 +59,42 @@ module splitclock_sc12t__decap_8 (
 );
 endmodule
 
+module splitclock_sc12t__dscrl_buf_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    input A_N,
+    output X,
+    output X_N,
+    input PCH,
+    input PCL
+);
+    assign X = A;
+    assign X_N = ~A;
+endmodule
+
+module splitclock_sc12t__dscrl_buf_lvt_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    input A_N,
+    output X,
+    output X_N,
+    input PCH,
+    input PCL
+);
+    assign X = A;
+    assign X_N = ~A;
+endmodule
+
 module splitclock_sc12t__fill_1 (
 `ifdef USE_POWER_PINS
     inout VPWR,

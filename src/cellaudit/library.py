@@ -24,7 +24,8 @@ class CellSpec:
 
     @property
     def full_name(self) -> str:
-        return f"{load().template['library']}__{self.name}"
+        # layout.yaml `cell:` overrides the folder name (cells/dscrl_buf -> ..._dscrl_buf_1)
+        return f"{load().template['library']}__{self.spec.get('cell', self.name)}"
 
     @property
     def schematic(self) -> Path:

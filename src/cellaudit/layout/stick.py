@@ -132,6 +132,11 @@ class Stick:
 
 def generate(cv: Canvas, spec: dict) -> Canvas:
     """Draw one cell from its layout.yaml description onto a fresh canvas."""
+    if spec.get("generator") == "laygo2_dscrl":  # laygo2-drawn DSCRL cells (layout/dscrl.py)
+        from .dscrl import generate as generate_laygo2
+        return generate_laygo2(cv, spec)
+    if spec.get("generator") not in (None, "stick"):
+        raise CellAuditError(f"{cv.name}: unknown generator '{spec['generator']}'")
     has_diff = bool(spec.get("nmos") or spec.get("pmos"))
     frame(cv, int(spec["sites"]), implants=spec.get("implants", "logic" if has_diff else None),
           pclk=bool(spec.get("pclk", False)))
@@ -165,3 +170,126 @@ def draw_tap(cv: Canvas, tap: dict) -> None:
         cv.rect("li1", x - li_half, 0.0, x + li_half, y + reach, net)
     else:
         cv.rect("li1", x - li_half, y - reach, x + li_half, t.row_h, net)
+
+
+# -- primitives shared with the laygo2 templates (layout/laygo_tech.py) ----------------------------
+# A transistor stack with its own contact and gate x positions and one width per gate: the DSCRL
+# cells mix widths in one diffusion island. Where two neighbouring gates differ in width, the wider
+# diffusion runs poly.7 past its gate and stops poly.4 short of the narrower gate's poly, so such a
+# pair needs a gate pitch of at least l + poly.7 + poly.4 (stack_min_pitch checks it).
+
+def stack_min_pitch(tech, l: float, w_a: float, w_b: float) -> float:
+    if abs(w_a - w_b) < 1e-9:
+        return l + 2 * tech.rule("licon.11") + tech.rule("licon.1")
+    return l + tech.rule("poly.7") + tech.rule("poly.4")
+
+
+def mos_stack(cv: Canvas, row: str, cxs: list[float], gxs: list[float], widths: list[float],
+              nets: list[str], gates: list[str], l: float, lvt: bool = False) -> dict:
+    """Draw one diffusion island of row 'n' (bottom-aligned on rows.nmos_bottom) or 'p'
+    (top-aligned on rows.pmos_top): contact columns at cxs, gates at gxs (len(cxs) - 1), one width
+    per gate. Returns {'contacts': [(net, li1 box)], 'gates': [(net, poly box)]}."""
+    t = cv.tech
+    rows = t.template["rows"]
+    if not (len(cxs) == len(nets) == len(gxs) + 1 == len(widths) + 1 == len(gates) + 1):
+        raise CellAuditError(f"{cv.name}: stack lists of unequal length")
+    for w in widths:
+        if w < t.rule("difftap.2") - 1e-9:
+            raise CellAuditError(f"{cv.name}: {row}mos width {w} below difftap.2")
+    if l < t.rule("poly.1a") - 1e-9:
+        raise CellAuditError(f"{cv.name}: gate length {l} below poly.1a")
+    lic = t.rule("licon.1")
+    end = lic / 2 + t.rule("licon.5c")
+    ext, p4 = t.rule("poly.7"), t.rule("poly.4")
+
+    def yspan(w):
+        return ((rows["nmos_bottom"], rows["nmos_bottom"] + w) if row == "n"
+                else (rows["pmos_top"] - w, rows["pmos_top"]))
+
+    for k in range(len(gxs) - 1):
+        need = stack_min_pitch(t, l, widths[k], widths[k + 1])
+        if gxs[k + 1] - gxs[k] < need - 1e-9:
+            raise CellAuditError(f"{cv.name}: gates at {gxs[k]} and {gxs[k + 1]} closer than "
+                                 f"{need:.3f} (widths {widths[k]} / {widths[k + 1]})")
+    for i, cx in enumerate(cxs[1:-1], start=1):
+        for g in (gxs[i - 1], gxs[i]):
+            if abs(cx - g) < l / 2 + t.rule("licon.11") + lic / 2 - 1e-9:
+                raise CellAuditError(f"{cv.name}: contact at {cx} too close to gate at {g} (licon.11)")
+    # diffusion: one rectangle per gate; the wider of two neighbours runs poly.7 past its gate
+    for k, (g, w) in enumerate(zip(gxs, widths)):
+        if k == 0:
+            x0 = cxs[0] - end
+        elif abs(widths[k - 1] - w) < 1e-9:
+            x0 = (gxs[k - 1] + g) / 2
+        elif widths[k - 1] > w:      # narrower: run under the wider neighbour (same y origin)
+            x0 = gxs[k - 1]
+        else:                        # wider: poly.7 past the gate, poly.4 short of the neighbour
+            x0 = g - l / 2 - ext
+        if k == len(gxs) - 1:
+            x1 = cxs[-1] + end
+        elif abs(widths[k + 1] - w) < 1e-9:
+            x1 = (g + gxs[k + 1]) / 2
+        elif widths[k + 1] > w:
+            x1 = gxs[k + 1]
+        else:
+            x1 = g + l / 2 + ext
+        y0, y1 = yspan(w)
+        cv.rect("diff", x0, y0, x1, y1)
+    out = {"contacts": [], "gates": []}
+    li_half, li_enc = t.rule("li.1") / 2, t.rule("li.5")
+    helper = Stick.__new__(Stick)
+    helper.t = t
+    for i, (cx, net) in enumerate(zip(cxs, nets)):
+        adj = [widths[j] for j in (i - 1, i) if 0 <= j < len(widths)]
+        y0, y1 = yspan(min(adj))
+        cys = helper.contacts_in(y0, y1)
+        for cy in cys:
+            cv.square("licon1", cx, cy, lic, net)
+        sy0, sy1 = cys[0] - lic / 2 - li_enc, cys[-1] + lic / 2 + li_enc
+        if net == RAIL_OF_ROW[row]:
+            sy0, sy1 = (0.0, sy1) if row == "n" else (sy0, t.row_h)
+        out["contacts"].append((net, cv.rect("li1", cx - li_half, sy0, cx + li_half, sy1, net)))
+    p8 = t.rule("poly.8")
+    for g, w, net in zip(gxs, widths, gates):
+        y0, y1 = yspan(w)
+        out["gates"].append((net, cv.rect("poly", g - l / 2, y0 - p8, g + l / 2, y1 + p8, net)))
+    if lvt:
+        enc = t.rule("lvtn.4b")
+        ys = [yspan(w) for w in widths]
+        cv.rect("lvtn", gxs[0] - l / 2 - enc, min(a for a, _ in ys) - enc,
+                gxs[-1] + l / 2 + enc, max(b for _, b in ys) + enc)
+    return out
+
+
+def poly_contact(cv: Canvas, net: str, px: float, py: float) -> None:
+    """A gate contact: licon on a poly pad with npc, and the li1 landing (as Stick.poly draws it)."""
+    t = cv.tech
+    lic = t.rule("licon.1")
+    pad_x, pad_y = lic / 2 + t.rule("licon.8"), lic / 2 + t.rule("licon.8a")
+    npc = lic / 2 + t.rule("licon.15")
+    cv.square("licon1", px, py, lic, net)
+    cv.rect("poly", px - pad_x, py - pad_y, px + pad_x, py + pad_y, net)
+    cv.rect("npc", px - npc, py - npc, px + npc, py + npc)
+    li_half, li_y = t.rule("li.1") / 2, lic / 2 + t.rule("li.5")
+    cv.rect("li1", px - li_half, py - li_y, px + li_half, py + li_y, net)
+
+
+def mcon_pad(cv: Canvas, net: str, x: float, y: float, wide: str = "x") -> None:
+    """mcon with its met1 landing: m1.5 in the `wide` direction, m1.4 in the other."""
+    t = cv.tech
+    c = t.rule("ct.1") / 2
+    ex, ey = (t.rule("m1.5"), t.rule("m1.4")) if wide == "x" else (t.rule("m1.4"), t.rule("m1.5"))
+    cv.square("mcon", x, y, 2 * c, net)
+    cv.rect("met1", x - c - ex, y - c - ey, x + c + ex, y + c + ey, net)
+
+
+def via_pad(cv: Canvas, net: str, x: float, y: float) -> None:
+    """via (met1-met2) with met1 (via.4a / via.5a) and met2 (m2.4 / m2.5) landings, the one-
+    direction enclosures along y (met1) and x (met2, along the horizontal bars)."""
+    t = cv.tech
+    c = t.rule("via.1a") / 2
+    cv.square("via", x, y, 2 * c, net)
+    cv.rect("met1", x - c - t.rule("via.4a"), y - c - t.rule("via.5a"),
+            x + c + t.rule("via.4a"), y + c + t.rule("via.5a"), net)
+    cv.rect("met2", x - c - t.rule("m2.5"), y - c - t.rule("m2.4"),
+            x + c + t.rule("m2.5"), y + c + t.rule("m2.4"), net)
