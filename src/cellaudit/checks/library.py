@@ -156,12 +156,11 @@ def _finish_odb(lefs, started) -> dict:
             proc.kill()
             raise CellAuditError(f"{lefs[-1]}: openroad timed out reading the LEF") from None
         text = so + se
-        errors = [ln.strip() for ln in text.splitlines() if "[ERROR" in ln or "LEFDUMP_ERROR" in ln]
-        if proc.returncode != 0 or errors or not os.path.isfile(out):
-            joined = " ".join(errors)
-            bad = next((p for p in lefs if os.path.basename(p) in joined), lefs[-1])
-            why = errors[0] if errors else f"openroad exit {proc.returncode}"
-            raise CellAuditError(f"{bad}: LEF could not be read (truncated or malformed?): {why}")
+        problem = _odb_problem(lefs, text)
+        if problem:
+            raise CellAuditError(problem)
+        if proc.returncode != 0 or not os.path.isfile(out):
+            raise CellAuditError(f"{lefs[-1]}: LEF could not be read (openroad exit {proc.returncode})")
         with open(out) as fh:
             doc = json.load(fh)
     # report paths as the user gave them
@@ -169,6 +168,52 @@ def _finish_odb(lefs, started) -> dict:
     for m in doc["macros"].values():
         m["lef"] = absmap.get(m["lef"], m["lef"])
     return doc
+
+
+def _macro_at(path: str, line: int | None = None, token: str | None = None) -> str | None:
+    """Name of the MACRO enclosing a line number, or the first one holding `token` (for messages)."""
+    try:
+        with open(path, errors="replace") as fh:
+            lines = fh.readlines()
+    except OSError:
+        return None
+    current = None
+    for i, ln in enumerate(lines, 1):
+        words = ln.split()
+        if len(words) >= 2 and words[0] == "MACRO":
+            current = words[1]
+        if line is not None and i >= line:
+            return current
+        if token is not None and token in words:
+            return current
+    return current if line is not None else None
+
+
+def _odb_problem(lefs: list[str], text: str) -> str | None:
+    """First fatal problem in odb's output, as 'FILE: cell X: what' (None if the LEF read cleanly).
+    odb reports a file's problems before its 'LEF file: ..., created' line, so problems are
+    attributed to the first file not yet announced."""
+    idx = 0
+    for ln in text.splitlines():
+        cur = lefs[min(idx, len(lefs) - 1)]
+        if "ODB-0227" in ln:
+            idx += 1
+            continue
+        m = re.search(r"macro (\S+) references unknown site (\S+)", ln)
+        if m:
+            return f"{cur}: cell {m.group(1)}: unknown site '{m.group(2)}'"
+        m = re.search(r"undefined layer \((\S+)\)", ln)
+        if m:
+            cell = _macro_at(cur, token=m.group(1))
+            return f"{cur}: cell {cell or '?'}: layer '{m.group(1)}' is missing from the tech LEF"
+        m = re.search(r"LEFPARS-\d+\).*at line (\d+)(.*)", ln)
+        if m:
+            cell = _macro_at(cur, line=int(m.group(1)))
+            return (f"{cur}: cell {cell or '?'}: LEF parse error at line {m.group(1)} "
+                    f"(truncated or malformed?)")
+        if "[ERROR" in ln or "LEFDUMP_ERROR" in ln:
+            return f"{cur}: LEF could not be read: {ln.strip()}"
+    return None
 
 
 def _box(rect):
