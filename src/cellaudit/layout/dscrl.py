@@ -16,8 +16,6 @@ cells/dscrl_buf/README_layout.md:
 """
 from __future__ import annotations
 
-import laygo2.object.database as ldb
-
 from ..errors import CellAuditError
 from .canvas import Canvas
 from .laygo_tech import LaygoTech, export, m_of
@@ -38,7 +36,8 @@ def _via(dsn, grid, x, n, net):
 
 def generate(cv: Canvas, spec: dict) -> Canvas:
     t = cv.tech
-    lt = LaygoTech(t)
+    lt = LaygoTech(t)  # raises CellAuditError when laygo2 is not importable
+    import laygo2.object.database as ldb
     sites = int(spec["sites"])
     w = t.snap(sites * t.site_w)
     nm, pm = spec["nmos"], spec["pmos"]
@@ -56,6 +55,12 @@ def generate(cv: Canvas, spec: dict) -> Canvas:
                   "nets": s["nets"], "gates": s["gates"], "l": float(s["l"]), "lvt": lvt}
         dsn.place(lt.templates["mos_stack"].generate(name=f"M{row.upper()}", params=params),
                   lt.grids["mfg"], [0, 0])
+
+    if pm.get("lvt"):  # lvt FETs keep lvtn.3a / lvtn.3b from the (non-lvt) NMOS FETs
+        rows = t.template["rows"]
+        gap = (rows["pmos_top"] - max(pm["widths"])) - (rows["nmos_bottom"] + max(nm["widths"]))
+        if gap < max(t.rule("lvtn.3a"), t.rule("lvtn.3b")) - 1e-9:
+            raise CellAuditError(f"{cv.name}: lvt PMOS {gap:.3f} from the NMOS (lvtn.3a/3b)")
 
     def col(stack, net):
         xs = [x for x, n in zip(stack["cxs"], stack["nets"]) if n == net]

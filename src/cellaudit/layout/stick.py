@@ -256,8 +256,10 @@ def mos_stack(cv: Canvas, row: str, cxs: list[float], gxs: list[float], widths: 
     if lvt:
         enc = t.rule("lvtn.4b")
         ys = [yspan(w) for w in widths]
-        cv.rect("lvtn", gxs[0] - l / 2 - enc, min(a for a, _ in ys) - enc,
-                gxs[-1] + l / 2 + enc, max(b for _, b in ys) + enc)
+        box = cv.rect("lvtn", gxs[0] - l / 2 - enc, min(a for a, _ in ys) - enc,
+                      gxs[-1] + l / 2 + enc, max(b for _, b in ys) + enc)
+        if min(box[2] - box[0], box[3] - box[1]) < t.rule("lvtn.1a") - 1e-9:
+            raise CellAuditError(f"{cv.name}: lvtn box narrower than lvtn.1a")
     return out
 
 
