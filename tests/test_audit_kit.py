@@ -98,6 +98,8 @@ def test_schema_rejects_inconsistent_report(clean):
     ("nwell_cut", "abutment", "synth__inv_1", "nwell.2a"),
     ("nwell_cut", "abutment", "synth__inv_1", "abut.nwell"),
     ("pin_blocked_all", "pin_access", "synth__inv_1", "pin_access.min"),
+    ("no_tapcell", "wells", "synth__inv_1", "LU.2"),
+    ("no_tapcell", "wells", "synth__inv_1", "LU.3"),
 ])
 def test_damaged_copy_is_caught(tmp_path, damage, check, cell, rule):
     lef, gds = write_library(tmp_path, damage)

@@ -127,6 +127,7 @@ class Library:
     gds_path: str
     skipped: dict       # cell -> reason (other site)
     layers: dict        # tech LEF layers
+    context: dict = field(default_factory=dict)  # all cells of the site (selected or not)
 
 
 def _start_odb(lefs: list[str]):
@@ -272,7 +273,7 @@ def load(tech: Tech, lefs: list[str], gds_path: str, site: str | None = None,
     started = _start_odb(lefs)
     try:
         layout = _read_gds(gds_path)
-        gcells = _gds_cells(tech, layout, pats)   # while odb reads the LEF
+        gcells = _gds_cells(tech, layout, None)   # while odb reads the LEF (all: tap cells are context)
     except BaseException:
         started[0].kill()
         started[1].cleanup()
@@ -313,8 +314,7 @@ def load(tech: Tech, lefs: list[str], gds_path: str, site: str | None = None,
     if not keep:
         raise CellAuditError(f"{lefs[-1]}: no selected macro is on site '{site}'")
 
-    out = {}
-    for n in keep:
+    def build(n):
         m = macros[n]
         if n not in gcells:
             raise CellAuditError(f"{gds_path}: cell {n} (LEF macro in {m['lef']}) is not in the GDS")
@@ -323,9 +323,16 @@ def load(tech: Tech, lefs: list[str], gds_path: str, site: str | None = None,
         for pname, p in m["pins"].items():
             pins[pname] = Pin(pname, p["use"], p["direction"],
                               [(s["layer"], _box(s["rect"])) for s in p["shapes"] if s["layer"]])
-        out[n] = Cell(name=n, lef=m["lef"], cls=m["class"], site=m["site"], width=m["width"],
-                      height=m["height"], origin=tuple(m["origin"]), pins=pins,
-                      obs=[(s["layer"], _box(s["rect"])) for s in m["obs"] if s["layer"]],
-                      gds_raw=raw, labels=labels, boundary=bnd)
+        return Cell(name=n, lef=m["lef"], cls=m["class"], site=m["site"], width=m["width"],
+                    height=m["height"], origin=tuple(m["origin"]), pins=pins,
+                    obs=[(s["layer"], _box(s["rect"])) for s in m["obs"] if s["layer"]],
+                    gds_raw=raw, labels=labels, boundary=bnd)
+
+    out = {n: build(n) for n in keep}
+    # every macro of the site, selected or not, for library-wide context (the tap cells)
+    context = dict(out)
+    for n, m in macros.items():
+        if n not in context and m["site"] == site and n in gcells:
+            context[n] = build(n)
     return Library(cells=out, site=site, site_w=sw, site_h=sh, profile=profile, lefs=lefs,
-                   gds_path=gds_path, skipped=skipped, layers=doc["layers"])
+                   gds_path=gds_path, skipped=skipped, layers=doc["layers"], context=context)

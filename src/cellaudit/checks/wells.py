@@ -38,10 +38,11 @@ def run(ctx: Ctx) -> Report:
     edge = ctx.nm(prof["nwell"]["edge"])
     ovh = ctx.nm(prof["nwell"]["overhang"])
     lu2, lu3 = ctx.rule_nm("LU.2"), ctx.rule_nm("LU.3")
+    nw1 = ctx.rule_nm("nwell.1")
     pitch = ctx.nm(prof["tap"]["max_spacing"])
 
-    info = {}
-    for name, c in lib.cells.items():
+    info, tw = {}, 0
+    for name, c in (lib.context or lib.cells).items():
         nw = c.layer("nwell")
         tap, diff = c.layer("tap"), c.layer("diff")
         info[name] = {"ntap": tap & nw, "ptap": tap - nw, "pdiff": diff & nw, "ndiff": diff - nw}
@@ -52,14 +53,15 @@ def run(ctx: Ctx) -> Report:
     reach_in = None
     if tapcells:
         # distance from a tap cell's edge to its own tap diffusion (worst of the narrowest tap cell)
-        tn = min(tapcells, key=lambda n: lib.cells[n].width)
-        tc = lib.cells[tn]
+        allc = lib.context or lib.cells
+        tn = min(tapcells, key=lambda n: (allc[n].width, n))
+        tc = allc[tn]
         tw = tc.width
         d_t = max(min(min(b.left, tw - b.right) for b in (p.bbox() for p in tapcells[tn][k].each()))
                   for k in ("ntap", "ptap"))
         gap = pitch - tw
         reach_in = gap / 2 + d_t
-    rules = {"nwell_edge": um(edge), "nwell_overhang": um(ovh), "LU.2": um(lu2), "LU.3": um(lu3),
+    rules = {"nwell_edge": um(edge), "nwell.1": um(nw1), "nwell_overhang": um(ovh), "LU.2": um(lu2), "LU.3": um(lu3),
              "tap_max_spacing": um(pitch), "tap_cells": sorted(tapcells),
              "worst_reach_via_tap_cells": um(reach_in) if reach_in is not None else None}
     rep = Report(NAME, ctx.inputs, rules, lib.cells)
@@ -69,9 +71,23 @@ def run(ctx: Ctx) -> Report:
         band = kdb.Region(kdb.Box(-ovh, edge, c.width + ovh, c.height))
         gap = band - nw
         if not gap.is_empty():
-            rep.add(name, "nwell.continuity", "error",
-                    f"n-well does not span the cell (x {um(-ovh)}..{um(c.width + ovh)}, y {um(edge)}.."
-                    f"{um(c.height)}): {gap.area() / 1e6:.3f} um2 missing", "nwell", gap.bbox())
+            # rows join their n-wells through a full-width strip: it must be at least nwell.1 tall
+            holes = sorted((p.bbox().bottom, p.bbox().top) for p in gap.each())
+            best, y = 0, edge
+            for y0, y1 in holes:
+                best = max(best, y0 - y)
+                y = max(y, y1)
+            best = max(best, c.height - y)
+            if best < nw1:
+                rep.add(name, "nwell.continuity", "error",
+                        f"n-well does not span the cell (x {um(-ovh)}..{um(c.width + ovh)}) in any strip of "
+                        f"nwell.1 {um(nw1)} um between y {um(edge)} and {um(c.height)}: "
+                        f"{gap.area() / 1e6:.3f} um2 missing", "nwell", gap.bbox())
+            else:
+                rep.add(name, "nwell.edge", "warning",
+                        f"n-well spans the cell but not all of y {um(edge)}..{um(c.height)} "
+                        f"(notch of {gap.area() / 1e6:.3f} um2; full-width strip {um(best)} um tall)",
+                        "nwell", gap.bbox())
         for kind, diff, taps, lim, rid in (("n+ diff", i["ndiff"], i["ptap"], lu2, "LU.2"),
                                           ("p+ diff", i["pdiff"], i["ntap"], lu3, "LU.3")):
             if diff.is_empty():
@@ -85,7 +101,7 @@ def run(ctx: Ctx) -> Report:
             if reach_in is None:
                 rep.add(name, rid, "error",
                         f"{kind} has no tap in the cell and the library has no tap cell", "diff", diff.bbox())
-            elif c.width > pitch - lib.cells[min(tapcells, key=lambda n: lib.cells[n].width)].width:
+            elif c.width > pitch - tw:
                 rep.add(name, rid, "error",
                         f"cell ({um(c.width)} um) wider than the gap between tap cells at the declared "
                         f"{um(pitch)} um spacing, and has no tap of its own", "diff", diff.bbox())

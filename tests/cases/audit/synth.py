@@ -15,7 +15,7 @@ NW_EDGE = 2.04
 LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "li1": (67, 20),
           "met1": (68, 20), "met2": (69, 20), "standardc": (81, 4)}
 LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5)}
-DAMAGES = ("pin_moved", "widened", "pcl_on_vpwr", "nwell_cut", "pin_blocked", "pin_blocked_all")
+DAMAGES = ("pin_moved", "widened", "pcl_on_vpwr", "nwell_cut", "pin_blocked", "pin_blocked_all", "no_tapcell")
 
 
 def _cells(damage):
@@ -53,7 +53,7 @@ def _cells(damage):
     pins["A"] = ("SIGNAL", "INPUT", "li1", lef_a, (0.46, 1.80))
     pins["Y"] = ("SIGNAL", "OUTPUT", "li1", (0.835, 0.50, 1.005, 3.50), (0.92, 2.0))
     obs = [("li1", (0.20, 2.70, 0.545, 2.87))]
-    if damage in ("pin_blocked", "pin_blocked_all"):
+    if damage in ("pin_blocked", "pin_blocked_all", "no_tapcell"):
         # internal met1 over pin A: blocks the mcon landing pads (all of them, or all but y=2.21)
         m1 = (0.20, 1.00, 0.70, 2.60 if damage == "pin_blocked_all" else 1.90)
         shapes.append(("met1", m1))
@@ -75,6 +75,8 @@ def _cells(damage):
     w = 0.46
     shapes, pins = base(w)
     cells["synth__fill_1"] = dict(width=w, shapes=shapes, pins=pins, obs=[])
+    if damage == "no_tapcell":
+        del cells["synth__tap_1"]     # nothing left to reach the inverter's diffusions
     return cells
 
 
