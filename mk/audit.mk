@@ -6,14 +6,15 @@
 
 AUDIT_HD_DIR   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 AUDIT_TLEF     := $(AUDIT_HD_DIR)/techlef/sky130_fd_sc_hd__nom.tlef
-AUDIT_TASKSET  := $(shell command -v taskset >/dev/null 2>&1 && echo taskset -c 0,1)
+AUDIT_CORES    ?= 0,1
+AUDIT_TASKSET  := $(shell command -v taskset >/dev/null 2>&1 && echo taskset -c $(AUDIT_CORES))
 
 audit-hd: venv
 	@test -n "$(PDK_ROOT)" || { echo "audit-hd: PDK_ROOT is not set" >&2; exit 2; }
 	$(PY) -m cellaudit.checks.hd_report --pdk-root "$(PDK_ROOT)" --out $(BUILD)/audit_hd \
 	  --report reports/audit_sky130_fd_sc_hd.md --taskset "$(AUDIT_TASKSET)"
 
-audit: venv
+audit: cells
 	@test -n "$(PDK_ROOT)" || { echo "audit: PDK_ROOT is not set" >&2; exit 2; }
 	$(PY) -m cellaudit.checks.cli_audit audit --lef $(AUDIT_TLEF) --lef lib/splitclock_sc12t.lef \
 	  --gds $(BUILD)/gds/splitclock_sc12t.gds --out $(BUILD)/audit

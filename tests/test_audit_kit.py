@@ -193,7 +193,9 @@ def test_hd_cells(tmp_path):
     (x 0.32..0.65) and Y (x 0.72..1.05) lie between the li1 columns x = 0.23 + 0.46k, so strictly
     on-grid access finds 0 points (the router reaches them off-grid; see docs/audit.md). The tap
     cell's VPWR/VGND pins carry the well shapes that its GDS labels VPB/VNB (the kit's convention).
-    probec_p_8's met2 running to both edges is caught as a short with its neighbour."""
+    probec_p_8's met2/via stack sticking out past its edges is VGND/VPWR (traced through the via to
+    the labelled met1 rail), so a neighbour's rail stack merges with it: no abutment error; its
+    power pins have no met1 rail, which grid reports."""
     out = tmp_path / "hd"
     rc = run_audit([TLEF, HD / "lef/sky130_fd_sc_hd.lef"], HD / "gds/sky130_fd_sc_hd.gds", out,
                    "--cells", "sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__tapvpwrvgnd_1,sky130_fd_sc_hd__probec_p_8")
@@ -207,5 +209,6 @@ def test_hd_cells(tmp_path):
     for check in ("abutment", "wells", "grid", "pin_access", "pclk_rails"):
         assert errors(out, check, "sky130_fd_sc_hd__tapvpwrvgnd_1") == [], check
     assert ("sky130_fd_sc_hd__tapvpwrvgnd_1", "pin.label") in errors(out, "lef_vs_gds")
-    assert ("sky130_fd_sc_hd__probec_p_8", "abut.short") in errors(out, "abutment")
+    assert errors(out, "abutment") == []
+    assert ("sky130_fd_sc_hd__probec_p_8", "rails.position") in errors(out, "grid")
     assert load(out, "pin_access")["cells"]["sky130_fd_sc_hd__inv_1"]["metrics"] == {"A": 0, "Y": 0}

@@ -25,6 +25,7 @@ CONDUCTORS = ("li1", "met1", "met2")
 # one step up the stack: layer -> (cut, upper layer); used to name unlabelled shapes
 UPWARD = {"diff": ("licon1", "li1"), "tap": ("licon1", "li1"), "poly": ("licon1", "li1"),
           "li1": ("mcon", "met1"), "met1": ("via", "met2")}
+DOWNWARD = {"met2": ("via", "met1"), "met1": ("mcon", "li1")}
 
 
 def um(v_nm: int | float) -> float:
@@ -83,24 +84,29 @@ class Cell:
                 r.insert(box)
         return r.merged()
 
-    def net_of(self, layer: str, poly: kdb.Polygon, _depth: int = 0) -> str | None:
+    def net_of(self, layer: str, poly: kdb.Polygon, _depth: int = 0, _dir: str = "up") -> str | None:
         """Net name of a merged GDS polygon: a label inside it on the same layer, else the net of
-        the shape it connects to one layer up through a cut (li1 strap -> mcon -> met1 rail)."""
+        what it connects to through a cut: first upwards (li1 strap -> mcon -> met1 rail), then
+        downwards (met2 strap -> via -> met1 rail)."""
         for lay, text, x, y in self.labels:
             if lay == layer and poly.inside(kdb.Point(x, y)):
                 return text
-        up = UPWARD.get(layer)
-        if up is None or _depth > 3:
+        if _depth > 3:
             return None
-        cut, upper = up
+        steps = [("up", UPWARD.get(layer))] if _dir == "up" else []
+        steps.append(("down", DOWNWARD.get(layer)))
         bb = poly.bbox()
-        for cpt in self._centres(cut):
-            if bb.contains(cpt) and poly.inside(cpt):
-                for upoly in self._polys(upper):
-                    if upoly.bbox().contains(cpt) and upoly.inside(cpt):
-                        net = self.net_of(upper, upoly, _depth + 1)
-                        if net:
-                            return net
+        for direction, step in steps:
+            if step is None:
+                continue
+            cut, other = step
+            for cpt in self._centres(cut):
+                if bb.contains(cpt) and poly.inside(cpt):
+                    for opoly in self._polys(other):
+                        if opoly.bbox().contains(cpt) and opoly.inside(cpt):
+                            net = self.net_of(other, opoly, _depth + 1, direction)
+                            if net:
+                                return net
         return None
 
     def _polys(self, layer: str) -> list:

@@ -1,6 +1,7 @@
 """Run the audit: load, run the six checks, write DIR/<check>.json, .lyrdb and summary.json."""
 from __future__ import annotations
 
+import multiprocessing
 import os
 import sys
 import time
@@ -24,6 +25,71 @@ def _progress(enabled: bool, i: int, n: int, label: str):
     if i == n:
         sys.stderr.write("\n")
     sys.stderr.flush()
+
+
+# Two groups of about equal cost on sky130_fd_sc_hd (abutment ~ all the others together)
+GROUPS = (("abutment",), ("pin_access", "grid", "wells", "lef_vs_gds", "pclk_rails"))
+
+
+def _cores() -> int:
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def _run_group(ctx, names, conn):
+    try:
+        res = {}
+        for name in names:
+            t = time.perf_counter()
+            res[name] = (CHECKS[name].run(ctx), round(time.perf_counter() - t, 3))
+        conn.send(("ok", res))
+    except BaseException as exc:  # reported by the parent
+        conn.send(("error", f"{type(exc).__name__}: {exc}"))
+    finally:
+        conn.close()
+
+
+def _run_checks(ctx, names, progress):
+    """Run the checks; on 2+ cores in two forked workers (the library is shared copy-on-write)."""
+    reports, times = {}, {}
+    groups = [[n for n in g if n in names] for g in GROUPS]
+    groups = [g for g in groups if g] + [[n for n in names if not any(n in g for g in GROUPS)]]
+    groups = [g for g in groups if g]
+    if _cores() < 2 or len(groups) < 2 or os.environ.get("CELLAUDIT_SERIAL"):
+        for i, name in enumerate(names):
+            _progress(progress, i, len(names), name)
+            t = time.perf_counter()
+            reports[name] = CHECKS[name].run(ctx)
+            times[name] = round(time.perf_counter() - t, 3)
+        return reports, times
+    mp = multiprocessing.get_context("fork")
+    procs = []
+    for g in groups:
+        parent, child = mp.Pipe(duplex=False)
+        pr = mp.Process(target=_run_group, args=(ctx, g, child), daemon=True)
+        pr.start()
+        child.close()
+        procs.append((pr, parent, g))
+    done = 0
+    _progress(progress, 0, len(names), "running")
+    for pr, conn, g in procs:
+        try:
+            status, res = conn.recv()
+        except EOFError:
+            status, res = "error", f"worker for {', '.join(g)} died (exit {pr.exitcode})"
+        pr.join()
+        if status != "ok":
+            for other, _, _ in procs:
+                if other.is_alive():
+                    other.kill()
+            raise RuntimeError(f"audit check {', '.join(g)} failed: {res}")
+        for name, (rep, sec) in res.items():
+            reports[name], times[name] = rep, sec
+            done += 1
+            _progress(progress, done, len(names), name) if done < len(names) else None
+    return {n: reports[n] for n in names}, times
 
 
 def _clear(out: Path):
@@ -50,12 +116,7 @@ def audit(lefs, gds, out, rules=None, site=None, cells=None, progress=None, chec
               "site": lib.site, "cells": cells}
     ctx = Ctx(tech=tech, lib=lib, inputs=inputs)
     names = list(checks or CHECKS)
-    reports, times = {}, {}
-    for i, name in enumerate(names):
-        _progress(progress, i, len(names), name)
-        t = time.perf_counter()
-        reports[name] = CHECKS[name].run(ctx)
-        times[name] = round(time.perf_counter() - t, 3)
+    reports, times = _run_checks(ctx, names, progress)
     _progress(progress, len(names), len(names), "done")
     # all checks ran: now write, summary last
     summary = {"complete": True, "inputs": inputs, "site": lib.site,
