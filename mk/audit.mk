@@ -7,14 +7,17 @@
 AUDIT_HD_DIR   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 AUDIT_TLEF     := $(AUDIT_HD_DIR)/techlef/sky130_fd_sc_hd__nom.tlef
 AUDIT_CORES    ?= 0,1
+AUDIT_ALSO_CORES ?=          # e.g. 4,5: also time on two other cores (when 0,1 are busy)
 AUDIT_TASKSET  := $(shell command -v taskset >/dev/null 2>&1 && echo taskset -c $(AUDIT_CORES))
 
 audit-hd: venv
 	@test -n "$(PDK_ROOT)" || { echo "audit-hd: PDK_ROOT is not set" >&2; exit 2; }
 	$(PY) -m cellaudit.checks.hd_report --pdk-root "$(PDK_ROOT)" --out $(BUILD)/audit_hd \
-	  --report reports/audit_sky130_fd_sc_hd.md --taskset "$(AUDIT_TASKSET)"
+	  --report reports/audit_sky130_fd_sc_hd.md --taskset "$(AUDIT_TASKSET)" \
+	  $(if $(AUDIT_ALSO_CORES),--also-taskset "taskset -c $(AUDIT_ALSO_CORES)")
 
-audit: cells
+audit: venv
 	@test -n "$(PDK_ROOT)" || { echo "audit: PDK_ROOT is not set" >&2; exit 2; }
+	@test -f $(BUILD)/gds/splitclock_sc12t.gds || { echo "audit: $(BUILD)/gds/splitclock_sc12t.gds missing: run make cells" >&2; exit 2; }
 	$(PY) -m cellaudit.checks.cli_audit audit --lef $(AUDIT_TLEF) --lef lib/splitclock_sc12t.lef \
 	  --gds $(BUILD)/gds/splitclock_sc12t.gds --out $(BUILD)/audit

@@ -60,6 +60,8 @@ def main(argv=None) -> int:
     ap.add_argument("--report", required=True)
     ap.add_argument("--taskset", default="", help="prefix, e.g. 'taskset -c 0,1'")
     ap.add_argument("--rules", default=None)
+    ap.add_argument("--also-taskset", default="",
+                    help="time one more run with this prefix (e.g. two idle cores) for comparison")
     args = ap.parse_args(argv)
     tlef, lef, gds = _hd_paths(args.pdk_root)
     cmd = shlex.split(args.taskset) + [sys.executable, "-m", "cellaudit.checks.cli_audit", "audit",
@@ -78,6 +80,16 @@ def main(argv=None) -> int:
     sys.stderr.write(proc.stderr)
     if proc.returncode not in (0, 1):
         return proc.returncode
+    extra = ""
+    if args.also_taskset:
+        import tempfile
+        with tempfile.TemporaryDirectory() as tmp:
+            cmd2 = shlex.split(args.also_taskset) + cmd[len(shlex.split(args.taskset)):]
+            cmd2[cmd2.index("--out") + 1] = tmp
+            t1 = time.perf_counter()
+            subprocess.run(cmd2, capture_output=True, text=True)
+            extra = (f" Same run with `{args.also_taskset}` (cores with no other pinned job): "
+                     f"**{time.perf_counter() - t1:.2f} s** wall.")
     out = Path(args.out)
     summary = json.loads((out / "summary.json").read_text())
     lines = ["# Audit of sky130_fd_sc_hd", "",
@@ -96,7 +108,7 @@ def main(argv=None) -> int:
              f"{summary['seconds']['load']:.2f} s; CPU time of all its processes {cpu:.2f} s; machine load "
              f"average {load_before:.1f} at start: other jobs pinned to the same cores inflate the wall "
              "time). Target: under 10 s on 2 cores. The checks run in two forked workers "
-             "(abutment | the other five) after odb reads the LEF while KLayout reads the GDS.",
+             "(abutment | the other five) after odb reads the LEF while KLayout reads the GDS." + extra,
              f"- Exit code {summary['exit_code']}: {summary['errors']} errors, {summary['warnings']} warnings.", "",
              "## Counts per check", "",
              "| check | cells | failed | errors | warnings | seconds |", "|---|---:|---:|---:|---:|---:|"]
