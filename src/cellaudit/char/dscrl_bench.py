@@ -175,44 +175,78 @@ def _one_and_zero(spec: GateSpec) -> tuple[tuple[bool, ...], tuple[bool, ...]]:
     return ones[0], zeros[0]
 
 
-def vdl_sweep(spec: GateSpec, work_dir: Path, vdls: Sequence[float], cls_pf: Sequence[float],
-              t: float, corner: str = "tt", system: str = "4phase", name: str | None = None
-              ) -> tuple[list[SweepPoint], float]:
-    """Every (VDL, CL) point is its own copy of the cell with its own PCL1 (one per VDL),
-    input drivers and loads, all in one transient. Returns the points and the run time."""
+def _sweep_deck(spec: GateSpec, vdls: Sequence[float], cls_pf: Sequence[float], t: float,
+                corner: str, system: str) -> tuple[str, float]:
+    """One deck, one cell copy; a .control loop alters VDL (a DC source scaling unit-amplitude
+    PCL and input waveforms through B sources) and CL, one transient per point, and echoes
+    `SWEEP <vdl> <cl> <x_high> <xn_high>`. Model load is paid once per deck."""
     one, zero = _one_and_zero(spec)
     seq = [one, zero, one, zero]
     off = clocks.sample_offset(system, 1)
-    sys_ = clocks.get_system(system)
     cycles = len(seq) + off
     lines = _header(spec, corner, f"VDL sweep T={t:g}")
-    lines += [l for l in clocks.source_lines(system, t, VDH, 0.0, cycles) if l.startswith("Vpch1 ")]
-    meas = []
-    # plateau windows of the last X=1 cycle and the last X=0 cycle (steady state)
-    w1 = clocks.evaluation_window(system, 1, t, 2 + off)
-    w0 = clocks.evaluation_window(system, 1, t, 3 + off)
-    for i, vdl in enumerate(vdls):
-        pcl = [l for l in clocks.source_lines(system, t, VDH, vdl, cycles, suffix=f"_v{i}")
-               if l.lower().startswith("vpcl1")][0]
-        lines.append(pcl)
-        src, innodes = _input_sources(spec, system, t, vdl, seq, suffix=f"_v{i}")
-        lines += src
-        for j, cl in enumerate(cls_pf):
-            tag = f"v{i}c{j}"
-            nodes = dict(innodes, X=f"x_{tag}", X_N=f"xn_{tag}", PCH="pch1", PCL=f"pcl1_v{i}",
-                         VPWR="vpwr", VGND="0", VPB="vpwr", VNB="0")
-            lines += [instance(spec, tag, nodes), f"Cx_{tag} x_{tag} 0 {cl:g}p",
-                      f"Cxn_{tag} xn_{tag} 0 {cl:g}p",
-                      f".measure tran xh_{tag} max v(x_{tag}) from={w1[1]:.6g} to={w1[2]:.6g}",
-                      f".measure tran xnh_{tag} max v(xn_{tag}) from={w0[1]:.6g} to={w0[2]:.6g}"]
-            meas += [f"xh_{tag}", f"xnh_{tag}"]
-    stop = w0[3]
-    lines += [f".tran {t / 200:.4g} {stop:.6g}", ".end"]
-    res = ngspice.run("\n".join(lines) + "\n", work_dir, name or f"vdl_sweep_{corner}_T{t * 1e9:g}ns",
-                      cell=spec.cell, required=meas, timeout=900)
-    pts = [SweepPoint(vdl, cl, res.measures[f"xh_v{i}c{j}"], res.measures[f"xnh_v{i}c{j}"])
-           for i, vdl in enumerate(vdls) for j, cl in enumerate(cls_pf)]
-    return pts, res.seconds
+    for l in clocks.source_lines(system, t, VDH, 1.0, cycles):
+        if l.startswith("Vpch1 "):
+            lines.append(l)
+        elif l.startswith("Vpcl1 "):
+            lines += ["Vupcl1 u_pcl1 " + l.split(" ", 2)[2], "Bpcl1 pcl1 0 V=v(vdl)*v(u_pcl1)"]
+    src, innodes = _input_sources(spec, system, t, 1.0, seq)
+    for l in src:
+        name, net, rest = l.split(" ", 2)
+        lines += [f"Vu{net} u_{net} {rest}", f"B{net} {net} 0 V=v(vdl)*v(u_{net})"]
+    lines.append(f"Vvdl vdl 0 {vdls[0]:g}")
+    nodes = dict(innodes, X="x", X_N="xn", PCH="pch1", PCL="pcl1", VPWR="vpwr", VGND="0",
+                 VPB="vpwr", VNB="0")
+    lines += [instance(spec, "dut", nodes), f"Cx x 0 {cls_pf[0]:g}p", f"Cxn xn 0 {cls_pf[0]:g}p"]
+    w1 = clocks.evaluation_window(system, 1, t, 2 + off)   # last X=1 cycle (steady state)
+    w0 = clocks.evaluation_window(system, 1, t, 3 + off)   # last X=0 cycle
+    lines += [".control", "set noaskquit",
+              "foreach v " + " ".join(f"{v:g}" for v in vdls),
+              "alter vvdl dc = $v",
+              "foreach c " + " ".join(f"{c:g}p" for c in cls_pf),
+              "alter cx = $c", "alter cxn = $c",
+              f"tran {t / 200:.4g} {w0[3]:.6g}",
+              f"meas tran xh max v(x) from={w1[1]:.6g} to={w1[2]:.6g}",
+              f"meas tran xnh max v(xn) from={w0[1]:.6g} to={w0[2]:.6g}",
+              "echo SWEEP $v $c $&xh $&xnh",
+              "destroy all", "end", "end", ".endc", ".end"]
+    return "\n".join(lines) + "\n", w0[3]
+
+
+def vdl_sweep(spec: GateSpec, work_dir: Path, vdls: Sequence[float], cls_pf: Sequence[float],
+              t: float, corner: str = "tt", system: str = "4phase", jobs: int = 4,
+              name: str | None = None) -> tuple[list[SweepPoint], float]:
+    """All (VDL, CL) points, one transient each inside .control loops; the VDL list is split
+    over `jobs` ngspice runs in parallel. Returns the points and the wall time."""
+    import time
+    from concurrent.futures import ThreadPoolExecutor
+    name = name or f"vdl_sweep_{spec.cell}_{corner}_T{t * 1e9:g}ns"
+    jobs = max(1, min(jobs, len(vdls)))
+    chunks = [list(vdls[i::jobs]) for i in range(jobs)]
+
+    def one(k):
+        deck, _ = _sweep_deck(spec, chunks[k], cls_pf, t, corner, system)
+        res = ngspice.run(deck, work_dir, f"{name}_{k}", cell=spec.cell, timeout=1800)
+        got = {}
+        for m in re.finditer(r"^SWEEP\s+(\S+)\s+(\S+)p\s+(\S+)\s+(\S+)\s*$", res.stdout, re.M):
+            try:
+                got[(round(float(m.group(1)), 6), round(float(m.group(2)), 6))] = (
+                    float(m.group(3)), float(m.group(4)))
+            except ValueError:
+                raise CellAuditError(f"{spec.cell}: ngspice: sweep measure failed at VDL={m.group(1)} "
+                                     f"CL={m.group(2)}p (log: {res.log_path})") from None
+        want = [(round(v, 6), round(c, 6)) for v in chunks[k] for c in cls_pf]
+        if any(w not in got for w in want):
+            raise CellAuditError(f"{spec.cell}: ngspice: sweep results missing (log: {res.log_path})")
+        return got
+
+    t0 = time.monotonic()
+    with ThreadPoolExecutor(jobs) as ex:
+        parts = list(ex.map(one, range(jobs)))
+    secs = time.monotonic() - t0
+    got = {k: v for part in parts for k, v in part.items()}
+    pts = [SweepPoint(v, c, *got[(round(v, 6), round(c, 6))]) for v in vdls for c in cls_pf]
+    return pts, secs
 
 
 def choose_vdl(points: Sequence[SweepPoint], vtn: dict[float, float], vdh: float = VDH,
