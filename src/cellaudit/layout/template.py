@@ -30,8 +30,9 @@ def frame(cv: Canvas, sites: int, implants: str | None = "logic", pclk: bool = F
     ov = tpl["nwell"]["overhang"]
     edge = tpl["nwell"]["edge"]
     cv.rect("nwell", -ov, edge, w + ov, h + ov, "VPB")
-    cv.label("nwell", "VPB", w / 2, (edge + h) / 2)
-    cv.label("pwell", "VNB", w / 2, edge / 2)
+    if implants != "tap":  # a tap's wells are VPWR and VGND themselves: no body pins
+        cv.label("nwell", "VPB", w / 2, (edge + h) / 2)
+        cv.label("pwell", "VNB", w / 2, edge / 2)
     # Logic implants overhang the rail edges by nsd.2/2, so they overlap the same implant of the
     # flipped row beyond and never meet it only at a corner; taps carry the opposite implants,
     # held nsd.2 off the n-well edge and nsd.2/2 off the rail edges, clear of every overhang.

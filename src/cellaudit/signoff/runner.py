@@ -13,6 +13,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from .. import library
 from .. import tech as techmod
 from ..errors import CellAuditError
 from ..tools import klayout, magic, netgen
@@ -138,10 +139,12 @@ def run_signoff(build_dir: Path | str, jobs: int = 1, cells: str | None = None,
         fut_array = pool.submit(signoff_array, [str(f) for f in files], str(out_dir),
                                 timeout or TIMEOUTS["array"])
         futs = {}
+        known = {} if schematic_dir else {c.full_name: c.schematic for c in library.discover()}
         for f in files:
             short = f.stem.split("__", 1)[1]
-            futs[f.stem] = pool.submit(signoff_cell, str(f), str(out_dir),
-                                       str(sch_dir / short / f"{short}.spice"), timeout or TIMEOUTS["cell"])
+            sch = known.get(f.stem, sch_dir / short / f"{short}.spice")
+            futs[f.stem] = pool.submit(signoff_cell, str(f), str(out_dir), str(sch),
+                                       timeout or TIMEOUTS["cell"])
         for name, fut in futs.items():
             results[name] = _collect(fut, name)
         array = _collect(fut_array, "array")

@@ -66,5 +66,48 @@ def lvs(layout_spice: Path | str, layout_cell: str, schematic_spice: Path | str,
              cwd=work_dir, log_path=log, timeout=timeout, cell=layout_cell)
     if not report.exists():
         raise CellAuditError(f"{layout_cell}: {TOOL}: no LVS report written (log: {log})")
-    result, final = parse_report(report.read_text(errors="replace"))
+    text = report.read_text(errors="replace")
+    result, final = parse_report(text)
+    if result != "match" and "has no elements" in final:
+        # netgen skips a circuit with no devices (tap, fill): compare what is left to compare,
+        # the devices (none on both sides) and the port names, and say that is what was done.
+        result, final = compare_empty(layout_spice, layout_cell, schematic_spice, schematic_cell)
+        with open(report, "a") as fh:
+            fh.write(f"\ncellaudit device-less comparison: {result}: {final}\n")
     return LvsResult(layout_cell, result, str(report), str(log), "" if result == "match" else final)
+
+
+def subckt_body(path: Path, name: str) -> tuple[list[str], list[str]]:
+    """(ports, device lines) of `.subckt name` in a SPICE file (continuation lines joined)."""
+    lines, cur = [], ""
+    for raw in Path(path).read_text(errors="replace").splitlines():
+        if raw.startswith("+"):
+            cur += " " + raw[1:]
+            continue
+        if cur:
+            lines.append(cur)
+        cur = raw
+    lines.append(cur)
+    ports, devices, inside = [], [], False
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside, ports = True, [w for w in words[2:] if "=" not in w]
+        elif inside and words[0].lower() == ".ends":
+            break
+        elif inside and words[0][0].upper() in "XMRCDQ":
+            devices.append(line)
+    return ports, devices
+
+
+def compare_empty(layout_spice, layout_cell, schematic_spice, schematic_cell) -> tuple[str, str]:
+    lp, ld = subckt_body(layout_spice, layout_cell)
+    sp, sd = subckt_body(schematic_spice, schematic_cell)
+    if ld or sd:
+        return "mismatch", f"devices: layout {len(ld)}, schematic {len(sd)}"
+    if set(lp) != set(sp):
+        return "mismatch", (f"no devices; ports differ: layout only {sorted(set(lp) - set(sp))}, "
+                            f"schematic only {sorted(set(sp) - set(lp))}")
+    return "match", f"no devices on either side; ports equal ({' '.join(sp)})"
