@@ -23,6 +23,11 @@ def _area(args) -> int:
     return 0
 
 
+def _liberty(args) -> int:
+    from .char.liberty_run import run
+    return run(Path(args.build), args.jobs)
+
+
 def parser() -> argparse.ArgumentParser:
     ap = argparse.ArgumentParser(prog="cellaudit", description=__doc__)
     sub = ap.add_subparsers(dest="command", required=True)
@@ -34,6 +39,10 @@ def parser() -> argparse.ArgumentParser:
     a.add_argument("--lef", default="lib/splitclock_sc12t.lef")
     a.add_argument("--out", default="reports/area.md")
     a.set_defaults(func=_area)
+    lb = sub.add_parser("liberty", help="characterise static cells at three corners, write lib/*.lib")
+    lb.add_argument("--build", default="build")
+    lb.add_argument("--jobs", type=int, default=1)
+    lb.set_defaults(func=_liberty)
     for mod in PLUGINS:
         try:
             importlib.import_module(mod).register(sub)
