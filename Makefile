@@ -7,8 +7,8 @@ BUILD      := build
 JOBS       ?= $(shell nproc)
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all venv cells signoff test pytest area clean
-all: cells signoff area
+.PHONY: all venv cells signoff test pytest area liberty clean
+all: cells signoff audit area
 
 venv: $(VENV)/.stamp
 $(VENV)/.stamp: pyproject.toml
@@ -27,8 +27,13 @@ signoff: cells
 area: cells
 	$(PY) -m cellaudit.cli area --lef lib/splitclock_sc12t.lef --out reports/area.md
 
-# The tests: sign-off of every cell (fails on any DRC error or LVS mismatch), then pytest.
-test: signoff pytest
+# Characterise the static cells at three corners: rewrites the committed lib/*.lib.
+liberty: cells
+	$(PY) -m cellaudit.cli liberty --build $(BUILD) --jobs $(JOBS)
+
+# The tests: sign-off of every cell (fails on any DRC error or LVS mismatch), the audit of our
+# library (fails on any error finding), then pytest.
+test: signoff audit pytest
 
 pytest: cells
 	$(PY) -m pytest -q -p no:cacheprovider tests

@@ -16,7 +16,7 @@ audit-hd: venv
 	  --report reports/audit_sky130_fd_sc_hd.md --taskset "$(AUDIT_TASKSET)" \
 	  $(if $(AUDIT_ALSO_CORES),--also-taskset "taskset -c $(AUDIT_ALSO_CORES)")
 
-audit: venv
+audit: cells
 	@test -n "$(PDK_ROOT)" || { echo "audit: PDK_ROOT is not set" >&2; exit 2; }
 	@test -f $(BUILD)/gds/splitclock_sc12t.gds || { echo "audit: $(BUILD)/gds/splitclock_sc12t.gds missing: run make cells" >&2; exit 2; }
 	$(PY) -m cellaudit.checks.cli_audit audit --lef $(AUDIT_TLEF) --lef lib/splitclock_sc12t.lef \
