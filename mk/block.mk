@@ -1,0 +1,10 @@
+# Routed blocks (issue 7): plain OpenROAD flow in flow/, merged-GDS sign-off, power-clock check.
+# `make block` builds flow/allcells and flow/adder4 from source (the adder is reported as blocked
+# while its DSCRL cells are not in the LEF) into $(BUILD)/block, writes $(BUILD)/block/summary.json
+# and rewrites reports/blocks.md + reports/block_<name>.png.
+.PHONY: block
+BLOCKS ?= allcells adder4
+
+block: cells
+	@test -n "$(PDK_ROOT)" || { echo "block: PDK_ROOT is not set" >&2; exit 2; }
+	$(PY) -m cellaudit.block.run --build $(BUILD) --blocks $(BLOCKS) --report reports
