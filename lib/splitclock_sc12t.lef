@@ -350,6 +350,176 @@ MACRO splitclock_sc12t__decap_8
   END
 END splitclock_sc12t__decap_8
 
+MACRO splitclock_sc12t__dscrl_and2_1
+  CLASS CORE ;
+  FOREIGN splitclock_sc12t__dscrl_and2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.520 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE sc12t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.215 2.805 3.305 2.975 ;
+        RECT 2.300 2.805 2.630 2.975 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.375 2.465 1.005 2.635 ;
+        RECT 0.480 2.465 0.810 2.635 ;
+    END
+  END A_N
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.675 3.485 3.305 3.655 ;
+        RECT 2.730 3.485 3.060 3.655 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.835 1.445 1.925 1.615 ;
+        RECT 0.910 1.445 1.240 1.615 ;
+    END
+  END B_N
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.595 2.125 4.685 2.295 ;
+        RECT 4.440 0.765 4.610 0.935 ;
+        RECT 4.440 0.485 4.610 0.815 ;
+    END
+  END X
+  PIN X_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.675 1.445 3.765 1.615 ;
+        RECT 3.530 0.765 3.700 0.935 ;
+        RECT 3.530 0.485 3.700 0.815 ;
+    END
+  END X_N
+  PIN PCH
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER met2 ;
+        RECT 0.070 3.090 5.450 3.370 ;
+        RECT 1.610 3.100 1.930 3.360 ;
+    END
+  END PCH
+  PIN PCL
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER met2 ;
+        RECT 0.070 0.710 5.450 0.990 ;
+        RECT 3.910 0.720 4.230 0.980 ;
+    END
+  END PCL
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 5.520 4.320 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.520 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 5.520 4.080 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 5.520 2.040 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 5.520 0.085 ;
+      RECT 0.000 3.995 5.520 4.165 ;
+      RECT 0.345 0.430 0.515 1.100 ;
+      RECT 0.345 0.765 0.515 0.935 ;
+      RECT 0.345 1.785 4.370 1.955 ;
+      RECT 0.775 0.000 0.945 1.100 ;
+      RECT 1.230 0.485 1.400 0.815 ;
+      RECT 1.230 0.765 1.400 0.935 ;
+      RECT 1.230 3.485 1.425 3.655 ;
+      RECT 1.255 3.265 1.425 3.595 ;
+      RECT 1.390 2.465 1.720 2.635 ;
+      RECT 1.470 2.465 4.850 2.635 ;
+      RECT 1.685 0.000 1.855 0.815 ;
+      RECT 1.685 3.265 1.855 3.595 ;
+      RECT 1.685 3.485 1.855 3.655 ;
+      RECT 1.820 1.785 2.150 1.955 ;
+      RECT 2.115 3.265 2.285 3.595 ;
+      RECT 2.115 3.485 2.310 3.655 ;
+      RECT 2.140 0.485 2.310 0.815 ;
+      RECT 2.140 0.765 2.310 0.935 ;
+      RECT 2.595 0.430 2.765 1.100 ;
+      RECT 3.050 0.000 3.220 0.815 ;
+      RECT 3.210 1.785 3.540 1.955 ;
+      RECT 3.690 2.465 4.020 2.635 ;
+      RECT 3.985 0.435 4.155 1.445 ;
+      RECT 3.985 0.765 4.155 0.935 ;
+      RECT 4.120 1.785 4.450 1.955 ;
+      RECT 4.600 2.465 4.930 2.635 ;
+      RECT 4.895 0.000 5.065 0.815 ;
+    LAYER met1 ;
+      RECT 0.285 0.735 0.575 0.965 ;
+      RECT 0.315 1.725 0.545 2.015 ;
+      RECT 0.360 0.850 0.500 1.870 ;
+      RECT 1.170 0.735 1.460 0.965 ;
+      RECT 1.170 3.455 1.460 3.685 ;
+      RECT 1.200 1.725 1.430 2.015 ;
+      RECT 1.245 0.850 1.385 3.570 ;
+      RECT 1.625 3.230 1.915 3.570 ;
+      RECT 1.625 3.455 1.915 3.685 ;
+      RECT 1.640 3.070 1.900 3.390 ;
+      RECT 2.080 0.735 2.370 0.965 ;
+      RECT 2.080 3.455 2.370 3.685 ;
+      RECT 2.110 2.405 2.340 2.695 ;
+      RECT 2.155 0.850 2.295 3.570 ;
+      RECT 3.470 0.735 3.760 0.965 ;
+      RECT 3.500 1.385 3.730 1.675 ;
+      RECT 3.545 0.850 3.685 1.530 ;
+      RECT 3.925 0.735 4.215 0.965 ;
+      RECT 3.940 0.690 4.200 1.010 ;
+      RECT 4.380 0.735 4.670 0.965 ;
+      RECT 4.410 2.065 4.640 2.355 ;
+      RECT 4.455 0.850 4.595 2.210 ;
+  END
+END splitclock_sc12t__dscrl_and2_1
+
 MACRO splitclock_sc12t__dscrl_buf_1
   CLASS CORE ;
   FOREIGN splitclock_sc12t__dscrl_buf_1 ;

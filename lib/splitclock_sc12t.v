@@ -59,6 +59,26 @@ module splitclock_sc12t__decap_8 (
 );
 endmodule
 
+module splitclock_sc12t__dscrl_and2_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    input A_N,
+    input B,
+    input B_N,
+    output X,
+    output X_N,
+    input PCH,
+    input PCL
+);
+    assign X = A & B;
+    assign X_N = ~(A & B);
+endmodule
+
 module splitclock_sc12t__dscrl_buf_1 (
 `ifdef USE_POWER_PINS
     inout VPWR,

@@ -82,7 +82,8 @@ class LaygoTech:
         }
         self.templates = {
             "mos_stack": self._template("mos_stack", self._draw_stack),
-            "pcont": self._template("pcont", lambda cv, p: stick.poly_contact(cv, p.get("net"), 0, 0)),
+            "pcont": self._template("pcont", lambda cv, p: stick.poly_contact(cv, p.get("net"), 0, 0,
+                                                                          p.get("li", "y"))),
             "mcon": self._template("mcon", lambda cv, p: stick.mcon_pad(cv, p.get("net"), 0, 0,
                                                                        p.get("wide", "x"))),
             "via": self._template("via", lambda cv, p: stick.via_pad(cv, p.get("net"), 0, 0)),

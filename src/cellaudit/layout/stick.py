@@ -135,6 +135,9 @@ def generate(cv: Canvas, spec: dict) -> Canvas:
     if spec.get("generator") == "laygo2_dscrl":  # laygo2-drawn DSCRL cells (layout/dscrl.py)
         from .dscrl import generate as generate_laygo2
         return generate_laygo2(cv, spec)
+    if spec.get("generator") == "laygo2_dscrl_gate":  # DSCRL gate family (layout/dscrl_gate.py)
+        from .dscrl_gate import generate as generate_gate
+        return generate_gate(cv, spec)
     if spec.get("generator") not in (None, "stick"):
         raise CellAuditError(f"{cv.name}: unknown generator '{spec['generator']}'")
     has_diff = bool(spec.get("nmos") or spec.get("pmos"))
@@ -263,8 +266,10 @@ def mos_stack(cv: Canvas, row: str, cxs: list[float], gxs: list[float], widths: 
     return out
 
 
-def poly_contact(cv: Canvas, net: str, px: float, py: float) -> None:
-    """A gate contact: licon on a poly pad with npc, and the li1 landing (as Stick.poly draws it)."""
+def poly_contact(cv: Canvas, net: str, px: float, py: float, li_wide: str = "y") -> None:
+    """A gate contact: licon on a poly pad with npc, and the li1 landing (as Stick.poly draws it).
+    li_wide: the direction of the landing's li.5 enclosure ('y' as Stick.poly; 'x' for a landing
+    as tall as an li1 track wire, so wires on the neighbouring tracks keep li.3)."""
     t = cv.tech
     lic = t.rule("licon.1")
     pad_x, pad_y = lic / 2 + t.rule("licon.8"), lic / 2 + t.rule("licon.8a")
@@ -273,7 +278,10 @@ def poly_contact(cv: Canvas, net: str, px: float, py: float) -> None:
     cv.rect("poly", px - pad_x, py - pad_y, px + pad_x, py + pad_y, net)
     cv.rect("npc", px - npc, py - npc, px + npc, py + npc)
     li_half, li_y = t.rule("li.1") / 2, lic / 2 + t.rule("li.5")
-    cv.rect("li1", px - li_half, py - li_y, px + li_half, py + li_y, net)
+    if li_wide == "x":
+        cv.rect("li1", px - li_y, py - li_half, px + li_y, py + li_half, net)
+    else:
+        cv.rect("li1", px - li_half, py - li_y, px + li_half, py + li_y, net)
 
 
 def mcon_pad(cv: Canvas, net: str, x: float, y: float, wide: str = "x") -> None:
