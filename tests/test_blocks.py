@@ -190,3 +190,67 @@ def test_allcells_signoff_and_damaged_copies(tmp_path):
     bad_sch.write_text(sch.replace(line, line.replace(" d0 d0_n ", " d0_n d0 ")))
     r = netgen.lvs(out / "lvs" / "allcells.lvs.spice", "allcells", bad_sch, "allcells", tmp_path / "lvs")
     assert r.result == "mismatch"
+
+
+# --- adder4: netlist and simulation on stand-in macros/models (tests/cases/block/adder_*) ---
+
+from cellaudit.block import adder  # noqa: E402
+
+
+@pytest.fixture()
+def adder_nl():
+    macros = lefmod.read(run.CELL_LEF)
+    macros.update(lefmod.read(CASES / "adder_cells.lef"))
+    return adder.adder4(macros)
+
+
+def test_adder_missing_cells_reported():
+    macros = {k: v for k, v in lefmod.read(run.CELL_LEF).items() if "xor2" not in k}
+    assert adder.XOR in adder.missing_cells(macros)
+    with pytest.raises(CellAuditError, match="not in the LEF"):
+        adder.adder4(macros)
+
+
+def test_adder_netlist_levels_alternate_phases(adder_nl):
+    from collections import Counter
+    cells = Counter(i.cell for i in adder_nl.insts)
+    assert cells[adder.XOR] == 8 and cells[adder.MAJ] == 4 and cells[adder.BUF] == 18
+    drivers = {}
+    for i in adder_nl.insts:
+        for p in ("X", "X_N"):
+            drivers[i.conns[p]] = i
+    for i in adder_nl.insts:   # every gate's inputs come from the other phase (or the inputs)
+        for p in ("A", "B", "C"):
+            src = drivers.get(i.conns.get(p))
+            if src is not None:
+                assert src.phase != i.phase, (src.name, i.name)
+    outs = {n: drivers[n] for n in ["s0", "s1", "s2", "s3", "cout"]}
+    assert {d.phase for d in outs.values()} == {adder.phase(adder.LEVELS)}
+
+
+def _sim(tmp_path, verilog, models_extra):
+    (tmp_path / "adder4.v").write_text(verilog)
+    models = tmp_path / "models.v"
+    models.write_text((ROOT / "lib" / "splitclock_sc12t.v").read_text() + models_extra)
+    return adder.simulate(tmp_path, models)
+
+
+def test_adder_simulation_all_512(tmp_path, adder_nl):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog not on PATH")
+    r = _sim(tmp_path, adder_nl.verilog(), (CASES / "adder_models.v").read_text())
+    assert r["sim_ok"] and r["sim_comb_checked"] == 512 and r["sim_clocked_checked"] == 512, r
+
+
+def test_adder_simulation_catches_wrong_function_and_misaligned_stage(tmp_path, adder_nl):
+    bad_models = (CASES / "adder_models.v").read_text().replace("assign X = A ^ B;", "assign X = A | B;")
+    (tmp_path / "f").mkdir()
+    r = _sim(tmp_path / "f", adder_nl.verilog(), bad_models)
+    assert not r["sim_ok"] and r["sim_comb_errors"] > 0
+    # one level-3 gate moved to phase 2: combinationally the same, but out of the pipeline
+    v = adder_nl.verilog()
+    line = next(l for l in v.splitlines() if " l3_xor2_" in l)
+    v = v.replace(line, line.replace(".PCH(PCH1), .PCL(PCL1)", ".PCH(PCH2), .PCL(PCL2)"))
+    (tmp_path / "p").mkdir()
+    r = _sim(tmp_path / "p", v, (CASES / "adder_models.v").read_text())
+    assert r["sim_comb_errors"] == 0 and r["sim_clocked_errors"] > 0

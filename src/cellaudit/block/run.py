@@ -185,6 +185,10 @@ def write_report(summaries: list[dict], reports: Path, build: Path, blocked: dic
         lines.append("")
         lines.append("Cells: " + ", ".join(f"{k} {v}" for k, v in s["cells"].items()) + ".")
         lines.append(f"Tap distance {s['tap_distance_um']} um (tapcell -distance, from LU.2/LU.3).")
+        if "sim_ok" in s:
+            lines.append(f"Icarus, all 512 input combinations: library models {s['sim_comb_errors']} errors "
+                         f"of {s['sim_comb_checked']}, clocked models {s['sim_clocked_errors']} errors of "
+                         f"{s['sim_clocked_checked']} (flow/adder4/README.md).")
         if s.get("notes"):
             lines.append("")
             lines += s["notes"]
