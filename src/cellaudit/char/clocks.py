@@ -186,3 +186,31 @@ def table(system: ClockSystem | str) -> str:
             rows.append(f"{kind}{k + 1}   " + " ".join(f"{sym[trapezoid_level(tr, n, p)]:>2}"
                                                       for p in range(1, n + 1)))
     return "\n".join(rows)
+
+
+def validate(system: ClockSystem | str) -> list[str]:
+    """Timing rules a DSCRL clock system must keep (empty list = good):
+      1. each PCLk pulse (ramp up, plateau, ramp down) lies inside PCHk's high plateau
+         (N3/N4 gates at VDH while they pass PCL);
+      2. the previous phase's PCL plateau is PCHk's rising part (inputs valid on evaluation);
+      3. PCHk is low for at least one part (the cell resets between evaluations);
+      4. PCHk is not still high when its inputs next rise ... i.e. the previous PCL's ramp up
+         falls in a part where PCHk is low (otherwise new data would disturb a held result)."""
+    sys_ = get_system(system) if isinstance(system, str) else system
+    n = sys_.n_parts
+    errs = []
+    for k in range(1, sys_.n_phases + 1):
+        pch, pcl = sys_.pch[k - 1], sys_.pcl[k - 1]
+        prev = sys_.pcl[sys_.prev_phase(k) - 1]
+        for part in range(1, n + 1):
+            if trapezoid_level(pcl, n, part) != "low" and trapezoid_level(pch, n, part) != "high":
+                errs.append(f"{sys_.name}: PCL{k} is not low in t{part} while PCH{k} is not high")
+        plateau = [p for p in range(1, n + 1) if trapezoid_level(prev, n, p) == "high"]
+        if plateau != [pch.up]:
+            errs.append(f"{sys_.name}: previous PCL plateau {plateau} is not PCH{k}'s rising part t{pch.up}")
+        if not any(trapezoid_level(pch, n, p) == "low" for p in range(1, n + 1)):
+            errs.append(f"{sys_.name}: PCH{k} is never low")
+        rise = [p for p in range(1, n + 1) if trapezoid_level(prev, n, p) == "up"]
+        if any(trapezoid_level(pch, n, p) != "low" for p in rise):
+            errs.append(f"{sys_.name}: inputs of phase {k} rise (t{rise}) while PCH{k} is not low")
+    return errs

@@ -83,12 +83,12 @@ def instance(spec: GateSpec, name: str, nodes: dict[str, str]) -> str:
     return f"X{name} " + " ".join(up[p.upper()] for p in spec.ports) + f" {spec.subckt}"
 
 
-def _header(spec: GateSpec, corner: str, title: str) -> list[str]:
+def _header(spec: GateSpec, corner: str, title: str, reltol: float = 1e-3) -> list[str]:
     return [f"* {title}: {spec.subckt} from {spec.netlist.name}, corner {corner}",
             ngspice.model_line(corner, spec.cell),
             f".include {spec.netlist.resolve()}",
             f".temp {TEMPS[corner]:g}",
-            f".option method=gear reltol=1e-4",
+            f".option method=gear reltol={reltol:g}",
             f"Vvpwr vpwr 0 {VPWR}"]
 
 
@@ -251,8 +251,9 @@ def vdl_sweep(spec: GateSpec, work_dir: Path, vdls: Sequence[float], cls_pf: Seq
 
 def choose_vdl(points: Sequence[SweepPoint], vtn: dict[float, float], vdh: float = VDH,
                frac: float = TRACK_FRAC) -> float | None:
-    """Highest VDL whose every CL point reaches frac*VDL, among VDLs with VDH > VDL + Vtn(VDL)
-    and every lower VDL also passing (a contiguous passing range from the bottom)."""
+    """Highest VDL whose every CL point reaches frac*VDL and with VDH > VDL + Vtn(VDL), taken
+    from the first contiguous run of passing VDLs counted from the lowest passing one (VDL that
+    is too low fails too: the inputs, which swing to VDL, must turn N1/N2 on)."""
     by_vdl: dict[float, list[SweepPoint]] = {}
     for p in points:
         by_vdl.setdefault(p.vdl, []).append(p)
@@ -262,9 +263,10 @@ def choose_vdl(points: Sequence[SweepPoint], vtn: dict[float, float], vdh: float
         vt = vtn.get(vdl)
         if vt is not None and not vdh > vdl + vt:
             ok = False
-        if not ok:
+        if ok:
+            best = vdl
+        elif best is not None:
             break
-        best = vdl
     return best
 
 

@@ -24,7 +24,7 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
 # Messages after which the numbers cannot be trusted.
 _FATAL = re.compile(
-    r"(^\s*Error[: ]|singular matrix|Timestep too small|simulation\(s\) aborted|"
+    r"(^[ \t]*Error[: ]|singular matrix|Timestep too small|simulation\(s\) aborted|"
     r"could not find a valid modelname|Unknown model type|unknown subckt|no such vector|"
     r"measure .*failed|doAnalyses: )", re.I | re.M)
 
@@ -65,9 +65,9 @@ def run(deck: str, work_dir: Path | str, name: str, *, cell: str = "-",
     out = proc.stdout
     for m in _FATAL.finditer(out):
         text = m.group(0)
-        if allow_failed_measures and re.search(r"measure .*failed", text, re.I):
-            continue
         line = out[m.start():].splitlines()[0].strip()
+        if allow_failed_measures and re.search(r"^(Error: measure |\.?measure .*failed)", line, re.I):
+            continue
         raise CellAuditError(f"{cell}: {TOOL}: {line[:120]} (log: {log_path})")
     measures = {k.lower(): float(v) for k, v in _MEAS.findall(out)}
     missing = [r for r in required if r.lower() not in measures]

@@ -1,0 +1,297 @@
+"""`make dscrl-sim` and `make bench-sim`: the DSCRL buffer's VDL sweep, function tests and
+energy on a netlist (the schematic by default; the RC-extracted netlist later, same ports).
+
+    python -m cellaudit.char.dscrl_sim run   --out build/sim --reports reports [--netlist-dir cells]
+    python -m cellaudit.char.dscrl_sim bench --out build/sim/bench
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ..errors import CellAuditError
+from ..tools import ngspice
+from . import clocks
+from . import dscrl_bench as b
+
+ROOT = Path(__file__).resolve().parents[3]
+CELLS = {
+    "std": ("dscrl_buf/dscrl_buf.spice", "splitclock_sc12t__dscrl_buf_1"),
+    "lvt": ("dscrl_buf_lvt/dscrl_buf_lvt.spice", "splitclock_sc12t__dscrl_buf_lvt_1"),
+}
+DAMAGED = ("tests/cases/sim/dscrl_buf_cutB.spice", "splitclock_sc12t__dscrl_buf_1")
+VDL_GRID = [round(0.60 + 0.05 * k, 2) for k in range(13)]     # 0.60 .. 1.20 V
+T_VALUES = (30e-9, 4e-9)
+T_CHOOSE = 30e-9       # VDL criterion over the full CL range 0.01-0.95 pF at this T ...
+CL_FAST_MAX = 0.1      # ... and at the other T up to this CL (the function/energy load)
+CL_ENERGY = 0.1
+# Paper Table 1 (0.6 um HSPICE, 4-phase, CL = 0.1 pF), comparison only: (E_PCH, E_PCL) pJ/cycle
+PAPER_T1 = {30e-9: (0.03087, 0.00642), 4e-9: (0.09725, 0.0444)}
+
+
+def buf_spec(variant: str, netlist_dir: Path) -> b.GateSpec:
+    rel, sub = CELLS[variant]
+    return b.GateSpec(netlist_dir / rel, sub, ["A"], lambda a: a)
+
+
+def rel(p: Path) -> str:
+    try:
+        return str(Path(p).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(p)
+
+
+def run_all(out: Path, reports: Path, netlist_dir: Path, jobs: int) -> int:
+    t_start = time.monotonic()
+    out.mkdir(parents=True, exist_ok=True)
+    reports.mkdir(parents=True, exist_ok=True)
+    specs = {v: buf_spec(v, netlist_dir) for v in CELLS}
+    std = specs["std"]
+
+    # 1. Vtn of N3/N4 with body effect at Vsb = each VDL of the grid
+    vtn = b.measure_vtn(out / "vtn", [0.0] + VDL_GRID, "tt", cell=std.cell)
+    # 2. VDL sweep at both T, over the paper's 20 CL values
+    sweeps, sweep_secs = {}, {}
+    for t in T_VALUES:
+        sweeps[t], sweep_secs[t] = b.vdl_sweep(std, out / "sweep", VDL_GRID, b.CL_PAPER, t, "tt", jobs=jobs)
+    # Criterion: every CL at T_CHOOSE, and at the faster T only up to CL_FAST_MAX
+    crit = list(sweeps[T_CHOOSE]) + [p for t in T_VALUES if t != T_CHOOSE for p in sweeps[t]
+                                     if p.cl_pf <= CL_FAST_MAX + 1e-9]
+    vdl = b.choose_vdl(crit, vtn)
+    if vdl is None:
+        raise CellAuditError(f"{std.cell}: no VDL of {VDL_GRID} passes the tracking criterion "
+                             f"(logs: {out / 'sweep'})")
+    chosen_per_t = {t: b.choose_vdl(sweeps[t], vtn) for t in T_VALUES}
+    passing = {t: [v for v in VDL_GRID if all(p.reach >= b.TRACK_FRAC for p in sweeps[t] if p.vdl == v)]
+               for t in T_VALUES}
+    lowest = {t: (min(passing[t]) if passing[t] else None) for t in T_VALUES}
+    cl_max = {t: {v: max([p.cl_pf for p in sweeps[t] if p.vdl == v and p.reach >= b.TRACK_FRAC],
+                         default=None) for v in VDL_GRID} for t in T_VALUES}
+    # 3. function tests (both variants, tt + ss, both T) and the damaged copy
+    jobs_list = [(v, c, t) for v in CELLS for c in ("tt", "ss") for t in T_VALUES]
+    dmg = b.GateSpec(ROOT / DAMAGED[0], DAMAGED[1], ["A"], lambda a: a)
+
+    def ft(arg):
+        v, c, t = arg
+        sp = dmg if v == "damaged" else specs[v]
+        return arg, b.function_test(sp, out / "func", vdl, t, 0.1, c, repeat=2,
+                                    name=f"func_{v}_{c}_T{t * 1e9:g}ns")
+    with ThreadPoolExecutor(jobs) as ex:
+        func = dict(ex.map(ft, jobs_list + [("damaged", "tt", 4e-9)]))
+    # 4. energy per cycle, both variants in one run per T
+    energy = {t: b.energy([specs["std"], specs["lvt"]], out / "energy", vdl, t, CL_ENERGY, "tt")
+              for t in T_VALUES}
+    total = time.monotonic() - t_start
+
+    # ---- write the CSVs, plot and report
+    with open(reports / "dscrl_vdl_sweep.csv", "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["T_ns", "VDL_V", "CL_pF", "X_high_V", "XN_high_V", "reach_frac", "vtn_at_vsb_VDL_V",
+                    "VDH_gt_VDL_plus_Vtn", "pass"])
+        for t in T_VALUES:
+            for p in sweeps[t]:
+                w.writerow([f"{t * 1e9:g}", f"{p.vdl:.2f}", f"{p.cl_pf:g}", f"{p.x_high:.4f}",
+                            f"{p.xn_high:.4f}", f"{p.reach:.4f}", f"{vtn[p.vdl]:.4f}",
+                            int(b.VDH > p.vdl + vtn[p.vdl]), int(p.reach >= b.TRACK_FRAC)])
+    with open(reports / "dscrl_energy.csv", "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["cell", "corner", "T_ns", "period_ns", "VDL_V", "CL_pF", "E_PCH_fJ", "E_PCL_fJ"])
+        for t in T_VALUES:
+            for e in energy[t]:
+                w.writerow([e.cell, e.corner, f"{t * 1e9:g}", f"{8 * t * 1e9:g}", f"{vdl:g}",
+                            f"{e.cl_pf:g}", f"{e.e_pch * 1e15:.3f}", f"{e.e_pcl * 1e15:.3f}"])
+    _plot(reports / "dscrl_vdl_sweep.png", sweeps, vtn, vdl)
+    _report(reports / "dscrl_buf_sim.md", netlist_dir, vtn, sweeps, sweep_secs, chosen_per_t, lowest,
+            vdl, func, energy, total, jobs, cl_max)
+    bad = [k for k, r in func.items() if (k[0] != "damaged") != r.passed]
+    for k, r in func.items():
+        print(f"  {'/'.join(map(str, k))}: {r.summary()}")
+    print(f"dscrl-sim: VDL = {vdl:g} V, {total:.0f} s; reports/dscrl_buf_sim.md written")
+    if bad:
+        print(f"dscrl-sim: FAIL: {bad}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _plot(path: Path, sweeps, vtn, vdl):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axes = plt.subplots(1, len(sweeps), figsize=(8, 3.2), sharey=True)
+    show = [0.01, 0.1, 0.5, 0.95]
+    for ax, (t, pts) in zip(axes, sweeps.items()):
+        for cl in show:
+            xs = [p.vdl for p in pts if abs(p.cl_pf - cl) < 1e-9]
+            ys = [p.reach * 100 for p in pts if abs(p.cl_pf - cl) < 1e-9]
+            ax.plot(xs, ys, marker=".", label=f"CL {cl:g} pF")
+        ax.axhline(b.TRACK_FRAC * 100, color="k", lw=0.8, ls="--")
+        lim = [v for v in sorted(vtn) if v > 0 and b.VDH > v + vtn[v]]
+        ax.axvline(max(lim), color="r", lw=0.8, ls=":", label="VDH = VDL+Vtn")
+        ax.axvline(vdl, color="g", lw=0.8, label=f"chosen {vdl:g} V")
+        ax.set_title(f"T = {t * 1e9:g} ns (period {8 * t * 1e9:g} ns), tt", fontsize=9)
+        ax.set_xlabel("VDL (V)")
+        ax.set_ylim(60, 102)
+        ax.grid(alpha=0.3)
+    axes[0].set_ylabel("output plateau max / VDL (%)")
+    axes[-1].legend(fontsize=7, loc="lower left")
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+
+
+def _report(path, netlist_dir, vtn, sweeps, sweep_secs, chosen_per_t, lowest, vdl, func, energy,
+            total, jobs, cl_max):
+    L = []
+    a = L.append
+    a("# DSCRL buffer: simulation (schematic netlist)\n")
+    a("Generated by `make dscrl-sim` (src/cellaudit/char/dscrl_sim.py); every figure below comes from "
+      "that run. Netlists: " + ", ".join(f"`{rel(netlist_dir / r)}`" for r, _ in CELLS.values()) +
+      ". ngspice-45, kit models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`; tt at 27 C, "
+      "ss at 100 C. VDH = VPWR = VPB = 1.8 V. The cell is a phase-1 cell of the asymmetric 4-phase "
+      "clock; its dual-rail inputs are PCL2-shaped pulses of amplitude VDL gated by the data "
+      "(as a phase-2 cell's outputs). Circuit and clock derivation: cells/dscrl_buf/README.md and "
+      "src/cellaudit/char/clocks.py.\n")
+    a("```\n" + clocks.table("4phase") + "\n```\n(/ ramp up, - high, \\ ramp down, _ low; each part T)\n")
+    a("## Vtn of N3/N4 with body effect\n")
+    a("sky130_fd_pr__nfet_01v8 W 1.0 / L 0.15 (the N3/N4 size), tt 27 C, body at 0 V, source at Vsb, "
+      "Vds = 50 mV; Vtn = Vgs at which Id = 100 nA x W/L (constant-current method), one DC sweep "
+      "of Vgs with every Vsb a separate device. The relevant Vsb is VDL: at the end of the PCL "
+      "plateau the source of the conducting pass device (the output) sits at VDL.\n")
+    a("| Vsb (V) | " + " | ".join(f"{v:g}" for v in sorted(vtn)) + " |")
+    a("|---|" + "---|" * len(vtn))
+    a("| Vtn (V) | " + " | ".join(f"{vtn[v]:.3f}" for v in sorted(vtn)) + " |")
+    a("| VDL+Vtn < 1.8 | " + " | ".join(("yes" if b.VDH > v + vtn[v] else "no") if v > 0 else "-"
+                                       for v in sorted(vtn)) + " |\n")
+    a("## VDL sweep\n")
+    a(f"Criterion: the output that should be 1 reaches >= {b.TRACK_FRAC * 100:g} % of VDL on the PCL "
+      f"plateau (max over t5 of a steady-state cycle; X and X_N both checked), and VDH > VDL + "
+      f"Vtn(Vsb = VDL). The chosen VDL is the highest grid value ({VDL_GRID[0]:g}-{VDL_GRID[-1]:g} V, "
+      f"0.05 V steps; first contiguous passing range) that meets it for every one of the paper's 20 CL "
+      f"values 0.01-0.95 pF at T = {T_CHOOSE * 1e9:g} ns, and at T = 4 ns for CL <= {CL_FAST_MAX:g} pF "
+      f"(the load of the function and energy runs). At T = 4 ns the 1.0 um N3/N4 cannot charge "
+      f"0.95 pF within one 4 ns plateau at any VDL: the table gives the largest CL tracked there "
+      f"(heavier loads are for the drive-2 cells of issue 5). Full table: `reports/dscrl_vdl_sweep.csv`; "
+      f"plot: `reports/dscrl_vdl_sweep.png`.\n")
+    a("| T (ns) | period (ns) | highest VDL tracking all CL (V) | lowest (V) | worst reach at chosen VDL | "
+      f"sweep wall time (s, {jobs} ngspice runs in parallel) |")
+    a("|---|---|---|---|---|---|")
+    for t in T_VALUES:
+        worst = min(p.reach for p in sweeps[t] if p.vdl == vdl)
+        fmt = lambda v: "none" if v is None else f"{v:g}"
+        a(f"| {t * 1e9:g} | {8 * t * 1e9:g} | {fmt(chosen_per_t[t])} | {fmt(lowest[t])} | "
+          f"{worst * 100:.1f} % | {sweep_secs[t]:.0f} |")
+    a("\nLargest CL (pF) at which the output still reaches 95 % of VDL:\n")
+    a("| VDL (V) | " + " | ".join(f"{v:g}" for v in VDL_GRID) + " |")
+    a("|---|" + "---|" * len(VDL_GRID))
+    for t in T_VALUES:
+        a(f"| T = {t * 1e9:g} ns | " + " | ".join("-" if cl_max[t][v] is None else f"{cl_max[t][v]:g}"
+                                                 for v in VDL_GRID) + " |")
+    a(f"\n**Chosen VDL = {vdl:g} V** (Vtn at Vsb = {vdl:g} V is {vtn[vdl]:.3f} V: VDL + Vtn = "
+      f"{vdl + vtn[vdl]:.3f} V < VDH = 1.8 V).\n")
+    a("Below the lowest passing VDL the inputs (which swing only to VDL, being a previous stage's "
+      "outputs) no longer turn the input pair N1/N2 on far enough to discharge the node left at "
+      "|Vtp| within one part T: dual-swing logic needs VDL well above the input devices' Vtn (about "
+      + f"{vtn[0.0]:.2f}" + " V at Vsb = 0; more margin at the shorter T) as well as below VDH - Vtn.\n")
+    a("![VDL sweep](dscrl_vdl_sweep.png)\n")
+    a("## Stated output swing (pass mark of every function test)\n")
+    a(f"An output that should be 1 reaches **>= {b.SWING_HIGH_FRAC * 100:g} % of VDL** on the PCL "
+      f"plateau; an output that should be 0 stays **<= {b.SWING_LOW_V * 1e3:g} mV** over the whole PCL "
+      f"pulse (ramp up, plateau, ramp down). The margin below the sweep's 95 % leaves room for the "
+      f"ss corner and the RC-extracted netlist.\n")
+    a("## Function tests\n")
+    a(f"VDL = {vdl:g} V, CL = 0.1 pF on X and X_N. Inputs: every ordered pair of consecutive "
+      "values (de Bruijn order, 0 0 1 1 0, repeated twice: 10 evaluation cycles), X = A and "
+      "X_N = not A checked every cycle. The damaged copy (`tests/cases/sim/dscrl_buf_cutB.spice`, "
+      "node B cut between P2/N1 and P1/N3/N6/N7/N8) must FAIL.\n")
+    a("| cell | corner | T (ns) | result | min high (% VDL) | max low (mV) | run (s) |")
+    a("|---|---|---|---|---|---|---|")
+    for (v, c, t), r in func.items():
+        hi = min(ch.value for ch in r.checks if ch.expect) / vdl * 100
+        lo = max(ch.value for ch in r.checks if not ch.expect) * 1e3
+        a(f"| {r.cell}{' (damaged: node B cut)' if v == 'damaged' else ''} | {c} | {t * 1e9:g} | "
+          f"{'PASS' if r.passed else 'FAIL'} | {hi:.1f} | {lo:.1f} | {r.seconds:.1f} |")
+    a("\n## Energy per cycle (tt, CL = 0.1 pF on each output)\n")
+    a("E = integral of -v*i of the cell's own PCH1 (PCL1) source over two steady-state periods, / 2 "
+      "(net energy: charge recovered into the source counts negative). The input alternates every "
+      "cycle (1, 0, 1, ...), so each cycle the node left at |Vtp| is discharged by the input pair. "
+      f"VDL = {vdl:g} V, VDH = 1.8 V.\n")
+    a("| cell | T (ns) | period (ns) | f (MHz) | E_PCH (fJ/cycle) | E_PCL (fJ/cycle) | paper 0.6 um 4-phase E_PCH / E_PCL (fJ) |")
+    a("|---|---|---|---|---|---|---|")
+    for t in T_VALUES:
+        for e in energy[t]:
+            pp = PAPER_T1[t]
+            a(f"| {e.cell} | {t * 1e9:g} | {8 * t * 1e9:g} | {1e-6 / (8 * t):.4g} | {e.e_pch * 1e15:.2f} | "
+              f"{e.e_pcl * 1e15:.2f} | {pp[0] * 1e3:.1f} / {pp[1] * 1e3:.2f} |")
+    a("\nThe paper's values (Table 1, 0.6 um HSPICE, its own supply levels; T = 30 ns column "
+      "labelled 4.1625 MHz, T = 4 ns column labelled 31.21875 MHz although 1/(8 x 4 ns) = 31.25 MHz) "
+      "are for comparison only, never a pass mark. In the paper's text the first term of Eq. (1) "
+      "(N3/N4 charging CL from PCL) is called E_PCH, but its table's E_PCL is the column that grows "
+      "with CL; we name each figure by the source it is measured on.\n")
+    a(f"Whole `make dscrl-sim` run: {total:.0f} s ({jobs} parallel ngspice runs).\n")
+    a("## Not covered here\n")
+    a("The RC-extracted netlist (issue 4's layout half): the same benches take it by path "
+      "(`--netlist-dir`), ports matched by name.")
+    path.write_text("\n".join(L) + "\n")
+
+
+def bench(out: Path, netlist_dir: Path) -> int:
+    """Print model-load time, one transient's time, and how the points-per-run options scale."""
+    spec = buf_spec("std", netlist_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    t = 4e-9
+    res = {}
+    for n in (1, 11):
+        _, secs = b.vdl_sweep(spec, out, [0.9], [0.1] * 1 if n == 1 else [0.1 + 0.05 * k for k in range(n)],
+                              t, jobs=1, name=f"loop{n}")
+        res[n] = secs
+    per_point = (res[11] - res[1]) / 10          # one transient + its measures
+    load = res[1] - per_point                    # model load, parse and set-up of one run
+    print(f"bench-sim: one DSCRL buffer transient (T = {t * 1e9:g} ns, 6 periods of 8T, schematic "
+          f"netlist, tt): {per_point:.2f} s")
+    print(f"bench-sim: a 1-point run takes {res[1]:.2f} s, an 11-point .control-loop run {res[11]:.2f} s: "
+          f"{load:.2f} s of each run is model load and set-up")
+    print(f"bench-sim: one ngspice run holds {int((60 - load) / max(per_point, 1e-3))} sweep points "
+          f"in 60 s ({int((600 - load) / max(per_point, 1e-3))} in the 600 s tool timeout)")
+    # the other way to batch: many cell copies in one transient (one big matrix)
+    for n in (1, 20):
+        deck_pts = [0.1] * n
+        lines = b._header(spec, "tt", "instances")
+        lines += [l for l in clocks.source_lines("4phase", t, b.VDH, 0.9, 6) if l[1:5] in ("pch1", "pcl1")]
+        src, innodes = b._input_sources(spec, "4phase", t, 0.9, [(True,), (False,)] * 3)
+        lines += src
+        for i in range(n):
+            nodes = dict(innodes, X=f"x{i}", X_N=f"xn{i}", PCH="pch1", PCL="pcl1", VPWR="vpwr",
+                         VGND="0", VPB="vpwr", VNB="0")
+            lines += [b.instance(spec, f"u{i}", nodes), f"C{i} x{i} 0 {deck_pts[i]:g}p",
+                      f"Cn{i} xn{i} 0 {deck_pts[i]:g}p"]
+        lines += [f".tran {t / 200:g} {8 * 6 * t:g}", f".measure tran xmax max v(x0)", ".end"]
+        r = ngspice.run("\n".join(lines) + "\n", out, f"inst{n}", cell=spec.cell)
+        print(f"bench-sim: {n:3d} cell copies in one transient: {r.seconds:.2f} s "
+              f"({(r.seconds - load) / n:.3f} s per copy after the load)")
+    return 0
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="cellaudit.char.dscrl_sim")
+    ap.add_argument("cmd", choices=["run", "bench"])
+    ap.add_argument("--out", default="build/sim")
+    ap.add_argument("--reports", default="reports")
+    ap.add_argument("--netlist-dir", default=str(ROOT / "cells"))
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "4")))
+    a = ap.parse_args(argv)
+    try:
+        if a.cmd == "run":
+            return run_all(Path(a.out), Path(a.reports), Path(a.netlist_dir), max(1, a.jobs))
+        return bench(Path(a.out), Path(a.netlist_dir))
+    except CellAuditError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
