@@ -44,11 +44,33 @@ def test_opensta_reads_and_times(tmp_path, lib):
     assert 0.01 < float(m.group(1)) < 5.0
 
 
+NUM = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+def same_liberty(a: str, b: str, rel: float = 1e-3, abs_tol: float = 1e-5) -> str:
+    """'' when the texts are equal but for numbers within rel/abs tolerance (solver round-off
+    in sub-nW leakage), else the first difference."""
+    if NUM.split(a) != NUM.split(b):
+        return "text differs"
+    for x, y in zip(NUM.findall(a), NUM.findall(b)):
+        fx, fy = float(x), float(y)
+        if abs(fx - fy) > max(abs_tol, rel * max(abs(fx), abs(fy))):
+            return f"{x} != {y}"
+    return ""
+
+
+def test_same_liberty_catches_a_changed_number():
+    assert same_liberty('values ("0.1, 0.2")', 'values ("0.1, 0.2")') == ""
+    assert same_liberty('values ("0.1, 0.2")', 'values ("0.1, 0.1")') != ""
+    assert same_liberty('cell (a)', 'cell (b)') != ""
+
+
 @needs
 def test_committed_liberty_equals_regenerated(tmp_path):
     assert liberty_run(BUILD, jobs=2, lib_dir=tmp_path) == 0
     for lib in LIBS:
-        assert (tmp_path / lib.name).read_text() == lib.read_text(), f"{lib.name} is stale: run make liberty"
+        diff = same_liberty((tmp_path / lib.name).read_text(), lib.read_text())
+        assert diff == "", f"{lib.name} is stale ({diff}): run make liberty"
 
 
 @needs
