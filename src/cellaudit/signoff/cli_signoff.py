@@ -22,8 +22,11 @@ def main(args: argparse.Namespace) -> int:
         print(line)
         for err in e.get("errors", []):
             print(f"  error: {err}", file=sys.stderr)
-    n_bad = sum(not e["ok"] for e in s["cells"].values()) + (not s["array"]["ok"])
-    print(f"signoff: {len(s['cells']) + 1 - n_bad} passed, {n_bad} failed in {s['seconds']} s "
+    x = s["kit_xor"]
+    print(f"{'ok  ' if x['ok'] else 'FAIL'} kit XOR: equal to a sky130_fd_sc_hd cell: {x.get('equal', '-')}, "
+          f"smallest XOR {x.get('smallest_xor_um2')} um2 (vs {x.get('smallest_pair')})")
+    n_bad = sum(not e["ok"] for e in s["cells"].values()) + (not s["array"]["ok"]) + (not x["ok"])
+    print(f"signoff: {len(s['cells']) + 2 - n_bad} passed, {n_bad} failed in {s['seconds']} s "
           f"({os.path.join(args.build, 'signoff', 'summary.json')})")
     return 0 if s["ok"] else 1
 

@@ -17,7 +17,7 @@ from .. import library
 from .. import tech as techmod
 from ..errors import CellAuditError
 from ..tools import klayout, magic, netgen
-from . import arrays
+from . import arrays, kit_xor
 
 ARRAY_TOP_SUFFIX = "__abutment_array"
 TIMEOUTS = {"cell": 300.0, "array": 1800.0}
@@ -148,11 +148,26 @@ def run_signoff(build_dir: Path | str, jobs: int = 1, cells: str | None = None,
         for name, fut in futs.items():
             results[name] = _collect(fut, name)
         array = _collect(fut_array, "array")
-    summary = {"cells": results, "array": array,
-               "ok": all(e["ok"] for e in results.values()) and array["ok"],
+    xor = _kit_xor(gds_dir, out_dir)
+    summary = {"cells": results, "array": array, "kit_xor": xor,
+               "ok": all(e["ok"] for e in results.values()) and array["ok"] and xor["ok"],
                "seconds": round(time.monotonic() - t0, 1), "jobs": jobs}
     (out_dir / "summary.json").write_text(json.dumps(summary, indent=2, sort_keys=False) + "\n")
     return summary
+
+
+def _kit_xor(gds_dir: Path, out_dir: Path) -> dict:
+    """No cell of ours may equal a sky130_fd_sc_hd cell of the same width (diff/poly/li1/met1)."""
+    lib_gds = gds_dir / f"{techmod.load().template['library']}.gds"
+    try:
+        doc = kit_xor.compare(lib_gds, out_dir / "kit_xor.json")
+    except CellAuditError as exc:
+        return {"ok": False, "errors": [str(exc)]}
+    smallest = min((c for c in doc["cells"].values() if c["min_xor_area_um2"] is not None),
+                   key=lambda c: c["min_xor_area_um2"], default=None)
+    return {"ok": not doc["any_equal"], "equal": [n for n, c in doc["cells"].items() if c["equal"]],
+            "smallest_xor_um2": smallest and smallest["min_xor_area_um2"],
+            "smallest_pair": smallest and smallest["closest"], "report": _rel(out_dir / "kit_xor.json")}
 
 
 def _collect(fut, name: str) -> dict:
