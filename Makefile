@@ -5,6 +5,7 @@ VENV       := .venv
 PY         := $(VENV)/bin/python
 BUILD      := build
 JOBS       ?= $(shell nproc)
+STAGE      := .ci/stage
 export PYTHONPATH := $(CURDIR)/src
 
 .PHONY: all venv cells signoff test pytest area liberty clean
@@ -19,10 +20,10 @@ $(VENV)/.stamp: pyproject.toml
 
 # Every cell's GDS (build/gds/), the committed LEF and Verilog views (lib/).
 cells: venv
-	$(PY) -m cellaudit.cli build --out $(BUILD)
+	$(STAGE) cells $(PY) -m cellaudit.cli build --out $(BUILD)
 
 signoff: cells
-	$(PY) -m cellaudit.cli signoff --build $(BUILD) --jobs $(JOBS)
+	$(STAGE) signoff $(PY) -m cellaudit.cli signoff --build $(BUILD) --jobs $(JOBS)
 
 area: cells
 	$(PY) -m cellaudit.cli area --lef lib/splitclock_sc12t.lef --out reports/area.md
@@ -36,7 +37,7 @@ liberty: cells
 test: signoff audit pytest
 
 pytest: cells
-	$(PY) -m pytest -q -p no:cacheprovider tests
+	$(STAGE) pytest $(PY) -m pytest -q -p no:cacheprovider --durations=15 --junitxml=$(BUILD)/pytest.xml tests
 
 clean:
 	rm -rf $(BUILD)

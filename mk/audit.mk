@@ -19,5 +19,5 @@ audit-hd: venv
 audit: cells
 	@test -n "$(PDK_ROOT)" || { echo "audit: PDK_ROOT is not set" >&2; exit 2; }
 	@test -f $(BUILD)/gds/splitclock_sc12t.gds || { echo "audit: $(BUILD)/gds/splitclock_sc12t.gds missing: run make cells" >&2; exit 2; }
-	$(PY) -m cellaudit.checks.cli_audit audit --lef $(AUDIT_TLEF) --lef lib/splitclock_sc12t.lef \
+	$(STAGE) audit $(PY) -m cellaudit.checks.cli_audit audit --lef $(AUDIT_TLEF) --lef lib/splitclock_sc12t.lef \
 	  --gds $(BUILD)/gds/splitclock_sc12t.gds --out $(BUILD)/audit
