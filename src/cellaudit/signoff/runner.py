@@ -17,6 +17,7 @@ from .. import library
 from .. import tech as techmod
 from ..errors import CellAuditError
 from ..tools import klayout, magic, netgen
+from ..char import static_func
 from . import arrays, kit_xor
 
 ARRAY_TOP_SUFFIX = "__abutment_array"
@@ -87,6 +88,18 @@ def signoff_cell(gds: str, out_dir: str, schematic: str | None, timeout: float =
         if not lv.ok:
             entry["lvs_report"] = _rel(lv.report)
             entry["lvs_reason"] = lv.reason
+    spec = next((c for c in library.discover() if c.full_name == cell), None)
+    if spec is not None and not spec.name.startswith("dscrl") and entry.get("rc_netlist"):
+        # static cells: extracted-netlist function (tt, ss) against the Verilog model, or the
+        # stated supply test for cells without logic; DSCRL cells run their own bench
+        def do_func():
+            return static_func.run_cell(spec, Path(entry["rc_netlist"]), work / "func")
+        fr = _step(entry, "rc_function", do_func)
+        if fr:
+            entry["rc_function"] = {r.corner: "pass" if r.ok else "fail" for r in fr}
+            entry["rc_function_detail"] = {r.corner: r.detail for r in fr}
+            if not all(r.ok for r in fr):
+                entry["errors"].append(f"{cell}: rc function: " + "; ".join(r.detail for r in fr if not r.ok))
     entry["ok"] = _entry_ok(entry, lvs=True)
     return entry
 

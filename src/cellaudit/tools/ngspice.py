@@ -59,8 +59,10 @@ def run(deck: str, work_dir: Path | str, name: str, *, cell: str = "-",
     log_path = work_dir / f"{name}.log"
     deck_path.write_text(deck)
     t0 = time.monotonic()
+    # one OpenMP thread a run: our runs are parallel processes already, and ngspice's threads
+    # would otherwise fight them for the cores (measured: 8 s alone, minutes under contention)
     proc = run_tool(TOOL, ["ngspice", "-b", deck_path.name], cwd=work_dir, log_path=log_path,
-                    timeout=timeout, cell=cell)
+                    timeout=timeout, cell=cell, env={"OMP_NUM_THREADS": "1"})
     seconds = time.monotonic() - t0
     out = proc.stdout
     for m in _FATAL.finditer(out):
