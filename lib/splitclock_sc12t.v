@@ -79,6 +79,46 @@ module splitclock_sc12t__dscrl_and2_1 (
     assign X_N = ~(A & B);
 endmodule
 
+module splitclock_sc12t__dscrl_and2_2 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    input A_N,
+    input B,
+    input B_N,
+    output X,
+    output X_N,
+    input PCH,
+    input PCL
+);
+    assign X = A & B;
+    assign X_N = ~(A & B);
+endmodule
+
+module splitclock_sc12t__dscrl_and2_lvt_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    input A_N,
+    input B,
+    input B_N,
+    output X,
+    output X_N,
+    input PCH,
+    input PCL
+);
+    assign X = A & B;
+    assign X_N = ~(A & B);
+endmodule
+
 module splitclock_sc12t__dscrl_buf_1 (
 `ifdef USE_POWER_PINS
     inout VPWR,
@@ -113,6 +153,194 @@ module splitclock_sc12t__dscrl_buf_lvt_1 (
 );
     assign X = A;
     assign X_N = ~A;
+endmodule
+
+module splitclock_sc12t__dscrl_maj3_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    input A_N,
+    input B,
+    input B_N,
+    input C,
+    input C_N,
+    output X,
+    output X_N,
+    input PCH,
+    input PCL
+);
+    assign X = (A & B) | (A & C) | (B & C);
+    assign X_N = ~((A & B) | (A & C) | (B & C));
+endmodule
+
+module splitclock_sc12t__dscrl_maj3_lvt_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    input A_N,
+    input B,
+    input B_N,
+    input C,
+    input C_N,
+    output X,
+    output X_N,
+    input PCH,
+    input PCL
+);
+    assign X = (A & B) | (A & C) | (B & C);
+    assign X_N = ~((A & B) | (A & C) | (B & C));
+endmodule
+
+module splitclock_sc12t__dscrl_mux2_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A0,
+    input A0_N,
+    input A1,
+    input A1_N,
+    input S,
+    input S_N,
+    output X,
+    output X_N,
+    input PCH,
+    input PCL
+);
+    assign X = S ? A1 : A0;
+    assign X_N = ~(S ? A1 : A0);
+endmodule
+
+module splitclock_sc12t__dscrl_mux2_lvt_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A0,
+    input A0_N,
+    input A1,
+    input A1_N,
+    input S,
+    input S_N,
+    output X,
+    output X_N,
+    input PCH,
+    input PCL
+);
+    assign X = S ? A1 : A0;
+    assign X_N = ~(S ? A1 : A0);
+endmodule
+
+module splitclock_sc12t__dscrl_or2_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    input A_N,
+    input B,
+    input B_N,
+    output X,
+    output X_N,
+    input PCH,
+    input PCL
+);
+    assign X = A | B;
+    assign X_N = ~(A | B);
+endmodule
+
+module splitclock_sc12t__dscrl_or2_lvt_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    input A_N,
+    input B,
+    input B_N,
+    output X,
+    output X_N,
+    input PCH,
+    input PCL
+);
+    assign X = A | B;
+    assign X_N = ~(A | B);
+endmodule
+
+module splitclock_sc12t__dscrl_xor2_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    input A_N,
+    input B,
+    input B_N,
+    output X,
+    output X_N,
+    input PCH,
+    input PCL
+);
+    assign X = A ^ B;
+    assign X_N = ~(A ^ B);
+endmodule
+
+module splitclock_sc12t__dscrl_xor2_2 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    input A_N,
+    input B,
+    input B_N,
+    output X,
+    output X_N,
+    input PCH,
+    input PCL
+);
+    assign X = A ^ B;
+    assign X_N = ~(A ^ B);
+endmodule
+
+module splitclock_sc12t__dscrl_xor2_lvt_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    input A_N,
+    input B,
+    input B_N,
+    output X,
+    output X_N,
+    input PCH,
+    input PCL
+);
+    assign X = A ^ B;
+    assign X_N = ~(A ^ B);
 endmodule
 
 module splitclock_sc12t__fill_1 (

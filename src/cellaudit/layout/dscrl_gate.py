@@ -35,7 +35,7 @@ from .canvas import Canvas
 from .dscrl import _route, _via
 from .laygo_tech import LaygoTech, export
 
-TRACKS = (4, 5, 6, 7, 8, 9, 10)
+TRACKS = (3, 4, 5, 6, 7, 8, 9, 10)
 FIXED_TRACKS: dict = {}   # every net's track is searched (the buffer used nb 6, na 8)
 T_WIDE = 8                 # lvt: the wide PMOS gates start on this track (as in the buffer)
 T_MCON_N, T_MCON_P, T_PCH, T_PCL = 2, 10, 9, 2
@@ -410,9 +410,17 @@ class Gate:
         for n in order:
             tracks = [FIXED_TRACKS[n]] if n in FIXED_TRACKS else list(TRACKS)
             ok = []
+            pitch = self.t.template["tracks"]["horizontal"]["pitch"]
+            if terms[n]["c"]:  # the wire's mcon keeps ct.2 from the contact's mcon on track 2
+                tracks = [tr for tr in tracks if (tr - T_MCON_N) * pitch - self.t.rule("ct.1")
+                          >= self.t.rule("ct.2") - 1e-9]
             for span in self.spans(n, terms[n]):
                 for tr in tracks:
                     shapes = self.net_shapes(n, terms[n], tr, span)
+                    pads = [b for lay, b, _ in shapes if lay == "poly"]
+                    if any(0 <= _gap(a, b) < self.t.rule("poly.2") - 1e-9
+                           for i, a in enumerate(pads) for b in pads[i + 1:]):
+                        continue  # two pads of one net too close (neighbouring gates of one net)
                     if not any(self.conflict(a, b) or self.conflict(b, a) for a in shapes for b in fixed):
                         ok.append((tr, span, shapes))
             if not ok:
@@ -423,6 +431,12 @@ class Gate:
         pins = self.spec.get("pins") or {}
         need = int(self.t.template["pin_access"]["min_warning"])
         fixed_m1 = self.fixed_met1()
+        for p in pins:  # a pin wire that lacks access points next to the fixed met1 alone is out
+            cand[p] = [c for c in cand[p]
+                       if self.access(p, terms[p], c[0], c[1],
+                                      fixed_m1 + self.met1_shapes(p, terms[p], c[0])) >= need]
+            if not cand[p]:
+                raise CellAuditError(f"{self.cv.name}: pin {p} has no wire with {need} access points")
         m1 = {n: {tr: self.met1_shapes(n, terms[n], tr) for tr in {c[0] for c in cand[n]}}
               for n in order}
         reach = 1.0  # um: met1 further than this from a pin wire cannot take its access points
@@ -432,40 +446,47 @@ class Gate:
             hi = max(c[1][1] for c in cand[p]) + reach
             return any(lo <= x <= hi for x in terms[m]["c"])
         # a pin's access is checked as soon as every net whose met1 could reach it is placed
-        check_at = {}
-        for p in pins:
-            last = max(i for i, m in enumerate(order) if m == p or near(p, m))
-            check_at.setdefault(last, []).append(p)
+        influ = {p: {m for m in order if m == p or near(p, m)} for p in pins}
         memo = {}
 
         def clash(n, i, m, j):
-            key = (n, i, m, j)
+            key = (n, i, m, j) if n < m else (m, j, n, i)
             if key not in memo:
                 sa, sb = cand[n][i][2], cand[m][j][2]
                 memo[key] = any(self.conflict(a, b) or self.conflict(b, a) for a in sa for b in sb)
             return memo[key]
 
-        def rec(k, placed):
-            if k == len(order):
+        budget = [int(self.spec.get("search_budget", 20000))]
+
+        def rec(placed, domains):
+            budget[0] -= 1
+            if budget[0] < 0:
+                raise CellAuditError(f"{self.cv.name}: track search gave up (search_budget); "
+                                     "try another device `order`")
+            if len(placed) == len(order):
                 best.update({n: cand[n][i] for n, i in placed.items()})
                 return True
-            n = order[k]
-            for i, (tr, span, _) in enumerate(cand[n]):
-                if any(clash(n, i, m, j) for m, j in placed.items()):
-                    continue
+            # the net with the fewest candidates left goes next (forward checking)
+            n = min((m for m in order if m not in placed), key=lambda m: len(domains[m]))
+            for i in domains[n]:
                 placed[n] = i
                 ok = True
-                for p in check_at.get(k, []):
-                    met1 = fixed_m1 + [b for m, j in placed.items() for b in m1[m][cand[m][j][0]]]
-                    if self.access(p, terms[p], cand[p][placed[p]][0], cand[p][placed[p]][1], met1) < need:
-                        ok = False
-                        break
-                if ok and rec(k + 1, placed):
-                    return True
+                for p in pins:
+                    if n in influ[p] and influ[p] <= placed.keys():
+                        met1 = fixed_m1 + [b for m, j in placed.items() for b in m1[m][cand[m][j][0]]]
+                        if self.access(p, terms[p], cand[p][placed[p]][0], cand[p][placed[p]][1],
+                                       met1) < need:
+                            ok = False
+                            break
+                if ok:
+                    nd = {m: [j for j in domains[m] if not clash(n, i, m, j)]
+                          for m in order if m not in placed}
+                    if all(nd.values()) and rec(placed, nd):
+                        return True
                 del placed[n]
             return False
 
-        if not rec(0, {}):
+        if not rec({}, {n: list(range(len(cand[n]))) for n in order}):
             raise CellAuditError(f"{self.cv.name}: no track assignment found for {order}")
         self.terms = terms
         self.track = {n: tr for n, (tr, _, _) in best.items()}

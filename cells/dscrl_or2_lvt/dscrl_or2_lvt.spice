@@ -1,0 +1,24 @@
+* DSCRL OR2/NOR2 (lvt P1/P2), dual rail: X = A | B, X_N = not (A | B).
+* Output stage P1/P2, N3-N8 and node names as the buffer (cells/dscrl_buf/README.md,
+* cells/dscrl_buf/dscrl_buf.spice); the buffer's input pair N1 (nb) / N2 (na) becomes two
+* complementary NMOS pull-down trees. Family notes: cells/dscrl_family.md.
+* Ports: inputs, outputs, PCH PCL VPWR VGND VPB VNB (VPWR has no device terminal, as the buffer).
+.subckt splitclock_sc12t__dscrl_or2_lvt_1 A A_N B B_N X X_N PCH PCL VPWR VGND VPB VNB
+* P1/P2: cross-coupled PMOS load, sources on PCH (lvt; the lvt model bins start at L 0.35)
+XP1 na nb PCH VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+XP2 nb na PCH VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+* true tree (nb to VGND when X = 1): A or B in parallel
+XN1A nb A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1B nb B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+* complement tree (na to VGND when X_N = 1): A_N and B_N in series
+XN2A na A_N n2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2B n2 B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+* N3/N4: pass PCL to the outputs
+XN3 X_N nb PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN4 X na PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+* N5/N6: clamp the idle output; N7/N8: hold the low internal node
+XN5 X_N na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN6 X nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN7 nb na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN8 na nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends splitclock_sc12t__dscrl_or2_lvt_1
