@@ -1,0 +1,106 @@
+# The DSCRL gate family (issue 5)
+
+Dual-rail DSCRL gates built on the buffer of `cells/dscrl_buf/` (derivation: its README.md). The
+output stage is the buffer's, unchanged: P1/P2 (cross-coupled, sources on PCH), N3/N4 (pass PCL to
+X_N / X, gates on nb / na), N5/N6 (clamps), N7/N8 (holders), with the same node names and widths.
+The logic sits where the buffer's input pair N1 (nb) / N2 (na) was: two NMOS pull-down trees.
+
+- **true tree** nb to VGND: conducts when X = 1 (nb low, so na follows PCH, N4 passes PCL to X);
+- **complement tree** na to VGND: conducts when X_N = 1.
+
+Dual-rail inputs make both trees plain NMOS networks: the complement tree is the dual function on
+the complement rails. Only one tree conducts while the inputs are valid, and none while they are 0
+(the return-to-zero phase).
+
+| cell | trees (W 0.65 unless noted) | devices | sites | um^2 |
+|---|---|---|---|---|
+| dscrl_buf_1 / _lvt_1 (issue 4) | nb: A; na: A_N | 10 | 10 | 18.77 |
+| dscrl_and2_1 / _lvt_1 | nb: A-B series; na: A_N \|\| B_N | 12 | 12 | 22.52 |
+| dscrl_or2_1 / _lvt_1 | nb: A \|\| B; na: A_N-B_N series | 12 | 12 | 22.52 |
+| dscrl_xor2_1 | shared bottom (DCVSL): p = A, q = A_N to VGND; nb: B_N over p or B over q; na: B over p or B_N over q | 14 | 15 | 28.15 |
+| dscrl_xor2_lvt_1 | as xor2_1 (another device order: the wider lvt P1/P2 blocks the upper tracks) | 14 | 17 | 31.91 |
+| dscrl_mux2_1 / _lvt_1 | shared select: p = S, q = S_N to VGND; nb: A1 over p or A0 over q; na: A1_N over p or A0_N over q (all W 0.42) | 14 | 17 | 31.91 |
+| dscrl_maj3_1 / _lvt_1 | nb: A over (B \|\| C), or B over C; na: the same on the complement rails (MAJ is self-dual) | 18 | 20 | 37.54 |
+| dscrl_and2_2 | as and2_1, N3/N4 two W 1.0 fingers each | 14 | 15 | 28.15 |
+| dscrl_xor2_2 | as xor2_1, N3/N4 two W 1.0 fingers each | 16 | 19 | 35.66 |
+
+16 DSCRL cells in all: the two buffers, the five gates in the standard and lvt (P1/P2
+`pfet_01v8_lvt`, L 0.35 as the buffer) version, and drive 2 of AND2 and XOR2.
+
+## Why these variants (provisional)
+
+The energy/delay data for the gates is not measured yet: a colleague's benches in
+`src/cellaudit/char/` (`dscrl_bench.py`, `dscrl_sim.py`) will run them on the extracted cells
+and this section should then be rewritten from their numbers. The reasoning for now:
+
+- **lvt for every gate.** The non-adiabatic term of the paper's Eq. (1) goes as |Vtp|^2 C_INT: the
+  residue on the high internal node after PCH falls. It is a property of the P1/P2 stage, the same
+  in every gate, so the lvt version is offered for all five and compared side by side with the
+  standard one (the buffer's pair of variants, issue 4). lvt P1/P2 cost no area except in XOR2,
+  where the wider L 0.35 pair pushed the routing to another device order (17 sites, not 15).
+- **Drive 2 for AND2 and XOR2.** N3/N4 carry the load current at the smallest gate overdrive
+  (VDH - VDL - Vtn with body effect), so the PCL-to-CL tracking at a large CL is limited by
+  N3/N4. The 12-track row has room for W 1.0 only, so drive 2 is two W 1.0 fingers. AND2 is the
+  simplest gate, likely to drive a wide fan-out. XOR2 is the basic gate of adders and parity trees,
+  which fan out to carry and sum logic. MUX2 and MAJ3 are left at drive 1 to keep 16 cells: MAJ3 is
+  already 20 sites, and a MUX2 output usually drives one stage. Drive 2 doubles the N3/N4 gate
+  capacitance on na/nb, so its C_INT term, and so its non-adiabatic energy, goes up. The benches
+  should show whether that pays back at CL >= 0.1 pF.
+- **Tree widths.** W 0.65 as the buffer's N1/N2. Series stacks discharge only na/nb (a few fF) in
+  a whole PCH rise, so the series resistance is not expected to matter at the paper's clock rates.
+  MUX2 uses W 0.42: with W 0.42 under it, li1 track 3 can be routed, and that made the
+  12-net MUX2 routable in one row. The benches should confirm that these widths meet the stated
+  swing at T = 4 ns.
+- **XOR2 / MUX2 share their bottom devices** (the differential cascode voltage switch form): 6 input
+  devices, not 8. nb and na are never both pulled down, because B and B_N (A1/A1_N with S/S_N)
+  are never high together.
+
+## Layout: schematic + short spec
+
+`generator: laygo2_dscrl_gate` (`src/cellaudit/layout/dscrl_gate.py`, on the buffer's laygo2
+templates and grids from `laygo_tech.py`). The spec of a new gate is three lines: `schematic`
+(device nets, W and L are read from it, never typed again), `order` (the NMOS devices left to
+right; shared terminals chain into diffusion islands, and XN8/XN7 carry P1/P2 above them) and
+`pins`/`logic`. The generator:
+
+1. places each island with the stack pitch rules of `stick.mos_stack` (0.43 gate pitch, 0.48 at a
+   width step, diffusion breaks at 2 x contact end + difftap.3). P1/P2 go above the N8/N7 pair.
+2. gives every net with more than one terminal, and every pin, one li1 wire on a horizontal track
+   (3..10). Gates climb in poly to a gate contact on the wire. Diffusion contacts reach the wire by an mcon on
+   track 2, a met1 column and an mcon on the wire. The track of each net, and the length of each pin wire,
+   are found by a small search (forward checking, node budget `search_budget`). It checks each
+   candidate against the drawn stacks and the other nets with the rule table
+   (poly.2, poly.4, licon.9, licon.14, licon.2, li.3, ct.2), and counts each pin's on-grid
+   access points the way `checks/pin_access` does (at least `pin_access.min_warning`).
+3. keeps PCL (mcon + via per PCL column), PCH and VGND as in the buffer.
+
+npc spacing (npc.2) is not in `tech/sky130/rules.yaml`, so the search cannot use its value. It
+follows the buffer's plan instead: when two pads have npc boxes in the same y range, the gates must
+be two gate pitches apart. KLayout's npc.2 check in sign-off is what verifies this. The rule
+should be added to the table by its owner.
+
+The buffers keep their own generator (`laygo2_dscrl`, unchanged) so their layouts stay as signed off.
+The family shares the templates, grids and export with them. The only change to the shared code is
+an optional x-wide li1 landing on the gate contact template (default unchanged).
+
+## Sign-off (our runs; build/ is not committed)
+
+`cellaudit build` then `cellaudit signoff --build build --jobs 4` (whole library). Results:
+
+- Every family cell between taps: Magic DRC(full) 0 (0 boxes) and KLayout 0.
+- netgen: "Circuits match uniquely".
+- Abutment array of the whole library: Magic 0, KLayout 0.
+- `make audit`: 0 errors. The only 4 warnings are the buffers' existing ones (A/A_N 1 access point).
+
+Tests: `tests/test_dscrl_family.py`. MUX2 with A0/A1 swapped (on the schematic devices, and on the
+layout labels) fails LVS while the unswapped cell matches. Every cell builds and its LEF pins are its
+schematic ports. Widths and gates come from the schematic, and a changed W moves the layout. An
+`order` missing a device or splitting N8/N7 is an error.
+
+## Not done yet
+
+- RC-extracted function test at tt/ss under the 4-phase clock for the gates. This includes the
+  ngspice cases of issue 5: MUX2 S/S_N swapped and node B cut must fail. Energy and delay per cell
+  are also still to be measured. All of this belongs to the char benches (`src/cellaudit/char/`), not
+  written here.
+- Liberty/timing views for DSCRL cells (clocked; not static arcs).
