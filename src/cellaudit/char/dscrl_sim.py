@@ -131,7 +131,7 @@ def _plot(path: Path, sweeps, vtn, vdl):
             ax.plot(xs, ys, marker=".", label=f"CL {cl:g} pF")
         ax.axhline(b.TRACK_FRAC * 100, color="k", lw=0.8, ls="--")
         lim = [v for v in sorted(vtn) if v > 0 and b.VDH > v + vtn[v]]
-        ax.axvline(max(lim), color="r", lw=0.8, ls=":", label="VDH = VDL+Vtn")
+        ax.axvline(max(lim), color="r", lw=1.2, ls=":", zorder=5, label=f"VDH > VDL+Vtn up to {max(lim):g} V")
         ax.axvline(vdl, color="g", lw=0.8, label=f"chosen {vdl:g} V")
         ax.set_title(f"T = {t * 1e9:g} ns (period {8 * t * 1e9:g} ns), tt", fontsize=9)
         ax.set_xlabel("VDL (V)")
@@ -227,8 +227,9 @@ def _report(path, netlist_dir, vtn, sweeps, sweep_secs, chosen_per_t, lowest, vd
             pp = PAPER_T1[t]
             a(f"| {e.cell} | {t * 1e9:g} | {8 * t * 1e9:g} | {1e-6 / (8 * t):.4g} | {e.e_pch * 1e15:.2f} | "
               f"{e.e_pcl * 1e15:.2f} | {pp[0] * 1e3:.1f} / {pp[1] * 1e3:.2f} |")
-    a("\nThe paper's values (Table 1, 0.6 um HSPICE, its own supply levels; T = 30 ns column "
-      "labelled 4.1625 MHz, T = 4 ns column labelled 31.21875 MHz although 1/(8 x 4 ns) = 31.25 MHz) "
+    a("\nThe paper's values (Table 1, 0.6 um HSPICE, its own supply levels) are its 4-phase, "
+      "CL = 0.1 pF entries: the column printed as 4.1625 MHz (T = 30 ns; recomputed 1/(8 x 30 ns) = "
+      "4.1667 MHz) and the one printed as 31.21875 MHz (T = 4 ns; recomputed 1/(8 x 4 ns) = 31.25 MHz). "
       "are for comparison only, never a pass mark. In the paper's text the first term of Eq. (1) "
       "(N3/N4 charging CL from PCL) is called E_PCH, but its table's E_PCL is the column that grows "
       "with CL; we name each figure by the source it is measured on.\n")
@@ -258,6 +259,7 @@ def bench(out: Path, netlist_dir: Path) -> int:
     print(f"bench-sim: one ngspice run holds {int((60 - load) / max(per_point, 1e-3))} sweep points "
           f"in 60 s ({int((600 - load) / max(per_point, 1e-3))} in the 600 s tool timeout)")
     # the other way to batch: many cell copies in one transient (one big matrix)
+    inst = {}
     for n in (1, 20):
         deck_pts = [0.1] * n
         lines = b._header(spec, "tt", "instances")
@@ -271,8 +273,10 @@ def bench(out: Path, netlist_dir: Path) -> int:
                       f"Cn{i} xn{i} 0 {deck_pts[i]:g}p"]
         lines += [f".tran {t / 200:g} {8 * 6 * t:g}", f".measure tran xmax max v(x0)", ".end"]
         r = ngspice.run("\n".join(lines) + "\n", out, f"inst{n}", cell=spec.cell)
-        print(f"bench-sim: {n:3d} cell copies in one transient: {r.seconds:.2f} s "
-              f"({(r.seconds - load) / n:.3f} s per copy after the load)")
+        inst[n] = r.seconds
+        print(f"bench-sim: {n:3d} cell copies in one transient (one matrix): {r.seconds:.2f} s")
+    print(f"bench-sim: each extra copy in one matrix costs {(inst[20] - inst[1]) / 19:.2f} s against "
+          f"{per_point:.2f} s for an extra point of the .control loop: the benches loop")
     return 0
 
 
