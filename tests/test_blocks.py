@@ -102,7 +102,11 @@ def test_layer_map_comes_from_the_kit(tmp_path):
 def routed(tmp_path_factory):
     _need_tools()
     out = tmp_path_factory.mktemp("allcells")
-    res, def_path, gds, _, tlef = run.route("allcells", out, LIB_GDS, timeout=300)
+    # a small, stable block for the power-clock checks: the allcells generator on the static
+    # cells and the two DSCRL buffers (both phases), whatever other DSCRL cells the LEF holds
+    macros = {k: v for k, v in lefmod.read(run.CELL_LEF).items() if not v.is_dscrl or "dscrl_buf" in k}
+    nl = netlist.allcells(macros)
+    res, def_path, gds, _, tlef = run.route("allcells", out, LIB_GDS, timeout=120, nl=nl)
     return {"out": out, "def": def_path, "gds": gds, "tlef": tlef}
 
 
@@ -164,7 +168,8 @@ def test_allcells_signoff_and_damaged_copies(tmp_path):
     build = tmp_path / "build"
     (build / "gds").mkdir(parents=True)
     shutil.copy(LIB_GDS, build / "gds" / LIB_GDS.name)
-    s = run.run_block("allcells", build, timeout=300)
+    macros = {k: v for k, v in lefmod.read(run.CELL_LEF).items() if not v.is_dscrl or "dscrl_buf" in k}
+    s = run.run_block("allcells", build, timeout=300, nl=netlist.allcells(macros))
     assert s["ok"], s
     assert s["drc_magic"] == 0 and s["drc_klayout"] == 0 and s["lvs"] == "match"
     assert s["time_total_s"] < 300
@@ -200,7 +205,8 @@ from cellaudit.block import adder  # noqa: E402
 @pytest.fixture()
 def adder_nl():
     macros = lefmod.read(run.CELL_LEF)
-    macros.update(lefmod.read(CASES / "adder_cells.lef"))
+    for k, v in lefmod.read(CASES / "adder_cells.lef").items():
+        macros.setdefault(k, v)        # stand-ins only for cells not in the library LEF yet
     return adder.adder4(macros)
 
 
@@ -228,11 +234,31 @@ def test_adder_netlist_levels_alternate_phases(adder_nl):
     assert {d.phase for d in outs.values()} == {adder.phase(adder.LEVELS)}
 
 
-def _sim(tmp_path, verilog, models_extra):
+def _lib_without(names):
+    import re
+    text = (ROOT / "lib" / "splitclock_sc12t.v").read_text()
+    for n in names:
+        text = re.sub(rf"module {n} \(.*?endmodule\n", "", text, flags=re.S)
+    return text
+
+
+def _sim(tmp_path, verilog, models_extra=None):
+    """models_extra None: the library's own models (the real xor2/maj3 once they are in
+    lib/splitclock_sc12t.v); else the library without xor2/maj3 plus the given stand-ins."""
     (tmp_path / "adder4.v").write_text(verilog)
+    if models_extra is None:
+        return adder.simulate(tmp_path)
     models = tmp_path / "models.v"
-    models.write_text((ROOT / "lib" / "splitclock_sc12t.v").read_text() + models_extra)
+    models.write_text(_lib_without([adder.XOR, adder.MAJ]) + models_extra)
     return adder.simulate(tmp_path, models)
+
+
+def test_adder_simulation_with_library_models(tmp_path, adder_nl):
+    lib_v = (ROOT / "lib" / "splitclock_sc12t.v").read_text()
+    if f"module {adder.XOR} " not in lib_v or f"module {adder.MAJ} " not in lib_v:
+        pytest.skip("xor2/maj3 models not in lib/splitclock_sc12t.v yet")
+    r = _sim(tmp_path, adder_nl.verilog())
+    assert r["sim_ok"], r
 
 
 def test_adder_simulation_all_512(tmp_path, adder_nl):

@@ -78,7 +78,8 @@ def png(gds: Path, out: Path, size: int = 480) -> Path:
     return out
 
 
-def route(block: str, out: Path, cell_gds: Path, timeout: float = 600.0, cell_lef: Path | None = None):
+def route(block: str, out: Path, cell_gds: Path, timeout: float = 600.0, cell_lef: Path | None = None,
+          nl: netlist.Netlist | None = None):
     cell_lef = Path(cell_lef or CELL_LEF)
     """Netlist, OpenROAD flow and GDS merge of one block into `out`.
     Returns (openroad result, DEF path, merged GDS path, flow seconds, tech LEF)."""
@@ -89,8 +90,8 @@ def route(block: str, out: Path, cell_gds: Path, timeout: float = 600.0, cell_le
         raise CellAuditError(f"block {block}: {cfg} missing")
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    macros = lefmod.read(cell_lef)
-    nl = generate_netlist(block, macros)
+    if nl is None:
+        nl = generate_netlist(block, lefmod.read(cell_lef))
     vfile = out / f"{block}.v"
     vfile.write_text(nl.verilog())
     tlef = pdk_file(TECH_LEF, block, "openroad")
@@ -106,12 +107,13 @@ def route(block: str, out: Path, cell_gds: Path, timeout: float = 600.0, cell_le
     return res, def_path, gds, t, tlef
 
 
-def run_block(block: str, build: Path, timeout: float = 600.0, cell_lef: Path | None = None) -> dict:
+def run_block(block: str, build: Path, timeout: float = 600.0, cell_lef: Path | None = None,
+              nl: netlist.Netlist | None = None) -> dict:
     cell_lef = Path(cell_lef or CELL_LEF)
     t0 = time.monotonic()
     out = (build / "block" / block).resolve()
     macros = lefmod.read(cell_lef)
-    res, def_path, gds, t_flow, tlef = route(block, out, build / "gds" / f"{LIB}.gds", timeout, cell_lef)
+    res, def_path, gds, t_flow, tlef = route(block, out, build / "gds" / f"{LIB}.gds", timeout, cell_lef, nl)
     d = defread.read(def_path)
     drt_rpt = out / f"{block}.droute.rpt"
     drt_viol = len(re.findall(r"violation type", drt_rpt.read_text())) if drt_rpt.exists() else 0

@@ -32,7 +32,11 @@ simulated twice (`cellaudit.block.adder.simulate`):
 
 ## Status
 
-The flow, netlist and simulation wait for `splitclock_sc12t__dscrl_xor2_1` and
-`splitclock_sc12t__dscrl_maj3_1` in `lib/splitclock_sc12t.lef` (and their models in
-`lib/splitclock_sc12t.v`); until then `make block` reports the adder as blocked. The netlist and
-both simulations are tested now on stand-in macros and models (`tests/cases/block/adder_*`).
+The gate family is now in the library. The netlist simulates correctly with the library's own
+xor2/maj3 models: 512/512 with the combinational models and 512/512 with the clocked models
+(`tests/test_blocks.py::test_adder_simulation_with_library_models`). Routing does not finish
+yet: OpenROAD's detailed router never gets through pin access of `dscrl_maj3_1` (a block
+holding one instance of it still had not finished pin access after 60 s, where `dscrl_maj3_lvt_1`,
+with its pins on other tracks, routes in seconds; allcells hit the 600 s timeout at the same
+step). So neither the routed adder nor its sign-off figures exist yet. The stand-in macros/models
+in `tests/cases/block/adder_*` are used only for cells the library does not have.
