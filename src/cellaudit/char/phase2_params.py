@@ -1,0 +1,278 @@
+"""Eq. (1) parameters of a DSCRL cell taken from its RC-extracted netlist (issue 9), not fitted:
+
+  R_n    on-resistance of N4 (PCL -> X, gate node A at VDH): DC run of the extracted device
+         (its W, L, ad/as/pd/ps), source swept over the output swing 0..VDL with 10 mV Vds;
+         R_n = mean of R(V) over the swing (a linear ramp charging C through R(V) dissipates
+         (C VDL / T)^2 * integral R dt = C^2 VDL^2 / T * mean R), plus the extracted series
+         resistance PCL port -> N4 and N4 -> X port (effective resistance of the R network).
+  R_p    on-resistance of P1 (PCH -> node A, gate node B at 0, body VPB = 1.8 V): the same, node
+         side swept over |Vtp| .. VDH (P1 conducts only above |Vtp|), plus PCH port -> P1.
+  |Vtp|  the voltage a node is left at when PCH falls: the source voltage V of P1 (gate 0,
+         body 1.8 V, Vsd 50 mV) at which |Id| = 100 nA x W/L (constant current), self-consistent
+         with its body effect (Vsb = V - 1.8).
+  C_INT  capacitance of node A (and B): small-signal AC (1 MHz) at the P1 drain terminal of a
+         copy of the extracted netlist with nodes A/B made ports, node B held at 0, PCH at the
+         same DC level as node A (no DC current), averaged over the bias 0..VDH (charge-equivalent
+         capacitance); mean of node A and node B.
+  C_out  the output's own capacitance (the same, at the X port, N4 on, PCL at the X bias),
+         averaged over 0..VDL; C_L of Eq. (1) = bench CL + C_out.
+Paths of devices are found by topology: N4 = the NMOS between PCL and X, node A = its gate,
+node B = N3's gate (PCL -> X_N), P1 = the PMOS between PCH and node A.
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, asdict
+from pathlib import Path
+
+import numpy as np
+
+from ..errors import CellAuditError
+from ..tools import ngspice
+from . import dscrl_bench as b
+
+VDL = 0.95
+VDH = 1.8
+
+
+@dataclass
+class Device:
+    name: str
+    d: str
+    g: str
+    s: str
+    body: str
+    model: str
+    params: dict
+
+
+def base(node: str) -> str:
+    return node.split(".")[0]
+
+
+def parse(netlist: Path):
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    devs, res, subckt = [], [], None
+    for line in text.splitlines():
+        tok = line.split()
+        if not tok:
+            continue
+        k = tok[0][0].upper()
+        if tok[0].lower() == ".subckt":
+            subckt = tok
+        elif k == "X" and len(tok) >= 6:
+            params = dict(t.split("=", 1) for t in tok[6:] if "=" in t)
+            devs.append(Device(tok[0], tok[1], tok[2], tok[3], tok[4], tok[5], params))
+        elif k == "R" and len(tok) >= 4:
+            res.append((tok[1], tok[2], float(tok[3])))
+    if subckt is None:
+        raise CellAuditError(f"{netlist}: no .subckt line")
+    return subckt, devs, res
+
+
+def eff_resistance(res, a: str, z: str) -> float:
+    """Effective resistance between nodes a and z of the resistor network (0 if same node)."""
+    if a == z:
+        return 0.0
+    nodes = sorted({n for r in res for n in r[:2]})
+    if a not in nodes or z not in nodes:
+        return 0.0
+    idx = {n: i for i, n in enumerate(nodes)}
+    g = np.zeros((len(nodes), len(nodes)))
+    for p, q, r in res:
+        if p == q or r <= 0:
+            continue
+        i, j = idx[p], idx[q]
+        g[i, i] += 1 / r
+        g[j, j] += 1 / r
+        g[i, j] -= 1 / r
+        g[j, i] -= 1 / r
+    ground = idx[z]
+    keep = [i for i in range(len(nodes)) if i != ground]
+    inj = np.zeros(len(nodes))
+    inj[idx[a]] = 1.0
+    try:
+        v = np.linalg.lstsq(g[np.ix_(keep, keep)], inj[keep], rcond=None)[0]
+    except np.linalg.LinAlgError:
+        return float("nan")
+    return float(v[keep.index(idx[a])])
+
+
+@dataclass
+class Topology:
+    n4: Device
+    p1: Device
+    na: str          # full node names at the devices (node A at P1, node B at P1's gate)
+    nb: str
+    n4_pcl: str
+    n4_x: str
+    p1_pch: str
+    p1_na: str
+
+
+def topology(netlist: Path, cell: str) -> Topology:
+    _, devs, _ = parse(netlist)
+    nf = [d for d in devs if "nfet" in d.model]
+    pf = [d for d in devs if "pfet" in d.model]
+
+    def pass_dev(out):
+        for d in nf:
+            ends = {base(d.d), base(d.s)}
+            if ends == {"PCL", out}:
+                return d
+        raise CellAuditError(f"{cell}: {netlist}: no NMOS between PCL and {out}")
+    n4, n3 = pass_dev("X"), pass_dev("X_N")
+    na, nb = base(n4.g), base(n3.g)
+    for d in pf:
+        if base(d.g) == nb and {base(d.d), base(d.s)} == {"PCH", na}:
+            p1 = d
+            break
+    else:
+        raise CellAuditError(f"{cell}: {netlist}: no PMOS between PCH and node A ({na})")
+    pick = lambda d, bn: d.d if base(d.d) == bn else d.s
+    return Topology(n4, p1, na, nb, pick(n4, "PCL"), pick(n4, "X"), pick(p1, "PCH"), pick(p1, na))
+
+
+def _dev_params(d: Device) -> str:
+    return " ".join(f"{k}={v}" for k, v in d.params.items())
+
+
+@dataclass
+class Extracted:
+    cell: str
+    r_n: float          # ohm (device mean + series)
+    r_n_dev: float
+    r_n_series: float
+    r_n_vs0: float      # device R at Vs = 0 (for reference)
+    r_p: float
+    r_p_dev: float
+    r_p_series: float
+    vtp: float          # V
+    c_int: float        # F
+    c_int_a: float
+    c_int_b: float
+    c_out: float        # F
+
+    def as_dict(self):
+        return asdict(self)
+
+
+def ported_copy(netlist: Path, cell: str, topo: Topology, out: Path) -> Path:
+    """Copy of the extracted netlist with node A / node B (P1, P2 drain terminals) as extra
+    ports NA_P NB_P appended to the .subckt line."""
+    text = Path(netlist).read_text()
+    pat = re.compile(rf"^(\.subckt\s+{re.escape(cell)}\b[^\n]*)$", re.M | re.I)
+    if not pat.search(text):
+        raise CellAuditError(f"{cell}: {netlist}: no .subckt line")
+    # node B at P2's drain: P2 is the PMOS between PCH and node B, gate node A
+    _, devs, _ = parse(netlist)
+    p2 = [d for d in devs if "pfet" in d.model and base(d.g) == topo.na
+          and {base(d.d), base(d.s)} == {"PCH", topo.nb}]
+    if not p2:
+        raise CellAuditError(f"{cell}: {netlist}: no PMOS between PCH and node B")
+    nb_node = p2[0].d if base(p2[0].d) == topo.nb else p2[0].s
+    text = pat.sub(lambda m: m.group(1) + f" {topo.p1_na} {nb_node}", text, count=1)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+def extract(spec: b.GateSpec, work: Path, vdl: float = VDL, vdh: float = VDH,
+            corner: str = "tt") -> Extracted:
+    cell, netlist = spec.cell, spec.netlist
+    topo = topology(netlist, cell)
+    _, _, res = parse(netlist)
+    r_n_series = eff_resistance(res, "PCL", topo.n4_pcl) + eff_resistance(res, "X", topo.n4_x)
+    r_p_series = eff_resistance(res, "PCH", topo.p1_pch)
+    work.mkdir(parents=True, exist_ok=True)
+
+    # ---- DC: device R(V) of N4 and P1, and |Vtp| (one run, one swept source)
+    dv, step = 0.01, 0.005
+    lines = [f"* phase2 DC device runs {cell}", ngspice.model_line(corner, cell),
+             f".temp {b.TEMPS[corner]:g}", f"Vsw vsw 0 0", f"Vg g 0 {vdh}", "Vb vb 0 1.8",
+             "En sn 0 vsw 0 1", f"Vdn dn sn {dv}",
+             f"XN dn g sn 0 {topo.n4.model} {_dev_params(topo.n4)}",
+             "Ep np 0 vsw 0 1", f"Vsp sp np {dv}",
+             f"XP np 0 sp vb {topo.p1.model} {_dev_params(topo.p1)}",
+             "Et st 0 vsw 0 1", "Vdt st dt 0.05",
+             f"XT dt 0 st vb {topo.p1.model} {_dev_params(topo.p1)}",
+             ".control", "set noaskquit", "set wr_singlescale", f"dc Vsw 0 {vdh} {step}",
+             "wrdata dc_dev.txt i(Vdn) i(Vsp) i(Vdt)", ".endc", ".end"]
+    r = ngspice.run("\n".join(lines) + "\n", work, f"dc_{cell}", cell=cell, timeout=300)
+    dat = ngspice.read_wrdata(work / "dc_dev.txt", cell)
+    v, i_n, i_p, i_t = dat[:, 0], np.abs(dat[:, 1]), np.abs(dat[:, 2]), np.abs(dat[:, 3])
+    p = topo.p1.params
+    w_p, l_p = float(p.get("w", 0.42)), float(p.get("l", 0.15))
+    icc = 100e-9 * w_p / l_p
+    above = np.nonzero(i_t >= icc)[0]
+    if not len(above):
+        raise CellAuditError(f"{cell}: ngspice: P1 never reaches the threshold current (log: {r.log_path})")
+    k = above[0]
+    vtp = float(np.interp(icc, [i_t[k - 1], i_t[k]], [v[k - 1], v[k]])) if k > 0 else float(v[0])
+    sel_n = v <= vdl + 1e-9
+    r_n_curve = dv / np.maximum(i_n[sel_n], 1e-15)
+    r_n_dev = float(np.trapezoid(r_n_curve, v[sel_n]) / (v[sel_n][-1] - v[sel_n][0]))
+    sel_p = (v >= vtp) & (v <= vdh - dv + 1e-9)
+    r_p_curve = dv / np.maximum(i_p[sel_p], 1e-15)
+    r_p_dev = float(np.trapezoid(r_p_curve, v[sel_p]) / (v[sel_p][-1] - v[sel_p][0]))
+
+    # ---- AC: C of node A, node B (ported copy) and of the X output, over the bias
+    ported = ported_copy(netlist, cell, topo, work / f"{cell}.ported.spice")
+    ports = b.subckt_ports(ported, cell)
+    nodes = {p_.upper(): p_.lower() for p_ in ports}
+    f = 1e6
+    bias_int = [round(x, 3) for x in np.linspace(0, vdh, 10)]
+    bias_out = [round(x, 3) for x in np.linspace(0, vdl, 6)]
+    lines = [f"* phase2 AC node capacitances {cell}", ngspice.model_line(corner, cell),
+             f".temp {b.TEMPS[corner]:g}", f".include {ported.resolve()}",
+             "Vvpwr vpwr 0 1.8", "Vvpb vpb 0 1.8", "Vvgnd vgnd 0 0", "Vvnb vnb 0 0",
+             "Vpch pch 0 0", "Vpcl pcl 0 0", "Va a_in 0 0", "Vb b_in 0 0",
+             "Vna na 0 0 ac 1", "Vnb nb 0 0 ac 0", "Vx x 0 0 ac 0", "Vxn x_n 0 0"]
+    conn = {}
+    for p_ in ports:
+        up = p_.upper()
+        if up in ("VPWR", "VPB", "VGND", "VNB", "PCH", "PCL"):
+            conn[up] = up.lower()
+        elif up == "X":
+            conn[up] = "x"
+        elif up == "X_N":
+            conn[up] = "x_n"
+        elif p_ == topo.p1_na or up == topo.p1_na.upper():
+            conn[up] = "na"
+        elif p_ == ports[-1]:
+            conn[up] = "nb"
+        elif up.endswith("_N"):
+            conn[up] = "b_in"
+        else:
+            conn[up] = "a_in"
+    conn[ports[-2].upper()] = "na"
+    conn[ports[-1].upper()] = "nb"
+    lines.append("Xdut " + " ".join(conn[p_.upper()] for p_ in ports) + f" {cell}")
+    ctl = [".control", "set noaskquit"]
+    for which, src, other in (("A", "vna", "vnb"), ("B", "vnb", "vna")):
+        ctl += [f"alter {src} ac = 1", f"alter {other} ac = 0", "alter vx ac = 0",
+                f"alter {other} dc = 0", "alter vpcl dc = 0", "alter vx dc = 0"]
+        for vb_ in bias_int:
+            ctl += [f"alter {src} dc = {vb_}", f"alter vpch dc = {vb_}",
+                    f"ac lin 1 {f:g} {f:g}", f"let c = -imag(i({src}))/(2*pi*{f:g})",
+                    f"echo CAP {which} {vb_} $&c", "destroy all"]
+    ctl += ["alter vna ac = 0", "alter vnb ac = 0", "alter vx ac = 1",
+            f"alter vna dc = {vdh}", "alter vnb dc = 0", f"alter vpch dc = {vdh}"]
+    for vb_ in bias_out:
+        ctl += [f"alter vx dc = {vb_}", f"alter vpcl dc = {vb_}", f"ac lin 1 {f:g} {f:g}",
+                f"let c = -imag(i(vx))/(2*pi*{f:g})", f"echo CAP X {vb_} $&c", "destroy all"]
+    ctl += [".endc", ".end"]
+    r = ngspice.run("\n".join(lines + ctl) + "\n", work, f"ac_{cell}", cell=cell, timeout=300)
+    caps: dict[str, list[tuple[float, float]]] = {}
+    for m in re.finditer(r"^CAP\s+(\w+)\s+(\S+)\s+(\S+)\s*$", r.stdout, re.M):
+        caps.setdefault(m.group(1), []).append((float(m.group(2)), float(m.group(3))))
+    if set(caps) != {"A", "B", "X"}:
+        raise CellAuditError(f"{cell}: ngspice: AC capacitance results missing (log: {r.log_path})")
+
+    def mean_c(pts):
+        x = np.array([q[0] for q in pts]); y = np.array([q[1] for q in pts])
+        return float(np.trapezoid(y, x) / (x[-1] - x[0]))
+    ca, cb, cx = mean_c(caps["A"]), mean_c(caps["B"]), mean_c(caps["X"])
+    return Extracted(cell, r_n_dev + r_n_series, r_n_dev, r_n_series, float(r_n_curve[0]),
+                     r_p_dev + r_p_series, r_p_dev, r_p_series, vtp, (ca + cb) / 2, ca, cb, cx)

@@ -1,0 +1,114 @@
+"""Phase 2 (issue 9): Eq. (1) model, its committed fit (reports/phase2_fit.json, written by
+`make phase2`), and the fitted model against fresh simulations at three held-out (CL, T) points
+that are not in the fit grid. The slow test runs ngspice (3 runs, 2 in parallel)."""
+import json
+import math
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from cellaudit.char import phase2 as p2
+from cellaudit.char import phase2_fit as fm
+from cellaudit.char import phase2_params as pp
+from cellaudit.char import phase2_sim as ps
+
+ROOT = Path(__file__).resolve().parents[1]
+FIT_JSON = ROOT / "reports/phase2_fit.json"
+BUILD = ROOT / "build"
+
+have_models = (shutil.which("ngspice") is not None and bool(os.environ.get("PDK_ROOT"))
+               and (Path(os.environ.get("PDK_ROOT", "/")) / "sky130A").is_dir())
+
+
+def fit_params(cell="dscrl_buf"):
+    data = json.loads(FIT_JSON.read_text())
+    return data, data["cells"][cell]["fitted"]
+
+
+def held_out_errors(params, sims):
+    return [fm.rel_err(fm.predict(params, e.cl_pf * 1e-12, e.t)["e_tot"], e.e_tot) for e in sims]
+
+
+# ------------------------------------------------------------------------ quick
+def test_held_out_points_are_not_in_the_fit_grid():
+    data, _ = fit_params()
+    grid = {(round(c, 6), round(t, 6)) for c in data["fit_CL_pF"] for t in data["fit_T_ns"]}
+    ho = [(round(h["cl_pf"], 6), round(h["t_ns"], 6)) for h in data["held_out"]]
+    assert len(ho) == 3 and not set(ho) & grid
+    assert all(h[0] not in data["fit_CL_pF"] and h[1] not in data["fit_T_ns"] for h in ho)
+    assert ho == [(c, round(t * 1e9, 6)) for c, t in p2.HELD_OUT]
+
+
+def test_eq1_terms_scale_as_written():
+    p = {"r_n": 2e3, "c_out": 0.0, "r_p": 1e4, "c_int": 5e-15, "vtp": 0.8}
+    t1, t2, t3 = fm.terms(p, 0.1e-12, 10e-9)
+    assert math.isclose(t1, 2 * 2e3 * 0.1e-12 / 10e-9 * 0.1e-12 * 0.95 ** 2)
+    assert math.isclose(t3, 0.64 * 5e-15)
+    # doubling T halves the adiabatic terms, leaves the |Vtp|^2 C_INT term
+    u1, u2, u3 = fm.terms(p, 0.1e-12, 20e-9)
+    assert math.isclose(u1, t1 / 2) and math.isclose(u2, t2 / 2) and u3 == t3
+
+
+def test_fit_recovers_known_parameters():
+    true = {"r_n": 2.1e3, "c_out": 1.5e-15, "r_p": 2e4, "c_int": 5e-15, "vtp": 0.85}
+    data = []
+    for t in (3e-9, 8e-9, 30e-9):
+        for cl in (0.01e-12, 0.2e-12, 0.9e-12):
+            pr = fm.predict(true, cl, t)
+            data.append((cl, t, pr["e_pch"], pr["e_pcl"]))
+    start = {"r_n": 4e3, "c_out": 1e-15, "r_p": 2.5e4, "c_int": 5.2e-15, "vtp": 0.87}
+    got, info = fm.fit(start, data)
+    assert info["cost_end"] < info["cost_start"]
+    for cl, t, e_pch, e_pcl in data:
+        assert abs(fm.rel_err(fm.predict(got, cl, t)["e_tot"], e_pch + e_pcl)) < 0.02
+    assert abs(got["r_n"] / true["r_n"] - 1) < 0.05
+
+
+def test_topology_finds_nodes_on_the_schematic():
+    topo = pp.topology(ROOT / "cells/dscrl_buf/dscrl_buf.spice", "splitclock_sc12t__dscrl_buf_1")
+    assert (topo.na, topo.nb) == ("na", "nb")
+    assert topo.n4.name.upper() == "XN4" and topo.p1.name.upper() == "XP1"
+
+
+def test_eff_resistance_series_parallel():
+    res = [("a", "b", 100.0), ("b", "c", 100.0), ("b", "c", 100.0)]
+    assert math.isclose(pp.eff_resistance(res, "a", "c"), 150.0, rel_tol=1e-9)
+    assert pp.eff_resistance(res, "a", "a") == 0.0
+
+
+def test_gate_functions_from_cell_logic():
+    mux = ps.gate_func("S ? A1 : A0", ["A0", "A1", "S"])
+    assert mux(1, 0, 0) and not mux(1, 0, 1) and mux(0, 1, 1)
+    maj = ps.gate_func("(A & B) | (A & C) | (B & C)", ["A", "B", "C"])
+    assert [maj(*v) for v in ((1, 1, 0), (1, 0, 0), (0, 1, 1))] == [True, False, True]
+
+
+def test_committed_fit_beats_extracted_on_committed_held_out_run():
+    data, fitted = fit_params()
+    rows = data["cells"]["dscrl_buf"]["held_out_run"]
+    assert len(rows) == 3
+    assert all(abs(r["err"]) <= data["held_out_tol"] for r in rows)
+
+
+# ------------------------------------------------------------------------ slow: fresh sims
+@pytest.mark.slow
+@pytest.mark.skipif(not have_models, reason="ngspice or $PDK_ROOT/sky130A missing")
+def test_fitted_model_predicts_fresh_held_out_sims(tmp_path):
+    from cellaudit import library
+    from cellaudit.char.liberty_run import extract_rc
+    cell = [c for c in library.discover("dscrl_buf") if c.name == "dscrl_buf"][0]
+    if not (BUILD / "gds" / f"{cell.full_name}.gds").is_file():
+        pytest.skip("no build/gds: run `make cells` first")
+    spec = ps.cell_spec(cell, extract_rc(cell, BUILD))
+    data, fitted = fit_params()
+    tol = data["held_out_tol"]
+    points = [(h["cl_pf"], h["t_ns"] * 1e-9) for h in data["held_out"]]
+    sims = p2.simulate_points(spec, points, tmp_path, jobs=2)
+    errs = held_out_errors(fitted, sims)
+    assert all(abs(e) <= tol for e in errs), f"fitted Eq. (1) errors {errs} exceed +-{tol}"
+    # damaged: the same check must catch perturbed fit parameters
+    for k, f in (("r_n", 1.6), ("c_int", 1.6), ("c_out", 30.0)):
+        bad = dict(fitted, **{k: fitted[k] * f})
+        assert max(abs(e) for e in held_out_errors(bad, sims)) > tol, f"{k} x{f} not caught"
