@@ -89,6 +89,7 @@ def _header(spec: GateSpec, corner: str, title: str, reltol: float = 1e-3) -> li
             f".include {spec.netlist.resolve()}",
             f".temp {TEMPS[corner]:g}",
             f".option method=gear reltol={reltol:g}",
+            ".option rshunt=1e12",   # a cut (floating) node simulates, and fails, not aborts
             f"Vvpwr vpwr 0 {VPWR}"]
 
 
@@ -307,10 +308,12 @@ class FunctionResult:
 def function_test(spec: GateSpec, work_dir: Path, vdl: float, t: float, cl_pf: float = 0.1,
                   corner: str = "tt", system: str = "4phase", repeat: int = 1,
                   high_frac: float = SWING_HIGH_FRAC, low_v: float = SWING_LOW_V,
-                  name: str | None = None) -> FunctionResult:
+                  name: str | None = None,
+                  seq: Sequence[tuple[bool, ...]] | None = None) -> FunctionResult:
     """Drive every ordered pair of input values (de Bruijn order), `repeat` times, and check
-    X = func(inputs), X_N = not X in every evaluation cycle against the stated swing."""
-    seq = sequence_all_pairs(len(spec.inputs)) * repeat
+    X = func(inputs), X_N = not X in every evaluation cycle against the stated swing.
+    `seq` replaces the de Bruijn order by a given input sequence (then `repeat` times)."""
+    seq = list(seq or sequence_all_pairs(len(spec.inputs))) * repeat
     off = clocks.sample_offset(system, 1)
     cycles = len(seq) + off
     lines = _header(spec, corner, f"function test T={t:g} VDL={vdl:g}")

@@ -17,7 +17,7 @@ from .. import library
 from .. import tech as techmod
 from ..errors import CellAuditError
 from ..tools import klayout, magic, netgen
-from ..char import static_func
+from ..char import dscrl_rc, static_func
 from . import arrays, kit_xor
 
 ARRAY_TOP_SUFFIX = "__abutment_array"
@@ -100,6 +100,18 @@ def signoff_cell(gds: str, out_dir: str, schematic: str | None, timeout: float =
             entry["rc_function_detail"] = {r.corner: r.detail for r in fr}
             if not all(r.ok for r in fr):
                 entry["errors"].append(f"{cell}: rc function: " + "; ".join(r.detail for r in fr if not r.ok))
+    if spec is not None and dscrl_rc.is_dscrl(spec) and entry.get("rc_netlist"):
+        # DSCRL cells: the 4-phase-clock function test (dscrl_bench.function_test) on the RC
+        # netlist at tt and ss, VDL 0.95 V, T 4 ns, stated swing, every input value
+        def do_dscrl():
+            return dscrl_rc.run_cell(spec, Path(entry["rc_netlist"]), work / "rc_func")
+        fr = _step(entry, "rc_function", do_dscrl)
+        if fr:
+            entry["rc_function"] = {r.corner: "pass" if r.ok else "fail" for r in fr}
+            entry["rc_function_detail"] = {r.corner: r.detail for r in fr}
+            if not all(r.ok for r in fr):
+                entry["errors"].append(f"{cell}: rc function (DSCRL): " + "; ".join(
+                    f"{r.corner} {r.detail}" for r in fr if not r.ok))
     entry["ok"] = _entry_ok(entry, lvs=True)
     return entry
 
