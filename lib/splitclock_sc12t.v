@@ -75,8 +75,17 @@ module splitclock_sc12t__dscrl_and2_1 (
     input PCH,
     input PCL
 );
-    assign X = A & B;
-    assign X_N = ~(A & B);
+    // DSCRL dual-rail clocked model: evaluated at PCH rise (x unless every rail pair is
+    // complementary), sampled onto the outputs at PCL rise, 0 while PCL is low.
+    wire valid = (A ^ A_N) & (B ^ B_N);
+    reg e_X = 1'bx, q_X = 1'bx;
+    always @(posedge PCH) e_X <= valid ? (A & B) : 1'bx;
+    always @(posedge PCL) q_X <= e_X;
+    assign X = PCL ? q_X : 1'b0;
+    reg e_X_N = 1'bx, q_X_N = 1'bx;
+    always @(posedge PCH) e_X_N <= valid ? (~(A & B)) : 1'bx;
+    always @(posedge PCL) q_X_N <= e_X_N;
+    assign X_N = PCL ? q_X_N : 1'b0;
 endmodule
 
 module splitclock_sc12t__dscrl_and2_2 (
@@ -95,8 +104,17 @@ module splitclock_sc12t__dscrl_and2_2 (
     input PCH,
     input PCL
 );
-    assign X = A & B;
-    assign X_N = ~(A & B);
+    // DSCRL dual-rail clocked model: evaluated at PCH rise (x unless every rail pair is
+    // complementary), sampled onto the outputs at PCL rise, 0 while PCL is low.
+    wire valid = (A ^ A_N) & (B ^ B_N);
+    reg e_X = 1'bx, q_X = 1'bx;
+    always @(posedge PCH) e_X <= valid ? (A & B) : 1'bx;
+    always @(posedge PCL) q_X <= e_X;
+    assign X = PCL ? q_X : 1'b0;
+    reg e_X_N = 1'bx, q_X_N = 1'bx;
+    always @(posedge PCH) e_X_N <= valid ? (~(A & B)) : 1'bx;
+    always @(posedge PCL) q_X_N <= e_X_N;
+    assign X_N = PCL ? q_X_N : 1'b0;
 endmodule
 
 module splitclock_sc12t__dscrl_and2_lvt_1 (
@@ -115,8 +133,17 @@ module splitclock_sc12t__dscrl_and2_lvt_1 (
     input PCH,
     input PCL
 );
-    assign X = A & B;
-    assign X_N = ~(A & B);
+    // DSCRL dual-rail clocked model: evaluated at PCH rise (x unless every rail pair is
+    // complementary), sampled onto the outputs at PCL rise, 0 while PCL is low.
+    wire valid = (A ^ A_N) & (B ^ B_N);
+    reg e_X = 1'bx, q_X = 1'bx;
+    always @(posedge PCH) e_X <= valid ? (A & B) : 1'bx;
+    always @(posedge PCL) q_X <= e_X;
+    assign X = PCL ? q_X : 1'b0;
+    reg e_X_N = 1'bx, q_X_N = 1'bx;
+    always @(posedge PCH) e_X_N <= valid ? (~(A & B)) : 1'bx;
+    always @(posedge PCL) q_X_N <= e_X_N;
+    assign X_N = PCL ? q_X_N : 1'b0;
 endmodule
 
 module splitclock_sc12t__dscrl_buf_1 (
@@ -133,8 +160,17 @@ module splitclock_sc12t__dscrl_buf_1 (
     input PCH,
     input PCL
 );
-    assign X = A;
-    assign X_N = ~A;
+    // DSCRL dual-rail clocked model: evaluated at PCH rise (x unless every rail pair is
+    // complementary), sampled onto the outputs at PCL rise, 0 while PCL is low.
+    wire valid = (A ^ A_N);
+    reg e_X = 1'bx, q_X = 1'bx;
+    always @(posedge PCH) e_X <= valid ? (A) : 1'bx;
+    always @(posedge PCL) q_X <= e_X;
+    assign X = PCL ? q_X : 1'b0;
+    reg e_X_N = 1'bx, q_X_N = 1'bx;
+    always @(posedge PCH) e_X_N <= valid ? (~A) : 1'bx;
+    always @(posedge PCL) q_X_N <= e_X_N;
+    assign X_N = PCL ? q_X_N : 1'b0;
 endmodule
 
 module splitclock_sc12t__dscrl_buf_lvt_1 (
@@ -151,8 +187,17 @@ module splitclock_sc12t__dscrl_buf_lvt_1 (
     input PCH,
     input PCL
 );
-    assign X = A;
-    assign X_N = ~A;
+    // DSCRL dual-rail clocked model: evaluated at PCH rise (x unless every rail pair is
+    // complementary), sampled onto the outputs at PCL rise, 0 while PCL is low.
+    wire valid = (A ^ A_N);
+    reg e_X = 1'bx, q_X = 1'bx;
+    always @(posedge PCH) e_X <= valid ? (A) : 1'bx;
+    always @(posedge PCL) q_X <= e_X;
+    assign X = PCL ? q_X : 1'b0;
+    reg e_X_N = 1'bx, q_X_N = 1'bx;
+    always @(posedge PCH) e_X_N <= valid ? (~A) : 1'bx;
+    always @(posedge PCL) q_X_N <= e_X_N;
+    assign X_N = PCL ? q_X_N : 1'b0;
 endmodule
 
 module splitclock_sc12t__dscrl_maj3_1 (
@@ -173,8 +218,17 @@ module splitclock_sc12t__dscrl_maj3_1 (
     input PCH,
     input PCL
 );
-    assign X = (A & B) | (A & C) | (B & C);
-    assign X_N = ~((A & B) | (A & C) | (B & C));
+    // DSCRL dual-rail clocked model: evaluated at PCH rise (x unless every rail pair is
+    // complementary), sampled onto the outputs at PCL rise, 0 while PCL is low.
+    wire valid = (A ^ A_N) & (B ^ B_N) & (C ^ C_N);
+    reg e_X = 1'bx, q_X = 1'bx;
+    always @(posedge PCH) e_X <= valid ? ((A & B) | (A & C) | (B & C)) : 1'bx;
+    always @(posedge PCL) q_X <= e_X;
+    assign X = PCL ? q_X : 1'b0;
+    reg e_X_N = 1'bx, q_X_N = 1'bx;
+    always @(posedge PCH) e_X_N <= valid ? (~((A & B) | (A & C) | (B & C))) : 1'bx;
+    always @(posedge PCL) q_X_N <= e_X_N;
+    assign X_N = PCL ? q_X_N : 1'b0;
 endmodule
 
 module splitclock_sc12t__dscrl_maj3_lvt_1 (
@@ -195,8 +249,17 @@ module splitclock_sc12t__dscrl_maj3_lvt_1 (
     input PCH,
     input PCL
 );
-    assign X = (A & B) | (A & C) | (B & C);
-    assign X_N = ~((A & B) | (A & C) | (B & C));
+    // DSCRL dual-rail clocked model: evaluated at PCH rise (x unless every rail pair is
+    // complementary), sampled onto the outputs at PCL rise, 0 while PCL is low.
+    wire valid = (A ^ A_N) & (B ^ B_N) & (C ^ C_N);
+    reg e_X = 1'bx, q_X = 1'bx;
+    always @(posedge PCH) e_X <= valid ? ((A & B) | (A & C) | (B & C)) : 1'bx;
+    always @(posedge PCL) q_X <= e_X;
+    assign X = PCL ? q_X : 1'b0;
+    reg e_X_N = 1'bx, q_X_N = 1'bx;
+    always @(posedge PCH) e_X_N <= valid ? (~((A & B) | (A & C) | (B & C))) : 1'bx;
+    always @(posedge PCL) q_X_N <= e_X_N;
+    assign X_N = PCL ? q_X_N : 1'b0;
 endmodule
 
 module splitclock_sc12t__dscrl_mux2_1 (
@@ -217,8 +280,17 @@ module splitclock_sc12t__dscrl_mux2_1 (
     input PCH,
     input PCL
 );
-    assign X = S ? A1 : A0;
-    assign X_N = ~(S ? A1 : A0);
+    // DSCRL dual-rail clocked model: evaluated at PCH rise (x unless every rail pair is
+    // complementary), sampled onto the outputs at PCL rise, 0 while PCL is low.
+    wire valid = (A0 ^ A0_N) & (A1 ^ A1_N) & (S ^ S_N);
+    reg e_X = 1'bx, q_X = 1'bx;
+    always @(posedge PCH) e_X <= valid ? (S ? A1 : A0) : 1'bx;
+    always @(posedge PCL) q_X <= e_X;
+    assign X = PCL ? q_X : 1'b0;
+    reg e_X_N = 1'bx, q_X_N = 1'bx;
+    always @(posedge PCH) e_X_N <= valid ? (~(S ? A1 : A0)) : 1'bx;
+    always @(posedge PCL) q_X_N <= e_X_N;
+    assign X_N = PCL ? q_X_N : 1'b0;
 endmodule
 
 module splitclock_sc12t__dscrl_mux2_lvt_1 (
@@ -239,8 +311,17 @@ module splitclock_sc12t__dscrl_mux2_lvt_1 (
     input PCH,
     input PCL
 );
-    assign X = S ? A1 : A0;
-    assign X_N = ~(S ? A1 : A0);
+    // DSCRL dual-rail clocked model: evaluated at PCH rise (x unless every rail pair is
+    // complementary), sampled onto the outputs at PCL rise, 0 while PCL is low.
+    wire valid = (A0 ^ A0_N) & (A1 ^ A1_N) & (S ^ S_N);
+    reg e_X = 1'bx, q_X = 1'bx;
+    always @(posedge PCH) e_X <= valid ? (S ? A1 : A0) : 1'bx;
+    always @(posedge PCL) q_X <= e_X;
+    assign X = PCL ? q_X : 1'b0;
+    reg e_X_N = 1'bx, q_X_N = 1'bx;
+    always @(posedge PCH) e_X_N <= valid ? (~(S ? A1 : A0)) : 1'bx;
+    always @(posedge PCL) q_X_N <= e_X_N;
+    assign X_N = PCL ? q_X_N : 1'b0;
 endmodule
 
 module splitclock_sc12t__dscrl_or2_1 (
@@ -259,8 +340,17 @@ module splitclock_sc12t__dscrl_or2_1 (
     input PCH,
     input PCL
 );
-    assign X = A | B;
-    assign X_N = ~(A | B);
+    // DSCRL dual-rail clocked model: evaluated at PCH rise (x unless every rail pair is
+    // complementary), sampled onto the outputs at PCL rise, 0 while PCL is low.
+    wire valid = (A ^ A_N) & (B ^ B_N);
+    reg e_X = 1'bx, q_X = 1'bx;
+    always @(posedge PCH) e_X <= valid ? (A | B) : 1'bx;
+    always @(posedge PCL) q_X <= e_X;
+    assign X = PCL ? q_X : 1'b0;
+    reg e_X_N = 1'bx, q_X_N = 1'bx;
+    always @(posedge PCH) e_X_N <= valid ? (~(A | B)) : 1'bx;
+    always @(posedge PCL) q_X_N <= e_X_N;
+    assign X_N = PCL ? q_X_N : 1'b0;
 endmodule
 
 module splitclock_sc12t__dscrl_or2_lvt_1 (
@@ -279,8 +369,17 @@ module splitclock_sc12t__dscrl_or2_lvt_1 (
     input PCH,
     input PCL
 );
-    assign X = A | B;
-    assign X_N = ~(A | B);
+    // DSCRL dual-rail clocked model: evaluated at PCH rise (x unless every rail pair is
+    // complementary), sampled onto the outputs at PCL rise, 0 while PCL is low.
+    wire valid = (A ^ A_N) & (B ^ B_N);
+    reg e_X = 1'bx, q_X = 1'bx;
+    always @(posedge PCH) e_X <= valid ? (A | B) : 1'bx;
+    always @(posedge PCL) q_X <= e_X;
+    assign X = PCL ? q_X : 1'b0;
+    reg e_X_N = 1'bx, q_X_N = 1'bx;
+    always @(posedge PCH) e_X_N <= valid ? (~(A | B)) : 1'bx;
+    always @(posedge PCL) q_X_N <= e_X_N;
+    assign X_N = PCL ? q_X_N : 1'b0;
 endmodule
 
 module splitclock_sc12t__dscrl_xor2_1 (
@@ -299,8 +398,17 @@ module splitclock_sc12t__dscrl_xor2_1 (
     input PCH,
     input PCL
 );
-    assign X = A ^ B;
-    assign X_N = ~(A ^ B);
+    // DSCRL dual-rail clocked model: evaluated at PCH rise (x unless every rail pair is
+    // complementary), sampled onto the outputs at PCL rise, 0 while PCL is low.
+    wire valid = (A ^ A_N) & (B ^ B_N);
+    reg e_X = 1'bx, q_X = 1'bx;
+    always @(posedge PCH) e_X <= valid ? (A ^ B) : 1'bx;
+    always @(posedge PCL) q_X <= e_X;
+    assign X = PCL ? q_X : 1'b0;
+    reg e_X_N = 1'bx, q_X_N = 1'bx;
+    always @(posedge PCH) e_X_N <= valid ? (~(A ^ B)) : 1'bx;
+    always @(posedge PCL) q_X_N <= e_X_N;
+    assign X_N = PCL ? q_X_N : 1'b0;
 endmodule
 
 module splitclock_sc12t__dscrl_xor2_2 (
@@ -319,8 +427,17 @@ module splitclock_sc12t__dscrl_xor2_2 (
     input PCH,
     input PCL
 );
-    assign X = A ^ B;
-    assign X_N = ~(A ^ B);
+    // DSCRL dual-rail clocked model: evaluated at PCH rise (x unless every rail pair is
+    // complementary), sampled onto the outputs at PCL rise, 0 while PCL is low.
+    wire valid = (A ^ A_N) & (B ^ B_N);
+    reg e_X = 1'bx, q_X = 1'bx;
+    always @(posedge PCH) e_X <= valid ? (A ^ B) : 1'bx;
+    always @(posedge PCL) q_X <= e_X;
+    assign X = PCL ? q_X : 1'b0;
+    reg e_X_N = 1'bx, q_X_N = 1'bx;
+    always @(posedge PCH) e_X_N <= valid ? (~(A ^ B)) : 1'bx;
+    always @(posedge PCL) q_X_N <= e_X_N;
+    assign X_N = PCL ? q_X_N : 1'b0;
 endmodule
 
 module splitclock_sc12t__dscrl_xor2_lvt_1 (
@@ -339,8 +456,17 @@ module splitclock_sc12t__dscrl_xor2_lvt_1 (
     input PCH,
     input PCL
 );
-    assign X = A ^ B;
-    assign X_N = ~(A ^ B);
+    // DSCRL dual-rail clocked model: evaluated at PCH rise (x unless every rail pair is
+    // complementary), sampled onto the outputs at PCL rise, 0 while PCL is low.
+    wire valid = (A ^ A_N) & (B ^ B_N);
+    reg e_X = 1'bx, q_X = 1'bx;
+    always @(posedge PCH) e_X <= valid ? (A ^ B) : 1'bx;
+    always @(posedge PCL) q_X <= e_X;
+    assign X = PCL ? q_X : 1'b0;
+    reg e_X_N = 1'bx, q_X_N = 1'bx;
+    always @(posedge PCH) e_X_N <= valid ? (~(A ^ B)) : 1'bx;
+    always @(posedge PCL) q_X_N <= e_X_N;
+    assign X_N = PCL ? q_X_N : 1'b0;
 endmodule
 
 module splitclock_sc12t__fill_1 (

@@ -98,6 +98,7 @@ def test_schema_rejects_inconsistent_report(clean):
     ("nwell_cut", "abutment", "synth__inv_1", "nwell.2a"),
     ("nwell_cut", "abutment", "synth__inv_1", "abut.nwell"),
     ("pin_blocked_all", "pin_access", "synth__inv_1", "pin_access.min"),
+    ("pin_under_pch", "pin_access", "synth__pclk_4", "pin_access.under_met2"),
     ("no_tapcell", "wells", "synth__inv_1", "LU.2"),
     ("no_tapcell", "wells", "synth__inv_1", "LU.3"),
 ])

@@ -1,7 +1,12 @@
 """pin_access: per signal pin, the on-grid access points: crossings of the routing tracks (vertical
 and horizontal track plan of the profile) inside the pin where the via to the layer above fits
 inside the pin with its enclosure, and its landing pad on the layer above keeps the spacing rule
-to every other-net pin shape and OBS of that layer."""
+to every other-net pin shape and OBS of that layer.
+
+pin_access.under_met2: a li1 pin all of whose access points lie under another net's met2 (a
+DSCRL power-clock bar): no via1 can stack on any of them, so a router must leave the pin in met1
+between the cell's own met1 columns. OpenROAD's detailed router never finished on
+dscrl_maj3_1 with X and X_N drawn under its PCH bar."""
 from __future__ import annotations
 
 import klayout.db as kdb
@@ -14,6 +19,8 @@ NAME = "pin_access"
 
 # pin layer -> (cut size, pin enclosure all sides, pin enclosure one direction, upper layer,
 #               upper enclosure all sides, upper enclosure one direction, upper spacing)
+# the via that stacks on a pin layer's landing pad: (upper layer's via cut, its enclosure, layer)
+STACK = {"li1": ("via.1a", "via.4a", "met2")}
 VIA_RULES = {
     "li1": ("ct.1", "ct.4", "ct.4", "met1", "m1.4", "m1.5", "m1.2"),
     "met1": ("via.1a", "via.4a", "via.5a", "met2", "m2.4", "m2.5", "m2.2"),
@@ -75,6 +82,25 @@ def run(ctx: Ctx) -> Report:
                             points.add((x, y))
             n = len(points)
             metrics[p.name] = n
+            if n and "li1" in layers:
+                vcut, venc, top = STACK["li1"]
+                vh = ctx.rule_nm(vcut) // 2 + ctx.rule_nm(venc)
+                foreign = [(q.name, b) for q in c.pins.values() if q.name != p.name
+                           for l2, b in q.shapes if l2 == top]
+                foreign += [("OBS", b) for l2, b in c.obs if l2 == top]
+                covered = set()
+                for x, y in points:
+                    land = kdb.Box(x - vh, y - vh, x + vh, y + vh)
+                    hit = [q for q, b in foreign if land.overlaps(b)]
+                    if hit:
+                        covered.add(hit[0])
+                    else:
+                        break
+                else:
+                    rep.add(name, "pin_access.under_met2", "error",
+                            f"pin {p.name}: all {n} access points lie under {top} of "
+                            f"{'/'.join(sorted(covered))}: no via to {top} stacks on any of them",
+                            "li1", p.region("li1").bbox())
             where = p.region(layers[0]).bbox()
             if n < min_err:
                 rep.add(name, "pin_access.min", "error",

@@ -15,7 +15,8 @@ NW_EDGE = 2.04
 LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "li1": (67, 20),
           "met1": (68, 20), "met2": (69, 20), "standardc": (81, 4)}
 LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5)}
-DAMAGES = ("pin_moved", "widened", "pcl_on_vpwr", "nwell_cut", "pin_blocked", "pin_blocked_all", "no_tapcell")
+DAMAGES = ("pin_moved", "widened", "pcl_on_vpwr", "nwell_cut", "pin_blocked", "pin_blocked_all", "no_tapcell",
+           "pin_under_pch")
 
 
 def _cells(damage):
@@ -53,7 +54,8 @@ def _cells(damage):
     pins["A"] = ("SIGNAL", "INPUT", "li1", lef_a, (0.46, 1.80))
     pins["Y"] = ("SIGNAL", "OUTPUT", "li1", (0.835, 0.50, 1.005, 3.50), (0.92, 2.0))
     obs = [("li1", (0.20, 2.70, 0.545, 2.87))]
-    if damage in ("pin_blocked", "pin_blocked_all", "no_tapcell"):
+    if damage in ("pin_blocked", "pin_blocked_all", "no_tapcell",
+           "pin_under_pch"):
         # internal met1 over pin A: blocks the mcon landing pads (all of them, or all but y=2.21)
         m1 = (0.20, 1.00, 0.70, 2.60 if damage == "pin_blocked_all" else 1.90)
         shapes.append(("met1", m1))
@@ -70,6 +72,10 @@ def _cells(damage):
     shapes += [("met2", pcl), ("met2", pch)]
     pins["PCL"] = ("CLOCK", "INPUT", "met2", pcl, (0.9, (pcl[1] + pcl[3]) / 2))
     pins["PCH"] = ("CLOCK", "INPUT", "met2", pch, (0.9, 3.23))
+    # an output on li1 track 4, clear of both bars; damaged: drawn on track 9 under the PCH bar
+    x = (0.30, 1.445, 1.54, 1.615) if damage != "pin_under_pch" else (0.30, 3.145, 1.54, 3.315)
+    shapes.append(("li1", x))
+    pins["X"] = ("SIGNAL", "OUTPUT", "li1", x, (0.9, (x[1] + x[3]) / 2))
     cells["synth__pclk_4"] = dict(width=w, shapes=shapes, pins=pins, obs=[])
 
     w = 0.46
