@@ -86,14 +86,18 @@ def test_tap_distance_inside_tap_reach():
     assert abs(d / tech.site_w - round(d / tech.site_w)) < 1e-6
 
 
-def test_layer_map_comes_from_the_kit(tmp_path):
-    fake = tmp_path / "fake.tech"
-    fake.write_text("tech\ncifinput\nstyle x\n calma MET1 68 20\nend\n")
-    with pytest.raises(CellAuditError, match="no calma line"):
-        merge.layer_table(fake)
-    if os.environ.get("PDK_ROOT"):
-        t = merge.layer_table()
-        assert t["met2"]["pin"][0] == t["met2"]["drawing"][0] != t["met1"]["drawing"][0]
+def test_layer_map_comes_from_layers_yaml():
+    """The block's GDS layer map is tech/sky130/layers.yaml (kit numbers): a table without met4
+    is refused, and the real one has pin/label purposes on the metal's own layer number."""
+    from cellaudit.tech import load
+    layers = load().layers
+    broken = {k: {n: v for n, v in d.items() if n != "met4"} for k, d in layers.items()}
+    with pytest.raises(CellAuditError, match="no drawing layer met4"):
+        merge.layer_table(broken)
+    t = merge.layer_table()
+    assert t["met2"]["pin"][0] == t["met2"]["drawing"][0] != t["met1"]["drawing"][0]
+    assert t["met4"]["drawing"] == tuple(layers["drawing"]["met4"])
+    assert {"via2", "via3", "via4", "met5"} <= set(t)
 
 
 # --- the routed allcells block: power-clock check (CI) -------------------------------------

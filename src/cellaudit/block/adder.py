@@ -22,7 +22,7 @@ from pathlib import Path
 
 from ..errors import CellAuditError
 from ..tech import ROOT
-from ..tools.common import run_tool
+from ..tools import iverilog
 from .lef import Macro
 from .netlist import PCLK_NETS, Netlist, dscrl_inst, rail_pairs
 
@@ -234,15 +234,11 @@ def simulate(out: Path, models: Path | None = None, timeout: float = 120.0) -> d
     for mode, libv in (("comb", models), ("clocked", clocked)):
         tb = sim / f"tb_{mode}.v"
         tb.write_text(testbench(mode))
-        vvp = sim / f"tb_{mode}.vvp"
-        run_tool("iverilog", ["iverilog", "-g2012", "-o", str(vvp), str(tb), str(out / "adder4.v"),
-                              str(libv.resolve())], cwd=sim, log_path=sim / f"iverilog_{mode}.log",
-                 timeout=timeout, cell="adder4")
-        p = run_tool("vvp", ["vvp", "-n", str(vvp)], cwd=sim, log_path=sim / f"vvp_{mode}.log",
-                     timeout=timeout, cell="adder4")
-        m = re.search(r"SIM_RESULT \w+ checked=(\d+) errors=(\d+)", p.stdout)
+        stdout = iverilog.simulate([tb, out / "adder4.v", libv.resolve()], sim, "adder4", f"tb_{mode}",
+                                   timeout=timeout)
+        m = re.search(r"SIM_RESULT \w+ checked=(\d+) errors=(\d+)", stdout)
         if not m:
-            raise CellAuditError(f"adder4: {mode} simulation printed no result (log: {sim / f'vvp_{mode}.log'})")
+            raise CellAuditError(f"adder4: {mode} simulation printed no result (log: {sim / f'vvp_tb_{mode}.log'})")
         res[f"sim_{mode}_checked"], res[f"sim_{mode}_errors"] = int(m.group(1)), int(m.group(2))
     res["sim_ok"] = (res["sim_comb_checked"] == 512 and res["sim_comb_errors"] == 0
                      and res["sim_clocked_checked"] == 512 and res["sim_clocked_errors"] == 0)

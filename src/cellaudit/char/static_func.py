@@ -17,7 +17,7 @@ from .. import library
 from ..errors import CellAuditError
 from ..tech import ROOT
 from ..tools import netgen, ngspice
-from ..tools.common import run_tool
+from ..tools import iverilog
 from .corners import CORNERS
 
 HIGH_FRAC, LOW_FRAC = 0.9, 0.1
@@ -52,10 +52,7 @@ def verilog_expect(cell: library.CellSpec, vectors: list[dict], work: Path) -> l
     work.mkdir(parents=True, exist_ok=True)
     (work / "tb.v").write_text("\n".join(tb) + "\n")
     libv = ROOT / "lib" / f"{cell.full_name.split('__')[0]}.v"
-    run_tool("iverilog", ["iverilog", "-g2012", "-o", "tb.vvp", "tb.v", str(libv)], cwd=work,
-             log_path=work / "iverilog.log", cell=cell.full_name, timeout=60)
-    out = run_tool("vvp", ["vvp", "-n", "tb.vvp"], cwd=work, log_path=work / "vvp.log",
-                   cell=cell.full_name, timeout=60).stdout
+    out = iverilog.simulate([work / "tb.v", libv], work, cell.full_name, "tb", timeout=60)
     rows = [dict(kv.split("=") for kv in line.split()[1:]) for line in out.splitlines()
             if line.startswith("OUT")]
     if len(rows) != len(vectors):
