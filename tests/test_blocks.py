@@ -263,6 +263,24 @@ def test_adder_simulation_with_library_models(tmp_path, adder_nl):
         pytest.skip("xor2/maj3 models not in lib/splitclock_sc12t.v yet")
     r = _sim(tmp_path, adder_nl.verilog())
     assert r["sim_ok"], r
+    if adder.library_is_clocked(lib_v):   # the library's own clocked models ran as well
+        assert r["sim_library_checked"] == 512 and r["sim_library_errors"] == 0, r
+
+
+def test_adder_functions_read_from_clocked_models():
+    v = """module m (input A, input A_N, input B, input B_N, output X, output X_N, input PCH, input PCL);
+    wire valid = (A ^ A_N) & (B ^ B_N);
+    reg e_X = 1'bx, q_X = 1'bx;
+    always @(posedge PCH) e_X <= valid ? (A ^ B) : 1'bx;
+    always @(posedge PCL) q_X <= e_X;
+    assign X = PCL ? q_X : 1'b0;
+endmodule
+"""
+    assert adder.dscrl_functions(v) == {"m": {"X": "(A ^ B)"}}
+    assert adder.library_is_clocked(v)
+    assert not adder.library_is_clocked(v.replace("posedge PCH", "A"))
+    with pytest.raises(CellAuditError, match="cannot read the function"):
+        adder.dscrl_functions(v.replace("valid ?", "valid &&"))
 
 
 def test_adder_simulation_all_512(tmp_path, adder_nl):

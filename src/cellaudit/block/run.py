@@ -188,9 +188,12 @@ def write_report(summaries: list[dict], reports: Path, build: Path, blocked: dic
         lines.append("Cells: " + ", ".join(f"{k} {v}" for k, v in s["cells"].items()) + ".")
         lines.append(f"Tap distance {s['tap_distance_um']} um (tapcell -distance, from LU.2/LU.3).")
         if "sim_ok" in s:
-            lines.append(f"Icarus, all 512 input combinations: library models {s['sim_comb_errors']} errors "
+            lines.append(f"Icarus, all 512 input combinations: combinational models {s['sim_comb_errors']} errors "
                          f"of {s['sim_comb_checked']}, clocked models {s['sim_clocked_errors']} errors of "
-                         f"{s['sim_clocked_checked']} (flow/adder4/README.md).")
+                         f"{s['sim_clocked_checked']}"
+                         + (f", the library's own clocked models {s['sim_library_errors']} errors of "
+                            f"{s['sim_library_checked']}" if "sim_library_checked" in s else "")
+                         + " (flow/adder4/README.md).")
         if s.get("notes"):
             lines.append("")
             lines += s["notes"]
