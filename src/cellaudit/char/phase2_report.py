@@ -41,6 +41,7 @@ PAPER = {  # (system, T ns): (E_PCH list, E_PCL list) pJ
                      0.6506, 0.7754, 0.9105, 1.056, 1.211, 1.376, 1.551, 1.735, 1.928, 2.13]),
 }
 FJ = 1e15
+FIT_RC_MAX = 0.25      # fit domain: extracted R_n (CL + C_out) / T at most this
 
 
 def f_mhz(system: str, t: float) -> float:
@@ -69,6 +70,8 @@ def fit_cell(res, name: str):
             for (n, s, tk, cl), e in idx.items() if n == name and s == "4phase" and tk in
             {_key(t) for t in p2.FIT_T}]
     p0 = params_dict(res["params"][name])
+    # Eq. (1) is the T >> RC limit: fit only where the extracted R_n C_L / T <= FIT_RC_MAX
+    data = [d for d in data if p0["r_n"] * (d[0] + p0["c_out"]) / d[1] <= FIT_RC_MAX]
     fitted, info = fm.fit(p0, data)
     return p0, fitted, info, data
 
@@ -215,6 +218,7 @@ def write(out: Path, reports: Path) -> None:
                 "vdl": fm.VDL, "vdh": fm.VDH, "system": "4phase", "corner": "tt",
                 "fit_T_ns": [t * 1e9 for t in p2.FIT_T], "fit_CL_pF": p2.CL_ALL,
                 "held_out": [{"cl_pf": c, "t_ns": t * 1e9} for c, t in p2.HELD_OUT],
+                "fit_domain": f"extracted R_n (CL + C_out) / T <= {FIT_RC_MAX}",
                 "held_out_tol": p2.HELD_OUT_TOL, "cells": {}}
     w("## Eq. (1) with the extracted values against the simulation (4-phase, buffers)\n")
     w("Eq. (1) as printed has `2 (R_n R_L / T) C_L VDL^2`; R_L is not defined in the paper, we read "
@@ -256,8 +260,9 @@ def write(out: Path, reports: Path) -> None:
                    "simulated total at CL = 0.01 pF over the T grid.")
         w(_breaks + "\n")
         # fitted vs extracted
-        w(f"Least-squares fit ({len(data)} points: 20 CL at T = 3, 4, 30 ns and 10 CL at T = "
-          f"{', '.join(f'{t * 1e9:g}' for t in p2.FIT_T_EXTRA)} ns; relative "
+        w(f"Least-squares fit ({len(data)} points of the grid (20 CL at T = 3, 4, 30 ns and 10 CL at T = "
+          f"{', '.join(f'{t * 1e9:g}' for t in p2.FIT_T_EXTRA)} ns) inside Eq. (1)'s domain, extracted "
+          f"R_n C_L / T <= {FIT_RC_MAX}; relative "
           f"residuals of E_PCL and E_PCH, Levenberg-Marquardt in log-parameters from the extracted "
           f"values with a weak pull toward them, weight {fm.PRIOR_WEIGHT} per log unit: E_PCH alone only "
           "fixes R_p C_INT^2 and |Vtp|^2 C_INT). Sum of squared residuals "
