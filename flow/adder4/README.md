@@ -21,22 +21,24 @@ periods after their operands. One operand set can enter every period.
 
 ## Simulation (Icarus, all 512 input combinations)
 
-`lib/splitclock_sc12t.v` models the DSCRL cells as plain combinational assigns, so the block is
-simulated twice (`cellaudit.block.adder.simulate`):
-1. with the library models as they are: the 512 combinations one at a time, sum and its
-   complement rail checked;
-2. with clocked models written from the same assigns into the testbench build directory (a cell
-   samples its function when its PCH rises, drives X/X_N while its PCL is high, both rails zero
-   while PCL is low): one operand set a period on the 4-phase clock, each result checked two
-   periods later and every output checked to return to zero.
+`cellaudit.block.adder.simulate` reads each DSCRL gate's function from `lib/splitclock_sc12t.v`
+(the `assign` of a combinational model, or the value a clocked model's register takes when PCH
+rises) and simulates the block three ways:
+1. `comb`: combinational models written from those functions, the 512 combinations one at a
+   time, sum and its complement rail checked;
+2. `clocked`: clocked models written from the same functions into the testbench build directory
+   (a cell samples its function when its PCH rises, drives X/X_N while its PCL is high, both rails
+   zero while PCL is low): one operand set a period on the 4-phase clock, each result checked two
+   periods later and every output checked to return to zero;
+3. `library`: the same clocked testbench on the library's own clocked models, when every DSCRL
+   model in the library is a clocked one.
 
 ## Status
 
-The gate family is now in the library. The netlist simulates correctly with the library's own
-xor2/maj3 models: 512/512 with the combinational models and 512/512 with the clocked models
-(`tests/test_blocks.py::test_adder_simulation_with_library_models`). Routing does not finish
-yet: OpenROAD's detailed router never gets through pin access of `dscrl_maj3_1` (a block
-holding one instance of it still had not finished pin access after 60 s, where `dscrl_maj3_lvt_1`,
-with its pins on other tracks, routes in seconds; allcells hit the 600 s timeout at the same
-step). So neither the routed adder nor its sign-off figures exist yet. The stand-in macros/models
-in `tests/cases/block/adder_*` are used only for cells the library does not have.
+The netlist simulates correctly: 512/512 in each of the three runs
+(`tests/test_blocks.py::test_adder_simulation_with_library_models`). The router stall on
+`dscrl_maj3_1` is gone: its outputs X and X_N were drawn on li1 track 9, right under the met2 PCH
+bar, where no via1 can land, so the router had to leave them in met1 between the cell's own met1
+columns and kept met1 spacing violations it could not repair. The gate generator no longer puts a
+pin wire under a power-clock bar, and the audit reports such a pin (`pin_access.under_met2`).
+Routed figures: `reports/blocks.md`.
