@@ -377,40 +377,8 @@ class Gate:
                     out.append(self.landing(x, y, "x"))
         return out
 
-    def met2_bars(self):
-        """The frame's power-clock bars (met2), the only met2 of a gate cell."""
-        pc = self.t.template["pclk"]
-        hw = float(pc["width"]) / 2
-        inset = self.t.rule("m2.2") / 2
-        return [(inset, float(pc[k]["y"]) - hw, self.w - inset, float(pc[k]["y"]) + hw) for k in ("PCL", "PCH")]
-
-    def via_fits(self, x, y, met1):
-        """A router's via1 on the pin's mcon at (x, y), or moved along the met1 column by at
-        most one track pitch: its met1 (enclosure and jog) keeps m1.2 from the cell's other met1
-        and its met2 landing keeps m2.2 from the power-clock bars. A pin point without it is
-        reachable only by a longer met1 escape between the cell's own met1 columns
-        (dscrl_maj3_1: X/X_N under the PCH bar stalled OpenROAD's detailed router)."""
-        t = self.t
-        c = t.rule("via.1a") / 2
-        s1, s2 = t.rule("m1.2") - 0.001, t.rule("m2.2") - 0.001
-        pitch = t.template["tracks"]["horizontal"]["pitch"]
-        steps = int(round(pitch / t.grid))
-        bars = self.met2_bars()
-        for k in sorted(range(-steps, steps + 1), key=abs):
-            yv = y + k * t.grid
-            for ex, ey in ((t.rule("via.5a"), t.rule("via.4a")), (t.rule("via.4a"), t.rule("via.5a"))):
-                m1 = (x - c - ex - s1, min(y, yv) - c - ey - s1, x + c + ex + s1, max(y, yv) + c + ey + s1)
-                if not all(_gap(m1, o) >= 0 for o in met1):
-                    continue
-                for mx, my in ((t.rule("m2.5"), t.rule("m2.4")), (t.rule("m2.4"), t.rule("m2.5"))):
-                    m2 = (x - c - mx - s2, yv - c - my - s2, x + c + mx + s2, yv + c + my + s2)
-                    if all(_gap(m2, o) >= 0 for o in bars):
-                        return True
-        return False
-
-    def access(self, net, tm, n, span, met1, via=False):
-        """On-grid access points of a pin wire (as checks/pin_access counts them): the mcon's
-        met1 landing is free; with `via`, a via1 to met2 also stacks on it (pin_access.via_stack)."""
+    def access(self, net, tm, n, span, met1):
+        """On-grid access points of a pin wire (as checks/pin_access counts them)."""
         t = self.t
         lo, hi = span
         gx = [g for g, _, _ in tm["g"]]
@@ -427,7 +395,7 @@ class Gate:
             for wide in ("x", "y"):
                 b = self.landing(x, y, wide)
                 b = (b[0] - sp, b[1] - sp, b[2] + sp, b[3] + sp)
-                if all(_gap(b, o) >= 0 for o in met1) and (not via or self.via_fits(x, y, met1)):
+                if all(_gap(b, o) >= 0 for o in met1):
                     pts += 1
                     break
         return pts
@@ -468,18 +436,14 @@ class Gate:
         pins = self.spec.get("pins") or {}
         need = int(self.t.template["pin_access"]["min_warning"])
         fixed_m1 = self.fixed_met1()
-        need_via = int(self.t.template["pin_access"]["min_error"])
-        via_rule = bool(self.spec.get("pin_via", False))
 
         def enough(p, tr, span, met1):
-            return (self.access(p, terms[p], tr, span, met1) >= need
-                    and (not via_rule or self.access(p, terms[p], tr, span, met1, via=True) >= need_via))
+            return self.access(p, terms[p], tr, span, met1) >= need
         for p in pins:  # a pin wire that lacks access points next to the fixed met1 alone is out
             cand[p] = [c for c in cand[p]
                        if enough(p, c[0], c[1], fixed_m1 + self.met1_shapes(p, terms[p], c[0]))]
             if not cand[p]:
-                raise CellAuditError(f"{self.cv.name}: pin {p} has no wire with {need} access points "
-                                     f"({need_via} with a via to met2)")
+                raise CellAuditError(f"{self.cv.name}: pin {p} has no wire with {need} access points")
         m1 = {n: {tr: self.met1_shapes(n, terms[n], tr) for tr in {c[0] for c in cand[n]}}
               for n in order}
         reach = 1.0  # um: met1 further than this from a pin wire cannot take its access points
