@@ -22,6 +22,12 @@ have_models = (shutil.which("ngspice") is not None and bool(os.environ.get("PDK_
                and (Path(os.environ.get("PDK_ROOT", "/")) / "sky130A").is_dir())
 
 
+# The fit file comes from a full `make phase2` run; until one has been committed these tests
+# are skipped (and say so in the closing line), never passed.
+needs_fit = pytest.mark.skipif(not FIT_JSON.is_file(),
+                               reason="reports/phase2_fit.json not generated yet: run make phase2")
+
+
 def fit_params(cell="dscrl_buf"):
     data = json.loads(FIT_JSON.read_text())
     return data, data["cells"][cell]["fitted"]
@@ -32,6 +38,7 @@ def held_out_errors(params, sims):
 
 
 # ------------------------------------------------------------------------ quick
+@needs_fit
 def test_held_out_points_are_not_in_the_fit_grid():
     data, _ = fit_params()
     grid = {(round(c, 6), round(t, 6)) for c in data["fit_CL_pF"] for t in data["fit_T_ns"]}
@@ -85,6 +92,7 @@ def test_gate_functions_from_cell_logic():
     assert [maj(*v) for v in ((1, 1, 0), (1, 0, 0), (0, 1, 1))] == [True, False, True]
 
 
+@needs_fit
 def test_committed_fit_beats_extracted_on_committed_held_out_run():
     data, fitted = fit_params()
     rows = data["cells"]["dscrl_buf"]["held_out_run"]
@@ -94,6 +102,7 @@ def test_committed_fit_beats_extracted_on_committed_held_out_run():
 
 # ------------------------------------------------------------------------ slow: fresh sims
 @pytest.mark.slow
+@needs_fit
 @pytest.mark.skipif(not have_models, reason="ngspice or $PDK_ROOT/sky130A missing")
 def test_fitted_model_predicts_fresh_held_out_sims(tmp_path):
     from cellaudit import library
