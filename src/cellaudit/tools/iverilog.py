@@ -13,10 +13,11 @@ def simulate(sources: Sequence[Path | str], work_dir: Path | str, design: str, n
              timeout: float = DEFAULT_TIMEOUT) -> str:
     """Compile `sources` into <work_dir>/<name>.vvp and run it; returns vvp's stdout.
     Logs: iverilog_<name>.log and vvp_<name>.log in work_dir."""
-    work = Path(work_dir)
+    work = Path(work_dir).resolve()   # the tools run in work_dir: relative paths would double
     work.mkdir(parents=True, exist_ok=True)
     vvp = work / f"{name}.vvp"
-    run_tool("iverilog", ["iverilog", "-g2012", "-o", str(vvp), *[str(s) for s in sources]], cwd=work,
+    srcs = [str(Path(s).resolve()) for s in sources]
+    run_tool("iverilog", ["iverilog", "-g2012", "-o", str(vvp), *srcs], cwd=work,
              log_path=work / f"iverilog_{name}.log", timeout=timeout, cell=design)
     return run_tool("vvp", ["vvp", "-n", str(vvp)], cwd=work, log_path=work / f"vvp_{name}.log",
                     timeout=timeout, cell=design).stdout
