@@ -10,6 +10,7 @@ from __future__ import annotations
 import argparse
 import csv
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -309,9 +310,25 @@ def _read_sweep(path: Path):
     return pts, vtn
 
 
-def run_rc(build: Path, out: Path, reports: Path, jobs: int) -> int:
+def _cached(out: Path, key: str, resume: bool, fn):
+    """Each point's result is kept under <out>/cache; `resume` reuses those of an interrupted
+    run of this target (a fresh run clears them)."""
+    import pickle
+    f = out / "cache" / (re.sub(r"[^\w.-]", "_", key) + ".pkl")
+    if resume and f.is_file():
+        return pickle.loads(f.read_bytes())
+    r = fn()
+    f.parent.mkdir(parents=True, exist_ok=True)
+    f.write_bytes(pickle.dumps(r))
+    return r
+
+
+def run_rc(build: Path, out: Path, reports: Path, jobs: int, resume: bool = False) -> int:
+    import shutil
     from .. import library
     from . import dscrl_rc
+    if not resume:
+        shutil.rmtree(out / "cache", ignore_errors=True)
     t_start = time.monotonic()
     cells = [c for c in library.discover("dscrl*")]
     nets = _rc_netlists(build, out, cells)
@@ -321,8 +338,8 @@ def run_rc(build: Path, out: Path, reports: Path, jobs: int) -> int:
     def ft(arg):
         c, corner = arg
         truth, how = refs[c.full_name]
-        return (c.full_name, corner), dscrl_rc.run_corner(c, nets[c.full_name], corner,
-                                                        out / "func" / c.full_name / corner, truth, how)
+        return (c.full_name, corner), _cached(out, f"func_{c.full_name}_{corner}", resume, lambda: dscrl_rc.run_corner(
+            c, nets[c.full_name], corner, out / "func" / c.full_name / corner, truth, how))
     with ThreadPoolExecutor(jobs) as ex:
         func = dict(ex.map(ft, [(c, k) for c in cells for k in dscrl_rc.CORNERS]))
     t_func = time.monotonic() - t_start
@@ -333,8 +350,8 @@ def run_rc(build: Path, out: Path, reports: Path, jobs: int) -> int:
     def en(arg):
         key, t = arg
         sp = sch.get(key) or specs[key]
-        return (key, t), b.energy([sp], out / "energy", dscrl_rc.VDL, t, CL_ENERGY, "tt",
-                                  name=f"energy_{key}_T{t * 1e9:g}ns")[0]
+        return (key, t), _cached(out, f"energy_{key}_T{t * 1e9:g}", resume, lambda: b.energy(
+            [sp], out / "energy", dscrl_rc.VDL, t, CL_ENERGY, "tt", name=f"energy_{key}_T{t * 1e9:g}ns")[0])
     with ThreadPoolExecutor(jobs) as ex:
         energy = dict(ex.map(en, [(k, t) for t in T_VALUES for k in list(specs) + list(sch)]))
     total = time.monotonic() - t_start
@@ -460,7 +477,9 @@ def _report_rc(path, cells, func, energy, sweeps, vtn, total, t_func, jobs):
         e30, e4 = energy[(c.full_name, 30e-9)], energy[(c.full_name, 4e-9)]
         a(f"| {c.full_name} | {e30.e_pch * 1e15:.2f} | {e30.e_pcl * 1e15:.2f} | {e4.e_pch * 1e15:.2f} | "
           f"{e4.e_pcl * 1e15:.2f} |")
-    a(f"\nRC run: {total:.0f} s wall ({jobs} ngspice runs in parallel; function tests {t_func:.0f} s).")
+    a(f"\nRC run: {total:.0f} s wall ({jobs} ngspice runs in parallel; function tests {t_func:.0f} s). "
+      "The run (s) column and these totals are wall times and depend on the machine's load: on an "
+      "idle machine one function-test run of a 2-input cell took 8-13 s.")
     path.write_text("\n".join(L) + "\n")
 
 
@@ -469,6 +488,7 @@ def main(argv=None) -> int:
     ap.add_argument("cmd", choices=["run", "bench", "rc"])
     ap.add_argument("--build", default="build")
     ap.add_argument("--reuse", action="store_true", help="rc: re-render from the last run's results")
+    ap.add_argument("--resume", action="store_true", help="rc: keep the points an interrupted run finished")
     ap.add_argument("--out", default="build/sim")
     ap.add_argument("--reports", default="reports")
     ap.add_argument("--netlist-dir", default=str(ROOT / "cells"))
@@ -481,7 +501,7 @@ def main(argv=None) -> int:
             func, energy, total, t_func = pickle.loads((Path(a.out) / "rc_results.pkl").read_bytes())
             return _write_rc(library.discover("dscrl*"), func, energy, total, t_func, Path(a.reports), a.jobs)
         if a.cmd == "rc":
-            return run_rc(Path(a.build), Path(a.out), Path(a.reports), max(1, a.jobs))
+            return run_rc(Path(a.build), Path(a.out), Path(a.reports), max(1, a.jobs), a.resume)
         if a.cmd == "run":
             return run_all(Path(a.out), Path(a.reports), Path(a.netlist_dir), max(1, a.jobs))
         return bench(Path(a.out), Path(a.netlist_dir))
