@@ -478,8 +478,8 @@ def _report_rc(path, cells, func, energy, sweeps, vtn, total, t_func, jobs):
         a(f"| {c.full_name} | {e30.e_pch * 1e15:.2f} | {e30.e_pcl * 1e15:.2f} | {e4.e_pch * 1e15:.2f} | "
           f"{e4.e_pcl * 1e15:.2f} |")
     a(f"\nRC run: {total:.0f} s wall ({jobs} ngspice runs in parallel; function tests {t_func:.0f} s). "
-      "The run (s) column and these totals are wall times and depend on the machine's load: on an "
-      "idle machine one function-test run of a 2-input cell took 8-13 s.")
+      "The run (s) column and these totals are wall times and depend on the machine's load "
+      "(this run: a shared machine, other sessions' simulations running beside it).")
     path.write_text("\n".join(L) + "\n")
 
 

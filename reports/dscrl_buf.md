@@ -102,4 +102,4 @@ Inputs alternate between the first value with X = 1 and the first with X = 0 (in
 | splitclock_sc12t__dscrl_xor2_2 | 6.69 | 1.04 | 11.00 | 6.23 |
 | splitclock_sc12t__dscrl_xor2_lvt_1 | 4.00 | 1.88 | 6.73 | 10.41 |
 
-RC run: 1376 s wall (4 ngspice runs in parallel; function tests 810 s). The run (s) column and these totals are wall times and depend on the machine's load: on an idle machine one function-test run of a 2-input cell took 8-13 s.
+RC run: 1376 s wall (6 ngspice runs in parallel; function tests 810 s). The run (s) column and these totals are wall times and depend on the machine's load (this run: a shared machine, other sessions' simulations running beside it).
