@@ -237,8 +237,8 @@ def _report(path, netlist_dir, vtn, sweeps, sweep_secs, chosen_per_t, lowest, vd
       "with CL; we name each figure by the source it is measured on.\n")
     a(f"Whole `make dscrl-sim` run: {total:.0f} s ({jobs} parallel ngspice runs).\n")
     a("## Not covered here\n")
-    a("The RC-extracted netlist (issue 4's layout half): the same benches take it by path "
-      "(`--netlist-dir`), ports matched by name.")
+    a("The RC-extracted netlists: `make dscrl-rc` runs the same benches on them (function test of "
+      "every DSCRL cell at tt and ss, energy per cell); results in reports/dscrl_buf.md.")
     path.write_text("\n".join(L) + "\n")
 
 

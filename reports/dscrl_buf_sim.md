@@ -79,4 +79,4 @@ Whole `make dscrl-sim` run: 288 s (6 parallel ngspice runs).
 
 ## Not covered here
 
-The RC-extracted netlist (issue 4's layout half): the same benches take it by path (`--netlist-dir`), ports matched by name.
+The RC-extracted netlists: `make dscrl-rc` runs the same benches on them (function test of every DSCRL cell at tt and ss, energy per cell); results in reports/dscrl_buf.md.
