@@ -193,3 +193,13 @@ def test_silent_tool_output_is_an_error(tmp_path, t, monkeypatch):
 def test_run_tool_returns_output(tmp_path):
     p = common.run_tool("sh", ["sh", "-c", "echo hello"], tmp_path, tmp_path / "x.log", cell="c")
     assert "hello" in p.stdout and "hello" in (tmp_path / "x.log").read_text()
+
+
+@pytest.mark.skipif(not __import__("shutil").which("ngspice"), reason="needs ngspice")
+def test_ngspice_runs_one_thread(tmp_path):
+    """ngspice takes its OpenMP thread count from `num_threads` (default 2), not OMP_NUM_THREADS;
+    two threads a run made 8 parallel runs 30x slower. The wrapper must set it to 1."""
+    from cellaudit.tools import ngspice
+    deck = ("* threads\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho nthreads=$num_threads\n.endc\n.end\n")
+    res = ngspice.run(deck, tmp_path, "threads")
+    assert "nthreads=1" in res.stdout

@@ -20,6 +20,7 @@ from .common import DEFAULT_TIMEOUT, pdk_file, run_tool
 TOOL = "ngspice"
 MODEL_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
+SPICEINIT = "* written by cellaudit: one OpenMP thread a run\nset num_threads=1\n"
 
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
 # Messages after which the numbers cannot be trusted.
@@ -58,9 +59,12 @@ def run(deck: str, work_dir: Path | str, name: str, *, cell: str = "-",
     deck_path = work_dir / f"{name}.spice"
     log_path = work_dir / f"{name}.log"
     deck_path.write_text(deck)
+    # One thread a run: our runs are parallel processes already. ngspice ignores OMP_NUM_THREADS
+    # and takes its thread count from the `num_threads` variable (default 2), read from
+    # .spiceinit in the working directory. With 2 threads a run, 8 runs on 8 cores spin-wait
+    # against each other: measured 230 s a run instead of 6-7 s (mux2 RC function deck).
+    (work_dir / ".spiceinit").write_text(SPICEINIT)
     t0 = time.monotonic()
-    # one OpenMP thread a run: our runs are parallel processes already, and ngspice's threads
-    # would otherwise fight them for the cores (measured: 8 s alone, minutes under contention)
     proc = run_tool(TOOL, ["ngspice", "-b", deck_path.name], cwd=work_dir, log_path=log_path,
                     timeout=timeout, cell=cell, env={"OMP_NUM_THREADS": "1"})
     seconds = time.monotonic() - t0
