@@ -70,28 +70,34 @@ def run_tool(
     if shutil.which(exe, path=full_env.get("PATH")) is None:
         log_path.write_text(f"{exe}: not found on PATH\n")
         raise CellAuditError(f"{cell}: {name}: executable '{exe}' not found on PATH (log: {log_path})")
-    try:
-        popen = subprocess.Popen(
-            list(argv), cwd=str(cwd), env=full_env, stdin=subprocess.DEVNULL,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
-            start_new_session=True,  # own process group: a timeout kills wrapper scripts' children too
-        )
-    except OSError as exc:
-        log_path.write_text(f"{exe}: {exc}\n")
-        raise CellAuditError(f"{cell}: {name}: could not start '{exe}': {exc.strerror} (log: {log_path})") from None
-    try:
-        out, _ = popen.communicate(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        _kill_group(popen)
-        out, _ = popen.communicate()
-        log_path.write_text(f"$ {' '.join(argv)}\n" + (out or "") + f"\n*** timed out after {timeout:g} s\n")
-        raise CellAuditError(f"{cell}: {name}: timed out after {timeout:g} s (log: {log_path})") from None
-    except BaseException:
-        _kill_group(popen)
-        popen.wait()
-        raise
-    proc = subprocess.CompletedProcess(list(argv), popen.returncode, out or "", None)
-    log_path.write_text(f"$ {' '.join(argv)}\n" + proc.stdout)
+    # The tool writes straight into its log, so a long run (routing, a sweep) can be followed
+    # while it runs and its log survives a kill from outside.
+    header = f"$ {' '.join(argv)}\n"
+    with open(log_path, "w", errors="replace") as log:
+        log.write(header)
+        log.flush()
+        try:
+            popen = subprocess.Popen(
+                list(argv), cwd=str(cwd), env=full_env, stdin=subprocess.DEVNULL,
+                stdout=log, stderr=subprocess.STDOUT,
+                start_new_session=True,  # own process group: a timeout kills wrapper scripts' children too
+            )
+        except OSError as exc:
+            log.write(f"{exe}: {exc}\n")
+            raise CellAuditError(f"{cell}: {name}: could not start '{exe}': {exc.strerror} (log: {log_path})") from None
+        try:
+            popen.wait(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            _kill_group(popen)
+            popen.wait()
+            log.write(f"\n*** timed out after {timeout:g} s\n")
+            raise CellAuditError(f"{cell}: {name}: timed out after {timeout:g} s (log: {log_path})") from None
+        except BaseException:
+            _kill_group(popen)
+            popen.wait()
+            raise
+    out = log_path.read_text(errors="replace")[len(header):]
+    proc = subprocess.CompletedProcess(list(argv), popen.returncode, out, None)
     if proc.returncode not in ok_returncodes:
         raise CellAuditError(f"{cell}: {name}: exited with code {proc.returncode} (log: {log_path})")
     return proc
