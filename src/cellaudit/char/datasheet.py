@@ -40,14 +40,12 @@ PAPER_T1 = {
 # The paper's clock settings: (system, parts per period, T ns, frequency printed in the paper, MHz)
 PAPER_CLOCKS = [("4-phase", 8, 30, 4.1625), ("6-phase", 6, 40, 4.1625), ("4-phase", 8, 3, 41.625),
                 ("6-phase", 6, 4, 41.625), ("4-phase", 8, 4, 31.21875)]
-# Measured once (not repeated by make): see the Liberty section.
-LIBERTY_COST = ("`cellaudit liberty` with the DSCRL part (14 cells x 3 corners = 42 more ngspice runs, "
-                "5 loads each): one DSCRL run took 10-15 s of CPU measured alone on one core "
-                "(`/usr/bin/time`, OMP_NUM_THREADS=1) while the machine was less loaded, so about "
-                "7-10 CPU-minutes for the 42, 4-5 min on two idle cores. Not measured on two idle "
-                "cores: the machine was shared with other sessions (load average 15-50 on 8 cores, "
-                "CPU times inflated several-fold); the whole `cellaudit liberty --jobs 8` took "
-                "16.5 min wall there")
+def liberty_cost() -> str:
+    """The cost line that `make liberty` (char/liberty_run.py) wrote with the committed lib."""
+    from .liberty_run import COST_REPORT
+    if not COST_REPORT.is_file():
+        return "`make liberty`: no measured run on record (reports/liberty_run.txt missing)"
+    return "`make liberty`: " + COST_REPORT.read_text().strip()
 
 
 def _f(x, nd=3):
@@ -222,7 +220,7 @@ def build(out: Path, lib_dir: Path = ROOT / "lib", reports: Path = ROOT / "repor
         L += ["", f"## Energy per cell from reports/dscrl_energy_cells.csv (another bench, as it is)", "",
               "| " + " | ".join(rows[0]) + " |", "|" + "---|" * len(rows[0])]
         L += ["| " + " | ".join(r) + " |" for r in rows[1:]]
-    L += ["", "## Cost", "", f"- `make sweep`: {sweep_head}.", f"- {LIBERTY_COST}.", ""]
+    L += ["", "## Cost", "", f"- `make sweep`: {sweep_head}.", f"- {liberty_cost()}.", ""]
     text = "\n".join(L) + "\n"
     out.write_text(text)
     return text

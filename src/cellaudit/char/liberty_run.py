@@ -8,7 +8,9 @@ from __future__ import annotations
 import concurrent.futures as cf
 import os
 import re
+import resource
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -71,6 +73,8 @@ def dscrl_cells(pattern: str | None = None):
 
 def run(build: Path, jobs: int, lib_dir: Path | None = None, pattern: str | None = None) -> int:
     tech = load()
+    t0 = time.monotonic()
+    committed = lib_dir is None
     lib_dir = lib_dir or ROOT / "lib"
     cells = [c for c in library.discover(pattern) if not c.name.startswith("dscrl")]
     jobs_list, meta = [], {}
@@ -158,4 +162,19 @@ def run(build: Path, jobs: int, lib_dir: Path | None = None, pattern: str | None
                                         dscrl_loads=dscrl_lib.LOADS_PF))
         print(f"liberty: {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}: "
               f"{len(cells_out)} static + {len(dscrl_out)} DSCRL cells")
+    if committed and pattern is None:
+        _write_cost(len(jobs_list), jobs, time.monotonic() - t0)
     return 0
+
+
+COST_REPORT = ROOT / "reports" / "liberty_run.txt"
+
+
+def _write_cost(n_runs: int, jobs: int, wall: float) -> None:
+    """One line for the datasheet: what the run that wrote lib/*.lib cost (make liberty)."""
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cores = len(os.sched_getaffinity(0))
+    COST_REPORT.write_text(
+        f"cellaudit liberty: {n_runs} ngspice runs (static arcs and DSCRL cells, 3 corners), "
+        f"--jobs {jobs} on {cores} cores, wall time {wall:.0f} s, CPU time "
+        f"{ru.ru_utime + ru.ru_stime:.0f} s, load average at the end {os.getloadavg()[0]:.1f}\n")

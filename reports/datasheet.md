@@ -18,18 +18,18 @@ Delay = Liberty PCL -> X (PCL rise 50 % to X rise 50 %), in ps; 'RTZ' = PCL fall
 |---|---|---|---|---|---|---|---|---|---|
 | dscrl_and2_1 | A & B | 22.52 (5.52 x 4.08) | and2_1, 6.26, 3.60 | 39 / 180 | 240 / 137 | 197 | 4.42 / 1.85 | 7.09 / 10.4 | 100 / 98.2 |
 | dscrl_and2_2 | A & B | 28.15 (6.90 x 4.08) | and2_2, 7.51, 3.75 | 21 / 89 | 120 / 67 | 94 | 5.8 / 0.956 | 9.63 / 6.16 | 100 / 99.6 |
-| dscrl_and2_lvt_1 | A & B | 22.52 (5.52 x 4.08) | and2_1, 6.26, 3.60 | 39 / 180 | 240 / 137 | 198 | 3.33 / 1.86 | 5.65 / 10.5 | 100 / 98.2 |
+| dscrl_and2_lvt_1 | A & B | 22.52 (5.52 x 4.08) | and2_1, 6.26, 3.60 | 39 / 180 | 240 / 137 | 198 | 3.33 / 1.86 | 5.63 / 10.5 | 100 / 98.2 |
 | dscrl_buf_1 | A | 18.77 (4.60 x 4.08) | buf_1, 3.75, 5.00 | 37 / 171 | 230 / 127 | 187 | 3.87 / 1.79 | 6.17 / 10.1 | 100 / 98.2 |
 | dscrl_buf_lvt_1 | A | 18.77 (4.60 x 4.08) | buf_1, 3.75, 5.00 | 37 / 171 | 230 / 127 | 188 | 2.94 / 1.79 | 4.71 / 10.1 | 100 / 98.2 |
-| dscrl_maj3_1 | (A & B) &#124; (A & C) &#124; (B & C) | 37.54 (9.20 x 4.08) | maj3_1, 10.01, 3.75 | 40 / 181 | 240 / 137 | 198 | 5.23 / 1.87 | 8.38 / 10.5 | 100 / 98.2 |
-| dscrl_maj3_lvt_1 | (A & B) &#124; (A & C) &#124; (B & C) | 37.54 (9.20 x 4.08) | maj3_1, 10.01, 3.75 | 40 / 181 | 240 / 137 | 198 | 3.84 / 1.88 | 6.78 / 10.6 | 100 / 98.2 |
-| dscrl_mux2_1 | S ? A1 : A0 | 31.91 (7.82 x 4.08) | mux2_1, 11.26, 2.83 | 39 / 178 | 237 / 134 | 195 | 4.99 / 1.85 | 8.24 / 10.4 | 100 / 98.2 |
+| dscrl_maj3_1 | (A & B) &#124; (A & C) &#124; (B & C) | 37.54 (9.20 x 4.08) | maj3_1, 10.01, 3.75 | 40 / 181 | 240 / 137 | 198 | 5.35 / 1.88 | 8.59 / 10.6 | 100 / 98.2 |
+| dscrl_maj3_lvt_1 | (A & B) &#124; (A & C) &#124; (B & C) | 37.54 (9.20 x 4.08) | maj3_1, 10.01, 3.75 | 40 / 181 | 240 / 137 | 198 | 3.82 / 1.88 | 6.72 / 10.6 | 100 / 98.2 |
+| dscrl_mux2_1 | S ? A1 : A0 | 31.91 (7.82 x 4.08) | mux2_1, 11.26, 2.83 | 39 / 178 | 237 / 134 | 195 | 4.98 / 1.85 | 8.23 / 10.4 | 100 / 98.2 |
 | dscrl_mux2_lvt_1 | S ? A1 : A0 | 31.91 (7.82 x 4.08) | mux2_1, 11.26, 2.83 | 38 / 177 | 236 / 134 | 195 | 3.66 / 1.84 | 6.66 / 10.4 | 100 / 98.2 |
 | dscrl_or2_1 | A &#124; B | 22.52 (5.52 x 4.08) | or2_1, 6.26, 3.60 | 39 / 181 | 240 / 137 | 198 | 4.44 / 1.86 | 7.13 / 10.5 | 100 / 98.2 |
 | dscrl_or2_lvt_1 | A &#124; B | 22.52 (5.52 x 4.08) | or2_1, 6.26, 3.60 | 39 / 180 | 240 / 137 | 198 | 3.33 / 1.86 | 5.65 / 10.5 | 100 / 98.2 |
-| dscrl_xor2_1 | A ^ B | 28.15 (6.90 x 4.08) | xor2_1, 8.76, 3.21 | 39 / 178 | 237 / 134 | 195 | 6.75 / 1.86 | 10.5 / 10.5 | 100 / 98.2 |
-| dscrl_xor2_2 | A ^ B | 35.66 (8.74 x 4.08) | xor2_2, 16.27, 2.19 | 21 / 89 | 120 / 67 | 94 | 8.26 / 0.967 | 13.4 / 6.21 | 100 / 99.6 |
-| dscrl_xor2_lvt_1 | A ^ B | 31.91 (7.82 x 4.08) | xor2_1, 8.76, 3.64 | 39 / 178 | 237 / 134 | 195 | 5.17 / 1.84 | 8.97 / 10.4 | 100 / 98.2 |
+| dscrl_xor2_1 | A ^ B | 28.15 (6.90 x 4.08) | xor2_1, 8.76, 3.21 | 39 / 178 | 237 / 134 | 195 | 6.74 / 1.86 | 10.5 / 10.4 | 100 / 98.2 |
+| dscrl_xor2_2 | A ^ B | 35.66 (8.74 x 4.08) | xor2_2, 16.27, 2.19 | 21 / 89 | 120 / 67 | 94 | 8.26 / 0.967 | 13.4 / 6.22 | 100 / 99.6 |
+| dscrl_xor2_lvt_1 | A ^ B | 31.91 (7.82 x 4.08) | xor2_1, 8.76, 3.64 | 39 / 178 | 237 / 134 | 195 | 5.16 / 1.84 | 8.94 / 10.4 | 100 / 98.2 |
 
 Pins of every DSCRL cell: the dual-rail inputs (each `P` with its complement `P_N`), the outputs X and X_N, the power clocks PCH and PCL, and VPWR, VGND, VPB (n-well), VNB (p-well) as pg_pins. Input pin capacitances are in the Liberty. Corners: tt 25 C, ss 100 C, ff -40 C (models and temperature; the power-clock amplitudes are the same at all three).
 
@@ -73,7 +73,7 @@ Largest CL of the sweep at which the output that evaluates to 1 still reaches 90
 
 ## Against static CMOS (make sweep)
 
-`make sweep: 30 ngspice runs, --jobs 8, no taskset, shared machine, wall time 1063 s, CPU time 3826 s, ngspice wall time summed over runs 8351 s, load average at the end 15.9 (tt 25 C, VDD = VDH = 1.8 V, VDL = 0.95 V; DSCRL CL on X and on X_N)`
+`make sweep: 30 ngspice runs, --jobs 2, taskset -c 0,1, wall time 403 s, CPU time 763 s, ngspice wall time summed over runs 769 s, load average at the end 2.9 (tt 25 C, VDD = VDH = 1.8 V, VDL = 0.95 V; DSCRL CL on X and on X_N)`
 
 Energy per cycle (fJ) from the supply (static inverters: one output, CL on it, input a square wave of the same period; DSCRL buffer: E_PCH + E_PCL, CL on X and on X_N). Not like for like in swing: the static outputs swing 1.8 V, the DSCRL outputs VDL = 0.95 V (a load charged to 0.95 V stores 0.28x the energy of one charged to 1.8 V), and the DSCRL figure does not include the loss of the power-clock generator.
 
@@ -148,15 +148,15 @@ Paper: 0.6 um HSPICE, its own supply levels and devices, comparison only (never 
 
 | gate | E total std / lvt fJ, T = 30 ns, 0.1 pF | change | T = 4 ns | change |
 |---|---|---|---|---|
-| dscrl_and2_1 | 6.28 / 5.19 | -17 % | 17.5 / 16.1 | -8 % |
+| dscrl_and2_1 | 6.28 / 5.18 | -17 % | 17.5 / 16.1 | -8 % |
 | dscrl_buf_1 | 5.66 / 4.74 | -16 % | 16.2 / 14.8 | -9 % |
-| dscrl_maj3_1 | 7.1 / 5.72 | -19 % | 18.9 / 17.4 | -8 % |
-| dscrl_mux2_1 | 6.83 / 5.5 | -20 % | 18.6 / 17 | -9 % |
+| dscrl_maj3_1 | 7.23 / 5.7 | -21 % | 19.2 / 17.3 | -10 % |
+| dscrl_mux2_1 | 6.83 / 5.5 | -19 % | 18.6 / 17 | -9 % |
 | dscrl_or2_1 | 6.3 / 5.19 | -18 % | 17.6 / 16.1 | -9 % |
-| dscrl_xor2_1 | 8.61 / 7.02 | -18 % | 20.9 / 19.4 | -8 % |
+| dscrl_xor2_1 | 8.6 / 7.01 | -19 % | 20.9 / 19.3 | -8 % |
 
-- T = 30 ns: lvt changes the total energy by -20 % to -16 % across the gates.
-- T = 4 ns: lvt changes the total energy by -9 % to -8 % across the gates.
+- T = 30 ns: lvt changes the total energy by -21 % to -16 % across the gates.
+- T = 4 ns: lvt changes the total energy by -10 % to -8 % across the gates.
 
 **Drive 2 (AND2, XOR2).** Two W 1.0 N3/N4 fingers against one:
 
@@ -165,7 +165,7 @@ Paper: 0.6 um HSPICE, its own supply levels and devices, comparison only (never 
 | and2 | 79.1 / 88.8 | 88.1 / 94 | 7.31 / 9.82 | 17.5 / 15.8 | 384 / 289 |
 | xor2 | 79.2 / 88.8 | 88.1 / 94 | 10.7 / 13.6 | 20.9 / 19.6 | 386 / 294 |
 
-- lvt: confirmed. The lvt P1/P2 lower the total energy at 0.1 pF in every gate (-16 % to -20 % at T = 30 ns), all of it in E_PCH (the P1/P2 stage), with the same delay; E_PCL is unchanged. It costs area only in XOR2 (17 sites against 15).
+- lvt: confirmed. The lvt P1/P2 lower the total energy at 0.1 pF in every gate (-16 % to -21 % at T = 30 ns), all of it in E_PCH (the P1/P2 stage), with the same delay; E_PCL is unchanged. It costs area only in XOR2 (17 sites against 15).
 - drive 2 (and2): at T = 4 ns it costs +34 % energy at 0.01 pF (the larger C_INT of two N3/N4 fingers) and saves 10 % at 0.1 pF (less resistive loss in N3/N4), keeps the output above 90 % of VDL to a heavier load (table above) and halves the PCL -> X delay; at T = 30 ns the N3/N4 loss is small and drive 2 costs +8 % at 0.1 pF. The provisional reasoning (pays back at CL >= 0.1 pF) holds at the fast clock only.
 - drive 2 (xor2): at T = 4 ns it costs +27 % energy at 0.01 pF (the larger C_INT of two N3/N4 fingers) and saves 6 % at 0.1 pF (less resistive loss in N3/N4), keeps the output above 90 % of VDL to a heavier load (table above) and halves the PCL -> X delay; at T = 30 ns the N3/N4 loss is small and drive 2 costs +7 % at 0.1 pF. The provisional reasoning (pays back at CL >= 0.1 pF) holds at the fast clock only.
 - Input-tree widths: every gate meets the stated swing (>= 90 % VDL) at 0.1 pF at T = 4 ns (table 'Cells'); the series stacks and MUX2's W 0.42 tree do not limit it: all drive-1 gates have the buffer's swing and delay within a few ps.
@@ -205,6 +205,6 @@ Paper: 0.6 um HSPICE, its own supply levels and devices, comparison only (never 
 
 ## Cost
 
-- `make sweep`: make sweep: 30 ngspice runs, --jobs 8, no taskset, shared machine, wall time 1063 s, CPU time 3826 s, ngspice wall time summed over runs 8351 s, load average at the end 15.9 (tt 25 C, VDD = VDH = 1.8 V, VDL = 0.95 V; DSCRL CL on X and on X_N).
-- `cellaudit liberty` with the DSCRL part (14 cells x 3 corners = 42 more ngspice runs, 5 loads each): one DSCRL run took 10-15 s of CPU measured alone on one core (`/usr/bin/time`, OMP_NUM_THREADS=1) while the machine was less loaded, so about 7-10 CPU-minutes for the 42, 4-5 min on two idle cores. Not measured on two idle cores: the machine was shared with other sessions (load average 15-50 on 8 cores, CPU times inflated several-fold); the whole `cellaudit liberty --jobs 8` took 16.5 min wall there.
+- `make sweep`: make sweep: 30 ngspice runs, --jobs 2, taskset -c 0,1, wall time 403 s, CPU time 763 s, ngspice wall time summed over runs 769 s, load average at the end 2.9 (tt 25 C, VDD = VDH = 1.8 V, VDL = 0.95 V; DSCRL CL on X and on X_N).
+- `make liberty`: cellaudit liberty: 57 ngspice runs (static arcs and DSCRL cells, 3 corners), --jobs 2 on 2 cores, wall time 433 s, CPU time 784 s, load average at the end 3.8.
 
