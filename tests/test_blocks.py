@@ -103,15 +103,25 @@ def test_layer_map_comes_from_layers_yaml():
 # --- the routed allcells block: power-clock check (CI) -------------------------------------
 
 @pytest.fixture(scope="module")
-def routed(tmp_path_factory):
+def block_build(tmp_path_factory):
+    """The full allcells block (every cell of the library, DSCRL cells on both phases), routed and
+    signed off once by run.run_block, as `make block` does: the power-clock tests and the
+    sign-off test below share it."""
     _need_tools()
-    out = tmp_path_factory.mktemp("allcells")
-    # a small, stable block for the power-clock checks: the allcells generator on the static
-    # cells and the two DSCRL buffers (both phases), whatever other DSCRL cells the LEF holds
-    macros = {k: v for k, v in lefmod.read(run.CELL_LEF).items() if not v.is_dscrl or "dscrl_buf" in k}
-    nl = netlist.allcells(macros)
-    res, def_path, gds, _, tlef = run.route("allcells", out, LIB_GDS, timeout=120, nl=nl)
-    return {"out": out, "def": def_path, "gds": gds, "tlef": tlef}
+    build = tmp_path_factory.mktemp("blockbuild")
+    (build / "gds").mkdir(parents=True)
+    shutil.copy(LIB_GDS, build / "gds" / LIB_GDS.name)
+    summary = run.run_block("allcells", build, timeout=3000)
+    return build, summary
+
+
+@pytest.fixture(scope="module")
+def routed(block_build):
+    build, _ = block_build
+    out = build / "block" / "allcells"
+    from cellaudit.tools.common import pdk_file
+    return {"out": out, "def": out / "allcells.def", "gds": out / "allcells.gds",
+            "tlef": pdk_file(run.TECH_LEF, "allcells", "openroad")}
 
 
 def _damaged(routed, name, text):
@@ -164,19 +174,17 @@ def test_wire_length_counts_routes(routed):
 # --- full sign-off of the routed block (slow: Magic DRC, KLayout deck, LVS) ---------------
 
 @pytest.mark.slow
-def test_allcells_signoff_and_damaged_copies(tmp_path):
-    _need_tools()
+def test_allcells_signoff_and_damaged_copies(tmp_path, block_build):
     import klayout.db as db
     from cellaudit.tools import klayout as kl_tool, magic, netgen
 
-    build = tmp_path / "build"
-    (build / "gds").mkdir(parents=True)
-    shutil.copy(LIB_GDS, build / "gds" / LIB_GDS.name)
-    macros = {k: v for k, v in lefmod.read(run.CELL_LEF).items() if not v.is_dscrl or "dscrl_buf" in k}
-    s = run.run_block("allcells", build, timeout=300, nl=netlist.allcells(macros))
+    build, s = block_build
+    macros = lefmod.read(run.CELL_LEF)
+    used = {f"{run.LIB}__{c}" for c in s["cells"]}
+    assert {m for m, v in macros.items() if v.is_dscrl} <= used      # every DSCRL cell routed
+    assert s["router_violations"] == 0, s
     assert s["ok"], s
     assert s["drc_magic"] == 0 and s["drc_klayout"] == 0 and s["lvs"] == "match"
-    assert s["time_total_s"] < 300
     out = build / "block" / "allcells"
 
     # DRC damaged copy: two met1 strips 0.07 um apart (m1.2 is 0.14) in the top cell

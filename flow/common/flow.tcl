@@ -4,8 +4,11 @@
 #   CELL_LEF      lib/splitclock_sc12t.lef     LIBS      Liberty files (space separated)
 #   NETLIST       the block's Verilog          OUT_DIR   build/block/<block>
 #   TAP_DIST      tapcell -distance (um), from the tap reach rule (LU.2/LU.3) and the template
+#   THREADS       cores available to this process
 set flow_dir [file dirname [file normalize [info script]]]
 source $::env(BLOCK_CONFIG)
+# threads for the router: the cores this run may use (run.py), never more (spin-waiting threads)
+set_thread_count $::env(THREADS)
 set out $::env(OUT_DIR)
 file mkdir $out
 

@@ -97,7 +97,8 @@ def route(block: str, out: Path, cell_gds: Path, timeout: float = 600.0, cell_le
     tlef = pdk_file(TECH_LEF, block, "openroad")
     env = {"BLOCK_CONFIG": str(cfg), "TECH_LEF": str(tlef), "CELL_LEF": str(Path(cell_lef).resolve()),
            "LIBS": str(LIBERTY) if LIBERTY.is_file() else "", "NETLIST": str(vfile),
-           "OUT_DIR": str(out), "TAP_DIST": f"{tap_distance():.3f}"}
+           "OUT_DIR": str(out), "TAP_DIST": f"{tap_distance():.3f}",
+           "THREADS": str(len(os.sched_getaffinity(0)))}
     t = time.monotonic()
     res = openroad.run(FLOW / "common" / "flow.tcl", out, block, env=env, timeout=timeout)
     t = time.monotonic() - t
