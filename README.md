@@ -40,9 +40,11 @@ Other make targets (each rewrites its committed report from a fresh run):
 |---|---|
 | `make audit` / `make audit-hd` | the six placement checks on our library / on sky130_fd_sc_hd (reports/audit_sky130_fd_sc_hd.md, docs/audit.md) |
 | `make area` | reports/area.md: LEF areas beside the hd cells |
-| `make liberty` | characterise and rewrite lib/*.lib (three corners) |
+| `make liberty` | characterise static and DSCRL cells on their RC-extracted netlists and rewrite lib/*.lib (three corners; our own ngspice driver, no lctime/CharLib), cost in reports/liberty_run.txt |
+| `make sweep`, `make datasheet` | CL sweep of every DSCRL cell beside inv_1 and hd inv_1 (reports/cl_sweep.csv/png, on 2 cores); reports/datasheet.md |
+| `make dscrl-rc` | RC function test and energy of every DSCRL cell (reports/dscrl_buf.md) |
 | `make dscrl-sim`, `make bench-sim` | DSCRL buffer VDL sweep, function, energy (reports/dscrl_buf_sim.md); simulation timing |
-| `make block` | the OpenROAD blocks in flow/ (reports/blocks.md) |
+| `make block` | the OpenROAD blocks in flow/ (allcells, adder4), merged-GDS sign-off, power-clock check (reports/blocks.md) |
 | `make phase2` | 4- vs 6-phase clock and the Eq. (1) fit (reports/phase2.md) |
 
 ## Packages
