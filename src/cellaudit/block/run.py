@@ -195,6 +195,20 @@ def write_report(summaries: list[dict], reports: Path, build: Path, blocked: dic
                          + (f", the library's own clocked models {s['sim_library_errors']} errors of "
                             f"{s['sim_library_checked']}" if "sim_library_checked" in s else "")
                          + " (flow/adder4/README.md).")
+        sp = s.get("spice")
+        if sp and "checks" in sp:
+            vec = ", ".join(f"{a}+{b}+{c}" for a, b, c in sp["vectors"])
+            from .adder_spice import CL_PF, T_SIGNOFF, VDL
+            lines.append(f"ngspice on the Magic-extracted routed block (devices and parasitic C, tt, "
+                         f"4-phase clock T = {T_SIGNOFF * 1e9:g} ns, VDL {VDL:g} V, {CL_PF * 1e3:g} fF on "
+                         f"each output rail; "
+                         f"src/cellaudit/block/adder_spice.py), {len(sp['vectors'])} vectors ({vec}): "
+                         f"{sp['checks'] - sp['errors']}/{sp['checks']} output rails right, the lowest 1 at "
+                         f"{sp['min_high_pct_vdl']:.1f} % of VDL, the highest 0 at {sp['max_low_mv']:.1f} mV "
+                         f"(pass mark >= 90 % / <= 100 mV); extraction {sp['seconds_extract']:.0f} s, "
+                         f"ngspice {sp['seconds_ngspice']:.0f} s.")
+        elif sp:
+            lines.append(f"ngspice on the extracted block: FAILED to run: {sp.get('error')}")
         if s.get("notes"):
             lines.append("")
             lines += s["notes"]
@@ -236,9 +250,17 @@ def main(argv=None) -> int:
             failed = True
             continue
         if block == "adder4":
-            from . import adder
-            s.update(adder.simulate(build / "block" / block))
-            s["ok"] = s["ok"] and s.get("sim_ok", False)
+            from . import adder, adder_spice
+            bdir = build / "block" / block
+            s.update(adder.simulate(bdir))
+            try:
+                sp = adder_spice.simulate_extracted(bdir / f"{block}.gds", bdir / f"{block}.v",
+                                                    bdir / "spice", timeout=args.timeout)
+            except CellAuditError as exc:
+                print(f"block {block}: ERROR {exc}", file=sys.stderr, flush=True)
+                sp = {"ok": False, "error": str(exc)}
+            s["spice"] = {k: v for k, v in sp.items() if k not in ("check_list", "failures")}
+            s["ok"] = s["ok"] and s.get("sim_ok", False) and sp["ok"]
         summaries.append(s)
         print(f"block {block}: {'ok' if s['ok'] else 'FAIL'}: {s['instances']} instances, "
               f"Magic DRC {s['drc_magic']}, KLayout DRC {s['drc_klayout']}, LVS {s['lvs']}, "

@@ -148,4 +148,4 @@ def extract(gds: Path | str, top: str, work_dir: Path | str, port_spice: Path | 
     for p in (lvs_out, rc_out):
         if p is not None and (not p.exists() or ".subckt" not in p.read_text().lower()):
             raise CellAuditError(f"{top}: {TOOL}: extraction wrote no netlist {p.name} (log: {log})")
-    return ExtractResult(top, lvs_out, rc_out, str(log), devices)
+    return ExtractResult(top, lvs_out, rc_out, devices, str(log))

@@ -41,4 +41,15 @@ The netlist simulates correctly: 512/512 in each of the three runs
 bar, where no via1 can land, so the router had to leave them in met1 between the cell's own met1
 columns and kept met1 spacing violations it could not repair. The gate generator no longer puts a
 pin wire under a power-clock bar, and the audit reports such a pin (`pin_access.under_met2`).
+
+## ngspice on the extracted block
+
+`cellaudit.block.adder_spice.simulate_extracted` (run by `make block` and by
+tests/test_adder_spice.py) extracts the routed, merged GDS with Magic (devices and parasitic C; the
+resistors are shorted: with them ngspice took 1168 s against about 130 s, results within 0.5 mV),
+drives the operands as level-0 data (PCL2-shaped pulses gated by the bit, one set a period) under
+the 4-phase clock, and checks every output rail two periods later against a + b + cin with the
+cells' pass mark (a 1 >= 90 % of VDL on the PCL plateau, a 0 <= 100 mV). A deck with the two rails
+of a0 swapped fails on exactly the rails whose value a ^ 1 changes (test).
+
 Routed figures: `reports/blocks.md`.
