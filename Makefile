@@ -8,7 +8,7 @@ JOBS       ?= $(shell nproc)
 STAGE      := .ci/stage
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all venv cells signoff test test-streams pytest pytest-flow pytest-cells area liberty clean
+.PHONY: all venv cells signoff test pytest area liberty clean
 all: cells signoff audit area
 
 venv: $(VENV)/.stamp
@@ -33,28 +33,11 @@ liberty: cells
 	$(PY) -m cellaudit.cli liberty --build $(BUILD) --jobs $(JOBS)
 
 # The tests: sign-off of every cell (fails on any DRC error or LVS mismatch), the audit of our
-# library (fails on any error finding), then pytest. Independent streams run side by side (one
-# make -j; the heavy ones are single-threaded: a pytest process, an ngspice run, the router on
-# the cores it is given): sign-off, the audit, the routed-block tests (pytest-flow), the rest
-# (pytest-cells). `make pytest` runs the whole suite in one process.
-FLOW_TESTS := tests/test_blocks.py tests/test_adder_spice.py
-PYTEST     := $(PY) -m pytest -q -p no:cacheprovider --durations=15
-TEST_STREAMS ?= 4
-
-test:
-	$(MAKE) --no-print-directory -j$(TEST_STREAMS) --output-sync=target test-streams
-
-test-streams: signoff audit pytest-flow pytest-cells
+# library (fails on any error finding), then pytest.
+test: signoff audit pytest
 
 pytest: cells
-	$(STAGE) pytest $(PYTEST) --junitxml=$(BUILD)/pytest-all.xml tests
-
-pytest-flow: cells
-	$(STAGE) pytest-flow $(PYTEST) --basetemp=$(BUILD)/pytest-flow --junitxml=$(BUILD)/pytest-flow.xml $(FLOW_TESTS)
-
-pytest-cells: cells
-	$(STAGE) pytest-cells $(PYTEST) --basetemp=$(BUILD)/pytest-cells --junitxml=$(BUILD)/pytest-cells.xml \
-	  $(addprefix --ignore=,$(FLOW_TESTS)) tests
+	$(STAGE) pytest $(PY) -m pytest -q -p no:cacheprovider --durations=15 --junitxml=$(BUILD)/pytest.xml tests
 
 clean:
 	rm -rf $(BUILD)
