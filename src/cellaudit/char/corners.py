@@ -1,9 +1,8 @@
-"""The three Liberty corners: name -> (model section, temperature C, supply V)."""
-CORNERS = {
-    "tt_025C_1v80": ("tt", 25.0, 1.80),
-    "ss_100C_1v60": ("ss", 100.0, 1.60),
-    "ff_n40C_1v95": ("ff", -40.0, 1.95),
-}
+"""The shipped Liberty corners: name -> (model section, temperature C, supply V), from
+tech/sky130/operating_points.yaml (cellaudit.oppoints)."""
+from .. import oppoints
+
+CORNERS = {c.name: (c.model, c.temp, c.vdd) for c in oppoints.corners().values()}
 # Table axes of every static NLDM table: input slew (ns, 20-80 %) x output load (pF).
 SLEWS_NS = (0.02, 0.06, 0.15, 0.4, 1.0)
 LOADS_PF = (0.0005, 0.002, 0.006, 0.015, 0.04)
