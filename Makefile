@@ -8,8 +8,13 @@ JOBS       ?= $(shell nproc)
 STAGE      := .ci/stage
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all venv cells signoff test pytest area liberty clean
+.PHONY: all venv cells signoff test pytest area liberty clean release
 all: cells signoff audit area
+
+# The environment of an entry point (tools on PATH, $$PDK_ROOT, $$FLOW_HOME), checked once before
+# any work: `make env-signoff`, `make env-test` ... (cellaudit.env lists them).
+env-%:
+	@$(PYTHON) -m cellaudit.env $*
 
 venv: $(VENV)/.stamp
 $(VENV)/.stamp: pyproject.toml
@@ -22,25 +27,31 @@ $(VENV)/.stamp: pyproject.toml
 cells: venv
 	$(STAGE) cells $(PY) -m cellaudit.cli build --out $(BUILD)
 
-signoff: cells
+signoff: env-signoff cells
 	$(STAGE) signoff $(PY) -m cellaudit.cli signoff --build $(BUILD) --jobs $(JOBS)
 
-area: cells
+area: env-area cells
 	$(PY) -m cellaudit.cli area --lef lib/splitclock_sc12t.lef --out reports/area.md
 
 # Characterise the static cells at three corners: rewrites the committed lib/*.lib.
-liberty: cells
+liberty: env-liberty cells
 	$(PY) -m cellaudit.cli liberty --build $(BUILD) --jobs $(JOBS)
 
 # The tests: sign-off of every cell (fails on any DRC error or LVS mismatch), the audit of our
 # library (fails on any error finding), then pytest.
-test: signoff audit pytest
+test: env-test signoff audit pytest
 
-pytest: cells
+pytest: env-test cells
 	$(STAGE) pytest $(PY) -m pytest -q -p no:cacheprovider --durations=15 --junitxml=$(BUILD)/pytest.xml tests
 
 clean:
 	rm -rf $(BUILD)
+
+# A release is tagged only while UNMET.md lists no figure short of its goal.
+release:
+	@$(PYTHON) -m cellaudit.unmet check || { echo "release: refused: UNMET.md holds rows (above)" >&2; exit 1; }
+	@test -n "$(VERSION)" || { echo "release: give VERSION=x.y.z" >&2; exit 2; }
+	git tag -a v$(VERSION) -m "splitclock-cellaudit $(VERSION)"
 
 # Parts of the flow (audit, characterisation, blocks) add their targets here.
 -include mk/*.mk

@@ -7,6 +7,5 @@ BLOCKS ?= allcells adder4
 # OpenROAD/sign-off timeout per step (s): a loaded shared machine gives the router a fraction of a core
 BLOCK_TIMEOUT ?= 3600
 
-block: cells
-	@test -n "$(PDK_ROOT)" || { echo "block: PDK_ROOT is not set" >&2; exit 2; }
+block: env-block cells
 	$(PY) -m cellaudit.block.run --build $(BUILD) --blocks $(BLOCKS) --report reports --timeout $(BLOCK_TIMEOUT)

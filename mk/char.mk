@@ -9,11 +9,9 @@
 SWEEP_CORES   ?= 0,1
 SWEEP_TASKSET := $(shell command -v taskset >/dev/null 2>&1 && echo taskset -c $(SWEEP_CORES))
 
-sweep: cells
-	@test -n "$(PDK_ROOT)" || { echo "sweep: PDK_ROOT is not set" >&2; exit 2; }
+sweep: env-char cells
 	$(SWEEP_TASKSET) $(PY) -m cellaudit.char.sweep --build $(BUILD) --out $(BUILD)/sweep \
 	  --reports reports --jobs 2 --taskset-note "$(SWEEP_TASKSET)"
 
-datasheet: venv
-	@test -n "$(PDK_ROOT)" || { echo "datasheet: PDK_ROOT is not set" >&2; exit 2; }
+datasheet: env-pdk venv
 	$(PY) -m cellaudit.char.datasheet --out reports/datasheet.md

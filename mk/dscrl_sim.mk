@@ -3,17 +3,17 @@
 SIM_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
 .PHONY: dscrl-sim bench-sim
-dscrl-sim: venv
+dscrl-sim: env-char venv
 	$(PY) -m cellaudit.char.dscrl_sim run --out $(BUILD)/sim --reports reports --jobs $(SIM_JOBS)
 
-bench-sim: venv
+bench-sim: env-char venv
 	$(PY) -m cellaudit.char.dscrl_sim bench --out $(BUILD)/sim/bench
 
 # RC-extracted DSCRL cells (issue 4/5): sign-off function test of every cell (tt, ss), energy
 # per cycle of every cell, reports/dscrl_buf.md + reports/dscrl_energy_cells.csv. Reads the
 # sweep CSV that dscrl-sim writes.
 .PHONY: dscrl-rc dscrl-report
-dscrl-rc: cells
+dscrl-rc: env-char cells
 	$(PY) -m cellaudit.char.dscrl_sim rc --build $(BUILD) --out $(BUILD)/sim/rc --reports reports --jobs $(SIM_JOBS)
 
 dscrl-report: dscrl-sim

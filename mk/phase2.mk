@@ -4,7 +4,7 @@
 PHASE2_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
 .PHONY: phase2 phase2-report
-phase2: venv
+phase2: env-char venv
 	@[ -d $(BUILD)/gds ] || $(PY) -m cellaudit.cli build --out $(BUILD)
 	$(PY) -m cellaudit.char.phase2 all --build $(BUILD) --out $(BUILD)/phase2 --reports reports --jobs $(PHASE2_JOBS)
 

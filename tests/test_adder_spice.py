@@ -22,7 +22,6 @@ from cellaudit.tech import ROOT
 LIB_GDS = ROOT / "build" / "gds" / "splitclock_sc12t.gds"
 have_sim = all(shutil.which(t) for t in ("magic", "ngspice")) and \
     (Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A").is_dir()
-needs_sim = pytest.mark.skipif(not have_sim, reason="needs magic, ngspice and $PDK_ROOT/sky130A")
 
 
 # --- fast --------------------------------------------------------------------------------
@@ -106,7 +105,6 @@ def clean(routed, tmp_path_factory) -> dict:
 
 
 @pytest.mark.slow
-@needs_sim
 def test_extracted_adder_adds(clean):
     r = clean
     assert r["checks"] == len(asp.VECTORS) * 10         # s0..s3, cout and their _n rails
@@ -118,7 +116,6 @@ def test_extracted_adder_adds(clean):
 
 
 @pytest.mark.slow
-@needs_sim
 def test_swapped_operand_rails_fail(routed, clean, tmp_path):
     """a0 and a0_n exchanged in the deck: the block adds a ^ 1. Exactly the rails whose value
     differs between the two sums must fail (so the checks look at the right cycle)."""

@@ -19,8 +19,6 @@ from tests.cases.audit.synth import write_library
 PDK = os.environ.get("PDK_ROOT", "")
 HD = Path(PDK) / "sky130A/libs.ref/sky130_fd_sc_hd"
 TLEF = HD / "techlef/sky130_fd_sc_hd__nom.tlef"
-needs_pdk = pytest.mark.skipif(not TLEF.is_file(), reason="needs $PDK_ROOT/sky130A (sky130_fd_sc_hd)")
-pytestmark = needs_pdk
 
 
 def run_audit(lefs, gds, out, *extra):
@@ -69,9 +67,13 @@ def test_clean_library_passes_all_six(clean):
 def test_reports_validate_and_markers_open(clean):
     _, out = clean
     for check in CHECKS:
-        validate(load(out, check))
+        doc = load(out, check)
+        validate(doc)   # raises on a report outside the schema
         db = krdb.ReportDatabase("")
         db.load(str(out / f"{check}.lyrdb"))
+        # the marker database holds one item per finding of the JSON report
+        findings = sum(len(c.get("findings", [])) for c in doc["cells"].values())
+        assert db.num_items() == findings, check
 
 
 def test_schema_rejects_inconsistent_report(clean):

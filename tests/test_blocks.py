@@ -267,12 +267,11 @@ def _sim(tmp_path, verilog, models_extra=None):
 
 def test_adder_simulation_with_library_models(tmp_path, adder_nl):
     lib_v = (ROOT / "lib" / "splitclock_sc12t.v").read_text()
-    if f"module {adder.XOR} " not in lib_v or f"module {adder.MAJ} " not in lib_v:
-        pytest.skip("xor2/maj3 models not in lib/splitclock_sc12t.v yet")
+    assert f"module {adder.XOR} " in lib_v and f"module {adder.MAJ} " in lib_v
+    assert adder.library_is_clocked(lib_v)
     r = _sim(tmp_path, adder_nl.verilog())
     assert r["sim_ok"], r
-    if adder.library_is_clocked(lib_v):   # the library's own clocked models ran as well
-        assert r["sim_library_checked"] == 512 and r["sim_library_errors"] == 0, r
+    assert r["sim_library_checked"] == 512 and r["sim_library_errors"] == 0, r
 
 
 def test_adder_functions_read_from_clocked_models():

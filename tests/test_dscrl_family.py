@@ -103,7 +103,6 @@ def mux_netlist(tmp_path_factory):
     return cell, work, ext.lvs_netlist
 
 
-@pytest.mark.skipif(not TOOLS, reason="magic/netgen not installed")
 def test_mux2_matches_its_schematic(mux_netlist):
     from cellaudit.tools import netgen
     cell, work, net = mux_netlist
@@ -111,7 +110,6 @@ def test_mux2_matches_its_schematic(mux_netlist):
     assert r.ok, r.reason
 
 
-@pytest.mark.skipif(not TOOLS, reason="magic/netgen not installed")
 def test_mux2_with_a0_a1_swapped_fails_lvs(mux_netlist):
     # the schematic with inputs A0 and A1 exchanged on the devices (ports unchanged): X = S ? A0 : A1
     from cellaudit.tools import netgen
@@ -129,7 +127,6 @@ def test_mux2_with_a0_a1_swapped_fails_lvs(mux_netlist):
     assert not r.ok
 
 
-@pytest.mark.skipif(not TOOLS, reason="magic/netgen not installed")
 def test_mux2_with_a0_a1_labels_swapped_fails_lvs(tmp_path):
     # the same on the layout side: pin labels A0 and A1 exchanged
     from cellaudit.tools import magic, netgen

@@ -20,7 +20,6 @@ from cellaudit.views.liberty_read import tables
 LIBS = [ROOT / "lib" / f"splitclock_sc12t__{c}.lib" for c in CORNERS]
 BUILD = ROOT / "build"
 DSCRL = [c for c in library.discover() if c.name.startswith("dscrl")]
-needs = pytest.mark.skipif(not (shutil.which("ngspice") and shutil.which("magic")), reason="needs ngspice, magic")
 
 # in -> inv_1 -> (A, via inv_2 A_N) DSCRL buf (PCH1/PCL1) -> X -> inv_1 -> out; X_N -> DSCRL and2
 # (phase 2) -> X -> buf_2 -> out2
@@ -72,7 +71,6 @@ def test_dscrl_area_is_lef_size():
         assert abs(area - w * h) < 1e-3, c.name
 
 
-@pytest.mark.skipif(not shutil.which("sta"), reason="needs OpenSTA")
 @pytest.mark.parametrize("lib", LIBS, ids=lambda p: p.stem)
 def test_opensta_times_static_and_dscrl(tmp_path, lib):
     (tmp_path / "mixed.v").write_text(MIXED)
@@ -113,13 +111,11 @@ def resims():
     return dict(zip((c.name for c in DSCRL), res))
 
 
-@needs
 @pytest.mark.parametrize("cell", [c.name for c in DSCRL])
 def test_dscrl_arc_resimulates_within_10_percent(resims, cell):
     assert all(ok for *_, ok in resims[cell].values()), resims[cell]
 
 
-@needs
 def test_dscrl_halved_delay_is_caught(tmp_path):
     text = LIBS[0].read_text()
     full = "splitclock_sc12t__dscrl_buf_1"

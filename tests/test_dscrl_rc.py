@@ -21,7 +21,6 @@ from cellaudit.tools import magic
 
 have_tools = all(shutil.which(t) for t in ("ngspice", "magic", "iverilog"))
 have_pdk = (Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A").is_dir()
-needs_tools = pytest.mark.skipif(not (have_tools and have_pdk), reason="needs ngspice, magic, iverilog, $PDK_ROOT")
 
 
 def cell(name: str) -> library.CellSpec:
@@ -106,22 +105,18 @@ R0 A A.t0 10
 
 # ------------------------------------------------------------------ slow (extraction + kit models)
 @pytest.mark.slow
-@needs_tools
 def test_verilog_model_is_the_reference_and_a_wrong_logic_key_is_refused(tmp_path):
     c = cell("dscrl_mux2")
     truth, how = rc.reference(c, tmp_path / "ok")
     assert truth[(True, False, False)] is True and truth[(False, True, True)] is True   # A0=1 S=0 ; A1=1 S=1
     bad = copy.deepcopy(c)
     bad.spec["logic"] = {"X": "S ? A0 : A1", "X_N": "~(S ? A0 : A1)"}
-    if how.startswith("Verilog"):
-        with pytest.raises(CellAuditError, match="disagree"):
-            rc.reference(bad, tmp_path / "bad")
-    else:   # model not usable right now: the logic key is the reference, and it says so
-        assert "logic key" in how
+    assert how.startswith("Verilog"), how   # the library's model is the reference
+    with pytest.raises(CellAuditError, match="disagree"):
+        rc.reference(bad, tmp_path / "bad")
 
 
 @pytest.mark.slow
-@needs_tools
 def test_and2_rc_passes_and_node_b_cut_fails(tmp_path):
     c = cell("dscrl_and2")
     net = extract(c, tmp_path / "ext")
@@ -135,7 +130,6 @@ def test_and2_rc_passes_and_node_b_cut_fails(tmp_path):
 
 
 @pytest.mark.slow
-@needs_tools
 def test_xor2_rc_ss_passes_and_node_b_cut_fails(tmp_path):
     c = cell("dscrl_xor2")
     net = extract(c, tmp_path / "ext")
@@ -147,7 +141,6 @@ def test_xor2_rc_ss_passes_and_node_b_cut_fails(tmp_path):
 
 
 @pytest.mark.slow
-@needs_tools
 def test_mux2_rc_passes_and_select_rails_swapped_fails(tmp_path):
     c = cell("dscrl_mux2")
     net = extract(c, tmp_path / "ext")
@@ -160,7 +153,6 @@ def test_mux2_rc_passes_and_select_rails_swapped_fails(tmp_path):
 
 
 @pytest.mark.slow
-@needs_tools
 def test_runner_records_rc_function_and_fails_a_damaged_cell(tmp_path, monkeypatch):
     from cellaudit.signoff import runner
     c = cell("dscrl_buf")

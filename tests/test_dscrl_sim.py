@@ -18,8 +18,6 @@ VDL = 0.95           # the chosen VDL (reports/dscrl_buf_sim.md)
 
 have_ngspice = shutil.which("ngspice") is not None
 have_pdk = bool(os.environ.get("PDK_ROOT")) and (Path(os.environ.get("PDK_ROOT", "/")) / "sky130A").is_dir()
-needs_ngspice = pytest.mark.skipif(not have_ngspice, reason="ngspice not on PATH")
-needs_models = pytest.mark.skipif(not (have_ngspice and have_pdk), reason="ngspice or $PDK_ROOT/sky130A missing")
 
 
 def buf(netlist=BUF, func=lambda a: a):
@@ -49,7 +47,6 @@ def test_all_pairs_sequence():
         assert len(seq) == 4 ** n + 1
 
 
-@needs_ngspice
 def test_wrapper_parses_measures(tmp_path):
     deck = "* rc\nV1 in 0 pwl(0 0 1n 1)\nR1 in out 1k\nC1 out 0 1p\n.tran 10p 10n\n" \
            ".measure tran vend find v(out) at=10n\n.end\n"
@@ -58,7 +55,6 @@ def test_wrapper_parses_measures(tmp_path):
     assert res.log_path.is_file()
 
 
-@needs_ngspice
 def test_wrapper_errors_name_cell_tool_and_log(tmp_path):
     with pytest.raises(CellAuditError) as exc:            # unknown subckt
         ngspice.run("* bad\nX1 a b nosuch\nV1 a 0 1\n.op\n.end\n", tmp_path, "bad", cell="cellX")
@@ -75,7 +71,6 @@ def test_wrapper_errors_name_cell_tool_and_log(tmp_path):
 
 # ------------------------------------------------------------------ slow (kit models)
 @pytest.mark.slow
-@needs_models
 def test_function_tt_passes_and_cut_node_b_fails(tmp_path):
     good = b.function_test(buf(), tmp_path, VDL, 4e-9, 0.1, "tt")
     assert good.passed, good.summary()
@@ -86,7 +81,6 @@ def test_function_tt_passes_and_cut_node_b_fails(tmp_path):
 
 
 @pytest.mark.slow
-@needs_models
 def test_function_ss_passes_and_wrong_truth_function_fails(tmp_path):
     good = b.function_test(buf(), tmp_path, VDL, 4e-9, 0.1, "ss")
     assert good.passed, good.summary()
@@ -96,7 +90,6 @@ def test_function_ss_passes_and_wrong_truth_function_fails(tmp_path):
 
 
 @pytest.mark.slow
-@needs_models
 def test_vtn_body_effect_and_vdl_choice(tmp_path):
     vtn = b.measure_vtn(tmp_path, [0.0, 0.9, 1.2])
     assert 0.4 < vtn[0.0] < 0.9
@@ -113,7 +106,6 @@ def test_vtn_body_effect_and_vdl_choice(tmp_path):
 
 
 @pytest.mark.slow
-@needs_models
 def test_energy_is_adiabatic_and_abrupt_clock_is_caught(tmp_path):
     cl = 0.1
     slow = b.energy([buf()], tmp_path, VDL, 30e-9, cl)[0]

@@ -52,14 +52,12 @@ def _grid_errors(tmp_path, cv, cell):
     return [f["rule"] for f in rep["cells"][cv.name]["findings"] if f["severity"] == "error"], summary
 
 
-@pytest.mark.skipif(not TECH_LEF.is_file(), reason="needs $PDK_ROOT")
 def test_clean_inv_passes_grid(tmp_path):
     cell = next(c for c in library.discover("inv_1"))
     errors, _ = _grid_errors(tmp_path, library.draw(cell), cell)
     assert errors == []
 
 
-@pytest.mark.skipif(not TECH_LEF.is_file(), reason="needs $PDK_ROOT")
 def test_rail_narrowed_below_template_width_fails(tmp_path):
     cell = next(c for c in library.discover("inv_1"))
     cv = library.draw(cell)

@@ -12,7 +12,6 @@ from cellaudit.tech import ROOT, load
 
 LIB_GDS = ROOT / "build" / "gds" / "splitclock_sc12t.gds"
 KIT = Path(os.environ.get("PDK_ROOT", "")) / HD_GDS
-pytestmark = pytest.mark.skipif(not KIT.is_file(), reason="needs $PDK_ROOT")
 
 
 def test_no_cell_of_ours_equals_a_kit_cell(tmp_path):

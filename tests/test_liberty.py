@@ -19,7 +19,6 @@ from cellaudit.tools import sta
 LIBS = [ROOT / "lib" / f"splitclock_sc12t__{c}.lib" for c in CORNERS]
 BUILD = ROOT / "build"
 LOGIC = [c.name for c in library.discover() if arcs_of(c.spec) and not c.name.startswith("dscrl")]
-needs = pytest.mark.skipif(not (shutil.which("ngspice") and shutil.which("magic")), reason="needs ngspice, magic")
 
 CHAIN = """module chain (in, out);
   input in; output out; wire n1, n2;
@@ -30,7 +29,6 @@ endmodule
 """
 
 
-@pytest.mark.skipif(not shutil.which("sta"), reason="needs OpenSTA")
 @pytest.mark.parametrize("lib", LIBS, ids=lambda p: p.stem)
 def test_opensta_reads_and_times(tmp_path, lib):
     (tmp_path / "chain.v").write_text(CHAIN)
@@ -65,7 +63,6 @@ def test_same_liberty_catches_a_changed_number():
     assert same_liberty('cell (a)', 'cell (b)') != ""
 
 
-@needs
 def test_committed_liberty_equals_regenerated(tmp_path):
     assert liberty_run(BUILD, jobs=2, lib_dir=tmp_path) == 0
     for lib in LIBS:
@@ -73,14 +70,12 @@ def test_committed_liberty_equals_regenerated(tmp_path):
         assert diff == "", f"{lib.name} is stale ({diff}): run make liberty"
 
 
-@needs
 @pytest.mark.parametrize("cell", LOGIC)
 def test_one_point_resimulates_within_10_percent(cell):
     res = resim_point(LIBS[0], cell, "tt_025C_1v80", BUILD)
     assert all(ok for *_, ok in res.values()), res
 
 
-@needs
 def test_halved_delay_is_caught(tmp_path):
     text = LIBS[0].read_text()
     cell = "splitclock_sc12t__inv_1"

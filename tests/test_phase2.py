@@ -22,10 +22,6 @@ have_models = (shutil.which("ngspice") is not None and bool(os.environ.get("PDK_
                and (Path(os.environ.get("PDK_ROOT", "/")) / "sky130A").is_dir())
 
 
-# The fit file comes from a full `make phase2` run; until one has been committed these tests
-# are skipped (and say so in the closing line), never passed.
-needs_fit = pytest.mark.skipif(not FIT_JSON.is_file(),
-                               reason="reports/phase2_fit.json not generated yet: run make phase2")
 
 
 def fit_params(cell="dscrl_buf"):
@@ -38,7 +34,6 @@ def held_out_errors(params, sims):
 
 
 # ------------------------------------------------------------------------ quick
-@needs_fit
 def test_held_out_points_are_not_in_the_fit_grid():
     data, _ = fit_params()
     grid = {(round(c, 6), round(t, 6)) for c in data["fit_CL_pF"] for t in data["fit_T_ns"]}
@@ -92,7 +87,6 @@ def test_gate_functions_from_cell_logic():
     assert [maj(*v) for v in ((1, 1, 0), (1, 0, 0), (0, 1, 1))] == [True, False, True]
 
 
-@needs_fit
 def test_committed_fit_beats_extracted_on_committed_held_out_run():
     data, fitted = fit_params()
     rows = data["cells"]["dscrl_buf"]["held_out_run"]
@@ -102,14 +96,11 @@ def test_committed_fit_beats_extracted_on_committed_held_out_run():
 
 # ------------------------------------------------------------------------ slow: fresh sims
 @pytest.mark.slow
-@needs_fit
-@pytest.mark.skipif(not have_models, reason="ngspice or $PDK_ROOT/sky130A missing")
 def test_fitted_model_predicts_fresh_held_out_sims(tmp_path):
     from cellaudit import library
     from cellaudit.char.liberty_run import extract_rc
     cell = [c for c in library.discover("dscrl_buf") if c.name == "dscrl_buf"][0]
-    if not (BUILD / "gds" / f"{cell.full_name}.gds").is_file():
-        pytest.skip("no build/gds: run `make cells` first")
+    assert (BUILD / "gds" / f"{cell.full_name}.gds").is_file(), "no build/gds: run `make cells` first"
     spec = ps.cell_spec(cell, extract_rc(cell, BUILD))
     data, fitted = fit_params()
     tol = data["held_out_tol"]

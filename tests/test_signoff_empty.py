@@ -8,8 +8,6 @@ import pytest
 from cellaudit import library
 from cellaudit.tools import magic, netgen
 
-needs_tools = pytest.mark.skipif(not (shutil.which("magic") and shutil.which("netgen")),
-                                 reason="needs magic and netgen")
 
 
 def _write(path, text):
@@ -27,7 +25,6 @@ def test_compare_empty_ports_and_devices(tmp_path):
     assert netgen.compare_empty(device, "c", sch, "c")[0] == "mismatch"
 
 
-@needs_tools
 @pytest.mark.parametrize("drop", [None, "VPB"])
 def test_fill_lvs_catches_a_missing_body_label(tmp_path, drop):
     cell = next(iter(library.discover("fill_1")))

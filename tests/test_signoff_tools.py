@@ -78,7 +78,6 @@ OUR_INV = Path(__file__).resolve().parents[1] / "build" / "gds" / "splitclock_sc
 OUR_INV_SCH = Path(__file__).resolve().parents[1] / "cells" / "inv_1" / "inv_1.spice"
 
 
-@pytest.mark.skipif(not OUR_INV.is_file(), reason="build/gds/splitclock_sc12t__inv_1.gds not built yet")
 def test_our_inv_gate_contact_removed_is_lvs_mismatch(tmp_path):
     import gdstk
     lib = gdstk.read_gds(str(OUR_INV))
@@ -195,7 +194,6 @@ def test_run_tool_returns_output(tmp_path):
     assert "hello" in p.stdout and "hello" in (tmp_path / "x.log").read_text()
 
 
-@pytest.mark.skipif(not __import__("shutil").which("ngspice"), reason="needs ngspice")
 def test_ngspice_runs_one_thread(tmp_path):
     """ngspice takes its OpenMP thread count from `num_threads` (default 2), not OMP_NUM_THREADS;
     two threads a run made 8 parallel runs 30x slower. The wrapper must set it to 1."""

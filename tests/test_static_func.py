@@ -14,8 +14,6 @@ from cellaudit.layout.stick import generate
 from cellaudit.tech import load
 from cellaudit.tools import magic
 
-pytestmark = pytest.mark.skipif(not (shutil.which("ngspice") and shutil.which("magic")
-                                     and shutil.which("iverilog")), reason="needs ngspice, magic, iverilog")
 
 
 def _extract(cell, spec, tmp_path, extra=None):

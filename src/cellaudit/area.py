@@ -28,7 +28,7 @@ def hd_peer(short: str) -> str:
 def lef_sizes(path: str | Path) -> dict[str, tuple[float, float]]:
     """Macro name -> (width, height) in um, from the OUTLINE (SIZE) box of each LEF macro."""
     if not Path(path).is_file():
-        raise CellAuditError(f"{path}: LEF file missing")
+        raise CellAuditError(f"{path}: LEF file not found")
     ly = kdb.Layout()
     try:
         ly.read(str(path))

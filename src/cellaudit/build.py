@@ -23,12 +23,15 @@ def build(out: Path, pattern: str | None = None, lib_dir: Path | None = None) ->
     lib_dir.mkdir(parents=True, exist_ok=True)
     merged = gdstk.Library(unit=1e-6, precision=1e-9)
     macros, modules, failed = [], [], []
-    for cell in library.discover(pattern):
+    cells = library.discover(pattern)
+    if not cells:
+        raise CellAuditError(f"{library.CELLS_DIR.name}/: no cell matches '{pattern or '*'}'")
+    for cell in cells:
         try:
             cv = library.draw(cell, tech)
             ports = library.pin_order(cell)
         except CellAuditError as exc:
-            print(f"error: build: {exc}", file=sys.stderr)
+            print(f"cellaudit build: error: {exc}", file=sys.stderr)
             failed.append(cell.name)
             continue
         cv.write_gds(gds_dir / f"{cell.full_name}.gds")

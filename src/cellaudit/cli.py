@@ -6,6 +6,7 @@ import importlib
 import sys
 from pathlib import Path
 
+from . import env
 from .errors import CellAuditError
 
 # Subcommands that live in their own packages register themselves here.
@@ -24,24 +25,37 @@ def _area(args) -> int:
 
 
 def _liberty(args) -> int:
+    from . import library
     from .char.liberty_run import run
-    return run(Path(args.build), args.jobs)
+    if not library.discover(args.cells):
+        raise CellAuditError(f"{library.CELLS_DIR.name}/: no cell matches '{args.cells}'")
+    # a partial run writes its Liberty under the build directory, never over lib/
+    lib_dir = Path(args.build) / "lib" if args.cells else None
+    if lib_dir:
+        lib_dir.mkdir(parents=True, exist_ok=True)
+    return run(Path(args.build), args.jobs, lib_dir=lib_dir, pattern=args.cells)
 
 
 def parser() -> argparse.ArgumentParser:
     ap = argparse.ArgumentParser(prog="cellaudit", description=__doc__)
+    ap.add_argument("--debug", action="store_true",
+                    help="show the Python traceback of an error (default: one line)")
     sub = ap.add_subparsers(dest="command", required=True)
     b = sub.add_parser("build", help="draw every cell: GDS to OUT/gds, LEF and Verilog to lib/")
     b.add_argument("--out", default="build", help="build directory (default: build)")
-    b.add_argument("--cells", default=None, help="glob over cell names (partial build; lib/ untouched)")
+    b.add_argument("--cells", default=None,
+                   help="glob over cell names; a partial build leaves lib/ untouched (default: every cell)")
     b.set_defaults(func=_build)
     a = sub.add_parser("area", help="write the area table of our LEF beside sky130_fd_sc_hd")
-    a.add_argument("--lef", default="lib/splitclock_sc12t.lef")
-    a.add_argument("--out", default="reports/area.md")
+    a.add_argument("--lef", default="lib/splitclock_sc12t.lef",
+                   help="our library LEF (default: lib/splitclock_sc12t.lef)")
+    a.add_argument("--out", default="reports/area.md", help="the report to write (default: reports/area.md)")
     a.set_defaults(func=_area)
-    lb = sub.add_parser("liberty", help="characterise static cells at three corners, write lib/*.lib")
-    lb.add_argument("--build", default="build")
-    lb.add_argument("--jobs", type=int, default=1)
+    lb = sub.add_parser("liberty", help="characterise the cells at the shipped corners, write lib/*.lib")
+    lb.add_argument("--build", default="build", help="build directory holding gds/ (default: build)")
+    lb.add_argument("--jobs", type=int, default=1, help="parallel simulations (default: 1)")
+    lb.add_argument("--cells", default=None,
+                    help="glob over cell names; a partial run leaves lib/ untouched (default: every cell)")
     lb.set_defaults(func=_liberty)
     for mod in PLUGINS:
         try:
@@ -53,12 +67,28 @@ def parser() -> argparse.ArgumentParser:
 
 
 def main(argv=None) -> int:
+    """Exit 0 done, 1 findings/failures the command reports, 2 bad input or environment (one
+    line: `cellaudit <command>: error: <file or cell>: <what is wrong>`), 3 internal error."""
     args = parser().parse_args(argv)
+    cmd = args.command
     try:
+        if cmd in env.NEEDS:  # the environment, checked once before any work
+            env.require(cmd)
         return int(args.func(args) or 0)
     except CellAuditError as exc:
-        print(f"error: {exc}", file=sys.stderr)
+        if args.debug:
+            raise
+        print(f"cellaudit {cmd}: error: {exc}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        print(f"cellaudit {cmd}: interrupted", file=sys.stderr)
+        return 130
+    except Exception as exc:  # a bug of ours: say so in one line, the traceback with --debug
+        if args.debug:
+            raise
+        print(f"cellaudit {cmd}: internal error: {exc.__class__.__name__}: {exc} (run with --debug "
+              "for the traceback)", file=sys.stderr)
+        return 3
 
 
 if __name__ == "__main__":

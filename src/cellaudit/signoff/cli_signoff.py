@@ -5,7 +5,6 @@ import argparse
 import os
 import sys
 
-from .runner import run_signoff
 
 
 def _fmt(v) -> str:
@@ -13,6 +12,7 @@ def _fmt(v) -> str:
 
 
 def main(args: argparse.Namespace) -> int:
+    from .runner import run_signoff  # heavy imports only when the command runs
     s = run_signoff(args.build, jobs=args.jobs, cells=args.cells, schematic_dir=args.schematics)
     for name, e in list(s["cells"].items()) + [("array", s["array"])]:
         line = (f"{'ok  ' if e['ok'] else 'FAIL'} {name}: magic {_fmt(e.get('drc_magic'))}"
@@ -21,7 +21,7 @@ def main(args: argparse.Namespace) -> int:
             line += f", lvs {_fmt(e.get('lvs'))}"
         print(line)
         for err in e.get("errors", []):
-            print(f"  error: {err}", file=sys.stderr)
+            print(f"cellaudit signoff: error: {err}", file=sys.stderr)
     x = s["kit_xor"]
     print(f"{'ok  ' if x['ok'] else 'FAIL'} kit XOR: equal to a sky130_fd_sc_hd cell: {x.get('equal', '-')}, "
           f"smallest XOR {x.get('smallest_xor_um2')} um2 (vs {x.get('smallest_pair')})")
@@ -42,15 +42,6 @@ def register(subparsers) -> argparse.ArgumentParser:
     return p
 
 
-if __name__ == "__main__":  # standalone use until the main CLI wires it in
-    ap = argparse.ArgumentParser(prog="cellaudit")
-    register(ap.add_subparsers(dest="cmd", required=True))
-    a = ap.parse_args()
-    try:
-        sys.exit(a.func(a))
-    except Exception as exc:
-        from ..errors import CellAuditError
-        if isinstance(exc, CellAuditError):
-            print(f"error: {exc}", file=sys.stderr)
-            sys.exit(2)
-        raise
+if __name__ == "__main__":
+    from ..cli import main as cli_main
+    sys.exit(cli_main(["signoff"] + sys.argv[1:]))

@@ -154,7 +154,7 @@ def run_signoff(build_dir: Path | str, jobs: int = 1, cells: str | None = None,
     gds_dir = build / "gds"
     files = find_cells(gds_dir, cells)
     if not files:
-        raise CellAuditError(f"-: signoff: no cell GDS matching {cells or '*'} in {gds_dir}")
+        raise CellAuditError(f"{gds_dir}: no cell GDS matching {cells or '*'}")
     sch_dir = Path(schematic_dir) if schematic_dir else techmod.ROOT / "cells"
     out_dir = build / "signoff"
     out_dir.mkdir(parents=True, exist_ok=True)
