@@ -49,8 +49,9 @@ def _cell(text: str) -> str:
     return " ".join(str(text).replace("|", "/").split())
 
 
-def read(path: Path = PATH) -> list[Row]:
+def read(path: Path | None = None) -> list[Row]:
     """The rows of UNMET.md; a malformed row is an error naming the file and line."""
+    path = path or PATH
     if not path.is_file():
         raise CellAuditError(f"{path}: missing (the list of unmet figures must exist, even empty)")
     rows, in_table = [], False
@@ -73,7 +74,8 @@ def read(path: Path = PATH) -> list[Row]:
     return rows
 
 
-def write(rows: list[Row], path: Path = PATH) -> None:
+def write(rows: list[Row], path: Path | None = None) -> None:
+    path = path or PATH
     text = HEAD
     if rows:
         text += "| " + " | ".join(COLUMNS) + " |\n|" + "---|" * len(COLUMNS) + "\n"
@@ -87,8 +89,9 @@ def write(rows: list[Row], path: Path = PATH) -> None:
     os.replace(tmp, path)
 
 
-def record(source: str, misses: list[Row], path: Path = PATH) -> None:
+def record(source: str, misses: list[Row], path: Path | None = None) -> None:
     """Replace every row of `source` with `misses` (empty: the source meets all its goals)."""
+    path = path or PATH
     if not source:
         raise CellAuditError("unmet.record: a source (the make target or command) is required")
     for m in misses:
@@ -98,7 +101,8 @@ def record(source: str, misses: list[Row], path: Path = PATH) -> None:
     write(keep + [Row(m.figure, m.goal, m.measured, m.where, source) for m in misses], path)
 
 
-def show(path: Path = PATH) -> str:
+def show(path: Path | None = None) -> str:
+    path = path or PATH
     rows = read(path)
     if not rows:
         return "UNMET.md: no rows (every figure we set is met)"
