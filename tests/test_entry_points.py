@@ -104,3 +104,13 @@ def test_make_target_checks_the_environment_first(target, tmp_path):
         assert proc.returncode != 0 and len(ours) == 1 and needle in ours[0], proc.stderr
         assert "Traceback" not in proc.stderr
         assert not (tmp_path / "build").exists(), "work started before the environment check"
+
+
+def test_python_version_is_the_declared_one():
+    """pyproject declares the Python versions we support; the suite runs on one of them."""
+    import re
+    import tomllib
+    spec = tomllib.loads((ROOT / "pyproject.toml").read_text())["project"]["requires-python"]
+    lo = re.search(r">=(\d+)\.(\d+)", spec).groups()
+    hi = re.search(r"<(\d+)\.(\d+)", spec).groups()
+    assert tuple(map(int, lo)) <= sys.version_info[:2] < tuple(map(int, hi)), (spec, sys.version)

@@ -47,3 +47,4 @@ def test_check_refuses_while_rows_remain(tmp_path, monkeypatch):
     assert unmet.main(["check"]) == 1
     unmet.record("make a", [], p)
     assert unmet.main(["check"]) == 0
+
