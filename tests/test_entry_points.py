@@ -114,3 +114,20 @@ def test_python_version_is_the_declared_one():
     lo = re.search(r">=(\d+)\.(\d+)", spec).groups()
     hi = re.search(r"<(\d+)\.(\d+)", spec).groups()
     assert tuple(map(int, lo)) <= sys.version_info[:2] < tuple(map(int, hi)), (spec, sys.version)
+
+
+def test_readme_names_every_tool_the_project_calls():
+    """The README's tool table, cellaudit.env.TOOLS and the executables our wrappers start agree."""
+    import re
+    from cellaudit import env
+    readme = (ROOT / "README.md").read_text()
+    table = readme.split("<!-- tools:", 1)[1].split("```", 1)[0]
+    listed = {m.group(1) for m in re.finditer(r"^\| (\w+) \| [^|]+ \| [^|]+ \|$", table, re.M)} - {"tool"}
+    assert listed == set(env.TOOLS), (listed ^ set(env.TOOLS))
+    started = set()
+    for py in (ROOT / "src/cellaudit").rglob("*.py"):
+        for m in re.finditer(r'run_tool\(\s*[\w"]+,\s*\[\s*"([\w.-]+)"', py.read_text()):
+            started.add(m.group(1))
+    started -= {"vvp"}   # Icarus' runtime, installed with iverilog
+    assert started and started <= set(env.TOOLS), started - set(env.TOOLS)
+    assert set(env.NEEDS["test"]) - {"pdk", "flow"} == set(env.TOOLS)

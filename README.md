@@ -7,8 +7,21 @@ asymmetric 4-phase power clock (PCH1, PCL1, PCH2, PCL2) of Luo et al., 2002 (../
 
 ## Set-up (a fresh machine)
 
-Needs `python3` (3.11), `magic`, `netgen`, `klayout`, `ngspice` on PATH and `PDK_ROOT` pointing at
-a directory holding `sky130A`.
+Needs `python3` 3.11 (the version `pyproject.toml` declares), `PDK_ROOT` pointing at a directory
+holding `sky130A`, and these tools on `PATH` (the versions are the ones the times below were
+measured with; `make env-test` checks them all at once):
+
+<!-- tools: the rows below are compared with cellaudit.env.TOOLS by tests/test_entry_points.py -->
+| tool | for | version seen |
+|---|---|---|
+| magic | DRC and extraction | 8.3.629 |
+| netgen | LVS | 1.5.321 |
+| klayout | the kit's DRC deck | 0.30.8 |
+| ngspice | simulation and characterisation | 45 |
+| openroad | LEF reading in the audit, block place and route | 26Q2 |
+| sta | OpenSTA timing of the Liberty views | 3.1.0 |
+| yosys | synthesis and the DSCRL mapper | 0.69 |
+| iverilog | function tests against the Verilog models | 13.0 |
 
 ```sh
 make        # venv from pyproject.toml, build every cell and view, run sign-off and the audit
@@ -16,6 +29,8 @@ make test   # the tests (pytest), which include sign-off of every cell and the d
 ```
 
 `make` creates `.venv/` from `pyproject.toml`; all build output goes under `build/` (never committed).
+Every entry point checks its tools and the kit before any work and stops with one line
+(`cellaudit <command>: error: ...`, exit 2) when something is missing.
 
 ## What is where
 
