@@ -35,7 +35,7 @@ def run(ctx: Ctx) -> Report:
                     None, want)
 
         labels_by = {}
-        for lay, text, x, y in c.labels:
+        for lay, text, x, y, _ in c.labels:
             labels_by.setdefault((lay, text), []).append((x, y))
         lef_names = set(c.pins)
         # every GDS label names a LEF pin

@@ -64,7 +64,8 @@ class Cell:
     obs: list  # [(layer, kdb.Box)]
     _merged: dict = field(default_factory=dict)   # layer name -> merged kdb.Region (lazy)
     gds_raw: dict = field(default_factory=dict)   # layer name -> unmerged kdb.Region (vertices as drawn)
-    labels: list = field(default_factory=list)    # (layer name, text, x, y)
+    labels: list = field(default_factory=list)    # (layer name, text, x, y, purpose): the cell's own texts
+    gds_pins: dict = field(default_factory=dict)  # layer name -> kdb.Region of pin-purpose shapes (own)
     boundary: dict = field(default_factory=dict)  # 'prBoundary'/'areaid.standardc' -> kdb.Box or None
 
     def layer(self, name: str) -> kdb.Region:
@@ -88,7 +89,7 @@ class Cell:
         """Net name of a merged GDS polygon: a label inside it on the same layer, else the net of
         what it connects to through a cut: first upwards (li1 strap -> mcon -> met1 rail), then
         downwards (met2 strap -> via -> met1 rail)."""
-        for lay, text, x, y in self.labels:
+        for lay, text, x, y, _ in self.labels:
             if lay == layer and poly.inside(kdb.Point(x, y)):
                 return text
         if _depth > 3:
@@ -134,6 +135,48 @@ class Library:
     skipped: dict       # cell -> reason (other site)
     layers: dict        # tech LEF layers
     context: dict = field(default_factory=dict)  # all cells of the site (selected or not)
+    macros: dict = field(default_factory=dict)   # every LEF macro as odb dumped it (views check)
+    gds_names: set = field(default_factory=set)  # every cell name in the GDS
+    gds_tops: dict = field(default_factory=dict) # GDS cell -> a top cell holding it (lyrdb context)
+    selected: list = field(default_factory=list) # macro names selected by --cells (any site)
+
+
+# "MACRO name" / "END name" alone on their line (PROPERTYDEFINITIONS has "MACRO prop STRING ;")
+_LEF_BLOCK = re.compile(r"^[ \t]*(MACRO|END)[ \t]+(\S+)[ \t]*(?:#[^\n]*)?\r?$", re.M)
+
+
+def check_lef_complete(path: str) -> None:
+    """odb accepts a LEF cut at a MACRO boundary (no END LIBRARY) and audits half a library as if
+    whole; refuse it: every MACRO X needs its END X before the next MACRO, the file END LIBRARY."""
+    try:
+        with open(path, "rb") as fh:
+            data = fh.read()
+    except OSError as exc:
+        raise CellAuditError(f"{path}: LEF cannot be read ({exc.strerror})") from None
+    if b"\0" in data[:4096]:
+        raise CellAuditError(f"{path}: not a LEF text file (binary data)")
+    text = data.decode("latin-1")
+    open_macro, open_at, end_library = None, 0, False
+
+    def line(pos):
+        return text.count("\n", 0, pos) + 1
+
+    for m in _LEF_BLOCK.finditer(text):
+        kind, name = m.group(1), m.group(2)
+        if kind == "MACRO":
+            if open_macro is not None:
+                raise CellAuditError(f"{path}: cell {open_macro}: MACRO at line {line(open_at)} has no "
+                                     f"END {open_macro} before MACRO {name} at line {line(m.start())}")
+            open_macro, open_at = name, m.start()
+        elif open_macro is not None and name == open_macro:
+            open_macro = None
+        elif name == "LIBRARY":
+            end_library = True
+    if open_macro is not None:
+        raise CellAuditError(f"{path}: cell {open_macro}: MACRO at line {line(open_at)} has no END {open_macro} "
+                             "(file truncated?)")
+    if not end_library:
+        raise CellAuditError(f"{path}: no END LIBRARY (file truncated?)")
 
 
 def _start_odb(lefs: list[str]):
@@ -146,6 +189,7 @@ def _start_odb(lefs: list[str]):
     for path in lefs:
         if not os.path.isfile(path):
             raise CellAuditError(f"{path}: LEF file not found")
+        check_lef_complete(path)
     tmp = tempfile.TemporaryDirectory(prefix="cellaudit_lef_")
     out = os.path.join(tmp.name, "lef.json")
     proc = subprocess.Popen([exe, "-python", "-no_splash", "-exit", str(DUMP_SCRIPT), out,
@@ -253,24 +297,52 @@ def _gds_cells(tech: Tech, layout: kdb.Layout, pats: list[str] | None) -> dict:
         n = gcell.name
         if pats and not any(fnmatch.fnmatchcase(n, p) for p in pats):
             continue
-        raw, labels = {}, []
+        raw, pins, labels = {}, {}, []
         for purpose, lname, li in layer_idx:
-            it = gcell.begin_shapes_rec(li)
-            if purpose == "drawing":
+            if purpose in ("drawing", "pin"):
+                # drawing through the hierarchy (a child cell's shapes are physically there); pin
+                # purpose from the cell's own shapes (a child's pin shapes mark the child's pins)
                 reg = kdb.Region()
-                reg.insert(it)          # a copy: Region(iter) would keep referring to the layout
+                if purpose == "drawing":
+                    reg.insert(gcell.begin_shapes_rec(li))   # a copy: Region(iter) keeps referring to the layout
+                else:
+                    reg.insert(gcell.shapes(li))
                 if trans:
                     reg.transform(trans)
                 if not reg.is_empty():
-                    raw[lname] = reg
-            # texts on any purpose of a layer (label, pin, drawing) name its nets
-            for t in kdb.Texts(it).each():
+                    (raw if purpose == "drawing" else pins)[lname] = reg
+            # texts on any purpose of a layer (label, pin, drawing) name its nets; only the cell's
+            # own texts: a child cell's labels name the child's nets, not this cell's pins
+            for sh in gcell.shapes(li).each(kdb.Shapes.STexts):
+                t = sh.text
                 if trans:
                     t = t.transformed(trans)
-                labels.append((lname, t.string, t.x, t.y))
+                labels.append((lname, t.string, t.x, t.y, purpose))
         bnd = {b: (raw[b].bbox() if b in raw else None) for b in ("prBoundary", "areaid.standardc")}
-        out[n] = (raw, labels, bnd)
+        out[n] = (raw, pins, labels, bnd)
     return out
+
+
+def gds_tops(layout: kdb.Layout) -> dict:
+    """cell name -> the name of a top cell holding it (itself when it is a top cell)."""
+    tops = {}
+    for top in layout.each_top_cell():
+        tname = layout.cell(top).name
+        tops[tname] = tname
+        for ci in _descendants(layout, top):
+            tops.setdefault(layout.cell(ci).name, tname)
+    return tops
+
+
+def _descendants(layout, ci):
+    seen, todo = set(), [ci]
+    while todo:
+        c = todo.pop()
+        for ch in layout.cell(c).each_child_cell():
+            if ch not in seen:
+                seen.add(ch)
+                todo.append(ch)
+    return seen
 
 
 def load(tech: Tech, lefs: list[str], gds_path: str, site: str | None = None,
@@ -280,6 +352,7 @@ def load(tech: Tech, lefs: list[str], gds_path: str, site: str | None = None,
     try:
         layout = _read_gds(gds_path)
         gcells = _gds_cells(tech, layout, None)   # while odb reads the LEF (all: tap cells are context)
+        tops = gds_tops(layout)
     except BaseException:
         started[0].kill()
         started[1].cleanup()
@@ -324,7 +397,7 @@ def load(tech: Tech, lefs: list[str], gds_path: str, site: str | None = None,
         m = macros[n]
         if n not in gcells:
             raise CellAuditError(f"{gds_path}: cell {n} (LEF macro in {m['lef']}) is not in the GDS")
-        raw, labels, bnd = gcells[n]
+        raw, gpins, labels, bnd = gcells[n]
         pins = {}
         for pname, p in m["pins"].items():
             pins[pname] = Pin(pname, p["use"], p["direction"],
@@ -332,7 +405,7 @@ def load(tech: Tech, lefs: list[str], gds_path: str, site: str | None = None,
         return Cell(name=n, lef=m["lef"], cls=m["class"], site=m["site"], width=m["width"],
                     height=m["height"], origin=tuple(m["origin"]), pins=pins,
                     obs=[(s["layer"], _box(s["rect"])) for s in m["obs"] if s["layer"]],
-                    gds_raw=raw, labels=labels, boundary=bnd)
+                    gds_raw=raw, labels=labels, boundary=bnd, gds_pins=gpins)
 
     out = {n: build(n) for n in keep}
     # every macro of the site, selected or not, for library-wide context (the tap cells)
@@ -341,4 +414,5 @@ def load(tech: Tech, lefs: list[str], gds_path: str, site: str | None = None,
         if n not in context and m["site"] == site and n in gcells:
             context[n] = build(n)
     return Library(cells=out, site=site, site_w=sw, site_h=sh, profile=profile, lefs=lefs,
-                   gds_path=gds_path, skipped=skipped, layers=doc["layers"], context=context)
+                   gds_path=gds_path, skipped=skipped, layers=doc["layers"], context=context,
+                   macros=macros, gds_names=set(gcells), gds_tops=tops, selected=selected)

@@ -48,16 +48,26 @@ class Report:
                 "summary": {"cells": c["cells"], "failed": c["failed"]}}
 
     def write_json(self, path: Path):
-        with open(path, "w") as fh:
-            json.dump(self.to_dict(), fh, indent=1, sort_keys=False)
-            fh.write("\n")
+        write_atomic_json(Path(path), self.to_dict())
 
-    def write_lyrdb(self, path: Path, top: str | None = None):
-        """One category per rule, one RDB cell per layout cell, a box marker per finding."""
+    def write_lyrdb(self, path: Path, tops: dict | None = None, gds: str | None = None):
+        """One category per rule, one RDB cell per layout cell, a box marker per finding.
+
+        tops: GDS cell -> the top cell holding it. Each marker's RDB cell carries its layout name
+        and, when it is not a top cell itself, an example instantiation in its top cell; the
+        database's top cell is the GDS's only top cell, or (a library GDS, where every cell is a
+        top cell) the marker's own cell when all markers are in one cell."""
+        tops = tops or {}
         db = krdb.ReportDatabase(self.check)
         db.description = f"cellaudit {self.check}"
-        if top:
-            db.top_cell_name = top
+        if gds:
+            db.original_file = str(gds)
+        marked = [c for c, e in self.cells.items() if e["findings"]]
+        top_names = sorted(set(tops.values()))
+        if len(top_names) == 1:
+            db.top_cell_name = top_names[0]
+        elif len({tops.get(c, c) for c in marked}) == 1:
+            db.top_cell_name = tops.get(marked[0], marked[0])
         cats, rcells = {}, {}
         for cname, entry in self.cells.items():
             for f in entry["findings"]:
@@ -66,13 +76,25 @@ class Report:
                     cat = cats[f["rule"]] = db.create_category(f["rule"])
                 rc = rcells.get(cname)
                 if rc is None:
-                    rc = rcells[cname] = db.create_cell(cname)
+                    rc = rcells[cname] = db.create_cell(cname, "", cname)
+                    top = tops.get(cname, cname)
+                    if top != cname:
+                        parent = rcells.get(top) or db.create_cell(top, "", top)
+                        rcells[top] = parent
+                        rc.add_reference(krdb.RdbReference(kdb.DCplxTrans(), parent.rdb_id()))
                 item = db.create_item(rc.rdb_id(), cat.rdb_id())
                 item.add_value(f"[{f['severity']}] {f['message']}")
                 if f["bbox"]:
                     x0, y0, x1, y1 = f["bbox"]
                     item.add_value(kdb.DBox(x0, y0, x1, y1))
-        db.save(str(path))
+        path = Path(path)
+        tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+        try:
+            db.save(str(tmp))
+            os.replace(tmp, path)
+        finally:
+            if tmp.exists():
+                tmp.unlink()
 
 
 def validate(doc: dict) -> None:
@@ -84,8 +106,14 @@ def validate(doc: dict) -> None:
 
 
 def write_atomic_json(path: Path, doc: dict):
-    tmp = Path(str(path) + ".tmp")
-    with open(tmp, "w") as fh:
-        json.dump(doc, fh, indent=1)
-        fh.write("\n")
-    os.replace(tmp, path)
+    """Write to a temporary file beside `path`, then rename: a reader never sees half a file."""
+    path = Path(path)
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    try:
+        with open(tmp, "w") as fh:
+            json.dump(doc, fh, indent=1)
+            fh.write("\n")
+        os.replace(tmp, path)
+    finally:
+        if tmp.exists():
+            tmp.unlink()

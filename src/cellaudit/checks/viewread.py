@@ -1,0 +1,379 @@
+"""Readers of the non-geometric views the audit compares: Liberty (any writer's, not just ours),
+Verilog module ports and CDL/SPICE subcircuit ports. Fast enough for a whole kit (hd's 12.8 MB
+Liberty in about 0.35 s): statements are cut at `{`, `}` and `;`, and table values stay text until
+a check asks for them. Bad input raises CellAuditError naming the file and line."""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..errors import CellAuditError
+
+_DELIM = re.compile(r"[{};]")
+_BLANKS = str.maketrans({c: " " for c in '\\"(),'})
+_COMMENT = re.compile(r"/\*.*?\*/", re.S)
+DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@dataclass
+class Group:
+    kind: str
+    arg: str
+    attrs: dict = field(default_factory=dict)     # simple and complex attributes (raw text)
+    groups: list = field(default_factory=list)
+    line: int = 0
+
+    def sub(self, kind: str):
+        return [g for g in self.groups if g.kind == kind]
+
+    def get(self, name: str, default=None):
+        v = self.attrs.get(name)
+        return default if v is None else v.strip().strip('"')
+
+
+def _read_text(path: str, what: str) -> str:
+    try:
+        with open(path, "rb") as fh:
+            data = fh.read()
+    except OSError as exc:
+        raise CellAuditError(f"{path}: {what} cannot be read ({exc.strerror})") from None
+    if b"\0" in data[:4096]:
+        raise CellAuditError(f"{path}: not a {what} text file (binary data)")
+    return data.decode("latin-1")
+
+
+def parse_liberty_text(text: str, path: str) -> Group:
+    """The library group of a Liberty file as a tree of Groups."""
+    if "/*" in text:
+        text = _COMMENT.sub(lambda m: "\n" * m.group(0).count("\n"), text)
+    root = Group("", "")
+    stack, cur = [], root
+    start = 0
+    pos = 0
+    for m in _DELIM.finditer(text):
+        p = m.start()
+        stmt = text[start:p]
+        if '"' in stmt and stmt.count('"') % 2:
+            continue                      # the delimiter is inside a string: read on
+        c = text[p]
+        start = p + 1
+        if c == ";":
+            i = stmt.find(":")
+            j = stmt.find("(")
+            if i >= 0 and (j < 0 or i < j):
+                cur.attrs[stmt[:i].strip()] = stmt[i + 1:]
+            elif j >= 0:
+                name = stmt[:j].strip()
+                if name in cur.attrs and name in ("voltage_map",):
+                    cur.attrs[name] += ";" + stmt[j:]
+                else:
+                    cur.attrs[name] = stmt[j:]
+            elif stmt.strip():
+                raise _err(path, text, p, f"statement '{stmt.strip()[:40]}' is neither attribute nor group")
+        elif c == "{":
+            j = stmt.find("(")
+            k = stmt.rfind(")")
+            if j < 0 or k < j:
+                raise _err(path, text, p, f"group header '{stmt.strip()[:40]}' has no (name)")
+            g = Group(stmt[:j].strip(), stmt[j + 1:k].strip().strip('"'), line=p)
+            cur.groups.append(g)
+            stack.append(cur)
+            cur = g
+        else:
+            if stmt.strip():
+                raise _err(path, text, p, f"'{stmt.strip()[:40]}' without ';' before '}}'")
+            if not stack:
+                raise _err(path, text, p, "'}' without an open group")
+            cur = stack.pop()
+        pos = p
+    if text[start:].count('"') % 2:
+        raise _err(path, text, pos, "unterminated string")
+    if stack:
+        raise _err(path, text, len(text), f"{len(stack)} group(s) not closed (file truncated?)")
+    libs = root.sub("library")
+    if len(libs) != 1:
+        raise CellAuditError(f"{path}: Liberty: expected one library group, found {len(libs)}")
+    return libs[0]
+
+
+def _err(path, text, pos, what) -> CellAuditError:
+    line = text.count("\n", 0, pos) + 1
+    return CellAuditError(f"{path}: Liberty line {line}: {what}")
+
+
+def numbers(raw: str, path: str = "?", what: str = "values") -> np.ndarray:
+    """Numbers of a Liberty complex attribute text like ("1, 2", "3, 4") as a flat float array."""
+    s = raw.translate(_BLANKS)
+    arr = np.fromstring(s, sep=" ") if s.strip() else np.zeros(0)
+    if arr.size != len(s.split()):       # fromstring stops at the first word that is no number
+        bad = next((t for t in s.split() if not _is_number(t)), "?")
+        raise CellAuditError(f"{path}: Liberty {what}: '{bad[:20]}' is not a number")
+    return arr
+
+
+def _is_number(t: str) -> bool:
+    try:
+        float(t)
+        return True
+    except ValueError:
+        return False
+
+
+@dataclass
+class Table:
+    kind: str
+    template: str
+    variables: tuple          # (variable_1, variable_2) names, '' where absent
+    index_1: np.ndarray
+    index_2: np.ndarray
+    values: np.ndarray        # shape (len(index_1) or 1, len(index_2) or 1)
+
+
+@dataclass
+class Arc:
+    pin: str
+    related_pin: str
+    timing_type: str
+    timing_sense: str
+    when: str
+    tables: dict              # kind -> Table
+
+
+@dataclass
+class LibCell:
+    name: str
+    area: float | None
+    pins: dict                # name -> {"direction", "clock", "related_power_pin", "related_ground_pin", "capacitance"}
+    pg_pins: dict             # name -> {"pg_type", "related_bias_pin"}
+    arcs: list
+    line: int                 # character offset of the cell group (for messages)
+
+
+@dataclass
+class Liberty:
+    path: str
+    name: str
+    corner: str | None        # ss / tt / ff / sf / fs from the library name, None if not found
+    time_unit_ns: float
+    cells: dict
+
+
+_CORNER = re.compile(r"(?:^|[_\-.])(ss|tt|ff|sf|fs)(?=[_\-.\d]|$)", re.I)
+_TIME_UNITS = {"1ps": 1e-3, "10ps": 1e-2, "100ps": 0.1, "1ns": 1.0, "10ns": 10.0, "1us": 1e3}
+
+
+def corner_of(name: str) -> str | None:
+    m = _CORNER.search(name)
+    return m.group(1).lower() if m else None
+
+
+def read_liberty(path: str) -> Liberty:
+    text = _read_text(path, "Liberty")
+    lib = parse_liberty_text(text, path)
+    unit = lib.get("time_unit", "1ns").replace(" ", "").lower()
+    if unit not in _TIME_UNITS:
+        raise CellAuditError(f"{path}: Liberty time_unit '{unit}' not understood")
+    templates = {}
+    for kind in ("lu_table_template", "power_lut_template"):
+        for t in lib.sub(kind):
+            templates[t.arg] = (t.get("variable_1", ""), t.get("variable_2", ""))
+    cells = {}
+    for c in lib.sub("cell"):
+        cells[c.arg] = _cell(c, path, templates, text)
+    return Liberty(path=path, name=lib.arg, corner=corner_of(lib.arg) or corner_of(Path(path).stem),
+                   time_unit_ns=_TIME_UNITS[unit], cells=cells)
+
+
+def _float(g: Group, name: str, path: str):
+    v = g.get(name)
+    if v is None:
+        return None
+    try:
+        return float(v)
+    except ValueError:
+        raise CellAuditError(f"{path}: Liberty: {g.kind} {g.arg}: {name} '{v[:20]}' is not a number") from None
+
+
+def _cell(c: Group, path: str, templates: dict, text: str) -> LibCell:
+    pins, pg, arcs = {}, {}, []
+    for p in c.sub("pg_pin"):
+        pg[p.arg] = {"pg_type": p.get("pg_type", ""), "related_bias_pin": p.get("related_bias_pin")}
+    for p in c.sub("pin"):
+        pins[p.arg] = {"direction": p.get("direction", "").lower(), "clock": p.get("clock", "false").lower() == "true",
+                       "related_power_pin": p.get("related_power_pin"),
+                       "related_ground_pin": p.get("related_ground_pin"),
+                       "capacitance": _float(p, "capacitance", path)}
+        for t in p.sub("timing"):
+            tables = {}
+            for kind in DELAY_KINDS:
+                for tg in t.sub(kind):
+                    tables[kind] = _table(tg, c.arg, p.arg, path, templates)
+            arcs.append(Arc(p.arg, t.get("related_pin", ""), t.get("timing_type", "combinational"),
+                            t.get("timing_sense", ""), t.get("when", ""), tables))
+    return LibCell(c.arg, _float(c, "area", path), pins, pg, arcs, c.line)
+
+
+def _table(tg: Group, cell: str, pin: str, path: str, templates: dict) -> Table:
+    where = f"cell {cell} pin {pin} {tg.kind}"
+    tmpl = tg.arg
+    variables = templates.get(tmpl, ("", ""))
+    i1 = numbers(tg.attrs["index_1"], path, where) if "index_1" in tg.attrs else np.zeros(0)
+    i2 = numbers(tg.attrs["index_2"], path, where) if "index_2" in tg.attrs else np.zeros(0)
+    if "values" not in tg.attrs:
+        raise CellAuditError(f"{path}: Liberty {where}: no values")
+    vals = numbers(tg.attrs["values"], path, where)
+    n1, n2 = max(len(i1), 1), max(len(i2), 1)
+    if tmpl == "scalar":
+        n1 = n2 = 1
+    if vals.size != n1 * n2:
+        raise CellAuditError(f"{path}: Liberty {where}: {vals.size} values for a {n1} x {n2} table")
+    return Table(tg.kind, tmpl, variables, i1, i2, vals.reshape(n1, n2))
+
+
+# --- Verilog ------------------------------------------------------------------------------------
+
+VERILOG_DEFINES = ("USE_POWER_PINS", "FUNCTIONAL")   # the kits' model files: power-pin, functional branch
+_VDIR = re.compile(r"^\s*(input|output|inout)\b\s*(?:wire|reg|supply0|supply1|tri)?\s*(\[[^\]]*\])?\s*(.*)$")
+_MODULE = re.compile(r"\bmodule\s+([A-Za-z_$][\w$]*)\s*(?:#\s*\(.*?\)\s*)?\((.*?)\)\s*;", re.S)
+_VCOMMENT = re.compile(r"//[^\n]*|/\*.*?\*/", re.S)
+
+
+def _preprocess(text: str, path: str, defines: set) -> str:
+    """Keep the lines of active `ifdef branches (defines: a set, grown by `define)."""
+    out, stack = [], []          # stack of (this branch active, any branch taken, parent active)
+    active = True
+    for n, line in enumerate(text.split("\n"), 1):
+        s = line.lstrip()
+        if s.startswith("`"):
+            w = s[1:].split()
+            d = w[0] if w else ""
+            if d in ("ifdef", "ifndef"):
+                if len(w) < 2:
+                    raise CellAuditError(f"{path}: Verilog line {n}: `{d} without a name")
+                cond = (w[1] in defines) == (d == "ifdef")
+                stack.append((active, cond))
+                active = active and cond
+                out.append("")
+                continue
+            if d == "elsif":
+                if not stack:
+                    raise CellAuditError(f"{path}: Verilog line {n}: `elsif without `ifdef")
+                parent, taken = stack[-1]
+                cond = not taken and len(w) > 1 and w[1] in defines
+                stack[-1] = (parent, taken or cond)
+                active = parent and cond
+                out.append("")
+                continue
+            if d == "else":
+                if not stack:
+                    raise CellAuditError(f"{path}: Verilog line {n}: `else without `ifdef")
+                parent, taken = stack[-1]
+                stack[-1] = (parent, True)
+                active = parent and not taken
+                out.append("")
+                continue
+            if d == "endif":
+                if not stack:
+                    raise CellAuditError(f"{path}: Verilog line {n}: `endif without `ifdef")
+                active = stack.pop()[0]
+                out.append("")
+                continue
+            if d == "define" and active and len(w) > 1:
+                defines.add(w[1])
+        out.append(line if active else "")
+    if stack:
+        raise CellAuditError(f"{path}: Verilog: {len(stack)} `ifdef not closed by `endif (file truncated?)")
+    return "\n".join(out)
+
+
+def read_verilog(path: str) -> dict:
+    """module -> {port: direction} (ports in order; power ports with USE_POWER_PINS defined)."""
+    text = _read_text(path, "Verilog")
+    text = _VCOMMENT.sub(lambda m: "\n" * m.group(0).count("\n"), text)
+    text = _preprocess(text, path, set(VERILOG_DEFINES))
+    mods = {}
+    for m in _MODULE.finditer(text):
+        name, header = m.group(1), m.group(2)
+        end = text.find("endmodule", m.end())
+        if end < 0:
+            line = text.count("\n", 0, m.start()) + 1
+            raise CellAuditError(f"{path}: Verilog line {line}: module {name} has no endmodule (file truncated?)")
+        ports = {}
+        # ANSI ports in the header, else the body's declarations
+        for part in header.split(","):
+            dm = _VDIR.match(part)
+            if dm:
+                cur_dir = dm.group(1)
+                names = dm.group(3).split()
+                if names:
+                    ports[names[-1]] = cur_dir
+            elif part.strip():
+                nm = part.split()[-1]
+                ports.setdefault(nm, "")
+        body = text[m.end():end]
+        for stmt in body.split(";"):
+            dm = _VDIR.match(stmt.replace("\n", " "))
+            if dm:
+                for nm in dm.group(3).split(","):
+                    nm = nm.strip().split("=")[0].strip()
+                    if nm in ports:
+                        ports[nm] = dm.group(1)
+        mods[name] = ports
+    if not mods and text.strip():
+        raise CellAuditError(f"{path}: Verilog: no module found")
+    return mods
+
+
+# --- CDL / SPICE ---------------------------------------------------------------------------------
+
+_PININFO_DIR = {"I": "input", "O": "output", "B": "inout"}
+
+
+def read_cdl(path: str) -> dict:
+    """subckt -> {port: direction or ''} (direction from *.PININFO when the netlist has it)."""
+    text = _read_text(path, "CDL")
+    lines = text.replace("\r", "").split("\n")
+    subs, cur, last = {}, None, None
+    for n, raw in enumerate(lines, 1):
+        s = raw.strip()
+        if not s:
+            continue
+        up = s.upper()
+        if s.startswith("+") and last is not None:
+            if last == "subckt":
+                cur_ports.extend(t for t in s[1:].split() if "=" not in t)
+            continue
+        last = None
+        if up.startswith(".SUBCKT"):
+            if cur is not None:
+                raise CellAuditError(f"{path}: CDL line {n}: .SUBCKT inside subckt {cur} (no .ENDS)")
+            w = s.split()
+            if len(w) < 2:
+                raise CellAuditError(f"{path}: CDL line {n}: .SUBCKT without a name")
+            cur, cur_ports = w[1], [t for t in w[2:] if "=" not in t]
+            subs[cur] = {"ports": cur_ports, "dirs": {}, "line": n}
+            last = "subckt"
+        elif up.startswith("*.PININFO") and cur is not None:
+            for t in s.split()[1:]:
+                if ":" in t:
+                    pn, d = t.rsplit(":", 1)
+                    subs[cur]["dirs"][pn] = _PININFO_DIR.get(d.upper(), "")
+        elif up.startswith(".ENDS"):
+            if cur is None:
+                raise CellAuditError(f"{path}: CDL line {n}: .ENDS without .SUBCKT")
+            cur = None
+    if cur is not None:
+        raise CellAuditError(f"{path}: CDL: subckt {cur} (line {subs[cur]['line']}) has no .ENDS (file truncated?)")
+    return {name: {p: d["dirs"].get(p, "") for p in d["ports"]} for name, d in subs.items()}
+
+
+def finite(a: np.ndarray) -> bool:
+    return bool(np.all(np.isfinite(a)))
+
+
+
+
