@@ -1,4 +1,8 @@
-"""The audit kit: six placement-safety checks on a standard-cell library (cellaudit audit)."""
-from . import abutment, grid, lef_vs_gds, pclk_rails, pin_access, wells
+"""The audit kit (cellaudit audit): placement-safety checks on a standard-cell library's LEF and
+GDS, and consistency checks of its other views (Liberty, Verilog, CDL)."""
+from . import abutment, gds_pins, grid, lef_vs_gds, liberty, pclk_rails, pin_access, views, wells
 
-CHECKS = {m.NAME: m for m in (abutment, pin_access, grid, wells, lef_vs_gds, pclk_rails)}
+# checks that run on the loaded library: module.run(ctx) -> Report
+CTX_CHECKS = {m.NAME: m for m in (abutment, pin_access, grid, wells, lef_vs_gds, pclk_rails, gds_pins)}
+# every check in report order; views and liberty run on the parsed views (see run.py)
+CHECKS = {**CTX_CHECKS, views.NAME: views, liberty.NAME: liberty}

@@ -79,8 +79,16 @@ def _boxes(poly) -> tuple:
     return tuple(out)
 
 
+def _edge_distance(boxes) -> int:
+    """How far a profile item keeps from its cell edge (negative: it crosses the edge)."""
+    return -max(x1 for _, _, x1, _ in boxes)
+
+
 def _item_pair(a, b, layer, s):
-    """Violations of item a (profile frame, body x<0) against item b mirrored to x>0."""
+    """Violations of item a (profile frame, body x<0) against item b mirrored to x>0:
+    (rule, message, box in a's frame, a to blame, b to blame). A cell is to blame when its own
+    shape breaks its half of the rule: closer to its edge than s/2 (a short: touching it), so
+    a clean cell beside a damaged one is not failed with it."""
     ta, boxes_a = a[0], a[2]
     tb = b[0]
     boxes_b = [(-x1, y0, -x0, y1) for x0, y0, x1, y1 in b[2]]
@@ -99,6 +107,7 @@ def _item_pair(a, b, layer, s):
                 best = (d2, kdb.Box(min(ax1, bx1), min(ay1, by1), max(ax0, bx0), max(ay0, by0)))
         if touch is not None:
             break
+    da, db = _edge_distance(boxes_a), _edge_distance(b[2])
     if touch is not None:
         if ta is not None and ta == tb and not ta.startswith("pclk:"):
             return None           # the same shared net (rail, well) merging
@@ -106,11 +115,17 @@ def _item_pair(a, b, layer, s):
             what = f"power-clock bars {ta[5:]} and {tb[5:]} of two cells"
         else:
             what = f"{ta or 'a cell-internal net'} and {tb or 'a cell-internal net'}"
-        return ("abut.short", f"{layer} short across the edge: {what} touch", touch)
+        blame_a, blame_b = da <= 0, db <= 0
+        if not (blame_a or blame_b):
+            blame_a = blame_b = True
+        return ("abut.short", f"{layer} short across the edge: {what} touch", touch, blame_a, blame_b)
     if best is not None:
         d = best[0] ** 0.5
+        blame_a, blame_b = 2 * da < s, 2 * db < s
+        if not (blame_a or blame_b):
+            blame_a = blame_b = True
         return (LAYER_RULES[layer], f"{layer} spacing {um(d)} um across the edge < {LAYER_RULES[layer]} {um(s)}",
-                best[1])
+                best[1], blame_a, blame_b)
     return None
 
 
@@ -177,11 +192,12 @@ def run(ctx: Ctx) -> Report:
                 v = _item_pair(ea[0], eb[0], layer, s)
                 if v is None:
                     continue
-                rule, msg, box = v
+                rule, msg, box, blame_a, blame_b = v
                 for i in ea[1]:
                     for j in eb[1]:
-                        found.append((i, j, rule, msg, box))
-                        if ia != ib or i != j:
+                        if blame_a:
+                            found.append((i, j, rule, msg, box))
+                        if blame_b and (ia != ib or i != j):
                             found.append((j, i, rule, msg, box.transformed(MIRROR)))
 
         # 2. continuity of the shared rails / n-well across the edge (pairs of coverage signatures)
@@ -200,6 +216,9 @@ def run(ctx: Ctx) -> Report:
                 sig[sk].append(pid[k])
                 cov[sk] = (left, right)
             skeys = list(sig)
+            own_half = kdb.Region(kdb.Box(-1, y0, 0, y1))
+            # a profile is to blame when it does not cover its own side of the edge itself
+            short_of = {sk: not (own_half - cov[sk][0]).is_empty() for sk in skeys}
             for a_i, sa in enumerate(skeys):
                 for sb in skeys[a_i:]:
                     la, ra_ = cov[sa]
@@ -207,12 +226,16 @@ def run(ctx: Ctx) -> Report:
                     both = la + ra_ + lb.transformed(MIRROR) + rb_.transformed(MIRROR)
                     if (probe - both).is_empty():
                         continue
+                    blame_a, blame_b = short_of[sa], short_of[sb]
+                    if not (blame_a or blame_b):
+                        blame_a = blame_b = True
                     box = kdb.Box(-ovh, y0, ovh, y1)
                     msg = f"{layer} not continuous across the edge (y {um(y0)}..{um(y1)})"
                     for i in sig[sa]:
                         for j in sig[sb]:
-                            found.append((i, j, rule, msg, box))
-                            if sa != sb or i != j:
+                            if blame_a:
+                                found.append((i, j, rule, msg, box))
+                            if blame_b and (sa != sb or i != j):
                                 found.append((j, i, rule, msg, box))
 
         # 3. one finding per (cell edge, rule): how many neighbour edges it fails against, one example

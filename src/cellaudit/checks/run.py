@@ -1,34 +1,51 @@
-"""Run the audit: load, run the six checks, write DIR/<check>.json, .lyrdb and summary.json."""
+"""Run the audit: check the inputs and the report directory, read the views, run the checks,
+write DIR/<check>.json and .lyrdb (each to a temporary file, then renamed) and summary.json last.
+
+Processes (on 2+ cores): a views worker forked first reads every Liberty corner, the Verilog and
+the CDL and runs the liberty check while odb reads the LEF and KLayout the GDS; then two geometry
+workers (abutment | the other geometry checks) run on the library, shared copy-on-write, while
+the main process runs gds_pins and, once the views worker is done, views."""
 from __future__ import annotations
 
 import multiprocessing
 import os
+import re
 import sys
 import time
+import traceback
 from pathlib import Path
 
 from .. import tech as techmod
 from ..errors import CellAuditError
-from . import CHECKS, library
+from . import CHECKS, CTX_CHECKS, library
+from . import liberty as liberty_check
+from . import views as views_check
 from .common import Ctx
 from .report import write_atomic_json
 
 OUTPUT_SUFFIXES = (".json", ".lyrdb")
+# geometry checks in two forked workers of about equal cost on sky130_fd_sc_hd
+GROUPS = (("abutment",), ("pin_access", "grid", "wells", "lef_vs_gds", "pclk_rails"))
+MAIN = ("gds_pins",)          # cheap: in the main process while the workers run
+
+
+class InternalError(Exception):
+    """A failure of the audit itself (not of its input): exit 3. `detail` is the traceback."""
+
+    def __init__(self, msg: str, detail: str = ""):
+        super().__init__(msg)
+        self.detail = detail
 
 
 def _progress(enabled: bool, i: int, n: int, label: str):
     if not enabled:
         return
     width = 24
-    done = int(width * i / n)
+    done = int(width * i / max(n, 1))
     sys.stderr.write(f"\r[{'#' * done}{'.' * (width - done)}] {i}/{n} {label:<12}")
     if i == n:
         sys.stderr.write("\n")
     sys.stderr.flush()
-
-
-# Two groups of about equal cost on sky130_fd_sc_hd (abutment ~ all the others together)
-GROUPS = (("abutment",), ("pin_access", "grid", "wells", "lef_vs_gds", "pclk_rails"))
 
 
 def _cores() -> int:
@@ -38,101 +55,249 @@ def _cores() -> int:
         return os.cpu_count() or 1
 
 
-def _run_group(ctx, names, conn):
-    try:
-        res = {}
-        for name in names:
-            t = time.perf_counter()
-            res[name] = (CHECKS[name].run(ctx), round(time.perf_counter() - t, 3))
-        conn.send(("ok", res))
-    except BaseException as exc:  # reported by the parent
-        conn.send(("error", f"{type(exc).__name__}: {exc}"))
-    finally:
-        conn.close()
-
-
-def _run_checks(ctx, names, progress):
-    """Run the checks; on 2+ cores in two forked workers (the library is shared copy-on-write)."""
-    reports, times = {}, {}
-    groups = [[n for n in g if n in names] for g in GROUPS]
-    groups = [g for g in groups if g] + [[n for n in names if not any(n in g for g in GROUPS)]]
-    groups = [g for g in groups if g]
-    if _cores() < 2 or len(groups) < 2 or os.environ.get("CELLAUDIT_SERIAL"):
-        for i, name in enumerate(names):
-            _progress(progress, i, len(names), name)
-            t = time.perf_counter()
-            reports[name] = CHECKS[name].run(ctx)
-            times[name] = round(time.perf_counter() - t, 3)
-        return reports, times
-    mp = multiprocessing.get_context("fork")
-    procs = []
-    for g in groups:
-        parent, child = mp.Pipe(duplex=False)
-        pr = mp.Process(target=_run_group, args=(ctx, g, child), daemon=True)
-        pr.start()
-        child.close()
-        procs.append((pr, parent, g))
-    done = 0
-    _progress(progress, 0, len(names), "running")
-    for pr, conn, g in procs:
+def prepare_out(out) -> Path:
+    """The report directory, checked before any work: not a file, writable (also by its mode bits:
+    a directory marked read-only is not written into, even by root), created if missing."""
+    out = Path(out)
+    if out.exists() and not out.is_dir():
+        raise CellAuditError(f"{out}: --out is a file, not a directory")
+    if not out.exists():
+        parent = out.parent if str(out.parent) else Path(".")
+        anc = parent
+        while not anc.exists():
+            anc = anc.parent
+        if not anc.is_dir():
+            raise CellAuditError(f"{out}: --out cannot be created ({anc} is a file)")
         try:
-            status, res = conn.recv()
-        except EOFError:
-            status, res = "error", f"worker for {', '.join(g)} died (exit {pr.exitcode})"
-        pr.join()
-        if status != "ok":
-            for other, _, _ in procs:
-                if other.is_alive():
-                    other.kill()
-            raise RuntimeError(f"audit check {', '.join(g)} failed: {res}")
-        for name, (rep, sec) in res.items():
-            reports[name], times[name] = rep, sec
-            done += 1
-            _progress(progress, done, len(names), name) if done < len(names) else None
-    return {n: reports[n] for n in names}, times
+            out.mkdir(parents=True, exist_ok=True)
+        except OSError as exc:
+            raise CellAuditError(f"{out}: --out cannot be created ({exc.strerror})") from None
+    if not (out.stat().st_mode & 0o222) or not os.access(out, os.W_OK | os.X_OK):
+        raise CellAuditError(f"{out}: --out is read-only")
+    probe = out / f".cellaudit_probe.{os.getpid()}"
+    try:
+        probe.write_text("")
+        probe.unlink()
+    except OSError as exc:
+        raise CellAuditError(f"{out}: --out is not writable ({exc.strerror})") from None
+    return out
 
 
 def _clear(out: Path):
-    """Remove earlier results so nothing stale can pass for this run's report."""
+    """Remove earlier results (and temporary files of a killed run) so nothing stale can pass
+    for this run's report; summary.json first."""
     for name in ["summary", *CHECKS]:
         for suf in OUTPUT_SUFFIXES:
             p = out / f"{name}{suf}"
             if p.exists():
                 p.unlink()
+    for p in out.glob(".*.tmp"):
+        p.unlink()
 
 
-def audit(lefs, gds, out, rules=None, site=None, cells=None, progress=None, checks=None) -> dict:
-    """Returns the summary dict; raises CellAuditError on bad input (nothing left in `out`)."""
+def _check_files(lefs, gds, libs, verilogs, cdls):
+    if not lefs:
+        raise CellAuditError("no --lef given")
+    for what, paths in (("LEF", lefs), ("GDS", [gds]), ("Liberty", libs), ("Verilog", verilogs), ("CDL", cdls)):
+        for p in paths:
+            if not os.path.exists(p):
+                raise CellAuditError(f"{p}: {what} file not found")
+            if not os.path.isfile(p):
+                raise CellAuditError(f"{p}: {what} is not a file")
+            if not os.access(p, os.R_OK):
+                raise CellAuditError(f"{p}: {what} file not readable")
+
+
+def select_checks(checks=None, skip=None, have_lib=False) -> tuple[list, dict]:
+    """Names of the checks to run (in report order) and {check: why not run}."""
+    def split(s):
+        return [w for w in re.split(r"[,\s]+", s or "") if w]
+    want = split(checks) or list(CHECKS)
+    drop = split(skip)
+    for w in want + drop:
+        if w not in CHECKS:
+            raise CellAuditError(f"unknown check '{w}' (checks: {', '.join(CHECKS)})")
+    not_run = {n: "skipped (--skip)" for n in drop}
+    names = [n for n in CHECKS if n in want and n not in drop]
+    if "liberty" in names and not have_lib:
+        names.remove("liberty")
+        not_run["liberty"] = "no --lib given"
+    return names, not_run
+
+
+# --- forked workers -----------------------------------------------------------------------------
+
+def _child(conn, fn, *args):
+    try:
+        conn.send(("ok", fn(*args)))
+    except CellAuditError as exc:
+        conn.send(("bad", str(exc)))
+    except BaseException as exc:  # reported by the parent as an internal error
+        conn.send(("internal", f"{type(exc).__name__}: {exc}", traceback.format_exc()))
+    finally:
+        conn.close()
+
+
+class _Job:
+    """fn(*args) in a forked process (or inline on one core / CELLAUDIT_SERIAL)."""
+
+    def __init__(self, label, fn, *args, fork=True):
+        self.label, self.proc, self.conn, self.result = label, None, None, None
+        if not fork:
+            self.result = _capture(fn, *args)
+            return
+        mp = multiprocessing.get_context("fork")
+        parent, child = mp.Pipe(duplex=False)
+        self.proc = mp.Process(target=_child, args=(child, fn, *args), daemon=True)
+        self.proc.start()
+        child.close()
+        self.conn = parent
+
+    def get(self):
+        if self.result is None:
+            try:
+                self.result = self.conn.recv()
+            except EOFError:
+                self.result = ("internal", f"worker for {self.label} died (exit {self.proc.exitcode})", "")
+            self.proc.join()
+        status, *rest = self.result
+        if status == "bad":
+            raise CellAuditError(rest[0])
+        if status == "internal":
+            raise InternalError(f"{self.label}: {rest[0]}", rest[1] if len(rest) > 1 else "")
+        return rest[0]
+
+    def kill(self):
+        if self.proc is not None and self.proc.is_alive():
+            self.proc.kill()
+            self.proc.join()
+
+
+def _capture(fn, *args):
+    try:
+        return ("ok", fn(*args))
+    except CellAuditError as exc:
+        return ("bad", str(exc))
+    except Exception as exc:
+        return ("internal", f"{type(exc).__name__}: {exc}", traceback.format_exc())
+
+
+def _views_worker(libs, verilogs, cdls, pats, run_liberty):
+    """Parse the non-geometric views; run the liberty check. Returns (views data, liberty report,
+    seconds)."""
+    from . import viewread
     t0 = time.perf_counter()
-    out = Path(out)
+    parsed = [viewread.read_liberty(p) for p in libs]
+    data = {"liberty": [views_check.compact_liberty(lb) for lb in parsed]}
+    if verilogs:
+        data["verilog"] = {}
+        for p in verilogs:
+            data["verilog"].update(viewread.read_verilog(p))
+    if cdls:
+        data["cdl"] = {}
+        for p in cdls:
+            data["cdl"].update(viewread.read_cdl(p))
+    t1 = time.perf_counter()
+    rep = liberty_check.run_views(parsed, {}, pats) if run_liberty else None
+    return data, rep, {"read": round(t1 - t0, 3), "liberty": round(time.perf_counter() - t1, 3)}
+
+
+def _geometry_group(ctx, names):
+    res = {}
+    for name in names:
+        t = time.perf_counter()
+        res[name] = (CTX_CHECKS[name].run(ctx), round(time.perf_counter() - t, 3))
+    return res
+
+
+# --- the run -------------------------------------------------------------------------------------
+
+def audit(lefs, gds, out, rules=None, site=None, cells=None, libs=(), verilogs=(), cdls=(),
+          checks=None, skip=None, progress=None) -> dict:
+    """Returns the summary dict; raises CellAuditError on bad input, InternalError on a failure of
+    the audit itself (in both cases no report of this run is left in `out`)."""
+    t0 = time.perf_counter()
+    names, not_run = select_checks(checks, skip, have_lib=bool(libs))
+    out = prepare_out(out)
+    _clear(out)
+    lefs, libs, verilogs, cdls = list(lefs), list(libs), list(verilogs), list(cdls)
+    _check_files(lefs, gds, libs, verilogs, cdls)
     if progress is None:
         progress = sys.stderr.isatty() and not os.environ.get("CI")
-    out.mkdir(parents=True, exist_ok=True)
-    _clear(out)
     tech = techmod.load(str(rules) if rules else None)
-    lib = library.load(tech, list(lefs), str(gds), site=site, cells=cells)
-    t_load = time.perf_counter() - t0
-    inputs = {"lef": [str(p) for p in lefs], "gds": str(gds), "rules": str(tech.rules_path),
-              "site": lib.site, "cells": cells}
-    ctx = Ctx(tech=tech, lib=lib, inputs=inputs)
-    names = list(checks or CHECKS)
-    reports, times = _run_checks(ctx, names, progress)
+    pats = [p for p in re.split(r"[,\s]+", cells) if p] if cells else None
+    fork = _cores() >= 2 and not os.environ.get("CELLAUDIT_SERIAL")
+    jobs = []
+    try:
+        views_job = None
+        if "views" in names or "liberty" in names:
+            views_job = _Job("views", _views_worker, libs, verilogs, cdls, pats, "liberty" in names, fork=fork)
+            jobs.append(views_job)
+        lib = library.load(tech, lefs, str(gds), site=site, cells=cells)
+        t_load = time.perf_counter() - t0
+        inputs = {"lef": [str(p) for p in lefs], "gds": str(gds), "rules": str(tech.rules_path),
+                  "site": lib.site, "cells": cells, "lib": [str(p) for p in libs],
+                  "verilog": [str(p) for p in verilogs], "cdl": [str(p) for p in cdls]}
+        ctx = Ctx(tech=tech, lib=lib, inputs=dict(inputs, cell_patterns=pats))
+        geo = [[n for n in g if n in names] for g in GROUPS]
+        rest = [n for n in names if n in CTX_CHECKS and not any(n in g for g in GROUPS) and n not in MAIN]
+        geo = [g for g in geo + [rest] if g]
+        geo_jobs = [_Job("+".join(g), _geometry_group, ctx, g, fork=fork) for g in geo]
+        jobs += geo_jobs
+        reports, times = {}, {}
+        _progress(progress, 0, len(names), "running")
+        for n in MAIN:
+            if n in names:
+                t = time.perf_counter()
+                reports[n], times[n] = CTX_CHECKS[n].run(ctx), round(time.perf_counter() - t, 3)
+        if views_job is not None:
+            data, lib_rep, vt = views_job.get()
+            times["views_read"] = vt["read"]
+            if lib_rep is not None:
+                lib_rep.inputs = inputs
+                reports["liberty"], times["liberty"] = lib_rep, vt["liberty"]
+            if "views" in names:
+                t = time.perf_counter()
+                reports["views"] = views_check.run(ctx, data)
+                reports["views"].inputs = inputs
+                times["views"] = round(time.perf_counter() - t, 3)
+        for j in geo_jobs:
+            for n, (rep, sec) in j.get().items():
+                reports[n], times[n] = rep, sec
+                _progress(progress, len(reports), len(names), n)
+    except BaseException:
+        for j in jobs:
+            j.kill()
+        raise
     _progress(progress, len(names), len(names), "done")
-    # all checks ran: now write, summary last
+    for rep in reports.values():
+        rep.inputs = inputs
+    # every check ran: now write, summary last
     summary = {"complete": True, "inputs": inputs, "site": lib.site,
                "site_size": [lib.site_w / 1000, lib.site_h / 1000], "library_profile": lib.profile.get("library"),
-               "cells": len(lib.cells), "skipped": lib.skipped, "checks": {}, "errors": 0, "warnings": 0}
-    for name, rep in reports.items():
-        rep.write_json(out / f"{name}.json")
-        rep.write_lyrdb(out / f"{name}.lyrdb")
+               "cells": len(lib.cells), "skipped": lib.skipped, "not_run": not_run, "checks": {},
+               "errors": 0, "warnings": 0}
+    for name in names:
+        rep = reports[name]
+        try:
+            rep.write_json(out / f"{name}.json")
+            rep.write_lyrdb(out / f"{name}.lyrdb", lib.gds_tops, str(gds))
+        except OSError as exc:
+            _clear(out)      # no half set of reports
+            raise InternalError(f"{out / name}.json/.lyrdb: cannot write ({exc.strerror or exc})") from None
         cnt = rep.counts()
         summary["checks"][name] = {**cnt, "report": f"{name}.json", "markers": f"{name}.lyrdb",
-                                   "seconds": times[name]}
+                                   "seconds": times.get(name)}
         summary["errors"] += cnt["errors"]
         summary["warnings"] += cnt["warnings"]
     summary["failed_cells"] = sorted({c for rep in reports.values() for c, e in rep.cells.items()
                                       if e["status"] == "fail"})
     summary["exit_code"] = 1 if summary["errors"] else 0
-    summary["seconds"] = {"load": round(t_load, 3), "total": round(time.perf_counter() - t0, 3)}
-    write_atomic_json(out / "summary.json", summary)
+    summary["seconds"] = {"load": round(t_load, 3), "views_read": times.get("views_read"),
+                          "total": round(time.perf_counter() - t0, 3)}
+    try:
+        write_atomic_json(out / "summary.json", summary)
+    except OSError as exc:
+        _clear(out)
+        raise InternalError(f"{out / 'summary.json'}: cannot write ({exc.strerror or exc})") from None
     return summary

@@ -16,6 +16,35 @@ from ..errors import CellAuditError
 _DELIM = re.compile(r"[{};]")
 _BLANKS = str.maketrans({c: " " for c in '\\"(),'})
 _COMMENT = re.compile(r"/\*.*?\*/", re.S)
+# groups no check reads, cut before parsing (half of a kit's Liberty): internal_power holds
+# rise_power/fall_power tables (two brace levels), leakage_power none
+_UNUSED_NAMES = ("internal_power", "leakage_power")
+_UNUSED_BODY = re.compile(r"\s*\(\s*\)\s*\{(?:[^{}]*\{[^{}]*\})*[^{}]*\}")
+
+
+def _drop_unused(text: str) -> str:
+    """Blank out the unused groups (keeping newlines so line numbers hold); found by str.find,
+    which is faster than a regex search over the whole file."""
+    cuts = []
+    for name in _UNUSED_NAMES:
+        i = text.find(name)
+        while i >= 0:
+            m = _UNUSED_BODY.match(text, i + len(name))
+            if m and (i == 0 or not (text[i - 1].isalnum() or text[i - 1] == "_")):
+                cuts.append((i, m.end()))
+                i = text.find(name, m.end())
+            else:
+                i = text.find(name, i + 1)
+    if not cuts:
+        return text
+    cuts.sort()
+    parts, last = [], 0
+    for a, b in cuts:
+        parts.append(text[last:a])
+        parts.append("\n" * text.count("\n", a, b))
+        last = b
+    parts.append(text[last:])
+    return "".join(parts)
 DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -46,10 +75,13 @@ def _read_text(path: str, what: str) -> str:
     return data.decode("latin-1")
 
 
-def parse_liberty_text(text: str, path: str) -> Group:
-    """The library group of a Liberty file as a tree of Groups."""
+def parse_liberty_text(text: str, path: str, drop_unused: bool = True) -> Group:
+    """The library group of a Liberty file as a tree of Groups (without power groups unless
+    drop_unused is False). Line numbers in messages stay those of the file."""
     if "/*" in text:
         text = _COMMENT.sub(lambda m: "\n" * m.group(0).count("\n"), text)
+    if drop_unused:
+        text = _drop_unused(text)
     root = Group("", "")
     stack, cur = [], root
     start = 0
@@ -103,6 +135,18 @@ def parse_liberty_text(text: str, path: str) -> Group:
 def _err(path, text, pos, what) -> CellAuditError:
     line = text.count("\n", 0, pos) + 1
     return CellAuditError(f"{path}: Liberty line {line}: {what}")
+
+
+_INDEX_CACHE: dict = {}
+
+
+def index(raw: str, path: str, what: str) -> np.ndarray:
+    """An index_1/index_2 attribute (a few distinct strings repeated thousands of times)."""
+    a = _INDEX_CACHE.get(raw)
+    if a is None:
+        a = _INDEX_CACHE[raw] = numbers(raw, path, what)
+        a.setflags(write=False)
+    return a
 
 
 def numbers(raw: str, path: str = "?", what: str = "values") -> np.ndarray:
@@ -221,8 +265,8 @@ def _table(tg: Group, cell: str, pin: str, path: str, templates: dict) -> Table:
     where = f"cell {cell} pin {pin} {tg.kind}"
     tmpl = tg.arg
     variables = templates.get(tmpl, ("", ""))
-    i1 = numbers(tg.attrs["index_1"], path, where) if "index_1" in tg.attrs else np.zeros(0)
-    i2 = numbers(tg.attrs["index_2"], path, where) if "index_2" in tg.attrs else np.zeros(0)
+    i1 = index(tg.attrs["index_1"], path, where) if "index_1" in tg.attrs else np.zeros(0)
+    i2 = index(tg.attrs["index_2"], path, where) if "index_2" in tg.attrs else np.zeros(0)
     if "values" not in tg.attrs:
         raise CellAuditError(f"{path}: Liberty {where}: no values")
     vals = numbers(tg.attrs["values"], path, where)

@@ -68,7 +68,10 @@ def run(ctx: Ctx) -> Report:
     for name, c in lib.cells.items():
         i = info[name]
         nw = c.layer("nwell")
-        band = kdb.Region(kdb.Box(-ovh, edge, c.width + ovh, c.height))
+        # the band runs over the whole n-well: up to the row top, or further where the well goes
+        # on past it (hd/hdll draw it to 0.19 above the row; a strip there joins the neighbours too)
+        top = max(c.height, nw.bbox().top) if not nw.is_empty() else c.height
+        band = kdb.Region(kdb.Box(-ovh, edge, c.width + ovh, top))
         gap = band - nw
         if not gap.is_empty():
             # rows join their n-wells through a full-width strip: it must be at least nwell.1 tall
@@ -77,15 +80,15 @@ def run(ctx: Ctx) -> Report:
             for y0, y1 in holes:
                 best = max(best, y0 - y)
                 y = max(y, y1)
-            best = max(best, c.height - y)
+            best = max(best, top - y)
             if best < nw1:
                 rep.add(name, "nwell.continuity", "error",
                         f"n-well does not span the cell (x {um(-ovh)}..{um(c.width + ovh)}) in any strip of "
-                        f"nwell.1 {um(nw1)} um between y {um(edge)} and {um(c.height)}: "
+                        f"nwell.1 {um(nw1)} um between y {um(edge)} and {um(top)}: "
                         f"{gap.area() / 1e6:.3f} um2 missing", "nwell", gap.bbox())
             else:
                 rep.add(name, "nwell.edge", "warning",
-                        f"n-well spans the cell but not all of y {um(edge)}..{um(c.height)} "
+                        f"n-well spans the cell but not all of y {um(edge)}..{um(top)} "
                         f"(notch of {gap.area() / 1e6:.3f} um2; full-width strip {um(best)} um tall)",
                         "nwell", gap.bbox())
         for kind, diff, taps, lim, rid in (("n+ diff", i["ndiff"], i["ptap"], lu2, "LU.2"),
