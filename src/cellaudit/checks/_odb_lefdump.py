@@ -45,7 +45,13 @@ def main():
     dbu = tech.getDbUnitsPerMicron()
     doc = {"lefs": lefs, "layers": {}, "sites": {}, "macros": {}}
     for layer in tech.getLayers():
-        doc["layers"][layer.getName()] = {"type": layer.getType(), "direction": layer.getDirection()}
+        doc["layers"][layer.getName()] = {"type": layer.getType(), "direction": layer.getDirection(),
+                                          "width": nm(layer.getWidth(), dbu)}
+    # the tech's fixed vias (what a router drops on a pin): name, DEFAULT, boxes per layer
+    doc["vias"] = []
+    for via in tech.getVias():
+        doc["vias"].append({"name": via.getName(), "default": bool(via.isDefault()),
+                            "boxes": shapes(via.getBoxes(), dbu)})
     for path, lib in libs:
         for site in lib.getSites():
             doc["sites"][site.getName()] = {"width": nm(site.getWidth(), dbu), "height": nm(site.getHeight(), dbu),

@@ -139,6 +139,7 @@ class Library:
     gds_names: set = field(default_factory=set)  # every cell name in the GDS
     gds_tops: dict = field(default_factory=dict) # GDS cell -> a top cell holding it (lyrdb context)
     selected: list = field(default_factory=list) # macro names selected by --cells (any site)
+    vias: list = field(default_factory=list)     # tech LEF vias: {name, default, boxes [{layer, rect}]}
 
 
 # "MACRO name" / "END name" alone on their line (PROPERTYDEFINITIONS has "MACRO prop STRING ;")
@@ -415,4 +416,5 @@ def load(tech: Tech, lefs: list[str], gds_path: str, site: str | None = None,
             context[n] = build(n)
     return Library(cells=out, site=site, site_w=sw, site_h=sh, profile=profile, lefs=lefs,
                    gds_path=gds_path, skipped=skipped, layers=doc["layers"], context=context,
-                   macros=macros, gds_names=set(gcells), gds_tops=tops, selected=selected)
+                   macros=macros, gds_names=set(gcells), gds_tops=tops, selected=selected,
+                   vias=doc.get("vias", []))

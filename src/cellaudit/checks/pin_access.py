@@ -1,95 +1,277 @@
-"""pin_access: per signal pin, the on-grid access points: crossings of the routing tracks (vertical
-and horizontal track plan of the profile) inside the pin where the via to the layer above fits
-inside the pin with its enclosure, and its landing pad on the layer above keeps the spacing rule
-to every other-net pin shape and OBS of that layer.
+"""pin_access: the access points of every signal pin, generated and validated the way OpenROAD's
+detailed router (FlexPA) does it for a standard-cell pin, on the cell alone:
+
+- candidates per maximal rectangle of the pin on li1/met1: along the pin layer's own direction its
+  tracks (on-grid), the half-way points between them (half-grid), the rectangle's centre (when
+  fewer than three tracks cross it) and the two positions where a via's bottom box touches the
+  rectangle's ends (enclosed boundary); across it the same for the tracks of the layer two above
+  (li1 -> met1 rows, met1 -> met2 columns). Every combination inside the rectangle is a candidate.
+- a candidate is an access point when one of the first two single-cut vias of the tech LEF up
+  from the pin layer (hd: L1M1_PR, L1M1_PR_R) fits: its bottom and top boxes inside the cell, its
+  bottom box inside the pin when a coordinate is an enclosed-boundary one (via in pin), its bottom
+  box clear of the cell's other-net shapes and OBS on the pin layer where it leaves the pin, and
+  its top box plus a 3-width stub of the upper layer in one of the four directions clear of the
+  other-net shapes and OBS there (spacing from tech/sky130/rules.yaml). A met1 pin may also be
+  reached in met1 itself by such a stub leaving the pin. li1 is no routing layer of the router
+  (met1-met5), so a li1 pin is reached by its via only.
+
+An error when a pin has fewer than pin_access.min_error points, a warning under min_warning
+(tech/sky130/template.yaml). The count of each pin is in `metrics`. `make audit-hd` compares the
+points with OpenROAD's own `pin_access` on every pin (pa_openroad.py).
 
 pin_access.under_met2: a li1 pin all of whose access points lie under another net's met2 (a
 DSCRL power-clock bar): no via1 can stack on any of them, so a router must leave the pin in met1
-between the cell's own met1 columns. OpenROAD's detailed router never finished on
-dscrl_maj3_1 with X and X_N drawn under its PCH bar."""
+between the cell's own met1 columns. OpenROAD's detailed router never finished on dscrl_maj3_1
+with X and X_N drawn under its PCH bar."""
 from __future__ import annotations
 
+import numpy as np
 import klayout.db as kdb
 
-from .common import Ctx, box_in_rects, overlaps_any, tracks
-from .library import um
+from .common import Ctx
 from .report import Report
 
 NAME = "pin_access"
+PIN_LAYERS = {"li1": ("mcon", "met1"), "met1": ("via", "met2")}      # pin layer -> (cut, upper layer)
+SPACING = {"li1": "li.3", "met1": "m1.2", "met2": "m2.2"}
+STACK = {"li1": ("via.1a", "via.4a", "met2")}      # the via that stacks on a li1 pin's landing pad
+STUB_WIDTHS = 3                                    # FlexPA: a planar stub of 3 wire widths
+ON_GRID, HALF_GRID, CENTER, ENC_OPT = range(4)
 
-# pin layer -> (cut size, pin enclosure all sides, pin enclosure one direction, upper layer,
-#               upper enclosure all sides, upper enclosure one direction, upper spacing)
-# the via that stacks on a pin layer's landing pad: (upper layer's via cut, its enclosure, layer)
-STACK = {"li1": ("via.1a", "via.4a", "met2")}
-VIA_RULES = {
-    "li1": ("ct.1", "ct.4", "ct.4", "met1", "m1.4", "m1.5", "m1.2"),
-    "met1": ("via.1a", "via.4a", "via.5a", "met2", "m2.4", "m2.5", "m2.2"),
-}
+
+def _vias(lib, lower: str, cut: str, upper: str) -> list:
+    """The first two default single-cut vias lower -> upper with distinct pads (LEF order):
+    [(bottom box, top box)] in nm around the via origin."""
+    out = []
+    for v in lib.vias:
+        layers = {b["layer"]: b["rect"] for b in v["boxes"] if b["layer"]}
+        cuts = [b for b in v["boxes"] if b["layer"] == cut]
+        if not v["default"] or len(cuts) != 1 or lower not in layers or upper not in layers:
+            continue
+        pair = (tuple(layers[lower]), tuple(layers[upper]))
+        if pair not in out:
+            out.append(pair)
+        if len(out) == 2:
+            break
+    return out
+
+
+def _tracks(offset: int, pitch: int, lo: int, hi: int) -> tuple[list, list]:
+    """Track coordinates in [lo, hi] and the half-way points between tracks in [lo, hi]."""
+    if pitch <= 0:
+        return [], []
+    k = -((offset - lo) // pitch) - 1
+    on, half = [], []
+    while True:
+        v = offset + k * pitch
+        if v > hi:
+            break
+        if v >= lo:
+            on.append(v)
+        h = v + pitch // 2
+        if lo <= h <= hi:
+            half.append(h)
+        k += 1
+    return on, half
+
+
+def _max_rects(rects: list) -> list:
+    """Maximal rectangles of a rectilinear pin (the union of its LEF rectangles) that contain each
+    of them: grown in x then y, and in y then x, to the pin outline (on an occupancy grid)."""
+    if len(rects) == 1:
+        return list(rects)
+    xs = sorted({v for r in rects for v in (r.left, r.right)})
+    ys = sorted({v for r in rects for v in (r.bottom, r.top)})
+    occ = np.zeros((len(xs) - 1, len(ys) - 1), dtype=bool)
+    for r in rects:
+        occ[xs.index(r.left):xs.index(r.right), ys.index(r.bottom):ys.index(r.top)] = True
+
+    def grow(i0, j0, i1, j1, axis):
+        if axis == 0:
+            while i0 > 0 and occ[i0 - 1, j0:j1].all():
+                i0 -= 1
+            while i1 < occ.shape[0] and occ[i1, j0:j1].all():
+                i1 += 1
+        else:
+            while j0 > 0 and occ[i0:i1, j0 - 1].all():
+                j0 -= 1
+            while j1 < occ.shape[1] and occ[i0:i1, j1].all():
+                j1 += 1
+        return i0, j0, i1, j1
+
+    out = []
+    for r in rects:
+        start = (xs.index(r.left), ys.index(r.bottom), xs.index(r.right), ys.index(r.top))
+        for a, b in ((0, 1), (1, 0)):
+            i0, j0, i1, j1 = grow(*grow(*start, a), b)
+            box = kdb.Box(xs[i0], ys[j0], xs[i1], ys[j1])
+            if box not in out:
+                out.append(box)
+    return out
+
+
+def _arr(boxes) -> np.ndarray:
+    return np.array([(b.left, b.bottom, b.right, b.top) for b in boxes], dtype=np.int64).reshape(-1, 4)
+
+
+def _clear(a: np.ndarray, others: np.ndarray, s: int) -> np.ndarray:
+    """Per box of a [P,4]: no box of others [K,4] overlaps it or comes closer than s."""
+    if not others.size:
+        return np.ones(len(a), dtype=bool)
+    dx = np.maximum(0, np.maximum(others[None, :, 0] - a[:, None, 2], a[:, None, 0] - others[None, :, 2]))
+    dy = np.maximum(0, np.maximum(others[None, :, 1] - a[:, None, 3], a[:, None, 1] - others[None, :, 3]))
+    return ((dx * dx + dy * dy) >= s * s).all(axis=1)
+
+
+def _within(a: np.ndarray, rects: np.ndarray) -> np.ndarray:
+    """Per box of a: inside one of rects."""
+    if not rects.size:
+        return np.zeros(len(a), dtype=bool)
+    return ((a[:, None, 0] >= rects[None, :, 0]) & (a[:, None, 1] >= rects[None, :, 1])
+            & (a[:, None, 2] <= rects[None, :, 2]) & (a[:, None, 3] <= rects[None, :, 3])).any(axis=1)
+
+
+def _stubs(pts: np.ndarray, w: int) -> list:
+    """Stubs of one wire width w and length STUB_WIDTHS*w (+ w/2 end extension) in the four
+    directions from each point: four [P,4] arrays."""
+    length, h = STUB_WIDTHS * w + w // 2, w // 2
+    x, y = pts[:, 0], pts[:, 1]
+    return [np.stack([x, y - h, x + length, y + h], 1), np.stack([x - length, y - h, x, y + h], 1),
+            np.stack([x - h, y, x + h, y + length], 1), np.stack([x - h, y - length, x + h, y], 1)]
+
+
+class Model:
+    """What the access-point model needs of the library and the rule table (built once)."""
+
+    def __init__(self, ctx: Ctx):
+        lib, prof = ctx.lib, ctx.prof
+        th, tv = prof["tracks"]["horizontal"], prof["tracks"]["vertical"]
+        self.tracks = {"H": (ctx.nm(th["offset"]), ctx.nm(th["pitch"])), "V": (ctx.nm(tv["offset"]), ctx.nm(tv["pitch"]))}
+        self.dir = {n: ("H" if (lib.layers.get(n) or {}).get("direction") == "HORIZONTAL" else "V")
+                    for n in ("li1", "met1", "met2")}
+        self.width = {n: (lib.layers.get(n) or {}).get("width") or 0 for n in ("li1", "met1", "met2")}
+        self.space = {n: ctx.rule_nm(r) for n, r in SPACING.items()}
+        self.vias = {lay: _vias(lib, lay, cut, up) for lay, (cut, up) in PIN_LAYERS.items()}
+
+    def points(self, c, p) -> set:
+        """Access points (x, y) of pin p of cell c (cell coordinates, nm)."""
+        found = set()
+        cell_box = (0, 0, c.width, c.height)
+        for lay, (cut, up) in PIN_LAYERS.items():
+            rects = [b for l2, b in p.shapes if l2 == lay]
+            if not rects or not self.vias[lay]:
+                continue
+            maxr = _max_rects(rects)
+            mr = _arr(maxr)
+            others = _arr([b for q in c.pins.values() if q.name != p.name for l2, b in q.shapes if l2 == lay]
+                          + [b for l2, b in c.obs if l2 == lay])
+            others_up = _arr([b for q in c.pins.values() if q.name != p.name for l2, b in q.shapes if l2 == up]
+                             + [b for l2, b in c.obs if l2 == up])
+            cand = self._candidates(lay, up, maxr)
+            if not cand:
+                continue
+            pts = np.array([(x, y) for x, y, _ in cand], dtype=np.int64)
+            encl = np.array([enc for _, _, enc in cand], dtype=bool)
+            ok = np.zeros(len(pts), dtype=bool)
+            for bot, top in self.vias[lay]:
+                b = pts[:, [0, 1, 0, 1]] + np.array(bot)
+                t = pts[:, [0, 1, 0, 1]] + np.array(top)
+                fit = (_inside_box(b, cell_box) & _inside_box(t, cell_box))
+                in_pin = _within(b, mr)
+                fit &= ~encl | in_pin
+                fit &= in_pin | _clear(b, others, self.space[lay])
+                if not fit.any():
+                    continue
+                # the landing pad, and a stub from it in one of four directions, clear of the rest
+                up_boxes = np.concatenate([t, *_stubs(pts, self.width[up])])
+                clear = _clear(up_boxes, others_up, self.space[up]).reshape(5, len(pts))
+                ok |= fit & clear[0] & clear[1:].any(axis=0)
+            if lay == "met1":       # planar access in met1 itself: a stub leaving the pin
+                stubs = _stubs(pts, self.width[lay])
+                clear = _clear(np.concatenate(stubs), others, self.space[lay]).reshape(4, len(pts))
+                for k, stub in enumerate(stubs):
+                    ok |= clear[k] & ~_within(_tips(stub, pts), mr)
+            found |= {(int(x), int(y)) for (x, y), good in zip(pts, ok) if good}
+        return found
+
+    def _candidates(self, lay: str, up: str, maxr: list) -> list:
+        """(x, y, enclosed-boundary) candidates of a pin's maximal rectangles on `lay`."""
+        out, seen = [], set()
+        vias = self.vias[lay]
+        for r in maxr:
+            if min(r.width(), r.height()) < self.width[lay]:
+                continue
+            lower_axis = 0 if self.dir[lay] == "V" else 1        # a vertical layer's tracks are x positions
+            coords = []
+            for axis, layer in ((lower_axis, lay), (1 - lower_axis, up)):
+                lo, hi = (r.left, r.right) if axis == 0 else (r.bottom, r.top)
+                off, pitch = self.tracks[self.dir[layer]]
+                on, half = _tracks(off, pitch, lo, hi)
+                cs = {v: ON_GRID for v in on}
+                for v in half:
+                    cs.setdefault(v, HALF_GRID)
+                if len(on) < 3:
+                    cs.setdefault((lo + hi) // 2 // 5 * 5, CENTER)
+                for bot, _ in vias:
+                    lo_b, hi_b = (bot[0], bot[2]) if axis == 0 else (bot[1], bot[3])
+                    if hi_b - lo_b <= hi - lo:
+                        for v in (lo - lo_b, hi - hi_b):
+                            cs[v] = min(cs.get(v, ENC_OPT), ENC_OPT)
+                coords.append(cs)
+            xs, ys = (coords[0], coords[1]) if lower_axis == 0 else (coords[1], coords[0])
+            for x, tx in xs.items():
+                for y, ty in ys.items():
+                    if r.left <= x <= r.right and r.bottom <= y <= r.top and (x, y) not in seen:
+                        seen.add((x, y))
+                        out.append((x, y, ENC_OPT in (tx, ty)))
+        return out
+
+
+def _tips(stub: np.ndarray, pts: np.ndarray) -> np.ndarray:
+    """The far end of each stub as a 1 nm box (a planar stub must leave the pin)."""
+    x0, y0, x1, y1 = stub.T
+    px, py = pts[:, 0], pts[:, 1]
+    ex = np.where(x1 > px, x1 - 1, np.where(x0 < px, x0 + 1, px))
+    ey = np.where(y1 > py, y1 - 1, np.where(y0 < py, y0 + 1, py))
+    ex = np.where((x1 - x0) > (y1 - y0), ex, px)
+    ey = np.where((x1 - x0) > (y1 - y0), py, ey)
+    return np.stack([ex, ey, ex, ey], 1)
+
+
+def _inside_box(a: np.ndarray, box) -> np.ndarray:
+    return (a[:, 0] >= box[0]) & (a[:, 1] >= box[1]) & (a[:, 2] <= box[2]) & (a[:, 3] <= box[3])
 
 
 def run(ctx: Ctx) -> Report:
-    lib, prof, tpl = ctx.lib, ctx.prof, ctx.tech.template
-    th, tv = prof["tracks"]["horizontal"], prof["tracks"]["vertical"]
+    lib, tpl = ctx.lib, ctx.tech.template
     min_err = int(tpl["pin_access"]["min_error"])
     min_warn = int(tpl["pin_access"]["min_warning"])
-    vr = {lay: tuple(ctx.rule_nm(r) if i != 3 else r for i, r in enumerate(rs)) for lay, rs in VIA_RULES.items()}
-    rules = {"min_error": min_err, "min_warning": min_warn, "tracks": prof["tracks"]}
-    for rs in VIA_RULES.values():
-        for r in rs:
-            if "." in r:
-                rules[r] = ctx.tech.rule(r)
+    model = Model(ctx)
+    rules = {"min_error": min_err, "min_warning": min_warn, "tracks": ctx.prof["tracks"],
+             "spacing": {lay: ctx.tech.rule(r) for lay, r in SPACING.items()},
+             "vias": {lay: [[list(b), list(t)] for b, t in v] for lay, v in model.vias.items()},
+             "stub_widths": STUB_WIDTHS}
     rep = Report(NAME, ctx.inputs, rules, lib.cells)
+    vh = ctx.rule_nm(STACK["li1"][0]) // 2 + ctx.rule_nm(STACK["li1"][1])
     for name, c in lib.cells.items():
-        xs = tracks(ctx.nm(tv["offset"]), ctx.nm(tv["pitch"]), 0, c.width)
-        ys = tracks(ctx.nm(th["offset"]), ctx.nm(th["pitch"]), 0, c.height)
         metrics = {}
         for p in c.pins.values():
             if p.is_power or p.use == "ANALOG":
                 continue
-            layers = [lay for lay in VIA_RULES if any(l2 == lay for l2, _ in p.shapes)]
+            layers = [lay for lay in PIN_LAYERS if any(l2 == lay for l2, _ in p.shapes)]
             if not layers:
                 metrics[p.name] = None  # on met2 or above: not evaluated
                 continue
-            points = set()
-            for lay in layers:
-                cut, enc, enc1, up, uenc, uenc1, usp = vr[lay]
-                rects = [b for l2, b in p.shapes if l2 == lay]
-                preg = p.region(lay)
-                # blockages of the landing layer: other nets' pins and OBS
-                block = [b for l2, b in c.obs if l2 == up]
-                block += [b for q in c.pins.values() if q.name != p.name for l2, b in q.shapes if l2 == up]
-                block_cut = [b for l2, b in c.obs if l2 == lay]
-                h = cut // 2
-                bb = preg.bbox()
-                for x in xs:
-                    if not (bb.left <= x <= bb.right):
-                        continue
-                    for y in ys:
-                        if not (bb.bottom <= y <= bb.top) or (x, y) in points:
-                            continue
-                        cb = kdb.Box(x - h, y - h, x - h + cut, y - h + cut)
-                        ok_pin = (box_in_rects(cb.enlarged(enc1, enc), rects, preg)
-                                  or box_in_rects(cb.enlarged(enc, enc1), rects, preg))
-                        if not ok_pin or overlaps_any(cb, block_cut):
-                            continue
-                        fits = False
-                        for ex, ey in ((uenc1, uenc), (uenc, uenc1)):
-                            pad = cb.enlarged(ex, ey)
-                            if not overlaps_any(pad.enlarged(usp - 1, usp - 1), block):
-                                fits = True
-                                break
-                        if fits:
-                            points.add((x, y))
+            points = model.points(c, p)
             n = len(points)
             metrics[p.name] = n
             if n and "li1" in layers:
-                vcut, venc, top = STACK["li1"]
-                vh = ctx.rule_nm(vcut) // 2 + ctx.rule_nm(venc)
+                top = STACK["li1"][2]
                 foreign = [(q.name, b) for q in c.pins.values() if q.name != p.name
                            for l2, b in q.shapes if l2 == top]
                 foreign += [("OBS", b) for l2, b in c.obs if l2 == top]
                 covered = set()
-                for x, y in points:
+                for x, y in sorted(points):
                     land = kdb.Box(x - vh, y - vh, x + vh, y + vh)
                     hit = [q for q, b in foreign if land.overlaps(b)]
                     if hit:
@@ -104,9 +286,20 @@ def run(ctx: Ctx) -> Report:
             where = p.region(layers[0]).bbox()
             if n < min_err:
                 rep.add(name, "pin_access.min", "error",
-                        f"pin {p.name}: {n} on-grid access points (minimum {min_err})", layers[0], where)
+                        f"pin {p.name}: {n} access points (minimum {min_err})", layers[0], where)
             elif n < min_warn:
                 rep.add(name, "pin_access.min", "warning",
-                        f"pin {p.name}: {n} on-grid access point(s) (fewer than {min_warn})", layers[0], where)
+                        f"pin {p.name}: {n} access point(s) (fewer than {min_warn})", layers[0], where)
         rep.cells[name]["metrics"] = metrics
     return rep
+
+
+def all_points(ctx: Ctx) -> dict:
+    """{cell: {pin: set of (x, y) in nm}} for every evaluated pin (the cross-check's input)."""
+    model = Model(ctx)
+    out = {}
+    for name, c in ctx.lib.cells.items():
+        out[name] = {p.name: model.points(c, p) for p in c.pins.values()
+                     if not p.is_power and p.use != "ANALOG" and any(l in PIN_LAYERS for l, _ in p.shapes)}
+    return out
+
