@@ -76,37 +76,33 @@ def _tracks(offset: int, pitch: int, lo: int, hi: int) -> tuple[list, list]:
 
 
 def _max_rects(rects: list) -> list:
-    """Maximal rectangles of a rectilinear pin (the union of its LEF rectangles) that contain each
-    of them: grown in x then y, and in y then x, to the pin outline (on an occupancy grid)."""
+    """All maximal rectangles of a rectilinear pin (the union of its LEF rectangles), as FlexPA
+    takes them (boost::polygon get_max_rectangles), found on the occupancy grid of its edges."""
     if len(rects) == 1:
         return list(rects)
     xs = sorted({v for r in rects for v in (r.left, r.right)})
     ys = sorted({v for r in rects for v in (r.bottom, r.top)})
-    occ = np.zeros((len(xs) - 1, len(ys) - 1), dtype=bool)
+    nx, ny = len(xs) - 1, len(ys) - 1
+    occ = np.zeros((nx, ny), dtype=bool)
     for r in rects:
         occ[xs.index(r.left):xs.index(r.right), ys.index(r.bottom):ys.index(r.top)] = True
-
-    def grow(i0, j0, i1, j1, axis):
-        if axis == 0:
-            while i0 > 0 and occ[i0 - 1, j0:j1].all():
-                i0 -= 1
-            while i1 < occ.shape[0] and occ[i1, j0:j1].all():
-                i1 += 1
-        else:
-            while j0 > 0 and occ[i0:i1, j0 - 1].all():
-                j0 -= 1
-            while j1 < occ.shape[1] and occ[i0:i1, j1].all():
-                j1 += 1
-        return i0, j0, i1, j1
-
     out = []
-    for r in rects:
-        start = (xs.index(r.left), ys.index(r.bottom), xs.index(r.right), ys.index(r.top))
-        for a, b in ((0, 1), (1, 0)):
-            i0, j0, i1, j1 = grow(*grow(*start, a), b)
-            box = kdb.Box(xs[i0], ys[j0], xs[i1], ys[j1])
-            if box not in out:
-                out.append(box)
+    for i in range(nx):
+        for j in range(i + 1, nx + 1):
+            col = occ[i:j].all(axis=0)
+            if not col.any():
+                break
+            a = 0
+            while a < ny:
+                if not col[a]:
+                    a += 1
+                    continue
+                b = a
+                while b < ny and col[b]:
+                    b += 1
+                if (i == 0 or not occ[i - 1, a:b].all()) and (j == nx or not occ[j, a:b].all()):
+                    out.append(kdb.Box(xs[i], ys[a], xs[j], ys[b]))
+                a = b
     return out
 
 
@@ -223,7 +219,7 @@ class Model:
                 for y, ty in ys.items():
                     if r.left <= x <= r.right and r.bottom <= y <= r.top and (x, y) not in seen:
                         seen.add((x, y))
-                        out.append((x, y, ENC_OPT in (tx, ty)))
+                        out.append((x, y, (ty if lower_axis == 0 else tx) == ENC_OPT))
         return out
 
 
