@@ -17,6 +17,7 @@ import argparse
 import hashlib
 import json
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -51,17 +52,19 @@ puts {marker}
 """
 
 
-def write_def(lib, path: Path) -> int:
-    """A DEF with one instance per audited cell; returns the number of instances."""
+def write_def(lib, path: Path, drop=frozenset()) -> dict:
+    """A DEF with one instance per audited cell, every signal pin but those in `drop` ((cell, pin))
+    on a net; returns {instance: cell}."""
     sw, sh = lib.site_w, lib.site_h
     step = sw
-    x, row, comps, nets = 0, 0, [], []
+    x, row, comps, nets, insts = 0, 0, [], [], {}
     for i, (name, c) in enumerate(sorted(lib.cells.items())):
         if x and x + c.width > ROW_WIDTH_NM:
             x, row = 0, row + 1
         comps.append(f"- u{i} {name} + PLACED ( {x} {row * sh} ) N ;")
+        insts[f"u{i}"] = name
         for p in c.pins.values():
-            if not p.is_power:
+            if not p.is_power and (name, p.name) not in drop:
                 nets.append(f"- n{i}_{p.name} ( u{i} {p.name} ) ;")
         x += math.ceil((c.width + GAP_SITES * sw) / step) * step
     width = ROW_WIDTH_NM + 20 * sw * 10
@@ -71,7 +74,7 @@ def write_def(lib, path: Path) -> int:
     out += [f"COMPONENTS {len(comps)} ;", *comps, "END COMPONENTS", f"NETS {len(nets)} ;", *nets, "END NETS",
             "END DESIGN"]
     path.write_text("\n".join(out) + "\n")
-    return len(comps)
+    return insts
 
 
 def _version() -> str:
@@ -101,18 +104,37 @@ def openroad_points(lib, work_dir, threads: int = 2, timeout: float = 3600) -> t
         doc = json.loads(cache.read_text())
         return _from_json(doc["points"]), dict(doc["info"], cached=True)
     (work / "pa.tcl").write_text(script)
-    n = write_def(lib, work / "pa.def")
+    env = {"PA_LEFS": " ".join(str(Path(p).resolve()) for p in lib.lefs),
+           "PA_DEF": str((work / "pa.def").resolve()), "PA_THREADS": str(threads)}
     t0 = time.perf_counter()
-    res = openroad.run(work / "pa.tcl", work, "pin_access_crosscheck", marker=MARKER, timeout=timeout,
-                       env={"PA_LEFS": " ".join(str(Path(p).resolve()) for p in lib.lefs),
-                            "PA_DEF": str((work / "pa.def").resolve()), "PA_THREADS": str(threads)})
+    # pin_access stops with DRT-0073 on a connected pin it cannot reach: note those pins (they have
+    # no OpenROAD access point) and run again with them unconnected
+    no_ap = set()
+    for _ in range(3):
+        insts = write_def(lib, work / "pa.def", frozenset(no_ap))
+        try:
+            res = openroad.run(work / "pa.tcl", work, "pin_access_crosscheck", marker=MARKER, timeout=timeout,
+                               env=env)
+            break
+        except CellAuditError:
+            log = Path(work / "pin_access_crosscheck.openroad.log").read_text(errors="replace")
+            found = {(insts.get(m.group(1), "?"), m.group(2))
+                     for m in re.finditer(r"DRT-0073\] No access point for (\S+)/(\S+) ", log)}
+            if not found or found <= no_ap:
+                raise
+            no_ap |= found
+    else:
+        raise CellAuditError("pin_access_crosscheck: openroad: still failing after dropping unreachable pins")
+    n = len(insts)
     pts = defaultdict(lambda: defaultdict(set))
     for ln in res.output.splitlines():
         if ln.startswith("AP "):
             _, master, pin, x, y, _layer = ln.split()[:6]
             pts[master][pin].add((int(x), int(y)))
+    for cell, pin in no_ap:
+        pts[cell][pin] = set()
     info = {"instances": n, "seconds": round(time.perf_counter() - t0, 1), "threads": threads,
-            "openroad": _version(), "log": res.log}
+            "openroad": _version(), "log": res.log, "no_access_point": sorted(f"{c}/{p}" for c, p in no_ap)}
     cache.write_text(json.dumps({"info": info, "points": {c: {p: sorted(s) for p, s in d.items()}
                                                           for c, d in pts.items()}}))
     return _from_json(json.loads(cache.read_text())["points"]), dict(info, cached=False)

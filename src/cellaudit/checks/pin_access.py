@@ -119,6 +119,13 @@ def _clear(a: np.ndarray, others: np.ndarray, s: int) -> np.ndarray:
     return ((dx * dx + dy * dy) >= s * s).all(axis=1)
 
 
+def _near(boxes: np.ndarray, lo, hi) -> np.ndarray:
+    if not boxes.size:
+        return boxes
+    keep = (boxes[:, 2] >= lo[0]) & (boxes[:, 0] <= hi[0]) & (boxes[:, 3] >= lo[1]) & (boxes[:, 1] <= hi[1])
+    return boxes[keep]
+
+
 def _within(a: np.ndarray, rects: np.ndarray) -> np.ndarray:
     """Per box of a: inside one of rects."""
     if not rects.size:
@@ -127,13 +134,12 @@ def _within(a: np.ndarray, rects: np.ndarray) -> np.ndarray:
             & (a[:, None, 2] <= rects[None, :, 2]) & (a[:, None, 3] <= rects[None, :, 3])).any(axis=1)
 
 
-def _stubs(pts: np.ndarray, w: int) -> list:
+def _stubs(pts: np.ndarray, w: int) -> np.ndarray:
     """Stubs of one wire width w and length STUB_WIDTHS*w (+ w/2 end extension) in the four
-    directions from each point: four [P,4] arrays."""
+    directions (E, W, N, S) from each point: [4, P, 4]."""
     length, h = STUB_WIDTHS * w + w // 2, w // 2
-    x, y = pts[:, 0], pts[:, 1]
-    return [np.stack([x, y - h, x + length, y + h], 1), np.stack([x - length, y - h, x, y + h], 1),
-            np.stack([x - h, y, x + h, y + length], 1), np.stack([x - h, y - length, x + h, y], 1)]
+    off = np.array([[0, -h, length, h], [-length, -h, 0, h], [-h, 0, h, length], [-h, -length, h, 0]])
+    return pts[None, :, [0, 1, 0, 1]] + off[:, None, :]
 
 
 class Model:
@@ -168,6 +174,11 @@ class Model:
                 continue
             pts = np.array([(x, y) for x, y, _ in cand], dtype=np.int64)
             encl = np.array([enc for _, _, enc in cand], dtype=bool)
+            # only shapes within reach of a pad or stub matter
+            reach = max(STUB_WIDTHS * max(self.width.values()) * 2, 1000) + max(self.space.values())
+            lo, hi = pts.min(axis=0) - reach, pts.max(axis=0) + reach
+            others = _near(others, lo, hi)
+            others_up = _near(others_up, lo, hi)
             ok = np.zeros(len(pts), dtype=bool)
             for bot, top in self.vias[lay]:
                 b = pts[:, [0, 1, 0, 1]] + np.array(bot)
@@ -179,15 +190,15 @@ class Model:
                 if not fit.any():
                     continue
                 # the landing pad, and a stub from it in one of four directions, clear of the rest
-                up_boxes = np.concatenate([t, *_stubs(pts, self.width[up])])
+                up_boxes = np.concatenate([t, _stubs(pts, self.width[up]).reshape(-1, 4)])
                 clear = _clear(up_boxes, others_up, self.space[up]).reshape(5, len(pts))
                 ok |= fit & clear[0] & clear[1:].any(axis=0)
             if lay == "met1":       # planar access in met1 itself: a stub leaving the pin
                 stubs = _stubs(pts, self.width[lay])
-                clear = _clear(np.concatenate(stubs), others, self.space[lay]).reshape(4, len(pts))
+                clear = _clear(stubs.reshape(-1, 4), others, self.space[lay]).reshape(4, len(pts))
                 for k, stub in enumerate(stubs):
                     ok |= clear[k] & ~_within(_tips(stub, pts), mr)
-            found |= {(int(x), int(y)) for (x, y), good in zip(pts, ok) if good}
+            found |= set(map(tuple, pts[ok].tolist()))
         return found
 
     def _candidates(self, lay: str, up: str, maxr: list) -> list:

@@ -133,7 +133,8 @@ def _child(conn, fn, *args):
     except CellAuditError as exc:
         conn.send(("bad", str(exc)))
     except BaseException as exc:  # reported by the parent as an internal error
-        conn.send(("internal", f"{type(exc).__name__}: {exc}", traceback.format_exc()))
+        msg = str(exc) if isinstance(exc, CheckFailed) else f"{type(exc).__name__}: {exc}"
+        conn.send(("internal", msg, traceback.format_exc()))
     finally:
         conn.close()
 
@@ -164,7 +165,7 @@ class _Job:
         if status == "bad":
             raise CellAuditError(rest[0])
         if status == "internal":
-            raise InternalError(f"{self.label}: {rest[0]}", rest[1] if len(rest) > 1 else "")
+            raise InternalError(rest[0], rest[1] if len(rest) > 1 else "")
         return rest[0]
 
     def kill(self):
@@ -179,7 +180,8 @@ def _capture(fn, *args):
     except CellAuditError as exc:
         return ("bad", str(exc))
     except Exception as exc:
-        return ("internal", f"{type(exc).__name__}: {exc}", traceback.format_exc())
+        msg = str(exc) if isinstance(exc, CheckFailed) else f"{type(exc).__name__}: {exc}"
+        return ("internal", msg, traceback.format_exc())
 
 
 def _views_worker(libs, verilogs, cdls, pats, run_liberty):
@@ -202,11 +204,24 @@ def _views_worker(libs, verilogs, cdls, pats, run_liberty):
     return data, rep, {"read": round(t1 - t0, 3), "liberty": round(time.perf_counter() - t1, 3)}
 
 
+class CheckFailed(Exception):
+    """A check raised (a bug of the audit): names the check."""
+
+
+def _run_check(name, ctx):
+    try:
+        return CTX_CHECKS[name].run(ctx)
+    except CellAuditError:
+        raise
+    except Exception as exc:
+        raise CheckFailed(f"check {name}: {type(exc).__name__}: {exc}") from exc
+
+
 def _geometry_group(ctx, names):
     res = {}
     for name in names:
         t = time.perf_counter()
-        res[name] = (CTX_CHECKS[name].run(ctx), round(time.perf_counter() - t, 3))
+        res[name] = (_run_check(name, ctx), round(time.perf_counter() - t, 3))
     return res
 
 
@@ -249,7 +264,7 @@ def audit(lefs, gds, out, rules=None, site=None, cells=None, libs=(), verilogs=(
         for n in MAIN:
             if n in names:
                 t = time.perf_counter()
-                reports[n], times[n] = CTX_CHECKS[n].run(ctx), round(time.perf_counter() - t, 3)
+                reports[n], times[n] = _run_check(n, ctx), round(time.perf_counter() - t, 3)
         if views_job is not None:
             data, lib_rep, vt = views_job.get()
             times["views_read"] = vt["read"]

@@ -152,8 +152,11 @@ def index(raw: str, path: str, what: str) -> np.ndarray:
 def numbers(raw: str, path: str = "?", what: str = "values") -> np.ndarray:
     """Numbers of a Liberty complex attribute text like ("1, 2", "3, 4") as a flat float array."""
     s = raw.translate(_BLANKS)
-    arr = np.fromstring(s, sep=" ") if s.strip() else np.zeros(0)
-    if arr.size != len(s.split()):       # fromstring stops at the first word that is no number
+    try:
+        arr = np.fromstring(s, sep=" ") if s.strip() else np.zeros(0)
+    except ValueError:                   # numpy 2: a word that is no number
+        arr = None
+    if arr is None or arr.size != len(s.split()):   # older numpy stops at the first such word
         bad = next((t for t in s.split() if not _is_number(t)), "?")
         raise CellAuditError(f"{path}: Liberty {what}: '{bad[:20]}' is not a number")
     return arr

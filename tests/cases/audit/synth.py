@@ -14,9 +14,27 @@ OVH = 0.19
 NW_EDGE = 2.04
 LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "li1": (67, 20),
           "met1": (68, 20), "met2": (69, 20), "standardc": (81, 4)}
-LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5)}
+LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "nwell": (64, 5), "pwell": (64, 59)}
+PIN_PURPOSE = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16), "nwell": (64, 16), "pwell": (122, 16)}
 DAMAGES = ("pin_moved", "widened", "pcl_on_vpwr", "nwell_cut", "pin_blocked", "pin_blocked_all", "no_tapcell",
-           "pin_under_pch")
+           "pin_under_pch", "li1_at_edge", "no_pin_shape", "pin_unlabelled")
+# damages of the other views (write_views): the check and rule that must catch each
+VIEW_DAMAGES = {
+    "lib_missing_pin": ("views", "views.pins"),          # tt Liberty lacks inv_1 pin A
+    "lib_direction": ("views", "views.direction"),       # tt Liberty: inv_1 Y an input
+    "lib_area": ("views", "views.area"),                 # tt Liberty: inv_1 area off by one site
+    "lib_bias": ("views", "views.pg"),                   # VPWR's related_bias_pin names no pg_pin
+    "lib_clock": ("views", "views.use"),                 # PCH not a clock in the tt Liberty
+    "verilog_extra_port": ("views", "views.pins"),       # Verilog inv_1 has a port Z
+    "cdl_missing_cell": ("views", "views.cell"),         # CDL has no inv_1
+    "cdl_direction": ("views", "views.direction"),       # CDL PININFO says inv_1 A is an output
+    "lib_negative_transition": ("liberty", "liberty.negative"),
+    "lib_nonmonotonic": ("liberty", "liberty.monotonic"),
+    "lib_grid": ("liberty", "liberty.grid"),             # ff corner on another load grid
+    "lib_corner_order": ("liberty", "liberty.corner_order"),
+    "lib_nan": ("liberty", "liberty.value"),
+    "lib_absurd": ("liberty", "liberty.value"),          # a delay in ps written into a ns library
+}
 
 
 def _cells(damage):
@@ -28,7 +46,10 @@ def _cells(damage):
         shapes = [("nwell", (-OVH, NW_EDGE, nr, H + OVH)), ("standardc", (0, 0, w, H)),
                   ("met1", (0, -RAIL / 2, w, RAIL / 2)), ("met1", (0, H - RAIL / 2, w, H + RAIL / 2))]
         pins = {"VPWR": ("POWER", "INOUT", "met1", (0, H - RAIL / 2, w, H + RAIL / 2), (0.2, H)),
-                "VGND": ("GROUND", "INOUT", "met1", (0, -RAIL / 2, w, RAIL / 2), (0.2, 0))}
+                "VGND": ("GROUND", "INOUT", "met1", (0, -RAIL / 2, w, RAIL / 2), (0.2, 0)),
+                # the bias pins as sky130 cells have them: the n-well, and a p-well marked by a label
+                "VPB": ("POWER", "INOUT", "nwell", (-OVH, NW_EDGE, nr, H + OVH), (0.2, 3.0)),
+                "VNB": ("GROUND", "INOUT", "pwell", (0, 0.3, w, 1.8), (0.2, 1.0))}
         return shapes, pins
 
     # tap cell: n-tap in the n-well, p-tap below
@@ -60,7 +81,14 @@ def _cells(damage):
         m1 = (0.20, 1.00, 0.70, 2.60 if damage == "pin_blocked_all" else 1.90)
         shapes.append(("met1", m1))
         obs.append(("met1", m1))
-    cells["synth__inv_1"] = dict(width=lef_w, shapes=shapes, pins=pins, obs=obs)
+    if damage == "li1_at_edge":
+        shapes.append(("li1", (lef_w - 0.10, 1.30, lef_w, 1.60)))   # private li1 touching the right edge
+        obs.append(("li1", (lef_w - 0.10, 1.30, lef_w, 1.60)))
+    gds_pin = {"A": a_rect}
+    if damage == "no_pin_shape":
+        gds_pin["A"] = None
+    cells["synth__inv_1"] = dict(width=lef_w, shapes=shapes, pins=pins, obs=obs, gds_pin=gds_pin,
+                                 unlabelled={"A"} if damage == "pin_unlabelled" else set())
 
     # a power-clock cell: PCL / PCH met2 bars inset m2.2/2 = 0.07 from both edges
     w = 1.84
@@ -118,8 +146,14 @@ def _gds(cells, path: Path, drop: str | None = None):
             cell.add(gdstk.rectangle((r[0], r[1]), (r[2], r[3]), layer=ln, datatype=dt))
         for pname, (use, d, lay, r, xy) in c["pins"].items():
             ln, dt = LABELS[lay]
-            # the drawn pin shape follows the GDS truth (a moved LEF pin stays where it was drawn)
+            # the pin shape and label follow the GDS truth (a moved LEF pin stays where it was drawn)
+            if pname in c.get("unlabelled", ()):
+                xy = (xy[0], xy[1] + 5.0)            # the label moved off the pin (outside the cell)
             cell.add(gdstk.Label(pname, xy, layer=ln, texttype=dt))
+            pr = c.get("gds_pin", {}).get(pname, r)
+            if pr is not None:
+                pl, pd = PIN_PURPOSE[lay]
+                cell.add(gdstk.rectangle((pr[0], pr[1]), (pr[2], pr[3]), layer=pl, datatype=pd))
     lib.write_gds(str(path))
 
 
@@ -133,3 +167,132 @@ def write_library(out_dir, damage: str | None = None, drop_gds_cell: str | None 
     lef.write_text(_lef(cells))
     _gds(cells, gds, drop=drop_gds_cell)
     return lef, gds
+
+
+# --- the other views ------------------------------------------------------------------------------
+
+CORNERS = {"ss": 1.6, "tt": 1.0, "ff": 0.7}       # delay scale of each corner (test input)
+SLEWS = (0.05, 0.5)
+LOADS = (0.001, 0.01)
+
+
+def _table(kind, scale, damage, corner, cell, pin):
+    loads = LOADS if not (damage == "lib_grid" and corner == "ff") else (0.001, 0.02)
+    rows = []
+    for s in SLEWS:
+        row = []
+        for ld in loads:
+            v = scale * (0.02 + 0.1 * s + 8.0 * ld) * (1.5 if "transition" in kind else 1.0)
+            row.append(v)
+        rows.append(row)
+    target = cell == "synth__inv_1" and pin == "Y" and corner == "tt"
+    if target and damage == "lib_negative_transition" and kind == "rise_transition":
+        rows[0][0] = -0.01
+    if target and damage == "lib_nonmonotonic" and kind == "cell_rise":
+        rows[1][1] = rows[1][0] - 0.01
+    if target and damage == "lib_nan" and kind == "cell_fall":
+        rows[0][1] = float("nan")
+    if target and damage == "lib_absurd" and kind == "cell_fall":
+        rows[1][1] = 250.0
+    if damage == "lib_corner_order" and cell == "synth__inv_1" and pin == "Y" and corner == "ff" \
+            and kind == "cell_rise":
+        rows = [[v * 3.0 for v in r] for r in rows]
+    body = ['        index_1 ("' + ", ".join(f"{s:g}" for s in SLEWS) + '");',
+            '        index_2 ("' + ", ".join(f"{ld:g}" for ld in loads) + '");',
+            "        values (" + ", ".join('"' + ", ".join(f"{v:.5f}" for v in r) + '"' for r in rows) + ");"]
+    return [f"      {kind} (delay_2x2) {{", *body, "      }"]
+
+
+def _liberty(cells, corner, damage) -> str:
+    scale = CORNERS[corner]
+    out = [f"library (synth__{corner}_025C_1v80) {{", '  time_unit : "1ns";', "  capacitive_load_unit (1, pf);",
+           "  lu_table_template (delay_2x2) {", "    variable_1 : input_net_transition;",
+           "    variable_2 : total_output_net_capacitance;", '    index_1 ("1, 2");', '    index_2 ("1, 2");', "  }"]
+    for name, c in cells.items():
+        area = c["width"] * H
+        if damage == "lib_area" and name == "synth__inv_1" and corner == "tt":
+            area += 0.46 * H
+        out += [f"  cell ({name}) {{", f"    area : {area:.4f};"]
+        bias = {"VPWR": "VPB", "VGND": "VNB"}
+        for pg, t in (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")):
+            rb = bias.get(pg)
+            if damage == "lib_bias" and pg == "VPWR" and corner == "tt":
+                rb = "VXX"
+            out += [f"    pg_pin ({pg}) {{", f"      pg_type : {t};"] + \
+                   ([f"      related_bias_pin : {rb};"] if rb else []) + ["    }"]
+        for pname, (use, d, lay, r, xy) in c["pins"].items():
+            if use in ("POWER", "GROUND"):
+                continue
+            if damage == "lib_missing_pin" and name == "synth__inv_1" and pname == "A" and corner == "tt":
+                continue
+            direction = d.lower()
+            if damage == "lib_direction" and name == "synth__inv_1" and pname == "Y" and corner == "tt":
+                direction = "input"
+            out += [f"    pin ({pname}) {{", f"      direction : {direction};"]
+            if use == "CLOCK" and not (damage == "lib_clock" and corner == "tt"):
+                out.append("      clock : true;")
+            out += ["      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
+            if d == "OUTPUT":
+                rel = "A" if "A" in c["pins"] else "PCL"
+                out += ["      timing () {", f'        related_pin : "{rel}";', "        timing_sense : negative_unate;"]
+                for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    out += ["  " + ln for ln in _table(kind, scale, damage, corner, name, pname)]
+                out.append("      }")
+            out.append("    }")
+        out.append("  }")
+    out.append("}")
+    return "\n".join(out) + "\n"
+
+
+def _verilog(cells, damage) -> str:
+    out = []
+    for name, c in cells.items():
+        ports = list(c["pins"])
+        if damage == "verilog_extra_port" and name == "synth__inv_1":
+            ports.append("Z")
+        decl = []
+        for p in ports:
+            if p in ("VPWR", "VGND", "VPB", "VNB"):
+                decl.append(f"  inout {p};")
+            elif p == "Z":
+                decl.append("  output Z;")
+            else:
+                decl.append(f"  {c['pins'][p][1].lower()} {p};")
+        out += [f"module {name} ({', '.join(ports)});", *decl, "endmodule", ""]
+    return "\n".join(out)
+
+
+def _cdl(cells, damage) -> str:
+    dirs = {"INPUT": "I", "OUTPUT": "O", "INOUT": "B"}
+    out = []
+    for name, c in cells.items():
+        if damage == "cdl_missing_cell" and name == "synth__inv_1":
+            continue
+        ports = list(c["pins"])
+        info = []
+        for p in ports:
+            d = dirs[c["pins"][p][1]]
+            if damage == "cdl_direction" and name == "synth__inv_1" and p == "A":
+                d = "O"
+            info.append(f"{p}:{d}")
+        out += [f".SUBCKT {name} {' '.join(ports)}", "*.PININFO " + " ".join(info), f".ENDS {name}", ""]
+    return "\n".join(out)
+
+
+def write_views(out_dir, damage: str | None = None):
+    """The clean library (LEF/GDS as write_library) with its other views: three Liberty corners,
+    Verilog and CDL.
+    Returns dict(lef, gds, libs, verilog, cdl)."""
+    assert damage in (None, *VIEW_DAMAGES), damage
+    out = Path(out_dir)
+    lef, gds = write_library(out)
+    cells = _cells(None)
+    libs = []
+    for corner in CORNERS:
+        p = out / f"synth__{corner}_025C_1v80.lib"
+        p.write_text(_liberty(cells, corner, damage))
+        libs.append(p)
+    v, cdl = out / "synth.v", out / "synth.cdl"
+    v.write_text(_verilog(cells, damage))
+    cdl.write_text(_cdl(cells, damage))
+    return {"lef": lef, "gds": gds, "libs": libs, "verilog": v, "cdl": cdl}
