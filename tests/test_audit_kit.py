@@ -1,6 +1,8 @@
-"""The audit kit (issue 3): clean synthetic template library passes all six checks; each must-show
-damaged copy is caught by its check; bad input exits 2 with a one-line message and no report;
-every report validates against the committed schema; a real run on sky130_fd_sc_hd cells."""
+"""The audit kit (issues 3 and 19): the clean synthetic template library passes every check; each
+damaged copy is caught by its check (and only the damaged cell fails); every report validates
+against the committed schema and its markers open in KLayout with their top cell; a real run on
+sky130_fd_sc_hd cells. Bad inputs: tests/test_audit_bad_inputs.py; the other views:
+tests/test_audit_views.py; hd/hdll reports and OpenROAD: tests/test_audit_kits.py."""
 from __future__ import annotations
 
 import argparse
@@ -19,8 +21,12 @@ from tests.cases.audit.synth import write_library
 PDK = os.environ.get("PDK_ROOT", "")
 HD = Path(PDK) / "sky130A/libs.ref/sky130_fd_sc_hd"
 TLEF = HD / "techlef/sky130_fd_sc_hd__nom.tlef"
-needs_pdk = pytest.mark.skipif(not TLEF.is_file(), reason="needs $PDK_ROOT/sky130A (sky130_fd_sc_hd)")
-pytestmark = needs_pdk
+GEOMETRY = ("abutment", "pin_access", "grid", "wells", "lef_vs_gds", "pclk_rails", "gds_pins")
+
+
+def test_kit_present():
+    """The hd tech LEF every test here reads (a missing kit is a failure, not a skip)."""
+    assert TLEF.is_file(), f"{TLEF}: sky130_fd_sc_hd tech LEF missing (PDK_ROOT={PDK!r})"
 
 
 def run_audit(lefs, gds, out, *extra):
@@ -50,28 +56,48 @@ def clean(tmp_path_factory):
     return rc, out
 
 
-def test_clean_library_passes_all_six(clean):
+def test_clean_library_passes_geometry_checks(clean):
     rc, out = clean
     assert rc == 0
     summary = json.loads((out / "summary.json").read_text())
     assert summary["complete"] is True and summary["exit_code"] == 0
-    assert set(summary["checks"]) == set(CHECKS) == {"abutment", "pin_access", "grid", "wells", "lef_vs_gds",
-                                                     "pclk_rails"}
-    for check in CHECKS:
+    assert list(summary["checks"]) == [*GEOMETRY, "views"]          # no --lib: liberty does not run
+    assert summary["not_run"] == {"liberty": "no --lib given"}
+    for check in summary["checks"]:
         assert errors(out, check) == [], check
         doc = load(out, check)
         assert doc["summary"] == {"cells": 4, "failed": 0}
-    # pin access counted per pin, from the template tracks (A spans three met1 tracks on one li1 column)
+    # access points as OpenROAD makes them: A (li1, one column x 0.46, y 1.30..2.30) is reached on the
+    # three met1 rows it crosses, the half rows between them and the via-in-pin ends of the pin
     metrics = load(out, "pin_access")["cells"]["synth__inv_1"]["metrics"]
-    assert metrics["A"] == 3 and metrics["Y"] >= 8
+    assert metrics["A"] >= 3 and metrics["Y"] >= 8
 
 
 def test_reports_validate_and_markers_open(clean):
     _, out = clean
-    for check in CHECKS:
+    for check in json.loads((out / "summary.json").read_text())["checks"]:
         validate(load(out, check))
         db = krdb.ReportDatabase("")
         db.load(str(out / f"{check}.lyrdb"))
+    assert not list(out.glob(".*.tmp")), "temporary files left behind"
+
+
+def test_markers_carry_their_top_cell(tmp_path):
+    """A finding's lyrdb item sits in an RDB cell named as its layout cell; the database names the
+    top cell (one damaged cell: that cell, a top cell of the library GDS)."""
+    lef, gds = write_library(tmp_path, "widened")
+    out = tmp_path / "out"
+    assert run_audit([TLEF, lef], gds, out) == 1
+    db = krdb.ReportDatabase("")
+    db.load(str(out / "grid.lyrdb"))
+    assert db.top_cell_name == "synth__inv_1"
+    cells = {c.rdb_id(): c.name() for c in db.each_cell()}
+    items = list(db.each_item())
+    assert items and {cells[i.cell_id()] for i in items} == {"synth__inv_1"}
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    assert layout.cell(db.top_cell_name) is not None
 
 
 def test_schema_rejects_inconsistent_report(clean):
@@ -101,6 +127,9 @@ def test_schema_rejects_inconsistent_report(clean):
     ("pin_under_pch", "pin_access", "synth__pclk_4", "pin_access.under_met2"),
     ("no_tapcell", "wells", "synth__inv_1", "LU.2"),
     ("no_tapcell", "wells", "synth__inv_1", "LU.3"),
+    ("li1_at_edge", "abutment", "synth__inv_1", "abut.short"),
+    ("no_pin_shape", "gds_pins", "synth__inv_1", "gds_pins.shape"),
+    ("pin_unlabelled", "gds_pins", "synth__inv_1", "gds_pins.label"),
 ])
 def test_damaged_copy_is_caught(tmp_path, damage, check, cell, rule):
     lef, gds = write_library(tmp_path, damage)
@@ -109,10 +138,14 @@ def test_damaged_copy_is_caught(tmp_path, damage, check, cell, rule):
     assert (cell, rule) in errors(tmp_path / "out", check)
     validate(load(tmp_path / "out", check))
     assert json.loads((tmp_path / "out" / "summary.json").read_text())["exit_code"] == 1
+    if check == "abutment":
+        # the blame goes to the cell whose shape breaks the rule, not to its neighbours
+        assert {c for c, _ in errors(tmp_path / "out", check)} == {cell}
 
 
 def test_pin_access_counts_blocked_landing(tmp_path):
-    """met1 OBS over pin A leaves one of its three access points: a warning, not an error."""
+    """met1 OBS over pin A leaves the landing pads of one met1 row only (its on-grid point and the
+    via-in-pin end 5 nm above it count once, as FlexPA counts them): a warning, not an error."""
     lef, gds = write_library(tmp_path, "pin_blocked")
     assert run_audit([TLEF, lef], gds, tmp_path / "out") == 0
     doc = load(tmp_path / "out", "pin_access")
@@ -120,58 +153,6 @@ def test_pin_access_counts_blocked_landing(tmp_path):
     assert inv["metrics"]["A"] == 1
     assert [(f["rule"], f["severity"]) for f in inv["findings"]] == [("pin_access.min", "warning")]
     assert errors(tmp_path / "out", "lef_vs_gds") == []
-
-
-def _truncated(tmp_path):
-    lef, gds = write_library(tmp_path)
-    text = lef.read_text()
-    cut = text.index("MACRO synth__pclk_4") + 300
-    bad = tmp_path / "trunc.lef"
-    bad.write_text(text[:cut])
-    return [TLEF, bad], gds, ("trunc.lef", "synth__pclk_4")
-
-
-def _gds_without_cell(tmp_path):
-    lef, gds = write_library(tmp_path, drop_gds_cell="synth__inv_1")
-    return [TLEF, lef], gds, ("synth.gds", "synth__inv_1")
-
-
-def _missing_layer(tmp_path):
-    lef, gds = write_library(tmp_path)
-    bad = tmp_path / "layer.lef"
-    bad.write_text(lef.read_text().replace("LAYER met2 ;", "LAYER met9 ;"))
-    return [TLEF, bad], gds, ("layer.lef", "synth__pclk_4", "met9")
-
-
-def _unknown_site(tmp_path):
-    lef, gds = write_library(tmp_path)
-    bad = tmp_path / "site.lef"
-    bad.write_text(lef.read_text().replace("  SITE sc12t ;", "  SITE sc99 ;"))
-    return [TLEF, bad], gds, ("site.lef", "synth__", "sc99")
-
-
-@pytest.mark.parametrize("make", [_truncated, _gds_without_cell, _missing_layer, _unknown_site])
-def test_bad_input_exits_2_without_report(tmp_path, capsys, make):
-    lefs, gds, words = make(tmp_path)
-    out = tmp_path / "out"
-    # a complete earlier report in the same directory must not survive as if it were this run's
-    clean_lef, clean_gds = write_library(tmp_path / "ok")
-    assert run_audit([TLEF, clean_lef], clean_gds, out) == 0
-    assert (out / "summary.json").exists()
-    capsys.readouterr()
-    rc = run_audit(lefs, gds, out)
-    err = capsys.readouterr().err.strip()
-    assert rc == 2
-    assert len(err.splitlines()) == 1, err
-    for w in words:
-        assert w in err, (w, err)
-    assert sorted(p.name for p in out.iterdir()) == []
-
-
-def test_unknown_site_option(tmp_path, capsys):
-    lef, gds = write_library(tmp_path)
-    assert run_audit([TLEF, lef], gds, tmp_path / "out", "--site", "nosuch") == 2
-    assert "nosuch" in capsys.readouterr().err
 
 
 def test_register_adds_audit_subcommand():
@@ -190,26 +171,31 @@ def test_no_progress_bar_off_tty(tmp_path, capsys):
 
 
 def test_hd_cells(tmp_path):
-    """Real kit cells. inv_1 passes abutment, wells, lef_vs_gds and pclk_rails; its li1 pins A
-    (x 0.32..0.65) and Y (x 0.72..1.05) lie between the li1 columns x = 0.23 + 0.46k, so strictly
-    on-grid access finds 0 points (the router reaches them off-grid; see docs/audit.md). The tap
-    cell's VPWR/VGND pins carry the well shapes that its GDS labels VPB/VNB (the kit's convention).
-    probec_p_8's met2/via stack sticking out past its edges is VGND/VPWR (traced through the via to
-    the labelled met1 rail), so a neighbour's rail stack merges with it: no abutment error; its
-    power pins have no met1 rail, which grid reports."""
+    """Real kit cells. inv_1 passes every geometry check; its li1 pins A (x 0.32..0.65) and Y lie
+    between the li1 columns x = 0.23 + 0.46k, and are reached the way OpenROAD reaches them: at
+    the half-way column x = 0.46 and the pin's centre, on the met1 row y = 1.19 (points seen in
+    OpenROAD's pin_access output). The tap cell's VPWR/VGND pins carry the well shapes that its GDS
+    labels VPB/VNB (the kit's convention). probec_p_8's met2/via stack sticking out past its edges
+    is VGND/VPWR (traced through the via to the labelled met1 rail), so a neighbour's rail stack
+    merges with it: no abutment error; its power pins have no met1 rail, which grid reports.
+    macro_sparecell's own texts name only its pins: the labels A/B/HI/Y inside it are its child
+    cells' (the false label.no_pin of issue 19)."""
     out = tmp_path / "hd"
     rc = run_audit([TLEF, HD / "lef/sky130_fd_sc_hd.lef"], HD / "gds/sky130_fd_sc_hd.gds", out,
-                   "--cells", "sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__tapvpwrvgnd_1,sky130_fd_sc_hd__probec_p_8")
+                   "--cells", "sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__tapvpwrvgnd_1,sky130_fd_sc_hd__probec_p_8,"
+                   "sky130_fd_sc_hd__macro_sparecell")
     assert rc == 1
     summary = json.loads((out / "summary.json").read_text())
-    assert summary["site"] == "unithd" and summary["cells"] == 3
-    for check in CHECKS:
+    assert summary["site"] == "unithd" and summary["cells"] == 4
+    for check in summary["checks"]:
         validate(load(out, check))
-    for check in ("abutment", "wells", "lef_vs_gds", "pclk_rails"):
+    for check in GEOMETRY:
         assert errors(out, check, "sky130_fd_sc_hd__inv_1") == [], check
     for check in ("abutment", "wells", "grid", "pin_access", "pclk_rails"):
         assert errors(out, check, "sky130_fd_sc_hd__tapvpwrvgnd_1") == [], check
     assert ("sky130_fd_sc_hd__tapvpwrvgnd_1", "pin.label") in errors(out, "lef_vs_gds")
     assert errors(out, "abutment") == []
     assert ("sky130_fd_sc_hd__probec_p_8", "rails.position") in errors(out, "grid")
-    assert load(out, "pin_access")["cells"]["sky130_fd_sc_hd__inv_1"]["metrics"] == {"A": 0, "Y": 0}
+    assert not [r for c, r in errors(out, "lef_vs_gds", "sky130_fd_sc_hd__macro_sparecell") if r == "label.no_pin"]
+    metrics = load(out, "pin_access")["cells"]["sky130_fd_sc_hd__inv_1"]["metrics"]
+    assert metrics["A"] >= 1 and metrics["Y"] >= 3, metrics

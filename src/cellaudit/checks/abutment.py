@@ -121,7 +121,12 @@ def _item_pair(a, b, layer, s):
         return ("abut.short", f"{layer} short across the edge: {what} touch", touch, blame_a, blame_b)
     if best is not None:
         d = best[0] ** 0.5
-        blame_a, blame_b = 2 * da < s, 2 * db < s
+        if ta is not None and ta == tb and not ta.startswith("pclk:"):
+            # a shared net (rail, well) that should merge across the edge: the side that stops
+            # short of the edge breaks it, not the one that reaches (or overhangs) it
+            blame_a, blame_b = da > 0, db > 0
+        else:
+            blame_a, blame_b = 2 * da < s, 2 * db < s
         if not (blame_a or blame_b):
             blame_a = blame_b = True
         return (LAYER_RULES[layer], f"{layer} spacing {um(d)} um across the edge < {LAYER_RULES[layer]} {um(s)}",

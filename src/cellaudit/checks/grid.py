@@ -1,5 +1,5 @@
 """grid: vertices on the manufacturing grid, width a multiple of the site, height the row height,
-rails and pins on the track plan."""
+rails and pins on the track plan (a pin covers a crossing of tracks or half-tracks)."""
 from __future__ import annotations
 
 import klayout.db as kdb
@@ -58,8 +58,10 @@ def run(ctx: Ctx) -> Report:
                         f"{net} {rail_layer} rail does not cover {um(rail_w)} um centred on y={um(yc)} "
                         f"across the cell", rail_layer, want)
         # pins on the track plan
-        xs = tracks(ctx.nm(tv["offset"]), ctx.nm(tv["pitch"]), 0, c.width)
-        ys = tracks(ctx.nm(th["offset"]), ctx.nm(th["pitch"]), 0, c.height)
+        # the router's grid: tracks and the half-way points between them (OpenROAD's on-grid and
+        # half-grid access; hd draws its li1 pins between the li1 columns, on the half-grid)
+        xs = tracks(ctx.nm(tv["offset"]), ctx.nm(tv["pitch"]) // 2, 0, c.width)
+        ys = tracks(ctx.nm(th["offset"]), ctx.nm(th["pitch"]) // 2, 0, c.height)
         for p in c.pins.values():
             if p.is_power:
                 continue
@@ -74,6 +76,6 @@ def run(ctx: Ctx) -> Report:
                           for lay, b in p.shapes if lay in ("li1", "met1", "met2"))
             if not touched and any(lay in ("li1", "met1", "met2") for lay, _ in p.shapes):
                 rep.add(name, "tracks.pin", "error",
-                        f"pin {p.name}: no shape covers a track crossing (off the track plan)", None,
+                        f"pin {p.name}: no shape covers a track or half-track crossing (off the track plan)", None,
                         p.shapes[0][1])
     return rep

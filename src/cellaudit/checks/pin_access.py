@@ -15,8 +15,9 @@ detailed router (FlexPA) does it for a standard-cell pin, on the cell alone:
   reached in met1 itself by such a stub leaving the pin. li1 is no routing layer of the router
   (met1-met5), so a li1 pin is reached by its via only.
 
-An error when a pin has fewer than pin_access.min_error points, a warning under min_warning
-(tech/sky130/template.yaml). The count of each pin is in `metrics`. `make audit-hd` compares the
+Points are counted as FlexPA counts them for "enough" (two within half the pin layer's width of
+each other count once). An error when a pin has fewer than pin_access.min_error points, a warning
+under min_warning (tech/sky130/template.yaml). The count of each pin is in `metrics`. `make audit-hd` compares the
 points with OpenROAD's own `pin_access` on every pin (pa_openroad.py).
 
 pin_access.under_met2: a li1 pin all of whose access points lie under another net's met2 (a
@@ -270,7 +271,7 @@ def run(ctx: Ctx) -> Report:
                 metrics[p.name] = None  # on met2 or above: not evaluated
                 continue
             points = model.points(c, p)
-            n = len(points)
+            n = sparse_count(points, model.width[layers[0]] // 2)
             metrics[p.name] = n
             if n and "li1" in layers:
                 top = STACK["li1"][2]
@@ -299,6 +300,19 @@ def run(ctx: Ctx) -> Report:
                         f"pin {p.name}: {n} access point(s) (fewer than {min_warn})", layers[0], where)
         rep.cells[name]["metrics"] = metrics
     return rep
+
+
+def sparse_count(points, collide: int) -> int:
+    """Access points counted as FlexPA counts them (EnoughSparsePoints): a point with a later one
+    (in sorted order) within `collide` (half the pin layer's width) in x and y is not counted."""
+    pts = sorted(points)
+    n = len(pts)
+    for i, (x, y) in enumerate(pts):
+        for x2, y2 in pts[i + 1:]:
+            if abs(x2 - x) <= collide and abs(y2 - y) <= collide:
+                n -= 1
+                break
+    return n
 
 
 def all_points(ctx: Ctx) -> dict:
