@@ -6,8 +6,9 @@ For each LEF pin:
 - gds_pins.shape: a pin-purpose shape (tech/sky130/layers.yaml `pin:`) overlapping the pin's LEF
   shapes in the plane, on a layer of the pin or a metal just above or below one (hd marks
   clkinv_16's met1 pin A on the li1 beneath it);
-- gds_pins.label: a text with the pin's name, on the label or pin purpose of the same layer, on
-  such a pin-purpose shape.
+- gds_pins.label: a text with the pin's name, on the label or pin purpose of that layer, on
+  such a pin-purpose shape or on the pin's LEF shapes (hdll puts its texts beside the pin boxes,
+  on the pin's metal).
 A pin needs both once (the kits mark a pin on one layer)."""
 from __future__ import annotations
 
@@ -56,9 +57,11 @@ def run(ctx: Ctx) -> Report:
                     continue
                 shaped.append(lay)
                 pts = texts.get((lay, p.name), [])
-                if pts and not on_pin.interacting(kdb.Region([kdb.Box(q, q).enlarged(1, 1) for q in pts])).is_empty():
-                    labelled = True
-                    break
+                if pts:
+                    dots = kdb.Region([kdb.Box(q, q).enlarged(1, 1) for q in pts])
+                    if not (on_pin + footprint).interacting(dots).is_empty():
+                        labelled = True
+                        break
             where = footprint.bbox()
             if not shaped:
                 rep.add(name, "gds_pins.shape", "error",
@@ -66,6 +69,6 @@ def run(ctx: Ctx) -> Report:
                         f"({'/'.join(sorted({lay for lay, _ in p.shapes}))})", None, where)
             elif not labelled:
                 rep.add(name, "gds_pins.label", "error",
-                        f"pin {p.name}: its GDS pin shape(s) on {'/'.join(shaped)} carry no label '{p.name}'",
+                        f"pin {p.name}: no label '{p.name}' on its GDS pin shape(s) on {'/'.join(shaped)} or its LEF shapes",
                         shaped[0], where)
     return rep

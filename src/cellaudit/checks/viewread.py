@@ -4,7 +4,7 @@ Liberty in about 0.35 s): statements are cut at `{`, `}` and `;`, and table valu
 a check asks for them. Bad input raises CellAuditError naming the file and line."""
 from __future__ import annotations
 
-import math
+import gzip
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -70,6 +70,11 @@ def _read_text(path: str, what: str) -> str:
             data = fh.read()
     except OSError as exc:
         raise CellAuditError(f"{path}: {what} cannot be read ({exc.strerror})") from None
+    if data[:2] == b"\x1f\x8b":          # gzip (hdll ships its Liberty as .lib.gz)
+        try:
+            data = gzip.decompress(data)
+        except (OSError, EOFError) as exc:
+            raise CellAuditError(f"{path}: {what}: gzip data damaged ({exc})") from None
     if b"\0" in data[:4096]:
         raise CellAuditError(f"{path}: not a {what} text file (binary data)")
     return data.decode("latin-1")

@@ -1,5 +1,6 @@
 """wells: n-well continuous across the cell in the n-well band (from the profile's n-well edge up to
-the row top, plus the overhang past both edges), and every diffusion within tap reach (LU.2 for n+
+the top of the n-well, at the row top or above it; from the cell's left to its right edge: the
+overhang into the neighbours is abutment's to judge), and every diffusion within tap reach (LU.2 for n+
 diff to a p-tap, LU.3 for p+ diff to an n-tap) of its own tap, or of the library's tap cells placed
 at the declared maximum tap spacing."""
 from __future__ import annotations
@@ -71,7 +72,9 @@ def run(ctx: Ctx) -> Report:
         # the band runs over the whole n-well: up to the row top, or further where the well goes
         # on past it (hd/hdll draw it to 0.19 above the row; a strip there joins the neighbours too)
         top = max(c.height, nw.bbox().top) if not nw.is_empty() else c.height
-        band = kdb.Region(kdb.Box(-ovh, edge, c.width + ovh, top))
+        # across the cell itself: whether the well goes on past the edges into the neighbour's is
+        # abutment's business (abut.nwell, nwell.2a), which sees both cells
+        band = kdb.Region(kdb.Box(0, edge, c.width, top))
         gap = band - nw
         if not gap.is_empty():
             # rows join their n-wells through a full-width strip: it must be at least nwell.1 tall
@@ -83,7 +86,7 @@ def run(ctx: Ctx) -> Report:
             best = max(best, top - y)
             if best < nw1:
                 rep.add(name, "nwell.continuity", "error",
-                        f"n-well does not span the cell (x {um(-ovh)}..{um(c.width + ovh)}) in any strip of "
+                        f"n-well does not span the cell (x 0..{um(c.width)}) in any strip of "
                         f"nwell.1 {um(nw1)} um between y {um(edge)} and {um(top)}: "
                         f"{gap.area() / 1e6:.3f} um2 missing", "nwell", gap.bbox())
             else:

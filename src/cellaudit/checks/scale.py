@@ -1,0 +1,127 @@
+"""`make audit-scale`: how the audit's time and memory grow with the library. Writes a copy of
+sky130_fd_sc_hd ten times over (every view: LEF, GDS, the three Liberty corners, Verilog, CDL; the
+copies' cells renamed <cell>_x0 .. <cell>_x9), audits hd and the tenfold copy with every check, and
+writes reports/audit_scale.md with the wall time, CPU time and largest resident set of each run.
+Goals (issue 19): hd <= 4 s and the tenfold library <= 25 s on two cores."""
+from __future__ import annotations
+
+import argparse
+import gzip
+import os
+import re
+import resource
+import shlex
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .kit_report import audit_argv, kits
+
+COPIES = 10
+
+
+def _renamer(prefix: str, k: int):
+    """Rename every cell name (prefix__name) and its upper-case include guard to copy k."""
+    low = re.compile(rf"\b({re.escape(prefix)}__\w+)")
+    up = re.compile(rf"\b({re.escape(prefix.upper())}__\w+?)(_V\b|\b)")
+
+    def f(text: str) -> str:
+        return up.sub(lambda m: f"{m.group(1)}_X{k}{m.group(2)}", low.sub(lambda m: f"{m.group(1)}_x{k}", text))
+    return f
+
+
+def _read(p: Path) -> str:
+    data = p.read_bytes()
+    return (gzip.decompress(data) if data[:2] == b"\x1f\x8b" else data).decode("latin-1")
+
+
+def copy_text(src: Path, dst: Path, prefix: str, start: str, end: str):
+    """Head + COPIES renamed copies of the part from the first `start` to the last `end` + tail."""
+    text = _read(src)
+    i, j = text.index(start), text.rindex(end)
+    body = text[i:j]
+    parts = [text[:i]] + [_renamer(prefix, k)(body) for k in range(COPIES)] + [text[j:]]
+    dst.write_text("".join(parts))
+
+
+def copy_gds(src: Path, dst: Path):
+    ly = kdb.Layout()
+    ly.read(str(src))
+    out = kdb.Layout()
+    out.dbu = ly.dbu
+    tops = [ly.cell(i) for i in ly.each_top_cell()]
+    for k in range(COPIES):
+        for c in tops:
+            new = out.create_cell(f"{c.name}_x{k}")
+            new.copy_tree(c)
+    # child cells keep their names with a $n suffix from copy_tree: rename them per copy too
+    out.write(str(dst))
+
+
+def build(pdk_root: str, work: Path) -> dict:
+    kit = kits(pdk_root)["hd"]
+    work.mkdir(parents=True, exist_ok=True)
+    prefix = kit["library"]
+    out = {"lef": [kit["lef"][0], work / "x10.lef"], "gds": work / "x10.gds",
+           "lib": [work / f"x10_{Path(p).stem}.lib" for p in kit["lib"]],
+           "verilog": [work / "x10.v"], "cdl": [work / "x10.cdl"], "library": prefix + "_x10"}
+    copy_text(kit["lef"][1], out["lef"][1], prefix, "\nMACRO ", "\nEND LIBRARY")
+    copy_gds(kit["gds"], out["gds"])
+    for src, dst in zip(kit["lib"], out["lib"]):
+        copy_text(src, dst, prefix, "\n    cell (", "\n}")
+    copy_text(kit["verilog"][0], out["verilog"][0], prefix, "`ifndef", "\n")
+    copy_text(kit["cdl"][0], out["cdl"][0], prefix, ".SUBCKT", "\n")
+    return out
+
+
+def timed(argv: list, taskset: str) -> dict:
+    cmd = shlex.split(taskset) + [sys.executable, "-m", "cellaudit.checks.cli_audit", *argv]
+    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    load = os.getloadavg()[0]
+    t0 = time.perf_counter()
+    proc = subprocess.run(cmd, capture_output=True, text=True)
+    wall = time.perf_counter() - t0
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if proc.returncode not in (0, 1):
+        raise SystemExit(f"audit-scale: audit failed ({proc.returncode}): {proc.stderr.strip()}")
+    return {"wall": wall, "cpu": (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime),
+            "rss_mb": r1.ru_maxrss / 1024, "load": load, "line": proc.stdout.strip().splitlines()[-1]}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--pdk-root", required=True, help="directory holding sky130A")
+    ap.add_argument("--work", required=True, help="build directory for the tenfold copy and the reports")
+    ap.add_argument("--report", required=True, help="markdown report to write")
+    ap.add_argument("--taskset", default="", help="prefix pinning the runs, e.g. 'taskset -c 0,1' (default: none)")
+    args = ap.parse_args(argv)
+    work = Path(args.work)
+    t0 = time.perf_counter()
+    x10 = build(args.pdk_root, work)
+    t_build = time.perf_counter() - t0
+    hd = timed(audit_argv(kits(args.pdk_root)["hd"], str(work / "out_hd")), args.taskset)
+    big = timed(audit_argv(x10, str(work / "out_x10")), args.taskset)
+    pin = f"pinned with `{args.taskset}`" if args.taskset else "not pinned"
+    lines = ["# Audit run time and memory", "",
+             "Written by `make audit-scale` (src/cellaudit/checks/scale.py): sky130_fd_sc_hd with every check "
+             "(LEF, GDS, Liberty ss_100C_1v60/tt_025C_1v80/ff_n40C_1v95, Verilog, CDL), and the same library "
+             f"copied {COPIES} times over in every view (cells renamed <cell>_x0 .. _x9; copies written in "
+             f"{t_build:.0f} s, not timed). Runs {pin}; the CPU time is that of all the audit's processes "
+             "(the views worker, two geometry workers, odb).", "",
+             "| library | cells | wall s | CPU s | largest process MB | load avg at start | goal |",
+             "|---|---:|---:|---:|---:|---:|---|"]
+    for name, r, goal in (("sky130_fd_sc_hd", hd, "<= 4 s"), (f"hd x {COPIES}", big, "<= 25 s")):
+        cells = r["line"].split(" cells")[0].split()[-1]
+        lines.append(f"| {name} | {cells} | {r['wall']:.2f} | {r['cpu']:.2f} | {r['rss_mb']:.0f} | {r['load']:.1f} | {goal} |")
+    lines += ["", "The wall time on a shared machine is stretched by other jobs on the same cores (the load "
+              "average); the CPU time is not.", ""]
+    Path(args.report).write_text("\n".join(lines))
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
