@@ -57,7 +57,8 @@ def _profiles(ctx, c, layer, dist, ovh_max):
                 tag = _tag(c, layer, orig)
                 clipped = kdb.Region(poly) & kdb.Region(win)
                 for cp in clipped.each():
-                    items.append((tag, cp, _boxes(cp)))
+                    bx = _boxes(cp)
+                    items.append((tag, cp, bx, _edge_distance(bx)))
         items.sort(key=lambda it: (str(it[0]), str(it[1])))
         out.append(tuple(items))
     return out
@@ -107,7 +108,7 @@ def _item_pair(a, b, layer, s):
                 best = (d2, kdb.Box(min(ax1, bx1), min(ay1, by1), max(ax0, bx0), max(ay0, by0)))
         if touch is not None:
             break
-    da, db = _edge_distance(boxes_a), _edge_distance(b[2])
+    da, db = a[3], b[3]
     if touch is not None:
         if ta is not None and ta == tb and not ta.startswith("pclk:"):
             return None           # the same shared net (rail, well) merging

@@ -305,14 +305,12 @@ def run(ctx: Ctx) -> Report:
 def sparse_count(points, collide: int) -> int:
     """Access points counted as FlexPA counts them (EnoughSparsePoints): a point with a later one
     (in sorted order) within `collide` (half the pin layer's width) in x and y is not counted."""
-    pts = sorted(points)
-    n = len(pts)
-    for i, (x, y) in enumerate(pts):
-        for x2, y2 in pts[i + 1:]:
-            if abs(x2 - x) <= collide and abs(y2 - y) <= collide:
-                n -= 1
-                break
-    return n
+    if len(points) < 2:
+        return len(points)
+    p = np.array(sorted(points), dtype=np.int64)
+    near = ((np.abs(p[:, None, 0] - p[None, :, 0]) <= collide) & (np.abs(p[:, None, 1] - p[None, :, 1]) <= collide))
+    later = np.triu(np.ones((len(p), len(p)), dtype=bool), 1)
+    return int(len(p) - (near & later).any(axis=1).sum())
 
 
 def all_points(ctx: Ctx) -> dict:

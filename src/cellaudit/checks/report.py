@@ -48,7 +48,8 @@ class Report:
                 "summary": {"cells": c["cells"], "failed": c["failed"]}}
 
     def write_json(self, path: Path):
-        write_atomic_json(Path(path), self.to_dict())
+        # compact: json's C encoder (an indent makes it fall back to the pure-Python one, 10x slower)
+        write_atomic_json(Path(path), self.to_dict(), compact=True)
 
     def write_lyrdb(self, path: Path, tops: dict | None = None, gds: str | None = None):
         """One category per rule, one RDB cell per layout cell, a box marker per finding.
@@ -105,13 +106,13 @@ def validate(doc: dict) -> None:
     jsonschema.validate(doc, schema)
 
 
-def write_atomic_json(path: Path, doc: dict):
+def write_atomic_json(path: Path, doc: dict, compact: bool = False):
     """Write to a temporary file beside `path`, then rename: a reader never sees half a file."""
     path = Path(path)
     tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
     try:
         with open(tmp, "w") as fh:
-            json.dump(doc, fh, indent=1)
+            fh.write(json.dumps(doc, separators=(",", ":")) if compact else json.dumps(doc, indent=1))
             fh.write("\n")
         os.replace(tmp, path)
     finally:

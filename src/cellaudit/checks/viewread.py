@@ -233,9 +233,15 @@ def read_liberty(path: str) -> Liberty:
     for kind in ("lu_table_template", "power_lut_template"):
         for t in lib.sub(kind):
             templates[t.arg] = (t.get("variable_1", ""), t.get("variable_2", ""))
+    buses = {}
+    for t in lib.sub("type"):
+        try:
+            buses[t.arg] = (int(t.get("bit_from", "0")), int(t.get("bit_to", "0")))
+        except ValueError:
+            raise CellAuditError(f"{path}: Liberty type {t.arg}: bit_from/bit_to not integers") from None
     cells = {}
     for c in lib.sub("cell"):
-        cells[c.arg] = _cell(c, path, templates, text)
+        cells[c.arg] = _cell(c, path, templates, text, buses)
     return Liberty(path=path, name=lib.arg, corner=corner_of(lib.arg) or corner_of(Path(path).stem),
                    time_unit_ns=_TIME_UNITS[unit], cells=cells)
 
@@ -250,11 +256,28 @@ def _float(g: Group, name: str, path: str):
         raise CellAuditError(f"{path}: Liberty: {g.kind} {g.arg}: {name} '{v[:20]}' is not a number") from None
 
 
-def _cell(c: Group, path: str, templates: dict, text: str) -> LibCell:
+def _bus_pins(c: Group, path: str, buses: dict):
+    """The bits of each bus group as pins (D[15] .. D[0]), with the bus's attributes, plus the
+    pin groups inside it (which carry the timing)."""
+    for b in c.sub("bus"):
+        btype = b.get("bus_type", "")
+        if btype not in buses:
+            raise CellAuditError(f"{path}: Liberty cell {c.arg} bus {b.arg}: unknown bus_type '{btype}'")
+        lo, hi = sorted(buses[btype])
+        inner = {p.arg: p for p in b.sub("pin")}
+        for i in range(lo, hi + 1):
+            name = f"{b.arg}[{i}]"
+            g = inner.get(name) or Group("pin", name, dict(b.attrs), [])
+            if name in inner:
+                g.attrs = {**b.attrs, **g.attrs}
+            yield g
+
+
+def _cell(c: Group, path: str, templates: dict, text: str, buses: dict | None = None) -> LibCell:
     pins, pg, arcs = {}, {}, []
     for p in c.sub("pg_pin"):
         pg[p.arg] = {"pg_type": p.get("pg_type", ""), "related_bias_pin": p.get("related_bias_pin")}
-    for p in c.sub("pin"):
+    for p in [*c.sub("pin"), *_bus_pins(c, path, buses or {})]:
         pins[p.arg] = {"direction": p.get("direction", "").lower(), "clock": p.get("clock", "false").lower() == "true",
                        "related_power_pin": p.get("related_power_pin"),
                        "related_ground_pin": p.get("related_ground_pin"),
@@ -294,52 +317,66 @@ _MODULE = re.compile(r"\bmodule\s+([A-Za-z_$][\w$]*)\s*(?:#\s*\(.*?\)\s*)?\((.*?
 _VCOMMENT = re.compile(r"//[^\n]*|/\*.*?\*/", re.S)
 
 
+_DIRECTIVE = re.compile(r"^[ \t]*`(ifdef|ifndef|elsif|else|endif|define)\b[ \t]*(\S*)[^\n]*", re.M)
+
+
 def _preprocess(text: str, path: str, defines: set) -> str:
-    """Keep the lines of active `ifdef branches (defines: a set, grown by `define)."""
-    out, stack = [], []          # stack of (this branch active, any branch taken, parent active)
-    active = True
-    for n, line in enumerate(text.split("\n"), 1):
-        s = line.lstrip()
-        if s.startswith("`"):
-            w = s[1:].split()
-            d = w[0] if w else ""
-            if d in ("ifdef", "ifndef"):
-                if len(w) < 2:
-                    raise CellAuditError(f"{path}: Verilog line {n}: `{d} without a name")
-                cond = (w[1] in defines) == (d == "ifdef")
-                stack.append((active, cond))
-                active = active and cond
-                out.append("")
-                continue
-            if d == "elsif":
-                if not stack:
-                    raise CellAuditError(f"{path}: Verilog line {n}: `elsif without `ifdef")
-                parent, taken = stack[-1]
-                cond = not taken and len(w) > 1 and w[1] in defines
-                stack[-1] = (parent, taken or cond)
-                active = parent and cond
-                out.append("")
-                continue
-            if d == "else":
-                if not stack:
-                    raise CellAuditError(f"{path}: Verilog line {n}: `else without `ifdef")
-                parent, taken = stack[-1]
-                stack[-1] = (parent, True)
-                active = parent and not taken
-                out.append("")
-                continue
-            if d == "endif":
-                if not stack:
-                    raise CellAuditError(f"{path}: Verilog line {n}: `endif without `ifdef")
-                active = stack.pop()[0]
-                out.append("")
-                continue
-            if d == "define" and active and len(w) > 1:
-                defines.add(w[1])
-        out.append(line if active else "")
+    """Keep the text of active `ifdef branches (defines: a set, grown by `define); inactive text is
+    blanked to its newlines so line numbers hold. Only the directive lines are visited."""
+    out, stack = [], []          # stack of (parent active, a branch taken)
+    active, last = True, 0
+
+    def line(pos):
+        return text.count("\n", 0, pos) + 1
+
+    for m in _DIRECTIVE.finditer(text):
+        d, name = m.group(1), m.group(2)
+        seg = text[last:m.start()]
+        out.append(seg if active else "\n" * seg.count("\n"))
+        last = m.end()
+        if d in ("ifdef", "ifndef"):
+            if not name:
+                raise CellAuditError(f"{path}: Verilog line {line(m.start())}: `{d} without a name")
+            cond = (name in defines) == (d == "ifdef")
+            stack.append((active, cond))
+            active = active and cond
+        elif d in ("elsif", "else"):
+            if not stack:
+                raise CellAuditError(f"{path}: Verilog line {line(m.start())}: `{d} without `ifdef")
+            parent, taken = stack[-1]
+            cond = (not taken) and (d == "else" or name in defines)
+            stack[-1] = (parent, taken or cond)
+            active = parent and cond
+        elif d == "endif":
+            if not stack:
+                raise CellAuditError(f"{path}: Verilog line {line(m.start())}: `endif without `ifdef")
+            active = stack.pop()[0]
+        elif d == "define" and active and name:
+            defines.add(name)
+    seg = text[last:]
+    out.append(seg if active else "\n" * seg.count("\n"))
     if stack:
         raise CellAuditError(f"{path}: Verilog: {len(stack)} `ifdef not closed by `endif (file truncated?)")
-    return "\n".join(out)
+    return "".join(out)
+
+
+_RANGE = re.compile(r"\[\s*(\d+)\s*:\s*(\d+)\s*\]")
+
+
+def _bits(ports: dict, ranges: dict, path: str, module: str) -> dict:
+    out = {}
+    for p, d in ports.items():
+        r = ranges.get(p)
+        if r is None:
+            out[p] = d
+            continue
+        m = _RANGE.fullmatch(r.strip())
+        if not m:
+            raise CellAuditError(f"{path}: Verilog module {module}: port {p} range {r} not understood")
+        a, b = int(m.group(1)), int(m.group(2))
+        for i in range(min(a, b), max(a, b) + 1):
+            out[f"{p}[{i}]"] = d
+    return out
 
 
 def read_verilog(path: str) -> dict:
@@ -355,17 +392,18 @@ def read_verilog(path: str) -> dict:
             line = text.count("\n", 0, m.start()) + 1
             raise CellAuditError(f"{path}: Verilog line {line}: module {name} has no endmodule (file truncated?)")
         ports = {}
-        # ANSI ports in the header, else the body's declarations
+        ranges = {}
+        # ANSI ports in the header, else the body's declarations; a vector port is its bits
         for part in header.split(","):
             dm = _VDIR.match(part)
             if dm:
-                cur_dir = dm.group(1)
                 names = dm.group(3).split()
                 if names:
-                    ports[names[-1]] = cur_dir
+                    ports[names[-1]] = dm.group(1)
+                    if dm.group(2):
+                        ranges[names[-1]] = dm.group(2)
             elif part.strip():
-                nm = part.split()[-1]
-                ports.setdefault(nm, "")
+                ports.setdefault(part.split()[-1], "")
         body = text[m.end():end]
         for stmt in body.split(";"):
             dm = _VDIR.match(stmt.replace("\n", " "))
@@ -374,7 +412,9 @@ def read_verilog(path: str) -> dict:
                     nm = nm.strip().split("=")[0].strip()
                     if nm in ports:
                         ports[nm] = dm.group(1)
-        mods[name] = ports
+                        if dm.group(2):
+                            ranges[nm] = dm.group(2)
+        mods[name] = _bits(ports, ranges, path, name)
     if not mods and text.strip():
         raise CellAuditError(f"{path}: Verilog: no module found")
     return mods

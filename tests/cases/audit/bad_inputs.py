@@ -185,11 +185,11 @@ def _write_fails(d):
     real = report.write_atomic_json
     calls = {"n": 0}
 
-    def failing(path, doc):
+    def failing(path, doc, **kw):
         calls["n"] += 1
         if calls["n"] == 3:
             raise OSError(28, "No space left on device")
-        return real(path, doc)
+        return real(path, doc, **kw)
 
     @contextlib.contextmanager
     def patch():
