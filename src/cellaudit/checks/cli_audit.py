@@ -8,6 +8,7 @@ from __future__ import annotations
 import argparse
 import sys
 import traceback
+import types
 
 from ..errors import CellAuditError
 
@@ -40,6 +41,7 @@ def register(subparsers) -> argparse.ArgumentParser:
                    help="report directory, checked (not a file, writable) before any work; created if missing")
     p.add_argument("--debug", action="store_true", help="print the traceback of an internal error (default: off)")
     p.set_defaults(func=main)
+    p.error = types.MethodType(_Parser.error, p)     # usage errors as one line under any parent parser
     return p
 
 

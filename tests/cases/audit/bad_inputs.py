@@ -179,6 +179,17 @@ def _views_argv(d, v):
     return argv + ["--verilog", str(v["verilog"]), "--cdl", str(v["cdl"])]
 
 
+@contextlib.contextmanager
+def _swapped(module, name, replacement):
+    """module.name replaced for the duration (forked workers inherit it)."""
+    real = getattr(module, name)
+    setattr(module, name, replacement)
+    try:
+        yield
+    finally:
+        setattr(module, name, real)
+
+
 def _write_fails(d):
     """The disk fills while the reports are written (the third report's write raises ENOSPC)."""
     from cellaudit.checks import report
@@ -191,32 +202,17 @@ def _write_fails(d):
             raise OSError(28, "No space left on device")
         return real(path, doc, **kw)
 
-    @contextlib.contextmanager
-    def patch():
-        report.write_atomic_json = failing
-        try:
-            yield
-        finally:
-            report.write_atomic_json = real
-    return _base(d), patch()
+    return _base(d), _swapped(report, "write_atomic_json", failing)
 
 
 def _check_crashes(d):
     """A bug in a check (it raises): exit 3, one line, no traceback without --debug."""
     from cellaudit.checks import grid
-    real = grid.run
 
     def broken(ctx):
         raise ZeroDivisionError("division by zero")
 
-    @contextlib.contextmanager
-    def patch():
-        grid.run = broken
-        try:
-            yield
-        finally:
-            grid.run = real
-    return _base(d), patch()
+    return _base(d), _swapped(grid, "run", broken)
 
 
 CASES = [
