@@ -111,6 +111,8 @@ def _check_files(lefs, gds, libs, verilogs, cdls):
 def select_checks(checks=None, skip=None, have_lib=False) -> tuple[list, dict]:
     """Names of the checks to run (in report order) and {check: why not run}."""
     def split(s):
+        if isinstance(s, (list, tuple)):
+            return list(s)
         return [w for w in re.split(r"[,\s]+", s or "") if w]
     want = split(checks) or list(CHECKS)
     drop = split(skip)
