@@ -42,27 +42,26 @@ def run(ctx: Ctx) -> Report:
         texts = {}
         for lay, text, x, y, purpose in c.labels:
             if purpose in ("label", "pin"):
-                texts.setdefault((lay, text), []).append(kdb.Point(x, y))
+                texts.setdefault((lay, text), []).append((x, y))
+        # pin boxes as plain boxes (the kits draw them as rectangles; a polygon by its bounding box)
+        marks = {lay: [q.bbox() for q in reg.each()] for lay, reg in c.gds_pins.items()}
         for p in c.pins.values():
             if not p.shapes:
                 rep.add(name, "gds_pins.shape", "error", f"pin {p.name}: no LEF shapes", None, None)
                 continue
-            footprint = kdb.Region()
-            for _, b in p.shapes:
-                footprint.insert(b)
+            boxes = [b for _, b in p.shapes]
             shaped, labelled = [], False
-            for lay in sorted(set(c.gds_pins) & _layers_of(p)):
-                on_pin = c.gds_pins[lay].interacting(footprint)
-                if on_pin.is_empty():
+            for lay in sorted(set(marks) & _layers_of(p)):
+                on_pin = [m for m in marks[lay] if any(_touch(m, b) for b in boxes)]
+                if not on_pin:
                     continue
                 shaped.append(lay)
-                pts = texts.get((lay, p.name), [])
-                if pts:
-                    dots = kdb.Region([kdb.Box(q, q).enlarged(1, 1) for q in pts])
-                    if not (on_pin + footprint).interacting(dots).is_empty():
-                        labelled = True
-                        break
-            where = footprint.bbox()
+                if any(_inside(x, y, b) for x, y in texts.get((lay, p.name), []) for b in on_pin + boxes):
+                    labelled = True
+                    break
+            where = kdb.Box()
+            for b in boxes:
+                where += b
             if not shaped:
                 rep.add(name, "gds_pins.shape", "error",
                         f"pin {p.name}: no GDS pin-purpose shape over its LEF shapes "
@@ -72,3 +71,12 @@ def run(ctx: Ctx) -> Report:
                         f"pin {p.name}: no label '{p.name}' on its GDS pin shape(s) on {'/'.join(shaped)} or its LEF shapes",
                         shaped[0], where)
     return rep
+
+
+def _touch(a: kdb.Box, b: kdb.Box) -> bool:
+    """Overlap with positive area (a pin box merely touching another net's shape does not count)."""
+    return a.left < b.right and b.left < a.right and a.bottom < b.top and b.bottom < a.top
+
+
+def _inside(x: int, y: int, b: kdb.Box) -> bool:
+    return b.left <= x <= b.right and b.bottom <= y <= b.top
