@@ -44,7 +44,7 @@ def test_committed_report_is_a_fresh_runs(kit_run):
 
 def test_every_finding_class_is_spot_checked(kit_run):
     name, kit, out = kit_run
-    assert "not yet spot-checked" not in "\n".join(body(kit, out, PDK, VERDICTS[name]))
+    assert "**unchecked**" not in "\n".join(body(kit, out, PDK, VERDICTS[name]))
 
 
 def test_pin_access_agrees_with_openroad(tmp_path):

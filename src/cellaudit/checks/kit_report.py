@@ -82,7 +82,8 @@ def body(kit: dict, out: Path, pdk_root: str, verdicts: dict) -> list:
     lines += ["", "## Findings, spot-checked", "",
               "Each class of finding (check, rule, severity) with its count, its cells, one example and the "
               "verdict of a look at that example's geometry or text: **real** (a defect of the kit's views), "
-              "**convention** (the kit's way, harmless where it is used), or **not yet spot-checked**.", ""]
+              "**convention** (the kit's way, harmless where it is used). A class nobody has looked at yet would "
+              "be marked unchecked.", ""]
     for check in s["checks"]:
         doc = json.loads((out / f"{check}.json").read_text())
         by = defaultdict(list)
@@ -97,7 +98,7 @@ def body(kit: dict, out: Path, pdk_root: str, verdicts: dict) -> list:
             cells = sorted({short(c) for c, _ in items})
             ex_cell, ex = items[0]
             v = verdicts.get((check, rule, sev)) or verdicts.get((check, rule))
-            verdict = f"**{v[0]}**: {v[1]}" if v else "**not yet spot-checked**"
+            verdict = f"**{v[0]}**: {v[1]}" if v else "**unchecked**"
             lines.append(f"- `{rule}` ({sev}) x{len(items)} in {len(cells)} cells "
                          f"({', '.join(cells[:8])}{', ...' if len(cells) > 8 else ''}). "
                          f"Example {short(ex_cell)}: {ex['message']}. {verdict}")
@@ -185,7 +186,7 @@ def main(argv=None) -> int:
               f"({'pinned with `' + args.taskset + '`' if args.taskset else 'not pinned'}), CPU time of all its "
               f"processes {cpu:.2f} s, largest resident set of one process {r1.ru_maxrss / 1024:.0f} MB; "
               f"machine load average {load_before:.1f} at the start (other jobs on the same cores stretch the wall "
-              f"time). Goal for hd: 4 s on two cores.",
+              f"time). Goal (issue 19): hd with every check in 4 s on two cores.",
               f"- Inside the tool {s['seconds']['total']:.2f} s; reading LEF (odb) + GDS {s['seconds']['load']:.2f} s, "
               f"Liberty + Verilog + CDL {s['seconds']['views_read']:.2f} s (in a worker beside them); seconds per "
               "check: " + ", ".join(f"{k} {v['seconds']:.2f}" for k, v in s["checks"].items()) + ".",

@@ -1,7 +1,7 @@
 """Verdicts of the spot-checks of each class of finding on the kit libraries (kit_report.py):
 (check, rule[, severity]) -> (real | convention, what a look at the example's geometry or text
 showed). Each was checked on the example cell the report names, in the kit's GDS (KLayout) or in
-the text of the LEF/Liberty/Verilog. A class without an entry is reported "not yet spot-checked"."""
+the text of the LEF/Liberty/Verilog. A class without an entry is reported **unchecked**."""
 
 _COMMON = {
     ("pin_access", "pin_access.min", "warning"): (
