@@ -23,7 +23,7 @@ Inputs: `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom
 
 ## Findings, spot-checked
 
-Each class of finding (check, rule, severity) with its count, its cells, one example and the verdict of a look at that example's geometry or text: **real** (a defect of the kit's views), **convention** (the kit's way, harmless where it is used), or **not yet spot-checked**.
+Each class of finding (check, rule, severity) with its count, its cells, one example and the verdict of a look at that example's geometry or text: **real** (a defect of the kit's views), **convention** (the kit's way, harmless where it is used). A class nobody has looked at yet would be marked unchecked.
 
 **abutment**: no findings.
 
@@ -69,12 +69,12 @@ Access points per signal pin (counted as OpenROAD counts them, points closer tha
 
 ## Pin access against OpenROAD
 
-OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/checks/pa_openroad.py, 2 threads, 499.3 s). A pin agrees when both find it reachable (or both not) and every point OpenROAD found is one of the audit's.
+OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/checks/pa_openroad.py, 2 threads, 499.3 s, result from the cache of an identical earlier run). A pin agrees when both find it reachable (or both not) and every point OpenROAD found is one of the audit's.
 
 - Pins compared: **1755**; agree: **1755 (100.0 %)**; reachability agrees on 1755; OpenROAD's points found by the audit: 10293 of 10293.
 
 ## Run
 
-- Whole library, every check: **8.44 s** wall (not pinned), CPU time of all its processes 10.96 s, largest resident set of one process 151 MB; machine load average 11.4 at the start (other jobs on the same cores stretch the wall time). Goal for hd: 4 s on two cores.
-- Inside the tool 7.82 s; reading LEF (odb) + GDS 2.38 s, Liberty + Verilog + CDL 3.60 s (in a worker beside them); seconds per check: abutment 3.06, pin_access 3.84, grid 0.38, wells 0.10, lef_vs_gds 0.99, pclk_rails 0.00, gds_pins 1.05, views 0.07, liberty 0.82.
+- Whole library, every check: **13.84 s** wall (not pinned), CPU time of all its processes 11.98 s, largest resident set of one process 149 MB; machine load average 17.1 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores.
+- Inside the tool 12.85 s; reading LEF (odb) + GDS 3.51 s, Liberty + Verilog + CDL 5.37 s (in a worker beside them); seconds per check: abutment 6.49, pin_access 7.17, grid 0.54, wells 0.12, lef_vs_gds 1.27, pclk_rails 0.00, gds_pins 0.85, views 0.13, liberty 2.27.
 - Markers: `build/audit_hd/<check>.lyrdb` (open in KLayout over the GDS).
