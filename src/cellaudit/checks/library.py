@@ -14,6 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
+import numpy as np
 
 from ..errors import CellAuditError
 from ..tech import Tech
@@ -88,7 +89,16 @@ class Cell:
     def net_of(self, layer: str, poly: kdb.Polygon, _depth: int = 0, _dir: str = "up") -> str | None:
         """Net name of a merged GDS polygon: a label inside it on the same layer, else the net of
         what it connects to through a cut: first upwards (li1 strap -> mcon -> met1 rail), then
-        downwards (met2 strap -> via -> met1 rail)."""
+        downwards (met2 strap -> via -> met1 rail). Memoised per polygon (every strap of a cell
+        reaches the same rail)."""
+        memo = self._merged.setdefault(("net", layer, _dir), {})
+        if poly in memo:
+            return memo[poly]
+        net = self._net_of(layer, poly, _depth, _dir)
+        memo[poly] = net
+        return net
+
+    def _net_of(self, layer, poly, _depth, _dir):
         for lay, text, x, y, _ in self.labels:
             if lay == layer and poly.inside(kdb.Point(x, y)):
                 return text
@@ -101,25 +111,42 @@ class Cell:
             if step is None:
                 continue
             cut, other = step
-            for cpt in self._centres(cut):
-                if bb.contains(cpt) and poly.inside(cpt):
-                    for opoly in self._polys(other):
-                        if opoly.bbox().contains(cpt) and opoly.inside(cpt):
-                            net = self.net_of(other, opoly, _depth + 1, direction)
-                            if net:
-                                return net
+            pts, xy = self._centres(cut)
+            if not pts:
+                continue
+            near = np.flatnonzero((xy[:, 0] >= bb.left) & (xy[:, 0] <= bb.right)
+                                  & (xy[:, 1] >= bb.bottom) & (xy[:, 1] <= bb.top))
+            for k in near:
+                cpt = pts[k]
+                if not poly.inside(cpt):
+                    continue
+                polys, boxes = self._polys(other)
+                hit = np.flatnonzero((boxes[:, 0] <= cpt.x) & (boxes[:, 2] >= cpt.x)
+                                     & (boxes[:, 1] <= cpt.y) & (boxes[:, 3] >= cpt.y)) if polys else []
+                for j in hit:
+                    opoly = polys[j]
+                    if opoly.inside(cpt):
+                        net = self.net_of(other, opoly, _depth + 1, direction)
+                        if net:
+                            return net
         return None
 
-    def _polys(self, layer: str) -> list:
+    def _polys(self, layer: str):
+        """Merged polygons of a layer and their bounding boxes as an array [N, 4]."""
         key = ("polys", layer)
         if key not in self._merged:
-            self._merged[key] = list(self.layer(layer).each())
+            polys = list(self.layer(layer).each())
+            boxes = np.array([(b.left, b.bottom, b.right, b.top) for b in (p.bbox() for p in polys)],
+                             dtype=np.int64).reshape(-1, 4)
+            self._merged[key] = (polys, boxes)
         return self._merged[key]
 
-    def _centres(self, layer: str) -> list:
+    def _centres(self, layer: str):
+        """Centres of a cut layer's shapes as Points and as an array [N, 2]."""
         key = ("centres", layer)
         if key not in self._merged:
-            self._merged[key] = [p.bbox().center() for p in self.layer(layer).each()]
+            pts = [p.bbox().center() for p in self.layer(layer).each()]
+            self._merged[key] = (pts, np.array([(q.x, q.y) for q in pts], dtype=np.int64).reshape(-1, 2))
         return self._merged[key]
 
 

@@ -48,16 +48,17 @@ def copy_text(src: Path, dst: Path, prefix: str, start: str, end: str):
 
 
 def copy_gds(src: Path, dst: Path):
-    ly = kdb.Layout()
-    ly.read(str(src))
+    """Every cell (children included) copied COPIES times with the copy's suffix, into one GDS."""
     out = kdb.Layout()
-    out.dbu = ly.dbu
-    tops = [ly.cell(i) for i in ly.each_top_cell()]
     for k in range(COPIES):
-        for c in tops:
-            new = out.create_cell(f"{c.name}_x{k}")
-            new.copy_tree(c)
-    # child cells keep their names with a $n suffix from copy_tree: rename them per copy too
+        ly = kdb.Layout()
+        ly.read(str(src))
+        for ci in range(ly.cells()):
+            ly.rename_cell(ci, f"{ly.cell_name(ci)}_x{k}")
+        part = dst.with_name(f".part{k}.{dst.name}")
+        ly.write(str(part))
+        out.read(str(part))
+        part.unlink()
     out.write(str(dst))
 
 
