@@ -155,6 +155,7 @@ class Model:
         self.width = {n: (lib.layers.get(n) or {}).get("width") or 0 for n in ("li1", "met1", "met2")}
         self.space = {n: ctx.rule_nm(r) for n, r in SPACING.items()}
         self.vias = {lay: _vias(lib, lay, cut, up) for lay, (cut, up) in PIN_LAYERS.items()}
+        self.grid = ctx.grid_nm
 
     def points(self, c, p) -> set:
         """Access points (x, y) of pin p of cell c (cell coordinates, nm)."""
@@ -218,8 +219,8 @@ class Model:
                 cs = {v: ON_GRID for v in on}
                 for v in half:
                     cs.setdefault(v, HALF_GRID)
-                if len(on) < 3:
-                    cs.setdefault((lo + hi) // 2 // 5 * 5, CENTER)
+                if len(on) < 3:          # FlexPA: the centre, down to the manufacturing grid
+                    cs.setdefault((lo + hi) // 2 // self.grid * self.grid, CENTER)
                 for bot, _ in vias:
                     lo_b, hi_b = (bot[0], bot[2]) if axis == 0 else (bot[1], bot[3])
                     if hi_b - lo_b <= hi - lo:
