@@ -49,11 +49,10 @@ def _profiles(ctx, c, layer, dist, ovh_max):
         win = kdb.Box(-dist, -10 * c.height, ovh_max, 11 * c.height)
         items = []
         if not reg.is_empty():
-            moved = reg.transformed(t)
-            for poly in moved.each():
-                if not poly.bbox().overlaps(win) and not poly.bbox().touches(win):
-                    continue
-                orig = poly.transformed(t.inverted())
+            # the polygons near this edge (selected in C++), each tagged as a whole, then clipped
+            near = reg.interacting(kdb.Region(win.transformed(t.inverted())))
+            for orig in near.each():
+                poly = orig.transformed(t)
                 tag = _tag(c, layer, orig)
                 clipped = kdb.Region(poly) & kdb.Region(win)
                 for cp in clipped.each():
