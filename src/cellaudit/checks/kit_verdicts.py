@@ -4,16 +4,10 @@ showed). Each was checked on the example cell the report names, in the kit's GDS
 the text of the LEF/Liberty/Verilog. A class without an entry is reported **unchecked**."""
 
 _COMMON = {
-    ("pin_access", "pin_access.min", "warning"): (
-        "convention", "a small li1 pad (a211o_1 A2: 0.28 x 0.33 um). OpenROAD's own pin_access finds 10 points on it "
-        "(1.11..1.22, 1.08..1.24), all within half a li1 width of each other: one place to land a via, which the "
-        "router uses; by design of the kit's dense cells, no defect"),
-    ("grid", "site.height"): (
-        "real", "the LEF says SITE unithd (2.72 um) but SIZE is 5.44 um high: two rows on a one-row site (their "
-        "siblings of the same family use a double-height site, unithddbl)"),
     ("grid", "rails.position"): (
         "convention", "double-height cells whose rails follow the two-row plan (no rail on the 5.44 um top edge: "
-        "VPWR runs through the middle), and probec_p_8, which brings VPWR/VGND out on met3-met5 only"),
+        "the VPWR met1 rail runs through the middle, y 2.48..2.96), and probec_p_8, which brings VPWR/VGND out on "
+        "met3-met5 only"),
     ("wells", "nwell.edge", "warning"): (
         "convention", "the n-well has a notch (sequential cells raise its bottom locally; hdll diode_6/8 cut it "
         "around the diode) but a full-width strip of at least nwell.1 remains over the whole n-well, up to "
@@ -23,32 +17,38 @@ _COMMON = {
         "of them only, and the tap cells' VPWR/VGND pins include well shapes that carry no label; the net is "
         "named, the second shape is not"),
     ("views", "views.cell"): (
-        "convention", "fill, tap and decap-free physical cells (fill_1 .. fill_8, tap_*, tapvgnd*) have no "
-        "timing and are absent from the Liberty by the kit's choice"),
-    ("gds_pins", "gds_pins.shape"): (
-        "convention", "the kit marks a pin with a 0.17 um pin box at its label, which can sit on another shape "
-        "of the net than the LEF pin's (dlclkp_1 CLK: LEF met1 strap at y 1.08..1.31, pin box on the li1 at "
-        "y 1.45..1.62); probec_p_8's met3-met5 pins have no pin boxes at all"),
+        "convention", "the fill and tap cells (fill_1 .. fill_8, tap_*, tapvgnd*, tapvpwrvgnd_1) have no timing "
+        "and are absent from the Liberty by the kit's choice"),
     ("liberty", "liberty.grid"): (
         "convention", "the slow corner is characterised on its own grid (input transition to 5 ns, against "
         "1.5 ns in tt/ff), so no arc has the same index grid in every corner; the ordering check interpolates "
         "between them"),
-    ("liberty", "liberty.monotonic"): (
-        "real", "a transition table that falls with load, at the largest input transition and the two lightest "
-        "loads (a21boi_4 B1_N->Y fall_transition, ss: by 0.05 ps; the largest drop in the report is below "
-        "30 ps): characterisation noise, harmless for STA but not physical"),
     ("liberty", "liberty.negative", "warning"): (
         "convention", "negative cell delays at the slowest input transition and the lightest load (the output "
         "crosses 50 % before a 1.5 ns input does); Liberty allows them and STA takes them"),
     ("liberty", "liberty.corner_order", "warning"): (
-        "convention", "the faster corner is slower only where the delay is below half the input transition "
-        "(clkinv_1 cell_rise at 1.5 ns input and 0.5 fF: tt 0.1268, ff -40 C 0.1274 ns): the switching "
-        "thresholds, not the drive, set the delay there"),
+        "convention", "the faster corner is slower only where the delay is below half the input transition, at "
+        "the slowest inputs: the switching thresholds, not the drive, set the delay there"),
 }
 
 VERDICTS: dict = {
     "hd": {
         **_COMMON,
+        ("pin_access", "pin_access.min", "warning"): (
+            "convention", "a small li1 pad (a211o_1 A2: 0.28 x 0.33 um). OpenROAD's own pin_access finds 16 points "
+            "on it (x 1.11..1.22, y 1.08..1.24), all within half a li1 width of each other: one place to land a "
+            "via, which the router uses; by design of the kit's dense cells, no defect"),
+        ("grid", "site.height"): (
+            "real", "the LEF says SITE unithd (2.72 um) but SIZE is 5.44 um high: two rows on a one-row site (their "
+            "_1/_2 siblings of the same family use the double-height site unithddbl)"),
+        ("gds_pins", "gds_pins.shape"): (
+            "convention", "the kit marks a pin with a 0.17 um pin box at its label, which can sit on another shape "
+            "of the net than the LEF pin's (dlclkp_1 CLK: LEF met1 strap at y 1.08..1.31, pin box on the li1 at "
+            "y 1.45..1.62); probec_p_8's met3-met5 pins have no pin boxes at all"),
+        ("liberty", "liberty.monotonic"): (
+            "real", "a transition table that falls with load, at the largest input transition and the two "
+            "lightest loads (a21boi_4 B1_N->Y fall_transition in ss: by 0.05 ps; the largest drop, fahcon_1, "
+            "28 ps): characterisation noise, harmless for STA but not physical"),
         ("wells", "nwell.continuity"): (
             "convention", "the double-height isowell level shifters (lpflow_lsbuf_*isowell*_4) have isolated wells "
             "by design and no row-spanning n-well at the unithd height; they need their own well plan"),
@@ -63,6 +63,17 @@ VERDICTS: dict = {
     },
     "hdll": {
         **_COMMON,
+        ("pin_access", "pin_access.min", "warning"): (
+            "convention", "a small li1 pad (a211o_1 C1: 0.28 x 0.33 um). OpenROAD's own pin_access finds 16 "
+            "points on it (x 3.39..3.50, y 1.08..1.24), all within half a li1 width of each other: one place to "
+            "land a via, which the router uses; no defect"),
+        ("grid", "site.height"): (
+            "real", "the LEF says SITE unithd (2.72 um) but SIZE is 5.44 um high (muxb16to1_*, muxb8to1_4): "
+            "two rows on a one-row site; the hdll LEF defines no double-height site"),
+        ("liberty", "liberty.monotonic"): (
+            "real", "a transition table that falls with load at the largest input transition and the lightest "
+            "load (a211oi_4 B1->Y fall_transition in ff: by 1.3 ps; the largest drop 23 ps): characterisation "
+            "noise, harmless for STA but not physical"),
         ("wells", "LU.2"): (
             "real", "muxb*to1 cells 25.76 um wide without a tap (or, muxb16to1_4, with its tap at one end, diff "
             "25.77 um from it): with taps every 26 um no row tap can sit inside them and their far diffusion is "

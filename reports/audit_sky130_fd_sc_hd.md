@@ -29,12 +29,12 @@ Each class of finding (check, rule, severity) with its count, its cells, one exa
 
 **pin_access**
 
-- `pin_access.min` (warning) x102 in 82 cells (a211o_1, a211o_2, a211o_4, a21o_1, a21oi_1, a221o_4, a221oi_1, a222oi_1, ...). Example a211o_1: pin A2: 1 access point(s) (fewer than 2). **convention**: a small li1 pad (a211o_1 A2: 0.28 x 0.33 um). OpenROAD's own pin_access finds 10 points on it (1.11..1.22, 1.08..1.24), all within half a li1 width of each other: one place to land a via, which the router uses; by design of the kit's dense cells, no defect
+- `pin_access.min` (warning) x102 in 82 cells (a211o_1, a211o_2, a211o_4, a21o_1, a21oi_1, a221o_4, a221oi_1, a222oi_1, ...). Example a211o_1: pin A2: 1 access point(s) (fewer than 2). **convention**: a small li1 pad (a211o_1 A2: 0.28 x 0.33 um). OpenROAD's own pin_access finds 16 points on it (x 1.11..1.22, y 1.08..1.24), all within half a li1 width of each other: one place to land a via, which the router uses; by design of the kit's dense cells, no defect
 
 **grid**
 
-- `rails.position` (error) x5 in 4 cells (lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_4, probec_p_8). Example lpflow_lsbuf_lh_hl_isowell_tap_4: VPWR met1 rail does not cover 0.48 um centred on y=5.44 across the cell. **convention**: double-height cells whose rails follow the two-row plan (no rail on the 5.44 um top edge: VPWR runs through the middle), and probec_p_8, which brings VPWR/VGND out on met3-met5 only
-- `site.height` (error) x3 in 3 cells (lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_4). Example lpflow_lsbuf_lh_hl_isowell_tap_4: height 5.44 is not the row height 2.72. **real**: the LEF says SITE unithd (2.72 um) but SIZE is 5.44 um high: two rows on a one-row site (their siblings of the same family use a double-height site, unithddbl)
+- `rails.position` (error) x5 in 4 cells (lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_4, probec_p_8). Example lpflow_lsbuf_lh_hl_isowell_tap_4: VPWR met1 rail does not cover 0.48 um centred on y=5.44 across the cell. **convention**: double-height cells whose rails follow the two-row plan (no rail on the 5.44 um top edge: the VPWR met1 rail runs through the middle, y 2.48..2.96), and probec_p_8, which brings VPWR/VGND out on met3-met5 only
+- `site.height` (error) x3 in 3 cells (lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_4). Example lpflow_lsbuf_lh_hl_isowell_tap_4: height 5.44 is not the row height 2.72. **real**: the LEF says SITE unithd (2.72 um) but SIZE is 5.44 um high: two rows on a one-row site (their _1/_2 siblings of the same family use the double-height site unithddbl)
 
 **wells**
 
@@ -54,16 +54,16 @@ Each class of finding (check, rule, severity) with its count, its cells, one exa
 
 **views**
 
-- `views.cell` (error) x27 in 9 cells (fill_1, fill_2, fill_4, fill_8, tap_1, tap_2, tapvgnd2_1, tapvgnd_1, ...). Example fill_1: LEF macro missing from Liberty sky130_fd_sc_hd__ss_100C_1v60. **convention**: fill, tap and decap-free physical cells (fill_1 .. fill_8, tap_*, tapvgnd*) have no timing and are absent from the Liberty by the kit's choice
+- `views.cell` (error) x27 in 9 cells (fill_1, fill_2, fill_4, fill_8, tap_1, tap_2, tapvgnd2_1, tapvgnd_1, ...). Example fill_1: LEF macro missing from Liberty sky130_fd_sc_hd__ss_100C_1v60. **convention**: the fill and tap cells (fill_1 .. fill_8, tap_*, tapvgnd*, tapvpwrvgnd_1) have no timing and are absent from the Liberty by the kit's choice
 - `views.area` (error) x3 in 1 cells (dfsbp_2). Example dfsbp_2: Liberty area 30.0152 um2 in sky130_fd_sc_hd__ss_100C_1v60, LEF SIZE 11.04 x 2.72 = 30.0288 um2. **real**: dfsbp_2: Liberty area 30.0152 um2 in all three corners, the LEF SIZE 11.04 x 2.72 = 30.0288 um2 (the Liberty's width would be 11.035 um, off the 0.46 um site grid)
 - `views.pins` (error) x3 in 3 cells (tapvgnd2_1, tapvgnd_1, tapvpwrvgnd_1). Example tapvgnd2_1: Verilog pins differ from the LEF: extra VNB. **real**: the tap cells' Verilog declares VNB (tapvpwrvgnd_1: VNB and VPB) while their LEF has only VPWR/VGND, whose shapes include the wells
 
 **liberty**
 
 - `liberty.grid` (error) x822 in 411 cells (a2111o_1, a2111o_2, a2111o_4, a2111oi_0, a2111oi_1, a2111oi_2, a2111oi_4, a211o_1, ...). Example a2111o_1: 20 of 20 tables of sky130_fd_sc_hd__tt_025C_1v80 on another index grid than sky130_fd_sc_hd__ss_100C_1v60, e.g. A1->X (combinational) cell_fall input_net_transition 7 points 0.01..1.5 vs 7 points 0.01..5. **convention**: the slow corner is characterised on its own grid (input transition to 5 ns, against 1.5 ns in tt/ff), so no arc has the same index grid in every corner; the ordering check interpolates between them
-- `liberty.monotonic` (error) x11 in 11 cells (a21boi_4, fah_1, fahcon_1, nor4bb_4, o21bai_2, o21bai_4, o2bb2ai_4, o41ai_2, ...). Example a21boi_4: 1 table(s) falling with load in sky130_fd_sc_hd__ss_100C_1v60; worst B1_N->Y (combinational) fall_transition: falls by 5.42e-05 ns from input_net_transition 5, total_output_net_capacitance 0.0005 to the next load. **real**: a transition table that falls with load, at the largest input transition and the two lightest loads (a21boi_4 B1_N->Y fall_transition, ss: by 0.05 ps; the largest drop in the report is below 30 ps): characterisation noise, harmless for STA but not physical
+- `liberty.monotonic` (error) x11 in 11 cells (a21boi_4, fah_1, fahcon_1, nor4bb_4, o21bai_2, o21bai_4, o2bb2ai_4, o41ai_2, ...). Example a21boi_4: 1 table(s) falling with load in sky130_fd_sc_hd__ss_100C_1v60; worst B1_N->Y (combinational) fall_transition: falls by 5.42e-05 ns from input_net_transition 5, total_output_net_capacitance 0.0005 to the next load. **real**: a transition table that falls with load, at the largest input transition and the two lightest loads (a21boi_4 B1_N->Y fall_transition in ss: by 0.05 ps; the largest drop, fahcon_1, 28 ps): characterisation noise, harmless for STA but not physical
 - `liberty.negative` (warning) x304 in 234 cells (a2111o_1, a2111o_2, a2111o_4, a2111oi_0, a2111oi_1, a2111oi_2, a2111oi_4, a211o_1, ...). Example a2111o_1: 4 table(s) negative delay/transition in sky130_fd_sc_hd__ff_n40C_1v95; worst D1->X (combinational) cell_rise: lowest -0.1087 ns at input_net_transition 1.5, total_output_net_capacitance 0.0005. **convention**: negative cell delays at the slowest input transition and the lightest load (the output crosses 50 % before a 1.5 ns input does); Liberty allows them and STA takes them
-- `liberty.corner_order` (warning) x68 in 58 cells (clkinv_1, clkinv_16, clkinv_2, clkinv_4, clkinv_8, ebufn_1, ebufn_2, ebufn_4, ...). Example clkinv_1: tt (sky130_fd_sc_hd__tt_025C_1v80) not slower than ff (sky130_fd_sc_hd__ff_n40C_1v95) at 1 of 84 delay table points (delay below 0.5 x the input transition: set by thresholds while the input ramps); worst A->Y (combinational) cell_rise: 0.1268 vs 0.1274 ns at input_net_transition 1.5, total_output_net_capacitance 0.0005. **convention**: the faster corner is slower only where the delay is below half the input transition (clkinv_1 cell_rise at 1.5 ns input and 0.5 fF: tt 0.1268, ff -40 C 0.1274 ns): the switching thresholds, not the drive, set the delay there
+- `liberty.corner_order` (warning) x68 in 58 cells (clkinv_1, clkinv_16, clkinv_2, clkinv_4, clkinv_8, ebufn_1, ebufn_2, ebufn_4, ...). Example clkinv_1: tt (sky130_fd_sc_hd__tt_025C_1v80) not slower than ff (sky130_fd_sc_hd__ff_n40C_1v95) at 1 of 84 delay table points (delay below 0.5 x the input transition: set by thresholds while the input ramps); worst A->Y (combinational) cell_rise: 0.1268 vs 0.1274 ns at input_net_transition 1.5, total_output_net_capacitance 0.0005. **convention**: the faster corner is slower only where the delay is below half the input transition, at the slowest inputs: the switching thresholds, not the drive, set the delay there
 
 Access points per signal pin (counted as OpenROAD counts them, points closer than half a wire width count once): 1: 102, 2: 118, 3: 247, 4: 151, 5: 150, 6: 94, 7: 131, 8+: 762, n/a: 2 pins (n/a: pins on met2 and above, not evaluated).
 
@@ -75,6 +75,6 @@ OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/
 
 ## Run
 
-- Whole library, every check: **13.84 s** wall (not pinned), CPU time of all its processes 11.98 s, largest resident set of one process 149 MB; machine load average 17.1 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores.
-- Inside the tool 12.85 s; reading LEF (odb) + GDS 3.51 s, Liberty + Verilog + CDL 5.37 s (in a worker beside them); seconds per check: abutment 6.49, pin_access 7.17, grid 0.54, wells 0.12, lef_vs_gds 1.27, pclk_rails 0.00, gds_pins 0.85, views 0.13, liberty 2.27.
+- Whole library, every check: **14.06 s** wall (not pinned), CPU time of all its processes 11.02 s, largest resident set of one process 149 MB; machine load average 12.5 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores.
+- Inside the tool 12.90 s; reading LEF (odb) + GDS 4.33 s, Liberty + Verilog + CDL 5.35 s (in a worker beside them); seconds per check: abutment 6.55, pin_access 6.81, grid 0.40, wells 0.09, lef_vs_gds 1.07, pclk_rails 0.00, gds_pins 0.90, views 0.09, liberty 1.89.
 - Markers: `build/audit_hd/<check>.lyrdb` (open in KLayout over the GDS).

@@ -29,12 +29,12 @@ Each class of finding (check, rule, severity) with its count, its cells, one exa
 
 **pin_access**
 
-- `pin_access.min` (warning) x82 in 54 cells (a211o_1, a211o_2, a21o_1, a21oi_1, a222oi_1, a31oi_1, a32o_1, a32oi_1, ...). Example a211o_1: pin C1: 1 access point(s) (fewer than 2). **convention**: a small li1 pad (a211o_1 A2: 0.28 x 0.33 um). OpenROAD's own pin_access finds 10 points on it (1.11..1.22, 1.08..1.24), all within half a li1 width of each other: one place to land a via, which the router uses; by design of the kit's dense cells, no defect
+- `pin_access.min` (warning) x82 in 54 cells (a211o_1, a211o_2, a21o_1, a21oi_1, a222oi_1, a31oi_1, a32o_1, a32oi_1, ...). Example a211o_1: pin C1: 1 access point(s) (fewer than 2). **convention**: a small li1 pad (a211o_1 C1: 0.28 x 0.33 um). OpenROAD's own pin_access finds 16 points on it (x 3.39..3.50, y 1.08..1.24), all within half a li1 width of each other: one place to land a via, which the router uses; no defect
 
 **grid**
 
-- `rails.position` (error) x6 in 5 cells (muxb16to1_1, muxb16to1_2, muxb16to1_4, muxb8to1_4, probec_p_8). Example muxb16to1_1: VPWR met1 rail does not cover 0.48 um centred on y=5.44 across the cell. **convention**: double-height cells whose rails follow the two-row plan (no rail on the 5.44 um top edge: VPWR runs through the middle), and probec_p_8, which brings VPWR/VGND out on met3-met5 only
-- `site.height` (error) x4 in 4 cells (muxb16to1_1, muxb16to1_2, muxb16to1_4, muxb8to1_4). Example muxb16to1_1: height 5.44 is not the row height 2.72. **real**: the LEF says SITE unithd (2.72 um) but SIZE is 5.44 um high: two rows on a one-row site (their siblings of the same family use a double-height site, unithddbl)
+- `rails.position` (error) x6 in 5 cells (muxb16to1_1, muxb16to1_2, muxb16to1_4, muxb8to1_4, probec_p_8). Example muxb16to1_1: VPWR met1 rail does not cover 0.48 um centred on y=5.44 across the cell. **convention**: double-height cells whose rails follow the two-row plan (no rail on the 5.44 um top edge: the VPWR met1 rail runs through the middle, y 2.48..2.96), and probec_p_8, which brings VPWR/VGND out on met3-met5 only
+- `site.height` (error) x4 in 4 cells (muxb16to1_1, muxb16to1_2, muxb16to1_4, muxb8to1_4). Example muxb16to1_1: height 5.44 is not the row height 2.72. **real**: the LEF says SITE unithd (2.72 um) but SIZE is 5.44 um high (muxb16to1_*, muxb8to1_4): two rows on a one-row site; the hdll LEF defines no double-height site
 
 **wells**
 
@@ -58,17 +58,17 @@ Each class of finding (check, rule, severity) with its count, its cells, one exa
 
 - `views.use` (error) x114 in 38 cells (clkbuf_1, dfrtp_1, dfrtp_2, dfrtp_4, dfstp_1, dfstp_2, dfstp_4, dlrtn_1, ...). Example clkbuf_1: pg_pin VPB (nwell) in sky130_fd_sc_hdll__ss_n40C_1v44 is LEF USE SIGNAL. **real**: clkbuf_1's LEF pin VPB has no USE (a signal to a router) where the Liberty has an nwell pg_pin, and clock pins (dfrtp_1 CLK) are USE SIGNAL in the hdll LEF but clock : true in its Liberty (hd's LEF says USE CLOCK)
 - `views.area` (error) x75 in 25 cells (a21o_6, a21o_8, and2_6, and2_8, clkbuf_12, clkbuf_6, clkinv_12, mux2_12, ...). Example a21o_6: Liberty area 7.5072 um2 in sky130_fd_sc_hdll__ss_n40C_1v44, LEF SIZE 6.9 x 2.72 = 18.768 um2. **real**: the Liberty areas of the wide drives are those of a smaller cell: a21o_6 7.5072 um2 in every corner, its LEF SIZE 6.9 x 2.72 = 18.768 um2 (a21o_8 the same 7.5072 against 21.2704)
-- `views.cell` (error) x24 in 8 cells (fill_1, fill_2, fill_4, fill_8, tap_1, tapvgnd2_1, tapvgnd_1, tapvpwrvgnd_1). Example fill_1: LEF macro missing from Liberty sky130_fd_sc_hdll__ss_n40C_1v44. **convention**: fill, tap and decap-free physical cells (fill_1 .. fill_8, tap_*, tapvgnd*) have no timing and are absent from the Liberty by the kit's choice
+- `views.cell` (error) x24 in 8 cells (fill_1, fill_2, fill_4, fill_8, tap_1, tapvgnd2_1, tapvgnd_1, tapvpwrvgnd_1). Example fill_1: LEF macro missing from Liberty sky130_fd_sc_hdll__ss_n40C_1v44. **convention**: the fill and tap cells (fill_1 .. fill_8, tap_*, tapvgnd*, tapvpwrvgnd_1) have no timing and are absent from the Liberty by the kit's choice
 - `views.pins` (error) x8 in 4 cells (clkbuf_1, tapvgnd2_1, tapvgnd_1, tapvpwrvgnd_1). Example clkbuf_1: Liberty sky130_fd_sc_hdll__ss_n40C_1v44 pins differ from the LEF: extra VNB. **real**: clkbuf_1 lacks VNB in its LEF (Liberty, Verilog and CDL have it); the tap cells' Verilog declares VNB (tapvpwrvgnd_1: VNB and VPB) while their LEF has only VPWR/VGND
 - `views.pg` (error) x3 in 1 cells (clkbuf_1). Example clkbuf_1: pg_pin VGND: related_bias_pin VNB is no LEF pin. **real**: clkbuf_1's VGND pg_pin names VNB as its bias pin, which the LEF does not have
 
 **liberty**
 
 - `liberty.grid` (error) x628 in 314 cells (a211o_1, a211o_2, a211o_4, a211oi_1, a211oi_2, a211oi_4, a21bo_1, a21bo_2, ...). Example a211o_1: 32 of 32 tables of sky130_fd_sc_hdll__tt_025C_1v80 on another index grid than sky130_fd_sc_hdll__ss_n40C_1v44, e.g. A1->X (combinational, when (A2&!B1&!C1)) cell_fall input_net_transition 7 points 0.01..1.5 vs 7 points 0.01..5. **convention**: the slow corner is characterised on its own grid (input transition to 5 ns, against 1.5 ns in tt/ff), so no arc has the same index grid in every corner; the ordering check interpolates between them
-- `liberty.monotonic` (error) x15 in 15 cells (a211oi_4, a21boi_4, a221oi_2, a221oi_4, a22oi_4, a2bb2oi_4, a31oi_1, a31oi_2, ...). Example a211oi_4: 1 table(s) falling with load in sky130_fd_sc_hdll__ff_100C_1v95; worst B1->Y (combinational, when (!A1&!A2&!C1)) fall_transition: falls by 0.001345 ns from input_net_transition 1.5, total_output_net_capacitance 0.0005 to the next load. **real**: a transition table that falls with load, at the largest input transition and the two lightest loads (a21boi_4 B1_N->Y fall_transition, ss: by 0.05 ps; the largest drop in the report is below 30 ps): characterisation noise, harmless for STA but not physical
+- `liberty.monotonic` (error) x15 in 15 cells (a211oi_4, a21boi_4, a221oi_2, a221oi_4, a22oi_4, a2bb2oi_4, a31oi_1, a31oi_2, ...). Example a211oi_4: 1 table(s) falling with load in sky130_fd_sc_hdll__ff_100C_1v95; worst B1->Y (combinational, when (!A1&!A2&!C1)) fall_transition: falls by 0.001345 ns from input_net_transition 1.5, total_output_net_capacitance 0.0005 to the next load. **real**: a transition table that falls with load at the largest input transition and the lightest load (a211oi_4 B1->Y fall_transition in ff: by 1.3 ps; the largest drop 23 ps): characterisation noise, harmless for STA but not physical
 - `liberty.corner_order` (error) x2 in 2 cells (einvp_8, nor4_8). Example einvp_8: tt (sky130_fd_sc_hdll__tt_025C_1v80) not slower than ff (sky130_fd_sc_hdll__ff_100C_1v95) at 6 of 252 delay table points; worst TE->Z (three_state_disable_rise, when (A)) cell_rise: 0.02629 vs 0.02807 ns at input_net_transition 0.0531329, total_output_net_capacitance 0.0152941. **real**: einvp_8 TE->Z three_state_disable_rise (when A): tt 25 C slower than ff 100 C at 6 of 252 points (0.0263 vs 0.0281 ns at 0.053 ns input, 15 fF), where the delay is not set by a slow input ramp; nor4_8 likewise
 - `liberty.negative` (warning) x219 in 157 cells (a211o_1, a211o_2, a211o_4, a211oi_1, a211oi_2, a211oi_4, a21boi_1, a21boi_2, ...). Example a211o_1: 6 table(s) negative delay/transition in sky130_fd_sc_hdll__ff_100C_1v95; worst C1->X (combinational, when (!A1&A2&!B1)) cell_rise: lowest -0.0357 ns at input_net_transition 1.5, total_output_net_capacitance 0.0005. **convention**: negative cell delays at the slowest input transition and the lightest load (the output crosses 50 % before a 1.5 ns input does); Liberty allows them and STA takes them
-- `liberty.corner_order` (warning) x42 in 21 cells (ebufn_1, ebufn_2, ebufn_4, ebufn_8, einvn_1, einvn_2, einvn_4, einvn_8, ...). Example ebufn_1: ss (sky130_fd_sc_hdll__ss_n40C_1v44) not slower than tt (sky130_fd_sc_hdll__tt_025C_1v80) at 14 of 294 delay table points (delay below 0.5 x the input transition: set by thresholds while the input ramps); worst TE_B->Z (three_state_disable_fall, when (A)) cell_fall: -0.3438 vs -0.06327 ns at input_net_transition 1.5, total_output_net_capacitance 0.0027434. **convention**: the faster corner is slower only where the delay is below half the input transition (clkinv_1 cell_rise at 1.5 ns input and 0.5 fF: tt 0.1268, ff -40 C 0.1274 ns): the switching thresholds, not the drive, set the delay there
+- `liberty.corner_order` (warning) x42 in 21 cells (ebufn_1, ebufn_2, ebufn_4, ebufn_8, einvn_1, einvn_2, einvn_4, einvn_8, ...). Example ebufn_1: ss (sky130_fd_sc_hdll__ss_n40C_1v44) not slower than tt (sky130_fd_sc_hdll__tt_025C_1v80) at 14 of 294 delay table points (delay below 0.5 x the input transition: set by thresholds while the input ramps); worst TE_B->Z (three_state_disable_fall, when (A)) cell_fall: -0.3438 vs -0.06327 ns at input_net_transition 1.5, total_output_net_capacitance 0.0027434. **convention**: the faster corner is slower only where the delay is below half the input transition, at the slowest inputs: the switching thresholds, not the drive, set the delay there
 
 Access points per signal pin (counted as OpenROAD counts them, points closer than half a wire width count once): 1: 82, 2: 72, 3: 188, 4: 141, 5: 96, 6: 118, 7: 94, 8+: 636, n/a: 3 pins (n/a: pins on met2 and above, not evaluated).
 
@@ -81,6 +81,6 @@ OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/
 
 ## Run
 
-- Whole library, every check: **13.61 s** wall (not pinned), CPU time of all its processes 11.89 s, largest resident set of one process 155 MB; machine load average 19.3 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores.
-- Inside the tool 12.61 s; reading LEF (odb) + GDS 3.79 s, Liberty + Verilog + CDL 8.12 s (in a worker beside them); seconds per check: abutment 5.76, pin_access 7.27, grid 0.42, wells 0.03, lef_vs_gds 0.95, pclk_rails 0.00, gds_pins 0.65, views 0.05, liberty 2.28.
+- Whole library, every check: **13.97 s** wall (not pinned), CPU time of all its processes 11.08 s, largest resident set of one process 155 MB; machine load average 12.8 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores.
+- Inside the tool 13.23 s; reading LEF (odb) + GDS 4.13 s, Liberty + Verilog + CDL 5.62 s (in a worker beside them); seconds per check: abutment 6.12, pin_access 7.32, grid 0.39, wells 0.03, lef_vs_gds 1.26, pclk_rails 0.01, gds_pins 0.34, views 0.09, liberty 3.82.
 - Markers: `build/audit_hdll/<check>.lyrdb` (open in KLayout over the GDS).
