@@ -5,7 +5,6 @@ run in the same directory does not survive; the table in docs/audit.md is the on
 print."""
 from __future__ import annotations
 
-import re
 from pathlib import Path
 
 import pytest
@@ -44,6 +43,16 @@ def test_bad_input(tmp_path, case):
     for p in tmp_path.rglob("*"):
         if p.is_dir():
             p.chmod(0o755)
+    # docs/audit.md holds this case's row with the exit code and the message the run printed
+    msg = normalise(err, tmp_path).replace("|", "\\|")
+    row = f"| `{case.name}` | {case.what} | {code} | `{msg}` |"
+    assert row in DOCS.read_text(), f"docs/audit.md lacks or differs in the row of {case.name}:\n{row}"
+
+
+def test_docs_table_has_every_case():
+    rows = [ln for ln in DOCS.read_text().splitlines() if ln.startswith("| `")]
+    assert len(CASES) >= 15
+    assert [r.split("`")[1] for r in rows] == [c.name for c in CASES]
 
 
 def test_debug_shows_the_traceback(tmp_path):
@@ -52,19 +61,3 @@ def test_debug_shows_the_traceback(tmp_path):
     assert code == 3
     assert "Traceback" in err and "ZeroDivisionError" in err
     assert err.strip().splitlines()[-1].startswith("cellaudit audit: internal error: check grid")
-
-
-def test_docs_table_lists_every_case(tmp_path):
-    """docs/audit.md holds one row per case with the exit code and the message a run prints."""
-    text = DOCS.read_text()
-    assert len(CASES) >= 15
-    for case in CASES:
-        d = tmp_path / case.name
-        d.mkdir()
-        code, err, _ = run_case(case, d)
-        for p in d.rglob("*"):
-            if p.is_dir():
-                p.chmod(0o755)
-        msg = normalise(err, d).replace("|", "\\|")
-        row = f"| `{case.name}` | {case.what} | {code} | `{msg}` |"
-        assert row in text, f"docs/audit.md lacks or differs in the row of {case.name}:\n{row}"
