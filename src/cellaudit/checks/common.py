@@ -4,7 +4,6 @@ from __future__ import annotations
 import re
 from dataclasses import dataclass
 
-import klayout.db as kdb
 
 from ..tech import Tech
 from .library import Library
@@ -45,20 +44,3 @@ def tracks(offset_nm: int, pitch_nm: int, lo: int, hi: int) -> list[int]:
             out.append(v)
         v += pitch_nm
     return out
-
-
-def box_in_rects(box: kdb.Box, rects: list[kdb.Box], region: kdb.Region | None = None) -> bool:
-    for r in rects:
-        if r.contains(box.p1) and r.contains(box.p2):
-            return True
-    if region is None or len(rects) < 2:
-        return False
-    return (kdb.Region(box) - region).is_empty()
-
-
-def overlaps_any(box: kdb.Box, rects: list[kdb.Box]) -> bool:
-    """True if box overlaps (positive area) any of rects."""
-    for r in rects:
-        if box.left < r.right and r.left < box.right and box.bottom < r.top and r.bottom < box.top:
-            return True
-    return False

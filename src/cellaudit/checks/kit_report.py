@@ -19,7 +19,6 @@ import time
 from collections import defaultdict
 from pathlib import Path
 
-from . import CHECKS
 
 BODY_END = "## Pin access against OpenROAD"
 
