@@ -62,13 +62,18 @@ def copy_gds(src: Path, dst: Path):
     out.write(str(dst))
 
 
+def paths(pdk_root: str, work: Path) -> dict:
+    kit = kits(pdk_root)["hd"]
+    return {"lef": [kit["lef"][0], work / "x10.lef"], "gds": work / "x10.gds",
+            "lib": [work / f"x10_{Path(p).stem}.lib" for p in kit["lib"]],
+            "verilog": [work / "x10.v"], "cdl": [work / "x10.cdl"], "library": kit["library"] + "_x10"}
+
+
 def build(pdk_root: str, work: Path) -> dict:
     kit = kits(pdk_root)["hd"]
     work.mkdir(parents=True, exist_ok=True)
     prefix = kit["library"]
-    out = {"lef": [kit["lef"][0], work / "x10.lef"], "gds": work / "x10.gds",
-           "lib": [work / f"x10_{Path(p).stem}.lib" for p in kit["lib"]],
-           "verilog": [work / "x10.v"], "cdl": [work / "x10.cdl"], "library": prefix + "_x10"}
+    out = paths(pdk_root, work)
     copy_text(kit["lef"][1], out["lef"][1], prefix, "\nMACRO ", "\nEND LIBRARY")
     copy_gds(kit["gds"], out["gds"])
     for src, dst in zip(kit["lib"], out["lib"]):
@@ -98,10 +103,18 @@ def main(argv=None) -> int:
     ap.add_argument("--work", required=True, help="build directory for the tenfold copy and the reports")
     ap.add_argument("--report", required=True, help="markdown report to write")
     ap.add_argument("--taskset", default="", help="prefix pinning the runs, e.g. 'taskset -c 0,1' (default: none)")
+    ap.add_argument("--build-only", action="store_true", help="only write the tenfold copy (default: off)")
     args = ap.parse_args(argv)
     work = Path(args.work)
+    if args.build_only:
+        build(args.pdk_root, work)
+        return 0
+    # the copy is written by a child process: a forked child starts with its parent's resident
+    # pages, which would count in the audit's largest resident set measured below
     t0 = time.perf_counter()
-    x10 = build(args.pdk_root, work)
+    subprocess.run([sys.executable, "-m", "cellaudit.checks.scale", "--pdk-root", args.pdk_root, "--work",
+                    str(work), "--report", args.report, "--build-only"], check=True)
+    x10 = paths(args.pdk_root, work)
     t_build = time.perf_counter() - t0
     hd = timed(audit_argv(kits(args.pdk_root)["hd"], str(work / "out_hd")), args.taskset)
     big = timed(audit_argv(x10, str(work / "out_x10")), args.taskset)
@@ -111,7 +124,8 @@ def main(argv=None) -> int:
              "(LEF, GDS, Liberty ss_100C_1v60/tt_025C_1v80/ff_n40C_1v95, Verilog, CDL), and the same library "
              f"copied {COPIES} times over in every view (cells renamed <cell>_x0 .. _x9; copies written in "
              f"{t_build:.0f} s, not timed). Runs {pin}; the CPU time is that of all the audit's processes "
-             "(the views worker, two geometry workers, odb).", "",
+             "(the views worker, two geometry workers, odb); the memory is the largest resident set of one of "
+             "them.", "",
              "| library | cells | wall s | CPU s | largest process MB | load avg at start | goal |",
              "|---|---:|---:|---:|---:|---:|---|"]
     for name, r, goal in (("sky130_fd_sc_hd", hd, "<= 4 s"), (f"hd x {COPIES}", big, "<= 25 s")):
