@@ -3,8 +3,8 @@ write DIR/<check>.json and .lyrdb (each to a temporary file, then renamed) and s
 
 Processes (on 2+ cores): a views worker forked first reads every Liberty corner, the Verilog and
 the CDL and runs the liberty check while odb reads the LEF and KLayout the GDS; then two geometry
-workers (abutment | the other geometry checks) run on the library, shared copy-on-write, while
-the main process runs gds_pins and, once the views worker is done, views."""
+workers (abutment | pin_access and the small checks) run on the library, shared copy-on-write, while
+the main process runs gds_pins and lef_vs_gds and, once the views worker is done, views."""
 from __future__ import annotations
 
 import multiprocessing
@@ -25,8 +25,8 @@ from .report import write_atomic_json
 
 OUTPUT_SUFFIXES = (".json", ".lyrdb")
 # geometry checks in two forked workers of about equal cost on sky130_fd_sc_hd
-GROUPS = (("abutment",), ("pin_access", "grid", "wells", "lef_vs_gds", "pclk_rails"))
-MAIN = ("gds_pins",)          # cheap: in the main process while the workers run
+GROUPS = (("abutment",), ("pin_access", "grid", "wells", "pclk_rails"))
+MAIN = ("gds_pins", "lef_vs_gds")   # in the main process while the workers run (it waits for them anyway)
 
 
 class InternalError(Exception):

@@ -295,8 +295,9 @@ shows; the audit reports none for the cell beyond the kit-wide classes.
 ## Run time and memory
 
 The views worker (Liberty, Verilog, CDL, the liberty check) is forked before the LEF and GDS are
-read; then two geometry workers (abutment | the other geometry checks) share the library
-copy-on-write while the main process runs gds_pins and views. Figures from `make audit-scale`
+read; then two geometry workers (abutment | pin_access, grid, wells, pclk_rails) share the
+library copy-on-write while the main process runs gds_pins and lef_vs_gds, then views once the
+views worker is done. Figures from `make audit-scale`
 are in reports/audit_scale.md, per-check seconds in each kit report.
 
 ## Tests
