@@ -78,30 +78,37 @@ def _tracks(offset: int, pitch: int, lo: int, hi: int) -> tuple[list, list]:
 
 def _max_rects(rects: list) -> list:
     """All maximal rectangles of a rectilinear pin (the union of its LEF rectangles), as FlexPA
-    takes them (boost::polygon get_max_rectangles), found on the occupancy grid of its edges."""
+    takes them (boost::polygon get_max_rectangles), found on the occupancy grid of its edges
+    (each column of the grid a bit mask over its rows)."""
     if len(rects) == 1:
         return list(rects)
     xs = sorted({v for r in rects for v in (r.left, r.right)})
     ys = sorted({v for r in rects for v in (r.bottom, r.top)})
+    xi = {v: i for i, v in enumerate(xs)}
+    yi = {v: i for i, v in enumerate(ys)}
     nx, ny = len(xs) - 1, len(ys) - 1
-    occ = np.zeros((nx, ny), dtype=bool)
+    col = [0] * nx
     for r in rects:
-        occ[xs.index(r.left):xs.index(r.right), ys.index(r.bottom):ys.index(r.top)] = True
+        bits = ((1 << (yi[r.top] - yi[r.bottom])) - 1) << yi[r.bottom]
+        for i in range(xi[r.left], xi[r.right]):
+            col[i] |= bits
     out = []
     for i in range(nx):
+        acc = -1
         for j in range(i + 1, nx + 1):
-            col = occ[i:j].all(axis=0)
-            if not col.any():
+            acc &= col[j - 1]
+            if not acc:
                 break
             a = 0
             while a < ny:
-                if not col[a]:
+                if not (acc >> a) & 1:
                     a += 1
                     continue
                 b = a
-                while b < ny and col[b]:
+                while b < ny and (acc >> b) & 1:
                     b += 1
-                if (i == 0 or not occ[i - 1, a:b].all()) and (j == nx or not occ[j, a:b].all()):
+                run = ((1 << (b - a)) - 1) << a
+                if (i == 0 or col[i - 1] & run != run) and (j == nx or col[j] & run != run):
                     out.append(kdb.Box(xs[i], ys[a], xs[j], ys[b]))
                 a = b
     return out
@@ -156,6 +163,7 @@ class Model:
         self.space = {n: ctx.rule_nm(r) for n, r in SPACING.items()}
         self.vias = {lay: _vias(lib, lay, cut, up) for lay, (cut, up) in PIN_LAYERS.items()}
         self.grid = ctx.grid_nm
+        self._cache, self._cache_key = {}, None
 
     def points(self, c, p) -> set:
         """Access points (x, y) of pin p of cell c (cell coordinates, nm)."""
@@ -167,10 +175,7 @@ class Model:
                 continue
             maxr = _max_rects(rects)
             mr = _arr(maxr)
-            others = _arr([b for q in c.pins.values() if q.name != p.name for l2, b in q.shapes if l2 == lay]
-                          + [b for l2, b in c.obs if l2 == lay])
-            others_up = _arr([b for q in c.pins.values() if q.name != p.name for l2, b in q.shapes if l2 == up]
-                             + [b for l2, b in c.obs if l2 == up])
+            others, others_up = self._others(c, p.name, lay), self._others(c, p.name, up)
             cand = self._candidates(lay, up, maxr)
             if not cand:
                 continue
@@ -202,6 +207,21 @@ class Model:
                     ok |= clear[k] & ~_within(_tips(stub, pts), mr)
             found |= set(map(tuple, pts[ok].tolist()))
         return found
+
+    def _others(self, c, pin: str, layer: str) -> np.ndarray:
+        """Shapes of the cell on `layer` that are not pin `pin`'s: other pins and OBS [K, 4]
+        (the cell's shapes and owners are gathered once per cell and layer)."""
+        key = (c.name, layer)
+        if self._cache_key != c.name:
+            self._cache, self._cache_key = {}, c.name
+        got = self._cache.get(key)
+        if got is None:
+            owners = [q.name for q in c.pins.values() for l2, _ in q.shapes if l2 == layer]
+            boxes = [b for q in c.pins.values() for l2, b in q.shapes if l2 == layer]
+            obs = [b for l2, b in c.obs if l2 == layer]
+            got = self._cache[key] = (_arr(boxes + obs), np.array(owners + [""] * len(obs), dtype=object))
+        boxes, owners = got
+        return boxes[owners != pin] if len(boxes) else boxes
 
     def _candidates(self, lay: str, up: str, maxr: list) -> list:
         """(x, y, enclosed-boundary) candidates of a pin's maximal rectangles on `lay`."""
