@@ -14,6 +14,7 @@ from __future__ import annotations
 from collections import defaultdict
 
 import klayout.db as kdb
+import numpy as np
 
 from .common import PCLK_RE, Ctx
 from .library import um
@@ -183,16 +184,19 @@ def run(ctx: Ctx) -> Report:
                 e = uitems.setdefault(ik, [it, set()])
                 e[1].add(pid[k])
         ulist = sorted(uitems.values(), key=lambda e: e[0][1].bbox().bottom)
-        boxes = [e[0][1].bbox() for e in ulist]
-        for ia, (ea, ba) in enumerate(zip(ulist, boxes)):
-            for ib in range(ia, len(ulist)):
-                bb = boxes[ib]
-                if bb.bottom >= ba.top + s:
-                    break
-                if bb.top + s <= ba.bottom:
-                    continue
-                if ba.right + bb.right <= -s:      # x gap across the edge: -bb.right - ba.right
-                    continue
+        bx = np.array([(b.left, b.bottom, b.right, b.top) for b in (e[0][1].bbox() for e in ulist)],
+                      dtype=np.int64).reshape(-1, 4)
+        L, B, R, T = bx.T
+        for ia, ea in enumerate(ulist):
+            # candidates: items starting below this one's top + s (sorted by bottom), whose bounding
+            # boxes come closer than s across the edge (b mirrored to x > 0): the rest cannot fail
+            hi = int(np.searchsorted(B, T[ia] + s, side="left"))
+            if hi <= ia:
+                continue
+            j = np.arange(ia, hi)
+            dx = np.maximum(0, np.maximum(-R[j] - R[ia], L[ia] + L[j]))
+            dy = np.maximum(0, np.maximum(B[j] - T[ia], B[ia] - T[j]))
+            for ib in j[dx * dx + dy * dy < s * s]:
                 eb = ulist[ib]
                 v = _item_pair(ea[0], eb[0], layer, s)
                 if v is None:
