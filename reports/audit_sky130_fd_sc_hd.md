@@ -75,6 +75,6 @@ OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/
 
 ## Run
 
-- Whole library, every check: **14.06 s** wall (not pinned), CPU time of all its processes 11.02 s, largest resident set of one process 149 MB; machine load average 12.5 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores.
-- Inside the tool 12.90 s; reading LEF (odb) + GDS 4.33 s, Liberty + Verilog + CDL 5.35 s (in a worker beside them); seconds per check: abutment 6.55, pin_access 6.81, grid 0.40, wells 0.09, lef_vs_gds 1.07, pclk_rails 0.00, gds_pins 0.90, views 0.09, liberty 1.89.
+- Whole library, every check: **9.58 s** wall (pinned with `taskset -c 0,1`), CPU time of all its processes 11.25 s, largest resident set of one process 151 MB; machine load average 8.4 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores.
+- Inside the tool 8.98 s; reading LEF (odb) + GDS 3.59 s, Liberty + Verilog + CDL 4.37 s (in a worker beside them); seconds per check: abutment 3.39, pin_access 4.74, grid 0.40, wells 0.10, lef_vs_gds 3.41, pclk_rails 0.00, gds_pins 0.58, views 0.06, liberty 1.95.
 - Markers: `build/audit_hd/<check>.lyrdb` (open in KLayout over the GDS).

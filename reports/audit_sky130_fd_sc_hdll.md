@@ -81,6 +81,6 @@ OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/
 
 ## Run
 
-- Whole library, every check: **13.97 s** wall (not pinned), CPU time of all its processes 11.08 s, largest resident set of one process 155 MB; machine load average 12.8 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores.
-- Inside the tool 13.23 s; reading LEF (odb) + GDS 4.13 s, Liberty + Verilog + CDL 5.62 s (in a worker beside them); seconds per check: abutment 6.12, pin_access 7.32, grid 0.39, wells 0.03, lef_vs_gds 1.26, pclk_rails 0.01, gds_pins 0.34, views 0.09, liberty 3.82.
+- Whole library, every check: **6.83 s** wall (pinned with `taskset -c 0,1`), CPU time of all its processes 10.96 s, largest resident set of one process 155 MB; machine load average 9.1 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores.
+- Inside the tool 6.20 s; reading LEF (odb) + GDS 2.00 s, Liberty + Verilog + CDL 4.37 s (in a worker beside them); seconds per check: abutment 3.07, pin_access 3.70, grid 0.37, wells 0.03, lef_vs_gds 2.07, pclk_rails 0.00, gds_pins 0.28, views 0.02, liberty 0.94.
 - Markers: `build/audit_hdll/<check>.lyrdb` (open in KLayout over the GDS).
