@@ -9,10 +9,10 @@ import argparse
 import gzip
 import os
 import re
-import resource
 import shlex
 import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -21,6 +21,7 @@ import klayout.db as kdb
 from .kit_report import audit_argv, kits
 
 COPIES = 10
+SIX = ("abutment", "pin_access", "grid", "wells", "lef_vs_gds", "pclk_rails")
 
 
 def _renamer(prefix: str, k: int):
@@ -84,17 +85,23 @@ def build(pdk_root: str, work: Path) -> dict:
 
 
 def timed(argv: list, taskset: str) -> dict:
+    """Run the audit; wall time, and CPU time and largest resident set of its process tree alone
+    (os.wait4 on it: the other children of this process do not count)."""
     cmd = shlex.split(taskset) + [sys.executable, "-m", "cellaudit.checks.cli_audit", *argv]
-    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     load = os.getloadavg()[0]
-    t0 = time.perf_counter()
-    proc = subprocess.run(cmd, capture_output=True, text=True)
-    wall = time.perf_counter() - t0
-    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        t0 = time.perf_counter()
+        proc = subprocess.Popen(cmd, stdout=out, stderr=err)
+        _, status, ru = os.wait4(proc.pid, 0)
+        wall = time.perf_counter() - t0
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        stdout, stderr = out.read(), err.read()
     if proc.returncode not in (0, 1):
-        raise SystemExit(f"audit-scale: audit failed ({proc.returncode}): {proc.stderr.strip()}")
-    return {"wall": wall, "cpu": (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime),
-            "rss_mb": r1.ru_maxrss / 1024, "load": load, "line": proc.stdout.strip().splitlines()[-1]}
+        raise SystemExit(f"audit-scale: audit failed ({proc.returncode}): {stderr.strip()}")
+    return {"wall": wall, "cpu": ru.ru_utime + ru.ru_stime, "rss_mb": ru.ru_maxrss / 1024, "load": load,
+            "line": stdout.strip().splitlines()[-1]}
 
 
 def main(argv=None) -> int:
@@ -116,8 +123,13 @@ def main(argv=None) -> int:
                     str(work), "--report", args.report, "--build-only"], check=True)
     x10 = paths(args.pdk_root, work)
     t_build = time.perf_counter() - t0
-    hd = timed(audit_argv(kits(args.pdk_root)["hd"], str(work / "out_hd")), args.taskset)
-    big = timed(audit_argv(x10, str(work / "out_x10")), args.taskset)
+    six = ["--checks", ",".join(SIX)]
+    runs = [("sky130_fd_sc_hd, every check", audit_argv(kits(args.pdk_root)["hd"], str(work / "out_hd")), "<= 4 s"),
+            (f"hd x {COPIES}, every check", audit_argv(x10, str(work / "out_x10")), "<= 25 s"),
+            ("sky130_fd_sc_hd, the six placement checks", audit_argv(kits(args.pdk_root)["hd"], str(work / "out_hd6"))
+             + six, ""),
+            (f"hd x {COPIES}, the six placement checks", audit_argv(x10, str(work / "out_x106")) + six, "")]
+    results = [(name, timed(argv, args.taskset), goal) for name, argv, goal in runs]
     pin = f"pinned with `{args.taskset}`" if args.taskset else "not pinned"
     lines = ["# Audit run time and memory", "",
              "Written by `make audit-scale` (src/cellaudit/checks/scale.py): sky130_fd_sc_hd with every check "
@@ -128,11 +140,13 @@ def main(argv=None) -> int:
              "them.", "",
              "| library | cells | wall s | CPU s | largest process MB | load avg at start | goal |",
              "|---|---:|---:|---:|---:|---:|---|"]
-    for name, r, goal in (("sky130_fd_sc_hd", hd, "<= 4 s"), (f"hd x {COPIES}", big, "<= 25 s")):
+    for name, r, goal in results:
         cells = r["line"].split(" cells")[0].split()[-1]
         lines.append(f"| {name} | {cells} | {r['wall']:.2f} | {r['cpu']:.2f} | {r['rss_mb']:.0f} | {r['load']:.1f} | {goal} |")
-    lines += ["", "The wall time on a shared machine is stretched by other jobs on the same cores (the load "
-              "average); the CPU time is not.", ""]
+    lines += ["", "The six placement checks (abutment, pin_access, grid, wells, lef_vs_gds, pclk_rails) are the "
+              "audit before issue 19 (which measured 3.3 s for hd and 28-44 s for the tenfold copy on two cores), "
+              "here with pin access the way OpenROAD generates it. The wall time on a shared machine is "
+              "stretched by other jobs on the same cores (the load average), the CPU time less so.", ""]
     Path(args.report).write_text("\n".join(lines))
     print("\n".join(lines))
     return 0
