@@ -102,6 +102,17 @@ def body(kit: dict, out: Path, pdk_root: str, verdicts: dict) -> list:
                          f"({', '.join(cells[:8])}{', ...' if len(cells) > 8 else ''}). "
                          f"Example {short(ex_cell)}: {ex['message']}. {verdict}")
         lines.append("")
+    probe = f"{name}__dlygate4sd3_1"
+    if "liberty" in s["checks"] and probe in json.loads((out / "liberty.json").read_text())["cells"]:
+        found = json.loads((out / "liberty.json").read_text())["cells"][probe]["findings"]
+        rules = sorted({f["rule"] for f in found})
+        holds = [what for rule, what in (("liberty.negative", "not negative"), ("liberty.monotonic", "rising with load"),
+                                         ("liberty.corner_order", "ordered ss > tt > ff"),
+                                         ("liberty.value", "finite and plausible")) if rule not in rules]
+        lines += [f"dlygate4sd3_1 (skywater-pdk issue 363: its Liberty delay, about 0.5 ns at a small load, far "
+                  f"above SPICE's): the liberty check finds {', '.join(f'`{r}`' for r in rules) or 'nothing'} for it; "
+                  f"its tables are {', '.join(holds) or 'faulty'}. The anomaly of issue 363 is between the Liberty "
+                  "and the transistors, which only a re-characterisation shows (docs/audit.md).", ""]
     if "pin_access" in s["checks"]:
         pa = json.loads((out / "pin_access.json").read_text())
         counts = defaultdict(int)

@@ -65,6 +65,8 @@ Each class of finding (check, rule, severity) with its count, its cells, one exa
 - `liberty.negative` (warning) x304 in 234 cells (a2111o_1, a2111o_2, a2111o_4, a2111oi_0, a2111oi_1, a2111oi_2, a2111oi_4, a211o_1, ...). Example a2111o_1: 4 table(s) negative delay/transition in sky130_fd_sc_hd__ff_n40C_1v95; worst D1->X (combinational) cell_rise: lowest -0.1087 ns at input_net_transition 1.5, total_output_net_capacitance 0.0005. **convention**: negative cell delays at the slowest input transition and the lightest load (the output crosses 50 % before a 1.5 ns input does); Liberty allows them and STA takes them
 - `liberty.corner_order` (warning) x68 in 58 cells (clkinv_1, clkinv_16, clkinv_2, clkinv_4, clkinv_8, ebufn_1, ebufn_2, ebufn_4, ...). Example clkinv_1: tt (sky130_fd_sc_hd__tt_025C_1v80) not slower than ff (sky130_fd_sc_hd__ff_n40C_1v95) at 1 of 84 delay table points (delay below 0.5 x the input transition: set by thresholds while the input ramps); worst A->Y (combinational) cell_rise: 0.1268 vs 0.1274 ns at input_net_transition 1.5, total_output_net_capacitance 0.0005. **convention**: the faster corner is slower only where the delay is below half the input transition, at the slowest inputs: the switching thresholds, not the drive, set the delay there
 
+dlygate4sd3_1 (skywater-pdk issue 363: its Liberty delay, about 0.5 ns at a small load, far above SPICE's): the liberty check finds `liberty.grid` for it; its tables are not negative, rising with load, ordered ss > tt > ff, finite and plausible. The anomaly of issue 363 is between the Liberty and the transistors, which only a re-characterisation shows (docs/audit.md).
+
 Access points per signal pin (counted as OpenROAD counts them, points closer than half a wire width count once): 1: 102, 2: 118, 3: 247, 4: 151, 5: 150, 6: 94, 7: 131, 8+: 762, n/a: 2 pins (n/a: pins on met2 and above, not evaluated).
 
 ## Pin access against OpenROAD
@@ -75,6 +77,6 @@ OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/
 
 ## Run
 
-- Whole library, every check: **9.58 s** wall (pinned with `taskset -c 0,1`), CPU time of all its processes 11.25 s, largest resident set of one process 151 MB; machine load average 8.4 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores.
-- Inside the tool 8.98 s; reading LEF (odb) + GDS 3.59 s, Liberty + Verilog + CDL 4.37 s (in a worker beside them); seconds per check: abutment 3.39, pin_access 4.74, grid 0.40, wells 0.10, lef_vs_gds 3.41, pclk_rails 0.00, gds_pins 0.58, views 0.06, liberty 1.95.
+- Whole library, every check: **5.87 s** wall (pinned with `taskset -c 0,1`), CPU time of all its processes 10.46 s, largest resident set of one process 151 MB; machine load average 8.9 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores.
+- Inside the tool 5.25 s; reading LEF (odb) + GDS 1.71 s, Liberty + Verilog + CDL 1.75 s (in a worker beside them); seconds per check: abutment 2.93, pin_access 2.91, grid 0.42, wells 0.09, lef_vs_gds 2.14, pclk_rails 0.00, gds_pins 0.32, views 0.05, liberty 1.11.
 - Markers: `build/audit_hd/<check>.lyrdb` (open in KLayout over the GDS).

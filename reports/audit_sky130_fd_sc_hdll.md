@@ -70,6 +70,8 @@ Each class of finding (check, rule, severity) with its count, its cells, one exa
 - `liberty.negative` (warning) x219 in 157 cells (a211o_1, a211o_2, a211o_4, a211oi_1, a211oi_2, a211oi_4, a21boi_1, a21boi_2, ...). Example a211o_1: 6 table(s) negative delay/transition in sky130_fd_sc_hdll__ff_100C_1v95; worst C1->X (combinational, when (!A1&A2&!B1)) cell_rise: lowest -0.0357 ns at input_net_transition 1.5, total_output_net_capacitance 0.0005. **convention**: negative cell delays at the slowest input transition and the lightest load (the output crosses 50 % before a 1.5 ns input does); Liberty allows them and STA takes them
 - `liberty.corner_order` (warning) x42 in 21 cells (ebufn_1, ebufn_2, ebufn_4, ebufn_8, einvn_1, einvn_2, einvn_4, einvn_8, ...). Example ebufn_1: ss (sky130_fd_sc_hdll__ss_n40C_1v44) not slower than tt (sky130_fd_sc_hdll__tt_025C_1v80) at 14 of 294 delay table points (delay below 0.5 x the input transition: set by thresholds while the input ramps); worst TE_B->Z (three_state_disable_fall, when (A)) cell_fall: -0.3438 vs -0.06327 ns at input_net_transition 1.5, total_output_net_capacitance 0.0027434. **convention**: the faster corner is slower only where the delay is below half the input transition, at the slowest inputs: the switching thresholds, not the drive, set the delay there
 
+dlygate4sd3_1 (skywater-pdk issue 363: its Liberty delay, about 0.5 ns at a small load, far above SPICE's): the liberty check finds `liberty.grid` for it; its tables are not negative, rising with load, ordered ss > tt > ff, finite and plausible. The anomaly of issue 363 is between the Liberty and the transistors, which only a re-characterisation shows (docs/audit.md).
+
 Access points per signal pin (counted as OpenROAD counts them, points closer than half a wire width count once): 1: 82, 2: 72, 3: 188, 4: 141, 5: 96, 6: 118, 7: 94, 8+: 636, n/a: 3 pins (n/a: pins on met2 and above, not evaluated).
 
 ## Pin access against OpenROAD
@@ -81,6 +83,6 @@ OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/
 
 ## Run
 
-- Whole library, every check: **6.83 s** wall (pinned with `taskset -c 0,1`), CPU time of all its processes 10.96 s, largest resident set of one process 155 MB; machine load average 9.1 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores.
-- Inside the tool 6.20 s; reading LEF (odb) + GDS 2.00 s, Liberty + Verilog + CDL 4.37 s (in a worker beside them); seconds per check: abutment 3.07, pin_access 3.70, grid 0.37, wells 0.03, lef_vs_gds 2.07, pclk_rails 0.00, gds_pins 0.28, views 0.02, liberty 0.94.
+- Whole library, every check: **11.47 s** wall (pinned with `taskset -c 0,1`), CPU time of all its processes 11.14 s, largest resident set of one process 155 MB; machine load average 8.8 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores.
+- Inside the tool 10.69 s; reading LEF (odb) + GDS 3.90 s, Liberty + Verilog + CDL 4.29 s (in a worker beside them); seconds per check: abutment 5.71, pin_access 6.19, grid 0.45, wells 0.03, lef_vs_gds 4.99, pclk_rails 0.00, gds_pins 0.74, views 0.03, liberty 3.73.
 - Markers: `build/audit_hdll/<check>.lyrdb` (open in KLayout over the GDS).
