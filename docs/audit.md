@@ -84,7 +84,9 @@ probe file cannot be written is bad input (exit 2). Then the audit deletes its o
 outputs in `DIR` (the reports, the markers, `summary.json`, temporary files of a killed run). It
 writes nothing until every check has run; each file is written to a temporary file beside it and
 renamed, `summary.json` last. A write that fails (a full disk) removes what this run wrote and
-exits 3. So a failed run leaves no report that looks complete, and never an earlier one.
+exits 3. So a failed run leaves no report that looks complete, and never an earlier one. The one
+exception is a read-only `--out`: the audit does not touch it at all (exit 2 before any work), so
+whatever an earlier run left there stays, and the exit code says this run wrote nothing.
 
 ## Bad input
 
