@@ -17,9 +17,11 @@ _DELIM = re.compile(r"[{};]")
 _BLANKS = str.maketrans({c: " " for c in '\\"(),'})
 _COMMENT = re.compile(r"/\*.*?\*/", re.S)
 # groups no check reads, cut before parsing (half of a kit's Liberty): internal_power holds
-# rise_power/fall_power tables (two brace levels), leakage_power none
-_UNUSED_NAMES = ("internal_power", "leakage_power")
-_UNUSED_BODY = re.compile(r"\s*\(\s*\)\s*\{(?:[^{}]*\{[^{}]*\})*[^{}]*\}")
+# rise_power/fall_power tables (two brace levels); leakage_power and the setup/hold constraint
+# tables none
+_UNUSED_NAMES = ("internal_power", "leakage_power", "rise_constraint", "fall_constraint")
+# a group with an optional argument and at most one more level of groups inside
+_UNUSED_BODY = re.compile(r"\s*\([^)]*\)\s*\{(?:[^{}]*\{[^{}]*\})*[^{}]*\}")
 
 
 def _drop_unused(text: str) -> str:
