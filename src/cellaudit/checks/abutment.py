@@ -14,6 +14,7 @@ from __future__ import annotations
 from collections import defaultdict
 
 import klayout.db as kdb
+import numpy as np
 
 from .common import PCLK_RE, Ctx
 from .library import um
@@ -49,15 +50,15 @@ def _profiles(ctx, c, layer, dist, ovh_max):
         win = kdb.Box(-dist, -10 * c.height, ovh_max, 11 * c.height)
         items = []
         if not reg.is_empty():
-            moved = reg.transformed(t)
-            for poly in moved.each():
-                if not poly.bbox().overlaps(win) and not poly.bbox().touches(win):
-                    continue
-                orig = poly.transformed(t.inverted())
+            # the polygons near this edge (selected in C++), each tagged as a whole, then clipped
+            near = reg.interacting(kdb.Region(win.transformed(t.inverted())))
+            for orig in near.each():
+                poly = orig.transformed(t)
                 tag = _tag(c, layer, orig)
                 clipped = kdb.Region(poly) & kdb.Region(win)
                 for cp in clipped.each():
-                    items.append((tag, cp, _boxes(cp)))
+                    bx = _boxes(cp)
+                    items.append((tag, cp, bx, _edge_distance(bx)))
         items.sort(key=lambda it: (str(it[0]), str(it[1])))
         out.append(tuple(items))
     return out
@@ -79,8 +80,16 @@ def _boxes(poly) -> tuple:
     return tuple(out)
 
 
+def _edge_distance(boxes) -> int:
+    """How far a profile item keeps from its cell edge (negative: it crosses the edge)."""
+    return -max(x1 for _, _, x1, _ in boxes)
+
+
 def _item_pair(a, b, layer, s):
-    """Violations of item a (profile frame, body x<0) against item b mirrored to x>0."""
+    """Violations of item a (profile frame, body x<0) against item b mirrored to x>0:
+    (rule, message, box in a's frame, a to blame, b to blame). A cell is to blame when its own
+    shape breaks its half of the rule: closer to its edge than s/2 (a short: touching it), so
+    a clean cell beside a damaged one is not failed with it."""
     ta, boxes_a = a[0], a[2]
     tb = b[0]
     boxes_b = [(-x1, y0, -x0, y1) for x0, y0, x1, y1 in b[2]]
@@ -99,6 +108,7 @@ def _item_pair(a, b, layer, s):
                 best = (d2, kdb.Box(min(ax1, bx1), min(ay1, by1), max(ax0, bx0), max(ay0, by0)))
         if touch is not None:
             break
+    da, db = a[3], b[3]
     if touch is not None:
         if ta is not None and ta == tb and not ta.startswith("pclk:"):
             return None           # the same shared net (rail, well) merging
@@ -106,11 +116,22 @@ def _item_pair(a, b, layer, s):
             what = f"power-clock bars {ta[5:]} and {tb[5:]} of two cells"
         else:
             what = f"{ta or 'a cell-internal net'} and {tb or 'a cell-internal net'}"
-        return ("abut.short", f"{layer} short across the edge: {what} touch", touch)
+        blame_a, blame_b = da <= 0, db <= 0
+        if not (blame_a or blame_b):
+            blame_a = blame_b = True
+        return ("abut.short", f"{layer} short across the edge: {what} touch", touch, blame_a, blame_b)
     if best is not None:
         d = best[0] ** 0.5
+        if ta is not None and ta == tb and not ta.startswith("pclk:"):
+            # a shared net (rail, well) that should merge across the edge: the side that stops
+            # short of the edge breaks it, not the one that reaches (or overhangs) it
+            blame_a, blame_b = da > 0, db > 0
+        else:
+            blame_a, blame_b = 2 * da < s, 2 * db < s
+        if not (blame_a or blame_b):
+            blame_a = blame_b = True
         return (LAYER_RULES[layer], f"{layer} spacing {um(d)} um across the edge < {LAYER_RULES[layer]} {um(s)}",
-                best[1])
+                best[1], blame_a, blame_b)
     return None
 
 
@@ -163,25 +184,29 @@ def run(ctx: Ctx) -> Report:
                 e = uitems.setdefault(ik, [it, set()])
                 e[1].add(pid[k])
         ulist = sorted(uitems.values(), key=lambda e: e[0][1].bbox().bottom)
-        boxes = [e[0][1].bbox() for e in ulist]
-        for ia, (ea, ba) in enumerate(zip(ulist, boxes)):
-            for ib in range(ia, len(ulist)):
-                bb = boxes[ib]
-                if bb.bottom >= ba.top + s:
-                    break
-                if bb.top + s <= ba.bottom:
-                    continue
-                if ba.right + bb.right <= -s:      # x gap across the edge: -bb.right - ba.right
-                    continue
+        bx = np.array([(b.left, b.bottom, b.right, b.top) for b in (e[0][1].bbox() for e in ulist)],
+                      dtype=np.int64).reshape(-1, 4)
+        L, B, R, T = bx.T
+        for ia, ea in enumerate(ulist):
+            # candidates: items starting below this one's top + s (sorted by bottom), whose bounding
+            # boxes come closer than s across the edge (b mirrored to x > 0): the rest cannot fail
+            hi = int(np.searchsorted(B, T[ia] + s, side="left"))
+            if hi <= ia:
+                continue
+            j = np.arange(ia, hi)
+            dx = np.maximum(0, np.maximum(-R[j] - R[ia], L[ia] + L[j]))
+            dy = np.maximum(0, np.maximum(B[j] - T[ia], B[ia] - T[j]))
+            for ib in j[dx * dx + dy * dy < s * s]:
                 eb = ulist[ib]
                 v = _item_pair(ea[0], eb[0], layer, s)
                 if v is None:
                     continue
-                rule, msg, box = v
+                rule, msg, box, blame_a, blame_b = v
                 for i in ea[1]:
                     for j in eb[1]:
-                        found.append((i, j, rule, msg, box))
-                        if ia != ib or i != j:
+                        if blame_a:
+                            found.append((i, j, rule, msg, box))
+                        if blame_b and (ia != ib or i != j):
                             found.append((j, i, rule, msg, box.transformed(MIRROR)))
 
         # 2. continuity of the shared rails / n-well across the edge (pairs of coverage signatures)
@@ -200,6 +225,9 @@ def run(ctx: Ctx) -> Report:
                 sig[sk].append(pid[k])
                 cov[sk] = (left, right)
             skeys = list(sig)
+            own_half = kdb.Region(kdb.Box(-1, y0, 0, y1))
+            # a profile is to blame when it does not cover its own side of the edge itself
+            short_of = {sk: not (own_half - cov[sk][0]).is_empty() for sk in skeys}
             for a_i, sa in enumerate(skeys):
                 for sb in skeys[a_i:]:
                     la, ra_ = cov[sa]
@@ -207,12 +235,16 @@ def run(ctx: Ctx) -> Report:
                     both = la + ra_ + lb.transformed(MIRROR) + rb_.transformed(MIRROR)
                     if (probe - both).is_empty():
                         continue
+                    blame_a, blame_b = short_of[sa], short_of[sb]
+                    if not (blame_a or blame_b):
+                        blame_a = blame_b = True
                     box = kdb.Box(-ovh, y0, ovh, y1)
                     msg = f"{layer} not continuous across the edge (y {um(y0)}..{um(y1)})"
                     for i in sig[sa]:
                         for j in sig[sb]:
-                            found.append((i, j, rule, msg, box))
-                            if sa != sb or i != j:
+                            if blame_a:
+                                found.append((i, j, rule, msg, box))
+                            if blame_b and (sa != sb or i != j):
                                 found.append((j, i, rule, msg, box))
 
         # 3. one finding per (cell edge, rule): how many neighbour edges it fails against, one example
