@@ -1,0 +1,5 @@
+# gcd on sky130hd (ORFS's own platform, as installed)
+REAL_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
+export PLATFORM = sky130hd
+include $(REAL_DIR)/common.mk
+include $(REAL_DIR)/gcd.mk

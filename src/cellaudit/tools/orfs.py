@@ -1,0 +1,55 @@
+"""Thin wrapper around OpenROAD-flow-scripts: `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=...`.
+
+One design runs in its own WORK_HOME (a directory under build/); make's output goes to
+<work_home>/flow.log. A failed step raises CellAuditError with one line naming the step, its
+first [ERROR ...] line and the step's own log; a missing $FLOW_HOME or config names that.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+from typing import Mapping
+
+from ..errors import CellAuditError
+from .common import DEFAULT_TIMEOUT, require_file, run_tool
+
+TOOL = "orfs"
+
+
+def flow_home() -> Path:
+    from ..env import flow_home as _flow_home
+    return _flow_home()
+
+
+def failed_step(work_home: Path, make_log: str) -> tuple[str, Path | None, str]:
+    """(step, its log, first error line) of a failed run, from make's `do-<step>` error line."""
+    steps = re.findall(r"\*\*\* \[[^\]]*?do-([\w.-]+)\] Error", make_log)
+    step = steps[0] if steps else "?"
+    logs = sorted(Path(work_home).glob(f"logs/*/*/*/{step}.log")) if steps else []
+    log = logs[0] if logs else None
+    text = log.read_text(errors="replace") if log else make_log
+    err = re.search(r"^(\[ERROR [^\]]+\].*|Error: .*|ERROR: .*)$", text, re.M)
+    return step, log, err.group(1).strip() if err else "no error line"
+
+
+def run(design_config: Path | str, work_home: Path | str, name: str, num_cores: int = 2,
+        target: str = "", env: Mapping[str, str] | None = None,
+        timeout: float = DEFAULT_TIMEOUT) -> Path:
+    """Run ORFS on `design_config` into `work_home` (make `target`, default: the whole flow).
+    Returns make's log."""
+    home = flow_home()
+    cfg = require_file(design_config, name, TOOL, "design config").resolve()
+    work = Path(work_home).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    log = work / "flow.log"
+    argv = ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={cfg}", f"WORK_HOME={work}",
+            f"NUM_CORES={num_cores}"] + ([target] if target else [])
+    try:
+        run_tool(TOOL, argv, cwd=work, log_path=log, timeout=timeout, cell=name, env=dict(env or {}))
+    except CellAuditError as exc:
+        if "exited with code" not in str(exc):
+            raise
+        step, step_log, err = failed_step(work, log.read_text(errors="replace"))
+        raise CellAuditError(f"{name}: {TOOL}: step {step} failed: {err} "
+                             f"(log: {step_log or log})") from None
+    return log
