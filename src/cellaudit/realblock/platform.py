@@ -6,7 +6,8 @@ properties.
   track plan from tech/sky130/template.yaml), one `NAME=value` a line.
 * `prepare --build build`: writes the LEF/DEF -> GDS layer map the GDS step reads
   (GDS_LAYER_MAP, build/real_blocks/platform/splitclock_sc12t.map) from tech/sky130/layers.yaml,
-  with cellaudit.block.merge's table, so the routed DEF and our cells land on the same layers.
+  with cellaudit.block.merge's table, so the routed DEF and our cells land on the same layers;
+  the block's pin shapes go to the drawing layers as well (their metal, as the DRC decks read it).
 * `lyp --write | --check`: the committed KLayout layer properties (splitclock_sc12t.lyp) are
   generated from tech/sky130/layers.yaml; --check fails when the committed file differs.
 """
@@ -65,7 +66,7 @@ def prepare(build: Path | str) -> Path:
     out = runtime_dir(build)
     out.mkdir(parents=True, exist_ok=True)
     tmp = out / f".{MAP_NAME}.tmp"
-    write_map(tmp, layer_table())
+    write_map(tmp, layer_table(), pins_drawn=True)
     os.replace(tmp, out / MAP_NAME)
     return out / MAP_NAME
 

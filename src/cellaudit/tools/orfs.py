@@ -7,6 +7,8 @@ first [ERROR ...] line and the step's own log; a missing $FLOW_HOME or config na
 from __future__ import annotations
 
 import re
+import shutil
+import tempfile
 from pathlib import Path
 from typing import Mapping
 
@@ -53,3 +55,27 @@ def run(design_config: Path | str, work_home: Path | str, name: str, num_cores: 
         raise CellAuditError(f"{name}: {TOOL}: step {step} failed: {err} "
                              f"(log: {step_log or log})") from None
     return log
+
+
+def variables(design_config: Path | str, names: list[str], name: str = "-",
+              env: Mapping[str, str] | None = None, timeout: float = 120.0) -> dict[str, str]:
+    """The values ORFS gives `names` for `design_config` (its `print-<NAME>` targets)."""
+    home = flow_home()
+    cfg = require_file(design_config, name, TOOL, "design config").resolve()
+    work = Path(tempfile.mkdtemp(prefix="orfs-vars-"))
+    try:
+        proc = run_tool(TOOL, ["make", "-s", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={cfg}",
+                               f"WORK_HOME={work}"] + [f"print-{n}" for n in names],
+                        cwd=work, log_path=work / "vars.log", timeout=timeout, cell=name, env=dict(env or {}))
+    except CellAuditError:
+        text = (work / "vars.log").read_text(errors="replace")
+        err = re.search(r"^(.*(\*\*\*|\[ERROR).*)$", text, re.M)
+        raise CellAuditError(f"{name}: {TOOL}: {cfg} does not load: "
+                             f"{err.group(1).strip() if err else text.strip()[-200:]}") from None
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
+    out = {}
+    for n in names:
+        m = re.search(rf"^{re.escape(n)}: ?(.*)$", proc.stdout, re.M)
+        out[n] = m.group(1).strip() if m else ""
+    return out
