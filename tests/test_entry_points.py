@@ -128,6 +128,7 @@ def test_readme_names_every_tool_the_project_calls():
     for py in (ROOT / "src/cellaudit").rglob("*.py"):
         for m in re.finditer(r'run_tool\(\s*[\w"]+,\s*\[\s*"([\w.-]+)"', py.read_text()):
             started.add(m.group(1))
-    started -= {"vvp"}   # Icarus' runtime, installed with iverilog
+    started -= {"vvp", "yosys-abc", "make"}   # Icarus' runtime and ABC, installed with iverilog and
+    # yosys; make, which runs every entry point (and ORFS, under $FLOW_HOME)
     assert started and started <= set(env.TOOLS), started - set(env.TOOLS)
     assert set(env.NEEDS["test"]) - {"pdk", "flow"} == set(env.TOOLS)

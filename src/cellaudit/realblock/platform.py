@@ -108,7 +108,7 @@ def main(argv=None) -> int:
     p.add_argument("--build", default="build", help="build directory (default: build)")
     l = sub.add_parser("lyp", help="the committed KLayout layer properties")
     g = l.add_mutually_exclusive_group(required=True)
-    g.add_argument("--write", action="store_true", help=f"rewrite {LYP.relative_to(ROOT)}")
+    g.add_argument("--write", action="store_true", help="rewrite flow/platform/splitclock_sc12t/splitclock_sc12t.lyp")
     g.add_argument("--check", action="store_true", help="exit 1 when the committed file is not the generated one")
     args = ap.parse_args(argv)
     try:

@@ -84,7 +84,9 @@ def goals(ours: dict | None, hd: dict | None, design: str) -> tuple[list[str], l
     return lines, misses
 
 
-def write(results: list[dict], reports: Path, record: bool = True) -> Path:
+def write(results: list[dict], reports: Path, unmet_path: Path | None = None) -> Path:
+    """Write reports/real_blocks.md (and the layout pictures) and record the goals' misses in
+    UNMET.md (or `unmet_path`)."""
     reports.mkdir(parents=True, exist_ok=True)
     by = {s["block"]: derived(s) for s in results}
     designs = sorted({b.rsplit("_", 1)[0] for b in by}, key=lambda d: (d != "gcd", d))
@@ -122,6 +124,5 @@ def write(results: list[dict], reports: Path, record: bool = True) -> Path:
                 shutil.copyfile(s["png"], png)
                 lines += [f"![{s['block']}]({png.name})", ""]
     out = platform.write_atomic(reports / "real_blocks.md", "\n".join(lines))
-    if record:
-        unmet.record(SOURCE, all_misses)
+    unmet.record(SOURCE, all_misses, path=unmet_path)
     return out

@@ -49,22 +49,23 @@ def _metrics(results_logs: Path, stage: str) -> dict:
     return json.loads(path.read_text())
 
 
-def run_block(block: str, build: Path, timeout: float, num_cores: int) -> dict:
-    """ORFS and sign-off of one block; raises CellAuditError (one line) on the first failure."""
-    t0 = time.monotonic()
-    cfg = block_config(block)
+def flow(block: str, build: Path, timeout: float, num_cores: int, config: Path | None = None) -> dict:
+    """ORFS to the end for one block (config: flow/real/<block>/config.mk unless given), fresh;
+    returns what the sign-off needs. Raises CellAuditError (one line) on a missing input or a
+    failed step."""
+    cfg = Path(config) if config else block_config(block)
+    if not cfg.is_file():
+        raise CellAuditError(f"{block}: design config missing: {cfg}")
     env = flow_env(build)
     v = orfs.variables(cfg, ["DESIGN_NAME", "DESIGN_NICKNAME", "PLATFORM", "VERILOG_FILES", "SDC_FILE"],
                        block, env)
-    top, platform_name = v["DESIGN_NAME"], v["PLATFORM"]
     rtl = [Path(p) for p in v["VERILOG_FILES"].split()]
     if not rtl:
         raise CellAuditError(f"{block}: {cfg}: VERILOG_FILES is empty")
     for p in rtl + [Path(v["SDC_FILE"])]:
         if not p.is_file():
             raise CellAuditError(f"{block}: design file missing: {p}")
-    spec = signoff.lib_spec(platform_name)
-    if platform_name == platform.LIB:
+    if v["PLATFORM"] == platform.LIB:
         cell_gds = Path(build) / "gds" / f"{platform.LIB}.gds"
         if not cell_gds.is_file():
             raise CellAuditError(f"{block}: cell GDS missing: {cell_gds} (make cells)")
@@ -75,17 +76,24 @@ def run_block(block: str, build: Path, timeout: float, num_cores: int) -> dict:
         shutil.rmtree(p, ignore_errors=True) if p.is_dir() else p.unlink(missing_ok=True)
     t = time.monotonic()
     orfs.run(cfg, work, block, num_cores=num_cores, env=env, timeout=timeout)
-    t_flow = time.monotonic() - t
-    res = work / "results" / platform_name / v["DESIGN_NICKNAME"] / "base"
-    logs = work / "logs" / platform_name / v["DESIGN_NICKNAME"] / "base"
-    fin, route = _metrics(logs, "6_report"), _metrics(logs, "5_2_route")
-    gds, odb, netlist, sdc = (res / f for f in ("6_final.gds", "6_final.odb", "6_final.v", "6_final.sdc"))
-    so = work / "signoff"
+    sub = Path(v["PLATFORM"]) / v["DESIGN_NICKNAME"] / "base"
+    return {"block": block, "design": v["DESIGN_NAME"], "platform": v["PLATFORM"],
+            "config": str(cfg.resolve().relative_to(ROOT)), "rtl": [str(p) for p in rtl],
+            "work": str(work), "results": str(work / "results" / sub), "logs": str(work / "logs" / sub),
+            "merged_gds": str(work / "results" / sub / "6_final.gds"),
+            "time_flow_s": round(time.monotonic() - t, 1)}
 
+
+def sign_off(f: dict, timeout: float) -> dict:
+    """Figures and sign-off of a finished ORFS run (`f` from flow())."""
     t = time.monotonic()
-    s: dict = {"block": block, "design": top, "platform": platform_name,
-               "config": str(cfg.relative_to(ROOT)), "rtl": [str(p) for p in rtl],
-               "merged_gds": str(gds), "results": str(res)}
+    block, top = f["block"], f["design"]
+    spec = signoff.lib_spec(f["platform"])
+    res, logs, work = Path(f["results"]), Path(f["logs"]), Path(f["work"])
+    fin, route = _metrics(logs, "6_report"), _metrics(logs, "5_2_route")
+    gds, odb, netlist, sdc = (res / n for n in ("6_final.gds", "6_final.odb", "6_final.v", "6_final.sdc"))
+    so = work / "signoff"
+    s = dict(f)
     taps = fin.get("finish__design__instance__count__class:tap_cell", 0)
     tap_area = fin.get("finish__design__instance__area__class:tap_cell", 0.0)
     core = fin["finish__design__core__area"]
@@ -101,23 +109,26 @@ def run_block(block: str, build: Path, timeout: float, num_cores: int) -> dict:
     })
     s.update(signoff.drc(gds, top, so, timeout))
     s.update(signoff.lvs(gds, odb, spec, top, so / "lvs", timeout))
-    s.update(signoff.equivalence(rtl, netlist, spec, top, so / "equivalence", timeout))
+    s.update(signoff.equivalence([Path(p) for p in f["rtl"]], netlist, spec, top, so / "equivalence", timeout))
     spefs, power = signoff.parasitics_and_power(odb, sdc, spec, top, so / "rc", timeout)
     s.update(power)
     s["sta"] = {c: signoff.sta_corner(netlist, sdc, lib, spefs[c], top, so / "sta", c, timeout)
                 for c, lib in spec.liberty.items()}
     from ..block.run import png
-    png(gds, work / f"{block}.png")
-    s["png"] = str(work / f"{block}.png")
-    s["time_flow_s"] = round(t_flow, 1)
+    s["png"] = str(png(gds, work / f"{block}.png"))
     s["time_signoff_s"] = round(time.monotonic() - t, 1)
-    s["time_total_s"] = round(time.monotonic() - t0, 1)
+    s["time_total_s"] = round(s["time_flow_s"] + s["time_signoff_s"], 1)
     s["sta_met"] = all((r["setup_ws_ns"] is None or r["setup_ws_ns"] >= 0) and
                        (r["hold_ws_ns"] is None or r["hold_ws_ns"] >= 0) for r in s["sta"].values())
     s["ok"] = (s["router_violations"] == 0 and s["drc_magic"] == 0 and s["drc_klayout"] == 0
                and s["lvs"] == "match" and s["equivalence"] == "proven" and s["sta_met"])
     (work / "summary.json").write_text(json.dumps(s, indent=1) + "\n")
     return s
+
+
+def run_block(block: str, build: Path, timeout: float, num_cores: int) -> dict:
+    """ORFS and sign-off of one block; raises CellAuditError (one line) on the first failure."""
+    return sign_off(flow(block, build, timeout, num_cores), timeout)
 
 
 def write_summary(build: Path, results: list[dict]) -> Path:

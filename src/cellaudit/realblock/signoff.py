@@ -229,7 +229,7 @@ def sta_corner(netlist: Path, sdc: Path, liberty: Path, spef: Path, top: str, wo
         'puts "CA_SETUP_WS [sta::format_time [sta::worst_slack_cmd max] 4]"',
         'puts "CA_HOLD_WS [sta::format_time [sta::worst_slack_cmd min] 4]"',
         'puts "CA_SETUP_TNS [sta::format_time [sta::total_negative_slack_cmd max] 4]"',
-        'puts "CA_PERIOD [expr {[llength [all_clocks]] ? [sta::format_time [get_property [lindex [all_clocks] 0] period] 4] : "none"}]"',
+        'puts "CA_PERIOD [expr {[llength [all_clocks]] ? [get_property [lindex [all_clocks] 0] period] : "none"}]"',
         "report_clock_min_period", "report_check_types -max_slew -max_capacitance -violators",
         'puts "CA_DONE"', ""])
     out = sta.run_script(script, work, f"sta_{name}", cell=top, timeout=timeout)

@@ -47,6 +47,9 @@ quit -noprompt
 
 _EXTRACT = _LOAD + r"""
 if {$env(CA_PORTSPICE) ne ""} { readspice $env(CA_PORTSPICE) }
+# Without an RC netlist the capacitances are never written (ext2spice lvs drops them): skip
+# computing them (a routed block: 5 s against 2 min, the same LVS netlist).
+if {$env(CA_RC_OUT) eq ""} { extract no capacitance; extract no coupling }
 extract do local
 extract all
 ext2spice lvs

@@ -27,8 +27,10 @@ def failed_step(work_home: Path, make_log: str) -> tuple[str, Path | None, str]:
     """(step, its log, first error line) of a failed run, from make's `do-<step>` error line."""
     steps = re.findall(r"\*\*\* \[[^\]]*?do-([\w.-]+)\] Error", make_log)
     step = steps[0] if steps else "?"
-    logs = sorted(Path(work_home).glob(f"logs/*/*/*/{step}.log")) if steps else []
-    log = logs[0] if logs else None
+    # the step's own log (logs/<platform>/<design>/<variant>/<n>_<step>.log), else the newest one
+    logs = sorted(Path(work_home).glob("logs/*/*/*/*.log"), key=lambda p: p.stat().st_mtime)
+    own = [p for p in logs if p.stem == step or p.stem.endswith(f"_{step}")]
+    log = (own or logs or [None])[-1]
     text = log.read_text(errors="replace") if log else make_log
     err = re.search(r"^(\[ERROR [^\]]+\].*|Error: .*|ERROR: .*)$", text, re.M)
     return step, log, err.group(1).strip() if err else "no error line"
