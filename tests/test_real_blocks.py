@@ -214,5 +214,5 @@ def test_goals_met_and_missed():
                              report.derived(hd), "gcd")
     assert [m.figure for m in misses] == ["gcd: core area", "gcd: clock period at tt",
                                           "gcd: total power at tt, same input activity"]
-    assert misses[0].measured.startswith("1.700x")
+    assert misses[0].measured.startswith("1.700x (1700 um2 vs 1000 um2)")
     assert derived["period_tt_ns"] == 4.4

@@ -6,12 +6,29 @@ import shutil
 from pathlib import Path
 
 from .. import oppoints, unmet
+from ..tech import ROOT
 from . import platform, signoff
 
 SOURCE = "make real-blocks"
-# (figure, summary key, goal: sc12t <= factor x hd)
-GOALS = [("core area", "core_area_um2", 1.6), ("clock period at tt", "period_tt_ns", 1.15),
-         ("total power at tt, same input activity", "power_total_w", 1.2)]
+# (figure, summary key, goal: sc12t <= factor x hd, scale and unit shown)
+GOALS = [("core area", "core_area_um2", 1.6, 1.0, " um2"),
+         ("clock period at tt", "period_tt_ns", 1.15, 1.0, " ns"),
+         ("total power at tt, same input activity", "power_total_w", 1.2, 1e3, " mW")]
+
+
+def portable(text: str) -> str:
+    """`text` without machine paths: the repository relative, the kit and ORFS by variable."""
+    import os
+    text = text.replace(str(ROOT) + "/", "")
+    for var in ("FLOW_HOME", "PDK_ROOT"):
+        if os.environ.get(var):
+            text = text.replace(os.environ[var].rstrip("/"), f"${var}")
+    return text
+
+
+def reason(s: dict) -> str:
+    """A failed block's error, short: without its log path."""
+    return portable(s["error"]).split(" (log: ")[0]
 
 
 def _tt(s: dict) -> dict:
@@ -38,7 +55,7 @@ def _fmt(v, unit: str = "", digits: int = 3) -> str:
 
 def _rows(s: dict) -> list[tuple[str, str]]:
     if "error" in s:
-        return [("result", f"**FAILED**: {s['error']}")]
+        return [("result", f"**FAILED**: {portable(s['error'])}")]
     rows = [("instances (without taps and fillers)", _fmt(s["instances"])),
             ("cell area (um2)", _fmt(s["cell_area_um2"], digits=5)),
             ("core area (um2)", _fmt(s["core_area_um2"], digits=5)),
@@ -67,20 +84,22 @@ def goals(ours: dict | None, hd: dict | None, design: str) -> tuple[list[str], l
     lines = ["| goal | sc12t | sky130hd | ratio | met |", "|---|---|---|---|---|"]
     misses = []
     where = f"reports/real_blocks.md ({design})"
-    for fig, key, factor in GOALS:
+    for fig, key, factor, scale, unit in GOALS:
         a = ours.get(key) if ours and "error" not in ours else None
         b = hd.get(key) if hd and "error" not in hd else None
+        fa, fb = (_fmt(None if v is None else v * scale, unit, 4) for v in (a, b))
         goal = f"{fig} <= {factor}x sky130hd's"
         if a is None or b is None or b == 0:
-            why = (ours or {}).get("error") or (hd or {}).get("error") or "not measured"
-            lines.append(f"| {goal} | {_fmt(a)} | {_fmt(b)} | - | no: not measured |")
-            misses.append(unmet.Row(f"{design}: {fig}", goal, f"not measured ({why[:160]})", where))
+            failed = [x for x in (ours, hd) if x and "error" in x]
+            why = f"{failed[0]['block']} failed: {reason(failed[0])}" if failed else "no run"
+            lines.append(f"| {goal} | {fa} | {fb} | - | **no**: not measured |")
+            misses.append(unmet.Row(f"{design}: {fig}", goal, f"not measured ({why})", where))
             continue
         ratio = a / b
         ok = ratio <= factor
-        lines.append(f"| {goal} | {_fmt(a, digits=4)} | {_fmt(b, digits=4)} | {ratio:.3f} | {'yes' if ok else '**no**'} |")
+        lines.append(f"| {goal} | {fa} | {fb} | {ratio:.3f} | {'yes' if ok else '**no**'} |")
         if not ok:
-            misses.append(unmet.Row(f"{design}: {fig}", goal, f"{ratio:.3f}x ({_fmt(a, digits=4)} vs {_fmt(b, digits=4)})", where))
+            misses.append(unmet.Row(f"{design}: {fig}", goal, f"{ratio:.3f}x ({fa} vs {fb})", where))
     return lines, misses
 
 

@@ -61,6 +61,7 @@ Other make targets (each rewrites its committed report from a fresh run):
 | `make dscrl-sim`, `make bench-sim` | DSCRL buffer VDL sweep, function, energy (reports/dscrl_buf_sim.md); simulation timing |
 | `make block` | the OpenROAD blocks in flow/ (allcells, adder4), merged-GDS sign-off, power-clock check (reports/blocks.md) |
 | `make phase2` | 4- vs 6-phase clock and the Eq. (1) fit (reports/phase2.md) |
+| `make real-blocks` | ORFS's gcd on our ORFS platform (flow/platform/splitclock_sc12t) and on sky130hd, to the end, signed off on the merged GDS (Magic, KLayout, LVS, equivalence, STA at every corner); reports/real_blocks.md |
 
 ## Packages
 
