@@ -35,8 +35,8 @@ Instances and cell area leave out tap and filler cells; utilisation is their are
 | STA tt_025C_1v80: setup / hold worst slack (ns) | - | 4.496 / 0.5724 |
 | STA ss_100C_1v60: setup / hold worst slack (ns) | - | 1.104 / 1.129 |
 | STA ff_n40C_1v95: setup / hold worst slack (ns) | - | 5.921 / 0.348 |
-| ORFS flow time (s) | - | 187 |
-| sign-off time (s) | - | 25.5 |
+| ORFS flow time (s) | - | 172 |
+| sign-off time (s) | - | 37.8 |
 | signed off | - | yes |
 
 Goals (splitclock_sc12t against sky130hd; a miss is recorded in UNMET.md):
