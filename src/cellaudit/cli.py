@@ -24,8 +24,8 @@ def _area(args) -> int:
 
 
 def _liberty(args) -> int:
-    from .char.liberty_run import run
-    return run(Path(args.build), args.jobs)
+    from .char.liberty_run import cli
+    return cli(args)
 
 
 def parser() -> argparse.ArgumentParser:
@@ -39,9 +39,9 @@ def parser() -> argparse.ArgumentParser:
     a.add_argument("--lef", default="lib/splitclock_sc12t.lef")
     a.add_argument("--out", default="reports/area.md")
     a.set_defaults(func=_area)
-    lb = sub.add_parser("liberty", help="characterise static cells at three corners, write lib/*.lib")
-    lb.add_argument("--build", default="build")
-    lb.add_argument("--jobs", type=int, default=1)
+    lb = sub.add_parser("liberty", help="characterise every cell at the shipped corners, write lib/*.lib")
+    from .char.liberty_run import add_arguments
+    add_arguments(lb)
     lb.set_defaults(func=_liberty)
     for mod in PLUGINS:
         try:

@@ -1,17 +1,23 @@
-"""`cellaudit liberty`: characterise every static cell at the three corners on its RC-extracted
-netlist and write lib/<lib>__<corner>.lib. Cells with no arcs (tie, tap, fill, decap) carry
-area, pins, functions and pg_pins only. DSCRL cells (dscrl_*) are characterised by
-char/dscrl_lib.py (clocked arcs from PCL, one ngspice run per cell and corner) in the same
-process pool and written after the static cells."""
+"""`cellaudit liberty`: characterise every cell on its RC-extracted netlist and write
+lib/<lib>__<corner>.lib for every shipped corner (char/corners.py LIBERTY_CORNERS).
+
+All work goes through the engine (char/engine.py) on Dask, cached under build/char/cache:
+  1. extraction: one Magic run per cell (RC netlist for simulation, LVS netlist for the CDL
+     check), keyed by the cell's GDS (timestamps zeroed), schematic and Magic version;
+  2. static cells: one ngspice run per corner and batch of cells (static_char.py);
+  3. DSCRL cells: char/dscrl_lib.py (owned by the DSCRL bench), one run per cell and corner, at
+     the corners of char/corners.py CORNERS only (dscrl_lib takes a model section, not a
+     temperature).
+Cells with no devices (tap, fill) carry area and pins only; cells with devices and no arcs
+(decap, tie) carry their leakage too. Every library is written to a temp file and renamed."""
 from __future__ import annotations
 
-import concurrent.futures as cf
+import argparse
+import dataclasses
 import os
 import re
-import resource
 import sys
 import time
-from dataclasses import dataclass
 from pathlib import Path
 
 from .. import library
@@ -19,162 +25,364 @@ from ..errors import CellAuditError
 from ..tech import ROOT, load
 from ..tools import magic
 from ..views import liberty
-from .corners import CORNERS, LOADS_PF, SLEWS_NS
-from . import dscrl_lib
-from .static_char import arcs_of, characterise
+from . import boolexpr, dscrl_lib, engine, static_char
+from .corners import CORNERS, LIBERTY_CORNERS, MAX_TRANSITION_NS
 
-FUNCTION = {"1'b1": "1", "1'b0": "0"}
-
-
-def _lib_expr(expr: str) -> str:
-    return FUNCTION.get(expr.strip(), expr.replace("~", "!"))
-
-
-def extract_rc(cell, build: Path) -> Path:
-    work = build / "char" / cell.full_name
-    res = magic.extract(build / "gds" / f"{cell.full_name}.gds", cell.full_name, work,
-                        port_spice=cell.schematic, rc=True)
-    return res.rc_netlist
-
-
-def _one_thread():
-    # ngspice's OpenMP model evaluation fights the process pool for cores: one thread a run.
-    os.environ["OMP_NUM_THREADS"] = "1"
-
-
-def _job(args):
-    netlist, full, ports, arc, corner, work = args
-    return full, arc, corner, characterise(netlist, full, ports, arc, corner, work)
-
-
-@dataclass(frozen=True)
-class _DscrlJob:
-    short: str
-    netlist: Path
-    full: str
-    corner: str
-    work: Path
-
-
-def _dscrl_job(j: "_DscrlJob"):
-    # the truth function is a closure (not picklable): the spec is built in the worker
-    spec = dscrl_lib.gate_spec(library.discover(j.short)[0], j.netlist)
-    return j.full, None, j.corner, dscrl_lib.characterise(spec, CORNERS[j.corner][0], j.work,
-                                                          name=f"{j.full}_dscrl_{j.corner}")
-
-
-def _retryable(exc: Exception) -> bool:
-    return bool(re.search(r"timed out|exited with code -\d+", str(exc)))
-
-
-def dscrl_cells(pattern: str | None = None):
-    return [c for c in library.discover(pattern) if c.name.startswith("dscrl")]
-
-
-def run(build: Path, jobs: int, lib_dir: Path | None = None, pattern: str | None = None) -> int:
-    tech = load()
-    t0 = time.monotonic()
-    committed = lib_dir is None
-    lib_dir = lib_dir or ROOT / "lib"
-    cells = [c for c in library.discover(pattern) if not c.name.startswith("dscrl")]
-    jobs_list, meta = [], {}
-    for c in cells:
-        ports = library.pin_order(c)
-        cv = library.draw(c, tech)
-        arcs = arcs_of(c.spec)
-        meta[c.full_name] = {"name": c.full_name, "area": round(cv.width * tech.row_h, 4),
-                             "ports": ports, "kind": c.kind, "pins": dict(c.spec.get("pins") or {}),
-                             "functions": {o: _lib_expr(e) for o, e in (c.spec.get("logic") or {}).items()},
-                             "per_corner": {k: [] for k in CORNERS}}
-        if arcs:
-            netlist = extract_rc(c, build)
-            for arc in arcs:
-                for corner in CORNERS:
-                    jobs_list.append((netlist, c.full_name, ports, arc, corner,
-                                      build / "char" / c.full_name))
-    dmeta = {}
-    for c in dscrl_cells(pattern):
-        cv = library.draw(c, tech)
-        netlist = extract_rc(c, build)
-        dscrl_lib.gate_spec(c, netlist)          # ports and logic checked before any run
-        dmeta[c.full_name] = {"name": c.full_name, "area": round(cv.width * tech.row_h, 4),
-                              "ports": library.pin_order(c), "pins": dict(c.spec.get("pins") or {}),
-                              "functions": dict(c.spec.get("logic") or {}), "per_corner": {}}
-        for corner in CORNERS:
-            jobs_list.append(_DscrlJob(c.name, netlist, c.full_name, corner, build / "char" / c.full_name))
-    failed = []
-
-    def _store(full, arc, corner, tab):
-        if full in dmeta:
-            dmeta[full]["per_corner"][corner] = tab
-        else:
-            meta[full]["per_corner"][corner].append((arc, tab))
-
-    with cf.ProcessPoolExecutor(max_workers=max(1, jobs), initializer=_one_thread) as pool:
-        # DSCRL runs are the longest: submitted first so they do not finish last on their own
-        futs = {pool.submit(_dscrl_job if isinstance(j, _DscrlJob) else _job, j): j
-                for j in sorted(jobs_list, key=lambda j: not isinstance(j, _DscrlJob))}
-        retried = set()
-        pending = set(futs)
-        while pending:
-            done, pending = cf.wait(pending, return_when=cf.FIRST_COMPLETED)
-            for fut in done:
-                j = futs[fut]
-                try:
-                    full, arc, corner, tab = fut.result()
-                except CellAuditError as exc:
-                    # a run that timed out on a loaded machine, or was killed from outside
-                    # (signal), is tried once more
-                    if _retryable(exc) and id(j) not in retried:
-                        retried.add(id(j))
-                        print(f"warning: liberty: {exc}; running it again", file=sys.stderr)
-                        nf = pool.submit(_dscrl_job if isinstance(j, _DscrlJob) else _job, j)
-                        futs[nf] = j
-                        pending.add(nf)
-                        continue
-                    print(f"error: liberty: {exc}", file=sys.stderr)
-                    failed.append(j.full if isinstance(j, _DscrlJob) else j[1])
-                    continue
-                _store(full, arc, corner, tab)
-
-    if failed:
-        return 1
-    lib_name = tech.template["library"]
-    for corner, cond in CORNERS.items():
-        cells_out = []
-        for full, m in meta.items():
-            c = {k: v for k, v in m.items() if k != "per_corner"}
-            c["arcs"], c["capacitance"], c["leakage"] = [], {}, {}
-            for arc, tab in m["per_corner"][corner]:
-                c["arcs"].append({"pin": arc.pin, "out": arc.out, "positive": arc.positive, "tables": tab})
-                c["capacitance"][arc.pin] = tab["capacitance"]
-                c["leakage"].update(tab["leakage"])
-            cells_out.append(c)
-        dscrl_out = []
-        for full, m in dmeta.items():
-            tab = m["per_corner"][corner]
-            c = {k: v for k, v in m.items() if k != "per_corner"}
-            c["tables"], c["capacitance"] = tab.tables, tab.capacitance
-            dscrl_out.append(c)
-        path = lib_dir / f"{lib_name}__{corner}.lib"
-        path.write_text(liberty.library(f"{lib_name}__{corner}", cond, cells_out, SLEWS_NS, LOADS_PF,
-                                        dscrl=dscrl_out, dscrl_slews=(dscrl_lib.pcl_slew_ns(),),
-                                        dscrl_loads=dscrl_lib.LOADS_PF))
-        print(f"liberty: {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}: "
-              f"{len(cells_out)} static + {len(dscrl_out)} DSCRL cells")
-    if committed and pattern is None:
-        _write_cost(len(jobs_list), jobs, time.monotonic() - t0)
-    return 0
-
-
+BATCH_BENCHES = 24        # arcs simulated side by side in one ngspice run (25 points each)
 COST_REPORT = ROOT / "reports" / "liberty_run.txt"
 
 
-def _write_cost(n_runs: int, jobs: int, wall: float) -> None:
-    """One line for the datasheet: what the run that wrote lib/*.lib cost (make liberty)."""
-    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cores = len(os.sched_getaffinity(0))
-    COST_REPORT.write_text(
-        f"cellaudit liberty: {n_runs} ngspice runs (static arcs and DSCRL cells, 3 corners), "
-        f"--jobs {jobs} on {cores} cores, wall time {wall:.0f} s, CPU time "
-        f"{ru.ru_utime + ru.ru_stime:.0f} s, load average at the end {os.getloadavg()[0]:.1f}\n")
+# ---------------------------------------------------------------- cells of our library
+
+def pins_of(cell) -> dict[str, str]:
+    """{pin: 'INPUT'|'OUTPUT'} from layout.yaml `pins: {A: INPUT}` or cell.yaml
+    `pins: {A: input, Y: {dir: output}}`."""
+    out = {}
+    for p, d in (cell.spec.get("pins") or {}).items():
+        d = d.get("dir", "") if isinstance(d, dict) else d
+        out[p] = str(d).upper()
+    return out
+
+
+def functions_of(cell) -> dict[str, str]:
+    """{output: expression}: cell.yaml `function:` (or layout.yaml `logic:`)."""
+    return dict(cell.spec.get("function") or cell.spec.get("logic") or {})
+
+
+def is_dscrl(cell) -> bool:
+    return cell.spec.get("kind") == "dscrl" or cell.name.startswith("dscrl")
+
+
+def cell_class(cell) -> str:
+    """Liberty/LEF refinement: WELLTAP, SPACER or '' (logic, tie, diode)."""
+    phys = (cell.spec.get("physical") or {}).get("type")
+    if phys:
+        return {"tap": "WELLTAP", "fill": "SPACER", "decap": "SPACER"}.get(phys, "")
+    k = getattr(cell, "kind", "")
+    return k if k in ("WELLTAP", "SPACER") else ""
+
+
+def dscrl_cells(pattern: str | None = None):
+    return [c for c in library.discover(pattern) if is_dscrl(c)]
+
+
+# ---------------------------------------------------------------- extraction
+
+def gds_digest(path: Path) -> str:
+    """Hash of a GDS file with the BGNLIB/BGNSTR time stamps zeroed (the writer stamps the
+    time of each build)."""
+    data = bytearray(Path(path).read_bytes())
+    i = 0
+    while i + 4 <= len(data):
+        n = int.from_bytes(data[i:i + 2], "big")
+        if n < 4:
+            break
+        if data[i + 2] in (0x01, 0x05) and data[i + 3] == 0x02:      # BGNLIB, BGNSTR: 12 int16
+            data[i + 4:i + n] = bytes(n - 4)
+        i += n
+    return engine.digest(bytes(data))
+
+
+def _extract_job(gds: str, top: str, schematic: str, work: str, key: str) -> dict:
+    t = engine.child_cpu()
+    res = magic.extract(Path(gds), top, Path(work), port_spice=Path(schematic), rc=True)
+    rc = Path(res.rc_netlist).read_text() if res.rc_netlist else None
+    return {"results": {key: {"rc": rc, "lvs": Path(res.lvs_netlist).read_text()}},
+            "cpu": engine.child_cpu() - t, "runs": 1}
+
+
+def _extract_key(cell, build: Path) -> str:
+    gds = build / "gds" / f"{cell.full_name}.gds"
+    if not gds.is_file():
+        raise CellAuditError(f"{cell.full_name}: GDS missing ({gds}): run `make cells` first")
+    return engine.digest("extract", gds_digest(gds), cell.schematic.read_text(),
+                         engine.tool_version(["magic", "--version"]), engine.source_digest(magic))
+
+
+def _write_netlists(cell, build: Path, ex: dict) -> dict:
+    """Netlists of one cell under build/char/<cell>/ (for the DSCRL bench and the CDL check)."""
+    d = build / "char" / cell.full_name
+    d.mkdir(parents=True, exist_ok=True)
+    paths = {}
+    for kind in ("rc", "lvs"):
+        p = d / f"{cell.full_name}.{kind}.spice"
+        if ex.get(kind) is not None:
+            if not p.exists() or p.read_text() != ex[kind]:
+                tmp = p.with_suffix(".tmp")
+                tmp.write_text(ex[kind])
+                tmp.replace(p)
+            paths[kind] = p
+    return paths
+
+
+def extract_all(cells, build: Path, cache: engine.Cache, stats: engine.Stats, dask_client=None,
+                scheduler=None, workers: int = 2, progress: bool = True) -> dict:
+    """{cell name: {'rc': Path|None, 'lvs': Path, 'rc_text': str|None}} for every cell."""
+    keys = {c.name: _extract_key(c, build) for c in cells}
+    hit, miss = engine.fetch(keys.values(), cache, stats)
+    jobs = [engine.Job(f"extract {c.name}", _extract_job,
+                       (str(build / "gds" / f"{c.full_name}.gds"), c.full_name, str(c.schematic),
+                        str(build / "char" / c.full_name), keys[c.name]), (keys[c.name],), 1.0)
+            for c in cells if keys[c.name] in miss]
+    hit.update(engine.run(jobs, cache=cache, dask_client=dask_client, scheduler=scheduler,
+                          workers=workers, label="extract", progress=progress, stats=stats))
+    out = {}
+    for c in cells:
+        ex = hit[keys[c.name]]
+        p = _write_netlists(c, build, ex)
+        out[c.name] = {"rc": p.get("rc"), "lvs": p["lvs"], "rc_text": ex["rc"]}
+    return out
+
+
+def extract_rc(cell, build: Path) -> Path:
+    """The RC-extracted netlist of one cell (cached; no Dask): build/char/<cell>/<cell>.rc.spice."""
+    cache = engine.Cache(build / "char" / "cache")
+    key = _extract_key(cell, build)
+    ex = cache.get(key)
+    if ex is None:
+        ex = _extract_job(str(build / "gds" / f"{cell.full_name}.gds"), cell.full_name,
+                          str(cell.schematic), str(build / "char" / cell.full_name), key)["results"][key]
+        cache.put(key, ex)
+    p = _write_netlists(cell, build, ex)
+    if "rc" not in p:
+        raise CellAuditError(f"{cell.full_name}: no devices extracted, nothing to simulate")
+    return p["rc"]
+
+
+def _retryable(exc: Exception) -> bool:
+    """A run that timed out or was killed from outside (used by char/sweep.py)."""
+    return bool(re.search(r"timed out|exited with code -\d+", str(exc)))
+
+
+# ---------------------------------------------------------------- characterisation jobs
+
+def char_cell(cell, rc_text: str) -> static_char.CharCell:
+    return static_char.from_netlist(f"{cell.full_name}.rc.spice", cell.full_name,
+                                    functions_of(cell), netlist_text=rc_text)
+
+
+def static_jobs(items: list[tuple[static_char.CharCell, str, str]], build: Path,
+                batch_benches: int = BATCH_BENCHES) -> list[engine.Job]:
+    """items: (cell, corner, key) not in the cache -> jobs of up to batch_benches arcs a run."""
+    jobs = []
+    for corner in LIBERTY_CORNERS:
+        todo = [(c, k) for c, co, k in items if co == corner]
+        batch, n = [], 0
+        for c, k in todo + [(None, None)]:
+            if c is not None and (not batch or n + static_char.n_benches(c) <= batch_benches):
+                batch.append((c, k))
+                n += static_char.n_benches(c)
+                continue
+            if batch:
+                cells = [x for x, _ in batch]
+                name = f"{corner}_{static_char.engine.digest([x.name for x in cells])[:10]}"
+                jobs.append(engine.Job(f"{corner} {cells[0].name.split('__')[-1]}+{len(cells) - 1}",
+                                       static_char.run_batch,
+                                       (cells, [k for _, k in batch], corner,
+                                        str(build / "char" / "runs" / corner), name),
+                                       tuple(k for _, k in batch), n * static_char.points_per_arc()))
+            batch, n = ([(c, k)], static_char.n_benches(c)) if c is not None else ([], 0)
+    return jobs
+
+
+def _dscrl_job(short: str, netlist: str, full: str, corner: str, work: str, key: str) -> dict:
+    t = engine.child_cpu()
+    spec = dscrl_lib.gate_spec(library.discover(short)[0], Path(netlist))
+    tab = dscrl_lib.characterise(spec, LIBERTY_CORNERS[corner][0], Path(work),
+                                 name=f"{full}_dscrl_{corner}")
+    d = dataclasses.asdict(tab)
+    d["loads"] = list(d["loads"])
+    return {"results": {key: d}, "cpu": engine.child_cpu() - t, "runs": 1}
+
+
+def _dscrl_key(rc_text: str, corner: str) -> str:
+    from . import clocks, dscrl_bench
+    return engine.digest("dscrl", rc_text, corner, LIBERTY_CORNERS[corner],
+                         engine.source_digest(dscrl_lib, dscrl_bench, clocks),
+                         engine.tool_version(["ngspice", "-v"]))
+
+
+# ---------------------------------------------------------------- the run
+
+@dataclasses.dataclass
+class RunResult:
+    static: dict            # {corner: {cell full name: static_char result or None}}
+    dscrl: dict             # {corner: {cell full name: DSCRL tables dict}}
+    stats: engine.Stats
+    points: int             # table points computed (not cached): arcs x grid points x 4 tables
+
+
+def characterise(cells, build: Path, corners=None, *, scheduler: str | None = None,
+                 workers: int = 2, cache_dir: Path | None = None, progress: bool = True,
+                 dask_client=None) -> RunResult:
+    """Characterise the given library cells (static and DSCRL) at the given corners."""
+    corners = list(corners or LIBERTY_CORNERS)
+    unknown = [c for c in corners if c not in LIBERTY_CORNERS]
+    if unknown:
+        raise CellAuditError(f"liberty: corner(s) {', '.join(unknown)} not shipped "
+                             f"(known: {', '.join(LIBERTY_CORNERS)})")
+    # cache_dir False: no cache at all (every item simulated, nothing stored)
+    cache = engine.Cache(None if cache_dir is False else
+                         cache_dir if cache_dir is not None else build / "char" / "cache")
+    stats = engine.Stats()
+    # one client for every stage: a LocalCluster starts once
+    import contextlib
+    with contextlib.ExitStack() as stack:
+        dc = dask_client or stack.enter_context(engine.client(scheduler, workers))
+        ex = extract_all(cells, build, cache, stats, dask_client=dc, progress=progress)
+        items, dkeys, static_keys = [], {}, {}
+        for c in cells:
+            rc = ex[c.name]["rc_text"]
+            if is_dscrl(c):
+                dscrl_lib.gate_spec(c, ex[c.name]["rc"])   # ports and logic checked before any run
+                for co in corners:
+                    if co in CORNERS:
+                        dkeys[(c.name, co)] = _dscrl_key(rc, co)
+                continue
+            if rc is None:
+                continue
+            cc = char_cell(c, rc)
+            for co in corners:
+                k = static_char.cache_key(cc, co)
+                static_keys[(c.name, co)] = k
+                items.append((cc, co, k))
+        hit, miss = engine.fetch(list(static_keys.values()) + list(dkeys.values()), cache, stats)
+        miss = set(miss)
+        jobs = static_jobs([it for it in items if it[2] in miss], build)
+        by_name = {c.name: c for c in cells}
+        for (name, co), k in dkeys.items():
+            if k in miss:
+                c = by_name[name]
+                jobs.append(engine.Job(f"dscrl {name} {co}", _dscrl_job,
+                                       (name, str(ex[name]["rc"]), c.full_name, co,
+                                        str(build / "char" / c.full_name), k), (k,), 250.0))
+        points = sum(j.cost for j in jobs if j.fn is static_char.run_batch) * 4
+        hit.update(engine.run(jobs, cache=cache, dask_client=dc, label="liberty",
+                              progress=progress, stats=stats))
+    static = {co: {} for co in corners}
+    dscrl = {co: {} for co in corners}
+    for c in cells:
+        for co in corners:
+            if (c.name, co) in static_keys:
+                static[co][c.full_name] = hit[static_keys[(c.name, co)]]
+            elif (c.name, co) in dkeys:
+                dscrl[co][c.full_name] = hit[dkeys[(c.name, co)]]
+    return RunResult(static, dscrl, stats, int(points))
+
+
+def _lib_function(expr: str, where: str) -> str:
+    return boolexpr.liberty(boolexpr.parse(expr, where))
+
+
+def library_cells(cells, res: RunResult, corner: str, sizes: dict) -> tuple[list, list]:
+    """Cell dicts for views/liberty.py: (static cells, DSCRL cells) at one corner."""
+    out, dout = [], []
+    for c in cells:
+        if c.full_name not in sizes:
+            raise CellAuditError(f"{c.full_name}: not in lib/*.lef (run `make cells`)")
+        w, h = sizes[c.full_name]
+        base = {"name": c.full_name, "area": round(w * h, 4), "ports": library.pin_order(c),
+                "pins": pins_of(c)}
+        if is_dscrl(c):
+            if c.full_name in res.dscrl[corner]:
+                t = res.dscrl[corner][c.full_name]
+                dout.append({**base, "functions": functions_of(c), "tables": t["tables"],
+                             "capacitance": t["capacitance"]})
+            continue
+        fn = {o: _lib_function(e, f"{c.full_name} pin {o}") for o, e in functions_of(c).items()}
+        out.append({**base, "kind": cell_class(c), "functions": fn,
+                    "char": res.static[corner].get(c.full_name)})
+    return out, dout
+
+
+def write_libs(cells, res: RunResult, lib_dir: Path, corners=None) -> list[Path]:
+    from ..area import lef_sizes
+    tech = load()
+    lib_name = tech.template["library"]
+    sizes = lef_sizes(ROOT / "lib" / f"{lib_name}.lef")
+    paths = []
+    for corner in corners or res.static:
+        stat, dsc = library_cells(cells, res, corner, sizes)
+        text = liberty.library(f"{lib_name}__{corner}", LIBERTY_CORNERS[corner], stat,
+                               MAX_TRANSITION_NS, dscrl=dsc,
+                               dscrl_slews=(dscrl_lib.pcl_slew_ns(),), dscrl_loads=dscrl_lib.LOADS_PF,
+                               dscrl_absent=None if corner in CORNERS else
+                               "DSCRL cells are characterised at " + ", ".join(CORNERS) + " only")
+        path = lib_dir / f"{lib_name}__{corner}.lib"
+        tmp = path.with_name(path.name + ".tmp")
+        lib_dir.mkdir(parents=True, exist_ok=True)
+        tmp.write_text(text)
+        tmp.replace(path)
+        paths.append(path)
+    return paths
+
+
+def run(build: Path, jobs: int = 2, lib_dir: Path | None = None, pattern: str | None = None,
+        scheduler: str | None = None, corners=None, cache_dir: Path | None = None,
+        progress: bool = True) -> int:
+    t0 = time.monotonic()
+    committed = lib_dir is None and pattern is None and not corners
+    lib_dir = lib_dir or ROOT / "lib"
+    cells = library.discover(pattern)
+    try:
+        res = characterise(cells, build, corners, scheduler=scheduler, workers=jobs,
+                           cache_dir=cache_dir, progress=progress)
+    except CellAuditError as exc:
+        print(f"error: liberty: {exc}", file=sys.stderr)
+        return 1
+    for p in write_libs(cells, res, lib_dir, corners):
+        n_dscrl = len(res.dscrl[p.stem.split("__")[-1]])
+        print(f"liberty: {p.relative_to(ROOT) if p.is_relative_to(ROOT) else p}: "
+              f"{len(cells) - len(dscrl_cells(pattern))} static + {n_dscrl} DSCRL cells")
+    wall = time.monotonic() - t0
+    s = res.stats
+    line = (f"cellaudit liberty: {len(cells)} cells at {len(res.static)} corners; {s.runs} tool runs "
+            f"in {s.jobs} jobs ({s.items} results computed, {s.cached} from the cache); "
+            f"{'--scheduler ' + scheduler if scheduler else f'LocalCluster of {jobs} workers'} on "
+            f"{len(os.sched_getaffinity(0))} cores; wall {wall:.0f} s, CPU of the tool runs "
+            f"{s.cpu:.0f} s; static table points simulated {res.points}"
+            + (f" ({res.points / s.cpu:.1f} a CPU-second over the whole run)" if s.cpu else "")
+            + f"; load average at the end {os.getloadavg()[0]:.1f}\n")
+    print(line, end="")
+    if committed and s.cached == 0:
+        COST_REPORT.write_text(line)
+    return 0
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="cellaudit liberty", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    add_arguments(ap)
+    a = ap.parse_args(argv)
+    return cli(a)
+
+
+def add_arguments(ap: argparse.ArgumentParser) -> None:
+    ap.add_argument("--build", default="build", help="build directory holding gds/ (default: build)")
+    ap.add_argument("--jobs", type=int, default=2,
+                    help="workers of the local Dask cluster, one ngspice run each (default: 2)")
+    ap.add_argument("--scheduler", default=None,
+                    help="address of a running Dask scheduler (e.g. tcp://host:8786) to run on "
+                         "instead of a local cluster (default: none, local cluster)")
+    ap.add_argument("--cells", default=None, help="glob over cell names (default: every cell); "
+                    "with it the libraries go to --out only")
+    ap.add_argument("--corners", default=None,
+                    help="comma-separated corners (default: every shipped corner)")
+    ap.add_argument("--out", default=None, help="directory for the .lib files (default: lib/)")
+    ap.add_argument("--no-cache", action="store_true",
+                    help="simulate everything again, ignoring build/char/cache (default: use it)")
+
+
+def cli(a) -> int:
+    if a.cells and not a.out:
+        print("error: liberty: --cells needs --out (a partial library never replaces lib/)",
+              file=sys.stderr)
+        return 2
+    corners = a.corners.split(",") if a.corners else None
+    cache = False if a.no_cache else None
+    return run(Path(a.build), a.jobs, Path(a.out) if a.out else None, a.cells,
+               scheduler=a.scheduler, corners=corners, cache_dir=cache)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

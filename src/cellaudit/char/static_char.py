@@ -1,122 +1,539 @@
-"""Static-cell characterisation on the RC-extracted netlist: one ngspice run per cell and corner
-holds every (slew, load) point of the NLDM tables, unrolled into one .control block.
+"""The static characteriser: any cell given as a SPICE netlist and the Boolean function of each
+output (so kit cells as well as ours), at one corner, into NLDM tables.
 
-Per point the input ramps up, holds, ramps down; we measure the 50 % delays and 20-80 %
-transitions of the output, the supply charge in each half (internal energy = supply energy minus
-the energy the load takes from the supply), the input charge (pin capacitance) and the supply
-current in both steady states (leakage)."""
+Arcs: one per input pin, output and sensitisation (the values of the output's other inputs under
+which the output follows the pin). A pin with one sensitisation gets one arc; a pin with several
+(xor, mux, maj, fa, and the OR side of an and-or-invert) gets one arc per sensitisation, each with
+its `when` condition. The sense of each arc comes from the function.
+
+Deck (one ngspice run for a batch of cells at one corner; the models are loaded once): every arc
+of every cell in the batch is its own test bench (own supply source, input sources and load), all
+simulated side by side in each transient, so one transient gives one (slew, load) point of every
+arc. In the .control block:
+  1. leakage: for each input state, every cell's first bench is set to that state and one `op`
+     gives its supply current (DC, no transient sampling);
+  2. max_capacitance: two probe transients at the middle slew find, per output, the load where the
+     output transition reaches MAX_TRANSITION_NS (a secant through two loads, the second at the
+     first estimate); the output's load axis is LOAD_FRACTIONS of it;
+  3. the grid: per (slew, load index) one transient with the input rising then falling: 50 %
+     delays, 20-80 % transitions, supply charge of each half (internal energy = supply energy
+     minus the energy the load takes from the supply), input charge of each ramp (pin
+     capacitance).
+Measure names encode the bench and point, so a measure with no crossing is reported with its
+cell, corner, arc and point."""
 from __future__ import annotations
 
-from dataclasses import dataclass
+import hashlib
+import re
+import statistics
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import CellAuditError
 from ..tools import ngspice
-from .corners import CORNERS, DELAY_TH, LOADS_PF, SLEW_HI, SLEW_LO, SLEWS_NS
+from . import boolexpr, engine
+from .corners import (DELAY_TH, LIBERTY_CORNERS, LOAD_FRACTIONS, MAX_TRANSITION_NS, SLEW_HI,
+                      SLEW_LO, SLEWS_NS)
 
-RAMP = 1.0 / (SLEW_HI - SLEW_LO)   # 0-100 % ramp time per unit of 20-80 % slew
-T_START = 0.5e-9                    # input rises here
-T_HOLD = 6e-9                       # input high this long after its ramp
-TSTEP = "5p"                        # print step; also the largest internal step ngspice takes
+SUPPLY = {"VPWR": "p", "VPB": "p", "VGND": "0", "VNB": "0"}   # p: the bench's own supply node
+RAMP = 1.0 / (SLEW_HI - SLEW_LO)      # 0-100 % ramp per unit of 20-80 % slew
+T0 = 50e-12                           # the input starts to rise here
+PROBE_LOADS_PF = (0.02, 0.1)          # first probe: two loads, secant to MAX_TRANSITION_NS
+PROBE_SLEW = SLEWS_NS[len(SLEWS_NS) // 2]
+STEPS_PER_EDGE = 10                   # largest time step = fastest expected edge / this
+OPTIONS = "* default solver options"
+HOLD_BASE, HOLD_TR = 0.25e-9, 3.0     # hold after a ramp: base + 0.5 ramp + HOLD_TR x transition
 
 
-@dataclass
-class Arc:
-    pin: str
-    out: str
-    positive: bool       # output follows the input (buffer) or inverts it
+@dataclass(frozen=True)
+class CharCell:
+    """A cell to characterise: its .subckt text (and the subckts it uses), port order and
+    output functions (Verilog or Liberty expressions)."""
+    name: str
+    netlist: str
+    ports: tuple[str, ...]
+    functions: tuple[tuple[str, str], ...]     # (output pin, expression)
+    source: str = "-"                          # where it came from, for errors
+
+    @property
+    def outputs(self) -> list[str]:
+        return [o for o, _ in self.functions]
+
+    @property
+    def inputs(self) -> list[str]:
+        return [p for p in self.ports if p not in SUPPLY and p not in self.outputs]
+
+    def digest(self) -> str:
+        return hashlib.sha256(repr((self.name, self.netlist, self.ports, self.functions)).encode()).hexdigest()
 
 
-def arcs_of(spec: dict) -> list[Arc]:
-    """Single-input logic cells: the arc sense from the Verilog expression."""
-    out = []
-    inputs = [p for p, d in (spec.get("pins") or {}).items() if d == "INPUT"]
-    for o, expr in (spec.get("logic") or {}).items():
-        expr = expr.replace(" ", "")
-        for pin in inputs:
-            if expr == pin:
-                out.append(Arc(pin, o, True))
-            elif expr in (f"~{pin}", f"!{pin}"):
-                out.append(Arc(pin, o, False))
+def _logical_lines(text: str) -> list[str]:
+    out: list[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and out:
+            out[-1] += " " + raw[1:]
+        else:
+            out.append(raw)
     return out
 
 
-def _port_nodes(ports: list[str], arc: Arc) -> list[str]:
-    m = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", arc.pin: "in", arc.out: "out"}
-    return [m.get(p, f"nc_{p.lower()}") for p in ports]
+def subckt_text(text: str, name: str, where: str) -> tuple[str, list[str]]:
+    """(.subckt block of `name` plus the blocks it instantiates, its ports) from a SPICE file."""
+    blocks: dict[str, tuple[list[str], list[str]]] = {}
+    cur = None
+    for line in _logical_lines(text):
+        w = line.split()
+        if w and w[0].lower() == ".subckt" and len(w) > 1:
+            cur = w[1]
+            blocks[cur] = ([p for p in w[2:] if "=" not in p], [line])
+        elif cur is not None:
+            blocks[cur][1].append(line)
+            if w and w[0].lower() == ".ends":
+                cur = None
+    if name not in blocks:
+        raise CellAuditError(f"{where}: no .subckt {name}")
+    keep, todo = [], [name]
+    while todo:
+        n = todo.pop()
+        if n in keep:
+            continue
+        keep.append(n)
+        for line in blocks[n][1][1:]:
+            w = [x for x in line.split() if "=" not in x]
+            if w and w[0][0] in "xX" and w[-1] in blocks:
+                todo.append(w[-1])
+    return "\n".join(l for n in keep for l in blocks[n][1]) + "\n", blocks[name][0]
 
 
-def deck(netlist: Path, subckt: str, ports: list[str], arc: Arc, corner: str,
-         slews=SLEWS_NS, loads=LOADS_PF, cell: str = "-") -> tuple[str, list[tuple[int, int]]]:
-    model, temp, vdd = CORNERS[corner]
-    rise_out = "rise" if arc.positive else "fall"    # output edge on input rise
-    fall_out = "fall" if arc.positive else "rise"
-    lines = [f"* characterisation of {subckt} {arc.pin}->{arc.out} at {corner}",
-             ngspice.model_line(model, cell), f".include {netlist.resolve()}",
-             f".temp {temp}", ".options savecurrents=0",
-             f"vdd vdd 0 {vdd}", f"vin in 0 pulse(0 {vdd} {T_START} 1e-10 1e-10 {T_HOLD} 1)",
-             f"xdut {' '.join(_port_nodes(ports, arc))} {subckt}", "cl out 0 1f",
-             ".control", "set noaskquit"]
-    points = []
-    for i, s in enumerate(slews):
-        ramp = s * 1e-9 * RAMP
-        t_fall = T_START + ramp + T_HOLD
-        stop = t_fall + ramp + T_HOLD
-        for j, c in enumerate(loads):
-            k = f"{i}_{j}"
-            points.append((i, j))
-            lines += [f"alter @vin[pulse] = [ 0 {vdd} {T_START} {ramp} {ramp} {T_HOLD} 1 ]",
-                      f"alter cl {c}p", f"tran {TSTEP} {stop}",
-                      f"meas tran dr_{k} trig v(in) val={DELAY_TH * vdd} rise=1 targ v(out) val={DELAY_TH * vdd} {rise_out}=1",
-                      f"meas tran df_{k} trig v(in) val={DELAY_TH * vdd} fall=1 targ v(out) val={DELAY_TH * vdd} {fall_out}=1",
-                      f"meas tran tr_{k} trig v(out) val={SLEW_LO * vdd} rise=1 targ v(out) val={SLEW_HI * vdd} rise=1",
-                      f"meas tran tf_{k} trig v(out) val={SLEW_HI * vdd} fall=1 targ v(out) val={SLEW_LO * vdd} fall=1",
-                      f"meas tran qa_{k} integ i(vdd) from={T_START} to={t_fall}",
-                      f"meas tran qb_{k} integ i(vdd) from={t_fall} to={stop}",
-                      f"meas tran qin_{k} integ i(vin) from={T_START} to={T_START + ramp}",
-                      f"meas tran ilo_{k} find i(vdd) at={T_START * 0.9}",
-                      f"meas tran ihi_{k} find i(vdd) at={t_fall * 0.999}"]
+def from_netlist(path: Path | str, subckt: str, functions: dict[str, str],
+                 netlist_text: str | None = None) -> CharCell:
+    """A CharCell from a SPICE file holding `.subckt subckt` (ports in any order, supplies named
+    VPWR VGND VPB VNB). Every function pin must be a port."""
+    path = Path(path)
+    where = f"{subckt} ({path.name})"
+    try:
+        text = netlist_text if netlist_text is not None else path.read_text()
+    except OSError as exc:
+        raise CellAuditError(f"{where}: cannot read netlist ({exc.strerror})") from None
+    body, ports = subckt_text(text, subckt, where)
+    cell = CharCell(subckt, body, tuple(ports), tuple(functions.items()), str(path))
+    for out, expr in cell.functions:
+        if out not in ports:
+            raise CellAuditError(f"{where}: function output {out} is not a port of the netlist")
+        names = boolexpr.parse(expr, f"{subckt} pin {out}").names()
+        missing = sorted(n for n in names if n not in cell.inputs)
+        if missing:
+            raise CellAuditError(f"{where}: function of {out} ('{expr}') names {', '.join(missing)}, "
+                                 f"not an input port of the netlist")
+    return cell
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    out: str
+    positive: bool                          # the output follows the pin (else inverts it)
+    side: tuple[tuple[str, int], ...]       # the other inputs' values during the arc
+    when: str | None                        # Liberty `when` when the pin has several sensitisations
+
+    @property
+    def label(self) -> str:
+        return f"{self.pin}->{self.out}" + (f" when {self.when}" if self.when else "")
+
+
+def arcs_of(cell: CharCell) -> list[Arc]:
+    out = []
+    for o, expr in cell.functions:
+        f = boolexpr.parse(expr, f"{cell.name} pin {o}")
+        support = [p for p in cell.inputs if p in f.names()]
+        for pin in support:
+            side_pins = [p for p in support if p != pin]
+            sens = []
+            for env, _ in boolexpr.truth(boolexpr.Node("const", name="0"), side_pins):
+                lo, hi = f.eval({**env, pin: 0}), f.eval({**env, pin: 1})
+                if lo != hi:
+                    sens.append((env, bool(hi)))
+            for env, positive in sens:
+                side = tuple((p, env[p]) for p in side_pins)
+                when = boolexpr.condition(env, side_pins) if len(sens) > 1 and side_pins else None
+                out.append(Arc(pin, o, positive, side, when))
+    return out
+
+
+def leakage_states(cell: CharCell) -> list[tuple[dict, str]]:
+    """Every input vector with its Liberty `when` ('' for a cell without inputs)."""
+    ins = cell.inputs
+    return [(env, boolexpr.condition(env, ins)) for env, _ in
+            boolexpr.truth(boolexpr.Node("const", name="0"), ins)]
+
+
+@dataclass
+class Bench:
+    """One test bench in a batch deck: a cell instance with its own sources and load."""
+    k: int
+    cell: CharCell
+    arc: Arc | None                   # None: leakage-only bench (a cell without arcs)
+
+
+@dataclass
+class Plan:
+    """What the deck measures, to turn measures back into tables."""
+    corner: str
+    cells: list[CharCell]
+    benches: list[Bench] = field(default_factory=list)
+    leak: dict = field(default_factory=dict)     # cell name -> (bench k, [(state env, when)])
+
+
+def _timing(i: int, j: int) -> tuple[float, float, float, float]:
+    """(ramp, hold, stop, tmax) of grid point (slew i, load fraction j), in s. The output
+    transition at load fraction f is about f * MAX_TRANSITION_NS for every cell (the load axis is
+    scaled to each output's max_capacitance), so the hold (until the output settles) and the
+    largest time step (a tenth of the fastest edge expected) are the same for every bench."""
+    ramp = SLEWS_NS[i] * RAMP * 1e-9
+    tr = LOAD_FRACTIONS[j] * MAX_TRANSITION_NS * 1e-9
+    hold = HOLD_BASE + 0.5 * ramp + HOLD_TR * tr
+    edge = max(min(ramp, 0.015e-9 + 0.5 * tr), 0.01e-9)
+    tmax = min(max(edge / STEPS_PER_EDGE, 1e-12), 50e-12)
+    return ramp, hold, T0 + 2 * (ramp + hold), tmax
+
+
+def _node(k: int, pin: str) -> str:
+    return f"b{k}_{pin.lower()}"
+
+
+def _pulse(v1: float, v2: float, ramp: float, hold: float) -> str:
+    return f"[ {v1:g} {v2:g} {T0:g} {ramp:g} {ramp:g} {hold:g} 1 ]"
+
+
+def deck(cells: list[CharCell], corner: str, only: list[Arc] | None = None) -> tuple[str, Plan]:
+    """The batch deck (model line left as {MODEL_LIB}, filled in by the worker that runs it).
+    `only`: simulate these arcs (of a one-cell batch) alone, to pin down a failure."""
+    model, temp, vdd = LIBERTY_CORNERS[corner]
+    plan = Plan(corner, cells)
+    lines = [f"* static characterisation, corner {corner}: {', '.join(c.name for c in cells)}",
+             "{MODEL_LIB}", f".temp {temp:g}", OPTIONS]
+    for c in cells:
+        lines.append(c.netlist)
+    k = 0
+    for c in cells:
+        arcs = only if only is not None else arcs_of(c)
+        first = k
+        for a in arcs or [None]:
+            plan.benches.append(Bench(k, c, a))
+            k += 1
+        plan.leak[c.name] = (first, leakage_states(c))
+    saves = []
+    for b in plan.benches:
+        nodes = [("b%d_p" % b.k) if SUPPLY.get(p) == "p" else "0" if p in SUPPLY else _node(b.k, p)
+                 for p in b.cell.ports]
+        lines.append(f"vp{b.k} b{b.k}_p 0 {vdd:g}")
+        side = dict(b.arc.side) if b.arc else {}
+        for p in b.cell.inputs:
+            lvl = vdd * side.get(p, 0)
+            lines.append(f"vi{b.k}_{p.lower()} {_node(b.k, p)} 0 pulse({lvl:g} {lvl:g} 0 1n 1n 1n 1)")
+        lines.append(f"x{b.k} {' '.join(nodes)} {b.cell.name}")
+        saves.append(f"i(vp{b.k})")
+        if b.arc:
+            lines.append(f"cl{b.k} {_node(b.k, b.arc.out)} 0 {PROBE_LOADS_PF[0]}p")
+            saves += [f"v({_node(b.k, b.arc.pin)})", f"v({_node(b.k, b.arc.out)})",
+                      f"i(vi{b.k}_{b.arc.pin.lower()})"]
+    lines += [".control", "set noaskquit", "save " + " ".join(saves)]
+    lines += _leakage_lines(plan, vdd)
+    lines += _probe_lines(plan, vdd)
+    lines += _grid_lines(plan, vdd)
     lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", points
+    return "\n".join(lines) + "\n", plan
 
 
-def characterise(netlist: Path, subckt: str, ports: list[str], arc: Arc, corner: str,
-                 work: Path, slews=SLEWS_NS, loads=LOADS_PF) -> dict:
-    """Tables (ns, pF, pJ, nW) of one arc at one corner, indexed [slew][load]."""
-    text, points = deck(netlist, subckt, ports, arc, corner, slews, loads, cell=subckt)
-    res = ngspice.run(text, work, f"{subckt}_{arc.pin}_{arc.out}_{corner}", cell=subckt,
-                      timeout=600)
-    m = res.measures
-    vdd = CORNERS[corner][2]
-    n_s, n_l = len(slews), len(loads)
-    tab = {k: [[0.0] * n_l for _ in range(n_s)] for k in
-           ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
-    qin, leak_lo, leak_hi = [], [], []
-    for i, j in points:
-        k = f"{i}_{j}"
-        try:
-            d_in_rise, d_in_fall = m[f"dr_{k}"], m[f"df_{k}"]
-            tr, tf = m[f"tr_{k}"], m[f"tf_{k}"]
-            qa, qb = m[f"qa_{k}"], m[f"qb_{k}"]
-        except KeyError as exc:
-            raise CellAuditError(f"{subckt}: ngspice: measure {exc.args[0]} missing at {corner} "
-                                 f"(log: {res.log_path})") from None
-        # output rises on input rise for a buffer, on input fall for an inverter
-        rise_d, fall_d = (d_in_rise, d_in_fall) if arc.positive else (d_in_fall, d_in_rise)
-        q_rise_half, q_fall_half = (qa, qb) if arc.positive else (qb, qa)
-        e_load = loads[j] * 1e-12 * vdd * vdd
-        e_rise = -q_rise_half * vdd - e_load          # supply energy beyond charging the load
-        e_fall = -q_fall_half * vdd
-        tab["cell_rise"][i][j] = rise_d * 1e9
-        tab["cell_fall"][i][j] = fall_d * 1e9
-        tab["rise_transition"][i][j] = tr * 1e9
-        tab["fall_transition"][i][j] = tf * 1e9
-        tab["rise_power"][i][j] = e_rise * 1e12
-        tab["fall_power"][i][j] = e_fall * 1e12
-        qin.append(abs(m[f"qin_{k}"]))
-        leak_lo.append(abs(m[f"ilo_{k}"]) * vdd)
-        leak_hi.append(abs(m[f"ihi_{k}"]) * vdd)
-    tab["capacitance"] = sorted(qin)[len(qin) // 2] / vdd * 1e12       # pF, median
-    tab["leakage"] = {f"!{arc.pin}": leak_lo[0] * 1e9, arc.pin: leak_hi[0] * 1e9}   # nW
-    tab["seconds"] = res.seconds
-    return tab
+def _src(b: Bench, p: str) -> str:
+    return f"@vi{b.k}_{p.lower()}[pulse]"
+
+
+def _leakage_lines(plan: Plan, vdd: float) -> list[str]:
+    out = []
+    n_states = max(len(s) for _, s in plan.leak.values())
+    for s in range(n_states):
+        for name, (k, states) in plan.leak.items():
+            if s < len(states):
+                b = plan.benches[k]
+                for p, v in states[s][0].items():
+                    out.append(f"alter {_src(b, p)} = [ {vdd * v:g} {vdd * v:g} 0 1n 1n 1n 1 ]")
+        out.append("op")
+        for name, (k, states) in plan.leak.items():
+            if s < len(states):
+                out += [f"let lk{k}_{s} = i(vp{k})", f"print lk{k}_{s}"]
+    # back to each bench's side values
+    for b in plan.benches:
+        side = dict(b.arc.side) if b.arc else {}
+        for p in b.cell.inputs:
+            lvl = vdd * side.get(p, 0)
+            out.append(f"alter {_src(b, p)} = [ {lvl:g} {lvl:g} 0 1n 1n 1n 1 ]")
+    return out
+
+
+def _edge_meas(name: str, b: Bench, vdd: float, td: float = 0.0) -> list[str]:
+    """20-80 % output transitions of bench b (rise and fall)."""
+    o = f"v({_node(b.k, b.arc.out)})"
+    lo, hi = SLEW_LO * vdd, SLEW_HI * vdd
+    return [f"meas tran {name}r{b.k} trig {o} val={lo:g} rise=1 targ {o} val={hi:g} rise=1",
+            f"meas tran {name}f{b.k} trig {o} val={hi:g} fall=1 targ {o} val={lo:g} fall=1"]
+
+
+def _arc_benches(plan: Plan) -> list[Bench]:
+    return [b for b in plan.benches if b.arc]
+
+
+def _outputs(plan: Plan) -> dict[tuple[str, str], list[Bench]]:
+    outs: dict[tuple[str, str], list[Bench]] = {}
+    for b in _arc_benches(plan):
+        outs.setdefault((b.cell.name, b.arc.out), []).append(b)
+    return outs
+
+
+def out_id(plan: Plan, cell: str, out: str) -> int:
+    return list(_outputs(plan)).index((cell, out))
+
+
+def _probe_lines(plan: Plan, vdd: float) -> list[str]:
+    """Probe transients at PROBE_SLEW; per output the load where the transition reaches
+    MAX_TRANSITION_NS: a secant through PROBE_LOADS_PF gives c1 per bench, a third transient at
+    each bench's c1 and a secant through (cb, c1) gives c2; the output's max_capacitance cm<o> is
+    the smallest c2 of its benches and edges. Control variables carry values across transients
+    (a measure vector lives in its own plot only)."""
+    benches = _arc_benches(plan)
+    if not benches:
+        return []
+    ramp = PROBE_SLEW * RAMP * 1e-9
+    mt = MAX_TRANSITION_NS * 1e-9
+    hold = 0.5e-9 + 4 * mt
+    stop = T0 + 2 * (ramp + hold)
+    tran = f"tran {mt / 200:g} {stop:g} 0 {mt / 50:g}"
+    out = [f"alter {_src(b, b.arc.pin)} = {_pulse(0, vdd, ramp, hold)}" for b in benches]
+    ca, cb = (c * 1e-12 for c in PROBE_LOADS_PF)
+    for n, c in (("pa", ca), ("pb", cb)):
+        out += [f"alter cl{b.k} = {c:g}" for b in benches]
+        out.append(tran)
+        for b in benches:
+            out += _edge_meas(n, b, vdd)
+            out += [f"set v{n}{e}{b.k} = \"$&{n}{e}{b.k}\"" for e in "rf"]
+    for b in benches:
+        for e in "rf":
+            out += [f"let c1{e}{b.k} = {cb:g} + ({mt:g} - $vpb{e}{b.k}) * {cb - ca:g} "
+                    f"/ ($vpb{e}{b.k} - $vpa{e}{b.k})"]
+        out += [f"let c1_{b.k} = c1r{b.k}", f"if c1f{b.k} < c1_{b.k}", f" let c1_{b.k} = c1f{b.k}",
+                "end", f"set vc1_{b.k} = \"$&c1_{b.k}\""]
+    out += [f"alter cl{b.k} = $vc1_{b.k}" for b in benches]
+    out.append(tran)
+    for b in benches:
+        out += _edge_meas("pc", b, vdd)
+        out += [f"let c2{e}{b.k} = $vc1_{b.k} + ({mt:g} - pc{e}{b.k}) * ($vc1_{b.k} - {cb:g}) "
+                f"/ (pc{e}{b.k} - $vpb{e}{b.k})" for e in "rf"]
+    for o, bs in enumerate(_outputs(plan).values()):
+        cands = [f"c2{e}{b.k}" for b in bs for e in "rf"]
+        out.append(f"let cm{o} = {cands[0]}")
+        for c in cands[1:]:
+            out += [f"if {c} < cm{o}", f" let cm{o} = {c}", "end"]
+        out += [f"print cm{o}", f"set vcm{o} = \"$&cm{o}\""]
+        for j, f in enumerate(LOAD_FRACTIONS):
+            out += [f"let ldv = cm{o} * {f:g}", f"set ld{o}_{j} = \"$&ldv\""]
+    return out
+
+
+def _grid_lines(plan: Plan, vdd: float) -> list[str]:
+    benches = _arc_benches(plan)
+    if not benches:
+        return []
+    outs = _outputs(plan)
+    oid = {b.k: list(outs).index((b.cell.name, b.arc.out)) for b in benches}
+    th = DELAY_TH * vdd
+    out = []
+    for i in range(len(SLEWS_NS)):
+        for j in range(len(LOAD_FRACTIONS)):
+            ramp, hold, stop, tmax = _timing(i, j)
+            t_fall = T0 + ramp + hold
+            out.append(f"echo CA_POINT {i} {j}")
+            for b in benches:
+                out += [f"alter {_src(b, b.arc.pin)} = {_pulse(0, vdd, ramp, hold)}",
+                        f"alter cl{b.k} = $ld{oid[b.k]}_{j}"]
+            out.append(f"tran {tmax / 2:g} {stop:g} 0 {tmax:g}")
+            for b in benches:
+                n = f"_{i}_{j}"
+                vin, vout = f"v({_node(b.k, b.arc.pin)})", f"v({_node(b.k, b.arc.out)})"
+                up, down = ("rise", "fall") if b.arc.positive else ("fall", "rise")
+                pin_src = f"vi{b.k}_{b.arc.pin.lower()}"
+                out += [
+                    f"meas tran du{b.k}{n} trig {vin} val={th:g} rise=1 targ {vout} val={th:g} {up}=1",
+                    f"meas tran dd{b.k}{n} trig {vin} val={th:g} fall=1 targ {vout} val={th:g} {down}=1",
+                    f"meas tran tr{b.k}{n} trig {vout} val={SLEW_LO * vdd:g} rise=1 targ {vout} val={SLEW_HI * vdd:g} rise=1",
+                    f"meas tran tf{b.k}{n} trig {vout} val={SLEW_HI * vdd:g} fall=1 targ {vout} val={SLEW_LO * vdd:g} fall=1",
+                    f"meas tran qa{b.k}{n} integ i(vp{b.k}) from={T0:g} to={t_fall:g}",
+                    f"meas tran qb{b.k}{n} integ i(vp{b.k}) from={t_fall:g} to={stop:g}",
+                    f"meas tran qr{b.k}{n} integ i({pin_src}) from={T0:g} to={T0 + ramp:g}",
+                    f"meas tran qf{b.k}{n} integ i({pin_src}) from={t_fall:g} to={t_fall + ramp:g}"]
+    return out
+
+
+GRID_KEYS = ("du", "dd", "tr", "tf", "qa", "qb", "qr", "qf")
+
+
+def measure_names(plan: Plan) -> dict[str, tuple[Bench, str]]:
+    """Every measure the deck must produce -> (bench, what/point) for error messages."""
+    names: dict[str, tuple[Bench, str]] = {}
+    for b in _arc_benches(plan):
+        for n in ("pa", "pb", "pc"):
+            for e in "rf":
+                names[f"{n}{e}{b.k}"] = (b, f"max_capacitance probe {n}")
+        for i, s in enumerate(SLEWS_NS):
+            for j, f in enumerate(LOAD_FRACTIONS):
+                for key in GRID_KEYS:
+                    names[f"{key}{b.k}_{i}_{j}"] = (b, f"point slew {s:g} ns, load {f:g} x max_capacitance")
+    for name, (k, states) in plan.leak.items():
+        for s, (_, when) in enumerate(states):
+            names[f"lk{k}_{s}"] = (plan.benches[k], f"leakage state {when or '(no inputs)'}")
+    for o in range(len(_outputs(plan))):
+        names[f"cm{o}"] = (_outputs(plan)[list(_outputs(plan))[o]][0], "max_capacitance")
+    return names
+
+
+def check_measures(plan: Plan, m: dict, log: str, failed: list[str] = ()) -> None:
+    """A missing measure (no crossing, failed probe) -> error naming cell, corner, arc, point;
+    `failed`: the measures ngspice said failed, in log order (the first is the cause)."""
+    names = measure_names(plan)
+    for name in [f for f in failed if f in names] + list(names):
+        b, what = names[name]
+        if name not in m:
+            arc = b.arc.label if b.arc else "leakage"
+            raise CellAuditError(f"{b.cell.name}: corner {plan.corner}: arc {arc}: {what}: measure "
+                                 f"{name} found no value (log: {log})")
+
+
+def tables(plan: Plan, m: dict) -> dict[str, dict]:
+    """Per cell (name -> result): index_1 (slews, ns), outputs {out: {max_capacitance, index_2}},
+    arcs [{pin, out, positive, when, tables}], capacitance {pin: {rise, fall}} (pF), leakage
+    [[when, nW]]. Delays/transitions in ns, energies in pJ."""
+    vdd = LIBERTY_CORNERS[plan.corner][2]
+    outs = _outputs(plan)
+    res: dict[str, dict] = {}
+    for c in plan.cells:
+        k0, states = plan.leak[c.name]
+        leak = [[when, abs(m[f"lk{k0}_{s}"]) * vdd * 1e9] for s, (_, when) in enumerate(states)]
+        res[c.name] = {"index_1": list(SLEWS_NS), "outputs": {}, "arcs": [], "leakage": leak,
+                       "capacitance": {}}
+    qin: dict[tuple[str, str], tuple[list, list]] = {}
+    for o, ((cname, out), bs) in enumerate(outs.items()):
+        cm = m[f"cm{o}"] * 1e12
+        res[cname]["outputs"][out] = {"max_capacitance": cm,
+                                      "index_2": [cm * f for f in LOAD_FRACTIONS]}
+    n_s, n_l = len(SLEWS_NS), len(LOAD_FRACTIONS)
+    for b in _arc_benches(plan):
+        a = b.arc
+        loads = res[b.cell.name]["outputs"][a.out]["index_2"]
+        tab = {k: [[0.0] * n_l for _ in range(n_s)] for k in
+               ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+        qr, qf = qin.setdefault((b.cell.name, a.pin), ([], []))
+        for i in range(n_s):
+            for j in range(n_l):
+                g = {key: m[f"{key}{b.k}_{i}_{j}"] for key in GRID_KEYS}
+                # du: output edge after the input rise; the output rises then for a positive arc
+                rise_d, fall_d = (g["du"], g["dd"]) if a.positive else (g["dd"], g["du"])
+                q_rise, q_fall = (g["qa"], g["qb"]) if a.positive else (g["qb"], g["qa"])
+                e_load = loads[j] * 1e-12 * vdd * vdd
+                tab["cell_rise"][i][j] = rise_d * 1e9
+                tab["cell_fall"][i][j] = fall_d * 1e9
+                tab["rise_transition"][i][j] = g["tr"] * 1e9
+                tab["fall_transition"][i][j] = g["tf"] * 1e9
+                tab["rise_power"][i][j] = (-q_rise * vdd - e_load) * 1e12
+                tab["fall_power"][i][j] = -q_fall * vdd * 1e12
+                qr.append(abs(g["qr"]))
+                qf.append(abs(g["qf"]))
+        res[b.cell.name]["arcs"].append({"pin": a.pin, "out": a.out, "positive": a.positive,
+                                         "when": a.when, "tables": tab})
+    for (cname, pin), (qr, qf) in qin.items():
+        res[cname]["capacitance"][pin] = {"rise": statistics.median(qr) / vdd * 1e12,
+                                          "fall": statistics.median(qf) / vdd * 1e12}
+    return res
+
+
+def point_of_log(log_text: str) -> str:
+    """The grid point whose transient was running when ngspice failed (from the CA_POINT echo)."""
+    pts = re.findall(r"^CA_POINT (\d+) (\d+)", log_text, re.M)
+    if not pts:
+        return "before the grid (leakage or max_capacitance probes)"
+    i, j = map(int, pts[-1])
+    return f"point slew {SLEWS_NS[i]:g} ns, load {LOAD_FRACTIONS[j]:g} x max_capacitance"
+
+
+class SolverError(CellAuditError):
+    """ngspice stopped (no convergence, singular matrix, timeout) rather than a measure failing."""
+
+
+_FAILED_MEAS = re.compile(r"^\s*meas\s+\w+\s+(\S+)\s.*failed!", re.M | re.I)
+
+
+def _run_deck(text: str, plan: Plan, work: Path, name: str) -> dict:
+    model = LIBERTY_CORNERS[plan.corner][0]
+    who = plan.cells[0].name if len(plan.cells) == 1 else f"batch {name}"
+    text = text.replace("{MODEL_LIB}", ngspice.model_line(model, who))
+    n_points = len(_arc_benches(plan)) * len(SLEWS_NS) * len(LOAD_FRACTIONS)
+    log = work / f"{name}.log"
+    try:
+        res = ngspice.run(text, work, name, cell=who, timeout=300 + 2.0 * n_points,
+                          allow_failed_measures=True)
+        out, m = res.stdout, res.measures
+    except CellAuditError as exc:
+        out = log.read_text(errors="replace") if log.exists() else ""
+        failed = _FAILED_MEAS.findall(out)
+        if failed:
+            m = {k.lower(): float(v) for k, v in ngspice._MEAS.findall(out)}
+            check_measures(plan, m, str(log), failed)
+        arcs = "; ".join(b.arc.label for b in _arc_benches(plan)) or "leakage"
+        raise SolverError(f"{', '.join(c.name for c in plan.cells)}: corner {plan.corner}: arc(s) "
+                          f"{arcs}: {point_of_log(out)}: {exc}") from None
+    check_measures(plan, m, str(log), _FAILED_MEAS.findall(out))
+    return m
+
+
+def simulate(cells: list[CharCell], corner: str, work: Path, name: str,
+             only: list[Arc] | None = None) -> tuple[dict, int]:
+    """Tables of every cell of the batch ({cell name: result}, ngspice runs). When ngspice
+    stops, the batch is split (each cell alone, then each arc alone) so the error names the
+    cell, the arc and the point."""
+    text, plan = deck(cells, corner, only)
+    try:
+        return tables(plan, _run_deck(text, plan, work, name)), 1
+    except SolverError:
+        if len(cells) > 1:
+            for c in cells:
+                simulate([c], corner, work, f"{name}_{c.name}")
+        elif only is None and len(arcs_of(cells[0])) > 1:
+            for n, a in enumerate(arcs_of(cells[0])):
+                simulate(cells, corner, work, f"{name}_arc{n}", only=[a])
+        raise
+
+
+def run_batch(cells: list[CharCell], keys: list[str], corner: str, work: str, name: str) -> dict:
+    """Engine job: one ngspice run over a batch of cells at one corner."""
+    t = engine.child_cpu()
+    res, runs = simulate(cells, corner, Path(work), name)
+    return {"results": {k: res[c.name] for k, c in zip(keys, cells)},
+            "cpu": engine.child_cpu() - t, "runs": runs}
+
+
+def points_per_arc() -> int:
+    return len(SLEWS_NS) * len(LOAD_FRACTIONS)
+
+
+def n_benches(cell: CharCell) -> int:
+    return max(len(arcs_of(cell)), 1)
+
+
+def cache_key(cell: CharCell, corner: str) -> str:
+    """Everything the tables depend on: the netlist and functions, the corner, the point set
+    and thresholds, the characteriser's source, ngspice's version and the model library."""
+    import sys as _sys
+    from . import corners as _corners
+    from ..tools import common
+    lib = common.pdk_file(ngspice.MODEL_LIB, cell.name, "ngspice")
+    return engine.digest("static", cell.digest(), corner, LIBERTY_CORNERS[corner],
+                         engine.source_digest(_sys.modules[__name__], _corners, boolexpr),
+                         engine.tool_version(["ngspice", "-v"]), lib.read_bytes())

@@ -10,53 +10,72 @@ def _row(vals) -> str:
     return ", ".join(f"{v:.6g}" for v in vals)
 
 
-def _table(kind: str, tmpl: str, slews, loads, tab) -> list[str]:
-    rows = ", \\\n          ".join(f'"{_row(r)}"' for r in tab)
-    return [f"        {kind} ({tmpl}) {{",
-            f'          index_1 ("{_row(slews)}");', f'          index_2 ("{_row(loads)}");',
-            f"          values ({rows});", "        }"]
+def _table(kind: str, tmpl: str, slews, loads, tab, indent: str = "        ") -> list[str]:
+    rows = f", \\\n{indent}  ".join(f'"{_row(r)}"' for r in tab)
+    return [f"{indent}{kind} ({tmpl}) {{",
+            f'{indent}  index_1 ("{_row(slews)}");', f'{indent}  index_2 ("{_row(loads)}");',
+            f"{indent}  values ({rows});", f"{indent}}}"]
 
 
 PG = (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell"))
+SENSE = {True: "positive_unate", False: "negative_unate"}
 
 
-def cell_group(c: dict, slews, loads) -> list[str]:
-    """c: name, area, ports (schematic order), pins {name: dir}, functions {out: expr},
-    arcs [{pin, out, positive, tables}], leakage {when: nW}, kind ('', WELLTAP, SPACER)."""
+def _pg_pins(ports) -> list[str]:
+    out = []
+    for pg, typ in PG:
+        if pg in ports:
+            out += [f"    pg_pin ({pg}) {{", f"      pg_type : {typ};", f"      voltage_name : {pg};", "    }"]
+    return out
+
+
+def cell_group(c: dict, max_transition: float) -> list[str]:
+    """c: name, area, ports (schematic order), pins {name: 'INPUT'|'OUTPUT'}, functions {out:
+    Liberty expression}, kind ('', WELLTAP, SPACER), char: None or the static characteriser's
+    result (index_1, outputs {out: {max_capacitance, index_2}}, arcs [{pin, out, positive, when,
+    tables}], capacitance {pin: {rise, fall}}, leakage [[when, nW]])."""
+    ch = c.get("char") or {}
     out = [f"  cell ({c['name']}) {{", f"    area : {c['area']:.4f};"]
     if c.get("kind") == "WELLTAP":
         out.append("    is_well_tap : true;")
     if c.get("kind"):
         out.append("    dont_use : true;")
-    leak = c.get("leakage") or {}
+    leak = ch.get("leakage") or []
     if leak:
-        out.append(f"    cell_leakage_power : {sum(leak.values()) / len(leak):.6g};")
-        for when, v in sorted(leak.items()):
-            out += ["    leakage_power () {", f'      when : "{when}";', f"      value : {v:.6g};", "    }"]
-    for pg, typ in PG:
-        if pg in c["ports"]:
-            out += [f"    pg_pin ({pg}) {{", f"      pg_type : {typ};",
-                    f"      voltage_name : {pg};", "    }"]
+        out.append(f"    cell_leakage_power : {sum(v for _, v in leak) / len(leak):.6g};")
+        for when, v in leak:
+            out += ["    leakage_power () {"] + ([f'      when : "{when}";'] if when else []) + \
+                   [f"      value : {v:.6g};", "    }"]
+    out += _pg_pins(c["ports"])
+    slews = ch.get("index_1")
     for pin, direction in c["pins"].items():
         lines = [f"    pin ({pin}) {{", f"      direction : {direction.lower()};",
                  '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
         if direction == "INPUT":
-            cap = c.get("capacitance", {}).get(pin, 0.0)
-            lines += [f"      capacitance : {cap:.6g};", f"      rise_capacitance : {cap:.6g};",
-                      f"      fall_capacitance : {cap:.6g};"]
+            cap = (ch.get("capacitance") or {}).get(pin, {"rise": 0.0, "fall": 0.0})
+            lines += [f"      capacitance : {(cap['rise'] + cap['fall']) / 2:.6g};",
+                      f"      rise_capacitance : {cap['rise']:.6g};",
+                      f"      fall_capacitance : {cap['fall']:.6g};"]
         else:
-            lines.append(f'      function : "{c["functions"][pin]}";')
-            for arc in (a for a in c.get("arcs", []) if a["out"] == pin):
-                t = arc["tables"]
-                sense = "positive_unate" if arc["positive"] else "negative_unate"
-                lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
-                          f"        timing_sense : {sense};", "        timing_type : combinational;"]
+            if pin in c["functions"]:
+                lines.append(f'      function : "{c["functions"][pin]}";')
+            o = (ch.get("outputs") or {}).get(pin)
+            if o:
+                lines += [f"      max_capacitance : {o['max_capacitance']:.6g};",
+                          f"      max_transition : {max_transition:g};"]
+            for arc in (a for a in ch.get("arcs", []) if a["out"] == pin):
+                t, loads = arc["tables"], o["index_2"]
+                cond = ([f'        when : "{arc["when"]}";', f'        sdf_cond : "{arc["when"]}";']
+                        if arc.get("when") else [])
+                lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";', *cond,
+                          f"        timing_sense : {SENSE[arc['positive']]};",
+                          "        timing_type : combinational;"]
                 for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    lines += _table(k, "delay_5x5", slews, loads, t[k])
+                    lines += _table(k, "delay_template", slews, loads, t[k])
                 lines.append("      }")
-                lines += ["      internal_power () {", f'        related_pin : "{arc["pin"]}";']
-                lines += _table("rise_power", "power_5x5", slews, loads, t["rise_power"])
-                lines += _table("fall_power", "power_5x5", slews, loads, t["fall_power"])
+                lines += ["      internal_power () {", f'        related_pin : "{arc["pin"]}";', *cond[:1]]
+                lines += _table("rise_power", "energy_template", slews, loads, t["rise_power"])
+                lines += _table("fall_power", "energy_template", slews, loads, t["fall_power"])
                 lines.append("      }")
         lines.append("    }")
         out += lines
@@ -87,10 +106,7 @@ def dscrl_cell_group(c: dict, slews, loads) -> list[str]:
     fn = "; ".join(f"{o} = {e}" for o, e in c["functions"].items())
     out = [f"  cell ({c['name']}) {{", f"    /* {fn}, launched by PCL rise, zero while PCL is low */",
            f"    area : {c['area']:.4f};"]
-    for pg, typ in PG:
-        if pg in c["ports"]:
-            out += [f"    pg_pin ({pg}) {{", f"      pg_type : {typ};",
-                    f"      voltage_name : {pg};", "    }"]
+    out += _pg_pins(c["ports"])
     cap = c.get("capacitance", {})
     for pin in ("PCH", "PCL"):
         out += [f"    pin ({pin}) {{", "      direction : input;", "      clock : true;",
@@ -118,8 +134,11 @@ def dscrl_cell_group(c: dict, slews, loads) -> list[str]:
     return out
 
 
-def library(name: str, corner: tuple, cells: list[dict], slews, loads,
-            dscrl: list[dict] | None = None, dscrl_slews=(), dscrl_loads=()) -> str:
+def library(name: str, corner: tuple, cells: list[dict], max_transition: float,
+            dscrl: list[dict] | None = None, dscrl_slews=(), dscrl_loads=(),
+            dscrl_absent: str | None = None) -> str:
+    """The library text: header at the corner (model, temp, vdd), the static cells, then the
+    DSCRL cells (or a comment saying why there are none at this corner)."""
     model, temp, vdd = corner
     head = [f"library ({name}) {{", '  delay_model : table_lookup;', '  time_unit : "1ns";',
             '  voltage_unit : "1V";', '  current_unit : "1mA";', '  pulling_resistance_unit : "1kohm";',
@@ -135,26 +154,28 @@ def library(name: str, corner: tuple, cells: list[dict], slews, loads,
             "  slew_derate_from_library : 1.0;",
             "  default_cell_leakage_power : 0;", "  default_fanout_load : 1;",
             "  default_inout_pin_cap : 0;", "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;",
-            "  default_leakage_power_density : 0;", "  default_max_transition : 1.5;"]
+            "  default_leakage_power_density : 0;", f"  default_max_transition : {max_transition:g};"]
     for pg in ("VPWR", "VPB"):
         head.append(f"  voltage_map ({pg}, {vdd});")
     for pg in ("VGND", "VNB"):
         head.append(f"  voltage_map ({pg}, 0);")
-    head += ["  lu_table_template (delay_5x5) {", "    variable_1 : input_net_transition;",
-             "    variable_2 : total_output_net_capacitance;",
-             f'    index_1 ("{_row(slews)}");', f'    index_2 ("{_row(loads)}");', "  }",
-             "  power_lut_template (power_5x5) {", "    variable_1 : input_transition_time;",
-             "    variable_2 : total_output_net_capacitance;",
-             f'    index_1 ("{_row(slews)}");', f'    index_2 ("{_row(loads)}");', "  }"]
+    # every table carries its own index_1/index_2 (the load axis is scaled to each output's
+    # max_capacitance), so the templates name the variables only
+    head += ["  lu_table_template (delay_template) {", "    variable_1 : input_net_transition;",
+             "    variable_2 : total_output_net_capacitance;", "  }",
+             "  power_lut_template (energy_template) {", "    variable_1 : input_transition_time;",
+             "    variable_2 : total_output_net_capacitance;", "  }"]
     if dscrl:
         head += ["  lu_table_template (dscrl_delay) {", "    variable_1 : input_net_transition;",
                  "    variable_2 : total_output_net_capacitance;",
                  f'    index_1 ("{_row(dscrl_slews)}");', f'    index_2 ("{_row(dscrl_loads)}");', "  }"]
     body = []
     for c in cells:
-        body += cell_group(c, slews, loads)
+        body += cell_group(c, max_transition)
     if dscrl:
         body.append(DSCRL_NOTE)
         for c in dscrl:
             body += dscrl_cell_group(c, dscrl_slews, dscrl_loads)
+    elif dscrl_absent:
+        body.append(f"  /* {dscrl_absent} */")
     return "\n".join(head + body + ["}"]) + "\n"
