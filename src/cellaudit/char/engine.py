@@ -46,6 +46,7 @@ class Stats:
     cached: int = 0             # items read from the cache
     items: int = 0              # items computed
     errors: list[str] = field(default_factory=list)
+    by_fn: dict = field(default_factory=dict)    # job function -> [jobs, runs, CPU s]
 
 
 class Cache:
@@ -200,6 +201,10 @@ def run(jobs: Iterable[Job], *, cache: Cache, dask_client=None, scheduler: str |
             stats.cpu += r.get("cpu", 0.0)
             stats.runs += r.get("runs", 0)
             stats.jobs += 1
+            row = stats.by_fn.setdefault(f"{j.fn.__module__.split('.')[-1]}.{j.fn.__name__}", [0, 0, 0.0])
+            row[0] += 1
+            row[1] += r.get("runs", 0)
+            row[2] += r.get("cpu", 0.0)
             bar.step(j.cost, j.name)
         bar.close()
     stats.wall += time.monotonic() - t0

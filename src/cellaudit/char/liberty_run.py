@@ -167,21 +167,30 @@ def static_jobs(items: list[tuple[static_char.CharCell, str, str]], build: Path,
     jobs = []
     for corner in LIBERTY_CORNERS:
         todo = [(c, k) for c, co, k in items if co == corner]
+        # cells without arcs (tie, decap) only need DC operating points: a batch of their own,
+        # so their devices do not sit in every transient of the arcs
+        groups = [[x for x in todo if not static_char.arcs_of(x[0])]]
         batch, n = [], 0
-        for c, k in todo + [(None, None)]:
-            if c is not None and (not batch or n + static_char.n_benches(c) <= batch_benches):
-                batch.append((c, k))
-                n += static_char.n_benches(c)
+        for c, k in todo:
+            if not static_char.arcs_of(c):
                 continue
-            if batch:
-                cells = [x for x, _ in batch]
-                name = f"{corner}_{static_char.engine.digest([x.name for x in cells])[:10]}"
-                jobs.append(engine.Job(f"{corner} {cells[0].name.split('__')[-1]}+{len(cells) - 1}",
-                                       static_char.run_batch,
-                                       (cells, [k for _, k in batch], corner,
-                                        str(build / "char" / "runs" / corner), name),
-                                       tuple(k for _, k in batch), n * static_char.points_per_arc()))
-            batch, n = ([(c, k)], static_char.n_benches(c)) if c is not None else ([], 0)
+            nb = static_char.n_benches(c)
+            if batch and n + nb > batch_benches:
+                groups.append(batch)
+                batch, n = [], 0
+            batch.append((c, k))
+            n += nb
+        groups.append(batch)
+        for batch in (g for g in groups if g):
+            cells = [x for x, _ in batch]
+            arcs = sum(len(static_char.arcs_of(x)) for x in cells)
+            name = f"{corner}_{engine.digest([x.name for x in cells])[:10]}"
+            jobs.append(engine.Job(f"{corner} {cells[0].name.split('__')[-1]}+{len(cells) - 1}",
+                                   static_char.run_batch,
+                                   (cells, [k for _, k in batch], corner,
+                                    str(build / "char" / "runs" / corner), name),
+                                   tuple(k for _, k in batch),
+                                   max(arcs, 1) * static_char.points_per_arc()))
     return jobs
 
 
@@ -256,7 +265,8 @@ def characterise(cells, build: Path, corners=None, *, scheduler: str | None = No
                 jobs.append(engine.Job(f"dscrl {name} {co}", _dscrl_job,
                                        (name, str(ex[name]["rc"]), c.full_name, co,
                                         str(build / "char" / c.full_name), k), (k,), 250.0))
-        points = sum(j.cost for j in jobs if j.fn is static_char.run_batch) * 4
+        points = 4 * sum(len(static_char.arcs_of(c)) * static_char.points_per_arc()
+                         for j in jobs if j.fn is static_char.run_batch for c in j.args[0])
         hit.update(engine.run(jobs, cache=cache, dask_client=dc, label="liberty",
                               progress=progress, stats=stats))
     static = {co: {} for co in corners}
@@ -342,7 +352,8 @@ def run(build: Path, jobs: int = 2, lib_dir: Path | None = None, pattern: str | 
             f"{len(os.sched_getaffinity(0))} cores; wall {wall:.0f} s, CPU of the tool runs "
             f"{s.cpu:.0f} s; static table points simulated {res.points}"
             + (f" ({res.points / s.cpu:.1f} a CPU-second over the whole run)" if s.cpu else "")
-            + f"; load average at the end {os.getloadavg()[0]:.1f}\n")
+            + f"; load average at the end {os.getloadavg()[0]:.1f}\n"
+            + "".join(f"  {fn}: {n} jobs, {r} runs, CPU {c:.0f} s\n" for fn, (n, r, c) in sorted(s.by_fn.items())))
     print(line, end="")
     if committed and s.cached == 0:
         COST_REPORT.write_text(line)

@@ -40,9 +40,14 @@ RAMP = 1.0 / (SLEW_HI - SLEW_LO)      # 0-100 % ramp per unit of 20-80 % slew
 T0 = 50e-12                           # the input starts to rise here
 PROBE_LOADS_PF = (0.02, 0.1)          # first probe: two loads, secant to MAX_TRANSITION_NS
 PROBE_SLEW = SLEWS_NS[len(SLEWS_NS) // 2]
+EDGE_MIN = 15e-12
 STEPS_PER_EDGE = 10                   # largest time step = fastest expected edge / this
 OPTIONS = "* default solver options"
-HOLD_BASE, HOLD_TR = 0.25e-9, 3.0     # hold after a ramp: base + 0.5 ramp + HOLD_TR x transition
+# hold after a ramp: the batch's settling time at the small probe load (at least HOLD_BASE)
+# + 0.5 ramp + HOLD_TR x the transition expected at the point's load; after the first ramp the
+# output must settle to the rail (it starts the second edge), after the second it only has to
+# pass the 80 % and 50 % crossings (the internal energy does not depend on it: see the load source)
+HOLD_BASE, HOLD_TR, HOLD_TR_LAST, HOLD_SETTLE = 0.1e-9, 3.0, 1.5, 1.5
 
 
 @dataclass(frozen=True)
@@ -184,17 +189,19 @@ class Plan:
     leak: dict = field(default_factory=dict)     # cell name -> (bench k, [(state env, when)])
 
 
-def _timing(i: int, j: int) -> tuple[float, float, float, float]:
-    """(ramp, hold, stop, tmax) of grid point (slew i, load fraction j), in s. The output
-    transition at load fraction f is about f * MAX_TRANSITION_NS for every cell (the load axis is
-    scaled to each output's max_capacitance), so the hold (until the output settles) and the
-    largest time step (a tenth of the fastest edge expected) are the same for every bench."""
+def _timing(i: int, j: int) -> tuple[float, tuple[float, float], float]:
+    """(ramp, holds beyond the base hold after the first and the second ramp, tmax) of grid point (slew i, load fraction j), in s.
+    The output transition at load fraction f is about f * MAX_TRANSITION_NS for every cell (the
+    load axis is scaled to each output's max_capacitance), so the hold (until the output
+    settles) and the largest time step (a tenth of the fastest edge expected) are the same for
+    every bench."""
     ramp = SLEWS_NS[i] * RAMP * 1e-9
     tr = LOAD_FRACTIONS[j] * MAX_TRANSITION_NS * 1e-9
-    hold = HOLD_BASE + 0.5 * ramp + HOLD_TR * tr
-    edge = max(min(ramp, 0.015e-9 + 0.5 * tr), 0.01e-9)
-    tmax = min(max(edge / STEPS_PER_EDGE, 1e-12), 50e-12)
-    return ramp, hold, T0 + 2 * (ramp + hold), tmax
+    # the fastest output edge expected: set by the load (the fall is about half the rise) or,
+    # at small loads, by the input ramp; never below EDGE_MIN
+    edge = max(EDGE_MIN, 0.4 * tr, 0.06 * ramp)
+    tmax = min(edge / STEPS_PER_EDGE, 50e-12)
+    return ramp, (0.5 * ramp + HOLD_TR * tr, 0.5 * ramp + HOLD_TR_LAST * tr), tmax
 
 
 def _node(k: int, pin: str) -> str:
@@ -234,9 +241,13 @@ def deck(cells: list[CharCell], corner: str, only: list[Arc] | None = None) -> t
         lines.append(f"x{b.k} {' '.join(nodes)} {b.cell.name}")
         saves.append(f"i(vp{b.k})")
         if b.arc:
-            lines.append(f"cl{b.k} {_node(b.k, b.arc.out)} 0 {PROBE_LOADS_PF[0]}p")
+            # the load hangs from a 0 V source: its charge is measured by the same solver as the
+            # supply's, so supply minus load charge (internal energy) keeps no solver error of
+            # the (much larger) load charge
+            lines += [f"vl{b.k} {_node(b.k, b.arc.out)} {_node(b.k, b.arc.out)}_l 0",
+                      f"cl{b.k} {_node(b.k, b.arc.out)}_l 0 {PROBE_LOADS_PF[0]}p"]
             saves += [f"v({_node(b.k, b.arc.pin)})", f"v({_node(b.k, b.arc.out)})",
-                      f"i(vi{b.k}_{b.arc.pin.lower()})"]
+                      f"i(vi{b.k}_{b.arc.pin.lower()})", f"i(vl{b.k})"]
     lines += [".control", "set noaskquit", "save " + " ".join(saves)]
     lines += _leakage_lines(plan, vdd)
     lines += _probe_lines(plan, vdd)
@@ -310,12 +321,24 @@ def _probe_lines(plan: Plan, vdd: float) -> list[str]:
     tran = f"tran {mt / 200:g} {stop:g} 0 {mt / 50:g}"
     out = [f"alter {_src(b, b.arc.pin)} = {_pulse(0, vdd, ramp, hold)}" for b in benches]
     ca, cb = (c * 1e-12 for c in PROBE_LOADS_PF)
+    th = DELAY_TH * vdd
+    out.append(f"set vhb = \"{HOLD_BASE:g}\"")
     for n, c in (("pa", ca), ("pb", cb)):
         out += [f"alter cl{b.k} = {c:g}" for b in benches]
         out.append(tran)
         for b in benches:
             out += _edge_meas(n, b, vdd)
             out += [f"set v{n}{e}{b.k} = \"$&{n}{e}{b.k}\"" for e in "rf"]
+            if n == "pa":
+                # settling time after each input edge at the small probe load: delay plus two
+                # output transitions; the largest over the batch is the grid's base hold
+                vin, vout = f"v({_node(b.k, b.arc.pin)})", f"v({_node(b.k, b.arc.out)})"
+                up, down = ("rise", "fall") if b.arc.positive else ("fall", "rise")
+                for edge, oedge, tr in (("rise", up, up[0]), ("fall", down, down[0])):
+                    out += [f"meas tran ps{edge[0]}{b.k} trig {vin} val={th:g} {edge}=1 "
+                            f"targ {vout} val={th:g} {oedge}=1",
+                            f"let st = {HOLD_SETTLE:g} * (ps{edge[0]}{b.k} + 2 * pa{tr}{b.k})",
+                            "if st > $vhb", " set vhb = \"$&st\"", "end"]
     for b in benches:
         for e in "rf":
             out += [f"let c1{e}{b.k} = {cb:g} + ({mt:g} - $vpb{e}{b.k}) * {cb - ca:g} "
@@ -340,6 +363,9 @@ def _probe_lines(plan: Plan, vdd: float) -> list[str]:
 
 
 def _grid_lines(plan: Plan, vdd: float) -> list[str]:
+    """Per grid point one transient. The hold after each input ramp is the batch's base hold
+    (control variable vhb, from the probes) + half the ramp + HOLD_TR x the output transition
+    expected at that load fraction; the stop time and integration windows follow from it."""
     benches = _arc_benches(plan)
     if not benches:
         return []
@@ -349,13 +375,15 @@ def _grid_lines(plan: Plan, vdd: float) -> list[str]:
     out = []
     for i in range(len(SLEWS_NS)):
         for j in range(len(LOAD_FRACTIONS)):
-            ramp, hold, stop, tmax = _timing(i, j)
-            t_fall = T0 + ramp + hold
-            out.append(f"echo CA_POINT {i} {j}")
+            ramp, (h1, h2), tmax = _timing(i, j)
+            out += [f"echo CA_POINT {i} {j}", f"let h = $vhb + {h1:g}", "set vh = \"$&h\"",
+                    f"let x = {T0 + ramp:g} + h", "set vtf = \"$&x\"",
+                    f"let x = {T0 + 2 * ramp:g} + h", "set vtfe = \"$&x\"",
+                    f"let x = {T0 + 2 * ramp:g} + h + $vhb + {h2:g}", "set vst = \"$&x\""]
             for b in benches:
-                out += [f"alter {_src(b, b.arc.pin)} = {_pulse(0, vdd, ramp, hold)}",
+                out += [f"alter {_src(b, b.arc.pin)} = [ 0 {vdd:g} {T0:g} {ramp:g} {ramp:g} $vh 1 ]",
                         f"alter cl{b.k} = $ld{oid[b.k]}_{j}"]
-            out.append(f"tran {tmax / 2:g} {stop:g} 0 {tmax:g}")
+            out.append(f"tran {tmax / 2:g} $vst 0 {tmax:g}")
             for b in benches:
                 n = f"_{i}_{j}"
                 vin, vout = f"v({_node(b.k, b.arc.pin)})", f"v({_node(b.k, b.arc.out)})"
@@ -366,14 +394,16 @@ def _grid_lines(plan: Plan, vdd: float) -> list[str]:
                     f"meas tran dd{b.k}{n} trig {vin} val={th:g} fall=1 targ {vout} val={th:g} {down}=1",
                     f"meas tran tr{b.k}{n} trig {vout} val={SLEW_LO * vdd:g} rise=1 targ {vout} val={SLEW_HI * vdd:g} rise=1",
                     f"meas tran tf{b.k}{n} trig {vout} val={SLEW_HI * vdd:g} fall=1 targ {vout} val={SLEW_LO * vdd:g} fall=1",
-                    f"meas tran qa{b.k}{n} integ i(vp{b.k}) from={T0:g} to={t_fall:g}",
-                    f"meas tran qb{b.k}{n} integ i(vp{b.k}) from={t_fall:g} to={stop:g}",
+                    f"meas tran qa{b.k}{n} integ i(vp{b.k}) from={T0:g} to=$vtf",
+                    f"meas tran qb{b.k}{n} integ i(vp{b.k}) from=$vtf to=$vst",
+                    (f"meas tran ql{b.k}{n} integ i(vl{b.k}) from={T0:g} to=$vtf" if b.arc.positive
+                     else f"meas tran ql{b.k}{n} integ i(vl{b.k}) from=$vtf to=$vst"),
                     f"meas tran qr{b.k}{n} integ i({pin_src}) from={T0:g} to={T0 + ramp:g}",
-                    f"meas tran qf{b.k}{n} integ i({pin_src}) from={t_fall:g} to={t_fall + ramp:g}"]
+                    f"meas tran qf{b.k}{n} integ i({pin_src}) from=$vtf to=$vtfe"]
     return out
 
 
-GRID_KEYS = ("du", "dd", "tr", "tf", "qa", "qb", "qr", "qf")
+GRID_KEYS = ("du", "dd", "tr", "tf", "qa", "qb", "ql", "qr", "qf")
 
 
 def measure_names(plan: Plan) -> dict[str, tuple[Bench, str]]:
@@ -383,6 +413,7 @@ def measure_names(plan: Plan) -> dict[str, tuple[Bench, str]]:
         for n in ("pa", "pb", "pc"):
             for e in "rf":
                 names[f"{n}{e}{b.k}"] = (b, f"max_capacitance probe {n}")
+                names[f"ps{e}{b.k}"] = (b, "settling probe")
         for i, s in enumerate(SLEWS_NS):
             for j, f in enumerate(LOAD_FRACTIONS):
                 for key in GRID_KEYS:
@@ -437,7 +468,7 @@ def tables(plan: Plan, m: dict) -> dict[str, dict]:
                 # du: output edge after the input rise; the output rises then for a positive arc
                 rise_d, fall_d = (g["du"], g["dd"]) if a.positive else (g["dd"], g["du"])
                 q_rise, q_fall = (g["qa"], g["qb"]) if a.positive else (g["qb"], g["qa"])
-                e_load = loads[j] * 1e-12 * vdd * vdd
+                e_load = g["ql"] * vdd        # supply energy that went into the load
                 tab["cell_rise"][i][j] = rise_d * 1e9
                 tab["cell_fall"][i][j] = fall_d * 1e9
                 tab["rise_transition"][i][j] = g["tr"] * 1e9
