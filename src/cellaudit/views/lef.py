@@ -3,6 +3,7 @@ from __future__ import annotations
 
 from ..layout.canvas import Canvas
 from ..tech import Tech
+from . import antenna
 
 LEF_LAYER = {"li1": "li1", "met1": "met1", "met2": "met2", "nwell": "nwell", "pwell": "pwell"}
 
@@ -40,7 +41,7 @@ def macro_lef(cv: Canvas, kind: str, pin_order: list[str]) -> str:
                 rects = rects[:1]
             pin_rects.update((layer, r) for r in rects)
         out += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;",
-                "    PORT", f"      LAYER {LEF_LAYER[layer]} ;"]
+                *antenna.pin_lines(cv, net, direction), "    PORT", f"      LAYER {LEF_LAYER[layer]} ;"]
         out += [f"        RECT {' '.join(_f(v) for v in r)} ;" for r in rects]
         out += ["    END", f"  END {net}"]
     obs = [(sh.layer, sh.box) for sh in cv.shapes

@@ -1,0 +1,312 @@
+* splitclock_sc12t: SPICE view, the hand-written schematics (cells/*/<cell>.spice),
+* written by `python -m cellaudit.views.cdl`. Models: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice.
+
+.subckt splitclock_sc12t__buf_1 A X VPWR VGND VPB VNB
+XMN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMN2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ends
+
+.subckt splitclock_sc12t__buf_2 A X VPWR VGND VPB VNB
+XMN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMN2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN3 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ends
+
+.subckt splitclock_sc12t__conb_1 HI LO VPWR VGND VPB VNB
+XMP HI LO VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMN LO HI VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+
+.subckt splitclock_sc12t__decap_4 VPWR VGND VPB VNB
+XMN0 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN1 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP0 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP1 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ends
+
+.subckt splitclock_sc12t__decap_8 VPWR VGND VPB VNB
+XMN0 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN1 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN2 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN3 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN4 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN5 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP0 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP1 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP2 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP3 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP4 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP5 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ends
+
+.subckt splitclock_sc12t__dscrl_and2_1 A A_N B B_N X X_N PCH PCL VPWR VGND VPB VNB
+XP1 na nb PCH VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP2 nb na PCH VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN1A nb A n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1B n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2A na A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2B na B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN3 X_N nb PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN4 X na PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN5 X_N na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN6 X nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN7 nb na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN8 na nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+
+.subckt splitclock_sc12t__dscrl_and2_2 A A_N B B_N X X_N PCH PCL VPWR VGND VPB VNB
+XP1 na nb PCH VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP2 nb na PCH VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN1A nb A n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1B n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2A na A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2B na B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN3A X_N nb PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN3B X_N nb PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN4A X na PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN4B X na PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN5 X_N na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN6 X nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN7 nb na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN8 na nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+
+.subckt splitclock_sc12t__dscrl_and2_lvt_1 A A_N B B_N X X_N PCH PCL VPWR VGND VPB VNB
+XP1 na nb PCH VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+XP2 nb na PCH VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+XN1A nb A n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1B n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2A na A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2B na B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN3 X_N nb PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN4 X na PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN5 X_N na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN6 X nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN7 nb na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN8 na nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+
+.subckt splitclock_sc12t__dscrl_buf_1 A A_N X X_N PCH PCL VPWR VGND VPB VNB
+XP1 na nb PCH VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP2 nb na PCH VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN1 nb A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2 na A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN3 X_N nb PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN4 X na PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN5 X_N na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN6 X nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN7 nb na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN8 na nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+
+.subckt splitclock_sc12t__dscrl_buf_lvt_1 A A_N X X_N PCH PCL VPWR VGND VPB VNB
+XP1 na nb PCH VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+XP2 nb na PCH VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+XN1 nb A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2 na A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN3 X_N nb PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN4 X na PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN5 X_N na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN6 X nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN7 nb na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN8 na nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+
+.subckt splitclock_sc12t__dscrl_maj3_1 A A_N B B_N C C_N X X_N PCH PCL VPWR VGND VPB VNB
+XP1 na nb PCH VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP2 nb na PCH VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN1A nb A m1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1B m1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1C m1 C VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1D nb B m2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1E m2 C VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2A na A_N m3 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2B m3 B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2C m3 C_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2D na B_N m4 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2E m4 C_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN3 X_N nb PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN4 X na PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN5 X_N na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN6 X nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN7 nb na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN8 na nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+
+.subckt splitclock_sc12t__dscrl_maj3_lvt_1 A A_N B B_N C C_N X X_N PCH PCL VPWR VGND VPB VNB
+XP1 na nb PCH VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+XP2 nb na PCH VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+XN1A nb A m1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1B m1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1C m1 C VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1D nb B m2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1E m2 C VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2A na A_N m3 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2B m3 B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2C m3 C_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2D na B_N m4 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2E m4 C_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN3 X_N nb PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN4 X na PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN5 X_N na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN6 X nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN7 nb na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN8 na nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+
+.subckt splitclock_sc12t__dscrl_mux2_1 A0 A0_N A1 A1_N S S_N X X_N PCH PCL VPWR VGND VPB VNB
+XP1 na nb PCH VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP2 nb na PCH VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN1A nb A1 p VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN1B nb A0 q VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2A na A1_N p VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2B na A0_N q VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNS p S VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNSN q S_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN3 X_N nb PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN4 X na PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN5 X_N na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN6 X nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN7 nb na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN8 na nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+
+.subckt splitclock_sc12t__dscrl_mux2_lvt_1 A0 A0_N A1 A1_N S S_N X X_N PCH PCL VPWR VGND VPB VNB
+XP1 na nb PCH VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+XP2 nb na PCH VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+XN1A nb A1 p VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN1B nb A0 q VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2A na A1_N p VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2B na A0_N q VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNS p S VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNSN q S_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN3 X_N nb PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN4 X na PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN5 X_N na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN6 X nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN7 nb na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN8 na nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+
+.subckt splitclock_sc12t__dscrl_or2_1 A A_N B B_N X X_N PCH PCL VPWR VGND VPB VNB
+XP1 na nb PCH VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP2 nb na PCH VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN1A nb A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1B nb B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2A na A_N n2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2B n2 B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN3 X_N nb PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN4 X na PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN5 X_N na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN6 X nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN7 nb na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN8 na nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+
+.subckt splitclock_sc12t__dscrl_or2_lvt_1 A A_N B B_N X X_N PCH PCL VPWR VGND VPB VNB
+XP1 na nb PCH VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+XP2 nb na PCH VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+XN1A nb A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1B nb B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2A na A_N n2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2B n2 B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN3 X_N nb PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN4 X na PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN5 X_N na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN6 X nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN7 nb na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN8 na nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+
+.subckt splitclock_sc12t__dscrl_xor2_1 A A_N B B_N X X_N PCH PCL VPWR VGND VPB VNB
+XP1 na nb PCH VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP2 nb na PCH VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN1A nb B_N p VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1B nb B q VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2A na B p VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2B na B_N q VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNTA p A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNTAN q A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN3 X_N nb PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN4 X na PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN5 X_N na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN6 X nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN7 nb na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN8 na nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+
+.subckt splitclock_sc12t__dscrl_xor2_2 A A_N B B_N X X_N PCH PCL VPWR VGND VPB VNB
+XP1 na nb PCH VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP2 nb na PCH VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN1A nb B_N p VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1B nb B q VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2A na B p VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2B na B_N q VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNTA p A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNTAN q A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN3A X_N nb PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN3B X_N nb PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN4A X na PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN4B X na PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN5 X_N na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN6 X nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN7 nb na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN8 na nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+
+.subckt splitclock_sc12t__dscrl_xor2_lvt_1 A A_N B B_N X X_N PCH PCL VPWR VGND VPB VNB
+XP1 na nb PCH VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+XP2 nb na PCH VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+XN1A nb B_N p VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1B nb B q VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2A na B p VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2B na B_N q VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNTA p A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNTAN q A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN3 X_N nb PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN4 X na PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XN5 X_N na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN6 X nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN7 nb na VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN8 na nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+
+.subckt splitclock_sc12t__fill_1 VPWR VGND VPB VNB
+.ends
+
+.subckt splitclock_sc12t__fill_2 VPWR VGND VPB VNB
+.ends
+
+.subckt splitclock_sc12t__fill_4 VPWR VGND VPB VNB
+.ends
+
+.subckt splitclock_sc12t__inv_1 A Y VPWR VGND VPB VNB
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ends
+
+.subckt splitclock_sc12t__inv_2 A Y VPWR VGND VPB VNB
+XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ends
+
+.subckt splitclock_sc12t__inv_4 A Y VPWR VGND VPB VNB
+XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN3 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP3 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ends
+
+.subckt splitclock_sc12t__tap_1 VPWR VGND
+.ends

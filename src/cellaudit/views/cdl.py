@@ -1,0 +1,114 @@
+"""Netlist views of the hand-written schematics: lib/<lib>.cdl and lib/<lib>.spice.
+
+CDL, in the kit's layout (.SUBCKT / *.PININFO pin:I|O / one device a line / .ENDS name), with
+one difference: devices stay X instances of the full model names (sky130_fd_pr__nfet_01v8 ...)
+as in the schematics, because netgen with the kit setup matches those against a Magic
+extraction while the kit's own `M... nfet_01v8` form does not match (tests/test_views.py).
+SPICE: the schematics' .subckt blocks as written, one file.
+
+`python -m cellaudit.views.cdl [--out lib]` rewrites both; `--check` compares instead."""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from .. import library
+from ..errors import CellAuditError
+from ..tech import ROOT, load
+
+SUPPLY = ("VPWR", "VGND", "VPB", "VNB")
+
+
+def _subckt(cell) -> tuple[list[str], list[str]]:
+    """(ports, device lines) of the cell's .subckt in its schematic (continuations joined)."""
+    try:
+        text = cell.schematic.read_text()
+    except OSError:
+        raise CellAuditError(f"{cell.schematic}: hand-written schematic missing") from None
+    lines: list[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.strip())
+    ports, devices, inside = None, [], False
+    for line in lines:
+        w = line.split()
+        if not w or w[0].startswith("*"):
+            continue
+        if w[0].lower() == ".subckt" and len(w) > 1 and w[1] == cell.full_name:
+            ports, inside = w[2:], True
+        elif inside and w[0].lower() == ".ends":
+            break
+        elif inside:
+            devices.append(" ".join(w))
+    if ports is None:
+        raise CellAuditError(f"{cell.schematic}: no .subckt {cell.full_name}")
+    return ports, devices
+
+
+def _direction(cell, pin: str) -> str:
+    d = (cell.spec.get("pins") or {}).get(pin)
+    d = d.get("dir", "") if isinstance(d, dict) else (d or "")
+    return "O" if str(d).upper() == "OUTPUT" else "I"
+
+
+def cdl(cells) -> str:
+    lib = load().template["library"]
+    out = [f"* {lib}: CDL of the hand-written schematics (cells/*/<cell>.spice),",
+           "* written by `python -m cellaudit.views.cdl`.", ""]
+    for c in cells:
+        ports, devices = _subckt(c)
+        out += [f".SUBCKT {c.full_name} {' '.join(ports)}",
+                "*.PININFO " + " ".join(f"{p}:{_direction(c, p)}" for p in ports)]
+        out += devices
+        out += [f".ENDS {c.full_name}", ""]
+    return "\n".join(out)
+
+
+def spice(cells) -> str:
+    lib = load().template["library"]
+    out = [f"* {lib}: SPICE view, the hand-written schematics (cells/*/<cell>.spice),",
+           "* written by `python -m cellaudit.views.cdl`. Models: $PDK_ROOT/sky130A/libs.tech/"
+           "combined/sky130.lib.spice.", ""]
+    for c in cells:
+        ports, devices = _subckt(c)
+        out += [f".subckt {c.full_name} {' '.join(ports)}", *devices, ".ends", ""]
+    return "\n".join(out)
+
+
+def views(out_dir: Path) -> dict[Path, str]:
+    cells = library.discover()
+    lib = load().template["library"]
+    return {out_dir / f"{lib}.cdl": cdl(cells), out_dir / f"{lib}.spice": spice(cells)}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m cellaudit.views.cdl", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--out", default=str(ROOT / "lib"), help="directory of the views (default: lib/)")
+    ap.add_argument("--check", action="store_true",
+                    help="compare the files in --out with a fresh generation instead of writing (default: write)")
+    a = ap.parse_args(argv)
+    try:
+        files = views(Path(a.out))
+    except CellAuditError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    bad = 0
+    for path, text in files.items():
+        if a.check:
+            if not path.is_file() or path.read_text() != text:
+                print(f"error: {path} is stale: run `make views`", file=sys.stderr)
+                bad = 1
+            continue
+        tmp = path.with_name(path.name + ".tmp")
+        tmp.write_text(text)
+        tmp.replace(path)
+        print(f"views: {path}")
+    return bad
+
+
+if __name__ == "__main__":
+    sys.exit(main())
