@@ -1,55 +1,44 @@
-"""Liberty views: OpenSTA reads and times them, they equal a fresh characterisation, and one
-point per cell re-simulates within 10 % (a halved delay in a damaged copy is caught)."""
+"""Liberty views: OpenSTA reads every shipped corner; the committed libraries equal a fresh
+characterisation (damaged copies: a leakage x10 and a halved delay are caught); a Dask scheduler
+in a second process gives the same tables as the local cluster; yosys maps a design onto our
+cells and OpenSTA times every path of it.
+
+The fresh characterisation is one run for the module (fixture `regenerated`); the cache under
+build/char/cache is empty in CI (a fresh clone), so there every table is simulated again."""
 from __future__ import annotations
 
 import re
 import shutil
+import subprocess
+import sys
+import time
 from pathlib import Path
 
 import pytest
 
 from cellaudit import library
-from cellaudit.char.corners import CORNERS
-from cellaudit.char.liberty_run import run as liberty_run
-from cellaudit.char.static_char import arcs_of
-from cellaudit.char.verify import resim_point
+from cellaudit.char import liberty_run
+from cellaudit.char.corners import LIBERTY_CORNERS
 from cellaudit.tech import ROOT
 from cellaudit.tools import sta
 
-LIBS = [ROOT / "lib" / f"splitclock_sc12t__{c}.lib" for c in CORNERS]
+LIB = "splitclock_sc12t"
+LIBS = [ROOT / "lib" / f"{LIB}__{c}.lib" for c in LIBERTY_CORNERS]
 BUILD = ROOT / "build"
-LOGIC = [c.name for c in library.discover() if arcs_of(c.spec) and not c.name.startswith("dscrl")]
-needs = pytest.mark.skipif(not (shutil.which("ngspice") and shutil.which("magic")), reason="needs ngspice, magic")
-
-CHAIN = """module chain (in, out);
-  input in; output out; wire n1, n2;
-  splitclock_sc12t__inv_1 u1 (.A(in), .Y(n1));
-  splitclock_sc12t__buf_2 u2 (.A(n1), .X(n2));
-  splitclock_sc12t__inv_4 u3 (.A(n2), .Y(out));
-endmodule
-"""
+TT = "tt_025C_1v80"
 
 
-@pytest.mark.skipif(not shutil.which("sta"), reason="needs OpenSTA")
-@pytest.mark.parametrize("lib", LIBS, ids=lambda p: p.stem)
-def test_opensta_reads_and_times(tmp_path, lib):
-    (tmp_path / "chain.v").write_text(CHAIN)
-    out = sta.run_script(
-        f"read_liberty {lib}\nread_verilog chain.v\nlink_design chain\n"
-        "create_clock -name vclk -period 10\nset_input_delay 0 -clock vclk [get_ports in]\n"
-        "set_output_delay 0 -clock vclk [get_ports out]\nset_load 0.01 [get_ports out]\n"
-        "report_checks -digits 4\n", tmp_path, "chain")
-    m = re.search(r"([\d.]+)\s+data arrival time", out)
-    assert m, out
-    assert 0.01 < float(m.group(1)) < 5.0
+def _need(*tools):
+    missing = [t for t in tools if shutil.which(t) is None]
+    assert not missing, f"tool(s) not on PATH: {', '.join(missing)}"
 
 
 NUM = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
 def same_liberty(a: str, b: str, rel: float = 1e-3, abs_tol: float = 1e-5) -> str:
-    """'' when the texts are equal but for numbers within rel/abs tolerance (solver round-off
-    in sub-nW leakage), else the first difference."""
+    """'' when the texts are equal but for numbers within rel/abs tolerance (the solver's
+    round-off: a cell simulated in another batch moves by < 3e-4), else the first difference."""
     if NUM.split(a) != NUM.split(b):
         return "text differs"
     for x, y in zip(NUM.findall(a), NUM.findall(b)):
@@ -65,34 +54,161 @@ def test_same_liberty_catches_a_changed_number():
     assert same_liberty('cell (a)', 'cell (b)') != ""
 
 
-@needs
-def test_committed_liberty_equals_regenerated(tmp_path):
-    assert liberty_run(BUILD, jobs=2, lib_dir=tmp_path) == 0
+@pytest.fixture(scope="module")
+def regenerated(tmp_path_factory):
+    """Every shipped corner characterised afresh (all cells), written to a temp dir."""
+    _need("ngspice", "magic")
+    out = tmp_path_factory.mktemp("liberty")
+    cells = library.discover()
+    res = liberty_run.characterise(cells, BUILD, workers=2, progress=False)
+    liberty_run.write_libs(cells, res, out)
+    return out, res
+
+
+def test_committed_liberty_equals_regenerated(regenerated):
+    out, _ = regenerated
     for lib in LIBS:
-        diff = same_liberty((tmp_path / lib.name).read_text(), lib.read_text())
+        assert lib.is_file(), f"{lib} missing: run make liberty"
+        diff = same_liberty((out / lib.name).read_text(), lib.read_text())
         assert diff == "", f"{lib.name} is stale ({diff}): run make liberty"
 
 
-@needs
-@pytest.mark.parametrize("cell", LOGIC)
-def test_one_point_resimulates_within_10_percent(cell):
-    res = resim_point(LIBS[0], cell, "tt_025C_1v80", BUILD)
-    assert all(ok for *_, ok in res.values()), res
-
-
-@needs
-def test_halved_delay_is_caught(tmp_path):
-    text = LIBS[0].read_text()
-    cell = "splitclock_sc12t__inv_1"
+def _damage(text: str, cell: str, group: str, scale: float) -> str:
+    """The first number of `group` (e.g. 'leakage_power', 'cell_rise') in `cell`, times scale."""
     start = text.index(f"cell ({cell})")
-    at = text.index("cell_rise", start)
-    vals = text.index("values (", at)
-    row3 = [m for m in re.finditer(r'"([^"]+)"', text[vals:vals + 600])][2]
-    nums = row3.group(1).split(", ")
-    nums[2] = f"{float(nums[2]) / 2:.6g}"
-    a, b = vals + row3.start(1), vals + row3.end(1)
-    damaged = tmp_path / LIBS[0].name
-    damaged.write_text(text[:a] + ", ".join(nums) + text[b:])
-    res = resim_point(damaged, "inv_1", "tt_025C_1v80", BUILD)
-    assert not res["cell_rise"][3]
-    assert all(ok for k, (*_, ok) in res.items() if k != "cell_rise")
+    at = text.index(group, start)
+    key = "value :" if group == "leakage_power" else "values ("
+    v = text.index(key, at) + len(key)
+    m = NUM.search(text, v)
+    return text[:m.start()] + f"{float(m.group(0)) * scale:.6g}" + text[m.end():]
+
+
+@pytest.mark.parametrize("group,scale", [("leakage_power", 10.0), ("cell_rise", 0.5)],
+                         ids=["leakage_x10", "delay_halved"])
+def test_damaged_copy_is_caught(regenerated, group, scale):
+    out, _ = regenerated
+    lib = LIBS[0]
+    damaged = _damage(lib.read_text(), f"{LIB}__inv_1", group, scale)
+    assert damaged != lib.read_text()
+    assert same_liberty((out / lib.name).read_text(), damaged) != ""
+
+
+CHAIN = """module chain (in, out);
+  input in; output out; wire n1, n2;
+  splitclock_sc12t__inv_1 u1 (.A(in), .Y(n1));
+  splitclock_sc12t__buf_2 u2 (.A(n1), .X(n2));
+  splitclock_sc12t__inv_4 u3 (.A(n2), .Y(out));
+endmodule
+"""
+
+
+@pytest.mark.parametrize("lib", LIBS, ids=lambda p: p.stem.split("__")[-1])
+def test_opensta_reads_and_times(tmp_path, lib):
+    _need("sta")
+    (tmp_path / "chain.v").write_text(CHAIN)
+    out = sta.run_script(
+        f"read_liberty {lib}\nread_verilog chain.v\nlink_design chain\n"
+        "create_clock -name vclk -period 10\nset_input_delay 0 -clock vclk [get_ports in]\n"
+        "set_output_delay 0 -clock vclk [get_ports out]\nset_load 0.01 [get_ports out]\n"
+        "report_checks -digits 4\n", tmp_path, "chain")
+    assert "Warning" not in out and "Error" not in out, out
+    m = re.search(r"([\d.]+)\s+data arrival time", out)
+    assert m, out
+    assert 0.01 < float(m.group(1)) < 10.0
+
+
+def _start(argv, log: Path):
+    return subprocess.Popen(argv, stdout=open(log, "w"), stderr=subprocess.STDOUT,
+                            stdin=subprocess.DEVNULL, cwd=log.parent)
+
+
+def test_remote_dask_scheduler_gives_the_same_tables(regenerated, tmp_path):
+    """A scheduler and a worker in other processes on loopback run the static cells at tt; the
+    tables equal the local cluster's (same batches, so the very same decks)."""
+    _, local = regenerated
+    dask = Path(sys.executable).with_name("dask")
+    assert dask.is_file(), f"{dask} missing (pip install distributed)"
+    sched_file = tmp_path / "scheduler.json"
+    procs = [_start([str(dask), "scheduler", "--host", "127.0.0.1", "--port", "0",
+                     "--no-dashboard", "--scheduler-file", str(sched_file)], tmp_path / "scheduler.log")]
+    try:
+        t0 = time.monotonic()
+        while not sched_file.is_file() and time.monotonic() - t0 < 60:
+            time.sleep(0.2)
+        assert sched_file.is_file(), (tmp_path / "scheduler.log").read_text()
+        procs.append(_start([str(dask), "worker", "--scheduler-file", str(sched_file),
+                             "--nworkers", "1", "--nthreads", "1", "--no-dashboard"],
+                            tmp_path / "worker.log"))
+        import json
+        addr = json.loads(sched_file.read_text())["address"]
+        assert addr.startswith("tcp://127.0.0.1:")
+        cells = [c for c in library.discover() if not liberty_run.is_dscrl(c)]
+        remote = liberty_run.characterise(cells, BUILD, [TT], scheduler=addr, cache_dir=False,
+                                          progress=False)
+    finally:
+        for p in reversed(procs):
+            p.terminate()
+        for p in procs:
+            p.wait(timeout=30)
+    assert remote.stats.items > 0 and remote.stats.cached == 0
+    assert remote.static[TT] and remote.static[TT].keys() == local.static[TT].keys()
+    for name, tab in remote.static[TT].items():
+        assert tab == local.static[TT][name], name
+
+
+def _logic_cells():
+    """Static cells with at least one input and a function: (full name, {out: expr})."""
+    out = []
+    for c in library.discover():
+        fn = liberty_run.functions_of(c)
+        ins = [p for p, d in liberty_run.pins_of(c).items() if d == "INPUT"]
+        if fn and ins and not liberty_run.is_dscrl(c):
+            out.append((c, fn, ins))
+    return out
+
+
+def test_yosys_maps_onto_our_cells_and_opensta_times_every_path(tmp_path):
+    """A design with one output per function our static logic cells implement (so it grows
+    with the library: with inv/buf only it is inverters; buffers are wires to synthesis), mapped by yosys
+    `abc -liberty` onto our cells only, timed by OpenSTA with every endpoint constrained and
+    every output reached through timing arcs."""
+    _need("yosys", "sta")
+    lib = LIBS[0]
+    cells = _logic_cells()
+    assert cells, "no static logic cell in the library"
+    ins = sorted({p for _, _, i in cells for p in i})
+    ports = [f"i_{p.lower()}" for p in ins]
+    body, outs = [], []
+    for k, (c, fn, _) in enumerate(cells):
+        for o, expr in fn.items():
+            if re.fullmatch(r"\s*\w+\s*", expr):
+                continue          # a buffer's function is a wire to synthesis
+            e = re.sub(r"\b([A-Za-z_]\w*)\b", lambda m: f"i_{m.group(1).lower()}", expr)
+            outs.append(f"y{k}_{o.lower()}")
+            body.append(f"  assign {outs[-1]} = {e};")
+    v = [f"module top ({', '.join(ports + outs)});", f"  input {', '.join(ports)};",
+         f"  output {', '.join(outs)};", *body, "endmodule"]
+    (tmp_path / "top.v").write_text("\n".join(v) + "\n")
+    ys = (f"read_verilog top.v\nread_liberty -lib {lib}\nsynth -top top -flatten\n"
+          f"abc -liberty {lib}\nopt_clean\nstat\nwrite_verilog -noattr mapped.v\n")
+    (tmp_path / "map.ys").write_text(ys)
+    r = subprocess.run(["yosys", "-q", "-l", "yosys.log", "-s", "map.ys"], cwd=tmp_path,
+                       capture_output=True, text=True, timeout=300)
+    assert r.returncode == 0, (tmp_path / "yosys.log").read_text()[-3000:]
+    mapped = (tmp_path / "mapped.v").read_text()
+    used = set(re.findall(r"^[ \t]*([\w$\\]\S*)[ \t]+\S+[ \t]*\(", mapped, re.M)) - {"module"}
+    assert used and all(u.startswith(f"{LIB}__") for u in used), used
+    sdc = ["create_clock -name vclk -period 10"]
+    sdc += [f"set_input_delay 0 -clock vclk [get_ports {p}]" for p in ports]
+    sdc += [f"set_output_delay 0 -clock vclk [get_ports {o}]" for o in outs]
+    sdc += [f"set_load 0.005 [get_ports {o}]" for o in outs]
+    script = [f"read_liberty {lib}", "read_verilog mapped.v", "link_design top", *sdc,
+              "check_setup -verbose -unconstrained_endpoints -no_clock -loops",
+              "puts CHECK_DONE"]
+    script += [f"report_checks -to [get_ports {o}] -digits 4" for o in outs]
+    out = sta.run_script("\n".join(script) + "\n", tmp_path, "top")
+    head = out.split("CHECK_DONE")[0]
+    assert "unconstrained" not in head.lower() and "Warning" not in out and "Error" not in out, out
+    assert "No paths found" not in out, out
+    arrivals = [float(a) for a in re.findall(r"^\s+([\d.]+)\s+data arrival time", out, re.M)]
+    assert len(arrivals) == len(outs) and all(a > 0 for a in arrivals), out

@@ -498,6 +498,8 @@ class SolverError(CellAuditError):
     """ngspice stopped (no convergence, singular matrix, timeout) rather than a measure failing."""
 
 
+_SOLVER = re.compile(r"singular matrix|timestep too small|simulation\(s\) aborted|"
+                     r"could not be simulated|stepping failed", re.I)
 _FAILED_MEAS = re.compile(r"^\s*meas\s+\w+\s+(\S+)\s.*failed!", re.M | re.I)
 
 
@@ -514,7 +516,7 @@ def _run_deck(text: str, plan: Plan, work: Path, name: str) -> dict:
     except CellAuditError as exc:
         out = log.read_text(errors="replace") if log.exists() else ""
         failed = _FAILED_MEAS.findall(out)
-        if failed:
+        if failed and not _SOLVER.search(out):
             m = {k.lower(): float(v) for k, v in ngspice._MEAS.findall(out)}
             check_measures(plan, m, str(log), failed)
         arcs = "; ".join(b.arc.label for b in _arc_benches(plan)) or "leakage"

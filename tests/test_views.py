@@ -1,0 +1,74 @@
+"""Netlist and LEF views: lib/*.cdl and lib/*.spice equal a fresh generation from the
+schematics; netgen LVS of every cell's extracted layout against the CDL matches (a CDL copy with
+two device terminals swapped does not); the LEF antenna areas equal the areas traced in each
+cell's GDS (a copy with one gate area divided by 10 is caught)."""
+from __future__ import annotations
+
+import re
+import shutil
+
+import pytest
+
+from cellaudit import library
+from cellaudit.char import engine, liberty_run
+from cellaudit.tech import ROOT
+from cellaudit.tools import netgen
+from cellaudit.views import antenna, cdl
+
+LIB = "splitclock_sc12t"
+BUILD = ROOT / "build"
+CDL = ROOT / "lib" / f"{LIB}.cdl"
+LEF = ROOT / "lib" / f"{LIB}.lef"
+CELLS = library.discover()
+
+
+def test_netlist_views_equal_a_fresh_generation():
+    for path, text in cdl.views(ROOT / "lib").items():
+        assert path.is_file() and path.read_text() == text, f"{path.name} is stale: run make views"
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    """Every cell's extraction (cached under build/char/cache, shared with make liberty)."""
+    assert shutil.which("magic") and shutil.which("netgen"), "magic and netgen must be on PATH"
+    cache = engine.Cache(BUILD / "char" / "cache")
+    return liberty_run.extract_all(CELLS, BUILD, cache, engine.Stats(), workers=2, progress=False)
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
+def test_netgen_lvs_layout_against_cdl(extracted, cell, tmp_path):
+    res = netgen.lvs(extracted[cell.name]["lvs"], cell.full_name, CDL, cell.full_name, tmp_path)
+    assert res.ok, f"{cell.name}: {res.reason} ({res.report})"
+
+
+def test_damaged_cdl_is_caught(extracted, tmp_path):
+    """buf_1 with the gate and drain of its output NMOS swapped in a CDL copy."""
+    text = CDL.read_text()
+    block = re.search(rf"\.SUBCKT {LIB}__buf_1 .*?\.ENDS", text, re.S).group(0)
+    line = next(l for l in block.splitlines() if l.startswith("XMN2"))
+    w = line.split()
+    w[1], w[2] = w[2], w[1]
+    damaged = tmp_path / "damaged.cdl"
+    damaged.write_text(text.replace(block, block.replace(line, " ".join(w))))
+    res = netgen.lvs(extracted["buf_1"]["lvs"], f"{LIB}__buf_1", damaged, f"{LIB}__buf_1", tmp_path)
+    assert not res.ok
+
+
+def test_lef_antenna_areas_equal_the_layout():
+    assert (BUILD / "gds").is_dir(), "build/gds missing: run make cells"
+    assert antenna.check_lef(LEF, BUILD / "gds") == []
+    vals = antenna.read_lef(LEF)
+    inv = vals[f"{LIB}__inv_1"]
+    # inv_1: A drives one NMOS and one PMOS gate of L 0.15 um (widths from the schematic)
+    widths = [float(w) for w in re.findall(r"w=([\d.]+)", (ROOT / "cells/inv_1/inv_1.spice").read_text())]
+    assert inv["A"]["ANTENNAGATEAREA"] == pytest.approx(0.15 * sum(widths), abs=1e-3)
+    assert inv["Y"]["ANTENNADIFFAREA"] > 0
+
+
+def test_gate_area_divided_by_ten_is_caught(tmp_path):
+    text = LEF.read_text()
+    m = re.search(r"ANTENNAGATEAREA ([\d.]+) ;", text)
+    damaged = tmp_path / "damaged.lef"
+    damaged.write_text(text[:m.start(1)] + f"{float(m.group(1)) / 10:.4f}" + text[m.end(1):])
+    bad = antenna.check_lef(damaged, BUILD / "gds")
+    assert len(bad) == 1 and "ANTENNAGATEAREA" in bad[0], bad
