@@ -26,7 +26,7 @@ from ..tech import ROOT, load
 from ..tools import magic
 from ..views import liberty
 from . import boolexpr, dscrl_lib, engine, static_char
-from .corners import CORNERS, LIBERTY_CORNERS, MAX_TRANSITION_NS
+from .corners import CORNERS, LIBERTY_CORNERS, LOAD_FRACTIONS, MAX_TRANSITION_NS, SLEWS_NS
 
 BATCH_BENCHES = 24        # arcs simulated side by side in one ngspice run (25 points each)
 COST_REPORT = ROOT / "reports" / "liberty_run.txt"
@@ -314,7 +314,7 @@ def write_libs(cells, res: RunResult, lib_dir: Path, corners=None) -> list[Path]
     for corner in corners or res.static:
         stat, dsc = library_cells(cells, res, corner, sizes)
         text = liberty.library(f"{lib_name}__{corner}", LIBERTY_CORNERS[corner], stat,
-                               MAX_TRANSITION_NS, dscrl=dsc,
+                               MAX_TRANSITION_NS, SLEWS_NS, LOAD_FRACTIONS, dscrl=dsc,
                                dscrl_slews=(dscrl_lib.pcl_slew_ns(),), dscrl_loads=dscrl_lib.LOADS_PF,
                                dscrl_absent=None if corner in CORNERS else
                                "DSCRL cells are characterised at " + ", ".join(CORNERS) + " only")

@@ -10,7 +10,7 @@ def _row(vals) -> str:
     return ", ".join(f"{v:.6g}" for v in vals)
 
 
-def _table(kind: str, tmpl: str, slews, loads, tab, indent: str = "        ") -> list[str]:
+def _table(kind: str, tmpl: str, slews, loads, tab, indent: str = " " * 8) -> list[str]:
     rows = f", \\\n{indent}  ".join(f'"{_row(r)}"' for r in tab)
     return [f"{indent}{kind} ({tmpl}) {{",
             f'{indent}  index_1 ("{_row(slews)}");', f'{indent}  index_2 ("{_row(loads)}");',
@@ -134,7 +134,7 @@ def dscrl_cell_group(c: dict, slews, loads) -> list[str]:
     return out
 
 
-def library(name: str, corner: tuple, cells: list[dict], max_transition: float,
+def library(name: str, corner: tuple, cells: list[dict], max_transition: float, slews, load_fractions,
             dscrl: list[dict] | None = None, dscrl_slews=(), dscrl_loads=(),
             dscrl_absent: str | None = None) -> str:
     """The library text: header at the corner (model, temp, vdd), the static cells, then the
@@ -159,12 +159,14 @@ def library(name: str, corner: tuple, cells: list[dict], max_transition: float,
         head.append(f"  voltage_map ({pg}, {vdd});")
     for pg in ("VGND", "VNB"):
         head.append(f"  voltage_map ({pg}, 0);")
-    # every table carries its own index_1/index_2 (the load axis is scaled to each output's
-    # max_capacitance), so the templates name the variables only
-    head += ["  lu_table_template (delay_template) {", "    variable_1 : input_net_transition;",
-             "    variable_2 : total_output_net_capacitance;", "  }",
-             "  power_lut_template (energy_template) {", "    variable_1 : input_transition_time;",
-             "    variable_2 : total_output_net_capacitance;", "  }"]
+    # every table carries its own index_2 (the load axis is scaled to each output's
+    # max_capacitance); the templates hold the slews and the load fractions of that scaling
+    # (ABC's Liberty reader needs template indices)
+    for kind, name, var1 in (("lu_table_template", "delay_template", "input_net_transition"),
+                             ("power_lut_template", "energy_template", "input_transition_time")):
+        head += [f"  {kind} ({name}) {{", f"    variable_1 : {var1};",
+                 "    variable_2 : total_output_net_capacitance;",
+                 f'    index_1 ("{_row(slews)}");', f'    index_2 ("{_row(load_fractions)}");', "  }"]
     if dscrl:
         head += ["  lu_table_template (dscrl_delay) {", "    variable_1 : input_net_transition;",
                  "    variable_2 : total_output_net_capacitance;",
