@@ -17,3 +17,29 @@ sweep: cells
 datasheet: venv
 	@test -n "$(PDK_ROOT)" || { echo "datasheet: PDK_ROOT is not set" >&2; exit 2; }
 	$(PY) -m cellaudit.char.datasheet --out reports/datasheet.md
+
+# Characterisation engine and static views (issues 13, 18).
+# `make views`: lib/splitclock_sc12t.cdl and .spice from the hand-written schematics.
+# `make bench-char`: our engine beside CharLib (and lctime when installable) on inv_1, nand2_1,
+#   a21oi_1 at tt: reports/char_bench.md (needs `pip install -e '.[bench]'`, done here).
+# `make static-vs-hd`: reports/static_vs_hd.md (every static cell beside its hd peer, and our
+#   characteriser on the kit's netlists against the kit's Liberty).
+# `make liberty` (Makefile) runs the engine on Dask: LIBERTY_FLAGS adds e.g.
+#   --scheduler tcp://host:8786 (a dask-jobqueue cluster) or --no-cache.
+.PHONY: views bench-char static-vs-hd
+CHAR_JOBS ?= 2
+
+views: venv
+	$(PY) -m cellaudit.views.cdl --out lib
+
+$(VENV)/.bench-stamp: pyproject.toml $(VENV)/.stamp
+	$(VENV)/bin/pip install -q -e '.[bench]'
+	touch $@
+
+bench-char: cells $(VENV)/.bench-stamp
+	@test -n "$(PDK_ROOT)" || { echo "bench-char: PDK_ROOT is not set" >&2; exit 2; }
+	$(PY) -m cellaudit.char.bench --build $(BUILD) --out reports/char_bench.md
+
+static-vs-hd: cells
+	@test -n "$(PDK_ROOT)" || { echo "static-vs-hd: PDK_ROOT is not set" >&2; exit 2; }
+	$(PY) -m cellaudit.char.static_vs_hd --build $(BUILD) --jobs $(CHAR_JOBS) --out reports/static_vs_hd.md
