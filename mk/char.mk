@@ -24,8 +24,8 @@ datasheet: venv
 #   a21oi_1 at tt: reports/char_bench.md (needs `pip install -e '.[bench]'`, done here).
 # `make static-vs-hd`: reports/static_vs_hd.md (every static cell beside its hd peer, and our
 #   characteriser on the kit's netlists against the kit's Liberty).
-# `make liberty` (Makefile) runs the engine on Dask: LIBERTY_FLAGS adds e.g.
-#   --scheduler tcp://host:8786 (a dask-jobqueue cluster) or --no-cache.
+# `make liberty` (Makefile) runs the engine on Dask; by hand, `cellaudit liberty` takes
+#   --scheduler tcp://host:8786 (e.g. a dask-jobqueue cluster) and --no-cache.
 .PHONY: views bench-char static-vs-hd
 CHAR_JOBS ?= 2
 

@@ -153,4 +153,4 @@ def test_no_half_written_liberty(tmp_path, monkeypatch):
         liberty_run.write_libs(cells, res, tmp_path, corners)
     assert (tmp_path / f"splitclock_sc12t__{corners[0]}.lib").read_text() == "library (x) {\n}\n"
     assert old.read_text() == "old\n"
-    assert not list(tmp_path.glob("*.tmp"))
+    assert not list(tmp_path.glob("*.tmp*"))

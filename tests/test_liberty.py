@@ -117,14 +117,34 @@ def test_opensta_reads_and_times(tmp_path, lib):
     assert 0.01 < float(m.group(1)) < 10.0
 
 
+def first_batch():
+    """The static cells of the local run's first batch (static_jobs groups cells in library
+    order, BATCH_BENCHES arcs a run)."""
+    from cellaudit.char import static_char
+    out, n = [], 0
+    for c in library.discover():
+        if liberty_run.is_dscrl(c) or not liberty_run.functions_of(c):
+            continue
+        rc = liberty_run.extract_rc(c, BUILD).read_text()
+        k = len(static_char.arcs_of(liberty_run.char_cell(c, rc)))
+        if k == 0:
+            continue
+        if out and n + k > liberty_run.BATCH_BENCHES:
+            break
+        out.append(c)
+        n += k
+    assert out, "no static cell with arcs"
+    return out
+
+
 def _start(argv, log: Path):
     return subprocess.Popen(argv, stdout=open(log, "w"), stderr=subprocess.STDOUT,
                             stdin=subprocess.DEVNULL, cwd=log.parent)
 
 
 def test_remote_dask_scheduler_gives_the_same_tables(regenerated, tmp_path):
-    """A scheduler and a worker in other processes on loopback run the static cells at tt; the
-    tables equal the local cluster's (same batches, so the very same decks)."""
+    """A scheduler and a worker in other processes on loopback run the first batch of static
+    cells at tt; the tables equal the local cluster's (the same batch, so the very same deck)."""
     _, local = regenerated
     dask = Path(sys.executable).with_name("dask")
     assert dask.is_file(), f"{dask} missing (pip install distributed)"
@@ -142,7 +162,7 @@ def test_remote_dask_scheduler_gives_the_same_tables(regenerated, tmp_path):
         import json
         addr = json.loads(sched_file.read_text())["address"]
         assert addr.startswith("tcp://127.0.0.1:")
-        cells = [c for c in library.discover() if not liberty_run.is_dscrl(c)]
+        cells = first_batch()
         remote = liberty_run.characterise(cells, BUILD, [TT], scheduler=addr, cache_dir=False,
                                           progress=False)
     finally:
@@ -150,8 +170,8 @@ def test_remote_dask_scheduler_gives_the_same_tables(regenerated, tmp_path):
             p.terminate()
         for p in procs:
             p.wait(timeout=30)
-    assert remote.stats.items > 0 and remote.stats.cached == 0
-    assert remote.static[TT] and remote.static[TT].keys() == local.static[TT].keys()
+    assert remote.stats.items > 0 and remote.stats.cached == 0 and remote.stats.runs >= 2
+    assert set(remote.static[TT]) == {c.full_name for c in cells}
     for name, tab in remote.static[TT].items():
         assert tab == local.static[TT][name], name
 

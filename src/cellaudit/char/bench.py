@@ -158,7 +158,51 @@ def run_charlib(cells, ours: dict, work: Path) -> dict:
             "simulations": sims, "log": str(cfg / "charlib.log")}
 
 
-def report(cells, ours: dict, cl: dict, out: Path) -> str:
+# The static cells of issue 13 (the library's target set), as sky130_fd_sc_hd netlists: what one
+# corner of the full library costs, measured on the kit's pre-layout netlists.
+TARGET_SET = ("inv_1 inv_2 inv_4 inv_8 buf_1 buf_2 buf_4 buf_8 clkbuf_1 clkbuf_2 clkbuf_4 clkbuf_8 "
+              "clkinv_1 clkinv_2 clkinv_4 conb_1 nand2_1 nand2_2 nand2_4 nand3_1 nand3_2 nand4_1 "
+              "nand4_2 nor2_1 nor2_2 nor2_4 nor3_1 nor3_2 nor4_1 nor4_2 and2_1 and2_2 and2_4 and3_1 "
+              "and3_2 and4_1 and4_2 or2_1 or2_2 or2_4 or3_1 or3_2 or4_1 or4_2 a21oi_1 a21oi_2 a22oi_1 "
+              "a22oi_2 a211oi_1 o21ai_1 o21ai_2 o22ai_1 o22ai_2 o211ai_1 a21o_1 o21a_1 xor2_1 xor2_2 "
+              "xnor2_1 xnor2_2 mux2_1 mux2_2 mux2i_1 maj3_1 ha_1 fa_1").split()
+RC_PAIRS = ("inv_1", "inv_2", "inv_4", "buf_1", "buf_2")
+
+
+def _kit_cell(short: str) -> static_char.CharCell:
+    hd = pdk_file(HD_SPICE, "bench", "ngspice")
+    name = f"sky130_fd_sc_hd__{short}"
+    return static_char.from_netlist(hd, name, kit_functions(pdk_file(HD_LIB, "bench", "-"), name))
+
+
+def _timed(cells, build: Path, workers: int, tag: str) -> dict:
+    items = [(c, CORNER, f"{tag}{i}") for i, c in enumerate(cells)]
+    stats = engine.Stats()
+    t0 = time.monotonic()
+    engine.run(liberty_run.static_jobs(items, build / "bench_char" / tag), cache=engine.Cache(None),
+               workers=workers, label=tag, stats=stats)
+    arcs = sum(len(static_char.arcs_of(c)) for c in cells)
+    return {"cells": len(cells), "arcs": arcs, "runs": stats.runs, "cpu": stats.cpu,
+            "wall": time.monotonic() - t0, "arc_points": arcs * len(SLEWS_NS) * len(LOAD_FRACTIONS)}
+
+
+def workers_note(proj: dict) -> str:
+    return "a LocalCluster of 2 workers"
+
+
+def projection(build: Path, load_cpu: float, workers: int = 2) -> dict:
+    """One corner of the target set on the kit netlists, and the cost of RC extraction: the
+    same five cells, ours RC-extracted against the kit's pre-layout netlists."""
+    target = _timed([_kit_cell(s) for s in TARGET_SET], build, workers, "target")
+    ours = [c for c in library.discover() if c.name in RC_PAIRS]
+    rc = _timed([liberty_run.char_cell(c, liberty_run.extract_rc(c, build).read_text()) for c in ours],
+                build, 1, "rc")
+    pre = _timed([_kit_cell(c.name) for c in ours], build, 1, "pre")
+    per = {k: (v["cpu"] - v["runs"] * load_cpu) / v["arc_points"] for k, v in (("rc", rc), ("pre", pre))}
+    return {"target": target, "rc": rc, "pre": pre, "rc_factor": per["rc"] / per["pre"]}
+
+
+def report(cells, ours: dict, cl: dict, out: Path, proj: dict | None = None) -> str:
     per_point = (ours["cpu"] - ours["load_cpu"]) / ours["points"]
     tps = ours["table_points"] / ours["cpu"]
     L = ["# Characterisation engine benchmark", "",
@@ -198,6 +242,22 @@ def report(cells, ours: dict, cl: dict, out: Path) -> str:
           f"({'met' if tps >= 20 else 'UNMET'}).",
           "- >= 3x the faster of lctime and CharLib: not measurable: neither peer produced a table "
           "here (UNMET as a figure: no ratio)."]
+    if proj:
+        t, f = proj["target"], proj["rc_factor"]
+        per_corner = t["runs"] * ours["load_cpu"] + (t["cpu"] - t["runs"] * ours["load_cpu"]) * f
+        n = len(LIBERTY_CORNERS)
+        L += ["", "## What CI pays for the library of issue 13", "",
+              f"- the {t['cells']} static cells of issue 13 as sky130_fd_sc_hd netlists, one corner "
+              f"({CORNER}), batches of {liberty_run.BATCH_BENCHES} arcs, {workers_note(proj)}: "
+              f"{t['arcs']} arcs, {t['arc_points']} arc-points, {t['runs']} ngspice runs, "
+              f"{t['cpu']:.0f} CPU-s, wall {t['wall']:.0f} s;",
+              f"- RC extraction: {', '.join(RC_PAIRS)} ours (RC-extracted) {proj['rc']['cpu']:.1f} CPU-s "
+              f"against the kit's pre-layout netlists {proj['pre']['cpu']:.1f} CPU-s: "
+              f"{f:.2f}x per arc-point beyond the model loads;",
+              f"- so one corner of the target library on RC-extracted cells: about {per_corner:.0f} "
+              f"CPU-s, {per_corner / 2 / 60:.1f} min on 2 cores; all {n} shipped corners: "
+              f"{n * per_corner:.0f} CPU-s, {n * per_corner / 2 / 60:.1f} min on 2 cores (DSCRL "
+              "cells and extraction not included)."]
     if "cpu" in cl:
         L += ["", "## CharLib as shipped", "",
               f"CharLib ran {cl['simulations']} simulations of the first grid point in "
@@ -209,9 +269,7 @@ def report(cells, ours: dict, cl: dict, out: Path) -> str:
               "ramp at a step of a quarter of the smallest ramp, so its larger slews would need "
               "millions of time steps a point: only the first grid point was asked of it."]
     text = "\n".join(L) + "\n"
-    tmp = out.with_suffix(".tmp")
-    tmp.write_text(text)
-    tmp.replace(out)
+    engine.write_atomic(out, text)
     return text
 
 
@@ -222,6 +280,8 @@ def main(argv=None) -> int:
     ap.add_argument("--out", default=str(ROOT / "reports" / "char_bench.md"),
                     help="report file (default: reports/char_bench.md)")
     ap.add_argument("--no-peers", action="store_true", help="time our engine only (default: run the peers too)")
+    ap.add_argument("--no-projection", action="store_true",
+                    help="skip the one-corner run of the issue-13 cell set (default: run it, ~5 min on 2 cores)")
     a = ap.parse_args(argv)
     build = Path(a.build)
     try:
@@ -230,7 +290,8 @@ def main(argv=None) -> int:
         ours = run_ours([c for c, _ in cells], work / "ours")
         cl = {"status": "not run (--no-peers)"} if a.no_peers else \
             run_charlib([c for c, _ in cells], ours, work / "charlib")
-        print(report(cells, ours, cl, Path(a.out)), end="")
+        proj = None if a.no_projection else projection(build, ours["load_cpu"])
+        print(report(cells, ours, cl, Path(a.out), proj), end="")
     except CellAuditError as exc:
         print(f"error: bench-char: {exc}", file=sys.stderr)
         return 1

@@ -69,11 +69,16 @@ class Cache:
     def put(self, key: str, value) -> None:
         if self.root is None:
             return
-        path = self._path(key)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        tmp = path.with_suffix(f".tmp{os.getpid()}")
-        tmp.write_text(json.dumps(value))
-        tmp.replace(path)
+        write_atomic(self._path(key), json.dumps(value))
+
+
+def write_atomic(path: Path, text: str) -> None:
+    """Write a file through a temp file and a rename: a reader never sees half of it."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(f"{path.name}.tmp{os.getpid()}")
+    tmp.write_text(text)
+    tmp.replace(path)
 
 
 def digest(*parts) -> str:

@@ -28,7 +28,10 @@ from ..views import liberty
 from . import boolexpr, dscrl_lib, engine, static_char
 from .corners import CORNERS, LIBERTY_CORNERS, LOAD_FRACTIONS, MAX_TRANSITION_NS, SLEWS_NS
 
-BATCH_BENCHES = 24        # arcs simulated side by side in one ngspice run (25 points each)
+# arcs simulated side by side in one ngspice run (25 points each). The transient's time steps are
+# shared, so each bench pays for the edges of all the others: the cost of a bench-point grows
+# with the batch (measured 41 ms at 8 arcs, 120 ms at 24) against a ~6 s model load a run.
+BATCH_BENCHES = 8
 COST_REPORT = ROOT / "reports" / "liberty_run.txt"
 
 
@@ -108,9 +111,7 @@ def _write_netlists(cell, build: Path, ex: dict) -> dict:
         p = d / f"{cell.full_name}.{kind}.spice"
         if ex.get(kind) is not None:
             if not p.exists() or p.read_text() != ex[kind]:
-                tmp = p.with_suffix(".tmp")
-                tmp.write_text(ex[kind])
-                tmp.replace(p)
+                engine.write_atomic(p, ex[kind])
             paths[kind] = p
     return paths
 
@@ -319,10 +320,7 @@ def write_libs(cells, res: RunResult, lib_dir: Path, corners=None) -> list[Path]
                                dscrl_absent=None if corner in CORNERS else
                                "DSCRL cells are characterised at " + ", ".join(CORNERS) + " only")
         path = lib_dir / f"{lib_name}__{corner}.lib"
-        tmp = path.with_name(path.name + ".tmp")
-        lib_dir.mkdir(parents=True, exist_ok=True)
-        tmp.write_text(text)
-        tmp.replace(path)
+        engine.write_atomic(path, text)
         paths.append(path)
     return paths
 

@@ -191,9 +191,7 @@ def build_report(build: Path, out: Path, workers: int = 2) -> str:
           "|---|---|---|---|---|---|"]
     L += ["| " + " | ".join(r) + " |" for r in krows]
     text = "\n".join(L) + "\n"
-    tmp = out.with_suffix(".tmp")
-    tmp.write_text(text)
-    tmp.replace(out)
+    engine.write_atomic(out, text)
     return text
 
 

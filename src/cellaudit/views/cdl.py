@@ -15,6 +15,7 @@ from pathlib import Path
 
 from .. import library
 from ..errors import CellAuditError
+from ..char.engine import write_atomic
 from ..tech import ROOT, load
 
 SUPPLY = ("VPWR", "VGND", "VPB", "VNB")
@@ -103,9 +104,7 @@ def main(argv=None) -> int:
                 print(f"error: {path} is stale: run `make views`", file=sys.stderr)
                 bad = 1
             continue
-        tmp = path.with_name(path.name + ".tmp")
-        tmp.write_text(text)
-        tmp.replace(path)
+        write_atomic(path, text)
         print(f"views: {path}")
     return bad
 
