@@ -145,7 +145,7 @@ library (splitclock_sc12t__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.00104887, 0.00419546, 0.0125864, 0.0367103, 0.104887");
           values ("0.0095527, 0.00971155, 0.00979411, 0.00974275, 0.00962198", \
-          "0.00944002, 0.00960941, 0.00969896, 0.00971747, 0.00953787", \
+          "0.00944002, 0.00960941, 0.00969896, 0.00971747, 0.00951645", \
           "0.00924742, 0.00940797, 0.00954008, 0.00957771, 0.00945315", \
           "0.00903248, 0.00917629, 0.00934725, 0.00949032, 0.00960232", \
           "0.00890357, 0.00901206, 0.00916688, 0.00934502, 0.00947405");
@@ -251,7 +251,7 @@ library (splitclock_sc12t__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.00207154, 0.00828614, 0.0248584, 0.0725038, 0.207154");
           values ("0.0131248, 0.0135262, 0.0138141, 0.0138823, 0.0138864", \
-          "0.0130419, 0.0134535, 0.0137497, 0.013883, 0.0138128", \
+          "0.0130419, 0.0134535, 0.0137497, 0.013883, 0.0138256", \
           "0.0128872, 0.0132585, 0.0135805, 0.0137376, 0.0136423", \
           "0.0126013, 0.0129008, 0.0132547, 0.0135499, 0.0136959", \
           "0.012387, 0.0126148, 0.0129312, 0.0132925, 0.0135658");
@@ -491,7 +491,7 @@ library (splitclock_sc12t__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.00104901, 0.00419606, 0.0125882, 0.0367155, 0.104901");
           values ("0.00649131, 0.00660014, 0.00663712, 0.00649904, 0.0064576", \
-          "0.00623198, 0.00639406, 0.00654112, 0.0066016, 0.0064048", \
+          "0.00623198, 0.00639406, 0.00654112, 0.0066016, 0.0064032", \
           "0.00605504, 0.00615696, 0.00631232, 0.00650896, 0.006632", \
           "0.00597445, 0.0060299, 0.00612256, 0.0062784, 0.0064512", \
           "0.0059964, 0.00600586, 0.0060416, 0.00612128, 0.0062688");
@@ -597,7 +597,7 @@ library (splitclock_sc12t__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.00207419, 0.00829677, 0.0248903, 0.0725967, 0.207419");
           values ("0.0110732, 0.0113523, 0.0114765, 0.0112688, 0.011208", \
-          "0.0105825, 0.0109395, 0.0112598, 0.0113952, 0.0110544", \
+          "0.0105825, 0.0109395, 0.0112598, 0.0113952, 0.011056", \
           "0.0102747, 0.0104928, 0.0108101, 0.0111952, 0.0114416", \
           "0.0101417, 0.0102581, 0.010445, 0.010752, 0.0110864", \
           "0.0102124, 0.0102256, 0.0102939, 0.0104512, 0.0107344");
@@ -703,7 +703,7 @@ library (splitclock_sc12t__ss_n40C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.00407059, 0.0162824, 0.0488471, 0.142471, 0.407059");
           values ("0.0220885, 0.0226574, 0.022939, 0.0227296, 0.0226032", \
-          "0.0211656, 0.0218742, 0.0225003, 0.0227584, 0.0222384", \
+          "0.0211656, 0.0218742, 0.0225003, 0.0227584, 0.0222432", \
           "0.0205488, 0.0209883, 0.0216274, 0.0223648, 0.0228224", \
           "0.0202809, 0.0205136, 0.0208925, 0.021512, 0.0221728", \
           "0.0204223, 0.0204494, 0.0205875, 0.0209072, 0.0214816");

@@ -40,7 +40,10 @@ Other make targets (each rewrites its committed report from a fresh run):
 |---|---|
 | `make audit` / `make audit-hd` | the six placement checks on our library / on sky130_fd_sc_hd (reports/audit_sky130_fd_sc_hd.md, docs/audit.md) |
 | `make area` | reports/area.md: LEF areas beside the hd cells |
-| `make liberty` | characterise static and DSCRL cells on their RC-extracted netlists and rewrite lib/*.lib (three corners; our own ngspice driver, no lctime/CharLib), cost in reports/liberty_run.txt |
+| `make liberty` | characterise every cell on its RC-extracted netlist and rewrite lib/*.lib at the shipped corners of tech/sky130/operating_points.yaml (our engine, src/cellaudit/char/engine.py: ngspice batches on Dask, cached under build/char/cache; `cellaudit liberty --scheduler ADDRESS` runs on any Dask scheduler), cost in reports/liberty_run.txt |
+| `make views` | lib/splitclock_sc12t.cdl and lib/splitclock_sc12t.spice from the hand-written schematics |
+| `make bench-char` | our engine beside CharLib/lctime on inv_1, nand2_1, a21oi_1 (reports/char_bench.md; installs `.[bench]`) |
+| `make static-vs-hd` | every static cell beside its sky130_fd_sc_hd peer, and our characteriser on kit netlists against the kit's Liberty (reports/static_vs_hd.md) |
 | `make sweep`, `make datasheet` | CL sweep of every DSCRL cell beside inv_1 and hd inv_1 (reports/cl_sweep.csv/png, on 2 cores); reports/datasheet.md |
 | `make dscrl-rc` | RC function test and energy of every DSCRL cell (reports/dscrl_buf.md) |
 | `make dscrl-sim`, `make bench-sim` | DSCRL buffer VDL sweep, function, energy (reports/dscrl_buf_sim.md); simulation timing |
@@ -50,4 +53,6 @@ Other make targets (each rewrites its committed report from a fresh run):
 ## Packages
 
 Python packages come from `pyproject.toml` only: gdstk (layout), klayout (LEF/GDS reading, XOR),
-numpy, pyyaml, jsonschema, matplotlib, laygo2 0.6.9 (DSCRL templates and grids), pytest.
+numpy, pyyaml, jsonschema, matplotlib, laygo2 0.6.9 (DSCRL templates and grids), dask + distributed
+(the characterisation engine's scheduler), pytest; `.[bench]` adds CharLib and PySpice for
+`make bench-char` only.
