@@ -36,9 +36,11 @@ def _need(*tools):
 NUM = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
-def same_liberty(a: str, b: str, rel: float = 1e-3, abs_tol: float = 1e-5) -> str:
-    """'' when the texts are equal but for numbers within rel/abs tolerance (the solver's
-    round-off: a cell simulated in another batch moves by < 3e-4), else the first difference."""
+def same_liberty(a: str, b: str, rel: float = 5e-3, abs_tol: float = 1e-5) -> str:
+    """'' when the texts are equal but for numbers within rel/abs tolerance, else the first
+    difference. The tolerance is the solver's own spread: a cell simulated in another batch
+    moves by < 3e-4; two fresh runs of the same decks differed by up to 3.8e-3 on an internal
+    energy (fall_power of buf_1/buf_2), everything else by < 1e-4."""
     if NUM.split(a) != NUM.split(b):
         return "text differs"
     for x, y in zip(NUM.findall(a), NUM.findall(b)):
