@@ -24,7 +24,7 @@ COMMANDS = {
 TOOL_OF = {"signoff": "magic", "audit": "openroad", "liberty": "ngspice"}
 EMPTY = {"build": ["build", "--out", "{tmp}/b", "--cells", "zzz*"],
          "signoff": ["signoff", "--build", "{tmp}/b", "--cells", "zzz*"],
-         "liberty": ["liberty", "--build", "{tmp}/b", "--cells", "zzz*"]}
+         "liberty": ["liberty", "--build", "{tmp}/b", "--cells", "zzz*", "--out", "{tmp}/lib"]}
 # make targets and the tool they need
 MAKE_TARGETS = {"block": "openroad", "sweep": "ngspice", "dscrl-rc": "ngspice", "phase2": "ngspice",
                 "liberty": "ngspice", "signoff": "netgen"}

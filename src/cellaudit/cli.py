@@ -25,15 +25,8 @@ def _area(args) -> int:
 
 
 def _liberty(args) -> int:
-    from . import library
-    from .char.liberty_run import run
-    if not library.discover(args.cells):
-        raise CellAuditError(f"{library.CELLS_DIR.name}/: no cell matches '{args.cells}'")
-    # a partial run writes its Liberty under the build directory, never over lib/
-    lib_dir = Path(args.build) / "lib" if args.cells else None
-    if lib_dir:
-        lib_dir.mkdir(parents=True, exist_ok=True)
-    return run(Path(args.build), args.jobs, lib_dir=lib_dir, pattern=args.cells)
+    from .char.liberty_run import cli
+    return cli(args)
 
 
 def parser() -> argparse.ArgumentParser:
@@ -51,11 +44,9 @@ def parser() -> argparse.ArgumentParser:
                    help="our library LEF (default: lib/splitclock_sc12t.lef)")
     a.add_argument("--out", default="reports/area.md", help="the report to write (default: reports/area.md)")
     a.set_defaults(func=_area)
-    lb = sub.add_parser("liberty", help="characterise the cells at the shipped corners, write lib/*.lib")
-    lb.add_argument("--build", default="build", help="build directory holding gds/ (default: build)")
-    lb.add_argument("--jobs", type=int, default=1, help="parallel simulations (default: 1)")
-    lb.add_argument("--cells", default=None,
-                    help="glob over cell names; a partial run leaves lib/ untouched (default: every cell)")
+    lb = sub.add_parser("liberty", help="characterise every cell at the shipped corners, write lib/*.lib")
+    from .char.liberty_run import add_arguments
+    add_arguments(lb)
     lb.set_defaults(func=_liberty)
     for mod in PLUGINS:
         try:
