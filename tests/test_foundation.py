@@ -6,7 +6,6 @@ import dataclasses
 import os
 from pathlib import Path
 
-import pytest
 
 from cellaudit import library
 from cellaudit.build import build
@@ -52,14 +51,12 @@ def _grid_errors(tmp_path, cv, cell):
     return [f["rule"] for f in rep["cells"][cv.name]["findings"] if f["severity"] == "error"], summary
 
 
-@pytest.mark.skipif(not TECH_LEF.is_file(), reason="needs $PDK_ROOT")
 def test_clean_inv_passes_grid(tmp_path):
     cell = next(c for c in library.discover("inv_1"))
     errors, _ = _grid_errors(tmp_path, library.draw(cell), cell)
     assert errors == []
 
 
-@pytest.mark.skipif(not TECH_LEF.is_file(), reason="needs $PDK_ROOT")
 def test_rail_narrowed_below_template_width_fails(tmp_path):
     cell = next(c for c in library.discover("inv_1"))
     cv = library.draw(cell)
@@ -68,7 +65,9 @@ def test_rail_narrowed_below_template_width_fails(tmp_path):
     for i, sh in enumerate(cv.shapes):
         if sh.net == "VPWR" and sh.layer == "met1":
             x0, _, x1, _ = sh.box
-            cv.shapes[i] = dataclasses.replace(sh, box=(x0, t.row_h - narrow / 2, x1, t.row_h + narrow / 2))
+            box = (x0, t.row_h - narrow / 2, x1, t.row_h + narrow / 2)
+            cv.shapes[i] = dataclasses.replace(sh, box=box)
+            cv.pins["VPWR"]["shapes"] = [("met1", box)]     # the pin view is the rail itself
             break
     errors, _ = _grid_errors(tmp_path, cv, cell)
     assert "rails.position" in errors

@@ -1,15 +1,10 @@
 """Device-less cells (tap, fill): netgen skips them, so the wrapper compares devices and ports."""
 from __future__ import annotations
 
-import shutil
-
 import pytest
 
 from cellaudit import library
 from cellaudit.tools import magic, netgen
-
-needs_tools = pytest.mark.skipif(not (shutil.which("magic") and shutil.which("netgen")),
-                                 reason="needs magic and netgen")
 
 
 def _write(path, text):
@@ -27,7 +22,6 @@ def test_compare_empty_ports_and_devices(tmp_path):
     assert netgen.compare_empty(device, "c", sch, "c")[0] == "mismatch"
 
 
-@needs_tools
 @pytest.mark.parametrize("drop", [None, "VPB"])
 def test_fill_lvs_catches_a_missing_body_label(tmp_path, drop):
     cell = next(iter(library.discover("fill_1")))
@@ -36,6 +30,6 @@ def test_fill_lvs_catches_a_missing_body_label(tmp_path, drop):
         cv.labels = [lab for lab in cv.labels if lab[1] != drop]
     gds = tmp_path / f"{cv.name}.gds"
     cv.write_gds(gds)
-    ext = magic.extract(gds, cv.name, tmp_path, port_spice=cell.schematic, rc=False)
+    ext = magic.extract(gds, cv.name, tmp_path, rc=False)   # from the GDS alone, as sign-off
     res = netgen.lvs(ext.lvs_netlist, cv.name, cell.schematic, cv.name, tmp_path)
     assert res.result == ("match" if drop is None else "mismatch"), res.reason

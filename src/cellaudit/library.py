@@ -1,7 +1,16 @@
-"""The library: every cells/<name>/layout.yaml becomes `<lib>__<name>` with GDS, LEF and Verilog."""
+"""The library: every cells/<name>/cell.yaml (with its schematic <name>.spice) becomes
+`<lib>__<cell>` with GDS, LEF and Verilog, all from the one generator (layout/generate.py).
+
+cell.yaml format: the brief agreed with the cell designers (README.md, "Cell folders"):
+cell, kind (static | dscrl | physical), schematic, order {nmos, pmos}, pins (direction or
+{dir, hint}), function, sequential, physical {type, sites}. Nothing is inferred from names.
+"""
 from __future__ import annotations
 
 import fnmatch
+import hashlib
+import json
+import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,62 +18,163 @@ import yaml
 
 from .errors import CellAuditError
 from .layout.canvas import Canvas
-from .layout.stick import generate
+from .layout.generate import CellInput, generate
 from .tech import ROOT, Tech, load
 
 CELLS_DIR = ROOT / "cells"
 SUPPLY_PINS = ("VPWR", "VGND", "VPB", "VNB")
+KINDS = ("static", "dscrl", "physical")
+PHYSICAL = {"tap": "WELLTAP", "fill": "SPACER", "decap": "SPACER", "tie": "", "diode": "ANTENNACELL"}
+DIRS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
+HINTS = ("left", "right", "top", "bottom")
+KEYS = {"cell", "kind", "schematic", "order", "pins", "function", "sequential", "physical", "search"}
 
 
 @dataclass
 class CellSpec:
-    name: str            # short name, e.g. inv_1
+    name: str            # folder name, e.g. inv_1
     folder: Path
-    spec: dict
+    spec: dict           # normalised cell.yaml: pins {name: INPUT|OUTPUT|INOUT}, logic = function
 
     @property
     def full_name(self) -> str:
-        # layout.yaml `cell:` overrides the folder name (cells/dscrl_buf -> ..._dscrl_buf_1)
+        # cell.yaml `cell:` overrides the folder name (cells/dscrl_buf -> ..._dscrl_buf_1)
         return f"{load().template['library']}__{self.spec.get('cell', self.name)}"
 
     @property
     def schematic(self) -> Path:
-        return self.folder / f"{self.name}.spice"
+        return self.folder / self.spec.get("schematic", f"{self.name}.spice")
+
+    @property
+    def cell_kind(self) -> str:
+        """static | dscrl | physical (cell.yaml `kind`)."""
+        return self.spec["kind"]
 
     @property
     def kind(self) -> str:
-        """LEF CLASS refinement: tap, spacer (fill/decap) or core logic."""
-        if self.name.startswith("tap"):
-            return "WELLTAP"
-        if self.name.startswith(("fill", "decap")):
-            return "SPACER"
-        return ""
+        """LEF CLASS refinement: WELLTAP (tap), SPACER (fill, decap), ANTENNACELL (diode) or ''."""
+        if self.spec["kind"] != "physical":
+            return ""
+        return PHYSICAL[self.spec["physical"]["type"]]
+
+    def devices(self):
+        """The schematic's devices (layout.netlist.Device, sizes in nm)."""
+        from .layout import netlist
+        return list(netlist.read(self.schematic, self.full_name).devices.values())
+
+    def generator_input(self) -> CellInput:
+        s = self.spec
+        return CellInput(self.name, self.full_name, s["kind"], self.schematic,
+                         {p: {"dir": d, "hint": s["hints"].get(p)} for p, d in s["pins"].items()},
+                         s.get("order") or {}, s.get("physical") or {}, s.get("search") or {})
+
+
+def _normalise(path: Path, raw) -> dict:
+    def bad(msg):
+        return CellAuditError(f"{path}: {msg}")
+    if not isinstance(raw, dict):
+        raise bad("expected a mapping")
+    unknown = set(raw) - KEYS
+    if unknown:
+        raise bad(f"unknown keys {sorted(unknown)} (allowed: {sorted(KEYS)})")
+    kind = raw.get("kind")
+    if kind not in KINDS:
+        raise bad(f"kind must be one of {KINDS}, got {kind!r}")
+    spec = {k: v for k, v in raw.items() if k not in ("pins", "function")}
+    pins, hints = {}, {}
+    for p, v in (raw.get("pins") or {}).items():
+        d, h = (v.get("dir"), v.get("hint")) if isinstance(v, dict) else (v, None)
+        if str(d).lower() not in DIRS:
+            raise bad(f"pin {p}: direction must be one of {sorted(DIRS)}, got {d!r}")
+        if h is not None and h not in HINTS:
+            raise bad(f"pin {p}: hint must be one of {HINTS}, got {h!r}")
+        pins[str(p)] = DIRS[str(d).lower()]
+        hints[str(p)] = h
+    spec["pins"], spec["hints"] = pins, hints
+    func = raw.get("function") or {}
+    if not isinstance(func, dict):
+        raise bad("function must map outputs to expressions")
+    spec["function"] = spec["logic"] = {str(k): str(v) for k, v in func.items()}
+    order = raw.get("order") or {}
+    if not isinstance(order, dict) or set(order) - {"nmos", "pmos"}:
+        raise bad("order must be a mapping with nmos / pmos device lists")
+    if kind == "physical":
+        ph = raw.get("physical") or {}
+        if ph.get("type") not in PHYSICAL:
+            raise bad(f"physical.type must be one of {sorted(PHYSICAL)}")
+    elif raw.get("physical"):
+        raise bad("physical: only for kind physical")
+    return spec
 
 
 def discover(pattern: str | None = None) -> list[CellSpec]:
     out = []
-    for path in sorted(CELLS_DIR.glob("*/layout.yaml")):
+    for path in sorted(CELLS_DIR.glob("*/cell.yaml")):
         name = path.parent.name
         if pattern and not fnmatch.fnmatch(name, pattern):
             continue
         try:
-            spec = yaml.safe_load(path.read_text()) or {}
+            raw = yaml.safe_load(path.read_text()) or {}
         except yaml.YAMLError as exc:
             raise CellAuditError(f"{path}: not valid YAML ({exc.__class__.__name__})") from None
-        out.append(CellSpec(name, path.parent, spec))
+        out.append(CellSpec(name, path.parent, _normalise(path, raw)))
     return out
 
 
 def draw(cell: CellSpec, tech: Tech | None = None) -> Canvas:
+    """The cell's layout from the one generator. Results are kept in build/layout_cache/ keyed by
+    the hash of everything they depend on (cell.yaml, schematic, tech/sky130/*.yaml and the
+    generator's source), so an unchanged cell is not placed and routed again."""
     tech = tech or load()
-    cv = Canvas(tech, cell.full_name)
+    key = _cache_key(cell, tech)
+    path = CACHE_DIR / f"{cell.full_name}.{key}.json"
+    if os.environ.get("CELLAUDIT_LAYOUT_CACHE", "1") != "0" and path.is_file():
+        return _canvas_from(tech, cell.full_name, json.loads(path.read_text()))
     try:
-        return generate(cv, cell.spec)
+        cv = generate(tech, cell.generator_input()).canvas
     except CellAuditError:
         raise
     except (KeyError, TypeError, ValueError) as exc:
-        raise CellAuditError(f"{cell.folder / 'layout.yaml'}: cell {cell.name} failed to generate "
+        raise CellAuditError(f"{cell.folder / 'cell.yaml'}: cell {cell.name} failed to generate "
                              f"({exc.__class__.__name__}: {exc})") from None
+    try:
+        CACHE_DIR.mkdir(parents=True, exist_ok=True)
+        for old in CACHE_DIR.glob(f"{cell.full_name}.*.json"):
+            old.unlink()
+        tmp = path.with_suffix(".tmp")
+        tmp.write_text(json.dumps({"width": cv.width, "shapes": [[s.layer, s.box, s.net] for s in cv.shapes],
+                                   "labels": cv.labels, "pins": cv.pins}))
+        tmp.replace(path)
+    except OSError:
+        pass    # a read-only tree: no cache, same result
+    return cv
+
+
+CACHE_DIR = ROOT / "build" / "layout_cache"
+
+
+def _cache_key(cell: CellSpec, tech: Tech) -> str:
+    h = hashlib.sha256()
+    h.update(json.dumps([tech.layers, tech.rules, tech.grid, tech.template], sort_keys=True).encode())
+    files = [cell.folder / "cell.yaml", cell.schematic]
+    files += sorted((Path(__file__).parent / "layout").glob("*.py"))
+    for f in files:
+        h.update(f.name.encode())
+        try:
+            h.update(f.read_bytes())
+        except FileNotFoundError:
+            h.update(b"-")
+    return h.hexdigest()[:16]
+
+
+def _canvas_from(tech: Tech, name: str, doc: dict) -> Canvas:
+    from .layout.canvas import Shape
+    cv = Canvas(tech, name, doc["width"])
+    cv.shapes = [Shape(lay, tuple(b), n) for lay, b, n in doc["shapes"]]
+    cv.labels = [tuple(lab) for lab in doc["labels"]]
+    cv.pins = {net: dict(info, shapes=[(lay, tuple(b)) for lay, b in info["shapes"]])
+               for net, info in doc["pins"].items()}
+    return cv
 
 
 def pin_order(cell: CellSpec) -> list[str]:

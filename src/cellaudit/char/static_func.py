@@ -113,7 +113,7 @@ def supply_test(cell: library.CellSpec, netlist: Path, work: Path) -> FuncResult
         return FuncResult(cell.full_name, "tt", False, f"extracted ports {got_ports} are not the "
                           f"schematic's {ports}: supplies shorted or a pin lost")
     conn = [{"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}[p] for p in ports]
-    gates = sum(len(i["gates"]) for k in ("nmos", "pmos") for i in cell.spec.get(k, []))
+    gates = len(cell.devices())   # one gate per device line of the schematic
     lines = [f"* supply test {cell.full_name}", ngspice.model_line(model, cell.full_name),
              f".include {netlist.resolve()}", f".temp {temp}", f"vdd vdd 0 dc {vdd} ac 1",
              f"xdut {' '.join(conn)} {cell.full_name}", ".control", "op",

@@ -1,5 +1,7 @@
 """A thin drawing surface over gdstk: rectangles by tech layer name, on the manufacturing grid,
-with the net of every conducting shape recorded so LEF pins and OBS come from the same shapes."""
+with the net of every conducting shape recorded, and the pin view of every port (pin-purpose
+shapes and a label on the same layer, as the kit's cells carry them), so the LEF pins, the GDS pin
+shapes and the labels all come from the same shapes."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -23,7 +25,8 @@ class Canvas:
     width: float = 0.0
     shapes: list[Shape] = field(default_factory=list)
     labels: list[tuple[str, str, float, float]] = field(default_factory=list)  # (layer, text, x, y)
-    pins: dict[str, dict] = field(default_factory=dict)  # net -> {"layer", "use", "direction"}
+    # net -> {"layer": first pin layer, "use", "direction", "shapes": [(layer, box)]}
+    pins: dict[str, dict] = field(default_factory=dict)
 
     def rect(self, layer: str, x0: float, y0: float, x1: float, y1: float, net: str | None = None):
         s = self.tech.snap
@@ -32,12 +35,17 @@ class Canvas:
         self.shapes.append(Shape(layer, box, net))
         return box
 
-    def square(self, layer: str, cx: float, cy: float, size: float, net: str | None = None):
-        h = size / 2
-        return self.rect(layer, cx - h, cy - h, cx + h, cy + h, net)
+    def add_nm(self, layer: str, box: tuple[int, int, int, int], net: str | None = None):
+        """A shape given in integer nm (the generator's unit)."""
+        return self.rect(layer, box[0] / 1000, box[1] / 1000, box[2] / 1000, box[3] / 1000, net)
 
-    def pin(self, net: str, layer: str, use: str = "SIGNAL", direction: str = "INPUT"):
-        self.pins[net] = {"layer": layer, "use": use, "direction": direction}
+    def pin(self, net: str, shapes: list[tuple[str, tuple]], use: str = "SIGNAL",
+            direction: str = "INPUT") -> None:
+        """Declare `net` a port whose pin geometry is `shapes` [(layer, box um)]."""
+        if not shapes:
+            raise ValueError(f"pin {net} without shapes")
+        self.pins[net] = {"layer": shapes[0][0], "use": use, "direction": direction,
+                          "shapes": list(shapes)}
 
     def label(self, layer: str, text: str, x: float, y: float):
         self.labels.append((layer, text, self.tech.snap(x), self.tech.snap(y)))
@@ -50,15 +58,10 @@ class Canvas:
         for sh in self.shapes:
             lay, dt = self.tech.layer(sh.layer)
             cell.add(gdstk.rectangle(sh.box[:2], sh.box[2:], layer=lay, datatype=dt))
-        # pin purpose shapes over every shape of a pin net on the pin layer, plus one text label
-        for net, info in self.pins.items():
-            layer = info["layer"]
-            shapes = self.net_shapes(net, layer)
-            if not shapes:
-                continue
-            play, pdt = self.tech.layer(layer, "pin")
-            for sh in shapes:
-                cell.add(gdstk.rectangle(sh.box[:2], sh.box[2:], layer=play, datatype=pdt))
+        for info in self.pins.values():
+            for layer, box in info["shapes"]:
+                play, pdt = self.tech.layer(layer, "pin")
+                cell.add(gdstk.rectangle(box[:2], box[2:], layer=play, datatype=pdt))
         for layer, text, x, y in self.labels:
             llay, ldt = self.tech.layer(layer, "label")
             cell.add(gdstk.Label(text, (x, y), layer=llay, texttype=ldt))
@@ -67,4 +70,7 @@ class Canvas:
     def write_gds(self, path) -> None:
         lib = gdstk.Library(unit=1e-6, precision=1e-9)
         lib.add(self.to_gds_cell())
-        lib.write_gds(str(path))
+        tmp = f"{path}.tmp"
+        lib.write_gds(tmp)
+        import os
+        os.replace(tmp, str(path))

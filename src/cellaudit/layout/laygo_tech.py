@@ -1,27 +1,28 @@
-"""Our sky130 technology description for laygo2, built in Python from tech/sky130/*.yaml.
+"""Our sky130 technology for laygo2 0.6.9, generated from tech/sky130/*.yaml (nothing typed twice).
 
-Nothing here is copied from a laygo2 technology example: the grids come from template.yaml (site,
-horizontal tracks) and the cell's own device columns, the templates draw their shapes with our stick
-primitives (layout/stick.py) and frame (layout/template.py) on a scratch Canvas, so every rule value
-still comes from rules.yaml through cellaudit.tech.
+Units: laygo2 works on integers; one unit is 1 nm. The manufacturing grid (rules.yaml `grid`,
+5 nm) is the pitch of the fine grids.
 
-Units: laygo2 works on integers; one unit is 1 nm (UNIT um). The manufacturing grid (0.005 um) is
-5 units.
-
-Grids
-  placement 'site'   x pitch = site width, y pitch = row height (the frame is placed here)
-  placement 'mfg'    the manufacturing grid (device stacks are placed here)
-  routing   'poly' / 'li1' / 'met1' / 'met2' (routing_grid): vertical wires on the cell's own x
-            positions (contact columns, gates, site columns), horizontal wires on the template's
-            12 horizontal tracks (pitch 0.34, offset 0.17: track n is at y = 0.17 + 0.34 n). The
-            via of each grid goes one layer up: poly -> li1 (gate contact), li1 -> met1 (mcon),
-            met1 -> met2 (via).
-
-Templates (laygo2 UserDefinedTemplate, generating VirtualInstances)
-  frame(sites, pclk)  the 12-track frame (rails, n-well, implants, power-clock bars)
-  mos_stack           a transistor stack (stick.mos_stack), params: row, cxs, gxs, widths, nets,
-                      gates, l, lvt (x relative to the instance origin)
-  pcont / mcon / via  gate contact, mcon, via with their landings (params: net)
+Placement grids
+  site   x pitch = site width, y pitch = row height (the frame)
+  mfg    the manufacturing grid in x and y (device islands, placed left to right relative to the
+         island before them in their row: `right` of it plus the rule gap the placer computed)
+Routing grids (RoutingGrid, one per layer; primary direction vertical)
+  poly / li1 / met1   horizontal wires on the template's 12 tracks (template.yaml tracks.horizontal:
+                      track n at y = offset + n * pitch), vertical wires on the manufacturing grid
+                      (the device columns move with the gate pitches 2*cg / width step / diffusion
+                      break, so no coarser x pitch holds them: tech/sky130/README.md); widths
+                      poly.1a, li.1, m1.1, wire ends extended by half a width so abutting
+                      segments overlap. Via of each grid: poly -> pcont (gate contact), li1 ->
+                      mcon, met1 -> via (to the met2 power-clock tracks).
+  met2                the power-clock tracks of template.yaml pclk (PCL, PCH): horizontal only.
+Templates (laygo2 UserDefinedTemplate -> VirtualInstance with pins)
+  frame(sites, implants, pclk, body_pins)  pins VPWR, VGND (met1 rails), VPB/VNB (wells),
+                                           PCH/PCL (met2 bars)
+  island(row, gates, widths, nets, ...)    a transistor island of n fingers; pins C<i> (li1
+                                           contact columns, net of the diffusion node), G<i>
+                                           (poly of gate i, its net)
+  pcont / mcon / via                       gate contact, mcon, via1 with their landings
 """
 from __future__ import annotations
 
@@ -29,167 +30,146 @@ import numpy as np
 
 from ..errors import CellAuditError
 from ..tech import Tech
-from .canvas import Canvas
-from . import stick
-from .template import frame as draw_frame
+from . import prims
+from .frame import frame as draw_frame
+from .prims import Rules
 
 try:  # laygo2 0.6.9 imports matplotlib and pyyaml at import time
-    import laygo2
     from laygo2.object.grid import (CircularMapping as CM, CircularMappingArray as CMA,
                                     OneDimGrid, PlacementGrid, RoutingGrid)
-    from laygo2.object.physical import Rect, VirtualInstance
+    from laygo2.object.physical import Pin, Rect, VirtualInstance
     from laygo2.object.template import UserDefinedTemplate
-except ImportError as exc:  # pragma: no cover - reported as a cell generation error
-    laygo2 = None
+    import laygo2.object.database as ldb
+    _IMPORT_ERROR = None
+except ImportError as exc:  # reported as a cell generation error
     _IMPORT_ERROR = exc
 
-UNIT = 0.001  # um per laygo2 unit
 
-
-def iu(v: float) -> int:
-    """um -> laygo2 integer units."""
-    return int(round(v / UNIT))
-
-
-def canvas_to_elements(cv: Canvas) -> dict:
-    """The shapes of a scratch Canvas as laygo2 Rects (layer [name, 'drawing'], netname)."""
-    out = {}
-    for i, sh in enumerate(cv.shapes):
-        x0, y0, x1, y1 = (iu(v) for v in sh.box)
-        out[f"R{i}"] = Rect(xy=[[x0, y0], [x1, y1]], layer=[sh.layer, "drawing"], netname=sh.net)
-    return out
+def _bbox(shapes) -> np.ndarray:
+    b = np.array([s[1] for s in shapes], dtype=np.int64)
+    return np.array([[b[:, 0].min(), b[:, 1].min()], [b[:, 2].max(), b[:, 3].max()]])
 
 
 class LaygoTech:
     def __init__(self, tech: Tech):
-        if laygo2 is None:
-            raise CellAuditError(f"laygo2 not importable ({_IMPORT_ERROR}); "
-                                 "pip install laygo2 pyyaml matplotlib")
+        if _IMPORT_ERROR is not None:
+            raise CellAuditError(f"laygo2 not importable ({_IMPORT_ERROR}); install the project's "
+                                 "dependencies (make venv)")
         self.t = tech
-        tpl = tech.template
-        self.site_w, self.row_h = iu(tech.site_w), iu(tech.row_h)
-        hz = tpl["tracks"]["horizontal"]
-        self.track_pitch, self.track_offset = iu(hz["pitch"]), iu(hz["offset"])
-        self.track_count = int(hz["count"])
-        g = iu(tech.grid)
+        self.r = r = Rules(tech)
+        g = r.grid
+        hz = tech.template["tracks"]["horizontal"]
+        self.track_pitch, self.track_offset = prims.nm(hz["pitch"]), prims.nm(hz["offset"])
         self.grids = {
             "site": PlacementGrid(name="site",
-                                  vgrid=OneDimGrid(name="site_x", scope=[0, self.site_w], elements=[0]),
-                                  hgrid=OneDimGrid(name="site_y", scope=[0, self.row_h], elements=[0])),
+                                  vgrid=OneDimGrid(name="site_x", scope=[0, r.site], elements=[0]),
+                                  hgrid=OneDimGrid(name="site_y", scope=[0, r.row], elements=[0])),
             "mfg": PlacementGrid(name="mfg",
                                  vgrid=OneDimGrid(name="mfg_x", scope=[0, g], elements=[0]),
                                  hgrid=OneDimGrid(name="mfg_y", scope=[0, g], elements=[0])),
         }
         self.templates = {
-            "mos_stack": self._template("mos_stack", self._draw_stack),
-            "pcont": self._template("pcont", lambda cv, p: stick.poly_contact(cv, p.get("net"), 0, 0,
-                                                                          p.get("li", "y"))),
-            "mcon": self._template("mcon", lambda cv, p: stick.mcon_pad(cv, p.get("net"), 0, 0,
-                                                                       p.get("wide", "x"))),
-            "via": self._template("via", lambda cv, p: stick.via_pad(cv, p.get("net"), 0, 0)),
+            "pcont": self._template("pcont", lambda p: prims.poly_contact(r, 0, 0, p.get("net"), p.get("wide", "x"))),
+            "mcon": self._template("mcon", lambda p: prims.mcon(r, 0, 0, p.get("net"), p.get("wide", "y"))),
+            "via": self._template("via", lambda p: prims.via1(r, 0, 0, p.get("net"), p.get("wide", "y"))),
+            "island": self._template("island", self._island, self._island_pins),
+            "frame": self._template("frame", self._frame, self._frame_pins),
         }
+        self.grids["poly"] = self._routing("poly", r["poly.1a"], "pcont")
+        self.grids["li1"] = self._routing("li1", r["li.1"], "mcon")
+        self.grids["met1"] = self._routing("met1", r["m1.1"], "via")
 
-    def track_y(self, n: int) -> float:
-        return (self.track_offset + n * self.track_pitch) * UNIT
-
-    # -- templates -------------------------------------------------------------------------------
-    def _template(self, name: str, draw) -> "UserDefinedTemplate":
-        tech = self.t
-
-        def shapes(params):
-            cv = Canvas(tech, name)
-            draw(cv, params or {})
-            return cv
-
+    # -- templates --------------------------------------------------------------------------------
+    def _template(self, name: str, draw, pins=None) -> "UserDefinedTemplate":
         def bbox_func(params):
-            cv = shapes(params)
-            boxes = np.array([[iu(s.box[0]), iu(s.box[1]), iu(s.box[2]), iu(s.box[3])]
-                              for s in cv.shapes])
-            return np.array([[boxes[:, 0].min(), boxes[:, 1].min()],
-                             [boxes[:, 2].max(), boxes[:, 3].max()]])
+            return _bbox(draw(params or {}))
 
         def pins_func(params):
-            return {}
+            return pins(params or {}) if pins else {}
 
         def generate_func(name=None, shape=None, pitch=None, transform="R0", params=None):
-            cv = shapes(params)
-            bb = bbox_func(params)
-            return VirtualInstance(name=name, libname="splitclock_laygo", cellname=name or "v",
-                                   xy=np.array([0, 0]), native_elements=canvas_to_elements(cv),
-                                   shape=shape, pitch=pitch, unit_size=bb[1] - bb[0],
+            params = params or {}
+            shapes = draw(params)
+            bb = _bbox(shapes)
+            size = params.get("size")
+            elements = {f"R{i}": Rect(xy=[[b[0], b[1]], [b[2], b[3]]], layer=[lay, "drawing"], netname=net)
+                        for i, (lay, b, net) in enumerate(shapes)}
+            return VirtualInstance(name=name, libname="splitclock_laygo", cellname=f"{name}_{name or 'v'}",
+                                   xy=np.array([0, 0]), native_elements=elements, shape=shape,
+                                   pitch=pitch, unit_size=np.array(size) if size else bb[1],
                                    pins=pins_func(params), transform=transform, params=params)
 
         return UserDefinedTemplate(name=name, bbox_func=bbox_func, pins_func=pins_func,
                                    generate_func=generate_func)
 
-    def _draw_stack(self, cv: Canvas, p: dict) -> None:
-        stick.mos_stack(cv, p["row"], p["cxs"], p["gxs"], p["widths"], p["nets"], p["gates"],
-                        p["l"], p.get("lvt", False))
+    def _island(self, p):
+        return prims.island(self.r, p["spec"], p["rail"])[0]
 
-    def frame_template(self, sites: int, pclk: bool) -> "UserDefinedTemplate":
-        return self._template("frame", lambda cv, p: draw_frame(cv, sites, "logic", pclk))
+    def _island_pins(self, p):
+        _, pins = prims.island(self.r, p["spec"], p["rail"])
+        out = {}
+        for name, (net, b) in pins.items():
+            lay = "li1" if name.startswith("C") else "poly"
+            out[name] = Pin(xy=[[b[0], b[1]], [b[2], b[3]]], layer=[lay, "pin"], netname=net)
+        return out
 
-    def frame_canvas(self, name: str, sites: int, pclk: bool) -> Canvas:
-        """The frame drawn on a scratch canvas: its pins and labels go to the exported cell."""
-        cv = Canvas(self.t, name)
-        draw_frame(cv, sites, "logic", pclk)
-        return cv
+    def _frame(self, p):
+        return draw_frame(self.r, p["sites"], p.get("implants", "logic"), p.get("pclk", False),
+                          p.get("body_pins", True)).shapes
 
-    # -- routing grids ---------------------------------------------------------------------------
-    def routing_grid(self, layer: str, xs_um: list[float], width_um: float, cell_w_um: float,
-                     via: str | None, vwidths_um: dict | None = None,
-                     hwidth_um: float | None = None, ext_um: float = 0.0,
-                     ext0_um: float | None = None) -> "RoutingGrid":
-        """Vertical wires of `layer` on the x positions xs_um (the cell's own columns), horizontal
-        wires on the template tracks; `via` names the template placed by Design.via on this grid."""
-        xs = sorted({iu(x) for x in xs_um})
-        nx, ny = len(xs), 1
-        vw = [iu((vwidths_um or {}).get(round(x * UNIT, 3), width_um)) for x in xs]
-        hw = iu(hwidth_um if hwidth_um is not None else width_um)
-        ext = iu(ext_um)
-        ext0 = iu(ext0_um if ext0_um is not None else ext_um)
-        vgrid = OneDimGrid(name=f"{layer}_x", scope=[0, iu(cell_w_um)], elements=xs)
-        hgrid = OneDimGrid(name=f"{layer}_y", scope=[0, self.track_pitch],
-                           elements=[self.track_offset])
-        tvia = self.templates[via] if via else self.templates["mcon"]
-        g = RoutingGrid(name=layer, vgrid=vgrid, hgrid=hgrid,
-                        vwidth=CM(vw), hwidth=CM([hw] * ny),
-                        vextension=CM([ext] * nx), hextension=CM([ext] * ny),
-                        vlayer=CM([[layer, "drawing"]] * nx, dtype=object),
-                        hlayer=CM([[layer, "drawing"]] * ny, dtype=object),
-                        pin_vlayer=CM([[layer, "pin"]] * nx, dtype=object),
-                        pin_hlayer=CM([[layer, "pin"]] * ny, dtype=object),
-                        viamap=CMA(elements=np.array([[tvia] * ny] * nx, dtype=object), dtype=object),
-                        primary_grid="vertical",
-                        xcolor=CM([None] * nx, dtype=object), ycolor=CM([None] * ny, dtype=object),
-                        vextension0=CM([ext0] * nx), hextension0=CM([ext0] * ny))
-        g.xs_um = [x * UNIT for x in xs]
-        return g
+    def _frame_pins(self, p):
+        f = draw_frame(self.r, p["sites"], p.get("implants", "logic"), p.get("pclk", False),
+                       p.get("body_pins", True))
+        return {net: Pin(xy=[[b[0], b[1]], [b[2], b[3]]], layer=[lay, "pin"], netname=net)
+                for net, pv in f.pins.items() for lay, b in pv.shapes[:1]}
 
+    # -- routing grids ----------------------------------------------------------------------------
+    def _routing(self, layer: str, width: int, via: str) -> "RoutingGrid":
+        g = self.r.grid
+        half = width // 2
+        vgrid = OneDimGrid(name=f"{layer}_x", scope=[0, g], elements=[0])
+        hgrid = OneDimGrid(name=f"{layer}_y", scope=[0, self.track_pitch], elements=[self.track_offset])
+        tvia = self.templates[via]
+        return RoutingGrid(name=layer, vgrid=vgrid, hgrid=hgrid,
+                           vwidth=CM([width]), hwidth=CM([width]),
+                           vextension=CM([half]), hextension=CM([half]),
+                           vlayer=CM([[layer, "drawing"]], dtype=object),
+                           hlayer=CM([[layer, "drawing"]], dtype=object),
+                           pin_vlayer=CM([[layer, "pin"]], dtype=object),
+                           pin_hlayer=CM([[layer, "pin"]], dtype=object),
+                           viamap=CMA(elements=np.array([[tvia]], dtype=object), dtype=object),
+                           primary_grid="vertical",
+                           xcolor=CM([None], dtype=object), ycolor=CM([None], dtype=object),
+                           vextension0=CM([half]), hextension0=CM([half]))
 
-def m_of(grid, x_um: float) -> int:
-    """Column index of x on a routing grid built by LaygoTech.routing_grid."""
-    x = iu(x_um)
-    for i, v in enumerate(grid.xs_um):
-        if iu(v) == x:
-            return i
-    raise CellAuditError(f"x = {x_um} is not a column of routing grid {grid.name}")
+    def mn(self, layer: str, x: int, y: int) -> list[int]:
+        """Abstract coordinates of (x nm, y nm) on a routing grid: y must be on a track."""
+        k, rem = divmod(y - self.track_offset, self.track_pitch)
+        if rem or x % self.r.grid:
+            raise CellAuditError(f"({x}, {y}) nm is not on the {layer} routing grid")
+        return [x // self.r.grid, k]
+
+    def design(self, name: str):
+        return ldb.Design(name=name, libname=self.t.template["library"])
 
 
-def export(dsn, cv: Canvas) -> None:
-    """Flatten a laygo2 Design (Rects with extensions, VirtualInstances) onto our Canvas."""
-    def add(layer, box, net):
-        (x0, y0), (x1, y1) = box
-        cv.rect(layer, x0 * UNIT, y0 * UNIT, x1 * UNIT, y1 * UNIT, net)
-
+def shapes_of(dsn) -> list[prims.Shape]:
+    """Flatten a laygo2 Design (Rects with their extensions, VirtualInstances) into shapes (nm)."""
+    out = []
     for r in dsn.rects.values():
-        (x0, y0), (x1, y1) = r.bbox
-        hx, vy = int(r.hextension or 0), int(r.vextension or 0)
-        add(str(r.layer[0]), ((x0 - hx, y0 - vy), (x1 + hx, y1 + vy)), r.netname)
+        out.append((str(r.layer[0]), _rect_box(r), r.netname))
     for vi in dsn.virtual_instances.values():
+        if vi.transform != "R0":
+            raise CellAuditError(f"{dsn.name}: only R0 virtual instances are exported")
+        ox, oy = (int(v) for v in vi.xy)
         for el in vi.native_elements.values():
-            if vi.transform != "R0":
-                raise CellAuditError(f"{cv.name}: only R0 virtual instances are exported")
             (x0, y0), (x1, y1) = el.bbox
-            ox, oy = vi.xy
-            add(str(el.layer[0]), ((x0 + ox, y0 + oy), (x1 + ox, y1 + oy)), el.netname)
+            out.append((str(el.layer[0]), (int(x0) + ox, int(y0) + oy, int(x1) + ox, int(y1) + oy),
+                        el.netname))
+    return out
+
+
+def _rect_box(r) -> prims.Box:
+    (x0, y0), (x1, y1) = (tuple(int(v) for v in p) for p in np.sort(np.array(r.xy), axis=0))
+    hx, vy = int(r.hextension or 0), int(r.vextension or 0)
+    return (x0 - hx, y0 - vy, x1 + hx, y1 + vy)

@@ -79,7 +79,9 @@ def signoff_cell(gds: str, out_dir: str, schematic: str | None, timeout: float =
     def do_lvs():
         if schematic is None or not Path(schematic).is_file():
             raise CellAuditError(f"{cell}: netgen: hand-written schematic missing: {schematic}")
-        ext = magic.extract(gds_p, cell, work, port_spice=schematic, rc=True, timeout=timeout)
+        # from the GDS alone: ports are the cell's pin shapes and labels (no schematic hints)
+        ext = magic.extract(gds_p, cell, work, rc=True, timeout=timeout,
+                            port_order=netgen.subckt_body(Path(schematic), cell)[0])
         entry["rc_netlist"] = _rel(ext.rc_netlist or ext.lvs_netlist)
         return netgen.lvs(ext.lvs_netlist, cell, schematic, cell, work, timeout=timeout)
     lv = _step(entry, "lvs", do_lvs)

@@ -127,10 +127,16 @@ def drc(gds: Path | str, top: str, work_dir: Path | str, timeout: float = DEFAUL
 
 
 def extract(gds: Path | str, top: str, work_dir: Path | str, port_spice: Path | str | None = None,
-            rc: bool = True, timeout: float = DEFAULT_TIMEOUT) -> ExtractResult:
+            rc: bool = True, timeout: float = DEFAULT_TIMEOUT,
+            port_order: list[str] | None = None) -> ExtractResult:
     """Extract `top`: an `ext2spice lvs` netlist (<work_dir>/<top>.lvs.spice) and, with rc=True,
-    an RC-parasitic ngspice netlist (<work_dir>/<top>.rc.spice). Port order follows the
-    `.subckt` in `port_spice` (the hand-written schematic) when given."""
+    an RC-parasitic ngspice netlist (<work_dir>/<top>.rc.spice).
+
+    Sign-off extracts from the GDS alone, as a library user does (port_spice None): the ports
+    are the cell's pin shapes and labels. `port_order` then only reorders the finished netlists'
+    .subckt line (when it names exactly the extracted ports) so benches can connect by position.
+    With `port_spice`, Magic's readspice sets the ports from the schematic (a hint sign-off no
+    longer gives)."""
     work_dir = Path(work_dir).resolve()
     if port_spice is not None:
         port_spice = require_file(port_spice, top, TOOL, "schematic").resolve()
@@ -148,4 +154,30 @@ def extract(gds: Path | str, top: str, work_dir: Path | str, port_spice: Path | 
     for p in (lvs_out, rc_out):
         if p is not None and (not p.exists() or ".subckt" not in p.read_text().lower()):
             raise CellAuditError(f"{top}: {TOOL}: extraction wrote no netlist {p.name} (log: {log})")
+    if port_order:
+        for p in (lvs_out, rc_out):
+            if p is not None:
+                reorder_ports(p, top, port_order)
     return ExtractResult(top, lvs_out, rc_out, devices, str(log))
+
+
+def reorder_ports(netlist: Path, top: str, order: list[str]) -> bool:
+    """Rewrite the `.subckt top` line of an extracted netlist with its ports in `order` when the
+    port sets are equal (else leave it: LVS then reports the pin mismatch). True if rewritten."""
+    lines = netlist.read_text().splitlines(keepends=True)
+    for i, line in enumerate(lines):
+        parts = line.split()
+        if len(parts) >= 2 and parts[0].lower() == ".subckt" and parts[1] == top:
+            # ports may continue on '+' lines
+            j, ports = i + 1, parts[2:]
+            while j < len(lines) and lines[j].lstrip().startswith("+"):
+                ports += lines[j].split()[1:]
+                j += 1
+            if sorted(ports) != sorted(order):
+                return False
+            lines[i:j] = [f".subckt {top} {' '.join(order)}\n"]
+            tmp = netlist.with_suffix(netlist.suffix + ".tmp")
+            tmp.write_text("".join(lines))
+            tmp.replace(netlist)
+            return True
+    return False

@@ -1,10 +1,12 @@
-"""LEF writer: SITE sc12t and one MACRO per cell, pins and OBS taken from the drawn shapes."""
+"""LEF writer: SITE sc12t and one MACRO per cell; pin geometry is the cell's pin view (the same
+shapes the GDS carries on the pin purpose), OBS every other li1/met1/met2 shape."""
 from __future__ import annotations
 
 from ..layout.canvas import Canvas
 from ..tech import Tech
 
 LEF_LAYER = {"li1": "li1", "met1": "met1", "met2": "met2", "nwell": "nwell", "pwell": "pwell"}
+OBS_LAYERS = ("li1", "met1", "met2")
 
 
 def _f(v: float) -> str:
@@ -17,38 +19,37 @@ def site_lef(tech: Tech) -> str:
             f"  SIZE {_f(s['width'])} BY {_f(s['height'])} ;\nEND {s['name']}\n")
 
 
+def pin_geometry(cv: Canvas, pin_order: list[str]) -> list[str]:
+    """PIN blocks of the ports in schematic order (ANTENNA data is added by its own writer)."""
+    out = []
+    for net in pin_order:
+        info = cv.pins.get(net)
+        if info is None:
+            continue
+        out += [f"  PIN {net}", f"    DIRECTION {info['direction']} ;", f"    USE {info['use']} ;", "    PORT"]
+        layers: dict = {}
+        for layer, box in info["shapes"]:
+            layers.setdefault(layer, []).append(box)
+        for layer, boxes in layers.items():
+            out.append(f"      LAYER {LEF_LAYER[layer]} ;")
+            out += [f"        RECT {' '.join(_f(v) for v in b)} ;" for b in boxes]
+        out += ["    END", f"  END {net}"]
+    return out
+
+
 def macro_lef(cv: Canvas, kind: str, pin_order: list[str]) -> str:
     t = cv.tech
     w, h = cv.width, t.row_h
     cls = f"CORE {kind}" if kind else "CORE"
     out = [f"MACRO {cv.name}", f"  CLASS {cls} ;", f"  FOREIGN {cv.name} ;", "  ORIGIN 0.000 0.000 ;",
            f"  SIZE {_f(w)} BY {_f(h)} ;", "  SYMMETRY X Y ;", f"  SITE {t.template['site']['name']} ;"]
-    edge = t.template["nwell"]["edge"]
-    pin_rects: set[tuple] = set()
-    for net in pin_order:
-        if net == "VPB":
-            layer, rects, use, direction = "nwell", [(0.0, edge, w, h)], "POWER", "INOUT"
-        elif net == "VNB":
-            layer, rects, use, direction = "pwell", [(0.0, 0.0, w, edge)], "GROUND", "INOUT"
-        else:
-            info = cv.pins.get(net)
-            if info is None:
-                continue
-            layer, use, direction = info["layer"], info["use"], info["direction"]
-            rects = [sh.box for sh in cv.net_shapes(net, layer)]
-            if net in ("VPWR", "VGND"):  # the rail alone is the pin; straps under it are OBS
-                rects = rects[:1]
-            pin_rects.update((layer, r) for r in rects)
-        out += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;",
-                "    PORT", f"      LAYER {LEF_LAYER[layer]} ;"]
-        out += [f"        RECT {' '.join(_f(v) for v in r)} ;" for r in rects]
-        out += ["    END", f"  END {net}"]
-    obs = [(sh.layer, sh.box) for sh in cv.shapes
-           if sh.layer in ("li1", "met1", "met2") and (sh.layer, sh.box) not in pin_rects]
+    out += pin_geometry(cv, pin_order)
+    pin_rects = {(layer, box) for info in cv.pins.values() for layer, box in info["shapes"]}
+    obs = {(sh.layer, sh.box) for sh in cv.shapes if sh.layer in OBS_LAYERS} - pin_rects
     if obs:
         out.append("  OBS")
-        for layer in ("li1", "met1", "met2"):
-            boxes = sorted({b for lay, b in obs if lay == layer})
+        for layer in OBS_LAYERS:
+            boxes = sorted(b for lay, b in obs if lay == layer)
             if boxes:
                 out.append(f"    LAYER {layer} ;")
                 out += [f"      RECT {' '.join(_f(v) for v in b)} ;" for b in boxes]

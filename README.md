@@ -22,8 +22,8 @@ make test   # the tests (pytest), which include sign-off of every cell and the d
 | path | what |
 |---|---|
 | `tech/sky130/` | our sky130 description: layer map, rule table keyed by rule ID, the 12-track template and its track plan (README there) |
-| `cells/<name>/` | one folder per cell: `layout.yaml` (the generator's stick description), `<name>.spice` (hand-written schematic) |
-| `src/cellaudit/layout/` | the generator: frame (rails, wells, implants, power-clock bars) and the stick interpreter |
+| `cells/<name>/` | one folder per cell: `<name>.spice` (hand-written schematic, the single source of devices) and `cell.yaml` (kind, pins, function, optional device-order hints; format in tech/sky130/README.md) |
+| `src/cellaudit/layout/` | the one layout generator (every cell from schematic + cell.yaml): laygo2 technology from tech/sky130, placer, in-cell router |
 | `src/cellaudit/views/` | LEF and Verilog writers |
 | `src/cellaudit/tools/` | one thin wrapper per tool (magic, netgen, klayout, ngspice) with timeouts and logs under build/ |
 | `src/cellaudit/signoff/` | DRC between taps and in an abutment array, LVS, `build/signoff/summary.json` |
@@ -50,4 +50,4 @@ Other make targets (each rewrites its committed report from a fresh run):
 ## Packages
 
 Python packages come from `pyproject.toml` only: gdstk (layout), klayout (LEF/GDS reading, XOR),
-numpy, pyyaml, jsonschema, matplotlib, laygo2 0.6.9 (DSCRL templates and grids), pytest.
+numpy, pyyaml, jsonschema, matplotlib, laygo2 0.6.9 (technology, templates, grids, route/via of every cell), pytest.

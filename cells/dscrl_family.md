@@ -55,33 +55,14 @@ and this section should then be rewritten from their numbers. The reasoning for 
   devices, not 8. nb and na are never both pulled down, because B and B_N (A1/A1_N with S/S_N)
   are never high together.
 
-## Layout: schematic + short spec
+## Layout: schematic + cell.yaml
 
-`generator: laygo2_dscrl_gate` (`src/cellaudit/layout/dscrl_gate.py`, on the buffer's laygo2
-templates and grids from `laygo_tech.py`). The spec of a new gate is three lines: `schematic`
-(device nets, W and L are read from it, never typed again), `order` (the NMOS devices left to
-right; shared terminals chain into diffusion islands, and XN8/XN7 carry P1/P2 above them) and
-`pins`/`logic`. The generator:
-
-1. places each island with the stack pitch rules of `stick.mos_stack` (0.43 gate pitch, 0.48 at a
-   width step, diffusion breaks at 2 x contact end + difftap.3). P1/P2 go above the N8/N7 pair.
-2. gives every net with more than one terminal, and every pin, one li1 wire on a horizontal track
-   (3..10). Gates climb in poly to a gate contact on the wire. Diffusion contacts reach the wire by an mcon on
-   track 2, a met1 column and an mcon on the wire. The track of each net, and the length of each pin wire,
-   are found by a small search (forward checking, node budget `search_budget`). It checks each
-   candidate against the drawn stacks and the other nets with the rule table
-   (poly.2, poly.4, licon.9, licon.14, licon.2, li.3, ct.2), and counts each pin's on-grid
-   access points the way `checks/pin_access` does (at least `pin_access.min_warning`).
-3. keeps PCL (mcon + via per PCL column), PCH and VGND as in the buffer.
-
-npc spacing (npc.2) is not in `tech/sky130/rules.yaml`, so the search cannot use its value. It
-follows the buffer's plan instead: when two pads have npc boxes in the same y range, the gates must
-be two gate pitches apart. KLayout's npc.2 check in sign-off is what verifies this. The rule
-should be added to the table by its owner.
-
-The buffers keep their own generator (`laygo2_dscrl`, unchanged) so their layouts stay as signed off.
-The family shares the templates, grids and export with them. The only change to the shared code is
-an optional x-wide li1 landing on the gate contact template (default unchanged).
+Every DSCRL cell is drawn by the one generator of the library (`src/cellaudit/layout/generate.py`,
+described in `tech/sky130/README.md`), from its schematic (devices, nets, W, L) and a short
+`cell.yaml` (`kind: dscrl`, pins, function, an optional `order` hint of the NMOS devices). Nothing
+about the DSCRL stage is special-cased: P1/P2 pair with the NMOS of the same gate net (N8/N7) on
+one poly line, the trees chain into diffusion islands, PCL/PCH contacts reach their met2 bars
+through the router's via to a power-clock track.
 
 ## Sign-off (our runs; build/ is not committed)
 

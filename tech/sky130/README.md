@@ -43,3 +43,55 @@ spacing); the kit's KLayout deck prints the same two checks as nsdm.2 / nsdm.1.
 - Implants: logic cells nsdm below the n-well edge, psdm above; tap cells the opposite, pulled
   nsd.2 (0.38) back from the n-well edge so no implant of a tap meets the same implant of a
   neighbour at a corner.
+
+## The layout generator (src/cellaudit/layout/)
+
+One generator draws every cell from its folder `cells/<name>/`: the hand-written schematic
+`<name>.spice` (the single source of devices: one `X` line per finger, `d g s b model w= l=`) and a
+short `cell.yaml`:
+
+```yaml
+cell: nand2_1            # optional library name (default: the folder name)
+kind: static             # static | dscrl | physical
+schematic: nand2_1.spice # optional, default <folder>.spice
+order: {nmos: [XN1, XN2], pmos: [XP1, XP2]}   # optional device-order hints, left to right
+pins: {A: input, B: input, Y: {dir: output, hint: right}}
+function: {Y: "~(A & B)"}
+physical: {type: tap, sites: 2}               # physical cells: tap | fill | decap | tie | diode
+```
+
+Modules, each importing only those above it (no cycle; `prims` imports nothing of the package):
+
+| module | what |
+|---|---|
+| `prims.py` | the shared primitives in nm, every value from this directory: rule distances (contact to gate `l/2 + licon.11 + licon.1/2`, width-step pitch `l + poly.7 + poly.4`, diffusion break, edge clearance), transistor islands, contacts, vias, taps |
+| `netlist.py` | the schematic reader (kit MOS models only; nf= refused) |
+| `canvas.py` | the drawing surface and the pin views (GDS pin purpose + label on the pin's layer) |
+| `frame.py` | the 12-track frame: rails, wells, implants, power-clock bars and the supply/body/clock pin views (VPB on nwell 64/16 + label 64/5, VNB on pwell 122/16 + label 64/59) |
+| `place.py` | pairing (same-gate P/N on one column; leftovers in split columns, as a transmission gate), diffusion sharing by chaining neighbours that meet on one net, and a beam search over column orders and device orientations ranked by width in sites, then wiring (the open nets across each column gap), breaks, width |
+| `route.py` | the in-cell router: gate contacts placed first for every gate (a depth-first search that keeps them legal against each other and aligns same-net neighbours), then a rule-aware A* Steiner search per net over li1/met1 nodes (the 12 tracks x the device and site columns) with mcon and power-clock vias; rip-up and reroute; same-net gap bridges, npc merging, minimum areas; every signal pin gets `pin_access.min_warning` on-grid access points, counted as the audit counts them, with a met1 keep-out over them |
+| `laygo_tech.py` | our laygo2 technology: grids and templates with pins (below) |
+| `generate.py` | the pipeline: placements narrowest first, each routed with up to three cost profiles; the first that routes is kept |
+
+A schematic whose devices cannot be placed (W beyond the row, L below poly.1a, a device the
+cell.yaml order names but the schematic lacks), a pin that reaches no device or cannot get its
+access points, a cell that does not route: one CellAuditError line naming cell and device, net or
+pin; `cellaudit build` builds the other cells and exits 1. Results are cached in
+build/layout_cache/ by the hash of their inputs and the generator's source.
+
+### What laygo2 0.6.9 does, and what plain gdstk does
+
+| piece | how |
+|---|---|
+| placement grids `site` (site x row) and `mfg` (manufacturing grid) | laygo2 `PlacementGrid`, from template.yaml `site` and rules.yaml `grid` |
+| routing grids `poly`, `li1`, `met1` | laygo2 `RoutingGrid`: horizontal wires on the template's 12 tracks, vertical wires on the manufacturing grid; widths poly.1a / li.1 / m1.1, ends extended by half a width; via of each grid: `pcont`, `mcon`, `via` |
+| frame, transistor islands, gate contact, mcon, via | laygo2 `UserDefinedTemplate`s with pins (islands: `C<i>` li1 contact columns and `G<i>` poly gates with their nets; frame: VPWR, VGND, VPB, VNB, PCH, PCL); islands placed left to right, each at `mn.bottom_right` of the one before it in its row plus the rule gap |
+| P/N gate lines, every routed wire, every via | `Design.route` / `Design.via` on those grids |
+| rule fills (same-net gap bridges, merged npc, minimum-area growths, the poly from a gate's end cap to its contact) | **plain rectangles** appended to the Design: they do not start or end on a track |
+| GDS, LEF, pin views | **plain gdstk** (`Canvas`): laygo2's GDS export needs gdspy, not a dependency |
+
+The vertical routing grid is the manufacturing grid, not a coarser column pitch, because the device
+columns move with the gate pitch: 430 nm across a shared contact, 475 nm across a width step, 990 nm
+across a diffusion break. Measured (`place.search`, the library's cells): the same column orders
+with every gap rounded up to a multiple of 215 nm (the contact-to-gate distance) are 243 -> 265
+sites in all, every DSCRL cell 1 or 2 sites wider (dscrl_buf 10 -> 12, dscrl_xor2 15 -> 17).
