@@ -1,7 +1,5 @@
 # Audit kit (docs/audit.md): placement-safety and view-consistency checks, JSON + KLayout .lyrdb.
 # `make audit`: our library (lib/splitclock_sc12t.lef + its GDS, Liberty corners and Verilog).
-#   gds_pins is skipped on our library until the generator draws the bias-pin shapes (VPB/VNB on
-#   nwell/pwell pin purpose; issue 19): the check runs on hd, hdll and the damaged copies in tests.
 # `make audit-hd` / `make audit-hdll`: a kit library from $PDK_ROOT with every check, the pin access
 #   cross-check against OpenROAD (cached in build/ by input hash), and its committed report
 #   reports/audit_sky130_fd_sc_<lib>.md.
@@ -25,4 +23,4 @@ audit: env-pdk env-audit cells
 	@test -f $(BUILD)/gds/splitclock_sc12t.gds || { echo "audit: $(BUILD)/gds/splitclock_sc12t.gds missing: run make cells" >&2; exit 2; }
 	$(STAGE) audit $(PY) -m cellaudit.checks.cli_audit audit --lef $(AUDIT_TLEF) --lef lib/splitclock_sc12t.lef \
 	  --gds $(BUILD)/gds/splitclock_sc12t.gds $(addprefix --lib ,$(AUDIT_LIBS)) --verilog lib/splitclock_sc12t.v \
-	  --skip gds_pins --out $(BUILD)/audit
+	  --out $(BUILD)/audit

@@ -6,7 +6,6 @@ import dataclasses
 import os
 from pathlib import Path
 
-import pytest
 
 from cellaudit import library
 from cellaudit.build import build
@@ -66,7 +65,9 @@ def test_rail_narrowed_below_template_width_fails(tmp_path):
     for i, sh in enumerate(cv.shapes):
         if sh.net == "VPWR" and sh.layer == "met1":
             x0, _, x1, _ = sh.box
-            cv.shapes[i] = dataclasses.replace(sh, box=(x0, t.row_h - narrow / 2, x1, t.row_h + narrow / 2))
+            box = (x0, t.row_h - narrow / 2, x1, t.row_h + narrow / 2)
+            cv.shapes[i] = dataclasses.replace(sh, box=box)
+            cv.pins["VPWR"]["shapes"] = [("met1", box)]     # the pin view is the rail itself
             break
     errors, _ = _grid_errors(tmp_path, cv, cell)
     assert "rails.position" in errors

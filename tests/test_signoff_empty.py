@@ -1,13 +1,10 @@
 """Device-less cells (tap, fill): netgen skips them, so the wrapper compares devices and ports."""
 from __future__ import annotations
 
-import shutil
-
 import pytest
 
 from cellaudit import library
 from cellaudit.tools import magic, netgen
-
 
 
 def _write(path, text):
@@ -33,6 +30,6 @@ def test_fill_lvs_catches_a_missing_body_label(tmp_path, drop):
         cv.labels = [lab for lab in cv.labels if lab[1] != drop]
     gds = tmp_path / f"{cv.name}.gds"
     cv.write_gds(gds)
-    ext = magic.extract(gds, cv.name, tmp_path, port_spice=cell.schematic, rc=False)
+    ext = magic.extract(gds, cv.name, tmp_path, rc=False)   # from the GDS alone, as sign-off
     res = netgen.lvs(ext.lvs_netlist, cv.name, cell.schematic, cv.name, tmp_path)
     assert res.result == ("match" if drop is None else "mismatch"), res.reason
