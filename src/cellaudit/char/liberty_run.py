@@ -20,7 +20,7 @@ import sys
 import time
 from pathlib import Path
 
-from .. import library
+from .. import library, oppoints
 from ..errors import CellAuditError
 from ..tech import ROOT, load
 from ..tools import magic
@@ -163,8 +163,9 @@ def char_cell(cell, rc_text: str) -> static_char.CharCell:
 
 
 def static_jobs(items: list[tuple[static_char.CharCell, str, str]], build: Path,
-                batch_benches: int = BATCH_BENCHES) -> list[engine.Job]:
-    """items: (cell, corner, key) not in the cache -> jobs of up to batch_benches arcs a run."""
+                batch_benches: int = BATCH_BENCHES, axes: dict | None = None) -> list[engine.Job]:
+    """items: (cell, corner, key) not in the cache -> jobs of up to batch_benches arcs a run;
+    axes: the typical corner's load axes (static_char.deck) for the other corners."""
     jobs = []
     for corner in LIBERTY_CORNERS:
         todo = [(c, k) for c, co, k in items if co == corner]
@@ -189,7 +190,9 @@ def static_jobs(items: list[tuple[static_char.CharCell, str, str]], build: Path,
             jobs.append(engine.Job(f"{corner} {cells[0].name.split('__')[-1]}+{len(cells) - 1}",
                                    static_char.run_batch,
                                    (cells, [k for _, k in batch], corner,
-                                    str(build / "char" / "runs" / corner), name),
+                                    str(build / "char" / "runs" / corner), name,
+                                    {a: v for a, v in (axes or {}).items()
+                                     if a[0] in {x.name for x in cells}}),
                                    tuple(k for _, k in batch),
                                    max(arcs, 1) * static_char.points_per_arc()))
     return jobs
@@ -240,7 +243,7 @@ def characterise(cells, build: Path, corners=None, *, scheduler: str | None = No
     with contextlib.ExitStack() as stack:
         dc = dask_client or stack.enter_context(engine.client(scheduler, workers))
         ex = extract_all(cells, build, cache, stats, dask_client=dc, progress=progress)
-        items, dkeys, static_keys = [], {}, {}
+        dkeys, static_keys, ccells = {}, {}, {}
         for c in cells:
             rc = ex[c.name]["rc_text"]
             if is_dscrl(c):
@@ -249,16 +252,34 @@ def characterise(cells, build: Path, corners=None, *, scheduler: str | None = No
                     if co in CORNERS:
                         dkeys[(c.name, co)] = _dscrl_key(rc, co)
                 continue
-            if rc is None:
-                continue
-            cc = char_cell(c, rc)
+            if rc is not None:
+                ccells[c.name] = char_cell(c, rc)
+        # Every corner's tables share one load axis per output: the typical corner's
+        # max_capacitance times LOAD_FRACTIONS. The typical corner runs first (also when it is
+        # not asked for) and sets the axes of the others.
+        typical = oppoints.typical().name
+        tkeys = {n: static_char.cache_key(cc, typical) for n, cc in ccells.items()}
+        hit, miss = engine.fetch(list(tkeys.values()), cache, stats)
+        t_jobs = static_jobs([(ccells[n], typical, k) for n, k in tkeys.items() if k in set(miss)],
+                             build)
+        hit.update(engine.run(t_jobs,
+                              cache=cache, dask_client=dc, label=f"liberty {typical}",
+                              progress=progress, stats=stats))
+        axes = {}
+        for n, cc in ccells.items():
+            if hit.get(tkeys[n]):
+                axes.update(static_char.axes_of(cc, hit[tkeys[n]]))
+        items = []
+        for n, cc in ccells.items():
             for co in corners:
-                k = static_char.cache_key(cc, co)
-                static_keys[(c.name, co)] = k
+                k = tkeys[n] if co == typical else static_char.cache_key(
+                    cc, co, {a: v for a, v in axes.items() if a[0] == cc.name})
+                static_keys[(n, co)] = k
                 items.append((cc, co, k))
-        hit, miss = engine.fetch(list(static_keys.values()) + list(dkeys.values()), cache, stats)
+        more, miss = engine.fetch(list(static_keys.values()) + list(dkeys.values()), cache, stats)
+        hit.update(more)
         miss = set(miss)
-        jobs = static_jobs([it for it in items if it[2] in miss], build)
+        jobs = static_jobs([it for it in items if it[2] in miss], build, axes=axes)
         by_name = {c.name: c for c in cells}
         for (name, co), k in dkeys.items():
             if k in miss:
@@ -267,7 +288,7 @@ def characterise(cells, build: Path, corners=None, *, scheduler: str | None = No
                                        (name, str(ex[name]["rc"]), c.full_name, co,
                                         str(build / "char" / c.full_name), k), (k,), 250.0))
         points = 4 * sum(len(static_char.arcs_of(c)) * static_char.points_per_arc()
-                         for j in jobs if j.fn is static_char.run_batch for c in j.args[0])
+                         for j in t_jobs + jobs if j.fn is static_char.run_batch for c in j.args[0])
         hit.update(engine.run(jobs, cache=cache, dask_client=dc, label="liberty",
                               progress=progress, stats=stats))
     static = {co: {} for co in corners}

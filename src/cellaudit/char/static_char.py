@@ -187,6 +187,9 @@ class Plan:
     cells: list[CharCell]
     benches: list[Bench] = field(default_factory=list)
     leak: dict = field(default_factory=dict)     # cell name -> (bench k, [(state env, when)])
+    # (cell name, output) -> max_capacitance (pF) the load axis is scaled to; an output not
+    # named here takes this corner's own probe (the typical corner, which sets the axes)
+    axes: dict = field(default_factory=dict)
 
 
 def _timing(i: int, j: int) -> tuple[float, tuple[float, float], float]:
@@ -212,11 +215,14 @@ def _pulse(v1: float, v2: float, ramp: float, hold: float) -> str:
     return f"[ {v1:g} {v2:g} {T0:g} {ramp:g} {ramp:g} {hold:g} 1 ]"
 
 
-def deck(cells: list[CharCell], corner: str, only: list[Arc] | None = None) -> tuple[str, Plan]:
+def deck(cells: list[CharCell], corner: str, only: list[Arc] | None = None,
+         axes: dict | None = None) -> tuple[str, Plan]:
     """The batch deck (model line left as {MODEL_LIB}, filled in by the worker that runs it).
-    `only`: simulate these arcs (of a one-cell batch) alone, to pin down a failure."""
+    `only`: simulate these arcs (of a one-cell batch) alone, to pin down a failure. `axes`:
+    {(cell, output): max_capacitance pF} of the typical corner, so every corner's tables share
+    one load axis (index_2); this corner's own max_capacitance is still probed."""
     model, temp, vdd = LIBERTY_CORNERS[corner]
-    plan = Plan(corner, cells)
+    plan = Plan(corner, cells, axes=dict(axes or {}))
     lines = [f"* static characterisation, corner {corner}: {', '.join(c.name for c in cells)}",
              "{MODEL_LIB}", f".temp {temp:g}", OPTIONS]
     for c in cells:
@@ -351,14 +357,18 @@ def _probe_lines(plan: Plan, vdd: float) -> list[str]:
         out += _edge_meas("pc", b, vdd)
         out += [f"let c2{e}{b.k} = $vc1_{b.k} + ({mt:g} - pc{e}{b.k}) * ($vc1_{b.k} - {cb:g}) "
                 f"/ (pc{e}{b.k} - $vpb{e}{b.k})" for e in "rf"]
-    for o, bs in enumerate(_outputs(plan).values()):
+    for o, (key, bs) in enumerate(_outputs(plan).items()):
         cands = [f"c2{e}{b.k}" for b in bs for e in "rf"]
         out.append(f"let cm{o} = {cands[0]}")
         for c in cands[1:]:
             out += [f"if {c} < cm{o}", f" let cm{o} = {c}", "end"]
         out += [f"print cm{o}", f"set vcm{o} = \"$&cm{o}\""]
+        axis = plan.axes.get(key)
         for j, f in enumerate(LOAD_FRACTIONS):
-            out += [f"let ldv = cm{o} * {f:g}", f"set ld{o}_{j} = \"$&ldv\""]
+            if axis is None:
+                out += [f"let ldv = cm{o} * {f:g}", f"set ld{o}_{j} = \"$&ldv\""]
+            else:
+                out.append(f"set ld{o}_{j} = \"{axis * f * 1e-12:.6g}\"")
     return out
 
 
@@ -453,8 +463,10 @@ def tables(plan: Plan, m: dict) -> dict[str, dict]:
     qin: dict[tuple[str, str], tuple[list, list]] = {}
     for o, ((cname, out), bs) in enumerate(outs.items()):
         cm = m[f"cm{o}"] * 1e12
+        axis = plan.axes.get((cname, out), cm)
         res[cname]["outputs"][out] = {"max_capacitance": cm,
-                                      "index_2": [cm * f for f in LOAD_FRACTIONS]}
+                                      "index_2": [float(f"{axis * f * 1e-12:.6g}") * 1e12
+                                                  for f in LOAD_FRACTIONS]}
     n_s, n_l = len(SLEWS_NS), len(LOAD_FRACTIONS)
     for b in _arc_benches(plan):
         a = b.arc
@@ -527,27 +539,28 @@ def _run_deck(text: str, plan: Plan, work: Path, name: str) -> dict:
 
 
 def simulate(cells: list[CharCell], corner: str, work: Path, name: str,
-             only: list[Arc] | None = None) -> tuple[dict, int]:
+             only: list[Arc] | None = None, axes: dict | None = None) -> tuple[dict, int]:
     """Tables of every cell of the batch ({cell name: result}, ngspice runs). When ngspice
     stops, the batch is split (each cell alone, then each arc alone) so the error names the
     cell, the arc and the point."""
-    text, plan = deck(cells, corner, only)
+    text, plan = deck(cells, corner, only, axes)
     try:
         return tables(plan, _run_deck(text, plan, work, name)), 1
     except SolverError:
         if len(cells) > 1:
             for c in cells:
-                simulate([c], corner, work, f"{name}_{c.name}")
+                simulate([c], corner, work, f"{name}_{c.name}", axes=axes)
         elif only is None and len(arcs_of(cells[0])) > 1:
             for n, a in enumerate(arcs_of(cells[0])):
-                simulate(cells, corner, work, f"{name}_arc{n}", only=[a])
+                simulate(cells, corner, work, f"{name}_arc{n}", only=[a], axes=axes)
         raise
 
 
-def run_batch(cells: list[CharCell], keys: list[str], corner: str, work: str, name: str) -> dict:
+def run_batch(cells: list[CharCell], keys: list[str], corner: str, work: str, name: str,
+              axes: dict | None = None) -> dict:
     """Engine job: one ngspice run over a batch of cells at one corner."""
     t = engine.child_cpu()
-    res, runs = simulate(cells, corner, Path(work), name)
+    res, runs = simulate(cells, corner, Path(work), name, axes=axes)
     return {"results": {k: res[c.name] for k, c in zip(keys, cells)},
             "cpu": engine.child_cpu() - t, "runs": runs}
 
@@ -560,7 +573,13 @@ def n_benches(cell: CharCell) -> int:
     return max(len(arcs_of(cell)), 1)
 
 
-def cache_key(cell: CharCell, corner: str) -> str:
+def axes_of(cell: CharCell, result: dict) -> dict:
+    """{(cell, output): max_capacitance pF} of one cell's typical-corner result: the load axes
+    every other corner's tables are put on."""
+    return {(cell.name, o): v["max_capacitance"] for o, v in result["outputs"].items()}
+
+
+def cache_key(cell: CharCell, corner: str, axes: dict | None = None) -> str:
     """Everything the tables depend on: the netlist and functions, the corner, the point set
     and thresholds, the characteriser's source, ngspice's version and the model library."""
     import sys as _sys
@@ -568,5 +587,6 @@ def cache_key(cell: CharCell, corner: str) -> str:
     from ..tools import common
     lib = common.pdk_file(ngspice.MODEL_LIB, cell.name, "ngspice")
     return engine.digest("static", cell.digest(), corner, LIBERTY_CORNERS[corner],
+                         sorted((axes or {}).items()),
                          engine.source_digest(_sys.modules[__name__], _corners, boolexpr),
                          engine.tool_version(["ngspice", "-v"]), lib.read_bytes())
