@@ -1,5 +1,5 @@
 * Hand-written schematic: static inverter, one finger.
 .subckt splitclock_sc12t__inv_1 A Y VPWR VGND VPB VNB
 XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 .ends
