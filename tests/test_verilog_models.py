@@ -6,7 +6,6 @@ from __future__ import annotations
 
 import itertools
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -17,7 +16,6 @@ from cellaudit.tech import ROOT
 from cellaudit.tools.common import run_tool
 from cellaudit.views import verilog
 
-pytestmark = pytest.mark.skipif(not shutil.which("iverilog"), reason="needs iverilog")
 MODELS = ROOT / "lib" / "splitclock_sc12t.v"
 DSCRL = [c for c in library.discover() if c.name.startswith("dscrl")]
 
