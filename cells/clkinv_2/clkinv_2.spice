@@ -1,0 +1,8 @@
+* Hand-written schematic: Inverter for clock trees, drive 2: one stage.
+.subckt splitclock_sc12t__clkinv_2 A Y VPWR VGND VPB VNB
+XN1a Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1b Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP1a Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1b Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1c Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends
