@@ -1,0 +1,15 @@
+* Hand-written schematic: 4-input AND, drive 2: NAND to n0, inverter n0 -> X.
+.subckt splitclock_sc12t__and4_2 A B C D X VPWR VGND VPB VNB
+XN1 n0 A sn1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2 sn1 B sn2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN3 sn2 C sn3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN4 sn3 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP1 n0 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP2 n0 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP3 n0 C VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP4 n0 D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN5a X n0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN5b X n0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP5a X n0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP5b X n0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends
