@@ -1,0 +1,9 @@
+* Hand-written schematic: O21AI, drive 1: one complex gate, NMOS network ('s', [('p', ['A1', 'A2']), 'B1']), PMOS its dual.
+.subckt splitclock_sc12t__o21ai_1 A1 A2 B1 Y VPWR VGND VPB VNB
+XN1 Y A1 sn1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2 Y A2 sn1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN3 sn1 B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP1 Y A1 sp2 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2 sp2 A2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP3 Y B1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends
