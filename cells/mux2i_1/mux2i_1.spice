@@ -1,0 +1,13 @@
+* Hand-written schematic: MUX2 inverting: sb = ~S; Y = AOI22(A1, S, A0, sb).
+.subckt splitclock_sc12t__mux2i_1 A0 A1 S Y VPWR VGND VPB VNB
+XN1 sb S VGND VNB sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
+XP1 sb S VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XN2 Y A1 sn1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN3 sn1 S VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN4 Y A0 sn2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN5 sn2 sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP2 Y A1 sp3 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP3 Y S sp3 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP4 sp3 A0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP5 sp3 sb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends
