@@ -1,0 +1,27 @@
+* Damaged copy of cells/dfxtp_1/dfxtp_1.spice: the master and slave clocks swapped (clkn <-> clkp
+* on both transmission gates and both keepers): the master is open while CLK = 1, the slave while
+* CLK = 0, a falling-edge flip-flop. The function test must fail.
+.subckt splitclock_sc12t__dfxtp_1 CLK D Q VPWR VGND VPB VNB
+XN1 clkn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP1 clkn CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.52 l=0.15
+XN2 clkp clkn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP2 clkp clkn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.52 l=0.15
+XN3 D clkp mA VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP3 D clkn mA VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN4 mB mA VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP4 mB mA VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.52 l=0.15
+XN5 mA mB sn1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN6 sn1 clkn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP5 mA mB sp2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP6 sp2 clkp VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN7 mB clkn sA VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP7 mB clkp sA VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN8 sB sA VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP8 sB sA VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.52 l=0.15
+XN9 sA sB sn3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN10 sn3 clkp VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP9 sA sB sp4 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP10 sp4 clkn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN11 Q sA VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XP11 Q sA VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.8 l=0.15
+.ends
