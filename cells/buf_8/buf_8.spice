@@ -2,10 +2,8 @@
 .subckt splitclock_sc12t__buf_8 A X VPWR VGND VPB VNB
 XN1a n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XN1b n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XN1c n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XP1a n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XP1b n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-XP1c n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XN2a X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XN2b X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XN2c X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
