@@ -39,9 +39,50 @@ class SimResult:
     stdout: str = field(repr=False, default="")
 
 
+# The parts of a corner section of the combined model library that our decks use: the process
+# parameters, the global model parameters, the FET and diode models. The section's other
+# includes (BJT, resistor and capacitor models, the legacy discrete and RF cells) hold nothing
+# our cells instantiate and take 6.3 of the 6.5 s a run spends loading models.
+_KEEP = re.compile(r"continuous/(parameters_\w+|models_global|models_fet|models_diodes)\.spice$")
+
+
+def _section(lib: Path, corner: str, cell: str) -> list[str]:
+    """The `.param` lines and the kept `.include`s of `.lib <corner>` ... `.endl` in `lib`,
+    include paths made absolute."""
+    lines, inside = [], False
+    for raw in lib.read_text().splitlines():
+        p = raw.split()
+        if not p:
+            continue
+        key = p[0].lower()
+        if key == ".lib" and len(p) == 2:
+            inside = p[1] == corner
+        elif key == ".endl" and inside:
+            break
+        elif inside and key == ".param":
+            lines.append(raw.strip())
+        elif inside and key == ".include":
+            rel = p[1].strip("\"'")
+            if _KEEP.search(rel):
+                lines.append(f".include {(lib.parent / rel).resolve()}")
+    if not any(l.startswith(".include") for l in lines):
+        raise CellAuditError(f"{cell}: {TOOL}: no model includes in section '{corner}' of {lib}")
+    return lines
+
+
 def model_line(corner: str, cell: str = "-") -> str:
-    """`.lib <kit>/combined/sky130.lib.spice <corner>`; the path is resolved from $PDK_ROOT at
-    run time and only written into decks under build/."""
+    """The model lines of a corner: the FET and diode part of `.lib <kit>/combined/
+    sky130.lib.spice <corner>` (see _KEEP; the same models and parameters, loaded in 0.2 s
+    instead of 6.5 s). Paths are resolved from $PDK_ROOT at run time and only written into
+    decks under build/."""
+    if corner not in CORNERS:
+        raise CellAuditError(f"{cell}: {TOOL}: unknown corner '{corner}' (known: {', '.join(CORNERS)})")
+    return "\n".join(_section(pdk_file(MODEL_LIB, cell, TOOL), corner, cell))
+
+
+def full_model_line(corner: str, cell: str = "-") -> str:
+    """`.lib <kit>/combined/sky130.lib.spice <corner>`: every model of the section (the
+    reference model_line is checked against)."""
     if corner not in CORNERS:
         raise CellAuditError(f"{cell}: {TOOL}: unknown corner '{corner}' (known: {', '.join(CORNERS)})")
     return f".lib {pdk_file(MODEL_LIB, cell, TOOL)} {corner}"
