@@ -119,6 +119,23 @@ def between_taps(cell_gds: Path | str, tap_gds: Path | str, out_gds: Path | str,
     return b.write(Path(out_gds)), top
 
 
+SHEET_GAP = 10.0   # um between the units of a sheet: beyond every rule's reach but LU (Magic's)
+
+
+def sheet(units: Sequence[tuple[Path | str, str]], out_gds: Path | str, top: str) -> dict[str, tuple[float, float]]:
+    """Many test layouts (e.g. every cell between its taps) stacked in one GDS, SHEET_GAP apart,
+    so the KLayout deck starts once for all of them; returns {unit top: (y0, y1)}."""
+    b = _Builder(top)
+    spans, y = {}, 0.0
+    for gds, name in units:
+        p = load_cell(gds, name)
+        b.place(p, 0.0, y)
+        spans[name] = (y, y + p.height)
+        y += p.height + SHEET_GAP
+    b.write(Path(out_gds))
+    return spans
+
+
 def pair_sequence(n: int, max_placements: int = 4000) -> list[int]:
     """Indices 0..n-1 in an order where every ordered pair (i, j), i == j included, is adjacent
     (Eulerian circuit of the complete digraph with loops: n*n + 1 placements). When that would

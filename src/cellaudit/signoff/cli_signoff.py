@@ -22,6 +22,12 @@ def main(args: argparse.Namespace) -> int:
         print(line)
         for err in e.get("errors", []):
             print(f"cellaudit signoff: error: {err}", file=sys.stderr)
+    sh = s.get("klayout_sheet") or {}
+    if sh:
+        print(f"{'ok  ' if not sh['errors'] else 'FAIL'} KLayout deck on the sheet of every cell: "
+              f"{sh['times'].get('drc_klayout', '-')} s, {sh.get('unattributed', 0)} markers outside a cell")
+        for err in sh["errors"]:
+            print(f"cellaudit signoff: error: {err}", file=sys.stderr)
     x = s["kit_xor"]
     print(f"{'ok  ' if x['ok'] else 'FAIL'} kit XOR: equal to a sky130_fd_sc_hd cell: {x.get('equal', '-')}, "
           f"smallest XOR {x.get('smallest_xor_um2')} um2 (vs {x.get('smallest_pair')})")

@@ -55,8 +55,10 @@ def _step(entry: dict, name: str, fn):
         entry["times"][name] = round(time.monotonic() - t0, 2)
 
 
-def signoff_cell(gds: str, out_dir: str, schematic: str | None, timeout: float = TIMEOUTS["cell"]) -> dict:
-    """DRC (between taps) and LVS of one cell; never raises CellAuditError, records it instead."""
+def signoff_cell(gds: str, out_dir: str, schematic: str | None, timeout: float = TIMEOUTS["cell"],
+                 klayout_deck: bool = True) -> dict:
+    """DRC (between taps) and LVS of one cell; never raises CellAuditError, records it instead.
+    klayout_deck False: the KLayout deck runs later on the sheet of every cell (klayout_sheet)."""
     gds_p = Path(gds)
     cell = gds_p.stem
     work = Path(out_dir) / cell
@@ -69,12 +71,14 @@ def signoff_cell(gds: str, out_dir: str, schematic: str | None, timeout: float =
     taps = _step(entry, "compose", compose)
     if taps:
         tpath, ttop = taps
+        entry["taps_gds"], entry["taps_top"] = str(tpath), ttop
         r = _step(entry, "drc_magic", lambda: magic.drc(tpath, ttop, work, timeout=timeout))
         if r:
             entry.update(drc_magic=r.count, drc_magic_boxes=r.boxes, drc_magic_rules=r.rules)
-        k = _step(entry, "drc_klayout", lambda: klayout.run_deck(tpath, ttop, work, timeout=timeout))
-        if k:
-            entry.update(drc_klayout=k.count, drc_klayout_rules=k.rules)
+        if klayout_deck:
+            k = _step(entry, "drc_klayout", lambda: klayout.run_deck(tpath, ttop, work, timeout=timeout))
+            if k:
+                entry.update(drc_klayout=k.count, drc_klayout_rules=k.rules)
 
     def do_lvs():
         if schematic is None or not Path(schematic).is_file():
@@ -143,6 +147,42 @@ def signoff_array(gds_files: list[str], out_dir: str, timeout: float = TIMEOUTS[
     return entry
 
 
+def klayout_sheet(results: dict, out_dir: Path, threads: int, timeout: float) -> dict:
+    """The kit's KLayout deck once over every cell between its taps (arrays.sheet) instead of once
+    a cell (the deck's start-up was 5-7 s of each cell's sign-off). Each marker goes to the cell
+    it lies in: a unit's own top or the cell itself by name, a marker in the sheet's top by its
+    position. Fills drc_klayout(_rules) of every entry; returns the sheet's own entry."""
+    work = out_dir / "sheet"
+    lib = techmod.load().template["library"]
+    top = f"{lib}__taps_sheet"
+    entry: dict = {"logs": _rel(work), "errors": [], "times": {}, "unattributed": 0}
+    units = {e["taps_top"]: name for name, e in results.items() if e.get("taps_top")}
+    spans = _step(entry, "compose", lambda: arrays.sheet(
+        [(results[n]["taps_gds"], t) for t, n in units.items()], work / f"{top}.gds", top))
+    k = spans and _step(entry, "drc_klayout", lambda: klayout.run_deck(
+        work / f"{top}.gds", top, work, threads=threads, timeout=timeout))
+    if not k:
+        for n in units.values():
+            results[n]["errors"].append(f"{n}: klayout: the sheet run failed: {'; '.join(entry['errors'])}")
+        return entry
+    for n in units.values():
+        results[n].update(drc_klayout=0, drc_klayout_rules={})
+    for cell, cat, box in klayout.items_by_cell(k.report):
+        name = units.get(cell) or (cell if cell in results else None)
+        if name is None and cell == top and box:
+            yc = (box[1] + box[3]) / 2
+            name = next((units[t] for t, (y0, y1) in spans.items() if y0 - 1e-3 <= yc <= y1 + 1e-3), None)
+        if name is None:
+            entry["unattributed"] += 1
+            entry["errors"].append(f"{top}: klayout: {cat} marker in {cell or '?'} outside every cell")
+            continue
+        r = results[name]
+        r["drc_klayout"] += 1
+        r["drc_klayout_rules"][cat] = r["drc_klayout_rules"].get(cat, 0) + 1
+    entry["report"] = _rel(k.report)
+    return entry
+
+
 def _entry_ok(e: dict, lvs: bool) -> bool:
     return (not e["errors"] and e["drc_magic"] == 0 and e["drc_magic_boxes"] == 0
             and e["drc_klayout"] == 0 and (not lvs or e["lvs"] == "match"))
@@ -171,13 +211,18 @@ def run_signoff(build_dir: Path | str, jobs: int = 1, cells: str | None = None,
             short = f.stem.split("__", 1)[1]
             sch = known.get(f.stem, sch_dir / short / f"{short}.spice")
             futs[f.stem] = pool.submit(signoff_cell, str(f), str(out_dir), str(sch),
-                                       timeout or TIMEOUTS["cell"])
+                                       timeout or TIMEOUTS["cell"], False)
         for name, fut in futs.items():
             results[name] = _collect(fut, name)
+        sheet = klayout_sheet(results, out_dir, max(1, jobs), timeout or TIMEOUTS["array"])
+        for e in results.values():
+            if "drc_magic" in e and e.get("times") is not None:
+                e["ok"] = _entry_ok(e, lvs=True)
         array = _collect(fut_array, "array")
     xor = _kit_xor(gds_dir, out_dir)
-    summary = {"cells": results, "array": array, "kit_xor": xor,
-               "ok": all(e["ok"] for e in results.values()) and array["ok"] and xor["ok"],
+    summary = {"cells": results, "array": array, "kit_xor": xor, "klayout_sheet": sheet,
+               "ok": (all(e["ok"] for e in results.values()) and array["ok"] and xor["ok"]
+                      and not sheet["errors"]),
                "seconds": round(time.monotonic() - t0, 1), "jobs": jobs}
     (out_dir / "summary.json").write_text(json.dumps(summary, indent=2, sort_keys=False) + "\n")
     return summary

@@ -62,6 +62,23 @@ def run_deck(gds: Path | str, top: str, work_dir: Path | str, threads: int = 1,
     return KlayoutDrcResult(top, n, cats, str(report), str(log))
 
 
+def items_by_cell(path: Path | str) -> list[tuple[str, str, tuple[float, float, float, float] | None]]:
+    """(cell, category, bbox of the marker in that cell's coordinates) of every lyrdb item."""
+    import re
+    root = ET.parse(path).getroot()
+    out = []
+    for item in root.findall("./items/item"):
+        cell = (item.findtext("cell") or "").strip().strip("'")
+        cat = (item.findtext("category") or "?").strip().strip("'")
+        nums = [float(v) for v in re.findall(r"-?\d+(?:\.\d+)?(?:e-?\d+)?",
+                                             " ".join(v.text or "" for v in item.iter("value")))]
+        pts = list(zip(nums[0::2], nums[1::2]))
+        box = (min(x for x, _ in pts), min(y for _, y in pts),
+               max(x for x, _ in pts), max(y for _, y in pts)) if pts else None
+        out.append((cell, cat, box))
+    return out
+
+
 def run_script(script: Path | str, work_dir: Path | str, log_name: str, cell: str = "-",
                variables: Mapping[str, str] | None = None, timeout: float = DEFAULT_TIMEOUT):
     """Run a KLayout Python/Ruby script in batch (`klayout -b -r script -rd k=v ...`)."""
