@@ -9,7 +9,7 @@ from pathlib import Path
 from .errors import CellAuditError
 
 # Subcommands that live in their own packages register themselves here.
-PLUGINS = ("cellaudit.signoff.cli_signoff", "cellaudit.checks.cli_audit")
+PLUGINS = ("cellaudit.signoff.cli_signoff", "cellaudit.checks.cli_audit", "cellaudit.dscrl_map.cli")
 
 
 def _build(args) -> int:

@@ -53,3 +53,19 @@ def tables(path: Path | str) -> dict:
     except (AttributeError, ValueError) as exc:
         raise CellAuditError(f"{path}: Liberty not in the form we write ({exc})") from None
     return out
+
+
+def pin_capacitances(path: Path | str) -> dict[str, dict[str, float]]:
+    """{cell: {input pin: capacitance (pF)}} of a Liberty file we wrote."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise CellAuditError(f"{path}: cannot read Liberty ({exc.strerror})") from None
+    out: dict = {}
+    for cell, cbody in _groups(text, "cell"):
+        for pin, pbody in _groups(cbody, "pin"):
+            if re.search(r"direction\s*:\s*input\b", pbody):
+                m = re.search(r"(?<![_\w])capacitance\s*:\s*(" + _NUMS.pattern + ")", pbody)
+                if m:
+                    out.setdefault(cell, {})[pin] = float(m.group(1))
+    return out
