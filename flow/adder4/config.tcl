@@ -1,5 +1,7 @@
-# adder4: 4-bit dual-rail DSCRL ripple-carry adder, bit-level pipelined over the two phases
-# (netlist: cellaudit.block.adder; carry/sum alignment: flow/adder4/README.md).
+# adder4: `assign {cout, s} = a + b + cin;` (tests/cases/dscrl_map/adder4.v) mapped onto the DSCRL
+# cells by `cellaudit dscrl-map` (src/cellaudit/dscrl_map/): block.run maps it before the flow.
+set DSCRL_MAP_SOURCES "tests/cases/dscrl_map/adder4.v"
+set DSCRL_MAP_TOP     adder4
 set DESIGN        adder4
 set CORE_UTIL     35
 set ASPECT        1.0

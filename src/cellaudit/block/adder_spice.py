@@ -1,29 +1,29 @@
-"""ngspice on the extracted, routed 4-bit DSCRL adder (issue 7: "a handful of vectors at tt").
+"""ngspice on an extracted, routed DSCRL block mapped by `cellaudit dscrl-map` (issues 7 and 16;
+written for the hand-made adder4, generalised to any mapped block by the mapper: the block's
+ports, levels and input phase come from its TOP_dscrl.json, the expected outputs from the caller).
 
-`simulate_extracted()` extracts the merged block GDS (build/block/adder4/adder4.gds, our cell GDS
-in the routed DEF) with Magic through tools.magic.extract (R and C, about half a minute for the
-adder; by default its resistors are then shorted, keeping devices and all parasitic capacitance:
-see PARASITICS) and runs one ngspice transient (tools.ngspice):
+`simulate_extracted()` extracts the merged block GDS (build/block/<top>/<top>.gds, our cell GDS in
+the routed DEF) with Magic through tools.magic.extract (R and C; by default its resistors are then
+shorted, keeping devices and all parasitic capacitance: see PARASITICS) and runs one ngspice
+transient (tools.ngspice):
 
   * the kit models of the corner, VPWR 1.8 V, VGND 0, the block's body nets tied to them;
   * the asymmetric 4-phase power clock of clocks.source_lines (PCH 1.8 V, PCL VDL, VDL =
-    char.dscrl_lib.VDL, part T = char.dscrl_rc.T_SIGNOFF, the cells' sign-off clock);
-  * the operands a[3:0], b[3:0], cin and their complements as level-0 data, driven the way a
-    phase-2 stage's outputs would be (flow/adder4/README.md): PCL2-shaped pulses of amplitude
-    VDL gated by the bit of that period (clocks.data_pwl for a phase-1 receiver), one operand set
-    a period;
-  * `cl_pf` on every output rail (s0..s3, cout and their _n rails, the port names of the block's
-    Verilog).
+    char.dscrl_lib.VDL, part T, by default char.dscrl_rc.T_SIGNOFF, the cells' sign-off clock);
+  * every primary input rail pair as level-0 data, driven the way the outputs of a stage of the
+    phase before the input phase would be: PCL-shaped pulses of amplitude VDL gated by the bit
+    of that period (clocks.data_pwl), one vector a period;
+  * `cl_pf` on every output rail.
 
-Operand set k is evaluated by the level-1 (phase-1) cells in period k + sample_offset, and level
-L = adder.LEVELS (phase 2) carries its result (L - 1) // 2 periods later: two periods after the
-operands, as in the Icarus testbench. Each output rail is checked in that PCL window against
-the arithmetic sum with the DSCRL function tests' pass mark (dscrl_bench): a rail that should be
-1 reaches >= SWING_HIGH_FRAC x VDL on the PCL plateau, a rail that should be 0 stays <=
-SWING_LOW_V over the whole PCL pulse.
+Vector k is evaluated by the level-1 cells in period k + sample_offset, and level L (the block's
+latency in phases) carries its result (L - 1 + input_phase - 1) // 2 periods later. Each output
+rail is checked in that PCL window with the DSCRL function tests' pass mark (dscrl_bench): a rail
+that should be 1 reaches >= SWING_HIGH_FRAC x VDL on the PCL plateau, a rail that should be 0
+stays <= SWING_LOW_V over the whole PCL pulse. The energy each power-clock source delivers (net:
+what it gives minus what the circuit returns to it) and VPWR's are integrated over the whole run.
 
-`swap_rails` (names of operand inputs, e.g. ("a0",)) drives the true rail of each named input
-with its complement's waveform and vice versa: a damaged deck for the tests, which must fail.
+`swap_rails` (names of input bits) drives the true rail of each named input with its
+complement's waveform and vice versa: a damaged deck for the tests, which must fail.
 """
 from __future__ import annotations
 
@@ -39,27 +39,23 @@ from ..char.dscrl_rc import T_SIGNOFF
 from ..errors import CellAuditError
 from ..tools import magic, ngspice
 from ..tools.common import require_file
-from . import adder
 
-TOP = "adder4"
 SYSTEM = "4phase"
 CL_PF = 0.01            # 10 fF on each output rail
 # Largest time step, in parts of the clock: the step is what limits this run (ngspice takes the
 # largest step it may; ~7 ms a step for the ~400 kit transistors). 50 points a 4 ns ramp; the
 # cell function tests use 200 (same results on the adder, see simulate_extracted's report).
 STEPS_PER_PART = 50
-# (a, b, cin): zero, carry through every bit, carry-in ripple, all ones, no-carry alternations
-VECTORS: tuple[tuple[int, int, int], ...] = (
-    (0, 0, 0), (15, 1, 0), (7, 9, 1), (15, 15, 1), (5, 10, 0), (8, 8, 0), (6, 3, 1), (0, 0, 1))
 # Simulation netlist: "c" Magic's RC extraction with its resistors shorted (devices and all
 # parasitic capacitance, the default: the full RC netlist runs ~20 min in ngspice), "rc" the
 # full RC netlist, "none" the LVS netlist (devices only).
 PARASITICS = ("c", "rc", "none")
 # body / supply port names Magic may give the extracted block besides the Verilog ports
 POWER = {"vpwr": "vpwr", "vpb": "vpwr", "vgnd": "0", "vnb": "0", "vsubs": "0", "gnd": "0"}
+PCLK = ("pch1", "pcl1", "pch2", "pcl2")
 
 
-def verilog_ports(netlist_v: Path, module: str = TOP) -> tuple[list[str], list[str]]:
+def verilog_ports(netlist_v: Path, module: str) -> tuple[list[str], list[str]]:
     """(inputs, outputs) of `module` in the block's Verilog (one `input x,` / `output x,` a line
     or comma lists)."""
     netlist_v = require_file(netlist_v, module, "adder_spice", "Verilog netlist")
@@ -77,67 +73,62 @@ def verilog_ports(netlist_v: Path, module: str = TOP) -> tuple[list[str], list[s
     return ins, outs
 
 
-def expected_bits(a: int, b: int, c: int) -> dict[str, bool]:
-    """{'s0'..'s3', 'cout'}: the arithmetic sum a + b + c."""
-    s = a + b + c
-    bits = {f"s{i}": bool(s >> i & 1) for i in range(adder.BITS)}
-    bits["cout"] = bool(s >> adder.BITS & 1)
-    return bits
+def output_phase(info: dict) -> int:
+    p = int(info["input_phase"])
+    return p if int(info["latency_phases"]) % 2 else 3 - p
 
 
-def operand_bits(a: int, b: int, c: int) -> dict[str, bool]:
-    bits = {f"a{i}": bool(a >> i & 1) for i in range(adder.BITS)}
-    bits.update({f"b{i}": bool(b >> i & 1) for i in range(adder.BITS)})
-    bits["cin"] = bool(c)
-    return bits
-
-
-def result_window(k: int, t: float) -> tuple[float, float, float, float]:
+def result_window(k: int, t: float, info: dict) -> tuple[float, float, float, float]:
     """PCL window (rise start, plateau start, plateau end, fall end) of the output level that
-    carries the result of operand set k."""
-    off = clocks.sample_offset(SYSTEM, 1)
-    return clocks.evaluation_window(SYSTEM, adder.phase(adder.LEVELS), t,
-                                    k + off + (adder.LEVELS - 1) // 2)
+    carries the result of vector k."""
+    p, L = int(info["input_phase"]), int(info["latency_phases"])
+    off = clocks.sample_offset(SYSTEM, p)
+    return clocks.evaluation_window(SYSTEM, output_phase(info), t, k + off + (L - 1 + p - 1) // 2)
 
 
-def deck(subckt_netlist: Path, ports: list[str], inputs: list[str], outputs: list[str],
-         vectors: Sequence[tuple[int, int, int]], corner: str, t: float, vdl: float,
+def deck(subckt_netlist: Path, ports: list[str], inputs: list[str], outputs: list[str], info: dict,
+         vectors: Sequence[dict], expected: Sequence[dict], corner: str, t: float, vdl: float,
          cl_pf: float, swap_rails: Sequence[str] = (),
-         steps_per_part: int = STEPS_PER_PART) -> tuple[str, list[tuple]]:
-    """The ngspice deck and its check plan [(vector index, vector, rail, expect, measure)]."""
-    vectors = list(vectors)
+         steps_per_part: int = STEPS_PER_PART) -> tuple[str, list[tuple], float]:
+    """The ngspice deck, its check plan [(vector index, rail, expect, measure)] and its length (s).
+    vectors[k] / expected[k]: {bit: 0/1} of every input / output bit of info."""
+    top = info["top"]
     n = len(vectors)
-    last = result_window(n - 1, t)
+    if n == 0 or len(expected) != n:
+        raise CellAuditError(f"{top}: {n} vectors but {len(expected)} expected results")
+    last = result_window(n - 1, t, info)
     # clocks must run through the last result window (it may end in the following period)
     period = clocks.get_system(SYSTEM).period(t)
     cycles = int(last[3] / period + 1e-9) + 1
-    lines = [f"* {TOP}: extracted block {subckt_netlist.name}, {n} vectors, corner {corner}, "
+    lines = [f"* {top}: extracted block {subckt_netlist.name}, {n} vectors, corner {corner}, "
              f"T={t:g} VDL={vdl:g} CL={cl_pf:g}p (cellaudit.block.adder_spice)",
-             ngspice.model_line(corner, TOP),
+             ngspice.model_line(corner, top),
              f".include {subckt_netlist.resolve()}",
              f".temp {bench.TEMPS[corner]:g}",
              ".option method=gear reltol=1e-3",
              ".option rshunt=1e12",
              f"Vvpwr vpwr 0 {VPWR:g}"]
     lines += clocks.source_lines(SYSTEM, t, VDH, vdl, cycles)
-    # operands: level 0, like a phase-2 stage's outputs feeding phase-1 cells
-    unknown = [s for s in swap_rails if s not in operand_bits(0, 0, 0)]
+    unknown = [s for s in swap_rails if s not in info["inputs"]]
     if unknown:
-        raise CellAuditError(f"{TOP}: swap_rails: not an operand input: {', '.join(unknown)}")
+        raise CellAuditError(f"{top}: swap_rails: not an input bit: {', '.join(unknown)}")
     nets = {}
-    for name in operand_bits(0, 0, 0):
-        bits = [operand_bits(*v)[name] for v in vectors]
-        true_pwl = clocks.data_pwl(SYSTEM, 1, t, vdl, bits)
-        comp_pwl = clocks.data_pwl(SYSTEM, 1, t, vdl, [not x for x in bits])
-        if name in swap_rails:
+    for bit, (rt, rc) in info["inputs"].items():
+        if bit not in vectors[0]:
+            raise CellAuditError(f"{top}: vectors give no value for input {bit}")
+        bits = [bool(v[bit]) for v in vectors]
+        true_pwl = clocks.data_pwl(SYSTEM, int(info["input_phase"]), t, vdl, bits)
+        comp_pwl = clocks.data_pwl(SYSTEM, int(info["input_phase"]), t, vdl, [not x for x in bits])
+        if bit in swap_rails:
             true_pwl, comp_pwl = comp_pwl, true_pwl
-        for rail, pwl in ((name, true_pwl), (f"{name}_n", comp_pwl)):
+        for rail, pwl in ((rt, true_pwl), (rc, comp_pwl)):
             if rail not in inputs:
-                raise CellAuditError(f"{TOP}: operand rail {rail} is not an input of the block Verilog")
+                raise CellAuditError(f"{top}: input rail {rail} is not an input of the block Verilog")
             lines.append(f"Vin_{rail} in_{rail} 0 {pwl}")
             nets[rail.lower()] = f"in_{rail}"
-    for p in clocks_ports(inputs):
-        nets[p.lower()] = p.lower()
+    for p in inputs:
+        if p.lower() in PCLK:
+            nets[p.lower()] = p.lower()
     for o in outputs:
         nets[o.lower()] = f"out_{o}"
         lines.append(f"Cl_{o} out_{o} 0 {cl_pf:g}p")
@@ -145,83 +136,86 @@ def deck(subckt_netlist: Path, ports: list[str], inputs: list[str], outputs: lis
     for p in ports:
         net = nets.get(p.lower(), POWER.get(p.lower()))
         if net is None:
-            raise CellAuditError(f"{TOP}: extracted port '{p}' of {subckt_netlist} is neither a block "
+            raise CellAuditError(f"{top}: extracted port '{p}' of {subckt_netlist} is neither a block "
                                  f"port nor a supply")
         conn.append(net)
     missing = [p for p in list(inputs) + list(outputs) if p.lower() not in {q.lower() for q in ports}]
     if missing:
-        raise CellAuditError(f"{TOP}: block ports missing from the extracted subckt in {subckt_netlist}: "
+        raise CellAuditError(f"{top}: block ports missing from the extracted subckt in {subckt_netlist}: "
                              f"{', '.join(missing)}")
-    lines.append(f"Xdut {' '.join(conn)} {TOP}")
+    lines.append(f"Xdut {' '.join(conn)} {top}")
     plan = []
-    for k, v in enumerate(vectors):
-        w = result_window(k, t)
-        exp = expected_bits(*v)
-        for o in outputs:
-            base = o[:-2] if o.endswith("_n") else o
-            if base not in exp:
-                raise CellAuditError(f"{TOP}: output {o} is not a sum or carry rail")
-            e = exp[base] if o == base else not exp[base]
-            m = f"v{k}_{o}".lower()
-            lo, hi = (w[1], w[2]) if e else (w[0], w[3])
-            lines.append(f".measure tran {m} max v(out_{o}) from={lo:.6g} to={hi:.6g}")
-            plan.append((k, v, o, e, m))
+    for k in range(n):
+        w = result_window(k, t, info)
+        for bit, (rt, rc) in info["outputs"].items():
+            if bit not in expected[k]:
+                raise CellAuditError(f"{top}: no expected value for output {bit}")
+            for rail, e in ((rt, bool(expected[k][bit])), (rc, not expected[k][bit])):
+                if rail not in outputs:
+                    raise CellAuditError(f"{top}: output rail {rail} is not an output of the block Verilog")
+                m = f"v{k}_{rail}".lower()
+                lo, hi = (w[1], w[2]) if e else (w[0], w[3])
+                lines.append(f".measure tran {m} max v(out_{rail}) from={lo:.6g} to={hi:.6g}")
+                plan.append((k, rail, e, m))
+    # energy: each source's net delivered energy over the whole run (what the block returns to
+    # an adiabatic clock is subtracted; the clock generator's own loss is not in this deck)
+    for src in PCLK + ("vpwr",):
+        lines.append(f"Bpw_{src} pw_{src} 0 V=-v({src})*i(V{src})")
+        lines.append(f".measure tran e_{src} integ v(pw_{src}) from=0 to={last[3]:.6g}")
     lines += [f".tran {t / steps_per_part:.4g} {last[3]:.6g}", ".end"]
-    return "\n".join(lines) + "\n", plan
+    return "\n".join(lines) + "\n", plan, last[3]
 
 
-def clocks_ports(inputs: list[str]) -> list[str]:
-    return [p for p in inputs if p.upper() in ("PCH1", "PCL1", "PCH2", "PCL2")]
-
-
-def simulate_extracted(gds: Path | str, netlist_v: Path | str, work: Path | str,
-                       vectors: Sequence[tuple[int, int, int]] | None = None, corner: str = "tt",
+def simulate_extracted(gds: Path | str, netlist_v: Path | str, work: Path | str, info: dict,
+                       vectors: Sequence[dict], expected: Sequence[dict], corner: str = "tt",
                        timeout: float = 1800.0, t: float = T_SIGNOFF, vdl: float = VDL,
                        cl_pf: float = CL_PF, parasitics: str = "c",
                        swap_rails: Sequence[str] = (), name: str | None = None,
                        steps_per_part: int = STEPS_PER_PART,
                        extracted: Path | str | None = None) -> dict:
-    """Extract `gds` (top cell adder4) into `work`, simulate `vectors` [(a, b, cin)] on it and
-    check every output rail. Returns {vectors, checks, errors, failures, min_high_pct_vdl,
-    max_low_mv, seconds_extract, seconds_ngspice, seconds, ok, deck, log, netlist}.
+    """Extract `gds` (top cell info["top"]) into `work`, simulate `vectors` on it and check every
+    output rail against `expected`. Returns {vectors, checks, errors, failures, min_high_pct_vdl,
+    max_low_mv, energy_fj (per source, whole run), energy_per_op_fj (PCH + PCL sources / vectors),
+    seconds_extract, seconds_ngspice, seconds, ok, deck, log, netlist}.
     `parasitics`: see PARASITICS. `extracted`: a simulation netlist already extracted from
     `gds` (the "netlist" of an earlier result) instead of extracting again."""
     t0 = time.monotonic()
-    gds = require_file(gds, TOP, "magic", "GDS")
+    top = info["top"]
+    gds = require_file(gds, top, "magic", "GDS")
     work = Path(work).resolve()
-    inputs, outputs = verilog_ports(Path(netlist_v))
-    vectors = list(vectors or VECTORS)
-    for v in vectors:
-        if len(v) != 3 or not (0 <= v[0] < 2 ** adder.BITS and 0 <= v[1] < 2 ** adder.BITS and v[2] in (0, 1)):
-            raise CellAuditError(f"{TOP}: bad vector {v} (want (a, b, cin), a/b 0..{2 ** adder.BITS - 1})")
+    inputs, outputs = verilog_ports(Path(netlist_v), top)
     te = time.monotonic()
     if extracted is not None:
-        ext = require_file(extracted, TOP, "adder_spice", "extracted netlist").resolve()
+        ext = require_file(extracted, top, "adder_spice", "extracted netlist").resolve()
     else:
-        ext = extract_netlist(gds, work / "extract", parasitics, timeout)
+        ext = extract_netlist(gds, top, work / "extract", parasitics, timeout)
     t_ext = time.monotonic() - te
-    ports = bench.subckt_ports(ext, TOP)
-    text, plan = deck(ext, ports, inputs, outputs, vectors, corner, t, vdl, cl_pf, swap_rails,
-                       steps_per_part)
-    res = ngspice.run(text, work, name or f"{TOP}_{corner}", cell=TOP, timeout=timeout,
-                      required=[p[4] for p in plan])
+    ports = bench.subckt_ports(ext, top)
+    text, plan, t_end = deck(ext, ports, inputs, outputs, info, vectors, expected, corner, t, vdl,
+                             cl_pf, swap_rails, steps_per_part)
+    energies = [f"e_{s}" for s in PCLK + ("vpwr",)]
+    res = ngspice.run(text, work, name or f"{top}_{corner}", cell=top, timeout=timeout,
+                      required=[p[3] for p in plan] + energies)
     checks = []
-    for k, v, o, e, m in plan:
+    for k, rail, e, m in plan:
         val = res.measures[m]
         ok = val >= bench.SWING_HIGH_FRAC * vdl if e else val <= bench.SWING_LOW_V
-        checks.append({"vector": k, "a": v[0], "b": v[1], "cin": v[2], "rail": o, "expect": int(e),
-                       "value_v": round(val, 4), "ok": ok})
+        checks.append({"vector": k, "rail": rail, "expect": int(e), "value_v": round(val, 4), "ok": ok})
     hi = [c["value_v"] for c in checks if c["expect"]]
     lo = [c["value_v"] for c in checks if not c["expect"]]
     fails = [c for c in checks if not c["ok"]]
+    e_fj = {s: res.measures[f"e_{s}"] * 1e15 for s in PCLK + ("vpwr",)}
     return {
-        "vectors": [list(v) for v in vectors],
+        "vectors": [dict(v) for v in vectors],
         "corner": corner, "t_part_ns": t * 1e9, "vdl": vdl, "cl_pf": cl_pf, "parasitics": parasitics,
         "checks": len(checks),
         "errors": len(fails),
         "failures": fails,
-        "min_high_pct_vdl": round(min(hi) / vdl * 100, 1),
-        "max_low_mv": round(max(lo) * 1e3, 1),
+        "min_high_pct_vdl": round(min(hi) / vdl * 100, 1) if hi else None,
+        "max_low_mv": round(max(lo) * 1e3, 1) if lo else None,
+        "energy_fj": {s: round(v, 3) for s, v in e_fj.items()},
+        "energy_per_op_fj": round(sum(e_fj[s] for s in PCLK) / len(vectors), 3),
+        "sim_ns": round(t_end * 1e9, 1),
         "seconds_extract": round(t_ext, 1),
         "seconds_ngspice": round(res.seconds, 1),
         "seconds": round(time.monotonic() - t0, 1),
@@ -310,20 +304,20 @@ def _lump_block(lines: list[str]) -> list[str]:
     return [lines[0], *body, lines[-1]]
 
 
-def extract_netlist(gds: Path, ext_dir: Path, parasitics: str, timeout: float) -> Path:
+def extract_netlist(gds: Path, top: str, ext_dir: Path, parasitics: str, timeout: float) -> Path:
     """The simulation netlist of the block (see PARASITICS)."""
     if parasitics not in PARASITICS:
-        raise CellAuditError(f"{TOP}: parasitics '{parasitics}' unknown (known: {', '.join(PARASITICS)})")
-    ext = magic.extract(gds, TOP, ext_dir, rc=parasitics != "none", timeout=timeout)
+        raise CellAuditError(f"{top}: parasitics '{parasitics}' unknown (known: {', '.join(PARASITICS)})")
+    ext = magic.extract(gds, top, ext_dir, rc=parasitics != "none", timeout=timeout)
     if parasitics == "none":
         return ext.lvs_netlist
     if ext.rc_netlist is None:
-        log = ext_dir / f"{TOP}.extract.magic.log"
-        raise CellAuditError(f"{TOP}: magic: no RC netlist, the block has no devices (log: {log})")
+        log = ext_dir / f"{top}.extract.magic.log"
+        raise CellAuditError(f"{top}: magic: no RC netlist, the block has no devices (log: {log})")
     if parasitics == "rc":
         return ext.rc_netlist
-    out = ext_dir / f"{TOP}.c.spice"
-    out.write_text(f"* {TOP}: {ext.rc_netlist.name} with its resistors shorted "
+    out = ext_dir / f"{top}.c.spice"
+    out.write_text(f"* {top}: {ext.rc_netlist.name} with its resistors shorted "
                    f"(cellaudit.block.adder_spice.lump_resistors)\n"
                    + lump_resistors(ext.rc_netlist.read_text()))
     return out

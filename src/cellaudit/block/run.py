@@ -50,10 +50,8 @@ def tap_distance() -> float:
 def generate_netlist(block: str, macros) -> netlist.Netlist:
     if block == "allcells":
         return netlist.allcells(macros)
-    if block == "adder4":
-        from . import adder
-        return adder.adder4(macros)
-    raise CellAuditError(f"block {block}: no netlist generator")
+    raise CellAuditError(f"block {block}: no netlist generator (a mapped design needs "
+                         f"DSCRL_MAP_SOURCES in flow/{block}/config.tcl)")
 
 
 def schematic_spice(pg_verilog: Path, out: Path) -> Path:
@@ -114,6 +112,12 @@ def run_block(block: str, build: Path, timeout: float = 600.0, cell_lef: Path | 
     t0 = time.monotonic()
     out = (build / "block" / block).resolve()
     macros = lefmod.read(cell_lef)
+    from ..dscrl_map import blocks as mapped
+    mfig = {}
+    if nl is None and mapped.config(block):
+        # a design mapped by `cellaudit dscrl-map` (flow/<block>/config.tcl DSCRL_MAP_SOURCES)
+        mapping, mfig = mapped.map_block(block, out)
+        nl = mapping.netlist
     res, def_path, gds, t_flow, tlef = route(block, out, build / "gds" / f"{LIB}.gds", timeout, cell_lef, nl)
     d = defread.read(def_path)
     drt_rpt = out / f"{block}.droute.rpt"
@@ -159,7 +163,9 @@ def run_block(block: str, build: Path, timeout: float = 600.0, cell_lef: Path | 
         "time_total_s": round(time.monotonic() - t0, 1),
         "openroad_warnings": res.warnings,
     }
-    summary["ok"] = (mdrc.count == 0 and kdrc.count == 0 and lvs.ok and pc.ok and drt_viol == 0)
+    summary.update(mfig)
+    summary["ok"] = (mdrc.count == 0 and kdrc.count == 0 and lvs.ok and pc.ok and drt_viol == 0
+                     and mfig.get("map_ok", True))
     (out / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     return summary
 
@@ -188,22 +194,18 @@ def write_report(summaries: list[dict], reports: Path, build: Path, blocked: dic
         lines.append("")
         lines.append("Cells: " + ", ".join(f"{k} {v}" for k, v in s["cells"].items()) + ".")
         lines.append(f"Tap distance {s['tap_distance_um']} um (tapcell -distance, from LU.2/LU.3).")
-        if "sim_ok" in s:
-            lines.append(f"Icarus, all 512 input combinations: combinational models {s['sim_comb_errors']} errors "
-                         f"of {s['sim_comb_checked']}, clocked models {s['sim_clocked_errors']} errors of "
-                         f"{s['sim_clocked_checked']}"
-                         + (f", the library's own clocked models {s['sim_library_errors']} errors of "
-                            f"{s['sim_library_checked']}" if "sim_library_checked" in s else "")
-                         + " (flow/adder4/README.md).")
+        if "map" in s:
+            mp = s["map"]
+            lines.append(f"Mapped by `cellaudit dscrl-map` ({mp['top']}, {mp['levels']} levels, input phase "
+                         f"{mp['input_phase']}, {mp['buffers']} balancing buffers): phase check "
+                         f"{len(s['phase_problems'])} problems; self-check on the library's clocked models "
+                         f"{s['selfcheck_vectors']} vectors, {s['selfcheck_mismatches']} mismatches.")
         sp = s.get("spice")
         if sp and "checks" in sp:
-            vec = ", ".join(f"{a}+{b}+{c}" for a, b, c in sp["vectors"])
-            from .adder_spice import CL_PF, T_SIGNOFF, VDL
             lines.append(f"ngspice on the Magic-extracted routed block (devices and parasitic C, tt, "
-                         f"4-phase clock T = {T_SIGNOFF * 1e9:g} ns, VDL {VDL:g} V, {CL_PF * 1e3:g} fF on "
-                         f"each output rail; "
-                         f"src/cellaudit/block/adder_spice.py), {len(sp['vectors'])} vectors ({vec}): "
-                         f"{sp['checks'] - sp['errors']}/{sp['checks']} output rails right, the lowest 1 at "
+                         f"4-phase clock T = {sp['t_part_ns']:g} ns, VDL {sp['vdl']:g} V, {sp['cl_pf'] * 1e3:g} fF on "
+                         f"each output rail; src/cellaudit/block/adder_spice.py), {len(sp['vectors'])} random "
+                         f"vectors: {sp['checks'] - sp['errors']}/{sp['checks']} output rails right, the lowest 1 at "
                          f"{sp['min_high_pct_vdl']:.1f} % of VDL, the highest 0 at {sp['max_low_mv']:.1f} mV "
                          f"(pass mark >= 90 % / <= 100 mV); extraction {sp['seconds_extract']:.0f} s, "
                          f"ngspice {sp['seconds_ngspice']:.0f} s.")
@@ -235,32 +237,23 @@ def main(argv=None) -> int:
     lef_path = Path(args.lef or CELL_LEF)
     macros = lefmod.read(lef_path)
     for block in args.blocks:
-        if block == "adder4":
-            from . import adder
-            missing = adder.missing_cells(macros)
-            if missing:
-                blocked[block] = ("blocked on cells not yet in lib/splitclock_sc12t.lef: "
-                                  + ", ".join(missing) + " (see flow/adder4/README.md)")
-                print(f"block {block}: {blocked[block]}", flush=True)
-                continue
+        from ..dscrl_map import blocks as mapped
         try:
             s = run_block(block, build, args.timeout, lef_path)
         except CellAuditError as exc:
             print(f"block {block}: ERROR {exc}", file=sys.stderr, flush=True)
             failed = True
             continue
-        if block == "adder4":
-            from . import adder, adder_spice
-            bdir = build / "block" / block
-            s.update(adder.simulate(bdir))
+        if "map" in s:
             try:
-                sp = adder_spice.simulate_extracted(bdir / f"{block}.gds", bdir / f"{block}.v",
-                                                    bdir / "spice", timeout=args.timeout)
+                sp = mapped.spice(build / "block" / block, mapped.load(block, build / "block" / block),
+                                  timeout=args.timeout)
             except CellAuditError as exc:
                 print(f"block {block}: ERROR {exc}", file=sys.stderr, flush=True)
                 sp = {"ok": False, "error": str(exc)}
             s["spice"] = {k: v for k, v in sp.items() if k not in ("check_list", "failures")}
-            s["ok"] = s["ok"] and s.get("sim_ok", False) and sp["ok"]
+            s["ok"] = s["ok"] and sp["ok"]
+            (build / "block" / block / "summary.json").write_text(json.dumps(s, indent=1) + "\n")
         summaries.append(s)
         print(f"block {block}: {'ok' if s['ok'] else 'FAIL'}: {s['instances']} instances, "
               f"Magic DRC {s['drc_magic']}, KLayout DRC {s['drc_klayout']}, LVS {s['lvs']}, "

@@ -151,13 +151,15 @@ def _interp_value(xs: list[float], ys: list[float], x: float) -> float:
 
 def choose(variants: list[Variant], lvt: bool = False) -> dict[str, list[Variant]]:
     """{function: variants of one threshold flavour by rising drive}; the standard flavour stands
-    in for a function that has no lvt cell."""
+    in for a drive (or a function) that has no lvt cell."""
     by: dict[str, list[Variant]] = {}
     for v in variants:
         by.setdefault(v.function, []).append(v)
     out = {}
     for f, vs in by.items():
-        pick = [v for v in vs if v.lvt == lvt] or [v for v in vs if not v.lvt]
+        pick = [v for v in vs if v.lvt == lvt]
+        drives = {v.drive for v in pick}
+        pick += [v for v in vs if not v.lvt and v.drive not in drives]
         out[f] = sorted(pick, key=lambda v: (v.drive, v.area))
     if "BUF" not in out:
         raise CellAuditError("cells/: no DSCRL buffer in the library: the mapper cannot balance levels")

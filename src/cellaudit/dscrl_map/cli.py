@@ -23,6 +23,7 @@ DEFAULT_EXT_LOAD_PF = 0.01      # external load of each output rail: the block b
 
 @dataclass
 class Result:
+    sources: list[Path]
     graph: Graph
     netlist: Netlist
     info: dict
@@ -42,7 +43,7 @@ def map_design(sources: Sequence[Path | str], top: str, out: Path | str, input_p
     nl = emit.netlist(m, input_phase, lefmod.read(cells.CELL_LEF))
     info = emit.summary(m, input_phase)
     v, j = emit.write(out, nl, info)
-    return Result(g, nl, info, v, j)
+    return Result([Path(x) for x in sources], g, nl, info, v, j)
 
 
 def phase_problems(r: Result) -> list[str]:

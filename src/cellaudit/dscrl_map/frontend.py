@@ -77,7 +77,7 @@ def declared_range(port: dict) -> str:
     return f"[{off}:{off + w - 1}]" if port.get("upto") else f"[{off + w - 1}:{off}]"
 
 
-def _module(path: Path, top: str) -> dict:
+def load_module(path: Path, top: str) -> dict:
     try:
         mods = json.loads(path.read_text())["modules"]
     except (OSError, ValueError, KeyError) as exc:
@@ -144,14 +144,14 @@ def read_design(sources: Sequence[Path | str], top: str, work: Path, gates: dict
     files = " ".join(f'"{p}"' for p in srcs)
     log = yosys.run(f"read_verilog -sv {files}\nhierarchy -check -top {top}\nproc\nflatten\nopt_clean\n"
                     f"check\nwrite_json {work / 'elaborated.json'}\n", work, top, "elaborate", timeout)
-    mod = _module(work / "elaborated.json", top)
+    mod = load_module(work / "elaborated.json", top)
     check_supported(mod, log, top)
     lib = work / "dscrl.genlib"
     lib.write_text(cells.genlib(gates))
     yosys.run(f"read_json {work / 'elaborated.json'}\nsynth -top {top} -flatten -noabc\n"
               f"abc -genlib {lib}\nopt_clean -purge\nwrite_json {work / 'mapped.json'}\n",
               work, top, "map", timeout)
-    return graph(_module(work / "mapped.json", top), top)
+    return graph(load_module(work / "mapped.json", top), top)
 
 
 def graph(mod: dict, top: str) -> Graph:

@@ -200,6 +200,9 @@ def build(g: Graph, gates: dict[str, list[cells.Variant]], ext_load_pf: float) -
         taken.add(inst.id)
         inst.out, inst.out_inv = name, inv
     _size(m, gates, ext_load_pf, ids)
+    bad = overloads(m, ext_load_pf)
+    if bad:
+        raise CellAuditError(f"{g.top}: fan-out sizing left {len(bad)} overloaded nets, first: {bad[0]}")
     return m
 
 
@@ -245,6 +248,18 @@ def _size(m: Mapped, gates: dict[str, list[cells.Variant]], ext: float, ids) -> 
             for c, x in enumerate(group):
                 share = _load(m, [u for j, u in enumerate(users) if j % k == c], None, ext)
                 x.variant = next(v for v in gates[i.function] if v.max_load >= share)
+
+
+def overloads(m: Mapped, ext_load_pf: float) -> list[str]:
+    """Instances whose load passes their cell's load limit, one line each."""
+    cons = m.consumers()
+    out = []
+    for i in m.insts.values():
+        load = _load(m, cons.get(("i", i.id), []), i.out, ext_load_pf)
+        if load > i.variant.max_load:
+            out.append(f"l{i.level}_{i.function.lower()}_{i.id} ({i.variant.cell}): {load * 1e3:.1f} fF "
+                       f"> {i.variant.max_load * 1e3:.1f} fF")
+    return out
 
 
 def counts(m: Mapped) -> dict[str, int]:

@@ -130,13 +130,12 @@ endmodule
 """
 
 
-def run(sources: Sequence[Path], g: Graph, mapped_v: Path, info: dict, work: Path,
-        models: Path = MODELS, seed: int = 1, exhaustive_max: int = EXHAUSTIVE_MAX,
-        n_random: int = RANDOM_VECTORS, timeout: float = 1800.0) -> tuple[int, int]:
-    """(vectors checked, mismatches)."""
+def reference(sources: Sequence[Path], g: Graph, vecs: Sequence[int], work: Path,
+              timeout: float = 1800.0) -> list[str]:
+    """Outputs of the original design for each vector (bit k of a vector = g.inputs[k]): one
+    string a vector, character j = g.outputs[j]."""
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    vecs = vectors(len(g.inputs), seed, exhaustive_max, n_random)
     ni = len(g.inputs)
     vec_file, exp_file = work / "vectors.hex", work / "expected.bin"
     vec_file.write_text("".join(f"{v:0{(ni + 3) // 4}x}\n" for v in vecs))
@@ -148,8 +147,18 @@ def run(sources: Sequence[Path], g: Graph, mapped_v: Path, info: dict, work: Pat
         bad = next((k for k, e in enumerate(exp) if not re.fullmatch(r"[01]+", e)), len(exp))
         raise CellAuditError(f"{g.top}: the original design gives no 0/1 output for vector {bad} "
                              f"(x or z; {exp_file})")
+    return exp
+
+
+def run(sources: Sequence[Path], g: Graph, mapped_v: Path, info: dict, work: Path,
+        models: Path = MODELS, seed: int = 1, exhaustive_max: int = EXHAUSTIVE_MAX,
+        n_random: int = RANDOM_VECTORS, timeout: float = 1800.0) -> tuple[int, int]:
+    """(vectors checked, mismatches)."""
+    work = Path(work).resolve()
+    vecs = vectors(len(g.inputs), seed, exhaustive_max, n_random)
+    reference(sources, g, vecs, work, timeout)
     tb = work / "mapped_tb.v"
-    tb.write_text(mapped_tb(g, info, len(vecs), vec_file, exp_file))
+    tb.write_text(mapped_tb(g, info, len(vecs), work / "vectors.hex", work / "expected.bin"))
     out = iverilog.simulate([tb, mapped_v, models], work, g.top, "mapped", timeout=timeout)
     for line in re.findall(r"^MISMATCH.*$", out, re.M):
         print(f"{g.top}: {line}")

@@ -30,8 +30,10 @@ def run(script: str, work_dir: Path | str, design: str, name: str = "yosys",
     except CellAuditError:
         text = log.read_text(errors="replace") if log.is_file() else ""
         text += (work / f"{name}.stdout.log").read_text(errors="replace")
-        m = re.search(r"^ERROR:\s*(.*)$", text, re.M)
+        m = re.search(r"^(.*?)ERROR:\s*(.*)$", text, re.M)
         if m:
-            raise CellAuditError(f"{design}: yosys: {m.group(1).strip()} (log: {log})") from None
+            where = re.sub(r"(\S*/)", "", m.group(1)).strip()      # file names without their paths
+            raise CellAuditError(f"{where + ' ' if where else ''}{design}: yosys: {m.group(2).strip()} "
+                                 f"(log: {log})") from None
         raise
     return log.read_text(errors="replace")

@@ -1,0 +1,4 @@
+// unsupported: a latch (q holds while en is low)
+module bad (input d, input en, output reg q);
+    always @* if (en) q = d;
+endmodule
