@@ -1,6 +1,6 @@
 # Routed blocks (issue 7): plain OpenROAD flow in flow/, merged-GDS sign-off, power-clock check.
-# `make block` builds flow/allcells and flow/adder4 from source (the adder is reported as blocked
-# while its DSCRL cells are not in the LEF) into $(BUILD)/block, writes $(BUILD)/block/summary.json
+# `make block` builds flow/allcells and flow/adder4 (mapped by `cellaudit dscrl-map`) from source
+# into $(BUILD)/block, writes $(BUILD)/block/summary.json
 # and rewrites reports/blocks.md + reports/block_<name>.png.
 .PHONY: block
 BLOCKS ?= allcells adder4

@@ -1,11 +1,14 @@
-"""ngspice on the extracted, routed 4-bit DSCRL adder (cellaudit.block.adder_spice, issue 7).
+"""ngspice on the extracted, routed DSCRL adder4 (cellaudit.block.adder_spice, issues 7 and 16;
+the adder is `assign {cout, s} = a + b + cin;` mapped by `cellaudit dscrl-map`).
 
-Fast tests: the result window is the one the Icarus testbench checks (two periods after the
-operands), resistor lumping keeps ports and drops only resistors, bad inputs are refused.
+Fast tests: the result window is the one the Icarus self-check samples (two periods after the
+operands for 4 levels), resistor lumping keeps ports and drops only resistors, bad inputs are
+refused.
 
-Slow tests (the adder routed and signed off here from source as `make block` does, then Magic +
-ngspice on it, ~10 min on 2 cores): every vector passes on the extracted block, and a deck with the two
-rails of operand a0 swapped fails on exactly the outputs whose value that swap changes."""
+Slow tests (the adder mapped, routed and signed off here from source as `make block` does, then
+Magic + ngspice on it, ~10 min on 2 cores): every output rail is right for the 16 random vectors
+on the extracted block, and a deck with the two rails of input a_0 swapped fails on exactly the
+outputs whose value that swap changes."""
 from __future__ import annotations
 
 import os
@@ -14,15 +17,20 @@ from pathlib import Path
 
 import pytest
 
-from cellaudit.block import adder, adder_spice as asp
+from cellaudit.block import adder_spice as asp
 from cellaudit.char import clocks
 from cellaudit.errors import CellAuditError
 from cellaudit.tech import ROOT
 
 LIB_GDS = ROOT / "build" / "gds" / "splitclock_sc12t.gds"
-have_sim = all(shutil.which(t) for t in ("magic", "ngspice")) and \
-    (Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A").is_dir()
-needs_sim = pytest.mark.skipif(not have_sim, reason="needs magic, ngspice and $PDK_ROOT/sky130A")
+INFO4 = {"top": "adder4", "latency_phases": 4, "input_phase": "1",
+         "inputs": {"a_0": ["a_0", "a_0_N"]}, "outputs": {"s_0": ["s_0", "s_0_N"]}}
+
+
+def _need_sim():
+    if not all(shutil.which(t) for t in ("magic", "ngspice", "openroad", "yosys", "iverilog")) or \
+            not (Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A").is_dir():
+        pytest.fail("needs magic, ngspice, openroad, yosys, iverilog and $PDK_ROOT/sky130A")
 
 
 # --- fast --------------------------------------------------------------------------------
@@ -33,9 +41,14 @@ def test_result_window_is_two_periods_after_the_operands():
     for k in range(3):
         # operand set k: the PCL2-shaped pulse rising in t8 of period k, plateau t1 of k+1
         operand_plateau = (k * 8 + 8) * t
-        w = asp.result_window(k, t)
-        assert w[1] == pytest.approx(operand_plateau + adder.LATENCY_PERIODS * period)
+        w = asp.result_window(k, t, INFO4)
+        assert w[1] == pytest.approx(operand_plateau + 2 * period)
         assert w[2] - w[1] == pytest.approx(t)          # the PCL plateau is one part
+    # input phase 2, 3 levels: level 1 (phase 2) evaluates the PCL1 pulse of the same period,
+    # level 3 one period later; outputs on phase 2
+    w = asp.result_window(0, t, dict(INFO4, input_phase="2", latency_phases=3))
+    assert asp.output_phase(dict(INFO4, input_phase="2", latency_phases=3)) == 2
+    assert w[1] == pytest.approx((8 + 8) * t)
 
 
 def test_lump_resistors_merges_nodes_and_keeps_ports():
@@ -63,76 +76,88 @@ C2 a_1_2.t0 0 1f
 
 def test_bad_inputs_are_refused(tmp_path):
     with pytest.raises(CellAuditError, match="GDS file missing"):
-        asp.simulate_extracted(tmp_path / "none.gds", tmp_path / "none.v", tmp_path)
-    v = tmp_path / "adder4.v"
-    v.write_text("module adder4 (input a0, output s0);\nendmodule\n")
-    (tmp_path / "adder4.gds").write_bytes(b"")
-    with pytest.raises(CellAuditError, match="bad vector"):
-        asp.simulate_extracted(tmp_path / "adder4.gds", v, tmp_path, vectors=[(16, 0, 0)])
+        asp.simulate_extracted(tmp_path / "none.gds", tmp_path / "none.v", tmp_path, INFO4, [], [])
     sub = tmp_path / "x.spice"
-    sub.write_text(".subckt adder4 a0 s0 VGND\n.ends\n")
-    with pytest.raises(CellAuditError, match="a0_n is not an input"):
-        asp.deck(sub, ["a0", "s0", "VGND"], ["a0"], ["s0"], [(0, 0, 0)], "tt", 4e-9, 0.95, 0.01)
+    sub.write_text(".subckt adder4 a_0 s_0 VGND\n.ends\n")
+    with pytest.raises(CellAuditError, match="a_0_N is not an input"):
+        asp.deck(sub, ["a_0", "s_0", "VGND"], ["a_0"], ["s_0", "s_0_N"], INFO4, [{"a_0": 1}], [{"s_0": 0}],
+                 "tt", 4e-9, 0.95, 0.01)
+    with pytest.raises(CellAuditError, match="1 vectors but 0 expected"):
+        asp.deck(sub, ["a_0", "s_0", "VGND"], ["a_0", "a_0_N"], ["s_0", "s_0_N"], INFO4, [{"a_0": 1}], [],
+                 "tt", 4e-9, 0.95, 0.01)
+    with pytest.raises(CellAuditError, match="not an input bit: b_7"):
+        asp.deck(sub, ["a_0", "s_0", "VGND"], ["a_0", "a_0_N"], ["s_0", "s_0_N"], INFO4, [{"a_0": 1}],
+                 [{"s_0": 0}], "tt", 4e-9, 0.95, 0.01, swap_rails=("b_7",))
 
 
 # --- slow: the routed adder --------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def routed(tmp_path_factory) -> tuple[Path, Path]:
-    """adder4 routed and signed off from source, as `make block` does (never a stale block)."""
-    if shutil.which("openroad") is None or not LIB_GDS.is_file():
-        pytest.fail(f"routing the adder needs openroad and {LIB_GDS.relative_to(ROOT)} (`make cells`)")
+def routed(tmp_path_factory):
+    """adder4 mapped, routed and signed off from source, as `make block` does (never a stale
+    block)."""
+    _need_sim()
+    if not LIB_GDS.is_file():
+        pytest.fail(f"routing the adder needs {LIB_GDS.relative_to(ROOT)} (`make cells`)")
     from cellaudit.block import run
+    from cellaudit.dscrl_map import blocks
     build = tmp_path_factory.mktemp("adder4_build")
     (build / "gds").mkdir()
     shutil.copy(LIB_GDS, build / "gds" / LIB_GDS.name)
     s = run.run_block("adder4", build, timeout=3600)
     out = build / "block" / "adder4"
-    return out / "adder4.gds", out / "adder4.v", s
+    return out, s, blocks.load("adder4", out)
 
 
 @pytest.mark.slow
 def test_adder_block_routes_and_signs_off(routed):
-    s = routed[2]
+    s = routed[1]
     assert s["router_violations"] == 0 and s["drc_magic"] == 0 and s["drc_klayout"] == 0, s
     assert s["lvs"] == "match" and s["pclk_check"]["ok"] and s["ok"], s
-    assert s["dscrl_instances"] == 30
+    assert s["phase_problems"] == [] and s["selfcheck_vectors"] == 512 and s["selfcheck_mismatches"] == 0
+    assert s["dscrl_instances"] == sum(s["map"]["cells"].values())
 
 
 @pytest.fixture(scope="module")
-def clean(routed, tmp_path_factory) -> dict:
-    gds, v, _ = routed
-    return asp.simulate_extracted(gds, v, tmp_path_factory.mktemp("adder_spice"))
+def clean(routed) -> dict:
+    from cellaudit.dscrl_map import blocks
+    out, _, r = routed
+    return blocks.spice(out, r)
 
 
 @pytest.mark.slow
-@needs_sim
 def test_extracted_adder_adds(clean):
     r = clean
-    assert r["checks"] == len(asp.VECTORS) * 10         # s0..s3, cout and their _n rails
+    assert len(r["vectors"]) == 16
+    assert r["checks"] == 16 * 10                      # s_0..s_3, cout and their _N rails
     assert r["errors"] == 0, r["failures"][:5]
     assert r["ok"]
     assert r["min_high_pct_vdl"] >= asp.bench.SWING_HIGH_FRAC * 100
     assert r["max_low_mv"] <= asp.bench.SWING_LOW_V * 1e3
+    assert r["energy_per_op_fj"] > 0
     assert Path(r["deck"]).is_file() and Path(r["log"]).is_file()
 
 
 @pytest.mark.slow
-@needs_sim
 def test_swapped_operand_rails_fail(routed, clean, tmp_path):
-    """a0 and a0_n exchanged in the deck: the block adds a ^ 1. Exactly the rails whose value
-    differs between the two sums must fail (so the checks look at the right cycle)."""
-    gds, v, _ = routed
-    vectors = [(0, 0, 0), (15, 1, 0), (7, 9, 1)]
-    r = asp.simulate_extracted(gds, v, tmp_path, vectors=vectors, swap_rails=("a0",),
-                               extracted=clean["netlist"], name="adder4_swap_a0")
-    assert not r["ok"]
+    """a_0 and a_0_N exchanged in the deck: the block adds a ^ 1. Exactly the rails whose value
+    differs between the two results must fail (so the checks look at the right cycle)."""
+    from cellaudit.dscrl_map import blocks, selfcheck
+    out, _, r = routed
+    vecs, exp = blocks.spice_vectors(r, tmp_path / "ref")
+    vecs, exp = vecs[:3], exp[:3]
+    ins = r.graph.inputs
+    flipped = [sum(int(v[b]) << k for k, b in enumerate(ins)) ^ (1 << ins.index("a_0")) for v in vecs]
+    bad = selfcheck.reference(r.sources, r.graph, flipped, tmp_path / "ref_flipped")
+    outs = [b for b, _ in r.graph.outputs]
+    res = asp.simulate_extracted(out / "adder4.gds", out / "adder4.v", tmp_path, r.info, vecs, exp,
+                                 swap_rails=("a_0",), extracted=clean["netlist"], name="adder4_swap_a0")
+    assert not res["ok"]
     want = set()
-    for k, (a, b, c) in enumerate(vectors):
-        good, bad = asp.expected_bits(a, b, c), asp.expected_bits(a ^ 1, b, c)
-        for o in good:
-            if good[o] != bad[o]:
-                want |= {(k, o), (k, f"{o}_n")}
+    for k in range(3):
+        for j, o in enumerate(outs):
+            if exp[k][o] != int(bad[k][j]):
+                want |= {(k, o), (k, f"{o}_N")}
     assert want                                         # the damage changes some output
-    assert {(f["vector"], f["rail"]) for f in r["failures"]} == want
-    assert r["errors"] == len(want)
+    assert {(f["vector"], f["rail"]) for f in res["failures"]} == want
+    assert res["errors"] == len(want)
