@@ -207,7 +207,7 @@ def simulate_extracted(gds: Path | str, netlist_v: Path | str, work: Path | str,
     e_fj = {s: res.measures[f"e_{s}"] * 1e15 for s in PCLK + ("vpwr",)}
     return {
         "vectors": [dict(v) for v in vectors],
-        "corner": corner, "t_part_ns": t * 1e9, "vdl": vdl, "cl_pf": cl_pf, "parasitics": parasitics,
+        "corner": corner, "t_part_ns": round(t * 1e9, 6), "vdl": vdl, "cl_pf": cl_pf, "parasitics": parasitics,
         "checks": len(checks),
         "errors": len(fails),
         "failures": fails,

@@ -143,7 +143,11 @@ def hd_deck(subckt: Path, ports: list[str], top: str, refs: dict[str, str], vect
     return "\n".join(lines) + "\n", plan, t_end
 
 
-def simulate_hd(design: str, work: Path, r, t: float, timeout: float, extracted: Path | None = None) -> dict:
+def simulate_hd(design: str, work: Path, r, t: float, timeout: float, extracted: Path | None = None,
+                vectors: list[dict] | None = None, expected: list[dict] | None = None) -> dict:
+    """ngspice on the extracted hd block (ORFS results in `work`) with the blocks.spice_vectors of
+    the mapped design `r` (or the given vectors and expected outputs); every output is checked
+    at the end of its period."""
     res = work / "results" / "sky130hd" / f"{design}_hd" / "base"
     top = r.info["top"]
     if extracted is None:
@@ -153,7 +157,7 @@ def simulate_hd(design: str, work: Path, r, t: float, timeout: float, extracted:
     for name, p in r.graph.ports.items():
         for bit, idx in zip(p["bits"], p["index"] or [None]):
             refs[name if idx is None else f"{name}[{idx}]"] = bit
-    vecs, exp = blocks.spice_vectors(r, work / "ref")
+    vecs, exp = (vectors, expected) if vectors else blocks.spice_vectors(r, work / "ref")
     corner = oppoints.typical()
     period = 8 * t
     deck, plan, t_end = hd_deck(extracted, ports, top, refs, vecs, exp, period, corner.vdd, corner,
@@ -162,9 +166,9 @@ def simulate_hd(design: str, work: Path, r, t: float, timeout: float, extracted:
                       required=[p[3] for p in plan] + ["e_vpwr"])
     fails = [(k, o) for k, o, e, m in plan
              if not (sim.measures[m] >= 0.9 * corner.vdd if e else sim.measures[m] <= 0.1 * corner.vdd)]
-    return {"checks": len(plan), "errors": len(fails), "energy_fj": round(sim.measures["e_vpwr"] * 1e15, 3),
+    return {"checks": len(plan), "errors": len(fails), "failures": fails, "energy_fj": round(sim.measures["e_vpwr"] * 1e15, 3),
             "energy_per_op_fj": round(sim.measures["e_vpwr"] * 1e15 / len(vecs), 3),
-            "seconds_ngspice": round(sim.seconds, 1), "netlist": str(extracted), "t_part_ns": t * 1e9}
+            "seconds_ngspice": round(sim.seconds, 1), "netlist": str(extracted), "t_part_ns": round(t * 1e9, 6)}
 
 
 # --- both sides ---------------------------------------------------------------------------
@@ -202,11 +206,11 @@ def run(designs: list[str], build: Path, timeout: float) -> list[dict]:
             ext = sp["netlist"]
             hs = simulate_hd(d, hd_work, r, t, timeout, hext)
             hext = Path(hs["netlist"])
-            row["runs"].append({"t_ns": t * 1e9, "period_ns": 8 * t * 1e9,
+            row["runs"].append({"t_ns": round(t * 1e9, 6), "period_ns": round(8 * t * 1e9, 6),
                                 "dscrl": {k: sp[k] for k in ("checks", "errors", "min_high_pct_vdl",
                                                               "max_low_mv", "energy_fj", "energy_per_op_fj",
                                                               "seconds_ngspice")},
-                                "dscrl_latency_ns": dfig["levels"] * 4 * t * 1e9,
+                                "dscrl_latency_ns": round(dfig["levels"] * 4 * t * 1e9, 6),
                                 "hd": hs})
             print(f"{d} T={t * 1e9:g} ns: DSCRL {sp['energy_per_op_fj']:.2f} fJ/op ({sp['errors']} rail errors), "
                   f"hd {hs['energy_per_op_fj']:.2f} fJ/op ({hs['errors']} errors)", flush=True)
