@@ -7,8 +7,9 @@ output leaves at the same level L (the latency in phases). Where a gate's inputs
 different levels, or an output from below L, a chain of dscrl_buf carries the signal up one level
 a buffer; a chain is shared by all the consumers of its source.
 
-1. ASAP levels, then a local search that moves each gate within its slack to the level that needs
-   the fewest buffers (a source's chain is as long as its latest consumer needs).
+1. Levels: a local search that moves each gate within its slack to the level that needs the
+   fewest buffers (a source's chain is as long as its latest consumer needs), started from the
+   ASAP and from the ALAP levels, the better kept (a heuristic: no proof of the minimum).
 2. Instances: gates, chains, and one instance of its own for each output bit at level L (an extra
    copy of the last gate or buffer when two outputs carry the same signal).
 3. Fan-out sizing, from the last level down: a net whose load (the consumers' input capacitance,
@@ -112,43 +113,56 @@ def topo_order(g: Graph) -> list[int]:
 
 
 def assign_levels(g: Graph, order: list[int]) -> tuple[dict[int, int], int]:
-    """{gate: level} and the output level L, buffers minimised by a local search."""
-    lvl = {}
+    """{gate: level} and the output level L: the local search below from the ASAP and from the
+    ALAP levels, whichever needs fewer buffers."""
+    asap = {}
     for n in order:
-        lvl[n] = 1 + max((lvl.get(s, 0) for s, _ in g.gates[n].ins), default=0)
-    L = max([1] + [lvl.get(s, 0) for _, (s, _) in g.outputs])
+        asap[n] = 1 + max((asap.get(s, 0) for s, _ in g.gates[n].ins), default=0)
+    L = max([1] + [asap.get(s, 0) for _, (s, _) in g.outputs])
     users: dict[int, list[int]] = {}
     for n in order:
         for s, _ in g.gates[n].ins:
             users.setdefault(s, []).append(n)
-    out_src = {s for _, s in g.outputs}
-    outs = {s for s, _ in out_src}
+    outs = {s for _, (s, _) in g.outputs}
+    alap: dict[int, int] = {}
+    for n in reversed(order):
+        alap[n] = min([alap[u] - 1 for u in users.get(n, [])] + ([L] if n in outs else []))
+    best = None
+    for start in (asap, alap):
+        lvl = _improve(g, order, dict(start), L, users, outs)
+        cost = sum(_chain(lvl, users, outs, L, s) for s in set(users) | outs)
+        if best is None or cost < best[0]:
+            best = (cost, lvl)
+    return best[1], L
 
-    def level_of(s):
-        return lvl.get(s, 0)
 
-    def chain(s, moved=None, at=None):
-        """Buffers the chain of source s needs."""
-        top = [at if u == moved else lvl[u] for u in users.get(s, [])]
-        if s in outs:
-            top.append(L + 1)
-        return max(0, max(top, default=0) - 1 - (at if s == moved else level_of(s))) if top else 0
+def _chain(lvl, users, outs, L, s, moved=None, at=None) -> int:
+    """Buffers the chain of source s needs (gate `moved` put at level `at`)."""
+    top = [at if u == moved else lvl[u] for u in users.get(s, [])]
+    if s in outs:
+        top.append(L + 1)
+    own = at if s == moved else lvl.get(s, 0)
+    return max(0, max(top) - 1 - own) if top else 0
 
+
+def _improve(g: Graph, order, lvl, L, users, outs) -> dict[int, int]:
+    """Move each gate, within its slack, to the level that needs the fewest buffers, until no
+    move helps."""
     for _ in range(50):
         changed = False
         for n in reversed(order):
-            lo = 1 + max((level_of(s) for s, _ in g.gates[n].ins), default=0)
+            lo = 1 + max((lvl.get(s, 0) for s, _ in g.gates[n].ins), default=0)
             hi = min([lvl[u] - 1 for u in users.get(n, [])] + ([L] if n in outs else []))
             srcs = {s for s, _ in g.gates[n].ins}
 
             def cost(at):
-                return chain(n, n, at) + sum(chain(s, n, at) for s in srcs)
+                return _chain(lvl, users, outs, L, n, n, at) + sum(_chain(lvl, users, outs, L, s, n, at) for s in srcs)
             best = min(range(lo, hi + 1), key=lambda at: (cost(at), at != lvl[n]))
             if best != lvl[n]:
                 lvl[n], changed = best, True
         if not changed:
             break
-    return lvl, L
+    return lvl
 
 
 def build(g: Graph, gates: dict[str, list[cells.Variant]], ext_load_pf: float) -> Mapped:
