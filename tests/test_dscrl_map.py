@@ -8,14 +8,12 @@ import json
 import random
 import re
 import shutil
-from pathlib import Path
 
 import pytest
 
 from cellaudit import cli as main_cli
 from cellaudit.block import lef as lefmod
 from cellaudit.dscrl_map import cells, cli, levels, phase, selfcheck
-from cellaudit.errors import CellAuditError
 from cellaudit.tech import ROOT
 
 CASES = ROOT / "tests" / "cases" / "dscrl_map"

@@ -3,11 +3,5 @@
 set DSCRL_MAP_SOURCES "tests/cases/dscrl_map/mul4.v"
 set DSCRL_MAP_TOP     mul4
 set DESIGN        mul4
-set CORE_UTIL     35
-set ASPECT        1.0
-set CORE_MARGIN   4.08
-set PLACE_DENSITY 0.55
-set PDN_M4_WIDTH  1.6
-set PDN_M4_PITCH  13.8
-set PDN_M4_OFFSET 3.0
+source [file join [file dirname [info script]] .. common mapped.tcl]
 set DSCRL_PAD     2

@@ -38,6 +38,7 @@ from ..tools import ngspice, orfs
 from ..tools.common import pdk_file
 from . import blocks, cells
 
+HD_COMMON = ROOT / "flow" / "common" / "hd.mk"
 HD_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 HD_EDGE_S = 100e-12          # input edge of the hd block (a register output's order of magnitude)
 HD_STEPS_PER_PERIOD = 400    # largest time step of the hd transient: the period / this
@@ -80,8 +81,10 @@ def hd_figures(design: str, work: Path) -> dict:
     logic = [c for c in cells_used if not any(k in c for k in NOT_CELLS)]
     rpt = (work / "reports" / "sky130hd" / f"{design}_hd" / "base" / "6_finish.rpt").read_text()
     m = re.search(r"report_checks -path_delay max.*?([\d.]+)\s+data arrival time", rpt, re.S)
-    core = re.search(r"^export\s+CORE_AREA\s*=\s*([\d.\s]+)$",
-                     (ROOT / "flow" / design / "hd" / "config.mk").read_text(), re.M)
+    cfg = "\n".join(p.read_text() for p in (ROOT / "flow" / design / "hd" / "config.mk", HD_COMMON))
+    core = re.search(r"^export\s+CORE_AREA\s*=\s*([\d.\s]+)$", cfg, re.M)
+    if not core:
+        raise CellAuditError(f"{design}: no CORE_AREA in flow/{design}/hd/config.mk or {HD_COMMON.relative_to(ROOT)}")
     x0, y0, x1, y1 = (float(v) for v in core.group(1).split())
     counts: dict[str, int] = {}
     for c in logic:
@@ -201,8 +204,12 @@ def run(designs: list[str], build: Path, timeout: float) -> list[dict]:
                "runs": []}
         ext, hext = dfig["summary"].get("spice", {}).get("netlist"), None
         for t in t_values:
-            sp = blocks.spice(bdir, r, t=t, timeout=timeout,
-                              extracted=Path(ext) if ext and Path(ext).is_file() else None)
+            # block.run simulated the block at its sign-off T with the same vectors: reused
+            sp = dfig["summary"].get("spice") or {}
+            if not (sp.get("ok") is not None and "energy_fj" in sp and sp.get("t_part_ns") == round(t * 1e9, 6)
+                    and len(sp.get("vectors", [])) == blocks.SPICE_VECTORS):
+                sp = blocks.spice(bdir, r, t=t, timeout=timeout,
+                                  extracted=Path(ext) if ext and Path(ext).is_file() else None)
             ext = sp["netlist"]
             hs = simulate_hd(d, hd_work, r, t, timeout, hext)
             hext = Path(hs["netlist"])

@@ -12,7 +12,7 @@ and all primary outputs leave at one level. `check` returns the problems, one li
 from __future__ import annotations
 
 from ..block import lef as lefmod
-from ..block.netlist import PHASES, parse_verilog, rail_pairs
+from ..block.netlist import PHASES, parse_verilog
 
 PAIRS = {pair: ph for ph, pair in PHASES.items()}
 
