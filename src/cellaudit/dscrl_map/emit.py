@@ -89,6 +89,8 @@ def write_atomic(path: Path, text: str) -> Path:
 
 
 def write(out: Path, nl: Netlist, info: dict) -> tuple[Path, Path]:
-    v = write_atomic(Path(out) / f"{info['top']}_dscrl.v", nl.verilog())
+    text = nl.verilog().split("\n", 1)[1]
+    v = write_atomic(Path(out) / f"{info['top']}_dscrl.v",
+                     f"// {info['top']}: DSCRL netlist written by `cellaudit dscrl-map` (do not edit)\n" + text)
     j = write_atomic(Path(out) / f"{info['top']}_dscrl.json", json.dumps(info, indent=1) + "\n")
     return v, j

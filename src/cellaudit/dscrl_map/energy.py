@@ -25,6 +25,7 @@ from __future__ import annotations
 import argparse
 import json
 import re
+import shutil
 import sys
 import time
 from pathlib import Path
@@ -63,6 +64,8 @@ def run_hd(design: str, work: Path, period_ns: float, load_pf: float, timeout: f
     if not cfg.is_file():
         raise CellAuditError(f"{design}: {cfg.relative_to(ROOT)} missing")
     work = Path(work).resolve()
+    for sub in ("results", "logs", "objects", "reports"):      # a fresh run, never make's stale one
+        shutil.rmtree(work / sub, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
     sdc = hd_sdc(work / "constraint.sdc", period_ns, load_pf)
     orfs.run(cfg, work, design, env={"CELLAUDIT_ROOT": str(ROOT), "CELLAUDIT_SDC": str(sdc)}, timeout=timeout)
