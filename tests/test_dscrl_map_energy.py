@@ -17,8 +17,9 @@ from cellaudit.tech import ROOT
 
 
 def _row(design, e_dscrl, e_hd):
-    run = {"t_ns": 30.0, "period_ns": 240.0, "dscrl_latency_ns": 480.0,
-           "dscrl": {"checks": 160, "errors": 0, "energy_per_op_fj": e_dscrl, "energy_fj": {"vpwr": 0.01}},
+    e = {"pch1": e_dscrl * 8, "pch2": e_dscrl * 8, "pcl1": 0.0, "pcl2": 0.0, "vpwr": 0.01}
+    run = {"t_ns": 30.0, "period_ns": 240.0, "dscrl_latency_ns": 480.0, "vectors": 16,
+           "dscrl": {"checks": 160, "errors": 0, "energy_per_op_fj": e_dscrl, "energy_fj": e},
            "hd": {"checks": 80, "errors": 0, "energy_per_op_fj": e_hd}}
     return {"design": design, "runs": [run, dict(run, t_ns=4.0)],
             "dscrl": {"cells": 30, "levels": 4, "cell_area_um2": 700.0, "core_area_um2": 2000.0},
@@ -28,7 +29,7 @@ def _row(design, e_dscrl, e_hd):
 def test_report_goal_met_and_unmet(tmp_path):
     p = energy.report([_row("adder4", 10.0, 200.0), _row("cmp8", 5.0, 100.0)], tmp_path / "r.md")
     text = p.read_text()
-    assert "Met for every design" in text and "| adder4 | 30 | 240 | 10.00 | 200.00 | 0.050 |" in text
+    assert "Met for every design" in text and "| adder4 | 30 | 240 | 10.00 | 10.00 / 0.00 | 200.00 | 0.050 |" in text
     text = energy.report([_row("adder4", 30.0, 200.0), _row("cmp8", 5.0, 100.0)], tmp_path / "r.md").read_text()
     assert "**Unmet**" in text and "adder4: measured 30.00 fJ/op against hd 200.00 fJ/op, ratio 0.150" in text
     assert "cmp8: measured" not in text

@@ -220,6 +220,7 @@ def run(designs: list[str], build: Path, timeout: float) -> list[dict]:
                                 "dscrl": {k: sp[k] for k in ("checks", "errors", "min_high_pct_vdl",
                                                               "max_low_mv", "energy_fj", "energy_per_op_fj",
                                                               "seconds_ngspice")},
+                                "vectors": blocks.SPICE_VECTORS,
                                 "dscrl_latency_ns": round(dfig["levels"] * 4 * t * 1e9, 6),
                                 "hd": hs})
             print(f"{d} T={t * 1e9:g} ns: DSCRL {sp['energy_per_op_fj']:.2f} fJ/op ({sp['errors']} rail errors), "
@@ -244,16 +245,22 @@ def report(rows: list[dict], path: Path) -> Path:
          "minus returned) over the run including pipeline fill and drain, divided by the vectors; hd,",
          "the VPWR source's over the run divided by the vectors. Not counted: the power-clock",
          "generator's own loss (an adiabatic clock driver recovers only part of what the block",
-         "returns), the input drivers (both sides), DSCRL's VPWR (body ties only: listed).", "",
-         "| design | T ns | op period ns | DSCRL fJ/op | hd fJ/op | ratio | DSCRL VPWR fJ (run) | DSCRL rails right | hd outputs right | DSCRL latency ns | hd latency ns |",
-         "|---|---|---|---|---|---|---|---|---|---|---|"]
+         "returns), the input drivers (both sides), DSCRL's VPWR (body ties only; listed for the",
+         "whole run: negative, VPWR takes energy from the block, a path not investigated here).",
+         "Latency: DSCRL, L levels x 4 T (half a period a level, operands to result); hd, the worst",
+         "input-to-output path of ORFS's sign-off timing (tt).", "",
+         "| design | T ns | op period ns | DSCRL fJ/op | of it PCH / PCL | hd fJ/op | ratio | DSCRL VPWR fJ (run) | DSCRL rails right | hd outputs right | DSCRL latency ns | hd latency ns |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     unmet = []
     for r in rows:
         for run_ in r["runs"]:
             dd, hh = run_["dscrl"], run_["hd"]
             ratio = dd["energy_per_op_fj"] / hh["energy_per_op_fj"]
+            e = dd["energy_fj"]
+            pch = (e["pch1"] + e["pch2"]) / run_["vectors"]
+            pcl = (e["pcl1"] + e["pcl2"]) / run_["vectors"]
             L.append(f"| {r['design']} | {run_['t_ns']:g} | {run_['period_ns']:g} | {dd['energy_per_op_fj']:.2f} "
-                     f"| {hh['energy_per_op_fj']:.2f} | {ratio:.3f} | {dd['energy_fj']['vpwr']:.3f} "
+                     f"| {pch:.2f} / {pcl:.2f} | {hh['energy_per_op_fj']:.2f} | {ratio:.3f} | {dd['energy_fj']['vpwr']:.3f} "
                      f"| {dd['checks'] - dd['errors']}/{dd['checks']} | {hh['checks'] - hh['errors']}/{hh['checks']} "
                      f"| {run_['dscrl_latency_ns']:g} | {r['hd']['latency_ns']} |")
             if run_["t_ns"] == t_goal and ratio > GOAL_RATIO:
