@@ -9,8 +9,8 @@ check (PCH1/PCL1/PCH2/PCL2 neither shorted nor open, src/cellaudit/block/pclk.py
 
 | block | instances | DSCRL (phase 1/2) | die (um) | core um2 | cell um2 | util | wire um | router viol | Magic DRC | KLayout DRC | LVS | power clocks | flow s | sign-off s | total s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| allcells | 313 | 28 (14/14) | 67.25 x 67.25 | 3363.23 | 992.83 | 0.29 | 3497.9 | 0 | 0 | 0 | match | ok | 163.7 | 39.5 | 203.5 |
-| adder4 | 186 | 30 (17/13) | 53.30 x 53.30 | 2023.19 | 784.5 | 0.39 | 2314.9 | 0 | 0 | 0 | match | ok | 173.5 | 29.8 | 203.4 |
+| allcells | 313 | 28 (14/14) | 67.25 x 67.25 | 3363.23 | 992.83 | 0.29 | 3497.9 | 0 | 0 | 0 | match | ok | 350.7 | 30.3 | 381.2 |
+| adder4 | 189 | 30 (17/13) | 53.30 x 53.30 | 2023.19 | 784.5 | 0.39 | 2273.1 | 0 | 0 | 0 | match | ok | 672.6 | 78.0 | 751.1 |
 
 ## allcells
 
@@ -21,9 +21,9 @@ Tap distance 12.42 um (tapcell -distance, from LU.2/LU.3).
 
 ## adder4
 
-Cells: decap_4 25, decap_8 59, dscrl_buf_1 18, dscrl_maj3_1 4, dscrl_xor2_1 8, fill_1 18, fill_2 35, tap_1 19.
+Cells: decap_4 23, decap_8 59, dscrl_buf_1 18, dscrl_maj3_1 4, dscrl_xor2_1 8, fill_1 20, fill_2 38, tap_1 19.
 Tap distance 12.42 um (tapcell -distance, from LU.2/LU.3).
-Icarus, all 512 input combinations: combinational models 0 errors of 512, clocked models 0 errors of 512, the library's own clocked models 0 errors of 512 (flow/adder4/README.md).
-ngspice on the Magic-extracted routed block (devices and parasitic C, tt, 4-phase clock T = 4 ns, VDL 0.95 V, 10 fF on each output rail; src/cellaudit/block/adder_spice.py), 8 vectors (0+0+0, 15+1+0, 7+9+1, 15+15+1, 5+10+0, 8+8+0, 6+3+1, 0+0+1): 80/80 output rails right, the lowest 1 at 100.0 % of VDL, the highest 0 at 2.2 mV (pass mark >= 90 % / <= 100 mV); extraction 20 s, ngspice 127 s.
+Mapped by `cellaudit dscrl-map` (adder4, 4 levels, input phase 1, 18 balancing buffers): phase check 0 problems; self-check on the library's clocked models 512 vectors, 0 mismatches.
+ngspice on the Magic-extracted routed block (devices and parasitic C, tt, 4-phase clock T = 4 ns, VDL 0.95 V, 10 fF on each output rail; src/cellaudit/block/adder_spice.py), 16 random vectors: 160/160 output rails right, the lowest 1 at 100.0 % of VDL, the highest 0 at 2.2 mV (pass mark >= 90 % / <= 100 mV); extraction 57 s, ngspice 319 s.
 
 ![adder4](block_adder4.png)
