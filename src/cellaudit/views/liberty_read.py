@@ -158,3 +158,19 @@ def interpolate(tab: dict, x: float, y: float) -> float:
     a = v[i][j] + (v[i][j + 1] - v[i][j]) * fy
     b = v[i + 1][j] + (v[i + 1][j + 1] - v[i + 1][j]) * fy
     return a + (b - a) * fx
+
+
+def pin_capacitances(path: Path | str) -> dict[str, dict[str, float]]:
+    """{cell: {input pin: capacitance (pF)}} of a Liberty file we wrote."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise CellAuditError(f"{path}: cannot read Liberty ({exc.strerror})") from None
+    out: dict = {}
+    for cell, cbody in _groups(text, "cell"):
+        for pin, pbody in _groups(cbody, "pin"):
+            if re.search(r"direction\s*:\s*input\b", pbody):
+                m = re.search(r"(?<![_\w])capacitance\s*:\s*(" + _NUMS.pattern + ")", pbody)
+                if m:
+                    out.setdefault(cell, {})[pin] = float(m.group(1))
+    return out

@@ -1,0 +1,3 @@
+# cmp8 on sky130_fd_sc_hd (ORFS): flow/common/hd.mk
+export DESIGN_NAME = cmp8
+include $(dir $(DESIGN_CONFIG))../../common/hd.mk
