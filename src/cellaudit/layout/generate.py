@@ -51,6 +51,8 @@ class Result:
     placement: place.Placement | None
     tried: int
     seconds: float
+    profile: int = 0
+    sites: int = 0
 
 
 def generate(tech: Tech, cell: CellInput) -> Result:
@@ -81,13 +83,20 @@ def generate(tech: Tech, cell: CellInput) -> Result:
     # the placements best first; then the best few again with one and two spare sites
     tries = [(p, min_sites) for p in cands]
     tries += [(p, max(min_sites, p.sites + extra)) for extra in (1, 2) for p in cands[:3]]
+    # then routing space: one site opened where the diffusions break and most nets cross
+    for p in cands[:3]:
+        gaps = place.open_gaps(p)
+        for k in (1, 2, 3):
+            if len(gaps) >= k:
+                q = place.positions(r, p.units, p.lefts, {i: r.site for i in gaps[:k]})
+                tries.append((q, min_sites))
     for k, (p, sites) in enumerate(tries):
         for prof in PROFILES:
             if time.monotonic() - t0 > budget and errors:
                 break
             try:
                 cv = build(tech, r, cell, sch, copy.deepcopy(p), sites, prof)
-                return Result(cv, p, k + 1, time.monotonic() - t0)
+                return Result(cv, p, k + 1, time.monotonic() - t0, PROFILES.index(prof), sites)
             except RouteError as exc:
                 errors.append(str(exc))
     worst = max(set(errors), key=errors.count) if errors else "no placement"
@@ -275,8 +284,13 @@ def _canvas(tech, r, cell: CellInput, dsn, f, extra, pin_piece, _unused) -> Canv
         piece = pin_piece.get(net)
         if piece is None:
             raise CellAuditError(f"{cell.full_name}: pin {net} cannot be reached (no li1 piece)")
-        boxes, pts = piece
-        cv.pin(net, [("li1", um(b)) for b in boxes], "SIGNAL", spec["dir"])
-        x, y = pts[0] if pts else ((boxes[0][0] + boxes[0][2]) // 2, (boxes[0][1] + boxes[0][3]) // 2)
+        comp, pts = piece
+        cv.pin(net, [(lay, um(b)) for lay, b in sorted(comp)], "SIGNAL", spec["dir"])
+        li = [b for lay, b in comp if lay == "li1"]
+        x, y = pts[0] if pts else ((li[0][0] + li[0][2]) // 2, (li[0][1] + li[0][3]) // 2)
         cv.label("li1", net, x / 1000, y / 1000)
+        m1 = [b for lay, b in comp if lay == "met1"]
+        if m1:      # a label on every layer of the pin view
+            b = max(m1, key=lambda q: (q[2] - q[0]) * (q[3] - q[1]))
+            cv.label("met1", net, (b[0] + b[2]) / 2000, (b[1] + b[3]) / 2000)
     return cv

@@ -160,12 +160,18 @@ def _step(geo: Geometry, tails: dict, prev: Unit | None, x_prev: int | None, u: 
     return x, new, breaks
 
 
-def positions(r: Rules, units: list[Unit], lefts: list[dict]) -> Placement:
+def positions(r: Rules, units: list[Unit], lefts: list[dict], extra: dict | None = None) -> Placement:
+    """Gate x of every column (nm), narrowest; `extra` {column index: nm} opens routing space
+    before a column (only where the diffusions break there)."""
     geo = Geometry(r)
     tails: dict = {}
     gx, x, prev, breaks = [], None, None, 0
-    for u, left in zip(units, lefts):
+    for i, (u, left) in enumerate(zip(units, lefts)):
         x, tails, b = _step(geo, tails, prev, x, u, left)
+        if extra and i in extra:
+            x += extra[i]
+            tails = {row: Tail(t.net, t.w, t.l, x if t.gx == x - extra[i] else t.gx, t.adj)
+                     for row, t in tails.items()}
         gx.append(x)
         prev, breaks = u, breaks + b
     raw = max(t.gx + r.cg(t.l) + r.edge_clear for t in tails.values())
@@ -175,6 +181,29 @@ def positions(r: Rules, units: list[Unit], lefts: list[dict]) -> Placement:
     p.gx = [g + shift for g in gx]
     p.span = _span(p)
     return p
+
+
+def open_gaps(p: Placement) -> list[int]:
+    """Column indices before which both rows break (routing space can open there), the gap the
+    most signal nets cross first."""
+    out = []
+    for i in range(1, len(p.units)):
+        shared = False
+        for row in ROWS:
+            a, b = p.units[i - 1].dev(row), p.units[i].dev(row)
+            if a is not None and b is not None and a.other(p.lefts[i - 1][row]) == p.lefts[i][row]:
+                shared = True
+        if not shared:
+            out.append(i)
+    nets = []
+    for u in p.units:
+        nets.append({n for d in (u.n, u.p) if d for n in (d.g, d.d, d.s)} - set(SUPPLY_NETS))
+
+    def crossing(i):
+        left = set().union(*nets[:i])
+        right = set().union(*nets[i:])
+        return len(left & right)
+    return sorted(out, key=lambda i: (-crossing(i), abs(2 * i - len(p.units))))
 
 
 def _span(p: Placement) -> int:

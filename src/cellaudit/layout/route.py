@@ -20,6 +20,7 @@ and vias in grid terms, which the generator draws with laygo2's route/via.
 """
 from __future__ import annotations
 
+import bisect
 import heapq
 import itertools
 from dataclasses import dataclass, field
@@ -32,10 +33,13 @@ LI, M1 = "li1", "met1"
 KEEP = "keep:"     # net name prefix of the met1 keep-outs over reserved pin access points
 CUTS = {"licon1": "licon.2", "mcon": "ct.2", "via": "via.2"}
 COST = {"li1": 1.5, "met1": 1.2, "mcon": 350, "pad": 350, "poly": 3.0, "bar": 450, "gate_column": 4.0,
-        "pad_zone": 250, "contact_zone": 400}
+        "pad_zone": 250, "contact_zone": 400,
+        "li1_h": 1.0, "li1_v": 1.0, "met1_h": 1.0, "met1_v": 1.0, "pins_inline": 0}
 # cost profiles the generator tries in turn on a placement (the first that routes is kept):
 # the default, then li1 preferred (few vias), then met1 preferred (li1 left to the pins)
-PROFILES = ({}, {"li1": 1.0, "met1": 1.6, "mcon": 450}, {"li1": 2.5, "met1": 1.0, "mcon": 250})
+PROFILES = ({}, {"li1": 1.0, "met1": 1.6, "mcon": 450}, {"li1": 2.5, "met1": 1.0, "mcon": 250},
+            # channel style: contacts climb in met1, nets run along the mid-row in li1
+            {"li1": 1.0, "met1": 1.0, "mcon": 250, "li1_v": 2.5, "met1_h": 2.5})
 
 
 @dataclass
@@ -225,6 +229,14 @@ class Router:
         return True
 
     # -- graph ------------------------------------------------------------------------------------
+    def nodes_near(self, lay: str, b: Box, margin: int):
+        """(xi, t) of the nodes of `lay` whose box may come within `margin` of box b."""
+        h = self.hw[lay] + margin
+        lo = bisect.bisect_left(self.xs, b[0] - h)
+        hi = bisect.bisect_right(self.xs, b[2] + h)
+        ts = [t for t, y in enumerate(self.ys) if b[1] - h <= y <= b[3] + h]
+        return [(xi, t) for xi in range(lo, hi) for t in ts]
+
     def node_box(self, lay: str, xi: int, t: int) -> Box:
         return square(self.xs[xi], self.ys[t], 2 * self.hw[lay])
 
@@ -305,6 +317,7 @@ class Router:
                 dist = abs(self.xs[nxi] - x) + abs(self.ys[nt] - y)
                 if dt and x in self.gate_xs:   # a wire along a gate column blocks its pads
                     dist *= self.cost["gate_column"]
+                dist *= self.cost[f"{lay}_{'v' if dt else 'h'}"]
                 yield (lay, nxi, nt), self.cost[lay] * dist, cache[key], ("wire", lay, (x, y), (self.xs[nxi], self.ys[nt]))
         other = M1 if lay == LI else LI
         key = ("mcon", xi, t)
@@ -357,10 +370,9 @@ class Router:
         for comp in comps.values():
             nodes = set()
             for lay, b in comp:
-                for xi in range(len(self.xs)):
-                    for t in range(self.r.n_tracks):
-                        if touching(self.node_box(lay, xi, t), b):
-                            nodes.add((lay, xi, t))
+                for xi, t in self.nodes_near(lay, b, 0):
+                    if touching(self.node_box(lay, xi, t), b):
+                        nodes.add((lay, xi, t))
             if nodes:
                 out.append(nodes)
         for gi, g in enumerate(self.gates):
@@ -385,10 +397,17 @@ class Router:
             if not todo and (has_li1 or not need_li1):
                 return
             targets = {n: k for k, grp in enumerate(todo) for n in grp}
-            found = self._search(obs, net, tree, targets, cache, any_li1=not todo)
-            if found is None:
-                raise RouteError(f"net {net} cannot be routed (unreached: "
-                                 f"{', '.join(self._describe(g) for g in todo) or 'li1'})", net)
+            for _ in range(8):
+                found = self._search(obs, net, tree, targets, cache, any_li1=not todo)
+                if found is None:
+                    raise RouteError(f"net {net} cannot be routed (unreached: "
+                                     f"{', '.join(self._describe(g) for g in todo) or 'li1'})", net)
+                bad = self._cut_clash(found[1])
+                if bad is None:
+                    break
+                cache[bad] = None        # two vias of this path too close: never that via again
+            else:
+                raise RouteError(f"net {net} cannot be routed (vias of its path clash)", net)
             end, steps, nodes = found
             for sh, desc in steps:
                 self._commit(obs, net, sh, desc, res)
@@ -426,6 +445,26 @@ class Router:
         x1 = self.xs[min(xi + 1, len(self.xs) - 1)] if horiz else self.xs[xi]
         y1 = self.ys[t] if horiz else self.ys[min(t + 1, self.r.n_tracks - 1)]
         return (self.xs[xi], self.ys[t], x1, y1)
+
+    def _cut_clash(self, steps):
+        """The cache key of the first via of a path that comes closer than the cut spacing to an
+        earlier via of the same path (each was checked only against what was drawn before)."""
+        seen = []
+        for sh, desc in steps:
+            if not sh or desc is None:
+                continue
+            cuts = [(lay, b) for lay, b, _ in sh if lay in CUTS]
+            for lay, b in cuts:
+                for l2, b2 in seen:
+                    if l2 == lay and b2 != b and gap(b, b2) < self.r[CUTS[lay]]:
+                        if desc[0] == "mcon":
+                            return ("mcon", self.xs.index(desc[1]), self.ys.index(desc[2]))
+                        if desc[0] == "via":
+                            return ("bar", self.xs.index(desc[1]))
+                        if desc[0] == "pad":
+                            return ("pad", self.gates.index(desc[1]), desc[2])
+            seen += cuts
+        return None
 
     def _describe(self, group: set) -> str:
         n = min(group)
@@ -482,7 +521,7 @@ class Router:
                 if m in done:
                     continue
                 cl = self.claims.get(m)
-                nd = d + c + (cl[1] if cl and cl[0] != net else 0)
+                nd = d + c + (sum(w for n2, w in cl.items() if n2 != net) if cl else 0)
                 for gi in self.pad_zone.get(m, ()):
                     if gi not in self.padded and self.gates[gi].net != net:
                         nd += self.cost["pad_zone"]
@@ -520,49 +559,128 @@ class Router:
         names = {n for _, _, n in self.fixed if n} | {g.net for g in self.gates} | set(self.pins)
         return sorted(names - {"VPB", "VNB"})
 
-    def run(self, rounds: int = 10) -> Routed:
-        """Route all nets; when one fails, route it alone (on the fixed shapes only), make the
-        nodes its path would need costly for every other net, move it first and start again."""
+    def run(self, limit: int | None = None) -> Routed:
+        """Route every net (and give every pin its access points) with rip-up and reroute: a net
+        that cannot be routed is routed alone on the fixed shapes, the nets its path runs into
+        are ripped up and queued again, and the nodes of that path grow costly for every other
+        net (history costs, as negotiated-congestion routers keep them)."""
         order = self.nets()
         order.sort(key=lambda n: (n in self.rails, self._span(n)))
-        last = "routing failed"
+        # the gate contacts are placed first (assign_pads): every net then routes between li1
+        # landings and diffusion contacts, and no wire takes a pad's place
         self.pads = self.assign_pads()
-        # the gate contacts are placed first (layout/route.py assign_pads): every net then
-        # routes between li1 landings and diffusion contacts, and no wire takes a pad's place
-        fixed0 = list(self.fixed) + [s for _, _, _, sh in self.pads for s in sh]
+        self.fixed = list(self.fixed) + [s for _, _, _, sh in self.pads for s in sh]
         self.padded = set(range(len(self.gates)))
         self.claims = {}
-        early: set = set()
-        for k in range(rounds):
-            self.fixed = list(fixed0)
+        parts: dict = {}          # ("net" | "pin", net) -> Routed
+        if self.cost.get("pins_inline"):   # each pin's access points right after its net
+            queue = [it for n in order for it in [("net", n)] + ([("pin", n)] if n in self.pins else [])]
+        else:                              # all nets first, then the pins' access points
+            queue = [("net", n) for n in order] + [("pin", n) for n in order if n in self.pins]
+        fails: dict = {}
+        limit = limit or 8 * len(order)
+        last = "routing failed"
+        for _ in range(limit):
+            if not queue:
+                break
+            item = queue.pop(0)
+            kind, net = item
+            if kind == "pin" and ("net", net) not in parts:
+                if ("net", net) not in queue:
+                    queue.append(("net", net))
+                queue.append(item)          # its net is queued again: access after it
+                continue
+            parts.pop(item, None)
             res = Routed()
-            self._draw_pads(res)
-            obs = self._fresh()
-            failed = None
+            obs = self._obs_with(parts)
             try:
-                for net in order:
-                    failed = net
+                if kind == "net":
                     self.route_net(obs, net, res, need_li1=net in self.pins)
-                    if net in early:      # a pin that lacked access before: reserve it now
-                        self.pin_access(obs, res, net)
-                for net in [n for n in order if n in self.pins and n not in early]:
-                    failed = net
-                    self.pin_access(obs, res, net)
-                failed = None
-                self.finish(obs, res)
-                return res
+                else:
+                    self.pin_access(obs, res, net, [parts[("net", net)]])
+                parts[item] = res
+                continue
             except RouteError as exc:
                 last = str(exc)
-                failed = exc.net or failed
-                if "access" in last and failed in self.pins:
-                    early.add(failed)
-                self.trace.append((k, list(order), str(exc), self.fixed + res.shapes))
-                if not failed:
-                    break
-                self._claim(failed, fixed0, 400 * (k + 1))
-                order.remove(failed)
-                order.insert(0, failed)
-        raise RouteError(last)
+                self.trace.append((len(self.trace), item, last,
+                                   self.fixed + [q for p in parts.values() for q in p.shapes] + res.shapes))
+            fails[item] = fails.get(item, 0) + 1
+            ideal = self._alone(net)
+            if ideal is None:
+                raise RouteError(last, net)
+            self._history(net, ideal, 300 * fails[item])
+            blockers = [k for k, part in parts.items() if k[1] != net and self._blocks(part, ideal, net)]
+            if not blockers:
+                raise RouteError(last, net)
+            for k in blockers:
+                for sub in (("net", k[1]), ("pin", k[1])):
+                    if sub in parts:
+                        parts.pop(sub)
+                        queue.append(sub)
+            if kind == "pin":
+                parts.pop(("net", net), None)
+                queue.insert(0, item)
+                queue.insert(0, ("net", net))
+            else:
+                queue.insert(0, item)
+            queue = list(dict.fromkeys(queue))
+        if queue:
+            raise RouteError(f"{last} (rip-up and reroute did not settle)", None)
+        res = Routed()
+        self._draw_pads(res)
+        for key in sorted(parts):
+            part = parts[key]
+            res.shapes += part.shapes
+            res.vias += part.vias
+            res.reserved += part.reserved
+            for n, segs in part.segments.items():
+                res.segments.setdefault(n, []).extend(segs)
+        self.finish(self._obs_with(parts), res)
+        return res
+
+    def _obs_with(self, parts: dict) -> Obstacles:
+        obs = self._fresh()
+        for (_, net), part in parts.items():
+            for lay, b, n in part.shapes:
+                obs.add(lay, b, n if lay != "npc" else None)
+            for b in part.reserved:
+                obs.add(M1, b, KEEP + net)
+        return obs
+
+    def _alone(self, net) -> "Routed | None":
+        """`net` routed on the fixed shapes alone (its ideal path)."""
+        res = Routed()
+        try:
+            obs = self._fresh()
+            self.route_net(obs, net, res, need_li1=net in self.pins)
+            if net in self.pins:
+                self.pin_access(obs, res, net)
+        except RouteError:
+            return None
+        return res
+
+    def _blocks(self, part: Routed, ideal: Routed, net: str) -> bool:
+        """True when the shapes of another net's route stand in the way of `net`'s ideal path."""
+        obs = Obstacles()
+        for lay, b, n in part.shapes:
+            obs.add(lay, b, n if lay != "npc" else None)
+        for b in part.reserved:
+            obs.add(M1, b, KEEP)
+        mine = ideal.shapes + [(M1, b, net) for b in ideal.reserved]
+        return not self.legal(obs, [s for s in mine if s[0] != "npc"], net)
+
+    def _history(self, net: str, ideal: Routed, weight: int) -> None:
+        """Nodes near `net`'s ideal path cost `weight` more for every other net."""
+        hit = set()
+        for lay, b, _ in ideal.shapes + [(M1, q, net) for q in ideal.reserved]:
+            if lay not in (LI, M1):
+                continue
+            for xi, t in self.nodes_near(lay, b, self.sp[lay]):
+                if gap(self.node_box(lay, xi, t), b) < self.sp[lay]:
+                    hit.add((lay, xi, t))
+        for node in hit:
+            cl = self.claims.setdefault(node, {})
+            cl[net] = cl.get(net, 0) + weight
 
     def assign_pads(self, budget: int = 20000) -> list:
         """A gate contact for every gate: (gate index, track, li1 direction, shapes), all legal
@@ -638,31 +756,6 @@ class Router:
         for lay, b, n in self.fixed:
             obs.add(lay, b, n if lay != "npc" else None)
         return obs
-
-    def _claim(self, net, fixed0, weight):
-        """Penalise, for the other nets, every node that conflicts with `net` routed alone."""
-        self.fixed = list(fixed0)
-        res = Routed()
-        claims, self.claims = self.claims, {}
-        try:
-            obs = self._fresh()
-            self.route_net(obs, net, res, need_li1=net in self.pins)
-            if net in self.pins:
-                self.pin_access(obs, res, net)
-        except RouteError:
-            self.claims = claims
-            return
-        self.claims = claims
-        for lay, b, _ in res.shapes + [(M1, q, net) for q in res.reserved]:
-            if lay not in (LI, M1):
-                continue
-            for xi in range(len(self.xs)):
-                for t in range(self.r.n_tracks):
-                    if gap(self.node_box(lay, xi, t), b) < self.sp[lay]:
-                        node = (lay, xi, t)
-                        old = self.claims.get(node)
-                        if old is None or old[0] == net:
-                            self.claims[node] = (net, (old[1] if old else 0) + weight)
 
     def _terminals(self, net) -> int:
         return sum(1 for lay, _, n in self.fixed if n == net and lay == "licon1") + \
@@ -761,22 +854,23 @@ class Router:
                 res.shapes.append((lay, grown, net))
 
     def pieces(self, obs, res, net) -> list[tuple[list, list]]:
-        """(access points, li1 boxes) of every li1 piece of `net`, most points first. A point is
-        a site column x a track where an mcon fits inside the piece and its met1 landing keeps
-        m1.2 from other nets' met1."""
+        """(access points, [(layer, box)]) of every piece of `net` (li1 and met1 joined through
+        its mcons: a pin view may take both layers), most points first. A point is a site column
+        x a track where an mcon fits inside the piece's li1 and its met1 landing keeps m1.2 from
+        other nets' met1."""
         out = []
-        for n, comp in _components(self.all_shapes(res), LI):
-            if n != net:
-                continue
+        for comp in _pin_components(self.all_shapes(res), net):
+            li = [b for lay, b in comp if lay == LI]
             pts = []
             for k in range(self.W // self.r.site + 1):
                 x = k * self.r.site
                 for t in range(1, self.r.n_tracks - 1):
                     y = self.ys[t]
                     cut = square(x, y, self.r["ct.1"])
-                    if any(_inside(cut, b) for b in comp) and self._landing_free(obs, net, x, y):
+                    if any(_inside(cut, b) for b in li) and self._landing_free(obs, net, x, y):
                         pts.append((x, y))
-            out.append((pts, comp))
+            if li:
+                out.append((pts, comp))
         out.sort(key=lambda pc: -len(pc[0]))
         return out
 
@@ -787,26 +881,27 @@ class Router:
 
     def _landing_box(self, obs, net, x, y):
         """The met1 landing of an mcon at (x, y) that keeps m1.2 from other nets, or None."""
-        # every met1 but this pin's own reserved landings blocks it: the pin's other met1 is
-        # OBS in the LEF, where a block router cannot tell it is the same net
+        # the pin's own met1 is part of its pin view; every other net's met1 blocks it
         sp = self.sp[M1]
         mine = KEEP + net
         for wide in ("y", "x"):
             land = mcon(self.r, x, y, net, wide)[1][1]
-            if all(n == mine or gap(land, b) >= sp for b, n in obs.near(M1, land, sp)):
+            if all(n in (net, mine) or gap(land, b) >= sp for b, n in obs.near(M1, land, sp)):
                 return land
         return None
 
     def _landing_free(self, obs, net, x, y) -> bool:
         return self._landing_box(obs, net, x, y) is not None
 
-    def pin_access(self, obs, res, net):
+    def pin_access(self, obs, res, net, own: list | None = None):
         """Give pin `net` min_warning access points on one li1 piece (not all under a power-clock
         bar), growing li1 from its pieces, best piece first; keep other nets' met1 off them."""
         need = int(self.r.t.template["pin_access"]["min_warning"])
         bar_tracks = {bt for bt, _ in self.bars.values()}
+        base = Routed(shapes=[q for p in (own or []) for q in p.shapes])
         for _ in range(4 * need + 4):
-            pieces = self.pieces(obs, res, net)
+            view = Routed(shapes=base.shapes + res.shapes)
+            pieces = self.pieces(obs, view, net)
             for pts, comp in pieces:
                 clear = [p for p in pts if self.ys.index(p[1]) not in bar_tracks]
                 if len(pts) >= need and (clear or not self.bars):
@@ -818,14 +913,14 @@ class Router:
                     return
             grown = False
             for pts, comp in pieces:
-                if self._grow_access(obs, res, net, pts, comp, bar_tracks):
+                if self._grow_access(obs, res, net, pts, comp, bar_tracks, view):
                     grown = True
                     break
             if not grown:
                 break
         raise RouteError(f"pin {net} cannot be reached: fewer than {need} access points", net)
 
-    def _grow_access(self, obs, res, net, pts, comp, bar_tracks) -> bool:
+    def _grow_access(self, obs, res, net, pts, comp, bar_tracks, view=None) -> bool:
         """One more access point on this piece: an li1 node on a free site column, drawn where it
         touches the piece, else reached by an li1 wire from it."""
         have = set(pts)
@@ -839,9 +934,12 @@ class Router:
                 nb = self.node_box(LI, xi, t)
                 if self._landing_free(obs, net, x, self.ys[t]) and self.legal(obs, [(LI, nb, net)], net):
                     cands.append((xi, t, nb))
+        comp = [b for lay, b in comp if lay == LI]
         direct = [c for c in cands if any(touching(c[2], b) for b in comp)]
         if direct:
-            xi, t, nb = direct[0]
+            # the node other nets want least (history costs), then the first
+            xi, t, nb = min(direct, key=lambda c: sum(w for n2, w in self.claims.get((LI, c[0], c[1]), {}).items()
+                                                      if n2 != net))
             obs.add(LI, nb, net)
             res.shapes.append((LI, nb, net))
             return True
@@ -853,7 +951,6 @@ class Router:
             return False
         for sh, desc in path:
             self._commit(obs, net, sh, desc, res)
-        self.bridge(obs, res)
         return True
 
     def _search_li(self, obs, net, tree, targets):
@@ -975,6 +1072,32 @@ def _bridge(a: Box, b: Box, width: int) -> Box | None:
         sx = span(x0, x1, min(a[0], b[0]), max(a[2], b[2]))
         return None if sx is None else (sx[0], min(a[3], b[3]), sx[1], max(a[1], b[1]))
     return None
+
+
+def _pin_components(shapes: list[Shape], net: str) -> list[list[tuple]]:
+    """Pieces of `net` over li1 and met1: boxes joined where they touch on one layer or where an
+    mcon of the net lies in both an li1 and a met1 box."""
+    items = [(lay, b) for lay, b, n in shapes if n == net and lay in (LI, M1)]
+    cuts = [b for lay, b, n in shapes if n == net and lay == "mcon"]
+    uf = list(range(len(items)))
+
+    def find(i):
+        while uf[i] != i:
+            uf[i] = uf[uf[i]]
+            i = uf[i]
+        return i
+    for i, j in itertools.combinations(range(len(items)), 2):
+        (la, a), (lb, b) = items[i], items[j]
+        if la == lb:
+            joined = touching(a, b)
+        else:
+            joined = any(_inside(c, a) and _inside(c, b) for c in cuts)
+        if joined:
+            uf[find(i)] = find(j)
+    comps: dict = {}
+    for i, it in enumerate(items):
+        comps.setdefault(find(i), []).append(it)
+    return list(comps.values())
 
 
 def _components(shapes: list[Shape], layer: str):

@@ -1,0 +1,2 @@
+kind: static
+pins: {A: input, B: input, C: input, Y: output}

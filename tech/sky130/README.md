@@ -69,9 +69,9 @@ Modules, each importing only those above it (no cycle; `prims` imports nothing o
 | `canvas.py` | the drawing surface and the pin views (GDS pin purpose + label on the pin's layer) |
 | `frame.py` | the 12-track frame: rails, wells, implants, power-clock bars and the supply/body/clock pin views (VPB on nwell 64/16 + label 64/5, VNB on pwell 122/16 + label 64/59) |
 | `place.py` | pairing (same-gate P/N on one column; leftovers in split columns, as a transmission gate), diffusion sharing by chaining neighbours that meet on one net, and a beam search over column orders and device orientations ranked by width in sites, then wiring (the open nets across each column gap), breaks, width |
-| `route.py` | the in-cell router: gate contacts placed first for every gate (a depth-first search that keeps them legal against each other and aligns same-net neighbours), then a rule-aware A* Steiner search per net over li1/met1 nodes (the 12 tracks x the device and site columns) with mcon and power-clock vias; rip-up and reroute; same-net gap bridges, npc merging, minimum areas; every signal pin gets `pin_access.min_warning` on-grid access points, counted as the audit counts them, with a met1 keep-out over them |
+| `route.py` | the in-cell router: a gate contact for every gate first (a depth-first search keeps them legal against each other and puts same-net neighbours on one track), then a rule-aware A* Steiner search per net over li1/met1 nodes (the 12 tracks x the device and site columns) with mcon and power-clock vias, every candidate shape checked against the rule table (li.3, m1.2, poly.2, poly.4, licon.2/4/9/14, ct.2, via.2, widths at joints, same-net gaps that cannot be bridged); rip-up and reroute with history costs; then each signal pin gets `pin_access.min_warning` on-grid access points (counted as the audit counts them) with a met1 keep-out over them; finally same-net gap bridges, npc merging, minimum areas |
 | `laygo_tech.py` | our laygo2 technology: grids and templates with pins (below) |
-| `generate.py` | the pipeline: placements narrowest first, each routed with up to three cost profiles; the first that routes is kept |
+| `generate.py` | the pipeline: placements narrowest first, each routed with up to four cost profiles; then the best placements with one or two spare sites, or with a site of routing space opened where the diffusions break; the first that routes is kept |
 
 A schematic whose devices cannot be placed (W beyond the row, L below poly.1a, a device the
 cell.yaml order names but the schematic lacks), a pin that reaches no device or cannot get its
@@ -88,7 +88,7 @@ build/layout_cache/ by the hash of their inputs and the generator's source.
 | frame, transistor islands, gate contact, mcon, via | laygo2 `UserDefinedTemplate`s with pins (islands: `C<i>` li1 contact columns and `G<i>` poly gates with their nets; frame: VPWR, VGND, VPB, VNB, PCH, PCL); islands placed left to right, each at `mn.bottom_right` of the one before it in its row plus the rule gap |
 | P/N gate lines, every routed wire, every via | `Design.route` / `Design.via` on those grids |
 | rule fills (same-net gap bridges, merged npc, minimum-area growths, the poly from a gate's end cap to its contact) | **plain rectangles** appended to the Design: they do not start or end on a track |
-| GDS, LEF, pin views | **plain gdstk** (`Canvas`): laygo2's GDS export needs gdspy, not a dependency |
+| GDS, LEF, pin views | **plain gdstk** (`Canvas`): laygo2's GDS export needs gdspy, not a dependency. A signal pin's view is the li1 piece with its access points and the met1 joined to it through mcons (so the cell's own met1 of that net is pin, not OBS), with a label on each layer |
 
 The vertical routing grid is the manufacturing grid, not a coarser column pitch, because the device
 columns move with the gate pitch: 430 nm across a shared contact, 475 nm across a width step, 990 nm
