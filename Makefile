@@ -25,7 +25,7 @@ $(VENV)/.stamp: pyproject.toml
 
 # Every cell's GDS (build/gds/), the committed LEF and Verilog views (lib/).
 cells: venv
-	$(STAGE) cells $(PY) -m cellaudit.cli build --out $(BUILD)
+	$(STAGE) cells $(PY) -m cellaudit.cli build --out $(BUILD) --jobs $(JOBS)
 
 signoff: env-signoff cells
 	$(STAGE) signoff $(PY) -m cellaudit.cli signoff --build $(BUILD) --jobs $(JOBS)

@@ -373,6 +373,68 @@ module splitclock_sc12t__decap_8 (
 );
 endmodule
 
+module splitclock_sc12t__dfrbp_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input CLK,
+    input D,
+    input RESET_B,
+    output Q,
+    output Q_N
+);
+    reg IQ;
+    wire clear_ = ~RESET_B;
+    always @(posedge CLK or posedge clear_)
+        if (clear_) IQ <= 1'b0;
+        else IQ <= D;
+    assign Q = IQ;
+    assign Q_N = ~IQ;
+endmodule
+
+module splitclock_sc12t__dfrtp_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input CLK,
+    input D,
+    input RESET_B,
+    output Q
+);
+    reg IQ;
+    wire clear_ = ~RESET_B;
+    always @(posedge CLK or posedge clear_)
+        if (clear_) IQ <= 1'b0;
+        else IQ <= D;
+    assign Q = IQ;
+endmodule
+
+module splitclock_sc12t__dfrtp_2 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input CLK,
+    input D,
+    input RESET_B,
+    output Q
+);
+    reg IQ;
+    wire clear_ = ~RESET_B;
+    always @(posedge CLK or posedge clear_)
+        if (clear_) IQ <= 1'b0;
+        else IQ <= D;
+    assign Q = IQ;
+endmodule
+
 module splitclock_sc12t__dfxtp_1 (
 `ifdef USE_POWER_PINS
     inout VPWR,
@@ -1116,6 +1178,22 @@ module splitclock_sc12t__nand3_2 (
 endmodule
 
 module splitclock_sc12t__nand4_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    input B,
+    input C,
+    input D,
+    output Y
+);
+    assign Y = ~(A & B & C & D);
+endmodule
+
+module splitclock_sc12t__nand4_2 (
 `ifdef USE_POWER_PINS
     inout VPWR,
     inout VGND,

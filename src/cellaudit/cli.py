@@ -15,7 +15,7 @@ PLUGINS = ("cellaudit.signoff.cli_signoff", "cellaudit.checks.cli_audit", "cella
 
 def _build(args) -> int:
     from .build import build
-    return build(Path(args.out), args.cells)
+    return build(Path(args.out), args.cells, jobs=args.jobs)
 
 
 def _area(args) -> int:
@@ -38,6 +38,8 @@ def parser() -> argparse.ArgumentParser:
     b.add_argument("--out", default="build", help="build directory (default: build)")
     b.add_argument("--cells", default=None,
                    help="glob over cell names; a partial build leaves lib/ untouched (default: every cell)")
+    b.add_argument("--jobs", type=int, default=None,
+                   help="cells drawn in parallel (default: every core)")
     b.set_defaults(func=_build)
     a = sub.add_parser("area", help="write the area table of our LEF beside sky130_fd_sc_hd")
     a.add_argument("--lef", default="lib/splitclock_sc12t.lef",
