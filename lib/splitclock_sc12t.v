@@ -435,6 +435,26 @@ module splitclock_sc12t__dfrtp_2 (
     assign Q = IQ;
 endmodule
 
+module splitclock_sc12t__dfstp_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input CLK,
+    input D,
+    input SET_B,
+    output Q
+);
+    reg IQ;
+    wire preset_ = ~SET_B;
+    always @(posedge CLK or posedge preset_)
+        if (preset_) IQ <= 1'b1;
+        else IQ <= D;
+    assign Q = IQ;
+endmodule
+
 module splitclock_sc12t__dfxtp_1 (
 `ifdef USE_POWER_PINS
     inout VPWR,
@@ -484,6 +504,17 @@ module splitclock_sc12t__dfxtp_4 (
     always @(posedge CLK)
         IQ <= D;
     assign Q = IQ;
+endmodule
+
+module splitclock_sc12t__diode_2 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input DIODE
+);
 endmodule
 
 module splitclock_sc12t__dlclkp_1 (
@@ -928,6 +959,24 @@ module splitclock_sc12t__dscrl_xor2_lvt_1 (
     always @(posedge PCH) e_X_N <= valid ? (~(A ^ B)) : 1'bx;
     always @(posedge PCL) q_X_N <= e_X_N;
     assign X_N = PCL ? q_X_N : 1'b0;
+endmodule
+
+module splitclock_sc12t__edfxtp_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input CLK,
+    input D,
+    input DE,
+    output Q
+);
+    reg IQ;
+    always @(posedge CLK)
+        IQ <= DE ? D : IQ;
+    assign Q = IQ;
 endmodule
 
 module splitclock_sc12t__fa_1 (

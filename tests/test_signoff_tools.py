@@ -99,6 +99,27 @@ def test_netgen_report_parsing():
     assert netgen.parse_report("...\nFinal result: Circuits match uniquely.\n")[0] == "match"
     assert netgen.parse_report("Circuits match uniquely.\nFinal result: Netlists do not match.\n")[0] == "mismatch"
     assert netgen.parse_report("Circuits match uniquely.\n")[0] == "mismatch"  # no Final result
+    # topology equal, sizes not: the report still says "match uniquely", then property errors
+    assert netgen.parse_report("Final result: Circuits match uniquely.\nProperty errors were found.\n")[0] \
+        == "mismatch"
+
+
+OUR_DIODE = OUR_INV.parent / "splitclock_sc12t__diode_2.gds"
+OUR_DIODE_SCH = OUR_INV_SCH.parents[1] / "diode_2" / "diode_2.spice"
+
+
+def test_our_diode_extracts_in_um_and_a_wrong_area_fails_lvs(tmp_path):
+    """Magic writes a diode's area x1e12 (and perimeter x1e6): the extraction wrapper brings them to
+    the um^2 / um of our schematics, so LVS checks the area and a schematic that states another
+    area is a mismatch."""
+    ext, r = lvs_of(tmp_path / "good", OUR_DIODE, OUR_DIODE.stem, OUR_DIODE_SCH)
+    assert r.result == "match", r.reason
+    line = next(l for l in ext.lvs_netlist.read_text().splitlines() if "diode_pw2nd" in l)
+    assert "area=0.4225" in line and "perim=2.6" in line, line
+    wrong = tmp_path / "wrong.spice"
+    wrong.write_text(OUR_DIODE_SCH.read_text().replace("area=0.4225", "area=0.845"))
+    _, r = lvs_of(tmp_path / "bad", OUR_DIODE, OUR_DIODE.stem, wrong)
+    assert r.result == "mismatch" and "Property errors" in r.reason
 
 
 # ---- bad input -------------------------------------------------------------------------------

@@ -42,7 +42,7 @@ class CellInput:
     pins: dict                      # signal pin -> {"dir": INPUT/OUTPUT/INOUT, "hint": ...}
     order: dict = field(default_factory=dict)      # {"nmos": [...], "pmos": [...]}
     physical: dict = field(default_factory=dict)   # {"type": ..., "sites": n}
-    search: dict = field(default_factory=dict)     # {"beam": n, "keep": n, "seconds": s}
+    search: dict = field(default_factory=dict)     # {"beam": n, "keep": n, "tries": n}
 
 
 @dataclass
@@ -62,6 +62,11 @@ def generate(tech: Tech, cell: CellInput) -> Result:
     _check_ports(cell, sch)
     devices = list(sch.devices.values())
     ptype = (cell.physical or {}).get("type")
+    if ptype == "diode":
+        return Result(_draw_diode(tech, r, cell, sch), None, 0, time.monotonic() - t0)
+    if sch.diodes:
+        raise CellAuditError(f"{cell.full_name}: diode {next(iter(sch.diodes))} in a cell that is not "
+                             "physical.type diode")
     if not devices:
         if cell.kind != "physical" or ptype not in ("tap", "fill"):
             raise CellAuditError(f"{cell.full_name}: schematic has no devices (only tap/fill "
@@ -78,7 +83,12 @@ def generate(tech: Tech, cell: CellInput) -> Result:
     cands = place.search(r, units, beam=int(search.get("beam", 300)), keep=int(search.get("keep", 40)),
                          hint=cell.order)
     min_sites = int((cell.physical or {}).get("sites", 0))
-    budget = float(search.get("seconds", 60))
+    # a count, not a clock: the same inputs give the same cell (or the same error) on any machine
+    # and under any load, which the build cache relies on
+    if "seconds" in search:
+        raise CellAuditError(f"{cell.full_name}: cell.yaml search.seconds is gone: give search.tries "
+                             "(placement x router-profile attempts)")
+    budget = int(search.get("tries", 48))
     errors = []
     # the placements best first; then the best few again with one and two spare sites
     tries = [(p, min_sites) for p in cands]
@@ -92,7 +102,7 @@ def generate(tech: Tech, cell: CellInput) -> Result:
                 tries.append((q, min_sites))
     for k, (p, sites) in enumerate(tries):
         for prof in PROFILES:
-            if time.monotonic() - t0 > budget and errors:
+            if len(errors) >= budget:
                 break
             try:
                 cv = build(tech, r, cell, sch, copy.deepcopy(p), sites, prof)
@@ -115,6 +125,7 @@ def _check_ports(cell: CellInput, sch: netlist.Schematic) -> None:
         raise CellAuditError(f"{cell.full_name}: cell.yaml pins + supplies differ from the schematic "
                              f"ports (missing {missing}, not in cell.yaml {extra})")
     used = {n for d in sch.devices.values() for n in (d.d, d.g, d.s)}
+    used |= {d.cathode for d in sch.diodes.values()}
     for p in cell.pins:
         if p not in used:
             raise CellAuditError(f"{cell.full_name}: pin {p} reaches no device terminal")
@@ -139,6 +150,43 @@ def _draw_empty(tech: Tech, r: Rules, cell: CellInput, sch) -> Canvas:
             y = (y0 + y1) // 2 // r.grid * r.grid
             extra += prims.tap(r, x, y, net)
     return _canvas(tech, r, cell, dsn, f, extra, {}, {})
+
+
+def _draw_diode(tech: Tech, r: Rules, cell: CellInput, sch) -> Canvas:
+    """An antenna cell: one n+/p-well diode (the schematic's one diode, a square of its area) on
+    the NMOS row, its li1 strap the signal pin, reaching up to the mid-row tracks."""
+    if sch.devices or len(sch.diodes) != 1 or len(cell.pins) != 1:
+        raise CellAuditError(f"{cell.full_name}: a diode cell holds one diode, one signal pin and no "
+                             f"transistor ({len(sch.diodes)} diodes, {len(sch.devices)} transistors)")
+    d = next(iter(sch.diodes.values()))
+    pin = next(iter(cell.pins))
+    if d.cathode != pin:
+        raise CellAuditError(f"{cell.full_name}: diode {d.name} cathode {d.cathode} is not the pin {pin}")
+    side = prims.nm(d.area ** 0.5)
+    if side % r.grid or abs(side * side / 1e6 - d.area) > 1e-6 or abs(4 * side / 1e3 - d.perim) > 1e-6:
+        raise CellAuditError(f"{cell.full_name}: diode {d.name}: area {d.area} / perim {d.perim} is not a "
+                             f"square on the {r.grid} nm grid")
+    sites = int(cell.physical.get("sites") or 1)
+    width = sites * r.site
+    if side + 2 * r.edge_clear - 2 * r.diff_end > width:
+        raise CellAuditError(f"{cell.full_name}: diode {d.name} ({side} nm) does not fit {sites} sites")
+    if r.nmos_bottom + side + r["difftap.9"] > r.nwell_edge:
+        raise CellAuditError(f"{cell.full_name}: diode {d.name} ({side} nm) reaches within difftap.9 "
+                             "of the n-well")
+    lt = LaygoTech(tech)
+    dsn = lt.design(cell.full_name)
+    fr = lt.templates["frame"].generate(name="FRAME", params={"sites": sites, "implants": "logic",
+                                                             "body_pins": True})
+    dsn.place(fr, lt.grids["site"], [0, 0])
+    f = draw_frame(r, sites, "logic", False, True)
+    # the pin's top stays li.3 below the VPWR rail strap's li1, on the last track that allows it
+    li_h = prims.nm(tech.template["rails"]["li1_width"]) // 2
+    top = max(r.track_y(t) for t in range(r.n_tracks)
+              if r.track_y(t) + r["li.1"] // 2 + r["li.3"] <= r.row - li_h) + r["li.1"] // 2
+    shapes, box = prims.diode(r, width // 2 // r.grid * r.grid, r.nmos_bottom, side, top, pin)
+    tracks = [(width // 2 // r.grid * r.grid, r.track_y(t)) for t in range(r.n_tracks)
+              if box[1] <= r.track_y(t) - r["li.1"] // 2 and r.track_y(t) + r["li.1"] // 2 <= box[3]]
+    return _canvas(tech, r, cell, dsn, f, shapes, {pin: ({("li1", box)}, tracks)}, {})
 
 
 # -- one placement -----------------------------------------------------------------------------------

@@ -2,12 +2,14 @@
 
 One X line per finger: `X<name> d g s b <model> w=<um> l=<um>` inside `.subckt <cell> <ports>`;
 continuation lines (`+`) are joined. Sizes are held in integer nanometres (the generator's unit).
-Only the kit's MOS models are devices here; anything else is a one-line error naming the cell.
+Besides the kit's MOS models, an antenna cell holds the kit's n+/p-well diode
+(`X<name> anode cathode sky130_fd_pr__diode_pw2nd_05v5 area=<um2> perim=<um>`); anything else is
+a one-line error naming the cell.
 """
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import CellAuditError
@@ -21,6 +23,8 @@ MODELS = {
     "pfet_01v8_hvt": ("p", "hvt"),
     "pfet_01v8_lvt": ("p", "lvt"),
 }
+# diode model (without the prefix) -> the body net its anode must be
+DIODES = {"diode_pw2nd_05v5": "VNB"}
 SUPPLY_NETS = ("VPWR", "VGND", "VPB", "VNB")
 BODY_OF_ROW = {"n": "VNB", "p": "VPB"}
 
@@ -54,12 +58,23 @@ class Device:
         return self.s if net == self.d else self.d
 
 
+@dataclass(frozen=True)
+class Diode:
+    name: str
+    anode: str
+    cathode: str
+    model: str
+    area: float     # um^2
+    perim: float    # um
+
+
 @dataclass
 class Schematic:
     cell: str
     path: Path
     ports: list[str]
     devices: dict[str, Device]
+    diodes: dict[str, Diode] = field(default_factory=dict)
 
 
 def _lines(text: str) -> list[str]:
@@ -81,7 +96,7 @@ def read(path: Path, subckt: str) -> Schematic:
         text = Path(path).read_text()
     except FileNotFoundError:
         raise CellAuditError(f"{path}: schematic missing") from None
-    ports, devs, inside, found = None, {}, False, False
+    ports, devs, diodes, inside, found = None, {}, {}, False, False
     for line in _lines(text):
         p = line.split()
         key = p[0].lower()
@@ -98,6 +113,17 @@ def read(path: Path, subckt: str) -> Schematic:
         if key[0] != "x":
             raise CellAuditError(f"{path}: {subckt}: element {p[0]} is not an X device line")
         kv = dict(re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)", line))
+        if len(p) >= 4 and p[3].removeprefix(MODEL_PREFIX) in DIODES and p[3].startswith(MODEL_PREFIX):
+            if "area" not in kv or "perim" not in kv:
+                raise CellAuditError(f"{path}: {subckt}: diode {p[0]}: expected "
+                                     "'X<name> anode cathode model area= perim='")
+            body = DIODES[p[3].removeprefix(MODEL_PREFIX)]
+            if p[1] != body:
+                raise CellAuditError(f"{path}: {subckt}: diode {p[0]}: anode {p[1]}, expected {body}")
+            if p[0] in devs or p[0] in diodes:
+                raise CellAuditError(f"{path}: {subckt}: device {p[0]} defined twice")
+            diodes[p[0]] = Diode(p[0], p[1], p[2], p[3], float(kv["area"]), float(kv["perim"]))
+            continue
         if len(p) < 6 or "w" not in kv or "l" not in kv:
             raise CellAuditError(f"{path}: {subckt}: device {p[0]}: expected "
                                  "'X<name> d g s b model w= l='")
@@ -108,7 +134,7 @@ def read(path: Path, subckt: str) -> Schematic:
         if model.removeprefix(MODEL_PREFIX) not in MODELS or not model.startswith(MODEL_PREFIX):
             raise CellAuditError(f"{path}: {subckt}: device {p[0]}: model {model} is not one of "
                                  f"{', '.join(MODEL_PREFIX + m for m in MODELS)}")
-        if p[0] in devs:
+        if p[0] in devs or p[0] in diodes:
             raise CellAuditError(f"{path}: {subckt}: device {p[0]} defined twice")
         dev = Device(p[0], p[1], p[2], p[3], p[4], model, nm(kv["w"]), nm(kv["l"]))
         if dev.b != BODY_OF_ROW[dev.row]:
@@ -117,4 +143,4 @@ def read(path: Path, subckt: str) -> Schematic:
         devs[p[0]] = dev
     if not found:
         raise CellAuditError(f"{path}: no .subckt {subckt}")
-    return Schematic(subckt, Path(path), ports, devs)
+    return Schematic(subckt, Path(path), ports, devs, diodes)

@@ -258,6 +258,29 @@ def tap(r: Rules, x: int, y: int, net: str) -> list[Shape]:
     return out
 
 
+def diode(r: Rules, cx: int, y0: int, side: int, top: int, net: str) -> tuple[list[Shape], Box]:
+    """An n+ diffusion `side` square (bottom edge y0, centred on cx) marked areaid.diode, a
+    licon array at licon.1 + licon.2 pitch inside it (licon.5c all round), and an li1 strap over
+    the contacts (li.5 below and above them) that runs up to `top` as the pin. Returns the shapes
+    and the li1 pin box."""
+    lic, pitch = r["licon.1"], r["licon.1"] + r["licon.2"]
+    n = (side - 2 * r["licon.5c"] - lic) // pitch + 1
+    if n < 1:
+        raise ValueError(f"diode side {side} nm holds no contact")
+    box = (cx - side // 2, y0, cx - side // 2 + side, y0 + side)
+    span = (n - 1) * pitch
+    x_first = cx - span // 2 // r.grid * r.grid
+    y_first = (box[1] + box[3]) // 2 - span // 2 // r.grid * r.grid
+    out: list[Shape] = [("diff", box, net), ("areaid.diode", box, None)]
+    for i in range(n):
+        for j in range(n):
+            out.append(("licon1", square(x_first + i * pitch, y_first + j * pitch, lic), net))
+    half = lic // 2
+    pin = (x_first - half, y_first - half - r["li.5"], x_first + span + half, top)
+    out.append(("li1", pin, net))
+    return out, pin
+
+
 def min_area_nm2(r: Rules, layer: str) -> int:
     rule = {"li1": "li.6", "met1": "m1.6", "met2": "m2.6"}[layer]
     return int(math.ceil(r.t.rule(rule) * 1e6 - 1e-6))

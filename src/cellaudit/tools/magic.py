@@ -157,11 +157,40 @@ def extract(gds: Path | str, top: str, work_dir: Path | str, port_spice: Path | 
     for p in (lvs_out, rc_out):
         if p is not None and (not p.exists() or ".subckt" not in p.read_text().lower()):
             raise CellAuditError(f"{top}: {TOOL}: extraction wrote no netlist {p.name} (log: {log})")
+    for p in (lvs_out, rc_out):
+        if p is not None:
+            diode_units(p)
     if port_order:
         for p in (lvs_out, rc_out):
             if p is not None:
                 reorder_ports(p, top, port_order)
     return ExtractResult(top, lvs_out, rc_out, devices, str(log))
+
+
+# Magic's sky130A tech writes a diode's area and perimeter as area*1E12 and perim*1E6 of its
+# micron values (the kit's netlists carry the same numbers), while MOS w/l come out in um, as our
+# schematics and decks write both: a diode then simulates 1e12 times too large (ngspice finds no
+# operating point) and LVS reports property errors against the schematic.
+_DIODE_LINE = re.compile(r"^(X\S+\s+\S+\s+\S+\s+sky130_fd_pr__diode_\S+)(.*)$", re.I | re.M)
+
+
+def diode_units(netlist: Path) -> bool:
+    """Rewrite the diodes of an extracted netlist to um^2 / um. True if any was rewritten."""
+    text = netlist.read_text()
+
+    def fix(m: re.Match) -> str:
+        def scale(k: re.Match) -> str:
+            div = 1e12 if k.group(1).lower() == "area" else 1e6
+            return f"{k.group(1)}={float(k.group(2)) / div:.6g}"
+        return m.group(1) + re.sub(r"\b(area|perim)=([0-9.eE+-]+)", scale, m.group(2), flags=re.I)
+
+    new = _DIODE_LINE.sub(fix, text)
+    if new == text:
+        return False
+    tmp = netlist.with_suffix(netlist.suffix + ".tmp")
+    tmp.write_text(new)
+    tmp.replace(netlist)
+    return True
 
 
 def reorder_ports(netlist: Path, top: str, order: list[str]) -> bool:

@@ -1,6 +1,7 @@
 """Thin wrapper around netgen LVS with the kit setup ($PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl).
 
-The result is 'match' only when the report says "Circuits match uniquely" after "Final result";
+The result is 'match' only when the report says "Circuits match uniquely" after "Final result"
+with no property errors (a W, an L or a diode area that differs);
 anything else is 'mismatch' (with the report path). A missing tool/kit/netlist, a crash or a
 timeout raises CellAuditError.
 """
@@ -37,6 +38,9 @@ def parse_report(text: str) -> tuple[str, str]:
         return "mismatch", "no 'Final result' in report"
     tail = text[idx:]
     final = " ".join(l.strip() for l in tail.splitlines()[:3] if l.strip())
+    if re.search(r"Property errors were found", tail):
+        # the topology matches but device sizes differ (a W, an L, a diode's area): not a match
+        return "mismatch", final + " Property errors were found."
     if re.search(r"Circuits match uniquely", tail):
         return "match", final
     return "mismatch", final
