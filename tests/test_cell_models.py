@@ -21,7 +21,10 @@ from cellaudit.tools import iverilog, ngspice
 from cellaudit.views import verilog
 
 CELLS = [sf.from_folder(p.parent) for p in sorted((ROOT / "cells").glob("*/cell.yaml"))]
-COMB = [c for c in CELLS if verilog.functions(c.spec) and not verilog.sequential(c.spec)]
+# static combinational cells (a DSCRL cell's model is clocked by its power clocks, and the kit has
+# no peer of it)
+COMB = [c for c in CELLS if verilog.functions(c.spec) and not verilog.sequential(c.spec)
+        and c.spec["kind"] == "static"]
 
 
 def _module(cell, spec=None) -> str:
@@ -41,7 +44,8 @@ def test_every_model_compiles_with_and_without_power_pins(tmp_path):
         top = ["module top;"]
         for k, c in enumerate(CELLS):
             ports = [p for p in library.pin_order(c) if pp or p not in library.SUPPLY_PINS]
-            top.append(f"  wire {', '.join(f'w{k}_{p}' for p in ports)};")
+            if ports:       # a decap or fill without power pins has no port at all
+                top.append(f"  wire {', '.join(f'w{k}_{p}' for p in ports)};")
             top.append(f"  {c.full_name} u{k} ({', '.join(f'.{p}(w{k}_{p})' for p in ports)});")
         top.append("endmodule")
         src = tmp_path / f"top_{pp}.v"

@@ -61,6 +61,70 @@ def _diff_heights(cv) -> set:
     return {round(s.box[3] - s.box[1], 3) for s in cv.shapes if s.layer == "diff"}
 
 
+def _met1_off_the_rails(cv) -> list:
+    """met1 boxes of a drawn cell that are not one of its two rails (full width, on y = 0 or the
+    row height)."""
+    w = cv.width
+    return [s.box for s in cv.shapes if s.layer == "met1"
+            and not (s.box[0] <= 0 and s.box[2] >= w and (s.box[1] < 0 < s.box[3] or s.box[1] < cv.tech.row_h < s.box[3]))]
+
+
+def test_fillers_carry_no_met1_but_their_rails():
+    """A flow places decap and fill cells after routing, into gaps routed met1 may cross: nothing
+    of theirs but the rails may be on met1 (decap_8 once routed its gate ties in met1, and every
+    routed block then had met1 spacing errors and shorts over it)."""
+    fillers = [c for c in library.discover() if (c.spec.get("physical") or {}).get("type") in ("decap", "fill")]
+    assert {c.name for c in fillers} >= {"decap_4", "decap_8", "fill_1"}
+    for cell in fillers:
+        cv = library.draw(cell)
+        assert _met1_off_the_rails(cv) == [], cell.name
+    # damaged: one more met1 strip inside a decap is found
+    cv = library.draw(next(c for c in fillers if c.name == "decap_8"))
+    cv.add_nm("met1", (500, 1000, 640, 2000), "VPWR")
+    assert len(_met1_off_the_rails(cv)) == 1
+
+
+def _escape_points(cv, pin: str, tracks) -> list:
+    """Site columns x the given tracks where an mcon fits inside the pin's li1 shapes."""
+    t = cv.tech
+    hz = t.template["tracks"]["horizontal"]
+    half = t.rule("ct.1") / 2 - 1e-6     # um, with room for rounding
+    out = []
+    for k in range(int(round(cv.width / t.site_w)) + 1):
+        x = k * t.site_w
+        for n in tracks:
+            y = hz["offset"] + n * hz["pitch"]
+            if any(lay == "li1" and b[0] <= x - half and x + half <= b[2] and b[1] <= y - half and y + half <= b[3]
+                   for lay, b in cv.pins[pin]["shapes"]):
+                out.append((round(x, 3), round(y, 3)))
+    return out
+
+
+def test_dscrl_pins_leave_between_the_power_clock_bars():
+    """Over a DSCRL cell every met2 track crosses its PCH/PCL bars: each signal pin has an access
+    point between the bars, two tracks clear of each (a via1 and a met2 stub up to met3 fit), so
+    blocks route without free sites beside the cells (flow/adder4: DSCRL_PAD 0)."""
+    t = load()
+    hz = t.template["tracks"]["horizontal"]
+    bar = sorted(round((t.template["pclk"][n]["y"] - hz["offset"]) / hz["pitch"]) for n in ("PCL", "PCH"))
+    dscrl = [c for c in library.discover() if c.spec["kind"] == "dscrl"]
+    assert len(dscrl) >= 14
+    relaxed = []
+    for cell in dscrl:
+        # a cell may declare one track clear of the bars (its pins then reach met2 over met1)
+        m = int((cell.spec.get("search") or {}).get("escape_margin", 2))
+        relaxed += [cell.name] if m < 2 else []
+        tracks = range(bar[0] + m, bar[1] - m + 1)
+        cv = library.draw(cell)
+        for pin in cell.spec["pins"]:
+            assert _escape_points(cv, pin, tracks), (cell.name, pin)
+    assert relaxed == ["dscrl_mux2_lvt"]
+    tracks = range(bar[0] + 2, bar[1] - 1)
+    # damaged: a pin whose li1 lies below the PCL bar only has no such point
+    cv.pins[pin]["shapes"] = [("li1", (0.0, 0.3, cv.width, 0.7))]
+    assert _escape_points(cv, pin, tracks) == []
+
+
 def test_widths_come_from_the_schematic(tmp_path):
     a = _folder(tmp_path, "tinv_1", INV.format(name="tinv_1", wn=0.65), INV_YAML)
     b = _folder(tmp_path / "b", "tinv_1", INV.format(name="tinv_1", wn=0.84), INV_YAML)

@@ -61,7 +61,7 @@ def regenerated(tmp_path_factory):
     """Every shipped corner characterised afresh (all cells), written to a temp dir."""
     _need("ngspice", "magic")
     out = tmp_path_factory.mktemp("liberty")
-    cells = library.discover()
+    cells = liberty_run.liberty_cells(library.discover())
     res = liberty_run.characterise(cells, BUILD, workers=2, progress=False)
     liberty_run.write_libs(cells, res, out)
     return out, res
@@ -124,7 +124,7 @@ def first_batch():
     order, BATCH_BENCHES arcs a run)."""
     from cellaudit.char import static_char
     out, n = [], 0
-    for c in library.discover():
+    for c in liberty_run.liberty_cells(library.discover()):
         if liberty_run.is_dscrl(c) or not liberty_run.functions_of(c):
             continue
         rc = liberty_run.extract_rc(c, BUILD).read_text()
@@ -181,7 +181,7 @@ def test_remote_dask_scheduler_gives_the_same_tables(regenerated, tmp_path):
 def _logic_cells():
     """Static cells with at least one input and a function: (full name, {out: expr})."""
     out = []
-    for c in library.discover():
+    for c in liberty_run.liberty_cells(library.discover()):
         fn = liberty_run.functions_of(c)
         ins = [p for p, d in liberty_run.pins_of(c).items() if d == "INPUT"]
         if fn and ins and not liberty_run.is_dscrl(c):

@@ -105,7 +105,8 @@ def test_damaged_models_fail(tmp_path):
         "combinational": re.sub(r"(\);\n).*?(endmodule)", r"\1    assign X = A & B;\n    assign X_N = ~(A & B);\n\2",
                                 good, flags=re.S),
         # X_N not the complement of X (a wrong logic key)
-        "xn_not_complement": _one(cell, dict(cell.spec, logic={"X": "A & B", "X_N": "~(A | B)"})),
+        "xn_not_complement": _one(cell, dict(cell.spec, **{k: {"X": "A & B", "X_N": "~(A | B)"}
+                                                            for k in ("function", "logic")})),
         # no x on an invalid dual-rail input
         "no_x": good.replace("valid ? (A & B) : 1'bx", "(A & B)"),
     }
@@ -117,7 +118,7 @@ def test_damaged_models_fail(tmp_path):
 
 def test_static_models_unchanged():
     text = MODELS.read_text()
-    for c in library.discover():
+    for c in library.shipped(library.discover()):
         if c.name.startswith("dscrl"):
             continue
         for out, expr in (c.spec.get("logic") or {}).items():

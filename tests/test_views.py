@@ -19,7 +19,7 @@ LIB = "splitclock_sc12t"
 BUILD = ROOT / "build"
 CDL = ROOT / "lib" / f"{LIB}.cdl"
 LEF = ROOT / "lib" / f"{LIB}.lef"
-CELLS = library.discover()
+CELLS = library.shipped(library.discover())   # the cells of the library views
 
 
 def test_netlist_views_equal_a_fresh_generation():

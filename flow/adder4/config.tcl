@@ -4,4 +4,5 @@ set DSCRL_MAP_SOURCES "tests/cases/dscrl_map/adder4.v"
 set DSCRL_MAP_TOP     adder4
 set DESIGN        adder4
 source [file join [file dirname [info script]] .. common mapped.tcl]
-set DSCRL_PAD     2
+# DSCRL pins leave between the power-clock bars (layout/route.py escape_tracks): no padding
+set DSCRL_PAD     0

@@ -3,7 +3,11 @@
 
 cell.yaml format: the brief agreed with the cell designers (README.md, "Cell folders"):
 cell, kind (static | dscrl | physical), schematic, order {nmos, pmos}, pins (direction or
-{dir, hint}), function, sequential, physical {type, sites}. Nothing is inferred from names.
+{dir, hint}), function, sequential, physical {type, sites}, stage. Nothing is inferred from names.
+
+stage: `library` (the default) ships the cell in every library view (LEF, Verilog, Liberty, CDL,
+SPICE, the library GDS); `signoff` builds and signs the cell off (DRC, LVS, RC function) but keeps
+it out of the views until it is characterised: a view set that disagrees is not placeable.
 """
 from __future__ import annotations
 
@@ -27,7 +31,8 @@ KINDS = ("static", "dscrl", "physical")
 PHYSICAL = {"tap": "WELLTAP", "fill": "SPACER", "decap": "SPACER", "tie": "", "diode": "ANTENNACELL"}
 DIRS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 HINTS = ("left", "right", "top", "bottom")
-KEYS = {"cell", "kind", "schematic", "order", "pins", "function", "sequential", "physical", "search"}
+KEYS = {"cell", "kind", "schematic", "order", "pins", "function", "sequential", "physical", "search", "stage"}
+STAGES = ("library", "signoff")
 
 
 @dataclass
@@ -44,6 +49,11 @@ class CellSpec:
     @property
     def schematic(self) -> Path:
         return self.folder / self.spec.get("schematic", f"{self.name}.spice")
+
+    @property
+    def shipped(self) -> bool:
+        """In the library views (cell.yaml `stage: library`, the default)."""
+        return self.spec.get("stage", "library") == "library"
 
     @property
     def cell_kind(self) -> str:
@@ -98,6 +108,11 @@ def _normalise(path: Path, raw) -> dict:
     order = raw.get("order") or {}
     if not isinstance(order, dict) or set(order) - {"nmos", "pmos"}:
         raise bad("order must be a mapping with nmos / pmos device lists")
+    if raw.get("stage", "library") not in STAGES:
+        raise bad(f"stage must be one of {STAGES}, got {raw.get('stage')!r}")
+    if raw.get("sequential") and raw.get("stage", "library") == "library":
+        raise bad("stage library needs a Liberty view, and sequential cells are not characterised "
+                  "yet: give stage: signoff")
     if kind == "physical":
         ph = raw.get("physical") or {}
         if ph.get("type") not in PHYSICAL:
@@ -105,6 +120,11 @@ def _normalise(path: Path, raw) -> dict:
     elif raw.get("physical"):
         raise bad("physical: only for kind physical")
     return spec
+
+
+def shipped(cells: list[CellSpec]) -> list[CellSpec]:
+    """The cells of the library views (stage library)."""
+    return [c for c in cells if c.shipped]
 
 
 def discover(pattern: str | None = None) -> list[CellSpec]:

@@ -65,6 +65,12 @@ def cell_class(cell) -> str:
     return k if k in ("WELLTAP", "SPACER") else ""
 
 
+def liberty_cells(cells) -> list:
+    """The cells the Liberty carries: those of the library views (cell.yaml stage library, see
+    library.py); a cell at stage signoff is built and signed off but not characterised yet."""
+    return library.shipped(cells)
+
+
 def dscrl_cells(pattern: str | None = None):
     return [c for c in library.discover(pattern) if is_dscrl(c)]
 
@@ -352,7 +358,10 @@ def run(build: Path, jobs: int = 2, lib_dir: Path | None = None, pattern: str | 
     t0 = time.monotonic()
     committed = lib_dir is None and pattern is None and not corners
     lib_dir = lib_dir or ROOT / "lib"
-    cells = library.discover(pattern)
+    cells = liberty_cells(library.discover(pattern))
+    if not cells:
+        raise CellAuditError(f"{library.CELLS_DIR.name}/: no cell of the library views matches "
+                             f"'{pattern}' (cells at stage signoff are not characterised)")
     try:
         res = characterise(cells, build, corners, scheduler=scheduler, workers=jobs,
                            cache_dir=cache_dir, progress=progress)

@@ -29,6 +29,8 @@ from .prims import Rules
 from .route import PROFILES, Gate, RouteError, Router
 
 RAILS = {"n": "VGND", "p": "VPWR"}
+# physical types a flow places after routing (filler_placement): li1 only inside, see Router
+FILLERS = ("decap",)
 PCLK = ("PCH", "PCL")
 
 
@@ -42,7 +44,8 @@ class CellInput:
     pins: dict                      # signal pin -> {"dir": INPUT/OUTPUT/INOUT, "hint": ...}
     order: dict = field(default_factory=dict)      # {"nmos": [...], "pmos": [...]}
     physical: dict = field(default_factory=dict)   # {"type": ..., "sites": n}
-    search: dict = field(default_factory=dict)     # {"beam": n, "keep": n, "tries": n}
+    # {"beam": n, "keep": n, "tries": n, "spare_sites": n, "escape_margin": 1|2}
+    search: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -92,7 +95,8 @@ def generate(tech: Tech, cell: CellInput) -> Result:
     errors = []
     # the placements best first; then the best few again with one and two spare sites
     tries = [(p, min_sites) for p in cands]
-    tries += [(p, max(min_sites, p.sites + extra)) for extra in (1, 2) for p in cands[:3]]
+    spare = int(search.get("spare_sites", 2))
+    tries += [(p, max(min_sites, p.sites + extra)) for extra in range(1, spare + 1) for p in cands[:3]]
     # then routing space: one site opened where the diffusions break and most nets cross
     for p in cands[:3]:
         gaps = place.open_gaps(p)
@@ -100,15 +104,22 @@ def generate(tech: Tech, cell: CellInput) -> Result:
             if len(gaps) >= k:
                 q = place.positions(r, p.units, p.lefts, {i: r.site for i in gaps[:k]})
                 tries.append((q, min_sites))
-    for k, (p, sites) in enumerate(tries):
-        for prof in PROFILES:
-            if len(errors) >= budget:
-                break
-            try:
-                cv = build(tech, r, cell, sch, copy.deepcopy(p), sites, prof)
-                return Result(cv, p, k + 1, time.monotonic() - t0, PROFILES.index(prof), sites)
-            except RouteError as exc:
-                errors.append(str(exc))
+    # pins of a power-clock cell: first with a met2 escape between the bars (margin 2), then, for
+    # a cell none of whose placements allows that, anywhere between the bars (margin 1)
+    margins = (2, 1) if cell.kind == "dscrl" else (2,)
+    if "escape_margin" in search:      # cell.yaml: skip the margins known to fail for this cell
+        margins = (int(search["escape_margin"]),)
+    for margin in margins:
+        n_err = len(errors)
+        for k, (p, sites) in enumerate(tries):
+            for prof in PROFILES:
+                if len(errors) - n_err >= budget:
+                    break
+                try:
+                    cv = build(tech, r, cell, sch, copy.deepcopy(p), sites, prof, margin)
+                    return Result(cv, p, k + 1, time.monotonic() - t0, PROFILES.index(prof), sites)
+                except RouteError as exc:
+                    errors.append(str(exc))
     worst = max(set(errors), key=errors.count) if errors else "no placement"
     raise CellAuditError(f"{cell.full_name}: no placement routes ({len(errors)} tried; most often: {worst})")
 
@@ -191,7 +202,7 @@ def _draw_diode(tech: Tech, r: Rules, cell: CellInput, sch) -> Canvas:
 
 # -- one placement -----------------------------------------------------------------------------------
 def build(tech: Tech, r: Rules, cell: CellInput, sch, p: place.Placement, min_sites: int = 0,
-          cost: dict | None = None) -> Canvas:
+          cost: dict | None = None, escape_margin: int = 2) -> Canvas:
     devices = list(sch.devices.values())
     sites = max(p.sites, min_sites)
     if sites > p.sites:   # a physical cell of a stated width: centre the devices in it
@@ -241,7 +252,8 @@ def build(tech: Tech, r: Rules, cell: CellInput, sch, p: place.Placement, min_si
             bars[net] = (pclk_track(r, net), f.pins[net].shapes[0][1])
     rails = {"VGND": 0, "VPWR": r.n_tracks - 1}
     router = Router(r, cell.full_name, sites * r.site, fixed, gates, sorted(cols), bars, rails,
-                    list(cell.pins), {k: v.get("hint") for k, v in cell.pins.items()}, vcols, cost)
+                    list(cell.pins), {k: v.get("hint") for k, v in cell.pins.items()}, vcols, cost,
+                    li1_only=(cell.physical or {}).get("type") in FILLERS, escape_margin=escape_margin)
     res = router.run()
     _draw_routes(lt, dsn, res)
     drawn = {(lay, b, n) for lay, b, n in shapes_of(dsn)}

@@ -123,8 +123,13 @@ class Obstacles:
 class Router:
     def __init__(self, r: Rules, name: str, width: int, fixed: list[Shape], gates: list[Gate],
                  columns: list[int], bars: dict, rails: dict, pins: list[str], hints: dict | None = None,
-                 vcols: set | None = None, cost: dict | None = None):
+                 vcols: set | None = None, cost: dict | None = None, li1_only: bool = False,
+                 escape_margin: int = 2):
         self.r, self.name, self.W = r, name, width
+        # li1 only (no mcon, no met1): a filler (decap) is placed after routing, into gaps that
+        # routed met1 may cross, so it must carry nothing on met1 but its rails
+        self.li1_only = li1_only
+        self.escape_margin = escape_margin
         self.cost = dict(COST, **(cost or {}))
         self.fixed = list(fixed)
         self.gates = gates
@@ -321,6 +326,8 @@ class Router:
                 yield (lay, nxi, nt), self.cost[lay] * dist, cache[key], ("wire", lay, (x, y), (self.xs[nxi], self.ys[nt]))
         other = M1 if lay == LI else LI
         key = ("mcon", xi, t)
+        if self.li1_only:
+            cache[key] = None
         if key not in cache:
             ok = None
             for wide in ("y", "x"):
@@ -772,10 +779,12 @@ class Router:
         self.merge_npc(obs, res)
         self.min_area(obs, res)
         need = int(self.r.t.template["pin_access"]["min_warning"])
+        escape = self.escape_tracks()
         for p in self.pins:
             pts, comp = self.access_points(obs, res, p)
-            if len(pts) < need:
-                raise RouteError(f"pin {p}: {len(pts)} access points after clean-up", p)
+            if len(pts) < need or not any(self.ys.index(q[1]) in escape for q in pts):
+                raise RouteError(f"pin {p}: {len(pts)} access points after clean-up, "
+                                 f"{sum(self.ys.index(q[1]) in escape for q in pts)} on an escape track", p)
             res.pin_piece[p] = (comp, pts)
 
     def all_shapes(self, res: Routed) -> list[Shape]:
@@ -893,18 +902,32 @@ class Router:
     def _landing_free(self, obs, net, x, y) -> bool:
         return self._landing_box(obs, net, x, y) is not None
 
+    def escape_tracks(self) -> set[int]:
+        """Tracks a pin of a power-clock cell can leave from: between the bars and escape_margin
+        tracks clear of each. At 2, a via1 and a met2 stub up to met3 keep m2.2 from both bars;
+        at 1 the pin is between the bars and leaves on met1 to such a point (over a DSCRL cell
+        every met2 track crosses the bars; below the PCL bar or above the PCH bar a pin escapes
+        only sideways on met1, out of the cell). Every track when the cell has no bars."""
+        if not self.bars:
+            return set(range(self.r.n_tracks))
+        lo, hi = sorted(bt for bt, _ in self.bars.values())
+        m = self.escape_margin
+        return set(range(lo + m, hi - m + 1))
+
     def pin_access(self, obs, res, net, own: list | None = None):
-        """Give pin `net` min_warning access points on one li1 piece (not all under a power-clock
-        bar), growing li1 from its pieces, best piece first; keep other nets' met1 off them."""
+        """Give pin `net` min_warning access points on one li1 piece, one of them at least on an
+        escape track (escape_tracks), growing li1 from its pieces, best piece first; keep other
+        nets' met1 off them."""
         need = int(self.r.t.template["pin_access"]["min_warning"])
         bar_tracks = {bt for bt, _ in self.bars.values()}
+        escape = self.escape_tracks()
         base = Routed(shapes=[q for p in (own or []) for q in p.shapes])
         for _ in range(4 * need + 4):
             view = Routed(shapes=base.shapes + res.shapes)
             pieces = self.pieces(obs, view, net)
             for pts, comp in pieces:
-                clear = [p for p in pts if self.ys.index(p[1]) not in bar_tracks]
-                if len(pts) >= need and (clear or not self.bars):
+                clear = [p for p in pts if self.ys.index(p[1]) in escape]
+                if len(pts) >= need and clear:
                     keep = clear[:need] + [q for q in pts if q not in clear][:max(0, need - len(clear))]
                     for x, y in keep:
                         land = self._landing_box(obs, net, x, y)
@@ -913,23 +936,26 @@ class Router:
                     return
             grown = False
             for pts, comp in pieces:
-                if self._grow_access(obs, res, net, pts, comp, bar_tracks, view):
+                has_escape = any(self.ys.index(p[1]) in escape for p in pts)
+                tracks = None if has_escape else escape
+                if self._grow_access(obs, res, net, pts, comp, bar_tracks, view, tracks):
                     grown = True
                     break
             if not grown:
                 break
-        raise RouteError(f"pin {net} cannot be reached: fewer than {need} access points", net)
+        raise RouteError(f"pin {net} cannot be reached: fewer than {need} access points "
+                         f"(one on tracks {min(escape)}-{max(escape)})", net)
 
-    def _grow_access(self, obs, res, net, pts, comp, bar_tracks, view=None) -> bool:
-        """One more access point on this piece: an li1 node on a free site column, drawn where it
-        touches the piece, else reached by an li1 wire from it."""
+    def _grow_access(self, obs, res, net, pts, comp, bar_tracks, view=None, tracks=None) -> bool:
+        """One more access point on this piece (on one of `tracks`, when given): an li1 node on a
+        free site column, drawn where it touches the piece, else reached by an li1 wire from it."""
         have = set(pts)
         cands = []
         for xi, x in enumerate(self.xs):
             if x % self.r.site:
                 continue
             for t in range(1, self.r.n_tracks - 1):
-                if t in bar_tracks or (x, self.ys[t]) in have:
+                if t in bar_tracks or (x, self.ys[t]) in have or (tracks is not None and t not in tracks):
                     continue
                 nb = self.node_box(LI, xi, t)
                 if self._landing_free(obs, net, x, self.ys[t]) and self.legal(obs, [(LI, nb, net)], net):

@@ -219,7 +219,7 @@ def run_signoff(build_dir: Path | str, jobs: int = 1, cells: str | None = None,
             if "drc_magic" in e and e.get("times") is not None:
                 e["ok"] = _entry_ok(e, lvs=True)
         array = _collect(fut_array, "array")
-    xor = _kit_xor(gds_dir, out_dir)
+    xor = _kit_xor(files, out_dir)
     summary = {"cells": results, "array": array, "kit_xor": xor, "klayout_sheet": sheet,
                "ok": (all(e["ok"] for e in results.values()) and array["ok"] and xor["ok"]
                       and not sheet["errors"]),
@@ -228,11 +228,17 @@ def run_signoff(build_dir: Path | str, jobs: int = 1, cells: str | None = None,
     return summary
 
 
-def _kit_xor(gds_dir: Path, out_dir: Path) -> dict:
-    """No cell of ours may equal a sky130_fd_sc_hd cell of the same width (diff/poly/li1/met1)."""
-    lib_gds = gds_dir / f"{techmod.load().template['library']}.gds"
+def _kit_xor(files: list[Path], out_dir: Path) -> dict:
+    """No cell of ours may equal a sky130_fd_sc_hd cell of the same width (diff/poly/li1/met1):
+    every cell signed off, those at stage signoff too (the library GDS holds the shipped ones)."""
+    import gdstk
+    every = gdstk.Library(unit=1e-6, precision=1e-9)
     try:
-        doc = kit_xor.compare(lib_gds, out_dir / "kit_xor.json")
+        for f in files:
+            for c in gdstk.read_gds(str(f)).cells:
+                every.add(c)
+        every.write_gds(str(out_dir / "signed_off_cells.gds"))
+        doc = kit_xor.compare(out_dir / "signed_off_cells.gds", out_dir / "kit_xor.json")
     except CellAuditError as exc:
         return {"ok": False, "errors": [str(exc)]}
     smallest = min((c for c in doc["cells"].values() if c["min_xor_area_um2"] is not None),

@@ -80,7 +80,7 @@ def spice(cells) -> str:
 
 
 def views(out_dir: Path) -> dict[Path, str]:
-    cells = library.discover()
+    cells = library.shipped(library.discover())
     lib = load().template["library"]
     return {out_dir / f"{lib}.cdl": cdl(cells), out_dir / f"{lib}.spice": spice(cells)}
 
