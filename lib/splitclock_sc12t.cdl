@@ -4,24 +4,24 @@
 .SUBCKT splitclock_sc12t__buf_1 A X VPWR VGND VPB VNB
 *.PININFO A:I X:O VPWR:I VGND:I VPB:I VNB:I
 XMN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
 XMN2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 .ENDS splitclock_sc12t__buf_1
 
 .SUBCKT splitclock_sc12t__buf_2 A X VPWR VGND VPB VNB
 *.PININFO A:I X:O VPWR:I VGND:I VPB:I VNB:I
 XMN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
 XMN2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN3 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMP3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMP3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 .ENDS splitclock_sc12t__buf_2
 
 .SUBCKT splitclock_sc12t__conb_1 HI LO VPWR VGND VPB VNB
 *.PININFO HI:O LO:O VPWR:I VGND:I VPB:I VNB:I
-XMP HI LO VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMP HI LO VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMN LO HI VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ENDS splitclock_sc12t__conb_1
 
@@ -29,24 +29,16 @@ XMN LO HI VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 *.PININFO VPWR:I VGND:I VPB:I VNB:I
 XMN0 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN1 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP0 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMP1 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP0 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMP1 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 .ENDS splitclock_sc12t__decap_4
 
 .SUBCKT splitclock_sc12t__decap_8 VPWR VGND VPB VNB
 *.PININFO VPWR:I VGND:I VPB:I VNB:I
-XMN0 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN1 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN2 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN3 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN4 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN5 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP0 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMP1 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMP2 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMP3 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMP4 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMP5 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMN0 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.5
+XMN1 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.5
+XMP0 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.5
+XMP1 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.5
 .ENDS splitclock_sc12t__decap_8
 
 .SUBCKT splitclock_sc12t__dscrl_and2_1 A A_N B B_N X X_N PCH PCL VPWR VGND VPB VNB
@@ -310,15 +302,15 @@ XN8 na nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .SUBCKT splitclock_sc12t__inv_1 A Y VPWR VGND VPB VNB
 *.PININFO A:I Y:O VPWR:I VGND:I VPB:I VNB:I
 XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 .ENDS splitclock_sc12t__inv_1
 
 .SUBCKT splitclock_sc12t__inv_2 A Y VPWR VGND VPB VNB
 *.PININFO A:I Y:O VPWR:I VGND:I VPB:I VNB:I
 XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 .ENDS splitclock_sc12t__inv_2
 
 .SUBCKT splitclock_sc12t__inv_4 A Y VPWR VGND VPB VNB
@@ -327,10 +319,10 @@ XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN3 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMP3 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMP3 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 .ENDS splitclock_sc12t__inv_4
 
 .SUBCKT splitclock_sc12t__tap_1 VPWR VGND

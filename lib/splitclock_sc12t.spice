@@ -3,45 +3,37 @@
 
 .subckt splitclock_sc12t__buf_1 A X VPWR VGND VPB VNB
 XMN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
 XMN2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 .ends
 
 .subckt splitclock_sc12t__buf_2 A X VPWR VGND VPB VNB
 XMN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
 XMN2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN3 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMP3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMP3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 .ends
 
 .subckt splitclock_sc12t__conb_1 HI LO VPWR VGND VPB VNB
-XMP HI LO VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMP HI LO VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMN LO HI VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends
 
 .subckt splitclock_sc12t__decap_4 VPWR VGND VPB VNB
 XMN0 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN1 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP0 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMP1 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP0 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMP1 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 .ends
 
 .subckt splitclock_sc12t__decap_8 VPWR VGND VPB VNB
-XMN0 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN1 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN2 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN3 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN4 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN5 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP0 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMP1 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMP2 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMP3 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMP4 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMP5 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMN0 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.5
+XMN1 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.5
+XMP0 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.5
+XMP1 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.5
 .ends
 
 .subckt splitclock_sc12t__dscrl_and2_1 A A_N B B_N X X_N PCH PCL VPWR VGND VPB VNB
@@ -287,14 +279,14 @@ XN8 na nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 .subckt splitclock_sc12t__inv_1 A Y VPWR VGND VPB VNB
 XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 .ends
 
 .subckt splitclock_sc12t__inv_2 A Y VPWR VGND VPB VNB
 XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 .ends
 
 .subckt splitclock_sc12t__inv_4 A Y VPWR VGND VPB VNB
@@ -302,10 +294,10 @@ XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN3 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMP3 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMP3 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 .ends
 
 .subckt splitclock_sc12t__tap_1 VPWR VGND

@@ -48,15 +48,15 @@ library (splitclock_sc12t__ff_100C_1v95) {
     index_2 ("0.01, 0.04, 0.12, 0.35, 1");
   }
   cell (splitclock_sc12t__buf_1) {
-    area : 11.2608;
-    cell_leakage_power : 119.638;
+    area : 7.5072;
+    cell_leakage_power : 0.432052;
     leakage_power () {
       when : "!A";
-      value : 179.3;
+      value : 0.538502;
     }
     leakage_power () {
       when : "A";
-      value : 59.9767;
+      value : 0.325601;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -78,16 +78,16 @@ library (splitclock_sc12t__ff_100C_1v95) {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00214523;
-      rise_capacitance : 0.00216191;
-      fall_capacitance : 0.00212854;
+      capacitance : 0.00216484;
+      rise_capacitance : 0.00219364;
+      fall_capacitance : 0.00213603;
     }
     pin (X) {
       direction : output;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "A";
-      max_capacitance : 0.196999;
+      max_capacitance : 0.147915;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -95,74 +95,74 @@ library (splitclock_sc12t__ff_100C_1v95) {
         timing_type : combinational;
         cell_rise (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00196999, 0.00787996, 0.0236399, 0.0689497, 0.196999");
-          values ("0.0527081, 0.0835184, 0.162142, 0.3872, 1.02169", \
-          "0.0609847, 0.0916632, 0.170385, 0.39453, 1.02842", \
-          "0.0798567, 0.110713, 0.189395, 0.414634, 1.04894", \
-          "0.100714, 0.135075, 0.214838, 0.440125, 1.07531", \
-          "0.105789, 0.150394, 0.238231, 0.471518, 1.10994");
+          index_2 ("0.00128375, 0.005135, 0.015405, 0.0449312, 0.128375");
+          values ("0.0568707, 0.0851942, 0.158302, 0.368893, 0.962718", \
+          "0.0650748, 0.0934168, 0.1668, 0.376584, 0.969867", \
+          "0.0815266, 0.109965, 0.18348, 0.394111, 0.988923", \
+          "0.09086, 0.120973, 0.194022, 0.404011, 0.997376", \
+          "0.0560953, 0.09356, 0.170261, 0.381462, 0.974404");
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00196999, 0.00787996, 0.0236399, 0.0689497, 0.196999");
-          values ("0.029739, 0.0729263, 0.191521, 0.533589, 1.50015", \
-          "0.0298763, 0.0729635, 0.191504, 0.533588, 1.50018", \
-          "0.0330886, 0.0744186, 0.191775, 0.533588, 1.50002", \
-          "0.0437651, 0.082296, 0.195677, 0.534869, 1.50022", \
-          "0.0648748, 0.107692, 0.215345, 0.550617, 1.50584");
+          index_2 ("0.00128375, 0.005135, 0.015405, 0.0449312, 0.128375");
+          values ("0.0325491, 0.0700732, 0.172648, 0.468567, 1.3045", \
+          "0.0326449, 0.0700948, 0.172666, 0.468597, 1.30459", \
+          "0.0351191, 0.0712423, 0.172877, 0.468526, 1.30459", \
+          "0.0441049, 0.0764499, 0.1744, 0.469119, 1.30465", \
+          "0.0632493, 0.0963123, 0.186521, 0.475149, 1.30604");
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00196999, 0.00787996, 0.0236399, 0.0689497, 0.196999");
-          values ("0.0561013, 0.0779641, 0.126806, 0.26281, 0.644064", \
-          "0.0647356, 0.0866564, 0.13572, 0.271246, 0.652801", \
-          "0.0894809, 0.112807, 0.162889, 0.299069, 0.684028", \
-          "0.13204, 0.158665, 0.211718, 0.348982, 0.732957", \
-          "0.205122, 0.240437, 0.305072, 0.45246, 0.83848");
+          index_2 ("0.00128375, 0.005135, 0.015405, 0.0449312, 0.128375");
+          values ("0.0629054, 0.0790815, 0.113476, 0.205954, 0.46428", \
+          "0.072329, 0.0885397, 0.12317, 0.214933, 0.473389", \
+          "0.106136, 0.123353, 0.158767, 0.250847, 0.507025", \
+          "0.170481, 0.190773, 0.229467, 0.323187, 0.582421", \
+          "0.298864, 0.324143, 0.369907, 0.467512, 0.725701");
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00196999, 0.00787996, 0.0236399, 0.0689497, 0.196999");
-          values ("0.0214771, 0.0444502, 0.106226, 0.290792, 0.815943", \
-          "0.0215761, 0.0445063, 0.106284, 0.290878, 0.815491", \
-          "0.0250043, 0.0474652, 0.107601, 0.290956, 0.816001", \
-          "0.0338927, 0.0554415, 0.112862, 0.292967, 0.81632", \
-          "0.0560761, 0.0797011, 0.13656, 0.307416, 0.819927");
+          index_2 ("0.00128375, 0.005135, 0.015405, 0.0449312, 0.128375");
+          values ("0.0210782, 0.036776, 0.0775789, 0.200552, 0.554566", \
+          "0.0211174, 0.0367794, 0.077601, 0.200572, 0.554897", \
+          "0.0241236, 0.0393272, 0.0788075, 0.200704, 0.554726", \
+          "0.032892, 0.0480063, 0.0854927, 0.203683, 0.554979", \
+          "0.0500333, 0.0661832, 0.101548, 0.211246, 0.557185");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00196999, 0.00787996, 0.0236399, 0.0689497, 0.196999");
-          values ("0.00784436, 0.00819254, 0.00847587, 0.00858, 0.0088569", \
-          "0.00771699, 0.0080145, 0.00824986, 0.0085215, 0.0087594", \
-          "0.00936047, 0.00934011, 0.00950001, 0.00993525, 0.0102433", \
-          "0.0186235, 0.0180609, 0.0176557, 0.0175676, 0.0175091", \
-          "0.0487331, 0.0473439, 0.0457993, 0.0444658, 0.0438145");
+          index_2 ("0.00128375, 0.005135, 0.015405, 0.0449312, 0.128375");
+          values ("0.00766241, 0.00776588, 0.00782106, 0.00736125, 0.0078117", \
+          "0.00745343, 0.00756814, 0.00760734, 0.00775925, 0.00779025", \
+          "0.0080737, 0.00808119, 0.00813208, 0.00835634, 0.0082485", \
+          "0.0124808, 0.0121329, 0.0118749, 0.0117636, 0.0114075", \
+          "0.0283329, 0.0273856, 0.0259865, 0.0246063, 0.023985");
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00196999, 0.00787996, 0.0236399, 0.0689497, 0.196999");
-          values ("0.0155238, 0.0157123, 0.0158632, 0.0157018, 0.0159726", \
-          "0.0154276, 0.0156294, 0.0158017, 0.015816, 0.0161372", \
-          "0.0173589, 0.0173385, 0.0175135, 0.0178616, 0.0188275", \
-          "0.0262661, 0.0256152, 0.0255039, 0.0256349, 0.0260477", \
-          "0.0554091, 0.0533627, 0.0520024, 0.0515301, 0.0516155");
+          index_2 ("0.00128375, 0.005135, 0.015405, 0.0449312, 0.128375");
+          values ("0.0149564, 0.0150512, 0.015076, 0.0148464, 0.0148074", \
+          "0.0147437, 0.0148533, 0.0149109, 0.0147654, 0.0147908", \
+          "0.0155326, 0.0155601, 0.0156472, 0.015683, 0.0158075", \
+          "0.0199783, 0.0196866, 0.0195601, 0.0195176, 0.0196936", \
+          "0.0350481, 0.0338682, 0.0327563, 0.0318035, 0.0313182");
         }
       }
     }
   }
   cell (splitclock_sc12t__buf_2) {
-    area : 13.1376;
-    cell_leakage_power : 209.282;
+    area : 9.3840;
+    cell_leakage_power : 0.709647;
     leakage_power () {
       when : "!A";
-      value : 358.509;
+      value : 1.01566;
     }
     leakage_power () {
       when : "A";
-      value : 60.0551;
+      value : 0.403634;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -184,16 +184,16 @@ library (splitclock_sc12t__ff_100C_1v95) {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00210824;
-      rise_capacitance : 0.00215454;
-      fall_capacitance : 0.00206194;
+      capacitance : 0.00212335;
+      rise_capacitance : 0.00219563;
+      fall_capacitance : 0.00205108;
     }
     pin (X) {
       direction : output;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "A";
-      max_capacitance : 0.37917;
+      max_capacitance : 0.294906;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -201,69 +201,69 @@ library (splitclock_sc12t__ff_100C_1v95) {
         timing_type : combinational;
         cell_rise (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0037917, 0.0151668, 0.0455004, 0.132709, 0.37917");
-          values ("0.0635868, 0.0955037, 0.173026, 0.393967, 1.01665", \
-          "0.072185, 0.104003, 0.181631, 0.402002, 1.02423", \
-          "0.0977506, 0.129807, 0.207047, 0.427726, 1.05123", \
-          "0.130017, 0.166486, 0.244783, 0.46488, 1.08694", \
-          "0.151307, 0.197393, 0.285399, 0.511166, 1.13563");
+          index_2 ("0.00256689, 0.0102676, 0.0308027, 0.0898411, 0.256689");
+          values ("0.0665784, 0.096501, 0.170161, 0.380758, 0.974118", \
+          "0.0751395, 0.105005, 0.178883, 0.388952, 0.981916", \
+          "0.0992172, 0.129269, 0.20291, 0.413274, 1.00681", \
+          "0.121405, 0.154538, 0.228086, 0.437575, 1.03086", \
+          "0.106159, 0.146761, 0.226075, 0.435077, 1.02663");
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0037917, 0.0151668, 0.0455004, 0.132709, 0.37917");
-          values ("0.0302076, 0.0721509, 0.18947, 0.531894, 1.50018", \
-          "0.0302381, 0.0721818, 0.189479, 0.531886, 1.5001", \
-          "0.033452, 0.0738893, 0.189771, 0.531808, 1.50011", \
-          "0.0443067, 0.0835179, 0.193859, 0.532764, 1.50012", \
-          "0.0661242, 0.110572, 0.215389, 0.546208, 1.50489");
+          index_2 ("0.00256689, 0.0102676, 0.0308027, 0.0898411, 0.256689");
+          values ("0.0311631, 0.0676473, 0.169531, 0.466946, 1.30766", \
+          "0.0311806, 0.0676604, 0.169489, 0.466826, 1.30776", \
+          "0.0341295, 0.0692119, 0.169811, 0.466919, 1.30762", \
+          "0.0442573, 0.0769588, 0.172277, 0.467289, 1.30783", \
+          "0.0632694, 0.0995951, 0.186731, 0.472185, 1.30874");
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0037917, 0.0151668, 0.0455004, 0.132709, 0.37917");
-          values ("0.072534, 0.0975201, 0.148186, 0.280525, 0.649234", \
-          "0.0811195, 0.106114, 0.156934, 0.289106, 0.657853", \
-          "0.11178, 0.137497, 0.188784, 0.321233, 0.68966", \
-          "0.165097, 0.194397, 0.249785, 0.384127, 0.754926", \
-          "0.254553, 0.291733, 0.357865, 0.501081, 0.873277");
+          index_2 ("0.00256689, 0.0102676, 0.0308027, 0.0898411, 0.256689");
+          values ("0.0836161, 0.103428, 0.141527, 0.234467, 0.490589", \
+          "0.0929844, 0.112794, 0.151046, 0.243563, 0.499495", \
+          "0.131061, 0.150939, 0.189379, 0.282146, 0.535459", \
+          "0.209844, 0.233614, 0.276686, 0.372293, 0.628004", \
+          "0.357085, 0.386026, 0.437308, 0.539292, 0.79499");
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0037917, 0.0151668, 0.0455004, 0.132709, 0.37917");
-          values ("0.0247102, 0.0480207, 0.106937, 0.284034, 0.795305", \
-          "0.024746, 0.0480354, 0.107016, 0.28389, 0.795115", \
-          "0.0276509, 0.0501449, 0.107864, 0.284144, 0.795537", \
-          "0.0381076, 0.0602955, 0.115629, 0.287174, 0.79541", \
-          "0.0618994, 0.0854951, 0.139233, 0.300675, 0.799159");
+          index_2 ("0.00256689, 0.0102676, 0.0308027, 0.0898411, 0.256689");
+          values ("0.0248085, 0.0415804, 0.0816774, 0.200486, 0.551039", \
+          "0.0248065, 0.0415659, 0.081717, 0.200634, 0.550397", \
+          "0.0264227, 0.0425983, 0.0821644, 0.200798, 0.550836", \
+          "0.0380257, 0.0545049, 0.0917402, 0.205386, 0.551375", \
+          "0.0579857, 0.0754141, 0.112145, 0.216482, 0.554997");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0037917, 0.0151668, 0.0455004, 0.132709, 0.37917");
-          values ("0.0149169, 0.0153428, 0.0158402, 0.0158867, 0.0164599", \
-          "0.014882, 0.0152262, 0.0156952, 0.0159042, 0.0163624", \
-          "0.0170509, 0.0166366, 0.0166938, 0.0171971, 0.0173628", \
-          "0.0278549, 0.0262337, 0.0249228, 0.0243379, 0.024373", \
-          "0.0632933, 0.0596133, 0.0558379, 0.0523731, 0.0505674");
+          index_2 ("0.00256689, 0.0102676, 0.0308027, 0.0898411, 0.256689");
+          values ("0.0141699, 0.014446, 0.0146913, 0.0145841, 0.0146932", \
+          "0.0140326, 0.014275, 0.0145187, 0.0145431, 0.0147225", \
+          "0.0148841, 0.0147535, 0.0148463, 0.015251, 0.0150189", \
+          "0.0199376, 0.019112, 0.0185, 0.0182286, 0.0180921", \
+          "0.0379083, 0.0357593, 0.0333175, 0.0311883, 0.0300397");
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0037917, 0.0151668, 0.0455004, 0.132709, 0.37917");
-          values ("0.0233239, 0.0229778, 0.0231274, 0.0231077, 0.0232502", \
-          "0.0232354, 0.0228684, 0.023027, 0.023127, 0.0235098", \
-          "0.0252938, 0.0243744, 0.0244156, 0.024742, 0.0260268", \
-          "0.0358623, 0.0332134, 0.0322234, 0.0322003, 0.0334858", \
-          "0.069193, 0.0637716, 0.0596173, 0.0579723, 0.057916");
+          index_2 ("0.00256689, 0.0102676, 0.0308027, 0.0898411, 0.256689");
+          values ("0.0221758, 0.022114, 0.0222167, 0.0222341, 0.0217723", \
+          "0.0219757, 0.0219047, 0.0220284, 0.022082, 0.0216079", \
+          "0.0226957, 0.0223805, 0.0224652, 0.0225266, 0.0226602", \
+          "0.0283774, 0.0269615, 0.0263517, 0.0261858, 0.0262544", \
+          "0.0456045, 0.0424008, 0.0399643, 0.0385872, 0.0379451");
         }
       }
     }
   }
   cell (splitclock_sc12t__conb_1) {
-    area : 7.5072;
-    cell_leakage_power : 7.44196e-08;
+    area : 5.6304;
+    cell_leakage_power : 1.26091e-06;
     leakage_power () {
-      value : 7.44196e-08;
+      value : 1.26091e-06;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -295,11 +295,11 @@ library (splitclock_sc12t__ff_100C_1v95) {
     }
   }
   cell (splitclock_sc12t__decap_4) {
-    area : 7.5072;
+    area : 11.2608;
     dont_use : true;
-    cell_leakage_power : 5.75061e-07;
+    cell_leakage_power : 4.86433e-06;
     leakage_power () {
-      value : 5.75061e-07;
+      value : 4.86433e-06;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -321,9 +321,9 @@ library (splitclock_sc12t__ff_100C_1v95) {
   cell (splitclock_sc12t__decap_8) {
     area : 15.0144;
     dont_use : true;
-    cell_leakage_power : 1.46471e-05;
+    cell_leakage_power : 5.93582e-06;
     leakage_power () {
-      value : 1.46471e-05;
+      value : 5.93582e-06;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -404,14 +404,14 @@ library (splitclock_sc12t__ff_100C_1v95) {
   }
   cell (splitclock_sc12t__inv_1) {
     area : 5.6304;
-    cell_leakage_power : 89.6626;
+    cell_leakage_power : 0.282155;
     leakage_power () {
       when : "!A";
-      value : 0.081681;
+      value : 0.0815788;
     }
     leakage_power () {
       when : "A";
-      value : 179.244;
+      value : 0.48273;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -433,16 +433,16 @@ library (splitclock_sc12t__ff_100C_1v95) {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00270333;
-      rise_capacitance : 0.00276298;
-      fall_capacitance : 0.00264367;
+      capacitance : 0.00260315;
+      rise_capacitance : 0.00269258;
+      fall_capacitance : 0.00251372;
     }
     pin (Y) {
       direction : output;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "!A";
-      max_capacitance : 0.197012;
+      max_capacitance : 0.150411;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -450,74 +450,74 @@ library (splitclock_sc12t__ff_100C_1v95) {
         timing_type : combinational;
         cell_rise (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00197012, 0.0078805, 0.0236415, 0.0689544, 0.197012");
-          values ("0.0269595, 0.0571715, 0.135576, 0.360182, 0.994628", \
-          "0.0350694, 0.0646132, 0.143161, 0.367631, 1.00189", \
-          "0.0521428, 0.0944685, 0.174529, 0.397698, 1.0308", \
-          "0.0811387, 0.143077, 0.262921, 0.501878, 1.12893", \
-          "0.131088, 0.221925, 0.392285, 0.744661, 1.43075");
+          index_2 ("0.00131026, 0.00524104, 0.0157231, 0.0458591, 0.131026");
+          values ("0.0320064, 0.0608283, 0.134924, 0.346398, 0.943576", \
+          "0.0404105, 0.0685915, 0.143041, 0.354562, 0.951621", \
+          "0.064606, 0.102251, 0.176893, 0.387624, 0.983928", \
+          "0.112181, 0.167081, 0.277204, 0.500834, 1.09229", \
+          "0.215191, 0.294007, 0.448936, 0.776464, 1.42057");
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00197012, 0.0078805, 0.0236415, 0.0689544, 0.197012");
-          values ("0.0278109, 0.0724516, 0.191429, 0.533495, 1.49999", \
-          "0.0314903, 0.0724794, 0.191466, 0.533571, 1.50014", \
-          "0.0546156, 0.0942544, 0.196105, 0.533574, 1.50013", \
-          "0.103349, 0.159478, 0.273688, 0.55949, 1.50017", \
-          "0.227879, 0.297721, 0.449269, 0.785076, 1.58915");
+          index_2 ("0.00131026, 0.00524104, 0.0157231, 0.0458591, 0.131026");
+          values ("0.0305651, 0.0693411, 0.172707, 0.469836, 1.30906", \
+          "0.032552, 0.069341, 0.17269, 0.469814, 1.30928", \
+          "0.0548257, 0.0873612, 0.176202, 0.46984, 1.30925", \
+          "0.0976699, 0.147186, 0.245794, 0.491365, 1.30926", \
+          "0.202033, 0.263989, 0.400799, 0.696218, 1.38561");
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00197012, 0.0078805, 0.0236415, 0.0689544, 0.197012");
-          values ("0.018882, 0.0369506, 0.0840875, 0.219745, 0.603126", \
-          "0.0269652, 0.0459018, 0.0932555, 0.228553, 0.611739", \
-          "0.0385502, 0.0713962, 0.128001, 0.262838, 0.645056", \
-          "0.0457665, 0.100579, 0.196508, 0.373756, 0.754972", \
-          "0.0312494, 0.115315, 0.268019, 0.553882, 1.06914");
+          index_2 ("0.00131026, 0.00524104, 0.0157231, 0.0458591, 0.131026");
+          values ("0.0168569, 0.0290119, 0.0604264, 0.150719, 0.405894", \
+          "0.0242917, 0.0379542, 0.0695748, 0.159584, 0.414589", \
+          "0.0313568, 0.0568744, 0.102074, 0.193826, 0.447922", \
+          "0.0234817, 0.0670334, 0.14504, 0.289664, 0.557785", \
+          "-0.0372321, 0.0320133, 0.158816, 0.395707, 0.819426");
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00197012, 0.0078805, 0.0236415, 0.0689544, 0.197012");
-          values ("0.0149139, 0.039144, 0.103742, 0.289612, 0.814844", \
-          "0.0196746, 0.0399648, 0.103798, 0.289788, 0.815028", \
-          "0.0417467, 0.0648371, 0.114575, 0.289803, 0.814817", \
-          "0.0965994, 0.132868, 0.197742, 0.339388, 0.816098", \
-          "0.230696, 0.287569, 0.387337, 0.578219, 0.978703");
+          index_2 ("0.00131026, 0.00524104, 0.0157231, 0.0458591, 0.131026");
+          values ("0.0126682, 0.0288165, 0.071926, 0.195599, 0.545398", \
+          "0.0180972, 0.0306952, 0.0718467, 0.195937, 0.545914", \
+          "0.0379605, 0.0557291, 0.0897499, 0.197838, 0.545762", \
+          "0.0855942, 0.114041, 0.166381, 0.271159, 0.560866", \
+          "0.198357, 0.243928, 0.325774, 0.482262, 0.786975");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00197012, 0.0078805, 0.0236415, 0.0689544, 0.197012");
-          values ("0.0100813, 0.0104563, 0.0106252, 0.0102824, 0.0100796", \
-          "0.0100523, 0.0102182, 0.0104746, 0.0104871, 0.0100055", \
-          "0.0129397, 0.012088, 0.0113675, 0.0109492, 0.0106958", \
-          "0.0252054, 0.0225878, 0.0193502, 0.0157775, 0.0130572", \
-          "0.0638597, 0.0584873, 0.050706, 0.0403163, 0.0287332");
+          index_2 ("0.00131026, 0.00524104, 0.0157231, 0.0458591, 0.131026");
+          values ("0.0099255, 0.0102773, 0.0104261, 0.0102652, 0.0104929", \
+          "0.00968452, 0.00989118, 0.0102043, 0.0103713, 0.0101459", \
+          "0.0110654, 0.0106917, 0.0104245, 0.0104003, 0.0104696", \
+          "0.017644, 0.016254, 0.014538, 0.0127226, 0.011505", \
+          "0.0393166, 0.0360964, 0.0315594, 0.0257579, 0.0195605");
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00197012, 0.0078805, 0.0236415, 0.0689544, 0.197012");
-          values ("-0.00108949, -0.000856079, -0.000702322, -0.000492129, -9.20977e-05", \
-          "-0.00135106, -0.00106054, -0.000801629, -0.000557803, -0.00014572", \
-          "0.000776749, -0.00016971, -0.000460097, -0.000399294, -7.97523e-06", \
-          "0.0128651, 0.00908197, 0.00473852, 0.00207457, 0.00114989", \
-          "0.051699, 0.0449615, 0.0337516, 0.0192345, 0.00964176");
+          index_2 ("0.00131026, 0.00524104, 0.0157231, 0.0458591, 0.131026");
+          values ("-0.00100395, -0.000809453, -0.000688927, -0.000607039, -0.000594504", \
+          "-0.00133767, -0.00106568, -0.000835374, -0.000696427, -0.000653281", \
+          "-0.000417337, -0.000719667, -0.000767465, -0.000689526, -0.000614765", \
+          "0.00605992, 0.00423944, 0.00220169, 0.000784222, 4.6861e-05", \
+          "0.027917, 0.0242982, 0.018367, 0.0109915, 0.00551156");
         }
       }
     }
   }
   cell (splitclock_sc12t__inv_2) {
     area : 7.5072;
-    cell_leakage_power : 179.306;
+    cell_leakage_power : 0.559761;
     leakage_power () {
       when : "!A";
-      value : 0.159846;
+      value : 0.159637;
     }
     leakage_power () {
       when : "A";
-      value : 358.453;
+      value : 0.959886;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -539,16 +539,16 @@ library (splitclock_sc12t__ff_100C_1v95) {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00512745;
-      rise_capacitance : 0.00524841;
-      fall_capacitance : 0.0050065;
+      capacitance : 0.0050136;
+      rise_capacitance : 0.00519636;
+      fall_capacitance : 0.00483085;
     }
     pin (Y) {
       direction : output;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "!A";
-      max_capacitance : 0.379438;
+      max_capacitance : 0.297503;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -556,74 +556,74 @@ library (splitclock_sc12t__ff_100C_1v95) {
         timing_type : combinational;
         cell_rise (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00379438, 0.0151775, 0.0455325, 0.132803, 0.379438");
-          values ("0.0248466, 0.0546172, 0.131583, 0.352069, 0.974645", \
-          "0.0327956, 0.0620218, 0.139104, 0.359327, 0.981977", \
-          "0.0479773, 0.0907881, 0.17033, 0.389238, 1.01055", \
-          "0.0749228, 0.137216, 0.256003, 0.492794, 1.10813", \
-          "0.122282, 0.213581, 0.382005, 0.72904, 1.4079");
+          index_2 ("0.00259471, 0.0103788, 0.0311365, 0.0908148, 0.259471");
+          values ("0.0283041, 0.0572231, 0.131129, 0.341968, 0.937244", \
+          "0.0369774, 0.0650125, 0.139244, 0.350113, 0.945331", \
+          "0.0587492, 0.097919, 0.173096, 0.383156, 0.977569", \
+          "0.103762, 0.160425, 0.271825, 0.49614, 1.08573", \
+          "0.20301, 0.284596, 0.441041, 0.769084, 1.41328");
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00379438, 0.0151775, 0.0455325, 0.132803, 0.379438");
-          values ("0.0245516, 0.0693186, 0.188593, 0.531448, 1.50014", \
-          "0.0290307, 0.0694078, 0.188568, 0.531371, 1.50021", \
-          "0.0505299, 0.0920026, 0.193889, 0.531402, 1.50006", \
-          "0.098172, 0.15456, 0.270758, 0.558945, 1.50014", \
-          "0.222304, 0.29161, 0.442146, 0.780984, 1.59365");
+          index_2 ("0.00259471, 0.0103788, 0.0311365, 0.0908148, 0.259471");
+          values ("0.0258063, 0.064784, 0.168602, 0.467045, 1.31003", \
+          "0.0286342, 0.0647696, 0.168627, 0.466932, 1.31022", \
+          "0.0496268, 0.0840974, 0.17255, 0.467044, 1.31017", \
+          "0.0906681, 0.141502, 0.242544, 0.489443, 1.31021", \
+          "0.193684, 0.256828, 0.394902, 0.693588, 1.38794");
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00379438, 0.0151775, 0.0455325, 0.132803, 0.379438");
-          values ("0.0176779, 0.035195, 0.0807875, 0.211983, 0.582994", \
-          "0.0252207, 0.0441247, 0.0899299, 0.220842, 0.59152", \
-          "0.0349954, 0.0683606, 0.124676, 0.255121, 0.624877", \
-          "0.0393483, 0.0948759, 0.190279, 0.365118, 0.734726", \
-          "0.0210336, 0.105506, 0.256973, 0.538992, 1.04598");
+          index_2 ("0.00259471, 0.0103788, 0.0311365, 0.0908148, 0.259471");
+          values ("0.0152783, 0.0274228, 0.0586685, 0.148494, 0.402258", \
+          "0.0220107, 0.0363729, 0.0678137, 0.157342, 0.411002", \
+          "0.0270891, 0.0538777, 0.0999085, 0.191578, 0.444272", \
+          "0.0161096, 0.0617403, 0.141141, 0.286509, 0.55403", \
+          "-0.048811, 0.0231952, 0.152115, 0.390007, 0.813725");
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00379438, 0.0151775, 0.0455325, 0.132803, 0.379438");
-          values ("0.0128559, 0.0364512, 0.099546, 0.281048, 0.793485", \
-          "0.0182136, 0.0375719, 0.0994847, 0.280889, 0.792982", \
-          "0.0392464, 0.0625869, 0.111246, 0.280865, 0.79349", \
-          "0.0928929, 0.129582, 0.19395, 0.333298, 0.795239", \
-          "0.22668, 0.283473, 0.382317, 0.570228, 0.964036");
+          index_2 ("0.00259471, 0.0103788, 0.0311365, 0.0908148, 0.259471");
+          values ("0.0106248, 0.026855, 0.0700398, 0.194238, 0.544655", \
+          "0.0164484, 0.0290702, 0.0701076, 0.194462, 0.545326", \
+          "0.0352106, 0.053783, 0.0885935, 0.19662, 0.545067", \
+          "0.0811973, 0.111034, 0.164121, 0.270381, 0.560632", \
+          "0.192258, 0.239491, 0.32271, 0.479914, 0.786928");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00379438, 0.0151775, 0.0455325, 0.132803, 0.379438");
-          values ("0.0175949, 0.0184191, 0.018761, 0.0183027, 0.0179966", \
-          "0.0177087, 0.0179958, 0.0184954, 0.0185699, 0.0177509", \
-          "0.0237455, 0.021901, 0.0203812, 0.0195098, 0.0190378", \
-          "0.0486677, 0.0431441, 0.0365331, 0.0293105, 0.0238485", \
-          "0.126199, 0.115254, 0.0995023, 0.0786532, 0.0554697");
+          index_2 ("0.00259471, 0.0103788, 0.0311365, 0.0908148, 0.259471");
+          values ("0.0171747, 0.0179886, 0.0183152, 0.0180316, 0.0184607", \
+          "0.0168248, 0.0172364, 0.0178803, 0.0182149, 0.0177918", \
+          "0.0197989, 0.0189431, 0.0183552, 0.018289, 0.0184275", \
+          "0.033327, 0.0302542, 0.0266606, 0.0229476, 0.0204867", \
+          "0.077156, 0.0702926, 0.0608624, 0.0490425, 0.0365528");
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00379438, 0.0151775, 0.0455325, 0.132803, 0.379438");
-          values ("-0.00380716, -0.00330585, -0.00300298, -0.00259032, -0.00177329", \
-          "-0.00422436, -0.00367144, -0.00317907, -0.00271091, -0.0018883", \
-          "0.000514478, -0.001684, -0.00240236, -0.00234456, -0.00158695", \
-          "0.0251909, 0.0173442, 0.00834224, 0.00275716, 0.000822204", \
-          "0.103044, 0.0894732, 0.0669971, 0.0377079, 0.0180843");
+          index_2 ("0.00259471, 0.0103788, 0.0311365, 0.0908148, 0.259471");
+          values ("-0.00359348, -0.00312932, -0.0028869, -0.00272197, -0.00269964", \
+          "-0.00422789, -0.00363687, -0.00316302, -0.0028986, -0.00281284", \
+          "-0.00207133, -0.00284298, -0.00299038, -0.00286032, -0.00272505", \
+          "0.0113577, 0.00739475, 0.00306975, 0.000127615, -0.00138667", \
+          "0.0554818, 0.0478984, 0.0356821, 0.0206351, 0.00955143");
         }
       }
     }
   }
   cell (splitclock_sc12t__inv_4) {
-    area : 11.2608;
-    cell_leakage_power : 358.534;
+    area : 9.3840;
+    cell_leakage_power : 1.11954;
     leakage_power () {
       when : "!A";
-      value : 0.319691;
+      value : 0.319318;
     }
     leakage_power () {
       when : "A";
-      value : 716.748;
+      value : 1.91976;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -645,16 +645,16 @@ library (splitclock_sc12t__ff_100C_1v95) {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00998708;
-      rise_capacitance : 0.0102696;
-      fall_capacitance : 0.00970451;
+      capacitance : 0.00992131;
+      rise_capacitance : 0.0103119;
+      fall_capacitance : 0.00953072;
     }
     pin (Y) {
       direction : output;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "!A";
-      max_capacitance : 0.749014;
+      max_capacitance : 0.583167;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -662,60 +662,60 @@ library (splitclock_sc12t__ff_100C_1v95) {
         timing_type : combinational;
         cell_rise (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00749014, 0.0299606, 0.0898817, 0.262155, 0.749014");
-          values ("0.0266323, 0.0566229, 0.134124, 0.356365, 0.983746", \
-          "0.0344569, 0.0639418, 0.141616, 0.363517, 0.990881", \
-          "0.0498844, 0.0927823, 0.172774, 0.393491, 1.01962", \
-          "0.0770334, 0.139362, 0.258661, 0.496864, 1.11726", \
-          "0.124303, 0.215741, 0.384704, 0.733552, 1.41642");
+          index_2 ("0.00506745, 0.0202698, 0.0608094, 0.177361, 0.506745");
+          values ("0.0293367, 0.0582032, 0.131751, 0.341418, 0.933257", \
+          "0.037941, 0.0659041, 0.139814, 0.349535, 0.941376", \
+          "0.0602685, 0.0989062, 0.173571, 0.382505, 0.973555", \
+          "0.105971, 0.161764, 0.272289, 0.495416, 1.08166", \
+          "0.206265, 0.286628, 0.441677, 0.767862, 1.40922");
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00749014, 0.0299606, 0.0898817, 0.262155, 0.749014");
-          values ("0.0250201, 0.0697361, 0.188923, 0.531481, 1.49937", \
-          "0.0292611, 0.0698757, 0.188914, 0.531492, 1.49948", \
-          "0.0510884, 0.0922904, 0.194024, 0.53151, 1.49939", \
-          "0.0994074, 0.155679, 0.271442, 0.558606, 1.49945", \
-          "0.224172, 0.29422, 0.444867, 0.782593, 1.59179");
+          index_2 ("0.00506745, 0.0202698, 0.0608094, 0.177361, 0.506745");
+          values ("0.0269997, 0.06581, 0.169138, 0.46623, 1.30547", \
+          "0.0295425, 0.0657852, 0.169185, 0.466104, 1.30554", \
+          "0.0509367, 0.08491, 0.173068, 0.466226, 1.3054", \
+          "0.0923291, 0.142604, 0.243108, 0.488836, 1.30555", \
+          "0.195898, 0.258273, 0.395289, 0.69294, 1.38416");
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00749014, 0.0299606, 0.0898817, 0.262155, 0.749014");
-          values ("0.0198352, 0.0379059, 0.0847481, 0.219393, 0.59993", \
-          "0.0273742, 0.0466093, 0.0936499, 0.227999, 0.608123", \
-          "0.0376364, 0.07121, 0.128177, 0.262068, 0.641477", \
-          "0.0428135, 0.0987374, 0.195051, 0.372169, 0.751037", \
-          "0.0258817, 0.111215, 0.26417, 0.549237, 1.06273");
+          index_2 ("0.00506745, 0.0202698, 0.0608094, 0.177361, 0.506745");
+          values ("0.0157212, 0.0278987, 0.0591787, 0.148978, 0.402622", \
+          "0.0227017, 0.0368612, 0.0683323, 0.157844, 0.411398", \
+          "0.0282886, 0.0546903, 0.100466, 0.192037, 0.444625", \
+          "0.0181119, 0.0630403, 0.141912, 0.286921, 0.554272", \
+          "-0.0456733, 0.0252588, 0.15327, 0.390396, 0.813578");
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00749014, 0.0299606, 0.0898817, 0.262155, 0.749014");
-          values ("0.0137381, 0.0385763, 0.105185, 0.296613, 0.837431", \
-          "0.0186103, 0.0395254, 0.105136, 0.296571, 0.836965", \
-          "0.0395748, 0.0638933, 0.116205, 0.296394, 0.837435", \
-          "0.093167, 0.13061, 0.197315, 0.346845, 0.838745", \
-          "0.226187, 0.284303, 0.385138, 0.57952, 1.00163");
+          index_2 ("0.00506745, 0.0202698, 0.0608094, 0.177361, 0.506745");
+          values ("0.0111619, 0.0275021, 0.0709036, 0.195537, 0.547654", \
+          "0.0169185, 0.0296391, 0.070937, 0.195841, 0.548084", \
+          "0.0359548, 0.0543326, 0.0892154, 0.19789, 0.547985", \
+          "0.0824562, 0.111826, 0.164744, 0.271378, 0.563496", \
+          "0.194234, 0.24085, 0.323527, 0.480486, 0.789007");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00749014, 0.0299606, 0.0898817, 0.262155, 0.749014");
-          values ("0.0351012, 0.0366294, 0.0372587, 0.0367458, 0.036114", \
-          "0.0354067, 0.0360095, 0.0369349, 0.0370987, 0.035724", \
-          "0.0472259, 0.0435848, 0.0407355, 0.0391638, 0.0382395", \
-          "0.0963569, 0.0852873, 0.0721715, 0.0583128, 0.048204", \
-          "0.248959, 0.227309, 0.195893, 0.15451, 0.109765");
+          index_2 ("0.00506745, 0.0202698, 0.0608094, 0.177361, 0.506745");
+          values ("0.035621, 0.03729, 0.0379782, 0.0374361, 0.0382688", \
+          "0.0348274, 0.0357107, 0.0370598, 0.0377735, 0.0369349", \
+          "0.0406298, 0.0389942, 0.0379002, 0.0378495, 0.0381634", \
+          "0.0672517, 0.0613078, 0.0542705, 0.046997, 0.0421921", \
+          "0.15362, 0.140369, 0.12192, 0.0986349, 0.073983");
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00749014, 0.0299606, 0.0898817, 0.262155, 0.749014");
-          values ("-0.00738065, -0.00624058, -0.00558925, -0.00477491, -0.00314818", \
-          "-0.00819039, -0.00696905, -0.00590595, -0.00492625, -0.00331211", \
-          "0.00103963, -0.00311142, -0.00433838, -0.00407339, -0.00247086", \
-          "0.0494563, 0.0342465, 0.0168735, 0.00627537, 0.0027481", \
-          "0.20255, 0.176107, 0.132287, 0.0754525, 0.0377863");
+          index_2 ("0.00506745, 0.0202698, 0.0608094, 0.177361, 0.506745");
+          values ("-0.00673984, -0.00578996, -0.00527955, -0.00493986, -0.00488888", \
+          "-0.00806477, -0.00685577, -0.00587125, -0.00528817, -0.0051003", \
+          "-0.00398679, -0.00539175, -0.00559591, -0.0052737, -0.00496199", \
+          "0.0223033, 0.0146989, 0.00631307, 0.000590411, -0.00234008", \
+          "0.109214, 0.09456, 0.0707542, 0.0412175, 0.0193541");
         }
       }
     }

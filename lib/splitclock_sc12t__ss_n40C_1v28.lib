@@ -48,15 +48,15 @@ library (splitclock_sc12t__ss_n40C_1v28) {
     index_2 ("0.01, 0.04, 0.12, 0.35, 1");
   }
   cell (splitclock_sc12t__buf_1) {
-    area : 11.2608;
-    cell_leakage_power : 0.00329505;
+    area : 7.5072;
+    cell_leakage_power : 0.00329364;
     leakage_power () {
       when : "!A";
-      value : 0.00329306;
+      value : 0.0032902;
     }
     leakage_power () {
       when : "A";
-      value : 0.00329704;
+      value : 0.00329709;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -78,16 +78,16 @@ library (splitclock_sc12t__ss_n40C_1v28) {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00171362;
-      rise_capacitance : 0.00173787;
-      fall_capacitance : 0.00168938;
+      capacitance : 0.00172495;
+      rise_capacitance : 0.00175889;
+      fall_capacitance : 0.001691;
     }
     pin (X) {
       direction : output;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "A";
-      max_capacitance : 0.0472148;
+      max_capacitance : 0.0198743;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -95,74 +95,74 @@ library (splitclock_sc12t__ss_n40C_1v28) {
         timing_type : combinational;
         cell_rise (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.000472148, 0.00188859, 0.00566577, 0.0165252, 0.0472148");
-          values ("0.154362, 0.186426, 0.268689, 0.502726, 1.15964", \
-          "0.171692, 0.203801, 0.286513, 0.518915, 1.17616", \
-          "0.235369, 0.267259, 0.349978, 0.584215, 1.24128", \
-          "0.435509, 0.467214, 0.549647, 0.784224, 1.44321", \
-          "0.906548, 0.939294, 1.02175, 1.25626, 1.91517");
+          index_2 ("0.00128375, 0.005135, 0.015405, 0.0449312, 0.128375");
+          values ("0.291008, 0.488438, 1.00825, 2.50318, 6.73139", \
+          "0.30851, 0.506566, 1.02744, 2.52069, 6.74873", \
+          "0.371864, 0.570033, 1.09269, 2.5889, 6.81644", \
+          "0.572489, 0.770597, 1.29409, 2.79288, 7.0228", \
+          "1.05026, 1.2486, 1.77153, 3.27085, 7.50256");
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.000472148, 0.00188859, 0.00566577, 0.0165252, 0.0472148");
-          values ("0.0703622, 0.112866, 0.227956, 0.560424, 1.50004", \
-          "0.0703643, 0.11287, 0.227956, 0.56043, 1.50004", \
-          "0.0704011, 0.112891, 0.227964, 0.560382, 1.50006", \
-          "0.0714659, 0.113399, 0.228024, 0.560362, 1.50011", \
-          "0.0808107, 0.11989, 0.231184, 0.561712, 1.5002");
+          index_2 ("0.00128375, 0.005135, 0.015405, 0.0449312, 0.128375");
+          values ("0.219049, 0.484325, 1.19199, 3.22661, 8.97678", \
+          "0.219048, 0.484323, 1.19199, 3.22663, 8.97679", \
+          "0.219057, 0.484323, 1.19199, 3.22664, 8.97681", \
+          "0.21908, 0.484319, 1.19199, 3.22664, 8.97682", \
+          "0.222486, 0.486176, 1.19225, 3.22664, 8.97679");
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.000472148, 0.00188859, 0.00566577, 0.0165252, 0.0472148");
-          values ("0.234737, 0.252018, 0.287512, 0.372221, 0.590987", \
-          "0.251969, 0.269325, 0.305386, 0.388341, 0.601832", \
-          "0.317779, 0.335135, 0.371427, 0.455511, 0.671607", \
-          "0.533291, 0.550654, 0.587161, 0.671975, 0.890695", \
-          "1.13267, 1.15266, 1.19264, 1.28063, 1.50036");
+          index_2 ("0.00128375, 0.005135, 0.015405, 0.0449312, 0.128375");
+          values ("0.45961, 0.508508, 0.599616, 0.821217, 1.42761", \
+          "0.477472, 0.526538, 0.618672, 0.838163, 1.43687", \
+          "0.549136, 0.598278, 0.690724, 0.911258, 1.5137", \
+          "0.789003, 0.838157, 0.93088, 1.15213, 1.75694", \
+          "1.48376, 1.53304, 1.62608, 1.84776, 2.45382");
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.000472148, 0.00188859, 0.00566577, 0.0165252, 0.0472148");
-          values ("0.044803, 0.0587044, 0.0925333, 0.186828, 0.464466", \
-          "0.0447957, 0.0586799, 0.0924999, 0.186426, 0.464066", \
-          "0.0448471, 0.0587348, 0.0924311, 0.18659, 0.464435", \
-          "0.0453196, 0.0591457, 0.0927482, 0.186779, 0.463999", \
-          "0.0580771, 0.0707446, 0.102471, 0.192046, 0.465506");
+          index_2 ("0.00128375, 0.005135, 0.015405, 0.0449312, 0.128375");
+          values ("0.0809098, 0.116108, 0.202429, 0.466126, 1.25573", \
+          "0.0808707, 0.116043, 0.202395, 0.466115, 1.2557", \
+          "0.0808489, 0.115952, 0.202299, 0.466111, 1.25575", \
+          "0.0810543, 0.11607, 0.202276, 0.465992, 1.25574", \
+          "0.0821512, 0.116757, 0.202651, 0.466088, 1.25557");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.000472148, 0.00188859, 0.00566577, 0.0165252, 0.0472148");
-          values ("0.00322337, 0.00327297, 0.0033345, 0.00338675, 0.00332928", \
-          "0.00320737, 0.00325777, 0.00331981, 0.0033737, 0.00328333", \
-          "0.0031411, 0.00318135, 0.00324101, 0.00327462, 0.00326054", \
-          "0.00302205, 0.0030533, 0.00310478, 0.00317235, 0.00326298", \
-          "0.002924, 0.00294833, 0.00298844, 0.00304947, 0.0031447");
+          index_2 ("0.00128375, 0.005135, 0.015405, 0.0449312, 0.128375");
+          values ("0.00326968, 0.00330267, 0.00328973, 0.00326874, 0.0031744", \
+          "0.00326513, 0.00330572, 0.00330496, 0.00328717, 0.00316288", \
+          "0.00322522, 0.00326856, 0.00329856, 0.00326298, 0.00323968", \
+          "0.00314345, 0.0031855, 0.003232, 0.00325978, 0.00329216", \
+          "0.00305678, 0.00309272, 0.00313766, 0.00318656, 0.00324608");
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.000472148, 0.00188859, 0.00566577, 0.0165252, 0.0472148");
-          values ("0.00592173, 0.00597231, 0.00600511, 0.00597471, 0.00597235", \
-          "0.00589117, 0.00594683, 0.00599314, 0.00600072, 0.00594683", \
-          "0.00582764, 0.00588174, 0.0059382, 0.00596155, 0.00591729", \
-          "0.00573116, 0.00577701, 0.00584088, 0.00589784, 0.0058985", \
-          "0.00563904, 0.00567958, 0.0057386, 0.00581498, 0.00587846");
+          index_2 ("0.00128375, 0.005135, 0.015405, 0.0449312, 0.128375");
+          values ("0.00588479, 0.00591251, 0.0059081, 0.00582582, 0.00582525", \
+          "0.00585412, 0.00588649, 0.00588447, 0.00585167, 0.00579309", \
+          "0.00579836, 0.00584047, 0.00584383, 0.00582354, 0.0057872", \
+          "0.00574372, 0.00578912, 0.00581119, 0.00579837, 0.00575927", \
+          "0.00567316, 0.00572013, 0.00576244, 0.00577952, 0.00576179");
         }
       }
     }
   }
   cell (splitclock_sc12t__buf_2) {
-    area : 13.1376;
-    cell_leakage_power : 0.00494719;
+    area : 9.3840;
+    cell_leakage_power : 0.00493092;
     leakage_power () {
       when : "!A";
-      value : 0.00495145;
+      value : 0.00494241;
     }
     leakage_power () {
       when : "A";
-      value : 0.00494292;
+      value : 0.00491942;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -184,16 +184,16 @@ library (splitclock_sc12t__ss_n40C_1v28) {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00170195;
-      rise_capacitance : 0.00171783;
-      fall_capacitance : 0.00168607;
+      capacitance : 0.00171666;
+      rise_capacitance : 0.00173923;
+      fall_capacitance : 0.0016941;
     }
     pin (X) {
       direction : output;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "A";
-      max_capacitance : 0.0946906;
+      max_capacitance : 0.0408921;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -201,69 +201,69 @@ library (splitclock_sc12t__ss_n40C_1v28) {
         timing_type : combinational;
         cell_rise (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.000946906, 0.00378762, 0.0113629, 0.0331417, 0.0946906");
-          values ("0.186893, 0.221125, 0.305079, 0.541544, 1.2053", \
-          "0.204329, 0.238606, 0.322931, 0.557683, 1.22161", \
-          "0.268454, 0.302626, 0.386892, 0.622976, 1.28528", \
-          "0.474054, 0.508027, 0.592033, 0.828406, 1.4921", \
-          "0.987659, 1.02417, 1.10914, 1.34522, 2.00937");
+          index_2 ("0.00256689, 0.0102676, 0.0308027, 0.0898411, 0.256689");
+          values ("0.311733, 0.510436, 1.03012, 2.51992, 6.72758", \
+          "0.329294, 0.52819, 1.04861, 2.53658, 6.74446", \
+          "0.393515, 0.592044, 1.11318, 2.60331, 6.80926", \
+          "0.598707, 0.796841, 1.31839, 2.81054, 7.02096", \
+          "1.12124, 1.3194, 1.84011, 3.33259, 7.54459");
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.000946906, 0.00378762, 0.0113629, 0.0331417, 0.0946906");
-          values ("0.061304, 0.102802, 0.217061, 0.551767, 1.50004", \
-          "0.0613036, 0.102802, 0.21706, 0.551783, 1.50004", \
-          "0.0613118, 0.102821, 0.21707, 0.551771, 1.50015", \
-          "0.0617871, 0.103057, 0.217133, 0.551803, 1.50015", \
-          "0.0749344, 0.112537, 0.221558, 0.552794, 1.50016");
+          index_2 ("0.00256689, 0.0102676, 0.0308027, 0.0898411, 0.256689");
+          values ("0.185319, 0.449041, 1.15372, 3.17992, 8.90632", \
+          "0.185319, 0.44904, 1.15372, 3.17995, 8.90634", \
+          "0.185323, 0.44904, 1.15372, 3.17996, 8.90634", \
+          "0.185362, 0.449039, 1.15372, 3.17995, 8.90634", \
+          "0.189866, 0.450576, 1.15374, 3.17995, 8.90635");
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.000946906, 0.00378762, 0.0113629, 0.0331417, 0.0946906");
-          values ("0.326318, 0.350206, 0.394523, 0.489474, 0.714847", \
-          "0.34392, 0.367878, 0.412715, 0.505901, 0.726359", \
-          "0.410033, 0.433979, 0.479013, 0.573277, 0.796004", \
-          "0.624941, 0.648796, 0.693929, 0.788797, 1.0137", \
-          "1.24591, 1.27059, 1.31649, 1.41204, 1.63766");
+          index_2 ("0.00256689, 0.0102676, 0.0308027, 0.0898411, 0.256689");
+          values ("0.655155, 0.722292, 0.831785, 1.0652, 1.66621", \
+          "0.673897, 0.741196, 0.851594, 1.08291, 1.6763", \
+          "0.746138, 0.813488, 0.924195, 1.15653, 1.75369", \
+          "0.985477, 1.05273, 1.16361, 1.39658, 1.99595", \
+          "1.67937, 1.74659, 1.85773, 2.0911, 2.69167");
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.000946906, 0.00378762, 0.0113629, 0.0331417, 0.0946906");
-          values ("0.0562326, 0.0720293, 0.108112, 0.202444, 0.474748", \
-          "0.056231, 0.0720158, 0.108096, 0.202338, 0.475147", \
-          "0.0562407, 0.0720508, 0.108053, 0.202339, 0.474818", \
-          "0.0565053, 0.0723819, 0.108288, 0.202345, 0.475227", \
-          "0.0622779, 0.0769383, 0.111, 0.203325, 0.475487");
+          index_2 ("0.00256689, 0.0102676, 0.0308027, 0.0898411, 0.256689");
+          values ("0.111934, 0.151142, 0.235898, 0.484097, 1.25001", \
+          "0.111923, 0.151099, 0.235851, 0.48407, 1.25007", \
+          "0.11192, 0.151044, 0.235777, 0.484101, 1.25029", \
+          "0.112002, 0.151132, 0.235748, 0.483923, 1.25029", \
+          "0.112662, 0.151802, 0.236196, 0.484066, 1.25029");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.000946906, 0.00378762, 0.0113629, 0.0331417, 0.0946906");
-          values ("0.00560128, 0.00570125, 0.00584666, 0.00598093, 0.00594944", \
-          "0.00559169, 0.00569388, 0.00583552, 0.0059584, 0.00591872", \
-          "0.00555575, 0.00564694, 0.00577536, 0.00590771, 0.00583296", \
-          "0.00542883, 0.0054987, 0.00560371, 0.00575014, 0.00585344", \
-          "0.00529847, 0.00535617, 0.00543962, 0.0055607, 0.00569984");
+          index_2 ("0.00256689, 0.0102676, 0.0308027, 0.0898411, 0.256689");
+          values ("0.00555096, 0.00567206, 0.00572493, 0.0057536, 0.00562816", \
+          "0.0055479, 0.00567053, 0.00573901, 0.00572672, 0.00562176", \
+          "0.00552522, 0.00563546, 0.00572723, 0.00576, 0.0056192", \
+          "0.005426, 0.00552192, 0.0056279, 0.00572928, 0.00574592", \
+          "0.00531451, 0.00539546, 0.00549274, 0.00559872, 0.00565632");
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.000946906, 0.00378762, 0.0113629, 0.0331417, 0.0946906");
-          values ("0.00813253, 0.00826337, 0.00839389, 0.00843264, 0.00847708", \
-          "0.00811148, 0.00824662, 0.00839119, 0.00846826, 0.0084507", \
-          "0.00806144, 0.00819369, 0.00834591, 0.00844064, 0.0084206", \
-          "0.00797802, 0.00808453, 0.008225, 0.00835247, 0.00840131", \
-          "0.00784321, 0.00792727, 0.0080593, 0.00821245, 0.00832623");
+          index_2 ("0.00256689, 0.0102676, 0.0308027, 0.0898411, 0.256689");
+          values ("0.00826849, 0.00838045, 0.00842813, 0.00837617, 0.00838115", \
+          "0.00824605, 0.00836361, 0.00841349, 0.00840512, 0.00835475", \
+          "0.00819638, 0.00832271, 0.0083815, 0.00838269, 0.00835359", \
+          "0.00814094, 0.0082635, 0.00833979, 0.00835055, 0.00832068", \
+          "0.00806644, 0.0081727, 0.00826744, 0.00831807, 0.00831297");
         }
       }
     }
   }
   cell (splitclock_sc12t__conb_1) {
-    area : 7.5072;
-    cell_leakage_power : 1.55432e-08;
+    area : 5.6304;
+    cell_leakage_power : 5.3374e-07;
     leakage_power () {
-      value : 1.55432e-08;
+      value : 5.3374e-07;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -295,11 +295,11 @@ library (splitclock_sc12t__ss_n40C_1v28) {
     }
   }
   cell (splitclock_sc12t__decap_4) {
-    area : 7.5072;
+    area : 11.2608;
     dont_use : true;
-    cell_leakage_power : 7.09877e-06;
+    cell_leakage_power : 5.54556e-07;
     leakage_power () {
-      value : 7.09877e-06;
+      value : 5.54556e-07;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -321,9 +321,9 @@ library (splitclock_sc12t__ss_n40C_1v28) {
   cell (splitclock_sc12t__decap_8) {
     area : 15.0144;
     dont_use : true;
-    cell_leakage_power : 2.42029e-06;
+    cell_leakage_power : 3.36952e-07;
     leakage_power () {
-      value : 2.42029e-06;
+      value : 3.36952e-07;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -404,14 +404,14 @@ library (splitclock_sc12t__ss_n40C_1v28) {
   }
   cell (splitclock_sc12t__inv_1) {
     area : 5.6304;
-    cell_leakage_power : 0.00164678;
+    cell_leakage_power : 0.00164739;
     leakage_power () {
       when : "!A";
-      value : 0.0016384;
+      value : 0.00164296;
     }
     leakage_power () {
       when : "A";
-      value : 0.00165517;
+      value : 0.00165181;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -433,16 +433,16 @@ library (splitclock_sc12t__ss_n40C_1v28) {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00224069;
-      rise_capacitance : 0.00225327;
-      fall_capacitance : 0.00222811;
+      capacitance : 0.00205555;
+      rise_capacitance : 0.00207146;
+      fall_capacitance : 0.00203963;
     }
     pin (Y) {
       direction : output;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "!A";
-      max_capacitance : 0.0472316;
+      max_capacitance : 0.0201328;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -450,74 +450,74 @@ library (splitclock_sc12t__ss_n40C_1v28) {
         timing_type : combinational;
         cell_rise (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.000472316, 0.00188927, 0.0056678, 0.0165311, 0.0472316");
-          values ("0.0736621, 0.105093, 0.186303, 0.419731, 1.07754", \
-          "0.0895935, 0.121412, 0.203814, 0.436254, 1.08953", \
-          "0.155252, 0.186578, 0.26906, 0.503207, 1.15948", \
-          "0.361257, 0.40144, 0.48332, 0.716583, 1.3749", \
-          "0.836881, 0.922229, 1.07339, 1.33458, 1.98934");
+          index_2 ("0.00131026, 0.00524104, 0.0157231, 0.0458591, 0.131026");
+          values ("0.208857, 0.408247, 0.933892, 2.44548, 6.71519", \
+          "0.224809, 0.426085, 0.954013, 2.46442, 6.72723", \
+          "0.296247, 0.497365, 1.02739, 2.54068, 6.80836", \
+          "0.538289, 0.737968, 1.2672, 2.78257, 7.05417", \
+          "1.23866, 1.43708, 1.96452, 3.47878, 7.7526");
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.000472316, 0.00188927, 0.0056678, 0.0165311, 0.0472316");
-          values ("0.0683561, 0.111714, 0.227403, 0.560043, 1.50007", \
-          "0.0683563, 0.111716, 0.227407, 0.56011, 1.50017", \
-          "0.0684421, 0.111715, 0.227399, 0.560095, 1.50007", \
-          "0.113355, 0.139412, 0.233944, 0.56012, 1.50017", \
-          "0.267904, 0.306223, 0.377765, 0.605866, 1.50002");
+          index_2 ("0.00131026, 0.00524104, 0.0157231, 0.0458591, 0.131026");
+          values ("0.216111, 0.484194, 1.19919, 3.25484, 9.06437", \
+          "0.216111, 0.484194, 1.19919, 3.25485, 9.06437", \
+          "0.21611, 0.484194, 1.19918, 3.25485, 9.06437", \
+          "0.21612, 0.484196, 1.19918, 3.25484, 9.06436", \
+          "0.257738, 0.487911, 1.1992, 3.25485, 9.06436");
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.000472316, 0.00188927, 0.0056678, 0.0165311, 0.0472316");
-          values ("0.0296438, 0.0397914, 0.0661537, 0.143031, 0.359686", \
-          "0.0461989, 0.0565591, 0.0833535, 0.158633, 0.375199", \
-          "0.104473, 0.11805, 0.14568, 0.222179, 0.436362", \
-          "0.24406, 0.273452, 0.327081, 0.421795, 0.637318", \
-          "0.546356, 0.610755, 0.723017, 0.910978, 1.2072");
+          index_2 ("0.00131026, 0.00524104, 0.0157231, 0.0458591, 0.131026");
+          values ("0.0355113, 0.0633892, 0.137018, 0.349865, 0.950984", \
+          "0.0524082, 0.0804026, 0.154323, 0.365532, 0.966532", \
+          "0.11355, 0.142845, 0.216878, 0.429169, 1.02779", \
+          "0.264649, 0.323048, 0.416511, 0.628448, 1.22861", \
+          "0.591971, 0.715426, 0.901424, 1.1977, 1.79788");
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.000472316, 0.00188927, 0.0056678, 0.0165311, 0.0472316");
-          values ("0.0212531, 0.0343851, 0.069529, 0.170506, 0.455809", \
-          "0.0212538, 0.0343779, 0.069542, 0.170499, 0.455776", \
-          "0.0328321, 0.041924, 0.0714917, 0.17068, 0.455498", \
-          "0.076847, 0.0921603, 0.12152, 0.191487, 0.455795", \
-          "0.18604, 0.212318, 0.26099, 0.352673, 0.539622");
+          index_2 ("0.00131026, 0.00524104, 0.0157231, 0.0458591, 0.131026");
+          values ("0.0299415, 0.0664138, 0.163754, 0.443594, 1.23423", \
+          "0.0299335, 0.0664131, 0.163752, 0.443589, 1.23423", \
+          "0.0388655, 0.0686869, 0.16375, 0.443566, 1.23401", \
+          "0.0868727, 0.119379, 0.186153, 0.44355, 1.23413", \
+          "0.202122, 0.256486, 0.347535, 0.530354, 1.23537");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.000472316, 0.00188927, 0.0056678, 0.0165311, 0.0472316");
-          values ("0.0040417, 0.00407037, 0.00406636, 0.00397542, 0.00398336", \
-          "0.00393223, 0.00398254, 0.00403647, 0.00405107, 0.00397325", \
-          "0.00383172, 0.00386906, 0.00393023, 0.00401306, 0.00407078", \
-          "0.00377166, 0.00379666, 0.00383836, 0.00390733, 0.00399757", \
-          "0.00373138, 0.00375022, 0.00378033, 0.00382694, 0.00389606");
+          index_2 ("0.00131026, 0.00524104, 0.0157231, 0.0458591, 0.131026");
+          values ("0.00396383, 0.00399677, 0.00401267, 0.00389082, 0.00389248", \
+          "0.00387137, 0.00393898, 0.00398234, 0.00397811, 0.00387712", \
+          "0.00376609, 0.00383299, 0.00391347, 0.00397363, 0.0039744", \
+          "0.00370164, 0.00374459, 0.00381056, 0.00389888, 0.00395264", \
+          "0.00366063, 0.00369193, 0.00373581, 0.00380378, 0.00388736");
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.000472316, 0.00188927, 0.0056678, 0.0165311, 0.0472316");
-          values ("-0.000157612, -0.000147933, -0.00014111, -0.000129654, -0.000124922", \
-          "-0.000209528, -0.00017945, -0.000157654, -0.000146026, -0.000153366", \
-          "-0.000320343, -0.000265802, -0.000206984, -0.000166936, -0.000145751", \
-          "-0.000432924, -0.00038454, -0.000307488, -0.000224812, -0.000174732", \
-          "-0.000508404, -0.000474892, -0.000416724, -0.000324758, -0.000232047");
+          index_2 ("0.00131026, 0.00524104, 0.0157231, 0.0458591, 0.131026");
+          values ("-3.66908e-05, -2.6181e-05, -3.22324e-05, -2.15341e-05, -2.09007e-05", \
+          "-4.87402e-05, -3.81212e-05, -3.2812e-05, -3.08622e-05, -4.45549e-05", \
+          "-8.82305e-05, -5.71333e-05, -4.1815e-05, -3.43588e-05, -2.71853e-05", \
+          "-0.000161256, -0.000104185, -6.42369e-05, -4.38735e-05, -3.7049e-05", \
+          "-0.000236541, -0.00017804, -0.000113219, -6.67396e-05, -4.4962e-05");
         }
       }
     }
   }
   cell (splitclock_sc12t__inv_2) {
     area : 7.5072;
-    cell_leakage_power : 0.00329434;
+    cell_leakage_power : 0.00328645;
     leakage_power () {
       when : "!A";
-      value : 0.00327729;
+      value : 0.00326973;
     }
     leakage_power () {
       when : "A";
-      value : 0.00331139;
+      value : 0.00330317;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -539,16 +539,16 @@ library (splitclock_sc12t__ss_n40C_1v28) {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00420296;
-      rise_capacitance : 0.00422809;
-      fall_capacitance : 0.00417784;
+      capacitance : 0.00389762;
+      rise_capacitance : 0.00393064;
+      fall_capacitance : 0.00386461;
     }
     pin (Y) {
       direction : output;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "!A";
-      max_capacitance : 0.0949444;
+      max_capacitance : 0.0413663;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -556,74 +556,74 @@ library (splitclock_sc12t__ss_n40C_1v28) {
         timing_type : combinational;
         cell_rise (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.000949444, 0.00379778, 0.0113933, 0.0332306, 0.0949444");
-          values ("0.0615897, 0.0937674, 0.175983, 0.411818, 1.07625", \
-          "0.077447, 0.109936, 0.193386, 0.42829, 1.08831", \
-          "0.143458, 0.175225, 0.258616, 0.495155, 1.15811", \
-          "0.341563, 0.387965, 0.47298, 0.708542, 1.37349", \
-          "0.793654, 0.89313, 1.05688, 1.32638, 1.9877");
+          index_2 ("0.00259471, 0.0103788, 0.0311365, 0.0908148, 0.259471");
+          values ("0.178821, 0.377051, 0.898123, 2.39638, 6.62847", \
+          "0.194411, 0.394722, 0.918236, 2.41534, 6.64054", \
+          "0.266153, 0.465949, 0.991588, 2.49161, 6.72166", \
+          "0.508485, 0.706689, 1.23141, 2.73353, 6.96749", \
+          "1.20506, 1.40593, 1.92876, 3.42974, 7.66592");
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.000949444, 0.00379778, 0.0113933, 0.0332306, 0.0949444");
-          values ("0.0518718, 0.0957501, 0.212794, 0.549292, 1.50007", \
-          "0.0518706, 0.0957489, 0.212789, 0.549234, 1.50018", \
-          "0.0530864, 0.0957489, 0.212809, 0.549281, 1.50007", \
-          "0.103133, 0.12924, 0.22102, 0.549205, 1.50017", \
-          "0.249824, 0.29371, 0.370602, 0.597387, 1.50003");
+          index_2 ("0.00259471, 0.0103788, 0.0311365, 0.0908148, 0.259471");
+          values ("0.175982, 0.441768, 1.15063, 3.18865, 8.94834", \
+          "0.175983, 0.441768, 1.15063, 3.18865, 8.94834", \
+          "0.175982, 0.441769, 1.15063, 3.18866, 8.94832", \
+          "0.175981, 0.441773, 1.15063, 3.18865, 8.94832", \
+          "0.230473, 0.448109, 1.15064, 3.18866, 8.94832");
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.000949444, 0.00379778, 0.0113933, 0.0332306, 0.0949444");
-          values ("0.0260471, 0.036315, 0.0628198, 0.140295, 0.358497", \
-          "0.0424275, 0.0529863, 0.0799886, 0.155856, 0.373975", \
-          "0.0981398, 0.113605, 0.142302, 0.219326, 0.43506", \
-          "0.229479, 0.263398, 0.321152, 0.418961, 0.636013", \
-          "0.512757, 0.58853, 0.710343, 0.905113, 1.20569");
+          index_2 ("0.00259471, 0.0103788, 0.0311365, 0.0908148, 0.259471");
+          values ("0.0313878, 0.0590637, 0.132098, 0.343222, 0.939568", \
+          "0.0482766, 0.0760916, 0.149422, 0.358917, 0.955144", \
+          "0.108065, 0.138532, 0.211971, 0.422588, 1.01644", \
+          "0.252502, 0.315492, 0.411468, 0.621812, 1.21721", \
+          "0.565017, 0.699667, 0.891481, 1.19034, 1.7864");
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.000949444, 0.00379778, 0.0113933, 0.0332306, 0.0949444");
-          values ("0.0162522, 0.0294994, 0.0648968, 0.166941, 0.454491", \
-          "0.0162917, 0.029503, 0.0649206, 0.166941, 0.454481", \
-          "0.0289759, 0.0386058, 0.0673617, 0.166903, 0.454327", \
-          "0.0698635, 0.0871998, 0.118463, 0.188871, 0.45462", \
-          "0.174066, 0.203999, 0.25594, 0.350122, 0.53914");
+          index_2 ("0.00259471, 0.0103788, 0.0311365, 0.0908148, 0.259471");
+          values ("0.024537, 0.0607906, 0.157503, 0.435402, 1.22078", \
+          "0.0245154, 0.0607898, 0.157498, 0.435397, 1.22079", \
+          "0.0352608, 0.0637134, 0.157494, 0.43551, 1.22101", \
+          "0.0804319, 0.115172, 0.181377, 0.435524, 1.22105", \
+          "0.190975, 0.249435, 0.342596, 0.524689, 1.2225");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.000949444, 0.00379778, 0.0113933, 0.0332306, 0.0949444");
-          values ("0.00686095, 0.00694483, 0.00696794, 0.00683904, 0.00684928", \
-          "0.00663987, 0.00676433, 0.00689459, 0.00694042, 0.00680704", \
-          "0.00646427, 0.00654996, 0.00668224, 0.00685056, 0.00696192", \
-          "0.00635809, 0.00641708, 0.00650586, 0.00664563, 0.00682368", \
-          "0.00628476, 0.00633027, 0.00639539, 0.00649037, 0.00662784");
+          index_2 ("0.00259471, 0.0103788, 0.0311365, 0.0908148, 0.259471");
+          values ("0.00669533, 0.00677645, 0.00680986, 0.00658816, 0.00659328", \
+          "0.00649633, 0.0066569, 0.00675034, 0.00674688, 0.00655744", \
+          "0.00629651, 0.00644314, 0.00661235, 0.00673408, 0.00673792", \
+          "0.00617692, 0.00627162, 0.00640794, 0.0065856, 0.00669696", \
+          "0.00609917, 0.00616909, 0.00626022, 0.00639744, 0.0065664");
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.000949444, 0.00379778, 0.0113933, 0.0332306, 0.0949444");
-          values ("-0.00103849, -0.00100876, -0.000990451, -0.000964392, -0.000955013", \
-          "-0.00116956, -0.00107996, -0.00102441, -0.00100223, -0.00101699", \
-          "-0.00140326, -0.00126344, -0.00112634, -0.00104154, -0.000998755", \
-          "-0.00160677, -0.00149444, -0.0013268, -0.00115511, -0.00105553", \
-          "-0.0017407, -0.00166248, -0.00153787, -0.00135021, -0.00116628");
+          index_2 ("0.00259471, 0.0103788, 0.0311365, 0.0908148, 0.259471");
+          values ("-0.00076896, -0.000748783, -0.000757988, -0.000737, -0.000735757", \
+          "-0.000800544, -0.000771809, -0.000759576, -0.000756525, -0.000783418", \
+          "-0.000894239, -0.000813189, -0.000778504, -0.000762733, -0.000748084", \
+          "-0.0010494, -0.000913024, -0.00082482, -0.000782272, -0.000768033", \
+          "-0.00119354, -0.00106313, -0.000924806, -0.000828509, -0.000784264");
         }
       }
     }
   }
   cell (splitclock_sc12t__inv_4) {
-    area : 11.2608;
-    cell_leakage_power : 0.00658895;
+    area : 9.3840;
+    cell_leakage_power : 0.00657529;
     leakage_power () {
       when : "!A";
-      value : 0.00655487;
+      value : 0.00655037;
     }
     leakage_power () {
       when : "A";
-      value : 0.00662304;
+      value : 0.0066002;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -645,16 +645,16 @@ library (splitclock_sc12t__ss_n40C_1v28) {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0081984;
-      rise_capacitance : 0.00826797;
-      fall_capacitance : 0.00812883;
+      capacitance : 0.00766479;
+      rise_capacitance : 0.00773168;
+      fall_capacitance : 0.00759789;
     }
     pin (Y) {
       direction : output;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "!A";
-      max_capacitance : 0.186812;
+      max_capacitance : 0.0813086;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -662,60 +662,60 @@ library (splitclock_sc12t__ss_n40C_1v28) {
         timing_type : combinational;
         cell_rise (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00186812, 0.00747249, 0.0224175, 0.0653843, 0.186812");
-          values ("0.0644788, 0.0967082, 0.179209, 0.41527, 1.08063", \
-          "0.080025, 0.112575, 0.196128, 0.431485, 1.09251", \
-          "0.145699, 0.177588, 0.261172, 0.498055, 1.16192", \
-          "0.344036, 0.390078, 0.475088, 0.711065, 1.37695", \
-          "0.796737, 0.895224, 1.05834, 1.32795, 1.99024");
+          index_2 ("0.00506745, 0.0202698, 0.0608094, 0.177361, 0.506745");
+          values ("0.186031, 0.382422, 0.898089, 2.38049, 6.56759", \
+          "0.201423, 0.399933, 0.918138, 2.39946, 6.57971", \
+          "0.272835, 0.470796, 0.991196, 2.47554, 6.66069", \
+          "0.514761, 0.711074, 1.2305, 2.71701, 6.90622", \
+          "1.21175, 1.40963, 1.9271, 3.41239, 7.60388");
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00186812, 0.00747249, 0.0224175, 0.0653843, 0.186812");
-          values ("0.0532524, 0.0970483, 0.213969, 0.550181, 1.50005", \
-          "0.0532577, 0.0970505, 0.213982, 0.550096, 1.50018", \
-          "0.0543009, 0.0970521, 0.213942, 0.550112, 1.50006", \
-          "0.103834, 0.129955, 0.222023, 0.550127, 1.5002", \
-          "0.250852, 0.29444, 0.37125, 0.59813, 1.50004");
+          index_2 ("0.00506745, 0.0202698, 0.0608094, 0.177361, 0.506745");
+          values ("0.182551, 0.445183, 1.14573, 3.15988, 8.85209", \
+          "0.182552, 0.445183, 1.14573, 3.15988, 8.85209", \
+          "0.18255, 0.445182, 1.14572, 3.15987, 8.85206", \
+          "0.182541, 0.445186, 1.14572, 3.15988, 8.85206", \
+          "0.233555, 0.451002, 1.14573, 3.15987, 8.85207");
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00186812, 0.00747249, 0.0224175, 0.0653843, 0.186812");
-          values ("0.0283654, 0.0387835, 0.0656058, 0.144067, 0.364902", \
-          "0.0444239, 0.0551513, 0.0825346, 0.159426, 0.38019", \
-          "0.100298, 0.115674, 0.144606, 0.222642, 0.441078", \
-          "0.232152, 0.265839, 0.323512, 0.421756, 0.641448", \
-          "0.515915, 0.591024, 0.712581, 0.907831, 1.21009");
+          index_2 ("0.00506745, 0.0202698, 0.0608094, 0.177361, 0.506745");
+          values ("0.0324184, 0.0601113, 0.132969, 0.343429, 0.937885", \
+          "0.0494418, 0.0772685, 0.150419, 0.359266, 0.953587", \
+          "0.109628, 0.139632, 0.212908, 0.422885, 1.01486", \
+          "0.255468, 0.317031, 0.412141, 0.621844, 1.21536", \
+          "0.570487, 0.701781, 0.891723, 1.18953, 1.7838");
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00186812, 0.00747249, 0.0224175, 0.0653843, 0.186812");
-          values ("0.0170914, 0.0305482, 0.0666394, 0.170109, 0.462848", \
-          "0.0171546, 0.0305885, 0.0666297, 0.170114, 0.462871", \
-          "0.0295328, 0.0392866, 0.0689093, 0.170346, 0.462209", \
-          "0.0707731, 0.0880541, 0.11962, 0.191643, 0.462219", \
-          "0.17533, 0.20523, 0.257412, 0.352659, 0.545689");
+          index_2 ("0.00506745, 0.0202698, 0.0608094, 0.177361, 0.506745");
+          values ("0.0258403, 0.0620831, 0.158525, 0.435564, 1.21851", \
+          "0.025816, 0.062089, 0.158526, 0.435563, 1.21851", \
+          "0.0359391, 0.0647318, 0.158522, 0.43566, 1.2187", \
+          "0.0815725, 0.115829, 0.18208, 0.435673, 1.21873", \
+          "0.192672, 0.250229, 0.34311, 0.525053, 1.22024");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00186812, 0.00747249, 0.0224175, 0.0653843, 0.186812");
-          values ("0.0136981, 0.0138641, 0.0139584, 0.0138074, 0.0138291", \
-          "0.0132842, 0.013531, 0.0137812, 0.0139004, 0.013705", \
-          "0.0129326, 0.0131052, 0.0133715, 0.0136995, 0.0139085", \
-          "0.0127183, 0.0128365, 0.0130153, 0.0132974, 0.0136474", \
-          "0.0125706, 0.0126623, 0.0127931, 0.0129851, 0.0132621");
+          index_2 ("0.00506745, 0.0202698, 0.0608094, 0.177361, 0.506745");
+          values ("0.0139483, 0.014122, 0.0141956, 0.0137638, 0.0137728", \
+          "0.0135377, 0.0138702, 0.0140685, 0.0140723, 0.0137062", \
+          "0.0131235, 0.0134254, 0.0137783, 0.0140352, 0.0140506", \
+          "0.0128734, 0.0130673, 0.0133504, 0.0137242, 0.013961", \
+          "0.0127102, 0.0128531, 0.0130417, 0.0133286, 0.0136845");
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00186812, 0.00747249, 0.0224175, 0.0653843, 0.186812");
-          values ("-0.00200116, -0.00193733, -0.00188681, -0.00182348, -0.00180951", \
-          "-0.00226034, -0.00207419, -0.0019593, -0.0019017, -0.0019364", \
-          "-0.00272786, -0.00244553, -0.00216572, -0.00198903, -0.00190161", \
-          "-0.00313795, -0.00291369, -0.00257471, -0.00222317, -0.00201719", \
-          "-0.00340942, -0.00325288, -0.00300234, -0.00262275, -0.00224609");
+          index_2 ("0.00506745, 0.0202698, 0.0608094, 0.177361, 0.506745");
+          values ("-0.00136458, -0.00131873, -0.00133819, -0.00129455, -0.00129125", \
+          "-0.00142804, -0.00136801, -0.00134186, -0.00133106, -0.00138387", \
+          "-0.00161919, -0.00145454, -0.00138223, -0.00134817, -0.0013163", \
+          "-0.00193638, -0.00166136, -0.00147924, -0.00138982, -0.00135914", \
+          "-0.00223379, -0.00197155, -0.00168767, -0.00148708, -0.00139406");
         }
       }
     }

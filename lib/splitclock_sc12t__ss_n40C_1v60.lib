@@ -48,15 +48,15 @@ library (splitclock_sc12t__ss_n40C_1v60) {
     index_2 ("0.01, 0.04, 0.12, 0.35, 1");
   }
   cell (splitclock_sc12t__buf_1) {
-    area : 11.2608;
-    cell_leakage_power : 0.00554009;
+    area : 7.5072;
+    cell_leakage_power : 0.00559725;
     leakage_power () {
       when : "!A";
-      value : 0.00548326;
+      value : 0.00553034;
     }
     leakage_power () {
       when : "A";
-      value : 0.00559691;
+      value : 0.00566416;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -78,16 +78,16 @@ library (splitclock_sc12t__ss_n40C_1v60) {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00185766;
-      rise_capacitance : 0.00191763;
-      fall_capacitance : 0.00179768;
+      capacitance : 0.00187633;
+      rise_capacitance : 0.00195456;
+      fall_capacitance : 0.00179811;
     }
     pin (X) {
       direction : output;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "A";
-      max_capacitance : 0.104887;
+      max_capacitance : 0.0714446;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -95,74 +95,74 @@ library (splitclock_sc12t__ss_n40C_1v60) {
         timing_type : combinational;
         cell_rise (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00104887, 0.00419546, 0.0125864, 0.0367103, 0.104887");
-          values ("0.0890646, 0.121654, 0.204943, 0.441831, 1.11251", \
-          "0.102946, 0.13552, 0.219041, 0.45578, 1.12543", \
-          "0.153941, 0.186318, 0.270039, 0.507567, 1.1745", \
-          "0.273325, 0.306397, 0.390266, 0.628604, 1.29953", \
-          "0.499106, 0.536591, 0.620584, 0.858524, 1.52992");
+          index_2 ("0.00128375, 0.005135, 0.015405, 0.0449312, 0.128375");
+          values ("0.114281, 0.173277, 0.327682, 0.771308, 2.02881", \
+          "0.128326, 0.187485, 0.342378, 0.785784, 2.04232", \
+          "0.179774, 0.239023, 0.394674, 0.839379, 2.09376", \
+          "0.30168, 0.361305, 0.517341, 0.963099, 2.22113", \
+          "0.535656, 0.596069, 0.75183, 1.19808, 2.45611");
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00104887, 0.00419546, 0.0125864, 0.0367103, 0.104887");
-          values ("0.0409773, 0.0842003, 0.201872, 0.54119, 1.50021", \
-          "0.040975, 0.0842004, 0.201847, 0.541163, 1.50022", \
-          "0.0412566, 0.0842823, 0.201877, 0.541204, 1.50014", \
-          "0.045926, 0.0866576, 0.202788, 0.54137, 1.50001", \
-          "0.0631357, 0.0969828, 0.205381, 0.542675, 1.50086");
+          index_2 ("0.00128375, 0.005135, 0.015405, 0.0449312, 0.128375");
+          values ("0.0654591, 0.143797, 0.353809, 0.957721, 2.66437", \
+          "0.0654643, 0.143799, 0.353802, 0.957712, 2.66437", \
+          "0.065528, 0.143806, 0.353806, 0.957746, 2.6644", \
+          "0.0678003, 0.145089, 0.354263, 0.957747, 2.66445", \
+          "0.0755772, 0.148225, 0.355747, 0.958924, 2.66442");
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00104887, 0.00419546, 0.0125864, 0.0367103, 0.104887");
-          values ("0.114221, 0.134051, 0.175151, 0.281456, 0.577158", \
-          "0.128783, 0.14866, 0.19005, 0.295161, 0.591569", \
-          "0.185624, 0.205518, 0.247169, 0.353682, 0.64855", \
-          "0.35446, 0.376498, 0.420329, 0.527762, 0.824194", \
-          "0.691598, 0.722878, 0.776215, 0.889776, 1.18726");
+          index_2 ("0.00128375, 0.005135, 0.015405, 0.0449312, 0.128375");
+          values ("0.154982, 0.180229, 0.231845, 0.366052, 0.73916", \
+          "0.171013, 0.196358, 0.248398, 0.380979, 0.752583", \
+          "0.234909, 0.260284, 0.312565, 0.446217, 0.818144", \
+          "0.443055, 0.468687, 0.521301, 0.65537, 1.02688", \
+          "0.952867, 0.986277, 1.04583, 1.18327, 1.55719");
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00104887, 0.00419546, 0.0125864, 0.0367103, 0.104887");
-          values ("0.0277147, 0.0454287, 0.0901183, 0.222636, 0.607379", \
-          "0.0277199, 0.0454291, 0.0901656, 0.222696, 0.60763", \
-          "0.0278806, 0.0455659, 0.0901785, 0.222402, 0.608084", \
-          "0.0338718, 0.0507352, 0.093661, 0.223595, 0.607714", \
-          "0.0569015, 0.0741343, 0.112545, 0.232874, 0.610946");
+          index_2 ("0.00128375, 0.005135, 0.015405, 0.0449312, 0.128375");
+          values ("0.0348144, 0.0568129, 0.112549, 0.279674, 0.766948", \
+          "0.0348029, 0.0567758, 0.112535, 0.279509, 0.766767", \
+          "0.0348713, 0.0568049, 0.112516, 0.279561, 0.766948", \
+          "0.035926, 0.0574384, 0.112629, 0.279529, 0.766616", \
+          "0.0548571, 0.0753844, 0.125436, 0.284518, 0.767321");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00104887, 0.00419546, 0.0125864, 0.0367103, 0.104887");
-          values ("0.00513398, 0.00529398, 0.00542656, 0.00545232, 0.005528", \
-          "0.00504538, 0.00520243, 0.00533696, 0.00528176, 0.0053808", \
-          "0.00479138, 0.00491739, 0.00508256, 0.00517056, 0.005048", \
-          "0.00455762, 0.00465498, 0.004792, 0.00492912, 0.0048672", \
-          "0.00441784, 0.00449227, 0.00460016, 0.00474912, 0.0048992");
+          index_2 ("0.00128375, 0.005135, 0.015405, 0.0449312, 0.128375");
+          values ("0.00519374, 0.00524661, 0.00521696, 0.00512816, 0.00512", \
+          "0.00513859, 0.00520456, 0.00521296, 0.00507136, 0.0050848", \
+          "0.00495786, 0.00503162, 0.00510464, 0.00508448, 0.0049024", \
+          "0.00476046, 0.0048284, 0.00490816, 0.00496048, 0.0048032", \
+          "0.00462062, 0.00468005, 0.0047544, 0.00483472, 0.0048768");
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00104887, 0.00419546, 0.0125864, 0.0367103, 0.104887");
-          values ("0.0095527, 0.00971155, 0.00979411, 0.00974275, 0.00962198", \
-          "0.00944002, 0.00960941, 0.00969896, 0.00971747, 0.00951645", \
-          "0.00924742, 0.00940797, 0.00954008, 0.00957771, 0.00945315", \
-          "0.00903248, 0.00917629, 0.00934725, 0.00949032, 0.00960232", \
-          "0.00890357, 0.00901206, 0.00916688, 0.00934502, 0.00947405");
+          index_2 ("0.00128375, 0.005135, 0.015405, 0.0449312, 0.128375");
+          values ("0.00948123, 0.00956349, 0.00958781, 0.00956813, 0.00947013", \
+          "0.00937654, 0.00947307, 0.00949232, 0.00949331, 0.00931229", \
+          "0.00924106, 0.00934672, 0.00939256, 0.00936781, 0.00919363", \
+          "0.00907701, 0.00918888, 0.00929002, 0.0093248, 0.00929373", \
+          "0.00894261, 0.00903936, 0.00916461, 0.0092628, 0.00931459");
         }
       }
     }
   }
   cell (splitclock_sc12t__buf_2) {
-    area : 13.1376;
-    cell_leakage_power : 0.00828249;
+    area : 9.3840;
+    cell_leakage_power : 0.00835034;
     leakage_power () {
       when : "!A";
-      value : 0.0084088;
+      value : 0.00850203;
     }
     leakage_power () {
       when : "A";
-      value : 0.00815618;
+      value : 0.00819866;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -184,16 +184,16 @@ library (splitclock_sc12t__ss_n40C_1v60) {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00181828;
-      rise_capacitance : 0.00185636;
-      fall_capacitance : 0.00178021;
+      capacitance : 0.00184263;
+      rise_capacitance : 0.00189495;
+      fall_capacitance : 0.00179031;
     }
     pin (X) {
       direction : output;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "A";
-      max_capacitance : 0.207154;
+      max_capacitance : 0.144336;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -201,69 +201,69 @@ library (splitclock_sc12t__ss_n40C_1v60) {
         timing_type : combinational;
         cell_rise (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00207154, 0.00828614, 0.0248584, 0.0725038, 0.207154");
-          values ("0.108476, 0.142743, 0.22639, 0.463259, 1.13213", \
-          "0.122542, 0.156818, 0.240656, 0.476622, 1.14489", \
-          "0.174779, 0.20885, 0.292717, 0.529929, 1.19601", \
-          "0.313815, 0.349395, 0.433569, 0.670969, 1.33926", \
-          "0.577226, 0.620247, 0.706346, 0.943312, 1.61216");
+          index_2 ("0.00256689, 0.0102676, 0.0308027, 0.0898411, 0.256689");
+          values ("0.132636, 0.192752, 0.347172, 0.788745, 2.0376", \
+          "0.146849, 0.206998, 0.36173, 0.802363, 2.0509", \
+          "0.199284, 0.259262, 0.414341, 0.856806, 2.10488", \
+          "0.341486, 0.402172, 0.557304, 1.00028, 2.2488", \
+          "0.61594, 0.679383, 0.834673, 1.27778, 2.52725");
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00207154, 0.00828614, 0.0248584, 0.0725038, 0.207154");
-          values ("0.038265, 0.0803092, 0.197049, 0.537446, 1.50007", \
-          "0.0382691, 0.0803217, 0.197047, 0.537398, 1.50004", \
-          "0.0383751, 0.0803838, 0.19706, 0.537474, 1.50018", \
-          "0.0442875, 0.0837692, 0.198069, 0.537447, 1.50005", \
-          "0.0658465, 0.0988714, 0.203456, 0.538999, 1.50049");
+          index_2 ("0.00256689, 0.0102676, 0.0308027, 0.0898411, 0.256689");
+          values ("0.0574718, 0.134328, 0.343078, 0.944699, 2.64484", \
+          "0.0574739, 0.134328, 0.343058, 0.944707, 2.64484", \
+          "0.0575312, 0.134345, 0.343077, 0.944677, 2.64487", \
+          "0.060701, 0.135837, 0.343314, 0.944688, 2.64479", \
+          "0.0729614, 0.142148, 0.345757, 0.94587, 2.64486");
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00207154, 0.00828614, 0.0248584, 0.0725038, 0.207154");
-          values ("0.154639, 0.179504, 0.225903, 0.335413, 0.62917", \
-          "0.169489, 0.194399, 0.241098, 0.349361, 0.643284", \
-          "0.226282, 0.251136, 0.298001, 0.407286, 0.699244", \
-          "0.408018, 0.433765, 0.481298, 0.59126, 0.884667", \
-          "0.798379, 0.834584, 0.893255, 1.01116, 1.30682");
+          index_2 ("0.00256689, 0.0102676, 0.0308027, 0.0898411, 0.256689");
+          values ("0.214299, 0.246495, 0.304822, 0.442125, 0.81104", \
+          "0.230747, 0.263026, 0.321796, 0.457555, 0.823802", \
+          "0.29453, 0.326767, 0.385723, 0.522451, 0.889048", \
+          "0.502981, 0.535185, 0.594323, 0.731668, 1.10109", \
+          "1.05842, 1.09758, 1.16249, 1.30272, 1.67176");
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00207154, 0.00828614, 0.0248584, 0.0725038, 0.207154");
-          values ("0.0326596, 0.0517769, 0.0967832, 0.225307, 0.604452", \
-          "0.0326615, 0.0517729, 0.0967247, 0.225357, 0.604614", \
-          "0.0327082, 0.0518637, 0.0968103, 0.225477, 0.605102", \
-          "0.036079, 0.0541641, 0.0979023, 0.225839, 0.605056", \
-          "0.0610546, 0.0799581, 0.119749, 0.237966, 0.607665");
+          index_2 ("0.00256689, 0.0102676, 0.0308027, 0.0898411, 0.256689");
+          values ("0.0427845, 0.0661801, 0.121216, 0.281631, 0.759128", \
+          "0.0427853, 0.0661639, 0.121214, 0.281803, 0.759157", \
+          "0.0428006, 0.066182, 0.121187, 0.281789, 0.759169", \
+          "0.0431402, 0.066506, 0.121358, 0.281803, 0.759396", \
+          "0.0601877, 0.0821715, 0.132645, 0.285806, 0.759286");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00207154, 0.00828614, 0.0248584, 0.0725038, 0.207154");
-          values ("0.00900091, 0.0093328, 0.00966592, 0.0099712, 0.0098944", \
-          "0.00894808, 0.00927488, 0.00959888, 0.0097776, 0.0098416", \
-          "0.0087425, 0.00900112, 0.00931136, 0.00952, 0.0095232", \
-          "0.00844126, 0.00864192, 0.00891296, 0.0092448, 0.009472", \
-          "0.00824626, 0.00839488, 0.00860672, 0.0089056, 0.0091616");
+          index_2 ("0.00256689, 0.0102676, 0.0308027, 0.0898411, 0.256689");
+          values ("0.0089611, 0.00917136, 0.0092888, 0.009424, 0.00932", \
+          "0.00892842, 0.00914384, 0.0092752, 0.0092464, 0.0092688", \
+          "0.00877069, 0.0089528, 0.0091256, 0.0091696, 0.0091184", \
+          "0.00851864, 0.00867504, 0.00886064, 0.0090576, 0.0091216", \
+          "0.00831802, 0.00844944, 0.00861264, 0.0088096, 0.008952");
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00207154, 0.00828614, 0.0248584, 0.0725038, 0.207154");
-          values ("0.0131248, 0.0135262, 0.0138141, 0.0138823, 0.0138864", \
-          "0.0130419, 0.0134535, 0.0137497, 0.013883, 0.0138256", \
-          "0.0128872, 0.0132585, 0.0135805, 0.0137376, 0.0136423", \
-          "0.0126013, 0.0129008, 0.0132547, 0.0135499, 0.0136959", \
-          "0.012387, 0.0126148, 0.0129312, 0.0132925, 0.0135658");
+          index_2 ("0.00256689, 0.0102676, 0.0308027, 0.0898411, 0.256689");
+          values ("0.0133021, 0.0135919, 0.0137578, 0.0138033, 0.013736", \
+          "0.0132191, 0.0135222, 0.0136878, 0.013753, 0.0136642", \
+          "0.0130893, 0.0133858, 0.0135759, 0.0136236, 0.0135668", \
+          "0.0129018, 0.0131595, 0.0134012, 0.0135341, 0.0135159", \
+          "0.0126946, 0.0129172, 0.0131708, 0.0134004, 0.0135187");
         }
       }
     }
   }
   cell (splitclock_sc12t__conb_1) {
-    area : 7.5072;
-    cell_leakage_power : 2.22045e-08;
+    area : 5.6304;
+    cell_leakage_power : 8.33362e-07;
     leakage_power () {
-      value : 2.22045e-08;
+      value : 8.33362e-07;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -295,11 +295,11 @@ library (splitclock_sc12t__ss_n40C_1v60) {
     }
   }
   cell (splitclock_sc12t__decap_4) {
-    area : 7.5072;
+    area : 11.2608;
     dont_use : true;
-    cell_leakage_power : 3.12528e-06;
+    cell_leakage_power : 1.97482e-06;
     leakage_power () {
-      value : 3.12528e-06;
+      value : 1.97482e-06;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -321,9 +321,9 @@ library (splitclock_sc12t__ss_n40C_1v60) {
   cell (splitclock_sc12t__decap_8) {
     area : 15.0144;
     dont_use : true;
-    cell_leakage_power : 1.46938e-05;
+    cell_leakage_power : 6.21238e-06;
     leakage_power () {
-      value : 1.46938e-05;
+      value : 6.21238e-06;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -404,14 +404,14 @@ library (splitclock_sc12t__ss_n40C_1v60) {
   }
   cell (splitclock_sc12t__inv_1) {
     area : 5.6304;
-    cell_leakage_power : 0.00274106;
+    cell_leakage_power : 0.00276846;
     leakage_power () {
       when : "!A";
-      value : 0.00256002;
+      value : 0.00256656;
     }
     leakage_power () {
       when : "A";
-      value : 0.0029221;
+      value : 0.00297037;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -433,16 +433,16 @@ library (splitclock_sc12t__ss_n40C_1v60) {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00238082;
-      rise_capacitance : 0.00242477;
-      fall_capacitance : 0.00233687;
+      capacitance : 0.00222411;
+      rise_capacitance : 0.00228019;
+      fall_capacitance : 0.00216803;
     }
     pin (Y) {
       direction : output;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "!A";
-      max_capacitance : 0.104901;
+      max_capacitance : 0.0727799;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -450,74 +450,74 @@ library (splitclock_sc12t__ss_n40C_1v60) {
         timing_type : combinational;
         cell_rise (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00104901, 0.00419606, 0.0125882, 0.0367155, 0.104901");
-          values ("0.0431035, 0.0750353, 0.157741, 0.395043, 1.06512", \
-          "0.057046, 0.0891898, 0.172699, 0.409216, 1.07939", \
-          "0.112323, 0.145455, 0.228698, 0.466615, 1.13543", \
-          "0.237349, 0.304424, 0.41197, 0.648654, 1.31873", \
-          "0.478927, 0.615758, 0.829859, 1.17141, 1.8418");
+          index_2 ("0.00131026, 0.00524104, 0.0157231, 0.0458591, 0.131026");
+          values ("0.0670014, 0.126489, 0.281693, 0.727838, 1.98731", \
+          "0.0826106, 0.142597, 0.299032, 0.744158, 2.00094", \
+          "0.147349, 0.206616, 0.363286, 0.810263, 2.06831", \
+          "0.342787, 0.417084, 0.572704, 1.01968, 2.28006", \
+          "0.789091, 0.939225, 1.17088, 1.6222, 2.88226");
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00104901, 0.00419606, 0.0125882, 0.0367155, 0.104901");
-          values ("0.0393362, 0.0835925, 0.201641, 0.541114, 1.50011", \
-          "0.0393348, 0.0836038, 0.201673, 0.541039, 1.50002", \
-          "0.0527481, 0.0874193, 0.20167, 0.541073, 1.5002", \
-          "0.118893, 0.155179, 0.233619, 0.541213, 1.5002", \
-          "0.270204, 0.333447, 0.440595, 0.660279, 1.50384");
+          index_2 ("0.00131026, 0.00524104, 0.0157231, 0.0458591, 0.131026");
+          values ("0.0633909, 0.142367, 0.35307, 0.958895, 2.67089", \
+          "0.0633927, 0.142372, 0.353066, 0.958861, 2.67087", \
+          "0.0645233, 0.142368, 0.353075, 0.958815, 2.6709", \
+          "0.108921, 0.162741, 0.353302, 0.958831, 2.67081", \
+          "0.230941, 0.306619, 0.443683, 0.963688, 2.67084");
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00104901, 0.00419606, 0.0125882, 0.0367155, 0.104901");
-          values ("0.0226164, 0.0365054, 0.0727228, 0.177158, 0.472626", \
-          "0.0359899, 0.0501473, 0.0867079, 0.190289, 0.484831", \
-          "0.0722697, 0.0964736, 0.13783, 0.242288, 0.536232", \
-          "0.138456, 0.187987, 0.269012, 0.405879, 0.700704", \
-          "0.241227, 0.342739, 0.500916, 0.757518, 1.16639");
+          index_2 ("0.00131026, 0.00524104, 0.0157231, 0.0458591, 0.131026");
+          values ("0.0237875, 0.0410372, 0.086306, 0.216844, 0.586163", \
+          "0.0374313, 0.0548694, 0.100399, 0.230047, 0.598389", \
+          "0.0757064, 0.103294, 0.151675, 0.282108, 0.649838", \
+          "0.145768, 0.202086, 0.292562, 0.44603, 0.814312", \
+          "0.255901, 0.370654, 0.545941, 0.829324, 1.28325");
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00104901, 0.00419606, 0.0125882, 0.0367155, 0.104901");
-          values ("0.0161528, 0.0339678, 0.0816244, 0.218583, 0.605288", \
-          "0.0173041, 0.0339629, 0.0815297, 0.218629, 0.605266", \
-          "0.0357219, 0.0506919, 0.0869495, 0.21861, 0.605249", \
-          "0.0803838, 0.106592, 0.152953, 0.250681, 0.605315", \
-          "0.18393, 0.227808, 0.304921, 0.445646, 0.71812");
+          index_2 ("0.00131026, 0.00524104, 0.0157231, 0.0458591, 0.131026");
+          values ("0.0182139, 0.0404913, 0.100003, 0.271001, 0.753832", \
+          "0.0191132, 0.0404942, 0.0999905, 0.271048, 0.753705", \
+          "0.0375881, 0.0551792, 0.103204, 0.270985, 0.754221", \
+          "0.0833621, 0.113959, 0.167106, 0.293123, 0.754282", \
+          "0.188977, 0.239935, 0.328023, 0.487725, 0.83388");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00104901, 0.00419606, 0.0125882, 0.0367155, 0.104901");
-          values ("0.00649131, 0.00660014, 0.00663712, 0.00649904, 0.0064576", \
-          "0.00623198, 0.00639406, 0.00654112, 0.0066016, 0.0064032", \
-          "0.00605504, 0.00615696, 0.00631232, 0.00650896, 0.006632", \
-          "0.00597445, 0.0060299, 0.00612256, 0.0062784, 0.0064512", \
-          "0.0059964, 0.00600586, 0.0060416, 0.00612128, 0.0062688");
+          index_2 ("0.00131026, 0.00524104, 0.0157231, 0.0458591, 0.131026");
+          values ("0.00640531, 0.00651504, 0.00658416, 0.00658432, 0.006376", \
+          "0.00617118, 0.00633203, 0.00647632, 0.00657168, 0.0063136", \
+          "0.00600198, 0.00610405, 0.00625904, 0.00643616, 0.006512", \
+          "0.00591149, 0.00597355, 0.0060688, 0.00622672, 0.006368", \
+          "0.00585491, 0.00589995, 0.0059616, 0.00605856, 0.006208");
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00104901, 0.00419606, 0.0125882, 0.0367155, 0.104901");
-          values ("-0.000399573, -0.000348074, -0.000317251, -0.000293472, -0.000283854", \
-          "-0.000600101, -0.000455245, -0.000369565, -0.000331403, -0.000332522", \
-          "-0.000886986, -0.000702984, -0.000514133, -0.000392848, -0.000337458", \
-          "-0.00107193, -0.000956365, -0.000766483, -0.000548238, -0.000410435", \
-          "-0.00114328, -0.00108717, -0.000978115, -0.000783859, -0.000559818");
+          index_2 ("0.00131026, 0.00524104, 0.0157231, 0.0458591, 0.131026");
+          values ("-0.000206752, -0.000185379, -0.000163363, -0.000136542, -0.000132424", \
+          "-0.000323864, -0.000233166, -0.000192093, -0.00017333, -0.000183456", \
+          "-0.000542219, -0.000384083, -0.000263738, -0.000199064, -0.000163286", \
+          "-0.000729074, -0.000599432, -0.000427194, -0.000281998, -0.000209574", \
+          "-0.000836363, -0.000754995, -0.000625786, -0.00044155, -0.00028972");
         }
       }
     }
   }
   cell (splitclock_sc12t__inv_2) {
     area : 7.5072;
-    cell_leakage_power : 0.00548136;
+    cell_leakage_power : 0.0055243;
     leakage_power () {
       when : "!A";
-      value : 0.00511899;
+      value : 0.00510869;
     }
     leakage_power () {
       when : "A";
-      value : 0.00584373;
+      value : 0.00593992;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -539,16 +539,16 @@ library (splitclock_sc12t__ss_n40C_1v60) {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00448974;
-      rise_capacitance : 0.00458306;
-      fall_capacitance : 0.00439643;
+      capacitance : 0.00424145;
+      rise_capacitance : 0.00436121;
+      fall_capacitance : 0.00412169;
     }
     pin (Y) {
       direction : output;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "!A";
-      max_capacitance : 0.207419;
+      max_capacitance : 0.145902;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -556,74 +556,74 @@ library (splitclock_sc12t__ss_n40C_1v60) {
         timing_type : combinational;
         cell_rise (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00207419, 0.00829677, 0.0248903, 0.0725967, 0.207419");
-          values ("0.0379509, 0.0700227, 0.152605, 0.389365, 1.05775", \
-          "0.0519177, 0.0841074, 0.167462, 0.403376, 1.07191", \
-          "0.105311, 0.140412, 0.223432, 0.460765, 1.12793", \
-          "0.22161, 0.294774, 0.406229, 0.642602, 1.31103", \
-          "0.44577, 0.595453, 0.81753, 1.16376, 1.83344");
+          index_2 ("0.00259471, 0.0103788, 0.0311365, 0.0908148, 0.259471");
+          values ("0.0582567, 0.117591, 0.271733, 0.714721, 1.96536", \
+          "0.0738792, 0.133656, 0.289073, 0.73108, 1.97901", \
+          "0.138806, 0.197718, 0.353339, 0.797206, 2.04637", \
+          "0.327866, 0.407745, 0.562741, 1.0066, 2.25814", \
+          "0.757816, 0.920399, 1.1589, 1.60897, 2.86021");
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00207419, 0.00829677, 0.0248903, 0.0725967, 0.207419");
-          values ("0.0321019, 0.0766276, 0.195274, 0.53634, 1.50008", \
-          "0.0321024, 0.0766248, 0.195303, 0.536439, 1.50001", \
-          "0.048593, 0.0815341, 0.195303, 0.5363, 1.50023", \
-          "0.110987, 0.150185, 0.229356, 0.536823, 1.5002", \
-          "0.255415, 0.32424, 0.435309, 0.658299, 1.50412");
+          index_2 ("0.00259471, 0.0103788, 0.0311365, 0.0908148, 0.259471");
+          values ("0.0519889, 0.130622, 0.340363, 0.943422, 2.64755", \
+          "0.0519912, 0.130618, 0.340368, 0.943402, 2.64744", \
+          "0.0542757, 0.130625, 0.340355, 0.943354, 2.64754", \
+          "0.10037, 0.15392, 0.340847, 0.943375, 2.64754", \
+          "0.215952, 0.297023, 0.43534, 0.948982, 2.64758");
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00207419, 0.00829677, 0.0248903, 0.0725967, 0.207419");
-          values ("0.0205643, 0.0343726, 0.0702935, 0.173851, 0.466775", \
-          "0.0337791, 0.0479401, 0.0841938, 0.186825, 0.478862", \
-          "0.0669335, 0.0930166, 0.135293, 0.238823, 0.530147", \
-          "0.126776, 0.180587, 0.264146, 0.402199, 0.694577", \
-          "0.215788, 0.327363, 0.491132, 0.750277, 1.15959");
+          index_2 ("0.00259471, 0.0103788, 0.0311365, 0.0908148, 0.259471");
+          values ("0.0212779, 0.0384295, 0.0833474, 0.212954, 0.579548", \
+          "0.0349084, 0.0522601, 0.0974641, 0.226151, 0.591807", \
+          "0.0702678, 0.0997672, 0.148728, 0.278214, 0.643188", \
+          "0.134245, 0.194873, 0.287732, 0.44209, 0.807626", \
+          "0.231304, 0.356141, 0.536642, 0.822394, 1.27642");
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00207419, 0.00829677, 0.0248903, 0.0725967, 0.207419");
-          values ("0.0131493, 0.0308645, 0.0782004, 0.214562, 0.599074", \
-          "0.0149006, 0.0309489, 0.0782694, 0.214516, 0.598996", \
-          "0.0325152, 0.0485124, 0.0842465, 0.214579, 0.599247", \
-          "0.0746725, 0.102655, 0.150229, 0.247723, 0.599426", \
-          "0.174385, 0.221226, 0.300065, 0.442149, 0.714402");
+          index_2 ("0.00259471, 0.0103788, 0.0311365, 0.0908148, 0.259471");
+          values ("0.0149919, 0.0372277, 0.0964562, 0.266968, 0.747887", \
+          "0.0163622, 0.0372071, 0.096529, 0.26696, 0.747939", \
+          "0.0343085, 0.0530402, 0.100107, 0.266963, 0.74796", \
+          "0.0775212, 0.110082, 0.164558, 0.289936, 0.748132", \
+          "0.179321, 0.233459, 0.323356, 0.484246, 0.82947");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00207419, 0.00829677, 0.0248903, 0.0725967, 0.207419");
-          values ("0.0110732, 0.0113523, 0.0114765, 0.0112688, 0.011208", \
-          "0.0105825, 0.0109395, 0.0112598, 0.0113952, 0.011056", \
-          "0.0102747, 0.0104928, 0.0108101, 0.0111952, 0.0114416", \
-          "0.0101417, 0.0102581, 0.010445, 0.010752, 0.0110864", \
-          "0.0102124, 0.0102256, 0.0102939, 0.0104512, 0.0107344");
+          index_2 ("0.00259471, 0.0103788, 0.0311365, 0.0908148, 0.259471");
+          values ("0.010868, 0.0111334, 0.0112776, 0.0112768, 0.0109088", \
+          "0.0104028, 0.010761, 0.0110648, 0.0112544, 0.0107824", \
+          "0.0100959, 0.0103165, 0.0106368, 0.010992, 0.0111552", \
+          "0.00992861, 0.0100654, 0.0102619, 0.0105792, 0.010872", \
+          "0.00982302, 0.00992208, 0.0100507, 0.0102464, 0.0105472");
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00207419, 0.00829677, 0.0248903, 0.0725967, 0.207419");
-          values ("-0.00194301, -0.00181101, -0.0017361, -0.00168797, -0.0016805", \
-          "-0.00237758, -0.00202787, -0.00184458, -0.00177085, -0.00177915", \
-          "-0.00291987, -0.00251722, -0.00212517, -0.00188682, -0.00177742", \
-          "-0.00323893, -0.00299616, -0.0026113, -0.00218216, -0.00191882", \
-          "-0.00334472, -0.0032347, -0.00301589, -0.00263293, -0.00220058");
+          index_2 ("0.00259471, 0.0103788, 0.0311365, 0.0908148, 0.259471");
+          values ("-0.001507, -0.00143909, -0.00140296, -0.00135039, -0.00134244", \
+          "-0.00178011, -0.00154975, -0.00145677, -0.0014219, -0.001441", \
+          "-0.00222811, -0.00186232, -0.00160301, -0.00147057, -0.00139751", \
+          "-0.0025712, -0.0022895, -0.00192979, -0.00163502, -0.00149079", \
+          "-0.00276534, -0.00258926, -0.00232227, -0.00195035, -0.00164845");
         }
       }
     }
   }
   cell (splitclock_sc12t__inv_4) {
-    area : 11.2608;
-    cell_leakage_power : 0.0109702;
+    area : 9.3840;
+    cell_leakage_power : 0.0110598;
     leakage_power () {
       when : "!A";
-      value : 0.0102462;
+      value : 0.0102407;
     }
     leakage_power () {
       when : "A";
-      value : 0.0116942;
+      value : 0.011879;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -645,16 +645,16 @@ library (splitclock_sc12t__ss_n40C_1v60) {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00868794;
-      rise_capacitance : 0.00878362;
-      fall_capacitance : 0.00859225;
+      capacitance : 0.00835831;
+      rise_capacitance : 0.00861162;
+      fall_capacitance : 0.008105;
     }
     pin (Y) {
       direction : output;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "!A";
-      max_capacitance : 0.407059;
+      max_capacitance : 0.285498;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -662,60 +662,60 @@ library (splitclock_sc12t__ss_n40C_1v60) {
         timing_type : combinational;
         cell_rise (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00407059, 0.0162824, 0.0488471, 0.142471, 0.407059");
-          values ("0.0401826, 0.0724142, 0.155426, 0.393354, 1.06488", \
-          "0.0538375, 0.0862326, 0.16996, 0.406973, 1.07861", \
-          "0.107183, 0.142273, 0.225749, 0.464164, 1.13439", \
-          "0.22379, 0.296611, 0.408118, 0.645598, 1.31713", \
-          "0.448214, 0.596907, 0.818756, 1.16573, 1.8384");
+          index_2 ("0.00506745, 0.0202698, 0.0608094, 0.177361, 0.506745");
+          values ("0.0607361, 0.120126, 0.274067, 0.716186, 1.9643", \
+          "0.0762264, 0.136064, 0.291319, 0.732502, 1.97797", \
+          "0.140938, 0.199871, 0.355332, 0.79845, 2.04517", \
+          "0.331207, 0.409634, 0.564275, 1.00738, 2.25653", \
+          "0.763697, 0.922873, 1.15965, 1.60877, 2.85759");
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00407059, 0.0162824, 0.0488471, 0.142471, 0.407059");
-          values ("0.032904, 0.0773842, 0.195992, 0.536915, 1.50017", \
-          "0.0329494, 0.0773779, 0.19597, 0.53692, 1.50007", \
-          "0.0489392, 0.0821165, 0.195967, 0.536808, 1.50025", \
-          "0.11169, 0.150754, 0.229763, 0.537231, 1.50025", \
-          "0.256392, 0.324956, 0.435953, 0.658543, 1.50413");
+          index_2 ("0.00506745, 0.0202698, 0.0608094, 0.177361, 0.506745");
+          values ("0.0544701, 0.13279, 0.341769, 0.942636, 2.64064", \
+          "0.0544511, 0.13279, 0.341764, 0.942618, 2.64057", \
+          "0.0562865, 0.132775, 0.341773, 0.942569, 2.64064", \
+          "0.101958, 0.155409, 0.342172, 0.942585, 2.64053", \
+          "0.218517, 0.298306, 0.436314, 0.948234, 2.64064");
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00407059, 0.0162824, 0.0488471, 0.142471, 0.407059");
-          values ("0.0225973, 0.0366625, 0.0731318, 0.178255, 0.475055", \
-          "0.0354824, 0.0499363, 0.0867055, 0.19067, 0.486772", \
-          "0.0690292, 0.095053, 0.137595, 0.242569, 0.537913", \
-          "0.129274, 0.182874, 0.266619, 0.40554, 0.701889", \
-          "0.218576, 0.329638, 0.493552, 0.753869, 1.1659");
+          index_2 ("0.00506745, 0.0202698, 0.0608094, 0.177361, 0.506745");
+          values ("0.0218829, 0.0390984, 0.0840101, 0.213497, 0.579696", \
+          "0.035605, 0.0529869, 0.0982044, 0.226795, 0.592039", \
+          "0.0717063, 0.100685, 0.149393, 0.278782, 0.643369", \
+          "0.136901, 0.196317, 0.288452, 0.442411, 0.807582", \
+          "0.236027, 0.358103, 0.53707, 0.822012, 1.2757");
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00407059, 0.0162824, 0.0488471, 0.142471, 0.407059");
-          values ("0.0138122, 0.0320393, 0.0806926, 0.220412, 0.615239", \
-          "0.0153741, 0.0321456, 0.0805926, 0.220526, 0.615282", \
-          "0.0330468, 0.0493044, 0.086385, 0.220469, 0.614947", \
-          "0.0755327, 0.103615, 0.151949, 0.253129, 0.615036", \
-          "0.175704, 0.222633, 0.302015, 0.446138, 0.728387");
+          index_2 ("0.00506745, 0.0202698, 0.0608094, 0.177361, 0.506745");
+          values ("0.0157317, 0.0381053, 0.0974837, 0.268033, 0.749154", \
+          "0.0169519, 0.0380585, 0.0974792, 0.26804, 0.749209", \
+          "0.0350685, 0.0535783, 0.100953, 0.268025, 0.749325", \
+          "0.0788782, 0.110912, 0.165191, 0.290916, 0.749477", \
+          "0.181492, 0.234771, 0.324166, 0.485017, 0.831056");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00407059, 0.0162824, 0.0488471, 0.142471, 0.407059");
-          values ("0.0220885, 0.0226574, 0.022939, 0.0227296, 0.0226032", \
-          "0.0211656, 0.0218742, 0.0225003, 0.0227584, 0.0222432", \
-          "0.0205488, 0.0209883, 0.0216274, 0.0223648, 0.0228224", \
-          "0.0202809, 0.0205136, 0.0208925, 0.021512, 0.0221728", \
-          "0.0204223, 0.0204494, 0.0205875, 0.0209072, 0.0214816");
+          index_2 ("0.00506745, 0.0202698, 0.0608094, 0.177361, 0.506745");
+          values ("0.0225915, 0.023151, 0.023461, 0.0234704, 0.0227376", \
+          "0.0216324, 0.0223749, 0.023013, 0.0234096, 0.0224832", \
+          "0.02099, 0.0214459, 0.022117, 0.0228608, 0.0232096", \
+          "0.0206399, 0.0209203, 0.0213282, 0.0219968, 0.0226128", \
+          "0.0204181, 0.020621, 0.0208854, 0.021296, 0.021928");
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00407059, 0.0162824, 0.0488471, 0.142471, 0.407059");
-          values ("-0.00377472, -0.00345051, -0.00329059, -0.00316656, -0.00317266", \
-          "-0.0046285, -0.00390117, -0.00351747, -0.00334194, -0.00335464", \
-          "-0.00572198, -0.00490541, -0.00409477, -0.00359381, -0.00337038", \
-          "-0.00636763, -0.00588032, -0.00509776, -0.00420995, -0.00365898", \
-          "-0.0065793, -0.00636077, -0.00592072, -0.00514203, -0.00424819");
+          index_2 ("0.00506745, 0.0202698, 0.0608094, 0.177361, 0.506745");
+          values ("-0.00273411, -0.00259197, -0.00250776, -0.00239576, -0.00237453", \
+          "-0.00329469, -0.00282165, -0.00262838, -0.00254544, -0.00257877", \
+          "-0.00421328, -0.0034705, -0.00293296, -0.00265354, -0.00249616", \
+          "-0.00492456, -0.00435469, -0.00361456, -0.00299958, -0.00269581", \
+          "-0.00533259, -0.00497384, -0.00442778, -0.00365846, -0.00302795");
         }
       }
     }

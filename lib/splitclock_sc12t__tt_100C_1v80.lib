@@ -48,15 +48,15 @@ library (splitclock_sc12t__tt_100C_1v80) {
     index_2 ("0.01, 0.04, 0.12, 0.35, 1");
   }
   cell (splitclock_sc12t__buf_1) {
-    area : 11.2608;
-    cell_leakage_power : 15.0581;
+    area : 7.5072;
+    cell_leakage_power : 0.0344101;
     leakage_power () {
       when : "!A";
-      value : 20.7567;
+      value : 0.0298355;
     }
     leakage_power () {
       when : "A";
-      value : 9.35953;
+      value : 0.0389846;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -78,16 +78,16 @@ library (splitclock_sc12t__tt_100C_1v80) {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00207506;
-      rise_capacitance : 0.00210438;
-      fall_capacitance : 0.00204573;
+      capacitance : 0.00207338;
+      rise_capacitance : 0.00212703;
+      fall_capacitance : 0.00201973;
     }
     pin (X) {
       direction : output;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "A";
-      max_capacitance : 0.172522;
+      max_capacitance : 0.137703;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -95,74 +95,74 @@ library (splitclock_sc12t__tt_100C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00172522, 0.00690088, 0.0207026, 0.0603827, 0.172522");
-          values ("0.0646398, 0.0955605, 0.173417, 0.396523, 1.02499", \
-          "0.0746785, 0.105575, 0.183722, 0.406042, 1.03347", \
-          "0.105016, 0.136229, 0.21442, 0.437571, 1.06699", \
-          "0.151482, 0.1854, 0.264032, 0.487327, 1.11664", \
-          "0.208323, 0.253338, 0.337892, 0.56423, 1.19418");
+          index_2 ("0.00128375, 0.005135, 0.015405, 0.0449312, 0.128375");
+          values ("0.0700462, 0.0997241, 0.175399, 0.393354, 1.00791", \
+          "0.0801508, 0.1099, 0.186022, 0.403441, 1.01738", \
+          "0.110069, 0.140242, 0.216674, 0.434798, 1.05014", \
+          "0.148965, 0.180673, 0.257363, 0.475796, 1.09034", \
+          "0.17145, 0.210384, 0.289174, 0.507012, 1.12233");
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00172522, 0.00690088, 0.0207026, 0.0603827, 0.172522");
-          values ("0.0329683, 0.0757632, 0.193831, 0.535248, 1.50012", \
-          "0.0330121, 0.0757789, 0.193829, 0.535285, 1.50008", \
-          "0.0354966, 0.0768426, 0.19391, 0.535316, 1.50017", \
-          "0.0454957, 0.0825261, 0.195851, 0.535821, 1.50012", \
-          "0.0669661, 0.10449, 0.207947, 0.541878, 1.50203");
+          index_2 ("0.00128375, 0.005135, 0.015405, 0.0449312, 0.128375");
+          values ("0.0363976, 0.0765108, 0.186317, 0.503511, 1.3999", \
+          "0.0364243, 0.0765223, 0.186316, 0.5035, 1.39993", \
+          "0.0381922, 0.0773288, 0.186375, 0.503453, 1.40004", \
+          "0.045576, 0.0811586, 0.187629, 0.504036, 1.39982", \
+          "0.0649526, 0.0962688, 0.193236, 0.505356, 1.40095");
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00172522, 0.00690088, 0.0207026, 0.0603827, 0.172522");
-          values ("0.0725443, 0.0972357, 0.152004, 0.303671, 0.728718", \
-          "0.0822294, 0.106966, 0.161925, 0.313088, 0.738313", \
-          "0.115373, 0.141255, 0.196798, 0.348546, 0.773097", \
-          "0.166017, 0.195888, 0.255095, 0.408621, 0.836006", \
-          "0.235295, 0.273304, 0.341047, 0.49821, 0.926908");
+          index_2 ("0.00128375, 0.005135, 0.015405, 0.0449312, 0.128375");
+          values ("0.0831168, 0.103381, 0.146781, 0.263393, 0.591202", \
+          "0.0942225, 0.114541, 0.158146, 0.273921, 0.601311", \
+          "0.137943, 0.158553, 0.202526, 0.318914, 0.643993", \
+          "0.226646, 0.251591, 0.299453, 0.418081, 0.745757", \
+          "0.373962, 0.406645, 0.462776, 0.584985, 0.913071");
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00172522, 0.00690088, 0.0207026, 0.0603827, 0.172522");
-          values ("0.0256195, 0.0509237, 0.118869, 0.321498, 0.898981", \
-          "0.0256774, 0.0509344, 0.118862, 0.321492, 0.898977", \
-          "0.028328, 0.0528439, 0.119432, 0.321635, 0.898882", \
-          "0.0372399, 0.0613821, 0.125232, 0.323942, 0.899068", \
-          "0.0553063, 0.0806068, 0.14026, 0.329709, 0.901753");
+          index_2 ("0.00128375, 0.005135, 0.015405, 0.0449312, 0.128375");
+          values ("0.0261333, 0.0457233, 0.0970115, 0.25087, 0.693479", \
+          "0.026155, 0.0457001, 0.0969671, 0.250954, 0.69366", \
+          "0.0274069, 0.0463984, 0.0972795, 0.250909, 0.693161", \
+          "0.0380615, 0.0562478, 0.103934, 0.253422, 0.693775", \
+          "0.0565589, 0.0760681, 0.119909, 0.259806, 0.696264");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00172522, 0.00690088, 0.0207026, 0.0603827, 0.172522");
-          values ("0.00678456, 0.0070767, 0.0072828, 0.007254, 0.0074412", \
-          "0.00655697, 0.0068391, 0.00702, 0.0071028, 0.0072468", \
-          "0.00662483, 0.0067734, 0.00699606, 0.0073026, 0.007155", \
-          "0.00897201, 0.00887544, 0.00892314, 0.0091026, 0.0093384", \
-          "0.0181945, 0.0177431, 0.0173635, 0.0172062, 0.017316");
+          index_2 ("0.00128375, 0.005135, 0.015405, 0.0449312, 0.128375");
+          values ("0.00674116, 0.00686344, 0.00691002, 0.00665208, 0.0068472", \
+          "0.00653375, 0.00666898, 0.00669384, 0.00669456, 0.006732", \
+          "0.00631928, 0.00644, 0.00656514, 0.00678456, 0.006471", \
+          "0.00704191, 0.00707591, 0.00716454, 0.00725022, 0.0072756", \
+          "0.0105794, 0.0103948, 0.0102429, 0.0101923, 0.0101628");
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00172522, 0.00690088, 0.0207026, 0.0603827, 0.172522");
-          values ("0.0129355, 0.0131874, 0.0133302, 0.0132447, 0.013329", \
-          "0.0127161, 0.0129808, 0.0131338, 0.0131157, 0.0131776", \
-          "0.0129398, 0.0131572, 0.0133942, 0.0135851, 0.0140361", \
-          "0.0154743, 0.0154718, 0.0156394, 0.0158427, 0.0162784", \
-          "0.0244786, 0.0239949, 0.0238801, 0.0239747, 0.0241787");
+          index_2 ("0.00128375, 0.005135, 0.015405, 0.0449312, 0.128375");
+          values ("0.0126215, 0.0127698, 0.0128236, 0.0127725, 0.0126925", \
+          "0.0123985, 0.012561, 0.0126314, 0.0125708, 0.0123427", \
+          "0.0122738, 0.0124363, 0.0125832, 0.0126191, 0.0125664", \
+          "0.0131008, 0.0131707, 0.0133038, 0.013424, 0.0135322", \
+          "0.0165469, 0.0164149, 0.0163865, 0.0164149, 0.0164538");
         }
       }
     }
   }
   cell (splitclock_sc12t__buf_2) {
-    area : 13.1376;
-    cell_leakage_power : 25.4376;
+    area : 9.3840;
+    cell_leakage_power : 0.0502799;
     leakage_power () {
       when : "!A";
-      value : 41.4979;
+      value : 0.0439502;
     }
     leakage_power () {
       when : "A";
-      value : 9.3773;
+      value : 0.0566095;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -184,16 +184,16 @@ library (splitclock_sc12t__tt_100C_1v80) {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0020169;
-      rise_capacitance : 0.00206649;
-      fall_capacitance : 0.00196731;
+      capacitance : 0.00204518;
+      rise_capacitance : 0.00211476;
+      fall_capacitance : 0.00197561;
     }
     pin (X) {
       direction : output;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "A";
-      max_capacitance : 0.333537;
+      max_capacitance : 0.274629;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -201,69 +201,69 @@ library (splitclock_sc12t__tt_100C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00333537, 0.0133415, 0.0400244, 0.116738, 0.333537");
-          values ("0.0790363, 0.111884, 0.189288, 0.408679, 1.02745", \
-          "0.0893083, 0.122136, 0.199763, 0.41878, 1.03652", \
-          "0.125556, 0.158426, 0.23597, 0.455305, 1.07401", \
-          "0.186896, 0.224308, 0.302855, 0.522178, 1.14044", \
-          "0.265311, 0.315003, 0.401724, 0.622652, 1.24145");
+          index_2 ("0.00256689, 0.0102676, 0.0308027, 0.0898411, 0.256689");
+          values ("0.0841606, 0.116088, 0.192554, 0.409402, 1.02224", \
+          "0.0945009, 0.126425, 0.203153, 0.420067, 1.03214", \
+          "0.130682, 0.162664, 0.239554, 0.456908, 1.07037", \
+          "0.187553, 0.222912, 0.30065, 0.518249, 1.13097", \
+          "0.236027, 0.281715, 0.364157, 0.580998, 1.19379");
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00333537, 0.0133415, 0.0400244, 0.116738, 0.333537");
-          values ("0.0335392, 0.0750894, 0.19157, 0.533285, 1.50015", \
-          "0.0335472, 0.0751085, 0.191571, 0.533145, 1.49999", \
-          "0.0356711, 0.0760197, 0.191685, 0.533287, 1.50011", \
-          "0.0472627, 0.0844135, 0.194516, 0.533768, 1.49999", \
-          "0.068653, 0.110015, 0.209387, 0.538616, 1.50161");
+          index_2 ("0.00256689, 0.0102676, 0.0308027, 0.0898411, 0.256689");
+          values ("0.0349338, 0.0741336, 0.18303, 0.501631, 1.40332", \
+          "0.0349332, 0.0741466, 0.183029, 0.501718, 1.40328", \
+          "0.0364225, 0.074771, 0.1831, 0.501644, 1.40314", \
+          "0.0467109, 0.0814149, 0.185416, 0.50216, 1.40307", \
+          "0.0683436, 0.101751, 0.194456, 0.503977, 1.40413");
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00333537, 0.0133415, 0.0400244, 0.116738, 0.333537");
-          values ("0.0937918, 0.122608, 0.179852, 0.327894, 0.740127", \
-          "0.103602, 0.132433, 0.189813, 0.337406, 0.749805", \
-          "0.14134, 0.17026, 0.227933, 0.37626, 0.787777", \
-          "0.210763, 0.244576, 0.30702, 0.457644, 0.871705", \
-          "0.303101, 0.345165, 0.417774, 0.574, 0.989431");
+          index_2 ("0.00256689, 0.0102676, 0.0308027, 0.0898411, 0.256689");
+          values ("0.1102, 0.135262, 0.18303, 0.300609, 0.624442", \
+          "0.121502, 0.146593, 0.194537, 0.311235, 0.634961", \
+          "0.166391, 0.191401, 0.239516, 0.357176, 0.679502", \
+          "0.277533, 0.30703, 0.359178, 0.478855, 0.802644", \
+          "0.457428, 0.49629, 0.560199, 0.68731, 1.0121");
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00333537, 0.0133415, 0.0400244, 0.116738, 0.333537");
-          values ("0.0288286, 0.0547553, 0.119637, 0.314218, 0.877247", \
-          "0.0288435, 0.0547582, 0.119609, 0.314212, 0.877231", \
-          "0.0299262, 0.0554261, 0.119918, 0.314362, 0.877207", \
-          "0.0411929, 0.0664417, 0.127802, 0.317062, 0.877129", \
-          "0.0612423, 0.0888256, 0.147273, 0.325902, 0.87989");
+          index_2 ("0.00256689, 0.0102676, 0.0308027, 0.0898411, 0.256689");
+          values ("0.0302753, 0.0508591, 0.100993, 0.250146, 0.688033", \
+          "0.0302849, 0.0508381, 0.101052, 0.250396, 0.68807", \
+          "0.0304651, 0.051027, 0.101185, 0.250165, 0.688385", \
+          "0.0417604, 0.0615341, 0.108454, 0.252891, 0.688334", \
+          "0.0633992, 0.087153, 0.131594, 0.265095, 0.691998");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00333537, 0.0133415, 0.0400244, 0.116738, 0.333537");
-          values ("0.0124202, 0.0128992, 0.013378, 0.0135432, 0.0138258", \
-          "0.0122716, 0.0127296, 0.0131863, 0.0132912, 0.0135936", \
-          "0.0125046, 0.012629, 0.0130097, 0.0133398, 0.0133632", \
-          "0.0152383, 0.0147784, 0.0146455, 0.0148302, 0.0153396", \
-          "0.0256686, 0.0243653, 0.0232432, 0.0226044, 0.022473");
+          index_2 ("0.00256689, 0.0102676, 0.0308027, 0.0898411, 0.256689");
+          values ("0.0119793, 0.0123563, 0.0126371, 0.0128358, 0.0127674", \
+          "0.0118417, 0.0122085, 0.0124922, 0.0124182, 0.0126108", \
+          "0.0116415, 0.011876, 0.0122006, 0.0123912, 0.0122202", \
+          "0.0124031, 0.012389, 0.0125514, 0.0127944, 0.0133092", \
+          "0.016184, 0.015761, 0.0154935, 0.0154818, 0.0155844");
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00333537, 0.0133415, 0.0400244, 0.116738, 0.333537");
-          values ("0.0183339, 0.0187364, 0.0190895, 0.0192186, 0.0191657", \
-          "0.0181672, 0.0185643, 0.018927, 0.0191275, 0.0190921", \
-          "0.0183148, 0.0185413, 0.0189661, 0.0192881, 0.019971", \
-          "0.0213917, 0.0208325, 0.0209552, 0.0212771, 0.022223", \
-          "0.0318298, 0.0298323, 0.029077, 0.0290104, 0.0293101");
+          index_2 ("0.00256689, 0.0102676, 0.0308027, 0.0898411, 0.256689");
+          values ("0.017942, 0.0183172, 0.0186079, 0.0186608, 0.0184743", \
+          "0.0177605, 0.0181395, 0.0184361, 0.018578, 0.0183402", \
+          "0.0175784, 0.0178827, 0.018248, 0.0184241, 0.0184226", \
+          "0.0185364, 0.0185038, 0.018736, 0.0190174, 0.0192802", \
+          "0.0226084, 0.0219521, 0.0217319, 0.0218093, 0.0219393");
         }
       }
     }
   }
   cell (splitclock_sc12t__conb_1) {
-    area : 7.5072;
-    cell_leakage_power : 4.05925e-08;
+    area : 5.6304;
+    cell_leakage_power : 1.09678e-06;
     leakage_power () {
-      value : 4.05925e-08;
+      value : 1.09678e-06;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -295,11 +295,11 @@ library (splitclock_sc12t__tt_100C_1v80) {
     }
   }
   cell (splitclock_sc12t__decap_4) {
-    area : 7.5072;
+    area : 11.2608;
     dont_use : true;
-    cell_leakage_power : 1.27898e-05;
+    cell_leakage_power : 2.17638e-06;
     leakage_power () {
-      value : 1.27898e-05;
+      value : 2.17638e-06;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -321,9 +321,9 @@ library (splitclock_sc12t__tt_100C_1v80) {
   cell (splitclock_sc12t__decap_8) {
     area : 15.0144;
     dont_use : true;
-    cell_leakage_power : 1.7486e-07;
+    cell_leakage_power : 7.02407e-06;
     leakage_power () {
-      value : 1.7486e-07;
+      value : 7.02407e-06;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -404,14 +404,14 @@ library (splitclock_sc12t__tt_100C_1v80) {
   }
   cell (splitclock_sc12t__inv_1) {
     area : 5.6304;
-    cell_leakage_power : 10.3835;
+    cell_leakage_power : 0.020083;
     leakage_power () {
       when : "!A";
-      value : 0.0209918;
+      value : 0.0209047;
     }
     leakage_power () {
       when : "A";
-      value : 20.7461;
+      value : 0.0192613;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -433,16 +433,16 @@ library (splitclock_sc12t__tt_100C_1v80) {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00261557;
-      rise_capacitance : 0.00266211;
-      fall_capacitance : 0.00256903;
+      capacitance : 0.00247427;
+      rise_capacitance : 0.00255081;
+      fall_capacitance : 0.00239774;
     }
     pin (Y) {
       direction : output;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "!A";
-      max_capacitance : 0.17255;
+      max_capacitance : 0.140555;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -450,74 +450,74 @@ library (splitclock_sc12t__tt_100C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0017255, 0.00690199, 0.020706, 0.0603924, 0.17255");
-          values ("0.0298263, 0.0596894, 0.13724, 0.359666, 0.987866", \
-          "0.0392384, 0.06896, 0.14696, 0.369069, 0.99725", \
-          "0.0621476, 0.105051, 0.184295, 0.40648, 1.03381", \
-          "0.0913926, 0.16296, 0.291071, 0.528654, 1.1542", \
-          "0.129901, 0.237152, 0.43742, 0.821501, 1.5062");
+          index_2 ("0.00131026, 0.00524104, 0.0157231, 0.0458591, 0.131026");
+          values ("0.0347536, 0.064173, 0.14015, 0.357812, 0.972542", \
+          "0.0457737, 0.0752494, 0.15192, 0.369281, 0.984059", \
+          "0.0822606, 0.120042, 0.196509, 0.414716, 1.02861", \
+          "0.145841, 0.214961, 0.334011, 0.560311, 1.17452", \
+          "0.264017, 0.37413, 0.57678, 0.942434, 1.59356");
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0017255, 0.00690199, 0.020706, 0.0603924, 0.17255");
-          values ("0.0302455, 0.0748082, 0.193608, 0.53515, 1.50016", \
-          "0.0324048, 0.0747966, 0.1936, 0.53515, 1.50015", \
-          "0.0585327, 0.0939473, 0.196284, 0.534988, 1.50017", \
-          "0.106899, 0.168082, 0.273904, 0.554208, 1.49995", \
-          "0.209826, 0.297653, 0.469063, 0.787539, 1.56981");
+          index_2 ("0.00131026, 0.00524104, 0.0157231, 0.0458591, 0.131026");
+          values ("0.0335064, 0.0748847, 0.185326, 0.502688, 1.39987", \
+          "0.0338836, 0.0748823, 0.185312, 0.502773, 1.39987", \
+          "0.0567164, 0.0870748, 0.185953, 0.502693, 1.39973", \
+          "0.106517, 0.157926, 0.24561, 0.512097, 1.39984", \
+          "0.195644, 0.281306, 0.434701, 0.701669, 1.43791");
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0017255, 0.00690199, 0.020706, 0.0603924, 0.17255");
-          values ("0.0228204, 0.0429706, 0.0954595, 0.24654, 0.673633", \
-          "0.0329843, 0.0534006, 0.10632, 0.257059, 0.683401", \
-          "0.0533657, 0.0878315, 0.146407, 0.29743, 0.723404", \
-          "0.07951, 0.1396, 0.243158, 0.427069, 0.852381", \
-          "0.105825, 0.203192, 0.37426, 0.685861, 1.22434");
+          index_2 ("0.00131026, 0.00524104, 0.0157231, 0.0458591, 0.131026");
+          values ("0.0211644, 0.0365511, 0.0764186, 0.191223, 0.515761", \
+          "0.0312302, 0.0470266, 0.0872972, 0.201799, 0.525557", \
+          "0.0486528, 0.0779323, 0.127324, 0.242086, 0.565596", \
+          "0.0605318, 0.114197, 0.206755, 0.368293, 0.694291", \
+          "0.0371637, 0.128199, 0.287666, 0.572061, 1.04956");
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0017255, 0.00690199, 0.020706, 0.0603924, 0.17255");
-          values ("0.0179131, 0.0445238, 0.115652, 0.320001, 0.897582", \
-          "0.020461, 0.0445665, 0.115654, 0.320137, 0.897439", \
-          "0.0418797, 0.0656713, 0.12157, 0.319905, 0.897686", \
-          "0.0901138, 0.12881, 0.198339, 0.353049, 0.897212", \
-          "0.198232, 0.261651, 0.370577, 0.577426, 1.01099");
+          index_2 ("0.00131026, 0.00524104, 0.0157231, 0.0458591, 0.131026");
+          values ("0.0162931, 0.0365563, 0.0906003, 0.246023, 0.685262", \
+          "0.0192216, 0.0369343, 0.0905879, 0.245945, 0.68532", \
+          "0.0403703, 0.0597576, 0.100524, 0.246214, 0.684843", \
+          "0.0845853, 0.118797, 0.178534, 0.295546, 0.686963", \
+          "0.176672, 0.234752, 0.335316, 0.517408, 0.851633");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0017255, 0.00690199, 0.020706, 0.0603924, 0.17255");
-          values ("0.00869121, 0.0089343, 0.00899622, 0.0088056, 0.0086382", \
-          "0.00838008, 0.00863712, 0.00888048, 0.008928, 0.0085482", \
-          "0.0091406, 0.00892656, 0.00887544, 0.0089694, 0.0089568", \
-          "0.0133617, 0.0123352, 0.0111364, 0.0100746, 0.009441", \
-          "0.0274318, 0.0250263, 0.0217751, 0.0176382, 0.0137016");
+          index_2 ("0.00131026, 0.00524104, 0.0157231, 0.0458591, 0.131026");
+          values ("0.0085428, 0.00877291, 0.00885456, 0.00870156, 0.008613", \
+          "0.00816817, 0.0084292, 0.0086922, 0.00879498, 0.0085212", \
+          "0.00824276, 0.0082591, 0.00841284, 0.0086634, 0.008811", \
+          "0.00963437, 0.00926694, 0.00890154, 0.00871308, 0.0087408", \
+          "0.0148775, 0.0137756, 0.0124209, 0.0109046, 0.009738");
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.0017255, 0.00690199, 0.020706, 0.0603924, 0.17255");
-          values ("-0.000816826, -0.00065002, -0.000564394, -0.00049127, -0.000442609", \
-          "-0.00118922, -0.000884074, -0.000680296, -0.000565436, -0.000500225", \
-          "-0.000993749, -0.00100111, -0.000816262, -0.000634054, -0.000503924", \
-          "0.00265023, 0.00122019, 0.000188624, -0.00022147, -0.000320612", \
-          "0.0164533, 0.0129206, 0.00812254, 0.00391104, 0.00168035");
+          index_2 ("0.00131026, 0.00524104, 0.0157231, 0.0458591, 0.131026");
+          values ("-0.000613334, -0.000473296, -0.000400572, -0.000339552, -0.0003317", \
+          "-0.000968058, -0.000703366, -0.000521204, -0.000421277, -0.000391873", \
+          "-0.0011167, -0.000974542, -0.000732209, -0.000532004, -0.00043646", \
+          "9.31635e-05, -0.000275756, -0.000501086, -0.000499435, -0.000428287", \
+          "0.0053649, 0.00407637, 0.00250556, 0.00113232, 0.000339615");
         }
       }
     }
   }
   cell (splitclock_sc12t__inv_2) {
     area : 7.5072;
-    cell_leakage_power : 20.763;
+    cell_leakage_power : 0.0359608;
     leakage_power () {
       when : "!A";
-      value : 0.0387378;
+      value : 0.0385468;
     }
     leakage_power () {
       when : "A";
-      value : 41.4873;
+      value : 0.0333747;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -539,16 +539,16 @@ library (splitclock_sc12t__tt_100C_1v80) {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00495265;
-      rise_capacitance : 0.00504687;
-      fall_capacitance : 0.00485844;
+      capacitance : 0.00475447;
+      rise_capacitance : 0.00490202;
+      fall_capacitance : 0.00460692;
     }
     pin (Y) {
       direction : output;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "!A";
-      max_capacitance : 0.333862;
+      max_capacitance : 0.277643;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -556,74 +556,74 @@ library (splitclock_sc12t__tt_100C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00333862, 0.0133545, 0.0400635, 0.116852, 0.333862");
-          values ("0.0271606, 0.0567151, 0.133061, 0.352017, 0.970541", \
-          "0.0366177, 0.0659022, 0.142717, 0.361309, 0.979822", \
-          "0.0565043, 0.1009, 0.179875, 0.398632, 1.01611", \
-          "0.0822478, 0.155125, 0.283709, 0.520133, 1.13583", \
-          "0.116133, 0.225207, 0.424576, 0.805946, 1.48577");
+          index_2 ("0.00259471, 0.0103788, 0.0311365, 0.0908148, 0.259471");
+          values ("0.0306874, 0.0602131, 0.136002, 0.352991, 0.965933", \
+          "0.041804, 0.0712595, 0.147767, 0.364467, 0.977465", \
+          "0.0753755, 0.115558, 0.192284, 0.409829, 1.02197", \
+          "0.133503, 0.206322, 0.328193, 0.555198, 1.16766", \
+          "0.244846, 0.359864, 0.566069, 0.934372, 1.58591");
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00333862, 0.0133545, 0.0400635, 0.116852, 0.333862");
-          values ("0.0261738, 0.0709057, 0.190041, 0.532525, 1.50021", \
-          "0.0291587, 0.0708977, 0.19005, 0.532517, 1.50021", \
-          "0.053877, 0.0913273, 0.193222, 0.532489, 1.50016", \
-          "0.0989467, 0.162096, 0.271421, 0.553117, 1.50012", \
-          "0.198879, 0.287803, 0.460378, 0.78481, 1.57378");
+          index_2 ("0.00259471, 0.0103788, 0.0311365, 0.0908148, 0.259471");
+          values ("0.0280612, 0.0697312, 0.18086, 0.500327, 1.40302", \
+          "0.0290105, 0.0697342, 0.180838, 0.500216, 1.40302", \
+          "0.0518401, 0.0833001, 0.181745, 0.500308, 1.4029", \
+          "0.0971161, 0.152132, 0.242885, 0.510251, 1.40299", \
+          "0.181142, 0.270527, 0.428136, 0.700686, 1.44225");
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00333862, 0.0133545, 0.0400635, 0.116852, 0.333862");
-          values ("0.0209939, 0.0406131, 0.0915479, 0.238177, 0.652676", \
-          "0.0308108, 0.0509968, 0.102349, 0.248652, 0.662447", \
-          "0.0487333, 0.084193, 0.142456, 0.289007, 0.702426", \
-          "0.0710841, 0.132735, 0.236351, 0.418644, 0.83135", \
-          "0.0919081, 0.191347, 0.362325, 0.670873, 1.20267");
+          index_2 ("0.00259471, 0.0103788, 0.0311365, 0.0908148, 0.259471");
+          values ("0.0189842, 0.0343358, 0.073947, 0.187974, 0.510277", \
+          "0.0285882, 0.0448016, 0.0848281, 0.198533, 0.520133", \
+          "0.0432205, 0.0742837, 0.12482, 0.238806, 0.560129", \
+          "0.0505834, 0.107317, 0.201872, 0.364441, 0.688742", \
+          "0.0203558, 0.116308, 0.278935, 0.565047, 1.04261");
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00333862, 0.0133545, 0.0400635, 0.116852, 0.333862");
-          values ("0.0151216, 0.0411287, 0.110611, 0.31029, 0.874562", \
-          "0.0183744, 0.0413173, 0.11061, 0.310235, 0.874448", \
-          "0.0386298, 0.0630991, 0.117335, 0.31037, 0.874149", \
-          "0.0848605, 0.124512, 0.194028, 0.345386, 0.874606", \
-          "0.190199, 0.255137, 0.363714, 0.568598, 0.99418");
+          index_2 ("0.00259471, 0.0103788, 0.0311365, 0.0908148, 0.259471");
+          values ("0.013525, 0.0337814, 0.0878719, 0.243028, 0.682228", \
+          "0.0172405, 0.0343744, 0.0878767, 0.243266, 0.682115", \
+          "0.0369455, 0.0574952, 0.0983668, 0.243288, 0.681532", \
+          "0.0784581, 0.114693, 0.175834, 0.293866, 0.684143", \
+          "0.166291, 0.227796, 0.330328, 0.514046, 0.850611");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00333862, 0.0133545, 0.0400635, 0.116852, 0.333862");
-          values ("0.0150399, 0.0156116, 0.0157912, 0.0155358, 0.015273", \
-          "0.0145108, 0.0150311, 0.0155372, 0.0156618, 0.0150246", \
-          "0.0162094, 0.0157068, 0.0155641, 0.0157266, 0.0157338", \
-          "0.0248959, 0.0226849, 0.0202012, 0.0180162, 0.016731", \
-          "0.0533744, 0.0483208, 0.0416696, 0.0333234, 0.0253872");
+          index_2 ("0.00259471, 0.0103788, 0.0311365, 0.0908148, 0.259471");
+          values ("0.0146709, 0.0152273, 0.0154184, 0.0151452, 0.015003", \
+          "0.0139657, 0.0145307, 0.015086, 0.0153018, 0.0148104", \
+          "0.0142319, 0.0142367, 0.0145397, 0.0150426, 0.015354", \
+          "0.0171728, 0.0163382, 0.0155558, 0.015156, 0.0152118", \
+          "0.0279609, 0.0255173, 0.0226733, 0.0195732, 0.0172134");
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00333862, 0.0133545, 0.0400635, 0.116852, 0.333862");
-          values ("-0.00311956, -0.00273919, -0.00256624, -0.0024251, -0.00231451", \
-          "-0.00383409, -0.00318974, -0.00278446, -0.0025673, -0.00244402", \
-          "-0.00321107, -0.00333985, -0.00301061, -0.00267842, -0.00243297", \
-          "0.00454187, 0.00138658, -0.000875518, -0.00178052, -0.00202594", \
-          "0.0326081, 0.025268, 0.0153888, 0.00667706, 0.00208955");
+          index_2 ("0.00259471, 0.0103788, 0.0311365, 0.0908148, 0.259471");
+          values ("-0.00266024, -0.00231439, -0.00216189, -0.00203899, -0.00202334", \
+          "-0.00339385, -0.00278719, -0.0023985, -0.00220266, -0.00214474", \
+          "-0.00357185, -0.00330201, -0.002808, -0.00241184, -0.00222341", \
+          "-0.000924507, -0.00179527, -0.00230562, -0.00232425, -0.00219857", \
+          "0.0099506, 0.0071296, 0.00380963, 0.000977524, -0.000640116");
         }
       }
     }
   }
   cell (splitclock_sc12t__inv_4) {
-    area : 11.2608;
-    cell_leakage_power : 41.5248;
+    area : 9.3840;
+    cell_leakage_power : 0.0719305;
     leakage_power () {
       when : "!A";
-      value : 0.0774743;
+      value : 0.0771185;
     }
     leakage_power () {
       when : "A";
-      value : 82.9721;
+      value : 0.0667426;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -645,16 +645,16 @@ library (splitclock_sc12t__tt_100C_1v80) {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00959181;
-      rise_capacitance : 0.00981789;
-      fall_capacitance : 0.00936572;
+      capacitance : 0.00938756;
+      rise_capacitance : 0.00970733;
+      fall_capacitance : 0.00906778;
     }
     pin (Y) {
       direction : output;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       function : "!A";
-      max_capacitance : 0.658463;
+      max_capacitance : 0.542226;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -662,60 +662,60 @@ library (splitclock_sc12t__tt_100C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00658463, 0.0263385, 0.0790156, 0.230462, 0.658463");
-          values ("0.0290437, 0.0588518, 0.135826, 0.356718, 0.980381", \
-          "0.0382401, 0.0678744, 0.145298, 0.36574, 0.989376", \
-          "0.0584856, 0.102914, 0.182381, 0.402941, 1.02563", \
-          "0.0846013, 0.157402, 0.286452, 0.524208, 1.14511", \
-          "0.119027, 0.227865, 0.427501, 0.810639, 1.49442");
+          index_2 ("0.00506745, 0.0202698, 0.0608094, 0.177361, 0.506745");
+          values ("0.031884, 0.061526, 0.137366, 0.354334, 0.967114", \
+          "0.0429026, 0.0724627, 0.149051, 0.365763, 0.978615", \
+          "0.0770892, 0.116716, 0.193351, 0.41095, 1.02297", \
+          "0.136276, 0.207902, 0.329064, 0.555886, 1.16824", \
+          "0.249169, 0.362172, 0.566639, 0.934059, 1.58548");
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00658463, 0.0263385, 0.0790156, 0.230462, 0.658463");
-          values ("0.0267295, 0.0714088, 0.190445, 0.53279, 1.49992", \
-          "0.0294869, 0.0714339, 0.190462, 0.532792, 1.49992", \
-          "0.0543425, 0.0915693, 0.193537, 0.532694, 1.49992", \
-          "0.0998728, 0.162838, 0.271755, 0.552889, 1.49977", \
-          "0.200604, 0.289404, 0.461805, 0.785412, 1.57222");
+          index_2 ("0.00506745, 0.0202698, 0.0608094, 0.177361, 0.506745");
+          values ("0.0294871, 0.0711264, 0.182124, 0.501253, 1.40308", \
+          "0.0301761, 0.0711132, 0.18215, 0.50122, 1.40306", \
+          "0.0531206, 0.0843526, 0.182925, 0.501225, 1.40296", \
+          "0.0990521, 0.153367, 0.243904, 0.511148, 1.40303", \
+          "0.183942, 0.271976, 0.428803, 0.701648, 1.44251");
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00658463, 0.0263385, 0.0790156, 0.230462, 0.658463");
-          values ("0.0231683, 0.0432276, 0.0951893, 0.244454, 0.666292", \
-          "0.0328024, 0.0533388, 0.105662, 0.254529, 0.675514", \
-          "0.0511305, 0.0866609, 0.145518, 0.294727, 0.71547", \
-          "0.0740667, 0.135814, 0.239947, 0.423825, 0.843944", \
-          "0.095779, 0.19547, 0.367082, 0.677568, 1.21415");
+          index_2 ("0.00506745, 0.0202698, 0.0608094, 0.177361, 0.506745");
+          values ("0.0194993, 0.0348744, 0.0744027, 0.188068, 0.509271", \
+          "0.0293005, 0.045354, 0.0853054, 0.198658, 0.519198", \
+          "0.0445236, 0.0750747, 0.125231, 0.238869, 0.559124", \
+          "0.0527898, 0.108498, 0.202271, 0.364243, 0.687546", \
+          "0.0238737, 0.118042, 0.279125, 0.563927, 1.04046");
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00658463, 0.0263385, 0.0790156, 0.230462, 0.658463");
-          values ("0.015924, 0.0429438, 0.115215, 0.322667, 0.909673", \
-          "0.0188436, 0.0431085, 0.115215, 0.322924, 0.909262", \
-          "0.039058, 0.0642872, 0.121542, 0.322822, 0.909521", \
-          "0.0853297, 0.12549, 0.196999, 0.356914, 0.909509", \
-          "0.190673, 0.255969, 0.366137, 0.576706, 1.02582");
+          index_2 ("0.00506745, 0.0202698, 0.0608094, 0.177361, 0.506745");
+          values ("0.0141563, 0.0345378, 0.0886677, 0.243761, 0.682982", \
+          "0.0176803, 0.0350341, 0.0886631, 0.244022, 0.682886", \
+          "0.0377738, 0.0580386, 0.0990393, 0.244092, 0.68227", \
+          "0.0799642, 0.115523, 0.17634, 0.294656, 0.684986", \
+          "0.168694, 0.229095, 0.33079, 0.51419, 0.851957");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00658463, 0.0263385, 0.0790156, 0.230462, 0.658463");
-          values ("0.0299923, 0.0310786, 0.0314532, 0.031212, 0.03069", \
-          "0.0290315, 0.0300692, 0.0310194, 0.0312786, 0.030204", \
-          "0.0323658, 0.0313972, 0.0311688, 0.031473, 0.031428", \
-          "0.0495567, 0.0451364, 0.040257, 0.036099, 0.033678", \
-          "0.105891, 0.0958448, 0.0825912, 0.06615, 0.050886");
+          index_2 ("0.00506745, 0.0202698, 0.0608094, 0.177361, 0.506745");
+          values ("0.0304239, 0.0315716, 0.0319806, 0.0314586, 0.031149", \
+          "0.0289603, 0.0301268, 0.0312822, 0.0317412, 0.030762", \
+          "0.0294384, 0.0294764, 0.0301248, 0.0311796, 0.0318222", \
+          "0.035245, 0.0336267, 0.0321012, 0.0313488, 0.0315018", \
+          "0.0565912, 0.0518519, 0.04626, 0.0401292, 0.0354654");
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.00658463, 0.0263385, 0.0790156, 0.230462, 0.658463");
-          values ("-0.00606262, -0.00520825, -0.00483466, -0.0045644, -0.00435577", \
-          "-0.00747643, -0.00612283, -0.00525875, -0.00478652, -0.00455022", \
-          "-0.00627187, -0.00646245, -0.00572603, -0.0049914, -0.00445408", \
-          "0.00901318, 0.00288164, -0.00148675, -0.00315482, -0.00353371", \
-          "0.0644258, 0.0501039, 0.0307787, 0.0137817, 0.00491524");
+          index_2 ("0.00506745, 0.0202698, 0.0608094, 0.177361, 0.506745");
+          values ("-0.0049547, -0.00424069, -0.00392171, -0.00366781, -0.00363478", \
+          "-0.00645809, -0.00522421, -0.00441454, -0.00399227, -0.00385925", \
+          "-0.0068902, -0.00631417, -0.00528388, -0.00444652, -0.00404703", \
+          "-0.00172036, -0.00337698, -0.00434223, -0.00432254, -0.00402332", \
+          "0.0197473, 0.0143105, 0.00781535, 0.00223276, -0.000942642");
         }
       }
     }

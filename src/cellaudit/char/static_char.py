@@ -40,6 +40,7 @@ RAMP = 1.0 / (SLEW_HI - SLEW_LO)      # 0-100 % ramp per unit of 20-80 % slew
 T0 = 50e-12                           # the input starts to rise here
 PROBE_LOADS_PF = (0.02, 0.1)          # first probe: two loads, secant to MAX_TRANSITION_NS
 PROBE_SLEW = SLEWS_NS[len(SLEWS_NS) // 2]
+PROBE_HOLD_X = 12                      # probe hold after each input edge, in max_transitions
 EDGE_MIN = 15e-12
 STEPS_PER_EDGE = 10                   # largest time step = fastest expected edge / this
 OPTIONS = "* default solver options"
@@ -322,7 +323,9 @@ def _probe_lines(plan: Plan, vdd: float) -> list[str]:
         return []
     ramp = PROBE_SLEW * RAMP * 1e-9
     mt = MAX_TRANSITION_NS * 1e-9
-    hold = 0.5e-9 + 4 * mt
+    # the probe loads sit up to a few times past a weak cell's max_capacitance at a slow corner
+    # (buf_1, hvt PMOS, ss_n40C_1v28: 0.1 pF is about 2x it, and 4 max_transitions were too short)
+    hold = 0.5e-9 + PROBE_HOLD_X * mt
     stop = T0 + 2 * (ramp + hold)
     tran = f"tran {mt / 200:g} {stop:g} 0 {mt / 50:g}"
     out = [f"alter {_src(b, b.arc.pin)} = {_pulse(0, vdd, ramp, hold)}" for b in benches]
@@ -382,14 +385,25 @@ def _grid_lines(plan: Plan, vdd: float) -> list[str]:
     outs = _outputs(plan)
     oid = {b.k: list(outs).index((b.cell.name, b.arc.out)) for b in benches}
     th = DELAY_TH * vdd
-    out = []
+    # The load axis may be another corner's (the typical one's max_capacitance x LOAD_FRACTIONS):
+    # at a slower corner the edges at those loads are longer by axis / this corner's own
+    # max_capacitance. The holds (the part set by the output transition) stretch by the largest
+    # such ratio of the batch, at least 1.
+    out = ["let sc = 1"]
+    for o, key in enumerate(outs):
+        if plan.axes.get(key) is not None:
+            out += [f"let r = {plan.axes[key] * 1e-12:.6g} / $vcm{o}", "if r > sc", " let sc = r", "end"]
+    out.append("set vsc = \"$&sc\"")
     for i in range(len(SLEWS_NS)):
         for j in range(len(LOAD_FRACTIONS)):
-            ramp, (h1, h2), tmax = _timing(i, j)
-            out += [f"echo CA_POINT {i} {j}", f"let h = $vhb + {h1:g}", "set vh = \"$&h\"",
+            ramp, _, tmax = _timing(i, j)
+            tr = LOAD_FRACTIONS[j] * MAX_TRANSITION_NS * 1e-9
+            out += [f"echo CA_POINT {i} {j}",
+                    f"let h = $vhb + {0.5 * ramp:g} + {HOLD_TR * tr:g} * $vsc", "set vh = \"$&h\"",
                     f"let x = {T0 + ramp:g} + h", "set vtf = \"$&x\"",
                     f"let x = {T0 + 2 * ramp:g} + h", "set vtfe = \"$&x\"",
-                    f"let x = {T0 + 2 * ramp:g} + h + $vhb + {h2:g}", "set vst = \"$&x\""]
+                    f"let x = {T0 + 2 * ramp:g} + h + $vhb + {0.5 * ramp:g} + {HOLD_TR_LAST * tr:g} * $vsc",
+                    "set vst = \"$&x\""]
             for b in benches:
                 out += [f"alter {_src(b, b.arc.pin)} = [ 0 {vdd:g} {T0:g} {ramp:g} {ramp:g} $vh 1 ]",
                         f"alter cl{b.k} = $ld{oid[b.k]}_{j}"]

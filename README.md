@@ -37,7 +37,7 @@ Every entry point checks its tools and the kit before any work and stops with on
 | path | what |
 |---|---|
 | `tech/sky130/` | our sky130 description: layer map, rule table keyed by rule ID, the 12-track template and its track plan (README there) |
-| `cells/<name>/` | one folder per cell: `<name>.spice` (hand-written schematic, the single source of devices) and `cell.yaml` (kind, pins, function, optional device-order hints; format in tech/sky130/README.md) |
+| `cells/<name>/` | one folder per cell: `<name>.spice` (hand-written schematic, the single source of devices) and `cell.yaml` (kind, pins, function, optional device-order hints, stage; format in tech/sky130/README.md). 97 cells are built and signed off; the 26 at `stage: library` make up the library views (LEF, Verilog, Liberty, CDL, SPICE, library GDS), the 71 at `stage: signoff` (logic gates, flip-flops, latches, clock gate, antenna diode) join them once characterised |
 | `src/cellaudit/layout/` | the one layout generator (every cell from schematic + cell.yaml): laygo2 technology from tech/sky130, placer, in-cell router |
 | `src/cellaudit/views/` | LEF and Verilog writers |
 | `src/cellaudit/tools/` | one thin wrapper per tool (magic, netgen, klayout, ngspice, openroad, yosys, iverilog, ORFS) with timeouts and logs under build/ |

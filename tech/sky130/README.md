@@ -58,14 +58,26 @@ order: {nmos: [XN1, XN2], pmos: [XP1, XP2]}   # optional device-order hints, lef
 pins: {A: input, B: input, Y: {dir: output, hint: right}}
 function: {Y: "~(A & B)"}
 physical: {type: tap, sites: 2}               # physical cells: tap | fill | decap | tie | diode
+sequential: {type: ff, clock: CLK, next_state: "D"}   # flip-flops, latches, clock gates
+stage: library           # library (default): in every view; signoff: built and signed off only
+search: {beam: 300, keep: 40, tries: 48, spare_sites: 2, escape_margin: 2}   # optional, defaults shown
 ```
+
+`search` bounds the placement search by counts, never by seconds, so a cell comes out the same on
+any machine and load (the build cache keeps failures too). `escape_margin` applies to DSCRL cells:
+every signal pin gets an access point between the power-clock bars and this many tracks clear of
+each (2: a via1 and a met2 stub up to met3 clear both bars, so blocks route without free sites
+beside the cells; the generator falls back to 1 when no placement allows 2, and a cell may declare
+1 to skip the attempt). Decaps are routed in li1 only: a flow places them after routing.
+An antenna diode (`X<name> VNB DIODE sky130_fd_pr__diode_pw2nd_05v5 area= perim=`, a square) is
+drawn as an n+ diffusion marked areaid.diode with a licon array and an li1 pin strap.
 
 Modules, each importing only those above it (no cycle; `prims` imports nothing of the package):
 
 | module | what |
 |---|---|
 | `prims.py` | the shared primitives in nm, every value from this directory: rule distances (contact to gate `l/2 + licon.11 + licon.1/2`, width-step pitch `l + poly.7 + poly.4`, diffusion break, edge clearance), transistor islands, contacts, vias, taps |
-| `netlist.py` | the schematic reader (kit MOS models only; nf= refused) |
+| `netlist.py` | the schematic reader (kit MOS models and the n+/p-well diode; nf= refused) |
 | `canvas.py` | the drawing surface and the pin views (GDS pin purpose + label on the pin's layer) |
 | `frame.py` | the 12-track frame: rails, wells, implants, power-clock bars and the supply/body/clock pin views (VPB on nwell 64/16 + label 64/5, VNB on pwell 122/16 + label 64/59) |
 | `place.py` | pairing (same-gate P/N on one column; leftovers in split columns, as a transmission gate), diffusion sharing by chaining neighbours that meet on one net, and a beam search over column orders and device orientations ranked by width in sites, then wiring (the open nets across each column gap), breaks, width |
