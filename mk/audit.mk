@@ -19,8 +19,21 @@ audit-scale: env-pdk env-audit venv
 	$(PY) -m cellaudit.checks.scale --pdk-root "$(PDK_ROOT)" --work $(BUILD)/audit_scale \
 	  --report reports/audit_scale.md --taskset "$(AUDIT_TASKSET)"
 
+# `make audit LEF=cells.lef GDS=cells.gds [LIB="a.lib b.lib"] [VERILOG=cells.v]`: any library, over
+#   the kit's tech LEF (AUDIT_TLEF), reports in build/audit_other; without LEF, our library.
+LEF     ?=
+GDS     ?=
+LIB     ?=
+VERILOG ?=
+ifeq ($(strip $(LEF)),)
 audit: env-pdk env-audit cells
 	@test -f $(BUILD)/gds/splitclock_sc12t.gds || { echo "audit: $(BUILD)/gds/splitclock_sc12t.gds missing: run make cells" >&2; exit 2; }
 	$(STAGE) audit $(PY) -m cellaudit.checks.cli_audit audit --lef $(AUDIT_TLEF) --lef lib/splitclock_sc12t.lef \
 	  --gds $(BUILD)/gds/splitclock_sc12t.gds $(addprefix --lib ,$(AUDIT_LIBS)) --verilog lib/splitclock_sc12t.v \
 	  --out $(BUILD)/audit
+else
+audit: env-pdk env-audit venv
+	@test -n "$(GDS)" || { echo "audit: LEF given without GDS=<file holding every cell>" >&2; exit 2; }
+	$(PY) -m cellaudit.checks.cli_audit audit --lef $(AUDIT_TLEF) $(addprefix --lef ,$(LEF)) --gds $(GDS) \
+	  $(addprefix --lib ,$(LIB)) $(addprefix --verilog ,$(VERILOG)) --out $(BUILD)/audit_other
+endif

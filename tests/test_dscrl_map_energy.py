@@ -27,12 +27,20 @@ def _row(design, e_dscrl, e_hd):
 
 
 def test_report_goal_met_and_unmet(tmp_path):
-    p = energy.report([_row("adder4", 10.0, 200.0), _row("cmp8", 5.0, 100.0)], tmp_path / "r.md")
+    from cellaudit import unmet
+    um = tmp_path / "UNMET.md"
+    unmet.write([], um)
+    p = energy.report([_row("adder4", 10.0, 200.0), _row("cmp8", 5.0, 100.0)], tmp_path / "r.md", um)
     text = p.read_text()
     assert "Met for every design" in text and "| adder4 | 30 | 240 | 10.00 | 10.00 / 0.00 | 200.00 | 0.050 |" in text
-    text = energy.report([_row("adder4", 30.0, 200.0), _row("cmp8", 5.0, 100.0)], tmp_path / "r.md").read_text()
+    assert unmet.read(um) == []
+    text = energy.report([_row("adder4", 30.0, 200.0), _row("cmp8", 5.0, 100.0)], tmp_path / "r.md", um).read_text()
     assert "**Unmet**" in text and "adder4: measured 30.00 fJ/op against hd 200.00 fJ/op, ratio 0.150" in text
     assert "cmp8: measured" not in text
+    rows = unmet.read(um)     # the miss is a row of the unmet list, written through unmet.record
+    assert [(r.figure, r.source) for r in rows] == [("adder4: DSCRL energy per operation at T = 30 ns",
+                                                     energy.UNMET_SOURCE)]
+    assert rows[0].measured.startswith("0.150x")
 
 
 def test_hd_sdc_and_deck(tmp_path):

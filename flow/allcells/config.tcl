@@ -8,4 +8,5 @@ set PLACE_DENSITY 0.5
 set PDN_M4_WIDTH  1.6
 set PDN_M4_PITCH  13.8
 set PDN_M4_OFFSET 3.0
-set DSCRL_PAD     2
+# DSCRL pins leave between the power-clock bars (layout/route.py escape_tracks): no padding
+set DSCRL_PAD     0

@@ -30,7 +30,7 @@ import sys
 import time
 from pathlib import Path
 
-from .. import oppoints
+from .. import oppoints, unmet
 from ..block import adder_spice, lef as lefmod
 from ..char import dscrl_bench as bench
 from ..errors import CellAuditError
@@ -230,7 +230,10 @@ def run(designs: list[str], build: Path, timeout: float) -> list[dict]:
     return rows
 
 
-def report(rows: list[dict], path: Path) -> Path:
+UNMET_SOURCE = "make dscrl-blocks"
+
+
+def report(rows: list[dict], path: Path, unmet_path: Path | None = None) -> Path:
     t_goal = max(r["t_ns"] for r in rows[0]["runs"])
     L = ["# DSCRL blocks against sky130_fd_sc_hd: energy per operation (issue 16)", "",
          "Written by `make dscrl-blocks` (src/cellaudit/dscrl_map/energy.py) from fresh runs: each design",
@@ -251,7 +254,7 @@ def report(rows: list[dict], path: Path) -> Path:
          "input-to-output path of ORFS's sign-off timing (tt).", "",
          "| design | T ns | op period ns | DSCRL fJ/op | of it PCH / PCL | hd fJ/op | ratio | DSCRL VPWR fJ (run) | DSCRL rails right | hd outputs right | DSCRL latency ns | hd latency ns |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    unmet = []
+    misses = []
     for r in rows:
         for run_ in r["runs"]:
             dd, hh = run_["dscrl"], run_["hd"]
@@ -264,7 +267,7 @@ def report(rows: list[dict], path: Path) -> Path:
                      f"| {dd['checks'] - dd['errors']}/{dd['checks']} | {hh['checks'] - hh['errors']}/{hh['checks']} "
                      f"| {run_['dscrl_latency_ns']:g} | {r['hd']['latency_ns']} |")
             if run_["t_ns"] == t_goal and ratio > GOAL_RATIO:
-                unmet.append((r["design"], ratio, dd["energy_per_op_fj"], hh["energy_per_op_fj"]))
+                misses.append((r["design"], ratio, dd["energy_per_op_fj"], hh["energy_per_op_fj"]))
     L += ["", "| design | DSCRL cells | DSCRL levels | DSCRL cell um2 | DSCRL core um2 | hd cells | hd cell um2 | hd core um2 |",
           "|---|---|---|---|---|---|---|---|"]
     for r in rows:
@@ -273,15 +276,21 @@ def report(rows: list[dict], path: Path) -> Path:
                  f"{dsum['core_area_um2']} | {', '.join(f'{k} {v}' for k, v in r['hd']['cells'].items())} | "
                  f"{r['hd']['cell_area_um2']} | {r['hd']['core_area_um2']} |")
     L += ["", f"## Goal: DSCRL energy per operation <= {GOAL_RATIO:g} x hd at T = {t_goal:g} ns", ""]
-    if unmet:
+    if misses:
         L.append("**Unmet**:")
-        for d, ratio, e, h in unmet:
+        for d, ratio, e, h in misses:
             L.append(f"- {d}: measured {e:.2f} fJ/op against hd {h:.2f} fJ/op, ratio {ratio:.3f} "
                      f"(goal <= {GOAL_RATIO:g}).")
     else:
         L.append("Met for every design above.")
     L.append("")
     path.write_text("\n".join(L))
+    # the misses into UNMET.md (replacing this source's rows; none when every design meets it)
+    unmet.record(UNMET_SOURCE, [unmet.Row(f"{d}: DSCRL energy per operation at T = {t_goal:g} ns",
+                                          f"<= {GOAL_RATIO:g} x the same design on sky130_fd_sc_hd",
+                                          f"{ratio:.3f}x ({e:.2f} fJ/op vs hd {h:.2f} fJ/op)",
+                                          f"{path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+                                for d, ratio, e, h in misses], unmet_path)
     return path
 
 

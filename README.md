@@ -59,7 +59,8 @@ Other make targets (each rewrites its committed report from a fresh run):
 
 | target | what |
 |---|---|
-| `make audit` / `make audit-hd` | the six placement checks on our library / on sky130_fd_sc_hd (reports/audit_sky130_fd_sc_hd.md, docs/audit.md) |
+| `make audit` / `make audit-hd` | the audit's nine checks (placement safety and view consistency) on our library / on sky130_fd_sc_hd (reports/audit_sky130_fd_sc_hd.md, docs/audit.md) |
+| `make audit LEF=cells.lef GDS=cells.gds [LIB="a.lib b.lib"] [VERILOG=cells.v]` | the same checks on any library, over the kit's tech LEF found from $PDK_ROOT; reports in build/audit_other (exit 0 clean, 1 findings, 2 bad input) |
 | `make area` | reports/area.md: LEF areas beside the hd cells |
 | `make liberty` | characterise every cell on its RC-extracted netlist and rewrite lib/*.lib at the shipped corners of tech/sky130/operating_points.yaml (our engine, src/cellaudit/char/engine.py: ngspice batches on Dask, cached under build/char/cache; `cellaudit liberty --scheduler ADDRESS` runs on any Dask scheduler), cost in reports/liberty_run.txt |
 | `make views` | lib/splitclock_sc12t.cdl and lib/splitclock_sc12t.spice from the hand-written schematics |

@@ -14,3 +14,5 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | Liberty corners shipped (every LEF cell in each) | the kit's 7 PVT points: tt_025C_1v80, tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60, ss_n40C_1v28, ff_n40C_1v95, ff_100C_1v95 | 3 (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); at the other 4 the 14 DSCRL cells have no tables (char/dscrl_lib.py takes a model section at one temperature), which the audit's views check reports as 14 cells failed | make audit on the 7-corner Liberty of 526a556 | make liberty |
 | Cells in the library views (LEF, Liberty, Verilog, CDL) | every signed-off cell (97) | 26; 71 at stage signoff. Cost of their Liberty at one corner (tt, 4 workers): nand2_1 2 s CPU, fa_1's batch of 20 arcs past the engine's 250 s job limit (retried), the 75 static combinational cells not done after 25 min; the 11 sequential cells have no characteriser (issue 14) | liberty_run.characterise on the stage-signoff cells at tt_025C_1v80, this session | make liberty |
 | adder4 (DSCRL cells only) placement utilisation with DSCRL_PAD 0 | >= 0.6, 0 router violations | 0.352 at CORE_UTIL 35: 0 violations, DRC 0/0, LVS match; at CORE_UTIL 65 (PLACE_DENSITY 0.8) 23 violations left after 7 iterations (stopped) | cellaudit.block.run --blocks adder4, flow/adder4/config.tcl | make block |
+| adder4: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.651x (126.52 fJ/op vs hd 194.45 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
+| cmp8: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.763x (232.99 fJ/op vs hd 305.55 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |

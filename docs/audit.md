@@ -11,6 +11,9 @@ cellaudit audit --lef TECH.tlef --lef CELLS.lef [--lef ...] --gds CELLS.gds
                 [--checks LIST] [--skip LIST] [--debug] --out DIR
 ```
 
+From make, over the kit's tech LEF found from $PDK_ROOT: `make audit LEF=CELLS.lef GDS=CELLS.gds
+[LIB="a.lib b.lib"] [VERILOG=CELLS.v]` (reports in build/audit_other); `make audit` alone audits our library.
+
 - `--lef` in OpenROAD's order: the tech LEF first, then the cell LEF(s).
 - `--lib` one Liberty file per corner (plain or gzip); `--verilog` model files, read with
   `USE_POWER_PINS` and `FUNCTIONAL` defined (the kits' model files hold several branches);

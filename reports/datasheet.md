@@ -16,20 +16,20 @@ Delay = Liberty PCL -> X (PCL rise 50 % to X rise 50 %), in ps; 'RTZ' = PCL fall
 
 | cell | function (X; X_N = !X) | area um2 (W x H) | hd peer, area, ratio | delay tt 0.02 / 0.1 pF | ss / ff 0.1 pF | RTZ | E_PCH / E_PCL fJ, T = 30 ns | T = 4 ns | swing % VDL, T = 30 / 4 ns |
 |---|---|---|---|---|---|---|---|---|---|
-| dscrl_and2_1 | A & B | 22.52 (5.52 x 4.08) | and2_1, 6.26, 3.60 | 39 / 180 | 240 / 137 | 197 | 4.42 / 1.85 | 7.09 / 10.4 | 100 / 98.2 |
-| dscrl_and2_2 | A & B | 28.15 (6.90 x 4.08) | and2_2, 7.51, 3.75 | 21 / 89 | 120 / 67 | 94 | 5.8 / 0.956 | 9.63 / 6.16 | 100 / 99.6 |
-| dscrl_and2_lvt_1 | A & B | 22.52 (5.52 x 4.08) | and2_1, 6.26, 3.60 | 39 / 180 | 240 / 137 | 198 | 3.33 / 1.86 | 5.63 / 10.5 | 100 / 98.2 |
-| dscrl_buf_1 | A | 18.77 (4.60 x 4.08) | buf_1, 3.75, 5.00 | 37 / 171 | 230 / 127 | 187 | 3.87 / 1.79 | 6.17 / 10.1 | 100 / 98.2 |
-| dscrl_buf_lvt_1 | A | 18.77 (4.60 x 4.08) | buf_1, 3.75, 5.00 | 37 / 171 | 230 / 127 | 188 | 2.94 / 1.79 | 4.71 / 10.1 | 100 / 98.2 |
-| dscrl_maj3_1 | (A & B) &#124; (A & C) &#124; (B & C) | 37.54 (9.20 x 4.08) | maj3_1, 10.01, 3.75 | 40 / 181 | 240 / 137 | 198 | 5.35 / 1.88 | 8.59 / 10.6 | 100 / 98.2 |
-| dscrl_maj3_lvt_1 | (A & B) &#124; (A & C) &#124; (B & C) | 37.54 (9.20 x 4.08) | maj3_1, 10.01, 3.75 | 40 / 181 | 240 / 137 | 198 | 3.82 / 1.88 | 6.72 / 10.6 | 100 / 98.2 |
-| dscrl_mux2_1 | S ? A1 : A0 | 31.91 (7.82 x 4.08) | mux2_1, 11.26, 2.83 | 39 / 178 | 237 / 134 | 195 | 4.98 / 1.85 | 8.23 / 10.4 | 100 / 98.2 |
-| dscrl_mux2_lvt_1 | S ? A1 : A0 | 31.91 (7.82 x 4.08) | mux2_1, 11.26, 2.83 | 38 / 177 | 236 / 134 | 195 | 3.66 / 1.84 | 6.66 / 10.4 | 100 / 98.2 |
-| dscrl_or2_1 | A &#124; B | 22.52 (5.52 x 4.08) | or2_1, 6.26, 3.60 | 39 / 181 | 240 / 137 | 198 | 4.44 / 1.86 | 7.13 / 10.5 | 100 / 98.2 |
-| dscrl_or2_lvt_1 | A &#124; B | 22.52 (5.52 x 4.08) | or2_1, 6.26, 3.60 | 39 / 180 | 240 / 137 | 198 | 3.33 / 1.86 | 5.65 / 10.5 | 100 / 98.2 |
-| dscrl_xor2_1 | A ^ B | 28.15 (6.90 x 4.08) | xor2_1, 8.76, 3.21 | 39 / 178 | 237 / 134 | 195 | 6.74 / 1.86 | 10.5 / 10.4 | 100 / 98.2 |
-| dscrl_xor2_2 | A ^ B | 35.66 (8.74 x 4.08) | xor2_2, 16.27, 2.19 | 21 / 89 | 120 / 67 | 94 | 8.26 / 0.967 | 13.4 / 6.22 | 100 / 99.6 |
-| dscrl_xor2_lvt_1 | A ^ B | 31.91 (7.82 x 4.08) | xor2_1, 8.76, 3.64 | 39 / 178 | 237 / 134 | 195 | 5.16 / 1.84 | 8.94 / 10.4 | 100 / 98.2 |
+| dscrl_and2_1 | A & B | 22.52 (5.52 x 4.08) | and2_1, 6.26, 3.60 | 36 / 170 | 229 / 126 | 187 | 4.42 / 1.85 | 7.09 / 10.4 | 100 / 98.2 |
+| dscrl_and2_2 | A & B | 28.15 (6.90 x 4.08) | and2_2, 7.51, 3.75 | 20 / 85 | 115 / 63 | 90 | 5.8 / 0.956 | 9.63 / 6.16 | 100 / 99.6 |
+| dscrl_and2_lvt_1 | A & B | 22.52 (5.52 x 4.08) | and2_1, 6.26, 3.60 | 37 / 172 | 231 / 129 | 189 | 3.33 / 1.86 | 5.63 / 10.5 | 100 / 98.2 |
+| dscrl_buf_1 | A | 18.77 (4.60 x 4.08) | buf_1, 3.75, 5.00 | 36 / 170 | 229 / 126 | 186 | 3.87 / 1.79 | 6.17 / 10.1 | 100 / 98.2 |
+| dscrl_buf_lvt_1 | A | 18.77 (4.60 x 4.08) | buf_1, 3.75, 5.00 | 37 / 172 | 231 / 129 | 189 | 2.94 / 1.79 | 4.71 / 10.1 | 100 / 98.2 |
+| dscrl_maj3_1 | (A & B) &#124; (A & C) &#124; (B & C) | 35.66 (8.74 x 4.08) | maj3_1, 10.01, 3.56 | 38 / 175 | 234 / 132 | 193 | 5.35 / 1.88 | 8.59 / 10.6 | 100 / 98.2 |
+| dscrl_maj3_lvt_1 | (A & B) &#124; (A & C) &#124; (B & C) | 35.66 (8.74 x 4.08) | maj3_1, 10.01, 3.56 | 40 / 184 | 243 / 140 | 201 | 3.82 / 1.88 | 6.72 / 10.6 | 100 / 98.2 |
+| dscrl_mux2_1 | S ? A1 : A0 | 31.91 (7.82 x 4.08) | mux2_1, 11.26, 2.83 | 37 / 170 | 229 / 127 | 187 | 4.98 / 1.85 | 8.23 / 10.4 | 100 / 98.2 |
+| dscrl_mux2_lvt_1 | S ? A1 : A0 | 33.78 (8.28 x 4.08) | mux2_1, 11.26, 3.00 | 36 / 170 | 228 / 126 | 187 | 3.66 / 1.84 | 6.66 / 10.4 | 100 / 98.2 |
+| dscrl_or2_1 | A &#124; B | 22.52 (5.52 x 4.08) | or2_1, 6.26, 3.60 | 36 / 170 | 229 / 126 | 186 | 4.44 / 1.86 | 7.13 / 10.5 | 100 / 98.2 |
+| dscrl_or2_lvt_1 | A &#124; B | 22.52 (5.52 x 4.08) | or2_1, 6.26, 3.60 | 37 / 172 | 231 / 129 | 189 | 3.33 / 1.86 | 5.65 / 10.5 | 100 / 98.2 |
+| dscrl_xor2_1 | A ^ B | 28.15 (6.90 x 4.08) | xor2_1, 8.76, 3.21 | 37 / 170 | 229 / 126 | 187 | 6.74 / 1.86 | 10.5 / 10.4 | 100 / 98.2 |
+| dscrl_xor2_2 | A ^ B | 35.66 (8.74 x 4.08) | xor2_2, 16.27, 2.19 | 20 / 89 | 119 / 66 | 94 | 8.26 / 0.967 | 13.4 / 6.22 | 100 / 99.6 |
+| dscrl_xor2_lvt_1 | A ^ B | 31.91 (7.82 x 4.08) | xor2_1, 8.76, 3.64 | 36 / 170 | 229 / 126 | 187 | 5.16 / 1.84 | 8.94 / 10.4 | 100 / 98.2 |
 
 Pins of every DSCRL cell: the dual-rail inputs (each `P` with its complement `P_N`), the outputs X and X_N, the power clocks PCH and PCL, and VPWR, VGND, VPB (n-well), VNB (p-well) as pg_pins. Input pin capacitances are in the Liberty. Corners: tt 25 C, ss 100 C, ff -40 C (models and temperature; the power-clock amplitudes are the same at all three).
 
@@ -206,5 +206,8 @@ Paper: 0.6 um HSPICE, its own supply levels and devices, comparison only (never 
 ## Cost
 
 - `make sweep`: make sweep: 30 ngspice runs, --jobs 2, taskset -c 0,1, wall time 403 s, CPU time 763 s, ngspice wall time summed over runs 769 s, load average at the end 2.9 (tt 25 C, VDD = VDH = 1.8 V, VDL = 0.95 V; DSCRL CL on X and on X_N).
-- `make liberty`: cellaudit liberty: 57 ngspice runs (static arcs and DSCRL cells, 3 corners), --jobs 2 on 2 cores, wall time 433 s, CPU time 784 s, load average at the end 3.8.
+- `make liberty`: cellaudit liberty: 26 cells at 7 corners; 82 tool runs in 82 jobs (124 results computed, 0 from the cache); LocalCluster of 2 workers on 8 cores; wall 337 s, CPU of the tool runs 562 s; static table points simulated 3500 (6.2 a CPU-second over the whole run); load average at the end 8.0
+  liberty_run._dscrl_job: 42 jobs, 42 runs, CPU 429 s
+  liberty_run._extract_job: 26 jobs, 26 runs, CPU 14 s
+  static_char.run_batch: 14 jobs, 14 runs, CPU 119 s.
 
