@@ -27,10 +27,8 @@ XMN LO HI VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 .SUBCKT splitclock_sc12t__decap_4 VPWR VGND VPB VNB
 *.PININFO VPWR:I VGND:I VPB:I VNB:I
-XMN0 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN1 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP0 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-XMP1 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMN0 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.7
+XMP0 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.7
 .ENDS splitclock_sc12t__decap_4
 
 .SUBCKT splitclock_sc12t__decap_8 VPWR VGND VPB VNB

@@ -206,8 +206,8 @@ Paper: 0.6 um HSPICE, its own supply levels and devices, comparison only (never 
 ## Cost
 
 - `make sweep`: make sweep: 30 ngspice runs, --jobs 2, taskset -c 0,1, wall time 403 s, CPU time 763 s, ngspice wall time summed over runs 769 s, load average at the end 2.9 (tt 25 C, VDD = VDH = 1.8 V, VDL = 0.95 V; DSCRL CL on X and on X_N).
-- `make liberty`: cellaudit liberty: 26 cells at 7 corners; 82 tool runs in 82 jobs (124 results computed, 0 from the cache); LocalCluster of 2 workers on 8 cores; wall 337 s, CPU of the tool runs 562 s; static table points simulated 3500 (6.2 a CPU-second over the whole run); load average at the end 8.0
-  liberty_run._dscrl_job: 42 jobs, 42 runs, CPU 429 s
-  liberty_run._extract_job: 26 jobs, 26 runs, CPU 14 s
-  static_char.run_batch: 14 jobs, 14 runs, CPU 119 s.
+- `make liberty`: cellaudit liberty: 26 cells at 3 corners; 76 tool runs in 76 jobs (100 results computed, 0 from the cache); LocalCluster of 4 workers on 4 cores; wall 81 s, CPU of the tool runs 245 s; static table points simulated 2000 (8.2 a CPU-second over the whole run); load average at the end 5.2
+  liberty_run._dscrl_job: 42 jobs, 42 runs, CPU 198 s
+  liberty_run._extract_job: 26 jobs, 26 runs, CPU 15 s
+  static_char.run_batch: 8 jobs, 8 runs, CPU 32 s.
 
