@@ -19,6 +19,130 @@ XMP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 XMP3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 .ENDS splitclock_sc12t__buf_2
 
+.SUBCKT splitclock_sc12t__buf_4 A X VPWR VGND VPB VNB
+*.PININFO A:I X:O VPWR:I VGND:I VPB:I VNB:I
+XN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN2a X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2b X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2c X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2d X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP2a X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2b X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2c X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2d X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ENDS splitclock_sc12t__buf_4
+
+.SUBCKT splitclock_sc12t__buf_8 A X VPWR VGND VPB VNB
+*.PININFO A:I X:O VPWR:I VGND:I VPB:I VNB:I
+XN1a n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1b n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP1a n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1b n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN2a X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2b X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2c X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2d X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2e X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2f X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2g X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2h X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP2a X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2b X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2c X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2d X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2e X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2f X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2g X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2h X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ENDS splitclock_sc12t__buf_8
+
+.SUBCKT splitclock_sc12t__clkbuf_1 A X VPWR VGND VPB VNB
+*.PININFO A:I X:O VPWR:I VGND:I VPB:I VNB:I
+XN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.8 l=0.15
+XN2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.8 l=0.15
+.ENDS splitclock_sc12t__clkbuf_1
+
+.SUBCKT splitclock_sc12t__clkbuf_2 A X VPWR VGND VPB VNB
+*.PININFO A:I X:O VPWR:I VGND:I VPB:I VNB:I
+XN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.59 l=0.15
+XP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.9 l=0.15
+XN2a X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.59 l=0.15
+XN2b X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.59 l=0.15
+XP2a X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.9 l=0.15
+XP2b X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.9 l=0.15
+.ENDS splitclock_sc12t__clkbuf_2
+
+.SUBCKT splitclock_sc12t__clkbuf_4 A X VPWR VGND VPB VNB
+*.PININFO A:I X:O VPWR:I VGND:I VPB:I VNB:I
+XN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN2a X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2b X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2c X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2d X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP2a X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2b X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2c X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2d X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ENDS splitclock_sc12t__clkbuf_4
+
+.SUBCKT splitclock_sc12t__clkbuf_8 A X VPWR VGND VPB VNB
+*.PININFO A:I X:O VPWR:I VGND:I VPB:I VNB:I
+XN1a n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1b n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP1a n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1b n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN2a X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2b X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2c X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2d X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2e X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2f X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2g X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2h X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP2a X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2b X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2c X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2d X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2e X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2f X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2g X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2h X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ENDS splitclock_sc12t__clkbuf_8
+
+.SUBCKT splitclock_sc12t__clkinv_1 A Y VPWR VGND VPB VNB
+*.PININFO A:I Y:O VPWR:I VGND:I VPB:I VNB:I
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.59 l=0.15
+XP1a Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.72 l=0.15
+XP1b Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.72 l=0.15
+.ENDS splitclock_sc12t__clkinv_1
+
+.SUBCKT splitclock_sc12t__clkinv_2 A Y VPWR VGND VPB VNB
+*.PININFO A:I Y:O VPWR:I VGND:I VPB:I VNB:I
+XN1a Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1b Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP1a Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1b Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1c Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ENDS splitclock_sc12t__clkinv_2
+
+.SUBCKT splitclock_sc12t__clkinv_4 A Y VPWR VGND VPB VNB
+*.PININFO A:I Y:O VPWR:I VGND:I VPB:I VNB:I
+XN1a Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1b Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1c Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1d Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP1a Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1b Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1c Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1d Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1e Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1f Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ENDS splitclock_sc12t__clkinv_4
+
 .SUBCKT splitclock_sc12t__conb_1 HI LO VPWR VGND VPB VNB
 *.PININFO HI:O LO:O VPWR:I VGND:I VPB:I VNB:I
 XMP HI LO VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
@@ -322,6 +446,106 @@ XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 XMP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 XMP3 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 .ENDS splitclock_sc12t__inv_4
+
+.SUBCKT splitclock_sc12t__inv_8 A Y VPWR VGND VPB VNB
+*.PININFO A:I Y:O VPWR:I VGND:I VPB:I VNB:I
+XN1a Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1b Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1c Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1d Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1e Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1f Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1g Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1h Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP1a Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1b Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1c Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1d Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1e Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1f Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1g Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1h Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ENDS splitclock_sc12t__inv_8
+
+.SUBCKT splitclock_sc12t__nand2_1 A B Y VPWR VGND VPB VNB
+*.PININFO A:I B:I Y:O VPWR:I VGND:I VPB:I VNB:I
+XN1 Y A sn1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2 sn1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ENDS splitclock_sc12t__nand2_1
+
+.SUBCKT splitclock_sc12t__nand2_2 A B Y VPWR VGND VPB VNB
+*.PININFO A:I B:I Y:O VPWR:I VGND:I VPB:I VNB:I
+XN1a Y A sn1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1b Y A sn1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2a sn1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2b sn1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP1a Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1b Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2a Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2b Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ENDS splitclock_sc12t__nand2_2
+
+.SUBCKT splitclock_sc12t__nand2_4 A B Y VPWR VGND VPB VNB
+*.PININFO A:I B:I Y:O VPWR:I VGND:I VPB:I VNB:I
+XN1a Y A sn1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1b Y A sn1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1c Y A sn1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1d Y A sn1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2a sn1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2b sn1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2c sn1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2d sn1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP1a Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1b Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1c Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1d Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2a Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2b Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2c Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2d Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ENDS splitclock_sc12t__nand2_4
+
+.SUBCKT splitclock_sc12t__nor2_1 A B Y VPWR VGND VPB VNB
+*.PININFO A:I B:I Y:O VPWR:I VGND:I VPB:I VNB:I
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP1 Y A sp1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2 sp1 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ENDS splitclock_sc12t__nor2_1
+
+.SUBCKT splitclock_sc12t__nor2_2 A B Y VPWR VGND VPB VNB
+*.PININFO A:I B:I Y:O VPWR:I VGND:I VPB:I VNB:I
+XN1a Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1b Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2a Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2b Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP1a Y A sp1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1b Y A sp1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2a sp1 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2b sp1 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ENDS splitclock_sc12t__nor2_2
+
+.SUBCKT splitclock_sc12t__nor2_4 A B Y VPWR VGND VPB VNB
+*.PININFO A:I B:I Y:O VPWR:I VGND:I VPB:I VNB:I
+XN1a Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1b Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1c Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1d Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2a Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2b Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2c Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2d Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP1a Y A sp1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1b Y A sp1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1c Y A sp1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP1d Y A sp1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2a sp1 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2b sp1 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2c sp1 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XP2d sp1 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ENDS splitclock_sc12t__nor2_4
 
 .SUBCKT splitclock_sc12t__tap_1 VPWR VGND
 *.PININFO VPWR:I VGND:I

@@ -25,6 +25,123 @@ module splitclock_sc12t__buf_2 (
     assign X = A;
 endmodule
 
+module splitclock_sc12t__buf_4 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    output X
+);
+    assign X = A;
+endmodule
+
+module splitclock_sc12t__buf_8 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    output X
+);
+    assign X = A;
+endmodule
+
+module splitclock_sc12t__clkbuf_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    output X
+);
+    assign X = A;
+endmodule
+
+module splitclock_sc12t__clkbuf_2 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    output X
+);
+    assign X = A;
+endmodule
+
+module splitclock_sc12t__clkbuf_4 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    output X
+);
+    assign X = A;
+endmodule
+
+module splitclock_sc12t__clkbuf_8 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    output X
+);
+    assign X = A;
+endmodule
+
+module splitclock_sc12t__clkinv_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    output Y
+);
+    assign Y = ~A;
+endmodule
+
+module splitclock_sc12t__clkinv_2 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    output Y
+);
+    assign Y = ~A;
+endmodule
+
+module splitclock_sc12t__clkinv_4 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    output Y
+);
+    assign Y = ~A;
+endmodule
+
 module splitclock_sc12t__conb_1 (
 `ifdef USE_POWER_PINS
     inout VPWR,
@@ -536,6 +653,103 @@ module splitclock_sc12t__inv_4 (
     output Y
 );
     assign Y = ~A;
+endmodule
+
+module splitclock_sc12t__inv_8 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    output Y
+);
+    assign Y = ~A;
+endmodule
+
+module splitclock_sc12t__nand2_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    input B,
+    output Y
+);
+    assign Y = ~(A & B);
+endmodule
+
+module splitclock_sc12t__nand2_2 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    input B,
+    output Y
+);
+    assign Y = ~(A & B);
+endmodule
+
+module splitclock_sc12t__nand2_4 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    input B,
+    output Y
+);
+    assign Y = ~(A & B);
+endmodule
+
+module splitclock_sc12t__nor2_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    input B,
+    output Y
+);
+    assign Y = ~(A | B);
+endmodule
+
+module splitclock_sc12t__nor2_2 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    input B,
+    output Y
+);
+    assign Y = ~(A | B);
+endmodule
+
+module splitclock_sc12t__nor2_4 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    input B,
+    output Y
+);
+    assign Y = ~(A | B);
 endmodule
 
 module splitclock_sc12t__tap_1 (

@@ -173,7 +173,7 @@ def test_build_reports_the_bad_cell_and_builds_the_others(tmp_path, monkeypatch,
     rc = buildmod.build(tmp_path / "b", pattern=None, lib_dir=tmp_path / "lib")
     err = capsys.readouterr().err
     assert rc == 1
-    assert re.search(r"error: build: .*bad_1.*XQ", err) and err.count("\n") == 1
+    assert re.search(r"^cellaudit build: error: .*bad_1.*XQ", err) and err.count("\n") == 1
     assert (tmp_path / "b/gds/splitclock_sc12t__inv_1.gds").is_file()
     assert not (tmp_path / "b/gds/splitclock_sc12t__bad_1.gds").exists()
 

@@ -120,21 +120,17 @@ def test_opensta_reads_and_times(tmp_path, lib):
 
 
 def first_batch():
-    """The static cells of the local run's first batch (static_jobs groups cells in library
-    order, BATCH_BENCHES arcs a run)."""
+    """The static cells of the local run's first batch of arcs at the typical corner, grouped by
+    the engine's own static_jobs (the remote run then simulates the very same deck)."""
+    cells = [c for c in liberty_run.liberty_cells(library.discover())
+             if not liberty_run.is_dscrl(c) and liberty_run.functions_of(c)]
     from cellaudit.char import static_char
-    out, n = [], 0
-    for c in liberty_run.liberty_cells(library.discover()):
-        if liberty_run.is_dscrl(c) or not liberty_run.functions_of(c):
-            continue
-        rc = liberty_run.extract_rc(c, BUILD).read_text()
-        k = len(static_char.arcs_of(liberty_run.char_cell(c, rc)))
-        if k == 0:
-            continue
-        if out and n + k > liberty_run.BATCH_BENCHES:
-            break
-        out.append(c)
-        n += k
+    pairs = [(c, liberty_run.char_cell(c, liberty_run.extract_rc(c, BUILD).read_text())) for c in cells]
+    by_name = {cc.name: c for c, cc in pairs}
+    jobs = liberty_run.static_jobs([(cc, TT, "") for _, cc in pairs], BUILD)
+    # the first job holding arcs (a batch of arc-less cells, tie and decap, comes first)
+    batch = next(j.args[0] for j in jobs if any(static_char.arcs_of(x) for x in j.args[0]))
+    out = [by_name[x.name] for x in batch]
     assert out, "no static cell with arcs"
     return out
 
@@ -146,7 +142,8 @@ def _start(argv, log: Path):
 
 def test_remote_dask_scheduler_gives_the_same_tables(regenerated, tmp_path):
     """A scheduler and a worker in other processes on loopback run the first batch of static
-    cells at tt; the tables equal the local cluster's (the same batch, so the very same deck)."""
+    cells at tt; the tables equal the local cluster's (the same batch, so the very same deck)
+    within the solver's own spread between two runs of one deck."""
     _, local = regenerated
     dask = Path(sys.executable).with_name("dask")
     assert dask.is_file(), f"{dask} missing (pip install distributed)"
@@ -175,7 +172,31 @@ def test_remote_dask_scheduler_gives_the_same_tables(regenerated, tmp_path):
     assert remote.stats.items > 0 and remote.stats.cached == 0 and remote.stats.runs >= 2
     assert set(remote.static[TT]) == {c.full_name for c in cells}
     for name, tab in remote.static[TT].items():
-        assert tab == local.static[TT][name], name
+        assert _same_tables(tab, local.static[TT][name]) == "", name
+
+
+def _same_tables(a, b, path: str = "", rel: float = 5e-3, abs_tol: float = 1e-5) -> str:
+    """'' when two result trees are equal but for numbers within same_liberty's tolerance (the
+    same deck run twice differs by ~1e-3 on the largest-load internal energy), else the path."""
+    if isinstance(a, dict):
+        if set(a) != set(b):
+            return f"{path}: keys differ"
+        return next((d for k in a if (d := _same_tables(a[k], b[k], f"{path}/{k}", rel, abs_tol))), "")
+    if isinstance(a, (list, tuple)):
+        if len(a) != len(b):
+            return f"{path}: lengths differ"
+        return next((d for i, (x, y) in enumerate(zip(a, b))
+                     if (d := _same_tables(x, y, f"{path}[{i}]", rel, abs_tol))), "")
+    if isinstance(a, float) and isinstance(b, float):
+        return "" if abs(a - b) <= max(abs_tol, rel * max(abs(a), abs(b))) else f"{path}: {a} != {b}"
+    return "" if a == b else f"{path}: {a!r} != {b!r}"
+
+
+def test_same_tables_catches_a_changed_number():
+    t = {"arcs": [{"tables": {"cell_rise": [[0.1, 0.2]]}, "when": None}]}
+    assert _same_tables(t, {"arcs": [{"tables": {"cell_rise": [[0.1, 0.2001]]}, "when": None}]}) == ""
+    assert _same_tables(t, {"arcs": [{"tables": {"cell_rise": [[0.1, 0.21]]}, "when": None}]}) != ""
+    assert _same_tables(t, {"arcs": [{"tables": {"cell_rise": [[0.1, 0.2]]}, "when": "A"}]}) != ""
 
 
 def _logic_cells():

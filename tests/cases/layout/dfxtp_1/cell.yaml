@@ -3,3 +3,5 @@ kind: static
 pins: {CLK: input, D: input, Q: output}
 sequential: {type: ff, clock: CLK, next_state: D}
 function: {Q: IQ}
+# built and signed off only (no sequential characterisation yet)
+stage: signoff
