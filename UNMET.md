@@ -16,3 +16,4 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | adder4 (DSCRL cells only) placement utilisation with DSCRL_PAD 0 | >= 0.6, 0 router violations | 0.352 at CORE_UTIL 35: 0 violations, DRC 0/0, LVS match; at CORE_UTIL 65 (PLACE_DENSITY 0.8) 23 violations left after 7 iterations (stopped) | cellaudit.block.run --blocks adder4, flow/adder4/config.tcl | make block |
 | adder4: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.651x (126.52 fJ/op vs hd 194.45 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
 | cmp8: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.763x (232.99 fJ/op vs hd 305.55 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
+| DSCRL cell widths (sites) | each at least 15 % narrower than issue 12's start: buf 10, and2 12, xor2 15, mux2 17, maj3 20 | buf 10, and2 12, xor2 15, mux2 17 (mux2_lvt 18), maj3 19: 0 % to 5 % | reports/area.md (LEF widths / 0.46 um) | make area |
