@@ -36,11 +36,11 @@ def _need(*tools):
 NUM = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
-def same_liberty(a: str, b: str, rel: float = 5e-3, abs_tol: float = 1e-5) -> str:
+def same_liberty(a: str, b: str, rel: float = 1e-6, abs_tol: float = 1e-9) -> str:
     """'' when the texts are equal but for numbers within rel/abs tolerance, else the first
-    difference. The tolerance is the solver's own spread: a cell simulated in another batch
-    moves by < 3e-4; two fresh runs of the same decks differed by up to 3.8e-3 on an internal
-    energy (fall_power of buf_1/buf_2), everything else by < 1e-4."""
+    difference. The engine is deterministic (the extraction writes its parasitics in one order:
+    tools/magic.canonical_parasitics; before that an internal energy moved by up to 0.6 % between
+    two extractions of one GDS), so the tolerance only absorbs the printing of the last digit."""
     if NUM.split(a) != NUM.split(b):
         return "text differs"
     for x, y in zip(NUM.findall(a), NUM.findall(b)):
@@ -142,8 +142,7 @@ def _start(argv, log: Path):
 
 def test_remote_dask_scheduler_gives_the_same_tables(regenerated, tmp_path):
     """A scheduler and a worker in other processes on loopback run the first batch of static
-    cells at tt; the tables equal the local cluster's (the same batch, so the very same deck)
-    within the solver's own spread between two runs of one deck."""
+    cells at tt; the tables equal the local cluster's (the same batch, so the very same deck)."""
     _, local = regenerated
     dask = Path(sys.executable).with_name("dask")
     assert dask.is_file(), f"{dask} missing (pip install distributed)"
@@ -172,31 +171,7 @@ def test_remote_dask_scheduler_gives_the_same_tables(regenerated, tmp_path):
     assert remote.stats.items > 0 and remote.stats.cached == 0 and remote.stats.runs >= 2
     assert set(remote.static[TT]) == {c.full_name for c in cells}
     for name, tab in remote.static[TT].items():
-        assert _same_tables(tab, local.static[TT][name]) == "", name
-
-
-def _same_tables(a, b, path: str = "", rel: float = 5e-3, abs_tol: float = 1e-5) -> str:
-    """'' when two result trees are equal but for numbers within same_liberty's tolerance (the
-    same deck run twice differs by ~1e-3 on the largest-load internal energy), else the path."""
-    if isinstance(a, dict):
-        if set(a) != set(b):
-            return f"{path}: keys differ"
-        return next((d for k in a if (d := _same_tables(a[k], b[k], f"{path}/{k}", rel, abs_tol))), "")
-    if isinstance(a, (list, tuple)):
-        if len(a) != len(b):
-            return f"{path}: lengths differ"
-        return next((d for i, (x, y) in enumerate(zip(a, b))
-                     if (d := _same_tables(x, y, f"{path}[{i}]", rel, abs_tol))), "")
-    if isinstance(a, float) and isinstance(b, float):
-        return "" if abs(a - b) <= max(abs_tol, rel * max(abs(a), abs(b))) else f"{path}: {a} != {b}"
-    return "" if a == b else f"{path}: {a!r} != {b!r}"
-
-
-def test_same_tables_catches_a_changed_number():
-    t = {"arcs": [{"tables": {"cell_rise": [[0.1, 0.2]]}, "when": None}]}
-    assert _same_tables(t, {"arcs": [{"tables": {"cell_rise": [[0.1, 0.2001]]}, "when": None}]}) == ""
-    assert _same_tables(t, {"arcs": [{"tables": {"cell_rise": [[0.1, 0.21]]}, "when": None}]}) != ""
-    assert _same_tables(t, {"arcs": [{"tables": {"cell_rise": [[0.1, 0.2]]}, "when": "A"}]}) != ""
+        assert tab == local.static[TT][name], name
 
 
 def _logic_cells():

@@ -160,6 +160,8 @@ def extract(gds: Path | str, top: str, work_dir: Path | str, port_spice: Path | 
     for p in (lvs_out, rc_out):
         if p is not None:
             diode_units(p)
+    if rc_out is not None:
+        canonical_parasitics(rc_out)
     if port_order:
         for p in (lvs_out, rc_out):
             if p is not None:
@@ -191,6 +193,36 @@ def diode_units(netlist: Path) -> bool:
     tmp.write_text(new)
     tmp.replace(netlist)
     return True
+
+
+_RC_LINE = re.compile(r"^([RC])\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
+
+
+def canonical_parasitics(netlist: Path) -> None:
+    """Write the R and C lines of each subckt in one order, nodes of each in one order, named
+    R0.. / C0.. in that order, just before its .ends. Magic lists the same parasitics in a
+    different order from run to run (its hash tables), and ngspice's rounding follows the element
+    order: an internal energy at the largest load moved by up to 0.6 % between two extractions
+    of one GDS."""
+    out, rc, inside = [], [], False
+    for line in netlist.read_text().splitlines():
+        low = line.strip().lower()
+        m = _RC_LINE.match(line.strip()) if inside else None
+        if low.startswith(".subckt"):
+            inside = True
+        if m:
+            a, b = sorted((m.group(2), m.group(3)))
+            rc.append((m.group(1).upper(), a, b, m.group(4)))
+            continue
+        if low.startswith(".ends"):
+            for kind in ("R", "C"):
+                out += [f"{kind}{k} {a} {b} {v}"
+                        for k, (_, a, b, v) in enumerate(sorted(x for x in rc if x[0] == kind))]
+            rc, inside = [], False
+        out.append(line)
+    tmp = netlist.with_suffix(netlist.suffix + ".tmp")
+    tmp.write_text("\n".join(out) + "\n")
+    tmp.replace(netlist)
 
 
 def reorder_ports(netlist: Path, top: str, order: list[str]) -> bool:

@@ -206,8 +206,8 @@ Paper: 0.6 um HSPICE, its own supply levels and devices, comparison only (never 
 ## Cost
 
 - `make sweep`: make sweep: 30 ngspice runs, --jobs 2, taskset -c 0,1, wall time 403 s, CPU time 763 s, ngspice wall time summed over runs 769 s, load average at the end 2.9 (tt 25 C, VDD = VDH = 1.8 V, VDL = 0.95 V; DSCRL CL on X and on X_N).
-- `make liberty`: cellaudit liberty: 42 cells at 3 corners; 104 tool runs in 104 jobs (180 results computed, 0 from the cache); LocalCluster of 6 workers on 8 cores; wall 201 s, CPU of the tool runs 705 s; static table points simulated 10800 (15.3 a CPU-second over the whole run); load average at the end 4.0
-  liberty_run._dscrl_job: 42 jobs, 42 runs, CPU 194 s
-  liberty_run._extract_job: 42 jobs, 42 runs, CPU 26 s
-  static_char.run_batch: 20 jobs, 20 runs, CPU 485 s.
+- `make liberty`: cellaudit liberty: 42 cells at 3 corners; 104 tool runs in 104 jobs (180 results computed, 0 from the cache); LocalCluster of 7 workers on 8 cores; wall 132 s, CPU of the tool runs 539 s; static table points simulated 10800 (20.0 a CPU-second over the whole run); load average at the end 4.8
+  liberty_run._dscrl_job: 42 jobs, 42 runs, CPU 156 s
+  liberty_run._extract_job: 42 jobs, 42 runs, CPU 19 s
+  static_char.run_batch: 20 jobs, 20 runs, CPU 364 s.
 
