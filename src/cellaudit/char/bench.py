@@ -21,7 +21,7 @@ import sys
 import time
 from pathlib import Path
 
-from .. import library
+from .. import library, unmet
 from ..errors import CellAuditError
 from ..tech import ROOT
 from ..tools import ngspice
@@ -242,6 +242,14 @@ def report(cells, ours: dict, cl: dict, out: Path, proj: dict | None = None) -> 
           f"({'met' if tps >= 20 else 'UNMET'}).",
           "- >= 3x the faster of lctime and CharLib: not measurable: neither peer produced a table "
           "here (UNMET as a figure: no ratio)."]
+    misses = [unmet.Row("characterisation engine speed against lctime and CharLib",
+                        ">= 3x the faster peer's table points per CPU-second",
+                        f"no ratio: neither produced a table (CharLib: {cl['status']}; lctime: not installable)",
+                        "reports/char_bench.md")]
+    if tps < 20:
+        misses.append(unmet.Row("characterisation engine speed", ">= 20 table points per CPU-second",
+                                f"{tps:.1f}", "reports/char_bench.md"))
+    unmet.record("make bench-char", misses)
     if proj:
         t, f = proj["target"], proj["rc_factor"]
         per_corner = t["runs"] * ours["load_cpu"] + (t["cpu"] - t["runs"] * ours["load_cpu"]) * f

@@ -18,7 +18,10 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from .. import unmet
 from .kit_report import audit_argv, kits
+
+GOALS_S = (4.0, 25.0)      # issue 19: hd with every check, and hd copied ten times, on two cores
 
 COPIES = 10
 SIX = ("abutment", "pin_access", "grid", "wells", "lef_vs_gds", "pclk_rails")
@@ -124,11 +127,11 @@ def main(argv=None) -> int:
     x10 = paths(args.pdk_root, work)
     t_build = time.perf_counter() - t0
     six = ["--checks", ",".join(SIX)]
-    runs = [("sky130_fd_sc_hd, every check", audit_argv(kits(args.pdk_root)["hd"], str(work / "out_hd")), "<= 4 s"),
-            (f"hd x {COPIES}, every check", audit_argv(x10, str(work / "out_x10")), "<= 25 s"),
+    runs = [("sky130_fd_sc_hd, every check", audit_argv(kits(args.pdk_root)["hd"], str(work / "out_hd")), GOALS_S[0]),
+            (f"hd x {COPIES}, every check", audit_argv(x10, str(work / "out_x10")), GOALS_S[1]),
             ("sky130_fd_sc_hd, the six placement checks", audit_argv(kits(args.pdk_root)["hd"], str(work / "out_hd6"))
-             + six, ""),
-            (f"hd x {COPIES}, the six placement checks", audit_argv(x10, str(work / "out_x106")) + six, "")]
+             + six, None),
+            (f"hd x {COPIES}, the six placement checks", audit_argv(x10, str(work / "out_x106")) + six, None)]
     results = [(name, timed(argv, args.taskset), goal) for name, argv, goal in runs]
     pin = f"pinned with `{args.taskset}`" if args.taskset else "not pinned"
     lines = ["# Audit run time and memory", "",
@@ -140,9 +143,16 @@ def main(argv=None) -> int:
              "them.", "",
              "| library | cells | wall s | CPU s | largest process MB | load avg at start | goal |",
              "|---|---:|---:|---:|---:|---:|---|"]
+    misses = []
     for name, r, goal in results:
         cells = r["line"].split(" cells")[0].split()[-1]
-        lines.append(f"| {name} | {cells} | {r['wall']:.2f} | {r['cpu']:.2f} | {r['rss_mb']:.0f} | {r['load']:.1f} | {goal} |")
+        lines.append(f"| {name} | {cells} | {r['wall']:.2f} | {r['cpu']:.2f} | {r['rss_mb']:.0f} | "
+                     f"{r['load']:.1f} | {'' if goal is None else f'<= {goal:g} s'} |")
+        if goal is not None and r["wall"] > goal:
+            misses.append(unmet.Row(f"audit wall time, {name}", f"<= {goal:g} s on two cores",
+                                    f"{r['wall']:.2f} s (CPU {r['cpu']:.2f} s, load {r['load']:.1f} at start, {pin})",
+                                    str(args.report)))
+    unmet.record("make audit-scale", misses)
     lines += ["", "The six placement checks (abutment, pin_access, grid, wells, lef_vs_gds, pclk_rails) are the "
               "audit before issue 19 (which measured 3.3 s for hd and 28-44 s for the tenfold copy on two cores), "
               "here with pin access the way OpenROAD generates it. The wall time on a shared machine is "
