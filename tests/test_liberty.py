@@ -3,8 +3,8 @@ characterisation (damaged copies: a leakage x10 and a halved delay are caught); 
 in a second process gives the same tables as the local cluster; yosys maps a design onto our
 cells and OpenSTA times every path of it.
 
-The fresh characterisation is one run for the module (fixture `regenerated`); the cache under
-build/char/cache is empty in CI (a fresh clone), so there every table is simulated again."""
+The fresh characterisation is one run for the module (fixture `regenerated`), without the cache
+under build/char/cache: every table is simulated again, in the batches `make liberty` uses."""
 from __future__ import annotations
 
 import re
@@ -36,11 +36,12 @@ def _need(*tools):
 NUM = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
-def same_liberty(a: str, b: str, rel: float = 1e-6, abs_tol: float = 1e-9) -> str:
+def same_liberty(a: str, b: str, rel: float = 1e-5, abs_tol: float = 1e-9) -> str:
     """'' when the texts are equal but for numbers within rel/abs tolerance, else the first
-    difference. The engine is deterministic (the extraction writes its parasitics in one order:
-    tools/magic.canonical_parasitics; before that an internal energy moved by up to 0.6 % between
-    two extractions of one GDS), so the tolerance only absorbs the printing of the last digit."""
+    difference. The same batches give the same numbers (the extraction writes its parasitics in
+    one order: tools/magic.canonical_parasitics; before that an internal energy moved by up to
+    0.6 % between two extractions of one GDS): the tolerance is one unit of the sixth printed
+    digit."""
     if NUM.split(a) != NUM.split(b):
         return "text differs"
     for x, y in zip(NUM.findall(a), NUM.findall(b)):
@@ -62,7 +63,10 @@ def regenerated(tmp_path_factory):
     _need("ngspice", "magic")
     out = tmp_path_factory.mktemp("liberty")
     cells = liberty_run.liberty_cells(library.discover())
-    res = liberty_run.characterise(cells, BUILD, workers=2, progress=False)
+    # no cache: a cell's result cached from another batch (another test, another run) differs in
+    # the 4th digit (the batch shares the transient's time steps); `make liberty` writes the
+    # committed files from the same batches, fresh
+    res = liberty_run.characterise(cells, BUILD, workers=2, progress=False, cache_dir=False)
     liberty_run.write_libs(cells, res, out)
     return out, res
 
