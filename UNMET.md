@@ -18,3 +18,5 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | cmp8: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.763x (232.99 fJ/op vs hd 305.55 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
 | DSCRL cell widths (sites) | each at least 15 % narrower than issue 12's start: buf 10, and2 12, xor2 15, mux2 17, maj3 20 | buf 10, and2 12, xor2 15, mux2 17 (mux2_lvt 18), maj3 19: 0 % to 5 % | reports/area.md (LEF widths / 0.46 um) | make area |
 | characterisation engine speed against lctime and CharLib | >= 3x the faster peer's table points per CPU-second | no ratio: neither produced a table (CharLib: failed (exit 1): IndexError: prop_in_out; lctime: not installable) | reports/char_bench.md | make bench-char |
+| audit wall time, sky130_fd_sc_hd, every check | <= 4 s on two cores | 6.40 s (CPU 11.47 s, load 2.4 at start, pinned with `taskset -c 2,3`) | reports/audit_scale.md | make audit-scale |
+| audit wall time, hd x 10, every check | <= 25 s on two cores | 60.15 s (CPU 106.11 s, load 3.0 at start, pinned with `taskset -c 2,3`) | reports/audit_scale.md | make audit-scale |
