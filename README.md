@@ -28,6 +28,11 @@ make        # venv from pyproject.toml, build every cell and view, run sign-off 
 make test   # the tests (pytest), which include sign-off of every cell and the damaged copies
 ```
 
+Time on two cores (a fresh clone under `taskset -c 0,1`, from the stage table `.ci/run` prints):
+`make` about 7.5 min (venv 40 s, 97 cells drawn 112 s, sign-off of every cell 286 s, audit 2 s);
+`make test` about 29 min (the same, then pytest 21 min: the Liberty regenerated at 3 corners,
+allcells and adder4 routed and signed off, gcd on sky130hd through ORFS, the damaged copies).
+
 `make` creates `.venv/` from `pyproject.toml`; all build output goes under `build/` (never committed).
 Every entry point checks its tools and the kit before any work and stops with one line
 (`cellaudit <command>: error: ...`, exit 2) when something is missing.
