@@ -29,8 +29,8 @@ make test   # the tests (pytest), which include sign-off of every cell and the d
 ```
 
 Time on two cores (a fresh clone under `taskset -c 0,1`, from the stage table `.ci/run` prints):
-`make` about 7.5 min (venv 40 s, 97 cells drawn 112 s, sign-off of every cell 286 s, audit 2 s);
-`make test` about 29 min (the same, then pytest 21 min: the Liberty regenerated at 3 corners,
+`make` about 6 min (venv 34 s, 97 cells drawn 94 s, sign-off of every cell 235 s, audit 2 s);
+`make test` about 21 min (the same, then pytest 15 min: the Liberty regenerated at 3 corners,
 allcells and adder4 routed and signed off, gcd on sky130hd through ORFS, the damaged copies).
 
 `make` creates `.venv/` from `pyproject.toml`; all build output goes under `build/` (never committed).
