@@ -2,7 +2,8 @@
 
 - The environment (tools, $PDK_ROOT) is checked once at the start: a missing piece stops the run
   with one line naming it (cellaudit.env), so CI turns red instead of skipping.
-- Nothing is skipped: a test marked skip/skipif, or one that calls pytest.skip, fails.
+- Nothing is skipped: a test carrying a skip marker (conditional or not), or one that skips
+  itself at run time, fails.
 """
 from __future__ import annotations
 
@@ -22,7 +23,7 @@ def pytest_sessionstart(session):
 def pytest_collection_modifyitems(session, config, items):
     for item in items:
         for mark in item.iter_markers():
-            if mark.name in ("skip", "skipif"):
+            if mark.name.startswith("skip"):     # both skip markers pytest knows
                 item.add_marker(pytest.mark.usefixtures("_refuse_skip_marker"))
                 break
 
