@@ -193,11 +193,11 @@ class Plan:
     axes: dict = field(default_factory=dict)
 
 
-def _timing(i: int, j: int) -> tuple[float, tuple[float, float], float]:
-    """(ramp, holds beyond the base hold after the first and the second ramp, tmax) of grid point (slew i, load fraction j), in s.
-    The output transition at load fraction f is about f * MAX_TRANSITION_NS for every cell (the
-    load axis is scaled to each output's max_capacitance), so the hold (until the output
-    settles) and the largest time step (a tenth of the fastest edge expected) are the same for
+def _timing(i: int, j: int) -> tuple[float, float, float]:
+    """(ramp, expected output transition, tmax) of grid point (slew i, load fraction j), in s.
+    The output transition at load fraction f is about f * MAX_TRANSITION_NS for every cell at the
+    corner whose max_capacitance set the load axis (the holds of _grid_lines stretch it at other
+    corners), so the largest time step (a tenth of the fastest edge expected) is the same for
     every bench."""
     ramp = SLEWS_NS[i] * RAMP * 1e-9
     tr = LOAD_FRACTIONS[j] * MAX_TRANSITION_NS * 1e-9
@@ -205,7 +205,7 @@ def _timing(i: int, j: int) -> tuple[float, tuple[float, float], float]:
     # at small loads, by the input ramp; never below EDGE_MIN
     edge = max(EDGE_MIN, 0.4 * tr, 0.06 * ramp)
     tmax = min(edge / STEPS_PER_EDGE, 50e-12)
-    return ramp, (0.5 * ramp + HOLD_TR * tr, 0.5 * ramp + HOLD_TR_LAST * tr), tmax
+    return ramp, tr, tmax
 
 
 def _node(k: int, pin: str) -> str:
@@ -396,8 +396,7 @@ def _grid_lines(plan: Plan, vdd: float) -> list[str]:
     out.append("set vsc = \"$&sc\"")
     for i in range(len(SLEWS_NS)):
         for j in range(len(LOAD_FRACTIONS)):
-            ramp, _, tmax = _timing(i, j)
-            tr = LOAD_FRACTIONS[j] * MAX_TRANSITION_NS * 1e-9
+            ramp, tr, tmax = _timing(i, j)
             out += [f"echo CA_POINT {i} {j}",
                     f"let h = $vhb + {0.5 * ramp:g} + {HOLD_TR * tr:g} * $vsc", "set vh = \"$&h\"",
                     f"let x = {T0 + ramp:g} + h", "set vtf = \"$&x\"",
