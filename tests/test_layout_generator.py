@@ -184,12 +184,14 @@ def test_unknown_cell_yaml_key_and_kind_are_errors(tmp_path):
             _folder(tmp_path / match.replace(" ", "_"), "x_1", "", text)
 
 
-def test_stage_is_declared_and_a_register_cannot_ship_without_a_liberty(tmp_path, monkeypatch):
-    """stage: library (default) or signoff; a sequential cell at stage library is refused (no
-    characteriser yet), at stage signoff it is built and kept out of the views."""
+def test_stage_is_declared_and_a_register_is_checked(tmp_path, monkeypatch):
+    """stage: library (default) or signoff; a sequential mapping of an unknown type or with a
+    clock that is no pin is refused; a register at stage signoff is built and kept out of the
+    views."""
     seq = "kind: static\npins: {CLK: input, D: input, Q: output}\nsequential: {type: ff, clock: CLK, next_state: D}\n"
     for name, text, match in (("s1", "kind: static\nstage: beta\n", "stage must be one of"),
-                              ("s2", seq, "sequential cells are not characterised")):
+                              ("s2", seq.replace("type: ff", "type: sr"), "sequential.type must be"),
+                              ("s4", seq.replace("clock: CLK", "clock: CK"), "sequential.clock CK is not a pin")):
         with pytest.raises(CellAuditError, match=match):
             _folder(tmp_path / name, "x_1", "", text)
     _folder(tmp_path / "s3", "x_1", "", seq + "stage: signoff\n")

@@ -85,18 +85,21 @@ def _damage(text: str, cell: str, group: str, scale: float) -> str:
     """The first number of `group` (e.g. 'leakage_power', 'cell_rise') in `cell`, times scale."""
     start = text.index(f"cell ({cell})")
     at = text.index(group, start)
+    assert at < text.index("cell (", start + 1), f"no {group} in {cell}"
     key = "value :" if group == "leakage_power" else "values ("
     v = text.index(key, at) + len(key)
     m = NUM.search(text, v)
     return text[:m.start()] + f"{float(m.group(0)) * scale:.6g}" + text[m.end():]
 
 
-@pytest.mark.parametrize("group,scale", [("leakage_power", 10.0), ("cell_rise", 0.5)],
-                         ids=["leakage_x10", "delay_halved"])
-def test_damaged_copy_is_caught(regenerated, group, scale):
+@pytest.mark.parametrize("cell,group,scale", [("inv_1", "leakage_power", 10.0), ("inv_1", "cell_rise", 0.5),
+                                              ("nand2_1", "leakage_power", 10.0),
+                                              ("dfxtp_1", "setup_rising", 0.5)],
+                         ids=["inv_leakage_x10", "inv_delay_halved", "nand2_leakage_x10", "dff_setup_halved"])
+def test_damaged_copy_is_caught(regenerated, cell, group, scale):
     out, _ = regenerated
     lib = LIBS[0]
-    damaged = _damage(lib.read_text(), f"{LIB}__inv_1", group, scale)
+    damaged = _damage(lib.read_text(), f"{LIB}__{cell}", group, scale)
     assert damaged != lib.read_text()
     assert same_liberty((out / lib.name).read_text(), damaged) != ""
 
@@ -188,7 +191,7 @@ def _logic_cells():
     for c in liberty_run.liberty_cells(library.discover()):
         fn = liberty_run.functions_of(c)
         ins = [p for p, d in liberty_run.pins_of(c).items() if d == "INPUT"]
-        if fn and ins and not liberty_run.is_dscrl(c):
+        if fn and ins and not liberty_run.is_dscrl(c) and not c.spec.get("sequential"):
             out.append((c, fn, ins))
     return out
 

@@ -110,9 +110,9 @@ def _normalise(path: Path, raw) -> dict:
         raise bad("order must be a mapping with nmos / pmos device lists")
     if raw.get("stage", "library") not in STAGES:
         raise bad(f"stage must be one of {STAGES}, got {raw.get('stage')!r}")
-    if raw.get("sequential") and raw.get("stage", "library") == "library":
-        raise bad("stage library needs a Liberty view, and sequential cells are not characterised "
-                  "yet: give stage: signoff")
+    if raw.get("sequential") is not None:
+        from .views.verilog import sequential
+        sequential({**raw, "pins": raw.get("pins") or {}}, str(path))
     if kind == "physical":
         ph = raw.get("physical") or {}
         if ph.get("type") not in PHYSICAL:

@@ -25,7 +25,7 @@ from ..errors import CellAuditError
 from ..tech import ROOT, load
 from ..tools import magic
 from ..views import liberty
-from . import boolexpr, dscrl_lib, engine, static_char
+from . import boolexpr, dscrl_lib, engine, static_char, static_seq
 from .corners import CORNERS, LIBERTY_CORNERS, LOAD_FRACTIONS, MAX_TRANSITION_NS, SLEWS_NS
 
 # arcs simulated side by side in one ngspice run (25 points each). The transient's time steps are
@@ -163,9 +163,84 @@ def _retryable(exc: Exception) -> bool:
 
 # ---------------------------------------------------------------- characterisation jobs
 
-def char_cell(cell, rc_text: str) -> static_char.CharCell:
+def char_cell(cell, rc_text: str):
+    """The characteriser's view of a cell: static_seq.SeqCell for a cell.yaml `sequential:`,
+    else static_char.CharCell."""
+    if cell.spec.get("sequential"):
+        return static_seq.from_netlist(f"{cell.full_name}.rc.spice", cell.full_name,
+                                       cell.spec["sequential"], functions_of(cell), netlist_text=rc_text)
     return static_char.from_netlist(f"{cell.full_name}.rc.spice", cell.full_name,
                                     functions_of(cell), netlist_text=rc_text)
+
+
+def _seq_key(cell: static_seq.SeqCell, corner: str, part, axis: dict | None = None) -> str:
+    import sys as _sys
+    from . import corners as _corners
+    from ..tools import common
+    lib = common.pdk_file(ngspice_model_lib(), cell.name, "ngspice")
+    return engine.digest("seq", cell.digest(), corner, LIBERTY_CORNERS[corner], part,
+                         sorted((axis or {}).items()),
+                         engine.source_digest(static_seq, _corners, boolexpr, static_char),
+                         engine.tool_version(["ngspice", "-v"]), lib.read_bytes())
+
+
+def ngspice_model_lib():
+    from ..tools import ngspice
+    return ngspice.MODEL_LIB
+
+
+def _seq_timing_job(cell, corner: str, work: str, name: str, axis, key: str) -> dict:
+    t = engine.child_cpu()
+    r = static_seq.run_timing(cell, corner, Path(work), name, axis)
+    return {"results": {key: r}, "cpu": engine.child_cpu() - t, "runs": 1}
+
+
+def _seq_cons_job(cell, corner: str, group, work: str, name: str, key: str) -> dict:
+    t = engine.child_cpu()
+    r = static_seq.run_constraints(cell, corner, group, Path(work), name)
+    return {"results": {key: r}, "cpu": engine.child_cpu() - t, "runs": 1}
+
+
+def seq_jobs(cell: static_seq.SeqCell, corner: str, build: Path, keys: dict, miss: set,
+             axis: dict | None = None, timing: bool = True, cons: bool = True) -> list[engine.Job]:
+    """Jobs of one sequential cell at one corner: the timing deck (axis: the typical corner's
+    load axes) and one job a constraint group; keys[(part)] holds their cache keys."""
+    work = str(build / "char" / "runs" / corner)
+    short = cell.name.split("__")[-1]
+    jobs = []
+    if timing and keys["timing"] in miss:
+        jobs.append(engine.Job(f"{corner} {short} timing", _seq_timing_job,
+                               (cell, corner, work, f"{corner}_{short}_timing", axis, keys["timing"]),
+                               (keys["timing"],), 400.0))
+    if cons:
+        for g in static_seq.groups(cell):
+            k = keys[str(g)]
+            if k in miss:
+                tag = g if isinstance(g, str) else "c%d%d" % tuple(g)
+                jobs.append(engine.Job(f"{corner} {short} {tag}", _seq_cons_job,
+                                       (cell, corner, g, work, f"{corner}_{short}_{tag}", k), (k,), 50.0))
+    return jobs
+
+
+def seq_keys(cell: static_seq.SeqCell, corner: str, axis: dict | None) -> dict:
+    keys = {"timing": _seq_key(cell, corner, "timing", axis)}
+    for g in static_seq.groups(cell):
+        keys[str(g)] = _seq_key(cell, corner, g)
+    return keys
+
+
+def merge_seq(cell: static_seq.SeqCell, keys: dict, hit: dict) -> dict:
+    """One sequential cell's result at one corner from its timing and constraint parts."""
+    res = dict(hit[keys["timing"]])
+    res["constraints"], res["mpw"], res["leakage"] = [], [], []
+    res["capacitance"] = dict(res["capacitance"])
+    for g in static_seq.groups(cell):
+        part = hit[keys[str(g)]]
+        for k in ("constraints", "mpw", "leakage"):
+            res[k] += part.get(k, [])
+        res["pin_power"] = {**res["pin_power"], **part.get("pin_power", {})}
+        res["capacitance"].update(part.get("capacitance", {}))    # toggled alone: preferred
+    return res
 
 
 def static_jobs(items: list[tuple[static_char.CharCell, str, str]], build: Path,
@@ -260,14 +335,20 @@ def characterise(cells, build: Path, corners=None, *, scheduler: str | None = No
                 continue
             if rc is not None:
                 ccells[c.name] = char_cell(c, rc)
+        scells = {n: cc for n, cc in ccells.items() if isinstance(cc, static_seq.SeqCell)}
+        ccells = {n: cc for n, cc in ccells.items() if n not in scells}
         # Every corner's tables share one load axis per output: the typical corner's
         # max_capacitance times LOAD_FRACTIONS. The typical corner runs first (also when it is
         # not asked for) and sets the axes of the others.
         typical = oppoints.typical().name
         tkeys = {n: static_char.cache_key(cc, typical) for n, cc in ccells.items()}
-        hit, miss = engine.fetch(list(tkeys.values()), cache, stats)
+        skeys = {(n, co): seq_keys(sc, co, None) for n, sc in scells.items() for co in [typical]}
+        hit, miss = engine.fetch(list(tkeys.values()) + [k["timing"] for k in skeys.values()],
+                                 cache, stats)
         t_jobs = static_jobs([(ccells[n], typical, k) for n, k in tkeys.items() if k in set(miss)],
                              build)
+        for (n, co), keys in skeys.items():
+            t_jobs += seq_jobs(scells[n], co, build, keys, set(miss), cons=False)
         hit.update(engine.run(t_jobs,
                               cache=cache, dask_client=dc, label=f"liberty {typical}",
                               progress=progress, stats=stats))
@@ -275,6 +356,8 @@ def characterise(cells, build: Path, corners=None, *, scheduler: str | None = No
         for n, cc in ccells.items():
             if hit.get(tkeys[n]):
                 axes.update(static_char.axes_of(cc, hit[tkeys[n]]))
+        seq_axes = {n: {o: v["max_capacitance"] for o, v in hit[skeys[(n, typical)]["timing"]]["outputs"].items()}
+                    for n in scells}
         items = []
         for n, cc in ccells.items():
             for co in corners:
@@ -282,10 +365,18 @@ def characterise(cells, build: Path, corners=None, *, scheduler: str | None = No
                     cc, co, {a: v for a, v in axes.items() if a[0] == cc.name})
                 static_keys[(n, co)] = k
                 items.append((cc, co, k))
-        more, miss = engine.fetch(list(static_keys.values()) + list(dkeys.values()), cache, stats)
+        for n, sc in scells.items():
+            for co in corners:
+                skeys[(n, co)] = seq_keys(sc, co, None if co == typical else seq_axes[n])
+        more, miss = engine.fetch(list(static_keys.values()) + list(dkeys.values()) +
+                                  [k for keys in skeys.values() for k in keys.values()], cache, stats)
         hit.update(more)
         miss = set(miss)
         jobs = static_jobs([it for it in items if it[2] in miss], build, axes=axes)
+        for (n, co), keys in skeys.items():
+            jobs += seq_jobs(scells[n], co, build, keys, miss,
+                             None if co == typical else seq_axes[n], timing=co != typical or
+                             keys["timing"] in miss)
         by_name = {c.name: c for c in cells}
         for (name, co), k in dkeys.items():
             if k in miss:
@@ -301,7 +392,9 @@ def characterise(cells, build: Path, corners=None, *, scheduler: str | None = No
     dscrl = {co: {} for co in corners}
     for c in cells:
         for co in corners:
-            if (c.name, co) in static_keys:
+            if (c.name, co) in skeys:
+                static[co][c.full_name] = merge_seq(scells[c.name], skeys[(c.name, co)], hit)
+            elif (c.name, co) in static_keys:
                 static[co][c.full_name] = hit[static_keys[(c.name, co)]]
             elif (c.name, co) in dkeys:
                 dscrl[co][c.full_name] = hit[dkeys[(c.name, co)]]
@@ -328,8 +421,13 @@ def library_cells(cells, res: RunResult, corner: str, sizes: dict) -> tuple[list
                              "capacitance": t["capacitance"]})
             continue
         fn = {o: _lib_function(e, f"{c.full_name} pin {o}") for o, e in functions_of(c).items()}
-        out.append({**base, "kind": cell_class(c), "functions": fn,
-                    "char": res.static[corner].get(c.full_name)})
+        item = {**base, "kind": cell_class(c), "functions": fn, "char": res.static[corner].get(c.full_name)}
+        seq = c.spec.get("sequential")
+        if seq:
+            item["seq"] = {"type": seq["type"], "clock": seq["clock"],
+                           **{k: _lib_function(seq[k], f"{c.full_name} sequential.{k}")
+                              for k in ("next_state", "clear", "preset") if seq.get(k)}}
+        out.append(item)
     return out, dout
 
 
@@ -345,7 +443,8 @@ def write_libs(cells, res: RunResult, lib_dir: Path, corners=None) -> list[Path]
                                MAX_TRANSITION_NS, SLEWS_NS, LOAD_FRACTIONS, dscrl=dsc,
                                dscrl_slews=(dscrl_lib.pcl_slew_ns(),), dscrl_loads=dscrl_lib.LOADS_PF,
                                dscrl_absent=None if corner in CORNERS else
-                               "DSCRL cells are characterised at " + ", ".join(CORNERS) + " only")
+                               "DSCRL cells are characterised at " + ", ".join(CORNERS) + " only",
+                               cons_slews=static_seq.CONS_SLEWS_NS)
         path = lib_dir / f"{lib_name}__{corner}.lib"
         engine.write_atomic(path, text)
         paths.append(path)

@@ -44,11 +44,10 @@ PROBE_HOLD_X = 12                      # probe hold after each input edge, in ma
 EDGE_MIN = 15e-12
 STEPS_PER_EDGE = 10                   # largest time step = fastest expected edge / this
 OPTIONS = "* default solver options"
-# hold after a ramp: the batch's settling time at the small probe load (at least HOLD_BASE)
-# + 0.5 ramp + HOLD_TR x the transition expected at the point's load; after the first ramp the
-# output must settle to the rail (it starts the second edge), after the second it only has to
-# pass the 80 % and 50 % crossings (the internal energy does not depend on it: see the load source)
-HOLD_BASE, HOLD_TR, HOLD_TR_LAST, HOLD_SETTLE = 0.1e-9, 3.0, 1.5, 1.5
+# hold after a ramp: 0.5 ramp + the batch's settling time at the point's load (_settle_lines:
+# HOLD_SETTLE x (delay + 2 transitions), at least HOLD_BASE); the output settles to the rail after
+# the first ramp (it starts the second edge) and after the second (the energy windows end there)
+HOLD_BASE, HOLD_SETTLE = 20e-12, 1.5
 
 
 @dataclass(frozen=True)
@@ -196,9 +195,8 @@ class Plan:
 def _timing(i: int, j: int) -> tuple[float, float, float]:
     """(ramp, expected output transition, tmax) of grid point (slew i, load fraction j), in s.
     The output transition at load fraction f is about f * MAX_TRANSITION_NS for every cell at the
-    corner whose max_capacitance set the load axis (the holds of _grid_lines stretch it at other
-    corners), so the largest time step (a tenth of the fastest edge expected) is the same for
-    every bench."""
+    corner whose max_capacitance set the load axis, so the largest time step (a tenth of the
+    fastest edge expected) is the same for every bench."""
     ramp = SLEWS_NS[i] * RAMP * 1e-9
     tr = LOAD_FRACTIONS[j] * MAX_TRANSITION_NS * 1e-9
     # the fastest output edge expected: set by the load (the fall is about half the rise) or,
@@ -331,23 +329,21 @@ def _probe_lines(plan: Plan, vdd: float) -> list[str]:
     out = [f"alter {_src(b, b.arc.pin)} = {_pulse(0, vdd, ramp, hold)}" for b in benches]
     ca, cb = (c * 1e-12 for c in PROBE_LOADS_PF)
     th = DELAY_TH * vdd
-    out.append(f"set vhb = \"{HOLD_BASE:g}\"")
     for n, c in (("pa", ca), ("pb", cb)):
         out += [f"alter cl{b.k} = {c:g}" for b in benches]
         out.append(tran)
         for b in benches:
             out += _edge_meas(n, b, vdd)
             out += [f"set v{n}{e}{b.k} = \"$&{n}{e}{b.k}\"" for e in "rf"]
-            if n == "pa":
-                # settling time after each input edge at the small probe load: delay plus two
-                # output transitions; the largest over the batch is the grid's base hold
-                vin, vout = f"v({_node(b.k, b.arc.pin)})", f"v({_node(b.k, b.arc.out)})"
-                up, down = ("rise", "fall") if b.arc.positive else ("fall", "rise")
-                for edge, oedge, tr in (("rise", up, up[0]), ("fall", down, down[0])):
-                    out += [f"meas tran ps{edge[0]}{b.k} trig {vin} val={th:g} {edge}=1 "
-                            f"targ {vout} val={th:g} {oedge}=1",
-                            f"let st = {HOLD_SETTLE:g} * (ps{edge[0]}{b.k} + 2 * pa{tr}{b.k})",
-                            "if st > $vhb", " set vhb = \"$&st\"", "end"]
+            # delay after each input edge at both probe loads: with the transitions they give
+            # each grid point's settling time (_settle_lines)
+            vin, vout = f"v({_node(b.k, b.arc.pin)})", f"v({_node(b.k, b.arc.out)})"
+            up, down = ("rise", "fall") if b.arc.positive else ("fall", "rise")
+            d = "ps" if n == "pa" else "pt"
+            for edge, oedge in (("rise", up), ("fall", down)):
+                out += [f"meas tran {d}{edge[0]}{b.k} trig {vin} val={th:g} {edge}=1 "
+                        f"targ {vout} val={th:g} {oedge}=1",
+                        f"set v{d}{edge[0]}{b.k} = \"$&{d}{edge[0]}{b.k}\""]
     for b in benches:
         for e in "rf":
             out += [f"let c1{e}{b.k} = {cb:g} + ({mt:g} - $vpb{e}{b.k}) * {cb - ca:g} "
@@ -375,34 +371,46 @@ def _probe_lines(plan: Plan, vdd: float) -> list[str]:
     return out
 
 
+def _settle_lines(plan: Plan, j: int) -> list[str]:
+    """Control lines setting vector s: the settling time after an input edge at load point j,
+    the largest over the batch's benches and edges of delay + 2 output transitions, each
+    interpolated in load between the two probes (measured at this corner, so a load axis taken
+    from another corner is covered), times HOLD_SETTLE, at least HOLD_BASE. The small loads'
+    fast edges set the time step of the whole transient: their windows are kept short."""
+    ca, cb = (c * 1e-12 for c in PROBE_LOADS_PF)
+    outs = _outputs(plan)
+    out = [f"let s = {HOLD_BASE / HOLD_SETTLE:g}"]
+    for b in _arc_benches(plan):
+        o = list(outs).index((b.cell.name, b.arc.out))
+        f = f"($ld{o}_{j} - {ca:g}) / {cb - ca:g}"
+        up, down = ("r", "f") if b.arc.positive else ("f", "r")
+        for edge, oe in (("r", up), ("f", down)):
+            out += [f"let dd = $vps{edge}{b.k} + {f} * ($vpt{edge}{b.k} - $vps{edge}{b.k})",
+                    f"let tt = $vpa{oe}{b.k} + {f} * ($vpb{oe}{b.k} - $vpa{oe}{b.k})",
+                    "if dd < 0", " let dd = 0", "end", "if tt < 0", " let tt = 0", "end",
+                    "let x = dd + 2 * tt", "if x > s", " let s = x", "end"]
+    return out + [f"let s = {HOLD_SETTLE:g} * s"]
+
+
 def _grid_lines(plan: Plan, vdd: float) -> list[str]:
-    """Per grid point one transient. The hold after each input ramp is the batch's base hold
-    (control variable vhb, from the probes) + half the ramp + HOLD_TR x the output transition
-    expected at that load fraction; the stop time and integration windows follow from it."""
+    """Per grid point one transient. The hold after each input ramp is half the ramp + the
+    batch's settling time at that load (_settle_lines); the stop time and integration windows
+    follow from it."""
     benches = _arc_benches(plan)
     if not benches:
         return []
     outs = _outputs(plan)
     oid = {b.k: list(outs).index((b.cell.name, b.arc.out)) for b in benches}
     th = DELAY_TH * vdd
-    # The load axis may be another corner's (the typical one's max_capacitance x LOAD_FRACTIONS):
-    # at a slower corner the edges at those loads are longer by axis / this corner's own
-    # max_capacitance. The holds (the part set by the output transition) stretch by the largest
-    # such ratio of the batch, at least 1.
-    out = ["let sc = 1"]
-    for o, key in enumerate(outs):
-        if plan.axes.get(key) is not None:
-            out += [f"let r = {plan.axes[key] * 1e-12:.6g} / $vcm{o}", "if r > sc", " let sc = r", "end"]
-    out.append("set vsc = \"$&sc\"")
+    out = []
     for i in range(len(SLEWS_NS)):
         for j in range(len(LOAD_FRACTIONS)):
             ramp, tr, tmax = _timing(i, j)
-            out += [f"echo CA_POINT {i} {j}",
-                    f"let h = $vhb + {0.5 * ramp:g} + {HOLD_TR * tr:g} * $vsc", "set vh = \"$&h\"",
+            out += [f"echo CA_POINT {i} {j}"] + _settle_lines(plan, j) + [
+                    f"let h = s + {0.5 * ramp:g}", "set vh = \"$&h\"",
                     f"let x = {T0 + ramp:g} + h", "set vtf = \"$&x\"",
                     f"let x = {T0 + 2 * ramp:g} + h", "set vtfe = \"$&x\"",
-                    f"let x = {T0 + 2 * ramp:g} + h + $vhb + {0.5 * ramp:g} + {HOLD_TR_LAST * tr:g} * $vsc",
-                    "set vst = \"$&x\""]
+                    f"let x = {T0 + 2 * ramp:g} + 2 * h", "set vst = \"$&x\""]
             for b in benches:
                 out += [f"alter {_src(b, b.arc.pin)} = [ 0 {vdd:g} {T0:g} {ramp:g} {ramp:g} $vh 1 ]",
                         f"alter cl{b.k} = $ld{oid[b.k]}_{j}"]
@@ -437,6 +445,7 @@ def measure_names(plan: Plan) -> dict[str, tuple[Bench, str]]:
             for e in "rf":
                 names[f"{n}{e}{b.k}"] = (b, f"max_capacitance probe {n}")
                 names[f"ps{e}{b.k}"] = (b, "settling probe")
+                names[f"pt{e}{b.k}"] = (b, "settling probe")
         for i, s in enumerate(SLEWS_NS):
             for j, f in enumerate(LOAD_FRACTIONS):
                 for key in GRID_KEYS:

@@ -15,7 +15,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from .. import library
+from .. import library, unmet
 from ..area import HD_LEF, hd_peer, lef_sizes
 from ..errors import CellAuditError
 from ..tech import ROOT, load
@@ -74,9 +74,9 @@ def _f(v, fmt="{:.3f}"):
 
 
 def peers_table(ours: lr.Group, kit: lr.Group, our_sizes: dict, hd_sizes: dict, lib: str):
-    rows, unmet = [], []
+    rows, misses = [], []
     for c in library.discover():
-        if liberty_run.is_dscrl(c):
+        if liberty_run.is_dscrl(c) or c.spec.get("sequential"):
             continue
         peer = f"sky130_fd_sc_hd__{hd_peer(c.name)}"
         mine = ours.find("cell", c.full_name)
@@ -86,21 +86,84 @@ def peers_table(ours: lr.Group, kit: lr.Group, our_sizes: dict, hd_sizes: dict, 
         ratio = (a_o[0] * a_o[1]) / (a_h[0] * a_h[1]) if a_o and a_h else None
         row = [c.name, peer.split("__")[-1] if theirs or a_h else "(none)", _f(ratio, "{:.2f}")]
         if ratio is not None and ratio > AREA_GOAL:
-            unmet.append(f"{c.name}: area {ratio:.2f}x {peer.split('__')[-1]} (goal <= {AREA_GOAL})")
+            misses.append(f"{c.name}: area {ratio:.2f}x {peer.split('__')[-1]} (goal <= {AREA_GOAL})")
         for slew, load in POINTS:
             d_o = _mean_delay(mine[0], slew, load) if mine else None
             d_h = _mean_delay(theirs[0], slew, load) if theirs else None
             r = d_o / d_h if d_o and d_h else None
             row += [_f(d_o), _f(d_h), _f(r, "{:.2f}")]
             if r is not None and abs(r - 1) > DELAY_GOAL:
-                unmet.append(f"{c.name}: delay at {slew:g} ns, {load:g} pF {r:.2f}x hd "
+                misses.append(f"{c.name}: delay at {slew:g} ns, {load:g} pF {r:.2f}x hd "
                              f"(goal within +-{DELAY_GOAL * 100:.0f} %)")
         lk = [float(x[0].attrs["cell_leakage_power"]) if x and "cell_leakage_power" in x[0].attrs
               else None for x in (mine, theirs)]
         en = [_mean_energy(x[0], *POINTS[0]) if x else None for x in (mine, theirs)]
         row += [_f(lk[0], "{:.3g}"), _f(lk[1], "{:.3g}"), _f(en[0], "{:.4f}"), _f(en[1], "{:.4f}")]
         rows.append(row)
-    return rows, unmet
+    return rows, misses
+
+
+def _interp1(tab: dict, x: float) -> float:
+    """A 1-D table (index_1 only) at x, linear, extrapolated beyond the axis."""
+    xs, ys = tab["index_1"], tab["values"][0]
+    k = 0
+    while k < len(xs) - 2 and x > xs[k + 1]:
+        k += 1
+    return ys[k] + (ys[k + 1] - ys[k]) * (x - xs[k]) / (xs[k + 1] - xs[k])
+
+
+def _seq_figures(cell: lr.Group, clock: str) -> dict:
+    """clk->Q (mean of cell_rise and cell_fall of the clock's edge arcs at POINTS[0]), setup and
+    hold (mean of rise and fall constraints of every data pin at CONS_POINT), clock pin energy
+    (mean of rise and fall power at POINTS[0]'s slew), in ns and pJ; None where absent."""
+    slew, load = POINTS[0]
+    out: dict = {"clk_q": None, "setup": None, "hold": None, "clk_energy": None}
+    d = [lr.interpolate(t.find(k)[0].table(), slew, load) for _, rel, _, t in _timing_groups(cell, clock)
+         if t.attrs.get("timing_type") in ("rising_edge", "falling_edge") for k in ("cell_rise", "cell_fall")
+         if t.find(k)]
+    out["clk_q"] = statistics.mean(d) if d else None
+    for kind in ("setup", "hold"):
+        vals = []
+        for p in cell.find("pin"):
+            for t in p.find("timing"):
+                if t.attrs.get("timing_type", "").startswith(kind) and t.attrs.get("related_pin") == clock:
+                    vals += [lr.interpolate(t.find(k)[0].table(), *CONS_POINT)
+                             for k in ("rise_constraint", "fall_constraint") if t.find(k)]
+        out[kind] = statistics.mean(vals) if vals else None
+    pins = cell.find("pin", clock)
+    e = [_interp1(g.find(k)[0].table(), slew) for g in (pins[0].find("internal_power") if pins else [])
+         for k in POWER if g.find(k) and not g.find(k)[0].table()["index_2"]]
+    out["clk_energy"] = statistics.mean(e) if e else None
+    return out
+
+
+CONS_POINT = (0.5, 0.5)     # (clock slew, data slew) ns of the setup and hold columns
+
+
+def seq_table(ours: lr.Group, kit: lr.Group, our_sizes: dict, hd_sizes: dict):
+    """Every sequential cell of ours beside its hd peer: area, clk->Q, setup, hold, clock pin
+    energy; misses of the area and clk->Q goals as in peers_table."""
+    rows, misses = [], []
+    for c in library.discover():
+        seq = c.spec.get("sequential")
+        if not seq:
+            continue
+        peer = f"sky130_fd_sc_hd__{hd_peer(c.name)}"
+        mine, theirs = ours.find("cell", c.full_name), kit.find("cell", peer)
+        a_o, a_h = our_sizes.get(c.full_name), hd_sizes.get(peer)
+        ratio = (a_o[0] * a_o[1]) / (a_h[0] * a_h[1]) if a_o and a_h else None
+        fo = _seq_figures(mine[0], seq["clock"]) if mine else {}
+        fh = _seq_figures(theirs[0], seq["clock"]) if theirs else {}
+        row = [c.name, peer.split("__")[-1] if theirs else "(none)", _f(ratio, "{:.2f}")]
+        for k, fmt in (("clk_q", "{:.3f}"), ("setup", "{:.3f}"), ("hold", "{:.3f}"), ("clk_energy", "{:.4f}")):
+            row += [_f(fo.get(k), fmt), _f(fh.get(k), fmt)]
+        rows.append(row)
+        if ratio is not None and ratio > AREA_GOAL:
+            misses.append(f"{c.name}: area {ratio:.2f}x {peer.split('__')[-1]} (goal <= {AREA_GOAL})")
+        if fo.get("clk_q") and fh.get("clk_q") and abs(fo["clk_q"] / fh["clk_q"] - 1) > DELAY_GOAL:
+            misses.append(f"{c.name}: clock-to-output {fo['clk_q'] / fh['clk_q']:.2f}x hd "
+                         f"(goal within +-{DELAY_GOAL * 100:.0f} %)")
+    return rows, misses
 
 
 def kit_run(build: Path, workers: int) -> dict:
@@ -160,7 +223,9 @@ def build_report(build: Path, out: Path, workers: int = 2) -> str:
     kit = lr.parse(pdk)
     our_sizes = lef_sizes(ROOT / "lib" / f"{lib}.lef")
     hd_sizes = lef_sizes(pdk_file(HD_LEF, "static_vs_hd", "-"))
-    rows, unmet = peers_table(ours, kit, our_sizes, hd_sizes, lib)
+    rows, unmet_lines = peers_table(ours, kit, our_sizes, hd_sizes, lib)
+    srows, sunmet = seq_table(ours, kit, our_sizes, hd_sizes)
+    unmet_lines += sunmet
     kit_res = kit_run(build, workers)
     krows = kit_table(kit_res, kit)
     (p1s, p1l), (p2s, p2l) = POINTS
@@ -176,7 +241,18 @@ def build_report(build: Path, out: Path, workers: int = 2) -> str:
          "delay 2 hd | ratio | leakage ours | leakage hd | energy ours | energy hd |",
          "|" + "---|" * 13]
     L += ["| " + " | ".join(r) + " |" for r in rows]
-    L += ["", "## Unmet figures", ""] + ([f"- {u}" for u in unmet] or ["- none"])
+    cs, ds = CONS_POINT
+    L += ["", "## Sequential cells", "",
+          f"Clock-to-output: mean of cell_rise and cell_fall of the clock's edge arcs at ({p1s:g} ns, "
+          f"{p1l:g} pF), ns. Setup and hold: mean of the rise and fall constraints of every data pin "
+          f"against the clock at {cs:g} ns clock slew and {ds:g} ns data slew, ns (ours: bisection "
+          "to a 10 % clock-to-output push-out or a failed capture; the kit's criterion is its own). "
+          f"Clock pin energy: mean of the clock pin's rise and fall power with the output idle at "
+          f"{p1s:g} ns, pJ.", "",
+          "| cell | hd peer | area ratio | clk->Q ours | clk->Q hd | setup ours | setup hd | "
+          "hold ours | hold hd | clock energy ours | clock energy hd |", "|" + "---|" * 11]
+    L += ["| " + " | ".join(r) + " |" for r in srows]
+    L += ["", "## Unmet figures", ""] + ([f"- {u}" for u in unmet_lines] or ["- none"])
     L += ["", "## Our characteriser on the kit's netlists", "",
           f"{', '.join(KIT_CELLS)} from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice (pre-layout "
           "netlists, no wiring parasitics), characterised by our engine at the same corner, against "
@@ -192,7 +268,25 @@ def build_report(build: Path, out: Path, workers: int = 2) -> str:
     L += ["| " + " | ".join(r) + " |" for r in krows]
     text = "\n".join(L) + "\n"
     engine.write_atomic(out, text)
+    if out.resolve() == (ROOT / "reports" / "static_vs_hd.md").resolve():
+        unmet.record("make static-vs-hd", _unmet_rows(unmet_lines))
     return text
+
+
+def _unmet_rows(lines: list[str]) -> list:
+    """One UNMET row per goal (area, delay, clock-to-output), naming the cells that miss it."""
+    rows = []
+    for key, figure, goal in (("area", "static cells: area against the hd peer", f"<= {AREA_GOAL}x"),
+                              ("delay at", "static cells: delay against the hd peer at 2 points",
+                               f"within +-{DELAY_GOAL * 100:.0f} %"),
+                              ("clock-to-output", "sequential cells: clock-to-output against the hd peer",
+                               f"within +-{DELAY_GOAL * 100:.0f} %")):
+        miss = [l for l in lines if f": {key}" in l]
+        if miss:
+            cells = sorted({l.split(":")[0] for l in miss})
+            rows.append(unmet.Row(figure, goal, f"{len(cells)} cells miss: {', '.join(cells)}",
+                                  "reports/static_vs_hd.md"))
+    return rows
 
 
 def main(argv=None) -> int:

@@ -15,6 +15,7 @@ from __future__ import annotations
 import argparse
 import json
 import os
+import re
 import shutil
 import sys
 import time
@@ -57,8 +58,8 @@ def flow(block: str, build: Path, timeout: float, num_cores: int, config: Path |
     if not cfg.is_file():
         raise CellAuditError(f"{block}: design config missing: {cfg}")
     env = flow_env(build)
-    v = orfs.variables(cfg, ["DESIGN_NAME", "DESIGN_NICKNAME", "PLATFORM", "VERILOG_FILES", "SDC_FILE"],
-                       block, env)
+    v = orfs.variables(cfg, ["DESIGN_NAME", "DESIGN_NICKNAME", "PLATFORM", "VERILOG_FILES", "SDC_FILE",
+                             "SIM_CYCLES", "SIM_RESET"], block, env)
     rtl = [Path(p) for p in v["VERILOG_FILES"].split()]
     if not rtl:
         raise CellAuditError(f"{block}: {cfg}: VERILOG_FILES is empty")
@@ -81,6 +82,7 @@ def flow(block: str, build: Path, timeout: float, num_cores: int, config: Path |
             "config": str(cfg.resolve().relative_to(ROOT)), "rtl": [str(p) for p in rtl],
             "work": str(work), "results": str(work / "results" / sub), "logs": str(work / "logs" / sub),
             "merged_gds": str(work / "results" / sub / "6_final.gds"),
+            "sim_cycles": int(v["SIM_CYCLES"] or 0), "sim_reset": v["SIM_RESET"] or "",
             "time_flow_s": round(time.monotonic() - t, 1)}
 
 
@@ -110,6 +112,15 @@ def sign_off(f: dict, timeout: float) -> dict:
     s.update(signoff.drc(gds, top, so, timeout))
     s.update(signoff.lvs(gds, odb, spec, top, so / "lvs", timeout))
     s.update(signoff.equivalence([Path(p) for p in f["rtl"]], netlist, spec, top, so / "equivalence", timeout))
+    if f.get("sim_cycles") and spec.verilog:
+        reset = None
+        if f.get("sim_reset"):
+            m = re.fullmatch(r"(\w+)=([01])", f["sim_reset"])
+            if not m:
+                raise CellAuditError(f"{block}: SIM_RESET '{f['sim_reset']}' is not <port>=<0|1>")
+            reset = (m.group(1), int(m.group(2)))
+        s.update(signoff.cosimulate([Path(p) for p in f["rtl"]], netlist, sdc, spec, top, so / "sim",
+                                    f["sim_cycles"], reset, timeout))
     spefs, power = signoff.parasitics_and_power(odb, sdc, spec, top, so / "rc", timeout)
     s.update(power)
     s["sta"] = {c: signoff.sta_corner(netlist, sdc, lib, spefs[c], top, so / "sta", c, timeout)
@@ -121,7 +132,8 @@ def sign_off(f: dict, timeout: float) -> dict:
     s["sta_met"] = all((r["setup_ws_ns"] is None or r["setup_ws_ns"] >= 0) and
                        (r["hold_ws_ns"] is None or r["hold_ws_ns"] >= 0) for r in s["sta"].values())
     s["ok"] = (s["router_violations"] == 0 and s["drc_magic"] == 0 and s["drc_klayout"] == 0
-               and s["lvs"] == "match" and s["equivalence"] == "proven" and s["sta_met"])
+               and s["lvs"] == "match" and s["equivalence"] == "proven" and s["sta_met"]
+               and s.get("simulation", "match") == "match")
     (work / "summary.json").write_text(json.dumps(s, indent=1) + "\n")
     return s
 

@@ -22,7 +22,7 @@ from pathlib import Path
 
 from .. import library, oppoints
 from ..errors import CellAuditError
-from ..tools import abc, magic, netgen, openroad, sta, yosys
+from ..tools import abc, iverilog, magic, netgen, openroad, sta, yosys
 from ..tools import klayout as kl_tool
 from ..tools.common import pdk_file, require_file
 
@@ -43,6 +43,7 @@ class LibSpec:
     liberty: dict[str, Path]            # shipped corner -> Liberty
     masters: list[Path]                 # SPICE of every cell (.subckt per cell)
     no_function: list[str] = field(default_factory=list)   # cells without logic (fill, tap, decap)
+    verilog: list[Path] = field(default_factory=list)       # the cells' Verilog models
 
     @property
     def typical(self) -> Path:
@@ -55,7 +56,8 @@ def sc12t() -> LibSpec:
     liberty = {c: ROOT / "lib" / f"{lib}__{c}.lib" for c in oppoints.corners()}
     cells = library.discover()
     return LibSpec(lib, lib, liberty, [c.schematic for c in cells],
-                   [c.full_name for c in cells if c.kind in ("WELLTAP", "SPACER")])
+                   [c.full_name for c in cells if c.kind in ("WELLTAP", "SPACER")],
+                   [ROOT / "lib" / f"{lib}.v"])
 
 
 def sky130hd() -> LibSpec:
@@ -173,6 +175,85 @@ def equivalence(rtl: list[Path], netlist: Path, spec: LibSpec, top: str, work: P
     line = next((l.strip() for l in out.splitlines() if "quivalen" in l or "UNDECIDED" in l), "no verdict")
     return {"equivalence": verdict, "equivalence_detail": line, "removed_for_equivalence": sorted(removed),
             "time_equivalence_s": round(time.monotonic() - t, 1)}
+
+
+# --- simulation against the RTL ---------------------------------------------------------------
+
+_PORT = re.compile(r"^\s*(input|output)\s+(?:wire\s+|reg\s+)?(?:\[(\d+):(\d+)\]\s*)?(\w+)\s*;", re.M)
+
+
+def netlist_ports(netlist: Path, top: str) -> list[tuple[str, str, int]]:
+    """(direction, name, width) of the top module's ports, from the routed netlist."""
+    text = Path(netlist).read_text()
+    m = re.search(rf"^module\s+{re.escape(top)}\b(.*?)^endmodule", text, re.M | re.S)
+    if not m:
+        raise CellAuditError(f"{top}: no module {top} in {netlist}")
+    return [(d, n, abs(int(a) - int(b)) + 1 if a else 1) for d, a, b, n in _PORT.findall(m.group(1))]
+
+
+def clock_port(sdc: Path, top: str) -> str:
+    m = re.search(r"create_clock\b.*get_ports\s+\{?(\w+)\}?", Path(sdc).read_text())
+    if not m:
+        raise CellAuditError(f"{top}: no create_clock on a port in {sdc}")
+    return m.group(1)
+
+
+def testbench(top: str, ports: list[tuple[str, str, int]], clock: str, reset: tuple[str, int] | None,
+              cycles: int, seed: int = 1) -> str:
+    """The RTL (module <top>__rtl) and the routed netlist side by side, the same random inputs
+    changed at each falling clock edge (the reset held active for the first 3 cycles and then
+    asserted at random 1 cycle in 64), every output compared with === just before each rising
+    edge; prints SIM_MISMATCHES <n> and SIM_CYCLES <n>."""
+    ins = [(n, w) for d, n, w in ports if d == "input" and n != clock]
+    outs = [(n, w) for d, n, w in ports if d == "output"]
+    decl = lambda w: f"[{w - 1}:0] " if w > 1 else ""
+    conn = lambda suffix: ", ".join([f".{clock}({clock})"] + [f".{n}({n})" for n, _ in ins] +
+                                    [f".{n}({n}{suffix})" for n, _ in outs])
+    lines = ["`timescale 1ns/1ps", "module tb;", f"    reg {clock} = 1'b0;"]
+    lines += [f"    reg {decl(w)}{n};" for n, w in ins]
+    lines += [f"    wire {decl(w)}{n}_rtl, {n}_net;" for n, w in outs]
+    lines += [f"    {top}__rtl rtl ({conn('_rtl')});", f"    {top} net ({conn('_net')});",
+              f"    integer seed = {seed}, cyc, bad = 0;", f"    always #5 {clock} = ~{clock};",
+              "    initial begin"]
+    for cyc_body in ("    for (cyc = 0; cyc < %d; cyc = cyc + 1) begin" % cycles,):
+        lines.append(cyc_body)
+    lines.append(f"        @(negedge {clock});")
+    lines += [f"        {n} = $random(seed);" for n, _ in ins]
+    if reset:
+        r, act = reset
+        lines += [f"        if (cyc < 3 || ($random(seed) & 63) == 0) {r} = 1'b{act};",
+                  f"        else {r} = 1'b{1 - act};"]
+    lines.append("        #4.9;")
+    lines += [f"        if (cyc >= 3 && {n}_net !== {n}_rtl) begin bad = bad + 1; "
+              f"if (bad <= 5) $display(\"SIM_DIFF cycle %0d {n} net %h rtl %h\", cyc, {n}_net, {n}_rtl); end"
+              for n, _ in outs]
+    lines += ["    end", '    $display("SIM_MISMATCHES %0d", bad);', f'    $display("SIM_CYCLES %0d", {cycles});',
+              "    $finish;", "    end", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+def cosimulate(rtl: list[Path], netlist: Path, sdc: Path, spec: LibSpec, top: str, work: Path,
+               cycles: int, reset: tuple[str, int] | None, timeout: float) -> dict:
+    """The routed netlist (the cells' Verilog models) against the RTL in Icarus, `cycles` clock
+    cycles of random inputs: {'simulation': 'match'|'mismatch', 'sim_mismatches': n, ...}."""
+    t = time.monotonic()
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    rtl_text = "".join(require_file(p, top, "iverilog", "RTL").read_text() for p in rtl)
+    rtl_copy = work / f"{top}__rtl.v"
+    rtl_copy.write_text(re.sub(rf"\bmodule\s+{re.escape(top)}\b", f"module {top}__rtl", rtl_text))
+    tb = work / "tb.v"
+    tb.write_text(testbench(top, netlist_ports(netlist, top), clock_port(sdc, top), reset, cycles))
+    out = iverilog.simulate([*spec.verilog, rtl_copy, require_file(netlist, top, "iverilog", "routed netlist"), tb],
+                            work, top, "cosim", timeout)
+    m, n = re.search(r"SIM_MISMATCHES (\d+)", out), re.search(r"SIM_CYCLES (\d+)", out)
+    if not (m and n):
+        raise CellAuditError(f"{top}: co-simulation printed no result (log: {work / 'vvp_cosim.log'})")
+    bad = int(m.group(1))
+    first = next((l for l in out.splitlines() if l.startswith("SIM_DIFF")), "")
+    return {"simulation": "match" if bad == 0 else "mismatch", "sim_cycles": int(n.group(1)),
+            "sim_mismatches": bad, "sim_first_difference": first,
+            "time_simulation_s": round(time.monotonic() - t, 1)}
 
 
 # --- parasitics, power, STA ------------------------------------------------------------------

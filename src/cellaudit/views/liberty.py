@@ -40,12 +40,7 @@ def cell_group(c: dict, max_transition: float) -> list[str]:
         out.append("    is_well_tap : true;")
     if c.get("kind"):
         out.append("    dont_use : true;")
-    leak = ch.get("leakage") or []
-    if leak:
-        out.append(f"    cell_leakage_power : {sum(v for _, v in leak) / len(leak):.6g};")
-        for when, v in leak:
-            out += ["    leakage_power () {"] + ([f'      when : "{when}";'] if when else []) + \
-                   [f"      value : {v:.6g};", "    }"]
+    out += _leakage(ch)
     out += _pg_pins(c["ports"])
     slews = ch.get("index_1")
     for pin, direction in c["pins"].items():
@@ -77,6 +72,120 @@ def cell_group(c: dict, max_transition: float) -> list[str]:
                 lines += _table("rise_power", "energy_template", slews, loads, t["rise_power"])
                 lines += _table("fall_power", "energy_template", slews, loads, t["fall_power"])
                 lines.append("      }")
+        lines.append("    }")
+        out += lines
+    out.append("  }")
+    return out
+
+
+def _leakage(ch: dict) -> list[str]:
+    leak = ch.get("leakage") or []
+    if not leak:
+        return []
+    out = [f"    cell_leakage_power : {sum(v for _, v in leak) / len(leak):.6g};"]
+    for when, v in leak:
+        out += ["    leakage_power () {"] + ([f'      when : "{when}";'] if when else []) + \
+               [f"      value : {v:.6g};", "    }"]
+    return out
+
+
+SEQ_NOTE = """  /* Sequential cells: constraints found by bisection. A capture passes when the output shows
+     the captured value within 1.1 x its nominal clock-to-output delay (10 % push-out) and still
+     holds it at the end of the window; a hold or removal passes when the output keeps its value.
+     Constraint tables: index_1 the related (clock) pin's transition, index_2 the constrained
+     pin's. min_pulse_width_high/low at the fastest edge (0.01 ns). Clock pin energy with the
+     output idle (internal_power on the clock pin); an event that moves two outputs (Q, Q_N)
+     splits its internal energy evenly between their arcs. */"""
+
+
+def seq_cell_group(c: dict, max_transition: float, cons_slews) -> list[str]:
+    """c: as cell_group plus seq {type, clock, next_state, clear, preset} (Liberty expressions)
+    and char from char/static_seq.py (outputs, arcs with type and sense, pin_power, capacitance,
+    constraints [[type, pin, edge, i, j, ns]], mpw [[pin, high|low, ns]], leakage)."""
+    ch, seq = c.get("char") or {}, c["seq"]
+    out = [f"  cell ({c['name']}) {{", f"    area : {c['area']:.4f};"]
+    out += _leakage(ch)
+    out += _pg_pins(c["ports"])
+    if seq["type"] == "icg":
+        out.append('    clock_gating_integrated_cell : "latch_posedge";')
+    group = "ff" if seq["type"] == "ff" else "latch"
+    out.append(f'    {group} (IQ, IQ_N) {{')
+    if seq["type"] == "ff":
+        out += [f'      clocked_on : "{seq["clock"]}";', f'      next_state : "{seq["next_state"]}";']
+    else:
+        en = seq["clock"] if seq["type"] == "latch" else f'!{seq["clock"]}'
+        out += [f'      enable : "{en}";', f'      data_in : "{seq["next_state"]}";']
+    for k in ("clear", "preset"):
+        if seq.get(k):
+            out.append(f'      {k} : "{seq[k]}";')
+    if seq.get("clear") and seq.get("preset"):
+        out.append("      clear_preset_var1 : L;")
+    out.append("    }")
+    slews = ch.get("index_1")
+    cons: dict = {}
+    for typ, pin, edge, i, j, v in ch.get("constraints", []):
+        cons.setdefault((pin, typ), {}).setdefault(edge, {})[(i, j)] = v
+    mpw = {(pin, hl): v for pin, hl, v in ch.get("mpw", [])}
+    n = len(cons_slews)
+    for pin, direction in c["pins"].items():
+        lines = [f"    pin ({pin}) {{", f"      direction : {direction.lower()};",
+                 '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
+        if direction == "INPUT":
+            cap = (ch.get("capacitance") or {}).get(pin, {"rise": 0.0, "fall": 0.0})
+            lines += [f"      capacitance : {(cap['rise'] + cap['fall']) / 2:.6g};",
+                      f"      rise_capacitance : {cap['rise']:.6g};",
+                      f"      fall_capacitance : {cap['fall']:.6g};"]
+            if pin == seq["clock"]:
+                lines.append("      clock : true;")
+                if seq["type"] == "icg":
+                    lines.append("      clock_gate_clock_pin : true;")
+            elif seq["type"] == "icg":
+                lines.append("      clock_gate_enable_pin : true;")
+            for hl in ("high", "low"):
+                if (pin, hl) in mpw:
+                    lines.append(f"      min_pulse_width_{hl} : {mpw[(pin, hl)]:.6g};")
+            pp = (ch.get("pin_power") or {}).get(pin)
+            if pp:
+                lines += ["      internal_power () {"]
+                for k in ("rise_power", "fall_power"):
+                    vals = _row(pp[k.split("_")[0]])
+                    lines += [f"        {k} (pin_energy_template) {{", f'          index_1 ("{_row(slews)}");',
+                              f'          values ("{vals}");', "        }"]
+                lines.append("      }")
+            for (cpin, typ), edges in sorted(cons.items()):
+                if cpin != pin:
+                    continue
+                lines += ["      timing () {", f'        related_pin : "{seq["clock"]}";',
+                          f"        timing_type : {typ};"]
+                for edge, key in (("rise", "rise_constraint"), ("fall", "fall_constraint")):
+                    if edge in edges:
+                        tab = [[edges[edge][(i, j)] for i in range(n)] for j in range(n)]
+                        lines += _table(key, "constraint_template", cons_slews, cons_slews, tab)
+                lines.append("      }")
+        else:
+            if pin in c["functions"]:
+                key = "state_function" if seq["type"] == "icg" else "function"
+                lines.append(f'      {key} : "{c["functions"][pin]}";')
+                if seq["type"] == "icg":
+                    lines.append("      clock_gate_out_pin : true;")
+            o = (ch.get("outputs") or {}).get(pin)
+            if o:
+                lines += [f"      max_capacitance : {o['max_capacitance']:.6g};",
+                          f"      max_transition : {max_transition:g};"]
+            for arc in (a for a in ch.get("arcs", []) if a["out"] == pin):
+                t, loads = arc["tables"], o["index_2"]
+                lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
+                          f"        timing_sense : {arc['sense']};", f"        timing_type : {arc['type']};"]
+                for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    if k in t:
+                        lines += _table(k, "delay_template", slews, loads, t[k])
+                lines.append("      }")
+                pw = [k for k in ("rise_power", "fall_power") if k in t]
+                if pw:
+                    lines += ["      internal_power () {", f'        related_pin : "{arc["pin"]}";']
+                    for k in pw:
+                        lines += _table(k, "energy_template", slews, loads, t[k])
+                    lines.append("      }")
         lines.append("    }")
         out += lines
     out.append("  }")
@@ -136,7 +245,7 @@ def dscrl_cell_group(c: dict, slews, loads) -> list[str]:
 
 def library(name: str, corner: tuple, cells: list[dict], max_transition: float, slews, load_fractions,
             dscrl: list[dict] | None = None, dscrl_slews=(), dscrl_loads=(),
-            dscrl_absent: str | None = None) -> str:
+            dscrl_absent: str | None = None, cons_slews=()) -> str:
     """The library text: header at the corner (model, temp, vdd), the static cells, then the
     DSCRL cells (or a comment saying why there are none at this corner)."""
     model, temp, vdd = corner
@@ -167,13 +276,25 @@ def library(name: str, corner: tuple, cells: list[dict], max_transition: float, 
         head += [f"  {kind} ({name}) {{", f"    variable_1 : {var1};",
                  "    variable_2 : total_output_net_capacitance;",
                  f'    index_1 ("{_row(slews)}");', f'    index_2 ("{_row(load_fractions)}");', "  }"]
+    seq = [c for c in cells if c.get("seq")]
+    if seq:
+        head += ["  lu_table_template (constraint_template) {", "    variable_1 : related_pin_transition;",
+                 "    variable_2 : constrained_pin_transition;",
+                 f'    index_1 ("{_row(cons_slews)}");', f'    index_2 ("{_row(cons_slews)}");', "  }",
+                 "  power_lut_template (pin_energy_template) {", "    variable_1 : input_transition_time;",
+                 f'    index_1 ("{_row(slews)}");', "  }"]
     if dscrl:
         head += ["  lu_table_template (dscrl_delay) {", "    variable_1 : input_net_transition;",
                  "    variable_2 : total_output_net_capacitance;",
                  f'    index_1 ("{_row(dscrl_slews)}");', f'    index_2 ("{_row(dscrl_loads)}");', "  }"]
     body = []
     for c in cells:
-        body += cell_group(c, max_transition)
+        if not c.get("seq"):
+            body += cell_group(c, max_transition)
+    if seq:
+        body.append(SEQ_NOTE)
+        for c in seq:
+            body += seq_cell_group(c, max_transition, cons_slews)
     if dscrl:
         body.append(DSCRL_NOTE)
         for c in dscrl:

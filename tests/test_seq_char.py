@@ -1,0 +1,98 @@
+"""The sequential characteriser (char/static_seq.py): bad input named in one line, a constraint
+that does not bracket named with its cell, corner and constraint, a setup/hold window of positive
+width on a real flip-flop, and registers mapped by Yosys onto our cells and timed by OpenSTA with
+setup and hold checked and nothing unconstrained."""
+from __future__ import annotations
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from cellaudit import library
+from cellaudit.char import liberty_run, static_seq
+from cellaudit.errors import CellAuditError
+from cellaudit.tech import ROOT
+from cellaudit.tools import sta
+
+BUILD = ROOT / "build"
+TT = "tt_025C_1v80"
+LIB = "splitclock_sc12t"
+CASES = ROOT / "tests" / "cases"
+
+
+def _rc(name: str) -> tuple[library.CellSpec, str]:
+    c = library.discover(name)[0]
+    return c, liberty_run.extract_rc(c, BUILD).read_text()
+
+
+def _seq(name: str, **change) -> static_seq.SeqCell:
+    c, rc = _rc(name)
+    seq = {**c.spec["sequential"], **change}
+    return static_seq.from_netlist(f"{name}.rc.spice", c.full_name, seq,
+                                   liberty_run.functions_of(c), netlist_text=rc)
+
+
+@pytest.mark.parametrize("change,match", [
+    ({"next_state": "D & E"}, r"next_state \('D & E'\) names E, not an input port"),
+    ({"type": "sr"}, r"sequential.type 'sr' is not one of ff, latch, icg"),
+    ({"clock": "CK"}, r"sequential.clock 'CK' is not an input port"),
+    ({"clear": "~RST"}, r"clear \('~RST'\) names RST"),
+    ({"next_state": "D ^"}, r"cannot parse function 'D \^'"),
+])
+def test_bad_sequential_description_is_one_line_naming_the_cell(change, match):
+    with pytest.raises(CellAuditError, match=match) as exc:
+        _seq("dfxtp_1", **change)
+    assert "splitclock_sc12t__dfxtp_1" in str(exc.value) and "\n" not in str(exc.value)
+
+
+def test_a_constraint_that_never_passes_names_cell_corner_and_constraint(tmp_path):
+    """dfxtp_1 declared as capturing ~D: the setup bench at its pass bound never shows the value
+    the declaration expects, so the bisection does not bracket."""
+    cell = _seq("dfxtp_1", next_state="~D")
+    with pytest.raises(CellAuditError) as exc:
+        static_seq.run_constraints(cell, TT, [1, 1], tmp_path, "wrong_function")
+    msg = str(exc.value)
+    assert re.search(r"splitclock_sc12t__dfxtp_1: corner tt_025C_1v80: (setup|hold)_rising of D "
+                     r"\((rise|fall)\) at 0.5 ns constrained slew, 0.5 ns clock slew: the bisection "
+                     r"does not bracket \(the capture never passes", msg), msg
+
+
+def test_setup_and_hold_of_a_flip_flop_leave_a_window_of_positive_width(tmp_path):
+    """At the middle slews: setup + hold > 0 for each data edge (a capture window of negative
+    width would be a measurement error), every value inside the bisection bracket."""
+    res = static_seq.run_constraints(_seq("dfxtp_1"), TT, [1, 1], tmp_path, "window")
+    by = {(t, e): v for t, pin, e, i, j, v in res["constraints"]}
+    assert set(by) == {(t, e) for t in ("setup_rising", "hold_rising") for e in ("rise", "fall")}
+    for e in ("rise", "fall"):
+        assert by[("setup_rising", e)] + by[("hold_rising", e)] > 0.01, by
+    assert all(-1.2 < v < 1.5 for v in by.values()), by
+
+
+def test_counter_maps_onto_our_registers_and_opensta_checks_setup_and_hold(tmp_path):
+    """tests/cases/real_blocks/counter16.v through yosys (dfflibmap + abc on our typical Liberty)
+    onto our cells only, with an asynchronous-reset flip-flop of ours; OpenSTA at every shipped
+    corner: no unconstrained endpoint, setup and hold both reported on register endpoints."""
+    lib = ROOT / "lib" / f"{LIB}__{TT}.lib"
+    ys = (f"read_verilog {CASES / 'real_blocks' / 'counter16.v'}\nread_liberty -lib {lib}\n"
+          f"synth -top counter16 -flatten\ndfflibmap -liberty {lib}\nabc -liberty {lib}\n"
+          "opt_clean\nstat\nwrite_verilog -noattr mapped.v\n")
+    (tmp_path / "map.ys").write_text(ys)
+    r = subprocess.run(["yosys", "-q", "-l", "yosys.log", "-s", "map.ys"], cwd=tmp_path,
+                       capture_output=True, text=True, timeout=300)
+    assert r.returncode == 0, (tmp_path / "yosys.log").read_text()[-3000:]
+    mapped = (tmp_path / "mapped.v").read_text()
+    used = set(re.findall(r"^[ \t]*([\w$\\]\S*)[ \t]+\S+[ \t]*\(", mapped, re.M)) - {"module"}
+    assert used and all(u.startswith(f"{LIB}__") for u in used), used
+    assert sum(u.startswith(f"{LIB}__dfrtp") for u in re.findall(r"^\s*(\S+)\s+\S+\s*\(", mapped, re.M)) == 16
+    for corner in sorted(p.stem.split("__")[-1] for p in (ROOT / "lib").glob(f"{LIB}__*.lib")):
+        script = [f"read_liberty {ROOT / 'lib' / f'{LIB}__{corner}.lib'}", "read_verilog mapped.v",
+                  "link_design counter16", f"read_sdc {ROOT / 'flow' / 'real' / 'counter16.sdc'}",
+                  "set_load 0.005 [all_outputs]",
+                  "check_setup -verbose -unconstrained_endpoints -no_clock -loops", "puts CHECK_DONE",
+                  "report_checks -path_delay max -digits 4", "report_checks -path_delay min -digits 4"]
+        out = sta.run_script("\n".join(script) + "\n", tmp_path, f"counter16_{corner}")
+        head = out.split("CHECK_DONE")[0]
+        assert "unconstrained" not in head.lower() and "Error" not in out, out
+        assert re.search(r"library setup time", out) and re.search(r"library hold time", out), out
