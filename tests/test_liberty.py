@@ -132,7 +132,8 @@ def first_batch():
     """The static cells of the local run's first batch of arcs at the typical corner, grouped by
     the engine's own static_jobs (the remote run then simulates the very same deck)."""
     cells = [c for c in liberty_run.liberty_cells(library.discover())
-             if not liberty_run.is_dscrl(c) and liberty_run.functions_of(c)]
+             if not liberty_run.is_dscrl(c) and liberty_run.functions_of(c)
+             and not c.spec.get("sequential")]
     from cellaudit.char import static_char
     pairs = [(c, liberty_run.char_cell(c, liberty_run.extract_rc(c, BUILD).read_text())) for c in cells]
     by_name = {cc.name: c for c, cc in pairs}

@@ -1,10 +1,10 @@
 """Real blocks (issue 15): the ORFS platform of splitclock_sc12t and ORFS's gcd on it, to the end.
 
-The slow parts are two session fixtures: gcd on our platform and on sky130hd through ORFS
-(NUM_CORES 2) and our sign-off, in build/real_blocks/<block>. Until our Liberty holds a flip-flop
-(issue 14) the sc12t run stops at synthesis, and the test checks that it says so; every sign-off
-check has a damaged case cut from the routed hd gcd: a routed wire cut in the merged GDS (LVS), a
-cell input moved to another net in the routed netlist (equivalence), a clock far too fast (STA). The rest is quick: the
+The slow parts are three session fixtures: gcd on our platform and on sky130hd, and counter16
+(the register test design of issue 14) on ours, through ORFS (NUM_CORES 2) and our sign-off, in
+build/real_blocks/<block>. Every sign-off check has a damaged case cut from a routed block: a
+routed wire cut in the merged GDS (LVS), a cell input moved to another net (equivalence), a clock
+far too fast (STA), a register input moved (the co-simulation against the RTL). The rest is quick: the
 platform's generated layer properties, its RC read off the kit's OpenRCX rules, a failing flow
 step and a missing design file named in one line, the report's goals and UNMET rows."""
 from __future__ import annotations
@@ -27,11 +27,6 @@ BUILD = ROOT / "build"
 LIB_GDS = BUILD / "gds" / "splitclock_sc12t.gds"
 
 
-def _liberty_has_flip_flop() -> bool:
-    return any(re.search(r"^\s*ff\s*\(", p.read_text(), re.M)
-               for p in sorted((ROOT / "lib").glob("splitclock_sc12t__*.lib")))
-
-
 @pytest.fixture(scope="session")
 def gcd_sc12t():
     """gcd on splitclock_sc12t: ORFS to the end and the sign-off (summary dict), or the one-line
@@ -47,7 +42,7 @@ def gcd_sc12t():
 @pytest.fixture(scope="session")
 def gcd_hd():
     """gcd on ORFS's sky130hd through the same flow and our sign-off: the routed real block the
-    damaged cases below are cut from (the sc12t run cannot synthesise gcd before issue 14)."""
+    LVS, equivalence and STA damaged cases below are cut from."""
     try:
         return run.run_block("gcd_hd", BUILD, timeout=3600, num_cores=2)
     except CellAuditError as exc:
@@ -56,19 +51,10 @@ def gcd_hd():
 
 # --- gcd on our platform, to the end ------------------------------------------------------
 
-def test_gcd_on_sc12t_signed_off_or_stopped_at_the_missing_flip_flop(gcd_sc12t):
-    """While the shipped Liberty has no flip-flop (sequential characterisation is issue 14), yosys
-    cannot map gcd's registers: the run must stop at that step in one line naming the log, and the
-    three gcd goals stand in UNMET.md as not measured. Any other failure, or a Liberty with a
-    flip-flop, takes the full sign-off branch."""
+def test_gcd_on_sc12t_signed_off(gcd_sc12t):
+    """gcd, unmodified, synthesised onto our cells only (registers included), routed by ORFS and
+    signed off by us: router, Magic and KLayout DRC, LVS, equivalence, STA at every corner."""
     s = gcd_sc12t
-    if not s["ok"] and not _liberty_has_flip_flop():
-        msg = s["error"]
-        assert "\n" not in msg and "step yosys" in msg and "(log: " in msg, msg
-        assert "D flip-flops are not supported" in msg, msg
-        rows = [r for r in unmet.read(ROOT / "UNMET.md") if r.figure.startswith("gcd: ")]
-        assert len(rows) == 3 and all(r.measured.startswith("not measured") for r in rows), rows
-        return
     assert s["ok"], s.get("error")
     assert Path(s["merged_gds"]).is_file()
     assert s["instances"] > 100                      # gcd, not an empty block
@@ -84,6 +70,54 @@ def test_gcd_on_sc12t_signed_off_or_stopped_at_the_missing_flip_flop(gcd_sc12t):
     assert s["power_total_w"] > 0
     # no DSCRL cell in the static design (DONT_USE_CELLS of the platform)
     assert "dscrl" not in (Path(s["results"]) / "6_final.v").read_text()
+
+
+@pytest.fixture(scope="session")
+def counter16_sc12t():
+    """The register test design of issue 14 on our platform: ORFS to the end, the sign-off and
+    1000 cycles of the routed netlist against the RTL in Icarus."""
+    if not LIB_GDS.is_file():
+        pytest.fail(f"{LIB_GDS} missing: run `make cells` first")
+    try:
+        return run.run_block("counter16_sc12t", BUILD, timeout=3600, num_cores=2)
+    except CellAuditError as exc:
+        pytest.fail(f"counter16 on splitclock_sc12t did not run to the end: {exc}")
+
+
+def test_counter16_on_sc12t_signed_off_and_simulated(counter16_sc12t):
+    s = counter16_sc12t
+    netlist = (Path(s["results"]) / "6_final.v").read_text()
+    cells = set(re.findall(r"^\s*(\S+)\s+\S+\s*\(", netlist, re.M)) - {"module"}
+    assert cells and all(c.startswith("splitclock_sc12t__") for c in cells), cells
+    assert sum(1 for c in re.findall(r"^\s*(splitclock_sc12t__df\w+)\s", netlist, re.M)) == 16
+    assert s["router_violations"] == 0
+    assert s["drc_magic"] == 0, s["drc_magic_rules"]
+    assert s["drc_klayout"] == 0, s["drc_klayout_rules"]
+    assert s["lvs"] == "match", s["lvs_reason"]
+    assert s["equivalence"] == "proven", s["equivalence_detail"]
+    assert set(s["sta"]) == set(signoff.oppoints.corners())
+    for corner, r in s["sta"].items():
+        assert r["setup_ws_ns"] is not None and r["setup_ws_ns"] >= 0, (corner, r)
+        assert r["hold_ws_ns"] is not None and r["hold_ws_ns"] >= 0, (corner, r)
+    assert s["simulation"] == "match" and s["sim_cycles"] == 1000, s.get("sim_first_difference")
+    assert s["ok"]
+
+
+def test_flop_input_moved_caught_by_cosimulation(counter16_sc12t, tmp_path):
+    """One register's D moved to another register's D in the routed netlist: the 1000-cycle
+    co-simulation against the RTL finds the difference."""
+    s = counter16_sc12t
+    res = Path(s["results"])
+    text = (res / "6_final.v").read_text()
+    ds = list(re.finditer(r"(splitclock_sc12t__df\w+\s+\S+\s*\([^;]*?\.D\()([^()\s]+)", text, re.S))
+    assert len(ds) >= 2
+    first, other = ds[0], next(d for d in ds if d.group(2) != ds[0].group(2))
+    bad = tmp_path / "bad.v"
+    bad.write_text(text[:first.start(2)] + other.group(2) + text[first.end(2):])
+    r = signoff.cosimulate([Path(p) for p in s["rtl"]], bad, res / "6_final.sdc",
+                           signoff.lib_spec(s["platform"]), s["design"], tmp_path / "sim", 1000,
+                           ("rst_n", 0), timeout=600)
+    assert r["simulation"] == "mismatch" and r["sim_mismatches"] > 0, r
 
 
 def test_gcd_on_hd_signed_off(gcd_hd):

@@ -52,7 +52,7 @@ def test_a_constraint_that_never_passes_names_cell_corner_and_constraint(tmp_pat
     the declaration expects, so the bisection does not bracket."""
     cell = _seq("dfxtp_1", next_state="~D")
     with pytest.raises(CellAuditError) as exc:
-        static_seq.run_constraints(cell, TT, [1, 1], tmp_path, "wrong_function")
+        static_seq.run_constraints(cell, TT, [1, 1, "D"], tmp_path, "wrong_function")
     msg = str(exc.value)
     assert re.search(r"splitclock_sc12t__dfxtp_1: corner tt_025C_1v80: (setup|hold)_rising of D "
                      r"\((rise|fall)\) at 0.5 ns constrained slew, 0.5 ns clock slew: the bisection "
@@ -62,12 +62,12 @@ def test_a_constraint_that_never_passes_names_cell_corner_and_constraint(tmp_pat
 def test_setup_and_hold_of_a_flip_flop_leave_a_window_of_positive_width(tmp_path):
     """At the middle slews: setup + hold > 0 for each data edge (a capture window of negative
     width would be a measurement error), every value inside the bisection bracket."""
-    res = static_seq.run_constraints(_seq("dfxtp_1"), TT, [1, 1], tmp_path, "window")
+    res = static_seq.run_constraints(_seq("dfxtp_1"), TT, [1, 1, "D"], tmp_path, "window")
     by = {(t, e): v for t, pin, e, i, j, v in res["constraints"]}
     assert set(by) == {(t, e) for t in ("setup_rising", "hold_rising") for e in ("rise", "fall")}
     for e in ("rise", "fall"):
         assert by[("setup_rising", e)] + by[("hold_rising", e)] > 0.01, by
-    assert all(-1.2 < v < 1.5 for v in by.values()), by
+    assert all(-2.5 < v < 2.5 for v in by.values()), by
 
 
 def test_counter_maps_onto_our_registers_and_opensta_checks_setup_and_hold(tmp_path):

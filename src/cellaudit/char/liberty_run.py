@@ -216,7 +216,7 @@ def seq_jobs(cell: static_seq.SeqCell, corner: str, build: Path, keys: dict, mis
         for g in static_seq.groups(cell):
             k = keys[str(g)]
             if k in miss:
-                tag = g if isinstance(g, str) else "c%d%d" % tuple(g)
+                tag = g if isinstance(g, str) else "c%d%d_%s" % tuple(g)
                 jobs.append(engine.Job(f"{corner} {short} {tag}", _seq_cons_job,
                                        (cell, corner, g, work, f"{corner}_{short}_{tag}", k), (k,), 50.0))
     return jobs

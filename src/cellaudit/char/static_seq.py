@@ -2,10 +2,13 @@
 (`icg`) given as a SPICE netlist, their cell.yaml `sequential:` mapping (clock, next_state, clear,
 preset) and output functions of the state IQ, at one corner, into Liberty data.
 
-One ngspice run per cell and corner (models loaded once). Every measurement is its own test
-bench (a cell instance with its own supply, input sources and loads), all simulated side by side
-in each transient. An input waveform is a DC level plus steps (one pulse source each, in series),
-so the one step a bisection moves is one `alter`.
+Every measurement is its own test bench (a cell instance with its own supply, input sources and
+loads); the benches of one run are simulated side by side in each transient (models loaded once a
+run). Runs of a cell at a corner: the timing deck (arcs over slew x load), the pin-energy deck,
+the leakage deck, the pulse-width deck and one constraint deck per point of the constraint grid
+(groups()): the benches of a bisection share the time steps of every moving edge, so a run's cost
+grows with the square of its benches. An input waveform is a DC level plus steps (one pulse
+source each, in series), so the one step a bisection moves is one `alter`.
 
 Time frame of every bench: the state is set by an init event at T_INIT (a clock pulse with the
 data at its init vector, or an asynchronous pin held active), the data move to their pre-test
@@ -49,7 +52,7 @@ CONS_SLEWS_NS = (0.01, 0.5, 1.5)      # constrained pin and clock slews of the c
 MPW_SLEW_NS = SLEWS_NS[0]             # pulse-width benches: the fastest edges
 CONS_LOAD_PF = 0.005                  # output load of the constraint benches
 PUSHOUT = 1.1                         # capture criterion: 10 % push-out of clock-to-output
-BISECT_STEPS = 10                     # 2.7 ns bracket / 2^10: 2.6 ps
+BISECT_STEPS = 11                     # 5 ns bracket / 2^11: 2.4 ps
 @dataclass(frozen=True)
 class Frame:
     """Times of a bench (s): init clock pulse at t_init, width init_w; data to their pre-test
@@ -66,7 +69,7 @@ class Frame:
 T_INIT, INIT_W = 0.3e-9, 0.8e-9
 INIT_SLEW = SLEWS_NS[0]               # ns, every edge that is not measured
 T_PRE = 1.5e-9                        # data to their pre-test values (50 % point)
-T_TEST = 4.5e-9                       # test edge (50 % point)
+T_TEST = 5.5e-9                       # test edge (50 % point)
 SETTLE = 1.5e-9                       # window after the last moving edge
 FRAME_CONS = Frame(T_INIT, INIT_W, T_PRE, T_TEST)
 # the timing grid moves no edge by bisection: a short frame, the test ramp starting at t_test
@@ -74,8 +77,10 @@ FRAME_CONS = Frame(T_INIT, INIT_W, T_PRE, T_TEST)
 FRAME_TIMING = Frame(0.3e-9, 0.8e-9, 1.3e-9, 1.6e-9, t_back=2.6e-9)
 LEAK_SETTLE, LEAK_AVG = 3e-9, 0.5e-9
 # bisection brackets: offset x of the moving edge's 50 % point from T_TEST (s), pass side first
-BRACKET = {"setup": (-1.5e-9, 1.2e-9), "hold": (1.5e-9, -1.2e-9),
-           "recovery": (-1.5e-9, 1.2e-9), "removal": (1.5e-9, -1.2e-9),
+# (the latch of dlclkp_1 at ss_100C_1v60 with 1.5 ns slews still captured GATE moving 1.2 ns
+# before the clock's 50 % point: the brackets reach 2.5 ns)
+BRACKET = {"setup": (-2.5e-9, 1.5e-9), "hold": (2.5e-9, -2.5e-9),
+           "recovery": (-2.5e-9, 1.5e-9), "removal": (2.5e-9, -2.5e-9),
            "mpw_high": (1.5e-9, 0.0), "mpw_low": (-1.5e-9, 0.0)}
 
 
@@ -162,8 +167,8 @@ def from_netlist(path: Path | str, subckt: str, seq: dict, functions: dict[str, 
 
 @dataclass
 class Wave:
-    """An input: DC level (0/1) plus steps [(t50 s, to level, slew ns)]; `moving` indexes the
-    step a bisection moves (its t50 is anchor + x)."""
+    """An input: DC level (0/1) plus steps [[t50 s, to level, slew ns]]; a constraint bench's
+    info["moving"] = (pin, step index) names the step a bisection moves (t50 = T_TEST + x)."""
     level: int
     steps: list = field(default_factory=list)
 
@@ -663,19 +668,22 @@ def _dv(b: Bench, pin: str, s: int, vdd: float) -> float:
 
 
 def groups(cell: SeqCell) -> list:
-    """The runs of the constraint decks: 'leak' (one transient), 'mpw', and one per point (i, j)
-    of the constraint grid. A run's cost grows with the square of its benches (they share the
-    time steps of every moving edge), so the benches are split by grid point."""
-    pts = sorted({(b.info["i"], b.info["j"]) for b in constraint_benches(cell)
+    """The runs of a sequential cell besides the timing deck: 'pins' (pin energies), 'leak' (one
+    transient), 'mpw', and one per point (i, j) of the constraint grid and constrained pin. A
+    run's cost grows faster than the square of its benches (they share the time steps of every
+    moving edge: edfxtp_1, 8 benches a point, 32 s a run against 5.5 s for dfxtp_1's 4), so the
+    benches are split by grid point and pin."""
+    cons = constraint_benches(cell)
+    pts = sorted({(b.info["i"], b.info["j"], b.info["pin"]) for b in cons
                   if not b.info["cons"].startswith("mpw")})
-    has_mpw = any(b.info["cons"].startswith("mpw") for b in constraint_benches(cell))
+    has_mpw = any(b.info["cons"].startswith("mpw") for b in cons)
     return ["pins", "leak"] + (["mpw"] if has_mpw else []) + [list(p) for p in pts]
 
 
 def _in_group(b: Bench, group) -> bool:
     if group == "mpw":
         return b.info["cons"].startswith("mpw")
-    return not b.info["cons"].startswith("mpw") and [b.info["i"], b.info["j"]] == list(group)
+    return not b.info["cons"].startswith("mpw") and [b.info["i"], b.info["j"], b.info["pin"]] == list(group)
 
 
 def constraint_deck(cell: SeqCell, corner: str, group) -> tuple[str, list[Bench]]:

@@ -71,6 +71,9 @@ def _rows(s: dict) -> list[tuple[str, str]]:
             ("KLayout DRC (kit deck)", _fmt(s["drc_klayout"])),
             ("LVS (Magic + netgen)", s["lvs"]),
             ("equivalence with the RTL (dsec)", s["equivalence"])]
+    if "simulation" in s:
+        rows.append((f"routed netlist against the RTL in Icarus, {s['sim_cycles']} random cycles",
+                     f"{s['simulation']} ({s['sim_mismatches']} mismatches)"))
     for c, r in s["sta"].items():
         rows.append((f"STA {c}: setup / hold worst slack (ns)",
                      f"{_fmt(r['setup_ws_ns'], digits=4)} / {_fmt(r['hold_ws_ns'], digits=4)}"))
