@@ -2,7 +2,7 @@
 # sky130hd, to the end, signed off on the merged GDS; writes build/real_blocks/summary.json,
 # reports/real_blocks.md + reports/real_blocks_<block>.png and the goals' misses in UNMET.md.
 .PHONY: real-blocks
-REAL_BLOCKS ?= gcd_sc12t gcd_hd
+REAL_BLOCKS ?= gcd_sc12t gcd_hd counter16_sc12t counter16_hd
 # ORFS NUM_CORES (at most 4) and the timeout of each tool run (s)
 REAL_CORES ?= 2
 REAL_TIMEOUT ?= 3600

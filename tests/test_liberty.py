@@ -1,12 +1,15 @@
-"""Liberty views: OpenSTA reads every shipped corner; the committed libraries equal a fresh
-characterisation (damaged copies: a leakage x10 and a halved delay are caught); a Dask scheduler
-in a second process gives the same tables as the local cluster; yosys maps a design onto our
-cells and OpenSTA times every path of it.
+"""Liberty views: OpenSTA reads every shipped corner; every committed cell was made from the
+current inputs (its input key); a sample of cells, one of each way a cell is characterised,
+equals a fresh characterisation (damaged copies: a leakage x10, a halved delay, a halved setup are
+caught); a Dask scheduler in a second process gives the same tables as the local cluster; yosys
+maps a design onto our cells and OpenSTA times every path of it.
 
 The fresh characterisation is one run for the module (fixture `regenerated`), without the cache
-under build/char/cache: every table is simulated again, in the batches `make liberty` uses."""
+under build/char/cache: every table of the sample is simulated again, in the batches
+`make liberty` uses."""
 from __future__ import annotations
 
+import dataclasses
 import re
 import shutil
 import subprocess
@@ -59,12 +62,28 @@ def test_same_liberty_catches_a_changed_number():
     assert same_liberty('cell (a)', 'cell (b)') != ""
 
 
+# The cells regenerated in CI, one of each way a cell is characterised: a one-arc and a
+# several-sensitisation combinational cell, tie, decap, tap (no devices), the antenna diode
+# (leakage only), a flip-flop with asynchronous clear, the clock gate, two DSCRL cells. The whole
+# library at every corner costs about 5600 CPU-s (47 min on two cores, reports/liberty_run.txt):
+# `make liberty` regenerates it; CI checks every cell's input key (below) and re-simulates these.
+SAMPLE = ("inv_1", "xor2_1", "conb_1", "decap_4", "tap_1", "diode_2", "dfrtp_1", "dlclkp_1",
+          "dscrl_buf_1", "dscrl_xor2_1")
+
+
+def sample_cells():
+    cells = {c.name: c for c in liberty_run.liberty_cells(library.discover())}
+    missing = [n for n in SAMPLE if n not in cells]
+    assert not missing, f"sample cells not in the library: {missing}"
+    return [cells[n] for n in SAMPLE]
+
+
 @pytest.fixture(scope="module")
 def regenerated(tmp_path_factory):
-    """Every shipped corner characterised afresh (all cells), written to a temp dir."""
+    """The sample cells characterised afresh at every shipped corner, written to a temp dir."""
     _need("ngspice", "magic")
     out = tmp_path_factory.mktemp("liberty")
-    cells = liberty_run.liberty_cells(library.discover())
+    cells = sample_cells()
     # no cache: a cell's result cached from another batch (another test, another run) differs in
     # the 4th digit (the batch shares the transient's time steps); `make liberty` writes the
     # committed files from the same batches, fresh
@@ -73,12 +92,50 @@ def regenerated(tmp_path_factory):
     return out, res
 
 
+def cell_text(text: str, cell: str) -> str:
+    """One cell group of a Liberty text we wrote (from `  cell (name) {` to its `  }`)."""
+    m = re.search(rf"^  cell \({re.escape(cell)}\) \{{\n.*?^  \}}\n", text, re.M | re.S)
+    assert m, f"no cell {cell}"
+    return m.group(0)
+
+
 def test_committed_liberty_equals_regenerated(regenerated):
+    """Each sample cell's group, and the library header, equal a fresh characterisation."""
     out, _ = regenerated
     for lib in LIBS:
         assert lib.is_file(), f"{lib} missing: run make liberty"
-        diff = same_liberty((out / lib.name).read_text(), lib.read_text())
-        assert diff == "", f"{lib.name} is stale ({diff}): run make liberty"
+        fresh, committed = (out / lib.name).read_text(), lib.read_text()
+        head = lambda s: s[:s.index("  cell (")]
+        assert same_liberty(head(fresh), head(committed)) == "", f"{lib.name}: header differs"
+        for c in sample_cells():
+            diff = same_liberty(cell_text(fresh, c.full_name), cell_text(committed, c.full_name))
+            assert diff == "", f"{lib.name} {c.name} is stale ({diff}): run make liberty"
+
+
+def test_every_committed_cell_was_made_from_the_current_inputs():
+    """Every cell of every committed Liberty carries the input key of its GDS, schematic,
+    function, corner, characteriser source and tools (liberty_run.input_key); a cell whose
+    inputs changed since its tables were made is stale."""
+    cells = liberty_run.liberty_cells(library.discover())
+    for lib in LIBS:
+        corner = lib.stem.split("__")[-1]
+        keys = {c.full_name: liberty_run.input_key(c, BUILD, corner) for c in cells}
+        stale = liberty_run.stale_cells(lib.read_text(), keys)
+        assert not stale, f"{lib.name}: {len(stale)} stale cells, first {stale[:3]}: run make liberty"
+
+
+def test_a_changed_input_key_is_caught():
+    lib = LIBS[0]
+    text = lib.read_text()
+    cells = liberty_run.liberty_cells(library.discover())
+    keys = {c.full_name: liberty_run.input_key(c, BUILD, TT) for c in cells}
+    k = keys[f"{LIB}__nand2_1"]
+    assert k in text
+    assert liberty_run.stale_cells(text.replace(k, "0" * len(k)), keys) == [f"{LIB}__nand2_1"]
+    # and the key follows the cell's description: another function, another key
+    nand = next(c for c in cells if c.name == "nand2_1")
+    other = dataclasses.replace(nand, spec={**nand.spec, "function": {"Y": "~(A | B)"}})
+    assert liberty_run.input_key(other, BUILD, TT) != k
 
 
 def _damage(text: str, cell: str, group: str, scale: float) -> str:
@@ -93,15 +150,16 @@ def _damage(text: str, cell: str, group: str, scale: float) -> str:
 
 
 @pytest.mark.parametrize("cell,group,scale", [("inv_1", "leakage_power", 10.0), ("inv_1", "cell_rise", 0.5),
-                                              ("nand2_1", "leakage_power", 10.0),
-                                              ("dfxtp_1", "setup_rising", 0.5)],
-                         ids=["inv_leakage_x10", "inv_delay_halved", "nand2_leakage_x10", "dff_setup_halved"])
+                                              ("xor2_1", "leakage_power", 10.0),
+                                              ("dfrtp_1", "setup_rising", 0.5)],
+                         ids=["inv_leakage_x10", "inv_delay_halved", "xor2_leakage_x10", "dff_setup_halved"])
 def test_damaged_copy_is_caught(regenerated, cell, group, scale):
     out, _ = regenerated
     lib = LIBS[0]
     damaged = _damage(lib.read_text(), f"{LIB}__{cell}", group, scale)
     assert damaged != lib.read_text()
-    assert same_liberty((out / lib.name).read_text(), damaged) != ""
+    name = f"{LIB}__{cell}"
+    assert same_liberty(cell_text((out / lib.name).read_text(), name), cell_text(damaged, name)) != ""
 
 
 CHAIN = """module chain (in, out);
@@ -131,7 +189,7 @@ def test_opensta_reads_and_times(tmp_path, lib):
 def first_batch():
     """The static cells of the local run's first batch of arcs at the typical corner, grouped by
     the engine's own static_jobs (the remote run then simulates the very same deck)."""
-    cells = [c for c in liberty_run.liberty_cells(library.discover())
+    cells = [c for c in sample_cells()
              if not liberty_run.is_dscrl(c) and liberty_run.functions_of(c)
              and not c.spec.get("sequential")]
     from cellaudit.char import static_char

@@ -29,8 +29,11 @@ export SC_LEF = $(SC12T_ROOT)/lib/splitclock_sc12t.lef
 export LIB_FILES = $(SC12T_ROOT)/lib/splitclock_sc12t__tt_025C_1v80.lib $(ADDITIONAL_LIBS)
 export GDS_FILES = $(SC12T_BUILD)/gds/splitclock_sc12t.gds $(ADDITIONAL_GDS)
 
-# DSCRL cells run on the 4-phase power clock: never in a static design
+# DSCRL cells run on the 4-phase power clock: never in a static design. Their outputs have no
+# function (clocked by PCL), so yosys' read_liberty -unit_delay would make them abc9 boxes
+# without timing, which abc_new refuses: they stay plain black boxes.
 export DONT_USE_CELLS += splitclock_sc12t__dscrl_*
+export UNSET_ABC9_BOX_CELLS = splitclock_sc12t__dscrl_*
 
 export FILL_CELLS ?= splitclock_sc12t__fill_1 splitclock_sc12t__fill_2 splitclock_sc12t__fill_4
 

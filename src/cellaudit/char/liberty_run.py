@@ -156,6 +156,44 @@ def extract_rc(cell, build: Path) -> Path:
     return p["rc"]
 
 
+def input_key(cell, build: Path, corner: str) -> str:
+    """What a cell's tables at a corner are made from, stable across checkouts: its GDS (time
+    stamps zeroed), schematic and Magic version (the extraction's key, not the extracted text,
+    whose last digit moves with the directory Magic runs in), its function and sequential
+    description, the corner, the characteriser's source, ngspice's version and the model library.
+    Written into every cell group of the Liberty; CI recomputes it for every cell
+    (tests/test_liberty.py): a committed table made from other inputs is stale."""
+    from ..tools import ngspice
+    from ..tools.common import pdk_file
+    from . import clocks, dscrl_bench
+    from . import corners as _corners
+    if is_dscrl(cell):
+        src = engine.source_digest(dscrl_lib, dscrl_bench, clocks)
+    elif cell.spec.get("sequential"):
+        src = engine.source_digest(static_seq, static_char, _corners, boolexpr)
+    else:
+        src = engine.source_digest(static_char, _corners, boolexpr)
+    lib = pdk_file(ngspice.MODEL_LIB, cell.name, "ngspice")
+    return engine.digest("liberty-inputs", _extract_key(cell, build),
+                         repr(sorted(functions_of(cell).items())), repr(cell.spec.get("sequential")),
+                         corner, LIBERTY_CORNERS[corner], src, engine.tool_version(["ngspice", "-v"]),
+                         lib.read_bytes())[:20]
+
+
+_INPUTS = re.compile(r"^  cell \((\S+)\) \{\n    /\* inputs (\w+) \*/", re.M)
+
+
+def written_keys(text: str) -> dict[str, str]:
+    """{cell: input key} of a Liberty text we wrote."""
+    return dict(_INPUTS.findall(text))
+
+
+def stale_cells(text: str, keys: dict[str, str]) -> list[str]:
+    """Cells whose written input key is missing or differs from `keys` ({cell: key})."""
+    found = written_keys(text)
+    return sorted(c for c, k in keys.items() if found.get(c) != k)
+
+
 def _retryable(exc: Exception) -> bool:
     """A run that timed out or was killed from outside (used by char/sweep.py)."""
     return bool(re.search(r"timed out|exited with code -\d+", str(exc)))
@@ -405,7 +443,7 @@ def _lib_function(expr: str, where: str) -> str:
     return boolexpr.liberty(boolexpr.parse(expr, where))
 
 
-def library_cells(cells, res: RunResult, corner: str, sizes: dict) -> tuple[list, list]:
+def library_cells(cells, res: RunResult, corner: str, sizes: dict, build: Path) -> tuple[list, list]:
     """Cell dicts for views/liberty.py: (static cells, DSCRL cells) at one corner."""
     out, dout = [], []
     for c in cells:
@@ -413,7 +451,7 @@ def library_cells(cells, res: RunResult, corner: str, sizes: dict) -> tuple[list
             raise CellAuditError(f"{c.full_name}: not in lib/*.lef (run `make cells`)")
         w, h = sizes[c.full_name]
         base = {"name": c.full_name, "area": round(w * h, 4), "ports": library.pin_order(c),
-                "pins": pins_of(c)}
+                "pins": pins_of(c), "inputs": input_key(c, build, corner)}
         if is_dscrl(c):
             if c.full_name in res.dscrl[corner]:
                 t = res.dscrl[corner][c.full_name]
@@ -431,14 +469,14 @@ def library_cells(cells, res: RunResult, corner: str, sizes: dict) -> tuple[list
     return out, dout
 
 
-def write_libs(cells, res: RunResult, lib_dir: Path, corners=None) -> list[Path]:
+def write_libs(cells, res: RunResult, lib_dir: Path, corners=None, build: Path = ROOT / "build") -> list[Path]:
     from ..area import lef_sizes
     tech = load()
     lib_name = tech.template["library"]
     sizes = lef_sizes(ROOT / "lib" / f"{lib_name}.lef")
     paths = []
     for corner in corners or res.static:
-        stat, dsc = library_cells(cells, res, corner, sizes)
+        stat, dsc = library_cells(cells, res, corner, sizes, build)
         text = liberty.library(f"{lib_name}__{corner}", LIBERTY_CORNERS[corner], stat,
                                MAX_TRANSITION_NS, SLEWS_NS, LOAD_FRACTIONS, dscrl=dsc,
                                dscrl_slews=(dscrl_lib.pcl_slew_ns(),), dscrl_loads=dscrl_lib.LOADS_PF,
@@ -467,7 +505,7 @@ def run(build: Path, jobs: int = 2, lib_dir: Path | None = None, pattern: str | 
     except CellAuditError as exc:
         print(f"error: liberty: {exc}", file=sys.stderr)
         return 1
-    for p in write_libs(cells, res, lib_dir, corners):
+    for p in write_libs(cells, res, lib_dir, corners, build):
         n_dscrl = len(res.dscrl[p.stem.split("__")[-1]])
         print(f"liberty: {p.relative_to(ROOT) if p.is_relative_to(ROOT) else p}: "
               f"{len(cells) - len(dscrl_cells(pattern))} static + {n_dscrl} DSCRL cells")

@@ -141,7 +141,9 @@ def drc(gds: Path, top: str, work: Path, timeout: float) -> dict:
 # --- equivalence ------------------------------------------------------------------------------
 
 def _aiger_tail(name: str) -> str:
-    return ("setundef -init -zero\ndffunmap\naigmap\n"
+    # async2sync: a register with an asynchronous reset becomes one AIGER latch with the reset
+    # muxed onto its output, on both sides alike (dffunmap takes no asynchronous reset)
+    return ("setundef -init -zero\nasync2sync\ndffunmap\naigmap\n"
             f"write_aiger -zinit -symbols {name}.aig\n")
 
 
@@ -218,7 +220,8 @@ def testbench(top: str, ports: list[tuple[str, str, int]], clock: str, reset: tu
     for cyc_body in ("    for (cyc = 0; cyc < %d; cyc = cyc + 1) begin" % cycles,):
         lines.append(cyc_body)
     lines.append(f"        @(negedge {clock});")
-    lines += [f"        {n} = $random(seed);" for n, _ in ins]
+    # the reset is set once a cycle: a zero-width pulse on an asynchronous reset is an event
+    lines += [f"        {n} = $random(seed);" for n, _ in ins if not reset or n != reset[0]]
     if reset:
         r, act = reset
         lines += [f"        if (cyc < 3 || ($random(seed) & 63) == 0) {r} = 1'b{act};",

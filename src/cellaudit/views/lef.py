@@ -1,5 +1,6 @@
 """LEF writer: SITE sc12t and one MACRO per cell; pin geometry is the cell's pin view (the same
-shapes the GDS carries on the pin purpose), OBS every other li1/met1/met2 shape."""
+shapes the GDS carries on the pin purpose), OBS every other li1/met1/met2 shape and every mcon
+and via cut."""
 from __future__ import annotations
 
 from ..layout.canvas import Canvas
@@ -7,7 +8,9 @@ from ..tech import Tech
 from . import antenna
 
 LEF_LAYER = {"li1": "li1", "met1": "met1", "met2": "met2", "nwell": "nwell", "pwell": "pwell"}
-OBS_LAYERS = ("li1", "met1", "met2")
+# the cell's own cuts are obstructions too: without them the router dropped an li1-met1 via whose
+# mcon abutted a pin's own mcon (counter16 on sc12t: mcon.2, ct.1_b, ct.2 in the merged GDS)
+OBS_LAYERS = ("li1", "mcon", "met1", "via", "met2")
 
 
 def _f(v: float) -> str:

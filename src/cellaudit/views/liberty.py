@@ -35,7 +35,7 @@ def cell_group(c: dict, max_transition: float) -> list[str]:
     result (index_1, outputs {out: {max_capacitance, index_2}}, arcs [{pin, out, positive, when,
     tables}], capacitance {pin: {rise, fall}}, leakage [[when, nW]])."""
     ch = c.get("char") or {}
-    out = [f"  cell ({c['name']}) {{", f"    area : {c['area']:.4f};"]
+    out = [f"  cell ({c['name']}) {{", *_inputs(c), f"    area : {c['area']:.4f};"]
     if c.get("kind") == "WELLTAP":
         out.append("    is_well_tap : true;")
     if c.get("kind"):
@@ -78,6 +78,11 @@ def cell_group(c: dict, max_transition: float) -> list[str]:
     return out
 
 
+def _inputs(c: dict) -> list[str]:
+    """The comment naming what the cell's tables were made from (char/liberty_run.input_key)."""
+    return [f"    /* inputs {c['inputs']} */"] if c.get("inputs") else []
+
+
 def _leakage(ch: dict) -> list[str]:
     leak = ch.get("leakage") or []
     if not leak:
@@ -103,7 +108,7 @@ def seq_cell_group(c: dict, max_transition: float, cons_slews) -> list[str]:
     and char from char/static_seq.py (outputs, arcs with type and sense, pin_power, capacitance,
     constraints [[type, pin, edge, i, j, ns]], mpw [[pin, high|low, ns]], leakage)."""
     ch, seq = c.get("char") or {}, c["seq"]
-    out = [f"  cell ({c['name']}) {{", f"    area : {c['area']:.4f};"]
+    out = [f"  cell ({c['name']}) {{", *_inputs(c), f"    area : {c['area']:.4f};"]
     out += _leakage(ch)
     out += _pg_pins(c["ports"])
     if seq["type"] == "icg":
@@ -213,7 +218,7 @@ def dscrl_cell_group(c: dict, slews, loads) -> list[str]:
     """c: name, area, ports, pins {name: dir}, functions {out: expr} (comment only),
     tables {out: {kind: [per load]}}, capacitance {pin: pF}."""
     fn = "; ".join(f"{o} = {e}" for o, e in c["functions"].items())
-    out = [f"  cell ({c['name']}) {{", f"    /* {fn}, launched by PCL rise, zero while PCL is low */",
+    out = [f"  cell ({c['name']}) {{", *_inputs(c), f"    /* {fn}, launched by PCL rise, zero while PCL is low */",
            f"    area : {c['area']:.4f};"]
     out += _pg_pins(c["ports"])
     cap = c.get("capacitance", {})

@@ -42,7 +42,7 @@ Every entry point checks its tools and the kit before any work and stops with on
 | path | what |
 |---|---|
 | `tech/sky130/` | our sky130 description: layer map, rule table keyed by rule ID, the 12-track template and its track plan (README there) |
-| `cells/<name>/` | one folder per cell: `<name>.spice` (hand-written schematic, the single source of devices) and `cell.yaml` (kind, pins, function, optional device-order hints, stage; format in tech/sky130/README.md). 97 cells are built and signed off; the 26 at `stage: library` make up the library views (LEF, Verilog, Liberty, CDL, SPICE, library GDS), the 71 at `stage: signoff` (logic gates, flip-flops, latches, clock gate, antenna diode) join them once characterised |
+| `cells/<name>/` | one folder per cell: `<name>.spice` (hand-written schematic, the single source of devices) and `cell.yaml` (kind, pins, function, `sequential:` for registers, latches and the clock gate, optional device-order hints, stage; format in tech/sky130/README.md). 97 cells, every one built, signed off and in the library views (LEF, Verilog, Liberty, CDL, SPICE, library GDS): 12 physical and buffer/inverter cells, 39 combinational gates, 11 registers/latch/clock gate, diode_2, 14 DSCRL cells; `stage: signoff` keeps a new cell out of the views until it is characterised |
 | `src/cellaudit/layout/` | the one layout generator (every cell from schematic + cell.yaml): laygo2 technology from tech/sky130, placer, in-cell router |
 | `src/cellaudit/views/` | LEF and Verilog writers |
 | `src/cellaudit/tools/` | one thin wrapper per tool (magic, netgen, klayout, ngspice, openroad, yosys, iverilog, ORFS) with timeouts and logs under build/ |
@@ -67,7 +67,7 @@ Other make targets (each rewrites its committed report from a fresh run):
 | `make audit` / `make audit-hd` | the audit's nine checks (placement safety and view consistency) on our library / on sky130_fd_sc_hd (reports/audit_sky130_fd_sc_hd.md, docs/audit.md) |
 | `make audit LEF=cells.lef GDS=cells.gds [LIB="a.lib b.lib"] [VERILOG=cells.v]` | the same checks on any library, over the kit's tech LEF found from $PDK_ROOT; reports in build/audit_other (exit 0 clean, 1 findings, 2 bad input) |
 | `make area` | reports/area.md: LEF areas beside the hd cells |
-| `make liberty` | characterise every cell on its RC-extracted netlist and rewrite lib/*.lib at the shipped corners of tech/sky130/operating_points.yaml (our engine, src/cellaudit/char/engine.py: ngspice batches on Dask, cached under build/char/cache; `cellaudit liberty --scheduler ADDRESS` runs on any Dask scheduler), cost in reports/liberty_run.txt |
+| `make liberty` | characterise every cell (combinational: NLDM arcs per sensitisation; registers, latch, clock gate: char/static_seq.py, clock-to-output, setup/hold/recovery/removal by bisection, pulse widths) on its RC-extracted netlist and rewrite lib/*.lib at the shipped corners of tech/sky130/operating_points.yaml (our engine, src/cellaudit/char/engine.py: ngspice batches on Dask, cached under build/char/cache; `cellaudit liberty --scheduler ADDRESS` runs on any Dask scheduler), cost in reports/liberty_run.txt |
 | `make views` | lib/splitclock_sc12t.cdl and lib/splitclock_sc12t.spice from the hand-written schematics |
 | `make bench-char` | our engine beside CharLib/lctime on inv_1, nand2_1, a21oi_1 (reports/char_bench.md; installs `.[bench]`) |
 | `make static-vs-hd` | every static cell beside its sky130_fd_sc_hd peer, and our characteriser on kit netlists against the kit's Liberty (reports/static_vs_hd.md) |
@@ -78,7 +78,7 @@ Other make targets (each rewrites its committed report from a fresh run):
 | `make dscrl-map` | `cellaudit dscrl-map` on every design of tests/cases/dscrl_map (phase check, self-check) |
 | `make dscrl-blocks` | mapped blocks (adder4, cmp8) routed and signed off, the same designs on sky130_fd_sc_hd through ORFS, ngspice energy per operation side by side (reports/dscrl_blocks.md) |
 | `make phase2` | 4- vs 6-phase clock and the Eq. (1) fit (reports/phase2.md) |
-| `make real-blocks` | ORFS's gcd on our ORFS platform (flow/platform/splitclock_sc12t) and on sky130hd, to the end, signed off on the merged GDS (Magic, KLayout, LVS, equivalence, STA at every corner); reports/real_blocks.md |
+| `make real-blocks` | ORFS's gcd and counter16 (tests/cases/real_blocks/counter16.v, the register test design) on our ORFS platform (flow/platform/splitclock_sc12t) and on sky130hd, to the end, signed off on the merged GDS (Magic, KLayout, LVS, equivalence, STA at every corner, counter16 also 1000 cycles of the routed netlist against the RTL in Icarus); reports/real_blocks.md |
 
 ## Packages
 
