@@ -33,7 +33,8 @@ export GDS_FILES = $(SC12T_BUILD)/gds/splitclock_sc12t.gds $(ADDITIONAL_GDS)
 # function (clocked by PCL), so yosys' read_liberty -unit_delay would make them abc9 boxes
 # without timing, which abc_new refuses: they stay plain black boxes.
 export DONT_USE_CELLS += splitclock_sc12t__dscrl_*
-export UNSET_ABC9_BOX_CELLS = splitclock_sc12t__dscrl_*
+# (a yosys selection: "=" takes in the black-box modules, which a plain pattern skips)
+export UNSET_ABC9_BOX_CELLS = =splitclock_sc12t__dscrl_*
 
 export FILL_CELLS ?= splitclock_sc12t__fill_1 splitclock_sc12t__fill_2 splitclock_sc12t__fill_4
 
