@@ -62,13 +62,7 @@ def test_same_liberty_catches_a_changed_number():
     assert same_liberty('cell (a)', 'cell (b)') != ""
 
 
-# The cells regenerated in CI, one of each way a cell is characterised: a one-arc and a
-# several-sensitisation combinational cell, tie, decap, tap (no devices), the antenna diode
-# (leakage only), a flip-flop with asynchronous clear, the clock gate, two DSCRL cells. The whole
-# library at every corner costs about 5600 CPU-s (47 min on two cores, reports/liberty_run.txt):
-# `make liberty` regenerates it; CI checks every cell's input key (below) and re-simulates these.
-SAMPLE = ("inv_1", "xor2_1", "conb_1", "decap_4", "tap_1", "diode_2", "dfrtp_1", "dlclkp_1",
-          "dscrl_buf_1", "dscrl_xor2_1")
+SAMPLE = liberty_run.CI_SAMPLE     # re-simulated here; every other cell by its input key
 
 
 def sample_cells():

@@ -20,7 +20,7 @@ import sys
 import time
 from pathlib import Path
 
-from .. import library, oppoints
+from .. import library, oppoints, unmet
 from ..errors import CellAuditError
 from ..tech import ROOT, load
 from ..tools import magic
@@ -522,7 +522,36 @@ def run(build: Path, jobs: int = 2, lib_dir: Path | None = None, pattern: str | 
     print(line, end="")
     if committed and s.cached == 0:
         COST_REPORT.write_text(line)
+        unmet.record("make liberty", _misses(cells, s.cpu))
     return 0
+
+
+# The cells CI characterises afresh at every shipped corner (tests/test_liberty.py), one of each
+# way a cell is characterised: a one-arc and a several-sensitisation combinational cell, tie,
+# decap, tap (no devices), the antenna diode (leakage only), a flip-flop with asynchronous clear,
+# the clock gate, two DSCRL cells. Every other cell is checked by its input key (input_key).
+CI_SAMPLE = ("inv_1", "xor2_1", "conb_1", "decap_4", "tap_1", "diode_2", "dfrtp_1", "dlclkp_1",
+             "dscrl_buf", "dscrl_xor2")
+
+
+def _misses(cells, cpu: float) -> list:
+    """UNMET rows of a full characterisation: the kit's corners not shipped, and the cells CI
+    does not re-simulate (with the cost that keeps them out)."""
+    kit = oppoints.corners(shipped_only=False)
+    rows = []
+    if len(LIBERTY_CORNERS) < len(kit):
+        rows.append(unmet.Row(
+            "Liberty corners shipped (every LEF cell in each)", f"the kit's {len(kit)} PVT points: {', '.join(kit)}",
+            f"{len(LIBERTY_CORNERS)} ({', '.join(LIBERTY_CORNERS)}); at the others the DSCRL cells have no "
+            "tables (char/dscrl_lib.py characterises a model section at its own temperature)",
+            "tech/sky130/operating_points.yaml (ship: true)"))
+    if len(CI_SAMPLE) < len(cells):
+        rows.append(unmet.Row(
+            "Liberty regenerated in CI", "every committed cell re-simulated at every shipped corner",
+            f"{len(CI_SAMPLE)} of {len(cells)} cells re-simulated, the input key of every cell checked; "
+            f"a full regeneration costs {cpu:.0f} CPU-s ({cpu / 120:.0f} min on two cores)",
+            "reports/liberty_run.txt, tests/test_liberty.py"))
+    return rows
 
 
 def main(argv=None) -> int:
