@@ -133,13 +133,16 @@ def test_a_changed_input_key_is_caught():
 
 
 def _damage(text: str, cell: str, group: str, scale: float) -> str:
-    """The first number of `group` (e.g. 'leakage_power', 'cell_rise') in `cell`, times scale."""
+    """The first non-zero number of `group` (e.g. 'leakage_power', 'cell_rise') in `cell`, times
+    scale."""
     start = text.index(f"cell ({cell})")
     at = text.index(group, start)
     assert at < text.index("cell (", start + 1), f"no {group} in {cell}"
     key = "value :" if group == "leakage_power" else "values ("
     v = text.index(key, at) + len(key)
     m = NUM.search(text, v)
+    while float(m.group(0)) == 0:
+        m = NUM.search(text, m.end())
     return text[:m.start()] + f"{float(m.group(0)) * scale:.6g}" + text[m.end():]
 
 

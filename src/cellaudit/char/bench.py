@@ -256,7 +256,7 @@ def report(cells, ours: dict, cl: dict, out: Path, proj: dict | None = None) -> 
         n = len(LIBERTY_CORNERS)
         L += ["", "## What CI pays for the library of issue 13", "",
               f"- the {t['cells']} static cells of issue 13 as sky130_fd_sc_hd netlists, one corner "
-              f"({CORNER}), batches of {liberty_run.BATCH_BENCHES} arcs, {workers_note(proj)}: "
+              f"({CORNER}), {liberty_run.BATCH_BENCHES} cell a run, {workers_note(proj)}: "
               f"{t['arcs']} arcs, {t['arc_points']} arc-points, {t['runs']} ngspice runs, "
               f"{t['cpu']:.0f} CPU-s, wall {t['wall']:.0f} s;",
               f"- RC extraction: {', '.join(RC_PAIRS)} ours (RC-extracted) {proj['rc']['cpu']:.1f} CPU-s "

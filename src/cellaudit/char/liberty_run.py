@@ -28,10 +28,11 @@ from ..views import liberty
 from . import boolexpr, dscrl_lib, engine, static_char, static_seq
 from .corners import CORNERS, LIBERTY_CORNERS, LOAD_FRACTIONS, MAX_TRANSITION_NS, SLEWS_NS
 
-# arcs simulated side by side in one ngspice run (25 points each). The transient's time steps are
-# shared, so each bench pays for the edges of all the others: the cost of a bench-point grows
-# with the batch (measured 41 ms at 8 arcs, 120 ms at 24) against a ~6 s model load a run.
-BATCH_BENCHES = 8
+# One cell a run: its arcs share the transients' time steps, so a cell's tables depend on the
+# decks it shares. Alone, a cell gives the same tables whichever cells are characterised with it
+# (CI re-simulates a sample of the library: tests/test_liberty.py); a run costs a model load of
+# about 1.5 s (the combined model library) beyond its transients.
+BATCH_BENCHES = 1       # cells a run
 COST_REPORT = ROOT / "reports" / "liberty_run.txt"
 
 
@@ -282,27 +283,13 @@ def merge_seq(cell: static_seq.SeqCell, keys: dict, hit: dict) -> dict:
 
 
 def static_jobs(items: list[tuple[static_char.CharCell, str, str]], build: Path,
-                batch_benches: int = BATCH_BENCHES, axes: dict | None = None) -> list[engine.Job]:
-    """items: (cell, corner, key) not in the cache -> jobs of up to batch_benches arcs a run;
+                axes: dict | None = None) -> list[engine.Job]:
+    """items: (cell, corner, key) not in the cache -> one job a cell (BATCH_BENCHES);
     axes: the typical corner's load axes (static_char.deck) for the other corners."""
     jobs = []
     for corner in LIBERTY_CORNERS:
-        todo = [(c, k) for c, co, k in items if co == corner]
-        # cells without arcs (tie, decap) only need DC operating points: a batch of their own,
-        # so their devices do not sit in every transient of the arcs
-        groups = [[x for x in todo if not static_char.arcs_of(x[0])]]
-        batch, n = [], 0
-        for c, k in todo:
-            if not static_char.arcs_of(c):
-                continue
-            nb = static_char.n_benches(c)
-            if batch and n + nb > batch_benches:
-                groups.append(batch)
-                batch, n = [], 0
-            batch.append((c, k))
-            n += nb
-        groups.append(batch)
-        for batch in (g for g in groups if g):
+        groups = [[(c, k)] for c, co, k in items if co == corner]
+        for batch in groups:
             cells = [x for x, _ in batch]
             arcs = sum(len(static_char.arcs_of(x)) for x in cells)
             name = f"{corner}_{engine.digest([x.name for x in cells])[:10]}"

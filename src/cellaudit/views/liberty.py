@@ -7,7 +7,7 @@ from __future__ import annotations
 
 
 def _row(vals) -> str:
-    return ", ".join(f"{v:.6g}" for v in vals)
+    return ", ".join(f"{v + 0.0:.6g}" for v in vals)     # + 0.0: no "-0"
 
 
 def _table(kind: str, tmpl: str, slews, loads, tab, indent: str = " " * 8) -> list[str]:

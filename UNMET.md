@@ -7,9 +7,6 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 
 | figure | goal | measured | where | source |
 |---|---|---|---|---|
-| gcd: core area | core area <= 1.6x sky130hd's | not measured (gcd_sc12t failed: gcd_sc12t: orfs: step yosys failed: ERROR: FF gcd.ctrl.state.out[1]$_DFF_P_ (type $_DFF_P_) cannot be legalized: D flip-flops are not supported) | reports/real_blocks.md (gcd) | make real-blocks |
-| gcd: clock period at tt | clock period at tt <= 1.15x sky130hd's | not measured (gcd_sc12t failed: gcd_sc12t: orfs: step yosys failed: ERROR: FF gcd.ctrl.state.out[1]$_DFF_P_ (type $_DFF_P_) cannot be legalized: D flip-flops are not supported) | reports/real_blocks.md (gcd) | make real-blocks |
-| gcd: total power at tt, same input activity | total power at tt, same input activity <= 1.2x sky130hd's | not measured (gcd_sc12t failed: gcd_sc12t: orfs: step yosys failed: ERROR: FF gcd.ctrl.state.out[1]$_DFF_P_ (type $_DFF_P_) cannot be legalized: D flip-flops are not supported) | reports/real_blocks.md (gcd) | make real-blocks |
 | adder4 (DSCRL cells only) placement utilisation with DSCRL_PAD 0 | >= 0.6, 0 router violations | 0.352 at CORE_UTIL 35: 0 violations, DRC 0/0, LVS match; at CORE_UTIL 65 (PLACE_DENSITY 0.8) 23 violations left after 7 iterations (stopped) | cellaudit.block.run --blocks adder4, flow/adder4/config.tcl | make block |
 | DSCRL cell widths (sites) | each at least 15 % narrower than issue 12's start: buf 10, and2 12, xor2 15, mux2 17, maj3 20 | buf 10, and2 12, xor2 15, mux2 17 (mux2_lvt 18), maj3 19: 0 % to 5 % | reports/area.md (LEF widths / 0.46 um) | make area |
 | characterisation engine speed against lctime and CharLib | >= 3x the faster peer's table points per CPU-second | no ratio: neither produced a table (CharLib: failed (exit 1): IndexError: prop_in_out; lctime: not installable) | reports/char_bench.md | make bench-char |
@@ -22,3 +19,4 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | static cells: area against the hd peer | <= 1.5x | 25 cells miss: a211oi_1, a21oi_1, a22oi_1, and3_1, buf_1, buf_2, clkbuf_1, clkbuf_2, clkinv_1, clkinv_2, inv_2, maj3_1, mux2_2, nand2_1, nand3_1, nor2_1, nor3_1, o211ai_1, o21ai_1, o22ai_1, or2_2, or3_1, tap_1, xnor2_1, xor2_1 | reports/static_vs_hd.md | make static-vs-hd |
 | static cells: delay against the hd peer at 2 points | within +-15 % | 30 cells miss: a211oi_1, a21o_1, and2_1, and3_1, and4_1, buf_1, buf_8, clkbuf_1, fa_1, ha_1, inv_1, maj3_1, mux2_1, nand2_1, nand2_2, nand3_1, nand3_2, nand4_1, nand4_2, nor2_1, nor3_1, nor4_1, nor4_2, o211ai_1, o21a_1, o21ai_2, o22ai_1, xnor2_2, xor2_1, xor2_2 | reports/static_vs_hd.md | make static-vs-hd |
 | sequential cells: clock-to-output against the hd peer | within +-15 % | 4 cells miss: dfrbp_1, dfrtp_1, dfxtp_1, edfxtp_1 | reports/static_vs_hd.md | make static-vs-hd |
+| gcd: clock period at tt | clock period at tt <= 1.15x sky130hd's | 1.599x (5.23 ns vs 3.27 ns) | reports/real_blocks.md (gcd) | make real-blocks |
