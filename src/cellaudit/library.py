@@ -74,8 +74,10 @@ class CellSpec:
 
     def generator_input(self) -> CellInput:
         s = self.spec
+        clock = (s.get("sequential") or {}).get("clock")
         return CellInput(self.name, self.full_name, s["kind"], self.schematic,
-                         {p: {"dir": d, "hint": s["hints"].get(p)} for p, d in s["pins"].items()},
+                         {p: {"dir": d, "hint": s["hints"].get(p), "use": "CLOCK" if p == clock else "SIGNAL"}
+                          for p, d in s["pins"].items()},
                          s.get("order") or {}, s.get("physical") or {}, s.get("search") or {})
 
 

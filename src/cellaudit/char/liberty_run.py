@@ -329,6 +329,7 @@ class RunResult:
     dscrl: dict             # {corner: {cell full name: DSCRL tables dict}}
     stats: engine.Stats
     points: int             # table points computed (not cached): arcs x grid points x 4 tables
+    inputs: dict = dataclasses.field(default_factory=dict)   # {(cell full name, corner): input_key}
 
 
 def characterise(cells, build: Path, corners=None, *, scheduler: str | None = None,
@@ -344,6 +345,9 @@ def characterise(cells, build: Path, corners=None, *, scheduler: str | None = No
     cache = engine.Cache(None if cache_dir is False else
                          cache_dir if cache_dir is not None else build / "char" / "cache")
     stats = engine.Stats()
+    # what the tables are made from, taken before any work (a GDS rebuilt during the run must
+    # not lend its key to tables made from the one before)
+    inputs = {(c.full_name, co): input_key(c, build, co) for c in cells for co in corners}
     # one client for every stage: a LocalCluster starts once
     import contextlib
     with contextlib.ExitStack() as stack:
@@ -423,14 +427,14 @@ def characterise(cells, build: Path, corners=None, *, scheduler: str | None = No
                 static[co][c.full_name] = hit[static_keys[(c.name, co)]]
             elif (c.name, co) in dkeys:
                 dscrl[co][c.full_name] = hit[dkeys[(c.name, co)]]
-    return RunResult(static, dscrl, stats, int(points))
+    return RunResult(static, dscrl, stats, int(points), inputs)
 
 
 def _lib_function(expr: str, where: str) -> str:
     return boolexpr.liberty(boolexpr.parse(expr, where))
 
 
-def library_cells(cells, res: RunResult, corner: str, sizes: dict, build: Path) -> tuple[list, list]:
+def library_cells(cells, res: RunResult, corner: str, sizes: dict) -> tuple[list, list]:
     """Cell dicts for views/liberty.py: (static cells, DSCRL cells) at one corner."""
     out, dout = [], []
     for c in cells:
@@ -438,7 +442,7 @@ def library_cells(cells, res: RunResult, corner: str, sizes: dict, build: Path) 
             raise CellAuditError(f"{c.full_name}: not in lib/*.lef (run `make cells`)")
         w, h = sizes[c.full_name]
         base = {"name": c.full_name, "area": round(w * h, 4), "ports": library.pin_order(c),
-                "pins": pins_of(c), "inputs": input_key(c, build, corner)}
+                "pins": pins_of(c), "inputs": res.inputs[(c.full_name, corner)]}
         if is_dscrl(c):
             if c.full_name in res.dscrl[corner]:
                 t = res.dscrl[corner][c.full_name]
@@ -456,14 +460,14 @@ def library_cells(cells, res: RunResult, corner: str, sizes: dict, build: Path) 
     return out, dout
 
 
-def write_libs(cells, res: RunResult, lib_dir: Path, corners=None, build: Path = ROOT / "build") -> list[Path]:
+def write_libs(cells, res: RunResult, lib_dir: Path, corners=None) -> list[Path]:
     from ..area import lef_sizes
     tech = load()
     lib_name = tech.template["library"]
     sizes = lef_sizes(ROOT / "lib" / f"{lib_name}.lef")
     paths = []
     for corner in corners or res.static:
-        stat, dsc = library_cells(cells, res, corner, sizes, build)
+        stat, dsc = library_cells(cells, res, corner, sizes)
         text = liberty.library(f"{lib_name}__{corner}", LIBERTY_CORNERS[corner], stat,
                                MAX_TRANSITION_NS, SLEWS_NS, LOAD_FRACTIONS, dscrl=dsc,
                                dscrl_slews=(dscrl_lib.pcl_slew_ns(),), dscrl_loads=dscrl_lib.LOADS_PF,
@@ -492,7 +496,7 @@ def run(build: Path, jobs: int = 2, lib_dir: Path | None = None, pattern: str | 
     except CellAuditError as exc:
         print(f"error: liberty: {exc}", file=sys.stderr)
         return 1
-    for p in write_libs(cells, res, lib_dir, corners, build):
+    for p in write_libs(cells, res, lib_dir, corners):
         n_dscrl = len(res.dscrl[p.stem.split("__")[-1]])
         print(f"liberty: {p.relative_to(ROOT) if p.is_relative_to(ROOT) else p}: "
               f"{len(cells) - len(dscrl_cells(pattern))} static + {n_dscrl} DSCRL cells")

@@ -41,7 +41,7 @@ class CellInput:
     full_name: str                  # <lib>__<cell>
     kind: str                       # static | dscrl | physical
     schematic: Path
-    pins: dict                      # signal pin -> {"dir": INPUT/OUTPUT/INOUT, "hint": ...}
+    pins: dict                      # signal pin -> {"dir": INPUT/OUTPUT/INOUT, "hint": ..., "use": SIGNAL/CLOCK}
     order: dict = field(default_factory=dict)      # {"nmos": [...], "pmos": [...]}
     physical: dict = field(default_factory=dict)   # {"type": ..., "sites": n}
     # {"beam": n, "keep": n, "tries": n, "spare_sites": n, "escape_margin": 1|2}
@@ -345,7 +345,7 @@ def _canvas(tech, r, cell: CellInput, dsn, f, extra, pin_piece, _unused) -> Canv
         if piece is None:
             raise CellAuditError(f"{cell.full_name}: pin {net} cannot be reached (no li1 piece)")
         comp, pts = piece
-        cv.pin(net, [(lay, um(b)) for lay, b in sorted(comp)], "SIGNAL", spec["dir"])
+        cv.pin(net, [(lay, um(b)) for lay, b in sorted(comp)], spec.get("use", "SIGNAL"), spec["dir"])
         li = [b for lay, b in comp if lay == "li1"]
         x, y = pts[0] if pts else ((li[0][0] + li[0][2]) // 2, (li[0][1] + li[0][3]) // 2)
         cv.label("li1", net, x / 1000, y / 1000)
