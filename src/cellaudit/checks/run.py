@@ -7,6 +7,8 @@ workers (abutment | pin_access and the small checks) run on the library, shared 
 the main process runs gds_pins and lef_vs_gds and, once the views worker is done, views."""
 from __future__ import annotations
 
+import contextlib
+import gc
 import multiprocessing
 import os
 import re
@@ -229,10 +231,30 @@ def _geometry_group(ctx, names):
 
 # --- the run -------------------------------------------------------------------------------------
 
+@contextlib.contextmanager
+def _no_gc():
+    """The cyclic garbage collector off for the run: the audit allocates millions of objects that
+    live until it ends (Liberty trees, regions, reports), and every full collection walks them all
+    again (hd x 10: 10 s of 68 s CPU), in the forked workers also touching, and so copying, every
+    page they share with the parent. Turned back on (if it was on) when the run ends."""
+    was = gc.isenabled()
+    gc.disable()
+    try:
+        yield
+    finally:
+        if was:
+            gc.enable()
+
+
 def audit(lefs, gds, out, rules=None, site=None, cells=None, libs=(), verilogs=(), cdls=(),
           checks=None, skip=None, progress=None) -> dict:
     """Returns the summary dict; raises CellAuditError on bad input, InternalError on a failure of
     the audit itself (in both cases no report of this run is left in `out`)."""
+    with _no_gc():
+        return _audit(lefs, gds, out, rules, site, cells, libs, verilogs, cdls, checks, skip, progress)
+
+
+def _audit(lefs, gds, out, rules, site, cells, libs, verilogs, cdls, checks, skip, progress) -> dict:
     t0 = time.perf_counter()
     names, not_run = select_checks(checks, skip, have_lib=bool(libs))
     out = prepare_out(out)

@@ -1,7 +1,8 @@
 """Readers of the non-geometric views the audit compares: Liberty (any writer's, not just ours),
 Verilog module ports and CDL/SPICE subcircuit ports. Fast enough for a whole kit (hd's 12.8 MB
-Liberty in about 0.35 s): statements are cut at `{`, `}` and `;`, and table values stay text until
-a check asks for them. Bad input raises CellAuditError naming the file and line."""
+Liberty in about 0.3 s): statements are cut at `{`, `}` and `;` by one regular expression, the
+groups no check reads are skipped, and the values of all tables of a library are converted to
+numbers at once. Bad input raises CellAuditError naming the file and line."""
 from __future__ import annotations
 
 import gzip
@@ -13,40 +14,14 @@ import numpy as np
 
 from ..errors import CellAuditError
 
-_DELIM = re.compile(r"[{};]")
+# one statement and the delimiter ending it; a delimiter inside a "string" is part of the statement
+_TOKEN = re.compile(r'([^{};"]*(?:"[^"]*"[^{};"]*)*)([{};])')
 _BLANKS = str.maketrans({c: " " for c in '\\"(),'})
+_ROW_BLANKS = str.maketrans({c: " " for c in '\\"()'})     # the same, keeping the commas
 _COMMENT = re.compile(r"/\*.*?\*/", re.S)
-# groups no check reads, cut before parsing (half of a kit's Liberty): internal_power holds
-# rise_power/fall_power tables (two brace levels); leakage_power and the setup/hold constraint
-# tables none
-_UNUSED_NAMES = ("internal_power", "leakage_power", "rise_constraint", "fall_constraint")
-# a group with an optional argument and at most one more level of groups inside
-_UNUSED_BODY = re.compile(r"\s*\([^)]*\)\s*\{(?:[^{}]*\{[^{}]*\})*[^{}]*\}")
-
-
-def _drop_unused(text: str) -> str:
-    """Blank out the unused groups (keeping newlines so line numbers hold); found by str.find,
-    which is faster than a regex search over the whole file."""
-    cuts = []
-    for name in _UNUSED_NAMES:
-        i = text.find(name)
-        while i >= 0:
-            m = _UNUSED_BODY.match(text, i + len(name))
-            if m and (i == 0 or not (text[i - 1].isalnum() or text[i - 1] == "_")):
-                cuts.append((i, m.end()))
-                i = text.find(name, m.end())
-            else:
-                i = text.find(name, i + 1)
-    if not cuts:
-        return text
-    cuts.sort()
-    parts, last = [], 0
-    for a, b in cuts:
-        parts.append(text[last:a])
-        parts.append("\n" * text.count("\n", a, b))
-        last = b
-    parts.append(text[last:])
-    return "".join(parts)
+# groups no check reads, skipped while parsing (half of a kit's Liberty): internal_power holds
+# rise_power/fall_power tables; leakage_power and the setup/hold constraint tables none
+_UNUSED_NAMES = frozenset(("internal_power", "leakage_power", "rise_constraint", "fall_constraint"))
 DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -56,7 +31,6 @@ class Group:
     arg: str
     attrs: dict = field(default_factory=dict)     # simple and complex attributes (raw text)
     groups: list = field(default_factory=list)
-    line: int = 0
 
     def sub(self, kind: str):
         return [g for g in self.groups if g.kind == kind]
@@ -83,56 +57,64 @@ def _read_text(path: str, what: str) -> str:
 
 
 def parse_liberty_text(text: str, path: str, drop_unused: bool = True) -> Group:
-    """The library group of a Liberty file as a tree of Groups (without power groups unless
-    drop_unused is False). Line numbers in messages stay those of the file."""
+    """The library group of a Liberty file as a tree of Groups (without power and constraint
+    groups unless drop_unused is False). Line numbers in messages are those of the file. The text
+    is cut into statements by one regular expression; the loop only files them into groups."""
     if "/*" in text:
         text = _COMMENT.sub(lambda m: "\n" * m.group(0).count("\n"), text)
-    if drop_unused:
-        text = _drop_unused(text)
+    unused = _UNUSED_NAMES if drop_unused else frozenset()
     root = Group("", "")
-    stack, cur = [], root
-    start = 0
-    pos = 0
-    for m in _DELIM.finditer(text):
-        p = m.start()
-        stmt = text[start:p]
-        if '"' in stmt and stmt.count('"') % 2:
-            continue                      # the delimiter is inside a string: read on
-        c = text[p]
-        start = p + 1
+    stack, cur, attrs = [], root, root.attrs
+    skip = 0                             # depth inside a group that is skipped
+    end = 0
+    for m in _TOKEN.finditer(text):
+        if m.start() != end:             # a '"' left open: the rest matched no statement
+            raise _err(path, text, end, "unterminated string")
+        end = m.end()
+        stmt, c = m.groups()
+        if skip:
+            if c == "{":
+                skip += 1
+            elif c == "}":
+                skip -= 1
+            continue
         if c == ";":
             i = stmt.find(":")
             j = stmt.find("(")
             if i >= 0 and (j < 0 or i < j):
-                cur.attrs[stmt[:i].strip()] = stmt[i + 1:]
+                attrs[stmt[:i].strip()] = stmt[i + 1:]
             elif j >= 0:
                 name = stmt[:j].strip()
-                if name in cur.attrs and name in ("voltage_map",):
-                    cur.attrs[name] += ";" + stmt[j:]
+                if name == "voltage_map" and name in attrs:
+                    attrs[name] += ";" + stmt[j:]
                 else:
-                    cur.attrs[name] = stmt[j:]
+                    attrs[name] = stmt[j:]
             elif stmt.strip():
-                raise _err(path, text, p, f"statement '{stmt.strip()[:40]}' is neither attribute nor group")
+                raise _err(path, text, end - 1, f"statement '{stmt.strip()[:40]}' is neither attribute nor group")
         elif c == "{":
             j = stmt.find("(")
             k = stmt.rfind(")")
             if j < 0 or k < j:
-                raise _err(path, text, p, f"group header '{stmt.strip()[:40]}' has no (name)")
-            g = Group(stmt[:j].strip(), stmt[j + 1:k].strip().strip('"'), line=p)
+                raise _err(path, text, end - 1, f"group header '{stmt.strip()[:40]}' has no (name)")
+            kind = stmt[:j].strip()
+            if kind in unused:
+                skip = 1
+                continue
+            g = Group(kind, stmt[j + 1:k].strip().strip('"'))
             cur.groups.append(g)
             stack.append(cur)
-            cur = g
+            cur, attrs = g, g.attrs
         else:
             if stmt.strip():
-                raise _err(path, text, p, f"'{stmt.strip()[:40]}' without ';' before '}}'")
+                raise _err(path, text, end - 1, f"'{stmt.strip()[:40]}' without ';' before '}}'")
             if not stack:
-                raise _err(path, text, p, "'}' without an open group")
+                raise _err(path, text, end - 1, "'}' without an open group")
             cur = stack.pop()
-        pos = p
-    if text[start:].count('"') % 2:
-        raise _err(path, text, pos, "unterminated string")
-    if stack:
-        raise _err(path, text, len(text), f"{len(stack)} group(s) not closed (file truncated?)")
+            attrs = cur.attrs
+    if text[end:].count('"') % 2:
+        raise _err(path, text, end, "unterminated string")
+    if stack or skip:
+        raise _err(path, text, len(text), f"{len(stack) + skip} group(s) not closed (file truncated?)")
     libs = root.sub("library")
     if len(libs) != 1:
         raise CellAuditError(f"{path}: Liberty: expected one library group, found {len(libs)}")
@@ -184,7 +166,7 @@ class Table:
     variables: tuple          # (variable_1, variable_2) names, '' where absent
     index_1: np.ndarray
     index_2: np.ndarray
-    values: np.ndarray        # shape (len(index_1) or 1, len(index_2) or 1)
+    values: np.ndarray        # shape (len(index_1) or 1, len(index_2) or 1); set by _fill_values
 
 
 @dataclass
@@ -204,7 +186,6 @@ class LibCell:
     pins: dict                # name -> {"direction", "clock", "related_power_pin", "related_ground_pin", "capacitance"}
     pg_pins: dict             # name -> {"pg_type", "related_bias_pin"}
     arcs: list
-    line: int                 # character offset of the cell group (for messages)
 
 
 @dataclass
@@ -241,9 +222,10 @@ def read_liberty(path: str) -> Liberty:
             buses[t.arg] = (int(t.get("bit_from", "0")), int(t.get("bit_to", "0")))
         except ValueError:
             raise CellAuditError(f"{path}: Liberty type {t.arg}: bit_from/bit_to not integers") from None
-    cells = {}
+    cells, pending = {}, []
     for c in lib.sub("cell"):
-        cells[c.arg] = _cell(c, path, templates, text, buses)
+        cells[c.arg] = _cell(c, path, templates, buses, pending)
+    _fill_values(pending, path)
     return Liberty(path=path, name=lib.arg, corner=corner_of(lib.arg) or corner_of(Path(path).stem),
                    time_unit_ns=_TIME_UNITS[unit], cells=cells)
 
@@ -275,11 +257,11 @@ def _bus_pins(c: Group, path: str, buses: dict):
             yield g
 
 
-def _cell(c: Group, path: str, templates: dict, text: str, buses: dict | None = None) -> LibCell:
+def _cell(c: Group, path: str, templates: dict, buses: dict, pending: list) -> LibCell:
     pins, pg, arcs = {}, {}, []
     for p in c.sub("pg_pin"):
         pg[p.arg] = {"pg_type": p.get("pg_type", ""), "related_bias_pin": p.get("related_bias_pin")}
-    for p in [*c.sub("pin"), *_bus_pins(c, path, buses or {})]:
+    for p in [*c.sub("pin"), *_bus_pins(c, path, buses)]:
         pins[p.arg] = {"direction": p.get("direction", "").lower(), "clock": p.get("clock", "false").lower() == "true",
                        "related_power_pin": p.get("related_power_pin"),
                        "related_ground_pin": p.get("related_ground_pin"),
@@ -288,13 +270,15 @@ def _cell(c: Group, path: str, templates: dict, text: str, buses: dict | None = 
             tables = {}
             for kind in DELAY_KINDS:
                 for tg in t.sub(kind):
-                    tables[kind] = _table(tg, c.arg, p.arg, path, templates)
+                    tables[kind] = _table(tg, c.arg, p.arg, path, templates, pending)
             arcs.append(Arc(p.arg, t.get("related_pin", ""), t.get("timing_type", "combinational"),
                             t.get("timing_sense", ""), t.get("when", ""), tables))
-    return LibCell(c.arg, _float(c, "area", path), pins, pg, arcs, c.line)
+    return LibCell(c.arg, _float(c, "area", path), pins, pg, arcs)
 
 
-def _table(tg: Group, cell: str, pin: str, path: str, templates: dict) -> Table:
+def _table(tg: Group, cell: str, pin: str, path: str, templates: dict, pending: list) -> Table:
+    """The table with its indices; its values are read with every other table's by _fill_values
+    (`pending` collects it)."""
     where = f"cell {cell} pin {pin} {tg.kind}"
     tmpl = tg.arg
     variables = templates.get(tmpl, ("", ""))
@@ -302,13 +286,40 @@ def _table(tg: Group, cell: str, pin: str, path: str, templates: dict) -> Table:
     i2 = index(tg.attrs["index_2"], path, where) if "index_2" in tg.attrs else np.zeros(0)
     if "values" not in tg.attrs:
         raise CellAuditError(f"{path}: Liberty {where}: no values")
-    vals = numbers(tg.attrs["values"], path, where)
     n1, n2 = max(len(i1), 1), max(len(i2), 1)
     if tmpl == "scalar":
         n1 = n2 = 1
-    if vals.size != n1 * n2:
-        raise CellAuditError(f"{path}: Liberty {where}: {vals.size} values for a {n1} x {n2} table")
-    return Table(tg.kind, tmpl, variables, i1, i2, vals.reshape(n1, n2))
+    t = Table(tg.kind, tmpl, variables, i1, i2, None)
+    pending.append((t, tg.attrs["values"], where, n1, n2))
+    return t
+
+
+def _fill_values(pending: list, path: str) -> None:
+    """The values of every table of a library in one conversion: their texts joined by commas and
+    read by one np.fromstring (each comma-separated field one number, so a table holds its commas
+    + 1). Anything else (a word that is no number, a count that does not fit the indices, values
+    not separated by commas) sends the tables one by one through numbers(), which names the table
+    and what is wrong."""
+    if not pending:
+        return
+    raws = [p[1] for p in pending]
+    counts = np.array([r.count(",") + 1 for r in raws], dtype=np.int64)
+    sizes = np.array([n1 * n2 for _, _, _, n1, n2 in pending], dtype=np.int64)
+    try:
+        flat = np.fromstring(",".join(raws).translate(_ROW_BLANKS), sep=",")
+    except ValueError:                   # a field that is no number
+        flat = None
+    if flat is not None and flat.size == counts.sum() and np.array_equal(counts, sizes):
+        ends = np.cumsum(counts).tolist()
+        starts = [0] + ends[:-1]
+        for (t, _, _, n1, n2), a, b in zip(pending, starts, ends):
+            t.values = flat[a:b].reshape(n1, n2)
+        return
+    for t, raw, where, n1, n2 in pending:
+        vals = numbers(raw, path, where)
+        if vals.size != n1 * n2:
+            raise CellAuditError(f"{path}: Liberty {where}: {vals.size} values for a {n1} x {n2} table")
+        t.values = vals.reshape(n1, n2)
 
 
 # --- Verilog ------------------------------------------------------------------------------------
