@@ -2,12 +2,16 @@
 write DIR/<check>.json and .lyrdb (each to a temporary file, then renamed) and summary.json last.
 
 Processes (on 2+ cores): a views worker forked first reads every Liberty corner, the Verilog and
-the CDL and runs the liberty check while odb reads the LEF and KLayout the GDS; then two geometry
-workers (abutment | pin_access and the small checks) run on the library, shared copy-on-write, while
-the main process runs gds_pins and lef_vs_gds and, once the views worker is done, views."""
+the CDL and runs the liberty check while odb reads the LEF and KLayout the GDS. Then two geometry
+workers are forked on the library (shared copy-on-write): one runs abutment (which looks at every
+pair of cells at once), and the per-cell checks are cut into slices of the cells that the other
+worker, the main process and, once it is done with abutment, the first worker take one at a time
+from a shared counter, so no core waits while work is left. The main process then runs views
+with what the views worker read."""
 from __future__ import annotations
 
 import contextlib
+import dataclasses
 import gc
 import multiprocessing
 import os
@@ -26,9 +30,11 @@ from .common import Ctx
 from .report import write_atomic_json
 
 OUTPUT_SUFFIXES = (".json", ".lyrdb")
-# geometry checks in two forked workers of about equal cost on sky130_fd_sc_hd
-GROUPS = (("abutment",), ("pin_access", "grid", "wells", "pclk_rails"))
-MAIN = ("gds_pins", "lef_vs_gds")   # in the main process while the workers run (it waits for them anyway)
+WHOLE = ("abutment",)              # checks over the whole library at once (every pair of cells)
+# per-cell checks, the costliest first (their slices are handed out in this order, so the last
+# ones taken are small)
+PER_CELL = ("pin_access", "lef_vs_gds", "grid", "gds_pins", "wells", "pclk_rails")
+SLICES = 16                        # slices of the cells per per-cell check
 
 
 class InternalError(Exception):
@@ -221,12 +227,46 @@ def _run_check(name, ctx):
         raise CheckFailed(f"check {name}: {type(exc).__name__}: {exc}") from exc
 
 
-def _geometry_group(ctx, names):
-    res = {}
-    for name in names:
+def _slices(names, lib) -> list:
+    """The per-cell checks' tasks: (check, consecutive slice of the cells), costliest check first."""
+    cells = list(lib.cells)
+    k = max(1, min(SLICES, len(cells)))
+    bounds = [len(cells) * i // k for i in range(k + 1)]
+    return [(n, cells[bounds[i]:bounds[i + 1]]) for n in PER_CELL if n in names
+            for i in range(k) if bounds[i] < bounds[i + 1]]
+
+
+def _geometry(ctx, whole, tasks, counter):
+    """Run the whole-library checks `whole`, then take tasks (by index, from the shared counter)
+    until none is left. Returns ({check: (report, s)}, [(task index, report, s)])."""
+    done = {}
+    for name in whole:
         t = time.perf_counter()
-        res[name] = (_run_check(name, ctx), round(time.perf_counter() - t, 3))
-    return res
+        done[name] = (_run_check(name, ctx), round(time.perf_counter() - t, 3))
+    parts = []
+    while True:
+        with counter.get_lock():
+            i = counter.value
+            counter.value = i + 1
+        if i >= len(tasks):
+            return done, parts
+        name, cells = tasks[i]
+        t = time.perf_counter()
+        part = dataclasses.replace(ctx, lib=dataclasses.replace(ctx.lib, cells={c: ctx.lib.cells[c] for c in cells}))
+        parts.append((i, _run_check(name, part), time.perf_counter() - t))
+
+
+def _merge(tasks, parts) -> dict:
+    """{check: (report, s)}: the slices' reports joined in task (so cell) order, seconds summed."""
+    out = {}
+    for i, rep, sec in sorted(parts, key=lambda p: p[0]):
+        name = tasks[i][0]
+        if name in out:
+            out[name][0].cells.update(rep.cells)
+            out[name][1] += sec
+        else:
+            out[name] = [rep, sec]
+    return {n: (rep, round(sec, 3)) for n, (rep, sec) in out.items()}
 
 
 # --- the run -------------------------------------------------------------------------------------
@@ -278,17 +318,21 @@ def _audit(lefs, gds, out, rules, site, cells, libs, verilogs, cdls, checks, ski
                   "site": lib.site, "cells": cells, "lib": [str(p) for p in libs],
                   "verilog": [str(p) for p in verilogs], "cdl": [str(p) for p in cdls]}
         ctx = Ctx(tech=tech, lib=lib, inputs=dict(inputs, cell_patterns=pats))
-        geo = [[n for n in g if n in names] for g in GROUPS]
-        rest = [n for n in names if n in CTX_CHECKS and not any(n in g for g in GROUPS) and n not in MAIN]
-        geo = [g for g in geo + [rest] if g]
-        geo_jobs = [_Job("+".join(g), _geometry_group, ctx, g, fork=fork) for g in geo]
-        jobs += geo_jobs
+        whole = [n for n in names if n in WHOLE]
+        tasks = _slices(names, lib)
+        counter = multiprocessing.get_context("fork").Value("i", 0)
+        geo_jobs = []
+        if fork:
+            geo_jobs = [_Job("+".join(whole) or "checks", _geometry, ctx, whole, tasks, counter)]
+            if tasks:
+                geo_jobs.append(_Job("checks", _geometry, ctx, [], tasks, counter))
+            jobs += geo_jobs
+            mine = _Job("checks", _geometry, ctx, [], tasks, counter, fork=False)
+        else:
+            mine = _Job("checks", _geometry, ctx, whole, tasks, counter, fork=False)
         reports, times = {}, {}
         _progress(progress, 0, len(names), "running")
-        for n in MAIN:
-            if n in names:
-                t = time.perf_counter()
-                reports[n], times[n] = _run_check(n, ctx), round(time.perf_counter() - t, 3)
+        results = [mine.get()]
         if views_job is not None:
             data, lib_rep, vt = views_job.get()
             times["views_read"] = vt["read"]
@@ -300,10 +344,13 @@ def _audit(lefs, gds, out, rules, site, cells, libs, verilogs, cdls, checks, ski
                 reports["views"] = views_check.run(ctx, data)
                 reports["views"].inputs = inputs
                 times["views"] = round(time.perf_counter() - t, 3)
-        for j in geo_jobs:
-            for n, (rep, sec) in j.get().items():
+        results += [j.get() for j in geo_jobs]
+        for done, _ in results:
+            for n, (rep, sec) in done.items():
                 reports[n], times[n] = rep, sec
-                _progress(progress, len(reports), len(names), n)
+        for n, (rep, sec) in _merge(tasks, [p for _, parts in results for p in parts]).items():
+            reports[n], times[n] = rep, sec
+        _progress(progress, len(reports), len(names), "checks")
     except BaseException:
         for j in jobs:
             j.kill()
