@@ -118,28 +118,23 @@ def _arr(boxes) -> np.ndarray:
     return np.array([(b.left, b.bottom, b.right, b.top) for b in boxes], dtype=np.int64).reshape(-1, 4)
 
 
-def _clear(a: np.ndarray, others: np.ndarray, s: int) -> np.ndarray:
-    """Per box of a [P,4]: no box of others [K,4] overlaps it or comes closer than s."""
-    if not others.size:
-        return np.ones(len(a), dtype=bool)
-    dx = np.maximum(0, np.maximum(others[None, :, 0] - a[:, None, 2], a[:, None, 0] - others[None, :, 2]))
-    dy = np.maximum(0, np.maximum(others[None, :, 1] - a[:, None, 3], a[:, None, 1] - others[None, :, 3]))
-    return ((dx * dx + dy * dy) >= s * s).all(axis=1)
-
-
-def _near(boxes: np.ndarray, lo, hi) -> np.ndarray:
+def _clear(a: np.ndarray, pid: np.ndarray, boxes: np.ndarray, owner: np.ndarray, s: int) -> np.ndarray:
+    """Per box of a [P,4], of pin pid[P]: no box of `boxes` [K,4] of another owner (owner[K]: pin
+    index, -1 for OBS) overlaps it or comes closer than s."""
     if not boxes.size:
-        return boxes
-    keep = (boxes[:, 2] >= lo[0]) & (boxes[:, 0] <= hi[0]) & (boxes[:, 3] >= lo[1]) & (boxes[:, 1] <= hi[1])
-    return boxes[keep]
+        return np.ones(len(a), dtype=bool)
+    dx = np.maximum(0, np.maximum(boxes[None, :, 0] - a[:, None, 2], a[:, None, 0] - boxes[None, :, 2]))
+    dy = np.maximum(0, np.maximum(boxes[None, :, 1] - a[:, None, 3], a[:, None, 1] - boxes[None, :, 3]))
+    return ((dx * dx + dy * dy >= s * s) | (owner[None, :] == pid[:, None])).all(axis=1)
 
 
-def _within(a: np.ndarray, rects: np.ndarray) -> np.ndarray:
-    """Per box of a: inside one of rects."""
+def _within(a: np.ndarray, pid: np.ndarray, rects: np.ndarray, owner: np.ndarray) -> np.ndarray:
+    """Per box of a [P,4]: inside one of the rectangles rects [M,4] of its own pin (owner[M])."""
     if not rects.size:
         return np.zeros(len(a), dtype=bool)
     return ((a[:, None, 0] >= rects[None, :, 0]) & (a[:, None, 1] >= rects[None, :, 1])
-            & (a[:, None, 2] <= rects[None, :, 2]) & (a[:, None, 3] <= rects[None, :, 3])).any(axis=1)
+            & (a[:, None, 2] <= rects[None, :, 2]) & (a[:, None, 3] <= rects[None, :, 3])
+            & (owner[None, :] == pid[:, None])).any(axis=1)
 
 
 def _stubs(pts: np.ndarray, w: int) -> np.ndarray:
@@ -163,69 +158,81 @@ class Model:
         self.space = {n: ctx.rule_nm(r) for n, r in SPACING.items()}
         self.vias = {lay: _vias(lib, lay, cut, up) for lay, (cut, up) in PIN_LAYERS.items()}
         self.grid = ctx.grid_nm
-        self._cache, self._cache_key = {}, None
 
-    def points(self, c, p) -> set:
-        """Access points (x, y) of pin p of cell c (cell coordinates, nm)."""
-        found = set()
+    def cell_points(self, c, pins: list) -> dict:
+        """Access points {pin name: set of (x, y)} of the given pins of cell c (cell coordinates,
+        nm). The candidates of all the pins of a layer are validated together, each against the
+        cell's shapes that are not its own pin's."""
+        found = {p.name: set() for p in pins}
+        index = {name: i for i, name in enumerate(c.pins)}
         cell_box = (0, 0, c.width, c.height)
         for lay, (cut, up) in PIN_LAYERS.items():
-            rects = [b for l2, b in p.shapes if l2 == lay]
-            if not rects or not self.vias[lay]:
+            if not self.vias[lay]:
                 continue
-            maxr = _max_rects(rects)
-            mr = _arr(maxr)
-            others, others_up = self._others(c, p.name, lay), self._others(c, p.name, up)
-            cand = self._candidates(lay, up, maxr)
-            if not cand:
+            pts, encl, pid, mrs, mr_owner = [], [], [], [], []
+            for p in pins:
+                rects = [b for l2, b in p.shapes if l2 == lay]
+                if not rects:
+                    continue
+                maxr = _max_rects(rects)
+                cand, enc = self._candidates(lay, up, maxr)
+                if not cand:
+                    continue
+                i = index[p.name]
+                pts += cand
+                encl += enc
+                pid += [i] * len(cand)
+                mrs += maxr
+                mr_owner += [i] * len(maxr)
+            if not pts:
                 continue
-            pts = np.array([(x, y) for x, y, _ in cand], dtype=np.int64)
-            encl = np.array([enc for _, _, enc in cand], dtype=bool)
-            # only shapes within reach of a pad or stub matter
-            reach = max(STUB_WIDTHS * max(self.width.values()) * 2, 1000) + max(self.space.values())
-            lo, hi = pts.min(axis=0) - reach, pts.max(axis=0) + reach
-            others = _near(others, lo, hi)
-            others_up = _near(others_up, lo, hi)
-            ok = np.zeros(len(pts), dtype=bool)
+            pts = np.array(pts, dtype=np.int64)
+            encl = np.array(encl, dtype=bool)
+            pid = np.array(pid, dtype=np.int64)
+            mr, mr_owner = _arr(mrs), np.array(mr_owner, dtype=np.int64)
+            shapes, owner = self._shapes(c, lay, index)
+            shapes_up, owner_up = self._shapes(c, up, index)
+            n = len(pts)
+            ok = np.zeros(n, dtype=bool)
             for bot, top in self.vias[lay]:
                 b = pts[:, [0, 1, 0, 1]] + np.array(bot)
                 t = pts[:, [0, 1, 0, 1]] + np.array(top)
-                fit = (_inside_box(b, cell_box) & _inside_box(t, cell_box))
-                in_pin = _within(b, mr)
+                fit = ~ok & _inside_box(b, cell_box) & _inside_box(t, cell_box)
+                in_pin = _within(b, pid, mr, mr_owner)
                 fit &= ~encl | in_pin
-                fit &= in_pin | _clear(b, others, self.space[lay])
-                if not fit.any():
-                    continue
+                k = np.flatnonzero(fit & ~in_pin)      # the pad leaves the pin: clear of the rest
+                fit[k] = _clear(b[k], pid[k], shapes, owner, self.space[lay])
                 # the landing pad, and a stub from it in one of four directions, clear of the rest
-                up_boxes = np.concatenate([t, _stubs(pts, self.width[up]).reshape(-1, 4)])
-                clear = _clear(up_boxes, others_up, self.space[up]).reshape(5, len(pts))
-                ok |= fit & clear[0] & clear[1:].any(axis=0)
+                k = np.flatnonzero(fit)
+                k = k[_clear(t[k], pid[k], shapes_up, owner_up, self.space[up])]
+                if k.size:
+                    stubs = _stubs(pts[k], self.width[up]).reshape(-1, 4)
+                    clear = _clear(stubs, np.tile(pid[k], 4), shapes_up, owner_up, self.space[up])
+                    ok[k[clear.reshape(4, -1).any(axis=0)]] = True
             if lay == "met1":       # planar access in met1 itself: a stub leaving the pin
-                stubs = _stubs(pts, self.width[lay])
-                clear = _clear(stubs.reshape(-1, 4), others, self.space[lay]).reshape(4, len(pts))
-                for k, stub in enumerate(stubs):
-                    ok |= clear[k] & ~_within(_tips(stub, pts), mr)
-            found |= set(map(tuple, pts[ok].tolist()))
+                k = np.flatnonzero(~ok)
+                stubs = _stubs(pts[k], self.width[lay])
+                clear = _clear(stubs.reshape(-1, 4), np.tile(pid[k], 4), shapes, owner,
+                               self.space[lay]).reshape(4, -1)
+                for j, stub in enumerate(stubs):
+                    ok[k] |= clear[j] & ~_within(_tips(stub, pts[k]), pid[k], mr, mr_owner)
+            names = list(c.pins)
+            for (x, y), i in zip(pts[ok].tolist(), pid[ok].tolist()):
+                found[names[i]].add((x, y))
         return found
 
-    def _others(self, c, pin: str, layer: str) -> np.ndarray:
-        """Shapes of the cell on `layer` that are not pin `pin`'s: other pins and OBS [K, 4]
-        (the cell's shapes and owners are gathered once per cell and layer)."""
-        key = (c.name, layer)
-        if self._cache_key != c.name:
-            self._cache, self._cache_key = {}, c.name
-        got = self._cache.get(key)
-        if got is None:
-            owners = [q.name for q in c.pins.values() for l2, _ in q.shapes if l2 == layer]
-            boxes = [b for q in c.pins.values() for l2, b in q.shapes if l2 == layer]
-            obs = [b for l2, b in c.obs if l2 == layer]
-            got = self._cache[key] = (_arr(boxes + obs), np.array(owners + [""] * len(obs), dtype=object))
-        boxes, owners = got
-        return boxes[owners != pin] if len(boxes) else boxes
+    def _shapes(self, c, layer: str, index: dict):
+        """The cell's shapes on `layer`: pins' and OBS [K, 4], and their owners (pin index, -1 for
+        OBS)."""
+        boxes = [b for q in c.pins.values() for l2, b in q.shapes if l2 == layer]
+        owner = [index[q.name] for q in c.pins.values() for l2, _ in q.shapes if l2 == layer]
+        obs = [b for l2, b in c.obs if l2 == layer]
+        return _arr(boxes + obs), np.array(owner + [-1] * len(obs), dtype=np.int64)
 
-    def _candidates(self, lay: str, up: str, maxr: list) -> list:
-        """(x, y, enclosed-boundary) candidates of a pin's maximal rectangles on `lay`."""
-        out, seen = [], set()
+    def _candidates(self, lay: str, up: str, maxr: list) -> tuple[list, list]:
+        """Candidates of a pin's maximal rectangles on `lay`: points (x, y) and whether each is an
+        enclosed-boundary one."""
+        pts, encl, seen = [], [], set()
         vias = self.vias[lay]
         for r in maxr:
             if min(r.width(), r.height()) < self.width[lay]:
@@ -252,8 +259,9 @@ class Model:
                 for y, ty in ys.items():
                     if r.left <= x <= r.right and r.bottom <= y <= r.top and (x, y) not in seen:
                         seen.add((x, y))
-                        out.append((x, y, (ty if lower_axis == 0 else tx) == ENC_OPT))
-        return out
+                        pts.append((x, y))
+                        encl.append((ty if lower_axis == 0 else tx) == ENC_OPT)
+        return pts, encl
 
 
 def _tips(stub: np.ndarray, pts: np.ndarray) -> np.ndarray:
@@ -284,6 +292,7 @@ def run(ctx: Ctx) -> Report:
     vh = ctx.rule_nm(STACK["li1"][0]) // 2 + ctx.rule_nm(STACK["li1"][1])
     for name, c in lib.cells.items():
         metrics = {}
+        found = model.cell_points(c, _evaluated(c))
         for p in c.pins.values():
             if p.is_power or p.use == "ANALOG":
                 continue
@@ -291,7 +300,7 @@ def run(ctx: Ctx) -> Report:
             if not layers:
                 metrics[p.name] = None  # on met2 or above: not evaluated
                 continue
-            points = model.points(c, p)
+            points = found[p.name]
             n = sparse_count(points, model.width[layers[0]] // 2)
             metrics[p.name] = n
             if n and "li1" in layers:
@@ -329,17 +338,20 @@ def sparse_count(points, collide: int) -> int:
     if len(points) < 2:
         return len(points)
     p = np.array(sorted(points), dtype=np.int64)
-    near = ((np.abs(p[:, None, 0] - p[None, :, 0]) <= collide) & (np.abs(p[:, None, 1] - p[None, :, 1]) <= collide))
-    later = np.triu(np.ones((len(p), len(p)), dtype=bool), 1)
-    return int(len(p) - (near & later).any(axis=1).sum())
+    i = np.arange(len(p))
+    near = ((np.abs(p[:, None, 0] - p[None, :, 0]) <= collide) & (np.abs(p[:, None, 1] - p[None, :, 1]) <= collide)
+            & (i[:, None] < i[None, :]))
+    return int(len(p) - near.any(axis=1).sum())
 
 
 def all_points(ctx: Ctx) -> dict:
     """{cell: {pin: set of (x, y) in nm}} for every evaluated pin (the cross-check's input)."""
     model = Model(ctx)
-    out = {}
-    for name, c in ctx.lib.cells.items():
-        out[name] = {p.name: model.points(c, p) for p in c.pins.values()
-                     if not p.is_power and p.use != "ANALOG" and any(l in PIN_LAYERS for l, _ in p.shapes)}
-    return out
+    return {name: model.cell_points(c, _evaluated(c)) for name, c in ctx.lib.cells.items()}
+
+
+def _evaluated(c) -> list:
+    """The pins of cell c whose access points are evaluated: signal pins on li1 or met1."""
+    return [p for p in c.pins.values()
+            if not p.is_power and p.use != "ANALOG" and any(l2 in PIN_LAYERS for l2, _ in p.shapes)]
 
