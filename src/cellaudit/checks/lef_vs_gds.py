@@ -76,13 +76,13 @@ def run(ctx: Ctx) -> Report:
                             lay, pin_reg.bbox())
         # OBS covers all metal a router could touch
         for lay in CONDUCTORS:
-            region = c.layer(lay)
-            if region.is_empty():
+            if not c.has_layer(lay):
                 continue
-            covered = c.obs_region(lay)
-            for p in c.pins.values():
-                covered += p.region(lay)
-            bare = region - covered
+            covered = kdb.Region()          # OBS and pin boxes, unmerged: the boolean merges them
+            for box in [b for l2, b in c.obs if l2 == lay] + [b for p in c.pins.values() for l2, b in p.shapes
+                                                               if l2 == lay]:
+                covered.insert(box)
+            bare = c.layer(lay) - covered
             if not bare.is_empty():
                 polys = list(bare.merged().each())
                 rep.add(name, "obs.coverage", "error",

@@ -79,13 +79,6 @@ class Cell:
     def has_layer(self, name: str) -> bool:
         return name in self.gds_raw
 
-    def obs_region(self, layer: str) -> kdb.Region:
-        r = kdb.Region()
-        for lay, box in self.obs:
-            if lay == layer:
-                r.insert(box)
-        return r.merged()
-
     def net_of(self, layer: str, poly: kdb.Polygon, _depth: int = 0, _dir: str = "up") -> str | None:
         """Net name of a merged GDS polygon: a label inside it on the same layer, else the net of
         what it connects to through a cut: first upwards (li1 strap -> mcon -> met1 rail), then

@@ -28,6 +28,13 @@ def _far(diff: kdb.Region, taps: kdb.Region):
     return worst, where
 
 
+def _split(c) -> dict:
+    """A cell's taps and diffusions by well: n-tap and p+ diff inside the n-well, p-tap and n+
+    diff outside."""
+    nw, tap, diff = c.layer("nwell"), c.layer("tap"), c.layer("diff")
+    return {"ntap": tap & nw, "ptap": tap - nw, "pdiff": diff & nw, "ndiff": diff - nw}
+
+
 def _box_dist(pt, b) -> float:
     dx = max(b.left - pt.x, 0, pt.x - b.right)
     dy = max(b.bottom - pt.y, 0, pt.y - b.top)
@@ -42,15 +49,15 @@ def run(ctx: Ctx) -> Report:
     nw1 = ctx.rule_nm("nwell.1")
     pitch = ctx.nm(prof["tap"]["max_spacing"])
 
-    info, tw = {}, 0
+    tw = 0
+    # the library's tap cells: both taps, no transistor diffusion (a cell with diff is none: only
+    # the others' regions are computed)
+    tapcells = {}
     for name, c in (lib.context or lib.cells).items():
-        nw = c.layer("nwell")
-        tap, diff = c.layer("tap"), c.layer("diff")
-        info[name] = {"ntap": tap & nw, "ptap": tap - nw, "pdiff": diff & nw, "ndiff": diff - nw}
-    # the library's tap cells: both taps, no transistor diffusion
-    tapcells = {n: i for n, i in info.items()
-                if not i["ntap"].is_empty() and not i["ptap"].is_empty()
-                and i["pdiff"].is_empty() and i["ndiff"].is_empty()}
+        if c.has_layer("tap") and not c.has_layer("diff"):
+            i = _split(c)
+            if not i["ntap"].is_empty() and not i["ptap"].is_empty():
+                tapcells[name] = i
     reach_in = None
     if tapcells:
         # distance from a tap cell's edge to its own tap diffusion (worst of the narrowest tap cell)
@@ -67,7 +74,7 @@ def run(ctx: Ctx) -> Report:
              "worst_reach_via_tap_cells": um(reach_in) if reach_in is not None else None}
     rep = Report(NAME, ctx.inputs, rules, lib.cells)
     for name, c in lib.cells.items():
-        i = info[name]
+        i = _split(c)
         nw = c.layer("nwell")
         # the band runs over the whole n-well: up to the row top, or further where the well goes
         # on past it (hd/hdll draw it to 0.19 above the row; a strip there joins the neighbours too)
