@@ -92,14 +92,14 @@ class Cell:
         return net
 
     def _net_of(self, layer, poly, _depth, _dir):
-        for lay, text, x, y, _ in self.labels:
-            if lay == layer and poly.inside(kdb.Point(x, y)):
+        bb = poly.bbox()
+        for text, x, y in self._labels_on(layer):
+            if bb.left <= x <= bb.right and bb.bottom <= y <= bb.top and poly.inside(kdb.Point(x, y)):
                 return text
         if _depth > 3:
             return None
         steps = [("up", UPWARD.get(layer))] if _dir == "up" else []
         steps.append(("down", DOWNWARD.get(layer)))
-        bb = poly.bbox()
         for direction, step in steps:
             if step is None:
                 continue
@@ -123,6 +123,13 @@ class Cell:
                         if net:
                             return net
         return None
+
+    def _labels_on(self, layer: str) -> list:
+        """The cell's texts on a layer as (text, x, y), in their order in the GDS."""
+        key = ("labels", layer)
+        if key not in self._merged:
+            self._merged[key] = [(text, x, y) for lay, text, x, y, _ in self.labels if lay == layer]
+        return self._merged[key]
 
     def _polys(self, layer: str):
         """Merged polygons of a layer and their bounding boxes as an array [N, 4]."""
