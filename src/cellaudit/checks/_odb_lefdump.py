@@ -17,14 +17,15 @@ def shapes(boxes, dbu):
     out = []
     for b in boxes:
         layer = b.getTechLayer()
+        if dbu == 1000:       # database units are nm already (the kits' and ours)
+            rect = [b.xMin(), b.yMin(), b.xMax(), b.yMax()]
+        else:
+            rect = [nm(b.xMin(), dbu), nm(b.yMin(), dbu), nm(b.xMax(), dbu), nm(b.yMax(), dbu)]
         if layer is None:  # a VIA reference inside a pin/OBS
             via = b.getTechVia() or b.getBlockVia()
-            name = via.getName() if via else "?"
-            out.append({"layer": None, "via": name,
-                        "rect": [nm(b.xMin(), dbu), nm(b.yMin(), dbu), nm(b.xMax(), dbu), nm(b.yMax(), dbu)]})
-            continue
-        out.append({"layer": layer.getName(),
-                    "rect": [nm(b.xMin(), dbu), nm(b.yMin(), dbu), nm(b.xMax(), dbu), nm(b.yMax(), dbu)]})
+            out.append({"layer": None, "via": via.getName() if via else "?", "rect": rect})
+        else:
+            out.append({"layer": layer.getName(), "rect": rect})
     return out
 
 
@@ -71,7 +72,7 @@ def main():
                 "origin": [nm(ox, dbu), nm(oy, dbu)],
                 "pins": pins, "obs": shapes(m.getObstructions(), dbu)}
     with open(out_path, "w") as fh:
-        json.dump(doc, fh)
+        fh.write(json.dumps(doc))     # dumps: json's C encoder (dump streams through the Python one)
 
 
 main()

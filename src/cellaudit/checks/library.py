@@ -327,7 +327,7 @@ def _gds_cells(tech: Tech, layout: kdb.Layout, pats: list[str] | None) -> dict:
             continue
         raw, pins, labels = {}, {}, []
         for purpose, lname, li in layer_idx:
-            if purpose in ("drawing", "pin"):
+            if purpose in ("drawing", "pin") and not gcell.bbox(li).empty():
                 # drawing through the hierarchy (a child cell's shapes are physically there); pin
                 # purpose from the cell's own shapes (a child's pin shapes mark the child's pins)
                 reg = kdb.Region()
