@@ -17,7 +17,7 @@ EXIT_CLEAN, EXIT_FINDINGS, EXIT_BAD_INPUT, EXIT_INTERNAL = 0, 1, 2, 3
 
 
 def register(subparsers) -> argparse.ArgumentParser:
-    from . import CHECKS
+    from . import NAMES
     p = subparsers.add_parser("audit", help=HELP, description=HELP + ". Exit 0 clean, 1 findings, 2 bad "
                               "input or usage, 3 internal error.")
     p.add_argument("--lef", action="append", required=True, metavar="FILE",
@@ -35,7 +35,7 @@ def register(subparsers) -> argparse.ArgumentParser:
     p.add_argument("--cells", metavar="PATTERN", default=None,
                    help="glob(s) of cell names, comma separated (default: every cell)")
     p.add_argument("--checks", metavar="LIST", default=None,
-                   help=f"comma-separated checks to run (default: all of {', '.join(CHECKS)})")
+                   help=f"comma-separated checks to run (default: all of {', '.join(NAMES)})")
     p.add_argument("--skip", metavar="LIST", default=None, help="comma-separated checks not to run (default: none)")
     p.add_argument("--out", required=True, metavar="DIR",
                    help="report directory, checked (not a file, writable) before any work; created if missing")

@@ -3,23 +3,18 @@ klayout.db. Everything is held in integer nanometres (KLayout dbu 0.001 um)."""
 from __future__ import annotations
 
 import fnmatch
-import json
 import os
 import re
-import shutil
-import subprocess
-import tempfile
 from collections import Counter
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as kdb
 import numpy as np
 
 from ..errors import CellAuditError
 from ..tech import Tech
+from .lefread import finish_odb, start_odb, stop_odb
 
-DUMP_SCRIPT = Path(__file__).with_name("_odb_lefdump.py")
 POWER_USES = {"POWER", "GROUND"}
 # Layers checked by geometry. Others in the LEF (met3..met5, pwell) are reported, not compared.
 CONDUCTORS = ("li1", "met1", "met2")
@@ -169,132 +164,6 @@ class Library:
     vias: list = field(default_factory=list)     # tech LEF vias: {name, default, boxes [{layer, rect}]}
 
 
-# "MACRO name" / "END name" alone on their line (PROPERTYDEFINITIONS has "MACRO prop STRING ;")
-_LEF_BLOCK = re.compile(r"^[ \t]*(MACRO|END)[ \t]+(\S+)[ \t]*(?:#[^\n]*)?\r?$", re.M)
-
-
-def check_lef_complete(path: str) -> None:
-    """odb accepts a LEF cut at a MACRO boundary (no END LIBRARY) and audits half a library as if
-    whole; refuse it: every MACRO X needs its END X before the next MACRO, the file END LIBRARY."""
-    try:
-        with open(path, "rb") as fh:
-            data = fh.read()
-    except OSError as exc:
-        raise CellAuditError(f"{path}: LEF cannot be read ({exc.strerror})") from None
-    if b"\0" in data[:4096]:
-        raise CellAuditError(f"{path}: not a LEF text file (binary data)")
-    text = data.decode("latin-1")
-    open_macro, open_at, end_library = None, 0, False
-
-    def line(pos):
-        return text.count("\n", 0, pos) + 1
-
-    for m in _LEF_BLOCK.finditer(text):
-        kind, name = m.group(1), m.group(2)
-        if kind == "MACRO":
-            if open_macro is not None:
-                raise CellAuditError(f"{path}: cell {open_macro}: MACRO at line {line(open_at)} has no "
-                                     f"END {open_macro} before MACRO {name} at line {line(m.start())}")
-            open_macro, open_at = name, m.start()
-        elif open_macro is not None and name == open_macro:
-            open_macro = None
-        elif name == "LIBRARY":
-            end_library = True
-    if open_macro is not None:
-        raise CellAuditError(f"{path}: cell {open_macro}: MACRO at line {line(open_at)} has no END {open_macro} "
-                             "(file truncated?)")
-    if not end_library:
-        raise CellAuditError(f"{path}: no END LIBRARY (file truncated?)")
-
-
-def _start_odb(lefs: list[str]):
-    """Start the odb LEF reader in the background (it runs while we read the GDS)."""
-    exe = shutil.which("openroad")
-    if exe is None:
-        raise CellAuditError("openroad: not on PATH (needed to read LEF through odb)")
-    if not lefs:
-        raise CellAuditError("no --lef given")
-    for path in lefs:
-        if not os.path.isfile(path):
-            raise CellAuditError(f"{path}: LEF file not found")
-        check_lef_complete(path)
-    tmp = tempfile.TemporaryDirectory(prefix="cellaudit_lef_")
-    out = os.path.join(tmp.name, "lef.json")
-    proc = subprocess.Popen([exe, "-python", "-no_splash", "-exit", str(DUMP_SCRIPT), out,
-                             *[os.path.abspath(p) for p in lefs]],
-                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, cwd=tmp.name)
-    return proc, tmp, out
-
-
-def _finish_odb(lefs, started) -> dict:
-    proc, tmp, out = started
-    with tmp:
-        try:
-            so, se = proc.communicate(timeout=300)
-        except subprocess.TimeoutExpired:
-            proc.kill()
-            raise CellAuditError(f"{lefs[-1]}: openroad timed out reading the LEF") from None
-        text = so + se
-        problem = _odb_problem(lefs, text)
-        if problem:
-            raise CellAuditError(problem)
-        if proc.returncode != 0 or not os.path.isfile(out):
-            raise CellAuditError(f"{lefs[-1]}: LEF could not be read (openroad exit {proc.returncode})")
-        with open(out) as fh:
-            doc = json.load(fh)
-    # report paths as the user gave them
-    absmap = {os.path.abspath(p): p for p in lefs}
-    for m in doc["macros"].values():
-        m["lef"] = absmap.get(m["lef"], m["lef"])
-    return doc
-
-
-def _macro_at(path: str, line: int | None = None, token: str | None = None) -> str | None:
-    """Name of the MACRO enclosing a line number, or the first one holding `token` (for messages)."""
-    try:
-        with open(path, errors="replace") as fh:
-            lines = fh.readlines()
-    except OSError:
-        return None
-    current = None
-    for i, ln in enumerate(lines, 1):
-        words = ln.split()
-        if len(words) >= 2 and words[0] == "MACRO":
-            current = words[1]
-        if line is not None and i >= line:
-            return current
-        if token is not None and token in words:
-            return current
-    return current if line is not None else None
-
-
-def _odb_problem(lefs: list[str], text: str) -> str | None:
-    """First fatal problem in odb's output, as 'FILE: cell X: what' (None if the LEF read cleanly).
-    odb reports a file's problems before its 'LEF file: ..., created' line, so problems are
-    attributed to the first file not yet announced."""
-    idx = 0
-    for ln in text.splitlines():
-        cur = lefs[min(idx, len(lefs) - 1)]
-        if "ODB-0227" in ln:
-            idx += 1
-            continue
-        m = re.search(r"macro (\S+) references unknown site (\S+)", ln)
-        if m:
-            return f"{cur}: cell {m.group(1)}: unknown site '{m.group(2)}'"
-        m = re.search(r"undefined layer \((\S+)\)", ln)
-        if m:
-            cell = _macro_at(cur, token=m.group(1))
-            return f"{cur}: cell {cell or '?'}: layer '{m.group(1)}' is missing from the tech LEF"
-        m = re.search(r"LEFPARS-\d+\).*at line (\d+)(.*)", ln)
-        if m:
-            cell = _macro_at(cur, line=int(m.group(1)))
-            return (f"{cur}: cell {cell or '?'}: LEF parse error at line {m.group(1)} "
-                    f"(truncated or malformed?)")
-        if "[ERROR" in ln or "LEFDUMP_ERROR" in ln:
-            return f"{cur}: LEF could not be read: {ln.strip()}"
-    return None
-
-
 def _box(rect):
     return kdb.Box(*rect)
 
@@ -374,18 +243,19 @@ def _descendants(layout, ci):
 
 
 def load(tech: Tech, lefs: list[str], gds_path: str, site: str | None = None,
-         cells: str | None = None) -> Library:
+         cells: str | None = None, started=None) -> Library:
+    """The library; `started`: the odb reader already started by lefread.start_odb (else started
+    here). The GDS is read while odb reads the LEF."""
     pats = [p for p in re.split(r"[,\s]+", cells) if p] if cells else None
-    started = _start_odb(lefs)
+    started = start_odb(lefs) if started is None else started
     try:
         layout = _read_gds(gds_path)
         gcells = _gds_cells(tech, layout, None)   # while odb reads the LEF (all: tap cells are context)
         tops = gds_tops(layout)
     except BaseException:
-        started[0].kill()
-        started[1].cleanup()
+        stop_odb(started)
         raise
-    doc = _finish_odb(lefs, started)
+    doc = finish_odb(lefs, started)
     macros = doc["macros"]
     if not macros:
         raise CellAuditError(f"{lefs[-1]}: no MACRO in the LEF files")

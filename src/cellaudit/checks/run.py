@@ -23,11 +23,8 @@ from pathlib import Path
 
 from .. import tech as techmod
 from ..errors import CellAuditError
-from . import CHECKS, CTX_CHECKS, library
-from . import liberty as liberty_check
-from . import views as views_check
-from .common import Ctx
-from .report import write_atomic_json
+from . import NAMES, lefread
+# the check modules (KLayout, numpy) are imported once odb is reading the LEF
 
 OUTPUT_SUFFIXES = (".json", ".lyrdb")
 WHOLE = ("abutment",)              # checks over the whole library at once (every pair of cells)
@@ -94,7 +91,7 @@ def prepare_out(out) -> Path:
 def _clear(out: Path):
     """Remove earlier results (and temporary files of a killed run) so nothing stale can pass
     for this run's report; summary.json first."""
-    for name in ["summary", *CHECKS]:
+    for name in ["summary", *NAMES]:
         for suf in OUTPUT_SUFFIXES:
             p = out / f"{name}{suf}"
             if p.exists():
@@ -122,13 +119,13 @@ def select_checks(checks=None, skip=None, have_lib=False) -> tuple[list, dict]:
         if isinstance(s, (list, tuple)):
             return list(s)
         return [w for w in re.split(r"[,\s]+", s or "") if w]
-    want = split(checks) or list(CHECKS)
+    want = split(checks) or list(NAMES)
     drop = split(skip)
     for w in want + drop:
-        if w not in CHECKS:
-            raise CellAuditError(f"unknown check '{w}' (checks: {', '.join(CHECKS)})")
+        if w not in NAMES:
+            raise CellAuditError(f"unknown check '{w}' (checks: {', '.join(NAMES)})")
     not_run = {n: "skipped (--skip)" for n in drop}
-    names = [n for n in CHECKS if n in want and n not in drop]
+    names = [n for n in NAMES if n in want and n not in drop]
     if "liberty" in names and not have_lib:
         names.remove("liberty")
         not_run["liberty"] = "no --lib given"
@@ -197,7 +194,9 @@ def _capture(fn, *args):
 def _views_worker(libs, verilogs, cdls, pats, run_liberty):
     """Parse the non-geometric views; run the liberty check. Returns (views data, liberty report,
     seconds)."""
+    from . import liberty as liberty_check
     from . import viewread
+    from . import views as views_check
     t0 = time.perf_counter()
     parsed = [viewread.read_liberty(p) for p in libs]
     data = {"liberty": [views_check.compact_liberty(lb) for lb in parsed]}
@@ -219,6 +218,7 @@ class CheckFailed(Exception):
 
 
 def _run_check(name, ctx):
+    from . import CTX_CHECKS
     try:
         return CTX_CHECKS[name].run(ctx)
     except CellAuditError:
@@ -306,13 +306,18 @@ def _audit(lefs, gds, out, rules, site, cells, libs, verilogs, cdls, checks, ski
     tech = techmod.load(str(rules) if rules else None)
     pats = [p for p in re.split(r"[,\s]+", cells) if p] if cells else None
     fork = _cores() >= 2 and not os.environ.get("CELLAUDIT_SERIAL")
+    started = lefread.start_odb(lefs)          # odb reads the LEF while the rest is loaded
     jobs = []
     try:
+        from . import library
+        from . import views as views_check
+        from .common import Ctx
+        from .report import write_atomic_json
         views_job = None
         if "views" in names or "liberty" in names:
             views_job = _Job("views", _views_worker, libs, verilogs, cdls, pats, "liberty" in names, fork=fork)
             jobs.append(views_job)
-        lib = library.load(tech, lefs, str(gds), site=site, cells=cells)
+        lib = library.load(tech, lefs, str(gds), site=site, cells=cells, started=started)
         t_load = time.perf_counter() - t0
         inputs = {"lef": [str(p) for p in lefs], "gds": str(gds), "rules": str(tech.rules_path),
                   "site": lib.site, "cells": cells, "lib": [str(p) for p in libs],
@@ -354,6 +359,7 @@ def _audit(lefs, gds, out, rules, site, cells, libs, verilogs, cdls, checks, ski
     except BaseException:
         for j in jobs:
             j.kill()
+        lefread.stop_odb(started)
         raise
     _progress(progress, len(names), len(names), "done")
     for rep in reports.values():
