@@ -94,4 +94,12 @@ def _standalone(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(_standalone())
+    # a process that only audits: nothing to free (run.KEEP holds the big objects), exit at once
+    import os
+
+    from . import run
+    run.KEEP = []
+    code = _standalone()
+    sys.stdout.flush()
+    sys.stderr.flush()
+    os._exit(code)

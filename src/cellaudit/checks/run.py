@@ -34,6 +34,12 @@ PER_CELL = ("pin_access", "lef_vs_gds", "grid", "gds_pins", "wells", "pclk_rails
 SLICES = 16                        # slices of the cells per per-cell check
 
 
+# Set by a process that exits right after the run (python -m cellaudit.checks.cli_audit ends with
+# os._exit): the run's library and reports are kept here instead of being freed one object at a
+# time when it returns (hd x 10: 0.8 s to free, then as long again at interpreter exit).
+KEEP: list | None = None
+
+
 class InternalError(Exception):
     """A failure of the audit itself (not of its input): exit 3. `detail` is the traceback."""
 
@@ -392,4 +398,6 @@ def _audit(lefs, gds, out, rules, site, cells, libs, verilogs, cdls, checks, ski
     except OSError as exc:
         _clear(out)
         raise InternalError(f"{out / 'summary.json'}: cannot write ({exc.strerror or exc})") from None
+    if KEEP is not None:
+        KEEP.append((lib, ctx, reports))
     return summary
