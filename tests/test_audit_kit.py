@@ -14,9 +14,11 @@ import jsonschema
 import klayout.rdb as krdb
 import pytest
 
-from cellaudit.checks import CHECKS, cli_audit
+from cellaudit import tech as techmod
+from cellaudit.checks import CHECKS, cli_audit, library
+from cellaudit.checks.common import Ctx
 from cellaudit.checks.report import SCHEMA_PATH, validate
-from tests.cases.audit.synth import write_library
+from tests.cases.audit.synth import DAMAGES, write_library
 
 PDK = os.environ.get("PDK_ROOT", "")
 HD = Path(PDK) / "sky130A/libs.ref/sky130_fd_sc_hd"
@@ -145,6 +147,24 @@ def test_damaged_copy_is_caught(tmp_path, damage, check, cell, rule):
     if check == "abutment":
         # the blame goes to the cell whose shape breaks the rule, not to its neighbours
         assert {c for c, _ in errors(tmp_path / "out", check)} == {cell}
+
+
+@pytest.mark.parametrize("damage", DAMAGES)
+def test_tasks_joined_equal_one_run(tmp_path, damage):
+    """The audit runs abutment in groups of layers and the per-cell checks in slices of the cells,
+    shared by three processes, and joins their reports: each joined report equals its check run
+    once over the whole library in one process (findings, their order, status, metrics)."""
+    lef, gds = write_library(tmp_path, damage)
+    out = tmp_path / "out"
+    assert run_audit([TLEF, lef], gds, out) in (0, 1)
+    tech = techmod.load(None)
+    ctx = Ctx(tech, library.load(tech, [str(TLEF), str(lef)], str(gds)), {})
+    found = 0
+    for check in GEOMETRY:
+        whole = json.loads(json.dumps(CHECKS[check].run(ctx).cells))
+        assert load(out, check)["cells"] == whole, check
+        found += sum(len(e["findings"]) for e in whole.values())
+    assert found > 0, f"{damage}: no finding to join"
 
 
 def test_pin_access_counts_blocked_landing(tmp_path):

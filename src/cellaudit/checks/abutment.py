@@ -23,6 +23,9 @@ from .report import Report
 NAME = "abutment"
 LAYER_RULES = {"diff": "difftap.3", "tap": "difftap.3", "poly": "poly.2", "li1": "li.3",
                "met1": "m1.2", "met2": "m2.2", "nwell": "nwell.2a"}
+# the layers as the audit's tasks: layers whose shapes are traced to their nets through the same
+# li1 shapes go together (hd: 0.60 + 0.28 s CPU in two tasks, 0.77 s in one, 1.05 s in seven)
+TASK_GROUPS = (("diff", "tap", "li1"), ("poly", "met1", "met2", "nwell"))
 SHARED = {"VPWR", "VGND", "VPB", "VNB"}   # nets shared by abutment: touching is a merge, not a short
 MIRROR = kdb.Trans(kdb.Trans.M90)          # x -> -x
 
@@ -145,22 +148,24 @@ def _coverage(items, y0, y1):
     return left, right
 
 
-def run(ctx: Ctx) -> Report:
+def run(ctx: Ctx, layers: list | None = None) -> Report:
+    """The check on every layer of LAYER_RULES, or on the given ones (the layers are independent:
+    the audit runs them as separate tasks and joins their reports in this order)."""
     lib, prof = ctx.lib, ctx.prof
     H = lib.site_h
     rail_layer = prof["rails"]["layer"]
     rail_w = ctx.nm(prof["rails"]["width"])
     edge = ctx.nm(prof["nwell"]["edge"])
     ovh = ctx.nm(prof["nwell"]["overhang"])
-    layers = [lay for lay in LAYER_RULES if lay in ctx.tech.layers["drawing"]]
-    svals = {lay: ctx.rule_nm(LAYER_RULES[lay]) for lay in layers}
-    rules = {LAYER_RULES[lay]: um(svals[lay]) for lay in layers}
+    drawn = [lay for lay in LAYER_RULES if lay in ctx.tech.layers["drawing"]]
+    svals = {lay: ctx.rule_nm(LAYER_RULES[lay]) for lay in drawn}
+    rules = {LAYER_RULES[lay]: um(svals[lay]) for lay in drawn}
     rules.update({"rails": prof["rails"], "nwell": prof["nwell"], "orientations": ["R0", "MY", "MX", "R180"]})
     rep = Report(NAME, ctx.inputs, rules, lib.cells)
     ovh_max = max(ovh, rail_w) + 10 * max(svals.values())
     names = sorted(lib.cells)
 
-    for layer in layers:
+    for layer in [lay for lay in drawn if layers is None or lay in layers]:
         s = svals[layer]
         groups = defaultdict(list)     # profile key -> [(cell, side)]
         items_of = {}

@@ -27,7 +27,8 @@ from . import NAMES, lefread
 # the check modules (KLayout, numpy) are imported once odb is reading the LEF
 
 OUTPUT_SUFFIXES = (".json", ".lyrdb")
-WHOLE = ("abutment",)              # checks over the whole library at once (every pair of cells)
+# abutment looks at every pair of cells at once, layer by layer: a task per group of layers
+BY_LAYER = ("abutment",)
 # per-cell checks, the costliest first (their slices are handed out in this order, so the last
 # ones taken are small)
 PER_CELL = ("pin_access", "lef_vs_gds", "grid", "gds_pins", "wells", "pclk_rails")
@@ -197,15 +198,25 @@ def _capture(fn, *args):
         return ("internal", msg, traceback.format_exc())
 
 
-def _views_worker(libs, verilogs, cdls, pats, run_liberty):
-    """Parse the non-geometric views; run the liberty check. Returns (views data, liberty report,
-    seconds)."""
+def _views_worker(libs, pats, run_liberty):
+    """Parse the Liberty corners; run the liberty check. Returns (what views needs of each corner,
+    liberty report, seconds)."""
     from . import liberty as liberty_check
     from . import viewread
     from . import views as views_check
     t0 = time.perf_counter()
     parsed = [viewread.read_liberty(p) for p in libs]
-    data = {"liberty": [views_check.compact_liberty(lb) for lb in parsed]}
+    data = [views_check.compact_liberty(lb) for lb in parsed]
+    t1 = time.perf_counter()
+    rep = liberty_check.run_views(parsed, {}, pats) if run_liberty else None
+    return data, rep, {"read": round(t1 - t0, 3), "liberty": round(time.perf_counter() - t1, 3)}
+
+
+def _read_netlists(verilogs, cdls) -> dict:
+    """Ports of the Verilog modules and CDL subcircuits (the main process reads them while the
+    views worker reads the Liberty corners and odb the LEF)."""
+    from . import viewread
+    data = {}
     if verilogs:
         data["verilog"] = {}
         for p in verilogs:
@@ -214,64 +225,75 @@ def _views_worker(libs, verilogs, cdls, pats, run_liberty):
         data["cdl"] = {}
         for p in cdls:
             data["cdl"].update(viewread.read_cdl(p))
-    t1 = time.perf_counter()
-    rep = liberty_check.run_views(parsed, {}, pats) if run_liberty else None
-    return data, rep, {"read": round(t1 - t0, 3), "liberty": round(time.perf_counter() - t1, 3)}
+    return data
 
 
 class CheckFailed(Exception):
     """A check raised (a bug of the audit): names the check."""
 
 
-def _run_check(name, ctx):
+def _run_check(name, ctx, **kw):
     from . import CTX_CHECKS
     try:
-        return CTX_CHECKS[name].run(ctx)
+        return CTX_CHECKS[name].run(ctx, **kw)
     except CellAuditError:
         raise
     except Exception as exc:
         raise CheckFailed(f"check {name}: {type(exc).__name__}: {exc}") from exc
 
 
-def _slices(names, lib) -> list:
-    """The per-cell checks' tasks: (check, consecutive slice of the cells), costliest check first."""
+def _tasks(names, lib) -> list:
+    """The geometry checks as tasks (check, slice of the cells or None for all, layers or None):
+    abutment in groups of layers first, then the per-cell checks in slices of the cells,
+    costliest first."""
+    from .abutment import LAYER_RULES, TASK_GROUPS
+    groups = list(TASK_GROUPS) + [(lay,) for lay in LAYER_RULES if not any(lay in g for g in TASK_GROUPS)]
+    tasks = [(n, None, g) for n in BY_LAYER if n in names for g in groups]
     cells = list(lib.cells)
     k = max(1, min(SLICES, len(cells)))
     bounds = [len(cells) * i // k for i in range(k + 1)]
-    return [(n, cells[bounds[i]:bounds[i + 1]]) for n in PER_CELL if n in names
-            for i in range(k) if bounds[i] < bounds[i + 1]]
+    return tasks + [(n, cells[bounds[i]:bounds[i + 1]], None) for n in PER_CELL if n in names
+                    for i in range(k) if bounds[i] < bounds[i + 1]]
 
 
-def _geometry(ctx, whole, tasks, counter):
-    """Run the whole-library checks `whole`, then take tasks (by index, from the shared counter)
-    until none is left. Returns ({check: (report, s)}, [(task index, report, s)])."""
-    done = {}
-    for name in whole:
-        t = time.perf_counter()
-        done[name] = (_run_check(name, ctx), round(time.perf_counter() - t, 3))
+def _geometry(ctx, tasks, counter):
+    """Take tasks (by index, from the shared counter) until none is left. Returns
+    [(task index, report, s)]."""
     parts = []
     while True:
         with counter.get_lock():
             i = counter.value
             counter.value = i + 1
         if i >= len(tasks):
-            return done, parts
-        name, cells = tasks[i]
+            return parts
+        name, cells, layers = tasks[i]
         t = time.perf_counter()
-        part = dataclasses.replace(ctx, lib=dataclasses.replace(ctx.lib, cells={c: ctx.lib.cells[c] for c in cells}))
-        parts.append((i, _run_check(name, part), time.perf_counter() - t))
+        if layers is not None:
+            rep = _run_check(name, ctx, layers=list(layers))
+        else:
+            part = dataclasses.replace(ctx, lib=dataclasses.replace(ctx.lib, cells={c: ctx.lib.cells[c] for c in cells}))
+            rep = _run_check(name, part)
+        parts.append((i, rep, time.perf_counter() - t))
 
 
 def _merge(tasks, parts) -> dict:
-    """{check: (report, s)}: the slices' reports joined in task (so cell) order, seconds summed."""
+    """{check: (report, s)}: the tasks' reports joined in task order (cells in the library's order,
+    each cell's findings in task order), seconds summed."""
     out = {}
     for i, rep, sec in sorted(parts, key=lambda p: p[0]):
         name = tasks[i][0]
-        if name in out:
-            out[name][0].cells.update(rep.cells)
-            out[name][1] += sec
-        else:
+        if name not in out:
             out[name] = [rep, sec]
+            continue
+        into = out[name][0].cells
+        for cell, e in rep.cells.items():
+            if cell not in into:
+                into[cell] = e
+                continue
+            into[cell]["findings"] += e["findings"]
+            if e["status"] == "fail":
+                into[cell]["status"] = "fail"
+        out[name][1] += sec
     return {n: (rep, round(sec, 3)) for n, (rep, sec) in out.items()}
 
 
@@ -320,33 +342,33 @@ def _audit(lefs, gds, out, rules, site, cells, libs, verilogs, cdls, checks, ski
         from .common import Ctx
         from .report import write_atomic_json
         views_job = None
+        netlists = {}
         if "views" in names or "liberty" in names:
-            views_job = _Job("views", _views_worker, libs, verilogs, cdls, pats, "liberty" in names, fork=fork)
+            views_job = _Job("views", _views_worker, libs, pats, "liberty" in names, fork=fork)
             jobs.append(views_job)
+            t = time.perf_counter()
+            netlists = _read_netlists(verilogs, cdls)
+            t_netlists = time.perf_counter() - t
         lib = library.load(tech, lefs, str(gds), site=site, cells=cells, started=started)
         t_load = time.perf_counter() - t0
         inputs = {"lef": [str(p) for p in lefs], "gds": str(gds), "rules": str(tech.rules_path),
                   "site": lib.site, "cells": cells, "lib": [str(p) for p in libs],
                   "verilog": [str(p) for p in verilogs], "cdl": [str(p) for p in cdls]}
         ctx = Ctx(tech=tech, lib=lib, inputs=dict(inputs, cell_patterns=pats))
-        whole = [n for n in names if n in WHOLE]
-        tasks = _slices(names, lib)
+        tasks = _tasks(names, lib)
         counter = multiprocessing.get_context("fork").Value("i", 0)
         geo_jobs = []
         if fork:
-            geo_jobs = [_Job("+".join(whole) or "checks", _geometry, ctx, whole, tasks, counter)]
-            if tasks:
-                geo_jobs.append(_Job("checks", _geometry, ctx, [], tasks, counter))
+            geo_jobs = [_Job("checks", _geometry, ctx, tasks, counter) for _ in range(2)]
             jobs += geo_jobs
-            mine = _Job("checks", _geometry, ctx, [], tasks, counter, fork=False)
-        else:
-            mine = _Job("checks", _geometry, ctx, whole, tasks, counter, fork=False)
+        mine = _Job("checks", _geometry, ctx, tasks, counter, fork=False)
         reports, times = {}, {}
         _progress(progress, 0, len(names), "running")
         results = [mine.get()]
         if views_job is not None:
-            data, lib_rep, vt = views_job.get()
-            times["views_read"] = vt["read"]
+            lib_data, lib_rep, vt = views_job.get()
+            data = {"liberty": lib_data, **netlists}
+            times["views_read"] = round(vt["read"] + t_netlists, 3)
             if lib_rep is not None:
                 lib_rep.inputs = inputs
                 reports["liberty"], times["liberty"] = lib_rep, vt["liberty"]
@@ -356,10 +378,7 @@ def _audit(lefs, gds, out, rules, site, cells, libs, verilogs, cdls, checks, ski
                 reports["views"].inputs = inputs
                 times["views"] = round(time.perf_counter() - t, 3)
         results += [j.get() for j in geo_jobs]
-        for done, _ in results:
-            for n, (rep, sec) in done.items():
-                reports[n], times[n] = rep, sec
-        for n, (rep, sec) in _merge(tasks, [p for _, parts in results for p in parts]).items():
+        for n, (rep, sec) in _merge(tasks, [p for parts in results for p in parts]).items():
             reports[n], times[n] = rep, sec
         _progress(progress, len(reports), len(names), "checks")
     except BaseException:
