@@ -193,10 +193,10 @@ def _arcs_and_grids(rep, recs):
             ta, tb = ref[k], r[k]
             e = per_cell[k[0]]
             e[1] += 1
-            if tuple(ta.index_1) != tuple(tb.index_1) or tuple(ta.index_2) != tuple(tb.index_2):
+            if not (np.array_equal(ta.index_1, tb.index_1) and np.array_equal(ta.index_2, tb.index_2)):
                 e[0] += 1
                 if e[2] is None or str(k) < e[2][0]:
-                    i = 1 if tuple(ta.index_1) != tuple(tb.index_1) else 2
+                    i = 1 if not np.array_equal(ta.index_1, tb.index_1) else 2
                     ia, ib = (ta.index_1, tb.index_1) if i == 1 else (ta.index_2, tb.index_2)
                     e[2] = (str(k), f"{_arc_name(k[1])} {k[2]} {ta.variables[i - 1] or f'index_{i}'} "
                                     f"{_span(ib)} vs {_span(ia)}")
@@ -268,15 +268,15 @@ def _corner_order(rep, recs):
                     d = np.where(inside, at - vf, np.inf)
                     slew = _slew_grid(rf, ks, shf) * lf.time_unit_ns                  # [N, a_f, b_f]
                     ramp = (np.maximum(at, vf) < RAMP_DOMINATED * slew)
-                    for n, k in enumerate(ks):
-                        for sev, mask in (("error", ~ramp[n]), ("warning", ramp[n])):
+                    for n, cnt in enumerate(inside.sum(axis=(1, 2)).tolist()):
+                        per_cell[(ks[n][0], "error")][1] += cnt
+                    for sev, mask in (("error", ~ramp), ("warning", ramp)):
+                        dm = np.where(mask, d, np.inf)
+                        nbad = (dm <= 0).sum(axis=(1, 2))
+                        for n in np.flatnonzero(nbad):       # the tables with a violation, in order
+                            k, dn = ks[n], dm[n]
                             e = per_cell[(k[0], sev)]
-                            e[1] += int(inside[n].sum()) if sev == "error" else 0
-                            dn = np.where(mask, d[n], np.inf)
-                            nbad = int((dn <= 0).sum())
-                            if not nbad:
-                                continue
-                            e[0] += nbad
+                            e[0] += int(nbad[n])
                             p = np.unravel_index(np.argmin(dn), dn.shape)
                             if e[2] is None or dn[p] < e[2][0]:
                                 e[2] = (dn[p], f"{_arc_name(k[1])} {k[2]}: {at[n][p]:.4g} vs {vf[n][p]:.4g} ns "
