@@ -18,7 +18,6 @@ from ..errors import CellAuditError
 _TOKEN = re.compile(r'([^{};"]*(?:"[^"]*"[^{};"]*)*)([{};])')
 _BLANKS = str.maketrans({c: " " for c in '\\"(),'})
 _ROW_BLANKS = str.maketrans({c: " " for c in '\\"()'})     # the same, keeping the commas
-_COMMENT = re.compile(r"/\*.*?\*/", re.S)
 # groups no check reads, skipped while parsing (half of a kit's Liberty): internal_power holds
 # rise_power/fall_power tables; leakage_power and the setup/hold constraint tables none
 _UNUSED_NAMES = frozenset(("internal_power", "leakage_power", "rise_constraint", "fall_constraint"))
@@ -60,8 +59,7 @@ def parse_liberty_text(text: str, path: str, drop_unused: bool = True) -> Group:
     """The library group of a Liberty file as a tree of Groups (without power and constraint
     groups unless drop_unused is False). Line numbers in messages are those of the file. The text
     is cut into statements by one regular expression; the loop only files them into groups."""
-    if "/*" in text:
-        text = _COMMENT.sub(lambda m: "\n" * m.group(0).count("\n"), text)
+    text = _strip_comments(text)
     unused = _UNUSED_NAMES if drop_unused else frozenset()
     root = Group("", "")
     stack, cur, attrs = [], root, root.attrs
@@ -119,6 +117,24 @@ def parse_liberty_text(text: str, path: str, drop_unused: bool = True) -> Group:
     if len(libs) != 1:
         raise CellAuditError(f"{path}: Liberty: expected one library group, found {len(libs)}")
     return libs[0]
+
+
+def _strip_comments(text: str) -> str:
+    """Blank out /* ... */ comments, keeping their newlines (so line numbers hold); found with
+    str.find (a regular expression scans a 13 MB Liberty file for them 20 times slower)."""
+    i = text.find("/*")
+    if i < 0:
+        return text
+    parts, last = [], 0
+    while i >= 0:
+        j = text.find("*/", i + 2)
+        if j < 0:                # not closed: left to the parser
+            break
+        parts += [text[last:i], "\n" * text.count("\n", i, j + 2)]
+        last = j + 2
+        i = text.find("/*", last)
+    parts.append(text[last:])
+    return "".join(parts)
 
 
 def _err(path, text, pos, what) -> CellAuditError:
