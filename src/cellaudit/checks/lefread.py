@@ -57,7 +57,8 @@ def check_lef_complete(path: str) -> None:
 
 
 def start_odb(lefs: list[str]):
-    """Start the odb LEF reader in the background (it runs while we read the GDS)."""
+    """Start the odb LEF reader in the background (it runs while we read the GDS), then check
+    that every LEF file is complete while it starts (an incomplete one stops it: bad input)."""
     exe = shutil.which("openroad")
     if exe is None:
         raise CellAuditError("openroad: not on PATH (needed to read LEF through odb)")
@@ -66,13 +67,19 @@ def start_odb(lefs: list[str]):
     for path in lefs:
         if not os.path.isfile(path):
             raise CellAuditError(f"{path}: LEF file not found")
-        check_lef_complete(path)
     tmp = tempfile.TemporaryDirectory(prefix="cellaudit_lef_")
     out = os.path.join(tmp.name, "lef.json")
     proc = subprocess.Popen([exe, "-python", "-no_splash", "-exit", str(DUMP_SCRIPT), out,
                              *[os.path.abspath(p) for p in lefs]],
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, cwd=tmp.name)
-    return proc, tmp, out
+    started = (proc, tmp, out)
+    try:
+        for path in lefs:
+            check_lef_complete(path)
+    except BaseException:
+        stop_odb(started)
+        raise
+    return started
 
 
 def stop_odb(started) -> None:
