@@ -4,7 +4,8 @@
 #   cross-check against OpenROAD (cached in build/ by input hash), and its committed report
 #   reports/audit_sky130_fd_sc_<lib>.md.
 # `make audit-scale`: run time and memory of hd and of hd copied ten times (reports/audit_scale.md).
-# AUDIT_TASKSET pins the timed runs, e.g. AUDIT_TASKSET="taskset -c 0,1" (default: not pinned).
+# AUDIT_TASKSET pins the timed runs: "taskset -c 0,1", or "auto" (the two least busy cores, picked
+#   before each run; the default).
 .PHONY: audit audit-hd audit-hdll audit-scale
 
 AUDIT_TLEF     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
@@ -13,11 +14,11 @@ AUDIT_LIBS     := $(sort $(wildcard lib/splitclock_sc12t__*.lib))
 
 audit-hd audit-hdll: audit-%: env-pdk env-audit venv
 	$(PY) -m cellaudit.checks.kit_report --kit $* --pdk-root "$(PDK_ROOT)" --out $(BUILD)/audit_$* \
-	  --report reports/audit_sky130_fd_sc_$*.md --taskset "$(AUDIT_TASKSET)" --pa-threads 2
+	  --report reports/audit_sky130_fd_sc_$*.md --taskset "$(or $(AUDIT_TASKSET),auto)" --pa-threads 2
 
 audit-scale: env-pdk env-audit venv
 	$(PY) -m cellaudit.checks.scale --pdk-root "$(PDK_ROOT)" --work $(BUILD)/audit_scale \
-	  --report reports/audit_scale.md --taskset "$(AUDIT_TASKSET)"
+	  --report reports/audit_scale.md --taskset "$(or $(AUDIT_TASKSET),auto)"
 
 # `make audit LEF=cells.lef GDS=cells.gds [LIB="a.lib b.lib"] [VERILOG=cells.v]`: any library, over
 #   the kit's tech LEF (AUDIT_TLEF), reports in build/audit_other; without LEF, our library.

@@ -10,12 +10,7 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
-import resource
-import shlex
-import subprocess
 import sys
-import time
 from collections import defaultdict
 from pathlib import Path
 
@@ -156,7 +151,8 @@ def main(argv=None) -> int:
     ap.add_argument("--pdk-root", required=True, help="directory holding sky130A (and sky130_fd_sc_hdll)")
     ap.add_argument("--out", required=True, help="report directory of the audit")
     ap.add_argument("--report", required=True, help="markdown report to write")
-    ap.add_argument("--taskset", default="", help="prefix pinning the timed run, e.g. 'taskset -c 0,1' (default: none)")
+    ap.add_argument("--taskset", default="", help="prefix pinning the timed run, e.g. 'taskset -c 0,1', or 'auto': the "
+                    "two least busy cores (default: none)")
     ap.add_argument("--pa-work", default=None, help="work directory of the OpenROAD cross-check (default: OUT/openroad)")
     ap.add_argument("--pa-threads", type=int, default=2, help="OpenROAD threads (default 2)")
     args = ap.parse_args(argv)
@@ -165,19 +161,9 @@ def main(argv=None) -> int:
         if not Path(p).is_file():
             print(f"kit_report: error: {p}: missing", file=sys.stderr)
             return 2
-    cmd = shlex.split(args.taskset) + [sys.executable, "-m", "cellaudit.checks.cli_audit",
-                                       *audit_argv(kit, args.out)]
-    load_before = os.getloadavg()[0]
-    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    t0 = time.perf_counter()
-    proc = subprocess.run(cmd, capture_output=True, text=True)
-    wall = time.perf_counter() - t0
-    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
-    sys.stdout.write(proc.stdout)
-    sys.stderr.write(proc.stderr)
-    if proc.returncode not in (0, 1):
-        return proc.returncode
+    from .timing import timed
+    run = timed(audit_argv(kit, args.out), args.taskset)
+    print(run["line"])
     out = Path(args.out)
     lines = body(kit, out, args.pdk_root, VERDICTS.get(args.kit, {}))
     # the cross-check: OpenROAD's access points against the audit's
@@ -191,19 +177,22 @@ def main(argv=None) -> int:
     (out / "pin_access_openroad.json").write_text(json.dumps(res, indent=1) + "\n")
     lines += crosscheck_section(res)
     s = json.loads((out / "summary.json").read_text())
+    pin = ("not pinned" if not run["cores"] else
+           f"pinned to cores {','.join(map(str, run['cores']))}, where other processes took {run['others']:.2f} s "
+           "of CPU meanwhile")
     lines += ["## Run", "",
-              f"- Whole library, every check: **{wall:.2f} s** wall "
-              f"({'pinned with `' + args.taskset + '`' if args.taskset else 'not pinned'}), CPU time of all its "
-              f"processes {cpu:.2f} s, largest resident set of one process {r1.ru_maxrss / 1024:.0f} MB; "
-              f"machine load average {load_before:.1f} at the start (other jobs on the same cores stretch the wall "
-              f"time). Goal (issue 19): hd with every check in 4 s on two cores.",
+              f"- Whole library, every check: **{run['wall']:.2f} s** wall ({pin}), CPU time of all its "
+              f"processes {run['cpu']:.2f} s, largest resident set of one process {run['rss_mb']:.0f} MB; "
+              f"machine load average {run['load']:.1f} at the start (other jobs on the same cores stretch the wall "
+              f"time). Goal (issue 19): hd with every check in 4 s on two cores (reports/audit_scale.md).",
               f"- Inside the tool {s['seconds']['total']:.2f} s; reading LEF (odb) + GDS {s['seconds']['load']:.2f} s, "
-              f"Liberty + Verilog + CDL {s['seconds']['views_read']:.2f} s (in a worker beside them); seconds per "
-              "check: " + ", ".join(f"{k} {v['seconds']:.2f}" for k, v in s["checks"].items()) + ".",
+              f"Liberty (in a worker beside them) + Verilog + CDL {s['seconds']['views_read']:.2f} s; seconds per "
+              "check, summed over its tasks in three processes: "
+              + ", ".join(f"{k} {v['seconds']:.2f}" for k, v in s["checks"].items()) + ".",
               f"- Markers: `{out}/<check>.lyrdb` (open in KLayout over the GDS).", ""]
     Path(args.report).parent.mkdir(parents=True, exist_ok=True)
     Path(args.report).write_text("\n".join(lines))
-    print(f"wrote {args.report} ({wall:.2f} s audit, cross-check {res['percent']} % of {res['pins']} pins)")
+    print(f"wrote {args.report} ({run['wall']:.2f} s audit, cross-check {res['percent']} % of {res['pins']} pins)")
     return 0
 
 

@@ -7,12 +7,9 @@ from __future__ import annotations
 
 import argparse
 import gzip
-import os
 import re
-import shlex
 import subprocess
 import sys
-import tempfile
 import time
 from pathlib import Path
 
@@ -20,6 +17,7 @@ import klayout.db as kdb
 
 from .. import unmet
 from .kit_report import audit_argv, kits
+from .timing import median, timed
 
 GOALS_S = (4.0, 25.0)      # issue 19: hd with every check, and hd copied ten times, on two cores
 
@@ -87,33 +85,15 @@ def build(pdk_root: str, work: Path) -> dict:
     return out
 
 
-def timed(argv: list, taskset: str) -> dict:
-    """Run the audit; wall time, and CPU time and largest resident set of its process tree alone
-    (os.wait4 on it: the other children of this process do not count)."""
-    cmd = shlex.split(taskset) + [sys.executable, "-m", "cellaudit.checks.cli_audit", *argv]
-    load = os.getloadavg()[0]
-    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
-        t0 = time.perf_counter()
-        proc = subprocess.Popen(cmd, stdout=out, stderr=err)
-        _, status, ru = os.wait4(proc.pid, 0)
-        wall = time.perf_counter() - t0
-        proc.returncode = os.waitstatus_to_exitcode(status)
-        out.seek(0)
-        err.seek(0)
-        stdout, stderr = out.read(), err.read()
-    if proc.returncode not in (0, 1):
-        raise SystemExit(f"audit-scale: audit failed ({proc.returncode}): {stderr.strip()}")
-    return {"wall": wall, "cpu": ru.ru_utime + ru.ru_stime, "rss_mb": ru.ru_maxrss / 1024, "load": load,
-            "line": stdout.strip().splitlines()[-1]}
-
-
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--pdk-root", required=True, help="directory holding sky130A")
     ap.add_argument("--work", required=True, help="build directory for the tenfold copy and the reports")
     ap.add_argument("--report", required=True, help="markdown report to write")
-    ap.add_argument("--taskset", default="", help="prefix pinning the runs, e.g. 'taskset -c 0,1' (default: none)")
+    ap.add_argument("--taskset", default="", help="prefix pinning the runs, e.g. 'taskset -c 0,1', or 'auto': the "
+                    "two least busy cores, picked before each run (default: none)")
     ap.add_argument("--build-only", action="store_true", help="only write the tenfold copy (default: off)")
+    ap.add_argument("--repeats", type=int, default=3, help="runs of each audit; the median is reported (default 3)")
     args = ap.parse_args(argv)
     work = Path(args.work)
     if args.build_only:
@@ -132,26 +112,40 @@ def main(argv=None) -> int:
             ("sky130_fd_sc_hd, the six placement checks", audit_argv(kits(args.pdk_root)["hd"], str(work / "out_hd6"))
              + six, None),
             (f"hd x {COPIES}, the six placement checks", audit_argv(x10, str(work / "out_x106")) + six, None)]
-    results = [(name, timed(argv, args.taskset), goal) for name, argv, goal in runs]
-    pin = f"pinned with `{args.taskset}`" if args.taskset else "not pinned"
+    # every run REPEATS times, the four in turn (a burst of other work on the machine hits one
+    # repeat of each rather than every repeat of one); the goal is judged on the median
+    tries = {name: [] for name, _, _ in runs}
+    for _ in range(args.repeats):
+        for name, argv, _ in runs:
+            tries[name].append(timed(argv, args.taskset))
+    pin = ("pinned to the two least busy cores of the machine, picked before each run" if args.taskset == "auto"
+           else f"pinned with `{args.taskset}`" if args.taskset else "not pinned")
     lines = ["# Audit run time and memory", "",
              "Written by `make audit-scale` (src/cellaudit/checks/scale.py): sky130_fd_sc_hd with every check "
              "(LEF, GDS, Liberty ss_100C_1v60/tt_025C_1v80/ff_n40C_1v95, Verilog, CDL), and the same library "
              f"copied {COPIES} times over in every view (cells renamed <cell>_x0 .. _x9; copies written in "
-             f"{t_build:.0f} s, not timed). Runs {pin}; the CPU time is that of all the audit's processes "
-             "(the views worker, two geometry workers, odb); the memory is the largest resident set of one of "
-             "them.", "",
-             "| library | cells | wall s | CPU s | largest process MB | load avg at start | goal |",
-             "|---|---:|---:|---:|---:|---:|---|"]
+             f"{t_build:.0f} s, not timed). Each run {args.repeats} times, the four in turn, {pin}; the CPU time "
+             "is that of all the audit's processes (the views worker, two geometry workers, odb); the memory is "
+             "the largest resident set of one of them; \"others\" is the CPU time other processes of the "
+             "machine took on the pinned cores during the run (the machine is shared).", "",
+             "| library | cells | wall s, median | wall s, each run | CPU s, median | largest process MB | "
+             "load avg at start | others' CPU s on the cores, median | goal |",
+             "|---|---:|---:|---|---:|---:|---:|---:|---|"]
     misses = []
-    for name, r, goal in results:
-        cells = r["line"].split(" cells")[0].split()[-1]
-        lines.append(f"| {name} | {cells} | {r['wall']:.2f} | {r['cpu']:.2f} | {r['rss_mb']:.0f} | "
-                     f"{r['load']:.1f} | {'' if goal is None else f'<= {goal:g} s'} |")
-        if goal is not None and r["wall"] > goal:
+    for name, _, goal in runs:
+        rs = tries[name]
+        cells = rs[0]["line"].split(" cells")[0].split()[-1]
+        wall = median([r["wall"] for r in rs])
+        cpu = median([r["cpu"] for r in rs])
+        others = "n/a" if rs[0]["others"] is None else f"{median([r['others'] for r in rs]):.2f}"
+        each = ", ".join(f"{r['wall']:.2f}" for r in rs)
+        lines.append(f"| {name} | {cells} | {wall:.2f} | {each} | "
+                     f"{cpu:.2f} | {max(r['rss_mb'] for r in rs):.0f} | "
+                     f"{median([r['load'] for r in rs]):.1f} | {others} | {'' if goal is None else f'<= {goal:g} s'} |")
+        if goal is not None and wall > goal:
             misses.append(unmet.Row(f"audit wall time, {name}", f"<= {goal:g} s on two cores",
-                                    f"{r['wall']:.2f} s (CPU {r['cpu']:.2f} s, load {r['load']:.1f} at start, {pin})",
-                                    str(args.report)))
+                                    f"{wall:.2f} s, median of {len(rs)} (CPU {cpu:.2f} s, {pin}, "
+                                    f"others' CPU on those cores {others} s)", str(args.report)))
     unmet.record("make audit-scale", misses)
     lines += ["", "The six placement checks (abutment, pin_access, grid, wells, lef_vs_gds, pclk_rails) are the "
               "audit before issue 19 (which measured 3.3 s for hd and 28-44 s for the tenfold copy on two cores), "
