@@ -1,13 +1,13 @@
 """Run the audit: check the inputs and the report directory, read the views, run the checks,
 write DIR/<check>.json and .lyrdb (each to a temporary file, then renamed) and summary.json last.
 
-Processes (on 2+ cores): a views worker forked first reads every Liberty corner, the Verilog and
-the CDL and runs the liberty check while odb reads the LEF and KLayout the GDS. Then two geometry
-workers are forked on the library (shared copy-on-write): one runs abutment (which looks at every
-pair of cells at once), and the per-cell checks are cut into slices of the cells that the other
-worker, the main process and, once it is done with abutment, the first worker take one at a time
-from a shared counter, so no core waits while work is left. The main process then runs views
-with what the views worker read."""
+Processes (on 2+ cores): odb is started on the LEF first; a views worker is forked that reads the
+Liberty corners and runs the liberty check, while the main process reads the Verilog, the CDL and
+the GDS. Then two geometry workers are forked on the library (shared copy-on-write), and the
+geometry checks, as a list of tasks (abutment in groups of layers, the per-cell checks in slices
+of the cells), are taken one at a time from a shared counter by them and the main process, so no
+core waits while work is left. The main process then runs views on what was read (docs/audit.md,
+"Run time and memory")."""
 from __future__ import annotations
 
 import contextlib

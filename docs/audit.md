@@ -32,7 +32,8 @@ From make, over the kit's tech LEF found from $PDK_ROOT: `make audit LEF=CELLS.l
 - A progress bar on stderr only when stderr is a terminal and `CI` is unset.
 - The main CLI registers it: `cellaudit audit ...`; also `python -m cellaudit.checks.cli_audit audit ...`.
 
-Make targets (mk/audit.mk; `AUDIT_TASKSET="taskset -c 0,1"` pins the timed runs, default none):
+Make targets (mk/audit.mk; the timed runs are pinned to two cores: `AUDIT_TASKSET="taskset -c 0,1"`, or by
+default `auto`, the two least busy cores of the machine, picked before each run):
 
 - `make audit`: our library: hd tech LEF, `lib/splitclock_sc12t.lef`, `build/gds/splitclock_sc12t.gds`,
   the three `lib/splitclock_sc12t__*.lib` corners and `lib/splitclock_sc12t.v`, into `build/audit/`.
@@ -45,7 +46,10 @@ Make targets (mk/audit.mk; `AUDIT_TASKSET="taskset -c 0,1"` pins the timed runs,
   each class of finding spot-checked and marked real or convention, the agreement with OpenROAD,
   time and memory. tests/test_audit_kits.py fails when a committed report differs from a fresh run
   (all but its run figures).
-- `make audit-scale`: hd and hd copied ten times over in every view, timed (reports/audit_scale.md).
+- `make audit-scale`: hd and hd copied ten times over in every view, each audit timed three times in
+  turn (reports/audit_scale.md: the median, each run, CPU time, memory, and the CPU time other
+  processes took on the same cores meanwhile); the goals are judged on the median and a miss goes to
+  UNMET.md.
 
 ## Outputs
 
@@ -76,8 +80,8 @@ top cell holding it; the database's top cell is the GDS's only top cell, or, in 
 (every standard cell is a top cell), the marked cell when all markers are in one. In KLayout's
 marker browser over a library GDS, context "local" switches the view to each marker's cell.
 
-`DIR/summary.json` is written last, with `"complete": true`: counts per check, seconds per check,
-failed cells, skipped macros, checks not run and the exit code.
+`DIR/summary.json` is written last, with `"complete": true`: counts per check, seconds per check
+(summed over its tasks), failed cells, skipped macros, checks not run and the exit code.
 
 ## Reports are never half-written, never stale
 
@@ -148,8 +152,10 @@ Why odb:
   OpenROAD sees the same way. odb's own diagnostics give us bad-input messages: ODB-0292 for
   a parse error, ODB-0186 for an unknown site, ODB-0176 for an undefined layer. We add the
   cell name by looking up the MACRO around the reported line.
-- Cost: about 0.5 s to start openroad plus 0.1 s to parse hd. The odb process runs while KLayout
-  reads the GDS.
+- Cost: about 0.3 s of CPU to start openroad, 0.2 s to read and dump hd (hd x 10: 2.5 s). The
+  audit starts odb first, before it loads its check modules (src/cellaudit/checks/lefread.py
+  imports neither KLayout nor numpy); the LEF completeness check and the GDS reading run while
+  odb reads the LEF.
 
 GDS texts are taken from each cell's own shapes, not through its hierarchy: a child cell's labels
 name the child's nets (hd's macro_sparecell holds gates whose labels A/B/HI/Y are no pins of it).
@@ -299,11 +305,30 @@ shows; the audit reports none for the cell beyond the kit-wide classes.
 
 ## Run time and memory
 
-The views worker (Liberty, Verilog, CDL, the liberty check) is forked before the LEF and GDS are
-read; then two geometry workers (abutment | pin_access, grid, wells, pclk_rails) share the
-library copy-on-write while the main process runs gds_pins and lef_vs_gds, then views once the
-views worker is done. Figures from `make audit-scale`
-are in reports/audit_scale.md, per-check seconds in each kit report.
+Processes (src/cellaudit/checks/run.py), on two cores or more:
+
+1. odb is started on the LEF; then a views worker is forked, which reads the Liberty corners and
+   runs the liberty check, while the main process reads the Verilog and CDL and the GDS.
+2. Once odb is done, two geometry workers are forked on the library (shared copy-on-write). The
+   geometry checks are a list of tasks: abutment in two groups of layers (diff/tap/li1 and
+   poly/met1/met2/nwell: its layers are independent, and the layers traced to their nets through
+   the same li1 shapes go together), then each per-cell check in 16 slices of the cells, costliest
+   check first. The main process and the two workers take the next task from a shared counter
+   until none is left, so the three finish together (on hd x 10 within 0.1 s of each other) and
+   the views worker runs beside them. Each task's report is sent back; the reports of one check
+   are joined in task order (tests/test_audit_kit.py checks that each equals the check run once).
+3. The main process runs views on what was read, and writes the reports.
+
+What made it fast enough for issue 19's goals (hd x 10 from 60 s to about 21 s on two cores):
+the cyclic garbage collector off during a run (every full collection walked the millions of
+objects a run keeps; 10 s of 68 s CPU on hd x 10); the Liberty statements cut by one regular
+expression with the unused groups (internal power, constraints) skipped in the same pass, and all
+tables' values converted by one `np.fromstring`; pin access validating all candidates of a cell
+and layer at once and only those still in question; the odb dump written with json's C encoder;
+the balanced task list; and `python -m cellaudit.checks.cli_audit` leaving with `os._exit` once
+its reports are written (freeing the heap of hd x 10 object by object took over a second).
+Figures from `make audit-scale` are in reports/audit_scale.md, per-check seconds (summed over
+each check's tasks) in each kit report.
 
 ## Tests
 
@@ -311,13 +336,17 @@ are in reports/audit_scale.md, per-check seconds in each kit report.
   GDS following the sc12t template, with pin shapes and bias pins) passes every geometry check;
   each damaged copy is caught by its check (pin moved, widened, PCL on VPWR, n-well cut, pins
   blocked, pin under PCH, no tap cell, li1 at the edge (and only that cell fails), no pin shape,
-  label off the pin); reports validate; markers carry their top cell; hd cells.
+  label off the pin); reports validate; markers carry their top cell; hd cells; every report
+  joined from the tasks of three processes equals its check run once over the library (11
+  damaged libraries).
 - tests/test_audit_views.py: the synthetic library's three Liberty corners, Verilog and CDL agree;
   14 damaged views are caught by views or liberty; our own library's views pass; the readers take
   the kits' files.
 - tests/test_audit_bad_inputs.py: the table above.
 - tests/test_audit_kits.py: the committed hd and hdll reports equal a fresh run's; the pin access
   cross-check against OpenROAD on a sample of hd cells.
+- tests/test_audit_timing.py: the timing of make audit-scale and audit-hd/-hdll (pinned cores,
+  the least busy ones, wall and CPU time, other processes' CPU time on the cores).
 
 ## Known limits
 
