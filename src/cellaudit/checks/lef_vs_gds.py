@@ -45,6 +45,7 @@ def run(ctx: Ctx) -> Report:
                 rep.add(name, "label.no_pin", "error", f"GDS label '{text}' on {lay} has no LEF pin", lay,
                         (x - 50, y - 50, x + 50, y + 50))
         # every LEF pin shape is drawn and labelled with its net
+        uncovered = {}      # layer -> some pin shape on it leaves the drawing (then each pin is looked at)
         for p in c.pins.values():
             for lay in sorted({lay for lay, _ in p.shapes}):
                 if lay in LABEL_ONLY:
@@ -58,8 +59,15 @@ def run(ctx: Ctx) -> Report:
                     continue
                 region = c.layer(lay)
                 pin_reg = p.region(lay)
-                missing = pin_reg - region
-                if not missing.is_empty():
+                if lay not in uncovered:
+                    every = kdb.Region()
+                    for q in c.pins.values():
+                        for l2, b in q.shapes:
+                            if l2 == lay:
+                                every.insert(b)
+                    uncovered[lay] = not (every - region).is_empty()
+                missing = (pin_reg - region) if uncovered[lay] else None
+                if missing is not None and not missing.is_empty():
                     rep.add(name, "pin.shape", "error",
                             f"LEF pin {p.name} {lay} shape not covered by GDS {lay} drawing "
                             f"({missing.area() / 1e6:.4f} um2 uncovered)", lay, missing.bbox())
