@@ -38,8 +38,7 @@ default `auto`, the two least busy cores of the machine, picked before each run)
 - `make audit`: our library: hd tech LEF, `lib/splitclock_sc12t.lef`, `build/gds/splitclock_sc12t.gds`,
   the three `lib/splitclock_sc12t__*.lib` corners and `lib/splitclock_sc12t.v`, into `build/audit/`.
   Every check runs (this branch: 42 cells, 0 errors; warnings: 1 pin_access.min, 13 liberty; 1.3 s).
-  Our library has no CDL
-  view.
+  Our library has no CDL view.
 - `make audit-hd`, `make audit-hdll`: sky130_fd_sc_hd / sky130_fd_sc_hdll from `$PDK_ROOT` with
   every check (src/cellaudit/checks/kit_report.py), the pin access cross-check against OpenROAD,
   and their committed reports `reports/audit_sky130_fd_sc_hd.md` / `..._hdll.md`: counts per check,
