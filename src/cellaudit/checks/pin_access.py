@@ -255,12 +255,20 @@ class Model:
                             cs[v] = min(cs.get(v, ENC_OPT), ENC_OPT)
                 coords.append(cs)
             xs, ys = (coords[0], coords[1]) if lower_axis == 0 else (coords[1], coords[0])
-            for x, tx in xs.items():
-                for y, ty in ys.items():
-                    if r.left <= x <= r.right and r.bottom <= y <= r.top and (x, y) not in seen:
+            # inside the rectangle, with the enclosed-boundary flag of the coordinate across the
+            # pin layer's tracks
+            xs = [(x, lower_axis == 1 and t == ENC_OPT) for x, t in xs.items() if r.left <= x <= r.right]
+            ys = [(y, lower_axis == 0 and t == ENC_OPT) for y, t in ys.items() if r.bottom <= y <= r.top]
+            if len(maxr) == 1:      # one rectangle: no point twice
+                pts += [(x, y) for x, _ in xs for y, _ in ys]
+                encl += [ex or ey for _, ex in xs for _, ey in ys]
+                continue
+            for x, ex in xs:
+                for y, ey in ys:
+                    if (x, y) not in seen:
                         seen.add((x, y))
                         pts.append((x, y))
-                        encl.append((ty if lower_axis == 0 else tx) == ENC_OPT)
+                        encl.append(ex or ey)
         return pts, encl
 
 
