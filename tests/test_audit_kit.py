@@ -167,6 +167,21 @@ def test_tasks_joined_equal_one_run(tmp_path, damage):
     assert found > 0, f"{damage}: no finding to join"
 
 
+def test_lef_in_other_database_units(tmp_path):
+    """odb holds the LEF in the tech LEF's database units and the dump converts them to nm: a tech
+    LEF at 2000 units per micron gives the same reports as the kit's at 1000."""
+    text = TLEF.read_text()
+    assert "DATABASE MICRONS 1000" in text
+    tlef2 = tmp_path / "tech2000.tlef"
+    tlef2.write_text(text.replace("DATABASE MICRONS 1000", "DATABASE MICRONS 2000"))
+    lef, gds = write_library(tmp_path, "pin_moved")
+    for tlef, out in ((TLEF, tmp_path / "out1000"), (tlef2, tmp_path / "out2000")):
+        assert run_audit([tlef, lef], gds, out) == 1
+    for check in GEOMETRY:
+        assert load(tmp_path / "out1000", check)["cells"] == load(tmp_path / "out2000", check)["cells"], check
+    assert ("synth__inv_1", "pin.shape") in errors(tmp_path / "out2000", "lef_vs_gds")
+
+
 def test_pin_access_counts_blocked_landing(tmp_path):
     """met1 OBS over pin A leaves the landing pads of one met1 row only (its on-grid point and the
     via-in-pin end 5 nm above it count once, as FlexPA counts them): a warning, not an error."""
