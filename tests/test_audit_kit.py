@@ -152,7 +152,7 @@ def test_damaged_copy_is_caught(tmp_path, damage, check, cell, rule):
 @pytest.mark.parametrize("damage", DAMAGES)
 def test_tasks_joined_equal_one_run(tmp_path, damage):
     """The audit runs abutment in groups of layers and the per-cell checks in slices of the cells,
-    shared by three processes, and joins their reports: each joined report equals its check run
+    shared by the main process and its workers, and joins their reports: each joined report equals its check run
     once over the whole library in one process (findings, their order, status, metrics)."""
     lef, gds = write_library(tmp_path, damage)
     out = tmp_path / "out"

@@ -3,10 +3,10 @@ write DIR/<check>.json and .lyrdb (each to a temporary file, then renamed) and s
 
 Processes (on 2+ cores): odb is started on the LEF first; a views worker is forked that reads the
 Liberty corners and runs the liberty check, while the main process reads the Verilog, the CDL and
-the GDS. Then two geometry workers are forked on the library (shared copy-on-write), and the
-geometry checks, as a list of tasks (abutment in groups of layers, the per-cell checks in slices
-of the cells), are taken one at a time from a shared counter by them and the main process, so no
-core waits while work is left. The main process then runs views on what was read (docs/audit.md,
+the GDS. Then geometry workers are forked on the library (shared copy-on-write; one on two cores,
+two on three or more), and the geometry checks, as a list of tasks (abutment in groups of layers,
+the per-cell checks in slices of the cells), are taken one at a time from a shared counter by them
+and the main process, so no core waits while work is left. The main process then runs views on what was read (docs/audit.md,
 "Run time and memory")."""
 from __future__ import annotations
 
@@ -359,7 +359,8 @@ def _audit(lefs, gds, out, rules, site, cells, libs, verilogs, cdls, checks, ski
         counter = multiprocessing.get_context("fork").Value("i", 0)
         geo_jobs = []
         if fork:
-            geo_jobs = [_Job("checks", _geometry, ctx, tasks, counter) for _ in range(2)]
+            # the main process takes tasks too: one worker per further core, at most two
+            geo_jobs = [_Job("checks", _geometry, ctx, tasks, counter) for _ in range(min(_cores(), 3) - 1)]
             jobs += geo_jobs
         mine = _Job("checks", _geometry, ctx, tasks, counter, fork=False)
         reports, times = {}, {}

@@ -308,13 +308,14 @@ Processes (src/cellaudit/checks/run.py), on two cores or more:
 
 1. odb is started on the LEF; then a views worker is forked, which reads the Liberty corners and
    runs the liberty check, while the main process reads the Verilog and CDL and the GDS.
-2. Once odb is done, two geometry workers are forked on the library (shared copy-on-write). The
-   geometry checks are a list of tasks: abutment in two groups of layers (diff/tap/li1 and
+2. Once odb is done, geometry workers are forked on the library (shared copy-on-write): one on
+   two cores, two on three or more. The geometry checks are a list of tasks: abutment in two groups of layers (diff/tap/li1 and
    poly/met1/met2/nwell: its layers are independent, and the layers traced to their nets through
    the same li1 shapes go together), then each per-cell check in 16 slices of the cells, costliest
-   check first. The main process and the two workers take the next task from a shared counter
-   until none is left, so the three finish together (on hd x 10 within 0.1 s of each other) and
-   the views worker runs beside them. Each task's report is sent back; the reports of one check
+   check first. The main process and the workers take the next task from a shared counter until
+   none is left, so they finish together (on hd x 10 within 0.1 s of each other) and the views
+   worker runs beside them. On two cores one worker, not two: three processes beside the views
+   worker took about 10 % more CPU time on hd x 10 (cache and switching) for no more cores. Each task's report is sent back; the reports of one check
    are joined in task order (tests/test_audit_kit.py checks that each equals the check run once).
 3. The main process runs views on what was read, and writes the reports.
 
