@@ -13,9 +13,8 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | adder4 (DSCRL cells only) placement utilisation with DSCRL_PAD 0 | >= 0.6, 0 router violations | 0.352 at CORE_UTIL 35: 0 violations, DRC 0/0, LVS match; at CORE_UTIL 65 (PLACE_DENSITY 0.8) 23 violations left after 7 iterations (stopped) | cellaudit.block.run --blocks adder4, flow/adder4/config.tcl | make block |
 | DSCRL cell widths (sites) | each at least 15 % narrower than issue 12's start: buf 10, and2 12, xor2 15, mux2 17, maj3 20 | buf 10, and2 12, xor2 15, mux2 17 (mux2_lvt 18), maj3 19: 0 % to 5 % | reports/area.md (LEF widths / 0.46 um) | make area |
 | characterisation engine speed against lctime and CharLib | >= 3x the faster peer's table points per CPU-second | no ratio: neither produced a table (CharLib: failed (exit 1): IndexError: prop_in_out; lctime: not installable) | reports/char_bench.md | make bench-char |
-| audit wall time, sky130_fd_sc_hd, every check | <= 4 s on two cores | 6.40 s (CPU 11.47 s, load 2.4 at start, pinned with `taskset -c 2,3`) | reports/audit_scale.md | make audit-scale |
-| audit wall time, hd x 10, every check | <= 25 s on two cores | 60.15 s (CPU 106.11 s, load 3.0 at start, pinned with `taskset -c 2,3`) | reports/audit_scale.md | make audit-scale |
 | adder4: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.638x (124.12 fJ/op vs hd 194.45 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
 | cmp8: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.720x (220.08 fJ/op vs hd 305.55 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
 | Liberty corners shipped (every LEF cell in each) | the kit's 7 PVT points: tt_025C_1v80, tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60, ss_n40C_1v28, ff_n40C_1v95, ff_100C_1v95 | 3 (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); at the other 4 the 14 DSCRL cells have no tables (char/dscrl_lib.py takes a model section at one temperature), which the audit's views check reports as 14 cells failed | make audit on the 7-corner Liberty of 526a556 | make liberty |
 | Cells in the library views (LEF, Liberty, Verilog, CDL) | every signed-off cell (97) | 42; 55 at stage signoff. Liberty cost at the 3 shipped corners: the 16 cells added this session 335 CPU-s, 29 cheap ones 890 CPU-s; fa_1's batch of 20 arcs ran past the engine's 250 s job limit at one corner; the 11 sequential cells have no characteriser (issue 14) | liberty_run.characterise on the stage-signoff cells, this session | make liberty |
+| audit wall time, hd x 10, every check | <= 25 s on two cores | 29.40 s, median of 3 (CPU 53.05 s, pinned to the two least busy cores of the machine, picked before each run, others' CPU on those cores 0.39 s) | reports/audit_scale.md | make audit-scale |
