@@ -155,7 +155,7 @@ def _one_corner(rep, lib, recs):
             k = np.unravel_index(np.argmax(v[n]), v[n].shape)
             note(keys[n], "liberty.value", -v[n][k],
                  f"{_what(lib, keys[n])}: {v[n][k]:.4g} ns at {_point(t, k)} (above the plausible {ABSURD_NS:g} ns)")
-        axes = np.array([_load_axis(recs[k]) if _load_axis(recs[k]) is not None else -1 for k in keys])
+        axes = np.array([-1 if a is None else a for a in (_load_axis(recs[k]) for k in keys)])
         is_tr = np.array([k[2] in TRANSITIONS for k in keys])
         for ax in (0, 1):
             sel = np.flatnonzero(ok & (axes == ax))
@@ -193,10 +193,10 @@ def _arcs_and_grids(rep, recs):
             ta, tb = ref[k], r[k]
             e = per_cell[k[0]]
             e[1] += 1
-            if not (np.array_equal(ta.index_1, tb.index_1) and np.array_equal(ta.index_2, tb.index_2)):
+            if not (_same(ta.index_1, tb.index_1) and _same(ta.index_2, tb.index_2)):
                 e[0] += 1
                 if e[2] is None or str(k) < e[2][0]:
-                    i = 1 if not np.array_equal(ta.index_1, tb.index_1) else 2
+                    i = 1 if not _same(ta.index_1, tb.index_1) else 2
                     ia, ib = (ta.index_1, tb.index_1) if i == 1 else (ta.index_2, tb.index_2)
                     e[2] = (str(k), f"{_arc_name(k[1])} {k[2]} {ta.variables[i - 1] or f'index_{i}'} "
                                     f"{_span(ib)} vs {_span(ia)}")
@@ -205,6 +205,11 @@ def _arcs_and_grids(rep, recs):
                 rep.add(cell, "liberty.grid", "error",
                         f"{differ} of {total} tables of {lib.name} on another index grid than {ref_lib.name}, "
                         f"e.g. {ex[1]}")
+
+
+def _same(a, b) -> bool:
+    """The same index grid: the same array (the reader keeps one per index text) or equal values."""
+    return a is b or np.array_equal(a, b)
 
 
 def _span(a) -> str:
