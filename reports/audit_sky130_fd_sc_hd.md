@@ -71,12 +71,12 @@ Access points per signal pin (counted as OpenROAD counts them, points closer tha
 
 ## Pin access against OpenROAD
 
-OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/checks/pa_openroad.py, 2 threads, 225.5 s). A pin agrees when both find it reachable (or both not) and every point OpenROAD found is one of the audit's.
+OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/checks/pa_openroad.py, 2 threads, 225.5 s, result from the cache of an identical earlier run). A pin agrees when both find it reachable (or both not) and every point OpenROAD found is one of the audit's.
 
 - Pins compared: **1755**; agree: **1755 (100.0 %)**; reachability agrees on 1755; OpenROAD's points found by the audit: 10293 of 10293.
 
 ## Run
 
-- Whole library, every check: **2.31 s** wall (pinned to cores 2,3, where other processes took 0.01 s of CPU meanwhile), CPU time of all its processes 4.45 s, largest resident set of one process 166 MB; machine load average 5.5 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores (reports/audit_scale.md).
-- Inside the tool 2.21 s; reading LEF (odb) + GDS 0.66 s, Liberty (in a worker beside them) + Verilog + CDL 1.29 s; seconds per check, summed over its tasks in three processes: abutment 1.97, pin_access 1.38, grid 0.19, wells 0.03, lef_vs_gds 0.76, pclk_rails 0.01, gds_pins 0.10, views 0.01, liberty 0.44.
+- Whole library, every check: **2.30 s** wall (pinned to cores 4,6, where other processes took 0.04 s of CPU meanwhile), CPU time of all its processes 4.36 s, largest resident set of one process 177 MB; machine load average 7.4 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores (reports/audit_scale.md).
+- Inside the tool 2.19 s; reading LEF (odb) + GDS 0.72 s, Liberty (in a worker beside them) + Verilog + CDL 0.92 s; seconds per check, summed over its tasks in three processes: abutment 1.56, pin_access 0.62, grid 0.10, wells 0.02, lef_vs_gds 0.40, pclk_rails 0.00, gds_pins 0.07, views 0.01, liberty 0.26.
 - Markers: `build/audit_hd/<check>.lyrdb` (open in KLayout over the GDS).

@@ -76,13 +76,13 @@ Access points per signal pin (counted as OpenROAD counts them, points closer tha
 
 ## Pin access against OpenROAD
 
-OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/checks/pa_openroad.py, 2 threads, 631.2 s). A pin agrees when both find it reachable (or both not) and every point OpenROAD found is one of the audit's.
+OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/checks/pa_openroad.py, 2 threads, 631.2 s, result from the cache of an identical earlier run). A pin agrees when both find it reachable (or both not) and every point OpenROAD found is one of the audit's.
 
 - Pins compared: **1427**; agree: **1427 (100.0 %)**; reachability agrees on 1427; OpenROAD's points found by the audit: 8859 of 8859.
 - Pins OpenROAD cannot reach (DRT-0073; left unconnected in its run): `clkbuf_1/VPB`, `probe_p_8/X`.
 
 ## Run
 
-- Whole library, every check: **4.65 s** wall (pinned to cores 1,2, where other processes took 4.59 s of CPU meanwhile), CPU time of all its processes 4.69 s, largest resident set of one process 165 MB; machine load average 12.6 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores (reports/audit_scale.md).
-- Inside the tool 4.51 s; reading LEF (odb) + GDS 1.54 s, Liberty (in a worker beside them) + Verilog + CDL 3.44 s; seconds per check, summed over its tasks in three processes: abutment 3.66, pin_access 3.00, grid 0.29, wells 0.05, lef_vs_gds 1.08, pclk_rails 0.00, gds_pins 0.13, views 0.01, liberty 0.65.
+- Whole library, every check: **2.40 s** wall (pinned to cores 4,5, where other processes took 0.09 s of CPU meanwhile), CPU time of all its processes 4.61 s, largest resident set of one process 185 MB; machine load average 7.4 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores (reports/audit_scale.md).
+- Inside the tool 2.29 s; reading LEF (odb) + GDS 0.76 s, Liberty (in a worker beside them) + Verilog + CDL 1.21 s; seconds per check, summed over its tasks in three processes: abutment 1.38, pin_access 0.92, grid 0.11, wells 0.02, lef_vs_gds 0.44, pclk_rails 0.00, gds_pins 0.07, views 0.01, liberty 0.73.
 - Markers: `build/audit_hdll/<check>.lyrdb` (open in KLayout over the GDS).
