@@ -187,7 +187,7 @@ def main(argv=None) -> int:
               f"time). Goal (issue 19): hd with every check in 4 s on two cores (reports/audit_scale.md).",
               f"- Inside the tool {s['seconds']['total']:.2f} s; reading LEF (odb) + GDS {s['seconds']['load']:.2f} s, "
               f"Liberty (in a worker beside them) + Verilog + CDL {s['seconds']['views_read']:.2f} s; seconds per "
-              "check, summed over its tasks in three processes: "
+              "check, summed over its tasks: "
               + ", ".join(f"{k} {v['seconds']:.2f}" for k, v in s["checks"].items()) + ".",
               f"- Markers: `{out}/<check>.lyrdb` (open in KLayout over the GDS).", ""]
     Path(args.report).parent.mkdir(parents=True, exist_ok=True)
