@@ -17,4 +17,3 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | cmp8: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.720x (220.08 fJ/op vs hd 305.55 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
 | Liberty corners shipped (every LEF cell in each) | the kit's 7 PVT points: tt_025C_1v80, tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60, ss_n40C_1v28, ff_n40C_1v95, ff_100C_1v95 | 3 (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); at the other 4 the 14 DSCRL cells have no tables (char/dscrl_lib.py takes a model section at one temperature), which the audit's views check reports as 14 cells failed | make audit on the 7-corner Liberty of 526a556 | make liberty |
 | Cells in the library views (LEF, Liberty, Verilog, CDL) | every signed-off cell (97) | 42; 55 at stage signoff. Liberty cost at the 3 shipped corners: the 16 cells added this session 335 CPU-s, 29 cheap ones 890 CPU-s; fa_1's batch of 20 arcs ran past the engine's 250 s job limit at one corner; the 11 sequential cells have no characteriser (issue 14) | liberty_run.characterise on the stage-signoff cells, this session | make liberty |
-| audit wall time, hd x 10, every check | <= 25 s on two cores | 29.40 s, median of 3 (CPU 53.05 s, pinned to the two least busy cores of the machine, picked before each run, others' CPU on those cores 0.39 s) | reports/audit_scale.md | make audit-scale |
