@@ -6,8 +6,8 @@ Liberty corners and runs the liberty check, while the main process reads the Ver
 the GDS. Then geometry workers are forked on the library (shared copy-on-write; one on two cores,
 two on three or more), and the geometry checks, as a list of tasks (abutment in groups of layers,
 the per-cell checks in slices of the cells), are taken one at a time from a shared counter by them
-and the main process, so no core waits while work is left. The main process then runs views on what was read (docs/audit.md,
-"Run time and memory")."""
+and the main process, so no core waits while work is left. The main process then runs views on what
+was read (docs/audit.md, "Run time and memory")."""
 from __future__ import annotations
 
 import contextlib
@@ -271,7 +271,8 @@ def _geometry(ctx, tasks, counter):
         if layers is not None:
             rep = _run_check(name, ctx, layers=list(layers))
         else:
-            part = dataclasses.replace(ctx, lib=dataclasses.replace(ctx.lib, cells={c: ctx.lib.cells[c] for c in cells}))
+            sub = dataclasses.replace(ctx.lib, cells={c: ctx.lib.cells[c] for c in cells})
+            part = dataclasses.replace(ctx, lib=sub)
             rep = _run_check(name, part)
         parts.append((i, rep, time.perf_counter() - t))
 
