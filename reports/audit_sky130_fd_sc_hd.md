@@ -77,6 +77,6 @@ OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/
 
 ## Run
 
-- Whole library, every check: **2.30 s** wall (pinned to cores 4,6, where other processes took 0.04 s of CPU meanwhile), CPU time of all its processes 4.36 s, largest resident set of one process 177 MB; machine load average 7.4 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores (reports/audit_scale.md).
-- Inside the tool 2.19 s; reading LEF (odb) + GDS 0.72 s, Liberty (in a worker beside them) + Verilog + CDL 0.92 s; seconds per check, summed over its tasks in three processes: abutment 1.56, pin_access 0.62, grid 0.10, wells 0.02, lef_vs_gds 0.40, pclk_rails 0.00, gds_pins 0.07, views 0.01, liberty 0.26.
+- Whole library, every check: **2.21 s** wall (pinned to cores 3,4, where other processes took 0.02 s of CPU meanwhile), CPU time of all its processes 4.23 s, largest resident set of one process 172 MB; machine load average 5.3 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores (reports/audit_scale.md).
+- Inside the tool 2.10 s; reading LEF (odb) + GDS 0.65 s, Liberty (in a worker beside them) + Verilog + CDL 1.00 s; seconds per check, summed over its tasks: abutment 1.57, pin_access 0.66, grid 0.10, wells 0.02, lef_vs_gds 0.37, pclk_rails 0.00, gds_pins 0.06, views 0.01, liberty 0.37.
 - Markers: `build/audit_hd/<check>.lyrdb` (open in KLayout over the GDS).

@@ -83,6 +83,6 @@ OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/
 
 ## Run
 
-- Whole library, every check: **2.40 s** wall (pinned to cores 4,5, where other processes took 0.09 s of CPU meanwhile), CPU time of all its processes 4.61 s, largest resident set of one process 185 MB; machine load average 7.4 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores (reports/audit_scale.md).
-- Inside the tool 2.29 s; reading LEF (odb) + GDS 0.76 s, Liberty (in a worker beside them) + Verilog + CDL 1.21 s; seconds per check, summed over its tasks in three processes: abutment 1.38, pin_access 0.92, grid 0.11, wells 0.02, lef_vs_gds 0.44, pclk_rails 0.00, gds_pins 0.07, views 0.01, liberty 0.73.
+- Whole library, every check: **2.18 s** wall (pinned to cores 1,4, where other processes took 0.02 s of CPU meanwhile), CPU time of all its processes 4.13 s, largest resident set of one process 168 MB; machine load average 5.4 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores (reports/audit_scale.md).
+- Inside the tool 2.07 s; reading LEF (odb) + GDS 0.69 s, Liberty (in a worker beside them) + Verilog + CDL 1.24 s; seconds per check, summed over its tasks: abutment 1.44, pin_access 0.53, grid 0.12, wells 0.02, lef_vs_gds 0.35, pclk_rails 0.01, gds_pins 0.07, views 0.01, liberty 0.58.
 - Markers: `build/audit_hdll/<check>.lyrdb` (open in KLayout over the GDS).
