@@ -66,7 +66,7 @@ def timed(argv: list, taskset: str) -> dict:
         err.seek(0)
         stdout, stderr = out.read(), err.read()
     if proc.returncode not in (0, 1):
-        raise SystemExit(f"audit-scale: audit failed ({proc.returncode}): {stderr.strip()}")
+        raise SystemExit(f"timed audit failed (exit {proc.returncode}): {stderr.strip()}")
     cpu = ru.ru_utime + ru.ru_stime
     return {"wall": wall, "cpu": cpu, "rss_mb": ru.ru_maxrss / 1024, "load": load, "cores": cores,
             "others": max(0.0, busy - cpu) if cores else None, "line": stdout.strip().splitlines()[-1]}
