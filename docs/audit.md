@@ -151,8 +151,8 @@ Why odb:
   OpenROAD sees the same way. odb's own diagnostics give us bad-input messages: ODB-0292 for
   a parse error, ODB-0186 for an unknown site, ODB-0176 for an undefined layer. We add the
   cell name by looking up the MACRO around the reported line.
-- Cost: about 0.3 s of CPU to start openroad, 0.2 s to read and dump hd (hd x 10: 2.5 s). The
-  audit starts odb first, before it loads its check modules (src/cellaudit/checks/lefread.py
+- Cost: openroad takes about 0.5 s of CPU to start, and 0.3 s more to read and dump hd (hd x 10:
+  2.7 s in all). The audit starts odb first, before it loads its check modules (src/cellaudit/checks/lefread.py
   imports neither KLayout nor numpy); the LEF completeness check and the GDS reading run while
   odb reads the LEF.
 
