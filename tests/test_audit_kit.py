@@ -14,9 +14,11 @@ import jsonschema
 import klayout.rdb as krdb
 import pytest
 
-from cellaudit.checks import CHECKS, cli_audit
+from cellaudit import tech as techmod
+from cellaudit.checks import CHECKS, cli_audit, library
+from cellaudit.checks.common import Ctx
 from cellaudit.checks.report import SCHEMA_PATH, validate
-from tests.cases.audit.synth import write_library
+from tests.cases.audit.synth import DAMAGES, write_library
 
 PDK = os.environ.get("PDK_ROOT", "")
 HD = Path(PDK) / "sky130A/libs.ref/sky130_fd_sc_hd"
@@ -145,6 +147,39 @@ def test_damaged_copy_is_caught(tmp_path, damage, check, cell, rule):
     if check == "abutment":
         # the blame goes to the cell whose shape breaks the rule, not to its neighbours
         assert {c for c, _ in errors(tmp_path / "out", check)} == {cell}
+
+
+@pytest.mark.parametrize("damage", DAMAGES)
+def test_tasks_joined_equal_one_run(tmp_path, damage):
+    """The audit runs abutment in groups of layers and the per-cell checks in slices of the cells,
+    shared by the main process and its workers, and joins their reports: each joined report equals its check run
+    once over the whole library in one process (findings, their order, status, metrics)."""
+    lef, gds = write_library(tmp_path, damage)
+    out = tmp_path / "out"
+    assert run_audit([TLEF, lef], gds, out) in (0, 1)
+    tech = techmod.load(None)
+    ctx = Ctx(tech, library.load(tech, [str(TLEF), str(lef)], str(gds)), {})
+    found = 0
+    for check in GEOMETRY:
+        whole = json.loads(json.dumps(CHECKS[check].run(ctx).cells))
+        assert load(out, check)["cells"] == whole, check
+        found += sum(len(e["findings"]) for e in whole.values())
+    assert found > 0, f"{damage}: no finding to join"
+
+
+def test_lef_in_other_database_units(tmp_path):
+    """odb holds the LEF in the tech LEF's database units and the dump converts them to nm: a tech
+    LEF at 2000 units per micron gives the same reports as the kit's at 1000."""
+    text = TLEF.read_text()
+    assert "DATABASE MICRONS 1000" in text
+    tlef2 = tmp_path / "tech2000.tlef"
+    tlef2.write_text(text.replace("DATABASE MICRONS 1000", "DATABASE MICRONS 2000"))
+    lef, gds = write_library(tmp_path, "pin_moved")
+    for tlef, out in ((TLEF, tmp_path / "out1000"), (tlef2, tmp_path / "out2000")):
+        assert run_audit([tlef, lef], gds, out) == 1
+    for check in GEOMETRY:
+        assert load(tmp_path / "out1000", check)["cells"] == load(tmp_path / "out2000", check)["cells"], check
+    assert ("synth__inv_1", "pin.shape") in errors(tmp_path / "out2000", "lef_vs_gds")
 
 
 def test_pin_access_counts_blocked_landing(tmp_path):

@@ -76,13 +76,13 @@ Access points per signal pin (counted as OpenROAD counts them, points closer tha
 
 ## Pin access against OpenROAD
 
-OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/checks/pa_openroad.py, 2 threads, 931.3 s, result from the cache of an identical earlier run). A pin agrees when both find it reachable (or both not) and every point OpenROAD found is one of the audit's.
+OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/checks/pa_openroad.py, 2 threads, 631.2 s, result from the cache of an identical earlier run). A pin agrees when both find it reachable (or both not) and every point OpenROAD found is one of the audit's.
 
 - Pins compared: **1427**; agree: **1427 (100.0 %)**; reachability agrees on 1427; OpenROAD's points found by the audit: 8859 of 8859.
 - Pins OpenROAD cannot reach (DRT-0073; left unconnected in its run): `clkbuf_1/VPB`, `probe_p_8/X`.
 
 ## Run
 
-- Whole library, every check: **11.47 s** wall (pinned with `taskset -c 0,1`), CPU time of all its processes 11.14 s, largest resident set of one process 155 MB; machine load average 8.8 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores.
-- Inside the tool 10.69 s; reading LEF (odb) + GDS 3.90 s, Liberty + Verilog + CDL 4.29 s (in a worker beside them); seconds per check: abutment 5.71, pin_access 6.19, grid 0.45, wells 0.03, lef_vs_gds 4.99, pclk_rails 0.00, gds_pins 0.74, views 0.03, liberty 3.73.
+- Whole library, every check: **2.18 s** wall (pinned to cores 1,4, where other processes took 0.02 s of CPU meanwhile), CPU time of all its processes 4.13 s, largest resident set of one process 168 MB; machine load average 5.4 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores (reports/audit_scale.md).
+- Inside the tool 2.07 s; reading LEF (odb) + GDS 0.69 s, Liberty (in a worker beside them) + Verilog + CDL 1.24 s; seconds per check, summed over its tasks: abutment 1.44, pin_access 0.53, grid 0.12, wells 0.02, lef_vs_gds 0.35, pclk_rails 0.01, gds_pins 0.07, views 0.01, liberty 0.58.
 - Markers: `build/audit_hdll/<check>.lyrdb` (open in KLayout over the GDS).
