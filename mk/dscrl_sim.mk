@@ -10,8 +10,8 @@ bench-sim: env-char venv
 	$(PY) -m cellaudit.char.dscrl_sim bench --out $(BUILD)/sim/bench
 
 # RC-extracted DSCRL cells (issue 4/5): sign-off function test of every cell (tt, ss), energy
-# per cycle of every cell, reports/dscrl_buf.md + reports/dscrl_energy_cells.csv. Reads the
-# sweep CSV that dscrl-sim writes.
+# per cycle of the buffers (RC beside schematic), reports/dscrl_buf.md (every cell's energy:
+# reports/datasheet.md, `make sweep`). Reads the sweep CSV that dscrl-sim writes.
 .PHONY: dscrl-rc dscrl-report
 dscrl-rc: env-char cells
 	$(PY) -m cellaudit.char.dscrl_sim rc --build $(BUILD) --out $(BUILD)/sim/rc --reports reports --jobs $(SIM_JOBS)

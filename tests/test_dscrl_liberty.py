@@ -1,17 +1,22 @@
-"""DSCRL cells in the Liberty views: clocked arcs from PCL read and timed by OpenSTA in a netlist
-with static cells, the tables are well formed, one arc per DSCRL cell re-simulates from scratch
-within 10 %, and a halved delay in a damaged copy is caught. (That the committed Liberty equals a
-fresh characterisation, DSCRL part included, is tests/test_liberty.py's regeneration test.)"""
+"""DSCRL cells in the Liberty views (char/dscrl_lib.py, views/liberty.py DSCRL groups), on a DSCRL
+library written by `cellaudit liberty --cells 'dscrl_*'` into tmp (the build's engine cache
+holds the characterisation, build/char/cache): clocked arcs from PCL, internal_power on PCH and
+PCL, setup/hold of every input rail against PCH, max_transition / max_capacitance; OpenSTA on a
+DSCRL-only pipeline finds no unconstrained DSCRL input and no max-slew violation at the
+characterised conditions and its report_power is the tables' energy; one arc and both energies
+per DSCRL cell re-simulate from scratch (delay within 10 %, energy within 1 %). Damaged copies:
+a halved delay, a halved E_PCL, the DSCRL max_transition removed, the setup/hold arcs removed,
+are each caught. (The committed lib/*.lib against a fresh characterisation: tests/test_liberty.py's
+regeneration test; the static+DSCRL netlist on the committed libraries: test_opensta_times_*.)"""
 from __future__ import annotations
 
 import re
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from cellaudit import library
-from cellaudit.char import dscrl_lib
+from cellaudit import library, oppoints
+from cellaudit.char import clocks, dscrl_lib, liberty_run
 from cellaudit.char.corners import CORNERS
 from cellaudit.tech import ROOT
 from cellaudit.tools import sta
@@ -21,8 +26,17 @@ LIBS = [ROOT / "lib" / f"splitclock_sc12t__{c}.lib" for c in CORNERS]
 BUILD = ROOT / "build"
 DSCRL = [c for c in library.discover() if c.name.startswith("dscrl")]
 
-# in -> inv_1 -> (A, via inv_2 A_N) DSCRL buf (PCH1/PCL1) -> X -> inv_1 -> out; X_N -> DSCRL and2
-# (phase 2) -> X -> buf_2 -> out2
+
+@pytest.fixture(scope="module")
+def dlibs(tmp_path_factory):
+    """{corner: path} of a DSCRL-only library per shipped corner, written by the Liberty flow."""
+    out = tmp_path_factory.mktemp("dscrl_lib")
+    assert liberty_run.run(BUILD, jobs=3, lib_dir=out, pattern="dscrl_*", progress=False) == 0
+    return {c: out / f"splitclock_sc12t__{c}.lib" for c in CORNERS}
+
+
+# in the static + DSCRL netlist: in -> inv_1 -> (A, via inv_2 A_N) DSCRL buf (PCH1/PCL1) -> X ->
+# inv_1 -> out; X_N -> DSCRL and2 (phase 2) -> X -> buf_2 -> out2
 MIXED = """module mixed (in, PCH1, PCL1, PCH2, PCL2, out, out2);
   input in, PCH1, PCL1, PCH2, PCL2; output out, out2;
   wire a, an, x, xn, y, yn;
@@ -35,6 +49,46 @@ MIXED = """module mixed (in, PCH1, PCL1, PCH2, PCL2, out, out2);
 endmodule
 """
 
+# a DSCRL-only pipeline: buf (phase 1) -> xor2 (phase 2) -> and2 (phase 1)
+CHAIN = """module chain (a, an, PCH1, PCL1, PCH2, PCL2, x, xn);
+  input a, an, PCH1, PCL1, PCH2, PCL2; output x, xn;
+  wire p, pn, q, qn;
+  splitclock_sc12t__dscrl_buf_1 d1 (.A(a), .A_N(an), .X(p), .X_N(pn), .PCH(PCH1), .PCL(PCL1));
+  splitclock_sc12t__dscrl_xor2_1 d2 (.A(p), .A_N(pn), .B(pn), .B_N(p), .X(q), .X_N(qn), .PCH(PCH2), .PCL(PCL2));
+  splitclock_sc12t__dscrl_and2_1 d3 (.A(q), .A_N(qn), .B(q), .B_N(qn), .X(x), .X_N(xn), .PCH(PCH1), .PCL(PCL1));
+endmodule
+"""
+CHAIN_CELLS = {"d1": "dscrl_buf_1", "d2": "dscrl_xor2_1", "d3": "dscrl_and2_1"}
+CHAIN_INPUTS = [f"{i}/{p}" for i, p in (("d1", "A"), ("d1", "A_N"), ("d2", "A"), ("d2", "A_N"),
+                                        ("d2", "B"), ("d2", "B_N"), ("d3", "A"), ("d3", "A_N"),
+                                        ("d3", "B"), ("d3", "B_N"))]
+
+
+def clock_sdc(t_ns: float) -> str:
+    """create_clock of the four power clocks at their 50 % points (clocks.FOUR_PHASE), each with
+    its ramp as clock transition (20-80 % of a linear ramp of T: 0.6 T)."""
+    sys_ = clocks.FOUR_PHASE
+    per = sys_.period(t_ns)
+    out = []
+    for k in range(sys_.n_phases):
+        for kind, tr in (("pch", sys_.pch[k]), ("pcl", sys_.pcl[k])):
+            rise = (tr.up - 0.5) * t_ns
+            fall = (tr.up + tr.high + 0.5) * t_ns
+            out.append(f"create_clock -name {kind}{k + 1} -period {per:g} -waveform {{{rise:g} {fall:g}}} "
+                       f"[get_ports {kind.upper()}{k + 1}]")
+    out.append(f"set_clock_transition {dscrl_lib.SLEW_FRAC * t_ns:g} [all_clocks]")
+    return "\n".join(out) + "\n"
+
+
+def _chain_script(lib, load: float = 0.01) -> str:
+    t_ns = oppoints.dscrl_point().t * 1e9
+    return (f"read_liberty {lib}\nread_verilog chain.v\nlink_design chain\n" + clock_sdc(t_ns) +
+            # the primary inputs arrive as a phase-2 stage's outputs: launched by PCL2
+            "set_input_delay 0.2 -clock pcl2 [get_ports {a an}]\n"
+            f"set_input_transition {dscrl_lib.SLEW_FRAC * t_ns:g} [get_ports {{a an}}]\n"
+            "set_output_delay 0 -clock pch2 [get_ports {x xn}]\n"
+            f"set_load {load:g} [get_ports {{x xn}}]\n")
+
 
 def _dscrl_cell_text(text: str, full: str) -> str:
     start = text.index(f"cell ({full})")
@@ -42,29 +96,45 @@ def _dscrl_cell_text(text: str, full: str) -> str:
     return text[start:nxt if nxt > 0 else len(text)]
 
 
-@pytest.mark.parametrize("lib", LIBS, ids=lambda p: p.stem)
-def test_every_dscrl_cell_has_clocked_arcs(lib):
-    text = lib.read_text()
-    tabs = tables(lib)
-    for c in DSCRL:
-        body = _dscrl_cell_text(text, c.full_name)
-        for pin in ("PCH", "PCL"):
-            assert re.search(rf"pin \({pin}\) {{[^}}]*clock : true;", body), (c.name, pin)
-        for pg, typ in (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")):
-            assert re.search(rf"pg_pin \({pg}\) {{\s*pg_type : {typ};", body), (c.name, pg)
-        assert body.count('related_pin : "PCL";') == 4 and body.count("timing_type : rising_edge;") == 2
-        for out in ("X", "X_N"):
-            t = tabs[c.full_name][(out, "PCL")]
-            assert set(t) == {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}
-            d = t["cell_rise"]["values"][0]
-            assert len(d) == len(dscrl_lib.LOADS_PF) and all(x > 0 for x in d)
-            assert d == sorted(d), (c.name, out, d)        # heavier load, longer delay
+def test_every_dscrl_cell_has_clocked_arcs_energy_constraints_and_limits(dlibs):
+    for corner, lib in dlibs.items():
+        text = lib.read_text()
+        tabs = tables(lib)
+        for c in DSCRL:
+            body = _dscrl_cell_text(text, c.full_name)
+            for pin in ("PCH", "PCL"):
+                assert re.search(rf"pin \({pin}\) {{[^}}]*clock : true;", body), (c.name, pin)
+                e = dscrl_lib.energy_table(lib, c.full_name, pin)
+                assert e["index_2"] == list(dscrl_lib.LOADS_PF), (corner, c.name, pin)
+            e_pcl = dscrl_lib.energy_table(lib, c.full_name, "PCL")["values"][0]
+            assert e_pcl == sorted(e_pcl), (corner, c.name, e_pcl)   # heavier load, more E_PCL
+            for pg, typ in (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"),
+                            ("VNB", "pwell")):
+                assert re.search(rf"pg_pin \({pg}\) {{\s*pg_type : {typ};", body), (c.name, pg)
+            assert body.count('related_pin : "PCL";') == 4 and body.count("timing_type : rising_edge;") == 2
+            n_in = sum(1 for d in c.spec["pins"].values() if d == "INPUT")
+            assert body.count("timing_type : setup_rising;") == n_in
+            assert body.count("timing_type : hold_rising;") == n_in
+            assert body.count('related_pin : "PCH";') == 2 * n_in
+            for out in ("X", "X_N"):
+                t = tabs[c.full_name][(out, "PCL")]
+                assert set(t) == {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}
+                d = t["cell_rise"]["values"][0]
+                assert len(d) == len(dscrl_lib.LOADS_PF) and all(x > 0 for x in d)
+                assert d == sorted(d), (c.name, out, d)        # heavier load, longer delay
+                m = re.search(rf"pin \({out}\) {{[^{{]*max_capacitance : ([\d.e-]+);\s*"
+                              rf"max_transition : ([\d.e-]+);", body)
+                assert m, (c.name, out)
+                cmax, tmax = float(m.group(1)), float(m.group(2))
+                j = dscrl_lib.LOADS_PF.index(cmax)
+                assert tmax == pytest.approx(max(t[k]["values"][0][i] for k in ("rise_transition", "fall_transition")
+                                                 for i in range(j + 1)), rel=1e-5)
 
 
-def test_dscrl_area_is_lef_size():
+def test_dscrl_area_is_lef_size(dlibs):
     from cellaudit.area import lef_sizes
     sizes = lef_sizes(ROOT / "lib" / "splitclock_sc12t.lef")
-    text = LIBS[0].read_text()
+    text = dlibs[oppoints.typical().name].read_text()
     for c in DSCRL:
         w, h = sizes[c.full_name]
         area = float(re.search(r"area : ([\d.]+);", _dscrl_cell_text(text, c.full_name)).group(1))
@@ -102,34 +172,171 @@ def test_opensta_times_static_and_dscrl(tmp_path, lib):
             assert "slack (MET)" in p, p
 
 
+def _sta_chain(tmp_path, lib, name, extra: str) -> str:
+    (tmp_path / "chain.v").write_text(CHAIN)
+    return sta.run_script(_chain_script(lib) + extra, tmp_path, name)
+
+
+CHECKS = ("".join(f"report_checks -unconstrained -to [get_pins {p}] -path_delay min_max -format end\n"
+                  for p in CHAIN_INPUTS)
+          + "report_check_types -max_slew -max_capacitance -violators\n")
+_END = re.compile(r"(min_delay/hold|max_delay/setup) group (\S+)\s*\n(?:.*\n)*?(d\d/\S+) \(\S+\)\s+"
+                  r"(\S+)\s+(\S+)\s+(\S+) \((\w+)\)")
+
+
+def _checks(out: str) -> dict:
+    """{(endpoint pin, 'min_delay/hold'|'max_delay/setup'): (path group, slack, MET|VIOLATED)}."""
+    return {(m.group(3), m.group(1)): (m.group(2), m.group(6), m.group(7)) for m in _END.finditer(out)}
+
+
+def _unconstrained_and_slew(out: str) -> tuple[list[str], list[str]]:
+    """(DSCRL input pins without a setup and a hold check against a power clock, max-slew
+    violator lines)."""
+    ch = _checks(out)
+    uncon = [p for p in CHAIN_INPUTS
+             if not all(ch.get((p, k), ("unconstrained",))[0].startswith("pch")
+                        for k in ("min_delay/hold", "max_delay/setup"))]
+    slew = out.split("max slew", 1)[1].splitlines() if "max slew" in out else []
+    return uncon, [l for l in slew if "VIOLATED" in l]
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_opensta_constrains_every_dscrl_input_without_slew_violation(tmp_path, dlibs, corner):
+    out = _sta_chain(tmp_path, dlibs[corner], "chain", CHECKS)
+    assert "Error" not in out, out
+    uncon, slew = _unconstrained_and_slew(out)
+    assert not uncon, out
+    assert not slew and "VIOLATED" not in out, out
+    # every DSCRL input is the end of a setup and a hold check against its PCH, met
+    ch = _checks(out)
+    for p in CHAIN_INPUTS:
+        pch = "pch2" if p.startswith("d2") else "pch1"
+        for k in ("min_delay/hold", "max_delay/setup"):
+            assert ch[(p, k)][0] == pch and ch[(p, k)][2] == "MET" and float(ch[(p, k)][1]) > 0, (p, k, out)
+
+
+def test_damaged_libraries_are_caught_by_sta(tmp_path, dlibs):
+    lib = dlibs[oppoints.typical().name]
+    text = lib.read_text()
+    i = text.index("  /* DSCRL cells")
+    # the DSCRL pins' max_transition removed: the library default applies and the PCL-following
+    # edges violate it
+    no_mt = tmp_path / "no_max_transition.lib"
+    no_mt.write_text(text[:i] + re.sub(r"\n\s*max_transition : [\d.e-]+;", "", text[i:]))
+    out = _sta_chain(tmp_path, no_mt, "no_mt", CHECKS)
+    assert _unconstrained_and_slew(out)[1], out
+    # the setup/hold arcs removed: the DSCRL inputs are unconstrained endpoints again
+    body = re.sub(r'\n      timing \(\) {\n        related_pin : "PCH";.*?\n      }(?=\n)', "", text[i:], flags=re.S)
+    assert "timing_type : setup_rising" not in body and "timing_type : hold_rising" not in body
+    no_cons = tmp_path / "no_constraints.lib"
+    no_cons.write_text(text[:i] + body)
+    out = _sta_chain(tmp_path, no_cons, "no_cons", CHECKS)
+    assert set(_unconstrained_and_slew(out)[0]) == set(CHAIN_INPUTS), out
+
+
+def test_report_power_is_the_tables_energy_and_halved_e_pcl_shows(tmp_path, dlibs):
+    """OpenSTA 3.1 takes an input pin's internal_power at zero output load: report_power of the
+    pipeline = sum over its cells of (E_PCH + E_PCL) at 0 pF (the tables' first load point)
+    / period. A copy with E_PCL halved reports less."""
+    lib = dlibs[oppoints.typical().name]
+    per = clocks.FOUR_PHASE.period(oppoints.dscrl_point().t)
+
+    def expected(path):
+        tot = 0.0
+        for cell in CHAIN_CELLS.values():
+            for pin in ("PCH", "PCL"):
+                e = dscrl_lib.energy_table(path, f"splitclock_sc12t__{cell}", pin)
+                assert e["index_2"][0] == 0.0
+                tot += e["values"][0][0]
+        return tot * 1e-12 / per
+
+    def reported(path, name):
+        out = _sta_chain(tmp_path, path, name, "report_power -digits 6\n")
+        return float(re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", out, re.M).group(4))
+    got = reported(lib, "power")
+    assert got == pytest.approx(expected(lib), rel=1e-3)
+    text = lib.read_text()
+    start = text.index("cell (splitclock_sc12t__dscrl_xor2_1)")
+    pcl = text.index("pin (PCL) {", start)
+    end = text.index("    }\n", pcl)
+
+    def halve(m):
+        return 'values ("' + ", ".join(f"{float(v) / 2:.6g}" for v in m.group(1).split(",")) + '")'
+    damaged = tmp_path / "halved.lib"
+    damaged.write_text(text[:pcl] + re.sub(r'values \("([^"]*)"\)', halve, text[pcl:end]) + text[end:])
+    assert reported(damaged, "halved") < got * (1 - 1e-4)
+    assert reported(damaged, "halved") == pytest.approx(expected(damaged), rel=1e-3)
+
+
 @pytest.fixture(scope="module")
-def resims():
-    """One arc (PCL rise -> X, PCL fall -> X) per DSCRL cell at the middle load, every cell a new
-    deck; two runs at a time."""
+def resims(dlibs):
+    """One arc (PCL rise -> X, PCL fall -> X) and both energies per DSCRL cell at the middle load,
+    every cell a new deck; two runs at a time."""
+    lib = dlibs[oppoints.typical().name]
     with ThreadPoolExecutor(2) as ex:
-        res = list(ex.map(lambda c: dscrl_lib.resim_point(LIBS[0], c.name, BUILD), DSCRL))
+        res = list(ex.map(lambda c: dscrl_lib.resim_point(lib, c.name, BUILD), DSCRL))
     return dict(zip((c.name for c in DSCRL), res))
 
 
 @pytest.mark.parametrize("cell", [c.name for c in DSCRL])
-def test_dscrl_arc_resimulates_within_10_percent(resims, cell):
+def test_dscrl_arc_and_energy_resimulate(resims, cell):
+    assert set(resims[cell]) == {"cell_rise", "cell_fall", "E_PCH", "E_PCL"}
     assert all(ok for *_, ok in resims[cell].values()), resims[cell]
 
 
-def test_dscrl_halved_delay_is_caught(tmp_path):
-    text = LIBS[0].read_text()
-    full = "splitclock_sc12t__dscrl_buf_1"
+def _damaged_copy(tmp_path, lib, full, pin_kind: str, table: str, index: int):
+    """A copy of `lib` with one value of the first `table` group after `pin_kind` of cell `full`
+    halved (index into its values)."""
+    text = lib.read_text()
     start = text.index(f"cell ({full})")
-    pin = text.index("pin (X) {", start)
-    vals = text.index("values (", text.index("cell_rise", pin))
+    pin = text.index(pin_kind, start)
+    vals = text.index("values (", text.index(table, pin))
     row = re.search(r'"([^"]+)"', text[vals:vals + 300])
     nums = row.group(1).split(", ")
-    nums[2] = f"{float(nums[2]) / 2:.6g}"
+    nums[index] = f"{float(nums[index]) / 2:.6g}"
     a, b = vals + row.start(1), vals + row.end(1)
-    damaged = tmp_path / LIBS[0].name
+    damaged = tmp_path / lib.name
     damaged.write_text(text[:a] + ", ".join(nums) + text[b:])
+    return damaged
+
+
+def test_dscrl_halved_delay_is_caught(tmp_path, dlibs):
+    lib = dlibs[oppoints.typical().name]
+    full = "splitclock_sc12t__dscrl_buf_1"
+    damaged = _damaged_copy(tmp_path, lib, full, "pin (X) {", "cell_rise", 2)
     assert tables(damaged)[full][("X", "PCL")]["cell_rise"]["values"][0][2] == pytest.approx(
-        tables(LIBS[0])[full][("X", "PCL")]["cell_rise"]["values"][0][2] / 2, rel=1e-5)
+        tables(lib)[full][("X", "PCL")]["cell_rise"]["values"][0][2] / 2, rel=1e-5)
     res = dscrl_lib.resim_point(damaged, "dscrl_buf", BUILD)
     assert not res["cell_rise"][3]
-    assert res["cell_fall"][3]
+    assert res["cell_fall"][3] and res["E_PCL"][3] and res["E_PCH"][3]
+
+
+def test_dscrl_halved_e_pcl_is_caught(tmp_path, dlibs):
+    """E_PCL halved (its rise_power and fall_power at the middle load) in a Liberty copy: caught
+    against a re-simulation, E_PCH and the delays still agree."""
+    lib = dlibs[oppoints.typical().name]
+    full = "splitclock_sc12t__dscrl_buf_1"
+    d1 = _damaged_copy(tmp_path, lib, full, "pin (PCL) {", "rise_power", 2)
+    (tmp_path / "b").mkdir()
+    damaged = _damaged_copy(tmp_path / "b", d1, full, "pin (PCL) {", "fall_power", 2)
+    e, e0 = (dscrl_lib.energy_table(p, full, "PCL")["values"][0][2] for p in (damaged, lib))
+    assert e == pytest.approx(e0 / 2, rel=1e-5)
+    res = dscrl_lib.resim_point(damaged, "dscrl_buf", BUILD)
+    assert not res["E_PCL"][3] and res["E_PCL"][2] == pytest.approx(0.5, abs=0.01)
+    assert res["E_PCH"][3] and res["cell_rise"][3] and res["cell_fall"][3]
+
+
+def test_energy_table_of_a_pin_without_internal_power_is_refused(tmp_path, dlibs):
+    from cellaudit.errors import CellAuditError
+    lib = dlibs[oppoints.typical().name]
+    text = lib.read_text()
+    full = "splitclock_sc12t__dscrl_buf_1"
+    start = text.index(f"cell ({full})")
+    pcl = text.index("pin (PCL) {", start)
+    a = text.index("      internal_power () {", pcl)
+    b = text.index("\n      }\n", a) + len("\n      }\n")
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text[:a] + text[b:])
+    with pytest.raises(CellAuditError, match=f"{full}: .*no internal_power on pin PCL"):
+        dscrl_lib.energy_table(bad, full, "PCL")
+

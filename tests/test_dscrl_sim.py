@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from cellaudit import oppoints
 from cellaudit.char import dscrl_bench as b
 from cellaudit.errors import CellAuditError
 from cellaudit.tools import ngspice
@@ -14,7 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BUF = ROOT / "cells/dscrl_buf/dscrl_buf.spice"
 BUF_CELL = "splitclock_sc12t__dscrl_buf_1"
 CUT_B = ROOT / "tests/cases/sim/dscrl_buf_cutB.spice"
-VDL = 0.95           # the chosen VDL (reports/dscrl_buf_sim.md)
+OP = oppoints.dscrl_point("tt", t=4e-9)     # the chosen VDL (reports/dscrl_buf_sim.md), T = 4 ns
+VDL = OP.vdl
 
 have_ngspice = shutil.which("ngspice") is not None
 have_pdk = bool(os.environ.get("PDK_ROOT")) and (Path(os.environ.get("PDK_ROOT", "/")) / "sky130A").is_dir()
@@ -72,20 +74,21 @@ def test_wrapper_errors_name_cell_tool_and_log(tmp_path):
 # ------------------------------------------------------------------ slow (kit models)
 @pytest.mark.slow
 def test_function_tt_passes_and_cut_node_b_fails(tmp_path):
-    good = b.function_test(buf(), tmp_path, VDL, 4e-9, 0.1, "tt")
+    good = b.function_test(buf(), tmp_path, OP, 0.1)
     assert good.passed, good.summary()
     assert len(good.checks) == 10                          # 5 cycles x (X, X_N)
-    cut = b.function_test(buf(CUT_B), tmp_path, VDL, 4e-9, 0.1, "tt", name="cut")
+    cut = b.function_test(buf(CUT_B), tmp_path, OP, 0.1, name="cut")
     assert not cut.passed, cut.summary()
     assert any(c.output == "X_N" and c.expect for c in cut.failures())
 
 
 @pytest.mark.slow
 def test_function_ss_passes_and_wrong_truth_function_fails(tmp_path):
-    good = b.function_test(buf(), tmp_path, VDL, 4e-9, 0.1, "ss")
+    ss = oppoints.dscrl_point("ss", t=4e-9)
+    good = b.function_test(buf(), tmp_path, ss, 0.1)
     assert good.passed, good.summary()
     # the same cell checked against the inverse function must fail every check
-    wrong = b.function_test(buf(func=lambda a: not a), tmp_path, VDL, 4e-9, 0.1, "ss", name="wrong")
+    wrong = b.function_test(buf(func=lambda a: not a), tmp_path, ss, 0.1, name="wrong")
     assert not wrong.passed and len(wrong.failures()) == len(wrong.checks)
 
 
@@ -94,24 +97,25 @@ def test_vtn_body_effect_and_vdl_choice(tmp_path):
     vtn = b.measure_vtn(tmp_path, [0.0, 0.9, 1.2])
     assert 0.4 < vtn[0.0] < 0.9
     assert vtn[0.0] < vtn[0.9] < vtn[1.2]                  # body effect raises Vtn
-    assert 1.8 > 0.9 + vtn[0.9] and not 1.8 > 1.2 + vtn[1.2]
-    pts, _ = b.vdl_sweep(buf(), tmp_path, [0.9, 1.2], [0.01, 0.95], 30e-9, jobs=2)
+    assert OP.vdh > 0.9 + vtn[0.9] and not OP.vdh > 1.2 + vtn[1.2]
+    pts, _ = b.vdl_sweep(buf(), tmp_path, [0.9, 1.2], [0.01, 0.95], oppoints.dscrl_point(t=30e-9), jobs=2)
     reach = {(p.vdl, p.cl_pf): p.reach for p in pts}
     assert reach[(0.9, 0.95)] >= b.TRACK_FRAC              # tracks at 0.9 V, T = 30 ns
     assert reach[(1.2, 0.95)] < b.TRACK_FRAC               # not at 1.2 V (VDH - Vtn too small)
-    assert b.choose_vdl(pts, vtn) == 0.9
+    assert b.choose_vdl(pts, vtn, OP.vdh) == 0.9
     # damaged sweep data: a failing point at 0.9 V must remove 0.9 from the choice
     bad = [b.SweepPoint(p.vdl, p.cl_pf, p.x_high * (0.5 if p.vdl == 0.9 else 1), p.xn_high) for p in pts]
-    assert b.choose_vdl(bad, vtn) is None
+    assert b.choose_vdl(bad, vtn, OP.vdh) is None
 
 
 @pytest.mark.slow
 def test_energy_is_adiabatic_and_abrupt_clock_is_caught(tmp_path):
     cl = 0.1
-    slow = b.energy([buf()], tmp_path, VDL, 30e-9, cl)[0]
+    slow = b.characterise(buf(), tmp_path, oppoints.dscrl_point(t=30e-9), [cl])[0]
     assert slow.e_pch > 0 and slow.e_pcl > 0
     conventional = 1e-12 * cl * VDL ** 2                   # CV^2 of charging CL through a switch
     assert slow.e_pcl < 0.25 * conventional
     # a near-abrupt clock (T = 50 ps) is not adiabatic: the same bound must catch it
-    fast = b.energy([buf()], tmp_path, VDL, 0.05e-9, cl, name="abrupt")[0]
+    fast = b.characterise(buf(), tmp_path, oppoints.dscrl_point(t=0.05e-9), [cl], name="abrupt",
+                          measures=("energy", "swing"))[0]
     assert fast.e_pcl > 0.25 * conventional

@@ -9,10 +9,11 @@ from pathlib import Path
 
 import pytest
 
+from cellaudit.errors import CellAuditError
+from cellaudit.char import dscrl_bench as b
 from cellaudit.char import phase2 as p2
 from cellaudit.char import phase2_fit as fm
 from cellaudit.char import phase2_params as pp
-from cellaudit.char import phase2_sim as ps
 
 ROOT = Path(__file__).resolve().parents[1]
 FIT_JSON = ROOT / "reports/phase2_fit.json"
@@ -81,10 +82,20 @@ def test_eff_resistance_series_parallel():
 
 
 def test_gate_functions_from_cell_logic():
-    mux = ps.gate_func("S ? A1 : A0", ["A0", "A1", "S"])
-    assert mux(1, 0, 0) and not mux(1, 0, 1) and mux(0, 1, 1)
-    maj = ps.gate_func("(A & B) | (A & C) | (B & C)", ["A", "B", "C"])
-    assert [maj(*v) for v in ((1, 1, 0), (1, 0, 0), (0, 1, 1))] == [True, False, True]
+    from cellaudit import library
+    mux_c, maj_c = (library.discover(n)[0] for n in ("dscrl_mux2", "dscrl_maj3"))
+    mux = b.cell_spec(mux_c, mux_c.schematic)
+    env = lambda **v: tuple(v[p] for p in mux.inputs)
+    assert mux.func(*env(A0=1, A1=0, S=0)) and not mux.func(*env(A0=1, A1=0, S=1))
+    assert mux.func(*env(A0=0, A1=1, S=1))
+    maj = b.cell_spec(maj_c, maj_c.schematic)
+    assert [maj.func(*v) for v in ((1, 1, 0), (1, 0, 0), (0, 1, 1))] == [True, False, True]
+    # a logic key that names a pin the cell does not have is refused
+    import copy
+    bad = copy.deepcopy(maj_c)
+    bad.spec["logic"]["X"] = "A & D"
+    with pytest.raises(CellAuditError, match="not true-rail inputs"):
+        b.cell_spec(bad, maj_c.schematic)
 
 
 def test_committed_fit_beats_extracted_on_committed_held_out_run():
@@ -101,7 +112,7 @@ def test_fitted_model_predicts_fresh_held_out_sims(tmp_path):
     from cellaudit.char.liberty_run import extract_rc
     cell = [c for c in library.discover("dscrl_buf") if c.name == "dscrl_buf"][0]
     assert (BUILD / "gds" / f"{cell.full_name}.gds").is_file(), "no build/gds: run `make cells` first"
-    spec = ps.cell_spec(cell, extract_rc(cell, BUILD))
+    spec = b.cell_spec(cell, extract_rc(cell, BUILD))
     data, fitted = fit_params()
     tol = data["held_out_tol"]
     points = [(h["cl_pf"], h["t_ns"] * 1e-9) for h in data["held_out"]]

@@ -54,3 +54,56 @@ def dscrl(key: str) -> float | str | list:
     if key not in d:
         raise CellAuditError(f"{PATH}: dscrl.{key} missing")
     return d[key]
+
+
+@dataclass(frozen=True)
+class DscrlPoint:
+    """One operating point of a DSCRL bench: the corner's models and temperature, the power-clock
+    levels, the part length T and the clock system."""
+    corner: str     # corner name of this file
+    model: str
+    temp: float     # C
+    vdh: float      # V, PCH high level
+    vdl: float      # V, PCL high level
+    vpwr: float     # V, VPWR = VPB of the DSCRL cell
+    t: float        # s, part length
+    system: str     # clock system of char/clocks.py
+
+    def label(self) -> str:
+        return (f"{self.corner} {self.system} T={self.t * 1e9:g}ns VDH={self.vdh:g} VDL={self.vdl:g} "
+                f"VPWR={self.vpwr:g}")
+
+
+def corner_of(name: str | None) -> Corner:
+    """A corner by name, or by model section (tt, ss, ff: the shipped corner of that model)."""
+    if name is None:
+        return typical()
+    all_ = corners(shipped_only=False)
+    if name in all_:
+        return all_[name]
+    by_model = [c for c in corners().values() if c.model == name]
+    if len(by_model) != 1:
+        raise CellAuditError(f"{PATH}: '{name}' is neither a corner nor the model of one shipped "
+                             f"corner (corners: {', '.join(all_)})")
+    return by_model[0]
+
+
+def dscrl_point(corner: str | None = None, t: float | None = None, vdl: float | None = None,
+                system: str | None = None, vdh: float | None = None) -> DscrlPoint:
+    """The DSCRL operating point at `corner` (name or model section; default the typical one);
+    T defaults to dscrl.t_char, VDL/VDH to this file's levels. Arguments override one value each
+    (a VDL sweep, another T, the 6-phase clock)."""
+    c = corner_of(corner)
+    try:
+        return DscrlPoint(c.name, c.model, c.temp,
+                          float(vdh if vdh is not None else dscrl("vdh")),
+                          float(vdl if vdl is not None else dscrl("vdl")),
+                          float(dscrl("vpwr")),
+                          float(t if t is not None else dscrl("t_char")),
+                          str(system or dscrl("clock_system")))
+    except (TypeError, ValueError):
+        raise CellAuditError(f"{PATH}: dscrl: vdh, vdl, vpwr, t_char must be numbers") from None
+
+
+def dscrl_t_values() -> list[float]:
+    return [float(x) for x in dscrl("t_values")]

@@ -7,9 +7,10 @@ the routed DEF) with Magic through tools.magic.extract (R and C; by default its 
 shorted, keeping devices and all parasitic capacitance: see PARASITICS) and runs one ngspice
 transient (tools.ngspice):
 
-  * the kit models of the corner, VPWR 1.8 V, VGND 0, the block's body nets tied to them;
-  * the asymmetric 4-phase power clock of clocks.source_lines (PCH 1.8 V, PCL VDL, VDL =
-    char.dscrl_lib.VDL, part T, by default char.dscrl_rc.T_SIGNOFF, the cells' sign-off clock);
+  * the corner's DSCRL operating point (oppoints.dscrl_point, tech/sky130/operating_points.yaml,
+    the one the cells' bench uses): kit models and temperature, VPWR, VGND 0, the block's body
+    nets tied to them; the asymmetric 4-phase power clock of clocks.source_lines (PCH VDH, PCL
+    VDL), part T by default dscrl.t_signoff, the cells' sign-off clock;
   * every primary input rail pair as level-0 data, driven the way the outputs of a stage of the
     phase before the input phase would be: PCL-shaped pulses of amplitude VDL gated by the bit
     of that period (clocks.data_pwl), one vector a period;
@@ -34,7 +35,7 @@ from typing import Sequence
 
 from ..char import clocks
 from ..char import dscrl_bench as bench
-from ..char.dscrl_lib import VDH, VDL, VPWR
+from .. import oppoints
 from ..char.dscrl_rc import T_SIGNOFF
 from ..errors import CellAuditError
 from ..tools import magic, ngspice
@@ -100,15 +101,16 @@ def deck(subckt_netlist: Path, ports: list[str], inputs: list[str], outputs: lis
     # clocks must run through the last result window (it may end in the following period)
     period = clocks.get_system(SYSTEM).period(t)
     cycles = int(last[3] / period + 1e-9) + 1
+    op = oppoints.dscrl_point(corner, t=t, vdl=vdl)
     lines = [f"* {top}: extracted block {subckt_netlist.name}, {n} vectors, corner {corner}, "
              f"T={t:g} VDL={vdl:g} CL={cl_pf:g}p (cellaudit.block.adder_spice)",
-             ngspice.model_line(corner, top),
+             ngspice.model_line(op.model, top),
              f".include {subckt_netlist.resolve()}",
-             f".temp {bench.TEMPS[corner]:g}",
+             f".temp {op.temp:g}",
              ".option method=gear reltol=1e-3",
              ".option rshunt=1e12",
-             f"Vvpwr vpwr 0 {VPWR:g}"]
-    lines += clocks.source_lines(SYSTEM, t, VDH, vdl, cycles)
+             f"Vvpwr vpwr 0 {op.vpwr:g}"]
+    lines += clocks.source_lines(SYSTEM, t, op.vdh, vdl, cycles)
     unknown = [s for s in swap_rails if s not in info["inputs"]]
     if unknown:
         raise CellAuditError(f"{top}: swap_rails: not an input bit: {', '.join(unknown)}")
@@ -168,7 +170,7 @@ def deck(subckt_netlist: Path, ports: list[str], inputs: list[str], outputs: lis
 
 def simulate_extracted(gds: Path | str, netlist_v: Path | str, work: Path | str, info: dict,
                        vectors: Sequence[dict], expected: Sequence[dict], corner: str = "tt",
-                       timeout: float = 1800.0, t: float = T_SIGNOFF, vdl: float = VDL,
+                       timeout: float = 1800.0, t: float = T_SIGNOFF, vdl: float | None = None,
                        cl_pf: float = CL_PF, parasitics: str = "c",
                        swap_rails: Sequence[str] = (), name: str | None = None,
                        steps_per_part: int = STEPS_PER_PART,
@@ -181,6 +183,7 @@ def simulate_extracted(gds: Path | str, netlist_v: Path | str, work: Path | str,
     `gds` (the "netlist" of an earlier result) instead of extracting again."""
     t0 = time.monotonic()
     top = info["top"]
+    vdl = oppoints.dscrl_point(corner, t=t, vdl=vdl).vdl
     gds = require_file(gds, top, "magic", "GDS")
     work = Path(work).resolve()
     inputs, outputs = verilog_ports(Path(netlist_v), top)

@@ -100,20 +100,26 @@ def trapezoid_level(tr: Trapezoid, n_parts: int, part: int) -> str:
 
 
 def _points(tr: Trapezoid, n: int, t: float, amp: float, cycles: int,
-            gate: list[bool] | None = None) -> list[tuple[float, float]]:
+            gate: list[bool] | None = None, rise_shift: float = 0.0,
+            fall_shift: float = 0.0) -> list[tuple[float, float]]:
     """PWL corner points of a trapezoid train: 0 V at t=0, then the pulse rising in part `tr.up`
     of each cycle 0..cycles-1 (no pulse before t=0, so every clock starts from rest).
 
-    `gate[c]` False suppresses the pulse that rises in cycle c (a data 0)."""
+    `gate[c]` False suppresses the pulse that rises in cycle c (a data 0). `rise_shift` /
+    `fall_shift` (s) move every rising / falling ramp later (negative: earlier): the input
+    timing of the DSCRL setup / hold search (dscrl_lib)."""
     if tr.high + 2 > n:
         raise CellAuditError(f"clocks: trapezoid up={tr.up} high={tr.high} does not fit {n} parts")
+    if rise_shift - fall_shift >= tr.high * t:
+        raise CellAuditError(f"clocks: shifts {rise_shift:g}/{fall_shift:g} s leave no plateau")
     pts: list[tuple[float, float]] = [(0.0, 0.0)]
     for c in range(cycles):
         if gate is not None and not (c < len(gate) and gate[c]):
             continue
         k0 = c * n + (tr.up - 1)          # in units of T
-        for dk, v in ((0, 0.0), (1, amp), (1 + tr.high, amp), (2 + tr.high, 0.0)):
-            tt = round((k0 + dk) * t, 15)
+        for dk, v, sh in ((0, 0.0, rise_shift), (1, amp, rise_shift), (1 + tr.high, amp, fall_shift),
+                          (2 + tr.high, 0.0, fall_shift)):
+            tt = round((k0 + dk) * t + sh, 15)
             if pts and tt <= pts[-1][0]:
                 continue                  # t=0 corner already present
             pts.append((tt, v))
@@ -148,7 +154,7 @@ def sample_offset(system: ClockSystem | str, phase: int) -> int:
 
 
 def data_pwl(system: ClockSystem | str, phase: int, t_part: float, amp: float,
-             bits: list[bool]) -> str:
+             bits: list[bool], rise_shift: float = 0.0, fall_shift: float = 0.0) -> str:
     """PWL of one input rail of a phase-`phase` cell, driven as the previous phase's output
     would be: the previous phase's PCL pulse of cycle c is present iff bits[c]. The cell
     evaluates bits[c] in cycle c + sample_offset(); its PCH rises on that pulse's plateau."""
@@ -159,7 +165,8 @@ def data_pwl(system: ClockSystem | str, phase: int, t_part: float, amp: float,
     if plateau != sys_.pch[phase - 1].up:
         raise CellAuditError(f"clocks: {sys_.name} phase {phase}: previous PCL plateau t{plateau} "
                              f"is not the PCH rising part t{sys_.pch[phase - 1].up}")
-    return _pwl(_points(tr, n, t_part, amp, len(bits), gate=[bool(b) for b in bits]))
+    return _pwl(_points(tr, n, t_part, amp, len(bits), gate=[bool(b) for b in bits],
+                        rise_shift=rise_shift, fall_shift=fall_shift))
 
 
 def evaluation_window(system: ClockSystem | str, phase: int, t_part: float, cycle: int

@@ -1,16 +1,15 @@
 """`make datasheet`: reports/datasheet.md for the DSCRL cells, from committed data only:
 lib/*.lib (delays), lib/<lib>.lef and the kit's hd LEF (areas), reports/cl_sweep.csv (energy
-per cycle and output swing against CL; `make sweep`) and, when present,
-reports/dscrl_energy_cells.csv (another bench's energy table, listed as it is)."""
+per cycle and output swing against CL from the one DSCRL bench, and the static inverters;
+`make sweep`). Operating conditions from tech/sky130/operating_points.yaml."""
 from __future__ import annotations
 
 import argparse
-import csv
 import os
 import sys
 from pathlib import Path
 
-from .. import library
+from .. import library, oppoints
 from ..area import HD_LEF, hd_peer, lef_sizes
 from ..errors import CellAuditError
 from ..tech import ROOT
@@ -62,11 +61,33 @@ def paper_clock_rows() -> list[str]:
     return rows
 
 
-def _sweep_index(rows):
+def _sweep_index(rows, full_swing: float):
+    """{(cell, T ns, CL pF): row} of the DSCRL cells and the full-swing static rows, and
+    {(cell, T ns, CL pF, swing V): row} of every row."""
     idx = {}
     for r in rows:
-        idx[(r["cell"], float(r["T_ns"]), float(r["CL_pF"]))] = r
+        key = (r["cell"], float(r["T_ns"]), float(r["CL_pF"]))
+        idx[key + (float(r["swing_V"]),)] = r
+        if r["kind"] == "dscrl" or abs(float(r["swing_V"]) - full_swing) < 1e-9:
+            idx[key] = r
     return idx
+
+
+def static_per_evaluation(S, t: float, cl: float, swings) -> list[str]:
+    """The static-vs-DSCRL row at (T, CL): energy per evaluation of the kit's inv_1 at activity 1
+    (one output transition an evaluation: half the energy of a square-wave period, which has two)
+    and 0.5, at each swing, beside dscrl_buf_1's energy per cycle (one evaluation a cycle)."""
+    d = S.get(("dscrl_buf_1", t, cl))
+    e_d = float(d["E_total_fJ"]) if d else None
+    cols, ratios = [], []
+    for v in swings:
+        r = S.get((sweep.HD_INV, t, cl, v))
+        e1 = float(r["E_total_fJ"]) / 2 if r else None
+        for a in (1.0, 0.5):
+            e = e1 * a if e1 is not None else None
+            cols.append(_f(e))
+            ratios.append(_f(e / e_d if e is not None and e_d else None))
+    return [f"{cl:g}", _f(e_d)] + cols + ratios
 
 
 def build(out: Path, lib_dir: Path = ROOT / "lib", reports: Path = ROOT / "reports") -> str:
@@ -81,7 +102,10 @@ def build(out: Path, lib_dir: Path = ROOT / "lib", reports: Path = ROOT / "repor
     if not sweep_csv.is_file():
         raise CellAuditError(f"{sweep_csv} missing: run `make sweep` first")
     sweep_head, srows = sweep.read(sweep_csv)
-    S = _sweep_index(srows)
+    op, typ = oppoints.dscrl_point(), oppoints.typical()
+    S = _sweep_index(srows, typ.vdd)
+    swings = sorted({float(r["swing_V"]) for r in srows if r["kind"] != "dscrl"}, reverse=True)
+    t_vals = [t * 1e9 for t in oppoints.dscrl_t_values()]
     loads = dscrl_lib.LOADS_PF
     j01, j002 = loads.index(0.1), loads.index(0.02)
     tt, ss, ff = list(CORNERS)
@@ -93,23 +117,29 @@ def build(out: Path, lib_dir: Path = ROOT / "lib", reports: Path = ROOT / "repor
          "sky130 models, unless labelled as the paper's (0.6 um HSPICE, for comparison only).", "",
          "## Operating conditions and how the cells are modelled", "",
          "- Clock: the asymmetric 4-phase power clock (src/cellaudit/char/clocks.py; "
-         "cells/dscrl_buf/README.md), period 8T. PCH: 0..VDH = 1.8 V, PCL: 0..VDL = 0.95 V "
-         "(VDL chosen in reports/dscrl_buf_sim.md), VPWR = VPB = 1.8 V, VGND = VNB = 0.",
+         f"cells/dscrl_buf/README.md), period 8T. PCH: 0..VDH = {op.vdh:g} V, PCL: 0..VDL = {op.vdl:g} V "
+         f"(VDL chosen in reports/dscrl_buf_sim.md), VPWR = VPB = {op.vpwr:g} V, VGND = VNB = 0 "
+         "(tech/sky130/operating_points.yaml).",
          "- A cell evaluates its dual-rail inputs while PCH rises; the output that evaluates to 1 "
          "follows PCL (rises with PCL, returns to zero with it), the other output stays at 0.",
          "- Liberty (`lib/splitclock_sc12t__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib`): PCH and "
          "PCL are power-clock pins, declared as input pins with `clock : true` (not pg_pins) so that "
-         "STA sees the clocks; no power is annotated on them (the energy is below). X and X_N have a "
+         "STA sees the clocks. Their internal_power is the energy per cycle from that power clock "
+         "(E_PCH, E_PCL) against the load on X and X_N, from the same bench as the energies below. "
+         "X and X_N have a "
          "`rising_edge` arc from PCL (cell_rise, rise_transition) and a `falling_edge` arc from PCL "
          "(the return to zero: cell_fall, fall_transition), over 5 output loads "
          f"({', '.join(f'{x:g}' for x in loads)} pF) at one PCL transition "
-         f"({dscrl_lib.pcl_slew_ns():g} ns 20-80 %, the ramp of T = 4 ns). Thresholds are 50 % and "
-         "20-80 % of VDL. VDH = 1.8 V and VDL = 0.95 V at every corner; the corner sets the "
-         "transistor models and the temperature.",
-         "- No setup/hold arcs: a phase-1 cell's inputs are phase-2 PCL pulses that return to zero "
-         "(t2) before this cell's PCL rises (t4), so a check against PCL does not apply. The real "
-         "constraint is that the inputs hold their plateau over PCH's rising ramp (t1), which the "
-         "clock system guarantees by construction (clocks.validate); it is not an STA check.",
+         f"({dscrl_lib.pcl_slew_ns():g} ns 20-80 %, the ramp of T = {op.t * 1e9:g} ns). Thresholds are 50 % and "
+         f"20-80 % of VDL. VDH = {op.vdh:g} V and VDL = {op.vdl:g} V at every corner; the corner sets the "
+         "transistor models and the temperature. Each output's max_capacitance is the largest "
+         "table load at which it still reaches 90 % of VDL, its max_transition its largest "
+         "transition up to that load; input and power-clock pins take the library's largest DSCRL "
+         "output max_transition.",
+         "- Every input rail has setup_rising and hold_rising arcs against PCH: the input must be on "
+         "its plateau while PCH rises. Characterised by moving the input's rising ramp later (setup) "
+         "and its falling ramp earlier (hold), by bisection, until the function test fails "
+         "(char/dscrl_lib.py constraints); 50 % of the input to 50 % of PCH.",
          "- Verilog (`lib/splitclock_sc12t.v`): evaluated at PCH rise (x unless every rail pair is "
          "complementary), sampled onto the outputs at PCL rise, 0 while PCL is low.", "",
          "## Cells", "",
@@ -136,8 +166,8 @@ def build(out: Path, lib_dir: Path = ROOT / "lib", reports: Path = ROOT / "repor
         L.append(f"| {short} | {c.spec['logic']['X'].replace('|', '&#124;')} | {w * h:.2f} ({w:.2f} x {h:.2f}) | {peer_s} | "
                  f"{rise(tt, j002):.0f} / {rise(tt, j01):.0f} | {rise(ss, j01):.0f} / {rise(ff, j01):.0f} | "
                  f"{d[tt]['cell_fall']['values'][0][j01] * 1e3:.0f} | "
-                 f"{_f(e30 and e30['E_PCH_fJ'])} / {_f(e30 and e30['E_PCL_fJ'])} | "
-                 f"{_f(e4 and e4['E_PCH_fJ'])} / {_f(e4 and e4['E_PCL_fJ'])} | "
+                 f"{_f(e30 and e30['E_PCH_fJ'], 4)} / {_f(e30 and e30['E_PCL_fJ'], 4)} | "
+                 f"{_f(e4 and e4['E_PCH_fJ'], 4)} / {_f(e4 and e4['E_PCL_fJ'], 4)} | "
                  f"{_f(e30 and float(e30['swing_frac_VDL']) * 100)} / {_f(e4 and float(e4['swing_frac_VDL']) * 100)} |")
     L += ["", "Pins of every DSCRL cell: the dual-rail inputs (each `P` with its complement `P_N`), "
           "the outputs X and X_N, the power clocks PCH and PCL, and VPWR, VGND, VPB (n-well), VNB "
@@ -162,25 +192,25 @@ def build(out: Path, lib_dir: Path = ROOT / "lib", reports: Path = ROOT / "repor
                         if any(c_ < min(fails) for c_ in ok) else "none"))
         L.append(f"| {short} | {cols[0]} | {cols[1]} |")
 
-    # static comparison
-    L += ["", "## Against static CMOS (make sweep)", "", f"`{sweep_head}`", "",
-          "Energy per cycle (fJ) from the supply (static inverters: one output, CL on it, input a "
-          "square wave of the same period; DSCRL buffer: E_PCH + E_PCL, CL on X and on X_N). Not like "
-          "for like in swing: the static outputs swing 1.8 V, the DSCRL outputs VDL = 0.95 V (a load "
-          "charged to 0.95 V stores 0.28x the energy of one charged to 1.8 V), and the DSCRL figure "
-          "does not include the loss of the power-clock generator.", ""]
-    for t in (30.0, 4.0):
-        L += [f"T = {t:g} ns (period {8 * t:g} ns, {1e3 / (8 * t):.4f} MHz):", "",
-              "| CL pF | inv_1 (ours, RC) | sky130_fd_sc_hd__inv_1 (kit spice) | dscrl_buf_1 | dscrl_buf_lvt_1 | hd inv_1 / dscrl_buf_1 |",
-              "|---|---|---|---|---|---|"]
+    # static comparison, per evaluation
+    L += ["", "## Against static CMOS, per evaluation (make sweep)", "", f"`{sweep_head}`", "",
+          "Energy per evaluation (fJ). DSCRL: dscrl_buf_1's E_PCH + E_PCL per cycle (CL on X and on "
+          "X_N; one evaluation a cycle, one output pulses every cycle whatever the data). Static: "
+          "sky130_fd_sc_hd__inv_1 (kit spice netlist) on its own supply, CL on its output, driven by a "
+          "square wave of the DSCRL period; a period holds two output transitions, so one evaluation "
+          "with one output transition (activity 1) is half the period's supply energy, and activity "
+          "0.5 half of that. Full swing: the typical corner's VDD "
+          f"({typ.vdd:g} V); equal swing: the inverter on a VDL = {op.vdl:g} V supply (the DSCRL "
+          "outputs' swing). Not counted: the loss of the power-clock generator (DSCRL), the input "
+          "driver (both). Our inv_1 is in reports/cl_sweep.csv beside the kit's.", ""]
+    head = (["| CL pF | dscrl_buf_1 |"]
+            + [f" hd inv_1 a={a:g} {v:g} V |" for v in swings for a in (1, 0.5)]
+            + [f" hd / DSCRL, a={a:g} {v:g} V |" for v in swings for a in (1, 0.5)])
+    for t in t_vals:
+        L += [f"T = {t:g} ns (period {8 * t:g} ns, {1e3 / (8 * t):.4f} MHz):", "", "".join(head),
+              "|" + "---|" * (2 + 4 * len(swings))]
         for cl in (0.01, 0.05, 0.1, 0.2, 0.5, 0.95):
-            a = S.get(("inv_1", t, cl))
-            b = S.get(("sky130_fd_sc_hd__inv_1", t, cl))
-            d1 = S.get(("dscrl_buf_1", t, cl))
-            d2 = S.get(("dscrl_buf_lvt_1", t, cl))
-            ratio = (float(b["E_total_fJ"]) / float(d1["E_total_fJ"])) if b and d1 else None
-            L.append(f"| {cl:g} | {_f(a and a['E_total_fJ'])} | {_f(b and b['E_total_fJ'])} | "
-                     f"{_f(d1 and d1['E_total_fJ'])} | {_f(d2 and d2['E_total_fJ'])} | {_f(ratio)} |")
+            L.append("| " + " | ".join(static_per_evaluation(S, t, cl, swings)) + " |")
         L.append("")
     L += ["![CL sweep](cl_sweep.png)", ""]
 
@@ -196,7 +226,7 @@ def build(out: Path, lib_dir: Path = ROOT / "lib", reports: Path = ROOT / "repor
           "T = 4 ns (31.25 MHz).", "",
           "## Paper Table 1 beside ours (DSCRL inverter / buffer)", "",
           "Paper: 0.6 um HSPICE, its own supply levels and devices, comparison only (never a pass "
-          "mark). Ours: dscrl_buf_1, RC-extracted, sky130 tt, VDH 1.8 V, VDL 0.95 V, CL on both "
+          f"mark). Ours: dscrl_buf_1, RC-extracted, sky130 {op.corner}, VDH {op.vdh:g} V, VDL {op.vdl:g} V, CL on both "
           "outputs. In the paper's text the N3/N4 term of its Eq. (1) is called E_PCH, but its "
           "table's E_PCL is the column that grows with CL; we name each figure by the source it is "
           "measured on, as the paper's table appears to.", "",
@@ -214,12 +244,6 @@ def build(out: Path, lib_dir: Path = ROOT / "lib", reports: Path = ROOT / "repor
     # variants
     L += ["", "## Choice of drives and variants (from the data above)", ""] + variants_text(cells, S)
 
-    extra = reports / "dscrl_energy_cells.csv"
-    if extra.is_file():
-        rows = list(csv.reader(extra.read_text().splitlines()))
-        L += ["", f"## Energy per cell from reports/dscrl_energy_cells.csv (another bench, as it is)", "",
-              "| " + " | ".join(rows[0]) + " |", "|" + "---|" * len(rows[0])]
-        L += ["| " + " | ".join(r) + " |" for r in rows[1:]]
     L += ["", "## Cost", "", f"- `make sweep`: {sweep_head}.", f"- {liberty_cost()}.", ""]
     text = "\n".join(L) + "\n"
     out.write_text(text)

@@ -1,43 +1,61 @@
-"""ngspice benches for dual-rail DSCRL gates, on ANY netlist file + subckt name.
+"""The one ngspice bench of the dual-rail DSCRL gates, on ANY netlist file + subckt name.
 
-A gate is described by `GateSpec`: the netlist (hand-written schematic now, the RC-extracted
-netlist later: same ports), the subckt name, the true-rail input names (each has a complement
-`<name>_N`), and the truth function of X (X_N is its complement). Ports are matched by name
-from the `.subckt` line, so port order in the file does not matter. The bench is generic over
-N inputs: AND2/OR2/XOR2/MUX2/MAJ3 reuse it unchanged.
+Every DSCRL figure of the kit comes from `run()` here: the sign-off function test
+(char/dscrl_rc.py), the VDL sweep (char/dscrl_sim.py), the CL sweep (char/sweep.py), the
+Liberty characterisation (char/dscrl_lib.py), phase 2 (char/phase2*.py); the routed blocks
+(block/adder_spice.py) take its operating point and pass mark. A bench is
 
-Benches (each batches all its points into one ngspice run where it can):
-  * measure_vtn():   Vtn of the N3/N4 pass device with body effect, at given source voltages.
-  * vdl_sweep():     highest VDL at which the outputs still track PCL, over CL.
-  * function_test(): every input value (all ordered pairs of consecutive values), several
-                     cycles, outputs checked against the truth function and the stated swing.
-  * energy():        E_PCH and E_PCL per cycle (integral of v*i of each clock source).
+  * a gate (`GateSpec`: netlist, subckt, true-rail inputs, truth function of X),
+  * an operating point (`oppoints.DscrlPoint`, from tech/sky130/operating_points.yaml: the
+    corner's models and temperature, VDH, VDL, VPWR = VPB, the part length T, the clock system),
+  * a stimulus with a named input policy (`stimulus()`, POLICIES),
+  * the loads (pF on X and on X_N; one transient each in the deck's .control loop, so the model
+    load is paid once per deck and a load's result does not depend on the others),
+  * the measures (MEASURES).
 
-Conventions: the cell under test is a phase-1 cell of the chosen clock system (PCH1/PCL1);
-its inputs are driven as a previous-phase (PCL2 in the 4-phase clock) cell's outputs would be:
-PCL2-shaped pulses of amplitude VDL gated by the data. VPWR = VPB = 1.8 V, VGND = VNB = 0.
+Conventions: the cell under test is a phase-1 cell of the clock system (PCH1/PCL1); its inputs
+are driven as a previous-phase cell's outputs would be: previous-phase PCL pulses of amplitude
+VDL gated by the data (clocks.data_pwl). VGND = VNB = 0. Time step T / STEPS_PER_PART.
+
+Energy: E_PCH and E_PCL = the net energy taken from the cell's own PCH1 / PCL1 source (integral
+of -v*i; charge returned to the source counts negative) over two steady-state periods (cycles
+SETTLE+off and SETTLE+off+1: one evaluation with X = 1, one with X = 0) / 2, under the
+"alternate" policy. Every figure of energy per cycle in the reports and the Liberty is this one.
 """
 from __future__ import annotations
 
 import itertools
 import re
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, Sequence
 
+from .. import oppoints
 from ..errors import CellAuditError
+from ..oppoints import DscrlPoint
 from ..tools import ngspice
 from . import clocks
 
-VDH = 1.8
-VPWR = 1.8
 # Stated output swing (the pass mark of every function test): see reports/dscrl_buf_sim.md.
 SWING_HIGH_FRAC = 0.90     # an output that should be 1 reaches >= 90 % of VDL on the PCL plateau
 SWING_LOW_V = 0.10         # an output that should be 0 stays <= 100 mV over the whole PCL pulse
 TRACK_FRAC = 0.95          # VDL-sweep criterion: >= 95 % of VDL on the PCL plateau
 CL_PAPER = [0.01] + [round(0.05 * k, 2) for k in range(1, 20)]   # 0.01, 0.05 .. 0.95 pF
-TEMPS = {"tt": 27.0, "ss": 100.0, "ff": -40.0, "sf": 27.0, "fs": 27.0}
 REQUIRED_PORTS = ("X", "X_N", "PCH", "PCL", "VPWR", "VGND", "VPB", "VNB")
+SETTLE = 2                 # periods before the two measured ones (energy, swing, timing)
+STEPS_PER_PART = 200       # largest time step T / 200
+RELTOL = 1e-4              # the energy/characterisation decks; the function test takes 1e-3
+# Input policies (`stimulus`): the sequence of input values, one per evaluation.
+POLICIES = {
+    "alternate": "the first input value (binary order, first input most significant) with X = 1, "
+                 "then the first with X = 0, alternating (energy, swing, timing)",
+    "all_pairs": "every value follows every value once (de Bruijn order; function tests)",
+    "both_histories": "every value entered once after X = 0 and once after X = 1 (3-input "
+                      "function tests)",
+    "all_values": "every input value once in binary order: every rail pulses (pin capacitance)",
+}
+MEASURES = ("energy", "swing", "timing", "pincap", "function")
 
 
 @dataclass
@@ -64,6 +82,25 @@ class GateSpec:
         return self.subckt
 
 
+def cell_spec(cell, netlist: Path) -> GateSpec:
+    """GateSpec of a library DSCRL cell: true-rail inputs (pins without _N) in pin order, X from
+    the cell's logic key (char/boolexpr.py)."""
+    from . import boolexpr
+    pins = cell.spec.get("pins") or {}
+    inputs = [p for p, d in pins.items() if str(d).upper() == "INPUT" and not p.endswith("_N")]
+    expr = (cell.spec.get("logic") or {}).get("X")
+    if not expr:
+        raise CellAuditError(f"{cell.full_name}: layout.yaml has no logic for X")
+    node = boolexpr.parse(str(expr), f"{cell.full_name} logic X")
+    unknown = sorted(node.names() - set(inputs))
+    if unknown:
+        raise CellAuditError(f"{cell.full_name}: logic of X names {unknown}, not true-rail inputs")
+
+    def func(*bits):
+        return bool(node.eval({n: int(bool(b)) for n, b in zip(inputs, bits)}))
+    return GateSpec(netlist, cell.full_name, inputs, func)
+
+
 def subckt_ports(netlist: Path, subckt: str) -> list[str]:
     try:
         text = Path(netlist).read_text()
@@ -83,16 +120,7 @@ def instance(spec: GateSpec, name: str, nodes: dict[str, str]) -> str:
     return f"X{name} " + " ".join(up[p.upper()] for p in spec.ports) + f" {spec.subckt}"
 
 
-def _header(spec: GateSpec, corner: str, title: str, reltol: float = 1e-3) -> list[str]:
-    return [f"* {title}: {spec.subckt} from {spec.netlist.name}, corner {corner}",
-            ngspice.model_line(corner, spec.cell),
-            f".include {spec.netlist.resolve()}",
-            f".temp {TEMPS[corner]:g}",
-            f".option method=gear reltol={reltol:g}",
-            ".option rshunt=1e12",   # a cut (floating) node simulates, and fails, not aborts
-            f"Vvpwr vpwr 0 {VPWR}"]
-
-
+# ------------------------------------------------------------------------------ stimulus
 def _combos(n: int) -> list[tuple[bool, ...]]:
     return [tuple(bool(b) for b in c) for c in itertools.product((0, 1), repeat=n)]
 
@@ -102,7 +130,6 @@ def sequence_all_pairs(n: int) -> list[tuple[bool, ...]]:
     sequence of order 2 over the 2^n values (plus the first value again to close it)."""
     vals = _combos(n)
     k = len(vals)
-    # de Bruijn B(k, 2) by the standard Lyndon-word construction
     a = [0] * (k * 2)
     seq: list[int] = []
 
@@ -121,53 +148,24 @@ def sequence_all_pairs(n: int) -> list[tuple[bool, ...]]:
     return [vals[i] for i in seq]
 
 
-def _input_sources(spec: GateSpec, system: str, t: float, vdl: float,
-                   seq: Sequence[tuple[bool, ...]], suffix: str = "") -> tuple[list[str], dict]:
-    lines, nodes = [], {}
-    for k, name in enumerate(spec.inputs):
-        bits = [v[k] for v in seq]
-        for rail, b in ((name, bits), (f"{name}_N", [not x for x in bits])):
-            net = f"in_{rail.lower()}{suffix}"
-            lines.append(f"V{net} {net} 0 {clocks.data_pwl(system, 1, t, vdl, b)}")
-            nodes[rail] = net
-    return lines, nodes
+def sequence_both_histories(vals: list[tuple[bool, ...]], func) -> list[tuple[bool, ...]]:
+    """Every value entered once from a value with X = 0 and once from one with X = 1 (where
+    both exist), greedy: short (about 2 x 2^n + a few cycles)."""
+    need = {(v, h) for v in vals for h in (False, True)
+            if any(bool(func(*u)) == h for u in vals)}
+    seq = [vals[0]]
+    while need:
+        h = bool(func(*seq[-1]))
+        nxt = next((v for v in vals if (v, h) in need), None)
+        if nxt is None:   # no value still needs history h: move to one with the other output
+            nxt = next(v for v in vals if bool(func(*v)) != h and any((u, not h) in need for u in vals))
+        need.discard((nxt, h))
+        seq.append(nxt)
+    return seq
 
 
-# ---------------------------------------------------------------------------------- Vtn
-def measure_vtn(work_dir: Path, vsb: Sequence[float], corner: str = "tt", w: float = 1.0,
-                l: float = 0.15, icc_per_sq: float = 100e-9, vds: float = 0.05,
-                cell: str = "dscrl") -> dict[float, float]:
-    """Constant-current threshold of sky130_fd_pr__nfet_01v8 (W/L of N3/N4) with body effect:
-    source at Vsb, body at 0, drain at Vsb + vds; Vtn = the Vgs at which Id = icc*W/L.
-    One DC sweep of Vgs, every Vsb point a separate device in the same run."""
-    lines = [f"* Vtn by constant current {icc_per_sq:g} A*W/L, Vds={vds} V",
-             ngspice.model_line(corner, cell), f".temp {TEMPS[corner]:g}", "Vgs vgs 0 0"]
-    icc = icc_per_sq * w / l
-    for i, vs in enumerate(vsb):
-        lines += [f"Vs{i} s{i} 0 {vs:g}", f"Vd{i} d{i} 0 {vs + vds:g}",
-                  f"Eg{i} g{i} s{i} vgs 0 1",
-                  f"XM{i} d{i} g{i} s{i} 0 sky130_fd_pr__nfet_01v8 w={w:g} l={l:g}",
-                  f".measure dc vt{i} find v(vgs) when i(Vd{i})=-{icc:g} cross=1"]
-    lines += [".dc Vgs 0 1.8 0.002", ".end"]
-    res = ngspice.run("\n".join(lines) + "\n", work_dir, f"vtn_{corner}", cell=cell,
-                      required=[f"vt{i}" for i in range(len(vsb))], timeout=120)
-    return {vs: res.measures[f"vt{i}"] for i, vs in enumerate(vsb)}
-
-
-# ---------------------------------------------------------------------------- VDL sweep
-@dataclass
-class SweepPoint:
-    vdl: float
-    cl_pf: float
-    x_high: float      # plateau max of X in a cycle where X = 1
-    xn_high: float     # plateau max of X_N in a cycle where X_N = 1
-
-    @property
-    def reach(self) -> float:
-        return min(self.x_high, self.xn_high) / self.vdl
-
-
-def _one_and_zero(spec: GateSpec) -> tuple[tuple[bool, ...], tuple[bool, ...]]:
+def one_and_zero(spec: GateSpec) -> tuple[tuple[bool, ...], tuple[bool, ...]]:
+    """The first input value (binary order) with X = 1 and the first with X = 0."""
     vals = _combos(len(spec.inputs))
     ones = [v for v in vals if spec.func(*v)]
     zeros = [v for v in vals if not spec.func(*v)]
@@ -176,99 +174,244 @@ def _one_and_zero(spec: GateSpec) -> tuple[tuple[bool, ...], tuple[bool, ...]]:
     return ones[0], zeros[0]
 
 
-def _sweep_deck(spec: GateSpec, vdls: Sequence[float], cls_pf: Sequence[float], t: float,
-                corner: str, system: str) -> tuple[str, float]:
-    """One deck, one cell copy; a .control loop alters VDL (a DC source scaling unit-amplitude
-    PCL and input waveforms through B sources) and CL, one transient per point, and echoes
-    `SWEEP <vdl> <cl> <x_high> <xn_high>`. Model load is paid once per deck."""
-    one, zero = _one_and_zero(spec)
-    seq = [one, zero, one, zero]
-    off = clocks.sample_offset(system, 1)
+@dataclass(frozen=True)
+class Stimulus:
+    policy: str                          # a key of POLICIES (or a test's own name)
+    values: tuple[tuple[bool, ...], ...]
+
+
+def stimulus(spec: GateSpec, policy: str, system: str = "4phase") -> Stimulus:
+    """The input sequence of a named policy (POLICIES) for `spec`."""
+    if policy == "alternate":
+        one, zero = one_and_zero(spec)
+        n = SETTLE + clocks.sample_offset(system, 1) + 2   # through the ramp after the window
+        return Stimulus(policy, tuple(one if k % 2 == 0 else zero for k in range(n)))
+    if policy == "all_pairs":
+        return Stimulus(policy, tuple(sequence_all_pairs(len(spec.inputs))))
+    if policy == "both_histories":
+        return Stimulus(policy, tuple(sequence_both_histories(_combos(len(spec.inputs)), spec.func)))
+    if policy == "all_values":
+        return Stimulus(policy, tuple(_combos(len(spec.inputs))))
+    raise CellAuditError(f"{spec.cell}: unknown input policy '{policy}' (known: {', '.join(POLICIES)})")
+
+
+def _input_sources(spec: GateSpec, op: DscrlPoint, seq: Sequence[tuple[bool, ...]],
+                   shift: tuple[float, float] = (0.0, 0.0)) -> tuple[list[str], dict, dict]:
+    """Sources of every input rail, {rail: net}, {net: (start, end) of its first rising ramp};
+    `shift` (s) moves the rails' rising / falling ramps (the setup / hold search)."""
+    sys_ = clocks.get_system(op.system)
+    prev = sys_.pcl[sys_.prev_phase(1) - 1]
+    lines, nodes, first = [], {}, {}
+    for k, name in enumerate(spec.inputs):
+        bits = [v[k] for v in seq]
+        for rail, b in ((name, bits), (f"{name}_N", [not x for x in bits])):
+            net = f"in_{rail.lower()}"
+            lines.append(f"V{net} {net} 0 {clocks.data_pwl(op.system, 1, op.t, op.vdl, b, *shift)}")
+            nodes[rail] = net
+            if any(b):
+                t0 = (b.index(True) * sys_.n_parts + prev.up - 1) * op.t
+                first[net] = (t0, t0 + op.t)
+    return lines, nodes, first
+
+
+# ---------------------------------------------------------------------------------- bench
+@dataclass(frozen=True)
+class Bench:
+    spec: GateSpec
+    op: DscrlPoint
+    stim: Stimulus
+    loads: tuple[float, ...]           # pF on X and on X_N, one transient each
+    measures: tuple[str, ...]          # of MEASURES
+    reltol: float = RELTOL
+    shift: tuple[float, float] = (0.0, 0.0)   # s, input rails' rising / falling ramps moved
+
+
+@dataclass
+class BenchResult:
+    bench: Bench
+    values: dict                       # {load: {measure name: value}}
+    seconds: float
+    log_path: Path
+
+    def energy(self, load: float) -> tuple[float, float]:
+        v = self.values[load]
+        return v["e_pch"], v["e_pcl"]
+
+
+def _windows(op: DscrlPoint) -> dict:
+    sys_ = clocks.get_system(op.system)
+    off = clocks.sample_offset(op.system, 1)
+    t_a = (SETTLE + off) * sys_.period(op.t)
+    return {"off": off, "t_a": t_a, "t_b": t_a + 2 * sys_.period(op.t),
+            "x": clocks.evaluation_window(op.system, 1, op.t, SETTLE + off),
+            "xn": clocks.evaluation_window(op.system, 1, op.t, SETTLE + off + 1)}
+
+
+def deck(b: Bench) -> tuple[str, list[str]]:
+    """The deck of a bench and the measure names echoed for every load."""
+    spec, op, seq = b.spec, b.op, list(b.stim.values)
+    bad = [m for m in b.measures if m not in MEASURES]
+    if bad or not b.loads:
+        raise CellAuditError(f"{spec.cell}: bench: unknown measures {bad} or no loads")
+    w = _windows(op)
+    off, t = w["off"], op.t
+    if {"energy", "swing", "timing"} & set(b.measures):
+        if b.stim.policy != "alternate" and len(seq) < SETTLE + off + 2:
+            raise CellAuditError(f"{spec.cell}: bench: {len(seq)} input values, the measured "
+                                 f"window needs {SETTLE + off + 2}")
+        want = one_and_zero(spec)
+        if b.stim.policy == "alternate" and (seq[SETTLE], seq[SETTLE + 1]) != want:
+            raise CellAuditError(f"{spec.cell}: bench: policy 'alternate' with other values")
     cycles = len(seq) + off
-    lines = _header(spec, corner, f"VDL sweep T={t:g}")
-    for l in clocks.source_lines(system, t, VDH, 1.0, cycles):
-        if l.startswith("Vpch1 "):
-            lines.append(l)
-        elif l.startswith("Vpcl1 "):
-            lines += ["Vupcl1 u_pcl1 " + l.split(" ", 2)[2], "Bpcl1 pcl1 0 V=v(vdl)*v(u_pcl1)"]
-    src, innodes = _input_sources(spec, system, t, 1.0, seq)
-    for l in src:
-        name, net, rest = l.split(" ", 2)
-        lines += [f"Vu{net} u_{net} {rest}", f"B{net} {net} 0 V=v(vdl)*v(u_{net})"]
-    lines.append(f"Vvdl vdl 0 {vdls[0]:g}")
+    lines = [f"* DSCRL bench: {spec.cell} from {spec.netlist.name}, {op.label()}, inputs "
+             f"'{b.stim.policy}' ({len(seq)} values), loads {', '.join(f'{c:g}' for c in b.loads)} pF",
+             ngspice.model_line(op.model, spec.cell),
+             f".include {spec.netlist.resolve()}",
+             f".temp {op.temp:g}",
+             f".option method=gear reltol={b.reltol:g}",
+             ".option rshunt=1e12",   # a cut (floating) node simulates, and fails, not aborts
+             f"Vvpwr vpwr 0 {op.vpwr:g}"]
+    lines += [l for l in clocks.source_lines(op.system, t, op.vdh, op.vdl, cycles + 1)
+              if l[1:5].lower() in ("pch1", "pcl1")]
+    src, innodes, first_rise = _input_sources(spec, op, seq, b.shift)
+    lines += src
     nodes = dict(innodes, X="x", X_N="xn", PCH="pch1", PCL="pcl1", VPWR="vpwr", VGND="0",
                  VPB="vpwr", VNB="0")
-    lines += [instance(spec, "dut", nodes), f"Cx x 0 {cls_pf[0]:g}p", f"Cxn xn 0 {cls_pf[0]:g}p"]
-    w1 = clocks.evaluation_window(system, 1, t, 2 + off)   # last X=1 cycle (steady state)
-    w0 = clocks.evaluation_window(system, 1, t, 3 + off)   # last X=0 cycle
-    lines += [".control", "set noaskquit",
-              "foreach v " + " ".join(f"{v:g}" for v in vdls),
-              "alter vvdl dc = $v",
-              "foreach c " + " ".join(f"{c:g}p" for c in cls_pf),
-              "alter cx = $c", "alter cxn = $c",
-              f"tran {t / 200:.4g} {w0[3]:.6g}",
-              f"meas tran xh max v(x) from={w1[1]:.6g} to={w1[2]:.6g}",
-              f"meas tran xnh max v(xn) from={w0[1]:.6g} to={w0[2]:.6g}",
-              "echo SWEEP $v $c $&xh $&xnh",
-              "destroy all", "end", "end", ".endc", ".end"]
-    return "\n".join(lines) + "\n", w0[3]
+    lines += [instance(spec, "dut", nodes), f"Cx x 0 {b.loads[0]:g}p", f"Cxn xn 0 {b.loads[0]:g}p"]
+    meas: list[tuple[str, str]] = []
+    stop = 0.0
+    if "energy" in b.measures:
+        for kind in ("pch1", "pcl1"):
+            # power delivered by the source = -v*i (ngspice: i flows into the + terminal)
+            lines.append(f"Bp_{kind} p_{kind} 0 V=-v({kind})*i(V{kind})")
+            meas.append((f"e_{kind[:3]}", f"integ v(p_{kind}) from={w['t_a']:.6g} to={w['t_b']:.6g}"))
+        stop = max(stop, w["t_b"])
+    if "swing" in b.measures:     # plateau max of X in the X = 1 cycle, of X_N in the X = 0 cycle
+        for net in ("x", "xn"):
+            meas.append((f"h_{net}", f"max v({net}) from={w[net][1]:.6g} to={w[net][2]:.6g}"))
+        stop = max(stop, w["xn"][3])
+    if "timing" in b.measures:    # PCL -> output, 50 % of VDL; transitions 20-80 % of VDL
+        h, lo, hi = 0.5 * op.vdl, 0.2 * op.vdl, 0.8 * op.vdl
+        for net in ("x", "xn"):
+            td = w[net][0] - 0.5 * t
+            meas += [
+                (f"dr_{net}", f"trig v(pcl1) val={h:g} td={td:.6g} rise=1 targ v({net}) val={h:g} td={td:.6g} rise=1"),
+                (f"tr_{net}", f"trig v({net}) val={lo:g} td={td:.6g} rise=1 targ v({net}) val={hi:g} td={td:.6g} rise=1"),
+                (f"df_{net}", f"trig v(pcl1) val={h:g} td={td:.6g} fall=1 targ v({net}) val={h:g} td={td:.6g} fall=1"),
+                (f"tf_{net}", f"trig v({net}) val={hi:g} td={td:.6g} fall=1 targ v({net}) val={lo:g} td={td:.6g} fall=1")]
+        stop = max(stop, w["xn"][3] + 0.5 * t)
+    if "pincap" in b.measures:    # charge on each rail's first rising ramp, on PCH's and PCL's
+        sys_ = clocks.get_system(op.system)
+        tp = (off * sys_.n_parts + sys_.pch[0].up - 1) * t
+        w0 = clocks.evaluation_window(op.system, 1, t, off)
+        meas += [("q_pch", f"integ i(vpch1) from={tp:.6g} to={tp + t:.6g}"),
+                 ("q_pcl", f"integ i(vpcl1) from={w0[0]:.6g} to={w0[1]:.6g}")]
+        for rail, net in innodes.items():
+            if net not in first_rise:
+                raise CellAuditError(f"{spec.cell}: bench: rail {rail} never rises under "
+                                     f"'{b.stim.policy}' (pin capacitance needs 'all_values')")
+            a, z = first_rise[net]
+            meas.append((f"q_{rail.lower()}", f"integ i(v{net}) from={a:.6g} to={z:.6g}"))
+        stop = max(stop, w0[1], max(z for _, z in first_rise.values()) + 0.1 * t)
+    if "function" in b.measures:  # every cycle: the 1 output's plateau max, the 0 output's pulse max
+        for c, v in enumerate(seq):
+            win = clocks.evaluation_window(op.system, 1, t, c + off)
+            exp = bool(spec.func(*v))
+            for net, e in (("x", exp), ("xn", not exp)):
+                a, z = (win[1], win[2]) if e else (win[0], win[3])
+                meas.append((f"f{c}_{net}", f"max v({net}) from={a:.6g} to={z:.6g}"))
+            stop = max(stop, win[3])
+    ctl = [".control", "set noaskquit", "foreach c " + " ".join(f"{c:g}p" for c in b.loads),
+           "alter cx = $c", "alter cxn = $c", f"tran {t / STEPS_PER_PART:.4g} {stop:.6g}"]
+    for name, m in meas:
+        ctl += [f"meas tran {name} {m}", f"echo BENCH $c {name} $&{name}"]
+    ctl += ["destroy all", "end", "quit", ".endc", ".end"]
+    return "\n".join(lines + ctl) + "\n", [n for n, _ in meas]
 
 
-def vdl_sweep(spec: GateSpec, work_dir: Path, vdls: Sequence[float], cls_pf: Sequence[float],
-              t: float, corner: str = "tt", system: str = "4phase", jobs: int = 4,
-              name: str | None = None) -> tuple[list[SweepPoint], float]:
-    """All (VDL, CL) points, one transient each inside .control loops; the VDL list is split
-    over `jobs` ngspice runs in parallel. Returns the points and the wall time."""
-    import time
-    from concurrent.futures import ThreadPoolExecutor
-    name = name or f"vdl_sweep_{spec.cell}_{corner}_T{t * 1e9:g}ns"
-    jobs = max(1, min(jobs, len(vdls)))
-    chunks = [list(vdls[i::jobs]) for i in range(jobs)]
-
-    def one(k):
-        deck, _ = _sweep_deck(spec, chunks[k], cls_pf, t, corner, system)
-        res = ngspice.run(deck, work_dir, f"{name}_{k}", cell=spec.cell, timeout=1800)
-        got = {}
-        for m in re.finditer(r"^SWEEP\s+(\S+)\s+(\S+)p\s+(\S+)\s+(\S+)\s*$", res.stdout, re.M):
-            try:
-                got[(round(float(m.group(1)), 6), round(float(m.group(2)), 6))] = (
-                    float(m.group(3)), float(m.group(4)))
-            except ValueError:
-                raise CellAuditError(f"{spec.cell}: ngspice: sweep measure failed at VDL={m.group(1)} "
-                                     f"CL={m.group(2)}p (log: {res.log_path})") from None
-        want = [(round(v, 6), round(c, 6)) for v in chunks[k] for c in cls_pf]
-        if any(w not in got for w in want):
-            raise CellAuditError(f"{spec.cell}: ngspice: sweep results missing (log: {res.log_path})")
-        return got
-
-    t0 = time.monotonic()
-    with ThreadPoolExecutor(jobs) as ex:
-        parts = list(ex.map(one, range(jobs)))
-    secs = time.monotonic() - t0
-    got = {k: v for part in parts for k, v in part.items()}
-    pts = [SweepPoint(v, c, *got[(round(v, 6), round(c, 6))]) for v in vdls for c in cls_pf]
-    return pts, secs
+def run(b: Bench, work: Path, name: str, timeout: float = 1800) -> BenchResult:
+    """Simulate a bench; every measure of every load must come back."""
+    text, names = deck(b)
+    res = ngspice.run(text, work, name, cell=b.spec.cell, timeout=timeout)
+    got: dict = {}
+    for m in re.finditer(r"^BENCH\s+(\S+)p\s+(\w+)\s+(\S+)\s*$", res.stdout, re.M):
+        try:
+            got.setdefault(round(float(m.group(1)), 9), {})[m.group(2)] = float(m.group(3))
+        except ValueError:
+            raise CellAuditError(f"{b.spec.cell}: ngspice: measure {m.group(2)} failed at "
+                                 f"CL={m.group(1)}p (log: {res.log_path})") from None
+    values = {}
+    for c in b.loads:
+        v = got.get(round(c, 9), {})
+        miss = [n for n in names if n not in v]
+        if miss:
+            raise CellAuditError(f"{b.spec.cell}: ngspice: measures {miss[:3]} missing at CL={c:g}p "
+                                 f"(log: {res.log_path})")
+        if "e_pch" in v:   # two periods measured
+            v["e_pch"], v["e_pcl"] = v["e_pch"] / 2, v["e_pcl"] / 2
+        values[c] = v
+    return BenchResult(b, values, res.seconds, res.log_path)
 
 
-def choose_vdl(points: Sequence[SweepPoint], vtn: dict[float, float], vdh: float = VDH,
-               frac: float = TRACK_FRAC) -> float | None:
-    """Highest VDL whose every CL point reaches frac*VDL and with VDH > VDL + Vtn(VDL), taken
-    from the first contiguous run of passing VDLs counted from the lowest passing one (VDL that
-    is too low fails too: the inputs, which swing to VDL, must turn N1/N2 on)."""
-    by_vdl: dict[float, list[SweepPoint]] = {}
-    for p in points:
-        by_vdl.setdefault(p.vdl, []).append(p)
-    best = None
-    for vdl in sorted(by_vdl):
-        ok = all(p.reach >= frac for p in by_vdl[vdl])
-        vt = vtn.get(vdl)
-        if vt is not None and not vdh > vdl + vt:
-            ok = False
-        if ok:
-            best = vdl
-        elif best is not None:
-            break
-    return best
+# ----------------------------------------------------------------------- characterisation
+@dataclass
+class CharPoint:
+    """Energy, swing and timing of one cell at one load: the `characterise` bench."""
+    cell: str
+    op: DscrlPoint
+    cl_pf: float
+    e_pch: float       # J per cycle, net energy from the PCH source
+    e_pcl: float
+    x_high: float      # V, plateau max of X in its X = 1 evaluation
+    xn_high: float
+    timing: dict       # {'X'|'X_N': {cell_rise, rise_transition, cell_fall, fall_transition} s}
+
+    @property
+    def e_tot(self) -> float:
+        return self.e_pch + self.e_pcl
+
+    @property
+    def reach(self) -> float:
+        return min(self.x_high, self.xn_high) / self.op.vdl
+
+
+CHAR_MEASURES = ("energy", "swing", "timing")
+
+
+def characterise(spec: GateSpec, work: Path, op: DscrlPoint, loads: Sequence[float],
+                 name: str | None = None, stim: Stimulus | None = None,
+                 timeout: float = 1800, measures: tuple[str, ...] = CHAR_MEASURES) -> list[CharPoint]:
+    """Energy per cycle, output swing and PCL -> output timing at every load, one deck: the bench
+    of the CL sweep, the Liberty, phase 2 and the energy tables. `measures` may leave out
+    timing (a clock too abrupt for the outputs to cross their thresholds): the same transient."""
+    stim = stim or stimulus(spec, "alternate", op.system)
+    if not {"energy", "swing"} <= set(measures) <= set(CHAR_MEASURES):
+        raise CellAuditError(f"{spec.cell}: characterise measures {measures}: energy and swing, "
+                             f"and timing or not")
+    b = Bench(spec, op, stim, tuple(loads), tuple(measures))
+    r = run(b, work, name or f"char_{spec.cell}_{op.corner}_{op.system}_T{op.t * 1e9:g}ns", timeout)
+    out = []
+    for c in loads:
+        v = r.values[c]
+        tim = {o: {"cell_rise": v[f"dr_{n}"], "rise_transition": v[f"tr_{n}"],
+                   "cell_fall": v[f"df_{n}"], "fall_transition": v[f"tf_{n}"]}
+               for o, n in (("X", "x"), ("X_N", "xn"))} if "timing" in measures else {}
+        out.append(CharPoint(spec.cell, op, c, v["e_pch"], v["e_pcl"], v["h_x"], v["h_xn"], tim))
+    return out
+
+
+def pin_capacitance(spec: GateSpec, work: Path, op: DscrlPoint, load: float,
+                    name: str | None = None) -> tuple[dict, float]:
+    """{pin: pF}: each input rail's charge on its first rising ramp / VDL (policy all_values);
+    PCH: its charge on its rising ramp / VDH; PCL: on its rising ramp / VDL minus the load."""
+    b = Bench(spec, op, stimulus(spec, "all_values", op.system), (load,), ("pincap",))
+    r = run(b, work, name or f"pincap_{spec.cell}_{op.corner}")
+    v = r.values[load]
+    cap = {rail: abs(v[f"q_{rail.lower()}"]) / op.vdl * 1e12
+           for k in spec.inputs for rail in (k, f"{k}_N")}
+    cap["PCH"] = abs(v["q_pch"]) / op.vdh * 1e12
+    cap["PCL"] = max(abs(v["q_pcl"]) / op.vdl * 1e12 - load, 0.0)
+    return cap, r.seconds
 
 
 # ----------------------------------------------------------------------- function test
@@ -305,100 +448,96 @@ class FunctionResult:
                 f"min high {min(hi) / self.vdl * 100:.1f}% VDL, max low {max(lo) * 1e3:.1f} mV)")
 
 
-def function_test(spec: GateSpec, work_dir: Path, vdl: float, t: float, cl_pf: float = 0.1,
-                  corner: str = "tt", system: str = "4phase", repeat: int = 1,
-                  high_frac: float = SWING_HIGH_FRAC, low_v: float = SWING_LOW_V,
-                  name: str | None = None,
-                  seq: Sequence[tuple[bool, ...]] | None = None) -> FunctionResult:
-    """Drive every ordered pair of input values (de Bruijn order), `repeat` times, and check
-    X = func(inputs), X_N = not X in every evaluation cycle against the stated swing.
-    `seq` replaces the de Bruijn order by a given input sequence (then `repeat` times)."""
-    seq = list(seq or sequence_all_pairs(len(spec.inputs))) * repeat
-    off = clocks.sample_offset(system, 1)
-    cycles = len(seq) + off
-    lines = _header(spec, corner, f"function test T={t:g} VDL={vdl:g}")
-    lines += [l for l in clocks.source_lines(system, t, VDH, vdl, cycles) if l[1:5].lower() in ("pch1", "pcl1")]
-    src, innodes = _input_sources(spec, system, t, vdl, seq)
-    lines += src
-    nodes = dict(innodes, X="x", X_N="xn", PCH="pch1", PCL="pcl1", VPWR="vpwr", VGND="0",
-                 VPB="vpwr", VNB="0")
-    lines += [instance(spec, "dut", nodes), f"Cx x 0 {cl_pf:g}p", f"Cxn xn 0 {cl_pf:g}p"]
-    plan = []
-    for c, v in enumerate(seq):
-        w = clocks.evaluation_window(system, 1, t, c + off)
-        exp = bool(spec.func(*v))
-        for out, net, e in (("X", "x", exp), ("X_N", "xn", not exp)):
-            m = f"{net}_{c}"
-            if e:
-                lines.append(f".measure tran {m} max v({net}) from={w[1]:.6g} to={w[2]:.6g}")
-            else:
-                lines.append(f".measure tran {m} max v({net}) from={w[0]:.6g} to={w[3]:.6g}")
-            plan.append((c, v, out, e, m))
-    stop = clocks.evaluation_window(system, 1, t, len(seq) - 1 + off)[3]
-    lines += [f".tran {t / 200:.4g} {stop:.6g}", ".end"]
-    res = ngspice.run("\n".join(lines) + "\n", work_dir,
-                      name or f"func_{spec.cell}_{corner}", cell=spec.cell,
-                      required=[p[4] for p in plan], timeout=600)
+def function_test(spec: GateSpec, work_dir: Path, op: DscrlPoint, cl_pf: float = 0.1,
+                  repeat: int = 1, high_frac: float = SWING_HIGH_FRAC, low_v: float = SWING_LOW_V,
+                  name: str | None = None, policy: str = "all_pairs",
+                  seq: Sequence[tuple[bool, ...]] | None = None,
+                  shift: tuple[float, float] = (0.0, 0.0)) -> FunctionResult:
+    """Drive the policy's input sequence (default every ordered pair of values), `repeat` times,
+    and check X = func(inputs), X_N = not X in every evaluation cycle against the stated swing.
+    `seq` replaces the policy by a given input sequence; `shift` moves the input ramps."""
+    base = list(seq) if seq is not None else list(stimulus(spec, policy, op.system).values)
+    stim = Stimulus(policy if seq is None else "given", tuple(base * repeat))
+    b = Bench(spec, op, stim, (cl_pf,), ("function",), reltol=1e-3, shift=tuple(shift))
+    r = run(b, work_dir, name or f"func_{spec.cell}_{op.corner}", timeout=600)
+    v = r.values[cl_pf]
     checks = []
-    for c, v, out, e, m in plan:
-        val = res.measures[m]
-        ok = val >= high_frac * vdl if e else val <= low_v
-        checks.append(CycleCheck(c, v, out, e, val, ok))
-    return FunctionResult(spec.cell, corner, vdl, checks, res.seconds)
+    for c, val in enumerate(stim.values):
+        exp = bool(spec.func(*val))
+        for out, net, e in (("X", "x", exp), ("X_N", "xn", not exp)):
+            x = v[f"f{c}_{net}"]
+            checks.append(CycleCheck(c, val, out, e, x, x >= high_frac * op.vdl if e else x <= low_v))
+    return FunctionResult(spec.cell, op.corner, op.vdl, checks, r.seconds)
 
 
-# ------------------------------------------------------------------------------ energy
+# ---------------------------------------------------------------------------------- Vtn
+def measure_vtn(work_dir: Path, vsb: Sequence[float], corner: str | None = None, w: float = 1.0,
+                l: float = 0.15, icc_per_sq: float = 100e-9, vds: float = 0.05,
+                cell: str = "dscrl") -> dict[float, float]:
+    """Constant-current threshold of sky130_fd_pr__nfet_01v8 (W/L of N3/N4) with body effect:
+    source at Vsb, body at 0, drain at Vsb + vds; Vtn = the Vgs at which Id = icc*W/L.
+    One DC sweep of Vgs, every Vsb point a separate device in the same run."""
+    c = oppoints.corner_of(corner)
+    lines = [f"* Vtn by constant current {icc_per_sq:g} A*W/L, Vds={vds} V, {c.name}",
+             ngspice.model_line(c.model, cell), f".temp {c.temp:g}", "Vgs vgs 0 0"]
+    icc = icc_per_sq * w / l
+    for i, vs in enumerate(vsb):
+        lines += [f"Vs{i} s{i} 0 {vs:g}", f"Vd{i} d{i} 0 {vs + vds:g}",
+                  f"Eg{i} g{i} s{i} vgs 0 1",
+                  f"XM{i} d{i} g{i} s{i} 0 sky130_fd_pr__nfet_01v8 w={w:g} l={l:g}",
+                  f".measure dc vt{i} find v(vgs) when i(Vd{i})=-{icc:g} cross=1"]
+    lines += [".dc Vgs 0 1.8 0.002", ".end"]
+    res = ngspice.run("\n".join(lines) + "\n", work_dir, f"vtn_{c.name}", cell=cell,
+                      required=[f"vt{i}" for i in range(len(vsb))], timeout=120)
+    return {vs: res.measures[f"vt{i}"] for i, vs in enumerate(vsb)}
+
+
+# ---------------------------------------------------------------------------- VDL sweep
 @dataclass
-class EnergyResult:
-    cell: str
-    t: float
-    cl_pf: float
+class SweepPoint:
     vdl: float
-    corner: str
-    e_pch: float     # J per cycle, net energy taken from the PCH source
-    e_pcl: float
+    cl_pf: float
+    x_high: float      # plateau max of X in a cycle where X = 1
+    xn_high: float     # plateau max of X_N in a cycle where X_N = 1
+
+    @property
+    def reach(self) -> float:
+        return min(self.x_high, self.xn_high) / self.vdl
 
 
-def energy(specs: Sequence[GateSpec], work_dir: Path, vdl: float, t: float, cl_pf: float = 0.1,
-           corner: str = "tt", system: str = "4phase", cycles_settle: int = 3,
-           name: str | None = None) -> list[EnergyResult]:
-    """E_PCH and E_PCL per cycle of each cell (own PCH/PCL sources per cell, same run).
-    Inputs alternate between a value with X=1 and one with X=0 every cycle (each cycle
-    discharges the node left at |Vtp|): energy = integral of v*i of the source over two
-    steady-state periods (one of each value) / 2."""
-    sys_ = clocks.get_system(system)
-    period = sys_.period(t)
-    off = clocks.sample_offset(system, 1)
-    lines = [f"* energy T={t:g} VDL={vdl:g} CL={cl_pf:g}p", ngspice.model_line(corner, specs[0].cell),
-             f".temp {TEMPS[corner]:g}", ".option method=gear reltol=1e-4", f"Vvpwr vpwr 0 {VPWR}"]
-    t_a = (cycles_settle + off) * period
-    t_b = t_a + 2 * period
-    n_cycles = cycles_settle + off + 3
-    seen = set()
-    meas = []
-    for i, spec in enumerate(specs):
-        if spec.netlist.resolve() not in seen:
-            lines.append(f".include {spec.netlist.resolve()}")
-            seen.add(spec.netlist.resolve())
-        one, zero = _one_and_zero(spec)
-        seq = [one, zero] * ((n_cycles + 1) // 2 + 1)
-        sfx = f"_u{i}"
-        lines += [l for l in clocks.source_lines(system, t, VDH, vdl, n_cycles + 1, suffix=sfx)
-                  if l[1:5].lower() in ("pch1", "pcl1")]
-        src, innodes = _input_sources(spec, system, t, vdl, seq, suffix=sfx)
-        lines += src
-        nodes = dict(innodes, X=f"x{sfx}", X_N=f"xn{sfx}", PCH=f"pch1{sfx}", PCL=f"pcl1{sfx}",
-                     VPWR="vpwr", VGND="0", VPB="vpwr", VNB="0")
-        lines += [instance(spec, f"u{i}", nodes), f"Cx{sfx} x{sfx} 0 {cl_pf:g}p",
-                  f"Cxn{sfx} xn{sfx} 0 {cl_pf:g}p"]
-        for kind in ("pch1", "pcl1"):
-            # power delivered by the source = -v*i (ngspice: i flows into the + terminal)
-            lines += [f"Bp_{kind}{sfx} p_{kind}{sfx} 0 V=-v({kind}{sfx})*i(V{kind}{sfx})",
-                      f".measure tran e_{kind}{sfx} integ v(p_{kind}{sfx}) from={t_a:.6g} to={t_b:.6g}"]
-            meas.append(f"e_{kind}{sfx}")
-    lines += [f".tran {t / 400:.4g} {t_b:.6g}", ".end"]
-    res = ngspice.run("\n".join(lines) + "\n", work_dir,
-                      name or f"energy_{corner}_T{t * 1e9:g}ns", cell=specs[0].cell,
-                      required=meas, timeout=600)
-    return [EnergyResult(s.cell, t, cl_pf, vdl, corner, res.measures[f"e_pch1_u{i}"] / 2,
-                         res.measures[f"e_pcl1_u{i}"] / 2) for i, s in enumerate(specs)]
+def vdl_sweep(spec: GateSpec, work_dir: Path, vdls: Sequence[float], cls_pf: Sequence[float],
+              op: DscrlPoint, jobs: int = 3, name: str | None = None) -> tuple[list[SweepPoint], float]:
+    """Every (VDL, CL) point: one `characterise` bench per VDL (its loads in the deck's loop),
+    `jobs` ngspice runs in parallel. Returns the points and the wall time."""
+    from concurrent.futures import ThreadPoolExecutor
+    from dataclasses import replace
+    name = name or f"vdl_sweep_{spec.cell}_{op.corner}_T{op.t * 1e9:g}ns"
+
+    def one(vdl):
+        pts = characterise(spec, work_dir, replace(op, vdl=vdl), cls_pf, name=f"{name}_{vdl:g}")
+        return [SweepPoint(vdl, p.cl_pf, p.x_high, p.xn_high) for p in pts]
+    t0 = time.monotonic()
+    with ThreadPoolExecutor(max(1, min(jobs, len(vdls)))) as ex:
+        parts = list(ex.map(one, vdls))
+    return [p for part in parts for p in part], time.monotonic() - t0
+
+
+def choose_vdl(points: Sequence[SweepPoint], vtn: dict[float, float], vdh: float,
+               frac: float = TRACK_FRAC) -> float | None:
+    """Highest VDL whose every CL point reaches frac*VDL and with VDH > VDL + Vtn(VDL), taken
+    from the first contiguous run of passing VDLs counted from the lowest passing one (VDL that
+    is too low fails too: the inputs, which swing to VDL, must turn N1/N2 on)."""
+    by_vdl: dict[float, list[SweepPoint]] = {}
+    for p in points:
+        by_vdl.setdefault(p.vdl, []).append(p)
+    best = None
+    for vdl in sorted(by_vdl):
+        ok = all(p.reach >= frac for p in by_vdl[vdl])
+        vt = vtn.get(vdl)
+        if vt is not None and not vdh > vdl + vt:
+            ok = False
+        if ok:
+            best = vdl
+        elif best is not None:
+            break
+    return best

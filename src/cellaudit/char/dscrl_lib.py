@@ -1,157 +1,63 @@
-"""DSCRL characterisation for the Liberty views, on the RC-extracted netlists.
+"""DSCRL characterisation for the Liberty views, on the RC-extracted netlists, through the one
+DSCRL bench (char/dscrl_bench.py) at the operating point of tech/sky130/operating_points.yaml.
 
 A DSCRL cell is a pipeline stage powered by two power clocks (cells/dscrl_buf/README.md):
 PCH (amplitude VDH) evaluates the dual-rail inputs when it rises, PCL (amplitude VDL) carries
 the result to the load. An output that evaluates to 1 follows PCL: it rises with PCL's rising
 ramp and returns to zero with PCL's falling ramp; the other rail is clamped at 0 throughout.
-So each output has two clocked arcs, both measured here:
+Per cell and corner (T = dscrl.t_char, loads LOADS_PF):
 
-  * rising_edge PCL -> X (X_N): cell_rise / rise_transition (the output evaluates to 1);
-  * falling_edge PCL -> X (X_N): cell_fall / fall_transition (return to zero).
-
-Delay thresholds are 50 % of VDL on both PCL and the output (both swing 0..VDL), transitions
-20-80 % of VDL. Tables are over the output load, one PCL transition per table: the PCL ramp of
-the T = 4 ns clock (a ramp of T, 20-80 % transition 0.6 T = 2.4 ns). The cell is a phase-1 cell
-of the asymmetric 4-phase clock (src/cellaudit/char/clocks.py), VDH = 1.8 V at every corner
-(the power clocks are generated, not the corner's rail), VDL = 0.95 V (reports/dscrl_buf_sim.md);
-the corner sets the models and the temperature. VPWR = VPB = 1.8 V (the row rail and n-well).
-
-One ngspice run per cell and corner: every load point is one transient inside the .control
-block (model load is paid once). Input pin capacitance: the charge each input rail takes on its
-first rising ramp / VDL; PCH: the charge on PCH's rising ramp / VDH; PCL: the charge on PCL's
-rising ramp at the smallest load / VDL minus that load.
+  * timing, both outputs: rising_edge PCL -> X (X_N): cell_rise / rise_transition; falling_edge
+    PCL -> X (X_N): cell_fall / fall_transition. Delay thresholds 50 % of VDL on PCL and the
+    output, transitions 20-80 % of VDL; one PCL transition per table (the ramp of T: 0.6 T);
+  * energy per cycle E_PCH, E_PCL against the load on X and X_N (the bench's energy: net energy
+    from each power-clock source, inputs alternating X = 1 / X = 0), for internal_power on the
+    PCH and PCL pins; the same deck as the CL sweep's and phase 2's (dscrl_bench.characterise);
+  * output swing at every load: max_capacitance = the largest load at which the output that
+    evaluates to 1 still reaches the stated swing (SWING_HIGH_FRAC of VDL), max_transition = the
+    output's largest transition up to that load;
+  * setup / hold of every input rail against PCH rising (`constraints`): the input rails' rising
+    ramps moved later (setup) or their falling ramps earlier (hold) until the function test
+    (policy alternate, every cycle against the stated swing) fails, by bisection; the
+    constraint is the input's 50 % point to PCH's 50 % point at the last passing shift;
+  * pin capacitance (policy all_values): each input rail's charge on its first rising ramp / VDL,
+    PCH's on its rising ramp / VDH, PCL's on its rising ramp / VDL minus the load.
 """
 from __future__ import annotations
 
-import re
+import time
 from dataclasses import dataclass
 from pathlib import Path
-from typing import Callable
 
+from .. import oppoints
 from ..errors import CellAuditError
-from ..tools import ngspice
-from . import clocks
-from .dscrl_bench import GateSpec, instance
+from ..oppoints import DscrlPoint
+from . import dscrl_bench as bench
+from .dscrl_bench import GateSpec
 
-VDH = 1.8
-VDL = 0.95                      # chosen in reports/dscrl_buf_sim.md (make dscrl-sim)
-VPWR = 1.8
-SYSTEM = "4phase"
-T_CHAR = 4e-9                   # part length of the characterisation clock (ramp = T)
 SLEW_FRAC = 0.6                 # 20-80 % of a linear ramp of length T
-LOADS_PF = (0.005, 0.02, 0.05, 0.1, 0.2)
-TEMPS = {"tt": 25.0, "ss": 100.0, "ff": -40.0}
+LOADS_PF = (0.0, 0.005, 0.02, 0.05, 0.1, 0.2)   # 0: OpenSTA takes a clock pin's energy there
 KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+CONSTRAINT_CL_PF = 0.1          # load of the setup / hold search
+CONSTRAINT_STEPS = 4            # bisection steps over 0..T: resolution T / 16
+gate_spec = bench.cell_spec     # the DSCRL cell's GateSpec (one definition, in the bench)
 
 
-def pcl_slew_ns(t: float = T_CHAR) -> float:
-    return SLEW_FRAC * t * 1e9
+def pcl_slew_ns(t: float | None = None) -> float:
+    return SLEW_FRAC * (t if t is not None else oppoints.dscrl_point().t) * 1e9
 
 
-def func_of(expr: str) -> Callable[..., bool]:
-    """A Python truth function from the Verilog expression of a `logic:` key (&, |, ^, ~, ?:,
-    parentheses, pin names)."""
-    names = sorted(set(re.findall(r"[A-Za-z_]\w*", expr)))
-    py = expr
-    m = re.fullmatch(r"\s*(.+?)\s*\?\s*(.+?)\s*:\s*(.+?)\s*", py)
-    if m:
-        py = f"(({m.group(2)}) if ({m.group(1)}) else ({m.group(3)}))"
-    py = py.replace("~", "1^")
+def func_of(expr: str):
+    """A Python truth function f(*bits) of a `logic:` expression, its inputs (sorted) as f.names
+    (char/boolexpr.py parses it)."""
+    from . import boolexpr
+    node = boolexpr.parse(expr, "logic")
+    names = sorted(node.names())
 
     def f(*bits):
-        env = dict(zip(names, (int(bool(b)) for b in bits)))
-        return bool(eval(py, {"__builtins__": {}}, env))   # noqa: S307 - our own yaml key
+        return bool(node.eval({n: int(bool(b)) for n, b in zip(names, bits)}))
     f.names = names
     return f
-
-
-def gate_spec(cell, netlist: Path) -> GateSpec:
-    """GateSpec of a DSCRL cell: true-rail inputs (pins without _N) in pin order, X's logic."""
-    pins = cell.spec.get("pins") or {}
-    inputs = [p for p, d in pins.items() if d == "INPUT" and not p.endswith("_N")]
-    expr = (cell.spec.get("logic") or {}).get("X")
-    if not expr:
-        raise CellAuditError(f"{cell.full_name}: layout.yaml has no logic for X")
-    f = func_of(expr)
-    unknown = [n for n in f.names if n not in inputs]
-    if unknown:
-        raise CellAuditError(f"{cell.full_name}: logic of X names {unknown}, not true-rail inputs")
-    order = [inputs.index(n) for n in f.names]
-
-    def func(*bits):
-        return f(*(bits[k] for k in order))
-    return GateSpec(netlist, cell.full_name, inputs, func)
-
-
-def _one_zero(spec: GateSpec):
-    import itertools
-    vals = [tuple(bool(b) for b in v) for v in itertools.product((0, 1), repeat=len(spec.inputs))]
-    ones = [v for v in vals if spec.func(*v)]
-    zeros = [v for v in vals if not spec.func(*v)]
-    if not ones or not zeros:
-        raise CellAuditError(f"{spec.cell}: truth function is constant")
-    return ones[-1], zeros[0]
-
-
-def deck(spec: GateSpec, corner: str, loads=LOADS_PF, t: float = T_CHAR, vdl: float = VDL
-         ) -> tuple[str, dict]:
-    """The characterisation deck and its plan {measure name: (kind, out, load index)}."""
-    one, zero = _one_zero(spec)
-    # X evaluates to 1 in the first cycle, X_N in the second; the third value (the complement of
-    # the first) only makes every rail pulse once, for its pin capacitance
-    seq = [one, zero, tuple(not x for x in one)]
-    off = clocks.sample_offset(SYSTEM, 1)
-    cycles = len(seq) + off
-    lines = [f"* DSCRL Liberty characterisation: {spec.cell}, corner {corner}, T={t:g}, VDL={vdl:g}",
-             ngspice.model_line(corner, spec.cell), f".include {spec.netlist.resolve()}",
-             f".temp {TEMPS[corner]:g}", ".option method=gear reltol=1e-4",
-             f"Vvpwr vpwr 0 {VPWR}"]
-    lines += [l for l in clocks.source_lines(SYSTEM, t, VDH, vdl, cycles + 1)
-              if l[1:5].lower() in ("pch1", "pcl1")]
-    in_nodes, first_rise = {}, {}
-    for k, name in enumerate(spec.inputs):
-        bits = [v[k] for v in seq]
-        for rail, b in ((name, bits), (f"{name}_N", [not x for x in bits])):
-            net = f"in_{rail.lower()}"
-            lines.append(f"V{net} {net} 0 {clocks.data_pwl(SYSTEM, 1, t, vdl, b)}")
-            in_nodes[rail] = net
-            c = b.index(True)
-            prev = clocks.get_system(SYSTEM).pcl[clocks.get_system(SYSTEM).prev_phase(1) - 1]
-            t0 = (c * 8 + prev.up - 1) * t
-            first_rise[net] = (t0, t0 + t)
-    nodes = dict(in_nodes, X="x", X_N="xn", PCH="pch1", PCL="pcl1", VPWR="vpwr", VGND="0",
-                 VPB="vpwr", VNB="0")
-    lines += [instance(spec, "dut", nodes), f"Cx x 0 {loads[0]:g}p", f"Cxn xn 0 {loads[0]:g}p"]
-    lines += [".control", "set noaskquit"]
-    wins = {"x": clocks.evaluation_window(SYSTEM, 1, t, off),
-            "xn": clocks.evaluation_window(SYSTEM, 1, t, off + 1)}
-    last_ramp = max(b for _, b in first_rise.values())
-    stop = max(wins["xn"][3] + 0.5 * t, last_ramp + 0.1 * t)
-    h, lo, hi = 0.5 * vdl, 0.2 * vdl, 0.8 * vdl
-    plan = {}
-    for j, c in enumerate(loads):
-        lines += [f"alter cx {c:g}p", f"alter cxn {c:g}p", f"tran {t / 200:.4g} {stop:.6g}"]
-        for net, out in (("x", "X"), ("xn", "X_N")):
-            td = wins[net][0] - 0.5 * t
-            k = f"{net}_{j}"
-            lines += [
-                f"meas tran dr_{k} trig v(pcl1) val={h:g} td={td:.6g} rise=1 targ v({net}) val={h:g} td={td:.6g} rise=1",
-                f"meas tran tr_{k} trig v({net}) val={lo:g} td={td:.6g} rise=1 targ v({net}) val={hi:g} td={td:.6g} rise=1",
-                f"meas tran df_{k} trig v(pcl1) val={h:g} td={td:.6g} fall=1 targ v({net}) val={h:g} td={td:.6g} fall=1",
-                f"meas tran tf_{k} trig v({net}) val={hi:g} td={td:.6g} fall=1 targ v({net}) val={lo:g} td={td:.6g} fall=1"]
-            for kind, pre in (("cell_rise", "dr"), ("rise_transition", "tr"), ("cell_fall", "df"),
-                              ("fall_transition", "tf")):
-                plan[f"{pre}_{k}"] = (kind, out, j)
-        if j == 0:
-            w = wins["x"]
-            pch_up = clocks.get_system(SYSTEM).pch[0].up
-            tp = (off * 8 + pch_up - 1) * t
-            lines += [f"meas tran qpch integ i(vpch1) from={tp:.6g} to={tp + t:.6g}",
-                      f"meas tran qpcl integ i(vpcl1) from={w[0]:.6g} to={w[1]:.6g}"]
-            for net, (a, b) in first_rise.items():
-                lines.append(f"meas tran q_{net} integ i(v{net}) from={a:.6g} to={b:.6g}")
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", {"plan": plan, "inputs": list(in_nodes.items())}
 
 
 @dataclass
@@ -160,49 +66,113 @@ class DscrlTables:
     corner: str
     loads: tuple
     slew_ns: float
-    tables: dict            # {out: {kind: [values per load] (ns)}}
+    tables: dict            # {out: {kind: [per load] ns}, 'PCH'|'PCL': {'energy': [per load] pJ},
+                            #  'limits': {out: {max_capacitance pF, max_transition ns}},
+                            #  'constraints': {'setup': ns, 'hold': ns}}
     capacitance: dict       # {pin: pF}
     seconds: float
 
 
-def characterise(spec: GateSpec, corner: str, work: Path, loads=LOADS_PF, t: float = T_CHAR,
-                 vdl: float = VDL, name: str | None = None) -> DscrlTables:
-    text, info = deck(spec, corner, loads, t, vdl)
-    res = ngspice.run(text, work, name or f"{spec.cell}_dscrl_{corner}", cell=spec.cell,
-                      timeout=900)
-    m = res.measures
-    tabs = {o: {k: [0.0] * len(loads) for k in KINDS} for o in ("X", "X_N")}
-    for meas, (kind, out, j) in info["plan"].items():
-        if meas not in m:
-            raise CellAuditError(f"{spec.cell}: ngspice: measure {meas} missing at {corner} "
-                                 f"(load {loads[j]} pF; log: {res.log_path})")
-        tabs[out][kind][j] = m[meas] * 1e9
-    try:
-        cap = {rail: abs(m[f"q_{net}"]) / vdl * 1e12 for rail, net in info["inputs"]}
-        cap["PCH"] = abs(m["qpch"]) / VDH * 1e12
-        cap["PCL"] = max(abs(m["qpcl"]) / vdl * 1e12 - loads[0], 0.0)
-    except KeyError as exc:
-        raise CellAuditError(f"{spec.cell}: ngspice: measure {exc.args[0]} missing at {corner} "
-                             f"(log: {res.log_path})") from None
-    return DscrlTables(spec.cell, corner, tuple(loads), pcl_slew_ns(t), tabs, cap, res.seconds)
+def _shift_passes(spec: GateSpec, op: DscrlPoint, work: Path, shift: tuple[float, float],
+                  name: str) -> bool:
+    seq = bench.stimulus(spec, "alternate", op.system).values
+    r = bench.function_test(spec, work, op, CONSTRAINT_CL_PF, seq=seq, shift=shift, name=name)
+    return r.passed
+
+
+def constraints(spec: GateSpec, op: DscrlPoint, work: Path, steps: int = CONSTRAINT_STEPS
+                ) -> dict:
+    """Setup and hold (ns) of the input rails against PCH rising, 50 % to 50 %. At the clock
+    system's own timing an input's 50 % point is T before PCH's (setup side: its ramp ends when
+    PCH's begins) and its falling 50 % point T after (hold side). The largest shift d (bisection
+    over 0..T) at which the cell still passes gives setup = T - d_rise, hold = T - d_fall."""
+    t = op.t
+    if not _shift_passes(spec, op, work, (0.0, 0.0), f"cons_{spec.cell}_{op.corner}_nominal"):
+        raise CellAuditError(f"{spec.cell}: fails its function test at {op.label()} with nominal "
+                             f"input timing: no setup/hold to characterise")
+    out = {}
+    for kind in ("setup", "hold"):
+        lo, hi = 0.0, t          # lo passes; hi is not known to pass
+        for k in range(steps):
+            mid = (lo + hi) / 2
+            shift = (mid, 0.0) if kind == "setup" else (0.0, -mid)
+            if _shift_passes(spec, op, work, shift, f"cons_{spec.cell}_{op.corner}_{kind}{k}"):
+                lo = mid
+            else:
+                hi = mid
+        out[kind] = (t - lo) * 1e9
+    return out
+
+
+def characterise(spec: GateSpec, corner: str, work: Path, loads=LOADS_PF, t: float | None = None,
+                 vdl: float | None = None, name: str | None = None) -> DscrlTables:
+    """Every Liberty figure of one DSCRL cell at one corner (name or model section)."""
+    t0 = time.monotonic()
+    op = oppoints.dscrl_point(corner, t=t, vdl=vdl)
+    name = name or f"{spec.cell}_dscrl_{op.corner}"
+    pts = bench.characterise(spec, work, op, loads, name=name)
+    tabs: dict = {o: {k: [p.timing[o][k] * 1e9 for p in pts] for k in KINDS} for o in ("X", "X_N")}
+    tabs["PCH"] = {"energy": [p.e_pch * 1e12 for p in pts]}
+    tabs["PCL"] = {"energy": [p.e_pcl * 1e12 for p in pts]}
+    limits = {}
+    for o, attr in (("X", "x_high"), ("X_N", "xn_high")):
+        ok = [j for j, p in enumerate(pts) if getattr(p, attr) >= bench.SWING_HIGH_FRAC * op.vdl]
+        if not ok or ok[0] != 0:
+            raise CellAuditError(f"{spec.cell}: {o} misses the stated swing at the smallest load "
+                                 f"{loads[0]:g} pF ({op.label()})")
+        j = max(k for k in ok if all(i in ok for i in range(k + 1)))
+        limits[o] = {"max_capacitance": loads[j],
+                     "max_transition": max(tabs[o][k][i] for k in ("rise_transition", "fall_transition")
+                                           for i in range(j + 1))}
+    tabs["limits"] = limits
+    tabs["constraints"] = constraints(spec, op, work)
+    cap, _ = bench.pin_capacitance(spec, work, op, loads[0], name=f"{name}_pincap")
+    return DscrlTables(spec.cell, op.corner, tuple(loads), pcl_slew_ns(op.t), tabs, cap,
+                       time.monotonic() - t0)
 
 
 def resim_point(lib_path: Path, cell_short: str, build: Path, corner: str = "tt", j: int = 2,
                 out: str = "X", tol: float = 0.10) -> dict:
-    """Table value vs a fresh simulation (a new deck with that one load) of the PCL -> `out`
-    arcs of a DSCRL cell at load index j: {kind: (table, simulated, rel_error, ok)}."""
+    """Table values vs a fresh simulation (a new deck with that one load) of a DSCRL cell at load
+    index j: the PCL -> `out` delays and E_PCH, E_PCL of the power-clock pins' internal_power:
+    {kind: (table, simulated, rel_error, ok)}."""
     from .. import library
     from ..views.liberty_read import tables
     from .liberty_run import extract_rc
     cell = library.discover(cell_short)[0]
-    lib = tables(lib_path)[cell.full_name][(out, "PCL")]
+    tab = tables(lib_path)[cell.full_name]
+    lib = tab[(out, "PCL")]
     load = lib["cell_rise"]["index_2"][j]
     spec = gate_spec(cell, extract_rc(cell, build))
-    fresh = characterise(spec, corner, build / "char" / "resim" / cell.full_name, loads=(load,),
-                         name=f"{cell.full_name}_resim_{corner}")
+    op = oppoints.dscrl_point(corner)
+    (fresh,) = bench.characterise(spec, build / "char" / "resim" / cell.full_name, op, (load,),
+                                  name=f"{cell.full_name}_resim_{op.corner}")
     res = {}
     for kind in ("cell_rise", "cell_fall"):
-        want, got = lib[kind]["values"][0][j], fresh.tables[out][kind][0]
+        want, got = lib[kind]["values"][0][j], fresh.timing[out][kind] * 1e9
         err = abs(want - got) / abs(got)
         res[kind] = (want, got, err, err <= tol)
+    for pin, got in (("PCH", fresh.e_pch), ("PCL", fresh.e_pcl)):
+        e = energy_table(lib_path, cell.full_name, pin)
+        want = e["values"][0][e["index_2"].index(load)]
+        err = abs(want - got * 1e12) / abs(got * 1e12)
+        res[f"E_{pin}"] = (want, got * 1e12, err, err <= 0.01)
     return res
+
+
+def energy_table(lib_path: Path, full: str, pin: str) -> dict:
+    """{index_1, index_2, values} of the energy per cycle (pJ) of `pin` (PCH or PCL) of DSCRL
+    cell `full` in a Liberty: the sum of its internal_power rise_power and fall_power tables."""
+    from ..views.liberty_read import parse
+    lib = parse(lib_path)
+    cells = lib.find("cell", full)
+    pins = cells[0].find("pin", pin) if cells else []
+    pw = pins[0].find("internal_power") if pins else []
+    if not pw:
+        raise CellAuditError(f"{full}: {lib_path}: no internal_power on pin {pin}")
+    r, f = (pw[0].find(k) for k in ("rise_power", "fall_power"))
+    if not r or not f:
+        raise CellAuditError(f"{full}: {lib_path}: pin {pin} needs rise_power and fall_power")
+    r, f = r[0].table(), f[0].table()
+    return {"index_1": r["index_1"], "index_2": r["index_2"],
+            "values": [[a + b for a, b in zip(x, y)] for x, y in zip(r["values"], f["values"])]}

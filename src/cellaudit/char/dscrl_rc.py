@@ -1,17 +1,18 @@
 """Function test of the DSCRL cells on their RC-extracted netlists (sign-off step), and the
 damage helpers its tests use.
 
-Per cell and corner (tt, ss): the colleague's `dscrl_bench.function_test` on the Magic RC
-netlist (entry["rc_netlist"] of the sign-off), the cell a phase-1 cell of the asymmetric
-4-phase clock, VDL = `VDL` (chosen by the sweep, reports/dscrl_buf_sim.md), CL 0.1 pF on X and
-X_N, T = `T_SIGNOFF` (the short part: the harder case and the short transient). Pass mark: the
+Per cell and corner (tt, ss): the one DSCRL bench's `function_test` on the Magic RC netlist
+(entry["rc_netlist"] of the sign-off), the cell a phase-1 cell of the asymmetric 4-phase clock,
+at the corner's DSCRL operating point (tech/sky130/operating_points.yaml: VDL chosen by the
+sweep, reports/dscrl_buf_sim.md), CL 0.1 pF on X and X_N, T = dscrl.t_signoff (the short part:
+the harder case and the short transient). Pass mark: the
 stated swing (X/X_N that should be 1 >= 90 % VDL on the PCL plateau, the other <= 100 mV over
 the whole PCL pulse) in every evaluation cycle.
 
 Input sequence: every input value, each entered once from a value with X = 0 and once from a
 value with X = 1 (so both histories of the internal nodes are met): for 1-2 inputs the full
 de Bruijn order of all ordered pairs (buffer: repeated twice), for 3 inputs a shorter sequence
-with that property (`sequence_both_histories`), which keeps one run at ~10 s.
+with that property (the bench's policy 'both_histories'), which keeps one run at ~10 s.
 
 Expected outputs: the Verilog model (lib/<lib>.v) through Icarus, inputs applied as dual-rail
 values and PCH then PCL raised (works for a plain `assign` model and for a model that evaluates
@@ -25,16 +26,15 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import library
+from .. import library, oppoints
 from ..errors import CellAuditError
 from ..tech import ROOT
 from ..tools.common import run_tool
 from . import dscrl_bench as b
 
-VDL = 0.95
-T_SIGNOFF = 4e-9
+T_SIGNOFF = float(oppoints.dscrl("t_signoff"))
 CL_PF = 0.1
-CORNERS = ("tt", "ss")
+CORNERS = ("tt", "ss")          # model sections: their shipped corners (oppoints.corner_of)
 
 
 @dataclass
@@ -201,22 +201,6 @@ def reference(cell: library.CellSpec, work: Path) -> tuple[dict, str]:
 
 
 # ------------------------------------------------------------------------- sequences
-def sequence_both_histories(vals: list[tuple[bool, ...]], func) -> list[tuple[bool, ...]]:
-    """Every value entered once from a value with X = 0 and once from one with X = 1 (where
-    both exist), greedy: short (about 2 x 2^n + a few cycles)."""
-    need = {(v, h) for v in vals for h in (False, True)
-            if any(bool(func(*u)) == h for u in vals)}
-    seq = [vals[0]]
-    while need:
-        h = bool(func(*seq[-1]))
-        nxt = next((v for v in vals if (v, h) in need), None)
-        if nxt is None:   # no value still needs history h: move to one with the other output
-            nxt = next(v for v in vals if bool(func(*v)) != h and any((u, not h) in need for u in vals))
-        need.discard((nxt, h))
-        seq.append(nxt)
-    return seq
-
-
 def sequence_for(n: int, func) -> tuple[list[tuple[bool, ...]], int]:
     """(sequence, repeat) of the sign-off test for an n-input gate."""
     if n == 1:
@@ -224,7 +208,7 @@ def sequence_for(n: int, func) -> tuple[list[tuple[bool, ...]], int]:
     if n == 2:
         return b.sequence_all_pairs(2), 1
     vals = [tuple(bool(x) for x in v) for v in itertools.product((0, 1), repeat=n)]
-    return sequence_both_histories(vals, func), 1
+    return b.sequence_both_histories(vals, func), 1
 
 
 # ----------------------------------------------------------------------------- the test
@@ -235,12 +219,14 @@ def gate_spec(cell: library.CellSpec, netlist: Path, truth: dict) -> b.GateSpec:
 
 def run_corner(cell: library.CellSpec, netlist: Path, corner: str, work: Path,
                truth: dict | None = None, how: str = "", t: float = T_SIGNOFF,
-               vdl: float = VDL) -> RcFuncResult:
+               vdl: float | None = None) -> RcFuncResult:
     if truth is None:
         truth, how = reference(cell, work / "ref")
     spec = gate_spec(cell, netlist, truth)
     seq, rep = sequence_for(len(spec.inputs), spec.func)
-    r = b.function_test(spec, work, vdl, t, CL_PF, corner, seq=seq, repeat=rep,
+    op = oppoints.dscrl_point(corner, t=t, vdl=vdl)
+    vdl = op.vdl
+    r = b.function_test(spec, work, op, CL_PF, seq=seq, repeat=rep,
                         name=f"rcfunc_{corner}_T{t * 1e9:g}ns")
     hi = [c.value for c in r.checks if c.expect]
     lo = [c.value for c in r.checks if not c.expect]

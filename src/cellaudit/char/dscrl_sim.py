@@ -16,6 +16,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .. import oppoints
 from ..errors import CellAuditError
 from ..tools import ngspice
 from . import clocks
@@ -28,8 +29,8 @@ CELLS = {
 }
 DAMAGED = ("tests/cases/sim/dscrl_buf_cutB.spice", "splitclock_sc12t__dscrl_buf_1")
 VDL_GRID = [round(0.60 + 0.05 * k, 2) for k in range(13)]     # 0.60 .. 1.20 V
-T_VALUES = (30e-9, 4e-9)
-T_CHOOSE = 30e-9       # VDL criterion over the full CL range 0.01-0.95 pF at this T ...
+T_VALUES = tuple(oppoints.dscrl_t_values())
+T_CHOOSE = max(T_VALUES)   # VDL criterion over the full CL range 0.01-0.95 pF at this T ...
 CL_FAST_MAX = 0.1      # ... and at the other T up to this CL (the function/energy load)
 CL_ENERGY = 0.1
 # Paper Table 1 (0.6 um HSPICE, 4-phase, CL = 0.1 pF), comparison only: (E_PCH, E_PCL) pJ/cycle
@@ -56,19 +57,21 @@ def run_all(out: Path, reports: Path, netlist_dir: Path, jobs: int) -> int:
     std = specs["std"]
 
     # 1. Vtn of N3/N4 with body effect at Vsb = each VDL of the grid
-    vtn = b.measure_vtn(out / "vtn", [0.0] + VDL_GRID, "tt", cell=std.cell)
+    vtn = b.measure_vtn(out / "vtn", [0.0] + VDL_GRID, cell=std.cell)
+    vdh = oppoints.dscrl_point().vdh
     # 2. VDL sweep at both T, over the paper's 20 CL values
     sweeps, sweep_secs = {}, {}
     for t in T_VALUES:
-        sweeps[t], sweep_secs[t] = b.vdl_sweep(std, out / "sweep", VDL_GRID, b.CL_PAPER, t, "tt", jobs=jobs)
+        sweeps[t], sweep_secs[t] = b.vdl_sweep(std, out / "sweep", VDL_GRID, b.CL_PAPER,
+                                               oppoints.dscrl_point(t=t), jobs=jobs)
     # Criterion: every CL at T_CHOOSE, and at the faster T only up to CL_FAST_MAX
     crit = list(sweeps[T_CHOOSE]) + [p for t in T_VALUES if t != T_CHOOSE for p in sweeps[t]
                                      if p.cl_pf <= CL_FAST_MAX + 1e-9]
-    vdl = b.choose_vdl(crit, vtn)
+    vdl = b.choose_vdl(crit, vtn, vdh)
     if vdl is None:
         raise CellAuditError(f"{std.cell}: no VDL of {VDL_GRID} passes the tracking criterion "
                              f"(logs: {out / 'sweep'})")
-    chosen_per_t = {t: b.choose_vdl(sweeps[t], vtn) for t in T_VALUES}
+    chosen_per_t = {t: b.choose_vdl(sweeps[t], vtn, vdh) for t in T_VALUES}
     passing = {t: [v for v in VDL_GRID if all(p.reach >= b.TRACK_FRAC for p in sweeps[t] if p.vdl == v)]
                for t in T_VALUES}
     lowest = {t: (min(passing[t]) if passing[t] else None) for t in T_VALUES}
@@ -81,12 +84,13 @@ def run_all(out: Path, reports: Path, netlist_dir: Path, jobs: int) -> int:
     def ft(arg):
         v, c, t = arg
         sp = dmg if v == "damaged" else specs[v]
-        return arg, b.function_test(sp, out / "func", vdl, t, 0.1, c, repeat=2,
-                                    name=f"func_{v}_{c}_T{t * 1e9:g}ns")
+        return arg, b.function_test(sp, out / "func", oppoints.dscrl_point(c, t=t, vdl=vdl), 0.1,
+                                    repeat=2, name=f"func_{v}_{c}_T{t * 1e9:g}ns")
     with ThreadPoolExecutor(jobs) as ex:
         func = dict(ex.map(ft, jobs_list + [("damaged", "tt", 4e-9)]))
-    # 4. energy per cycle, both variants in one run per T
-    energy = {t: b.energy([specs["std"], specs["lvt"]], out / "energy", vdl, t, CL_ENERGY, "tt")
+    # 4. energy per cycle of both variants at every T: the one bench (dscrl_bench.characterise)
+    energy = {t: [b.characterise(specs[v], out / "energy", oppoints.dscrl_point(t=t, vdl=vdl),
+                                 [CL_ENERGY], name=f"energy_{v}_T{t * 1e9:g}ns")[0] for v in CELLS]
               for t in T_VALUES}
     total = time.monotonic() - t_start
 
@@ -99,15 +103,15 @@ def run_all(out: Path, reports: Path, netlist_dir: Path, jobs: int) -> int:
             for p in sweeps[t]:
                 w.writerow([f"{t * 1e9:g}", f"{p.vdl:.2f}", f"{p.cl_pf:g}", f"{p.x_high:.4f}",
                             f"{p.xn_high:.4f}", f"{p.reach:.4f}", f"{vtn[p.vdl]:.4f}",
-                            int(b.VDH > p.vdl + vtn[p.vdl]), int(p.reach >= b.TRACK_FRAC)])
+                            int(vdh > p.vdl + vtn[p.vdl]), int(p.reach >= b.TRACK_FRAC)])
     with open(reports / "dscrl_energy.csv", "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["cell", "corner", "T_ns", "period_ns", "VDL_V", "CL_pF", "E_PCH_fJ", "E_PCL_fJ"])
         for t in T_VALUES:
             for e in energy[t]:
-                w.writerow([e.cell, e.corner, f"{t * 1e9:g}", f"{8 * t * 1e9:g}", f"{vdl:g}",
+                w.writerow([e.cell, e.op.corner, f"{t * 1e9:g}", f"{8 * t * 1e9:g}", f"{vdl:g}",
                             f"{e.cl_pf:g}", f"{e.e_pch * 1e15:.3f}", f"{e.e_pcl * 1e15:.3f}"])
-    _plot(reports / "dscrl_vdl_sweep.png", sweeps, vtn, vdl)
+    _plot(reports / "dscrl_vdl_sweep.png", sweeps, vtn, vdl, vdh)
     _report(reports / "dscrl_buf_sim.md", netlist_dir, vtn, sweeps, sweep_secs, chosen_per_t, lowest,
             vdl, func, energy, total, jobs, cl_max)
     bad = [k for k, r in func.items() if (k[0] != "damaged") != r.passed]
@@ -120,7 +124,7 @@ def run_all(out: Path, reports: Path, netlist_dir: Path, jobs: int) -> int:
     return 0
 
 
-def _plot(path: Path, sweeps, vtn, vdl):
+def _plot(path: Path, sweeps, vtn, vdl, vdh):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -132,7 +136,7 @@ def _plot(path: Path, sweeps, vtn, vdl):
             ys = [p.reach * 100 for p in pts if abs(p.cl_pf - cl) < 1e-9]
             ax.plot(xs, ys, marker=".", label=f"CL {cl:g} pF")
         ax.axhline(b.TRACK_FRAC * 100, color="k", lw=0.8, ls="--")
-        lim = [v for v in sorted(vtn) if v > 0 and b.VDH > v + vtn[v]]
+        lim = [v for v in sorted(vtn) if v > 0 and vdh > v + vtn[v]]
         ax.axvline(max(lim), color="r", lw=1.2, ls=":", zorder=5, label=f"VDH > VDL+Vtn up to {max(lim):g} V")
         ax.axvline(vdl, color="g", lw=0.8, label=f"chosen {vdl:g} V")
         ax.set_title(f"T = {t * 1e9:g} ns (period {8 * t * 1e9:g} ns), tt", fontsize=9)
@@ -148,26 +152,28 @@ def _plot(path: Path, sweeps, vtn, vdl):
 
 def _report(path, netlist_dir, vtn, sweeps, sweep_secs, chosen_per_t, lowest, vdl, func, energy,
             total, jobs, cl_max):
+    _op, _tt, _ss = oppoints.dscrl_point(), oppoints.corner_of("tt"), oppoints.corner_of("ss")
     L = []
     a = L.append
     a("# DSCRL buffer: simulation (schematic netlist)\n")
     a("Generated by `make dscrl-sim` (src/cellaudit/char/dscrl_sim.py); every figure below comes from "
       "that run. Netlists: " + ", ".join(f"`{rel(netlist_dir / r)}`" for r, _ in CELLS.values()) +
-      ". ngspice-45, kit models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`; tt at 27 C, "
-      "ss at 100 C. VDH = VPWR = VPB = 1.8 V. The cell is a phase-1 cell of the asymmetric 4-phase "
+      ". ngspice-45, kit models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`; "
+      f"{_tt.model} at {_tt.temp:g} C, {_ss.model} at {_ss.temp:g} C. VDH = {_op.vdh:g} V, VPWR = VPB = "
+      f"{_op.vpwr:g} V (tech/sky130/operating_points.yaml). The cell is a phase-1 cell of the asymmetric 4-phase "
       "clock; its dual-rail inputs are PCL2-shaped pulses of amplitude VDL gated by the data "
       "(as a phase-2 cell's outputs). Circuit and clock derivation: cells/dscrl_buf/README.md and "
       "src/cellaudit/char/clocks.py.\n")
     a("```\n" + clocks.table("4phase") + "\n```\n(/ ramp up, - high, \\ ramp down, _ low; each part T)\n")
     a("## Vtn of N3/N4 with body effect\n")
-    a("sky130_fd_pr__nfet_01v8 W 1.0 / L 0.15 (the N3/N4 size), tt 27 C, body at 0 V, source at Vsb, "
+    a(f"sky130_fd_pr__nfet_01v8 W 1.0 / L 0.15 (the N3/N4 size), {_tt.model} {_tt.temp:g} C, body at 0 V, source at Vsb, "
       "Vds = 50 mV; Vtn = Vgs at which Id = 100 nA x W/L (constant-current method), one DC sweep "
       "of Vgs with every Vsb a separate device. The relevant Vsb is VDL: at the end of the PCL "
       "plateau the source of the conducting pass device (the output) sits at VDL.\n")
     a("| Vsb (V) | " + " | ".join(f"{v:g}" for v in sorted(vtn)) + " |")
     a("|---|" + "---|" * len(vtn))
     a("| Vtn (V) | " + " | ".join(f"{vtn[v]:.3f}" for v in sorted(vtn)) + " |")
-    a("| VDL+Vtn < 1.8 | " + " | ".join(("yes" if b.VDH > v + vtn[v] else "no") if v > 0 else "-"
+    a(f"| VDL+Vtn < {_op.vdh:g} | " + " | ".join(("yes" if _op.vdh > v + vtn[v] else "no") if v > 0 else "-"
                                        for v in sorted(vtn)) + " |\n")
     a("## VDL sweep\n")
     a(f"Criterion: the output that should be 1 reaches >= {b.TRACK_FRAC * 100:g} % of VDL on the PCL "
@@ -194,7 +200,7 @@ def _report(path, netlist_dir, vtn, sweeps, sweep_secs, chosen_per_t, lowest, vd
         a(f"| T = {t * 1e9:g} ns | " + " | ".join("-" if cl_max[t][v] is None else f"{cl_max[t][v]:g}"
                                                  for v in VDL_GRID) + " |")
     a(f"\n**Chosen VDL = {vdl:g} V** (Vtn at Vsb = {vdl:g} V is {vtn[vdl]:.3f} V: VDL + Vtn = "
-      f"{vdl + vtn[vdl]:.3f} V < VDH = 1.8 V).\n")
+      f"{vdl + vtn[vdl]:.3f} V < VDH = {_op.vdh:g} V).\n")
     a("Below the lowest passing VDL the inputs (which swing only to VDL, being a previous stage's "
       "outputs) no longer turn the input pair N1/N2 on far enough to discharge the node left at "
       "|Vtp| within one part T: dual-swing logic needs VDL well above the input devices' Vtn (about "
@@ -221,7 +227,7 @@ def _report(path, netlist_dir, vtn, sweeps, sweep_secs, chosen_per_t, lowest, vd
     a("E = integral of -v*i of the cell's own PCH1 (PCL1) source over two steady-state periods, / 2 "
       "(net energy: charge recovered into the source counts negative). The input alternates every "
       "cycle (1, 0, 1, ...), so each cycle the node left at |Vtp| is discharged by the input pair. "
-      f"VDL = {vdl:g} V, VDH = 1.8 V.\n")
+      f"VDL = {vdl:g} V, VDH = {_op.vdh:g} V.\n")
     a("| cell | T (ns) | period (ns) | f (MHz) | E_PCH (fJ/cycle) | E_PCL (fJ/cycle) | paper 0.6 um 4-phase E_PCH / E_PCL (fJ) |")
     a("|---|---|---|---|---|---|---|")
     for t in T_VALUES:
@@ -243,60 +249,31 @@ def _report(path, netlist_dir, vtn, sweeps, sweep_secs, chosen_per_t, lowest, vd
 
 
 def bench(out: Path, netlist_dir: Path) -> int:
-    """Print model-load time, one transient's time, and how the points-per-run options scale."""
+    """Print model-load time and one transient's time of the one DSCRL bench (a deck's loads are
+    transients of its .control loop)."""
     spec = buf_spec("std", netlist_dir)
     out.mkdir(parents=True, exist_ok=True)
-    t = 4e-9
+    op = oppoints.dscrl_point()
     res = {}
     for n in (1, 11):
-        _, secs = b.vdl_sweep(spec, out, [0.9], [0.1] * 1 if n == 1 else [0.1 + 0.05 * k for k in range(n)],
-                              t, jobs=1, name=f"loop{n}")
-        res[n] = secs
+        t0 = time.monotonic()
+        b.characterise(spec, out, op, [0.1 + 0.05 * k for k in range(n)], name=f"loop{n}")
+        res[n] = time.monotonic() - t0
     per_point = (res[11] - res[1]) / 10          # one transient + its measures
     load = res[1] - per_point                    # model load, parse and set-up of one run
-    print(f"bench-sim: one DSCRL buffer transient (T = {t * 1e9:g} ns, 6 periods of 8T, schematic "
-          f"netlist, tt): {per_point:.2f} s")
-    print(f"bench-sim: a 1-point run takes {res[1]:.2f} s, an 11-point .control-loop run {res[11]:.2f} s: "
+    print(f"bench-sim: one DSCRL buffer transient ({op.label()}, schematic netlist): {per_point:.2f} s")
+    print(f"bench-sim: a 1-load run takes {res[1]:.2f} s, an 11-load .control-loop run {res[11]:.2f} s: "
           f"{load:.2f} s of each run is model load and set-up")
-    print(f"bench-sim: one ngspice run holds {int((60 - load) / max(per_point, 1e-3))} sweep points "
+    print(f"bench-sim: one ngspice run holds {int((60 - load) / max(per_point, 1e-3))} loads "
           f"in 60 s ({int((600 - load) / max(per_point, 1e-3))} in the 600 s tool timeout)")
-    # the other way to batch: many cell copies in one transient (one big matrix)
-    inst = {}
-    for n in (1, 20):
-        deck_pts = [0.1] * n
-        lines = b._header(spec, "tt", "instances")
-        lines += [l for l in clocks.source_lines("4phase", t, b.VDH, 0.9, 6) if l[1:5] in ("pch1", "pcl1")]
-        src, innodes = b._input_sources(spec, "4phase", t, 0.9, [(True,), (False,)] * 3)
-        lines += src
-        for i in range(n):
-            nodes = dict(innodes, X=f"x{i}", X_N=f"xn{i}", PCH="pch1", PCL="pcl1", VPWR="vpwr",
-                         VGND="0", VPB="vpwr", VNB="0")
-            lines += [b.instance(spec, f"u{i}", nodes), f"C{i} x{i} 0 {deck_pts[i]:g}p",
-                      f"Cn{i} xn{i} 0 {deck_pts[i]:g}p"]
-        lines += [f".tran {t / 200:g} {8 * 6 * t:g}", f".measure tran xmax max v(x0)", ".end"]
-        r = ngspice.run("\n".join(lines) + "\n", out, f"inst{n}", cell=spec.cell)
-        inst[n] = r.seconds
-        print(f"bench-sim: {n:3d} cell copies in one transient (one matrix): {r.seconds:.2f} s")
-    print(f"bench-sim: each extra copy in one matrix costs {(inst[20] - inst[1]) / 19:.2f} s against "
-          f"{per_point:.2f} s for an extra point of the .control loop: the benches loop")
     return 0
 
 
 # --------------------------------------------------------------- RC (extracted) report
-def _rc_netlists(build: Path, out: Path, cells) -> dict:
-    """Magic RC extraction of every DSCRL cell from <build>/gds (the sign-off's own call)."""
-    from ..tools import magic
-    nets = {}
-
-    def one(c):
-        gds = build / "gds" / f"{c.full_name}.gds"
-        if not gds.is_file():
-            raise CellAuditError(f"{c.full_name}: no {gds} (run `make cells`)")
-        ext = magic.extract(gds, c.full_name, out / "ext" / c.full_name, port_spice=c.schematic, rc=True)
-        return c.full_name, ext.rc_netlist
-    with ThreadPoolExecutor(6) as ex:
-        nets.update(ex.map(one, cells))
-    return nets
+def _rc_netlists(build: Path, cells) -> dict:
+    """The build's one RC extraction of every DSCRL cell (liberty_run.extract_rc, engine cache)."""
+    from .liberty_run import extract_rc
+    return {c.full_name: extract_rc(c, build) for c in cells}
 
 
 def _read_sweep(path: Path):
@@ -331,7 +308,7 @@ def run_rc(build: Path, out: Path, reports: Path, jobs: int, resume: bool = Fals
         shutil.rmtree(out / "cache", ignore_errors=True)
     t_start = time.monotonic()
     cells = [c for c in library.discover("dscrl*")]
-    nets = _rc_netlists(build, out, cells)
+    nets = _rc_netlists(build, cells)
     # 1. the sign-off function test (tt, ss) of every cell on its RC netlist
     refs = {c.full_name: dscrl_rc.reference(c, out / "ref" / c.full_name) for c in cells}
 
@@ -343,15 +320,17 @@ def run_rc(build: Path, out: Path, reports: Path, jobs: int, resume: bool = Fals
     with ThreadPoolExecutor(jobs) as ex:
         func = dict(ex.map(ft, [(c, k) for c in cells for k in dscrl_rc.CORNERS]))
     t_func = time.monotonic() - t_start
-    # 2. energy per cycle (tt, CL 0.1 pF): every cell RC, and the buffers' schematics beside
-    specs = {c.full_name: dscrl_rc.gate_spec(c, nets[c.full_name], refs[c.full_name][0]) for c in cells}
+    # 2. energy per cycle (typical point, CL 0.1 pF) of the buffers, RC and schematic beside (every
+    # cell's energy is in reports/datasheet.md from the same bench, `make sweep`)
+    specs = {sub: dscrl_rc.gate_spec(c, nets[sub], refs[sub][0]) for c in cells
+             for sub in [c.full_name] if sub in {s_ for _, s_ in CELLS.values()}}
     sch = {f"{v}_sch": buf_spec(v, ROOT / "cells") for v in CELLS}
 
     def en(arg):
         key, t = arg
         sp = sch.get(key) or specs[key]
-        return (key, t), _cached(out, f"energy_{key}_T{t * 1e9:g}", resume, lambda: b.energy(
-            [sp], out / "energy", dscrl_rc.VDL, t, CL_ENERGY, "tt", name=f"energy_{key}_T{t * 1e9:g}ns")[0])
+        return (key, t), _cached(out, f"energy_{key}_T{t * 1e9:g}", resume, lambda: b.characterise(
+            sp, out / "energy", oppoints.dscrl_point(t=t), [CL_ENERGY], name=f"energy_{key}_T{t * 1e9:g}ns")[0])
     with ThreadPoolExecutor(jobs) as ex:
         energy = dict(ex.map(en, [(k, t) for t in T_VALUES for k in list(specs) + list(sch)]))
     total = time.monotonic() - t_start
@@ -363,14 +342,6 @@ def run_rc(build: Path, out: Path, reports: Path, jobs: int, resume: bool = Fals
 
 def _write_rc(cells, func, energy, total, t_func, reports: Path, jobs: int) -> int:
     from . import dscrl_rc
-    with open(reports / "dscrl_energy_cells.csv", "w", newline="") as fh:
-        w = csv.writer(fh)
-        w.writerow(["cell", "netlist", "corner", "T_ns", "period_ns", "VDL_V", "CL_pF", "E_PCH_fJ", "E_PCL_fJ"])
-        for t in T_VALUES:
-            for c in cells:
-                e = energy[(c.full_name, t)]
-                w.writerow([c.full_name, "rc_extracted", "tt", f"{t * 1e9:g}", f"{8 * t * 1e9:g}",
-                            f"{dscrl_rc.VDL:g}", f"{CL_ENERGY:g}", f"{e.e_pch * 1e15:.3f}", f"{e.e_pcl * 1e15:.3f}"])
     sweep_csv = reports / "dscrl_vdl_sweep.csv"
     sweeps, vtn = _read_sweep(sweep_csv)
     _report_rc(reports / "dscrl_buf.md", cells, func, energy, sweeps, vtn, total, t_func, jobs)
@@ -378,21 +349,23 @@ def _write_rc(cells, func, energy, total, t_func, reports: Path, jobs: int) -> i
     for k, r in func.items():
         print(f"  {k[0]} {k[1]}: {r.detail}")
     print(f"dscrl-rc: {len(func) - len(bad)}/{len(func)} cell-corners pass, {total:.0f} s; "
-          f"reports/dscrl_buf.md, reports/dscrl_energy_cells.csv written")
+          f"reports/dscrl_buf.md written")
     return 1 if bad else 0
 
 
 def _report_rc(path, cells, func, energy, sweeps, vtn, total, t_func, jobs):
     from . import dscrl_rc
-    vdl = dscrl_rc.VDL
+    _op, _tt, _ss = oppoints.dscrl_point(), oppoints.corner_of("tt"), oppoints.corner_of("ss")
+    vdl = _op.vdl
     L = []
     a = L.append
     a("# DSCRL buffer (issue 4): derivation, VDL, swing, energy on the RC-extracted cells\n")
     a("Generated by `make dscrl-report` (`make dscrl-sim`, then `python -m cellaudit.char.dscrl_sim rc`); "
       "every figure comes from those runs. RC netlists: Magic extraction with R and C of the built "
       "GDS, the same call as the sign-off (`ext2spice` + `extresist`). ngspice-45, kit models "
-      "`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, tt at 27 C, ss at 100 C, "
-      "VDH = VPWR = VPB = 1.8 V, the asymmetric 4-phase clock of `src/cellaudit/char/clocks.py` "
+      f"`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, {_tt.model} at {_tt.temp:g} C, "
+      f"{_ss.model} at {_ss.temp:g} C, VDH = {_op.vdh:g} V, VPWR = VPB = {_op.vpwr:g} V, the asymmetric "
+      "4-phase clock of `src/cellaudit/char/clocks.py` "
       "(period 8T).\n")
     a("```\n" + clocks.table("4phase") + "\n```\n")
     a("## Derivation (summary)\n")
@@ -411,7 +384,7 @@ def _report_rc(path, cells, func, energy, sweeps, vtn, total, t_func, jobs):
           for t, pts in sweeps.items()}
     crit = list(sweeps[T_CHOOSE]) + [p for t in sweeps if t != T_CHOOSE for p in sweeps[t]
                                      if p.cl_pf <= CL_FAST_MAX + 1e-9]
-    chosen = b.choose_vdl(crit, vtn)
+    chosen = b.choose_vdl(crit, vtn, _op.vdh)
     a(f"From the sweep of `make dscrl-sim` on the schematic (table `reports/dscrl_vdl_sweep.csv`, "
       f"details and Vtn measurement in [dscrl_buf_sim.md](dscrl_buf_sim.md)): criterion X/X_N "
       f">= {b.TRACK_FRAC * 100:g} % of VDL on the PCL plateau for every CL 0.01-0.95 pF at "
@@ -422,7 +395,7 @@ def _report_rc(path, cells, func, energy, sweeps, vtn, total, t_func, jobs):
         rng = "0.01-0.95 pF" if t == T_CHOOSE else f"0.01-{CL_FAST_MAX:g} pF"
         a(f"| {t * 1e9:g} | {rng} | {', '.join(f'{v:g}' for v in ok[t]) or 'none'} |")
     a(f"\n**Chosen VDL = {chosen:g} V** (recomputed from the CSV; Vtn(Vsb = {chosen:g} V) = "
-      f"{vtn[chosen]:.3f} V, VDL + Vtn = {chosen + vtn[chosen]:.3f} V < 1.8 V). The RC runs below use "
+      f"{vtn[chosen]:.3f} V, VDL + Vtn = {chosen + vtn[chosen]:.3f} V < {_op.vdh:g} V). The RC runs below use "
       f"VDL = {vdl:g} V.\n")
     if abs(chosen - vdl) > 1e-9:
         a(f"**Warning: the sweep now chooses {chosen:g} V, not the {vdl:g} V the sign-off uses.**\n")
@@ -431,7 +404,7 @@ def _report_rc(path, cells, func, energy, sweeps, vtn, total, t_func, jobs):
     a(f"Pass mark of every function test: an output that should be 1 reaches **>= "
       f"{b.SWING_HIGH_FRAC * 100:g} % of VDL** on the PCL plateau; one that should be 0 stays "
       f"**<= {b.SWING_LOW_V * 1e3:g} mV** over the whole PCL pulse.\n")
-    a("## Energy per cycle, buffer (tt, CL = 0.1 pF on X and X_N, VDL = 0.95 V)\n")
+    a(f"## Energy per cycle, buffer ({_op.corner}, CL = 0.1 pF on X and X_N, VDL = {vdl:g} V)\n")
     a("E = integral of -v*i of the cell's own PCH1 (PCL1) source over two steady-state periods / 2, "
       "the input alternating 1, 0, 1, ... (net energy: charge returned to the source counts "
       "negative). RC = the Magic RC-extracted netlist; schematic = the hand-written netlist, same "
@@ -468,15 +441,7 @@ def _report_rc(path, cells, func, energy, sweeps, vtn, total, t_func, jobs):
     a(f"\nDamaged cases (tests/test_dscrl_rc.py): node B cut in the extracted netlist of AND2 (tt) and "
       f"XOR2 (ss) fails; MUX2 with its S and S_N nets exchanged inside the cell fails; the sign-off "
       f"entry of a buffer with node B cut fails.\n")
-    a("## Energy per cycle, every DSCRL cell (RC, tt, CL = 0.1 pF)\n")
-    a("Inputs alternate between the first value with X = 1 and the first with X = 0 (in input order). "
-      "Also in `reports/dscrl_energy_cells.csv`.\n")
-    a("| cell | E_PCH T=30 ns (fJ) | E_PCL T=30 ns (fJ) | E_PCH T=4 ns (fJ) | E_PCL T=4 ns (fJ) |")
-    a("|---|---|---|---|---|")
-    for c in cells:
-        e30, e4 = energy[(c.full_name, 30e-9)], energy[(c.full_name, 4e-9)]
-        a(f"| {c.full_name} | {e30.e_pch * 1e15:.2f} | {e30.e_pcl * 1e15:.2f} | {e4.e_pch * 1e15:.2f} | "
-          f"{e4.e_pcl * 1e15:.2f} |")
+    a("Energy per cycle of every DSCRL cell: reports/datasheet.md (`make sweep`, the same bench).\n")
     a(f"\nRC run: {total:.0f} s wall ({jobs} ngspice runs in parallel; function tests {t_func:.0f} s). "
       "The run (s) column and these totals are wall times and depend on the machine's load "
       "(this run: a shared machine, other sessions' simulations running beside it).")

@@ -207,7 +207,7 @@ def static_jobs(items: list[tuple[static_char.CharCell, str, str]], build: Path,
 def _dscrl_job(short: str, netlist: str, full: str, corner: str, work: str, key: str) -> dict:
     t = engine.child_cpu()
     spec = dscrl_lib.gate_spec(library.discover(short)[0], Path(netlist))
-    tab = dscrl_lib.characterise(spec, LIBERTY_CORNERS[corner][0], Path(work),
+    tab = dscrl_lib.characterise(spec, corner, Path(work),
                                  name=f"{full}_dscrl_{corner}")
     d = dataclasses.asdict(tab)
     d["loads"] = list(d["loads"])
@@ -216,7 +216,7 @@ def _dscrl_job(short: str, netlist: str, full: str, corner: str, work: str, key:
 
 def _dscrl_key(rc_text: str, corner: str) -> str:
     from . import clocks, dscrl_bench
-    return engine.digest("dscrl", rc_text, corner, LIBERTY_CORNERS[corner],
+    return engine.digest("dscrl", rc_text, corner, LIBERTY_CORNERS[corner], oppoints.PATH.read_text(),
                          engine.source_digest(dscrl_lib, dscrl_bench, clocks),
                          engine.tool_version(["ngspice", "-v"]))
 

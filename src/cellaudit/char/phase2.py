@@ -1,4 +1,5 @@
-"""`make phase2` (issue 9): every DSCRL cell, RC-extracted, tt, VDL 0.95 V, VDH 1.8 V, under
+"""`make phase2` (issue 9): every DSCRL cell, RC-extracted, at the typical operating point of
+tech/sky130/operating_points.yaml (VDL, VDH, temperature), under
 the 4-phase (period 8T) and the 6-phase (period 6T) power clock; Eq. (1) parameters from the
 extracted netlist, its prediction against the simulated energy, and a least-squares fit.
 
@@ -18,6 +19,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .. import oppoints
 from ..errors import CellAuditError
 from . import clocks
 from . import dscrl_bench as b
@@ -25,9 +27,8 @@ from . import phase2_fit as fm
 from . import phase2_params as pp
 from . import phase2_sim as ps
 
-VDL = ps.VDL
 CL_ALL = list(b.CL_PAPER)                        # the paper's 20 CL values, pF (buffers)
-CL_FEW = [0.01, 0.3, 0.95]                       # the 12 non-buffer cells
+CL_FEW = [0.01, 0.1, 0.3, 0.95]                  # the 12 non-buffer cells (0.1: the Liberty's load too)
 # clock comparison, buffers: equal T (4 ns, 30 ns) and equal f (4.1667 MHz: T4 30 / T6 40 ns;
 # 41.667 MHz: T4 3 / T6 4 ns); the other cells: equal T 4 ns and equal f 41.667 MHz only
 COMPARE = {"4phase": [3e-9, 4e-9, 30e-9], "6phase": [4e-9, 30e-9, 40e-9]}
@@ -42,7 +43,7 @@ FUNC_RUNS = [("4phase", 4e-9), ("6phase", 4e-9), ("4phase", 3e-9)]   # T3: buffe
 FUNC_CL = 0.1
 FIT_CELLS = ("dscrl_buf", "dscrl_buf_lvt")         # full CL sweeps
 FIT_CELL = "dscrl_buf"                             # the Eq. (1) fit and held-out points
-GROUP = 3                                        # non-buffer cells per energy deck
+GROUP = 3                                        # non-buffer cells per task (a deck each)
 HELD_OUT_TOL = 0.15                              # stated error of the fitted model, E_PCH+E_PCL
 
 
@@ -51,30 +52,17 @@ def dscrl_cells(pattern: str | None = None):
     return [c for c in library.discover(pattern) if c.name.startswith("dscrl")]
 
 
-def specs(build: Path, rc_dir: Path | None = None) -> dict[str, b.GateSpec]:
-    """GateSpecs on the RC-extracted netlists. With rc_dir the extraction (the same Magic call as
-    liberty_run.extract_rc) is written under rc_dir/<cell>, out of reach of other runs that
-    rewrite build/char while we simulate."""
-    from ..tools import magic
+def specs(build: Path) -> dict[str, b.GateSpec]:
+    """GateSpecs on the RC-extracted netlists: the build's one extraction of each cell
+    (liberty_run.extract_rc, the engine cache)."""
     from .liberty_run import extract_rc
-    out = {}
-    for c in dscrl_cells():
-        gds = build / "gds" / f"{c.full_name}.gds"
-        if not gds.is_file():
-            raise CellAuditError(f"{c.full_name}: no {gds}: run `make cells` first")
-        if rc_dir is None:
-            net = extract_rc(c, build)
-        else:
-            net = magic.extract(gds, c.full_name, rc_dir / c.full_name, port_spice=c.schematic,
-                                rc=True).rc_netlist
-        out[c.name] = ps.cell_spec(c, net)
-    return out
+    return {c.name: b.cell_spec(c, extract_rc(c, build)) for c in dscrl_cells()}
 
 
 def run(build: Path, out: Path, jobs: int) -> dict:
     t0 = time.monotonic()
     out.mkdir(parents=True, exist_ok=True)
-    sp = specs(build, out / "rc")
+    sp = specs(build)
     names = sorted(sp)
     bufs = [n for n in names if n in FIT_CELLS]
     others = [n for n in names if n not in FIT_CELLS]
@@ -105,8 +93,8 @@ def run(build: Path, out: Path, jobs: int) -> dict:
             if t == 3e-9 and n not in FIT_CELLS:
                 continue
             tasks.append(("func", (n, s, t), lambda n=n, s=s, t=t:
-                          b.function_test(sp[n], out / "func", VDL, t, FUNC_CL, "tt", s,
-                                          name=f"f_{n}_{s}_T{t * 1e9:g}")))
+                          b.function_test(sp[n], out / "func", oppoints.dscrl_point(t=t, system=s),
+                                          FUNC_CL, name=f"f_{n}_{s}_T{t * 1e9:g}")))
     # longest first (buffer decks with 20 CL, then function tests of 3-input cells)
     def weight(task):
         kind, key, _ = task
@@ -146,7 +134,7 @@ def run(build: Path, out: Path, jobs: int) -> dict:
                 results["func"].append({"name": key[0], "cell": fr.cell, "system": key[1], "t": key[2],
                                         "passed": fr.passed, "checks": len(fr.checks),
                                         "failures": len(fr.failures()),
-                                        "min_high_frac": min(hi) / VDL, "max_low": max(lo),
+                                        "min_high_frac": min(hi) / fr.vdl, "max_low": max(lo),
                                         "seconds": fr.seconds})
     results["cells"] = {n: sp[n].cell for n in names}
     results["wall_s"] = time.monotonic() - t0

@@ -15,8 +15,10 @@ from typing import Sequence
 
 import numpy as np
 
-VDL = 0.95
-VDH = 1.8
+from .. import oppoints
+
+_OP = oppoints.dscrl_point()
+VDL, VDH = _OP.vdl, _OP.vdh     # the typical operating point's levels (operating_points.yaml)
 PARAMS = ("r_n", "c_out", "r_p", "c_int", "vtp")
 PRIOR_WEIGHT = 0.05     # pull (in log units) toward the extracted values: resolves R_p/C_INT/Vtp
 

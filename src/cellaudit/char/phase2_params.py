@@ -28,12 +28,10 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import oppoints
 from ..errors import CellAuditError
 from ..tools import ngspice
 from . import dscrl_bench as b
-
-VDL = 0.95
-VDH = 1.8
 
 
 @dataclass
@@ -178,8 +176,10 @@ def ported_copy(netlist: Path, cell: str, topo: Topology, out: Path) -> Path:
     return out
 
 
-def extract(spec: b.GateSpec, work: Path, vdl: float = VDL, vdh: float = VDH,
-            corner: str = "tt") -> Extracted:
+def extract(spec: b.GateSpec, work: Path, corner: str | None = None) -> Extracted:
+    """Eq. (1) parameters at the DSCRL operating point of `corner` (default the typical one)."""
+    op = oppoints.dscrl_point(corner)
+    vdl, vdh, vpb = op.vdl, op.vdh, op.vpwr
     cell, netlist = spec.cell, spec.netlist
     topo = topology(netlist, cell)
     _, _, res = parse(netlist)
@@ -189,8 +189,8 @@ def extract(spec: b.GateSpec, work: Path, vdl: float = VDL, vdh: float = VDH,
 
     # ---- DC: device R(V) of N4 and P1, and |Vtp| (one run, one swept source)
     dv, step = 0.01, 0.005
-    lines = [f"* phase2 DC device runs {cell}", ngspice.model_line(corner, cell),
-             f".temp {b.TEMPS[corner]:g}", f"Vsw vsw 0 0", f"Vg g 0 {vdh}", "Vb vb 0 1.8",
+    lines = [f"* phase2 DC device runs {cell}", ngspice.model_line(op.model, cell),
+             f".temp {op.temp:g}", f"Vsw vsw 0 0", f"Vg g 0 {vdh}", f"Vb vb 0 {vpb:g}",
              "En sn 0 vsw 0 1", f"Vdn dn sn {dv}",
              f"XN dn g sn 0 {topo.n4.model} {_dev_params(topo.n4)}",
              "Ep np 0 vsw 0 1", f"Vsp sp np {dv}",
@@ -224,9 +224,9 @@ def extract(spec: b.GateSpec, work: Path, vdl: float = VDL, vdh: float = VDH,
     f = 1e6
     bias_int = [round(x, 3) for x in np.linspace(0, vdh, 10)]
     bias_out = [round(x, 3) for x in np.linspace(0, vdl, 6)]
-    lines = [f"* phase2 AC node capacitances {cell}", ngspice.model_line(corner, cell),
-             f".temp {b.TEMPS[corner]:g}", f".include {ported.resolve()}",
-             "Vvpwr vpwr 0 1.8", "Vvpb vpb 0 1.8", "Vvgnd vgnd 0 0", "Vvnb vnb 0 0",
+    lines = [f"* phase2 AC node capacitances {cell}", ngspice.model_line(op.model, cell),
+             f".temp {op.temp:g}", f".include {ported.resolve()}",
+             f"Vvpwr vpwr 0 {vpb:g}", f"Vvpb vpb 0 {vpb:g}", "Vvgnd vgnd 0 0", "Vvnb vnb 0 0",
              "Vpch pch 0 0", "Vpcl pcl 0 0", "Va a_in 0 0", "Vb b_in 0 0",
              "Vna na 0 0 ac 1", "Vnb nb 0 0 ac 0", "Vx x 0 0 ac 0", "Vxn x_n 0 0"]
     conn = {}

@@ -1,16 +1,18 @@
 """`make sweep`: energy per cycle against load, DSCRL cells beside static inverters.
 
-CL = the paper's 20 steps 0.01, 0.05 .. 0.95 pF, 1.8 V, tt 25 C, two clock rates: the 4-phase
-period 8T with T = 30 ns (240 ns, 4.1667 MHz) and T = 4 ns (32 ns, 31.25 MHz).
+CL = the paper's 20 steps 0.01, 0.05 .. 0.95 pF, at the typical operating point of
+tech/sky130/operating_points.yaml (oppoints.dscrl_point), at every part length T of its
+dscrl.t_values (the 4-phase period 8T; T = 30 ns: 240 ns, T = 4 ns: 32 ns):
 
-  * every DSCRL cell (RC-extracted netlist) as a phase-1 cell (clocks.py), CL on X and on X_N,
-    inputs alternating between a value with X = 1 and one with X = 0 every cycle (as
-    dscrl_bench.energy): E_PCH and E_PCL = the net energy taken from the cell's own PCH / PCL
-    source (integral of -v*i) over two steady-state periods / 2. VDH 1.8 V, VDL 0.95 V.
+  * every DSCRL cell (RC-extracted netlist, the build's one extraction) in the one DSCRL bench
+    (dscrl_bench.characterise: phase-1 cell, CL on X and on X_N, inputs under the 'alternate'
+    policy, E_PCH and E_PCL = net energy from the cell's own PCH / PCL source over two
+    steady-state periods / 2, the output swing): the same deck as the Liberty's and phase 2's;
   * our static inv_1 (RC-extracted) and sky130_fd_sc_hd__inv_1 (the kit's spice netlist, read
-    from $PDK_ROOT at run time), each on its own 1.8 V supply, driving CL at the same period:
-    a square wave input (100 ps edges, half a period high), E = energy from the supply over
-    two steady periods / 2.
+    from $PDK_ROOT at run time), each on its own supply, driving CL at the same period: a square
+    wave input (100 ps edges, half a period high: two output transitions a period), E = energy
+    from the supply over two steady periods / 2. Two supplies: full swing (the typical corner's
+    VDD) and equal swing (VDL, the DSCRL outputs' swing).
 
 One ngspice run per (cell, T): the 20 loads are 20 transients in its .control block. Runs go in
 a pool of `--jobs` processes. Writes reports/cl_sweep.csv (first line: a comment with the wall
@@ -30,98 +32,71 @@ import sys
 import time
 from pathlib import Path
 
-from .. import library
+from .. import library, oppoints
 from ..errors import CellAuditError
 from ..tools import ngspice
 from ..tools.common import pdk_file
 from . import clocks
-from .dscrl_bench import instance, subckt_ports
-from .dscrl_lib import VDH, VDL, VPWR, _one_zero, gate_spec
+from . import dscrl_bench as bench
+from .dscrl_bench import subckt_ports
 
-CL_PF = [0.01] + [round(0.05 * k, 2) for k in range(1, 20)]
-T_VALUES = (30e-9, 4e-9)
-SYSTEM = "4phase"
-TEMP = 25.0
-VDD = 1.8
-SETTLE = 2                      # periods before the two measured ones
+CL_PF = list(bench.CL_PAPER)
+SETTLE = 2                      # periods before the two measured ones (static inverters)
 HD_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 HD_INV = "sky130_fd_sc_hd__inv_1"
 LIB = "splitclock_sc12t"
 TASKSET_NOTE = ""               # set from --taskset-note (the Makefile's taskset)
 
 
-def _loop(caps: list[str], cls, t: float, stop: float, meas: list[str], tag: str) -> list[str]:
-    lines = [".control", "set noaskquit", "foreach c " + " ".join(f"{c:g}p" for c in cls)]
-    lines += [f"alter {c} = $c" for c in caps]
-    lines += [f"tran {t / 100:.4g} {stop:.6g}"] + meas     # step T/100: E within 1 % of T/200
-    lines += [f"echo {tag} $c " + " ".join(f"$&{m.split()[2]}" for m in meas), "destroy all",
-              "end", "quit", ".endc", ".end"]
-    return lines
+def t_values() -> list[float]:
+    return oppoints.dscrl_t_values()
 
 
-def dscrl_deck(spec, t: float, cls=CL_PF) -> str:
-    sys_ = clocks.get_system(SYSTEM)
-    period = sys_.period(t)
-    off = clocks.sample_offset(SYSTEM, 1)
-    t_a = (SETTLE + off) * period
-    t_b = t_a + 2 * period
-    n = SETTLE + off + 3
-    one, zero = _one_zero(spec)
-    seq = [one, zero] * (n // 2 + 2)
-    lines = [f"* CL sweep {spec.cell} T={t:g}", ngspice.model_line("tt", spec.cell),
-             f".include {spec.netlist.resolve()}", f".temp {TEMP:g}",
-             ".option method=gear reltol=1e-4", f"Vvpwr vpwr 0 {VPWR}"]
-    lines += [l for l in clocks.source_lines(SYSTEM, t, VDH, VDL, n + 1)
-              if l[1:5].lower() in ("pch1", "pcl1")]
-    nodes = {}
-    for k, name in enumerate(spec.inputs):
-        bits = [v[k] for v in seq]
-        for rail, b in ((name, bits), (f"{name}_N", [not x for x in bits])):
-            net = f"in_{rail.lower()}"
-            lines.append(f"V{net} {net} 0 {clocks.data_pwl(SYSTEM, 1, t, VDL, b)}")
-            nodes[rail] = net
-    nodes.update(X="x", X_N="xn", PCH="pch1", PCL="pcl1", VPWR="vpwr", VGND="0", VPB="vpwr", VNB="0")
-    lines += [instance(spec, "dut", nodes), f"Cx x 0 {cls[0]:g}p", f"Cxn xn 0 {cls[0]:g}p"]
-    meas = []
-    for kind in ("pch1", "pcl1"):
-        lines.append(f"Bp_{kind} p_{kind} 0 V=-v({kind})*i(V{kind})")
-        meas.append(f"meas tran e_{kind} integ v(p_{kind}) from={t_a:.6g} to={t_b:.6g}")
-    # output swing: plateau max of X in the measured X = 1 cycle, of X_N in the X = 0 cycle
-    for net, c in (("x", SETTLE + off), ("xn", SETTLE + off + 1)):
-        w = clocks.evaluation_window(SYSTEM, 1, t, c)
-        meas.append(f"meas tran h_{net} max v({net}) from={w[1]:.6g} to={w[2]:.6g}")
-    return "\n".join(lines + _loop(["cx", "cxn"], cls, t, t_b, meas, "SWEEP")) + "\n"
+def static_supplies() -> dict[str, float]:
+    """{tag: V}: full swing (the typical corner's VDD) and equal swing (VDL)."""
+    return {"full": oppoints.typical().vdd, "equal": oppoints.dscrl_point().vdl}
 
 
 def static_deck(our_inv: Path, t: float, cls=CL_PF) -> str:
-    period = clocks.get_system(SYSTEM).period(t)
+    """Both inverters at both supplies in one deck (each its own input and supply source)."""
+    op = oppoints.dscrl_point(t=t)
+    period = clocks.get_system(op.system).period(t)
     t_a = SETTLE * period
     t_b = t_a + 2 * period
     edge = 100e-12
     ours = f"{LIB}__inv_1"
-    lines = [f"* CL sweep static inverters T={t:g}", ngspice.model_line("tt", "inv_1"),
-             f".include {our_inv.resolve()}", f".include {pdk_file(HD_SPICE, HD_INV, 'ngspice')}",
-             f".temp {TEMP:g}", f"Vin in 0 pulse(0 {VDD} {period / 4:.6g} {edge:g} {edge:g} "
-             f"{period / 2 - edge:.6g} {period:.6g})",
-             f"Vdd_o vdd_o 0 {VDD}", f"Vdd_h vdd_h 0 {VDD}"]
-    for tag, sub, path, vdd in (("o", ours, our_inv, "vdd_o"),
-                                ("h", HD_INV, pdk_file(HD_SPICE, HD_INV, "ngspice"), "vdd_h")):
-        ports = subckt_ports(Path(path), sub)
-        m = {"A": "in", "Y": f"y_{tag}", "VPWR": vdd, "VPB": vdd, "VGND": "0", "VNB": "0"}
-        lines += [f"X{tag} " + " ".join(m[p.upper()] for p in ports) + f" {sub}",
-                  f"C{tag} y_{tag} 0 {cls[0]:g}p",
-                  f"Bp_{tag} p_{tag} 0 V=-v({vdd})*i(Vdd_{tag})"]
-    meas = [f"meas tran e_{tag} integ v(p_{tag}) from={t_a:.6g} to={t_b:.6g}" for tag in ("o", "h")]
-    return "\n".join(lines + _loop(["co", "ch"], cls, t, t_b, meas, "SWEEP")) + "\n"
+    hd = pdk_file(HD_SPICE, HD_INV, "ngspice")
+    lines = [f"* CL sweep static inverters T={t:g}", ngspice.model_line(op.model, "inv_1"),
+             f".include {our_inv.resolve()}", f".include {hd}", f".temp {op.temp:g}"]
+    caps, meas = [], []
+    for sup, vdd in static_supplies().items():
+        lines += [f"Vin_{sup} in_{sup} 0 pulse(0 {vdd:g} {period / 4:.6g} {edge:g} {edge:g} "
+                  f"{period / 2 - edge:.6g} {period:.6g})"]
+        for who, sub, path in (("o", ours, our_inv), ("h", HD_INV, hd)):
+            tag = f"{who}_{sup}"
+            lines.append(f"Vdd_{tag} vdd_{tag} 0 {vdd:g}")
+            ports = subckt_ports(Path(path), sub)
+            m = {"A": f"in_{sup}", "Y": f"y_{tag}", "VPWR": f"vdd_{tag}", "VPB": f"vdd_{tag}",
+                 "VGND": "0", "VNB": "0"}
+            lines += [f"X{tag} " + " ".join(m[p.upper()] for p in ports) + f" {sub}",
+                      f"C{tag} y_{tag} 0 {cls[0]:g}p",
+                      f"Bp_{tag} p_{tag} 0 V=-v(vdd_{tag})*i(Vdd_{tag})"]
+            caps.append(f"c{tag}")
+            meas.append(f"meas tran e_{tag} integ v(p_{tag}) from={t_a:.6g} to={t_b:.6g}")
+    ctl = [".control", "set noaskquit", "foreach c " + " ".join(f"{c:g}p" for c in cls)]
+    ctl += [f"alter {c} = $c" for c in caps]
+    ctl += [f"tran {t / bench.STEPS_PER_PART:.4g} {t_b:.6g}"] + meas
+    ctl += ["echo SWEEP $c " + " ".join(f"$&{m.split()[2]}" for m in meas), "destroy all",
+            "end", "quit", ".endc", ".end"]
+    return "\n".join(lines + ctl) + "\n"
 
 
-def _parse(out: str, n: int, what: str, log, width: int = 2) -> dict[float, list[float]]:
-    """{CL: values}: the energies (two periods measured) halved, any swing values as printed."""
+def _parse(out: str, n: int, what: str, log, width: int) -> dict[float, list[float]]:
+    """{CL: energies per period}: the static deck's energies (two periods measured) halved."""
     got = {}
     for m in re.finditer(r"^SWEEP[ \t]+(\S+)p((?:[ \t]+\S+)+)[ \t]*$", out, re.M):
         try:
-            v = [float(x) for x in m.group(2).split()]
-            got[round(float(m.group(1)), 6)] = [x / 2 for x in v[:2]] + v[2:]
+            got[round(float(m.group(1)), 6)] = [float(x) / 2 for x in m.group(2).split()]
         except ValueError:
             raise CellAuditError(f"{what}: ngspice: a sweep measure failed at CL={m.group(1)}p "
                                  f"(log: {log})") from None
@@ -134,13 +109,15 @@ def _job(args):
     kind, short, netlist, t, work = args
     os.environ["OMP_NUM_THREADS"] = "1"
     if kind == "dscrl":
-        spec = gate_spec(library.discover(short)[0], netlist)
-        text, cell = dscrl_deck(spec, t), spec.cell
-    else:
-        text, cell = static_deck(netlist, t), "inv_1"
-    res = ngspice.run(text, work, f"sweep_{short}_T{t * 1e9:g}ns", cell=cell, timeout=3600)
-    width = 4 if kind == "dscrl" else 2
-    return kind, short, t, _parse(res.stdout, len(CL_PF), cell, res.log_path, width), res.seconds
+        spec = bench.cell_spec(library.discover(short)[0], netlist)
+        t0 = time.monotonic()
+        pts = bench.characterise(spec, work, oppoints.dscrl_point(t=t), CL_PF,
+                                 name=f"sweep_{short}_T{t * 1e9:g}ns", timeout=3600)
+        return kind, short, t, {p.cl_pf: p for p in pts}, time.monotonic() - t0
+    text = static_deck(netlist, t)
+    res = ngspice.run(text, work, f"sweep_{short}_T{t * 1e9:g}ns", cell="inv_1", timeout=3600)
+    width = 2 * len(static_supplies())
+    return kind, short, t, _parse(res.stdout, len(CL_PF), "inv_1", res.log_path, width), res.seconds
 
 
 def run(build: Path, out: Path, reports: Path, jobs: int, pattern: str | None = None) -> int:
@@ -148,11 +125,13 @@ def run(build: Path, out: Path, reports: Path, jobs: int, pattern: str | None = 
     t0 = time.monotonic()
     cells = [c for c in library.discover(pattern or "dscrl_*")]
     inv = library.discover("inv_1")[0]
-    jobs_list = [("static", "inv_1", extract_rc(inv, build), t, out) for t in T_VALUES]
+    jobs_list = [("static", "inv_1", extract_rc(inv, build), t, out) for t in t_values()]
     for c in cells:
         nl = extract_rc(c, build)
-        gate_spec(c, nl)
-        jobs_list += [("dscrl", c.name, nl, t, out) for t in T_VALUES]
+        bench.cell_spec(c, nl)           # ports and logic checked before any run
+        jobs_list += [("dscrl", c.name, nl, t, out) for t in t_values()]
+    op = oppoints.dscrl_point()
+    sups = static_supplies()
     names = {c.name: c.full_name.split("__", 1)[1] for c in cells}
     rows, failed, cpu = [], 0, 0.0
     from .liberty_run import _retryable
@@ -180,32 +159,35 @@ def run(build: Path, out: Path, reports: Path, jobs: int, pattern: str | None = 
             cpu += secs
             for cl, v in got.items():
                 if kind == "dscrl":
-                    e1, e2, hx, hxn = v
-                    rows.append((names[short], "dscrl", t, cl, e1, e2, e1 + e2, min(hx, hxn) / VDL))
-                else:
-                    rows.append(("inv_1", "static RC", t, cl, "", "", v[0], ""))
-                    rows.append((HD_INV, "static kit spice", t, cl, "", "", v[1], ""))
+                    rows.append((names[short], "dscrl", t, cl, v.e_pch, v.e_pcl, v.e_tot, v.reach, op.vdl))
+                    continue
+                k = 0
+                for vdd in sups.values():        # the deck's order: per supply, ours then hd
+                    rows.append(("inv_1", "static RC", t, cl, "", "", v[k], "", vdd))
+                    rows.append((HD_INV, "static kit spice", t, cl, "", "", v[k + 1], "", vdd))
+                    k += 2
     if failed:
         return 1
     wall = time.monotonic() - t0
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)     # the pool's workers and their ngspice runs
     cpu_total = ru.ru_utime + ru.ru_stime
-    rows.sort(key=lambda r: (r[1] != "dscrl", r[0], -r[2], r[3]))
+    rows.sort(key=lambda r: (r[1] != "dscrl", r[0], -r[8], -r[2], r[3]))
     reports.mkdir(parents=True, exist_ok=True)
     path = reports / "cl_sweep.csv"
     with path.open("w", newline="") as fh:
         fh.write(f"# make sweep: {len(jobs_list)} ngspice runs, --jobs {jobs}{TASKSET_NOTE}, wall time "
                  f"{wall:.0f} s, CPU time {cpu_total:.0f} s, ngspice wall time summed over runs {cpu:.0f} s, load average at the "
-                 f"end {os.getloadavg()[0]:.1f} (tt 25 C, VDD = VDH = 1.8 V, VDL = {VDL} V; "
-                 f"DSCRL CL on X and on X_N)\n")
+                 f"end {os.getloadavg()[0]:.1f} ({op.corner}, {op.temp:g} C, VDH = {op.vdh:g} V, "
+                 f"VDL = {op.vdl:g} V, DSCRL VPWR = VPB = {op.vpwr:g} V; DSCRL CL on X and on X_N; "
+                 f"static inverters at {', '.join(f'{v:g} V' for v in sups.values())})\n")
         w = csv.writer(fh)
         w.writerow(["cell", "kind", "T_ns", "period_ns", "f_MHz", "CL_pF", "E_PCH_fJ", "E_PCL_fJ",
-                    "E_total_fJ", "swing_frac_VDL"])
-        for name, kind, t, cl, e1, e2, tot, sw in rows:
-            per = 8 * t
+                    "E_total_fJ", "swing_frac_VDL", "swing_V"])
+        for name, kind, t, cl, e1, e2, tot, sw, vsw in rows:
+            per = clocks.get_system(op.system).period(t)
             w.writerow([name, kind, f"{t * 1e9:g}", f"{per * 1e9:g}", f"{1e-6 / per:.4f}", f"{cl:g}",
                         f"{e1 * 1e15:.4g}" if e1 != "" else "", f"{e2 * 1e15:.4g}" if e2 != "" else "",
-                        f"{tot * 1e15:.4g}", f"{sw:.4f}" if sw != "" else ""])
+                        f"{tot * 1e15:.4g}", f"{sw:.4f}" if sw != "" else "", f"{vsw:g}"])
     _plot(reports / "cl_sweep.png", rows)
     print(f"sweep: {path} ({len(rows)} rows), wall {wall:.0f} s")
     return 0
@@ -222,15 +204,16 @@ def _plot(path: Path, rows):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, axes = plt.subplots(1, 2, figsize=(9, 3.6), dpi=80, sharey=True)
-    for ax, t in zip(axes, T_VALUES):
+    ts = t_values()
+    fig, axes = plt.subplots(1, len(ts), figsize=(9, 3.6), dpi=80, sharey=True)
+    for ax, t in zip(axes, ts):
         sel = [r for r in rows if r[2] == t]
-        for name in sorted({r[0] for r in sel}):
-            pts = sorted((r[3], r[6] * 1e12) for r in sel if r[0] == name)
+        for name, vsw in sorted({(r[0], r[8]) for r in sel}):
+            pts = sorted((r[3], r[6] * 1e12) for r in sel if (r[0], r[8]) == (name, vsw))
             dscrl = name.startswith("dscrl")
             ax.plot([p[0] for p in pts], [p[1] for p in pts],
                     lw=0.8 if dscrl else 2.0, color=None if not dscrl else "0.6",
-                    label=name if not dscrl else None, ls="-" if not dscrl else "--")
+                    label=f"{name} {vsw:g} V" if not dscrl else None, ls="-" if not dscrl else "--")
         ax.plot([], [], color="0.6", ls="--", lw=0.8, label="DSCRL cells (E_PCH + E_PCL)")
         ax.set_yscale("log")
         ax.set_title(f"T = {t * 1e9:g} ns (period {8 * t * 1e9:g} ns)", fontsize=9)

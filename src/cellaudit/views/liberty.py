@@ -84,43 +84,89 @@ def cell_group(c: dict, max_transition: float) -> list[str]:
 
 
 DSCRL_NOTE = """  /* DSCRL cells (dscrl_*): dual-rail adiabatic stages on a 4-phase power clock.
-     PCH and PCL are power-clock pins: trapezoidal supplies (PCH 0..VDH = 1.8 V, PCL 0..VDL = 0.95 V
-     at every corner; the corner sets models and temperature) that deliver the cell's energy. They
-     are modelled here as signal pins with clock : true, not as pg_pins, so that STA sees the
-     clocks; no power is annotated on them (energy per cycle from PCH and from PCL is in
-     reports/datasheet.md). The cell evaluates its inputs while PCH rises; an output that evaluates
-     to 1 follows PCL: it rises with PCL (timing_type rising_edge, related_pin PCL: cell_rise,
-     rise_transition) and returns to zero with PCL (falling_edge: cell_fall, fall_transition).
-     Thresholds: 50 % (delay) and 20-80 % (transition) of VDL on PCL and on the outputs.
-     Tables: one PCL transition (the ramp of T = 4 ns, 2.4 ns 20-80 %) x output load.
-     No setup/hold arcs: the inputs are the previous phase's PCL pulses, which return to zero
-     before PCL of this cell rises, so a check against PCL does not apply; their constraint is to
-     hold their plateau over PCH's rising ramp, which the clock system guarantees by construction
-     (src/cellaudit/char/clocks.py validate()). Outputs carry no function attribute: X is the
-     registered logic of the inputs gated by PCL (behaviour: lib/splitclock_sc12t.v). */"""
+     PCH and PCL are power-clock pins: trapezoidal supplies (PCH 0..VDH, PCL 0..VDL, the levels
+     of tech/sky130/operating_points.yaml; the corner sets models and temperature) that deliver
+     the cell's energy. They are modelled as signal pins with clock : true, not as pg_pins, so
+     that STA sees the clocks. internal_power on PCH (PCL): the energy per clock cycle taken from
+     that power clock (net: charge returned to it counts negative), against the load on X and on
+     X_N, half in rise_power and half in fall_power (a clock pin makes one rise and one fall a
+     cycle). OpenSTA 3.1 evaluates an input pin's internal_power at zero output load (the
+     tables' extrapolation to 0 pF), so its report_power gives the energy at no load; switching
+     power of the outputs is zero there (no function, no activity).
+     The cell evaluates its inputs while PCH rises; an output that evaluates to 1 follows PCL:
+     it rises with PCL (timing_type rising_edge, related_pin PCL: cell_rise, rise_transition)
+     and returns to zero with PCL (falling_edge: cell_fall, fall_transition). Thresholds: 50 %
+     (delay) and 20-80 % (transition) of VDL on PCL and on the outputs. Tables: one PCL
+     transition (the ramp of the characterisation T, 0.6 T 20-80 %) x output load.
+     Every input rail: setup_rising and hold_rising against PCH, 50 % to 50 %, characterised by
+     moving the input's rising ramp later (setup) or its falling ramp earlier (hold) until the
+     function test fails. max_capacitance of an output: the largest load at which it still
+     reaches the stated swing; max_transition: its largest transition up to that load; the
+     inputs and the power-clock pins take the largest DSCRL output max_transition of the library
+     (they are driven by DSCRL outputs and the power clocks). Outputs carry no function
+     attribute: X is the registered logic of the inputs gated by PCL (lib/splitclock_sc12t.v). */"""
 
 
-def dscrl_cell_group(c: dict, slews, loads) -> list[str]:
+def dscrl_templates(slews, loads) -> list[str]:
+    """The DSCRL tables' templates: delay and energy (PCL/PCH transition x load), constraints."""
+    out = []
+    for kind, name, var1 in (("lu_table_template", "dscrl_delay", "input_net_transition"),
+                             ("power_lut_template", "dscrl_energy", "input_transition_time")):
+        out += [f"  {kind} ({name}) {{", f"    variable_1 : {var1};",
+                "    variable_2 : total_output_net_capacitance;",
+                f'    index_1 ("{_row(slews)}");', f'    index_2 ("{_row(loads)}");', "  }"]
+    out += ["  lu_table_template (dscrl_constraint) {", "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;", f'    index_1 ("{_row(slews)}");',
+            f'    index_2 ("{_row(slews)}");', "  }"]
+    return out
+
+
+def _dscrl_max_transition(dscrl: list[dict]) -> float:
+    """The largest output max_transition of the DSCRL cells: the limit of their input and
+    power-clock pins."""
+    return max(lim["max_transition"] for c in dscrl for lim in c["tables"]["limits"].values())
+
+
+def dscrl_cell_group(c: dict, slews, loads, in_max_transition: float) -> list[str]:
     """c: name, area, ports, pins {name: dir}, functions {out: expr} (comment only),
-    tables {out: {kind: [per load]}}, capacitance {pin: pF}."""
+    tables {out: {kind: [per load]}, PCH/PCL: {energy: [per load] pJ}, limits {out:
+    {max_capacitance, max_transition}}, constraints {setup, hold} ns}, capacitance {pin: pF}."""
     fn = "; ".join(f"{o} = {e}" for o, e in c["functions"].items())
+    tabs = c["tables"]
     out = [f"  cell ({c['name']}) {{", f"    /* {fn}, launched by PCL rise, zero while PCL is low */",
            f"    area : {c['area']:.4f};"]
     out += _pg_pins(c["ports"])
     cap = c.get("capacitance", {})
     for pin in ("PCH", "PCL"):
+        half = [e / 2 for e in tabs[pin]["energy"]]
         out += [f"    pin ({pin}) {{", "      direction : input;", "      clock : true;",
                 '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";',
-                f"      capacitance : {cap.get(pin, 0.0):.6g};", "    }"]
+                f"      capacitance : {cap.get(pin, 0.0):.6g};",
+                f"      max_transition : {in_max_transition:.6g};",
+                "      internal_power () {"]
+        for k in ("rise_power", "fall_power"):
+            out += _table(k, "dscrl_energy", slews, loads, [half])
+        out += ["      }", "    }"]
+    cons = tabs["constraints"]
     for pin, direction in c["pins"].items():
         lines = [f"    pin ({pin}) {{", f"      direction : {direction.lower()};",
                  '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
         if direction == "INPUT":
             v = cap.get(pin, 0.0)
             lines += [f"      capacitance : {v:.6g};", f"      rise_capacitance : {v:.6g};",
-                      f"      fall_capacitance : {v:.6g};"]
+                      f"      fall_capacitance : {v:.6g};",
+                      f"      max_transition : {in_max_transition:.6g};"]
+            for ttype, val in (("setup_rising", cons["setup"]), ("hold_rising", cons["hold"])):
+                lines += ["      timing () {", '        related_pin : "PCH";',
+                          f"        timing_type : {ttype};"]
+                for k in ("rise_constraint", "fall_constraint"):
+                    lines += _table(k, "dscrl_constraint", slews, slews, [[val] * len(slews)])
+                lines.append("      }")
         else:
-            t = c["tables"][pin]
+            t = tabs[pin]
+            lim = tabs["limits"][pin]
+            lines += [f"      max_capacitance : {lim['max_capacitance']:.6g};",
+                      f"      max_transition : {lim['max_transition']:.6g};"]
             for ttype, kinds in (("rising_edge", ("cell_rise", "rise_transition")),
                                  ("falling_edge", ("cell_fall", "fall_transition"))):
                 lines += ["      timing () {", '        related_pin : "PCL";',
@@ -131,6 +177,15 @@ def dscrl_cell_group(c: dict, slews, loads) -> list[str]:
         lines.append("    }")
         out += lines
     out.append("  }")
+    return out
+
+
+def dscrl_groups(dscrl: list[dict], slews, loads) -> list[str]:
+    """The note and every DSCRL cell group of one library."""
+    mt = _dscrl_max_transition(dscrl)
+    out = [DSCRL_NOTE]
+    for c in dscrl:
+        out += dscrl_cell_group(c, slews, loads, mt)
     return out
 
 
@@ -168,16 +223,12 @@ def library(name: str, corner: tuple, cells: list[dict], max_transition: float, 
                  "    variable_2 : total_output_net_capacitance;",
                  f'    index_1 ("{_row(slews)}");', f'    index_2 ("{_row(load_fractions)}");', "  }"]
     if dscrl:
-        head += ["  lu_table_template (dscrl_delay) {", "    variable_1 : input_net_transition;",
-                 "    variable_2 : total_output_net_capacitance;",
-                 f'    index_1 ("{_row(dscrl_slews)}");', f'    index_2 ("{_row(dscrl_loads)}");', "  }"]
+        head += dscrl_templates(dscrl_slews, dscrl_loads)
     body = []
     for c in cells:
         body += cell_group(c, max_transition)
     if dscrl:
-        body.append(DSCRL_NOTE)
-        for c in dscrl:
-            body += dscrl_cell_group(c, dscrl_slews, dscrl_loads)
+        body += dscrl_groups(dscrl, dscrl_slews, dscrl_loads)
     elif dscrl_absent:
         body.append(f"  /* {dscrl_absent} */")
     return "\n".join(head + body + ["}"]) + "\n"
