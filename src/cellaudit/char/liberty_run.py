@@ -161,7 +161,8 @@ def input_key(cell, build: Path, corner: str) -> str:
     """What a cell's tables at a corner are made from, stable across checkouts: its GDS (time
     stamps zeroed), schematic and Magic version (the extraction's key, not the extracted text,
     whose last digit moves with the directory Magic runs in), its function and sequential
-    description, the corner, the characteriser's source, ngspice's version and the model library.
+    description, the corner and operating points, the characteriser's source, ngspice's version
+    and the model library.
     Written into every cell group of the Liberty; CI recomputes it for every cell
     (tests/test_liberty.py): a committed table made from other inputs is stale."""
     from ..tools import ngspice
@@ -177,8 +178,8 @@ def input_key(cell, build: Path, corner: str) -> str:
     lib = pdk_file(ngspice.MODEL_LIB, cell.name, "ngspice")
     return engine.digest("liberty-inputs", _extract_key(cell, build),
                          repr(sorted(functions_of(cell).items())), repr(cell.spec.get("sequential")),
-                         corner, LIBERTY_CORNERS[corner], src, engine.tool_version(["ngspice", "-v"]),
-                         lib.read_bytes())[:20]
+                         corner, LIBERTY_CORNERS[corner], oppoints.PATH.read_text(), src,
+                         engine.tool_version(["ngspice", "-v"]), lib.read_bytes())[:20]
 
 
 _INPUTS = re.compile(r"^  cell \((\S+)\) \{\n    /\* inputs (\w+) \*/", re.M)
