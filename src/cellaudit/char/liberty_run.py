@@ -534,8 +534,8 @@ def _misses(cells, cpu: float) -> list:
     if len(LIBERTY_CORNERS) < len(kit):
         rows.append(unmet.Row(
             "Liberty corners shipped (every LEF cell in each)", f"the kit's {len(kit)} PVT points: {', '.join(kit)}",
-            f"{len(LIBERTY_CORNERS)} ({', '.join(LIBERTY_CORNERS)}); at the others the DSCRL cells have no "
-            "tables (char/dscrl_lib.py characterises a model section at its own temperature)",
+            f"{len(LIBERTY_CORNERS)} ({', '.join(LIBERTY_CORNERS)}): a corner of the whole library costs "
+            f"about {cpu / len(LIBERTY_CORNERS):.0f} CPU-s ({cpu / len(LIBERTY_CORNERS) / 120:.0f} min on two cores)",
             "tech/sky130/operating_points.yaml (ship: true)"))
     if len(CI_SAMPLE) < len(cells):
         rows.append(unmet.Row(
