@@ -23,7 +23,7 @@ from cellaudit import library
 from cellaudit.char import liberty_run
 from cellaudit.char.corners import LIBERTY_CORNERS
 from cellaudit.tech import ROOT
-from cellaudit.tools import sta
+from cellaudit.tools import sta, yosys
 
 LIB = "splitclock_sc12t"
 LIBS = [ROOT / "lib" / f"{LIB}__{c}.lib" for c in LIBERTY_CORNERS]
@@ -274,15 +274,8 @@ def test_yosys_maps_onto_our_cells_and_opensta_times_every_path(tmp_path):
     v = [f"module top ({', '.join(ports + outs)});", f"  input {', '.join(ports)};",
          f"  output {', '.join(outs)};", *body, "endmodule"]
     (tmp_path / "top.v").write_text("\n".join(v) + "\n")
-    ys = (f"read_verilog top.v\nread_liberty -lib {lib}\nsynth -top top -flatten\n"
-          f"abc -liberty {lib}\nopt_clean\nstat\nwrite_verilog -noattr mapped.v\n")
-    (tmp_path / "map.ys").write_text(ys)
-    r = subprocess.run(["yosys", "-q", "-l", "yosys.log", "-s", "map.ys"], cwd=tmp_path,
-                       capture_output=True, text=True, timeout=300)
-    assert r.returncode == 0, (tmp_path / "yosys.log").read_text()[-3000:]
-    mapped = (tmp_path / "mapped.v").read_text()
-    used = set(re.findall(r"^[ \t]*([\w$\\]\S*)[ \t]+\S+[ \t]*\(", mapped, re.M)) - {"module"}
-    assert used and all(u.startswith(f"{LIB}__") for u in used), used
+    _, used = yosys.map_to_liberty(tmp_path / "top.v", "top", lib, tmp_path, timeout=300)
+    assert used and all(u.startswith(f"{LIB}__") for u in used), set(used)
     sdc = ["create_clock -name vclk -period 10"]
     sdc += [f"set_input_delay 0 -clock vclk [get_ports {p}]" for p in ports]
     sdc += [f"set_output_delay 0 -clock vclk [get_ports {o}]" for o in outs]

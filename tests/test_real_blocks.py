@@ -51,13 +51,8 @@ def gcd_hd():
 
 # --- gcd on our platform, to the end ------------------------------------------------------
 
-def test_gcd_on_sc12t_signed_off(gcd_sc12t):
-    """gcd, unmodified, synthesised onto our cells only (registers included), routed by ORFS and
-    signed off by us: router, Magic and KLayout DRC, LVS, equivalence, STA at every corner."""
-    s = gcd_sc12t
-    assert s["ok"], s.get("error")
-    assert Path(s["merged_gds"]).is_file()
-    assert s["instances"] > 100                      # gcd, not an empty block
+def _assert_signed_off(s: dict) -> None:
+    """Router, Magic, KLayout, LVS, equivalence clean; setup and hold met at every corner."""
     assert s["router_violations"] == 0
     assert s["drc_magic"] == 0, s["drc_magic_rules"]
     assert s["drc_klayout"] == 0, s["drc_klayout_rules"]
@@ -67,6 +62,16 @@ def test_gcd_on_sc12t_signed_off(gcd_sc12t):
     for corner, r in s["sta"].items():
         assert r["setup_ws_ns"] is not None and r["setup_ws_ns"] >= 0, (corner, r)
         assert r["hold_ws_ns"] is not None and r["hold_ws_ns"] >= 0, (corner, r)
+
+
+def test_gcd_on_sc12t_signed_off(gcd_sc12t):
+    """gcd, unmodified, synthesised onto our cells only (registers included), routed by ORFS and
+    signed off by us: router, Magic and KLayout DRC, LVS, equivalence, STA at every corner."""
+    s = gcd_sc12t
+    assert s["ok"], s.get("error")
+    assert Path(s["merged_gds"]).is_file()
+    assert s["instances"] > 100                      # gcd, not an empty block
+    _assert_signed_off(s)
     assert s["power_total_w"] > 0
     # no DSCRL cell in the static design (DONT_USE_CELLS of the platform)
     assert "dscrl" not in (Path(s["results"]) / "6_final.v").read_text()
@@ -90,15 +95,7 @@ def test_counter16_on_sc12t_signed_off_and_simulated(counter16_sc12t):
     cells = set(re.findall(r"^\s*(\S+)\s+\S+\s*\(", netlist, re.M)) - {"module"}
     assert cells and all(c.startswith("splitclock_sc12t__") for c in cells), cells
     assert sum(1 for c in re.findall(r"^\s*(splitclock_sc12t__df\w+)\s", netlist, re.M)) == 16
-    assert s["router_violations"] == 0
-    assert s["drc_magic"] == 0, s["drc_magic_rules"]
-    assert s["drc_klayout"] == 0, s["drc_klayout_rules"]
-    assert s["lvs"] == "match", s["lvs_reason"]
-    assert s["equivalence"] == "proven", s["equivalence_detail"]
-    assert set(s["sta"]) == set(signoff.oppoints.corners())
-    for corner, r in s["sta"].items():
-        assert r["setup_ws_ns"] is not None and r["setup_ws_ns"] >= 0, (corner, r)
-        assert r["hold_ws_ns"] is not None and r["hold_ws_ns"] >= 0, (corner, r)
+    _assert_signed_off(s)
     assert s["simulation"] == "match" and s["sim_cycles"] == 1000, s.get("sim_first_difference")
     assert s["ok"]
 

@@ -5,7 +5,6 @@ setup and hold checked and nothing unconstrained."""
 from __future__ import annotations
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -14,7 +13,7 @@ from cellaudit import library
 from cellaudit.char import liberty_run, static_seq
 from cellaudit.errors import CellAuditError
 from cellaudit.tech import ROOT
-from cellaudit.tools import sta
+from cellaudit.tools import sta, yosys
 
 BUILD = ROOT / "build"
 TT = "tt_025C_1v80"
@@ -75,17 +74,9 @@ def test_counter_maps_onto_our_registers_and_opensta_checks_setup_and_hold(tmp_p
     onto our cells only, with an asynchronous-reset flip-flop of ours; OpenSTA at every shipped
     corner: no unconstrained endpoint, setup and hold both reported on register endpoints."""
     lib = ROOT / "lib" / f"{LIB}__{TT}.lib"
-    ys = (f"read_verilog {CASES / 'real_blocks' / 'counter16.v'}\nread_liberty -lib {lib}\n"
-          f"synth -top counter16 -flatten\ndfflibmap -liberty {lib}\nabc -liberty {lib}\n"
-          "opt_clean\nstat\nwrite_verilog -noattr mapped.v\n")
-    (tmp_path / "map.ys").write_text(ys)
-    r = subprocess.run(["yosys", "-q", "-l", "yosys.log", "-s", "map.ys"], cwd=tmp_path,
-                       capture_output=True, text=True, timeout=300)
-    assert r.returncode == 0, (tmp_path / "yosys.log").read_text()[-3000:]
-    mapped = (tmp_path / "mapped.v").read_text()
-    used = set(re.findall(r"^[ \t]*([\w$\\]\S*)[ \t]+\S+[ \t]*\(", mapped, re.M)) - {"module"}
-    assert used and all(u.startswith(f"{LIB}__") for u in used), used
-    assert sum(u.startswith(f"{LIB}__dfrtp") for u in re.findall(r"^\s*(\S+)\s+\S+\s*\(", mapped, re.M)) == 16
+    _, used = yosys.map_to_liberty(CASES / "real_blocks" / "counter16.v", "counter16", lib, tmp_path, 300)
+    assert used and all(u.startswith(f"{LIB}__") for u in used), set(used)
+    assert sum(u.startswith(f"{LIB}__dfrtp") for u in used) == 16
     for corner in sorted(p.stem.split("__")[-1] for p in (ROOT / "lib").glob(f"{LIB}__*.lib")):
         script = [f"read_liberty {ROOT / 'lib' / f'{LIB}__{corner}.lib'}", "read_verilog mapped.v",
                   "link_design counter16", f"read_sdc {ROOT / 'flow' / 'real' / 'counter16.sdc'}",

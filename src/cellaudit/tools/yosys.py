@@ -37,3 +37,18 @@ def run(script: str, work_dir: Path | str, design: str, name: str = "yosys",
                                  f"(log: {log})") from None
         raise
     return log.read_text(errors="replace")
+
+
+_INSTANCE = re.compile(r"^[ \t]*([\w$\\]\S*)[ \t]+\S+[ \t]*\(", re.M)
+
+
+def map_to_liberty(verilog: Path | str, top: str, liberty: Path | str, work_dir: Path | str,
+                   timeout: float = DEFAULT_TIMEOUT) -> tuple[str, list[str]]:
+    """`verilog` synthesised flat onto the cells of `liberty` (dfflibmap for its registers, abc
+    for the logic): (the mapped netlist <work_dir>/mapped.v as text, every instance's cell)."""
+    work = Path(work_dir).resolve()
+    run(f"read_verilog {Path(verilog).resolve()}\nread_liberty -lib {liberty}\n"
+        f"synth -top {top} -flatten\ndfflibmap -liberty {liberty}\nabc -liberty {liberty}\n"
+        "opt_clean\nstat\nwrite_verilog -noattr mapped.v\n", work, top, "map", timeout)
+    mapped = (work / "mapped.v").read_text()
+    return mapped, [c for c in _INSTANCE.findall(mapped) if c != "module"]

@@ -44,14 +44,8 @@ def cell_group(c: dict, max_transition: float) -> list[str]:
     out += _pg_pins(c["ports"])
     slews = ch.get("index_1")
     for pin, direction in c["pins"].items():
-        lines = [f"    pin ({pin}) {{", f"      direction : {direction.lower()};",
-                 '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
-        if direction == "INPUT":
-            cap = (ch.get("capacitance") or {}).get(pin, {"rise": 0.0, "fall": 0.0})
-            lines += [f"      capacitance : {(cap['rise'] + cap['fall']) / 2:.6g};",
-                      f"      rise_capacitance : {cap['rise']:.6g};",
-                      f"      fall_capacitance : {cap['fall']:.6g};"]
-        else:
+        lines = _pin_head(pin, direction, ch)
+        if direction != "INPUT":
             if pin in c["functions"]:
                 lines.append(f'      function : "{c["functions"][pin]}";')
             o = (ch.get("outputs") or {}).get(pin)
@@ -76,6 +70,18 @@ def cell_group(c: dict, max_transition: float) -> list[str]:
         out += lines
     out.append("  }")
     return out
+
+
+def _pin_head(pin: str, direction: str, ch: dict) -> list[str]:
+    """The opening lines of a pin group; an input's capacitances from the characteriser."""
+    lines = [f"    pin ({pin}) {{", f"      direction : {direction.lower()};",
+             '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
+    if direction == "INPUT":
+        cap = (ch.get("capacitance") or {}).get(pin, {"rise": 0.0, "fall": 0.0})
+        lines += [f"      capacitance : {(cap['rise'] + cap['fall']) / 2:.6g};",
+                  f"      rise_capacitance : {cap['rise']:.6g};",
+                  f"      fall_capacitance : {cap['fall']:.6g};"]
+    return lines
 
 
 def _inputs(c: dict) -> list[str]:
@@ -133,13 +139,8 @@ def seq_cell_group(c: dict, max_transition: float, cons_slews) -> list[str]:
     mpw = {(pin, hl): v for pin, hl, v in ch.get("mpw", [])}
     n = len(cons_slews)
     for pin, direction in c["pins"].items():
-        lines = [f"    pin ({pin}) {{", f"      direction : {direction.lower()};",
-                 '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
+        lines = _pin_head(pin, direction, ch)
         if direction == "INPUT":
-            cap = (ch.get("capacitance") or {}).get(pin, {"rise": 0.0, "fall": 0.0})
-            lines += [f"      capacitance : {(cap['rise'] + cap['fall']) / 2:.6g};",
-                      f"      rise_capacitance : {cap['rise']:.6g};",
-                      f"      fall_capacitance : {cap['fall']:.6g};"]
             if pin == seq["clock"]:
                 lines.append("      clock : true;")
                 if seq["type"] == "icg":
