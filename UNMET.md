@@ -15,6 +15,6 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | static cells: area against the hd peer | <= 1.5x | 25 cells miss: a211oi_1, a21oi_1, a22oi_1, and3_1, buf_1, buf_2, clkbuf_1, clkbuf_2, clkinv_1, clkinv_2, inv_2, maj3_1, mux2_2, nand2_1, nand3_1, nor2_1, nor3_1, o211ai_1, o21ai_1, o22ai_1, or2_2, or3_1, tap_1, xnor2_1, xor2_1 | reports/static_vs_hd.md | make static-vs-hd |
 | static cells: delay against the hd peer at 2 points | within +-15 % | 30 cells miss: a211oi_1, a21o_1, and2_1, and3_1, and4_1, buf_1, buf_8, clkbuf_1, fa_1, ha_1, inv_1, maj3_1, mux2_1, nand2_1, nand2_2, nand3_1, nand3_2, nand4_1, nand4_2, nor2_1, nor3_1, nor4_1, nor4_2, o211ai_1, o21a_1, o21ai_2, o22ai_1, xnor2_2, xor2_1, xor2_2 | reports/static_vs_hd.md | make static-vs-hd |
 | sequential cells: clock-to-output against the hd peer | within +-15 % | 4 cells miss: dfrbp_1, dfrtp_1, dfxtp_1, edfxtp_1 | reports/static_vs_hd.md | make static-vs-hd |
-| gcd: clock period at tt | clock period at tt <= 1.15x sky130hd's | 1.599x (5.23 ns vs 3.27 ns) | reports/real_blocks.md (gcd) | make real-blocks |
 | Liberty corners shipped (every LEF cell in each) | the kit's 7 PVT points: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v60, ss_n40C_1v28, ff_100C_1v95 | 3 (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95): a corner of the whole library costs about 2771 CPU-s (23 min on two cores) | tech/sky130/operating_points.yaml (ship: true) | make liberty |
 | Liberty regenerated in CI | every committed cell re-simulated at every shipped corner | 10 of 97 cells re-simulated, the input key of every cell checked; a full regeneration costs 8313 CPU-s (69 min on two cores) | reports/liberty_run.txt, tests/test_liberty.py | make liberty |
+| gcd: clock period at tt | clock period at tt <= 1.15x sky130hd's | 1.578x (5.16 ns vs 3.27 ns) | reports/real_blocks.md (gcd) | make real-blocks |

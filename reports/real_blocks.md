@@ -18,24 +18,24 @@ Instances and cell area leave out tap and filler cells; utilisation is their are
 | figure | splitclock_sc12t | sky130hd |
 |---|---|---|
 | instances (without taps and fillers) | 291 | 289 |
-| cell area (um2) | 4155.2 | 2979.1 |
+| cell area (um2) | 4151.5 | 2979.1 |
 | core area (um2) | 8423.1 | 5540.3 |
 | utilisation | 0.493 | 0.538 |
 | clock target (ns) | 10 | 10 |
-| achieved clock period at tt_025C_1v80 (ns) | 5.23 | 3.27 |
-| worst setup slack at the target, tt (ns) | 4.026 | 4.496 |
-| total power at tt, input activity 0.1 (mW) | 0.536 | 0.561 |
-| wire length (um) | 6403 | 5339 |
+| achieved clock period at tt_025C_1v80 (ns) | 5.16 | 3.27 |
+| worst setup slack at the target, tt (ns) | 4.071 | 4.496 |
+| total power at tt, input activity 0.1 (mW) | 0.532 | 0.561 |
+| wire length (um) | 6388 | 5339 |
 | router violations | 0 | 0 |
 | Magic DRC (full) | 0 | 0 |
 | KLayout DRC (kit deck) | 0 | 0 |
 | LVS (Magic + netgen) | match | match |
 | equivalence with the RTL (dsec) | proven | proven |
-| STA tt_025C_1v80: setup / hold worst slack (ns) | 4.026 / 0.5913 | 4.496 / 0.5724 |
-| STA ss_100C_1v60: setup / hold worst slack (ns) | 1.405 / 0.9034 | 1.104 / 1.129 |
-| STA ff_n40C_1v95: setup / hold worst slack (ns) | 5.199 / 0.4499 | 5.921 / 0.348 |
-| ORFS flow time (s) | 70.4 | 61.2 |
-| sign-off time (s) | 12.5 | 11.4 |
+| STA tt_025C_1v80: setup / hold worst slack (ns) | 4.071 / 0.6292 | 4.496 / 0.5724 |
+| STA ss_100C_1v60: setup / hold worst slack (ns) | 1.538 / 0.9653 | 1.104 / 1.129 |
+| STA ff_n40C_1v95: setup / hold worst slack (ns) | 5.223 / 0.476 | 5.921 / 0.348 |
+| ORFS flow time (s) | 71.3 | 61.2 |
+| sign-off time (s) | 11.3 | 15.1 |
 | signed off | yes | yes |
 
 Goals (splitclock_sc12t against sky130hd; a miss is recorded in UNMET.md):
@@ -43,8 +43,8 @@ Goals (splitclock_sc12t against sky130hd; a miss is recorded in UNMET.md):
 | goal | sc12t | sky130hd | ratio | met |
 |---|---|---|---|---|
 | core area <= 1.6x sky130hd's | 8423 um2 | 5540 um2 | 1.520 | yes |
-| clock period at tt <= 1.15x sky130hd's | 5.23 ns | 3.27 ns | 1.599 | **no** |
-| total power at tt, same input activity <= 1.2x sky130hd's | 0.536 mW | 0.561 mW | 0.955 | yes |
+| clock period at tt <= 1.15x sky130hd's | 5.16 ns | 3.27 ns | 1.578 | **no** |
+| total power at tt, same input activity <= 1.2x sky130hd's | 0.532 mW | 0.561 mW | 0.948 | yes |
 
 ![gcd_sc12t](real_blocks_gcd_sc12t.png)
 
@@ -58,31 +58,31 @@ Goals (splitclock_sc12t against sky130hd; a miss is recorded in UNMET.md):
 | cell area (um2) | 1204.9 | 1019.7 |
 | core area (um2) | 5844.4 | 6277.3 |
 | utilisation | 0.206 | 0.162 |
-| clock target (ns) | 5 | 5 |
-| achieved clock period at tt_025C_1v80 (ns) | 1.92 | 3.42 |
-| worst setup slack at the target, tt (ns) | 2.776 | 1.58 |
-| total power at tt, input activity 0.1 (mW) | 0.397 | 0.417 |
-| wire length (um) | 1612 | 1359 |
+| clock target (ns) | 10 | 10 |
+| achieved clock period at tt_025C_1v80 (ns) | 1.89 | 3.42 |
+| worst setup slack at the target, tt (ns) | 6.796 | 6.581 |
+| total power at tt, input activity 0.1 (mW) | 0.198 | 0.208 |
+| wire length (um) | 1587 | 1416 |
 | router violations | 0 | 0 |
 | Magic DRC (full) | 0 | 0 |
 | KLayout DRC (kit deck) | 0 | 0 |
 | LVS (Magic + netgen) | match | match |
 | equivalence with the RTL (dsec) | proven | proven |
 | routed netlist against the RTL in Icarus, 1000 random cycles | match (0 mismatches) | - |
-| STA tt_025C_1v80: setup / hold worst slack (ns) | 2.776 / 0.5952 | 1.58 / 0.4673 |
-| STA ss_100C_1v60: setup / hold worst slack (ns) | 1.946 / 0.9517 | -2.341 / 0.9551 |
-| STA ff_n40C_1v95: setup / hold worst slack (ns) | 3.129 / 0.4198 | 2.862 / 0.2966 |
-| ORFS flow time (s) | 33.2 | 38.8 |
-| sign-off time (s) | 6.7 | 8.6 |
-| signed off | yes | **no** |
+| STA tt_025C_1v80: setup / hold worst slack (ns) | 6.796 / 0.5911 | 6.581 / 0.4826 |
+| STA ss_100C_1v60: setup / hold worst slack (ns) | 6.075 / 0.9448 | 2.659 / 0.9841 |
+| STA ff_n40C_1v95: setup / hold worst slack (ns) | 7.15 / 0.4166 | 7.17 / 0.3057 |
+| ORFS flow time (s) | 37.8 | 41.5 |
+| sign-off time (s) | 7.2 | 10.8 |
+| signed off | yes | yes |
 
 Goals (splitclock_sc12t against sky130hd; a miss is recorded in UNMET.md):
 
 | goal | sc12t | sky130hd | ratio | met |
 |---|---|---|---|---|
 | core area <= 1.6x sky130hd's | 5844 um2 | 6277 um2 | 0.931 | yes |
-| clock period at tt <= 1.15x sky130hd's | 1.92 ns | 3.42 ns | 0.561 | yes |
-| total power at tt, same input activity <= 1.2x sky130hd's | 0.397 mW | 0.417 mW | 0.952 | yes |
+| clock period at tt <= 1.15x sky130hd's | 1.89 ns | 3.42 ns | 0.553 | yes |
+| total power at tt, same input activity <= 1.2x sky130hd's | 0.198 mW | 0.208 mW | 0.952 | yes |
 
 ![counter16_sc12t](real_blocks_counter16_sc12t.png)
 
