@@ -3,8 +3,8 @@
 SIM_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
 .PHONY: dscrl-sim bench-sim
-dscrl-sim: env-char venv
-	$(PY) -m cellaudit.char.dscrl_sim run --out $(BUILD)/sim --reports reports --jobs $(SIM_JOBS)
+dscrl-sim: env-char cells
+	$(PY) -m cellaudit.char.dscrl_sim run --build $(BUILD) --out $(BUILD)/sim --reports reports --jobs $(SIM_JOBS)
 
 bench-sim: env-char venv
 	$(PY) -m cellaudit.char.dscrl_sim bench --out $(BUILD)/sim/bench

@@ -108,9 +108,10 @@ def test_every_dscrl_cell_has_clocked_arcs_energy_constraints_and_limits(dlibs):
                 assert e["index_2"] == list(dscrl_lib.LOADS_PF), (corner, c.name, pin)
             e_pcl = dscrl_lib.energy_table(lib, c.full_name, "PCL")["values"][0]
             assert e_pcl == sorted(e_pcl), (corner, c.name, e_pcl)   # heavier load, more E_PCL
-            for pg, typ in (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"),
-                            ("VNB", "pwell")):
-                assert re.search(rf"pg_pin \({pg}\) {{\s*pg_type : {typ};", body), (c.name, pg)
+            # VPWR and VPB on the DSCRL rail (at VDH or above: no forward bias), grounds as declared
+            for pg, typ, vn in (("VPWR", "primary_power", "DSCRL_VPWR"), ("VGND", "primary_ground", "VGND"),
+                                ("VPB", "nwell", "DSCRL_VPWR"), ("VNB", "pwell", "VNB")):
+                assert re.search(rf"pg_pin \({pg}\) {{\s*pg_type : {typ};\s*voltage_name : {vn};", body), (c.name, pg)
             assert body.count('related_pin : "PCL";') == 4 and body.count("timing_type : rising_edge;") == 2
             n_in = sum(1 for d in c.spec["pins"].values() if d == "INPUT")
             assert body.count("timing_type : setup_rising;") == n_in
@@ -129,6 +130,26 @@ def test_every_dscrl_cell_has_clocked_arcs_energy_constraints_and_limits(dlibs):
                 j = dscrl_lib.LOADS_PF.index(cmax)
                 assert tmax == pytest.approx(max(t[k]["values"][0][i] for k in ("rise_transition", "fall_transition")
                                                  for i in range(j + 1)), rel=1e-5)
+
+
+def test_dscrl_rail_is_declared_at_the_characterised_supply(dlibs):
+    op = oppoints.dscrl_point()
+    for corner, lib in dlibs.items():
+        text = lib.read_text()
+        m = re.search(r"voltage_map \(DSCRL_VPWR, ([\d.]+)\);", text)
+        assert m and float(m.group(1)) == op.vpwr >= op.vdh, (corner, m and m.group(0))
+        # the static rails keep the corner's VDD
+        vdd = oppoints.corner(corner).vdd
+        assert re.search(rf"voltage_map \(VPWR, {vdd:g}\);", text), corner
+
+
+def test_a_forward_biasing_vdh_is_refused(monkeypatch):
+    from cellaudit.errors import CellAuditError
+    data = dict(oppoints._data())
+    data["dscrl"] = dict(data["dscrl"], vdh=data["dscrl"]["vpwr"] + 0.1)
+    monkeypatch.setattr(oppoints, "_data", lambda: data)
+    with pytest.raises(CellAuditError, match="forward-biases"):
+        oppoints.dscrl_point("ss")
 
 
 def test_dscrl_area_is_lef_size(dlibs):
@@ -340,3 +361,23 @@ def test_energy_table_of_a_pin_without_internal_power_is_refused(tmp_path, dlibs
     with pytest.raises(CellAuditError, match=f"{full}: .*no internal_power on pin PCL"):
         dscrl_lib.energy_table(bad, full, "PCL")
 
+
+
+def test_datasheet_verdict_per_corner_reads_max_capacitance(tmp_path, dlibs):
+    """The datasheet's pass/fail per cell and corner: both outputs keep the stated swing up to
+    0.1 pF (their max_capacitance). A copy with one output's max_capacitance cut is a FAIL."""
+    from cellaudit.char import datasheet
+    for corner, lib in dlibs.items():
+        caps = datasheet.max_capacitances(lib)
+        assert set(caps) == {c.full_name for c in DSCRL}, corner
+        assert all(datasheet.swing_verdict(v).startswith("pass") for v in caps.values()), (corner, caps)
+    lib = dlibs[oppoints.typical().name]
+    text = lib.read_text()
+    start = text.index("cell (splitclock_sc12t__dscrl_and2_1)")
+    i = text.index("max_capacitance : ", text.index("pin (X_N) {", start))
+    j = text.index(";", i)
+    bad = tmp_path / lib.name
+    bad.write_text(text[:i] + "max_capacitance : 0.05" + text[j:])
+    v = datasheet.swing_verdict(datasheet.max_capacitances(bad)["splitclock_sc12t__dscrl_and2_1"])
+    assert v == "FAIL (0.05)"
+    assert datasheet.swing_verdict(None) == "-"

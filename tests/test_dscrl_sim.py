@@ -119,3 +119,25 @@ def test_energy_is_adiabatic_and_abrupt_clock_is_caught(tmp_path):
     fast = b.characterise(buf(), tmp_path, oppoints.dscrl_point(t=0.05e-9), [cl], name="abrupt",
                           measures=("energy", "swing"))[0]
     assert fast.e_pcl > 0.25 * conventional
+
+
+def test_margin_candidates_pass_every_condition_highest_first():
+    from cellaudit.char import dscrl_sim as ds
+    margin = {("tt", 1.8): {"pass": [0.7, 0.75, 0.8, 0.85, 0.9, 0.95]},
+              ("tt", 1.71): {"pass": [0.7, 0.75, 0.8, 0.85]},
+              ("ss", 1.8): {"pass": [0.75, 0.8, 0.85, 0.9]}}
+    assert ds.margin_candidates(0.95, margin) == [0.85, 0.8, 0.75]
+    assert ds.margin_candidates(0.8, margin) == [0.8, 0.75]     # never above the nominal choice
+    # damaged: one condition passing nothing leaves no candidate
+    assert ds.margin_candidates(0.95, {**margin, ("ff", 1.95): {"pass": []}}) == []
+
+
+@pytest.mark.slow
+def test_vtn_definitions_and_a_bad_method(tmp_path):
+    cur = b.measure_vtn(tmp_path, [0.0, 0.95])
+    ext = b.measure_vtn(tmp_path, [0.0, 0.95], method="extrapolated")
+    # the extrapolated threshold lies above the 100 nA one, both rise with the body effect
+    assert all(ext[v] > cur[v] for v in cur) and cur[0.95] > cur[0.0] and ext[0.95] > ext[0.0]
+    assert 0.4 < cur[0.0] < ext[0.0] < 0.9
+    with pytest.raises(CellAuditError, match="method 'gm' unknown"):
+        b.measure_vtn(tmp_path, [0.0], method="gm")

@@ -47,7 +47,7 @@ def test_held_out_points_are_not_in_the_fit_grid():
 def test_eq1_terms_scale_as_written():
     p = {"r_n": 2e3, "c_out": 0.0, "r_p": 1e4, "c_int": 5e-15, "vtp": 0.8}
     t1, t2, t3 = fm.terms(p, 0.1e-12, 10e-9)
-    assert math.isclose(t1, 2 * 2e3 * 0.1e-12 / 10e-9 * 0.1e-12 * 0.95 ** 2)
+    assert math.isclose(t1, 2 * 2e3 * 0.1e-12 / 10e-9 * 0.1e-12 * fm.VDL ** 2)
     assert math.isclose(t3, 0.64 * 5e-15)
     # doubling T halves the adiabatic terms, leaves the |Vtp|^2 C_INT term
     u1, u2, u3 = fm.terms(p, 0.1e-12, 20e-9)

@@ -95,14 +95,18 @@ def dscrl_point(corner: str | None = None, t: float | None = None, vdl: float | 
     (a VDL sweep, another T, the 6-phase clock)."""
     c = corner_of(corner)
     try:
-        return DscrlPoint(c.name, c.model, c.temp,
-                          float(vdh if vdh is not None else dscrl("vdh")),
-                          float(vdl if vdl is not None else dscrl("vdl")),
-                          float(dscrl("vpwr")),
-                          float(t if t is not None else dscrl("t_char")),
-                          str(system or dscrl("clock_system")))
+        op = DscrlPoint(c.name, c.model, c.temp,
+                        float(vdh if vdh is not None else dscrl("vdh")),
+                        float(vdl if vdl is not None else dscrl("vdl")),
+                        float(dscrl("vpwr")),
+                        float(t if t is not None else dscrl("t_char")),
+                        str(system or dscrl("clock_system")))
     except (TypeError, ValueError):
         raise CellAuditError(f"{PATH}: dscrl: vdh, vdl, vpwr, t_char must be numbers") from None
+    if op.vdh > op.vpwr + 1e-9:
+        raise CellAuditError(f"{PATH}: dscrl: VDH {op.vdh:g} V above the DSCRL VPWR = VPB "
+                             f"{op.vpwr:g} V forward-biases the P1/P2 sources over the n-well")
+    return op
 
 
 def dscrl_t_values() -> list[float]:

@@ -73,21 +73,51 @@ def _sweep_index(rows, full_swing: float):
     return idx
 
 
-def static_per_evaluation(S, t: float, cl: float, swings) -> list[str]:
+def static_per_evaluation(S, t: float, cl: float, full: float, equal: float) -> list[str]:
     """The static-vs-DSCRL row at (T, CL): energy per evaluation of the kit's inv_1 at activity 1
     (one output transition an evaluation: half the energy of a square-wave period, which has two)
-    and 0.5, at each swing, beside dscrl_buf_1's energy per cycle (one evaluation a cycle)."""
+    and 0.5, on a full-swing supply, on an equal-swing (VDL) supply (with the swing it reached),
+    and the full-swing figure scaled by (VDL / VDD)^2; beside dscrl_buf_1's energy per cycle (one
+    evaluation a cycle) and the ratios static / DSCRL."""
     d = S.get(("dscrl_buf_1", t, cl))
     e_d = float(d["E_total_fJ"]) if d else None
-    cols, ratios = [], []
-    for v in swings:
-        r = S.get((sweep.HD_INV, t, cl, v))
-        e1 = float(r["E_total_fJ"]) / 2 if r else None
-        for a in (1.0, 0.5):
-            e = e1 * a if e1 is not None else None
-            cols.append(_f(e))
-            ratios.append(_f(e / e_d if e is not None and e_d else None))
-    return [f"{cl:g}", _f(e_d)] + cols + ratios
+    rf, re_ = S.get((sweep.HD_INV, t, cl, full)), S.get((sweep.HD_INV, t, cl, equal))
+    e_full = float(rf["E_total_fJ"]) / 2 if rf else None
+    e_eq = float(re_["E_total_fJ"]) / 2 if re_ else None
+    e_scaled = e_full * (equal / full) ** 2 if e_full is not None else None
+
+    def pair(e):
+        return f"{_f(e)} / {_f(e and e / 2)}"
+
+    def ratio(e):
+        return f"{_f(e and e_d and e / e_d)} / {_f(e and e_d and e / 2 / e_d)}"
+    sw = f" ({float(re_['swing_frac']) * 100:.0f} %)" if re_ else ""
+    return [f"{cl:g}", _f(e_d), pair(e_full), ratio(e_full), pair(e_eq) + sw, ratio(e_eq),
+            pair(e_scaled), ratio(e_scaled)]
+
+
+def max_capacitances(lib: Path) -> dict[str, float]:
+    """{DSCRL cell: the smaller max_capacitance (pF) of X and X_N} of a Liberty (cells without
+    it are left out)."""
+    from ..views.liberty_read import parse
+    out = {}
+    for c in parse(lib).find("cell"):
+        if not c.args or "dscrl" not in c.args[0]:
+            continue
+        caps = [float(p.attrs["max_capacitance"]) for o in ("X", "X_N") for p in c.find("pin", o)
+                if "max_capacitance" in p.attrs]
+        if len(caps) == 2:
+            out[c.args[0]] = min(caps)
+    return out
+
+
+def swing_verdict(cmax: float | None, cl: float = 0.1) -> str:
+    """'pass' when the corner's Liberty gives both outputs the stated swing up to `cl` (their
+    max_capacitance, the largest load that keeps it, at or above cl), 'FAIL' when not, '-' when
+    the Liberty carries no max_capacitance for the cell (older than `make liberty` of issue 17)."""
+    if cmax is None:
+        return "-"
+    return f"pass ({cmax:g})" if cmax >= cl - 1e-12 else f"FAIL ({cmax:g})"
 
 
 def build(out: Path, lib_dir: Path = ROOT / "lib", reports: Path = ROOT / "reports") -> str:
@@ -104,10 +134,9 @@ def build(out: Path, lib_dir: Path = ROOT / "lib", reports: Path = ROOT / "repor
     sweep_head, srows = sweep.read(sweep_csv)
     op, typ = oppoints.dscrl_point(), oppoints.typical()
     S = _sweep_index(srows, typ.vdd)
-    swings = sorted({float(r["swing_V"]) for r in srows if r["kind"] != "dscrl"}, reverse=True)
-    t_vals = [t * 1e9 for t in oppoints.dscrl_t_values()]
+    t_vals = [round(t * 1e9, 6) for t in oppoints.dscrl_t_values()]
     loads = dscrl_lib.LOADS_PF
-    j01, j002 = loads.index(0.1), loads.index(0.02)
+    limits = {k: max_capacitances(lib_dir / f"{LIB}__{k}.lib") for k in CORNERS}
     tt, ss, ff = list(CORNERS)
 
     L = ["# splitclock_sc12t DSCRL cells: datasheet", "",
@@ -118,8 +147,12 @@ def build(out: Path, lib_dir: Path = ROOT / "lib", reports: Path = ROOT / "repor
          "## Operating conditions and how the cells are modelled", "",
          "- Clock: the asymmetric 4-phase power clock (src/cellaudit/char/clocks.py; "
          f"cells/dscrl_buf/README.md), period 8T. PCH: 0..VDH = {op.vdh:g} V, PCL: 0..VDL = {op.vdl:g} V "
-         f"(VDL chosen in reports/dscrl_buf_sim.md), VPWR = VPB = {op.vpwr:g} V, VGND = VNB = 0 "
-         "(tech/sky130/operating_points.yaml).",
+         f"(VDL chosen in reports/dscrl_buf_sim.md), VGND = VNB = 0 (tech/sky130/operating_points.yaml). "
+         f"Supplies per corner: VDH is a supply of its own, {op.vdh:g} V at every corner; the DSCRL "
+         f"cells' VPWR and VPB (n-well) are on their own rail at {op.vpwr:g} V (Liberty voltage_map "
+         "DSCRL_VPWR) in rows of their own, so PCH never forward-biases the P1/P2 sources; the "
+         "static cells' VPWR = VPB is the corner's VDD. Every DSCRL figure is characterised at "
+         "those levels at every corner.",
          "- A cell evaluates its dual-rail inputs while PCH rises; the output that evaluates to 1 "
          "follows PCL (rises with PCL, returns to zero with it), the other output stays at 0.",
          "- Liberty (`lib/splitclock_sc12t__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib`): PCH and "
@@ -128,7 +161,7 @@ def build(out: Path, lib_dir: Path = ROOT / "lib", reports: Path = ROOT / "repor
          "(E_PCH, E_PCL) against the load on X and X_N, from the same bench as the energies below. "
          "X and X_N have a "
          "`rising_edge` arc from PCL (cell_rise, rise_transition) and a `falling_edge` arc from PCL "
-         "(the return to zero: cell_fall, fall_transition), over 5 output loads "
+         f"(the return to zero: cell_fall, fall_transition), over {len(loads)} output loads "
          f"({', '.join(f'{x:g}' for x in loads)} pF) at one PCL transition "
          f"({dscrl_lib.pcl_slew_ns():g} ns 20-80 %, the ramp of T = {op.t * 1e9:g} ns). Thresholds are 50 % and "
          f"20-80 % of VDL. VDH = {op.vdh:g} V and VDL = {op.vdl:g} V at every corner; the corner sets the "
@@ -148,8 +181,8 @@ def build(out: Path, lib_dir: Path = ROOT / "lib", reports: Path = ROOT / "repor
          "alternating X = 1 / X = 0 every cycle; net energy from the cell's own PCH / PCL source "
          "(charge recovered counts negative). Swing: the plateau maximum of the output that "
          "evaluates to 1 (lower of X, X_N), % of VDL, at 0.1 pF.", "",
-         "| cell | function (X; X_N = !X) | area um2 (W x H) | hd peer, area, ratio | delay tt 0.02 / 0.1 pF | ss / ff 0.1 pF | RTZ | E_PCH / E_PCL fJ, T = 30 ns | T = 4 ns | swing % VDL, T = 30 / 4 ns |",
-         "|---|---|---|---|---|---|---|---|---|---|"]
+         "| cell | function (X; X_N = !X) | area um2 (W x H) | hd peer, area, ratio | delay tt 0.02 / 0.1 pF | ss / ff 0.1 pF | RTZ | E_PCH / E_PCL fJ, T = 30 ns | E_PCH / E_PCL fJ, T = 4 ns | swing % VDL, T = 30 / 4 ns | stated swing at 0.1 pF, T = 4 ns: " + " / ".join(CORNERS) + " |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in cells:
         full = c.full_name
         short = full.split("__", 1)[1]
@@ -161,14 +194,22 @@ def build(out: Path, lib_dir: Path = ROOT / "lib", reports: Path = ROOT / "repor
         else:
             peer_s = "-"
         d = {k: libs[k][full][("X", "PCL")] for k in CORNERS}
-        rise = lambda k, j: d[k]["cell_rise"]["values"][0][j] * 1e3
+
+        def at(k, kind, cl):
+            tab = d[k][kind]
+            if cl not in tab["index_2"]:
+                raise CellAuditError(f"{lib_dir / f'{LIB}__{k}.lib'}: {full}: no {cl:g} pF point in its "
+                                     f"{kind} table ({tab['index_2']})")
+            return tab["values"][0][tab["index_2"].index(cl)] * 1e3
+        rise = lambda k, cl: at(k, "cell_rise", cl)
         e30, e4 = S.get((short, 30.0, 0.1)), S.get((short, 4.0, 0.1))
         L.append(f"| {short} | {c.spec['logic']['X'].replace('|', '&#124;')} | {w * h:.2f} ({w:.2f} x {h:.2f}) | {peer_s} | "
-                 f"{rise(tt, j002):.0f} / {rise(tt, j01):.0f} | {rise(ss, j01):.0f} / {rise(ff, j01):.0f} | "
-                 f"{d[tt]['cell_fall']['values'][0][j01] * 1e3:.0f} | "
+                 f"{rise(tt, 0.02):.0f} / {rise(tt, 0.1):.0f} | {rise(ss, 0.1):.0f} / {rise(ff, 0.1):.0f} | "
+                 f"{at(tt, 'cell_fall', 0.1):.0f} | "
                  f"{_f(e30 and e30['E_PCH_fJ'], 4)} / {_f(e30 and e30['E_PCL_fJ'], 4)} | "
                  f"{_f(e4 and e4['E_PCH_fJ'], 4)} / {_f(e4 and e4['E_PCL_fJ'], 4)} | "
-                 f"{_f(e30 and float(e30['swing_frac_VDL']) * 100)} / {_f(e4 and float(e4['swing_frac_VDL']) * 100)} |")
+                 f"{_f(e30 and float(e30['swing_frac']) * 100)} / {_f(e4 and float(e4['swing_frac']) * 100)} | "
+                 + " / ".join(swing_verdict(limits[k].get(full)) for k in CORNERS) + " |")
     L += ["", "Pins of every DSCRL cell: the dual-rail inputs (each `P` with its complement `P_N`), "
           "the outputs X and X_N, the power clocks PCH and PCL, and VPWR, VGND, VPB (n-well), VNB "
           "(p-well) as pg_pins. Input pin capacitances are in the Liberty. Corners: tt 25 C, ss 100 C, "
@@ -186,7 +227,7 @@ def build(out: Path, lib_dir: Path = ROOT / "lib", reports: Path = ROOT / "repor
         cols = []
         for t in (30.0, 4.0):
             ok = [cl for cl in sweep.CL_PF if (short, t, cl) in S
-                  and float(S[(short, t, cl)]["swing_frac_VDL"]) >= 0.90]
+                  and float(S[(short, t, cl)]["swing_frac"]) >= 0.90]
             fails = [cl for cl in sweep.CL_PF if (short, t, cl) in S and cl not in ok]
             cols.append("all (0.95)" if not fails else (f"{max(c_ for c_ in ok if c_ < min(fails)):g}"
                         if any(c_ < min(fails) for c_ in ok) else "none"))
@@ -203,14 +244,21 @@ def build(out: Path, lib_dir: Path = ROOT / "lib", reports: Path = ROOT / "repor
           f"({typ.vdd:g} V); equal swing: the inverter on a VDL = {op.vdl:g} V supply (the DSCRL "
           "outputs' swing). Not counted: the loss of the power-clock generator (DSCRL), the input "
           "driver (both). Our inv_1 is in reports/cl_sweep.csv beside the kit's.", ""]
-    head = (["| CL pF | dscrl_buf_1 |"]
-            + [f" hd inv_1 a={a:g} {v:g} V |" for v in swings for a in (1, 0.5)]
-            + [f" hd / DSCRL, a={a:g} {v:g} V |" for v in swings for a in (1, 0.5)])
+    full, equal = typ.vdd, op.vdl
+    L += [f"Each cell: activity 1 / activity 0.5. The equal-swing inverter's output swing over the "
+          "measured periods is in brackets (% of its supply): where it is well below 100 % the "
+          "inverter does not switch its load within half a period on that supply (the kit's "
+          "inv_1 is not made for it) and its energy is not a like-for-like figure; the scaled "
+          f"column (full-swing energy x ({equal:g} / {full:g})^2, arithmetic, not a simulation) "
+          "is the CV^2 bound at that swing.", ""]
+    head = (f"| CL pF | dscrl_buf_1 E per evaluation | hd inv_1, {full:g} V supply | hd / DSCRL | "
+            f"hd inv_1, {equal:g} V supply (swing) | hd / DSCRL | hd {full:g} V scaled to {equal:g} V "
+            f"swing | hd / DSCRL |")
     for t in t_vals:
-        L += [f"T = {t:g} ns (period {8 * t:g} ns, {1e3 / (8 * t):.4f} MHz):", "", "".join(head),
-              "|" + "---|" * (2 + 4 * len(swings))]
+        L += [f"T = {t:g} ns (period {8 * t:g} ns, {1e3 / (8 * t):.4f} MHz):", "", head,
+              "|" + "---|" * 8]
         for cl in (0.01, 0.05, 0.1, 0.2, 0.5, 0.95):
-            L.append("| " + " | ".join(static_per_evaluation(S, t, cl, swings)) + " |")
+            L.append("| " + " | ".join(static_per_evaluation(S, t, cl, full, equal)) + " |")
         L.append("")
     L += ["![CL sweep](cl_sweep.png)", ""]
 
@@ -260,7 +308,7 @@ def variants_text(cells, S) -> list[str]:
 
     def sw(name, t, cl):
         r = S.get((name, t, cl))
-        return float(r["swing_frac_VDL"]) if r else None
+        return float(r["swing_frac"]) if r else None
 
     # lvt vs std
     lines = ["| gate | E total std / lvt fJ, T = 30 ns, 0.1 pF | change | T = 4 ns | change |", "|---|---|---|---|---|"]

@@ -471,25 +471,50 @@ def function_test(spec: GateSpec, work_dir: Path, op: DscrlPoint, cl_pf: float =
 
 
 # ---------------------------------------------------------------------------------- Vtn
+VTN_METHODS = {
+    "current": "the Vgs at which Id = 100 nA x W/L (constant current)",
+    "extrapolated": "the Vgs axis intercept of the tangent to Id(Vgs) at its largest slope, "
+                    "minus Vds / 2 (linear extrapolation)",
+}
+
+
 def measure_vtn(work_dir: Path, vsb: Sequence[float], corner: str | None = None, w: float = 1.0,
                 l: float = 0.15, icc_per_sq: float = 100e-9, vds: float = 0.05,
-                cell: str = "dscrl") -> dict[float, float]:
-    """Constant-current threshold of sky130_fd_pr__nfet_01v8 (W/L of N3/N4) with body effect:
-    source at Vsb, body at 0, drain at Vsb + vds; Vtn = the Vgs at which Id = icc*W/L.
-    One DC sweep of Vgs, every Vsb point a separate device in the same run."""
+                cell: str = "dscrl", method: str = "current") -> dict[float, float]:
+    """Threshold of sky130_fd_pr__nfet_01v8 (W/L of N3/N4) with body effect, by `method`
+    (VTN_METHODS): source at Vsb, body at 0, drain at Vsb + vds. One DC sweep of Vgs, every Vsb
+    point a separate device in the same run."""
+    if method not in VTN_METHODS:
+        raise CellAuditError(f"{cell}: Vtn method '{method}' unknown (known: {', '.join(VTN_METHODS)})")
+    import numpy as np
     c = oppoints.corner_of(corner)
-    lines = [f"* Vtn by constant current {icc_per_sq:g} A*W/L, Vds={vds} V, {c.name}",
-             ngspice.model_line(c.model, cell), f".temp {c.temp:g}", "Vgs vgs 0 0"]
-    icc = icc_per_sq * w / l
+    lines = [f"* Vtn, Vds={vds} V, {c.name}", ngspice.model_line(c.model, cell), f".temp {c.temp:g}",
+             "Vgs vgs 0 0"]
     for i, vs in enumerate(vsb):
         lines += [f"Vs{i} s{i} 0 {vs:g}", f"Vd{i} d{i} 0 {vs + vds:g}",
                   f"Eg{i} g{i} s{i} vgs 0 1",
-                  f"XM{i} d{i} g{i} s{i} 0 sky130_fd_pr__nfet_01v8 w={w:g} l={l:g}",
-                  f".measure dc vt{i} find v(vgs) when i(Vd{i})=-{icc:g} cross=1"]
-    lines += [".dc Vgs 0 1.8 0.002", ".end"]
-    res = ngspice.run("\n".join(lines) + "\n", work_dir, f"vtn_{c.name}", cell=cell,
-                      required=[f"vt{i}" for i in range(len(vsb))], timeout=120)
-    return {vs: res.measures[f"vt{i}"] for i, vs in enumerate(vsb)}
+                  f"XM{i} d{i} g{i} s{i} 0 sky130_fd_pr__nfet_01v8 w={w:g} l={l:g}"]
+    name = f"vtn_{c.name}"
+    lines += [".control", "set noaskquit", "set wr_singlescale", "dc Vgs 0 1.8 0.002",
+              f"wrdata {name}.txt " + " ".join(f"i(Vd{i})" for i in range(len(vsb))), ".endc", ".end"]
+    res = ngspice.run("\n".join(lines) + "\n", work_dir, name, cell=cell, timeout=120)
+    dat = ngspice.read_wrdata(Path(work_dir) / f"{name}.txt", cell)
+    vgs = dat[:, 0]
+    out = {}
+    for i, vs in enumerate(vsb):
+        idd = np.abs(dat[:, 1 + i])
+        if method == "current":
+            icc = icc_per_sq * w / l
+            k = int(np.argmax(idd >= icc))
+            if idd[k] < icc or k == 0:
+                raise CellAuditError(f"{cell}: ngspice: Id never crosses {icc:g} A at Vsb={vs:g} "
+                                     f"(log: {res.log_path})")
+            out[vs] = float(np.interp(icc, idd[k - 1:k + 1], vgs[k - 1:k + 1]))
+        else:
+            gm = np.gradient(idd, vgs)
+            k = int(np.argmax(gm))
+            out[vs] = float(vgs[k] - idd[k] / gm[k] - vds / 2)
+    return out
 
 
 # ---------------------------------------------------------------------------- VDL sweep
@@ -514,7 +539,8 @@ def vdl_sweep(spec: GateSpec, work_dir: Path, vdls: Sequence[float], cls_pf: Seq
     name = name or f"vdl_sweep_{spec.cell}_{op.corner}_T{op.t * 1e9:g}ns"
 
     def one(vdl):
-        pts = characterise(spec, work_dir, replace(op, vdl=vdl), cls_pf, name=f"{name}_{vdl:g}")
+        pts = characterise(spec, work_dir, replace(op, vdl=vdl), cls_pf, name=f"{name}_{vdl:g}",
+                           measures=("energy", "swing"))   # a VDL that fails has no timing
         return [SweepPoint(vdl, p.cl_pf, p.x_high, p.xn_high) for p in pts]
     t0 = time.monotonic()
     with ThreadPoolExecutor(max(1, min(jobs, len(vdls)))) as ex:

@@ -30,6 +30,7 @@ from .. import library, oppoints
 from ..errors import CellAuditError
 from ..tech import ROOT
 from ..tools.common import run_tool
+from . import boolexpr
 from . import dscrl_bench as b
 
 T_SIGNOFF = float(oppoints.dscrl("t_signoff"))
@@ -51,77 +52,11 @@ class RcFuncResult:
 
 
 # ------------------------------------------------------------------ truth of the logic key
-_TOK = re.compile(r"\s*([A-Za-z_]\w*|[~&|^?:()]|1'b[01])")
-
-
 def logic_function(expr: str):
-    """Compile a Verilog-style expression (~ & ^ | ?: parentheses, names) to f(env) -> bool."""
-    toks = []
-    pos = 0
-    expr = expr.strip()
-    while pos < len(expr):
-        m = _TOK.match(expr, pos)
-        if not m:
-            raise CellAuditError(f"-: logic expression '{expr}': cannot parse at '{expr[pos:]}'")
-        toks.append(m.group(1))
-        pos = m.end()
-    i = 0
-
-    def peek():
-        return toks[i] if i < len(toks) else None
-
-    def take(t=None):
-        nonlocal i
-        if t is not None and peek() != t:
-            raise CellAuditError(f"-: logic expression '{expr}': expected '{t}'")
-        i += 1
-        return toks[i - 1]
-
-    def ternary():
-        c = orx()
-        if peek() == "?":
-            take("?")
-            a = ternary()
-            take(":")
-            d = ternary()
-            return lambda e: a(e) if c(e) else d(e)
-        return c
-
-    def binary(sub, op, fn):
-        def parse():
-            left = sub()
-            while peek() == op:
-                take(op)
-                right = sub()
-                left = (lambda l, r: lambda e: fn(l(e), r(e)))(left, right)
-            return left
-        return parse
-
-    def unary():
-        t = peek()
-        if t == "~":
-            take()
-            f = unary()
-            return lambda e: not f(e)
-        if t == "(":
-            take()
-            f = ternary()
-            take(")")
-            return f
-        if t is None or not re.match(r"[A-Za-z_]|1'b", t):
-            raise CellAuditError(f"-: logic expression '{expr}': unexpected '{t}'")
-        take()
-        if t.startswith("1'b"):
-            return lambda e, v=t.endswith("1"): v
-        return lambda e, n=t: bool(e[n])
-
-    andx = binary(unary, "&", lambda a, c: a and c)
-    xorx = binary(andx, "^", lambda a, c: a != c)
-    orx = binary(xorx, "|", lambda a, c: a or c)
-    f = ternary()
-    if i != len(toks):
-        raise CellAuditError(f"-: logic expression '{expr}': trailing '{' '.join(toks[i:])}'")
-    return f
+    """A Verilog-style expression (~ & ^ | ?: parentheses, names) as f(env) -> bool
+    (char/boolexpr.py parses it)."""
+    node = boolexpr.parse(expr, "logic")
+    return lambda env: bool(node.eval({k: int(bool(v)) for k, v in env.items()}))
 
 
 def dual_rail_inputs(cell: library.CellSpec) -> list[str]:

@@ -30,9 +30,12 @@ CELLS = {
 DAMAGED = ("tests/cases/sim/dscrl_buf_cutB.spice", "splitclock_sc12t__dscrl_buf_1")
 VDL_GRID = [round(0.60 + 0.05 * k, 2) for k in range(13)]     # 0.60 .. 1.20 V
 T_VALUES = tuple(oppoints.dscrl_t_values())
-T_CHOOSE = max(T_VALUES)   # VDL criterion over the full CL range 0.01-0.95 pF at this T ...
+T_CHOOSE = max(T_VALUES)
+T_SIGNOFF_NS = float(oppoints.dscrl("t_signoff")) * 1e9   # VDL criterion over the full CL range 0.01-0.95 pF at this T ...
 CL_FAST_MAX = 0.1      # ... and at the other T up to this CL (the function/energy load)
 CL_ENERGY = 0.1
+VDH_DROOP = 0.05       # the margin sweep also runs at VDH x (1 - VDH_DROOP)
+MARGIN_VDL_MAX = 1.0   # ... over the VDL grid up to this value
 # Paper Table 1 (0.6 um HSPICE, 4-phase, CL = 0.1 pF), comparison only: (E_PCH, E_PCL) pJ/cycle
 PAPER_T1 = {30e-9: (0.03087, 0.00642), 4e-9: (0.09725, 0.0444)}
 
@@ -49,7 +52,86 @@ def rel(p: Path) -> str:
         return str(p)
 
 
-def run_all(out: Path, reports: Path, netlist_dir: Path, jobs: int) -> int:
+def margin_sweep(spec: b.GateSpec, out: Path, jobs: int) -> dict:
+    """The VDL sweep at every shipped corner, at VDH and at VDH - VDH_DROOP: at T_CHOOSE over the
+    paper's 20 CL and at the faster T up to CL_FAST_MAX, VDL up to MARGIN_VDL_MAX. Per condition
+    (corner, VDH): Vtn of N3/N4 at Vsb = VDL by both definitions (b.VTN_METHODS) at that corner,
+    the points, and the VDLs that keep the stated swing (>= SWING_HIGH_FRAC of VDL on the PCL
+    plateau, every CL) with VDH > VDL + Vtn (100 nA definition)."""
+    grid = [v for v in VDL_GRID if v <= MARGIN_VDL_MAX + 1e-9]
+    res = {}
+    for corner in oppoints.corners():
+        vtn = {m: b.measure_vtn(out / "vtn" / m, grid, corner, cell=spec.cell, method=m)
+               for m in b.VTN_METHODS}
+        vdh0 = oppoints.dscrl_point(corner).vdh
+        for vdh in (vdh0, round(vdh0 * (1 - VDH_DROOP), 4)):
+            pts = []
+            for t in T_VALUES:
+                cls = b.CL_PAPER if t == T_CHOOSE else [c for c in b.CL_PAPER if c <= CL_FAST_MAX + 1e-9]
+                got, _ = b.vdl_sweep(spec, out / "sweep", grid, cls,
+                                     oppoints.dscrl_point(corner, t=t, vdh=vdh), jobs=jobs,
+                                     name=f"margin_{corner}_VDH{vdh:g}_T{t * 1e9:g}ns")
+                pts += [(t, p) for p in got]
+            ok = [v for v in grid if all(p.reach >= b.SWING_HIGH_FRAC for _, p in pts if p.vdl == v)
+                  and vdh > v + vtn["current"][v]]
+            res[(corner, vdh)] = {"vtn": vtn, "points": pts, "pass": ok,
+                                  "worst": {v: min(p.reach for _, p in pts if p.vdl == v) for v in grid}}
+    return res
+
+
+def margin_candidates(nominal: float | None, margin: dict) -> list[float]:
+    """The VDLs not above the nominal choice that pass every margin condition, highest first."""
+    common = set.intersection(*(set(r["pass"]) for r in margin.values())) if margin else set()
+    return sorted((v for v in common if nominal is not None and v <= nominal + 1e-9), reverse=True)
+
+
+CELL_SEQUENCES = ("sign-off", "alternate")   # dscrl_rc's input sequence; the energy/Liberty pattern
+
+
+def cell_failures(vdl: float, margin: dict, build: Path, out: Path, jobs: int) -> list[str]:
+    """The function test (T = t_signoff, CL 0.1 pF, each of CELL_SEQUENCES) of every DSCRL cell's
+    RC-extracted netlist (the build's one extraction) at `vdl` under every margin condition
+    (corner, VDH): the failures."""
+    from .. import library
+    from . import dscrl_rc
+    from .liberty_run import _retryable, extract_rc
+    nets = {c.name: (c, extract_rc(c, build)) for c in library.discover("dscrl*")}
+    todo = [(n, corner, vdh, sq) for n in nets for corner, vdh in margin for sq in CELL_SEQUENCES]
+
+    def one(arg):
+        n, corner, vdh, sq = arg
+        c, net = nets[n]
+        spec = b.cell_spec(c, net)
+        seq, rep = (dscrl_rc.sequence_for(len(spec.inputs), spec.func) if sq == "sign-off"
+                    else (b.stimulus(spec, "alternate").values, 1))
+        op = oppoints.dscrl_point(corner, t=dscrl_rc.T_SIGNOFF, vdl=vdl, vdh=vdh)
+        for attempt in (1, 2):   # a run killed from outside (a shared machine) runs once more
+            try:
+                r = b.function_test(spec, out / "cells", op, dscrl_rc.CL_PF, seq=seq, repeat=rep,
+                                    name=f"cell_{n}_{corner}_VDH{vdh:g}_VDL{vdl:g}_{sq}")
+                break
+            except CellAuditError as exc:
+                if attempt == 2 or not _retryable(exc):
+                    raise
+                print(f"warning: dscrl-sim: {exc}; running it again", file=sys.stderr)
+        return None if r.passed else f"{c.full_name} at {corner}, VDH {vdh:g} V, {sq} inputs: {r.summary()}"
+    with ThreadPoolExecutor(max(1, jobs)) as ex:
+        return [f for f in ex.map(one, todo) if f]
+
+
+def vdl_with_margin(nominal: float | None, margin: dict, build: Path, out: Path, jobs: int
+                    ) -> tuple[float | None, dict]:
+    """The highest margin candidate at which every DSCRL cell passes its function tests under
+    every condition, and {candidate tried: its failures}."""
+    tried = {}
+    for v in margin_candidates(nominal, margin):
+        tried[v] = cell_failures(v, margin, build, out, jobs)
+        if not tried[v]:
+            return v, tried
+    return None, tried
+
+
+def run_all(out: Path, reports: Path, netlist_dir: Path, jobs: int, build: Path = ROOT / "build") -> int:
     t_start = time.monotonic()
     out.mkdir(parents=True, exist_ok=True)
     reports.mkdir(parents=True, exist_ok=True)
@@ -72,6 +154,14 @@ def run_all(out: Path, reports: Path, netlist_dir: Path, jobs: int) -> int:
         raise CellAuditError(f"{std.cell}: no VDL of {VDL_GRID} passes the tracking criterion "
                              f"(logs: {out / 'sweep'})")
     chosen_per_t = {t: b.choose_vdl(sweeps[t], vtn, vdh) for t in T_VALUES}
+    # 2b. the margin: every corner, VDH and VDH - 5 %; VDL = the highest value passing them all
+    t_m = time.monotonic()
+    margin = margin_sweep(std, out / "margin", jobs)
+    vdl_nominal = vdl
+    vdl_margin, tried = vdl_with_margin(vdl_nominal, margin, build, out / "margin", jobs)
+    margin_secs = time.monotonic() - t_m
+    # every other bench runs at the file's VDL: the function tests and energies below too
+    vdl = vdl_file = oppoints.dscrl_point().vdl
     passing = {t: [v for v in VDL_GRID if all(p.reach >= b.TRACK_FRAC for p in sweeps[t] if p.vdl == v)]
                for t in T_VALUES}
     lowest = {t: (min(passing[t]) if passing[t] else None) for t in T_VALUES}
@@ -113,7 +203,10 @@ def run_all(out: Path, reports: Path, netlist_dir: Path, jobs: int) -> int:
                             f"{e.cl_pf:g}", f"{e.e_pch * 1e15:.3f}", f"{e.e_pcl * 1e15:.3f}"])
     _plot(reports / "dscrl_vdl_sweep.png", sweeps, vtn, vdl, vdh)
     _report(reports / "dscrl_buf_sim.md", netlist_dir, vtn, sweeps, sweep_secs, chosen_per_t, lowest,
-            vdl, func, energy, total, jobs, cl_max)
+            vdl, func, energy, total, jobs, cl_max, (vdl_nominal, margin, margin_secs, vdl_margin, tried))
+    if vdl_margin is None or abs(vdl_margin - vdl_file) > 1e-9:
+        print(f"dscrl-sim: warning: VDL with margin: {'none' if vdl_margin is None else f'{vdl_margin:g} V'}; "
+              f"tech/sky130/operating_points.yaml holds {vdl_file:g} V", file=sys.stderr)
     bad = [k for k, r in func.items() if (k[0] != "damaged") != r.passed]
     for k, r in func.items():
         print(f"  {'/'.join(map(str, k))}: {r.summary()}")
@@ -151,7 +244,7 @@ def _plot(path: Path, sweeps, vtn, vdl, vdh):
 
 
 def _report(path, netlist_dir, vtn, sweeps, sweep_secs, chosen_per_t, lowest, vdl, func, energy,
-            total, jobs, cl_max):
+            total, jobs, cl_max, margin_info):
     _op, _tt, _ss = oppoints.dscrl_point(), oppoints.corner_of("tt"), oppoints.corner_of("ss")
     L = []
     a = L.append
@@ -199,8 +292,42 @@ def _report(path, netlist_dir, vtn, sweeps, sweep_secs, chosen_per_t, lowest, vd
     for t in T_VALUES:
         a(f"| T = {t * 1e9:g} ns | " + " | ".join("-" if cl_max[t][v] is None else f"{cl_max[t][v]:g}"
                                                  for v in VDL_GRID) + " |")
-    a(f"\n**Chosen VDL = {vdl:g} V** (Vtn at Vsb = {vdl:g} V is {vtn[vdl]:.3f} V: VDL + Vtn = "
-      f"{vdl + vtn[vdl]:.3f} V < VDH = {_op.vdh:g} V).\n")
+    vdl_nominal, margin, margin_secs, vdl_margin, tried = margin_info
+    a(f"\nHighest VDL meeting this criterion at the typical corner: **{vdl_nominal:g} V** (Vtn at "
+      f"Vsb = {vdl_nominal:g} V is {vtn[vdl_nominal]:.3f} V: VDL + Vtn = {vdl_nominal + vtn[vdl_nominal]:.3f} V "
+      f"< VDH = {_op.vdh:g} V).\n")
+    a("## VDL with margin: every corner, VDH and VDH - 5 %\n")
+    a(f"The same sweep (VDL {VDL_GRID[0]:g}-{MARGIN_VDL_MAX:g} V; T = {T_CHOOSE * 1e9:g} ns over the 20 CL, "
+      f"the faster T up to {CL_FAST_MAX:g} pF) at every shipped corner's models and temperature, with "
+      f"PCH at VDH and at VDH - {VDH_DROOP * 100:g} % (a drooping power clock; VPWR = VPB stay at "
+      f"{_op.vpwr:g} V). A VDL passes a condition when every CL keeps the stated swing (>= "
+      f"{b.SWING_HIGH_FRAC * 100:g} % of VDL on the PCL plateau) and VDH > VDL + Vtn(Vsb = VDL) at that "
+      "corner. Vtn of N3/N4 (W 1.0 / L 0.15, body 0, Vds 50 mV) by two definitions: "
+      + "; ".join(f"**{m}**: {d}" for m, d in b.VTN_METHODS.items())
+      + ". The criterion uses the 100 nA (current) definition; the extrapolated one is beside it.\n")
+    grid = sorted({v for r in margin.values() for v in r["worst"]})
+    a("| corner | VDH (V) | VDLs passing | worst reach at " + " / ".join(f"{v:g}" for v in grid[-4:])
+      + " V (% VDL) | VDL + Vtn at 0.95 V: 100 nA / extrapolated (V) |")
+    a("|---|---|---|---|---|")
+    for (corner, vdh_c), r in margin.items():
+        v95 = 0.95 if 0.95 in r["vtn"]["current"] else grid[-1]
+        a(f"| {corner} | {vdh_c:g} | {', '.join(f'{v:g}' for v in r['pass']) or 'none'} | "
+          + " / ".join(f"{r['worst'][v] * 100:.1f}" for v in grid[-4:]) + " | "
+          f"{v95 + r['vtn']['current'][v95]:.3f} / {v95 + r['vtn']['extrapolated'][v95]:.3f} |")
+    a("\nEvery buffer-passing VDL (highest first, up to the typical choice) is then tried on every "
+      "DSCRL cell's RC-extracted netlist under every condition above: the function test (T = "
+      f"{T_SIGNOFF_NS:g} ns, CL 0.1 pF) with the sign-off input sequence (char/dscrl_rc.py) and with "
+      "the energy/Liberty pattern (the bench's 'alternate' policy).\n")
+    for v, fails in tried.items():
+        a(f"- VDL {v:g} V: " + ("every cell passes every condition." if not fails else
+          f"{len(fails)} failures, first: {fails[0]}"))
+    a(f"\n**VDL with margin: " + (f"{vdl_margin:g} V**" if vdl_margin is not None else "none**") +
+      f" ({margin_secs:.0f} s of sweeps and cell tests). tech/sky130/operating_points.yaml holds "
+      f"dscrl.vdl = {vdl:g} V, the typical choice"
+      + (" (the same)." if vdl_margin is not None and abs(vdl_margin - vdl) < 1e-9 else
+         ": every figure of the reports is at that VDL; the margin is unmet (UNMET.md)."
+         if vdl_margin is None else f": **set it to {vdl_margin:g} V and re-run everything that depends on VDL.**")
+      + "\n")
     a("Below the lowest passing VDL the inputs (which swing only to VDL, being a previous stage's "
       "outputs) no longer turn the input pair N1/N2 on far enough to discharge the node left at "
       "|Vtp| within one part T: dual-swing logic needs VDL well above the input devices' Vtn (about "
@@ -468,7 +595,7 @@ def main(argv=None) -> int:
         if a.cmd == "rc":
             return run_rc(Path(a.build), Path(a.out), Path(a.reports), max(1, a.jobs), a.resume)
         if a.cmd == "run":
-            return run_all(Path(a.out), Path(a.reports), Path(a.netlist_dir), max(1, a.jobs))
+            return run_all(Path(a.out), Path(a.reports), Path(a.netlist_dir), max(1, a.jobs), Path(a.build))
         return bench(Path(a.out), Path(a.netlist_dir))
     except CellAuditError as exc:
         print(f"error: {exc}", file=sys.stderr)

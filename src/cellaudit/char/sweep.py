@@ -16,7 +16,9 @@ dscrl.t_values (the 4-phase period 8T; T = 30 ns: 240 ns, T = 4 ns: 32 ns):
 
 One ngspice run per (cell, T): the 20 loads are 20 transients in its .control block. Runs go in
 a pool of `--jobs` processes. Writes reports/cl_sweep.csv (first line: a comment with the wall
-time) and reports/cl_sweep.png.
+time; swing_frac: a DSCRL cell's lower plateau maximum of X, X_N / VDL, a static inverter's
+output excursion over the measured periods / its supply; swing_V: VDL or that supply) and
+reports/cl_sweep.png.
 
     python -m cellaudit.char.sweep --build build --out build/sweep --reports reports --jobs 2
 """
@@ -82,7 +84,9 @@ def static_deck(our_inv: Path, t: float, cls=CL_PF) -> str:
                       f"C{tag} y_{tag} 0 {cls[0]:g}p",
                       f"Bp_{tag} p_{tag} 0 V=-v(vdd_{tag})*i(Vdd_{tag})"]
             caps.append(f"c{tag}")
-            meas.append(f"meas tran e_{tag} integ v(p_{tag}) from={t_a:.6g} to={t_b:.6g}")
+            meas += [f"meas tran e_{tag} integ v(p_{tag}) from={t_a:.6g} to={t_b:.6g}",
+                     f"meas tran hi_{tag} max v(y_{tag}) from={t_a:.6g} to={t_b:.6g}",
+                     f"meas tran lo_{tag} min v(y_{tag}) from={t_a:.6g} to={t_b:.6g}"]
     ctl = [".control", "set noaskquit", "foreach c " + " ".join(f"{c:g}p" for c in cls)]
     ctl += [f"alter {c} = $c" for c in caps]
     ctl += [f"tran {t / bench.STEPS_PER_PART:.4g} {t_b:.6g}"] + meas
@@ -92,11 +96,13 @@ def static_deck(our_inv: Path, t: float, cls=CL_PF) -> str:
 
 
 def _parse(out: str, n: int, what: str, log, width: int) -> dict[float, list[float]]:
-    """{CL: energies per period}: the static deck's energies (two periods measured) halved."""
+    """{CL: [energy per period, output max, output min] per inverter}: the static deck's
+    energies (two periods measured) halved."""
     got = {}
     for m in re.finditer(r"^SWEEP[ \t]+(\S+)p((?:[ \t]+\S+)+)[ \t]*$", out, re.M):
         try:
-            got[round(float(m.group(1)), 6)] = [float(x) / 2 for x in m.group(2).split()]
+            v = [float(x) for x in m.group(2).split()]
+            got[round(float(m.group(1)), 6)] = [x / 2 if k % 3 == 0 else x for k, x in enumerate(v)]
         except ValueError:
             raise CellAuditError(f"{what}: ngspice: a sweep measure failed at CL={m.group(1)}p "
                                  f"(log: {log})") from None
@@ -112,11 +118,12 @@ def _job(args):
         spec = bench.cell_spec(library.discover(short)[0], netlist)
         t0 = time.monotonic()
         pts = bench.characterise(spec, work, oppoints.dscrl_point(t=t), CL_PF,
-                                 name=f"sweep_{short}_T{t * 1e9:g}ns", timeout=3600)
+                                 name=f"sweep_{short}_T{t * 1e9:g}ns", timeout=3600,
+                                 measures=("energy", "swing"))
         return kind, short, t, {p.cl_pf: p for p in pts}, time.monotonic() - t0
     text = static_deck(netlist, t)
     res = ngspice.run(text, work, f"sweep_{short}_T{t * 1e9:g}ns", cell="inv_1", timeout=3600)
-    width = 2 * len(static_supplies())
+    width = 3 * 2 * len(static_supplies())
     return kind, short, t, _parse(res.stdout, len(CL_PF), "inv_1", res.log_path, width), res.seconds
 
 
@@ -163,9 +170,10 @@ def run(build: Path, out: Path, reports: Path, jobs: int, pattern: str | None = 
                     continue
                 k = 0
                 for vdd in sups.values():        # the deck's order: per supply, ours then hd
-                    rows.append(("inv_1", "static RC", t, cl, "", "", v[k], "", vdd))
-                    rows.append((HD_INV, "static kit spice", t, cl, "", "", v[k + 1], "", vdd))
-                    k += 2
+                    for name, kind in (("inv_1", "static RC"), (HD_INV, "static kit spice")):
+                        e, hi, lo = v[k:k + 3]   # swing: the output's excursion / its supply
+                        rows.append((name, kind, t, cl, "", "", e, (hi - lo) / vdd, vdd))
+                        k += 3
     if failed:
         return 1
     wall = time.monotonic() - t0
@@ -181,8 +189,7 @@ def run(build: Path, out: Path, reports: Path, jobs: int, pattern: str | None = 
                  f"VDL = {op.vdl:g} V, DSCRL VPWR = VPB = {op.vpwr:g} V; DSCRL CL on X and on X_N; "
                  f"static inverters at {', '.join(f'{v:g} V' for v in sups.values())})\n")
         w = csv.writer(fh)
-        w.writerow(["cell", "kind", "T_ns", "period_ns", "f_MHz", "CL_pF", "E_PCH_fJ", "E_PCL_fJ",
-                    "E_total_fJ", "swing_frac_VDL", "swing_V"])
+        w.writerow(COLUMNS)
         for name, kind, t, cl, e1, e2, tot, sw, vsw in rows:
             per = clocks.get_system(op.system).period(t)
             w.writerow([name, kind, f"{t * 1e9:g}", f"{per * 1e9:g}", f"{1e-6 / per:.4f}", f"{cl:g}",
@@ -193,11 +200,24 @@ def run(build: Path, out: Path, reports: Path, jobs: int, pattern: str | None = 
     return 0
 
 
+COLUMNS = ["cell", "kind", "T_ns", "period_ns", "f_MHz", "CL_pF", "E_PCH_fJ", "E_PCL_fJ",
+           "E_total_fJ", "swing_frac", "swing_V"]
+
+
 def read(path: Path) -> tuple[str, list[dict]]:
     """(comment line, rows) of reports/cl_sweep.csv."""
-    lines = Path(path).read_text().splitlines()
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as exc:
+        raise CellAuditError(f"{path}: cannot read ({exc.strerror}): run `make sweep`") from None
     head = lines[0][2:] if lines and lines[0].startswith("#") else ""
-    return head, list(csv.DictReader([l for l in lines if not l.startswith("#")]))
+    body = [l for l in lines if not l.startswith("#")]
+    have = next(csv.reader(body[:1]), [])
+    if have != COLUMNS:
+        missing = [c for c in COLUMNS if c not in have]
+        raise CellAuditError(f"{path}: columns {have} are not those `make sweep` writes "
+                             f"(missing {missing}): run `make sweep`")
+    return head, list(csv.DictReader(body))
 
 
 def _plot(path: Path, rows):

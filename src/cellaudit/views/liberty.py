@@ -21,11 +21,13 @@ PG = (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), (
 SENSE = {True: "positive_unate", False: "negative_unate"}
 
 
-def _pg_pins(ports) -> list[str]:
+def _pg_pins(ports, names: dict | None = None) -> list[str]:
+    """pg_pin groups; `names` maps a pg pin to another voltage_map name (DSCRL: DSCRL_VPWR)."""
     out = []
     for pg, typ in PG:
         if pg in ports:
-            out += [f"    pg_pin ({pg}) {{", f"      pg_type : {typ};", f"      voltage_name : {pg};", "    }"]
+            out += [f"    pg_pin ({pg}) {{", f"      pg_type : {typ};",
+                    f"      voltage_name : {(names or {}).get(pg, pg)};", "    }"]
     return out
 
 
@@ -86,13 +88,18 @@ def cell_group(c: dict, max_transition: float) -> list[str]:
 DSCRL_NOTE = """  /* DSCRL cells (dscrl_*): dual-rail adiabatic stages on a 4-phase power clock.
      PCH and PCL are power-clock pins: trapezoidal supplies (PCH 0..VDH, PCL 0..VDL, the levels
      of tech/sky130/operating_points.yaml; the corner sets models and temperature) that deliver
-     the cell's energy. They are modelled as signal pins with clock : true, not as pg_pins, so
-     that STA sees the clocks. internal_power on PCH (PCL): the energy per clock cycle taken from
+     the cell's energy. VDH is a supply of its own, the same at every corner: the DSCRL cells'
+     VPWR and VPB (n-well) are on the DSCRL_VPWR rail (voltage_map), at VDH, so PCH never
+     forward-biases the P1/P2 sources over the n-well; DSCRL cells go in rows of their own whose
+     VPWR/VPB rails are that supply (a row shared with static cells, VPB at the corner's VPWR,
+     would forward-bias them by VDH - VPWR at ss). The characterisation ran at these levels.
+     PCH and PCL are modelled as signal pins with clock : true, not as pg_pins, so that STA sees
+     the clocks. internal_power on PCH (PCL): the energy per clock cycle taken from
      that power clock (net: charge returned to it counts negative), against the load on X and on
      X_N, half in rise_power and half in fall_power (a clock pin makes one rise and one fall a
      cycle). OpenSTA 3.1 evaluates an input pin's internal_power at zero output load (the
-     tables' extrapolation to 0 pF), so its report_power gives the energy at no load; switching
-     power of the outputs is zero there (no function, no activity).
+     tables' 0 pF point), so its report_power gives the energy at no load on X and X_N;
+     switching power of the outputs is zero there (no function, no activity).
      The cell evaluates its inputs while PCH rises; an output that evaluates to 1 follows PCL:
      it rises with PCL (timing_type rising_edge, related_pin PCL: cell_rise, rise_transition)
      and returns to zero with PCL (falling_edge: cell_fall, fall_transition). Thresholds: 50 %
@@ -107,9 +114,14 @@ DSCRL_NOTE = """  /* DSCRL cells (dscrl_*): dual-rail adiabatic stages on a 4-ph
      attribute: X is the registered logic of the inputs gated by PCL (lib/splitclock_sc12t.v). */"""
 
 
+DSCRL_RAIL = "DSCRL_VPWR"      # voltage_map name of the DSCRL cells' VPWR = VPB rail
+
+
 def dscrl_templates(slews, loads) -> list[str]:
-    """The DSCRL tables' templates: delay and energy (PCL/PCH transition x load), constraints."""
-    out = []
+    """The DSCRL cells' supply (voltage_map DSCRL_VPWR at their VPWR = VPB level) and the DSCRL
+    tables' templates: delay and energy (PCL/PCH transition x load), constraints."""
+    from .. import oppoints
+    out = [f"  voltage_map ({DSCRL_RAIL}, {oppoints.dscrl_point().vpwr:g});"]
     for kind, name, var1 in (("lu_table_template", "dscrl_delay", "input_net_transition"),
                              ("power_lut_template", "dscrl_energy", "input_transition_time")):
         out += [f"  {kind} ({name}) {{", f"    variable_1 : {var1};",
@@ -135,7 +147,7 @@ def dscrl_cell_group(c: dict, slews, loads, in_max_transition: float) -> list[st
     tabs = c["tables"]
     out = [f"  cell ({c['name']}) {{", f"    /* {fn}, launched by PCL rise, zero while PCL is low */",
            f"    area : {c['area']:.4f};"]
-    out += _pg_pins(c["ports"])
+    out += _pg_pins(c["ports"], {"VPWR": DSCRL_RAIL, "VPB": DSCRL_RAIL})
     cap = c.get("capacitance", {})
     for pin in ("PCH", "PCL"):
         half = [e / 2 for e in tabs[pin]["energy"]]

@@ -71,9 +71,9 @@ Other make targets (each rewrites its committed report from a fresh run):
 | `make views` | lib/splitclock_sc12t.cdl and lib/splitclock_sc12t.spice from the hand-written schematics |
 | `make bench-char` | our engine beside CharLib/lctime on inv_1, nand2_1, a21oi_1 (reports/char_bench.md; installs `.[bench]`) |
 | `make static-vs-hd` | every static cell beside its sky130_fd_sc_hd peer, and our characteriser on kit netlists against the kit's Liberty (reports/static_vs_hd.md) |
-| `make sweep`, `make datasheet` | CL sweep of every DSCRL cell beside inv_1 and hd inv_1 (reports/cl_sweep.csv/png, on 2 cores); reports/datasheet.md |
-| `make dscrl-rc` | RC function test and energy of every DSCRL cell (reports/dscrl_buf.md) |
-| `make dscrl-sim`, `make bench-sim` | DSCRL buffer VDL sweep, function, energy (reports/dscrl_buf_sim.md); simulation timing |
+| `make sweep`, `make datasheet` | CL sweep of every DSCRL cell (the one DSCRL bench, src/cellaudit/char/dscrl_bench.py) beside inv_1 and hd inv_1 at full and equal swing (reports/cl_sweep.csv/png, on 2 cores); reports/datasheet.md (energy per evaluation against static CMOS) |
+| `make dscrl-rc` | RC function test of every DSCRL cell at tt and ss, buffer energy RC beside schematic (reports/dscrl_buf.md) |
+| `make dscrl-sim`, `make bench-sim` | DSCRL buffer VDL sweep at every corner and VDH - 5 % (the VDL with margin), function, energy (reports/dscrl_buf_sim.md); simulation timing |
 | `make block` | the OpenROAD blocks in flow/ (allcells, adder4), merged-GDS sign-off, power-clock check (reports/blocks.md) |
 | `make dscrl-map` | `cellaudit dscrl-map` on every design of tests/cases/dscrl_map (phase check, self-check) |
 | `make dscrl-blocks` | mapped blocks (adder4, cmp8) routed and signed off, the same designs on sky130_fd_sc_hd through ORFS, ngspice energy per operation side by side (reports/dscrl_blocks.md) |

@@ -19,3 +19,6 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | cmp8: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.720x (220.08 fJ/op vs hd 305.55 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
 | Liberty corners shipped (every LEF cell in each) | the kit's 7 PVT points: tt_025C_1v80, tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60, ss_n40C_1v28, ff_n40C_1v95, ff_100C_1v95 | 3 (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); at the other 4 the 14 DSCRL cells have no tables (char/dscrl_lib.py takes a model section at one temperature), which the audit's views check reports as 14 cells failed | make audit on the 7-corner Liberty of 526a556 | make liberty |
 | Cells in the library views (LEF, Liberty, Verilog, CDL) | every signed-off cell (97) | 42; 55 at stage signoff. Liberty cost at the 3 shipped corners: the 16 cells added this session 335 CPU-s, 29 cheap ones 890 CPU-s; fa_1's batch of 20 arcs ran past the engine's 250 s job limit at one corner; the 11 sequential cells have no characteriser (issue 14) | liberty_run.characterise on the stage-signoff cells, this session | make liberty |
+| adder4: OpenSTA report_power against the Magic-extracted ngspice energy (issue 17) | within 15 % | not measured: the routed adder4 and its ngspice energy were not re-run on this branch; OpenSTA 3.1 takes a DSCRL clock pin's internal_power at 0 pF load (the tables' 0 pF point), so report_power leaves out the load-dependent part of E_PCL; on a 3-cell DSCRL pipeline it equals the tables' 0 pF energy / period to 0.1 % | tests/test_dscrl_liberty.py (pipeline); reports/dscrl_blocks.md (block energy) | issue 17: no make target compares report_power with ngspice yet |
+| DSCRL C_INT and node residue from one definition (issue 17 item 6) | C_INT and the node residue of every cell from one definition, checked against the simulated E_PCH; the lvt gates' 3x C_INT explained or fixed | not done: char/phase2_params.py unchanged; reports/phase2.md still gives the lvt gates a node-B C_INT about 3x the standard gates' | reports/phase2.md | issue 17 item 6: make phase2 once phase2_params is reworked |
+| DSCRL VDL with margin (issue 17 item 2) | one VDL that keeps the stated swing (>= 90 % of VDL, every CL) with VDH > VDL + Vtn (100 nA Vtn) at every shipped corner and at VDH - 5 %, and passes every DSCRL cell's function test there | none: the buffer passes every condition only at 0.8 and 0.85 V (VDH - 5 % caps VDL at 0.85 V through VDH > VDL + Vtn; ff_n40C needs >= 0.8 V); at 0.85 V dscrl_mux2_1 fails at ss_100C (18/36 checks, 5 failures in all), at 0.8 V 48 cell-condition failures; VDL stays 0.95 V (tt choice; VDL + Vtn = 1.775 V by 100 nA, 1.824 V extrapolated) | reports/dscrl_buf_sim.md | make dscrl-sim |
