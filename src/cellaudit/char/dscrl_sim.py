@@ -30,8 +30,8 @@ CELLS = {
 DAMAGED = ("tests/cases/sim/dscrl_buf_cutB.spice", "splitclock_sc12t__dscrl_buf_1")
 VDL_GRID = [round(0.60 + 0.05 * k, 2) for k in range(13)]     # 0.60 .. 1.20 V
 T_VALUES = tuple(oppoints.dscrl_t_values())
-T_CHOOSE = max(T_VALUES)
-T_SIGNOFF_NS = float(oppoints.dscrl("t_signoff")) * 1e9   # VDL criterion over the full CL range 0.01-0.95 pF at this T ...
+T_SIGNOFF_NS = float(oppoints.dscrl("t_signoff")) * 1e9
+T_CHOOSE = max(T_VALUES)   # VDL criterion over the full CL range 0.01-0.95 pF at this T ...
 CL_FAST_MAX = 0.1      # ... and at the other T up to this CL (the function/energy load)
 CL_ENERGY = 0.1
 VDH_DROOP = 0.05       # the margin sweep also runs at VDH x (1 - VDH_DROOP)
@@ -307,10 +307,10 @@ def _report(path, netlist_dir, vtn, sweeps, sweep_secs, chosen_per_t, lowest, vd
       + ". The criterion uses the 100 nA (current) definition; the extrapolated one is beside it.\n")
     grid = sorted({v for r in margin.values() for v in r["worst"]})
     a("| corner | VDH (V) | VDLs passing | worst reach at " + " / ".join(f"{v:g}" for v in grid[-4:])
-      + " V (% VDL) | VDL + Vtn at 0.95 V: 100 nA / extrapolated (V) |")
+      + f" V (% VDL) | VDL + Vtn at VDL = {_op.vdl:g} V: 100 nA / extrapolated (V) |")
     a("|---|---|---|---|---|")
     for (corner, vdh_c), r in margin.items():
-        v95 = 0.95 if 0.95 in r["vtn"]["current"] else grid[-1]
+        v95 = _op.vdl if _op.vdl in r["vtn"]["current"] else grid[-1]
         a(f"| {corner} | {vdh_c:g} | {', '.join(f'{v:g}' for v in r['pass']) or 'none'} | "
           + " / ".join(f"{r['worst'][v] * 100:.1f}" for v in grid[-4:]) + " | "
           f"{v95 + r['vtn']['current'][v95]:.3f} / {v95 + r['vtn']['extrapolated'][v95]:.3f} |")

@@ -5,11 +5,11 @@
          R_n = mean of R(V) over the swing (a linear ramp charging C through R(V) dissipates
          (C VDL / T)^2 * integral R dt = C^2 VDL^2 / T * mean R), plus the extracted series
          resistance PCL port -> N4 and N4 -> X port (effective resistance of the R network).
-  R_p    on-resistance of P1 (PCH -> node A, gate node B at 0, body VPB = 1.8 V): the same, node
+  R_p    on-resistance of P1 (PCH -> node A, gate node B at 0, body at VPB): the same, node
          side swept over |Vtp| .. VDH (P1 conducts only above |Vtp|), plus PCH port -> P1.
   |Vtp|  the voltage a node is left at when PCH falls: the source voltage V of P1 (gate 0,
-         body 1.8 V, Vsd 50 mV) at which |Id| = 100 nA x W/L (constant current), self-consistent
-         with its body effect (Vsb = V - 1.8).
+         body at VPB, Vsd 50 mV) at which |Id| = 100 nA x W/L (constant current), self-consistent
+         with its body effect (Vsb = V - VPB). Levels and temperature: oppoints.dscrl_point.
   C_INT  capacitance of node A (and B): small-signal AC (1 MHz) at the P1 drain terminal of a
          copy of the extracted netlist with nodes A/B made ports, node B held at 0, PCH at the
          same DC level as node A (no DC current), averaged over the bias 0..VDH (charge-equivalent

@@ -26,8 +26,8 @@ Criterion: the output that should be 1 reaches >= 95 % of VDL on the PCL plateau
 
 | T (ns) | period (ns) | highest VDL tracking all CL (V) | lowest (V) | worst reach at chosen VDL | sweep wall time (s, 3 ngspice runs in parallel) |
 |---|---|---|---|---|---|
-| 30 | 240 | 0.95 | 0.65 | 97.6 % | 57 |
-| 4 | 32 | none | none | 81.6 % | 50 |
+| 30 | 240 | 0.95 | 0.65 | 97.6 % | 36 |
+| 4 | 32 | none | none | 81.6 % | 39 |
 
 Largest CL (pF) at which the output still reaches 95 % of VDL:
 
@@ -42,7 +42,7 @@ Highest VDL meeting this criterion at the typical corner: **0.95 V** (Vtn at Vsb
 
 The same sweep (VDL 0.6-1 V; T = 30 ns over the 20 CL, the faster T up to 0.1 pF) at every shipped corner's models and temperature, with PCH at VDH and at VDH - 5 % (a drooping power clock; VPWR = VPB stay at 1.8 V). A VDL passes a condition when every CL keeps the stated swing (>= 90 % of VDL on the PCL plateau) and VDH > VDL + Vtn(Vsb = VDL) at that corner. Vtn of N3/N4 (W 1.0 / L 0.15, body 0, Vds 50 mV) by two definitions: **current**: the Vgs at which Id = 100 nA x W/L (constant current); **extrapolated**: the Vgs axis intercept of the tangent to Id(Vgs) at its largest slope, minus Vds / 2 (linear extrapolation). The criterion uses the 100 nA (current) definition; the extrapolated one is beside it.
 
-| corner | VDH (V) | VDLs passing | worst reach at 0.85 / 0.9 / 0.95 / 1 V (% VDL) | VDL + Vtn at 0.95 V: 100 nA / extrapolated (V) |
+| corner | VDH (V) | VDLs passing | worst reach at 0.85 / 0.9 / 0.95 / 1 V (% VDL) | VDL + Vtn at VDL = 0.95 V: 100 nA / extrapolated (V) |
 |---|---|---|---|---|
 | tt_025C_1v80 | 1.8 | 0.75, 0.8, 0.85, 0.9, 0.95 | 99.9 / 99.3 / 97.6 / 94.4 | 1.775 / 1.824 |
 | tt_025C_1v80 | 1.71 | 0.75, 0.8, 0.85 | 98.3 / 95.3 / 91.4 / 87.6 | 1.775 / 1.824 |
@@ -56,7 +56,7 @@ Every buffer-passing VDL (highest first, up to the typical choice) is then tried
 - VDL 0.85 V: 5 failures, first: splitclock_sc12t__dscrl_mux2_1 at ss_100C_1v60, VDH 1.8 V, sign-off inputs: splitclock_sc12t__dscrl_mux2_1 ss_100C_1v60 VDL=0.85: FAIL (18/36 checks; min high 0.0% VDL, max low 848.9 mV)
 - VDL 0.8 V: 48 failures, first: splitclock_sc12t__dscrl_and2_2 at tt_025C_1v80, VDH 1.8 V, sign-off inputs: splitclock_sc12t__dscrl_and2_2 tt_025C_1v80 VDL=0.8: FAIL (30/34 checks; min high 0.0% VDL, max low 800.0 mV)
 
-**VDL with margin: none** (497 s of sweeps and cell tests). tech/sky130/operating_points.yaml holds dscrl.vdl = 0.95 V, the typical choice: every figure of the reports is at that VDL; the margin is unmet (UNMET.md).
+**VDL with margin: none** (390 s of sweeps and cell tests). tech/sky130/operating_points.yaml holds dscrl.vdl = 0.95 V, the typical choice: every figure of the reports is at that VDL; the margin is unmet (UNMET.md).
 
 Below the lowest passing VDL the inputs (which swing only to VDL, being a previous stage's outputs) no longer turn the input pair N1/N2 on far enough to discharge the node left at |Vtp| within one part T: dual-swing logic needs VDL well above the input devices' Vtn (about 0.69 V at Vsb = 0; more margin at the shorter T) as well as below VDH - Vtn.
 
@@ -72,14 +72,14 @@ VDL = 0.95 V, CL = 0.1 pF on X and X_N. Inputs: every ordered pair of consecutiv
 
 | cell | corner | T (ns) | result | min high (% VDL) | max low (mV) | run (s) |
 |---|---|---|---|---|---|---|
-| splitclock_sc12t__dscrl_buf_1 | tt | 30 | PASS | 100.0 | 0.0 | 1.0 |
-| splitclock_sc12t__dscrl_buf_1 | tt | 4 | PASS | 98.3 | 0.0 | 1.5 |
-| splitclock_sc12t__dscrl_buf_1 | ss | 30 | PASS | 100.0 | 0.0 | 1.2 |
-| splitclock_sc12t__dscrl_buf_1 | ss | 4 | PASS | 98.0 | 0.0 | 1.3 |
-| splitclock_sc12t__dscrl_buf_lvt_1 | tt | 30 | PASS | 100.0 | 0.0 | 1.2 |
-| splitclock_sc12t__dscrl_buf_lvt_1 | tt | 4 | PASS | 98.3 | 0.0 | 1.2 |
-| splitclock_sc12t__dscrl_buf_lvt_1 | ss | 30 | PASS | 100.0 | 0.0 | 1.2 |
-| splitclock_sc12t__dscrl_buf_lvt_1 | ss | 4 | PASS | 98.0 | 0.0 | 1.4 |
+| splitclock_sc12t__dscrl_buf_1 | tt | 30 | PASS | 100.0 | 0.0 | 0.8 |
+| splitclock_sc12t__dscrl_buf_1 | tt | 4 | PASS | 98.3 | 0.0 | 0.9 |
+| splitclock_sc12t__dscrl_buf_1 | ss | 30 | PASS | 100.0 | 0.0 | 0.8 |
+| splitclock_sc12t__dscrl_buf_1 | ss | 4 | PASS | 98.0 | 0.0 | 0.9 |
+| splitclock_sc12t__dscrl_buf_lvt_1 | tt | 30 | PASS | 100.0 | 0.0 | 0.9 |
+| splitclock_sc12t__dscrl_buf_lvt_1 | tt | 4 | PASS | 98.3 | 0.0 | 0.8 |
+| splitclock_sc12t__dscrl_buf_lvt_1 | ss | 30 | PASS | 100.0 | 0.0 | 0.8 |
+| splitclock_sc12t__dscrl_buf_lvt_1 | ss | 4 | PASS | 98.0 | 0.0 | 0.8 |
 | splitclock_sc12t__dscrl_buf_1 (damaged: node B cut) | tt | 4 | FAIL | -0.0 | 934.3 | 1.1 |
 
 ## Energy per cycle (tt, CL = 0.1 pF on each output)
@@ -95,7 +95,7 @@ E = integral of -v*i of the cell's own PCH1 (PCL1) source over two steady-state 
 
 The paper's values (Table 1, 0.6 um HSPICE, its own supply levels) are its 4-phase, CL = 0.1 pF entries: the column printed as 4.1625 MHz (T = 30 ns; recomputed 1/(8 x 30 ns) = 4.1667 MHz) and the one printed as 31.21875 MHz (T = 4 ns; recomputed 1/(8 x 4 ns) = 31.25 MHz). are for comparison only, never a pass mark. In the paper's text the first term of Eq. (1) (N3/N4 charging CL from PCL) is called E_PCH, but its table's E_PCL is the column that grows with CL; we name each figure by the source it is measured on.
 
-Whole `make dscrl-sim` run: 610 s (3 parallel ngspice runs).
+Whole `make dscrl-sim` run: 470 s (3 parallel ngspice runs).
 
 ## Not covered here
 
