@@ -16,20 +16,20 @@ Delay = Liberty PCL -> X (PCL rise 50 % to X rise 50 %), in ps; 'RTZ' = PCL fall
 
 | cell | function (X; X_N = !X) | area um2 (W x H) | hd peer, area, ratio | delay tt 0.02 / 0.1 pF | ss / ff 0.1 pF | RTZ | E_PCH / E_PCL fJ, T = 30 ns | E_PCH / E_PCL fJ, T = 4 ns | swing % VDL, T = 30 / 4 ns | stated swing at 0.1 pF, T = 4 ns: tt_025C_1v80 / ss_100C_1v60 / ff_n40C_1v95 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dscrl_and2_1 | A & B | 22.52 (5.52 x 4.08) | and2_1, 6.26, 3.60 | 36 / 170 | 229 / 126 | 187 | 4.262 / 1.82 | 6.845 / 10.03 | 100 / 98.2 | - / - / - |
-| dscrl_and2_2 | A & B | 28.15 (6.90 x 4.08) | and2_2, 7.51, 3.75 | 20 / 85 | 115 / 63 | 90 | 5.694 / 0.9917 | 9.469 / 5.995 | 100 / 99.6 | - / - / - |
-| dscrl_and2_lvt_1 | A & B | 22.52 (5.52 x 4.08) | and2_1, 6.26, 3.60 | 37 / 172 | 231 / 129 | 189 | 3.178 / 1.842 | 5.26 / 10.17 | 100 / 98.2 | - / - / - |
-| dscrl_buf_1 | A | 18.77 (4.60 x 4.08) | buf_1, 3.75, 5.00 | 36 / 170 | 229 / 126 | 186 | 3.773 / 1.848 | 5.991 / 10.2 | 100 / 98.2 | - / - / - |
-| dscrl_buf_lvt_1 | A | 18.77 (4.60 x 4.08) | buf_1, 3.75, 5.00 | 37 / 172 | 231 / 129 | 189 | 2.88 / 1.841 | 4.541 / 10.16 | 100 / 98.2 | - / - / - |
-| dscrl_maj3_1 | (A & B) &#124; (A & C) &#124; (B & C) | 35.66 (8.74 x 4.08) | maj3_1, 10.01, 3.56 | 38 / 175 | 234 / 132 | 193 | 5.626 / 1.859 | 8.859 / 10.28 | 100 / 98.2 | - / - / - |
-| dscrl_maj3_lvt_1 | (A & B) &#124; (A & C) &#124; (B & C) | 35.66 (8.74 x 4.08) | maj3_1, 10.01, 3.56 | 40 / 184 | 243 / 140 | 201 | 3.934 / 1.871 | 6.545 / 10.35 | 100 / 98.2 | - / - / - |
-| dscrl_mux2_1 | S ? A1 : A0 | 31.91 (7.82 x 4.08) | mux2_1, 11.26, 2.83 | 37 / 170 | 229 / 127 | 187 | 5.207 / 1.825 | 8.471 / 10.06 | 100 / 98.2 | - / - / - |
-| dscrl_mux2_lvt_1 | S ? A1 : A0 | 33.78 (8.28 x 4.08) | mux2_1, 11.26, 3.00 | 36 / 170 | 228 / 126 | 187 | 3.664 / 1.822 | 6.32 / 10.05 | 100 / 98.2 | - / - / - |
-| dscrl_or2_1 | A &#124; B | 22.52 (5.52 x 4.08) | or2_1, 6.26, 3.60 | 36 / 170 | 229 / 126 | 186 | 4.447 / 1.82 | 7.042 / 10.03 | 100 / 98.2 | - / - / - |
-| dscrl_or2_lvt_1 | A &#124; B | 22.52 (5.52 x 4.08) | or2_1, 6.26, 3.60 | 37 / 172 | 231 / 129 | 189 | 3.404 / 1.841 | 5.63 / 10.17 | 100 / 98.2 | - / - / - |
-| dscrl_xor2_1 | A ^ B | 28.15 (6.90 x 4.08) | xor2_1, 8.76, 3.21 | 37 / 170 | 229 / 126 | 187 | 5.314 / 1.824 | 8.437 / 10.05 | 100 / 98.2 | - / - / - |
-| dscrl_xor2_2 | A ^ B | 35.66 (8.74 x 4.08) | xor2_2, 16.27, 2.19 | 20 / 89 | 119 / 66 | 94 | 6.658 / 1.003 | 10.93 / 6.072 | 100 / 99.6 | - / - / - |
-| dscrl_xor2_lvt_1 | A ^ B | 31.91 (7.82 x 4.08) | xor2_1, 8.76, 3.64 | 36 / 170 | 229 / 126 | 187 | 3.73 / 1.822 | 6.313 / 10.05 | 100 / 98.2 | - / - / - |
+| dscrl_and2_1 | A & B | 22.52 (5.52 x 4.08) | and2_1, 6.26, 3.60 | 36 / 170 | 229 / 126 | 187 | 4.262 / 1.82 | 6.845 / 10.03 | 100 / 98.2 | pass (0.2) / pass (0.2) / pass (0.2) |
+| dscrl_and2_2 | A & B | 28.15 (6.90 x 4.08) | and2_2, 7.51, 3.75 | 20 / 85 | 115 / 63 | 90 | 5.694 / 0.9917 | 9.469 / 5.995 | 100 / 99.6 | pass (0.2) / pass (0.2) / pass (0.2) |
+| dscrl_and2_lvt_1 | A & B | 22.52 (5.52 x 4.08) | and2_1, 6.26, 3.60 | 37 / 172 | 231 / 129 | 189 | 3.178 / 1.842 | 5.26 / 10.17 | 100 / 98.2 | pass (0.2) / pass (0.2) / pass (0.2) |
+| dscrl_buf_1 | A | 18.77 (4.60 x 4.08) | buf_1, 3.75, 5.00 | 36 / 170 | 229 / 126 | 186 | 3.773 / 1.848 | 5.991 / 10.2 | 100 / 98.2 | pass (0.2) / pass (0.2) / pass (0.2) |
+| dscrl_buf_lvt_1 | A | 18.77 (4.60 x 4.08) | buf_1, 3.75, 5.00 | 37 / 172 | 231 / 129 | 189 | 2.88 / 1.841 | 4.541 / 10.16 | 100 / 98.2 | pass (0.2) / pass (0.2) / pass (0.2) |
+| dscrl_maj3_1 | (A & B) &#124; (A & C) &#124; (B & C) | 35.66 (8.74 x 4.08) | maj3_1, 10.01, 3.56 | 38 / 175 | 234 / 132 | 193 | 5.626 / 1.859 | 8.859 / 10.28 | 100 / 98.2 | pass (0.2) / pass (0.2) / pass (0.2) |
+| dscrl_maj3_lvt_1 | (A & B) &#124; (A & C) &#124; (B & C) | 35.66 (8.74 x 4.08) | maj3_1, 10.01, 3.56 | 40 / 184 | 243 / 140 | 201 | 3.934 / 1.871 | 6.545 / 10.35 | 100 / 98.2 | pass (0.2) / pass (0.2) / pass (0.2) |
+| dscrl_mux2_1 | S ? A1 : A0 | 31.91 (7.82 x 4.08) | mux2_1, 11.26, 2.83 | 37 / 170 | 229 / 127 | 187 | 5.207 / 1.825 | 8.471 / 10.06 | 100 / 98.2 | pass (0.2) / pass (0.2) / pass (0.2) |
+| dscrl_mux2_lvt_1 | S ? A1 : A0 | 33.78 (8.28 x 4.08) | mux2_1, 11.26, 3.00 | 36 / 170 | 228 / 126 | 187 | 3.664 / 1.822 | 6.32 / 10.05 | 100 / 98.2 | pass (0.2) / pass (0.2) / pass (0.2) |
+| dscrl_or2_1 | A &#124; B | 22.52 (5.52 x 4.08) | or2_1, 6.26, 3.60 | 36 / 170 | 229 / 126 | 186 | 4.447 / 1.82 | 7.042 / 10.03 | 100 / 98.2 | pass (0.2) / pass (0.2) / pass (0.2) |
+| dscrl_or2_lvt_1 | A &#124; B | 22.52 (5.52 x 4.08) | or2_1, 6.26, 3.60 | 37 / 172 | 231 / 129 | 189 | 3.404 / 1.841 | 5.63 / 10.17 | 100 / 98.2 | pass (0.2) / pass (0.2) / pass (0.2) |
+| dscrl_xor2_1 | A ^ B | 28.15 (6.90 x 4.08) | xor2_1, 8.76, 3.21 | 37 / 170 | 229 / 126 | 187 | 5.314 / 1.824 | 8.437 / 10.05 | 100 / 98.2 | pass (0.2) / pass (0.2) / pass (0.2) |
+| dscrl_xor2_2 | A ^ B | 35.66 (8.74 x 4.08) | xor2_2, 16.27, 2.19 | 20 / 89 | 119 / 66 | 94 | 6.658 / 1.003 | 10.93 / 6.072 | 100 / 99.6 | pass (0.2) / pass (0.2) / pass (0.2) |
+| dscrl_xor2_lvt_1 | A ^ B | 31.91 (7.82 x 4.08) | xor2_1, 8.76, 3.64 | 36 / 170 | 229 / 126 | 187 | 3.73 / 1.822 | 6.313 / 10.05 | 100 / 98.2 | pass (0.2) / pass (0.2) / pass (0.2) |
 
 Pins of every DSCRL cell: the dual-rail inputs (each `P` with its complement `P_N`), the outputs X and X_N, the power clocks PCH and PCL, and VPWR, VGND, VPB (n-well), VNB (p-well) as pg_pins. Input pin capacitances are in the Liberty. Corners: tt 25 C, ss 100 C, ff -40 C (models and temperature; the power-clock amplitudes are the same at all three).
 
@@ -175,8 +175,10 @@ Paper: 0.6 um HSPICE, its own supply levels and devices, comparison only (never 
 ## Cost
 
 - `make sweep`: make sweep: 30 ngspice runs, --jobs 2, taskset -c 0,1, wall time 701 s, CPU time 1219 s, ngspice wall time summed over runs 1399 s, load average at the end 7.2 (tt_025C_1v80, 25 C, VDH = 1.8 V, VDL = 0.95 V, DSCRL VPWR = VPB = 1.8 V; DSCRL CL on X and on X_N; static inverters at 1.8 V, 0.95 V).
-- `make liberty`: cellaudit liberty: 42 cells at 3 corners; 104 tool runs in 104 jobs (180 results computed, 0 from the cache); LocalCluster of 7 workers on 8 cores; wall 132 s, CPU of the tool runs 539 s; static table points simulated 10800 (20.0 a CPU-second over the whole run); load average at the end 4.8
-  liberty_run._dscrl_job: 42 jobs, 42 runs, CPU 156 s
-  liberty_run._extract_job: 42 jobs, 42 runs, CPU 19 s
-  static_char.run_batch: 20 jobs, 20 runs, CPU 364 s.
+- `make liberty`: cellaudit liberty: 97 cells at 3 corners; 947 tool runs in 947 jobs (947 results computed, 0 from the cache); LocalCluster of 7 workers on 8 cores; wall 1572 s, CPU of the tool runs 8313 s; static table points simulated 101200 (12.2 a CPU-second over the whole run); load average at the end 7.9
+  liberty_run._dscrl_job: 42 jobs, 42 runs, CPU 743 s
+  liberty_run._extract_job: 97 jobs, 97 runs, CPU 40 s
+  liberty_run._seq_cons_job: 492 jobs, 492 runs, CPU 2370 s
+  liberty_run._seq_timing_job: 40 jobs, 40 runs, CPU 1297 s
+  static_char.run_batch: 276 jobs, 276 runs, CPU 3863 s.
 
