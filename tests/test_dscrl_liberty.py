@@ -174,8 +174,10 @@ def test_opensta_times_static_and_dscrl(tmp_path, lib):
         "set_clock_transition 2.4 [get_clocks {pcl1 pcl2}]\n"
         "set_output_delay 0 -clock pcl1 [get_ports out]\nset_output_delay 0 -clock pcl2 [get_ports out2]\n"
         "set_load 0.01 [get_ports {out out2}]\n"
-        + "".join(f"report_checks -{e}_through [get_pins {i}/X] -digits 4\n"
-                  for i in ("d1", "d2") for e in ("rise", "fall")),
+        # to the static output each DSCRL stage drives (d1's X also reaches d2's input, a setup
+        # check against PCH2: its own path group)
+        + "".join(f"report_checks -{e}_through [get_pins {i}/X] -to [get_ports {o}] -digits 4\n"
+                  for i, o in (("d1", "out"), ("d2", "out2")) for e in ("rise", "fall")),
         tmp_path, "mixed")
     assert "Warning" not in out and "Error" not in out, out
     paths = out.split("Startpoint:")[1:]

@@ -56,6 +56,28 @@ def same_liberty(a: str, b: str, rel: float = 1e-3, abs_tol: float = 1e-9) -> st
     return ""
 
 
+_LEAK = re.compile(r"((?:leakage_power \(\) \{\n(?:\s+when : \"[^\"]*\";\n)?\s+value|cell_leakage_power) : )"
+                   r"([-+\d.eE]+)")
+
+
+LEAK_ABS_NW = 5e-4
+
+
+def same_cell(a: str, b: str) -> str:
+    """same_liberty for one cell group, its leakage values compared within LEAK_ABS_NW (0.5 pW)
+    as well: a register's leakage, averaged over a transient window, moves by a few 0.01 pW with
+    the extraction (dfrtp_1 at ff_n40C_1v95: 0.0088946 against 0.0089470 nW, a relative 0.6 %),
+    far below the simulator's current tolerance (abstol 1 pA, 2 pW at 1.95 V)."""
+    la, lb = [float(m.group(2)) for m in _LEAK.finditer(a)], [float(m.group(2)) for m in _LEAK.finditer(b)]
+    if len(la) != len(lb):
+        return "leakage states differ"
+    for x, y in zip(la, lb):
+        if abs(x - y) > max(LEAK_ABS_NW, 1e-3 * max(abs(x), abs(y))):
+            return f"leakage {x:g} != {y:g}"
+    strip = lambda s: _LEAK.sub(lambda m: m.group(1) + "LEAK", s)
+    return same_liberty(strip(a), strip(b))
+
+
 def test_same_liberty_catches_a_changed_number():
     assert same_liberty('values ("0.1, 0.2")', 'values ("0.1, 0.2")') == ""
     assert same_liberty('values ("0.1, 0.2")', 'values ("0.1, 0.1")') != ""
@@ -102,7 +124,7 @@ def test_committed_liberty_equals_regenerated(regenerated):
         head = lambda s: s[:s.index("  cell (")]
         assert same_liberty(head(fresh), head(committed)) == "", f"{lib.name}: header differs"
         for c in sample_cells():
-            diff = same_liberty(cell_text(fresh, c.full_name), cell_text(committed, c.full_name))
+            diff = same_cell(cell_text(fresh, c.full_name), cell_text(committed, c.full_name))
             assert diff == "", f"{lib.name} {c.name} is stale ({diff}): run make liberty"
 
 
@@ -156,7 +178,7 @@ def test_damaged_copy_is_caught(regenerated, cell, group, scale):
     damaged = _damage(lib.read_text(), f"{LIB}__{cell}", group, scale)
     assert damaged != lib.read_text()
     name = f"{LIB}__{cell}"
-    assert same_liberty(cell_text((out / lib.name).read_text(), name), cell_text(damaged, name)) != ""
+    assert same_cell(cell_text((out / lib.name).read_text(), name), cell_text(damaged, name)) != ""
 
 
 CHAIN = """module chain (in, out);
