@@ -443,7 +443,7 @@ def library_cells(cells, res: RunResult, corner: str, sizes: dict) -> tuple[list
             raise CellAuditError(f"{c.full_name}: not in lib/*.lef (run `make cells`)")
         w, h = sizes[c.full_name]
         base = {"name": c.full_name, "area": round(w * h, 4), "ports": library.pin_order(c),
-                "pins": pins_of(c), "inputs": res.inputs[(c.full_name, corner)]}
+                "pins": pins_of(c), "inputs": res.inputs.get((c.full_name, corner))}
         if is_dscrl(c):
             if c.full_name in res.dscrl[corner]:
                 t = res.dscrl[corner][c.full_name]
