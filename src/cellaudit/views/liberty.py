@@ -50,28 +50,38 @@ def cell_group(c: dict, max_transition: float) -> list[str]:
         if direction != "INPUT":
             if pin in c["functions"]:
                 lines.append(f'      function : "{c["functions"][pin]}";')
-            o = (ch.get("outputs") or {}).get(pin)
-            if o:
-                lines += [f"      max_capacitance : {o['max_capacitance']:.6g};",
-                          f"      max_transition : {max_transition:g};"]
-            for arc in (a for a in ch.get("arcs", []) if a["out"] == pin):
-                t, loads = arc["tables"], o["index_2"]
-                cond = ([f'        when : "{arc["when"]}";', f'        sdf_cond : "{arc["when"]}";']
-                        if arc.get("when") else [])
-                lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";', *cond,
-                          f"        timing_sense : {SENSE[arc['positive']]};",
-                          "        timing_type : combinational;"]
-                for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    lines += _table(k, "delay_template", slews, loads, t[k])
-                lines.append("      }")
-                lines += ["      internal_power () {", f'        related_pin : "{arc["pin"]}";', *cond[:1]]
-                lines += _table("rise_power", "energy_template", slews, loads, t["rise_power"])
-                lines += _table("fall_power", "energy_template", slews, loads, t["fall_power"])
-                lines.append("      }")
+            lines += _output_lines(ch, pin, max_transition, slews)
         lines.append("    }")
         out += lines
     out.append("  }")
     return out
+
+
+def _output_lines(ch: dict, pin: str, max_transition: float, slews) -> list[str]:
+    """An output's limits, and the timing and internal_power groups of every arc into it: a
+    combinational arc (characteriser field `positive`, optional `when`) or a sequential one
+    (fields `sense` and `type`; the tables it has)."""
+    o = (ch.get("outputs") or {}).get(pin)
+    lines = [f"      max_capacitance : {o['max_capacitance']:.6g};",
+             f"      max_transition : {max_transition:g};"] if o else []
+    for arc in (a for a in ch.get("arcs", []) if a["out"] == pin):
+        t, loads = arc["tables"], o["index_2"]
+        cond = ([f'        when : "{arc["when"]}";', f'        sdf_cond : "{arc["when"]}";']
+                if arc.get("when") else [])
+        sense = arc.get("sense") or SENSE[arc["positive"]]
+        lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";', *cond,
+                  f"        timing_sense : {sense};", f"        timing_type : {arc.get('type', 'combinational')};"]
+        for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            if k in t:
+                lines += _table(k, "delay_template", slews, loads, t[k])
+        lines.append("      }")
+        pw = [k for k in ("rise_power", "fall_power") if k in t]
+        if pw:
+            lines += ["      internal_power () {", f'        related_pin : "{arc["pin"]}";', *cond[:1]]
+            for k in pw:
+                lines += _table(k, "energy_template", slews, loads, t[k])
+            lines.append("      }")
+    return lines
 
 
 def _pin_head(pin: str, direction: str, ch: dict) -> list[str]:
@@ -176,24 +186,7 @@ def seq_cell_group(c: dict, max_transition: float, cons_slews) -> list[str]:
                 lines.append(f'      {key} : "{c["functions"][pin]}";')
                 if seq["type"] == "icg":
                     lines.append("      clock_gate_out_pin : true;")
-            o = (ch.get("outputs") or {}).get(pin)
-            if o:
-                lines += [f"      max_capacitance : {o['max_capacitance']:.6g};",
-                          f"      max_transition : {max_transition:g};"]
-            for arc in (a for a in ch.get("arcs", []) if a["out"] == pin):
-                t, loads = arc["tables"], o["index_2"]
-                lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
-                          f"        timing_sense : {arc['sense']};", f"        timing_type : {arc['type']};"]
-                for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    if k in t:
-                        lines += _table(k, "delay_template", slews, loads, t[k])
-                lines.append("      }")
-                pw = [k for k in ("rise_power", "fall_power") if k in t]
-                if pw:
-                    lines += ["      internal_power () {", f'        related_pin : "{arc["pin"]}";']
-                    for k in pw:
-                        lines += _table(k, "energy_template", slews, loads, t[k])
-                    lines.append("      }")
+            lines += _output_lines(ch, pin, max_transition, slews)
         lines.append("    }")
         out += lines
     out.append("  }")
