@@ -92,7 +92,7 @@ def counter16_sc12t():
 def test_counter16_on_sc12t_signed_off_and_simulated(counter16_sc12t):
     s = counter16_sc12t
     netlist = (Path(s["results"]) / "6_final.v").read_text()
-    cells = set(re.findall(r"^\s*(\S+)\s+\S+\s*\(", netlist, re.M)) - {"module"}
+    cells = set(re.findall(r"^[ \t]*(\S+)[ \t]+\S+[ \t]*\(", netlist, re.M)) - {"module"}
     assert cells and all(c.startswith("splitclock_sc12t__") for c in cells), cells
     assert sum(1 for c in re.findall(r"^\s*(splitclock_sc12t__df\w+)\s", netlist, re.M)) == 16
     _assert_signed_off(s)
