@@ -28,10 +28,13 @@ make        # venv from pyproject.toml, build every cell and view, run sign-off 
 make test   # the tests (pytest), which include sign-off of every cell and the damaged copies
 ```
 
-Time on two cores (a fresh clone under `taskset -c 0,1`, from the stage table `.ci/run` prints):
-`make` about 6 min (venv 34 s, 97 cells drawn 94 s, sign-off of every cell 235 s, audit 2 s);
-`make test` about 21 min (the same, then pytest 15 min: the Liberty regenerated at 3 corners,
-allcells and adder4 routed and signed off, gcd on sky130hd through ORFS, the damaged copies).
+Time on two cores (a fresh clone under `taskset -c 4,5`, from the stage table `.ci/run` prints):
+`make` about 5.5 min (venv, 97 cells drawn 60 s, sign-off of every cell 231 s, audit 2 s);
+`make test` about 37 min (the same, then pytest 31 min: the Liberty of a sample of 10 cells
+regenerated at 3 corners and the input key of every cell checked, the DSCRL Liberty tables, allcells
+and adder4 routed and signed off, gcd on both platforms and counter16 through ORFS, the damaged
+copies). UNMET.md holds the 30-minute goal. `make liberty` (every cell, every shipped corner) takes
+8313 CPU-s, 26 min on 7 workers.
 
 `make` creates `.venv/` from `pyproject.toml`; all build output goes under `build/` (never committed).
 Every entry point checks its tools and the kit before any work and stops with one line
