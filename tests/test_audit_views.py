@@ -79,3 +79,24 @@ def test_readers_take_the_kit_files():
     assert inv.pg_pins["VPWR"] == {"pg_type": "primary_power", "related_bias_pin": "VPB"}
     t = inv.arcs[0].tables["cell_rise"]
     assert t.values.shape == (7, 7) and t.variables == ("input_net_transition", "total_output_net_capacitance")
+
+
+def test_corner_order_compares_only_pairs_whose_conditions_agree(tmp_path):
+    """A slower process is held slower only where its voltage is no higher and its temperature
+    no lower; the conditions come from nom_temperature / nom_voltage, else the corner name."""
+    from cellaudit.checks.liberty import comparable
+    head = 'library (x__{n}) {{\n  time_unit : "1ns";\n{extra}}}\n'
+    libs = {}
+    for n, extra in (("ss_n40C_1v60", ""), ("tt_100C_1v80", ""), ("ss_100C_1v60", ""),
+                     ("tt_025C_1v80", ""), ("ss_hot", "  nom_temperature : 125;\n  nom_voltage : 1.6;\n")):
+        p = tmp_path / f"x__{n}.lib"
+        p.write_text(head.format(n=n, extra=extra))
+        libs[n] = viewread.read_liberty(str(p))
+    assert (libs["ss_n40C_1v60"].temp, libs["ss_n40C_1v60"].voltage) == (-40.0, 1.6)
+    assert (libs["ss_hot"].temp, libs["ss_hot"].voltage) == (125.0, 1.6)
+    assert comparable(libs["ss_100C_1v60"], libs["tt_025C_1v80"])
+    assert comparable(libs["ss_100C_1v60"], libs["tt_100C_1v80"])
+    assert comparable(libs["ss_hot"], libs["tt_100C_1v80"])
+    # colder slow corner against a hotter typical one: not a pair to hold
+    assert not comparable(libs["ss_n40C_1v60"], libs["tt_100C_1v80"])
+    assert not comparable(libs["ss_n40C_1v60"], libs["tt_025C_1v80"])

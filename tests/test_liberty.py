@@ -84,7 +84,7 @@ def test_same_liberty_catches_a_changed_number():
     assert same_liberty('cell (a)', 'cell (b)') != ""
 
 
-SAMPLE = liberty_run.CI_SAMPLE     # re-simulated here; every other cell by its input key
+SAMPLE = liberty_run.ci_sample()   # {cell: corners} re-simulated here; every other pair by its input key
 
 
 def sample_cells():
@@ -96,16 +96,36 @@ def sample_cells():
 
 @pytest.fixture(scope="module")
 def regenerated(tmp_path_factory):
-    """The sample cells characterised afresh at every shipped corner, written to a temp dir."""
+    """The sample cells characterised afresh, each at its own corners of CI_SAMPLE, written to a
+    temp dir (one library a corner, holding the cells sampled there)."""
     _need("ngspice", "magic")
     out = tmp_path_factory.mktemp("liberty")
     cells = sample_cells()
-    # no cache: a cell's result cached from another batch (another test, another run) differs in
-    # the 4th digit (the batch shares the transient's time steps); `make liberty` writes the
-    # committed files from the same batches, fresh
-    res = liberty_run.characterise(cells, BUILD, workers=2, progress=False, cache_dir=False)
-    liberty_run.write_libs(cells, res, out)
+    # no cache: every table of the sample is simulated again, as `make liberty` simulates it
+    res = liberty_run.characterise(cells, BUILD, workers=2, progress=False, cache_dir=False,
+                                   only=SAMPLE)
+    for corner in LIBERTY_CORNERS:
+        liberty_run.write_libs([c for c in cells if corner in SAMPLE[c.name]], res, out, [corner])
     return out, res
+
+
+def test_the_sample_covers_every_corner_and_kind():
+    """Every shipped corner is re-simulated for at least two cells, one of them with timing arcs;
+    every sample cell at the typical corner."""
+    for corner in LIBERTY_CORNERS:
+        at = [c for c in sample_cells() if corner in SAMPLE[c.name]]
+        assert len(at) >= 2, corner
+        assert any(liberty_run.functions_of(c) and "INPUT" in liberty_run.pins_of(c).values()
+                   for c in at), corner
+    assert all(TT in v for v in SAMPLE.values())
+
+
+def test_a_sample_that_leaves_a_corner_thin_is_refused(monkeypatch):
+    thin = {n: tuple(co for co in v if co != "ff_100C_1v95") for n, v in liberty_run.CI_SAMPLE.items()}
+    thin["inv_1"] = thin["inv_1"] + ("ff_100C_1v95",)
+    monkeypatch.setattr(liberty_run, "CI_SAMPLE", thin)
+    with pytest.raises(liberty_run.CellAuditError, match="ff_100C_1v95 re-simulated for fewer than two"):
+        liberty_run.ci_sample()
 
 
 def cell_text(text: str, cell: str) -> str:
@@ -116,16 +136,19 @@ def cell_text(text: str, cell: str) -> str:
 
 
 def test_committed_liberty_equals_regenerated(regenerated):
-    """Each sample cell's group, and the library header, equal a fresh characterisation."""
+    """Each sample cell's group at each of its corners, and every library header, equal a fresh
+    characterisation."""
     out, _ = regenerated
     for lib in LIBS:
         assert lib.is_file(), f"{lib} missing: run make liberty"
+        corner = lib.stem.split("__")[-1]
         fresh, committed = (out / lib.name).read_text(), lib.read_text()
         head = lambda s: s[:s.index("  cell (")]
         assert same_liberty(head(fresh), head(committed)) == "", f"{lib.name}: header differs"
         for c in sample_cells():
-            diff = same_cell(cell_text(fresh, c.full_name), cell_text(committed, c.full_name))
-            assert diff == "", f"{lib.name} {c.name} is stale ({diff}): run make liberty"
+            if corner in SAMPLE[c.name]:
+                diff = same_cell(cell_text(fresh, c.full_name), cell_text(committed, c.full_name))
+                assert diff == "", f"{lib.name} {c.name} is stale ({diff}): run make liberty"
 
 
 def test_every_committed_cell_was_made_from_the_current_inputs():

@@ -56,6 +56,12 @@ def dscrl(key: str) -> float | str | list:
     return d[key]
 
 
+def dscrl_levels() -> str:
+    """The whole dscrl: section as one text (part of the DSCRL cache and input keys: a comment
+    or another corner's entry in this file changes no key)."""
+    return repr(sorted((_data().get("dscrl") or {}).items()))
+
+
 @dataclass(frozen=True)
 class DscrlPoint:
     """One operating point of a DSCRL bench: the corner's models and temperature, the power-clock
@@ -75,17 +81,19 @@ class DscrlPoint:
 
 
 def corner_of(name: str | None) -> Corner:
-    """A corner by name, or by model section (tt, ss, ff: the shipped corner of that model)."""
+    """A corner by name, or by model section (tt, ss, ff: the corner `by_model` names for it)."""
     if name is None:
         return typical()
     all_ = corners(shipped_only=False)
     if name in all_:
         return all_[name]
-    by_model = [c for c in corners().values() if c.model == name]
-    if len(by_model) != 1:
-        raise CellAuditError(f"{PATH}: '{name}' is neither a corner nor the model of one shipped "
-                             f"corner (corners: {', '.join(all_)})")
-    return by_model[0]
+    by_model = _data().get("by_model") or {}
+    if name not in by_model:
+        raise CellAuditError(f"{PATH}: '{name}' is neither a corner nor a model of by_model "
+                             f"(corners: {', '.join(all_)}; models: {', '.join(by_model) or 'none'})")
+    if by_model[name] not in all_ or all_[by_model[name]].model != name:
+        raise CellAuditError(f"{PATH}: by_model: {name}: '{by_model[name]}' is not a corner of model {name}")
+    return all_[by_model[name]]
 
 
 def dscrl_point(corner: str | None = None, t: float | None = None, vdl: float | None = None,

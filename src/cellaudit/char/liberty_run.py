@@ -178,7 +178,7 @@ def input_key(cell, build: Path, corner: str) -> str:
     lib = pdk_file(ngspice.MODEL_LIB, cell.name, "ngspice")
     return engine.digest("liberty-inputs", _extract_key(cell, build),
                          repr(sorted(functions_of(cell).items())), repr(cell.spec.get("sequential")),
-                         corner, LIBERTY_CORNERS[corner], oppoints.PATH.read_text(), src,
+                         corner, LIBERTY_CORNERS[corner], oppoints.dscrl_levels() if is_dscrl(cell) else "", src,
                          engine.tool_version(["ngspice", "-v"]), lib.read_bytes())[:20]
 
 
@@ -317,7 +317,7 @@ def _dscrl_job(short: str, netlist: str, full: str, corner: str, work: str, key:
 
 def _dscrl_key(rc_text: str, corner: str) -> str:
     from . import clocks, dscrl_bench
-    return engine.digest("dscrl", rc_text, corner, LIBERTY_CORNERS[corner], oppoints.PATH.read_text(),
+    return engine.digest("dscrl", rc_text, corner, LIBERTY_CORNERS[corner], oppoints.dscrl_levels(),
                          engine.source_digest(dscrl_lib, dscrl_bench, clocks),
                          engine.tool_version(["ngspice", "-v"]))
 
@@ -335,20 +335,24 @@ class RunResult:
 
 def characterise(cells, build: Path, corners=None, *, scheduler: str | None = None,
                  workers: int = 2, cache_dir: Path | None = None, progress: bool = True,
-                 dask_client=None) -> RunResult:
-    """Characterise the given library cells (static and DSCRL) at the given corners."""
+                 dask_client=None, only: dict | None = None) -> RunResult:
+    """Characterise the given library cells (static and DSCRL) at the given corners; with `only`
+    ({cell name: corners}, e.g. CI_SAMPLE) each cell at its own corners only."""
+    if only is not None:
+        corners = [co for co in LIBERTY_CORNERS if any(co in v for v in only.values())]
     corners = list(corners or LIBERTY_CORNERS)
     unknown = [c for c in corners if c not in LIBERTY_CORNERS]
     if unknown:
         raise CellAuditError(f"liberty: corner(s) {', '.join(unknown)} not shipped "
                              f"(known: {', '.join(LIBERTY_CORNERS)})")
+    at = {c.name: [co for co in corners if only is None or co in only.get(c.name, ())] for c in cells}
     # cache_dir False: no cache at all (every item simulated, nothing stored)
     cache = engine.Cache(None if cache_dir is False else
                          cache_dir if cache_dir is not None else build / "char" / "cache")
     stats = engine.Stats()
     # what the tables are made from, taken before any work (a GDS rebuilt during the run must
     # not lend its key to tables made from the one before)
-    inputs = {(c.full_name, co): input_key(c, build, co) for c in cells for co in corners}
+    inputs = {(c.full_name, co): input_key(c, build, co) for c in cells for co in at[c.name]}
     # one client for every stage: a LocalCluster starts once
     import contextlib
     with contextlib.ExitStack() as stack:
@@ -359,7 +363,7 @@ def characterise(cells, build: Path, corners=None, *, scheduler: str | None = No
             rc = ex[c.name]["rc_text"]
             if is_dscrl(c):
                 dscrl_lib.gate_spec(c, ex[c.name]["rc"])   # ports and logic checked before any run
-                for co in corners:
+                for co in at[c.name]:
                     if co in CORNERS:
                         dkeys[(c.name, co)] = _dscrl_key(rc, co)
                 continue
@@ -390,13 +394,13 @@ def characterise(cells, build: Path, corners=None, *, scheduler: str | None = No
                     for n in scells}
         items = []
         for n, cc in ccells.items():
-            for co in corners:
+            for co in at[n]:
                 k = tkeys[n] if co == typical else static_char.cache_key(
                     cc, co, {a: v for a, v in axes.items() if a[0] == cc.name})
                 static_keys[(n, co)] = k
                 items.append((cc, co, k))
         for n, sc in scells.items():
-            for co in corners:
+            for co in at[n]:
                 skeys[(n, co)] = seq_keys(sc, co, None if co == typical else seq_axes[n])
         more, miss = engine.fetch(list(static_keys.values()) + list(dkeys.values()) +
                                   [k for keys in skeys.values() for k in keys.values()], cache, stats)
@@ -518,12 +522,36 @@ def run(build: Path, jobs: int = 2, lib_dir: Path | None = None, pattern: str | 
     return 0
 
 
-# The cells CI characterises afresh at every shipped corner (tests/test_liberty.py), one of each
-# way a cell is characterised: a one-arc and a several-sensitisation combinational cell, tie,
-# decap, tap (no devices), the antenna diode (leakage only), a flip-flop with asynchronous clear,
-# the clock gate, two DSCRL cells. Every other cell is checked by its input key (input_key).
-CI_SAMPLE = ("inv_1", "xor2_1", "conb_1", "decap_4", "tap_1", "diode_2", "dfrtp_1", "dlclkp_1",
-             "dscrl_buf", "dscrl_xor2")
+# The (cell, corner) pairs CI characterises afresh (tests/test_liberty.py): one cell of each way a
+# cell is characterised (a one-arc and a several-sensitisation combinational cell, tie, decap,
+# tap (no devices), the antenna diode (leakage only), a flip-flop with asynchronous clear, the
+# clock gate, two DSCRL cells), each at the typical corner (it sets every corner's load axes) and
+# at two more, so that every shipped corner is re-simulated for cells of several kinds. Every
+# other pair is checked by its input key (input_key).
+CI_SAMPLE = {
+    "inv_1": ("ss_n40C_1v28", "tt_100C_1v80"),
+    "xor2_1": ("ss_100C_1v60", "ff_n40C_1v95"),
+    "dfrtp_1": ("ss_n40C_1v60", "ff_100C_1v95"),
+    "dlclkp_1": ("ss_n40C_1v28", "tt_100C_1v80"),
+    "conb_1": ("ss_100C_1v60", "ff_100C_1v95"),
+    "decap_4": ("ff_n40C_1v95", "ss_n40C_1v60"),
+    "tap_1": ("tt_100C_1v80", "ss_n40C_1v28"),
+    "diode_2": ("ss_100C_1v60", "ff_n40C_1v95"),
+    "dscrl_buf": ("ss_n40C_1v28", "ff_100C_1v95"),
+    "dscrl_xor2": ("ss_100C_1v60", "ss_n40C_1v60"),
+}
+
+
+def ci_sample() -> dict[str, tuple[str, ...]]:
+    """CI_SAMPLE with the typical corner added to each cell, restricted to the shipped corners;
+    every shipped corner must be re-simulated for at least two cells."""
+    typical = oppoints.typical().name
+    out = {n: tuple(co for co in LIBERTY_CORNERS if co == typical or co in v) for n, v in CI_SAMPLE.items()}
+    thin = [co for co in LIBERTY_CORNERS if sum(co in v for v in out.values()) < 2]
+    if thin:
+        raise CellAuditError(f"liberty_run.CI_SAMPLE: shipped corner(s) {', '.join(thin)} re-simulated "
+                             f"for fewer than two cells")
+    return out
 
 
 def _misses(cells, cpu: float) -> list:
@@ -537,11 +565,13 @@ def _misses(cells, cpu: float) -> list:
             f"{len(LIBERTY_CORNERS)} ({', '.join(LIBERTY_CORNERS)}): a corner of the whole library costs "
             f"about {cpu / len(LIBERTY_CORNERS):.0f} CPU-s ({cpu / len(LIBERTY_CORNERS) / 120:.0f} min on two cores)",
             "tech/sky130/operating_points.yaml (ship: true)"))
-    if len(CI_SAMPLE) < len(cells):
+    pairs, total = sum(len(v) for v in ci_sample().values()), len(cells) * len(LIBERTY_CORNERS)
+    if pairs < total:
         rows.append(unmet.Row(
             "Liberty regenerated in CI", "every committed cell re-simulated at every shipped corner",
-            f"{len(CI_SAMPLE)} of {len(cells)} cells re-simulated, the input key of every cell checked; "
-            f"a full regeneration costs {cpu:.0f} CPU-s ({cpu / 120:.0f} min on two cores)",
+            f"{pairs} of {total} cell-corners re-simulated ({len(CI_SAMPLE)} cells, each at 3 of "
+            f"{len(LIBERTY_CORNERS)} corners), the input key of every cell-corner checked; a full "
+            f"regeneration costs {cpu:.0f} CPU-s ({cpu / 120:.0f} min on two cores)",
             "reports/liberty_run.txt, tests/test_liberty.py"))
     return rows
 

@@ -50,15 +50,11 @@ OPTIONS = "* default solver options"
 HOLD_BASE, HOLD_SETTLE = 20e-12, 1.5
 
 
-@dataclass(frozen=True)
-class CharCell:
-    """A cell to characterise: its .subckt text (and the subckts it uses), port order and
-    output functions (Verilog or Liberty expressions)."""
-    name: str
-    netlist: str
+class CellPins:
+    """Output and input pins of a characterised cell from its `ports` and output `functions`
+    (combinational CharCell and sequential static_seq.SeqCell alike)."""
     ports: tuple[str, ...]
-    functions: tuple[tuple[str, str], ...]     # (output pin, expression)
-    source: str = "-"                          # where it came from, for errors
+    functions: tuple[tuple[str, str], ...]
 
     @property
     def outputs(self) -> list[str]:
@@ -67,6 +63,17 @@ class CharCell:
     @property
     def inputs(self) -> list[str]:
         return [p for p in self.ports if p not in SUPPLY and p not in self.outputs]
+
+
+@dataclass(frozen=True)
+class CharCell(CellPins):
+    """A cell to characterise: its .subckt text (and the subckts it uses), port order and
+    output functions (Verilog or Liberty expressions)."""
+    name: str
+    netlist: str
+    ports: tuple[str, ...]
+    functions: tuple[tuple[str, str], ...]     # (output pin, expression)
+    source: str = "-"                          # where it came from, for errors
 
     def digest(self) -> str:
         return hashlib.sha256(repr((self.name, self.netlist, self.ports, self.functions)).encode()).hexdigest()

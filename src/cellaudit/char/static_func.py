@@ -52,14 +52,6 @@ class FuncResult:
     detail: str
 
 
-def corner_of(model: str) -> oppoints.Corner:
-    """The shipped corner of a model section ('tt', 'ss'): the function tests' operating point."""
-    hits = [c for c in oppoints.corners().values() if c.model == model]
-    if not hits:
-        raise CellAuditError(f"{oppoints.PATH}: no shipped corner with model '{model}'")
-    return hits[0]
-
-
 def from_folder(folder: Path) -> library.CellSpec:
     """A cell described by cells/<name>/cell.yaml (read here until library.discover() reads it)."""
     path = Path(folder) / "cell.yaml"
@@ -203,7 +195,7 @@ def stimulus_deck(cell: library.CellSpec, netlist: Path, corner: oppoints.Corner
 
 def logic_test(cell: library.CellSpec, netlist: Path, corner: str, work: Path) -> FuncResult:
     """The function test at one corner ('tt' or 'ss'): every step's outputs against the model."""
-    op = corner_of(corner)
+    op = oppoints.corner_of(corner)
     inputs, outputs = signal_pins(cell)
     want_ports = set(library.pin_order(cell))
     got_ports = set(netlist_ports(cell, netlist))
@@ -248,7 +240,7 @@ def _mos_count(netlist: Path, name: str) -> int:
 
 def supply_test(cell: library.CellSpec, netlist: Path, work: Path) -> FuncResult:
     """DC supply current (no leakage path), a decap's capacitance, an antenna diode's diode."""
-    op = corner_of("tt")
+    op = oppoints.corner_of("tt")
     ports = library.pin_order(cell)
     got_ports = netlist_ports(cell, netlist)
     if set(got_ports) != set(ports):   # e.g. VPWR and VGND merged by a short

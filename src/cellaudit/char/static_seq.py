@@ -46,7 +46,7 @@ from ..views.verilog import SEQ_TYPES
 from . import boolexpr
 from .corners import (DELAY_TH, LIBERTY_CORNERS, LOAD_FRACTIONS, MAX_TRANSITION_NS, SLEW_HI,
                       SLEW_LO, SLEWS_NS)
-from .static_char import EDGE_MIN, PROBE_LOADS_PF, RAMP, STEPS_PER_EDGE, SUPPLY, subckt_text
+from .static_char import CellPins, EDGE_MIN, PROBE_LOADS_PF, RAMP, STEPS_PER_EDGE, SUPPLY, subckt_text
 
 CONS_SLEWS_NS = (0.01, 0.5, 1.5)      # constrained pin and clock slews of the constraint tables
 MPW_SLEW_NS = SLEWS_NS[0]             # pulse-width benches: the fastest edges
@@ -85,7 +85,7 @@ BRACKET = {"setup": (-2.5e-9, 1.5e-9), "hold": (2.5e-9, -2.5e-9),
 
 
 @dataclass(frozen=True)
-class SeqCell:
+class SeqCell(CellPins):
     """A sequential cell: netlist, ports, type, clock pin, next_state / clear / preset (Verilog
     or Liberty expressions over pins and IQ), output functions of IQ (and pins)."""
     name: str
@@ -98,14 +98,6 @@ class SeqCell:
     preset: str | None
     functions: tuple[tuple[str, str], ...]
     source: str = "-"
-
-    @property
-    def outputs(self) -> list[str]:
-        return [o for o, _ in self.functions]
-
-    @property
-    def inputs(self) -> list[str]:
-        return [p for p in self.ports if p not in SUPPLY and p not in self.outputs]
 
     def expr(self, text: str, what: str) -> boolexpr.Node:
         return boolexpr.parse(text, f"{self.name} {what}")

@@ -5,9 +5,14 @@ negative, not absurd (above ABSURD_NS), index grids strictly increasing, and non
 the load axis (a template variable *_capacitance): a larger load never makes a gate faster or its
 edge sharper. Across corners: every arc has the same tables on the same index grids in every
 corner, and at equal conditions (the same slew and load point) delays are ordered ss > tt > ff
-(the process corner is read from the library name, else the file name). Where two corners use
-different grids, the slower corner's table is interpolated (bilinear, as STA does) at the faster
-corner's grid points inside its own index range; nothing is extrapolated.
+(the process corner is read from the library name, else the file name) between two libraries
+whose other conditions do not favour the slower process: its voltage no higher and its
+temperature no lower (nom_voltage / nom_temperature, else the kit's corner naming). A colder slow
+corner can be faster than a hotter typical one (the kit's own ss_n40C_1v60 is faster than its
+tt_100C_1v80 at light loads in 10 points of a222oi_1, 14 of einvp_8, 4 of o41ai_2), so such a pair
+says nothing about a mixed-up corner. Where two corners use different grids, the slower corner's
+table is interpolated (bilinear, as STA does) at the faster corner's grid points inside its own
+index range; nothing is extrapolated.
 
 Tables of one shape are stacked into numpy arrays and checked at once (hd: 16 000 tables per
 corner). Runs on parsed views only, in the views worker, while the geometry is read."""
@@ -246,14 +251,24 @@ def _slew_grid(recs, ks, shape):
     return out
 
 
+def comparable(slow, fast) -> bool:
+    """Whether a slower-process library must be slower than a faster-process one: its voltage is
+    no higher and its temperature no lower (unknown conditions compare)."""
+    lower_v = slow.voltage is None or fast.voltage is None or slow.voltage <= fast.voltage + 1e-9
+    hotter = slow.temp is None or fast.temp is None or slow.temp >= fast.temp - 1e-9
+    return lower_v and hotter
+
+
 def _corner_order(rep, recs):
     by = defaultdict(list)
     for lib, r in recs:
         if lib.corner in ORDER:
             by[lib.corner].append((lib, r))
-    for slow, fast in zip(ORDER, ORDER[1:]):
-        for ls, rs in by.get(slow, []):
-            for lf, rf in by.get(fast, []):
+    for i, slow in enumerate(ORDER):
+        for fast in ORDER[i + 1:]:
+            pairs = [(ls, rs, lf, rf) for ls, rs in by.get(slow, []) for lf, rf in by.get(fast, [])
+                     if comparable(ls, lf)]
+            for ls, rs, lf, rf in pairs:
                 keys = sorted(k for k in set(rs) & set(rf) if k[2] in DELAYS
                               and rs[k].variables == rf[k].variables)
                 groups = defaultdict(list)

@@ -211,6 +211,8 @@ class Liberty:
     corner: str | None        # ss / tt / ff / sf / fs from the library name, None if not found
     time_unit_ns: float
     cells: dict
+    temp: float | None = None     # C: nom_temperature, else the name's <t>C (n40C = -40), else None
+    voltage: float | None = None  # V: nom_voltage, else the name's <a>v<bb> (1v60 = 1.6), else None
 
 
 _CORNER = re.compile(r"(?:^|[_\-.])(ss|tt|ff|sf|fs)(?=[_\-.\d]|$)", re.I)
@@ -220,6 +222,21 @@ _TIME_UNITS = {"1ps": 1e-3, "10ps": 1e-2, "100ps": 0.1, "1ns": 1.0, "10ns": 10.0
 def corner_of(name: str) -> str | None:
     m = _CORNER.search(name)
     return m.group(1).lower() if m else None
+
+
+_PVT_NAME = re.compile(r"_(n?)(\d+)C_(\d+)v(\d+)", re.I)
+
+
+def _pvt(lib: Group, names: list[str], path: str) -> tuple[float | None, float | None]:
+    """(temperature C, voltage V) of a library: its nom_temperature / nom_voltage, else the
+    kit's corner naming in the library or file name (ss_n40C_1v60: -40 C, 1.6 V)."""
+    temp, volt = _float(lib, "nom_temperature", path), _float(lib, "nom_voltage", path)
+    for n in names:
+        m = _PVT_NAME.search(n)
+        if m:
+            temp = temp if temp is not None else (-1 if m.group(1) else 1) * float(m.group(2))
+            volt = volt if volt is not None else float(f"{m.group(3)}.{m.group(4)}")
+    return temp, volt
 
 
 def read_liberty(path: str) -> Liberty:
@@ -242,8 +259,9 @@ def read_liberty(path: str) -> Liberty:
     for c in lib.sub("cell"):
         cells[c.arg] = _cell(c, path, templates, buses, pending)
     _fill_values(pending, path)
+    temp, volt = _pvt(lib, [lib.arg, Path(path).stem], path)
     return Liberty(path=path, name=lib.arg, corner=corner_of(lib.arg) or corner_of(Path(path).stem),
-                   time_unit_ns=_TIME_UNITS[unit], cells=cells)
+                   time_unit_ns=_TIME_UNITS[unit], cells=cells, temp=temp, voltage=volt)
 
 
 def _float(g: Group, name: str, path: str):
