@@ -81,7 +81,7 @@ def test_full_adder_has_eighteen_arcs():
 
 
 def _square(x):
-    return {"results": {f"k{x}": x * x}, "cpu": 0.0, "runs": 1}
+    return {"results": {f"k{x}": x * x}, "cpu": 0.5 + x, "runs": 1}
 
 
 def test_cache_reruns_only_what_changed(tmp_path):
@@ -94,6 +94,15 @@ def test_cache_reruns_only_what_changed(tmp_path):
             {"k0": 0, "k1": 1, "k2": 4}
         hit, miss = engine.fetch(["k0", "k1", "k2", "k3"], cache)
         assert hit == {"k0": 0, "k1": 1, "k2": 4} and miss == ["k3"]
+    # each cached item keeps the cost of the job that made it: a run served from the cache
+    # still sums what its results cost; an item without its cost is counted as such
+    s2 = engine.Stats()
+    engine.fetch(["k0", "k1", "k2"], cache, s2)
+    assert s2.cached == 3 and s2.uncosted == 0 and s2.cached_cpu == pytest.approx(s1.cpu)
+    (tmp_path / "k1"[:2] / "k1.cost").unlink()
+    s3 = engine.Stats()
+    engine.fetch(["k0", "k1", "k2"], cache, s3)
+    assert s1.cpu == pytest.approx(4.5) and s3.uncosted == 1 and s3.cached_cpu == pytest.approx(3.0)
     a = cell(INV, "t_inv", {"Y": "~A"})
     b = cell(INV.replace("w=1.0", "w=1.2"), "t_inv", {"Y": "~A"})
     assert static_char.cache_key(a, "tt_025C_1v80") != static_char.cache_key(b, "tt_025C_1v80")

@@ -45,12 +45,16 @@ class Stats:
     wall: float = 0.0
     cached: int = 0             # items read from the cache
     items: int = 0              # items computed
+    cached_cpu: float = 0.0     # CPU seconds recorded with the cached items when they were made
+    uncosted: int = 0           # cached items made before costs were recorded
     errors: list[str] = field(default_factory=list)
     by_fn: dict = field(default_factory=dict)    # job function -> [jobs, runs, CPU s]
 
 
 class Cache:
-    """One JSON file per item key under `root` (written to a temp file, then renamed)."""
+    """One JSON file per item key under `root` (written to a temp file, then renamed), and beside
+    it `<key>.cost`: the CPU seconds and tool runs that made the item (its job's, shared evenly
+    among the job's items), so a run served from the cache still knows what its tables cost."""
 
     def __init__(self, root: Path | None):
         self.root = Path(root) if root else None
@@ -66,10 +70,20 @@ class Cache:
         except (OSError, ValueError):
             return None
 
-    def put(self, key: str, value) -> None:
+    def put(self, key: str, value, cost: dict | None = None) -> None:
         if self.root is None:
             return
+        if cost is not None:
+            write_atomic(self._path(key).with_suffix(".cost"), json.dumps(cost))
         write_atomic(self._path(key), json.dumps(value))
+
+    def cost(self, key: str) -> dict | None:
+        if self.root is None:
+            return None
+        try:
+            return json.loads(self._path(key).with_suffix(".cost").read_text())
+        except (OSError, ValueError):
+            return None
 
 
 def write_atomic(path: Path, text: str) -> None:
@@ -199,8 +213,10 @@ def run(jobs: Iterable[Job], *, cache: Cache, dask_client=None, scheduler: str |
                 print(f"error: {label}: {exc}", file=sys.stderr)
                 bar.step(j.cost, f"{j.name} FAILED")
                 continue
+            share = {"cpu": r.get("cpu", 0.0) / max(len(r["results"]), 1),
+                     "runs": r.get("runs", 0) / max(len(r["results"]), 1)}
             for k, v in r["results"].items():
-                cache.put(k, v)
+                cache.put(k, v, share)
                 out[k] = v
             stats.items += len(r["results"])
             stats.cpu += r.get("cpu", 0.0)
@@ -230,4 +246,10 @@ def fetch(keys: Iterable[str], cache: Cache, stats: Stats | None = None) -> tupl
             hit[k] = v
     if stats is not None:
         stats.cached += len(hit)
+        for k in hit:
+            c = cache.cost(k)
+            if c is None:
+                stats.uncosted += 1
+            else:
+                stats.cached_cpu += float(c.get("cpu", 0.0))
     return hit, miss

@@ -475,7 +475,8 @@ def write_libs(cells, res: RunResult, lib_dir: Path, corners=None) -> list[Path]
         stat, dsc = library_cells(cells, res, corner, sizes)
         text = liberty.library(f"{lib_name}__{corner}", LIBERTY_CORNERS[corner], stat,
                                MAX_TRANSITION_NS, SLEWS_NS, LOAD_FRACTIONS, dscrl=dsc,
-                               dscrl_slews=(dscrl_lib.pcl_slew_ns(),), dscrl_loads=dscrl_lib.LOADS_PF,
+                               dscrl_slews=(dscrl_lib.pcl_slew_ns(oppoints.t_char(corner)),),
+                               dscrl_loads=dscrl_lib.LOADS_PF,
                                dscrl_absent=None if corner in CORNERS else
                                "DSCRL cells are characterised at " + ", ".join(CORNERS) + " only",
                                cons_slews=static_seq.CONS_SLEWS_NS)
@@ -511,14 +512,18 @@ def run(build: Path, jobs: int = 2, lib_dir: Path | None = None, pattern: str | 
             f"in {s.jobs} jobs ({s.items} results computed, {s.cached} from the cache); "
             f"{'--scheduler ' + scheduler if scheduler else f'LocalCluster of {jobs} workers'} on "
             f"{len(os.sched_getaffinity(0))} cores; wall {wall:.0f} s, CPU of the tool runs "
-            f"{s.cpu:.0f} s; static table points simulated {res.points}"
+            f"{s.cpu:.0f} s"
+            + (f" (+ {s.cached_cpu:.0f} s recorded with the cached results when they were made: "
+               f"{s.cpu + s.cached_cpu:.0f} CPU-s for every table of this run)" if s.cached else "")
+            + f"; static table points simulated {res.points}"
             + (f" ({res.points / s.cpu:.1f} a CPU-second over the whole run)" if s.cpu else "")
             + f"; load average at the end {os.getloadavg()[0]:.1f}\n"
             + "".join(f"  {fn}: {n} jobs, {r} runs, CPU {c:.0f} s\n" for fn, (n, r, c) in sorted(s.by_fn.items())))
     print(line, end="")
-    if committed and s.cached == 0:
+    # the cost of the whole library is known when every cached result carries its cost
+    if committed and s.uncosted == 0:
         COST_REPORT.write_text(line)
-        unmet.record("make liberty", _misses(cells, s.cpu))
+        unmet.record("make liberty", _misses(cells, s.cpu + s.cached_cpu))
     return 0
 
 
@@ -565,6 +570,15 @@ def _misses(cells, cpu: float) -> list:
             f"{len(LIBERTY_CORNERS)} ({', '.join(LIBERTY_CORNERS)}): a corner of the whole library costs "
             f"about {cpu / len(LIBERTY_CORNERS):.0f} CPU-s ({cpu / len(LIBERTY_CORNERS) / 120:.0f} min on two cores)",
             "tech/sky130/operating_points.yaml (ship: true)"))
+    slow = {co: v for co, v in oppoints.t_char_exceptions().items() if co in LIBERTY_CORNERS}
+    if slow and any(is_dscrl(c) for c in cells):
+        t0 = float(oppoints.dscrl("t_char"))
+        rows.append(unmet.Row(
+            "DSCRL Liberty at the characterisation period at every shipped corner",
+            f"every DSCRL cell at T = {t0 * 1e9:g} ns (dscrl.t_char) at every shipped corner",
+            "; ".join(f"{co}: T = {t * 1e9:g} ns, {cell} does not evaluate within {t0 * 1e9:g} ns there"
+                      for co, (t, cell) in slow.items()),
+            "tech/sky130/operating_points.yaml (dscrl.t_char_at), tests/test_dscrl_corners.py"))
     pairs, total = sum(len(v) for v in ci_sample().values()), len(cells) * len(LIBERTY_CORNERS)
     if pairs < total:
         rows.append(unmet.Row(
