@@ -18,6 +18,7 @@ class Corner:
     temp: float     # C
     vdd: float      # V
     ship: bool
+    blocked_by: str | None = None   # unshipped: the cell that keeps the corner out
 
 
 @functools.lru_cache(maxsize=None)
@@ -30,7 +31,7 @@ def corners(shipped_only: bool = True) -> dict[str, Corner]:
     for name, c in (_data().get("corners") or {}).items():
         try:
             out[name] = Corner(name, str(c["model"]), float(c["temp"]), float(c["vdd"]),
-                               bool(c.get("ship", False)))
+                               bool(c.get("ship", False)), c.get("blocked_by"))
         except (KeyError, TypeError, ValueError):
             raise CellAuditError(f"{PATH}: corner {name}: needs model, temp and vdd") from None
     if not out:
@@ -107,7 +108,7 @@ def dscrl_point(corner: str | None = None, t: float | None = None, vdl: float | 
                         float(vdh if vdh is not None else dscrl("vdh")),
                         float(vdl if vdl is not None else dscrl("vdl")),
                         float(dscrl("vpwr")),
-                        float(t if t is not None else t_char(c.name)),
+                        float(t if t is not None else dscrl("t_char")),
                         str(system or dscrl("clock_system")))
     except (TypeError, ValueError):
         raise CellAuditError(f"{PATH}: dscrl: vdh, vdl, vpwr, t_char must be numbers") from None
@@ -115,24 +116,6 @@ def dscrl_point(corner: str | None = None, t: float | None = None, vdl: float | 
         raise CellAuditError(f"{PATH}: dscrl: VDH {op.vdh:g} V above the DSCRL VPWR = VPB "
                              f"{op.vpwr:g} V forward-biases the P1/P2 sources over the n-well")
     return op
-
-
-def t_char_exceptions() -> dict[str, tuple[float, str]]:
-    """{corner: (T, limiting cell)} of dscrl.t_char_at: corners whose DSCRL Liberty is made at a
-    longer quarter period than dscrl.t_char, and the cell that needs it."""
-    out = {}
-    for name, v in ((_data().get("dscrl") or {}).get("t_char_at") or {}).items():
-        try:
-            out[corner(name).name] = (float(v["t"]), str(v["limit"]))
-        except (KeyError, TypeError, ValueError):
-            raise CellAuditError(f"{PATH}: dscrl.t_char_at.{name}: needs t (s) and limit (a cell)") from None
-    return out
-
-
-def t_char(corner_name: str | None = None) -> float:
-    """The quarter period of the DSCRL Liberty at a corner (dscrl.t_char unless t_char_at says)."""
-    ex = t_char_exceptions().get(corner_name) if corner_name else None
-    return ex[0] if ex else float(dscrl("t_char"))
 
 
 def dscrl_t_values() -> list[float]:

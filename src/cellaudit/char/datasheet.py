@@ -164,11 +164,7 @@ def build(out: Path, lib_dir: Path = ROOT / "lib", reports: Path = ROOT / "repor
          "`rising_edge` arc from PCL (cell_rise, rise_transition) and a `falling_edge` arc from PCL "
          f"(the return to zero: cell_fall, fall_transition), over {len(loads)} output loads "
          f"({', '.join(f'{x:g}' for x in loads)} pF) at one PCL transition "
-         f"({dscrl_lib.pcl_slew_ns():g} ns 20-80 %, the ramp of T = {op.t * 1e9:g} ns"
-         + "".join(f"; at {co} T = {t * 1e9:g} ns, the ramp {dscrl_lib.pcl_slew_ns(t):g} ns: {cell} does not "
-                   f"evaluate within {op.t * 1e9:g} ns there (dscrl.t_char_at)"
-                   for co, (t, cell) in oppoints.t_char_exceptions().items())
-         + "). Thresholds are 50 % and "
+         f"({dscrl_lib.pcl_slew_ns():g} ns 20-80 %, the ramp of T = {op.t * 1e9:g} ns). Thresholds are 50 % and "
          f"20-80 % of VDL. VDH = {op.vdh:g} V and VDL = {op.vdl:g} V at every corner; the corner sets the "
          "transistor models and the temperature. Each output's max_capacitance is the largest "
          "table load at which it still reaches 90 % of VDL, its max_transition its largest "

@@ -475,8 +475,7 @@ def write_libs(cells, res: RunResult, lib_dir: Path, corners=None) -> list[Path]
         stat, dsc = library_cells(cells, res, corner, sizes)
         text = liberty.library(f"{lib_name}__{corner}", LIBERTY_CORNERS[corner], stat,
                                MAX_TRANSITION_NS, SLEWS_NS, LOAD_FRACTIONS, dscrl=dsc,
-                               dscrl_slews=(dscrl_lib.pcl_slew_ns(oppoints.t_char(corner)),),
-                               dscrl_loads=dscrl_lib.LOADS_PF,
+                               dscrl_slews=(dscrl_lib.pcl_slew_ns(),), dscrl_loads=dscrl_lib.LOADS_PF,
                                dscrl_absent=None if corner in CORNERS else
                                "DSCRL cells are characterised at " + ", ".join(CORNERS) + " only",
                                cons_slews=static_seq.CONS_SLEWS_NS)
@@ -534,16 +533,16 @@ def run(build: Path, jobs: int = 2, lib_dir: Path | None = None, pattern: str | 
 # at two more, so that every shipped corner is re-simulated for cells of several kinds. Every
 # other pair is checked by its input key (input_key).
 CI_SAMPLE = {
-    "inv_1": ("ss_n40C_1v28", "tt_100C_1v80"),
+    "inv_1": ("tt_100C_1v80", "ff_100C_1v95"),
     "xor2_1": ("ss_100C_1v60", "ff_n40C_1v95"),
-    "dfrtp_1": ("ss_n40C_1v60", "ff_100C_1v95"),
-    "dlclkp_1": ("ss_n40C_1v28", "tt_100C_1v80"),
+    "dfrtp_1": ("ss_100C_1v60", "ff_100C_1v95"),
+    "dlclkp_1": ("tt_100C_1v80", "ff_n40C_1v95"),
     "conb_1": ("ss_100C_1v60", "ff_100C_1v95"),
-    "decap_4": ("ff_n40C_1v95", "ss_n40C_1v60"),
-    "tap_1": ("tt_100C_1v80", "ss_n40C_1v28"),
-    "diode_2": ("ss_100C_1v60", "ff_n40C_1v95"),
-    "dscrl_buf": ("ss_n40C_1v28", "ff_100C_1v95"),
-    "dscrl_xor2": ("ss_100C_1v60", "ss_n40C_1v60"),
+    "decap_4": ("ff_n40C_1v95", "tt_100C_1v80"),
+    "tap_1": ("tt_100C_1v80", "ss_100C_1v60"),
+    "diode_2": ("ff_n40C_1v95", "ff_100C_1v95"),
+    "dscrl_buf": ("tt_100C_1v80", "ff_n40C_1v95"),
+    "dscrl_xor2": ("ss_100C_1v60", "ff_100C_1v95"),
 }
 
 
@@ -551,6 +550,10 @@ def ci_sample() -> dict[str, tuple[str, ...]]:
     """CI_SAMPLE with the typical corner added to each cell, restricted to the shipped corners;
     every shipped corner must be re-simulated for at least two cells."""
     typical = oppoints.typical().name
+    for n, v in CI_SAMPLE.items():
+        off = [co for co in v if co not in LIBERTY_CORNERS]
+        if off:
+            raise CellAuditError(f"liberty_run.CI_SAMPLE: {n}: corner(s) {', '.join(off)} not shipped")
     out = {n: tuple(co for co in LIBERTY_CORNERS if co == typical or co in v) for n, v in CI_SAMPLE.items()}
     thin = [co for co in LIBERTY_CORNERS if sum(co in v for v in out.values()) < 2]
     if thin:
@@ -567,18 +570,12 @@ def _misses(cells, cpu: float) -> list:
     if len(LIBERTY_CORNERS) < len(kit):
         rows.append(unmet.Row(
             "Liberty corners shipped (every LEF cell in each)", f"the kit's {len(kit)} PVT points: {', '.join(kit)}",
-            f"{len(LIBERTY_CORNERS)} ({', '.join(LIBERTY_CORNERS)}): a corner of the whole library costs "
+            f"{len(LIBERTY_CORNERS)} ({', '.join(LIBERTY_CORNERS)}); "
+            + "; ".join(f"{k} blocked by {c.blocked_by or 'nothing stated'}" for k, c in kit.items()
+                        if k not in LIBERTY_CORNERS)
+            + f" (tech/sky130/operating_points.yaml); a corner of the whole library costs "
             f"about {cpu / len(LIBERTY_CORNERS):.0f} CPU-s ({cpu / len(LIBERTY_CORNERS) / 120:.0f} min on two cores)",
             "tech/sky130/operating_points.yaml (ship: true)"))
-    slow = {co: v for co, v in oppoints.t_char_exceptions().items() if co in LIBERTY_CORNERS}
-    if slow and any(is_dscrl(c) for c in cells):
-        t0 = float(oppoints.dscrl("t_char"))
-        rows.append(unmet.Row(
-            "DSCRL Liberty at the characterisation period at every shipped corner",
-            f"every DSCRL cell at T = {t0 * 1e9:g} ns (dscrl.t_char) at every shipped corner",
-            "; ".join(f"{co}: T = {t * 1e9:g} ns, {cell} does not evaluate within {t0 * 1e9:g} ns there"
-                      for co, (t, cell) in slow.items()),
-            "tech/sky130/operating_points.yaml (dscrl.t_char_at), tests/test_dscrl_corners.py"))
     pairs, total = sum(len(v) for v in ci_sample().values()), len(cells) * len(LIBERTY_CORNERS)
     if pairs < total:
         rows.append(unmet.Row(
