@@ -11,13 +11,14 @@ XP2 nb na PCH VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 *   p to VGND when S, q to VGND when S_N
 *   true tree nb: A1 over p (S & A1) or A0 over q (S_N & A0)        -> X = S ? A1 : A0
 *   complement na: A1_N over p or A0_N over q                       -> X_N = S ? A1_N : A0_N
-* W 0.42 (not 0.65 as the other trees): the narrower diffusion frees li1 track 3 for routing
-XN1A nb A1 p VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN1B nb A0 q VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN2A na A1_N p VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN2B na A0_N q VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNS p S VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNSN q S_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* W 0.65 as the other trees: at 0.42 um the trees did not finish within the 4 ns PCH ramp at
+* ss -40 C (X evaluated to 1 in 66 of 130 checks); the generator routes 0.65 in the same width
+XN1A nb A1 p VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1B nb A0 q VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2A na A1_N p VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2B na A0_N q VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNS p S VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNSN q S_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * N3/N4: pass PCL to the outputs
 XN3 X_N nb PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 XN4 X na PCL VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15

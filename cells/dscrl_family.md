@@ -19,7 +19,7 @@ the complement rails. Only one tree conducts while the inputs are valid, and non
 | dscrl_or2_1 / _lvt_1 | nb: A \|\| B; na: A_N-B_N series | 12 | 12 | 22.52 |
 | dscrl_xor2_1 | shared bottom (DCVSL): p = A, q = A_N to VGND; nb: B_N over p or B over q; na: B over p or B_N over q | 14 | 15 | 28.15 |
 | dscrl_xor2_lvt_1 | as xor2_1 (another device order: the wider lvt P1/P2 blocks the upper tracks) | 14 | 17 | 31.91 |
-| dscrl_mux2_1 / _lvt_1 | shared select: p = S, q = S_N to VGND; nb: A1 over p or A0 over q; na: A1_N over p or A0_N over q (all W 0.42) | 14 | 17 | 31.91 |
+| dscrl_mux2_1 / _lvt_1 | shared select: p = S, q = S_N to VGND; nb: A1 over p or A0 over q; na: A1_N over p or A0_N over q (W 0.65; _lvt_1 W 0.42) | 14 | 17 | 31.91 |
 | dscrl_maj3_1 / _lvt_1 | nb: A over (B \|\| C), or B over C; na: the same on the complement rails (MAJ is self-dual) | 18 | 20 | 37.54 |
 | dscrl_and2_2 | as and2_1, N3/N4 two W 1.0 fingers each | 14 | 15 | 28.15 |
 | dscrl_xor2_2 | as xor2_1, N3/N4 two W 1.0 fingers each | 16 | 19 | 35.66 |
@@ -48,9 +48,10 @@ and this section should then be rewritten from their numbers. The reasoning for 
   should show whether that pays back at CL >= 0.1 pF.
 - **Tree widths.** W 0.65 as the buffer's N1/N2. Series stacks discharge only na/nb (a few fF) in
   a whole PCH rise, so the series resistance is not expected to matter at the paper's clock rates.
-  MUX2 uses W 0.42: with W 0.42 under it, li1 track 3 can be routed, and that made the
-  12-net MUX2 routable in one row. The benches should confirm that these widths meet the stated
-  swing at T = 4 ns.
+  MUX2 first used W 0.42 (li1 track 3 free for the router of the time). At ss -40 C those trees
+  did not finish within the 4 ns PCH ramp (X evaluated to 1 in 66 of 130 function-test checks);
+  at W 0.65 dscrl_mux2_1 passes there and the generator draws it in the same 17 sites. The lvt
+  MUX2 keeps W 0.42 (its lvt P1/P2 let it pass at ss -40 C).
 - **XOR2 / MUX2 share their bottom devices** (the differential cascode voltage switch form): 6 input
   devices, not 8. nb and na are never both pulled down, because B and B_N (A1/A1_N with S/S_N)
   are never high together.
