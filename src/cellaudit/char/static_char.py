@@ -40,7 +40,7 @@ RAMP = 1.0 / (SLEW_HI - SLEW_LO)      # 0-100 % ramp per unit of 20-80 % slew
 T0 = 50e-12                           # the input starts to rise here
 PROBE_LOADS_PF = (0.02, 0.1)          # first probe: two loads, secant to MAX_TRANSITION_NS
 PROBE_SLEW = SLEWS_NS[len(SLEWS_NS) // 2]
-PROBE_HOLD_X = 12                      # probe hold after each input edge, in max_transitions
+PROBE_HOLD_X = 30                      # probe hold after each input edge, in max_transitions
 EDGE_MIN = 15e-12
 STEPS_PER_EDGE = 10                   # largest time step = fastest expected edge / this
 OPTIONS = "* default solver options"
@@ -328,8 +328,10 @@ def _probe_lines(plan: Plan, vdd: float) -> list[str]:
         return []
     ramp = PROBE_SLEW * RAMP * 1e-9
     mt = MAX_TRANSITION_NS * 1e-9
-    # the probe loads sit up to a few times past a weak cell's max_capacitance at a slow corner
-    # (buf_1, hvt PMOS, ss_n40C_1v28: 0.1 pF is about 2x it, and 4 max_transitions were too short)
+    # the probe loads sit up to several times past a weak cell's max_capacitance at a slow corner
+    # (buf_1, hvt PMOS, ss_n40C_1v28: 0.1 pF is about 2x it, and 4 max_transitions were too short;
+    # o22ai_1, mux2i_1, o211ai_1 there did not reach 80 % within 12; a longer hold moves no
+    # measure of a cell that settled before: nand2_1 at tt gave the same tables to every digit)
     hold = 0.5e-9 + PROBE_HOLD_X * mt
     stop = T0 + 2 * (ramp + hold)
     tran = f"tran {mt / 200:g} {stop:g} 0 {mt / 50:g}"
