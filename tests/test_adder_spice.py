@@ -161,3 +161,41 @@ def test_swapped_operand_rails_fail(routed, clean, tmp_path):
     assert want                                         # the damage changes some output
     assert {(f["vector"], f["rail"]) for f in res["failures"]} == want
     assert res["errors"] == len(want)
+
+
+def test_steady_window_leaves_out_fill_and_drain():
+    t = 4e-9
+    period = clocks.FOUR_PHASE.period(t)
+    # 4 levels from phase 1: level 1 evaluates vector k in period k + 1 (the PCL2 pulse rises in
+    # the part before PCH1), level 4 in period k + 2; the window starts a period after that
+    w0, w1, n = asp.steady_window(16, t, INFO4)
+    assert (w0, w1, n) == (pytest.approx(3 * period), pytest.approx(17 * period), 14)
+    with pytest.raises(CellAuditError, match="no period without pipeline fill"):
+        asp.steady_window(2, t, INFO4)
+
+
+@pytest.mark.slow
+def test_report_power_within_15_percent_of_ngspice_and_halved_energy_is_caught(routed, clean, tmp_path):
+    """`make dscrl-power`'s comparison (block/power.py) on the routed adder with the committed
+    typical Liberty: report_power x period within 15 % of the ngspice steady-state energy per
+    operation of the Magic-extracted block; every DSCRL input has a setup and a hold check
+    against its PCH, met; no max_slew / max_capacitance violator. Damaged copies of the
+    Liberty: E_PCH halved in every DSCRL cell leaves the 15 %; E_PCL halved moves report_power
+    by exactly its 0 pF table values (the PCL pins' share of the block's energy at these
+    loads is under 1 %, so it cannot leave the 15 %)."""
+    from cellaudit.block import power
+    from cellaudit.char import dscrl_lib
+    out, _, r = routed
+    res = power.compare(out, r.info, clean, power.LIBERTY)
+    assert res["sta"]["dscrl_instances"] == sum(r.info["cells"].values())
+    assert res["within"], res
+    assert res["checks"]["dscrl_inputs"] > 0 and res["checks"]["unconstrained_dscrl_inputs"] == []
+    assert res["checks"]["violators"] == [] and res["checks"]["violated_checks"] == []
+    cells = {f"splitclock_sc12t__{c}": n for c, n in r.info["cells"].items()}
+    e0 = {p: sum(n * dscrl_lib.energy_table(power.LIBERTY, c, p)["values"][0][0] for c, n in cells.items())
+          for p in ("PCH", "PCL")}
+    for pin, factor, leaves in (("PCH", 0.5, True), ("PCL", 0.5, False)):
+        bad = dscrl_lib.scaled_energy_copy(power.LIBERTY, tmp_path / f"{pin}.lib", pin, factor)
+        d = power.compare(out, r.info, clean, bad, name=f"adder4_{pin}_halved")
+        assert d["sta_fj_per_op"] == pytest.approx(res["sta_fj_per_op"] - e0[pin] * 1e3 / 2, abs=0.01), (pin, d)
+        assert d["within"] is not leaves, (pin, d["ratio"])

@@ -13,12 +13,15 @@ from __future__ import annotations
 import re
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
 import pytest
 
 from cellaudit import library, oppoints
 from cellaudit.char import clocks, dscrl_lib, liberty_run
 from cellaudit.char.corners import CORNERS
 from cellaudit.tech import ROOT
+from cellaudit.block import power
+from cellaudit.block.power import clock_sdc
 from cellaudit.tools import sta
 from cellaudit.views.liberty_read import tables
 
@@ -62,22 +65,6 @@ CHAIN_CELLS = {"d1": "dscrl_buf_1", "d2": "dscrl_xor2_1", "d3": "dscrl_and2_1"}
 CHAIN_INPUTS = [f"{i}/{p}" for i, p in (("d1", "A"), ("d1", "A_N"), ("d2", "A"), ("d2", "A_N"),
                                         ("d2", "B"), ("d2", "B_N"), ("d3", "A"), ("d3", "A_N"),
                                         ("d3", "B"), ("d3", "B_N"))]
-
-
-def clock_sdc(t_ns: float) -> str:
-    """create_clock of the four power clocks at their 50 % points (clocks.FOUR_PHASE), each with
-    its ramp as clock transition (20-80 % of a linear ramp of T: 0.6 T)."""
-    sys_ = clocks.FOUR_PHASE
-    per = sys_.period(t_ns)
-    out = []
-    for k in range(sys_.n_phases):
-        for kind, tr in (("pch", sys_.pch[k]), ("pcl", sys_.pcl[k])):
-            rise = (tr.up - 0.5) * t_ns
-            fall = (tr.up + tr.high + 0.5) * t_ns
-            out.append(f"create_clock -name {kind}{k + 1} -period {per:g} -waveform {{{rise:g} {fall:g}}} "
-                       f"[get_ports {kind.upper()}{k + 1}]")
-    out.append(f"set_clock_transition {dscrl_lib.SLEW_FRAC * t_ns:g} [all_clocks]")
-    return "\n".join(out) + "\n"
 
 
 def _chain_script(lib, load: float = 0.01) -> str:
@@ -200,27 +187,15 @@ def _sta_chain(tmp_path, lib, name, extra: str) -> str:
     return sta.run_script(_chain_script(lib) + extra, tmp_path, name)
 
 
-CHECKS = ("".join(f"report_checks -unconstrained -to [get_pins {p}] -path_delay min_max -format end\n"
-                  for p in CHAIN_INPUTS)
-          + "report_check_types -max_slew -max_capacitance -violators\n")
-_END = re.compile(r"(min_delay/hold|max_delay/setup) group (\S+)\s*\n(?:.*\n)*?(d\d/\S+) \(\S+\)\s+"
-                  r"(\S+)\s+(\S+)\s+(\S+) \((\w+)\)")
-
-
-def _checks(out: str) -> dict:
-    """{(endpoint pin, 'min_delay/hold'|'max_delay/setup'): (path group, slack, MET|VIOLATED)}."""
-    return {(m.group(3), m.group(1)): (m.group(2), m.group(6), m.group(7)) for m in _END.finditer(out)}
+CHECKS = power.check_commands(CHAIN_INPUTS)
+_checks = power.endpoint_checks
 
 
 def _unconstrained_and_slew(out: str) -> tuple[list[str], list[str]]:
     """(DSCRL input pins without a setup and a hold check against a power clock, max-slew
     violator lines)."""
-    ch = _checks(out)
-    uncon = [p for p in CHAIN_INPUTS
-             if not all(ch.get((p, k), ("unconstrained",))[0].startswith("pch")
-                        for k in ("min_delay/hold", "max_delay/setup"))]
     slew = out.split("max slew", 1)[1].splitlines() if "max slew" in out else []
-    return uncon, [l for l in slew if "VIOLATED" in l]
+    return power.unconstrained(out, CHAIN_INPUTS), [l for l in slew if "VIOLATED" in l]
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
@@ -257,38 +232,62 @@ def test_damaged_libraries_are_caught_by_sta(tmp_path, dlibs):
     assert set(_unconstrained_and_slew(out)[0]) == set(CHAIN_INPUTS), out
 
 
-def test_report_power_is_the_tables_energy_and_halved_e_pcl_shows(tmp_path, dlibs):
-    """OpenSTA 3.1 takes an input pin's internal_power at zero output load: report_power of the
-    pipeline = sum over its cells of (E_PCH + E_PCL) at 0 pF (the tables' first load point)
-    / period. A copy with E_PCL halved reports less."""
+# the chain's output rails and the input pins each drives (their Liberty capacitance is the load)
+CHAIN_LOADS = {("d1", "X"): [("d2", "A"), ("d2", "B_N")], ("d1", "X_N"): [("d2", "A_N"), ("d2", "B")],
+               ("d2", "X"): [("d3", "A"), ("d3", "B")], ("d2", "X_N"): [("d3", "A_N"), ("d3", "B_N")],
+               ("d3", "X"): [], ("d3", "X_N"): []}
+CHAIN_PORT_LOAD = 0.01
+
+
+def _chain_energy(path, loads: bool) -> float:
+    """What report_power must give for the pipeline (W), from the Liberty's tables: per cell
+    E_PCH + E_PCL at 0 pF (the clock pins), and with `loads` per output rail at its load C
+    (Liberty pin capacitances, or the port load) and one transition a period, the output's
+    internal_power per transition + the 0.5 C V^2 STA books as switching."""
+    from cellaudit.views.liberty_read import pin_capacitances
+    caps = pin_capacitances(path)
+    v = oppoints.dscrl_point().vpwr
+    full = {i: f"splitclock_sc12t__{c}" for i, c in CHAIN_CELLS.items()}
+    tot = 0.0
+    for inst, cell in full.items():
+        e = [dscrl_lib.energy_table(path, cell, pin) for pin in ("PCH", "PCL")]
+        assert all(t["index_2"][0] == 0.0 for t in e)
+        tot += sum(t["values"][0][0] for t in e)
+        if loads:
+            for out in ("X", "X_N"):
+                c = sum(caps[full[i]][p] for i, p in CHAIN_LOADS[(inst, out)]) or CHAIN_PORT_LOAD
+                t = dscrl_lib.output_energy_table(path, cell, out)
+                tot += np.interp(c, t["index_2"], t["values"][0]) + 0.5 * c * v * v
+    return tot * 1e-12 / clocks.FOUR_PHASE.period(oppoints.dscrl_point().t)
+
+
+def _report_power(tmp_path, lib, name, activity: bool) -> float:
+    per_ns = clocks.FOUR_PHASE.period(oppoints.dscrl_point().t) * 1e9
+    act = f"set_power_activity -global -density {1 / per_ns:.9g}\n" if activity else ""
+    out = _sta_chain(tmp_path, lib, name, act + "report_power -digits 6\n")
+    return float(re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", out, re.M).group(4))
+
+
+def test_report_power_is_the_tables_energy_at_the_loads_and_halved_e_pch_shows(tmp_path, dlibs):
+    """report_power of the pipeline with every non-clock pin at -global 1/period: per cell the
+    PCH and PCL pins' 0 pF energy and, per output rail, its internal_power at the rail's load
+    plus the switching STA books, per period, to 0.1 %; the outputs lower it (random data: a
+    cell whose value repeats takes far less than the alternating E_PCH of the pin tables).
+    Without that activity OpenSTA gives the outputs none (their only arc comes from PCL) and
+    report_power is the pins' 0 pF energy alone. A copy with E_PCH halved in one cell reports
+    its own smaller energy."""
     lib = dlibs[oppoints.typical().name]
-    per = clocks.FOUR_PHASE.period(oppoints.dscrl_point().t)
-
-    def expected(path):
-        tot = 0.0
-        for cell in CHAIN_CELLS.values():
-            for pin in ("PCH", "PCL"):
-                e = dscrl_lib.energy_table(path, f"splitclock_sc12t__{cell}", pin)
-                assert e["index_2"][0] == 0.0
-                tot += e["values"][0][0]
-        return tot * 1e-12 / per
-
-    def reported(path, name):
-        out = _sta_chain(tmp_path, path, name, "report_power -digits 6\n")
-        return float(re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", out, re.M).group(4))
-    got = reported(lib, "power")
-    assert got == pytest.approx(expected(lib), rel=1e-3)
-    text = lib.read_text()
-    start = text.index("cell (splitclock_sc12t__dscrl_xor2_1)")
-    pcl = text.index("pin (PCL) {", start)
-    end = text.index("    }\n", pcl)
-
-    def halve(m):
-        return 'values ("' + ", ".join(f"{float(v) / 2:.6g}" for v in m.group(1).split(",")) + '")'
-    damaged = tmp_path / "halved.lib"
-    damaged.write_text(text[:pcl] + re.sub(r'values \("([^"]*)"\)', halve, text[pcl:end]) + text[end:])
-    assert reported(damaged, "halved") < got * (1 - 1e-4)
-    assert reported(damaged, "halved") == pytest.approx(expected(damaged), rel=1e-3)
+    got = _report_power(tmp_path, lib, "power", True)
+    assert got == pytest.approx(_chain_energy(lib, True), rel=1e-3)
+    assert _report_power(tmp_path, lib, "power0", False) == pytest.approx(_chain_energy(lib, False), rel=1e-3)
+    assert got < _chain_energy(lib, False) * 0.8
+    full = "splitclock_sc12t__dscrl_xor2_1"
+    damaged = dscrl_lib.scaled_energy_copy(lib, tmp_path / "halved.lib", "PCH", 0.5, [full])
+    assert dscrl_lib.energy_table(damaged, full, "PCH")["values"][0][3] == \
+        pytest.approx(dscrl_lib.energy_table(lib, full, "PCH")["values"][0][3] / 2, rel=1e-5)
+    bad = _report_power(tmp_path, damaged, "halved", True)
+    assert bad < got * 0.95
+    assert bad == pytest.approx(_chain_energy(damaged, True), rel=1e-3)
 
 
 @pytest.fixture(scope="module")

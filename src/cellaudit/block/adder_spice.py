@@ -21,7 +21,10 @@ latency in phases) carries its result (L - 1 + input_phase - 1) // 2 periods lat
 rail is checked in that PCL window with the DSCRL function tests' pass mark (dscrl_bench): a rail
 that should be 1 reaches >= SWING_HIGH_FRAC x VDL on the PCL plateau, a rail that should be 0
 stays <= SWING_LOW_V over the whole PCL pulse. The energy each power-clock source delivers (net:
-what it gives minus what the circuit returns to it) and VPWR's are integrated over the whole run.
+what it gives minus what the circuit returns to it) and VPWR's are integrated over the whole run,
+and over the steady-state window (`steady_window`: whole periods in which every level evaluates
+a vector, no pipeline fill or drain), whose energy per period is the block's energy per
+operation in a continuous stream (block/power.py compares it with OpenSTA's report_power).
 
 `swap_rails` (names of input bits) drives the true rail of each named input with its
 complement's waveform and vice versa: a damaged deck for the tests, which must fail.
@@ -85,6 +88,21 @@ def result_window(k: int, t: float, info: dict) -> tuple[float, float, float, fl
     p, L = int(info["input_phase"]), int(info["latency_phases"])
     off = clocks.sample_offset(SYSTEM, p)
     return clocks.evaluation_window(SYSTEM, output_phase(info), t, k + off + (L - 1 + p - 1) // 2)
+
+
+def steady_window(n: int, t: float, info: dict) -> tuple[float, float, int]:
+    """(start s, end s, periods) of the whole periods in which every level evaluates one of
+    the n vectors (no pipeline fill or drain): level 1 evaluates vector k in period k + off,
+    the last level in period k + off + (L - 1 + p - 1) // 2; a phase-2 evaluation runs into the
+    next period, so the period before the window is busy as well."""
+    p, L = int(info["input_phase"]), int(info["latency_phases"])
+    off = clocks.sample_offset(SYSTEM, p)
+    period = clocks.get_system(SYSTEM).period(t)
+    first, end = off + (L - 1 + p - 1) // 2 + 1, off + n
+    if end - first < 1:
+        raise CellAuditError(f"{info['top']}: {n} vectors leave no period without pipeline fill "
+                             f"or drain (latency {L} phases)")
+    return first * period, end * period, end - first
 
 
 def deck(subckt_netlist: Path, ports: list[str], inputs: list[str], outputs: list[str], info: dict,
@@ -161,9 +179,11 @@ def deck(subckt_netlist: Path, ports: list[str], inputs: list[str], outputs: lis
                 plan.append((k, rail, e, m))
     # energy: each source's net delivered energy over the whole run (what the block returns to
     # an adiabatic clock is subtracted; the clock generator's own loss is not in this deck)
+    w0, w1, _ = steady_window(n, t, info)
     for src in PCLK + ("vpwr",):
         lines.append(f"Bpw_{src} pw_{src} 0 V=-v({src})*i(V{src})")
         lines.append(f".measure tran e_{src} integ v(pw_{src}) from=0 to={last[3]:.6g}")
+        lines.append(f".measure tran w_{src} integ v(pw_{src}) from={w0:.6g} to={w1:.6g}")
     lines += [f".tran {t / steps_per_part:.4g} {last[3]:.6g}", ".end"]
     return "\n".join(lines) + "\n", plan, last[3]
 
@@ -196,7 +216,7 @@ def simulate_extracted(gds: Path | str, netlist_v: Path | str, work: Path | str,
     ports = bench.subckt_ports(ext, top)
     text, plan, t_end = deck(ext, ports, inputs, outputs, info, vectors, expected, corner, t, vdl,
                              cl_pf, swap_rails, steps_per_part)
-    energies = [f"e_{s}" for s in PCLK + ("vpwr",)]
+    energies = [f"{k}_{s}" for s in PCLK + ("vpwr",) for k in ("e", "w")]
     res = ngspice.run(text, work, name or f"{top}_{corner}", cell=top, timeout=timeout,
                       required=[p[3] for p in plan] + energies)
     checks = []
@@ -208,6 +228,8 @@ def simulate_extracted(gds: Path | str, netlist_v: Path | str, work: Path | str,
     lo = [c["value_v"] for c in checks if not c["expect"]]
     fails = [c for c in checks if not c["ok"]]
     e_fj = {s: res.measures[f"e_{s}"] * 1e15 for s in PCLK + ("vpwr",)}
+    w0, w1, w_periods = steady_window(len(vectors), t, info)
+    w_fj = {s: res.measures[f"w_{s}"] * 1e15 for s in PCLK + ("vpwr",)}
     return {
         "vectors": [dict(v) for v in vectors],
         "corner": corner, "t_part_ns": round(t * 1e9, 6), "vdl": vdl, "cl_pf": cl_pf, "parasitics": parasitics,
@@ -218,6 +240,10 @@ def simulate_extracted(gds: Path | str, netlist_v: Path | str, work: Path | str,
         "max_low_mv": round(max(lo) * 1e3, 1) if lo else None,
         "energy_fj": {s: round(v, 3) for s, v in e_fj.items()},
         "energy_per_op_fj": round(sum(e_fj[s] for s in PCLK) / len(vectors), 3),
+        # steady state: every level busy, one operation a period
+        "window": {"start_ns": round(w0 * 1e9, 6), "end_ns": round(w1 * 1e9, 6), "periods": w_periods,
+                   "energy_fj": {s: round(v, 3) for s, v in w_fj.items()},
+                   "energy_per_op_fj": round(sum(w_fj[s] for s in PCLK) / w_periods, 3)},
         "sim_ns": round(t_end * 1e9, 1),
         "seconds_extract": round(t_ext, 1),
         "seconds_ngspice": round(res.seconds, 1),

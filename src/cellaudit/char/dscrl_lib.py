@@ -13,6 +13,12 @@ Per cell and corner (T = dscrl.t_char, loads LOADS_PF):
   * energy per cycle E_PCH, E_PCL against the load on X and X_N (the bench's energy: net energy
     from each power-clock source, inputs alternating X = 1 / X = 0), for internal_power on the
     PCH and PCL pins; the same deck as the CL sweep's and phase 2's (dscrl_bench.characterise);
+  * the same energies with the output repeating its value (`repeat_energy`: inputs held, X = 1
+    every cycle and X = 0 every cycle, mean of the two): a cell whose value does not change
+    leaves its internal nodes where they are and takes about a quarter of the alternating
+    E_PCH (dscrl_buf at tt, 0 pF: 1.38 against 6.04 fJ). With both, the outputs' internal_power
+    gives report_power the energy at random data (a change every other cycle), see
+    views/liberty.py DSCRL_NOTE;
   * output swing at every load: max_capacitance = the largest load at which the output that
     evaluates to 1 still reaches the stated swing (SWING_HIGH_FRAC of VDL), max_transition = the
     output's largest transition up to that load;
@@ -104,6 +110,18 @@ def constraints(spec: GateSpec, op: DscrlPoint, work: Path, steps: int = CONSTRA
     return out
 
 
+def repeat_energy(spec: GateSpec, op: DscrlPoint, work: Path, loads, name: str) -> dict:
+    """{'PCH'|'PCL': [per load] pJ}: the energy per cycle with the output repeating its value,
+    the mean of X = 1 every cycle and X = 0 every cycle (inputs held), the bench's window."""
+    one, zero = bench.one_and_zero(spec)
+    n = bench.SETTLE + 4                       # the measured periods and the ramp after them
+    runs = [bench.characterise(spec, work, op, loads, name=f"{name}_repeat{k}",
+                               stim=bench.Stimulus(f"repeat_{k}", (v,) * n), measures=("energy", "swing"))
+            for k, v in ((1, one), (0, zero))]
+    return {"PCH": [(a.e_pch + b.e_pch) / 2 * 1e12 for a, b in zip(*runs)],
+            "PCL": [(a.e_pcl + b.e_pcl) / 2 * 1e12 for a, b in zip(*runs)]}
+
+
 def characterise(spec: GateSpec, corner: str, work: Path, loads=LOADS_PF, t: float | None = None,
                  vdl: float | None = None, name: str | None = None) -> DscrlTables:
     """Every Liberty figure of one DSCRL cell at one corner (name or model section)."""
@@ -112,8 +130,9 @@ def characterise(spec: GateSpec, corner: str, work: Path, loads=LOADS_PF, t: flo
     name = name or f"{spec.cell}_dscrl_{op.corner}"
     pts = bench.characterise(spec, work, op, loads, name=name)
     tabs: dict = {o: {k: [p.timing[o][k] * 1e9 for p in pts] for k in KINDS} for o in ("X", "X_N")}
-    tabs["PCH"] = {"energy": [p.e_pch * 1e12 for p in pts]}
-    tabs["PCL"] = {"energy": [p.e_pcl * 1e12 for p in pts]}
+    rep = repeat_energy(spec, op, work, loads, name)
+    tabs["PCH"] = {"energy": [p.e_pch * 1e12 for p in pts], "energy_repeat": rep["PCH"]}
+    tabs["PCL"] = {"energy": [p.e_pcl * 1e12 for p in pts], "energy_repeat": rep["PCL"]}
     limits = {}
     for o, attr in (("X", "x_high"), ("X_N", "xn_high")):
         ok = [j for j, p in enumerate(pts) if getattr(p, attr) >= bench.SWING_HIGH_FRAC * op.vdl]
@@ -176,3 +195,36 @@ def energy_table(lib_path: Path, full: str, pin: str) -> dict:
     r, f = r[0].table(), f[0].table()
     return {"index_1": r["index_1"], "index_2": r["index_2"],
             "values": [[a + b for a, b in zip(x, y)] for x, y in zip(r["values"], f["values"])]}
+
+
+def output_energy_table(lib_path: Path, full: str, out: str) -> dict:
+    """{index_1, index_2, values} of the internal_power per transition (pJ) of output `out` of
+    DSCRL cell `full` (its group related to PCL; rise_power, equal to fall_power)."""
+    from ..views.liberty_read import parse
+    cells = parse(lib_path).find("cell", full)
+    pins = cells[0].find("pin", out) if cells else []
+    pw = [g for g in (pins[0].find("internal_power") if pins else [])
+          if g.attrs.get("related_pin", "").strip('"') == "PCL"]
+    if not pw or not pw[0].find("rise_power"):
+        raise CellAuditError(f"{full}: {lib_path}: no internal_power related to PCL on output {out}")
+    return pw[0].find("rise_power")[0].table()
+
+
+def scaled_energy_copy(lib_path: Path, out: Path, pin: str, factor: float,
+                       cells: list[str] | None = None) -> Path:
+    """A damaged copy of a Liberty for the tests: the internal_power tables of pin `pin` (PCH or
+    PCL) of the DSCRL cells `cells` (full names; default every DSCRL cell) scaled by `factor`."""
+    import re
+    text = Path(lib_path).read_text()
+    names = cells or re.findall(r"^  cell \((\w*dscrl_\w+)\) {", text, re.M)
+    for full in names:
+        start = text.index(f"cell ({full})")
+        a = text.index(f"pin ({pin}) {{", start)
+        b = text.index("\n    }\n", a)
+
+        def scale(m):
+            return 'values ("' + ", ".join(f"{float(v) * factor + 0.0:.6g}" for v in m.group(1).split(",")) + '")'
+        text = text[:a] + re.sub(r'values \("([^"]*)"\)', scale, text[a:b]) + text[b:]
+    out = Path(out)
+    out.write_text(text)
+    return out

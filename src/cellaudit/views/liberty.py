@@ -206,8 +206,20 @@ DSCRL_NOTE = """  /* DSCRL cells (dscrl_*): dual-rail adiabatic stages on a 4-ph
      that power clock (net: charge returned to it counts negative), against the load on X and on
      X_N, half in rise_power and half in fall_power (a clock pin makes one rise and one fall a
      cycle). OpenSTA 3.1 evaluates an input pin's internal_power at zero output load (the
-     tables' 0 pF point), so its report_power gives the energy at no load on X and X_N;
-     switching power of the outputs is zero there (no function, no activity).
+     tables' 0 pF point). Those tables hold alternating data (the output changes every cycle,
+     the internal nodes flip: the costly case); a cell whose value repeats takes about a quarter
+     of that E_PCH. The outputs carry the rest: internal_power on X (X_N), related_pin PCL,
+     against that output's load, per output transition half of
+     E_rand(CL) - E_PCH(0) - E_PCL(0), E_rand(CL) = the mean of the alternating and the
+     repeated-value energy of both clocks at CL on X and X_N (random data: a change every
+     other cycle), less 0.5 CL V^2 (V: the DSCRL_VPWR rail, the outputs' related power)
+     because STA books 0.5 CL V^2 a transition as switching power although the power clock
+     recovers that charge: clock pins + switching + internal = E_rand(CL) a cycle. Values are
+     negative. report_power takes an output's activity from set_power_activity -global only
+     (activities start at non-clock inputs and the outputs' only arcs come from PCL: a -pins
+     activity never reaches them); -density 1/period (each rail pulses in half the cycles,
+     one pulse a cycle over X and X_N) gives the cells' energy at random data at their loads;
+     without it the outputs count nothing and report_power is the alternating 0 pF energy.
      The cell evaluates its inputs while PCH rises; an output that evaluates to 1 follows PCL:
      it rises with PCL (timing_type rising_edge, related_pin PCL: cell_rise, rise_transition)
      and returns to zero with PCL (falling_edge: cell_fall, fall_transition). Thresholds: 50 %
@@ -247,6 +259,25 @@ def _dscrl_max_transition(dscrl: list[dict]) -> float:
     return max(lim["max_transition"] for c in dscrl for lim in c["tables"]["limits"].values())
 
 
+def output_energy(tabs: dict, loads) -> list[float]:
+    """internal_power of a DSCRL output per transition (pJ) at each load (pF): half of what a
+    cycle at random data, E_rand(CL) = (E(CL) + E_repeat(CL)) / 2 of both power clocks, takes
+    beyond the clock pins' E_PCH(0) + E_PCL(0), less the 0.5 CL V^2 STA books as switching
+    power (V: the DSCRL_VPWR rail), see DSCRL_NOTE."""
+    from .. import oppoints
+    from ..errors import CellAuditError
+    if not loads or loads[0] != 0.0:
+        raise CellAuditError(f"DSCRL energy tables need 0 pF as their first load (got {list(loads)})")
+    if any("energy_repeat" not in tabs[p] for p in ("PCH", "PCL")):
+        raise CellAuditError("DSCRL energy tables without the repeated-value energy (energy_repeat): "
+                             "characterise again (char/dscrl_lib.py)")
+    v = oppoints.dscrl_point().vpwr
+    e0 = tabs["PCH"]["energy"][0] + tabs["PCL"]["energy"][0]
+    rand = [(a + b + c + d) / 2 for a, b, c, d in zip(tabs["PCH"]["energy"], tabs["PCH"]["energy_repeat"],
+                                                     tabs["PCL"]["energy"], tabs["PCL"]["energy_repeat"])]
+    return [(e - e0) / 2 - 0.5 * cl * v * v for e, cl in zip(rand, loads)]
+
+
 def dscrl_cell_group(c: dict, slews, loads, in_max_transition: float) -> list[str]:
     """c: name, area, ports, pins {name: dir}, functions {out: expr} (comment only),
     tables {out: {kind: [per load]}, PCH/PCL: {energy: [per load] pJ}, limits {out:
@@ -268,6 +299,7 @@ def dscrl_cell_group(c: dict, slews, loads, in_max_transition: float) -> list[st
             out += _table(k, "dscrl_energy", slews, loads, [half])
         out += ["      }", "    }"]
     cons = tabs["constraints"]
+    load_energy = output_energy(tabs, loads)
     for pin, direction in c["pins"].items():
         lines = [f"    pin ({pin}) {{", f"      direction : {direction.lower()};",
                  '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
@@ -294,6 +326,10 @@ def dscrl_cell_group(c: dict, slews, loads, in_max_transition: float) -> list[st
                 for k in kinds:
                     lines += _table(k, "dscrl_delay", slews, loads, [t[k]])
                 lines.append("      }")
+            lines += ["      internal_power () {", '        related_pin : "PCL";']
+            for k in ("rise_power", "fall_power"):
+                lines += _table(k, "dscrl_energy", slews, loads, [load_energy])
+            lines.append("      }")
         lines.append("    }")
         out += lines
     out.append("  }")
