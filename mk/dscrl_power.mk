@@ -6,9 +6,7 @@
 DSCRL_POWER_BLOCK ?= adder4
 DSCRL_POWER_LIB   ?= lib/splitclock_sc12t__tt_025C_1v80.lib
 
-dscrl-power: cells
-	@test -n "$(PDK_ROOT)" || { echo "dscrl-power: PDK_ROOT is not set" >&2; exit 2; }
-	@test -n "$(FLOW_HOME)" || { echo "dscrl-power: FLOW_HOME is not set" >&2; exit 2; }
+dscrl-power: env-dscrl-power cells
 	$(PY) -m cellaudit.block.run --build $(BUILD) --blocks $(DSCRL_POWER_BLOCK) --timeout $(BLOCK_TIMEOUT)
 	$(PY) -m cellaudit.block.power --build $(BUILD) --block $(DSCRL_POWER_BLOCK) --lib $(DSCRL_POWER_LIB) \
 	  --timeout $(BLOCK_TIMEOUT) --report reports/dscrl_power.md

@@ -99,7 +99,12 @@ def test_every_dscrl_cell_has_clocked_arcs_energy_constraints_and_limits(dlibs):
             for pg, typ, vn in (("VPWR", "primary_power", "DSCRL_VPWR"), ("VGND", "primary_ground", "VGND"),
                                 ("VPB", "nwell", "DSCRL_VPWR"), ("VNB", "pwell", "VNB")):
                 assert re.search(rf"pg_pin \({pg}\) {{\s*pg_type : {typ};\s*voltage_name : {vn};", body), (c.name, pg)
-            assert body.count('related_pin : "PCL";') == 4 and body.count("timing_type : rising_edge;") == 2
+            # four timing arcs from PCL and the two outputs' internal_power (random-data energy
+            # at the output load, views/liberty.output_energy)
+            assert body.count('related_pin : "PCL";') == 6 and body.count("timing_type : rising_edge;") == 2
+            for out in ("X", "X_N"):
+                oe = dscrl_lib.output_energy_table(lib, c.full_name, out)
+                assert oe["index_2"] == list(dscrl_lib.LOADS_PF) and oe["values"][0][0] < 0, (c.name, out, oe)
             n_in = sum(1 for d in c.spec["pins"].values() if d == "INPUT")
             assert body.count("timing_type : setup_rising;") == n_in
             assert body.count("timing_type : hold_rising;") == n_in
@@ -382,3 +387,21 @@ def test_datasheet_verdict_per_corner_reads_max_capacitance(tmp_path, dlibs):
     v = datasheet.swing_verdict(datasheet.max_capacitances(bad)["splitclock_sc12t__dscrl_and2_1"])
     assert v == "FAIL (0.05)"
     assert datasheet.swing_verdict(None) == "-"
+
+
+def test_output_energy_is_the_random_data_energy_less_the_switching():
+    """Per output transition: half of E_rand(CL) - E_PCH(0) - E_PCL(0), E_rand the mean of the
+    alternating and the repeated-value energy of both clocks, less 0.5 CL V^2 (V: DSCRL_VPWR);
+    tables without the repeated-value energy or without a 0 pF point are refused."""
+    from cellaudit.errors import CellAuditError
+    from cellaudit.views.liberty import output_energy
+    v = oppoints.dscrl_point().vpwr
+    tabs = {"PCH": {"energy": [6.0, 6.0], "energy_repeat": [1.4, 1.4]},
+            "PCL": {"energy": [0.02, 10.0], "energy_repeat": [0.02, 10.2]}}
+    got = output_energy(tabs, (0.0, 0.1))
+    assert got[0] == pytest.approx(((6.0 + 1.4 + 0.02 + 0.02) / 2 - 6.02) / 2)
+    assert got[1] == pytest.approx(((6.0 + 1.4 + 10.0 + 10.2) / 2 - 6.02) / 2 - 0.5 * 0.1 * v * v)
+    with pytest.raises(CellAuditError, match="0 pF as their first load"):
+        output_energy(tabs, (0.005, 0.1))
+    with pytest.raises(CellAuditError, match="repeated-value energy"):
+        output_energy({"PCH": {"energy": [1, 1]}, "PCL": {"energy": [1, 1]}}, (0.0, 0.1))

@@ -123,3 +123,57 @@ def test_fitted_model_predicts_fresh_held_out_sims(tmp_path):
     for k, f in (("r_n", 1.6), ("c_int", 1.6), ("c_out", 30.0)):
         bad = dict(fitted, **{k: fitted[k] * f})
         assert max(abs(e) for e in held_out_errors(bad, sims)) > tol, f"{k} x{f} not caught"
+
+
+# ------------------------------------------------------------------------ slow: C_INT, residue
+@pytest.fixture(scope="module")
+def node_charges():
+    """phase2_params.node_charge of every DSCRL cell on its RC extraction (3 runs a cell, three
+    cells at a time)."""
+    from concurrent.futures import ThreadPoolExecutor
+    from cellaudit import oppoints
+    from cellaudit.char.liberty_run import extract_rc
+    cells = p2.dscrl_cells()
+    assert (BUILD / "gds").is_dir(), "no build/gds: run `make cells` first"
+    op = oppoints.dscrl_point()
+
+    def one(c):
+        spec = b.cell_spec(c, extract_rc(c, BUILD))
+        return c.name, spec, pp.node_charge(spec, BUILD / "phase2_test" / c.name, op,
+                                            pp.topology(spec.netlist, spec.cell))
+    with ThreadPoolExecutor(3) as ex:
+        return {n: (s, r) for n, s, r in ex.map(one, cells)}
+
+
+@pytest.mark.slow
+def test_c_int_and_residue_explain_the_simulated_flip_energy(node_charges):
+    """One definition for every cell: term 3 of Eq. (1) once a flip (C_INT V_res^2 of node A and
+    of node B) against the simulated flip energy (alternating minus repeated-value E_PCH) within
+    FLIP_TOL; the lvt gates, whose P1/P2 alone differ, keep the C_INT of their standard twin
+    (within 15 %) and a lower residue."""
+    from cellaudit.char import phase2_report as rep
+    assert len(node_charges) == len(p2.dscrl_cells())
+    for n, (_, r) in node_charges.items():
+        assert 0 < r.de_pch and 0.3 < min(r.v_res_a, r.v_res_b) < 1.2, (n, r)
+        assert abs(r.de_model / r.de_pch - 1) <= rep.FLIP_TOL, (n, r)
+    for n, (_, r) in node_charges.items():
+        twin = n.replace("_lvt", "")
+        if n.endswith("_lvt") and twin in node_charges:
+            s = node_charges[twin][1]
+            assert abs((r.c_int_a + r.c_int_b) / (s.c_int_a + s.c_int_b) - 1) <= 0.15, (n, r, s)
+            assert max(r.v_res_a, r.v_res_b) < min(s.v_res_a, s.v_res_b), (n, r, s)
+
+
+@pytest.mark.slow
+def test_probes_on_the_wrong_nodes_are_refused(node_charges, tmp_path):
+    """A topology with node A and node B exchanged probes node B in the cycle that leaves it
+    low: no residue there, refused with a one-line error (a damaged definition must not
+    pass)."""
+    import dataclasses
+    from cellaudit import oppoints
+    spec, _ = node_charges["dscrl_buf"]
+    topo = pp.topology(spec.netlist, spec.cell)
+    a, bnode = pp.node_nodes(spec.netlist, spec.cell, topo)
+    swapped = dataclasses.replace(topo, na=topo.nb, nb=topo.na, p1_na=bnode)
+    with pytest.raises(CellAuditError, match="no residue to measure|no PMOS between PCH"):
+        pp.node_charge(spec, tmp_path, oppoints.dscrl_point(), swapped)

@@ -33,6 +33,8 @@ NEEDS = {
     "liberty": ("pdk", "magic", "ngspice"),
     "char": ("pdk", "magic", "ngspice"),   # the sweep, DSCRL and phase-2 make targets
     "block": ("pdk", "openroad", "magic", "netgen", "klayout", "ngspice", "iverilog"),
+    "dscrl-power": ("pdk", "flow", "openroad", "yosys", "magic", "netgen", "klayout", "ngspice",
+                    "iverilog", "sta"),
     "real-blocks": ("pdk", "flow", "openroad", "yosys", "magic", "netgen", "klayout", "sta"),
     "test": ("pdk", "magic", "netgen", "klayout", "ngspice", "openroad", "sta", "yosys", "iverilog"),
 }

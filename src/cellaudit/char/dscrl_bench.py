@@ -55,7 +55,7 @@ POLICIES = {
                       "function tests)",
     "all_values": "every input value once in binary order: every rail pulses (pin capacitance)",
 }
-MEASURES = ("energy", "swing", "timing", "pincap", "function")
+MEASURES = ("energy", "swing", "timing", "pincap", "function", "nodes")
 
 
 @dataclass
@@ -224,6 +224,7 @@ class Bench:
     measures: tuple[str, ...]          # of MEASURES
     reltol: float = RELTOL
     shift: tuple[float, float] = (0.0, 0.0)   # s, input rails' rising / falling ramps moved
+    probe: tuple[str, ...] = ()        # "nodes": the subckt's internal node A and node B
 
 
 @dataclass
@@ -313,6 +314,17 @@ def deck(b: Bench) -> tuple[str, list[str]]:
             a, z = first_rise[net]
             meas.append((f"q_{rail.lower()}", f"integ i(v{net}) from={a:.6g} to={z:.6g}"))
         stop = max(stop, w0[1], max(z for _, z in first_rise.values()) + 0.1 * t)
+    if "nodes" in b.measures:     # node A (B) when PCH has fallen in the first (second) measured
+        # cycle, and the charge PCH takes back on that falling ramp
+        if len(b.probe) != 2:
+            raise CellAuditError(f"{spec.cell}: bench: 'nodes' needs node A and node B (got {b.probe})")
+        sys_ = clocks.get_system(op.system)
+        tr, per = sys_.pch[0], sys_.period(t)
+        for k, (tag, node) in enumerate(zip(("na", "nb"), b.probe)):
+            fall = w["t_a"] + k * per + (tr.up + tr.high) * t
+            meas += [(f"v_{tag}", f"find v(xdut.{node.lower()}) at={fall + t:.6g}"),
+                     (f"q_{tag}", f"integ i(vpch1) from={fall:.6g} to={fall + t:.6g}")]
+        stop = max(stop, w["t_b"])
     if "function" in b.measures:  # every cycle: the 1 output's plateau max, the 0 output's pulse max
         for c, v in enumerate(seq):
             win = clocks.evaluation_window(op.system, 1, t, c + off)

@@ -6,15 +6,20 @@
          (C VDL / T)^2 * integral R dt = C^2 VDL^2 / T * mean R), plus the extracted series
          resistance PCL port -> N4 and N4 -> X port (effective resistance of the R network).
   R_p    on-resistance of P1 (PCH -> node A, gate node B at 0, body at VPB): the same, node
-         side swept over |Vtp| .. VDH (P1 conducts only above |Vtp|), plus PCH port -> P1.
-  |Vtp|  the voltage a node is left at when PCH falls: the source voltage V of P1 (gate 0,
-         body at VPB, Vsd 50 mV) at which |Id| = 100 nA x W/L (constant current), self-consistent
-         with its body effect (Vsb = V - VPB). Levels and temperature: oppoints.dscrl_point.
-  C_INT  capacitance of node A (and B): small-signal AC (1 MHz) at the P1 drain terminal of a
-         copy of the extracted netlist with nodes A/B made ports, node B held at 0, PCH at the
-         same DC level as node A (no DC current), averaged over the bias 0..VDH (charge-equivalent
-         capacitance); mean of node A and node B.
-  C_out  the output's own capacitance (the same, at the X port, N4 on, PCL at the X bias),
+         side swept over the node residue .. VDH (P1 charges the node from its residue), plus
+         PCH port -> P1.
+  C_INT and the node residue |Vtp|: one definition for every cell and node, from the bench's
+         own transient (dscrl_bench, policy 'alternate', measure "nodes", CL = 0): in the cycle
+         that leaves node A (B) high, the residue is the node's voltage when PCH has fallen (P1
+         (P2) cuts off: the |Vtp| of the paper), and C_INT is the charge PCH takes back on that
+         falling ramp over the swing the node makes on it, Q / (VDH - residue): only the high
+         node is connected to PCH then (the inputs and PCL are low). Checked against the
+         simulated E_PCH: what the flips cost, the alternating E_PCH minus the repeated-value
+         E_PCH (a node starting from its residue), against term 3 of Eq. (1) once a flip,
+         C_INT_A V_A^2 + C_INT_B V_B^2 over the two cycles. `vtp` and `c_int` of the fit are the
+         means over A and B.
+  C_out  the output's own capacitance: small-signal AC (1 MHz) at the X port of a copy of the
+         extracted netlist with nodes A/B made ports (node A at VDH: N4 on), PCL at the X bias,
          averaged over 0..VDL; C_L of Eq. (1) = bench CL + C_out.
 Paths of devices are found by topology: N4 = the NMOS between PCL and X, node A = its gate,
 node B = N3's gate (PCL -> X_N), P1 = the PMOS between PCH and node A.
@@ -146,14 +151,63 @@ class Extracted:
     r_p: float
     r_p_dev: float
     r_p_series: float
-    vtp: float          # V
-    c_int: float        # F
+    vtp: float          # V, node residue, mean of A and B
+    c_int: float        # F, mean of A and B
     c_int_a: float
     c_int_b: float
     c_out: float        # F
+    v_res_a: float      # V
+    v_res_b: float
+    de_pch: float       # J over two cycles: E_PCH alternating - repeated (simulated)
+    de_model: float     # J: C_INT_A V_A^2 + C_INT_B V_B^2
 
     def as_dict(self):
         return asdict(self)
+
+
+@dataclass
+class NodeCharge:
+    v_res_a: float
+    v_res_b: float
+    c_int_a: float
+    c_int_b: float
+    de_pch: float
+    de_model: float
+
+
+def node_nodes(netlist: Path, cell: str, topo: Topology) -> tuple[str, str]:
+    """(node A at P1's drain, node B at P2's drain): P2 is the PMOS between PCH and node B,
+    gate node A."""
+    _, devs, _ = parse(netlist)
+    p2 = [d for d in devs if "pfet" in d.model and base(d.g) == topo.na
+          and {base(d.d), base(d.s)} == {"PCH", topo.nb}]
+    if not p2:
+        raise CellAuditError(f"{cell}: {netlist}: no PMOS between PCH and node B")
+    return topo.p1_na, p2[0].d if base(p2[0].d) == topo.nb else p2[0].s
+
+
+def node_charge(spec: b.GateSpec, work: Path, op, topo: Topology) -> NodeCharge:
+    """C_INT and the residue of node A and B from the bench's transient at CL = 0, and the
+    flip energy: alternating against repeated-value E_PCH (module text)."""
+    probe = node_nodes(spec.netlist, spec.cell, topo)
+    one, zero = b.one_and_zero(spec)
+    n = b.SETTLE + 4
+    runs = {}
+    for tag, stim, meas in (("alt", b.stimulus(spec, "alternate", op.system), ("energy", "nodes")),
+                            ("rep1", b.Stimulus("repeat_1", (one,) * n), ("energy",)),
+                            ("rep0", b.Stimulus("repeat_0", (zero,) * n), ("energy",))):
+        bench = b.Bench(spec, op, stim, (0.0,), meas, probe=probe)
+        runs[tag] = b.run(bench, work, f"nodes_{spec.cell}_{op.corner}_{tag}").values[0.0]
+    alt = runs["alt"]
+    v, c = {}, {}
+    for tag in ("na", "nb"):
+        v[tag] = alt[f"v_{tag}"]
+        if not 0.05 < v[tag] < op.vdh - 0.05:
+            raise CellAuditError(f"{spec.cell}: node {tag[1].upper()} left at {v[tag]:.3f} V when PCH "
+                                 f"has fallen: no residue to measure (probe {probe})")
+        c[tag] = alt[f"q_{tag}"] / (op.vdh - v[tag])    # i(vpch1) > 0: charge back into PCH
+    de = 2 * alt["e_pch"] - runs["rep1"]["e_pch"] - runs["rep0"]["e_pch"]
+    return NodeCharge(v["na"], v["nb"], c["na"], c["nb"], de, c["na"] * v["na"] ** 2 + c["nb"] * v["nb"] ** 2)
 
 
 def ported_copy(netlist: Path, cell: str, topo: Topology, out: Path) -> Path:
@@ -163,13 +217,7 @@ def ported_copy(netlist: Path, cell: str, topo: Topology, out: Path) -> Path:
     pat = re.compile(rf"^(\.subckt\s+{re.escape(cell)}\b[^\n]*)$", re.M | re.I)
     if not pat.search(text):
         raise CellAuditError(f"{cell}: {netlist}: no .subckt line")
-    # node B at P2's drain: P2 is the PMOS between PCH and node B, gate node A
-    _, devs, _ = parse(netlist)
-    p2 = [d for d in devs if "pfet" in d.model and base(d.g) == topo.na
-          and {base(d.d), base(d.s)} == {"PCH", topo.nb}]
-    if not p2:
-        raise CellAuditError(f"{cell}: {netlist}: no PMOS between PCH and node B")
-    nb_node = p2[0].d if base(p2[0].d) == topo.nb else p2[0].s
+    nb_node = node_nodes(netlist, cell, topo)[1]
     text = pat.sub(lambda m: m.group(1) + f" {topo.p1_na} {nb_node}", text, count=1)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -187,7 +235,7 @@ def extract(spec: b.GateSpec, work: Path, corner: str | None = None) -> Extracte
     r_p_series = eff_resistance(res, "PCH", topo.p1_pch)
     work.mkdir(parents=True, exist_ok=True)
 
-    # ---- DC: device R(V) of N4 and P1, and |Vtp| (one run, one swept source)
+    # ---- DC: device R(V) of N4 and P1 (one run, one swept source)
     dv, step = 0.01, 0.005
     lines = [f"* phase2 DC device runs {cell}", ngspice.model_line(op.model, cell),
              f".temp {op.temp:g}", f"Vsw vsw 0 0", f"Vg g 0 {vdh}", f"Vb vb 0 {vpb:g}",
@@ -195,21 +243,13 @@ def extract(spec: b.GateSpec, work: Path, corner: str | None = None) -> Extracte
              f"XN dn g sn 0 {topo.n4.model} {_dev_params(topo.n4)}",
              "Ep np 0 vsw 0 1", f"Vsp sp np {dv}",
              f"XP np 0 sp vb {topo.p1.model} {_dev_params(topo.p1)}",
-             "Et st 0 vsw 0 1", "Vdt st dt 0.05",
-             f"XT dt 0 st vb {topo.p1.model} {_dev_params(topo.p1)}",
              ".control", "set noaskquit", "set wr_singlescale", f"dc Vsw 0 {vdh} {step}",
-             "wrdata dc_dev.txt i(Vdn) i(Vsp) i(Vdt)", ".endc", ".end"]
+             "wrdata dc_dev.txt i(Vdn) i(Vsp)", ".endc", ".end"]
     r = ngspice.run("\n".join(lines) + "\n", work, f"dc_{cell}", cell=cell, timeout=300)
     dat = ngspice.read_wrdata(work / "dc_dev.txt", cell)
-    v, i_n, i_p, i_t = dat[:, 0], np.abs(dat[:, 1]), np.abs(dat[:, 2]), np.abs(dat[:, 3])
-    p = topo.p1.params
-    w_p, l_p = float(p.get("w", 0.42)), float(p.get("l", 0.15))
-    icc = 100e-9 * w_p / l_p
-    above = np.nonzero(i_t >= icc)[0]
-    if not len(above):
-        raise CellAuditError(f"{cell}: ngspice: P1 never reaches the threshold current (log: {r.log_path})")
-    k = above[0]
-    vtp = float(np.interp(icc, [i_t[k - 1], i_t[k]], [v[k - 1], v[k]])) if k > 0 else float(v[0])
+    v, i_n, i_p = dat[:, 0], np.abs(dat[:, 1]), np.abs(dat[:, 2])
+    nc = node_charge(spec, work, op, topo)
+    vtp = (nc.v_res_a + nc.v_res_b) / 2
     sel_n = v <= vdl + 1e-9
     r_n_curve = dv / np.maximum(i_n[sel_n], 1e-15)
     r_n_dev = float(np.trapezoid(r_n_curve, v[sel_n]) / (v[sel_n][-1] - v[sel_n][0]))
@@ -217,14 +257,13 @@ def extract(spec: b.GateSpec, work: Path, corner: str | None = None) -> Extracte
     r_p_curve = dv / np.maximum(i_p[sel_p], 1e-15)
     r_p_dev = float(np.trapezoid(r_p_curve, v[sel_p]) / (v[sel_p][-1] - v[sel_p][0]))
 
-    # ---- AC: C of node A, node B (ported copy) and of the X output, over the bias
+    # ---- AC: C of the X output over its bias (ported copy: node A held at VDH, N4 on)
     ported = ported_copy(netlist, cell, topo, work / f"{cell}.ported.spice")
     ports = b.subckt_ports(ported, cell)
     nodes = {p_.upper(): p_.lower() for p_ in ports}
     f = 1e6
-    bias_int = [round(x, 3) for x in np.linspace(0, vdh, 10)]
     bias_out = [round(x, 3) for x in np.linspace(0, vdl, 6)]
-    lines = [f"* phase2 AC node capacitances {cell}", ngspice.model_line(op.model, cell),
+    lines = [f"* phase2 AC output capacitance {cell}", ngspice.model_line(op.model, cell),
              f".temp {op.temp:g}", f".include {ported.resolve()}",
              f"Vvpwr vpwr 0 {vpb:g}", f"Vvpb vpb 0 {vpb:g}", "Vvgnd vgnd 0 0", "Vvnb vnb 0 0",
              "Vpch pch 0 0", "Vpcl pcl 0 0", "Va a_in 0 0", "Vb b_in 0 0",
@@ -250,13 +289,6 @@ def extract(spec: b.GateSpec, work: Path, corner: str | None = None) -> Extracte
     conn[ports[-1].upper()] = "nb"
     lines.append("Xdut " + " ".join(conn[p_.upper()] for p_ in ports) + f" {cell}")
     ctl = [".control", "set noaskquit"]
-    for which, src, other in (("A", "vna", "vnb"), ("B", "vnb", "vna")):
-        ctl += [f"alter {src} ac = 1", f"alter {other} ac = 0", "alter vx ac = 0",
-                f"alter {other} dc = 0", "alter vpcl dc = 0", "alter vx dc = 0"]
-        for vb_ in bias_int:
-            ctl += [f"alter {src} dc = {vb_}", f"alter vpch dc = {vb_}",
-                    f"ac lin 1 {f:g} {f:g}", f"let c = -imag(i({src}))/(2*pi*{f:g})",
-                    f"echo CAP {which} {vb_} $&c", "destroy all"]
     ctl += ["alter vna ac = 0", "alter vnb ac = 0", "alter vx ac = 1",
             f"alter vna dc = {vdh}", "alter vnb dc = 0", f"alter vpch dc = {vdh}"]
     for vb_ in bias_out:
@@ -267,12 +299,13 @@ def extract(spec: b.GateSpec, work: Path, corner: str | None = None) -> Extracte
     caps: dict[str, list[tuple[float, float]]] = {}
     for m in re.finditer(r"^CAP\s+(\w+)\s+(\S+)\s+(\S+)\s*$", r.stdout, re.M):
         caps.setdefault(m.group(1), []).append((float(m.group(2)), float(m.group(3))))
-    if set(caps) != {"A", "B", "X"}:
+    if set(caps) != {"X"}:
         raise CellAuditError(f"{cell}: ngspice: AC capacitance results missing (log: {r.log_path})")
 
     def mean_c(pts):
         x = np.array([q[0] for q in pts]); y = np.array([q[1] for q in pts])
         return float(np.trapezoid(y, x) / (x[-1] - x[0]))
-    ca, cb, cx = mean_c(caps["A"]), mean_c(caps["B"]), mean_c(caps["X"])
+    cx = mean_c(caps["X"])
     return Extracted(cell, r_n_dev + r_n_series, r_n_dev, r_n_series, float(r_n_curve[0]),
-                     r_p_dev + r_p_series, r_p_dev, r_p_series, vtp, (ca + cb) / 2, ca, cb, cx)
+                     r_p_dev + r_p_series, r_p_dev, r_p_series, vtp, (nc.c_int_a + nc.c_int_b) / 2,
+                     nc.c_int_a, nc.c_int_b, cx, nc.v_res_a, nc.v_res_b, nc.de_pch, nc.de_model)

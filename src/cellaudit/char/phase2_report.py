@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import oppoints
+from ..tech import ROOT
 from . import clocks
 from . import phase2 as p2
 from . import phase2_fit as fm
@@ -83,6 +84,57 @@ def _fmt_r(x):
 
 def _fmt_c(x):
     return f"{x * FJ:.2f} fF"
+
+
+FLIP_TOL = 0.25        # term 3 of Eq. (1) once a flip against the simulated flip energy
+UNMET_SOURCE = "make phase2"
+OLD_SOURCES = ("issue 17 item 6: make phase2 once phase2_params is reworked",)
+
+
+def flip_checks(res, names) -> dict:
+    """{cell: (simulated flip energy J, C_INT_A V_A^2 + C_INT_B V_B^2 J, model / sim)} over the
+    two measured cycles (phase2_params.node_charge)."""
+    out = {}
+    for n in names:
+        x = res["params"].get(n)
+        if x:
+            out[n] = (x["de_pch"], x["de_model"], x["de_model"] / x["de_pch"])
+    return out
+
+
+def flip_section(res, names) -> str:
+    """The check of C_INT and the residue against the simulated E_PCH, its goal and UNMET row."""
+    ch = flip_checks(res, names)
+    L = ["### C_INT and the residue against the simulated E_PCH\n",
+         "What the node flips cost in the simulation: E_PCH with alternating data minus E_PCH with "
+         "the value repeated (X = 1 every cycle, X = 0 every cycle: a node starts from its residue "
+         "instead of 0), over the two measured cycles (one flip of node A, one of node B), CL = 0, "
+         "against term 3 of Eq. (1) once a flip, C_INT_A V_A^2 + C_INT_B V_B^2 "
+         f"(goal: within {FLIP_TOL:.0%}).\n",
+         "| cell | flip energy, simulated (fJ) | C_INT V^2, A + B (fJ) | model / simulated |", "|---|---|---|---|"]
+    for n, (de, dm, r) in ch.items():
+        L.append(f"| {n} | {de * FJ:.2f} | {dm * FJ:.2f} | {r:.3f} |")
+    miss = [n for n, (_, _, r) in ch.items() if abs(r - 1) > FLIP_TOL]
+    lvt = [res["params"][n]["c_int"] for n in ch if n.endswith("_lvt")]
+    std = [res["params"][n]["c_int"] for n in ch if not n.endswith("_lvt")]
+    if lvt and std:
+        L.append(f"\nC_INT (mean of A and B): lvt cells {min(lvt) * FJ:.2f}-{max(lvt) * FJ:.2f} fF, the others "
+                 f"{min(std) * FJ:.2f}-{max(std) * FJ:.2f} fF.")
+    L.append("\n" + (f"**Unmet**: {', '.join(miss)} outside {FLIP_TOL:.0%}." if miss else
+                      f"Every cell within {FLIP_TOL:.0%}.") + "\n")
+    return "\n".join(L)
+
+
+def record_unmet(res, names, where: str, path: Path | None = None) -> None:
+    from .. import unmet
+    ch = flip_checks(res, names)
+    miss = {n: r for n, (_, _, r) in ch.items() if abs(r - 1) > FLIP_TOL}
+    for old in OLD_SOURCES:
+        unmet.record(old, [], path)
+    unmet.record(UNMET_SOURCE, [unmet.Row(
+        "DSCRL C_INT and node residue from one definition (issue 17 item 6): term 3 once a flip "
+        "against the simulated flip energy", f"within {FLIP_TOL:.0%} for every DSCRL cell",
+        ", ".join(f"{n} {r:.3f}x" for n, r in miss.items()), where)] if miss else [], path)
 
 
 def write(out: Path, reports: Path) -> None:
@@ -200,10 +252,13 @@ def write(out: Path, reports: Path) -> None:
     w("Definitions: src/cellaudit/char/phase2_params.py. R_n: N4 (PCL -> X) with its gate at VDH, "
       "mean of the DC R(V) over the output swing 0..VDL (the mean is what a linear ramp dissipates) "
       "plus the extracted series R (PCL port -> N4 -> X port); R_p: P1 (PCH -> node A), gate 0, "
-      f"mean R over |Vtp|..VDH plus PCH series R; |Vtp|: P1's source voltage (body {_op.vpwr:g} V) at "
-      "100 nA x W/L; C_INT: AC capacitance of node A / node B averaged over 0..VDH; C_out: the "
-      "output's own capacitance averaged over 0..VDL (C_L = CL + C_out).\n")
-    w("| cell | R_n (device mean + series) | R_n at Vs=0 | R_p (device + series) | |Vtp| (V) | "
+      "mean R over the node residue..VDH plus PCH series R; C_out: the output's own capacitance "
+      "averaged over 0..VDL (C_L = CL + C_out). C_INT and the node residue |Vtp|, one definition "
+      "for every cell and node, from the bench's own transient (alternating data, CL = 0): in the "
+      "cycle that leaves node A (B) high, the residue is its voltage when PCH has fallen, and C_INT "
+      "the charge PCH takes back on that falling ramp / the node's swing on it (VDH - residue); "
+      "the table's |Vtp| and C_INT are the means over A and B (the fit's starting values).\n")
+    w("| cell | R_n (device mean + series) | R_n at Vs=0 | R_p (device + series) | residue |Vtp| (A / B, V) | "
       "C_INT (A / B) | C_out |")
     w("|---|---|---|---|---|---|---|")
     for n in names:
@@ -212,9 +267,10 @@ def write(out: Path, reports: Path) -> None:
             w(f"| {n} | not run | | | | | |"); continue
         w(f"| {n} | {_fmt_r(x['r_n'])} ({_fmt_r(x['r_n_dev'])} + {x['r_n_series']:.0f} ohm) | "
           f"{_fmt_r(x['r_n_vs0'])} | {_fmt_r(x['r_p'])} ({_fmt_r(x['r_p_dev'])} + {x['r_p_series']:.0f} ohm) | "
-          f"{x['vtp']:.3f} | {_fmt_c(x['c_int'])} ({x['c_int_a'] * FJ:.2f} / {x['c_int_b'] * FJ:.2f}) | "
-          f"{_fmt_c(x['c_out'])} |")
+          f"{x['vtp']:.3f} ({x['v_res_a']:.3f} / {x['v_res_b']:.3f}) | {_fmt_c(x['c_int'])} "
+          f"({x['c_int_a'] * FJ:.2f} / {x['c_int_b'] * FJ:.2f}) | {_fmt_c(x['c_out'])} |")
     w("")
+    w(flip_section(res, names))
 
     # ---------------------------------------------------------------- Eq. (1) vs sim
     fit_json = {"model": "Eq. (1): E_PCL = 2 R_n (CL+C_out)^2 VDL^2 / T; E_PCH = 2 R_p C_INT^2 VDH^2 / T "
@@ -366,6 +422,8 @@ def write(out: Path, reports: Path) -> None:
     for e in res["errors"]:
         w(f"- {e}")
     (reports / "phase2.md").write_text("\n".join(L) + "\n")
+    if reports.resolve() == (ROOT / "reports").resolve():
+        record_unmet(res, names, "reports/phase2.md")
 
 
 def CL_FEW_S():

@@ -80,7 +80,8 @@ Other make targets (each rewrites its committed report from a fresh run):
 | `make block` | the OpenROAD blocks in flow/ (allcells, adder4), merged-GDS sign-off, power-clock check (reports/blocks.md) |
 | `make dscrl-map` | `cellaudit dscrl-map` on every design of tests/cases/dscrl_map (phase check, self-check) |
 | `make dscrl-blocks` | mapped blocks (adder4, cmp8) routed and signed off, the same designs on sky130_fd_sc_hd through ORFS, ngspice energy per operation side by side (reports/dscrl_blocks.md) |
-| `make phase2` | 4- vs 6-phase clock and the Eq. (1) fit (reports/phase2.md) |
+| `make dscrl-power` | the routed adder4: OpenSTA report_power (OpenRCX SPEF, the committed typical Liberty or `DSCRL_POWER_LIB=...`) against the ngspice steady-state energy per operation of its Magic-extracted GDS, unconstrained DSCRL inputs, slew / capacitance violators (reports/dscrl_power.md) |
+| `make phase2` | 4- vs 6-phase clock and the Eq. (1) fit, C_INT and the node residue of every DSCRL cell against its simulated flip energy (reports/phase2.md) |
 | `make real-blocks` | ORFS's gcd and counter16 (tests/cases/real_blocks/counter16.v, the register test design) on our ORFS platform (flow/platform/splitclock_sc12t) and on sky130hd, to the end, signed off on the merged GDS (Magic, KLayout, LVS, equivalence, STA at every corner, counter16 also 1000 cycles of the routed netlist against the RTL in Icarus); reports/real_blocks.md |
 
 ## Packages
