@@ -265,12 +265,16 @@ def report(r: dict, path: Path, unmet_path: Path | None = None) -> Path:
          "random vectors of dscrl_map.blocks. Both at the characterisation clock: the asymmetric",
          f"4-phase power clock, T = {r['t_ns']:g} ns, period {r['period_ns']:g} ns, "
          f"{r['spice']['cl_pf'] * 1e3:g} fF on every output rail.", "",
-         "report_power: the power clocks at their own activity (a rise and a fall a period), every",
-         f"other pin at `set_power_activity -global -density {r['density_per_ns']:.6g}` (1/period: one",
-         "output pulse a DSCRL cell and period over its two rails). Per DSCRL cell it sums the PCH",
-         "and PCL pins' 0 pF energy and the outputs' load-dependent energy at their routed loads",
-         "(internal_power on X and X_N against the load, less the 0.5 C V^2 STA books as",
-         "switching; lib/*.lib DSCRL note). ngspice: the net energy of the four power-clock",
+         "Liberty: the committed typical one unless `make dscrl-power DSCRL_POWER_LIB=...` names",
+         "another (the path in the table). report_power: the power clocks at their own activity",
+         f"(a rise and a fall a period), every other pin at `set_power_activity -global -density "
+         f"{r['density_per_ns']:.6g}`",
+         "(1/period: one output pulse a DSCRL cell and period over its two rails; OpenSTA gives a",
+         "DSCRL output no other activity, its only arcs come from PCL). Per DSCRL cell it sums the",
+         "PCH and PCL pins' 0 pF energy (alternating data) and the outputs' internal_power at their",
+         "routed loads: what a cycle at random data (the value changes every other cycle) takes",
+         "beyond that, less the 0.5 C V^2 STA books as switching (lib/*.lib DSCRL note); the",
+         "internal column is therefore negative. ngspice: the net energy of the four power-clock",
          f"sources over the {w['periods']} whole periods in which every level evaluates a vector",
          f"({w['start_ns']:g}-{w['end_ns']:g} ns), per period (one operation a period).", "",
          "| block | Liberty | report_power fJ/op (internal / switching) | ngspice fJ/op (steady state) "
@@ -280,7 +284,7 @@ def report(r: dict, path: Path, unmet_path: Path | None = None) -> Path:
          f"{r['sta_switching_fj']:.2f}) | {r['spice_fj_per_op']:.2f} | {r['ratio']:.3f} | "
          f"{r['spice']['energy_per_op_fj']:.2f} | {r['spice']['checks'] - r['spice']['errors']}/"
          f"{r['spice']['checks']} |", "",
-         f"DSCRL instances {r['sta']['dscrl_instances']}; other cells (taps) "
+         f"DSCRL instances {r['sta']['dscrl_instances']}; other cells (taps, fillers) "
          f"{r['sta']['other_w'] * 1e9:.3f} nW, not counted (ngspice counts the power clocks only).",
          f"Timing of the routed block (same run): DSCRL inputs among the unconstrained endpoints: "
          f"{len(chk['unconstrained_dscrl_inputs'])}; max_slew / max_capacitance violators: "

@@ -15,7 +15,6 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | Liberty corners shipped (every LEF cell in each) | the kit's 7 PVT points: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v60, ss_n40C_1v28, ff_100C_1v95 | 3 (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95): a corner of the whole library costs about 2771 CPU-s (23 min on two cores) | tech/sky130/operating_points.yaml (ship: true) | make liberty |
 | Liberty regenerated in CI | every committed cell re-simulated at every shipped corner | 10 of 97 cells re-simulated, the input key of every cell checked; a full regeneration costs 8313 CPU-s (69 min on two cores) | reports/liberty_run.txt, tests/test_liberty.py | make liberty |
 | gcd: clock period at tt | clock period at tt <= 1.15x sky130hd's | 1.578x (5.16 ns vs 3.27 ns) | reports/real_blocks.md (gcd) | make real-blocks |
-| adder4: OpenSTA report_power against the Magic-extracted ngspice energy (issue 17) | within 15 % | not measured: the routed adder4 and its ngspice energy were not re-run on this branch; OpenSTA 3.1 takes a DSCRL clock pin's internal_power at 0 pF load (the tables' 0 pF point), so report_power leaves out the load-dependent part of E_PCL; on a 3-cell DSCRL pipeline it equals the tables' 0 pF energy / period to 0.1 % | tests/test_dscrl_liberty.py (pipeline); reports/dscrl_blocks.md (block energy) | issue 17: no make target compares report_power with ngspice yet |
 | DSCRL C_INT and node residue from one definition (issue 17 item 6) | C_INT and the node residue of every cell from one definition, checked against the simulated E_PCH; the lvt gates' 3x C_INT explained or fixed | not done: char/phase2_params.py unchanged; reports/phase2.md still gives the lvt gates a node-B C_INT about 3x the standard gates' | reports/phase2.md | issue 17 item 6: make phase2 once phase2_params is reworked |
 | DSCRL VDL with margin (issue 17 item 2) | one VDL that keeps the stated swing (>= 90 % of VDL, every CL) with VDH > VDL + Vtn (100 nA Vtn) at every shipped corner and at VDH - 5 %, and passes every DSCRL cell's function test there | none: the buffer passes every condition only at 0.8 and 0.85 V (VDH - 5 % caps VDL at 0.85 V through VDH > VDL + Vtn; ff_n40C needs >= 0.8 V); at 0.85 V dscrl_mux2_1 fails at ss_100C (18/36 checks, 5 failures in all), at 0.8 V 48 cell-condition failures; VDL stays 0.95 V (tt choice; VDL + Vtn = 1.775 V by 100 nA, 1.824 V extrapolated) | reports/dscrl_buf_sim.md | make dscrl-sim |
 | static cells: area against the hd peer | <= 1.5x | 25 cells miss: a211oi_1, a21oi_1, a22oi_1, and3_1, buf_1, buf_2, clkbuf_1, clkbuf_2, clkinv_1, clkinv_2, inv_2, maj3_1, mux2_2, nand2_1, nand3_1, nor2_1, nor3_1, o211ai_1, o21ai_1, o22ai_1, or2_2, or3_1, tap_1, xnor2_1, xor2_1 | reports/static_vs_hd.md | make static-vs-hd |
