@@ -15,9 +15,9 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | Liberty corners shipped (every LEF cell in each) | the kit's 7 PVT points: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v60, ss_n40C_1v28, ff_100C_1v95 | 3 (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95): a corner of the whole library costs about 2771 CPU-s (23 min on two cores) | tech/sky130/operating_points.yaml (ship: true) | make liberty |
 | Liberty regenerated in CI | every committed cell re-simulated at every shipped corner | 10 of 97 cells re-simulated, the input key of every cell checked; a full regeneration costs 8313 CPU-s (69 min on two cores) | reports/liberty_run.txt, tests/test_liberty.py | make liberty |
 | gcd: clock period at tt | clock period at tt <= 1.15x sky130hd's | 1.578x (5.16 ns vs 3.27 ns) | reports/real_blocks.md (gcd) | make real-blocks |
-| DSCRL C_INT and node residue from one definition (issue 17 item 6) | C_INT and the node residue of every cell from one definition, checked against the simulated E_PCH; the lvt gates' 3x C_INT explained or fixed | not done: char/phase2_params.py unchanged; reports/phase2.md still gives the lvt gates a node-B C_INT about 3x the standard gates' | reports/phase2.md | issue 17 item 6: make phase2 once phase2_params is reworked |
 | DSCRL VDL with margin (issue 17 item 2) | one VDL that keeps the stated swing (>= 90 % of VDL, every CL) with VDH > VDL + Vtn (100 nA Vtn) at every shipped corner and at VDH - 5 %, and passes every DSCRL cell's function test there | none: the buffer passes every condition only at 0.8 and 0.85 V (VDH - 5 % caps VDL at 0.85 V through VDH > VDL + Vtn; ff_n40C needs >= 0.8 V); at 0.85 V dscrl_mux2_1 fails at ss_100C (18/36 checks, 5 failures in all), at 0.8 V 48 cell-condition failures; VDL stays 0.95 V (tt choice; VDL + Vtn = 1.775 V by 100 nA, 1.824 V extrapolated) | reports/dscrl_buf_sim.md | make dscrl-sim |
 | static cells: area against the hd peer | <= 1.5x | 25 cells miss: a211oi_1, a21oi_1, a22oi_1, and3_1, buf_1, buf_2, clkbuf_1, clkbuf_2, clkinv_1, clkinv_2, inv_2, maj3_1, mux2_2, nand2_1, nand3_1, nor2_1, nor3_1, o211ai_1, o21ai_1, o22ai_1, or2_2, or3_1, tap_1, xnor2_1, xor2_1 | reports/static_vs_hd.md | make static-vs-hd |
 | static cells: delay against the hd peer at 2 points | within +-15 % | 30 cells miss: a211oi_1, a21o_1, and2_1, and3_1, and4_1, buf_1, buf_8, clkbuf_1, fa_1, ha_1, inv_1, maj3_1, mux2_1, nand2_1, nand2_2, nand3_1, nand3_2, nand4_1, nand4_2, nor2_1, nor3_1, nor4_1, nor4_2, o211ai_1, o21a_1, o21ai_2, o22ai_1, xnor2_2, xor2_1, xor2_2 | reports/static_vs_hd.md | make static-vs-hd |
 | sequential cells: clock-to-output against the hd peer | within +-15 % | 4 cells miss: dfrbp_1, dfrtp_1, dfxtp_1, edfxtp_1 | reports/static_vs_hd.md | make static-vs-hd |
 | CI time, fresh clone on two cores | <= 30 min | 36.8 min (2205 s: cells 60, sign-off 231, audit 2, pytest 1883; 605 passed; slowest: Liberty sample regeneration 377 s, DSCRL Liberty tables 306 s, allcells block 236 s, DSCRL energy agreement 153 s), taskset -c 4,5 with a second CI on two other cores for its first 20 min | .ci/run stage table, fb51d0e | .ci/run |
+| DSCRL C_INT and node residue from one definition (issue 17 item 6): term 3 once a flip against the simulated flip energy | within 25% for every DSCRL cell | dscrl_maj3_lvt 0.732x, dscrl_mux2_lvt 0.724x, dscrl_xor2 1.334x | reports/phase2.md | make phase2 |

@@ -99,24 +99,49 @@ Ratio E6/E4 of the totals over every cell and CL point:
 
 ## Eq. (1) parameters from the extracted netlist (not fitted)
 
-Definitions: src/cellaudit/char/phase2_params.py. R_n: N4 (PCL -> X) with its gate at VDH, mean of the DC R(V) over the output swing 0..VDL (the mean is what a linear ramp dissipates) plus the extracted series R (PCL port -> N4 -> X port); R_p: P1 (PCH -> node A), gate 0, mean R over |Vtp|..VDH plus PCH series R; |Vtp|: P1's source voltage (body 1.8 V) at 100 nA x W/L; C_INT: AC capacitance of node A / node B averaged over 0..VDH; C_out: the output's own capacitance averaged over 0..VDL (C_L = CL + C_out).
+Definitions: src/cellaudit/char/phase2_params.py. R_n: N4 (PCL -> X) with its gate at VDH, mean of the DC R(V) over the output swing 0..VDL (the mean is what a linear ramp dissipates) plus the extracted series R (PCL port -> N4 -> X port); R_p: P1 (PCH -> node A), gate 0, mean R over the node residue..VDH plus PCH series R; C_out: the output's own capacitance averaged over 0..VDL (C_L = CL + C_out). C_INT and the node residue |Vtp|, one definition for every cell and node, from the bench's own transient (alternating data, CL = 0): in the cycle that leaves node A (B) high, the residue is its voltage when PCH has fallen, and C_INT the charge PCH takes back on that falling ramp / the node's swing on it (VDH - residue); the table's |Vtp| and C_INT are the means over A and B (the fit's starting values).
 
-| cell | R_n (device mean + series) | R_n at Vs=0 | R_p (device + series) | |Vtp| (V) | C_INT (A / B) | C_out |
+| cell | R_n (device mean + series) | R_n at Vs=0 | R_p (device + series) | residue |Vtp| (A / B, V) | C_INT (A / B) | C_out |
 |---|---|---|---|---|---|---|
-| dscrl_and2 | 3.70 kohm (3.38 kohm + 320 ohm) | 0.82 kohm | 25.64 kohm (24.96 kohm + 680 ohm) | 0.874 | 5.59 fF (6.14 / 5.04) | 1.25 fF |
-| dscrl_and2_2 | 3.73 kohm (3.38 kohm + 348 ohm) | 0.82 kohm | 25.64 kohm (24.96 kohm + 680 ohm) | 0.874 | 7.35 fF (7.85 / 6.86) | 3.47 fF |
-| dscrl_and2_lvt | 3.72 kohm (3.38 kohm + 346 ohm) | 0.82 kohm | 39.95 kohm (39.27 kohm + 680 ohm) | 0.560 | 13.09 fF (9.09 / 17.10) | 1.42 fF |
-| dscrl_buf | 3.70 kohm (3.38 kohm + 320 ohm) | 0.82 kohm | 25.64 kohm (24.96 kohm + 680 ohm) | 0.874 | 5.10 fF (5.19 / 5.01) | 1.24 fF |
-| dscrl_buf_lvt | 3.72 kohm (3.38 kohm + 346 ohm) | 0.82 kohm | 39.95 kohm (39.27 kohm + 680 ohm) | 0.560 | 5.29 fF (5.23 / 5.34) | 1.25 fF |
-| dscrl_maj3 | 3.75 kohm (3.38 kohm + 373 ohm) | 0.82 kohm | 25.64 kohm (24.96 kohm + 681 ohm) | 0.874 | 18.91 fF (10.51 / 27.32) | 1.89 fF |
-| dscrl_maj3_lvt | 3.83 kohm (3.38 kohm + 454 ohm) | 0.82 kohm | 40.03 kohm (39.27 kohm + 766 ohm) | 0.560 | 18.78 fF (12.11 / 25.45) | 1.36 fF |
-| dscrl_mux2 | 3.70 kohm (3.38 kohm + 327 ohm) | 0.82 kohm | 25.64 kohm (24.96 kohm + 681 ohm) | 0.874 | 16.26 fF (10.83 / 21.70) | 1.23 fF |
-| dscrl_mux2_lvt | 3.70 kohm (3.38 kohm + 321 ohm) | 0.82 kohm | 39.95 kohm (39.27 kohm + 681 ohm) | 0.560 | 16.25 fF (11.08 / 21.43) | 1.18 fF |
-| dscrl_or2 | 3.70 kohm (3.38 kohm + 320 ohm) | 0.82 kohm | 25.64 kohm (24.96 kohm + 680 ohm) | 0.874 | 5.55 fF (5.22 / 5.88) | 1.25 fF |
-| dscrl_or2_lvt | 3.72 kohm (3.38 kohm + 346 ohm) | 0.82 kohm | 39.95 kohm (39.27 kohm + 681 ohm) | 0.560 | 12.98 fF (9.14 / 16.82) | 1.42 fF |
-| dscrl_xor2 | 3.70 kohm (3.38 kohm + 321 ohm) | 0.82 kohm | 25.77 kohm (24.96 kohm + 817 ohm) | 0.874 | 6.64 fF (6.51 / 6.77) | 1.38 fF |
-| dscrl_xor2_2 | 3.74 kohm (3.38 kohm + 362 ohm) | 0.82 kohm | 25.72 kohm (24.96 kohm + 768 ohm) | 0.874 | 8.25 fF (8.57 / 7.93) | 2.91 fF |
-| dscrl_xor2_lvt | 3.70 kohm (3.38 kohm + 321 ohm) | 0.82 kohm | 39.94 kohm (39.27 kohm + 676 ohm) | 0.560 | 17.41 fF (10.92 / 23.90) | 1.86 fF |
+| dscrl_and2 | 3.70 kohm (3.38 kohm + 320 ohm) | 0.82 kohm | 41.31 kohm (40.63 kohm + 680 ohm) | 0.792 (0.797 / 0.786) | 8.87 fF (9.42 / 8.32) | 1.25 fF |
+| dscrl_and2_2 | 3.73 kohm (3.38 kohm + 348 ohm) | 0.82 kohm | 36.94 kohm (36.26 kohm + 680 ohm) | 0.810 (0.814 / 0.806) | 11.32 fF (11.81 / 10.84) | 3.47 fF |
+| dscrl_and2_lvt | 3.72 kohm (3.38 kohm + 346 ohm) | 0.82 kohm | 49.24 kohm (48.56 kohm + 680 ohm) | 0.529 (0.536 / 0.523) | 9.03 fF (9.46 / 8.59) | 1.42 fF |
+| dscrl_buf | 3.70 kohm (3.38 kohm + 320 ohm) | 0.82 kohm | 42.98 kohm (42.30 kohm + 680 ohm) | 0.786 (0.787 / 0.785) | 8.11 fF (8.20 / 8.02) | 1.24 fF |
+| dscrl_buf_lvt | 3.72 kohm (3.38 kohm + 346 ohm) | 0.82 kohm | 52.90 kohm (52.22 kohm + 680 ohm) | 0.519 (0.518 / 0.520) | 8.28 fF (8.23 / 8.34) | 1.25 fF |
+| dscrl_maj3 | 3.75 kohm (3.38 kohm + 373 ohm) | 0.82 kohm | 39.75 kohm (39.07 kohm + 681 ohm) | 0.799 (0.801 / 0.798) | 10.72 fF (10.93 / 10.52) | 1.89 fF |
+| dscrl_maj3_lvt | 3.83 kohm (3.38 kohm + 454 ohm) | 0.82 kohm | 46.19 kohm (45.42 kohm + 766 ohm) | 0.537 (0.535 / 0.540) | 10.47 fF (10.27 / 10.66) | 1.36 fF |
+| dscrl_mux2 | 3.70 kohm (3.38 kohm + 327 ohm) | 0.82 kohm | 39.75 kohm (39.07 kohm + 681 ohm) | 0.798 (0.796 / 0.800) | 10.21 fF (10.05 / 10.37) | 1.23 fF |
+| dscrl_mux2_lvt | 3.70 kohm (3.38 kohm + 321 ohm) | 0.82 kohm | 46.10 kohm (45.42 kohm + 681 ohm) | 0.536 (0.533 / 0.539) | 10.07 fF (9.85 / 10.29) | 1.18 fF |
+| dscrl_or2 | 3.70 kohm (3.38 kohm + 320 ohm) | 0.82 kohm | 41.31 kohm (40.63 kohm + 680 ohm) | 0.791 (0.788 / 0.795) | 8.83 fF (8.51 / 9.15) | 1.25 fF |
+| dscrl_or2_lvt | 3.72 kohm (3.38 kohm + 346 ohm) | 0.82 kohm | 47.61 kohm (46.93 kohm + 681 ohm) | 0.531 (0.523 / 0.539) | 9.08 fF (8.53 / 9.62) | 1.42 fF |
+| dscrl_xor2 | 3.70 kohm (3.38 kohm + 321 ohm) | 0.82 kohm | 38.43 kohm (37.61 kohm + 817 ohm) | 0.802 (0.801 / 0.803) | 12.94 fF (12.81 / 13.07) | 1.38 fF |
+| dscrl_xor2_2 | 3.74 kohm (3.38 kohm + 362 ohm) | 0.82 kohm | 34.59 kohm (33.83 kohm + 768 ohm) | 0.817 (0.819 / 0.815) | 13.57 fF (13.90 / 13.23) | 2.91 fF |
+| dscrl_xor2_lvt | 3.70 kohm (3.38 kohm + 321 ohm) | 0.82 kohm | 43.38 kohm (42.70 kohm + 676 ohm) | 0.549 (0.551 / 0.548) | 11.07 fF (11.19 / 10.95) | 1.86 fF |
+
+### C_INT and the residue against the simulated E_PCH
+
+What the node flips cost in the simulation: E_PCH with alternating data minus E_PCH with the value repeated (X = 1 every cycle, X = 0 every cycle: a node starts from its residue instead of 0), over the two measured cycles (one flip of node A, one of node B), CL = 0, against term 3 of Eq. (1) once a flip, C_INT_A V_A^2 + C_INT_B V_B^2 (goal: within 25%).
+
+| cell | flip energy, simulated (fJ) | C_INT V^2, A + B (fJ) | model / simulated |
+|---|---|---|---|
+| dscrl_and2 | 10.65 | 11.13 | 1.044 |
+| dscrl_and2_2 | 14.30 | 14.86 | 1.039 |
+| dscrl_and2_lvt | 6.44 | 5.07 | 0.787 |
+| dscrl_buf | 9.31 | 10.03 | 1.077 |
+| dscrl_buf_lvt | 5.51 | 4.47 | 0.810 |
+| dscrl_maj3 | 13.83 | 13.71 | 0.991 |
+| dscrl_maj3_lvt | 8.26 | 6.05 | 0.732 |
+| dscrl_mux2 | 13.32 | 13.01 | 0.977 |
+| dscrl_mux2_lvt | 7.99 | 5.79 | 0.724 |
+| dscrl_or2 | 10.87 | 11.06 | 1.017 |
+| dscrl_or2_lvt | 6.82 | 5.13 | 0.752 |
+| dscrl_xor2 | 12.48 | 16.66 | 1.334 |
+| dscrl_xor2_2 | 15.90 | 18.12 | 1.139 |
+| dscrl_xor2_lvt | 6.77 | 6.68 | 0.987 |
+
+C_INT (mean of A and B): lvt cells 8.28-11.07 fF, the others 8.11-13.57 fF.
+
+**Unmet**: dscrl_maj3_lvt, dscrl_mux2_lvt, dscrl_xor2 outside 25%.
 
 ## Eq. (1) with the extracted values against the simulation (4-phase, buffers)
 
@@ -128,24 +153,24 @@ Per T, the equation's term 1 against the simulated E_PCL (CL points present at t
 
 | T (ns) | R_n C_L / T at CL 0.1 / 0.95 pF | term 1 vs E_PCL: error at CL 0.01 / 0.1 / 0.5 / 0.9 pF | term 2 (fJ) | term 3 (fJ) | E_PCH sim (fJ, CL 0.1) | terms 2+3 vs E_PCH error (CL 0.1) |
 |---|---|---|---|---|---|---|
-| 3 | 0.125 / 1.172 | +7 % / +79 % / +221 % / +387 % | 1.44 | 3.90 | 6.55 | -18 % |
-| 4 | 0.094 / 0.879 | +5 % / +68 % / +177 % / +289 % | 1.08 | 3.90 | 5.99 | -17 % |
-| 8 | 0.047 / 0.440 | +1 % / +46 % / +114 % / +164 % | 0.54 | 3.90 | 4.97 | -11 % |
-| 15 | 0.025 / 0.234 | +3 % / +33 % / +81 % / +112 % | 0.29 | 3.90 | 4.31 | -3 % |
-| 30 | 0.012 / 0.117 | +22 % / +23 % / +55 % / +76 % | 0.14 | 3.90 | 3.77 | +7 % |
-| 60 | 0.006 / 0.059 | +154 % / +18 % / +38 % / +52 % | 0.07 | 3.90 | 3.36 | +18 % |
+| 3 | 0.125 / 1.172 | +7 % / +79 % / +221 % / +387 % | 6.11 | 5.02 | 6.55 | +70 % |
+| 4 | 0.094 / 0.879 | +5 % / +68 % / +177 % / +289 % | 4.58 | 5.02 | 5.99 | +60 % |
+| 8 | 0.047 / 0.440 | +1 % / +46 % / +114 % / +164 % | 2.29 | 5.02 | 4.97 | +47 % |
+| 15 | 0.025 / 0.234 | +3 % / +33 % / +81 % / +112 % | 1.22 | 5.02 | 4.31 | +45 % |
+| 30 | 0.012 / 0.117 | +22 % / +23 % / +55 % / +76 % | 0.61 | 5.02 | 3.77 | +49 % |
+| 60 | 0.006 / 0.059 | +154 % / +18 % / +38 % / +52 % | 0.31 | 5.02 | 3.36 | +58 % |
 
-Largest term-1 error at CL = 0.9 pF is at T = 3 ns. Term 3 (|Vtp|^2 C_INT) alone is 57-116 % of the simulated total at CL = 0.01 pF over the T grid.
+Largest term-1 error at CL = 0.9 pF is at T = 3 ns. Term 3 (|Vtp|^2 C_INT) alone is 74-149 % of the simulated total at CL = 0.01 pF over the T grid.
 
-Least-squares fit (57 points of the grid (20 CL at T = 3, 4, 30 ns and 10 CL at T = 8, 15, 60 ns) inside Eq. (1)'s domain, extracted R_n C_L / T <= 0.25; relative residuals of E_PCL and E_PCH, Levenberg-Marquardt in log-parameters from the extracted values with a weak pull toward them, weight 0.05 per log unit: E_PCH alone only fixes R_p C_INT^2 and |Vtp|^2 C_INT). Sum of squared residuals 27.18 -> 2.325 over 114 residuals.
+Least-squares fit (57 points of the grid (20 CL at T = 3, 4, 30 ns and 10 CL at T = 8, 15, 60 ns) inside Eq. (1)'s domain, extracted R_n C_L / T <= 0.25; relative residuals of E_PCL and E_PCH, Levenberg-Marquardt in log-parameters from the extracted values with a weak pull toward them, weight 0.05 per log unit: E_PCH alone only fixes R_p C_INT^2 and |Vtp|^2 C_INT). Sum of squared residuals 42.52 -> 2.325 over 114 residuals.
 
 | parameter | extracted | fitted | fitted / extracted |
 |---|---|---|---|
 | r_n | 3.70 kohm | 2.19 kohm | 0.59 |
 | c_out | 1.24 fF | 1.87 fF | 1.50 |
-| r_p | 25.64 kohm | 32.08 kohm | 1.25 |
-| c_int | 5.10 fF | 7.11 fF | 1.39 |
-| vtp | 0.874 V | 0.691 V | 0.79 |
+| r_p | 42.98 kohm | 39.08 kohm | 0.91 |
+| c_int | 8.11 fF | 6.44 fF | 0.79 |
+| vtp | 0.786 V | 0.726 V | 0.92 |
 
 ![Eq. (1) vs simulation, dscrl_buf](phase2_eq1_dscrl_buf.png)
 
@@ -153,7 +178,7 @@ Model error (total E_PCH + E_PCL), max |error| over the CL points at each T:
 
 | T (ns) | 3 | 4 | 8 | 15 | 30 | 60 |
 |---|---|---|---|---|---|---|
-| extracted | 404 % | 300 % | 161 % | 109 % | 76 % | 50 % |
+| extracted | 405 % | 301 % | 162 % | 110 % | 78 % | 58 % |
 | fitted | 200 % | 138 % | 56 % | 25 % | 13 % | 15 % |
 
 The same fitted parameters against the 6-phase runs (60 points, T = 4, 30, 40 ns): max |error| 138 %, median 10 %.
@@ -162,9 +187,9 @@ Held-out points (not in the fit grid; simulated in the same run; the test tests/
 
 | CL (pF) | T (ns) | E sim (fJ) | fitted Eq. (1) (fJ) | error | extracted Eq. (1) (fJ) | error |
 |---|---|---|---|---|---|---|
-| 0.12 | 6 | 15.57 | 14.94 | -4.0 % | 20.97 | +34.7 % |
-| 0.42 | 12 | 58.50 | 62.96 | +7.6 % | 102.94 | +76.0 % |
-| 0.77 | 22 | 102.60 | 111.04 | +8.2 % | 184.52 | +79.8 % |
+| 0.12 | 6 | 15.57 | 14.94 | -4.0 % | 24.42 | +56.9 % |
+| 0.42 | 12 | 58.50 | 62.96 | +7.6 % | 105.22 | +79.8 % |
+| 0.77 | 22 | 102.60 | 111.04 | +8.2 % | 186.27 | +81.6 % |
 
 ## The paper's 0.6 um trends beside ours (comparison only)
 
@@ -183,5 +208,5 @@ Paper: Table 1, HSPICE, 0.6 um, its own supply levels, an inverter; values as pr
 
 ## Run
 
-86 ngspice jobs (parameter, energy, held-out and function runs), 3 in parallel, each ngspice single-threaded (wrapper): 174 s wall for the simulations; summed run time per kind: energy 360 s, func 147 s, heldout 3 s, params 6 s. Errors: none.
+86 ngspice jobs (parameter, energy, held-out and function runs), 3 in parallel, each ngspice single-threaded (wrapper): 343 s wall for the simulations; summed run time per kind: energy 587 s, func 318 s, heldout 6 s, params 107 s. Errors: none.
 
