@@ -163,7 +163,7 @@ def test_swapped_operand_rails_fail(routed, clean, tmp_path):
     assert res["errors"] == len(want)
 
 
-def test_steady_window_leaves_out_fill_and_drain():
+def test_steady_window_leaves_out_fill_and_drain(tmp_path):
     t = 4e-9
     period = clocks.FOUR_PHASE.period(t)
     # 4 levels from phase 1: level 1 evaluates vector k in period k + 1 (the PCL2 pulse rises in
@@ -172,6 +172,14 @@ def test_steady_window_leaves_out_fill_and_drain():
     assert (w0, w1, n) == (pytest.approx(3 * period), pytest.approx(17 * period), 14)
     with pytest.raises(CellAuditError, match="no period without pipeline fill"):
         asp.steady_window(2, t, INFO4)
+    # the deck measures the window only when there is one (a short run still simulates)
+    sub = tmp_path / "x.spice"
+    sub.write_text(".subckt adder4 a_0 a_0_N s_0 s_0_N VGND\n.ends\n")
+    for k, window in ((16, True), (2, False)):
+        text, _, _ = asp.deck(sub, ["a_0", "a_0_N", "s_0", "s_0_N", "VGND"], ["a_0", "a_0_N"], ["s_0", "s_0_N"],
+                              INFO4, [{"a_0": 1}] * k, [{"s_0": 0}] * k, "tt", t, 0.95, 0.01)
+        assert ("measure tran w_pch1 integ" in text) is window
+        assert f"from={3 * period:.6g} to={17 * period:.6g}" in text if window else True
 
 
 @pytest.mark.slow

@@ -99,10 +99,16 @@ def steady_window(n: int, t: float, info: dict) -> tuple[float, float, int]:
     off = clocks.sample_offset(SYSTEM, p)
     period = clocks.get_system(SYSTEM).period(t)
     first, end = off + (L - 1 + p - 1) // 2 + 1, off + n
-    if end - first < 1:
+    if not has_steady_window(n, info):
         raise CellAuditError(f"{info['top']}: {n} vectors leave no period without pipeline fill "
                              f"or drain (latency {L} phases)")
     return first * period, end * period, end - first
+
+
+def has_steady_window(n: int, info: dict) -> bool:
+    """Whether n vectors leave a whole period without pipeline fill or drain."""
+    p, L = int(info["input_phase"]), int(info["latency_phases"])
+    return n - 1 - (L - 1 + p - 1) // 2 >= 1
 
 
 def deck(subckt_netlist: Path, ports: list[str], inputs: list[str], outputs: list[str], info: dict,
@@ -179,11 +185,12 @@ def deck(subckt_netlist: Path, ports: list[str], inputs: list[str], outputs: lis
                 plan.append((k, rail, e, m))
     # energy: each source's net delivered energy over the whole run (what the block returns to
     # an adiabatic clock is subtracted; the clock generator's own loss is not in this deck)
-    w0, w1, _ = steady_window(n, t, info)
+    win = steady_window(n, t, info) if has_steady_window(n, info) else None
     for src in PCLK + ("vpwr",):
         lines.append(f"Bpw_{src} pw_{src} 0 V=-v({src})*i(V{src})")
         lines.append(f".measure tran e_{src} integ v(pw_{src}) from=0 to={last[3]:.6g}")
-        lines.append(f".measure tran w_{src} integ v(pw_{src}) from={w0:.6g} to={w1:.6g}")
+        if win:
+            lines.append(f".measure tran w_{src} integ v(pw_{src}) from={win[0]:.6g} to={win[1]:.6g}")
     lines += [f".tran {t / steps_per_part:.4g} {last[3]:.6g}", ".end"]
     return "\n".join(lines) + "\n", plan, last[3]
 
@@ -216,7 +223,8 @@ def simulate_extracted(gds: Path | str, netlist_v: Path | str, work: Path | str,
     ports = bench.subckt_ports(ext, top)
     text, plan, t_end = deck(ext, ports, inputs, outputs, info, vectors, expected, corner, t, vdl,
                              cl_pf, swap_rails, steps_per_part)
-    energies = [f"{k}_{s}" for s in PCLK + ("vpwr",) for k in ("e", "w")]
+    window = has_steady_window(len(vectors), info)
+    energies = [f"{k}_{s}" for s in PCLK + ("vpwr",) for k in (("e", "w") if window else ("e",))]
     res = ngspice.run(text, work, name or f"{top}_{corner}", cell=top, timeout=timeout,
                       required=[p[3] for p in plan] + energies)
     checks = []
@@ -228,8 +236,13 @@ def simulate_extracted(gds: Path | str, netlist_v: Path | str, work: Path | str,
     lo = [c["value_v"] for c in checks if not c["expect"]]
     fails = [c for c in checks if not c["ok"]]
     e_fj = {s: res.measures[f"e_{s}"] * 1e15 for s in PCLK + ("vpwr",)}
-    w0, w1, w_periods = steady_window(len(vectors), t, info)
-    w_fj = {s: res.measures[f"w_{s}"] * 1e15 for s in PCLK + ("vpwr",)}
+    steady = None
+    if window:      # steady state: every level busy, one operation a period
+        w0, w1, w_periods = steady_window(len(vectors), t, info)
+        w_fj = {s: res.measures[f"w_{s}"] * 1e15 for s in PCLK + ("vpwr",)}
+        steady = {"start_ns": round(w0 * 1e9, 6), "end_ns": round(w1 * 1e9, 6), "periods": w_periods,
+                  "energy_fj": {s: round(v, 3) for s, v in w_fj.items()},
+                  "energy_per_op_fj": round(sum(w_fj[s] for s in PCLK) / w_periods, 3)}
     return {
         "vectors": [dict(v) for v in vectors],
         "corner": corner, "t_part_ns": round(t * 1e9, 6), "vdl": vdl, "cl_pf": cl_pf, "parasitics": parasitics,
@@ -240,10 +253,7 @@ def simulate_extracted(gds: Path | str, netlist_v: Path | str, work: Path | str,
         "max_low_mv": round(max(lo) * 1e3, 1) if lo else None,
         "energy_fj": {s: round(v, 3) for s, v in e_fj.items()},
         "energy_per_op_fj": round(sum(e_fj[s] for s in PCLK) / len(vectors), 3),
-        # steady state: every level busy, one operation a period
-        "window": {"start_ns": round(w0 * 1e9, 6), "end_ns": round(w1 * 1e9, 6), "periods": w_periods,
-                   "energy_fj": {s: round(v, 3) for s, v in w_fj.items()},
-                   "energy_per_op_fj": round(sum(w_fj[s] for s in PCLK) / w_periods, 3)},
+        "window": steady,       # None when the vectors leave no period without fill or drain
         "sim_ns": round(t_end * 1e9, 1),
         "seconds_extract": round(t_ext, 1),
         "seconds_ngspice": round(res.seconds, 1),

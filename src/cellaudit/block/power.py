@@ -204,7 +204,7 @@ def run(block: str, build: Path, lib: Path = LIBERTY, timeout: float = 3600.0) -
     t_ns = t * 1e9
     # ngspice: block.run's simulation when it ran at t_char with the window, else again
     sp = summary.get("spice") or {}
-    if not (sp.get("ok") and sp.get("t_part_ns") == round(t_ns, 6) and "window" in sp):
+    if not (sp.get("ok") and sp.get("t_part_ns") == round(t_ns, 6) and sp.get("window")):
         ext = sp.get("netlist")
         sp = blocks.spice(bdir, blocks.load(block, bdir), t=t, timeout=timeout,
                           extracted=Path(ext) if ext and Path(ext).is_file() else None,
@@ -220,7 +220,7 @@ def compare(bdir: Path, info: dict, sp: dict, lib: Path = LIBERTY, timeout: floa
     block = info["top"]
     lib = require_file(lib, block, "sta", "Liberty").resolve()
     t_ns = oppoints.dscrl_point().t * 1e9
-    if sp.get("t_part_ns") != round(t_ns, 6) or "window" not in sp:
+    if sp.get("t_part_ns") != round(t_ns, 6) or not sp.get("window"):
         raise CellAuditError(f"{block}: the ngspice result is not a steady-state run at T = {t_ns:g} ns "
                              f"(dscrl.t_char)")
     if not sp["ok"]:
