@@ -188,3 +188,19 @@ def test_probes_on_the_wrong_nodes_are_refused(node_charges, tmp_path):
     swapped = dataclasses.replace(topo, na=topo.nb, nb=topo.na, p1_na=bnode)
     with pytest.raises(CellAuditError, match="no residue to measure|no PMOS between PCH"):
         pp.node_charge(spec, tmp_path, oppoints.dscrl_point(), swapped)
+
+
+def test_ported_copy_puts_the_node_ports_last_on_a_wrapped_subckt_line(tmp_path):
+    """Magic wraps a long port list onto '+' lines; the node ports go after all of it (they once
+    landed before a wrapped VNB, and the AC deck drove the p-well as node B)."""
+    src = (ROOT / "cells/dscrl_buf/dscrl_buf.spice").read_text()
+    cell = "splitclock_sc12t__dscrl_buf_1"
+    line = next(l for l in src.splitlines() if l.lower().startswith(".subckt"))
+    head, last = line.rsplit(" ", 1)
+    wrapped = tmp_path / "wrapped.spice"
+    wrapped.write_text(src.replace(line, f"{head}\n+ {last}"))
+    topo = pp.topology(wrapped, cell)
+    ported = pp.ported_copy(wrapped, cell, topo, tmp_path / "ported.spice")
+    ports = b.subckt_ports(ported, cell)
+    assert ports[-2:] == [topo.p1_na, pp.node_nodes(wrapped, cell, topo)[1]]
+    assert ports[-3] == last and len(ports) == len(line.split()) - 2 + 2

@@ -213,7 +213,10 @@ def node_charge(spec: b.GateSpec, work: Path, op, topo: Topology) -> NodeCharge:
 def ported_copy(netlist: Path, cell: str, topo: Topology, out: Path) -> Path:
     """Copy of the extracted netlist with node A / node B (P1, P2 drain terminals) as extra
     ports NA_P NB_P appended to the .subckt line."""
-    text = Path(netlist).read_text()
+    # the port list may go on over '+' lines (Magic wraps long ones): join them, so the node
+    # ports come last (appended to the first line they landed before VNB, which the AC deck
+    # then drove as node B: the 17-27 fF "node B" of reports/phase2.md before issue 17)
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
     pat = re.compile(rf"^(\.subckt\s+{re.escape(cell)}\b[^\n]*)$", re.M | re.I)
     if not pat.search(text):
         raise CellAuditError(f"{cell}: {netlist}: no .subckt line")

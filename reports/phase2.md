@@ -105,18 +105,18 @@ Definitions: src/cellaudit/char/phase2_params.py. R_n: N4 (PCL -> X) with its ga
 |---|---|---|---|---|---|---|
 | dscrl_and2 | 3.70 kohm (3.38 kohm + 320 ohm) | 0.82 kohm | 41.31 kohm (40.63 kohm + 680 ohm) | 0.792 (0.797 / 0.786) | 8.87 fF (9.42 / 8.32) | 1.25 fF |
 | dscrl_and2_2 | 3.73 kohm (3.38 kohm + 348 ohm) | 0.82 kohm | 36.94 kohm (36.26 kohm + 680 ohm) | 0.810 (0.814 / 0.806) | 11.32 fF (11.81 / 10.84) | 3.47 fF |
-| dscrl_and2_lvt | 3.72 kohm (3.38 kohm + 346 ohm) | 0.82 kohm | 49.24 kohm (48.56 kohm + 680 ohm) | 0.529 (0.536 / 0.523) | 9.03 fF (9.46 / 8.59) | 1.42 fF |
+| dscrl_and2_lvt | 3.72 kohm (3.38 kohm + 346 ohm) | 0.82 kohm | 49.24 kohm (48.56 kohm + 680 ohm) | 0.529 (0.536 / 0.523) | 9.03 fF (9.46 / 8.59) | 1.27 fF |
 | dscrl_buf | 3.70 kohm (3.38 kohm + 320 ohm) | 0.82 kohm | 42.98 kohm (42.30 kohm + 680 ohm) | 0.786 (0.787 / 0.785) | 8.11 fF (8.20 / 8.02) | 1.24 fF |
 | dscrl_buf_lvt | 3.72 kohm (3.38 kohm + 346 ohm) | 0.82 kohm | 52.90 kohm (52.22 kohm + 680 ohm) | 0.519 (0.518 / 0.520) | 8.28 fF (8.23 / 8.34) | 1.25 fF |
-| dscrl_maj3 | 3.75 kohm (3.38 kohm + 373 ohm) | 0.82 kohm | 39.75 kohm (39.07 kohm + 681 ohm) | 0.799 (0.801 / 0.798) | 10.72 fF (10.93 / 10.52) | 1.89 fF |
+| dscrl_maj3 | 3.75 kohm (3.38 kohm + 373 ohm) | 0.82 kohm | 39.75 kohm (39.07 kohm + 681 ohm) | 0.799 (0.801 / 0.798) | 10.72 fF (10.93 / 10.52) | 1.31 fF |
 | dscrl_maj3_lvt | 3.83 kohm (3.38 kohm + 454 ohm) | 0.82 kohm | 46.19 kohm (45.42 kohm + 766 ohm) | 0.537 (0.535 / 0.540) | 10.47 fF (10.27 / 10.66) | 1.36 fF |
 | dscrl_mux2 | 3.70 kohm (3.38 kohm + 327 ohm) | 0.82 kohm | 39.75 kohm (39.07 kohm + 681 ohm) | 0.798 (0.796 / 0.800) | 10.21 fF (10.05 / 10.37) | 1.23 fF |
 | dscrl_mux2_lvt | 3.70 kohm (3.38 kohm + 321 ohm) | 0.82 kohm | 46.10 kohm (45.42 kohm + 681 ohm) | 0.536 (0.533 / 0.539) | 10.07 fF (9.85 / 10.29) | 1.18 fF |
 | dscrl_or2 | 3.70 kohm (3.38 kohm + 320 ohm) | 0.82 kohm | 41.31 kohm (40.63 kohm + 680 ohm) | 0.791 (0.788 / 0.795) | 8.83 fF (8.51 / 9.15) | 1.25 fF |
-| dscrl_or2_lvt | 3.72 kohm (3.38 kohm + 346 ohm) | 0.82 kohm | 47.61 kohm (46.93 kohm + 681 ohm) | 0.531 (0.523 / 0.539) | 9.08 fF (8.53 / 9.62) | 1.42 fF |
+| dscrl_or2_lvt | 3.72 kohm (3.38 kohm + 346 ohm) | 0.82 kohm | 47.61 kohm (46.93 kohm + 681 ohm) | 0.531 (0.523 / 0.539) | 9.08 fF (8.53 / 9.62) | 1.26 fF |
 | dscrl_xor2 | 3.70 kohm (3.38 kohm + 321 ohm) | 0.82 kohm | 38.43 kohm (37.61 kohm + 817 ohm) | 0.802 (0.801 / 0.803) | 12.94 fF (12.81 / 13.07) | 1.38 fF |
 | dscrl_xor2_2 | 3.74 kohm (3.38 kohm + 362 ohm) | 0.82 kohm | 34.59 kohm (33.83 kohm + 768 ohm) | 0.817 (0.819 / 0.815) | 13.57 fF (13.90 / 13.23) | 2.91 fF |
-| dscrl_xor2_lvt | 3.70 kohm (3.38 kohm + 321 ohm) | 0.82 kohm | 43.38 kohm (42.70 kohm + 676 ohm) | 0.549 (0.551 / 0.548) | 11.07 fF (11.19 / 10.95) | 1.86 fF |
+| dscrl_xor2_lvt | 3.70 kohm (3.38 kohm + 321 ohm) | 0.82 kohm | 43.38 kohm (42.70 kohm + 676 ohm) | 0.549 (0.551 / 0.548) | 11.07 fF (11.19 / 10.95) | 1.24 fF |
 
 ### C_INT and the residue against the simulated E_PCH
 
@@ -208,5 +208,5 @@ Paper: Table 1, HSPICE, 0.6 um, its own supply levels, an inverter; values as pr
 
 ## Run
 
-86 ngspice jobs (parameter, energy, held-out and function runs), 3 in parallel, each ngspice single-threaded (wrapper): 343 s wall for the simulations; summed run time per kind: energy 587 s, func 318 s, heldout 6 s, params 107 s. Errors: none.
+86 ngspice jobs (parameter, energy, held-out and function runs), 3 in parallel, each ngspice single-threaded (wrapper): 293 s wall for the simulations; summed run time per kind: energy 503 s, func 280 s, heldout 4 s, params 88 s. Errors: none.
 
