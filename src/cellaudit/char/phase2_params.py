@@ -17,7 +17,8 @@
          simulated E_PCH: what the flips cost, the alternating E_PCH minus the repeated-value
          E_PCH (a node starting from its residue), against term 3 of Eq. (1) once a flip,
          C_INT_A V_A^2 + C_INT_B V_B^2 over the two cycles. `vtp` and `c_int` of the fit are the
-         means over A and B.
+         means over A and B at T = dscrl.t_char; the same at the longest T of dscrl.t_values
+         (the residue falls as PCH's ramp slows) for the report.
   C_out  the output's own capacitance: small-signal AC (1 MHz) at the X port of a copy of the
          extracted netlist with nodes A/B made ports (node A at VDH: N4 on), PCL at the X bias,
          averaged over 0..VDL; C_L of Eq. (1) = bench CL + C_out.
@@ -160,6 +161,9 @@ class Extracted:
     v_res_b: float
     de_pch: float       # J over two cycles: E_PCH alternating - repeated (simulated)
     de_model: float     # J: C_INT_A V_A^2 + C_INT_B V_B^2
+    t_long: float       # s: the longest T of dscrl.t_values
+    v_res_long: float   # V: residue (mean of A and B) at t_long
+    c_int_long: float   # F: C_INT (mean of A and B) at t_long
 
     def as_dict(self):
         return asdict(self)
@@ -253,6 +257,8 @@ def extract(spec: b.GateSpec, work: Path, corner: str | None = None) -> Extracte
     v, i_n, i_p = dat[:, 0], np.abs(dat[:, 1]), np.abs(dat[:, 2])
     nc = node_charge(spec, work, op, topo)
     vtp = (nc.v_res_a + nc.v_res_b) / 2
+    t_long = max(float(x) for x in oppoints.dscrl("t_values"))
+    nl = node_charge(spec, work / "t_long", oppoints.dscrl_point(corner, t=t_long), topo)
     sel_n = v <= vdl + 1e-9
     r_n_curve = dv / np.maximum(i_n[sel_n], 1e-15)
     r_n_dev = float(np.trapezoid(r_n_curve, v[sel_n]) / (v[sel_n][-1] - v[sel_n][0]))
@@ -311,4 +317,5 @@ def extract(spec: b.GateSpec, work: Path, corner: str | None = None) -> Extracte
     cx = mean_c(caps["X"])
     return Extracted(cell, r_n_dev + r_n_series, r_n_dev, r_n_series, float(r_n_curve[0]),
                      r_p_dev + r_p_series, r_p_dev, r_p_series, vtp, (nc.c_int_a + nc.c_int_b) / 2,
-                     nc.c_int_a, nc.c_int_b, cx, nc.v_res_a, nc.v_res_b, nc.de_pch, nc.de_model)
+                     nc.c_int_a, nc.c_int_b, cx, nc.v_res_a, nc.v_res_b, nc.de_pch, nc.de_model,
+                     t_long, (nl.v_res_a + nl.v_res_b) / 2, (nl.c_int_a + nl.c_int_b) / 2)

@@ -119,7 +119,19 @@ def flip_section(res, names) -> str:
     std = [res["params"][n]["c_int"] for n in ch if not n.endswith("_lvt")]
     if lvt and std:
         L.append(f"\nC_INT (mean of A and B): lvt cells {min(lvt) * FJ:.2f}-{max(lvt) * FJ:.2f} fF, the others "
-                 f"{min(std) * FJ:.2f}-{max(std) * FJ:.2f} fF.")
+                 f"{min(std) * FJ:.2f}-{max(std) * FJ:.2f} fF. (The small-signal node capacitances of this "
+                 "report before issue 17 gave node B of the lvt and 3-input gates 17-27 fF: their AC deck "
+                 "drove VNB, the p-well, as node B where Magic wraps the port list onto a '+' line; "
+                 "phase2_params.ported_copy now joins it.)")
+    long = [(n, res["params"][n]) for n in ch if "v_res_long" in res["params"][n]]
+    if long:
+        t_l, t_c = long[0][1]["t_long"] * 1e9, oppoints.dscrl_point().t * 1e9
+        L += [f"\nThe same definition at T = {t_l:g} ns (dscrl.t_values' longest part): the residue "
+              "falls as the ramp slows, C_INT hardly moves; Eq. (1) holds |Vtp| constant.\n",
+              f"| cell | residue at T = {t_c:g} / {t_l:g} ns (V) | C_INT at T = {t_c:g} / {t_l:g} ns (fF) |",
+              "|---|---|---|"]
+        L += [f"| {n} | {x['vtp']:.3f} / {x['v_res_long']:.3f} | {x['c_int'] * FJ:.2f} / {x['c_int_long'] * FJ:.2f} |"
+              for n, x in long]
     L.append("\n" + (f"**Unmet**: {', '.join(miss)} outside {FLIP_TOL:.0%}." if miss else
                       f"Every cell within {FLIP_TOL:.0%}.") + "\n")
     return "\n".join(L)

@@ -139,7 +139,26 @@ What the node flips cost in the simulation: E_PCH with alternating data minus E_
 | dscrl_xor2_2 | 15.90 | 18.12 | 1.139 |
 | dscrl_xor2_lvt | 6.77 | 6.68 | 0.987 |
 
-C_INT (mean of A and B): lvt cells 8.28-11.07 fF, the others 8.11-13.57 fF.
+C_INT (mean of A and B): lvt cells 8.28-11.07 fF, the others 8.11-13.57 fF. (The small-signal node capacitances of this report before issue 17 gave node B of the lvt and 3-input gates 17-27 fF: their AC deck drove VNB, the p-well, as node B where Magic wraps the port list onto a '+' line; phase2_params.ported_copy now joins it.)
+
+The same definition at T = 30 ns (dscrl.t_values' longest part): the residue falls as the ramp slows, C_INT hardly moves; Eq. (1) holds |Vtp| constant.
+
+| cell | residue at T = 4 / 30 ns (V) | C_INT at T = 4 / 30 ns (fF) |
+|---|---|---|
+| dscrl_and2 | 0.792 / 0.682 | 8.87 / 8.57 |
+| dscrl_and2_2 | 0.810 / 0.697 | 11.32 / 10.98 |
+| dscrl_and2_lvt | 0.529 / 0.412 | 9.03 / 8.71 |
+| dscrl_buf | 0.786 / 0.677 | 8.11 / 7.84 |
+| dscrl_buf_lvt | 0.519 / 0.406 | 8.28 / 7.99 |
+| dscrl_maj3 | 0.799 / 0.689 | 10.72 / 10.31 |
+| dscrl_maj3_lvt | 0.537 / 0.418 | 10.47 / 10.06 |
+| dscrl_mux2 | 0.798 / 0.688 | 10.21 / 9.84 |
+| dscrl_mux2_lvt | 0.536 / 0.417 | 10.07 / 9.69 |
+| dscrl_or2 | 0.791 / 0.681 | 8.83 / 8.53 |
+| dscrl_or2_lvt | 0.531 / 0.413 | 9.08 / 8.76 |
+| dscrl_xor2 | 0.802 / 0.691 | 12.94 / 12.34 |
+| dscrl_xor2_2 | 0.817 / 0.703 | 13.57 / 13.08 |
+| dscrl_xor2_lvt | 0.549 / 0.425 | 11.07 / 10.66 |
 
 **Unmet**: dscrl_maj3_lvt, dscrl_mux2_lvt, dscrl_xor2 outside 25%.
 
@@ -208,5 +227,5 @@ Paper: Table 1, HSPICE, 0.6 um, its own supply levels, an inverter; values as pr
 
 ## Run
 
-86 ngspice jobs (parameter, energy, held-out and function runs), 3 in parallel, each ngspice single-threaded (wrapper): 293 s wall for the simulations; summed run time per kind: energy 503 s, func 280 s, heldout 4 s, params 88 s. Errors: none.
+86 ngspice jobs (parameter, energy, held-out and function runs), 3 in parallel, each ngspice single-threaded (wrapper): 413 s wall for the simulations; summed run time per kind: energy 676 s, func 348 s, heldout 5 s, params 199 s. Errors: none.
 
