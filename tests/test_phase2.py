@@ -123,3 +123,84 @@ def test_fitted_model_predicts_fresh_held_out_sims(tmp_path):
     for k, f in (("r_n", 1.6), ("c_int", 1.6), ("c_out", 30.0)):
         bad = dict(fitted, **{k: fitted[k] * f})
         assert max(abs(e) for e in held_out_errors(bad, sims)) > tol, f"{k} x{f} not caught"
+
+
+# ------------------------------------------------------------------------ slow: C_INT, residue
+@pytest.fixture(scope="module")
+def node_charges():
+    """phase2_params.node_charge of every DSCRL cell on its RC extraction (3 runs a cell, three
+    cells at a time)."""
+    from concurrent.futures import ThreadPoolExecutor
+    from cellaudit import oppoints
+    from cellaudit.char.liberty_run import extract_rc
+    cells = p2.dscrl_cells()
+    assert (BUILD / "gds").is_dir(), "no build/gds: run `make cells` first"
+    op = oppoints.dscrl_point()
+
+    def one(c):
+        spec = b.cell_spec(c, extract_rc(c, BUILD))
+        return c.name, spec, pp.node_charge(spec, BUILD / "phase2_test" / c.name, op,
+                                            pp.topology(spec.netlist, spec.cell))
+    with ThreadPoolExecutor(3) as ex:
+        return {n: (s, r) for n, s, r in ex.map(one, cells)}
+
+
+@pytest.mark.slow
+def test_c_int_and_residue_against_the_simulated_flip_energy(node_charges):
+    """One definition for every cell (phase2_params.node_charge): the residues lie between the
+    lvt and the standard P thresholds' range (0.3-1.2 V), the lvt gates, whose P1/P2 alone
+    differ, keep the C_INT of their standard twin (within 15 %) with a lower residue; term 3
+    of Eq. (1) once a flip (C_INT V_res^2, node A + node B) against the simulated flip energy
+    (alternating minus repeated-value E_PCH): the committed reports/phase2.md shows these very
+    ratios (within 2 %) and UNMET.md lists exactly the cells outside FLIP_TOL."""
+    import re
+    from cellaudit import unmet
+    from cellaudit.char import phase2_report as rep
+    assert len(node_charges) == len(p2.dscrl_cells())
+    for n, (_, r) in node_charges.items():
+        assert r.de_pch > 0 and 0.3 < min(r.v_res_a, r.v_res_b) and max(r.v_res_a, r.v_res_b) < 1.2, (n, r)
+        twin = n.replace("_lvt", "")
+        if n != twin:
+            s = node_charges[twin][1]
+            assert abs((r.c_int_a + r.c_int_b) / (s.c_int_a + s.c_int_b) - 1) <= 0.15, (n, r, s)
+            assert max(r.v_res_a, r.v_res_b) < min(s.v_res_a, s.v_res_b), (n, r, s)
+    text = (ROOT / "reports/phase2.md").read_text()
+    ratio = {n: r.de_model / r.de_pch for n, (_, r) in node_charges.items()}
+    for n, x in ratio.items():
+        m = re.search(rf"^\| {n} \| [\d.]+ \| [\d.]+ \| ([\d.]+) \|$", text, re.M)
+        assert m and float(m.group(1)) == pytest.approx(x, rel=0.02), (n, x, m and m.group(0))
+    miss = {n for n, x in ratio.items() if abs(x - 1) > rep.FLIP_TOL}
+    rows = [r for r in unmet.read() if r.source == rep.UNMET_SOURCE]
+    listed = set(re.findall(r"(dscrl_\w+) [\d.]+x", rows[0].measured)) if rows else set()
+    assert listed == miss, (listed, miss)
+
+
+@pytest.mark.slow
+def test_probes_on_the_wrong_nodes_are_refused(node_charges, tmp_path):
+    """A topology with node A and node B exchanged probes node B in the cycle that leaves it
+    low: no residue there, refused with a one-line error (a damaged definition must not
+    pass)."""
+    import dataclasses
+    from cellaudit import oppoints
+    spec, _ = node_charges["dscrl_buf"]
+    topo = pp.topology(spec.netlist, spec.cell)
+    a, bnode = pp.node_nodes(spec.netlist, spec.cell, topo)
+    swapped = dataclasses.replace(topo, na=topo.nb, nb=topo.na, p1_na=bnode)
+    with pytest.raises(CellAuditError, match="no residue to measure|no PMOS between PCH"):
+        pp.node_charge(spec, tmp_path, oppoints.dscrl_point(), swapped)
+
+
+def test_ported_copy_puts_the_node_ports_last_on_a_wrapped_subckt_line(tmp_path):
+    """Magic wraps a long port list onto '+' lines; the node ports go after all of it (they once
+    landed before a wrapped VNB, and the AC deck drove the p-well as node B)."""
+    src = (ROOT / "cells/dscrl_buf/dscrl_buf.spice").read_text()
+    cell = "splitclock_sc12t__dscrl_buf_1"
+    line = next(l for l in src.splitlines() if l.lower().startswith(".subckt"))
+    head, last = line.rsplit(" ", 1)
+    wrapped = tmp_path / "wrapped.spice"
+    wrapped.write_text(src.replace(line, f"{head}\n+ {last}"))
+    topo = pp.topology(wrapped, cell)
+    ported = pp.ported_copy(wrapped, cell, topo, tmp_path / "ported.spice")
+    ports = b.subckt_ports(ported, cell)
+    assert ports[-2:] == [topo.p1_na, pp.node_nodes(wrapped, cell, topo)[1]]
+    assert ports[-3] == last and len(ports) == len(line.split()) - 2 + 2
