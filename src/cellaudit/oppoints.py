@@ -18,7 +18,7 @@ class Corner:
     temp: float     # C
     vdd: float      # V
     ship: bool
-    blocked_by: str | None = None   # unshipped: the cell that keeps the corner out
+    why: str | None = None          # unshipped: what keeps the corner out
 
 
 @functools.lru_cache(maxsize=None)
@@ -31,7 +31,7 @@ def corners(shipped_only: bool = True) -> dict[str, Corner]:
     for name, c in (_data().get("corners") or {}).items():
         try:
             out[name] = Corner(name, str(c["model"]), float(c["temp"]), float(c["vdd"]),
-                               bool(c.get("ship", False)), c.get("blocked_by"))
+                               bool(c.get("ship", False)), c.get("why"))
         except (KeyError, TypeError, ValueError):
             raise CellAuditError(f"{PATH}: corner {name}: needs model, temp and vdd") from None
     if not out:

@@ -571,7 +571,7 @@ def _misses(cells, cpu: float) -> list:
         rows.append(unmet.Row(
             "Liberty corners shipped (every LEF cell in each)", f"the kit's {len(kit)} PVT points: {', '.join(kit)}",
             f"{len(LIBERTY_CORNERS)} ({', '.join(LIBERTY_CORNERS)}); "
-            + "; ".join(f"{k} blocked by {c.blocked_by or 'nothing stated'}" for k, c in kit.items()
+            + "; ".join(f"{k} not: {' '.join((c.why or 'no reason stated').split())}" for k, c in kit.items()
                         if k not in LIBERTY_CORNERS)
             + f" (tech/sky130/operating_points.yaml); a corner of the whole library costs "
             f"about {cpu / len(LIBERTY_CORNERS):.0f} CPU-s ({cpu / len(LIBERTY_CORNERS) / 120:.0f} min on two cores)",
