@@ -1,7 +1,8 @@
 """The sequential characteriser (char/static_seq.py): bad input named in one line, a constraint
 that does not bracket named with its cell, corner and constraint, a setup/hold window of positive
-width on a real flip-flop, and registers mapped by Yosys onto our cells and timed by OpenSTA with
-setup and hold checked and nothing unconstrained."""
+width on a real flip-flop, the frames stretched at a slow corner (and a frame too short for its
+register caught), and registers mapped by Yosys onto our cells and timed by OpenSTA with setup and
+hold checked and nothing unconstrained."""
 from __future__ import annotations
 
 import re
@@ -17,6 +18,7 @@ from cellaudit.tools import sta, yosys
 
 BUILD = ROOT / "build"
 TT = "tt_025C_1v80"
+SLOW = "ss_n40C_1v28"       # the kit's slowest corner: its registers switch about 3.6 x slower
 LIB = "splitclock_sc12t"
 CASES = ROOT / "tests" / "cases"
 
@@ -67,6 +69,30 @@ def test_setup_and_hold_of_a_flip_flop_leave_a_window_of_positive_width(tmp_path
     for e in ("rise", "fall"):
         assert by[("setup_rising", e)] + by[("hold_rising", e)] > 0.01, by
     assert all(-2.5 < v < 2.5 for v in by.values()), by
+
+
+def test_the_frame_of_a_slow_corner_stretches_until_the_register_switches_as_in_a_long_frame(tmp_path):
+    """dfxtp_1 at ss_n40C_1v28 (frame probes: four runs of two benches): the frame scale is the
+    probed slow-down against the frame corner, more than 2 x; in the stretched frame every arc
+    switches with its delay in the long probe frame. Damaged: the fixed frame (scale 1, the init
+    pulse of 0.8 ns) at the same corner is caught as too short, naming cell, corner and arc. At the
+    typical corner the scale is 1 (the fixed frames, decks unchanged)."""
+    cell = _seq("dfxtp_1")
+    scale = static_seq.frame_scale(cell, SLOW, tmp_path)
+    ref = static_seq.probe_delays(cell, static_seq.FRAME_CORNER, tmp_path)
+    slow = static_seq.probe_delays(cell, SLOW, tmp_path)
+    assert set(ref) == set(slow) == {"CLK->Q (rising_edge, Q rise)", "CLK->Q (rising_edge, Q fall)"}
+    ratio = max(slow[a] / ref[a] for a in ref)
+    assert ratio > 2 and ratio <= scale < ratio + static_seq.SCALE_STEP, (ratio, scale)
+    held = static_seq.frame_check(cell, SLOW, tmp_path, scale)
+    assert all(abs(held[a] - slow[a]) <= static_seq.FRAME_TOL * slow[a] for a in slow), (held, slow)
+    with pytest.raises(CellAuditError) as exc:
+        static_seq.frame_check(cell, SLOW, tmp_path, 1.0)
+    msg = str(exc.value)
+    assert re.match(r"splitclock_sc12t__dfxtp_1: corner ss_n40C_1v28: frame x1(:| too short:) CLK->Q "
+                    r"\(rising_edge, Q (rise|fall)\) (does not switch|takes)", msg), msg
+    assert "\n" not in msg
+    assert static_seq.frame_scale(cell, TT, tmp_path) == 1.0
 
 
 def test_counter_maps_onto_our_registers_and_opensta_checks_setup_and_hold(tmp_path):

@@ -13,6 +13,14 @@ source each, in series), so the one step a bisection moves is one `alter`.
 Time frame of every bench: the state is set by an init event at T_INIT (a clock pulse with the
 data at its init vector, or an asynchronous pin held active), the data move to their pre-test
 values at T_PRE, and the test event (clock edge, asynchronous edge) has its 50 % point at T_TEST.
+These times, the bisection brackets and the settling windows were dimensioned at FRAME_CORNER
+(ss_100C_1v60); at another corner every one of them is stretched by the cell's frame scale
+(frame_scale): the largest ratio of its arc delays there to those at FRAME_CORNER, both probed in
+a frame PROBE_SCALE x as long, rounded up to SCALE_STEP, at least 1 (so the decks of a corner
+where the cell is no slower are those of the fixed frames). frame_check proves the stretched frame
+at the corner: every arc switches with its delay of the long frame (within FRAME_TOL), i.e. the
+init event stored its value and the data settled before the test event. Input slews, loads and
+the criteria below do not scale.
 
   1. leakage per state (inputs x stored state, the consistent ones): the supply current averaged
      over the last LEAK_AVG of a quiet window, LEAK_SETTLE after the last input moved;
@@ -35,6 +43,7 @@ from __future__ import annotations
 import dataclasses
 import hashlib
 import itertools
+import math
 import re
 import statistics
 from dataclasses import dataclass, field
@@ -56,12 +65,26 @@ BISECT_STEPS = 11                     # 5 ns bracket / 2^11: 2.4 ps
 @dataclass(frozen=True)
 class Frame:
     """Times of a bench (s): init clock pulse at t_init, width init_w; data to their pre-test
-    values at t_pre; the test event's 50 % point at t_test."""
+    values at t_pre; the test event's 50 % point at t_test. `scale`: the corner's frame scale
+    (frame_scale) these times were stretched by; every other time of a bench (brackets, settling
+    windows, holds) is its nominal value times `scale` (Frame.t)."""
     t_init: float
     init_w: float
     t_pre: float
     t_test: float
     t_back: float = 0.0     # timing frame: the pin-power benches toggle back here
+    scale: float = 1.0
+
+    def scaled(self, s: float) -> "Frame":
+        return Frame(self.t_init * s, self.init_w * s, self.t_pre * s, self.t_test * s,
+                     self.t_back * s, self.scale * s)
+
+    def t(self, nominal: float) -> float:
+        """A nominal duration (s) of the frames dimensioned at FRAME_CORNER, at this frame's scale."""
+        return nominal * self.scale
+
+    def bracket(self, kind: str) -> tuple[float, float]:
+        return tuple(x * self.scale for x in BRACKET[kind])
 
 
 # init clock pulse (fast edges): not before 0.3 ns (the DC operating point of a register can sit
@@ -235,9 +258,9 @@ def _before_after(cell: SeqCell, w: dict[str, Wave], iq: tuple[int, int], out: s
 
 
 def arc_benches(cell: SeqCell, fr: "Frame" = None) -> list[Bench]:
-    fr = fr or FRAME_CONS
     """Benches whose tables run over (related-pin slew, load): every related pin and stored-state
     change; the related pin's last step (at fr.t_test) takes the slew of the grid point."""
+    fr = fr or FRAME_CONS
     out: list[Bench] = []
     for q in (0, 1):
         if cell.kind == "icg":
@@ -276,9 +299,9 @@ def arc_benches(cell: SeqCell, fr: "Frame" = None) -> list[Bench]:
 
 
 def pin_power_benches(cell: SeqCell, fr: "Frame" = None) -> list[Bench]:
-    fr = fr or FRAME_CONS
     """The clock pin and each data pin toggling (up at fr.t_test, down at T_BACK) with the output
     idle: the stored state 0 and the data at the vector that stores 0."""
+    fr = fr or FRAME_CONS
     out = []
     for pin in [cell.clock] + [p for p in cell.data_pins if p != cell.clock]:
         w = _init_waves(cell, 0, fr)
@@ -315,9 +338,9 @@ def _cons_bench(cell: SeqCell, w: dict, info: dict, fr: "Frame") -> Bench:
 
 
 def constraint_benches(cell: SeqCell, fr: "Frame" = None) -> list[Bench]:
-    fr = fr or FRAME_CONS
     """Setup/hold of every data pin (both edges) and recovery/removal of every clear/preset pin
     over (constrained slew, clock slew); min_pulse_width of the clock and of clear/preset."""
+    fr = fr or FRAME_CONS
     out = []
     close = 0 if cell.kind == "latch" else 1      # the clock edge that closes the capture
     cname = "rising" if close else "falling"
@@ -334,12 +357,12 @@ def constraint_benches(cell: SeqCell, fr: "Frame" = None) -> list[Bench]:
                         _settle(cell, w, {**{p: v for p, v in env.items() if p != "IQ"}, pin: a}, fr.t_pre)
                         if cell.kind == "latch":
                             w[cell.clock].step(fr.t_pre, 1, INIT_SLEW)
-                        w[pin].step(fr.t_test + BRACKET[kind][0], b, ds)
+                        w[pin].step(fr.t_test + fr.bracket(kind)[0], b, ds)
                         w[cell.clock].step(fr.t_test, close, cs)
                         out.append(_cons_bench(cell, w, {
                             "cons": f"{kind}_{cname}", "pin": pin, "edge": "rise" if b else "fall",
                             "i": i, "j": j, "iq": (env["IQ"], x), "moving": (pin, len(w[pin].steps) - 1),
-                            "bracket": BRACKET[kind], "sign": -1 if kind == "setup" else 1}, fr))
+                            "bracket": fr.bracket(kind), "sign": -1 if kind == "setup" else 1}, fr))
     for pin, role, act in cell.async_pins:
         forced = 0 if role == "clear" else 1
         for kind in ("recovery", "removal"):
@@ -349,46 +372,46 @@ def constraint_benches(cell: SeqCell, fr: "Frame" = None) -> list[Bench]:
                     w[pin].level = act
                     _settle(cell, w, {p: v for p, v in _capture_env(cell, 1 - forced).items()
                                       if p != pin}, fr.t_pre)
-                    w[pin].step(fr.t_test + BRACKET[kind][0], 1 - act, ds)
+                    w[pin].step(fr.t_test + fr.bracket(kind)[0], 1 - act, ds)
                     w[cell.clock].step(fr.t_test, close, cs)
                     x = 1 - forced if kind == "recovery" else forced
                     out.append(_cons_bench(cell, w, {
                         "cons": f"{kind}_{cname}", "pin": pin, "edge": "fall" if act else "rise",
                         "i": i, "j": j, "iq": (forced, x), "moving": (pin, len(w[pin].steps) - 1),
-                        "bracket": BRACKET[kind], "sign": -1 if kind == "recovery" else 1}, fr))
+                        "bracket": fr.bracket(kind), "sign": -1 if kind == "recovery" else 1}, fr))
     if cell.kind != "icg":
         # the capture pulse of the clock (high), and for a flip-flop the low pulse before it
         w = _init_waves(cell, 0, fr)
         _settle(cell, w, _capture_env(cell, 1), fr.t_pre)
         c = w[cell.clock]
-        c.step(fr.t_test, 1, MPW_SLEW_NS).step(fr.t_test + BRACKET["mpw_high"][0], 0, MPW_SLEW_NS)
+        c.step(fr.t_test, 1, MPW_SLEW_NS).step(fr.t_test + fr.bracket("mpw_high")[0], 0, MPW_SLEW_NS)
         out.append(_cons_bench(cell, w, {"cons": "mpw_high", "pin": cell.clock, "i": 0, "j": 0,
                                          "iq": (0, 1), "moving": (cell.clock, len(c.steps) - 1),
-                                         "bracket": BRACKET["mpw_high"], "sign": 1, "pushout": False}, fr))
+                                         "bracket": fr.bracket("mpw_high"), "sign": 1, "pushout": False}, fr))
         if cell.kind == "ff":
             w = _init_waves(cell, 0, fr)
             c = w[cell.clock]
-            c.step(fr.t_init + fr.init_w + 0.2e-9, 1, MPW_SLEW_NS)     # high (a capture of 0 again)
+            c.step(fr.t_init + fr.init_w + fr.t(0.2e-9), 1, MPW_SLEW_NS)     # high (a capture of 0 again)
             _settle(cell, w, _capture_env(cell, 1), fr.t_pre)
-            c.step(fr.t_test + BRACKET["mpw_low"][0], 0, MPW_SLEW_NS).step(fr.t_test, 1, MPW_SLEW_NS)
+            c.step(fr.t_test + fr.bracket("mpw_low")[0], 0, MPW_SLEW_NS).step(fr.t_test, 1, MPW_SLEW_NS)
             out.append(_cons_bench(cell, w, {"cons": "mpw_low", "pin": cell.clock, "i": 0, "j": 0,
                                              "iq": (0, 1), "moving": (cell.clock, len(c.steps) - 2),
-                                             "bracket": BRACKET["mpw_low"], "sign": -1, "pushout": False}, fr))
+                                             "bracket": fr.bracket("mpw_low"), "sign": -1, "pushout": False}, fr))
         for pin, role, act in cell.async_pins:
             forced = 0 if role == "clear" else 1
             w = _init_waves(cell, 1 - forced, fr)
-            w[pin].step(fr.t_test, act, MPW_SLEW_NS).step(fr.t_test + BRACKET["mpw_high"][0], 1 - act, MPW_SLEW_NS)
+            w[pin].step(fr.t_test, act, MPW_SLEW_NS).step(fr.t_test + fr.bracket("mpw_high")[0], 1 - act, MPW_SLEW_NS)
             out.append(_cons_bench(cell, w, {
                 "cons": f"mpw_{'high' if act else 'low'}", "pin": pin, "i": 0, "j": 0,
-                "iq": (1 - forced, forced), "moving": (pin, 1), "bracket": BRACKET["mpw_high"],
+                "iq": (1 - forced, forced), "moving": (pin, 1), "bracket": fr.bracket("mpw_high"),
                 "sign": 1, "pushout": False}, fr))
     return out
 
 
 def leak_benches(cell: SeqCell, fr: "Frame" = None) -> list[Bench]:
-    fr = fr or FRAME_CONS
     """One bench a consistent (inputs, IQ) state: IQ set by the init event, then every input to
     its state value at fr.t_pre (the clock last, so that no capture changes IQ)."""
+    fr = fr or FRAME_CONS
     out = []
     f = cell.expr(cell.next_state, "next_state")
     ins = cell.inputs
@@ -404,13 +427,13 @@ def leak_benches(cell: SeqCell, fr: "Frame" = None) -> list[Bench]:
                 continue
             w = _init_waves(cell, iq, fr)
             if cell.kind == "icg" and env[cell.clock] == 1:
-                w[cell.clock].step(fr.t_pre - 0.5e-9, 1, INIT_SLEW)      # closes on iq
+                w[cell.clock].step(fr.t_pre - fr.t(0.5e-9), 1, INIT_SLEW)      # closes on iq
             elif cell.kind != "icg" and env[cell.clock] == 1 and not transparent:
                 # a flip-flop clock high: rise while the data still store iq, then move them
-                w[cell.clock].step(fr.t_pre - 0.5e-9, 1, INIT_SLEW)
+                w[cell.clock].step(fr.t_pre - fr.t(0.5e-9), 1, INIT_SLEW)
             _settle(cell, w, {p: env[p] for p in ins if p != cell.clock}, fr.t_pre)
             if transparent:
-                _move(w[cell.clock], fr.t_pre + 0.5e-9, env[cell.clock], INIT_SLEW)
+                _move(w[cell.clock], fr.t_pre + fr.t(0.5e-9), env[cell.clock], INIT_SLEW)
             outs = {o: _out_value(cell, o, iq, env) for o in cell.outputs}
             when = boolexpr.condition({**env, **outs}, ins + cell.outputs)
             out.append(Bench(0, "leak", w, info={"when": when}))
@@ -497,15 +520,15 @@ def _schedule(benches: list[Bench], fr: Frame, slew: float | None, vdd: float) -
 
 
 def timing_deck(cell: SeqCell, corner: str, axis: dict | None = None,
-                part: str = "arcs") -> tuple[str, list[Bench]]:
+                part: str = "arcs", scale: float = 1.0) -> tuple[str, list[Bench]]:
     """Deck A: max_capacitance probes and the (slew, load) grid of every arc and pin-power bench.
     `axis`: {output: max_capacitance pF} of the typical corner (else this corner's own).
 
     Each point's schedule is as short as its load allows (the small loads' fast edges set a time
     step of a few ps for the whole transient): the outputs settle within h (_settle_lines) after
     the init capture (pre-test data at the init's end + h) and after the data moves (the test
-    ramp starts h later)."""
-    fr = FRAME_TIMING
+    ramp starts h later). The init and the probes' holds stretch with `scale` (frame_scale)."""
+    fr = FRAME_TIMING.scaled(scale)
     _, _, vdd = LIBERTY_CORNERS[corner]
     arcs = arc_benches(cell, fr) if part == "arcs" else []
     benches = _number(arcs or pin_power_benches(cell, fr))
@@ -523,7 +546,7 @@ def timing_deck(cell: SeqCell, corner: str, axis: dict | None = None,
     init_end = fr.t_init + fr.init_w
     # probes: every arc bench at two loads, the related edge at the middle slew, long holds
     pr = _ramp(SLEWS_NS[2])
-    hp = 0.3e-9 + PROBE_HOLD_X * mt
+    hp = fr.t(0.3e-9) + PROBE_HOLD_X * mt
     c += [f"set vtp = \"{init_end + hp:g}\"", f"set vtt = \"{init_end + 2 * hp:g}\"", "set vsh = \"1\""]
     c += _schedule(arcs, fr, SLEWS_NS[2], vdd)
     if not arcs:
@@ -612,7 +635,7 @@ def _pin_points(cell: SeqCell, benches: list[Bench], fr: Frame, vdd: float, line
     """The pin-power part of the timing deck: one transient per slew (the output idle, so no
     load axis): each pin toggles up at $vtt and back at $vtb."""
     init_end = fr.t_init + fr.init_w
-    h = PIN_HOLD
+    h = fr.t(PIN_HOLD)
     for i, s in enumerate(SLEWS_NS):
         r = _ramp(s)
         tmax = min(max(EDGE_MIN, 0.06 * r) / STEPS_PER_EDGE, 50e-12)
@@ -678,11 +701,18 @@ def _in_group(b: Bench, group) -> bool:
     return not b.info["cons"].startswith("mpw") and [b.info["i"], b.info["j"], b.info["pin"]] == list(group)
 
 
-def constraint_deck(cell: SeqCell, corner: str, group) -> tuple[str, list[Bench]]:
-    """Deck B of one group (see groups()): the leakage states, or constraints by bisection."""
+def bisect_steps(scale: float) -> int:
+    """Bisection steps of a frame scale: the brackets stretch with it, the resolution stays."""
+    return BISECT_STEPS + max(0, math.ceil(math.log2(scale) - 1e-9))
+
+
+def constraint_deck(cell: SeqCell, corner: str, group, scale: float = 1.0) -> tuple[str, list[Bench]]:
+    """Deck B of one group (see groups()): the leakage states, or constraints by bisection, in
+    FRAME_CONS stretched by `scale` (frame_scale)."""
     _, _, vdd = LIBERTY_CORNERS[corner]
-    cons = [] if group == "leak" else [b for b in constraint_benches(cell) if _in_group(b, group)]
-    leak = leak_benches(cell) if group == "leak" else []
+    fr = FRAME_CONS.scaled(scale)
+    cons = [] if group == "leak" else [b for b in constraint_benches(cell, fr) if _in_group(b, group)]
+    leak = leak_benches(cell, fr) if group == "leak" else []
     benches = _number(cons + leak)
     th = DELAY_TH * vdd
     lines = _header(cell, corner, "constraints") + _netlist(cell, benches, vdd)
@@ -691,7 +721,8 @@ def constraint_deck(cell: SeqCell, corner: str, group) -> tuple[str, list[Bench]
             [f"v({_node(b.k, cell.clock)})" for b in cons]
     c = [".control", "set noaskquit", "save " + " ".join(saves)]
     rmax = _ramp(max(CONS_SLEWS_NS))
-    stop = T_TEST + max(BRACKET["hold"][0], BRACKET["removal"][0], BRACKET["mpw_high"][0]) + rmax + SETTLE
+    stop = fr.t_test + max(fr.bracket("hold")[0], fr.bracket("removal")[0], fr.bracket("mpw_high")[0]) + \
+        rmax + fr.t(SETTLE)
     tend = stop - 1e-12
     tran = f"tran {10e-12:g} {stop:g} 0 {TMAX_CONS:g}"
 
@@ -701,7 +732,7 @@ def constraint_deck(cell: SeqCell, corner: str, group) -> tuple[str, list[Bench]
             p, s = b.info["moving"]
             slew = b.waves[p].steps[s][2]
             r = _ramp(slew)
-            out += [f"let x = {T_TEST - r / 2:g} + {var.format(k=b.k)}", "set vx = \"$&x\"",
+            out += [f"let x = {fr.t_test - r / 2:g} + {var.format(k=b.k)}", "set vx = \"$&x\"",
                     f"alter @{_src(b.k, p, s)}[pulse] = [ 0 {_dv(b, p, s, vdd):g} $vx {r:g} {r:g} 1 2 ]"]
         return out
 
@@ -720,7 +751,7 @@ def constraint_deck(cell: SeqCell, corner: str, group) -> tuple[str, list[Bench]
     # 1. every bench at its pass bound: must pass; the nominal delay; leakage
     c += alter_all("$vp{k}") + [tran]
     for b in leak:
-        c.append(f"meas tran lk{b.k} avg i(vp{b.k}) from={stop - LEAK_AVG:g} to={tend:g}")
+        c.append(f"meas tran lk{b.k} avg i(vp{b.k}) from={stop - fr.t(LEAK_AVG):g} to={tend:g}")
     for b in cons:
         c += checks(b, False)
         c += [f"if $ok{b.k} = 0", f" echo SEQ_NOBRACKET {b.k} pass", "end"]
@@ -729,10 +760,10 @@ def constraint_deck(cell: SeqCell, corner: str, group) -> tuple[str, list[Bench]
             clk = f"v({_node(b.k, cell.clock)})"
             # no output edge at the pass bound (the value was there before): no bracket either
             c += [f"let dn{b.k} = -1",
-                  f"meas tran dn{b.k} trig {clk} val={th:g} cross=1 td={T_TEST - rmax:g} "
-                  f"targ v({_node(b.k, out0)}) val={th:g} {e}=1 td={T_TEST - rmax:g}",
+                  f"meas tran dn{b.k} trig {clk} val={th:g} cross=1 td={fr.t_test - rmax:g} "
+                  f"targ v({_node(b.k, out0)}) val={th:g} {e}=1 td={fr.t_test - rmax:g}",
                   f"if dn{b.k} < 0", f" echo SEQ_NOBRACKET {b.k} pass", f" let dn{b.k} = 0", "end",
-                  f"let x = {T_TEST:g} + {PUSHOUT:g} * dn{b.k}", f"set vtc{b.k} = \"$&x\""]
+                  f"let x = {fr.t_test:g} + {PUSHOUT:g} * dn{b.k}", f"set vtc{b.k} = \"$&x\""]
     if not cons:
         return "\n".join(lines + c + ["quit", ".endc", ".end"]) + "\n", benches
     # 2. at the fail bound: must fail
@@ -740,7 +771,7 @@ def constraint_deck(cell: SeqCell, corner: str, group) -> tuple[str, list[Bench]
     for b in cons:
         c += checks(b, True) + [f"if $ok{b.k} = 1", f" echo SEQ_NOBRACKET {b.k} fail", "end"]
     # 3. bisection
-    c.append(f"repeat {BISECT_STEPS}")
+    c.append(f"repeat {bisect_steps(scale)}")
     for b in cons:
         c += [f"let m = ($vp{b.k} + $vf{b.k}) / 2", f"set vm{b.k} = \"$&m\""]
     c += alter_all("$vm{k}") + [tran]
@@ -751,6 +782,92 @@ def constraint_deck(cell: SeqCell, corner: str, group) -> tuple[str, list[Bench]
     c += [f"echo SEQ_RESULT {b.k} $vp{b.k} $vf{b.k}" for b in cons]
     c += ["quit", ".endc", ".end"]
     return "\n".join(lines + c) + "\n", benches
+
+
+# ---------------------------------------------------------------- frame scale of a corner
+
+# The fixed frames (FRAME_CONS, FRAME_TIMING, BRACKET, SETTLE, ...) were dimensioned and checked
+# at this corner, the slowest of the first three shipped (0.8 ns init pulse, 2.5 ns brackets)
+FRAME_CORNER = "ss_100C_1v60"
+PROBE_SCALE = 8.0       # the probe's own frame: FRAME_CONS stretched 8 x
+SCALE_STEP = 0.25       # a scale rounds up to a multiple of this: the decks stay put when a probe
+                        # moves in its last digits
+FRAME_TOL = 0.02        # frame_check: an arc's delay in a stretched frame against the probe frame
+_PROBED: dict = {}      # (cell digest, corner, scale) -> probe delays: one run a worker process
+
+
+def probe_deck(cell: SeqCell, corner: str, scale: float = PROBE_SCALE) -> tuple[str, list[Bench]]:
+    """The frame probe: every arc bench (arc_benches: clock to output from the other stored value,
+    clear/preset to output, a latch's data to output) at the constraint load with the fast edges,
+    in FRAME_CONS stretched `scale` x; measures p<k>_<out>, the delay of each output the bench
+    moves (50 % to 50 %)."""
+    _, _, vdd = LIBERTY_CORNERS[corner]
+    fr = FRAME_CONS.scaled(scale)
+    benches = _number(arc_benches(cell, fr))
+    th = DELAY_TH * vdd
+    lines = _header(cell, corner, f"frame probe x{scale:g}") + _netlist(cell, benches, vdd)
+    saves = [f"v({_node(b.k, p)})" for b in benches for p in [b.info["related"]] + cell.outputs]
+    td = fr.t_test - _ramp(INIT_SLEW)
+    c = [".control", "set noaskquit", "save " + " ".join(saves),
+         f"tran {10e-12:g} {fr.t_test + fr.t(SETTLE):g} 0 {TMAX_CONS:g}"]
+    for b in benches:
+        rel = f"v({_node(b.k, b.info['related'])})"
+        for o, e in _changed(b):
+            c.append(f"meas tran p{b.k}_{o.lower()} trig {rel} val={th:g} cross=1 td={td:g} "
+                     f"targ v({_node(b.k, o)}) val={th:g} {e}=1 td={td:g}")
+    return "\n".join(lines + c + ["quit", ".endc", ".end"]) + "\n", benches
+
+
+def probe_delays(cell: SeqCell, corner: str, work: Path, scale: float = PROBE_SCALE) -> dict[str, float]:
+    """{arc: delay s} of probe_deck; an arc whose output does not move is an error naming the
+    cell, corner and arc."""
+    key = (cell.digest(), corner, scale)
+    if key not in _PROBED:
+        text, benches = probe_deck(cell, corner, scale)
+        short = cell.name.split("__")[-1]
+        res = _run(cell, corner, text, work, f"{corner}_{short}_frame_x{scale:g}", f"frame x{scale:g}", 1)
+        out = {}
+        for b in benches:
+            for o, e in _changed(b):
+                arc = f"{b.info['related']}->{o} ({b.info['type']}, {o} {e})"
+                d = res.measures.get(f"p{b.k}_{o.lower()}")
+                if d is None or d <= 0:
+                    raise CellAuditError(f"{cell.name}: corner {corner}: frame x{scale:g}: {arc} does "
+                                         f"not switch (log: {res.log_path})")
+                out[arc] = d
+        _PROBED[key] = out
+    return _PROBED[key]
+
+
+def frame_check(cell: SeqCell, corner: str, work: Path, scale: float) -> dict[str, float]:
+    """The frame stretched `scale` x holds the cell at the corner: every arc bench switches with its
+    delay in the probe frame (PROBE_SCALE x), within FRAME_TOL (the init event stored its value and
+    the data settled before the test event). Else an error naming the cell, corner, scale and arc.
+    Returns {arc: delay s}."""
+    long = probe_delays(cell, corner, work)
+    short = probe_delays(cell, corner, work, scale)
+    for arc, d in long.items():
+        if abs(short[arc] - d) > FRAME_TOL * d:
+            raise CellAuditError(f"{cell.name}: corner {corner}: frame x{scale:g} too short: {arc} takes "
+                                 f"{short[arc] * 1e9:.4g} ns against {d * 1e9:.4g} ns in the probe frame "
+                                 f"(x{PROBE_SCALE:g})")
+    return short
+
+
+def frame_scale(cell: SeqCell, corner: str, work: Path) -> float:
+    """The factor every time of this cell's frames takes at a corner: the largest ratio of its
+    probe delays (probe_delays) at the corner to those at FRAME_CORNER, rounded up to SCALE_STEP,
+    at least 1 (a corner where the cell is no slower keeps the fixed frames: decks unchanged);
+    checked by frame_check."""
+    if FRAME_CORNER not in LIBERTY_CORNERS:
+        raise CellAuditError(f"{cell.name}: frame corner {FRAME_CORNER} is not a corner of "
+                             f"tech/sky130/operating_points.yaml")
+    ref = probe_delays(cell, FRAME_CORNER, work)
+    here = probe_delays(cell, corner, work)
+    ratio = max(here[a] / ref[a] for a in ref)
+    scale = max(1.0, math.ceil(ratio / SCALE_STEP - 1e-9) * SCALE_STEP)
+    frame_check(cell, corner, work, scale)
+    return scale
 
 
 # ---------------------------------------------------------------- runs and results
@@ -767,10 +884,11 @@ def _label(b: Bench) -> str:
             f"constrained slew, {CONS_SLEWS_NS[i['j']]:g} ns clock slew")
 
 
-def _run(cell: SeqCell, corner: str, text: str, work: Path, name: str, what: str, n_tran: int) -> ngspice.SimResult:
+def _run(cell: SeqCell, corner: str, text: str, work: Path, name: str, what: str, n_tran: int,
+         scale: float = 1.0) -> ngspice.SimResult:
     text = text.replace("{MODEL_LIB}", ngspice.model_line(LIBERTY_CORNERS[corner][0], cell.name))
     try:
-        return ngspice.run(text, work, name, cell=cell.name, timeout=120 + 30.0 * n_tran,
+        return ngspice.run(text, work, name, cell=cell.name, timeout=(120 + 30.0 * n_tran) * scale,
                            allow_failed_measures=True)
     except CellAuditError as exc:
         raise CellAuditError(f"{cell.name}: corner {corner}: {what}: {exc}") from None
@@ -791,8 +909,9 @@ def run_constraints(cell: SeqCell, corner: str, group, work: Path, name: str) ->
         r = run_timing(cell, corner, work, name, part="pins")
         return {"pin_power": r["pin_power"], "capacitance": r["capacitance"]}
     _, _, vdd = LIBERTY_CORNERS[corner]
-    text, benches = constraint_deck(cell, corner, group)
-    res = _run(cell, corner, text, work, name, f"constraints {group}", 3 + BISECT_STEPS)
+    scale = frame_scale(cell, corner, work)
+    text, benches = constraint_deck(cell, corner, group, scale)
+    res = _run(cell, corner, text, work, name, f"constraints {group}", 3 + bisect_steps(scale), scale)
     if group == "leak":
         return {"leakage": [[b.info["when"], abs(_need(res.measures, f"lk{b.k}", cell, corner,
                                                      f"leakage state {b.info['when']}", res.log_path)) * vdd * 1e9]
@@ -822,8 +941,10 @@ def run_timing(cell: SeqCell, corner: str, work: Path, name: str, axis: dict | N
     """Deck A: outputs {o: {max_capacitance, index_2}}, arcs [{pin, out, type, sense, tables}],
     pin_power {pin: {rise: [], fall: []}} (pJ over SLEWS_NS), capacitance {pin: {rise, fall}}."""
     _, _, vdd = LIBERTY_CORNERS[corner]
-    text, benches = timing_deck(cell, corner, axis, part)
-    res = _run(cell, corner, text, work, name, f"timing ({part})", 3 + len(SLEWS_NS) * len(LOAD_FRACTIONS))
+    scale = frame_scale(cell, corner, work)
+    text, benches = timing_deck(cell, corner, axis, part, scale)
+    res = _run(cell, corner, text, work, name, f"timing ({part})", 3 + len(SLEWS_NS) * len(LOAD_FRACTIONS),
+               scale)
     m, log = res.measures, res.log_path
     need = lambda key, what: _need(m, key, cell, corner, what, log)
     out: dict = {"index_1": list(SLEWS_NS), "outputs": {}, "arcs": [], "pin_power": {},
