@@ -546,7 +546,7 @@ def timing_deck(cell: SeqCell, corner: str, axis: dict | None = None,
     init_end = fr.t_init + fr.init_w
     # probes: every arc bench at two loads, the related edge at the middle slew, long holds
     pr = _ramp(SLEWS_NS[2])
-    hp = fr.t(0.3e-9) + PROBE_HOLD_X * mt
+    hp = fr.t(0.3e-9 + PROBE_HOLD_X * mt)
     c += [f"set vtp = \"{init_end + hp:g}\"", f"set vtt = \"{init_end + 2 * hp:g}\"", "set vsh = \"1\""]
     c += _schedule(arcs, fr, SLEWS_NS[2], vdd)
     if not arcs:
@@ -818,14 +818,15 @@ def probe_deck(cell: SeqCell, corner: str, scale: float = PROBE_SCALE) -> tuple[
     return "\n".join(lines + c + ["quit", ".endc", ".end"]) + "\n", benches
 
 
-def probe_delays(cell: SeqCell, corner: str, work: Path, scale: float = PROBE_SCALE) -> dict[str, float]:
+def probe_delays(cell: SeqCell, corner: str, work: Path, scale: float = PROBE_SCALE,
+                 name: str = "frame") -> dict[str, float]:
     """{arc: delay s} of probe_deck; an arc whose output does not move is an error naming the
-    cell, corner and arc."""
+    cell, corner and arc. The run is named after the caller's run (`name`): the jobs of one cell
+    run side by side in one directory."""
     key = (cell.digest(), corner, scale)
     if key not in _PROBED:
         text, benches = probe_deck(cell, corner, scale)
-        short = cell.name.split("__")[-1]
-        res = _run(cell, corner, text, work, f"{corner}_{short}_frame_x{scale:g}", f"frame x{scale:g}", 1)
+        res = _run(cell, corner, text, work, f"{name}__probe_{corner}_x{scale:g}", f"frame x{scale:g}", 1)
         out = {}
         for b in benches:
             for o, e in _changed(b):
@@ -839,13 +840,13 @@ def probe_delays(cell: SeqCell, corner: str, work: Path, scale: float = PROBE_SC
     return _PROBED[key]
 
 
-def frame_check(cell: SeqCell, corner: str, work: Path, scale: float) -> dict[str, float]:
+def frame_check(cell: SeqCell, corner: str, work: Path, scale: float, name: str = "frame") -> dict[str, float]:
     """The frame stretched `scale` x holds the cell at the corner: every arc bench switches with its
     delay in the probe frame (PROBE_SCALE x), within FRAME_TOL (the init event stored its value and
     the data settled before the test event). Else an error naming the cell, corner, scale and arc.
     Returns {arc: delay s}."""
-    long = probe_delays(cell, corner, work)
-    short = probe_delays(cell, corner, work, scale)
+    long = probe_delays(cell, corner, work, name=name)
+    short = probe_delays(cell, corner, work, scale, name)
     for arc, d in long.items():
         if abs(short[arc] - d) > FRAME_TOL * d:
             raise CellAuditError(f"{cell.name}: corner {corner}: frame x{scale:g} too short: {arc} takes "
@@ -854,7 +855,7 @@ def frame_check(cell: SeqCell, corner: str, work: Path, scale: float) -> dict[st
     return short
 
 
-def frame_scale(cell: SeqCell, corner: str, work: Path) -> float:
+def frame_scale(cell: SeqCell, corner: str, work: Path, name: str = "frame") -> float:
     """The factor every time of this cell's frames takes at a corner: the largest ratio of its
     probe delays (probe_delays) at the corner to those at FRAME_CORNER, rounded up to SCALE_STEP,
     at least 1 (a corner where the cell is no slower keeps the fixed frames: decks unchanged);
@@ -862,11 +863,11 @@ def frame_scale(cell: SeqCell, corner: str, work: Path) -> float:
     if FRAME_CORNER not in LIBERTY_CORNERS:
         raise CellAuditError(f"{cell.name}: frame corner {FRAME_CORNER} is not a corner of "
                              f"tech/sky130/operating_points.yaml")
-    ref = probe_delays(cell, FRAME_CORNER, work)
-    here = probe_delays(cell, corner, work)
+    ref = probe_delays(cell, FRAME_CORNER, work, name=name)
+    here = probe_delays(cell, corner, work, name=name)
     ratio = max(here[a] / ref[a] for a in ref)
     scale = max(1.0, math.ceil(ratio / SCALE_STEP - 1e-9) * SCALE_STEP)
-    frame_check(cell, corner, work, scale)
+    frame_check(cell, corner, work, scale, name)
     return scale
 
 
@@ -909,7 +910,7 @@ def run_constraints(cell: SeqCell, corner: str, group, work: Path, name: str) ->
         r = run_timing(cell, corner, work, name, part="pins")
         return {"pin_power": r["pin_power"], "capacitance": r["capacitance"]}
     _, _, vdd = LIBERTY_CORNERS[corner]
-    scale = frame_scale(cell, corner, work)
+    scale = frame_scale(cell, corner, work, name)
     text, benches = constraint_deck(cell, corner, group, scale)
     res = _run(cell, corner, text, work, name, f"constraints {group}", 3 + bisect_steps(scale), scale)
     if group == "leak":
@@ -941,7 +942,7 @@ def run_timing(cell: SeqCell, corner: str, work: Path, name: str, axis: dict | N
     """Deck A: outputs {o: {max_capacitance, index_2}}, arcs [{pin, out, type, sense, tables}],
     pin_power {pin: {rise: [], fall: []}} (pJ over SLEWS_NS), capacitance {pin: {rise, fall}}."""
     _, _, vdd = LIBERTY_CORNERS[corner]
-    scale = frame_scale(cell, corner, work)
+    scale = frame_scale(cell, corner, work, name)
     text, benches = timing_deck(cell, corner, axis, part, scale)
     res = _run(cell, corner, text, work, name, f"timing ({part})", 3 + len(SLEWS_NS) * len(LOAD_FRACTIONS),
                scale)
