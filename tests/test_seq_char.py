@@ -89,8 +89,9 @@ def test_the_frame_of_a_slow_corner_stretches_until_the_register_switches_as_in_
     with pytest.raises(CellAuditError) as exc:
         static_seq.frame_check(cell, SLOW, tmp_path, 1.0)
     msg = str(exc.value)
-    assert re.match(r"splitclock_sc12t__dfxtp_1: corner ss_n40C_1v28: frame x1(:| too short:) CLK->Q "
-                    r"\(rising_edge, Q (rise|fall)\) (does not switch|takes)", msg), msg
+    assert re.match(r"splitclock_sc12t__dfxtp_1: corner ss_n40C_1v28: frame x1 too short: CLK->Q "
+                    r"\(rising_edge, Q (rise|fall)\) (does not switch|takes [\d.]+ ns) against [\d.]+ ns in "
+                    r"the probe frame \(x8\)$", msg), msg
     assert "\n" not in msg
     assert static_seq.frame_scale(cell, TT, tmp_path) == 1.0
 

@@ -819,10 +819,9 @@ def probe_deck(cell: SeqCell, corner: str, scale: float = PROBE_SCALE) -> tuple[
 
 
 def probe_delays(cell: SeqCell, corner: str, work: Path, scale: float = PROBE_SCALE,
-                 name: str = "frame") -> dict[str, float]:
-    """{arc: delay s} of probe_deck; an arc whose output does not move is an error naming the
-    cell, corner and arc. The run is named after the caller's run (`name`): the jobs of one cell
-    run side by side in one directory."""
+                 name: str = "frame") -> dict[str, float | None]:
+    """{arc: delay s, None where the output does not move} of probe_deck. The run is named
+    after the caller's run (`name`): the jobs of one cell run side by side in one directory."""
     key = (cell.digest(), corner, scale)
     if key not in _PROBED:
         text, benches = probe_deck(cell, corner, scale)
@@ -830,42 +829,47 @@ def probe_delays(cell: SeqCell, corner: str, work: Path, scale: float = PROBE_SC
         out = {}
         for b in benches:
             for o, e in _changed(b):
-                arc = f"{b.info['related']}->{o} ({b.info['type']}, {o} {e})"
                 d = res.measures.get(f"p{b.k}_{o.lower()}")
-                if d is None or d <= 0:
-                    raise CellAuditError(f"{cell.name}: corner {corner}: frame x{scale:g}: {arc} does "
-                                         f"not switch (log: {res.log_path})")
-                out[arc] = d
+                out[f"{b.info['related']}->{o} ({b.info['type']}, {o} {e})"] = d if d and d > 0 else None
         _PROBED[key] = out
     return _PROBED[key]
 
 
 def frame_check(cell: SeqCell, corner: str, work: Path, scale: float, name: str = "frame") -> dict[str, float]:
-    """The frame stretched `scale` x holds the cell at the corner: every arc bench switches with its
-    delay in the probe frame (PROBE_SCALE x), within FRAME_TOL (the init event stored its value and
-    the data settled before the test event). Else an error naming the cell, corner, scale and arc.
-    Returns {arc: delay s}."""
+    """The frame stretched `scale` x holds the cell at the corner: every arc that switches in the
+    probe frame (PROBE_SCALE x) switches with the same delay, within FRAME_TOL (the init event
+    stored its value and the data settled before the test event). Else an error naming the cell,
+    corner, scale and arc. Returns {arc: delay s}."""
     long = probe_delays(cell, corner, work, name=name)
     short = probe_delays(cell, corner, work, scale, name)
     for arc, d in long.items():
-        if abs(short[arc] - d) > FRAME_TOL * d:
-            raise CellAuditError(f"{cell.name}: corner {corner}: frame x{scale:g} too short: {arc} takes "
-                                 f"{short[arc] * 1e9:.4g} ns against {d * 1e9:.4g} ns in the probe frame "
-                                 f"(x{PROBE_SCALE:g})")
-    return short
+        if d is None:
+            continue
+        if short[arc] is None or abs(short[arc] - d) > FRAME_TOL * d:
+            took = "does not switch" if short[arc] is None else f"takes {short[arc] * 1e9:.4g} ns"
+            raise CellAuditError(f"{cell.name}: corner {corner}: frame x{scale:g} too short: {arc} {took} "
+                                 f"against {d * 1e9:.4g} ns in the probe frame (x{PROBE_SCALE:g})")
+    return {a: d for a, d in short.items() if long[a] is not None}
 
 
 def frame_scale(cell: SeqCell, corner: str, work: Path, name: str = "frame") -> float:
     """The factor every time of this cell's frames takes at a corner: the largest ratio of its
     probe delays (probe_delays) at the corner to those at FRAME_CORNER, rounded up to SCALE_STEP,
     at least 1 (a corner where the cell is no slower keeps the fixed frames: decks unchanged);
-    checked by frame_check."""
+    checked by frame_check. An arc that does not switch at FRAME_CORNER does not behave as
+    declared (the decks name the constraint or arc that fails) and sets no ratio; one that
+    switches there but not at the corner within the probe frame is an error."""
     if FRAME_CORNER not in LIBERTY_CORNERS:
         raise CellAuditError(f"{cell.name}: frame corner {FRAME_CORNER} is not a corner of "
                              f"tech/sky130/operating_points.yaml")
     ref = probe_delays(cell, FRAME_CORNER, work, name=name)
     here = probe_delays(cell, corner, work, name=name)
-    ratio = max(here[a] / ref[a] for a in ref)
+    arcs = [a for a, d in ref.items() if d is not None]
+    for a in arcs:
+        if here[a] is None:
+            raise CellAuditError(f"{cell.name}: corner {corner}: {a} does not switch within "
+                                 f"{PROBE_SCALE:g} x the frame of {FRAME_CORNER}")
+    ratio = max((here[a] / ref[a] for a in arcs), default=1.0)
     scale = max(1.0, math.ceil(ratio / SCALE_STEP - 1e-9) * SCALE_STEP)
     frame_check(cell, corner, work, scale, name)
     return scale
