@@ -49,11 +49,12 @@ import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import oppoints
 from ..errors import CellAuditError
 from ..tools import ngspice
 from ..views.verilog import SEQ_TYPES
 from . import boolexpr
-from .corners import (DELAY_TH, LIBERTY_CORNERS, LOAD_FRACTIONS, MAX_TRANSITION_NS, SLEW_HI,
+from .corners import (DELAY_TH, LOAD_FRACTIONS, MAX_TRANSITION_NS, SLEW_HI,
                       SLEW_LO, SLEWS_NS)
 from .static_char import CellPins, EDGE_MIN, PROBE_LOADS_PF, RAMP, STEPS_PER_EDGE, SUPPLY, subckt_text
 
@@ -61,6 +62,15 @@ CONS_SLEWS_NS = (0.01, 0.5, 1.5)      # constrained pin and clock slews of the c
 MPW_SLEW_NS = SLEWS_NS[0]             # pulse-width benches: the fastest edges
 CONS_LOAD_PF = 0.005                  # output load of the constraint benches
 PUSHOUT = 1.1                         # capture criterion: 10 % push-out of clock-to-output
+
+
+def _conditions(corner: str) -> tuple[str, float, float]:
+    """(model section, temperature C, VDD) of any corner of operating_points.yaml, shipped or not
+    (the frame probes also run at kit corners the Liberty does not ship)."""
+    c = oppoints.corner(corner)
+    return c.model, c.temp, c.vdd
+
+
 BISECT_STEPS = 11                     # 5 ns bracket / 2^11: 2.4 ps
 @dataclass(frozen=True)
 class Frame:
@@ -487,7 +497,7 @@ def _number(benches: list[Bench]) -> list[Bench]:
 
 
 def _header(cell: SeqCell, corner: str, what: str) -> list[str]:
-    model, temp, vdd = LIBERTY_CORNERS[corner]
+    model, temp, vdd = _conditions(corner)
     return [f"* sequential characterisation ({what}), corner {corner}: {cell.name}", "{MODEL_LIB}",
             f".temp {temp:g}"]
 
@@ -529,7 +539,7 @@ def timing_deck(cell: SeqCell, corner: str, axis: dict | None = None,
     the init capture (pre-test data at the init's end + h) and after the data moves (the test
     ramp starts h later). The init and the probes' holds stretch with `scale` (frame_scale)."""
     fr = FRAME_TIMING.scaled(scale)
-    _, _, vdd = LIBERTY_CORNERS[corner]
+    _, _, vdd = _conditions(corner)
     arcs = arc_benches(cell, fr) if part == "arcs" else []
     benches = _number(arcs or pin_power_benches(cell, fr))
     th, lo, hi = DELAY_TH * vdd, SLEW_LO * vdd, SLEW_HI * vdd
@@ -709,7 +719,7 @@ def bisect_steps(scale: float) -> int:
 def constraint_deck(cell: SeqCell, corner: str, group, scale: float = 1.0) -> tuple[str, list[Bench]]:
     """Deck B of one group (see groups()): the leakage states, or constraints by bisection, in
     FRAME_CONS stretched by `scale` (frame_scale)."""
-    _, _, vdd = LIBERTY_CORNERS[corner]
+    _, _, vdd = _conditions(corner)
     fr = FRAME_CONS.scaled(scale)
     cons = [] if group == "leak" else [b for b in constraint_benches(cell, fr) if _in_group(b, group)]
     leak = leak_benches(cell, fr) if group == "leak" else []
@@ -801,7 +811,7 @@ def probe_deck(cell: SeqCell, corner: str, scale: float = PROBE_SCALE) -> tuple[
     clear/preset to output, a latch's data to output) at the constraint load with the fast edges,
     in FRAME_CONS stretched `scale` x; measures p<k>_<out>, the delay of each output the bench
     moves (50 % to 50 %)."""
-    _, _, vdd = LIBERTY_CORNERS[corner]
+    _, _, vdd = _conditions(corner)
     fr = FRAME_CONS.scaled(scale)
     benches = _number(arc_benches(cell, fr))
     th = DELAY_TH * vdd
@@ -859,9 +869,7 @@ def frame_scale(cell: SeqCell, corner: str, work: Path, name: str = "frame") -> 
     checked by frame_check. An arc that does not switch at FRAME_CORNER does not behave as
     declared (the decks name the constraint or arc that fails) and sets no ratio; one that
     switches there but not at the corner within the probe frame is an error."""
-    if FRAME_CORNER not in LIBERTY_CORNERS:
-        raise CellAuditError(f"{cell.name}: frame corner {FRAME_CORNER} is not a corner of "
-                             f"tech/sky130/operating_points.yaml")
+    _conditions(FRAME_CORNER)
     ref = probe_delays(cell, FRAME_CORNER, work, name=name)
     here = probe_delays(cell, corner, work, name=name)
     arcs = [a for a, d in ref.items() if d is not None]
@@ -891,7 +899,7 @@ def _label(b: Bench) -> str:
 
 def _run(cell: SeqCell, corner: str, text: str, work: Path, name: str, what: str, n_tran: int,
          scale: float = 1.0) -> ngspice.SimResult:
-    text = text.replace("{MODEL_LIB}", ngspice.model_line(LIBERTY_CORNERS[corner][0], cell.name))
+    text = text.replace("{MODEL_LIB}", ngspice.model_line(_conditions(corner)[0], cell.name))
     try:
         return ngspice.run(text, work, name, cell=cell.name, timeout=(120 + 30.0 * n_tran) * scale,
                            allow_failed_measures=True)
@@ -913,7 +921,7 @@ def run_constraints(cell: SeqCell, corner: str, group, work: Path, name: str) ->
     if group == "pins":
         r = run_timing(cell, corner, work, name, part="pins")
         return {"pin_power": r["pin_power"], "capacitance": r["capacitance"]}
-    _, _, vdd = LIBERTY_CORNERS[corner]
+    _, _, vdd = _conditions(corner)
     scale = frame_scale(cell, corner, work, name)
     text, benches = constraint_deck(cell, corner, group, scale)
     res = _run(cell, corner, text, work, name, f"constraints {group}", 3 + bisect_steps(scale), scale)
@@ -945,7 +953,7 @@ def run_timing(cell: SeqCell, corner: str, work: Path, name: str, axis: dict | N
                part: str = "arcs") -> dict:
     """Deck A: outputs {o: {max_capacitance, index_2}}, arcs [{pin, out, type, sense, tables}],
     pin_power {pin: {rise: [], fall: []}} (pJ over SLEWS_NS), capacitance {pin: {rise, fall}}."""
-    _, _, vdd = LIBERTY_CORNERS[corner]
+    _, _, vdd = _conditions(corner)
     scale = frame_scale(cell, corner, work, name)
     text, benches = timing_deck(cell, corner, axis, part, scale)
     res = _run(cell, corner, text, work, name, f"timing ({part})", 3 + len(SLEWS_NS) * len(LOAD_FRACTIONS),
