@@ -2,14 +2,25 @@
 our library beside the same-named sky130_fd_sc_hd cells, as reports/area.md."""
 from __future__ import annotations
 
+import math
 import os
 from pathlib import Path
 
 import klayout.db as kdb
 
+from . import unmet
 from .errors import CellAuditError
+from .tech import load
 
 HD_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+# issue 12: every DSCRL cell at least 15 % narrower (in sites) than at the issue's start, the
+# widths of reports/area.md at 0310ebe (the first report of all 14 DSCRL cells)
+ISSUE12_START = {"dscrl_buf_1": 10, "dscrl_buf_lvt_1": 10, "dscrl_and2_1": 12, "dscrl_and2_lvt_1": 12,
+                 "dscrl_or2_1": 12, "dscrl_or2_lvt_1": 12, "dscrl_and2_2": 15, "dscrl_xor2_1": 15,
+                 "dscrl_xor2_lvt_1": 17, "dscrl_xor2_2": 19, "dscrl_mux2_1": 17, "dscrl_mux2_lvt_1": 17,
+                 "dscrl_maj3_1": 20, "dscrl_maj3_lvt_1": 20}
+NARROWER = 0.15
+UNMET_SOURCE = "make area"
 # our cell -> the hd cell of the same function and drive (hd has no conb of another name)
 HD_PEER = {"tap_1": "tapvpwrvgnd_1", "fill_1": "fill_1", "fill_2": "fill_2", "fill_4": "fill_4"}
 
@@ -45,7 +56,7 @@ def lef_sizes(path: str | Path) -> dict[str, tuple[float, float]]:
     return sizes
 
 
-def report(our_lef: Path, out: Path, lib: str = "splitclock_sc12t") -> str:
+def report(our_lef: Path, out: Path, lib: str = "splitclock_sc12t", record: bool = True) -> str:
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise CellAuditError("PDK_ROOT is not set (needed for the sky130_fd_sc_hd LEF)")
@@ -68,6 +79,66 @@ def report(our_lef: Path, out: Path, lib: str = "splitclock_sc12t") -> str:
              "of sites is 1.5x the area. The extra height holds the two mid-row routing tracks and, in",
              "DSCRL cells, the two met2 power-clock bars. A DSCRL cell is dual-rail: it gives both X and",
              "X_N, so it stands for the hd gate and its complement."]
+    site = load().site_w
+    widths = {n.split("__", 1)[1]: w for n, (w, _) in ours.items()}
+    table, misses = dscrl_widths(widths, site)
+    rows += [""] + table
     text = "\n".join(rows) + "\n"
     out.write_text(text)
+    if record:
+        unmet.record(UNMET_SOURCE, misses)
     return text
+
+
+def goal_sites(start: int) -> int:
+    """The widest a cell may be: at least NARROWER below its start, in whole sites."""
+    return math.floor(start * (1 - NARROWER) + 1e-9)
+
+
+def dscrl_widths(widths: dict[str, float], site: float) -> tuple[list[str], list[unmet.Row]]:
+    """Issue 12's DSCRL width goal: a table of every DSCRL cell (start, goal, built, and the lower
+    bound of any device order in the one-row template, layout.place.width_bound) and the UNMET
+    row while a cell misses its goal. A DSCRL cell of the LEF without a start is an error."""
+    from . import library
+    from .layout import place
+    from .layout.prims import Rules
+
+    r = Rules(load())
+    specs = {c.spec.get("cell", c.name): c for c in library.discover() if c.spec["kind"] == "dscrl"}
+    names = sorted(n for n in widths if n.startswith("dscrl_"))
+    lines = ["## DSCRL cell widths against issue 12's goal (each at least 15 % narrower than its start)", "",
+             "The bound: no device order in the one-row template is narrower (every gate a shared-contact",
+             "pitch from its neighbours, or poly.2 apart across a node that needs no contact; no width steps;",
+             "edge clearance both sides; and the NMOS diffusion breaks the Euler count of its nets forces:",
+             "a net graph with k odd nodes needs k/2 - 1 breaks).",
+             "", "| cell | start | goal | built | bound | NMOS | breaks forced | bound nm | met |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    missed = []
+    for n in names:
+        if n not in ISSUE12_START:
+            raise CellAuditError(f"DSCRL cell {n}: no issue 12 start width (area.ISSUE12_START)")
+        if n not in specs:
+            raise CellAuditError(f"DSCRL cell {n}: in the LEF but no cells/*/cell.yaml names it")
+        built = round(widths[n] / site)
+        start, goal = ISSUE12_START[n], goal_sites(ISSUE12_START[n])
+        units = place.pair(specs[n].devices())
+        bound_nm, breaks = place.width_bound(r, units, library.pin_order(specs[n]))
+        bound = math.ceil(bound_nm / r.site)
+        n_nmos = sum(1 for u in units if u.n is not None)
+        ok = built <= goal
+        lines.append(f"| {n} | {start} | {goal} | {built} | {bound} | {n_nmos} | {breaks['n']} | {bound_nm} | "
+                     f"{'yes' if ok else 'no' + (' (bound above goal)' if bound > goal else '')} |")
+        if not ok:
+            missed.append((n, start, goal, built, bound))
+    misses = []
+    if missed:
+        below = [m for m in missed if m[4] > m[2]]
+        measured = ", ".join(f"{n.removeprefix('dscrl_')} {b} (goal {g}, bound {lb})" for n, s, g, b, lb in missed)
+        misses.append(unmet.Row(
+            "DSCRL cell widths (sites)",
+            "each at least 15 % narrower than issue 12's start (" +
+            ", ".join(f"{n.removeprefix('dscrl_')} {ISSUE12_START[n]}" for n in names) + ")",
+            f"{len(missed)} of {len(names)} miss: {measured}; {len(below)} of them cannot reach the goal "
+            "in the one-row template (bound above goal)",
+            "reports/area.md (LEF widths / 0.46 um; bound from layout.place.width_bound)"))
+    return lines, misses

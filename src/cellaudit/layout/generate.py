@@ -104,6 +104,13 @@ def generate(tech: Tech, cell: CellInput) -> Result:
             if len(gaps) >= k:
                 q = place.positions(r, p.units, p.lefts, {i: r.site for i in gaps[:k]})
                 tries.append((q, min_sites))
+    # every try by the width it gives, narrowest first (a placement with a spare site or an opened
+    # gap ranks with the placements of its final width); the first that routes is the narrowest
+    # found within the budget
+    tries.sort(key=lambda t: max(t[0].sites, t[1]))
+    # the cell.yaml order (a known-good hint) is tried in each margin even past the budget, so a
+    # narrower search never loses a cell
+    last = [k for k, (p, sites) in enumerate(tries) if p.hinted and sites == min_sites][:1]
     # pins of a power-clock cell: first with a met2 escape between the bars (margin 2), then, for
     # a cell none of whose placements allows that, anywhere between the bars (margin 1)
     margins = (2, 1) if cell.kind == "dscrl" else (2,)
@@ -113,7 +120,7 @@ def generate(tech: Tech, cell: CellInput) -> Result:
         n_err = len(errors)
         for k, (p, sites) in enumerate(tries):
             for prof in PROFILES:
-                if len(errors) - n_err >= budget:
+                if len(errors) - n_err >= budget and k not in last:
                     break
                 try:
                     cv = build(tech, r, cell, sch, copy.deepcopy(p), sites, prof, margin)

@@ -51,6 +51,7 @@ class Placement:
     breaks: int
     span: int
     islands: dict = field(default_factory=dict)   # row -> [IslandSpec]
+    hinted: bool = False              # the column order of cell.yaml `order`
 
     @property
     def key(self):
@@ -311,9 +312,9 @@ def hinted(r: Rules, units: list[Unit], hint: dict) -> list[Unit] | None:
 
 def search(r: Rules, units: list[Unit], beam: int = 400, keep: int = 60,
            hint: dict | None = None) -> list[Placement]:
-    """Placements best first: the hinted order (if any) first, then the beam search results
-    sorted by (sites, wiring, breaks, width); wiring is the sum over column gaps of the signal
-    nets open across them times the gap."""
+    """Placements best first: by width in sites; among equal widths the hinted order (if any)
+    first, then the beam search results by (wiring, breaks, width); wiring is the sum over
+    column gaps of the signal nets open across them times the gap."""
     geo = Geometry(r)
     out: list[Placement] = []
     seen = set()
@@ -327,6 +328,7 @@ def search(r: Rules, units: list[Unit], beam: int = 400, keep: int = 60,
     h = hinted(r, units, hint or {})
     if h is not None:
         add(h, _flip_best(geo, h))
+        out[0].hinted = True
     n = len(units)
     # nets of each column (signal nets only): the open nets between two columns measure the wiring
     nets = sorted({net for u in units for d in (u.n, u.p) if d for net in (d.g, d.d, d.s)} - set(SUPPLY_NETS))
@@ -375,4 +377,52 @@ def search(r: Rules, units: list[Unit], beam: int = 400, keep: int = 60,
         if p.key not in seen:
             seen.add(p.key)
             out.append(p)
+    # narrowest first: a hint only breaks ties among placements of equal width in sites (as a
+    # first try it held dscrl_buf at 10 sites while a 9-site order routes)
+    out.sort(key=lambda p: p.sites)
     return out
+
+
+# -- lower bound ----------------------------------------------------------------------------------------
+def min_breaks(devices: list[Device]) -> int:
+    """Diffusion breaks no order avoids in one row: the devices are the edges of a graph on their
+    diffusion nets; a chain without breaks is a trail, and a connected graph with k odd nodes
+    needs max(1, k/2) trails (Euler), so the row needs (sum of trails) - 1 breaks."""
+    if not devices:
+        return 0
+    parent: dict = {}
+
+    def find(a):
+        parent.setdefault(a, a)
+        while parent[a] != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+
+    degree: dict = {}
+    for d in devices:
+        for n in (d.d, d.s):
+            degree[n] = degree.get(n, 0) + 1
+        parent[find(d.d)] = find(d.s)
+    odd: dict = {}
+    for n, k in degree.items():
+        odd[find(n)] = odd.get(find(n), 0) + k % 2
+    return sum(max(1, k // 2) for k in odd.values()) - 1
+
+
+def width_bound(r: Rules, units: list[Unit], ports: list[str]) -> tuple[int, dict]:
+    """A lower bound on the width (nm) of any placement of these columns in the one-row template:
+    every gate a contact-to-gate distance from the contacts each side (the shared-contact pitch,
+    no width steps), less, for each node that needs no contact (contacted_nets), the difference
+    to two gates poly.2 apart; contacts edge_clear from both edges; and per row the breaks no
+    order avoids (min_breaks), each widening its pitch by two diffusion ends and difftap.3.
+    Returns (nm, {row: breaks})."""
+    devices = [d for u in units for d in (u.n, u.p) if d]
+    base = 2 * r.edge_clear + sum(2 * r.cg(max(d.l for d in (u.n, u.p) if d)) for u in units)
+    contacted = contacted_nets(devices, ports)
+    for net in {n for d in devices for n in (d.d, d.s)} - contacted:
+        l = min(d.l for d in devices if net in (d.d, d.s))
+        base -= max(0, 2 * r.cg(l) - (l + r["poly.2"]))
+    breaks = {row: min_breaks([u.dev(row) for u in units if u.dev(row) is not None]) for row in ROWS}
+    extra = 2 * r.diff_end + r["difftap.3"]
+    return base + extra * max(breaks.values()), breaks

@@ -12,17 +12,21 @@ Dual-rail inputs make both trees plain NMOS networks: the complement tree is the
 the complement rails. Only one tree conducts while the inputs are valid, and none while they are 0
 (the return-to-zero phase).
 
+Sites: the generator's narrowest placement that routes (issue 12: placements ranked by width, the
+cell.yaml order only a tie-breaker); reports/area.md gives each beside the bound no device order
+of the one-row template goes below.
+
 | cell | trees (W 0.65 unless noted) | devices | sites | um^2 |
 |---|---|---|---|---|
-| dscrl_buf_1 / _lvt_1 (issue 4) | nb: A; na: A_N | 10 | 10 | 18.77 |
-| dscrl_and2_1 / _lvt_1 | nb: A-B series; na: A_N \|\| B_N | 12 | 12 | 22.52 |
-| dscrl_or2_1 / _lvt_1 | nb: A \|\| B; na: A_N-B_N series | 12 | 12 | 22.52 |
+| dscrl_buf_1 / _lvt_1 (issue 4) | nb: A; na: A_N | 10 | 9 / 10 | 16.89 / 18.77 |
+| dscrl_and2_1 / _lvt_1 | nb: A-B series; na: A_N \|\| B_N | 12 | 11 / 12 | 20.64 / 22.52 |
+| dscrl_or2_1 / _lvt_1 | nb: A \|\| B; na: A_N-B_N series | 12 | 11 / 12 | 20.64 / 22.52 |
 | dscrl_xor2_1 | shared bottom (DCVSL): p = A, q = A_N to VGND; nb: B_N over p or B over q; na: B over p or B_N over q | 14 | 15 | 28.15 |
-| dscrl_xor2_lvt_1 | as xor2_1 (another device order: the wider lvt P1/P2 blocks the upper tracks) | 14 | 17 | 31.91 |
-| dscrl_mux2_1 / _lvt_1 | shared select: p = S, q = S_N to VGND; nb: A1 over p or A0 over q; na: A1_N over p or A0_N over q (all W 0.42) | 14 | 17 | 31.91 |
-| dscrl_maj3_1 / _lvt_1 | nb: A over (B \|\| C), or B over C; na: the same on the complement rails (MAJ is self-dual) | 18 | 20 | 37.54 |
-| dscrl_and2_2 | as and2_1, N3/N4 two W 1.0 fingers each | 14 | 15 | 28.15 |
-| dscrl_xor2_2 | as xor2_1, N3/N4 two W 1.0 fingers each | 16 | 19 | 35.66 |
+| dscrl_xor2_lvt_1 | as xor2_1 | 14 | 15 | 28.15 |
+| dscrl_mux2_1 / _lvt_1 | shared select: p = S, q = S_N to VGND; nb: A1 over p or A0 over q; na: A1_N over p or A0_N over q (all W 0.42) | 14 | 15 / 18 | 28.15 / 33.78 |
+| dscrl_maj3_1 / _lvt_1 | nb: A over (B \|\| C), or B over C; na: the same on the complement rails (MAJ is self-dual) | 18 | 18 / 19 | 33.78 / 35.66 |
+| dscrl_and2_2 | as and2_1, N3/N4 two W 1.0 fingers each | 14 | 14 | 26.28 |
+| dscrl_xor2_2 | as xor2_1, N3/N4 two W 1.0 fingers each | 16 | 18 | 33.78 |
 
 16 DSCRL cells in all: the two buffers, the five gates in the standard and lvt (P1/P2
 `pfet_01v8_lvt`, L 0.35 as the buffer) version, and drive 2 of AND2 and XOR2.
@@ -36,14 +40,15 @@ and this section should then be rewritten from their numbers. The reasoning for 
 - **lvt for every gate.** The non-adiabatic term of the paper's Eq. (1) goes as |Vtp|^2 C_INT: the
   residue on the high internal node after PCH falls. It is a property of the P1/P2 stage, the same
   in every gate, so the lvt version is offered for all five and compared side by side with the
-  standard one (the buffer's pair of variants, issue 4). lvt P1/P2 cost no area except in XOR2,
-  where the wider L 0.35 pair pushed the routing to another device order (17 sites, not 15).
+  standard one (the buffer's pair of variants, issue 4). The L 0.35 lvt P1/P2 widen their two
+  columns by 100 nm each side: one site in buf, and2, or2 and maj3, three in mux2 (whose narrower
+  lvt placements do not route), none in xor2.
 - **Drive 2 for AND2 and XOR2.** N3/N4 carry the load current at the smallest gate overdrive
   (VDH - VDL - Vtn with body effect), so the PCL-to-CL tracking at a large CL is limited by
   N3/N4. The 12-track row has room for W 1.0 only, so drive 2 is two W 1.0 fingers. AND2 is the
   simplest gate, likely to drive a wide fan-out. XOR2 is the basic gate of adders and parity trees,
   which fan out to carry and sum logic. MUX2 and MAJ3 are left at drive 1 to keep 16 cells: MAJ3 is
-  already 20 sites, and a MUX2 output usually drives one stage. Drive 2 doubles the N3/N4 gate
+  already 18 sites, and a MUX2 output usually drives one stage. Drive 2 doubles the N3/N4 gate
   capacitance on na/nb, so its C_INT term, and so its non-adiabatic energy, goes up. The benches
   should show whether that pays back at CL >= 0.1 pF.
 - **Tree widths.** W 0.65 as the buffer's N1/N2. Series stacks discharge only na/nb (a few fF) in

@@ -54,7 +54,7 @@ short `cell.yaml`:
 cell: nand2_1            # optional library name (default: the folder name)
 kind: static             # static | dscrl | physical
 schematic: nand2_1.spice # optional, default <folder>.spice
-order: {nmos: [XN1, XN2], pmos: [XP1, XP2]}   # optional device-order hints, left to right
+order: {nmos: [XN1, XN2], pmos: [XP1, XP2]}   # optional device-order hint, left to right (ties of width only)
 pins: {A: input, B: input, Y: {dir: output, hint: right}}
 function: {Y: "~(A & B)"}
 physical: {type: tap, sites: 2}               # physical cells: tap | fill | decap | tie | diode
@@ -83,7 +83,7 @@ Modules, each importing only those above it (no cycle; `prims` imports nothing o
 | `place.py` | pairing (same-gate P/N on one column; leftovers in split columns, as a transmission gate), diffusion sharing by chaining neighbours that meet on one net, and a beam search over column orders and device orientations ranked by width in sites, then wiring (the open nets across each column gap), breaks, width |
 | `route.py` | the in-cell router: a gate contact for every gate first (a depth-first search keeps them legal against each other and puts same-net neighbours on one track), then a rule-aware A* Steiner search per net over li1/met1 nodes (the 12 tracks x the device and site columns) with mcon and power-clock vias, every candidate shape checked against the rule table (li.3, m1.2, poly.2, poly.4, licon.2/4/9/14, ct.2, via.2, widths at joints, same-net gaps that cannot be bridged); rip-up and reroute with history costs; then each signal pin gets `pin_access.min_warning` on-grid access points (counted as the audit counts them) with a met1 keep-out over them; finally same-net gap bridges, npc merging, minimum areas |
 | `laygo_tech.py` | our laygo2 technology: grids and templates with pins (below) |
-| `generate.py` | the pipeline: placements narrowest first, each routed with up to four cost profiles; then the best placements with one or two spare sites, or with a site of routing space opened where the diffusions break; the first that routes is kept |
+| `generate.py` | the pipeline: every try (a placement, the best placements with one or two spare sites, or with a site of routing space opened where the diffusions break) ranked by the width it gives, narrowest first, each routed with up to four cost profiles; the first that routes is kept. `search.tries` bounds the attempts; the cell.yaml `order`, a tie-breaker among placements of one width, is tried even past the bound, so a cell never ends wider than its hint |
 
 A schematic whose devices cannot be placed (W beyond the row, L below poly.1a, a device the
 cell.yaml order names but the schematic lacks), a pin that reaches no device or cannot get its
@@ -107,3 +107,13 @@ columns move with the gate pitch: 430 nm across a shared contact, 475 nm across 
 across a diffusion break. Measured (`place.search`, the library's cells): the same column orders
 with every gap rounded up to a multiple of 215 nm (the contact-to-gate distance) are 243 -> 265
 sites in all, every DSCRL cell 1 or 2 sites wider (dscrl_buf 10 -> 12, dscrl_xor2 15 -> 17).
+
+What sets a DSCRL cell's width is its NMOS row: 8 to 16 NMOS against 2 PMOS (P1/P2 share the
+columns of N8/N7), all in one diffusion row. `place.width_bound` gives the width no device order
+goes below in this template: two edge clearances (280 nm each), a shared-contact pitch (430 nm)
+per column (360 nm across a node that needs no contact; 530 nm beside an L 0.35 lvt P1/P2), and
+a 560 nm diffusion break for every pair of odd nodes of the NMOS net graph beyond the first (xor2,
+mux2, maj3: four odd nodes, one break forced). `make area` writes it beside every DSCRL cell
+(reports/area.md): the buffers, and2, or2, and2_2 and maj3 are built at the bound, so narrower
+needs another template (NMOS devices of one gate net stacked in one column, say), not another
+order.
