@@ -100,6 +100,20 @@ def test_layer_map_comes_from_layers_yaml():
     assert {"via2", "via3", "via4", "met5"} <= set(t)
 
 
+def test_utilisation_goal_writes_and_clears_its_unmet_row():
+    """adder4's utilisation goal (run.UTIL_GOAL): a miss, or a block at the goal that does not
+    sign off, is a row; a clean block at the goal is none; a block without a goal never is."""
+    ok = {"block": "adder4", "utilisation": 0.61, "ok": True, "router_violations": 0, "drc_magic": 0,
+          "drc_klayout": 0, "lvs": "match", "pclk_check": {"ok": True}}
+    assert run.util_misses([ok]) == []
+    low = dict(ok, utilisation=0.59)
+    rows = run.util_misses([low])
+    assert len(rows) == 1 and rows[0].measured.startswith("0.590") and "adder4" in rows[0].figure
+    dirty = dict(ok, ok=False, router_violations=3)
+    assert "3 router violations" in run.util_misses([dirty])[0].measured
+    assert run.util_misses([dict(low, block="allcells")]) == []
+
+
 # --- the routed allcells block: power-clock check (CI) -------------------------------------
 
 @pytest.fixture(scope="module")

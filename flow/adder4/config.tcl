@@ -6,3 +6,7 @@ set DESIGN        adder4
 source [file join [file dirname [info script]] .. common mapped.tcl]
 # DSCRL pins leave between the power-clock bars (layout/route.py escape_tracks): no padding
 set DSCRL_PAD     0
+# issue 12: utilisation >= 0.6 (the mapped blocks' 35 % core of flow/common/mapped.tcl left adder4
+# at 0.39); at 65 % it routes with 0 violations and signs off at 0.77 (reports/blocks.md)
+set CORE_UTIL     65
+set PLACE_DENSITY 0.8

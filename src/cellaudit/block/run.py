@@ -20,7 +20,7 @@ import time
 from collections import Counter
 from pathlib import Path
 
-from .. import library
+from .. import library, unmet
 from ..errors import CellAuditError
 from ..tech import ROOT, load
 from ..tools import klayout as kl_tool
@@ -32,6 +32,10 @@ CELL_LEF = ROOT / "lib" / "splitclock_sc12t.lef"
 LIBERTY = ROOT / "lib" / "splitclock_sc12t__tt_025C_1v80.lib"
 FLOW = ROOT / "flow"
 LIB = "splitclock_sc12t"
+# issue 12: placement utilisation a block must reach (DSCRL_PAD 0), routed clean and signed off;
+# the miss is a row of UNMET.md written by `make block`
+UTIL_GOAL = {"adder4": 0.6}
+UNMET_SOURCE = "make block"
 
 
 def tap_distance() -> float:
@@ -224,6 +228,23 @@ def write_report(summaries: list[dict], reports: Path, build: Path, blocked: dic
     return path
 
 
+def util_misses(summaries: list[dict]) -> list[unmet.Row]:
+    """UNMET rows of the blocks of UTIL_GOAL that miss their utilisation or do not sign off."""
+    rows = []
+    for s in summaries:
+        goal = UTIL_GOAL.get(s["block"])
+        if goal is None or (s["utilisation"] >= goal and s["ok"]):
+            continue
+        rows.append(unmet.Row(
+            f"{s['block']} (DSCRL cells only) placement utilisation with DSCRL_PAD 0",
+            f">= {goal}, 0 router violations, Magic/KLayout DRC 0, LVS match, power clocks clean",
+            f"{s['utilisation']:.3f}: {s['router_violations']} router violations, DRC "
+            f"{s['drc_magic']}/{s['drc_klayout']}, LVS {s['lvs']}, power clocks "
+            f"{'ok' if s['pclk_check']['ok'] else 'FAIL'}",
+            f"reports/blocks.md, flow/{s['block']}/config.tcl"))
+    return rows
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="cellaudit.block.run", description=__doc__.splitlines()[0])
     ap.add_argument("--build", default="build")
@@ -263,6 +284,8 @@ def main(argv=None) -> int:
     out = build / "block"
     out.mkdir(parents=True, exist_ok=True)
     (out / "summary.json").write_text(json.dumps({"blocks": summaries, "blocked": blocked}, indent=1) + "\n")
+    if args.report and any(s["block"] in UTIL_GOAL for s in summaries):
+        unmet.record(UNMET_SOURCE, util_misses(summaries))
     if args.report:
         reports = Path(args.report)
         for s in summaries:

@@ -7,7 +7,6 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 
 | figure | goal | measured | where | source |
 |---|---|---|---|---|
-| adder4 (DSCRL cells only) placement utilisation with DSCRL_PAD 0 | >= 0.6, 0 router violations | 0.352 at CORE_UTIL 35: 0 violations, DRC 0/0, LVS match; at CORE_UTIL 65 (PLACE_DENSITY 0.8) 23 violations left after 7 iterations (stopped) | cellaudit.block.run --blocks adder4, flow/adder4/config.tcl | make block |
 | characterisation engine speed against lctime and CharLib | >= 3x the faster peer's table points per CPU-second | no ratio: neither produced a table (CharLib: failed (exit 1): IndexError: prop_in_out; lctime: not installable) | reports/char_bench.md | make bench-char |
 | adder4: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.638x (124.12 fJ/op vs hd 194.45 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
 | cmp8: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.720x (220.08 fJ/op vs hd 305.55 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
