@@ -378,7 +378,7 @@ def search(r: Rules, units: list[Unit], beam: int = 400, keep: int = 60,
             seen.add(p.key)
             out.append(p)
     # narrowest first: a hint only breaks ties among placements of equal width in sites (as a
-    # first try it held dscrl_buf at 10 sites while a 9-site order routes)
+    # first try it held a DSCRL buffer at 10 sites while a 9-site order routes)
     out.sort(key=lambda p: p.sites)
     return out
 
