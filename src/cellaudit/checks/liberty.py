@@ -5,14 +5,14 @@ negative, not absurd (above ABSURD_NS), index grids strictly increasing, and non
 the load axis (a template variable *_capacitance): a larger load never makes a gate faster or its
 edge sharper. Across corners: every arc has the same tables on the same index grids in every
 corner, and at equal conditions (the same slew and load point) delays are ordered ss > tt > ff
-(the process corner is read from the library name, else the file name) between two libraries
-whose other conditions do not favour the slower process: its voltage no higher and its
-temperature no lower (nom_voltage / nom_temperature, else the kit's corner naming). A colder slow
-corner can be faster than a hotter typical one (the kit's own ss_n40C_1v60 is faster than its
-tt_100C_1v80 at light loads in 10 points of a222oi_1, 14 of einvp_8, 4 of o41ai_2), so such a pair
-says nothing about a mixed-up corner. Where two corners use different grids, the slower corner's
-table is interpolated (bilinear, as STA does) at the faster corner's grid points inside its own
-index range; nothing is extrapolated.
+(the process corner is read from the library name, else the file name) for every pair of a
+slower and a faster process. A violation is an error where the other conditions do not favour
+the slower process (its voltage no higher and its temperature no lower: nom_voltage /
+nom_temperature, else the kit's corner naming), else a warning: a colder slow corner can be
+faster than a hotter typical one (the kit's own ss_n40C_1v60 is faster than its tt_100C_1v80 at
+light loads in 10 points of a222oi_1, 14 of einvp_8, 4 of o41ai_2). Where two corners use
+different grids, the slower corner's table is interpolated (bilinear, as STA does) at the faster
+corner's grid points inside its own index range; nothing is extrapolated.
 
 Tables of one shape are stacked into numpy arrays and checked at once (hd: 16 000 tables per
 corner). Runs on parsed views only, in the views worker, while the geometry is read."""
@@ -253,7 +253,8 @@ def _slew_grid(recs, ks, shape):
 
 def comparable(slow, fast) -> bool:
     """Whether a slower-process library must be slower than a faster-process one: its voltage is
-    no higher and its temperature no lower (unknown conditions compare)."""
+    no higher and its temperature no lower (unknown conditions compare). Other pairs are still
+    compared; their violations are warnings."""
     lower_v = slow.voltage is None or fast.voltage is None or slow.voltage <= fast.voltage + 1e-9
     hotter = slow.temp is None or fast.temp is None or slow.temp >= fast.temp - 1e-9
     return lower_v and hotter
@@ -266,9 +267,9 @@ def _corner_order(rep, recs):
             by[lib.corner].append((lib, r))
     for i, slow in enumerate(ORDER):
         for fast in ORDER[i + 1:]:
-            pairs = [(ls, rs, lf, rf) for ls, rs in by.get(slow, []) for lf, rf in by.get(fast, [])
-                     if comparable(ls, lf)]
+            pairs = [(ls, rs, lf, rf) for ls, rs in by.get(slow, []) for lf, rf in by.get(fast, [])]
             for ls, rs, lf, rf in pairs:
+                held = comparable(ls, lf)
                 keys = sorted(k for k in set(rs) & set(rf) if k[2] in DELAYS
                               and rs[k].variables == rf[k].variables)
                 groups = defaultdict(list)
@@ -290,7 +291,7 @@ def _corner_order(rep, recs):
                     ramp = (np.maximum(at, vf) < RAMP_DOMINATED * slew)
                     for n, cnt in enumerate(inside.sum(axis=(1, 2)).tolist()):
                         per_cell[(ks[n][0], "error")][1] += cnt
-                    for sev, mask in (("error", ~ramp), ("warning", ramp)):
+                    for sev, mask in (("error" if held else "conditions", ~ramp), ("ramp", ramp)):
                         dm = np.where(mask, d, np.inf)
                         nbad = (dm <= 0).sum(axis=(1, 2))
                         for n in np.flatnonzero(nbad):       # the tables with a violation, in order
@@ -304,9 +305,11 @@ def _corner_order(rep, recs):
                 total = {c: e[1] for (c, sev), e in per_cell.items() if sev == "error"}
                 for (cell, sev), (bad, _, worst) in sorted(per_cell.items()):
                     if bad:
-                        why = ("" if sev == "error" else
-                               f" (delay below {RAMP_DOMINATED:g} x the input transition: set by thresholds "
-                               "while the input ramps)")
-                        rep.add(cell, "liberty.corner_order", sev,
+                        why = {"error": "",
+                               "ramp": f" (delay below {RAMP_DOMINATED:g} x the input transition: set by "
+                                       "thresholds while the input ramps)",
+                               "conditions": " (the slower process is colder or at a higher voltage: "
+                                             "those can reverse the order)"}[sev]
+                        rep.add(cell, "liberty.corner_order", "error" if sev == "error" else "warning",
                                 f"{slow} ({ls.name}) not slower than {fast} ({lf.name}) at {bad} of "
                                 f"{total.get(cell, 0)} delay table points{why}; worst {worst[1]}")

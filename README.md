@@ -70,7 +70,7 @@ Other make targets (each rewrites its committed report from a fresh run):
 | `make audit` / `make audit-hd` | the audit's nine checks (placement safety and view consistency) on our library / on sky130_fd_sc_hd (reports/audit_sky130_fd_sc_hd.md, docs/audit.md) |
 | `make audit LEF=cells.lef GDS=cells.gds [LIB="a.lib b.lib"] [VERILOG=cells.v]` | the same checks on any library, over the kit's tech LEF found from $PDK_ROOT; reports in build/audit_other (exit 0 clean, 1 findings, 2 bad input) |
 | `make area` | reports/area.md: LEF areas beside the hd cells |
-| `make liberty` | characterise every cell (combinational: NLDM arcs per sensitisation; registers, latch, clock gate: char/static_seq.py, clock-to-output, setup/hold/recovery/removal by bisection, pulse widths) on its RC-extracted netlist and rewrite lib/*.lib at the shipped corners of tech/sky130/operating_points.yaml (our engine, src/cellaudit/char/engine.py: ngspice batches on Dask, cached under build/char/cache; `cellaudit liberty --scheduler ADDRESS` runs on any Dask scheduler), cost in reports/liberty_run.txt |
+| `make liberty` | characterise every cell (combinational: NLDM arcs per sensitisation; registers, latch, clock gate: char/static_seq.py, clock-to-output, setup/hold/recovery/removal by bisection, pulse widths) on its RC-extracted netlist and rewrite lib/*.lib at the shipped corners of tech/sky130/operating_points.yaml (six of the kit's: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v60, ff_100C_1v95; ss_n40C_1v28 is left out, its reason stated there; register bench frames stretch with each corner's probed slow-down) (our engine, src/cellaudit/char/engine.py: ngspice batches on Dask, cached under build/char/cache; `cellaudit liberty --scheduler ADDRESS` runs on any Dask scheduler), cost in reports/liberty_run.txt |
 | `make views` | lib/splitclock_sc12t.cdl and lib/splitclock_sc12t.spice from the hand-written schematics |
 | `make bench-char` | our engine beside CharLib/lctime on inv_1, nand2_1, a21oi_1 (reports/char_bench.md; installs `.[bench]`) |
 | `make static-vs-hd` | every static cell beside its sky130_fd_sc_hd peer, and our characteriser on kit netlists against the kit's Liberty (reports/static_vs_hd.md) |
