@@ -18,5 +18,5 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | static cells: delay against the hd peer at 2 points | within +-15 % | 30 cells miss: a211oi_1, a21o_1, and2_1, and3_1, and4_1, buf_1, buf_8, clkbuf_1, fa_1, ha_1, inv_1, maj3_1, mux2_1, nand2_1, nand2_2, nand3_1, nand3_2, nand4_1, nand4_2, nor2_1, nor3_1, nor4_1, nor4_2, o211ai_1, o21a_1, o21ai_2, o22ai_1, xnor2_2, xor2_1, xor2_2 | reports/static_vs_hd.md | make static-vs-hd |
 | sequential cells: clock-to-output against the hd peer | within +-15 % | 4 cells miss: dfrbp_1, dfrtp_1, dfxtp_1, edfxtp_1 | reports/static_vs_hd.md | make static-vs-hd |
 | CI time, fresh clone on two cores | <= 30 min | 36.8 min (2205 s: cells 60, sign-off 231, audit 2, pytest 1883; 605 passed; slowest: Liberty sample regeneration 377 s, DSCRL Liberty tables 306 s, allcells block 236 s, DSCRL energy agreement 153 s), taskset -c 4,5 with a second CI on two other cores for its first 20 min | .ci/run stage table, fb51d0e | .ci/run |
-| DSCRL C_INT and node residue from one definition (issue 17 item 6): term 3 once a flip against the simulated flip energy | within 25% for every DSCRL cell | dscrl_maj3_lvt 0.732x, dscrl_mux2_lvt 0.724x, dscrl_xor2 1.334x | reports/phase2.md | make phase2 |
 | DSCRL cell widths (sites) | each at least 15 % narrower than issue 12's start (and2_1 12, and2_2 15, and2_lvt_1 12, buf_1 10, buf_lvt_1 10, maj3_1 20, maj3_lvt_1 20, mux2_1 17, mux2_lvt_1 17, or2_1 12, or2_lvt_1 12, xor2_1 15, xor2_2 19, xor2_lvt_1 17) | 14 of 14 miss: and2_1 11 (goal 10, bound 11), and2_2 14 (goal 12, bound 14), and2_lvt_1 12 (goal 10, bound 12), buf_1 9 (goal 8, bound 9), buf_lvt_1 10 (goal 8, bound 10), maj3_1 18 (goal 17, bound 18), maj3_lvt_1 19 (goal 17, bound 18), mux2_1 17 (goal 14, bound 14), mux2_lvt_1 18 (goal 14, bound 15), or2_1 11 (goal 10, bound 11), or2_lvt_1 12 (goal 10, bound 12), xor2_1 15 (goal 12, bound 14), xor2_2 18 (goal 16, bound 17), xor2_lvt_1 15 (goal 14, bound 15); 13 of them cannot reach the goal in the one-row template (bound above goal) | reports/area.md (LEF widths / 0.46 um; bound from layout.place.width_bound) | make area |
+| DSCRL C_INT and node residue from one definition (issue 17 item 6): term 3 once a flip against the simulated flip energy | within 25% for every DSCRL cell | dscrl_maj3_lvt 0.732x, dscrl_mux2_lvt 0.724x, dscrl_xor2 1.334x | reports/phase2.md | make phase2 |
