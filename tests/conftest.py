@@ -4,13 +4,36 @@
   with one line naming it (cellaudit.env), so CI turns red instead of skipping.
 - Nothing is skipped: a test carrying a skip marker (conditional or not), or one that skips
   itself at run time, fails.
+- Each test's CPU time (this process and the tools it waited for, setup to teardown) goes into
+  the JUnit XML as the property cpu_s: wall times on a shared machine are noisy, CPU time is not.
+- Artifacts are made once a session here: the DSCRL characterisation, and the routed blocks,
+  which start in background worker processes (tests/background.py) as soon as the tests that
+  read them are collected, while the other tests run; the modules that read them run last.
 """
 from __future__ import annotations
 
+import shutil
+
 import pytest
 
+import background
 from cellaudit import env
 from cellaudit.errors import CellAuditError
+from cellaudit.tech import ROOT
+
+BUILD = ROOT / "build"
+LIB_GDS = BUILD / "gds" / "splitclock_sc12t.gds"
+# session fixture: (lane, job). Our block flow (cellaudit.block.run, OpenROAD): a lane a block, in
+# build/pytest_blocks/<block>; ORFS and the sign-off of flow/real in build/real_blocks: one lane
+# (each run writes the ORFS platform files there).
+BACKGROUND = {
+    "allcells_block": ("allcells", "allcells"),
+    "adder4_block": ("adder4", "adder4"),
+    "gcd_sc12t_block": ("orfs", "gcd_sc12t"),
+    "counter16_sc12t_block": ("orfs", "counter16_sc12t"),
+    "gcd_hd_block": ("orfs", "gcd_hd"),
+}
+LANES = background.Lanes(BUILD / "pytest_background")
 
 
 def pytest_sessionstart(session):
@@ -20,7 +43,11 @@ def pytest_sessionstart(session):
         pytest.exit(f"cellaudit test: error: {exc}", returncode=2)
 
 
+@pytest.hookimpl(trylast=True)
 def pytest_collection_modifyitems(session, config, items):
+    # the modules that read a background artifact last (in their order), every other test first
+    waits = {i.path for i in items if set(getattr(i, "fixturenames", ())) & set(BACKGROUND)}
+    items[:] = [i for i in items if i.path not in waits] + [i for i in items if i.path in waits]
     for item in items:
         for mark in item.iter_markers():
             if mark.name.startswith("skip"):     # both skip markers pytest knows
@@ -34,10 +61,109 @@ def _refuse_skip_marker(request):
                 "not skip (a figure short of its goal goes to UNMET.md)")
 
 
+def pytest_collection_finish(session):
+    """Start the background jobs the collected tests read, in the order they read them."""
+    if session.config.option.collectonly:
+        return
+    used = [f for item in session.items for f in getattr(item, "fixturenames", ()) if f in BACKGROUND]
+    for fixture in dict.fromkeys(used):
+        lane, name = BACKGROUND[fixture]
+        if lane == "orfs":
+            from cellaudit.realblock import run
+            LANES.add(lane, name, run.run_block, name, BUILD, timeout=3600, num_cores=2)
+            continue
+        from cellaudit.block import run
+        if not LIB_GDS.is_file():
+            LANES.refuse(name, CellAuditError(f"{LIB_GDS} missing: run `make cells` first"))
+            continue
+        build = BUILD / "pytest_blocks" / name
+        shutil.rmtree(build, ignore_errors=True)      # routed from source every session
+        (build / "gds").mkdir(parents=True)
+        shutil.copy(LIB_GDS, build / "gds" / LIB_GDS.name)
+        LANES.add(lane, name, run.run_block, name, build, timeout=3600)
+    LANES.start()
+
+
+def pytest_sessionfinish(session, exitstatus):
+    LANES.stop()
+
+
+def pytest_terminal_summary(terminalreporter):
+    if LANES.done:
+        terminalreporter.write_line("background jobs: " + "; ".join(LANES.summary()))
+
+
+# Each block fixture gives a function that waits for its job and returns the run_block summary
+# (or raises the job's error, which a test may catch).
+def _waiter(fixture: str):
+    return lambda: LANES.result(BACKGROUND[fixture][1])
+
+
+@pytest.fixture(scope="session")
+def allcells_block():
+    """The allcells block (every cell, DSCRL cells on both phases) routed and signed off by
+    cellaudit.block.run.run_block, as `make block` does, in build/pytest_blocks/allcells."""
+    return _waiter("allcells_block")
+
+
+@pytest.fixture(scope="session")
+def adder4_block():
+    """adder4 mapped, routed and signed off from source by run_block (never a stale block), in
+    build/pytest_blocks/adder4."""
+    return _waiter("adder4_block")
+
+
+@pytest.fixture(scope="session")
+def gcd_sc12t_block():
+    """gcd on splitclock_sc12t: ORFS to the end and the sign-off (cellaudit.realblock.run)."""
+    return _waiter("gcd_sc12t_block")
+
+
+@pytest.fixture(scope="session")
+def counter16_sc12t_block():
+    """counter16 on splitclock_sc12t: ORFS, the sign-off and 1000 cycles against the RTL."""
+    return _waiter("counter16_sc12t_block")
+
+
+@pytest.fixture(scope="session")
+def gcd_hd_block():
+    """gcd on ORFS's sky130hd through the same flow and our sign-off."""
+    return _waiter("gcd_hd_block")
+
+
+def _cpu_seconds() -> float:
+    """This process, the tools it waited for, and the background jobs whose results it read."""
+    return background.cpu_seconds() + LANES.consumed_cpu
+
+
+@pytest.hookimpl(tryfirst=True)
+def pytest_runtest_setup(item):
+    item._cpu_start = _cpu_seconds()
+
+
 @pytest.hookimpl(hookwrapper=True)
 def pytest_runtest_makereport(item, call):
     outcome = yield
     rep = outcome.get_result()
+    if call.when == "teardown" and hasattr(item, "_cpu_start"):
+        rep.user_properties.append(("cpu_s", f"{_cpu_seconds() - item._cpu_start:.1f}"))
     if rep.skipped and not hasattr(rep, "wasxfail"):
         rep.outcome = "failed"
         rep.longrepr = f"{item.nodeid}: skipped ({rep.longrepr}): nothing may be skipped"
+
+
+@pytest.fixture(scope="session")
+def dscrl_typical_lib(tmp_path_factory):
+    """The DSCRL cells characterised at the typical corner by the Liberty flow (`cellaudit liberty
+    --cells 'dscrl_*'`, the build's engine cache build/char/cache), written into a session temp
+    dir: the one DSCRL characterisation of a CI run, read by tests/test_dscrl_liberty.py and
+    tests/test_dscrl_energy_agreement.py. The other shipped corners are read from the committed
+    lib/*.lib (input keys: tests/test_liberty.py; one arc per cell re-simulated at a corner in
+    turn: tests/test_dscrl_liberty.py)."""
+    from cellaudit import oppoints
+    from cellaudit.char import liberty_run
+    out = tmp_path_factory.mktemp("dscrl_lib")
+    corner = oppoints.typical().name
+    assert liberty_run.run(BUILD, jobs=3, lib_dir=out, pattern="dscrl_*", corners=[corner],
+                           progress=False) == 0
+    return out / f"splitclock_sc12t__{corner}.lib"

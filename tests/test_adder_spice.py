@@ -5,8 +5,8 @@ Fast tests: the result window is the one the Icarus self-check samples (two peri
 operands for 4 levels), resistor lumping keeps ports and drops only resistors, bad inputs are
 refused.
 
-Slow tests (the adder mapped, routed and signed off here from source as `make block` does, then
-Magic + ngspice on it, ~10 min on 2 cores): every output rail is right for the 16 random vectors
+Slow tests (the adder mapped, routed and signed off from source as `make block` does, once a
+session in the background: conftest.py adder4_block; then Magic + ngspice on it): every output rail is right for the 16 random vectors
 on the extracted block, and a deck with the two rails of input a_0 swapped fails on exactly the
 outputs whose value that swap changes."""
 from __future__ import annotations
@@ -93,19 +93,15 @@ def test_bad_inputs_are_refused(tmp_path):
 # --- slow: the routed adder --------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def routed(tmp_path_factory):
+def routed(adder4_block):
     """adder4 mapped, routed and signed off from source, as `make block` does (never a stale
     block)."""
     _need_sim()
     if not LIB_GDS.is_file():
         pytest.fail(f"routing the adder needs {LIB_GDS.relative_to(ROOT)} (`make cells`)")
-    from cellaudit.block import run
     from cellaudit.dscrl_map import blocks
-    build = tmp_path_factory.mktemp("adder4_build")
-    (build / "gds").mkdir()
-    shutil.copy(LIB_GDS, build / "gds" / LIB_GDS.name)
-    s = run.run_block("adder4", build, timeout=3600)
-    out = build / "block" / "adder4"
+    out = ROOT / "build" / "pytest_blocks" / "adder4" / "block" / "adder4"
+    s = adder4_block()
     return out, s, blocks.load("adder4", out)
 
 

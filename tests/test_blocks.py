@@ -2,8 +2,9 @@
 on a routed allcells block (clean, PCH1-PCH2 short, PCL1-rail short, PCL1 open), and (slow) the
 full sign-off of the block with damaged DRC and LVS copies.
 
-The routed block is made by the real flow (OpenROAD, about 10 s) in a temporary directory from
-lib/splitclock_sc12t.lef and build/gds/splitclock_sc12t.gds (`make cells`)."""
+The routed block is made once a session by the real flow (OpenROAD) in build/pytest_blocks/allcells
+from lib/splitclock_sc12t.lef and build/gds/splitclock_sc12t.gds (`make cells`), in the
+background while the other tests run (conftest.py allcells_block)."""
 from __future__ import annotations
 
 import os
@@ -103,16 +104,12 @@ def test_layer_map_comes_from_layers_yaml():
 # --- the routed allcells block: power-clock check (CI) -------------------------------------
 
 @pytest.fixture(scope="module")
-def block_build(tmp_path_factory):
+def block_build(allcells_block):
     """The full allcells block (every cell of the library, DSCRL cells on both phases), routed and
     signed off once by run.run_block, as `make block` does: the power-clock tests and the
     sign-off test below share it."""
     _need_tools()
-    build = tmp_path_factory.mktemp("blockbuild")
-    (build / "gds").mkdir(parents=True)
-    shutil.copy(LIB_GDS, build / "gds" / LIB_GDS.name)
-    summary = run.run_block("allcells", build, timeout=3000)
-    return build, summary
+    return ROOT / "build" / "pytest_blocks" / "allcells", allcells_block()
 
 
 @pytest.fixture(scope="module")

@@ -1,10 +1,11 @@
 """One DSCRL bench (issue 17): the energies per cycle of the committed reports/cl_sweep.csv
 (`make sweep`), reports/phase2_energy.csv (`make phase2`), reports/datasheet.md (`make
-datasheet`) and of the DSCRL Liberty (`cellaudit liberty`, written here into tmp from the build's
-engine cache) agree to 1 % for every cell, load and T that two or more of them hold, and a fresh
-run of the bench (dscrl_bench.characterise, its 'alternate' input policy) gives them again.
-Damaged: the same bench with another input pattern (the last value with X = 1 instead of the
-first, as the old Liberty bench had it) is caught by the same comparison."""
+datasheet`) and of the DSCRL Liberty (`cellaudit liberty`, written into tmp from the build's
+engine cache once a session: conftest.py) agree to 1 % for every cell, load and T that two or
+more of them hold, and a fresh run of the bench (dscrl_bench.characterise, its 'alternate'
+input policy) gives them again. Damaged: the same bench with another input pattern (the last
+value with X = 1 instead of the first, as the old Liberty bench had it) is caught by the same
+comparison."""
 from __future__ import annotations
 
 import csv
@@ -61,13 +62,10 @@ def from_datasheet(path: Path = REPORTS / "datasheet.md") -> dict:
 
 
 @pytest.fixture(scope="module")
-def from_liberty(tmp_path_factory):
-    """The same keys from the typical corner's DSCRL Liberty (internal_power of PCH and PCL)."""
-    d = tmp_path_factory.mktemp("lib")
-    corner = oppoints.typical().name
-    assert liberty_run.run(BUILD, jobs=3, lib_dir=d, pattern="dscrl_*", corners=[corner],
-                           progress=False) == 0
-    lib = d / f"splitclock_sc12t__{corner}.lib"
+def from_liberty(dscrl_typical_lib):
+    """The same keys from the typical corner's DSCRL Liberty (internal_power of PCH and PCL),
+    written by the Liberty flow (conftest.py)."""
+    lib = dscrl_typical_lib
     t = oppoints.dscrl_point().t * 1e9
     out = {}
     for c in DSCRL:

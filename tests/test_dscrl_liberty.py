@@ -1,13 +1,16 @@
-"""DSCRL cells in the Liberty views (char/dscrl_lib.py, views/liberty.py DSCRL groups), on a DSCRL
-library written by `cellaudit liberty --cells 'dscrl_*'` into tmp (the build's engine cache
-holds the characterisation, build/char/cache): clocked arcs from PCL, internal_power on PCH and
-PCL, setup/hold of every input rail against PCH, max_transition / max_capacitance; OpenSTA on a
-DSCRL-only pipeline finds no unconstrained DSCRL input and no max-slew violation at the
-characterised conditions and its report_power is the tables' energy; one arc and both energies
-per DSCRL cell re-simulate from scratch (delay within 10 %, energy within 1 %). Damaged copies:
-a halved delay, a halved E_PCL, the DSCRL max_transition removed, the setup/hold arcs removed,
-are each caught. (The committed lib/*.lib against a fresh characterisation: tests/test_liberty.py's
-regeneration test; the static+DSCRL netlist on the committed libraries: test_opensta_times_*.)"""
+"""DSCRL cells in the Liberty views (char/dscrl_lib.py, views/liberty.py DSCRL groups), at every
+shipped corner: the typical corner's DSCRL library written by `cellaudit liberty --cells
+'dscrl_*'` into tmp (conftest.py dscrl_typical_lib; the build's engine cache holds the
+characterisation, build/char/cache), the other corners' committed lib/*.lib: clocked arcs from
+PCL, internal_power on PCH and PCL, setup/hold of every input rail against PCH, max_transition /
+max_capacitance; OpenSTA on a DSCRL-only pipeline finds no unconstrained DSCRL input and no
+max-slew violation at the characterised conditions and its report_power is the tables' energy;
+one arc and both energies per DSCRL cell re-simulate from scratch (delay within 10 %, energy
+within 1 %), each cell at one shipped corner, the corners in turn (RESIM_CORNER: one simulation a
+cell however many corners ship). Damaged copies: a halved delay, a halved E_PCL, the DSCRL
+max_transition removed, the setup/hold arcs removed, are each caught. (The committed lib/*.lib
+against a fresh characterisation: tests/test_liberty.py's regeneration test; the static+DSCRL
+netlist on the committed libraries: test_opensta_times_*.)"""
 from __future__ import annotations
 
 import re
@@ -16,7 +19,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from cellaudit import library, oppoints
-from cellaudit.char import clocks, dscrl_lib, liberty_run
+from cellaudit.char import clocks, dscrl_lib
 from cellaudit.char.corners import CORNERS
 from cellaudit.tech import ROOT
 from cellaudit.tools import sta
@@ -28,11 +31,23 @@ DSCRL = [c for c in library.discover() if c.name.startswith("dscrl")]
 
 
 @pytest.fixture(scope="module")
-def dlibs(tmp_path_factory):
-    """{corner: path} of a DSCRL-only library per shipped corner, written by the Liberty flow."""
-    out = tmp_path_factory.mktemp("dscrl_lib")
-    assert liberty_run.run(BUILD, jobs=3, lib_dir=out, pattern="dscrl_*", progress=False) == 0
-    return {c: out / f"splitclock_sc12t__{c}.lib" for c in CORNERS}
+def dlibs(dscrl_typical_lib):
+    """{corner: path} of a Liberty holding the DSCRL cells, per shipped corner: the typical one
+    written afresh by the Liberty flow, the others committed."""
+    typical = oppoints.typical().name
+    return {c: dscrl_typical_lib if c == typical else ROOT / "lib" / f"splitclock_sc12t__{c}.lib"
+            for c in CORNERS}
+
+
+def _resim_corners() -> dict:
+    """{DSCRL cell: the shipped corner its arc is re-simulated at}: the corners in turn, rotated
+    so that dscrl_buf, the cell the damaged copies below are cut from, falls on the typical one."""
+    order = [oppoints.typical().name] + [c for c in CORNERS if c != oppoints.typical().name]
+    k0 = [c.name for c in DSCRL].index("dscrl_buf")
+    return {c.name: order[(k - k0) % len(order)] for k, c in enumerate(DSCRL)}
+
+
+RESIM_CORNER = _resim_corners()
 
 
 # in the static + DSCRL netlist: in -> inv_1 -> (A, via inv_2 A_N) DSCRL buf (PCH1/PCL1) -> X ->
@@ -291,14 +306,47 @@ def test_report_power_is_the_tables_energy_and_halved_e_pcl_shows(tmp_path, dlib
     assert reported(damaged, "halved") == pytest.approx(expected(damaged), rel=1e-3)
 
 
+_SIMS: dict = {}      # the re-simulations' decks and results, for the damaged copies
+
+
+def _sim_key(spec, work, op, loads, name) -> tuple:
+    return (spec.cell, spec.netlist.read_text(), str(work), op, tuple(loads), name)
+
+
 @pytest.fixture(scope="module")
 def resims(dlibs):
     """One arc (PCL rise -> X, PCL fall -> X) and both energies per DSCRL cell at the middle load,
-    every cell a new deck; two runs at a time."""
-    lib = dlibs[oppoints.typical().name]
-    with ThreadPoolExecutor(2) as ex:
-        res = list(ex.map(lambda c: dscrl_lib.resim_point(lib, c.name, BUILD), DSCRL))
+    every cell a new deck at its RESIM_CORNER; two runs at a time. Each simulation is kept
+    (_SIMS): the damaged copies are compared with the same deck's result."""
+    real = dscrl_lib.bench.characterise
+
+    def recorded(spec, work, op, loads, name=None, **kw):
+        res = real(spec, work, op, loads, name=name, **kw)
+        _SIMS[_sim_key(spec, work, op, loads, name)] = res
+        return res
+    with pytest.MonkeyPatch.context() as mp, ThreadPoolExecutor(2) as ex:
+        mp.setattr(dscrl_lib.bench, "characterise", recorded)
+        res = list(ex.map(lambda c: dscrl_lib.resim_point(dlibs[RESIM_CORNER[c.name]], c.name, BUILD,
+                                                          corner=RESIM_CORNER[c.name]), DSCRL))
     return dict(zip((c.name for c in DSCRL), res))
+
+
+@pytest.fixture
+def same_resim(resims, monkeypatch):
+    """dscrl_lib.resim_point on a damaged copy takes the simulation resims made of the same deck
+    (the same netlist, corner, load and name) instead of running it again."""
+    real = dscrl_lib.bench.characterise
+
+    def kept(spec, work, op, loads, name=None, **kw):
+        key = _sim_key(spec, work, op, loads, name)
+        return _SIMS[key] if key in _SIMS and not kw else real(spec, work, op, loads, name=name, **kw)
+    monkeypatch.setattr(dscrl_lib.bench, "characterise", kept)
+
+
+def test_resim_corners_cover_every_shipped_corner():
+    assert set(RESIM_CORNER) == {c.name for c in DSCRL}
+    assert set(RESIM_CORNER.values()) == set(CORNERS) or len(DSCRL) < len(CORNERS)
+    assert RESIM_CORNER["dscrl_buf"] == oppoints.typical().name
 
 
 @pytest.mark.parametrize("cell", [c.name for c in DSCRL])
@@ -323,7 +371,7 @@ def _damaged_copy(tmp_path, lib, full, pin_kind: str, table: str, index: int):
     return damaged
 
 
-def test_dscrl_halved_delay_is_caught(tmp_path, dlibs):
+def test_dscrl_halved_delay_is_caught(tmp_path, dlibs, same_resim):
     lib = dlibs[oppoints.typical().name]
     full = "splitclock_sc12t__dscrl_buf_1"
     damaged = _damaged_copy(tmp_path, lib, full, "pin (X) {", "cell_rise", 2)
@@ -334,7 +382,7 @@ def test_dscrl_halved_delay_is_caught(tmp_path, dlibs):
     assert res["cell_fall"][3] and res["E_PCL"][3] and res["E_PCH"][3]
 
 
-def test_dscrl_halved_e_pcl_is_caught(tmp_path, dlibs):
+def test_dscrl_halved_e_pcl_is_caught(tmp_path, dlibs, same_resim):
     """E_PCL halved (its rise_power and fall_power at the middle load) in a Liberty copy: caught
     against a re-simulation, E_PCH and the delays still agree."""
     lib = dlibs[oppoints.typical().name]

@@ -2,7 +2,7 @@
 
 The slow parts are three session fixtures: gcd on our platform and on sky130hd, and counter16
 (the register test design of issue 14) on ours, through ORFS (NUM_CORES 2) and our sign-off, in
-build/real_blocks/<block>. Every sign-off check has a damaged case cut from a routed block: a
+build/real_blocks/<block>, made in the background while the other tests run (conftest.py). Every sign-off check has a damaged case cut from a routed block: a
 routed wire cut in the merged GDS (LVS), a cell input moved to another net (equivalence), a clock
 far too fast (STA), a register input moved (the co-simulation against the RTL). The rest is quick: the
 platform's generated layer properties, its RC read off the kit's OpenRCX rules, a failing flow
@@ -28,23 +28,23 @@ LIB_GDS = BUILD / "gds" / "splitclock_sc12t.gds"
 
 
 @pytest.fixture(scope="session")
-def gcd_sc12t():
+def gcd_sc12t(gcd_sc12t_block):
     """gcd on splitclock_sc12t: ORFS to the end and the sign-off (summary dict), or the one-line
     error of the step that stopped it."""
     if not LIB_GDS.is_file():
         pytest.fail(f"{LIB_GDS} missing: run `make cells` first")
     try:
-        return run.run_block("gcd_sc12t", BUILD, timeout=3600, num_cores=2)
+        return gcd_sc12t_block()
     except CellAuditError as exc:
         return {"ok": False, "error": str(exc)}
 
 
 @pytest.fixture(scope="session")
-def gcd_hd():
+def gcd_hd(gcd_hd_block):
     """gcd on ORFS's sky130hd through the same flow and our sign-off: the routed real block the
     LVS, equivalence and STA damaged cases below are cut from."""
     try:
-        return run.run_block("gcd_hd", BUILD, timeout=3600, num_cores=2)
+        return gcd_hd_block()
     except CellAuditError as exc:
         pytest.fail(f"gcd on sky130hd did not run to the end: {exc}")
 
@@ -78,13 +78,13 @@ def test_gcd_on_sc12t_signed_off(gcd_sc12t):
 
 
 @pytest.fixture(scope="session")
-def counter16_sc12t():
+def counter16_sc12t(counter16_sc12t_block):
     """The register test design of issue 14 on our platform: ORFS to the end, the sign-off and
     1000 cycles of the routed netlist against the RTL in Icarus."""
     if not LIB_GDS.is_file():
         pytest.fail(f"{LIB_GDS} missing: run `make cells` first")
     try:
-        return run.run_block("counter16_sc12t", BUILD, timeout=3600, num_cores=2)
+        return counter16_sc12t_block()
     except CellAuditError as exc:
         pytest.fail(f"counter16 on splitclock_sc12t did not run to the end: {exc}")
 
