@@ -76,7 +76,7 @@ class Lanes:
         lane = self._lane_of[name]
         while name not in self.done:
             try:
-                n, out, err, cpu, wall = self._queues[lane].get(timeout=5)
+                n, out, err, cpu, wall = self._queues[lane].get(timeout=1)
             except queue_mod.Empty:
                 if not self._procs[lane].is_alive():
                     raise RuntimeError(f"background lane {lane} died (exit code "

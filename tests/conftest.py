@@ -23,17 +23,46 @@ from cellaudit.tech import ROOT
 
 BUILD = ROOT / "build"
 LIB_GDS = BUILD / "gds" / "splitclock_sc12t.gds"
-# session fixture: (lane, job). Our block flow (cellaudit.block.run, OpenROAD): a lane a block, in
-# build/pytest_blocks/<block>; ORFS and the sign-off of flow/real in build/real_blocks: one lane
-# (each run writes the ORFS platform files there).
-BACKGROUND = {
-    "allcells_block": ("allcells", "allcells"),
-    "adder4_block": ("adder4", "adder4"),
-    "gcd_sc12t_block": ("orfs", "gcd_sc12t"),
-    "counter16_sc12t_block": ("orfs", "counter16_sc12t"),
-    "gcd_hd_block": ("orfs", "gcd_hd"),
-}
+BLOCKS = BUILD / "pytest_blocks"
 LANES = background.Lanes(BUILD / "pytest_background")
+
+
+def _our_block(name: str):
+    """Our block flow (cellaudit.block.run, OpenROAD) in build/pytest_blocks/<block>, routed from
+    source every session."""
+    from cellaudit.block import run
+    if not LIB_GDS.is_file():
+        raise CellAuditError(f"{LIB_GDS} missing: run `make cells` first")
+    build = BLOCKS / name
+    shutil.rmtree(build, ignore_errors=True)
+    (build / "gds").mkdir(parents=True)
+    shutil.copy(LIB_GDS, build / "gds" / LIB_GDS.name)
+    return run.run_block, (name, build), {"timeout": 3600}
+
+
+def _orfs_block(name: str):
+    """ORFS and the sign-off of flow/real (cellaudit.realblock.run) in build/real_blocks/<block>."""
+    from cellaudit.realblock import run
+    return run.run_block, (name, BUILD), {"timeout": 3600, "num_cores": 2}
+
+
+def _hd_adder4():
+    """adder4 on sky130_fd_sc_hd through ORFS (cellaudit.dscrl_map.energy) in
+    build/pytest_blocks/hd_adder4."""
+    from cellaudit.dscrl_map import energy
+    return energy.run_hd, ("adder4", BLOCKS / "hd_adder4", 32, 0.01, 1800), {}
+
+
+# session fixture: (lane, job, its function and arguments). A lane a block of our flow; one lane
+# for the ORFS runs (those of flow/real write the ORFS platform files in build/real_blocks).
+BACKGROUND = {
+    "allcells_block": ("allcells", "allcells", lambda: _our_block("allcells")),
+    "adder4_block": ("adder4", "adder4", lambda: _our_block("adder4")),
+    "gcd_sc12t_block": ("orfs", "gcd_sc12t", lambda: _orfs_block("gcd_sc12t")),
+    "counter16_sc12t_block": ("orfs", "counter16_sc12t", lambda: _orfs_block("counter16_sc12t")),
+    "gcd_hd_block": ("orfs", "gcd_hd", lambda: _orfs_block("gcd_hd")),
+    "hd_adder4_orfs": ("orfs", "hd_adder4", _hd_adder4),
+}
 
 
 def pytest_sessionstart(session):
@@ -67,20 +96,13 @@ def pytest_collection_finish(session):
         return
     used = [f for item in session.items for f in getattr(item, "fixturenames", ()) if f in BACKGROUND]
     for fixture in dict.fromkeys(used):
-        lane, name = BACKGROUND[fixture]
-        if lane == "orfs":
-            from cellaudit.realblock import run
-            LANES.add(lane, name, run.run_block, name, BUILD, timeout=3600, num_cores=2)
+        lane, name, job = BACKGROUND[fixture]
+        try:
+            fn, args, kwargs = job()
+        except CellAuditError as exc:
+            LANES.refuse(name, exc)
             continue
-        from cellaudit.block import run
-        if not LIB_GDS.is_file():
-            LANES.refuse(name, CellAuditError(f"{LIB_GDS} missing: run `make cells` first"))
-            continue
-        build = BUILD / "pytest_blocks" / name
-        shutil.rmtree(build, ignore_errors=True)      # routed from source every session
-        (build / "gds").mkdir(parents=True)
-        shutil.copy(LIB_GDS, build / "gds" / LIB_GDS.name)
-        LANES.add(lane, name, run.run_block, name, build, timeout=3600)
+        LANES.add(lane, name, fn, *args, **kwargs)
     LANES.start()
 
 
@@ -129,6 +151,12 @@ def counter16_sc12t_block():
 def gcd_hd_block():
     """gcd on ORFS's sky130hd through the same flow and our sign-off."""
     return _waiter("gcd_hd_block")
+
+
+@pytest.fixture(scope="session")
+def hd_adder4_orfs():
+    """adder4 on sky130_fd_sc_hd through ORFS: its results directory (energy.run_hd)."""
+    return _waiter("hd_adder4_orfs")
 
 
 def _cpu_seconds() -> float:

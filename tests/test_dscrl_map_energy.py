@@ -61,7 +61,8 @@ def test_hd_sdc_and_deck(tmp_path):
 
 
 @pytest.mark.slow
-def test_hd_adder_through_orfs(tmp_path_factory):
+def test_hd_adder_through_orfs(tmp_path_factory, hd_adder4_orfs):
+    """ORFS on sky130hd (energy.run_hd) runs in the background (conftest.py hd_adder4_orfs)."""
     for t in ("openroad", "yosys", "magic", "ngspice", "klayout"):
         if shutil.which(t) is None:
             pytest.fail(f"{t} not on PATH")
@@ -69,15 +70,16 @@ def test_hd_adder_through_orfs(tmp_path_factory):
         pytest.fail("needs FLOW_HOME and PDK_ROOT")
     work = tmp_path_factory.mktemp("hd_adder4")
     r = cli.map_design([ROOT / "tests" / "cases" / "dscrl_map" / "adder4.v"], "adder4", work / "map")
-    energy.run_hd("adder4", work / "hd", 32, 0.01, 1800)
-    fig = energy.hd_figures("adder4", work / "hd")
+    hd_adder4_orfs()
+    hd = ROOT / "build" / "pytest_blocks" / "hd_adder4"
+    fig = energy.hd_figures("adder4", hd)
     assert fig["cell_area_um2"] > 0 and fig["latency_ns"] > 0
     assert not any("buf" in c for c in fig["cells"])          # no port buffers
-    ok = energy.simulate_hd("adder4", work / "hd", r, 4e-9, 1800)
+    ok = energy.simulate_hd("adder4", hd, r, 4e-9, 1800)
     assert ok["checks"] == 16 * 5 and ok["errors"] == 0 and ok["energy_per_op_fj"] > 0
     # a wrong expectation (cout of vector 3 flipped) is caught on exactly that output
     from cellaudit.dscrl_map import blocks
     vecs, exp = blocks.spice_vectors(r, work / "ref")
     exp[3]["cout"] ^= 1
-    bad = energy.simulate_hd("adder4", work / "hd", r, 4e-9, 1800, Path(ok["netlist"]), vecs, exp)
+    bad = energy.simulate_hd("adder4", hd, r, 4e-9, 1800, Path(ok["netlist"]), vecs, exp)
     assert bad["errors"] == 1 and bad["failures"] == [(3, "cout")]
