@@ -4,7 +4,8 @@ A lane is one worker process (spawned: it keeps the environment the session star
 a test monkeypatches later) that runs its jobs one after the other; its output goes to
 build/pytest_background/<lane>.log. A job is a function and its arguments; the worker returns its
 result (or the exception it raised) with the CPU seconds of the job (the worker and every tool it
-waited for) and its wall seconds."""
+waited for) and its wall seconds. A worker stays until stop(): reaped earlier, its CPU would land
+in the session's own (RUSAGE_CHILDREN) during whichever test was running."""
 from __future__ import annotations
 
 import multiprocessing
@@ -21,7 +22,7 @@ def cpu_seconds() -> float:
     return own.ru_utime + own.ru_stime + tools.ru_utime + tools.ru_stime
 
 
-def _lane(jobs: list, results, log: str) -> None:
+def _lane(jobs: list, results, log: str, stop) -> None:
     fd = os.open(log, os.O_WRONLY | os.O_CREAT | os.O_TRUNC, 0o644)
     os.dup2(fd, 1)
     os.dup2(fd, 2)
@@ -36,6 +37,7 @@ def _lane(jobs: list, results, log: str) -> None:
             results.put(done)
         except Exception as exc:            # an unpicklable result or exception
             results.put((name, None, RuntimeError(f"{name}: {exc!r}"), done[3], done[4]))
+    stop.wait()
 
 
 class Lanes:
@@ -50,6 +52,7 @@ class Lanes:
         self._procs: dict[str, multiprocessing.Process] = {}
         self._queues: dict = {}
         self._lane_of: dict[str, str] = {}
+        self._stop = None
 
     def add(self, lane: str, name: str, fn, *args, **kwargs) -> None:
         self.jobs.setdefault(lane, []).append((name, fn, args, kwargs))
@@ -61,9 +64,10 @@ class Lanes:
     def start(self) -> None:
         ctx = multiprocessing.get_context("spawn")
         self.log_dir.mkdir(parents=True, exist_ok=True)
+        self._stop = ctx.Event()
         for lane, jobs in self.jobs.items():
             q = ctx.Queue()
-            p = ctx.Process(target=_lane, args=(jobs, q, str(self.log_dir / f"{lane}.log")),
+            p = ctx.Process(target=_lane, args=(jobs, q, str(self.log_dir / f"{lane}.log"), self._stop),
                             name=f"background-{lane}", daemon=True)
             p.start()
             self._procs[lane], self._queues[lane] = p, q
@@ -91,11 +95,14 @@ class Lanes:
         return out
 
     def stop(self) -> None:
-        """Ends lanes that still run (a session stopped early)."""
+        """Ends the lanes: done ones at once, those still running (a session stopped early) killed."""
+        if self._stop is not None:
+            self._stop.set()
         for p in self._procs.values():
+            p.join(timeout=5)
             if p.is_alive():
                 p.terminate()
-            p.join(timeout=10)
+                p.join(timeout=10)
 
     def summary(self) -> list[str]:
         return [f"{name}: {cpu:.0f} CPU-s, {wall:.0f} s wall{' (failed)' if err else ''}"
