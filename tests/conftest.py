@@ -53,15 +53,22 @@ def _hd_adder4():
     return energy.run_hd, ("adder4", BLOCKS / "hd_adder4", 32, 0.01, 1800), {}
 
 
-# session fixture: (lane, job, its function and arguments). A lane a block of our flow; one lane
-# for the ORFS runs (those of flow/real write the ORFS platform files in build/real_blocks).
+# session fixture: (lane, job, its function and arguments, what it is). A lane a block of our
+# flow; one lane for the ORFS runs (those of flow/real write the ORFS platform files in
+# build/real_blocks). Each fixture gives a function that waits for its job and returns the
+# job's result (run_block's summary, run_hd's results directory) or raises the job's error.
 BACKGROUND = {
-    "allcells_block": ("allcells", "allcells", lambda: _our_block("allcells")),
-    "adder4_block": ("adder4", "adder4", lambda: _our_block("adder4")),
-    "gcd_sc12t_block": ("orfs", "gcd_sc12t", lambda: _orfs_block("gcd_sc12t")),
-    "counter16_sc12t_block": ("orfs", "counter16_sc12t", lambda: _orfs_block("counter16_sc12t")),
-    "gcd_hd_block": ("orfs", "gcd_hd", lambda: _orfs_block("gcd_hd")),
-    "hd_adder4_orfs": ("orfs", "hd_adder4", _hd_adder4),
+    "allcells_block": ("allcells", "allcells", lambda: _our_block("allcells"),
+                       "the allcells block (every cell, DSCRL cells on both phases), as `make block`"),
+    "adder4_block": ("adder4", "adder4", lambda: _our_block("adder4"),
+                     "adder4 mapped, routed and signed off from source, as `make block`"),
+    "gcd_sc12t_block": ("orfs", "gcd_sc12t", lambda: _orfs_block("gcd_sc12t"),
+                        "gcd on splitclock_sc12t: ORFS to the end and the sign-off"),
+    "counter16_sc12t_block": ("orfs", "counter16_sc12t", lambda: _orfs_block("counter16_sc12t"),
+                              "counter16 on splitclock_sc12t: ORFS, sign-off, 1000 RTL cycles"),
+    "gcd_hd_block": ("orfs", "gcd_hd", lambda: _orfs_block("gcd_hd"),
+                     "gcd on ORFS's sky130hd through the same flow and our sign-off"),
+    "hd_adder4_orfs": ("orfs", "hd_adder4", _hd_adder4, "adder4 on sky130_fd_sc_hd through ORFS"),
 }
 
 
@@ -96,7 +103,7 @@ def pytest_collection_finish(session):
         return
     used = [f for item in session.items for f in getattr(item, "fixturenames", ()) if f in BACKGROUND]
     for fixture in dict.fromkeys(used):
-        lane, name, job = BACKGROUND[fixture]
+        lane, name, job, _ = BACKGROUND[fixture]
         try:
             fn, args, kwargs = job()
         except CellAuditError as exc:
@@ -115,48 +122,14 @@ def pytest_terminal_summary(terminalreporter):
         terminalreporter.write_line("background jobs: " + "; ".join(LANES.summary()))
 
 
-# Each block fixture gives a function that waits for its job and returns the run_block summary
-# (or raises the job's error, which a test may catch).
-def _waiter(fixture: str):
-    return lambda: LANES.result(BACKGROUND[fixture][1])
+def _waiter_fixture(fixture: str):
+    def waiter():
+        return lambda: LANES.result(BACKGROUND[fixture][1])
+    waiter.__doc__ = f"A function returning {BACKGROUND[fixture][3]} (made in the background)."
+    return pytest.fixture(scope="session", name=fixture)(waiter)
 
 
-@pytest.fixture(scope="session")
-def allcells_block():
-    """The allcells block (every cell, DSCRL cells on both phases) routed and signed off by
-    cellaudit.block.run.run_block, as `make block` does, in build/pytest_blocks/allcells."""
-    return _waiter("allcells_block")
-
-
-@pytest.fixture(scope="session")
-def adder4_block():
-    """adder4 mapped, routed and signed off from source by run_block (never a stale block), in
-    build/pytest_blocks/adder4."""
-    return _waiter("adder4_block")
-
-
-@pytest.fixture(scope="session")
-def gcd_sc12t_block():
-    """gcd on splitclock_sc12t: ORFS to the end and the sign-off (cellaudit.realblock.run)."""
-    return _waiter("gcd_sc12t_block")
-
-
-@pytest.fixture(scope="session")
-def counter16_sc12t_block():
-    """counter16 on splitclock_sc12t: ORFS, the sign-off and 1000 cycles against the RTL."""
-    return _waiter("counter16_sc12t_block")
-
-
-@pytest.fixture(scope="session")
-def gcd_hd_block():
-    """gcd on ORFS's sky130hd through the same flow and our sign-off."""
-    return _waiter("gcd_hd_block")
-
-
-@pytest.fixture(scope="session")
-def hd_adder4_orfs():
-    """adder4 on sky130_fd_sc_hd through ORFS: its results directory (energy.run_hd)."""
-    return _waiter("hd_adder4_orfs")
+globals().update({f: _waiter_fixture(f) for f in BACKGROUND})
 
 
 def _cpu_seconds() -> float:
