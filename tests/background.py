@@ -95,7 +95,8 @@ class Lanes:
         return out
 
     def stop(self) -> None:
-        """Ends the lanes: done ones at once, those still running (a session stopped early) killed."""
+        """Ends the lanes: done ones at once, those still running (a session stopped early) killed
+        (a tool the job had started runs on in its own session: tools/common.py)."""
         if self._stop is not None:
             self._stop.set()
         for p in self._procs.values():

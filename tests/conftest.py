@@ -97,10 +97,16 @@ def _refuse_skip_marker(request):
                 "not skip (a figure short of its goal goes to UNMET.md)")
 
 
-def pytest_collection_finish(session):
-    """Start the background jobs the collected tests read, in the order they read them."""
-    if session.config.option.collectonly:
-        return
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtestloop(session):
+    """Start the background jobs the tests about to run read, in the order they read them (not
+    for --collect-only or --fixtures, which run no test)."""
+    if not session.config.option.collectonly:
+        _start_background(session)
+    yield
+
+
+def _start_background(session):
     used = [f for item in session.items for f in getattr(item, "fixturenames", ()) if f in BACKGROUND]
     for fixture in dict.fromkeys(used):
         lane, name, job, _ = BACKGROUND[fixture]
