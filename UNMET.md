@@ -21,4 +21,4 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | static cells: area against the hd peer | <= 1.5x | 25 cells miss: a211oi_1, a21oi_1, a22oi_1, and3_1, buf_1, buf_2, clkbuf_1, clkbuf_2, clkinv_1, clkinv_2, inv_2, maj3_1, mux2_2, nand2_1, nand3_1, nor2_1, nor3_1, o211ai_1, o21ai_1, o22ai_1, or2_2, or3_1, tap_1, xnor2_1, xor2_1 | reports/static_vs_hd.md | make static-vs-hd |
 | static cells: delay against the hd peer at 2 points | within +-15 % | 30 cells miss: a211oi_1, a21o_1, and2_1, and3_1, and4_1, buf_1, buf_8, clkbuf_1, fa_1, ha_1, inv_1, maj3_1, mux2_1, nand2_1, nand2_2, nand3_1, nand3_2, nand4_1, nand4_2, nor2_1, nor3_1, nor4_1, nor4_2, o211ai_1, o21a_1, o21ai_2, o22ai_1, xnor2_2, xor2_1, xor2_2 | reports/static_vs_hd.md | make static-vs-hd |
 | sequential cells: clock-to-output against the hd peer | within +-15 % | 4 cells miss: dfrbp_1, dfrtp_1, dfxtp_1, edfxtp_1 | reports/static_vs_hd.md | make static-vs-hd |
-| CI time, fresh clone on two cores | <= 30 min | 36.8 min (2205 s: cells 60, sign-off 231, audit 2, pytest 1883; 605 passed; slowest: Liberty sample regeneration 377 s, DSCRL Liberty tables 306 s, allcells block 236 s, DSCRL energy agreement 153 s), taskset -c 4,5 with a second CI on two other cores for its first 20 min | .ci/run stage table, fb51d0e | .ci/run |
+| CI time, fresh clone on two cores | <= 30 min | 30.5 min on two shared cores (1832 s: cells 58, sign-off 315, audit 3, pytest 1454; 608 passed; pytest 2762 CPU-s against 3213 before; slowest: Liberty sample regeneration 376 s, DSCRL typical characterisation 359 s), taskset -c 4,6 at load average 16-18 on 8 cores; a second run, load 14: pytest 1683 s, 2650 CPU-s; blocks routed in the background, see README | .ci/run stage table, 7ddb697 (issue20) | .ci/run |
