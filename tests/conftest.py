@@ -4,13 +4,72 @@
   with one line naming it (cellaudit.env), so CI turns red instead of skipping.
 - Nothing is skipped: a test carrying a skip marker (conditional or not), or one that skips
   itself at run time, fails.
+- Each test's CPU time (this process and the tools it waited for, setup to teardown) goes into
+  the JUnit XML as the property cpu_s: wall times on a shared machine are noisy, CPU time is not.
+- Artifacts are made once a session here: the DSCRL characterisation, and the routed blocks,
+  which start in background worker processes (tests/background.py) as soon as the tests that
+  read them are collected, while the other tests run; the modules that read them run last.
 """
 from __future__ import annotations
 
+import shutil
+
 import pytest
 
+import background
 from cellaudit import env
 from cellaudit.errors import CellAuditError
+from cellaudit.tech import ROOT
+
+BUILD = ROOT / "build"
+LIB_GDS = BUILD / "gds" / "splitclock_sc12t.gds"
+BLOCKS = BUILD / "pytest_blocks"
+LANES = background.Lanes(BUILD / "pytest_background")
+
+
+def _our_block(name: str):
+    """Our block flow (cellaudit.block.run, OpenROAD) in build/pytest_blocks/<block>, routed from
+    source every session."""
+    from cellaudit.block import run
+    if not LIB_GDS.is_file():
+        raise CellAuditError(f"{LIB_GDS} missing: run `make cells` first")
+    build = BLOCKS / name
+    shutil.rmtree(build, ignore_errors=True)
+    (build / "gds").mkdir(parents=True)
+    shutil.copy(LIB_GDS, build / "gds" / LIB_GDS.name)
+    return run.run_block, (name, build), {"timeout": 3600}
+
+
+def _orfs_block(name: str):
+    """ORFS and the sign-off of flow/real (cellaudit.realblock.run) in build/real_blocks/<block>."""
+    from cellaudit.realblock import run
+    return run.run_block, (name, BUILD), {"timeout": 3600, "num_cores": 2}
+
+
+def _hd_adder4():
+    """adder4 on sky130_fd_sc_hd through ORFS (cellaudit.dscrl_map.energy) in
+    build/pytest_blocks/hd_adder4."""
+    from cellaudit.dscrl_map import energy
+    return energy.run_hd, ("adder4", BLOCKS / "hd_adder4", 32, 0.01, 1800), {}
+
+
+# session fixture: (lane, job, its function and arguments, what it is). A lane a block of our
+# flow; one lane for the ORFS runs (those of flow/real write the ORFS platform files in
+# build/real_blocks). Each fixture gives a function that waits for its job and returns the
+# job's result (run_block's summary, run_hd's results directory) or raises the job's error.
+BACKGROUND = {
+    "allcells_block": ("allcells", "allcells", lambda: _our_block("allcells"),
+                       "the allcells block (every cell, DSCRL cells on both phases), as `make block`"),
+    "adder4_block": ("adder4", "adder4", lambda: _our_block("adder4"),
+                     "adder4 mapped, routed and signed off from source, as `make block`"),
+    "gcd_sc12t_block": ("orfs", "gcd_sc12t", lambda: _orfs_block("gcd_sc12t"),
+                        "gcd on splitclock_sc12t: ORFS to the end and the sign-off"),
+    "counter16_sc12t_block": ("orfs", "counter16_sc12t", lambda: _orfs_block("counter16_sc12t"),
+                              "counter16 on splitclock_sc12t: ORFS, sign-off, 1000 RTL cycles"),
+    "gcd_hd_block": ("orfs", "gcd_hd", lambda: _orfs_block("gcd_hd"),
+                     "gcd on ORFS's sky130hd through the same flow and our sign-off"),
+    "hd_adder4_orfs": ("orfs", "hd_adder4", _hd_adder4, "adder4 on sky130_fd_sc_hd through ORFS"),
+}
 
 
 def pytest_sessionstart(session):
@@ -20,7 +79,11 @@ def pytest_sessionstart(session):
         pytest.exit(f"cellaudit test: error: {exc}", returncode=2)
 
 
+@pytest.hookimpl(trylast=True)
 def pytest_collection_modifyitems(session, config, items):
+    # the modules that read a background artifact last (in their order), every other test first
+    waits = {i.path for i in items if set(getattr(i, "fixturenames", ())) & set(BACKGROUND)}
+    items[:] = [i for i in items if i.path not in waits] + [i for i in items if i.path in waits]
     for item in items:
         for mark in item.iter_markers():
             if mark.name.startswith("skip"):     # both skip markers pytest knows
@@ -35,9 +98,79 @@ def _refuse_skip_marker(request):
 
 
 @pytest.hookimpl(hookwrapper=True)
+def pytest_runtestloop(session):
+    """Start the background jobs the tests about to run read, in the order they read them (not
+    for --collect-only or --fixtures, which run no test)."""
+    if not session.config.option.collectonly:
+        _start_background(session)
+    yield
+
+
+def _start_background(session):
+    used = [f for item in session.items for f in getattr(item, "fixturenames", ()) if f in BACKGROUND]
+    for fixture in dict.fromkeys(used):
+        lane, name, job, _ = BACKGROUND[fixture]
+        try:
+            fn, args, kwargs = job()
+        except CellAuditError as exc:
+            LANES.refuse(name, exc)
+            continue
+        LANES.add(lane, name, fn, *args, **kwargs)
+    LANES.start()
+
+
+def pytest_sessionfinish(session, exitstatus):
+    LANES.stop()
+
+
+def pytest_terminal_summary(terminalreporter):
+    if LANES.done:
+        terminalreporter.write_line("background jobs: " + "; ".join(LANES.summary()))
+
+
+def _waiter_fixture(fixture: str):
+    def waiter():
+        return lambda: LANES.result(BACKGROUND[fixture][1])
+    waiter.__doc__ = f"A function returning {BACKGROUND[fixture][3]} (made in the background)."
+    return pytest.fixture(scope="session", name=fixture)(waiter)
+
+
+globals().update({f: _waiter_fixture(f) for f in BACKGROUND})
+
+
+def _cpu_seconds() -> float:
+    """This process, the tools it waited for, and the background jobs whose results it read."""
+    return background.cpu_seconds() + LANES.consumed_cpu
+
+
+@pytest.hookimpl(tryfirst=True)
+def pytest_runtest_setup(item):
+    item._cpu_start = _cpu_seconds()
+
+
+@pytest.hookimpl(hookwrapper=True)
 def pytest_runtest_makereport(item, call):
     outcome = yield
     rep = outcome.get_result()
+    if call.when == "teardown" and hasattr(item, "_cpu_start"):
+        rep.user_properties.append(("cpu_s", f"{_cpu_seconds() - item._cpu_start:.1f}"))
     if rep.skipped and not hasattr(rep, "wasxfail"):
         rep.outcome = "failed"
         rep.longrepr = f"{item.nodeid}: skipped ({rep.longrepr}): nothing may be skipped"
+
+
+@pytest.fixture(scope="session")
+def dscrl_typical_lib(tmp_path_factory):
+    """The DSCRL cells characterised at the typical corner by the Liberty flow (`cellaudit liberty
+    --cells 'dscrl_*'`, the build's engine cache build/char/cache), written into a session temp
+    dir: the one DSCRL characterisation of a CI run, read by tests/test_dscrl_liberty.py and
+    tests/test_dscrl_energy_agreement.py. The other shipped corners are read from the committed
+    lib/*.lib (input keys: tests/test_liberty.py; one arc per cell re-simulated at a corner in
+    turn: tests/test_dscrl_liberty.py)."""
+    from cellaudit import oppoints
+    from cellaudit.char import liberty_run
+    out = tmp_path_factory.mktemp("dscrl_lib")
+    corner = oppoints.typical().name
+    assert liberty_run.run(BUILD, jobs=3, lib_dir=out, pattern="dscrl_*", corners=[corner],
+                           progress=False) == 0
+    return out / f"splitclock_sc12t__{corner}.lib"
