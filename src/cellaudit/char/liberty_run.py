@@ -148,9 +148,10 @@ def extract_rc(cell, build: Path) -> Path:
     key = _extract_key(cell, build)
     ex = cache.get(key)
     if ex is None:
-        ex = _extract_job(str(build / "gds" / f"{cell.full_name}.gds"), cell.full_name,
-                          str(cell.schematic), str(build / "char" / cell.full_name), key)["results"][key]
-        cache.put(key, ex)
+        r = _extract_job(str(build / "gds" / f"{cell.full_name}.gds"), cell.full_name,
+                         str(cell.schematic), str(build / "char" / cell.full_name), key)
+        ex = r["results"][key]
+        cache.put(key, ex, {"cpu": r["cpu"], "runs": r["runs"]})
     p = _write_netlists(cell, build, ex)
     if "rc" not in p:
         raise CellAuditError(f"{cell.full_name}: no devices extracted, nothing to simulate")
