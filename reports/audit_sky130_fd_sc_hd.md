@@ -5,7 +5,7 @@ Written by `make audit-hd` (src/cellaudit/checks/kit_report.py): every check of 
 Inputs: `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`, `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef`, `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds`, `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib`, `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib`, `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v`, `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl`.
 
 - Cells audited: **433** on site `unithd` (0.46 x 2.72 um); 4 macros on another site skipped: `lpflow_lsbuf_lh_hl_isowell_tap_1`, `lpflow_lsbuf_lh_hl_isowell_tap_2`, `lpflow_lsbuf_lh_isowell_tap_1`, `lpflow_lsbuf_lh_isowell_tap_2`.
-- Exit code 1: 963 errors, 487 warnings.
+- Exit code 1: 963 errors, 507 warnings.
 
 ## Counts per check
 
@@ -19,7 +19,7 @@ Inputs: `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom
 | pclk_rails | 433 | 0 | 0 | 0 |
 | gds_pins | 433 | 4 | 5 | 0 |
 | views | 437 | 10 | 33 | 0 |
-| liberty | 428 | 411 | 833 | 372 |
+| liberty | 428 | 411 | 833 | 392 |
 
 ## Findings, spot-checked
 
@@ -63,7 +63,7 @@ Each class of finding (check, rule, severity) with its count, its cells, one exa
 - `liberty.grid` (error) x822 in 411 cells (a2111o_1, a2111o_2, a2111o_4, a2111oi_0, a2111oi_1, a2111oi_2, a2111oi_4, a211o_1, ...). Example a2111o_1: 20 of 20 tables of sky130_fd_sc_hd__tt_025C_1v80 on another index grid than sky130_fd_sc_hd__ss_100C_1v60, e.g. A1->X (combinational) cell_fall input_net_transition 7 points 0.01..1.5 vs 7 points 0.01..5. **convention**: the slow corner is characterised on its own grid (input transition to 5 ns, against 1.5 ns in tt/ff), so no arc has the same index grid in every corner; the ordering check interpolates between them
 - `liberty.monotonic` (error) x11 in 11 cells (a21boi_4, fah_1, fahcon_1, nor4bb_4, o21bai_2, o21bai_4, o2bb2ai_4, o41ai_2, ...). Example a21boi_4: 1 table(s) falling with load in sky130_fd_sc_hd__ss_100C_1v60; worst B1_N->Y (combinational) fall_transition: falls by 5.42e-05 ns from input_net_transition 5, total_output_net_capacitance 0.0005 to the next load. **real**: a transition table that falls with load, at the largest input transition and the two lightest loads (a21boi_4 B1_N->Y fall_transition in ss: by 0.05 ps; the largest drop, fahcon_1, 28 ps): characterisation noise, harmless for STA but not physical
 - `liberty.negative` (warning) x304 in 234 cells (a2111o_1, a2111o_2, a2111o_4, a2111oi_0, a2111oi_1, a2111oi_2, a2111oi_4, a211o_1, ...). Example a2111o_1: 4 table(s) negative delay/transition in sky130_fd_sc_hd__ff_n40C_1v95; worst D1->X (combinational) cell_rise: lowest -0.1087 ns at input_net_transition 1.5, total_output_net_capacitance 0.0005. **convention**: negative cell delays at the slowest input transition and the lightest load (the output crosses 50 % before a 1.5 ns input does); Liberty allows them and STA takes them
-- `liberty.corner_order` (warning) x68 in 58 cells (clkinv_1, clkinv_16, clkinv_2, clkinv_4, clkinv_8, ebufn_1, ebufn_2, ebufn_4, ...). Example clkinv_1: tt (sky130_fd_sc_hd__tt_025C_1v80) not slower than ff (sky130_fd_sc_hd__ff_n40C_1v95) at 1 of 84 delay table points (delay below 0.5 x the input transition: set by thresholds while the input ramps); worst A->Y (combinational) cell_rise: 0.1268 vs 0.1274 ns at input_net_transition 1.5, total_output_net_capacitance 0.0005. **convention**: the faster corner is slower only where the delay is below half the input transition, at the slowest inputs: the switching thresholds, not the drive, set the delay there
+- `liberty.corner_order` (warning) x88 in 58 cells (clkinv_1, clkinv_16, clkinv_2, clkinv_4, clkinv_8, ebufn_1, ebufn_2, ebufn_4, ...). Example clkinv_1: tt (sky130_fd_sc_hd__tt_025C_1v80) not slower than ff (sky130_fd_sc_hd__ff_n40C_1v95) at 1 of 84 delay table points (delay below 0.5 x the input transition: set by thresholds while the input ramps); worst A->Y (combinational) cell_rise: 0.1268 vs 0.1274 ns at input_net_transition 1.5, total_output_net_capacitance 0.0005. **convention**: the faster corner is slower only where the delay is below half the input transition, at the slowest inputs: the switching thresholds, not the drive, set the delay there
 
 dlygate4sd3_1 (skywater-pdk issue 363: its Liberty delay, about 0.5 ns at a small load, far above SPICE's): the liberty check finds `liberty.grid` for it; its tables are not negative, rising with load, ordered ss > tt > ff, finite and plausible. The anomaly of issue 363 is between the Liberty and the transistors, which only a re-characterisation shows (docs/audit.md).
 
@@ -71,12 +71,12 @@ Access points per signal pin (counted as OpenROAD counts them, points closer tha
 
 ## Pin access against OpenROAD
 
-OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/checks/pa_openroad.py, 2 threads, 225.5 s, result from the cache of an identical earlier run). A pin agrees when both find it reachable (or both not) and every point OpenROAD found is one of the audit's.
+OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/checks/pa_openroad.py, 2 threads, 316.0 s, result from the cache of an identical earlier run). A pin agrees when both find it reachable (or both not) and every point OpenROAD found is one of the audit's.
 
 - Pins compared: **1755**; agree: **1755 (100.0 %)**; reachability agrees on 1755; OpenROAD's points found by the audit: 10293 of 10293.
 
 ## Run
 
-- Whole library, every check: **2.21 s** wall (pinned to cores 3,4, where other processes took 0.02 s of CPU meanwhile), CPU time of all its processes 4.23 s, largest resident set of one process 172 MB; machine load average 5.3 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores (reports/audit_scale.md).
-- Inside the tool 2.10 s; reading LEF (odb) + GDS 0.65 s, Liberty (in a worker beside them) + Verilog + CDL 1.00 s; seconds per check, summed over its tasks: abutment 1.57, pin_access 0.66, grid 0.10, wells 0.02, lef_vs_gds 0.37, pclk_rails 0.00, gds_pins 0.06, views 0.01, liberty 0.37.
+- Whole library, every check: **2.34 s** wall (pinned to cores 0,1, where other processes took 0.00 s of CPU meanwhile), CPU time of all its processes 4.45 s, largest resident set of one process 178 MB; machine load average 3.5 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores (reports/audit_scale.md).
+- Inside the tool 2.23 s; reading LEF (odb) + GDS 0.72 s, Liberty (in a worker beside them) + Verilog + CDL 1.00 s; seconds per check, summed over its tasks: abutment 1.73, pin_access 0.61, grid 0.10, wells 0.02, lef_vs_gds 0.34, pclk_rails 0.00, gds_pins 0.06, views 0.01, liberty 0.22.
 - Markers: `build/audit_hd/<check>.lyrdb` (open in KLayout over the GDS).

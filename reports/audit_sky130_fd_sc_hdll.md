@@ -5,7 +5,7 @@ Written by `make audit-hdll` (src/cellaudit/checks/kit_report.py): every check o
 Inputs: `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`, `$PDK_ROOT/sky130_fd_sc_hdll/lef/sky130_fd_sc_hdll_merged.lef`, `$PDK_ROOT/sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds`, `$PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__ss_n40C_1v44.lib.gz`, `$PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz`, `$PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__ff_100C_1v95.lib.gz`, `$PDK_ROOT/sky130_fd_sc_hdll/verilog/sky130_fd_sc_hdll.v`, `$PDK_ROOT/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl`.
 
 - Cells audited: **332** on site `unithd` (0.46 x 2.72 um); 0 macros on another site skipped.
-- Exit code 1: 908 errors, 357 warnings.
+- Exit code 1: 906 errors, 380 warnings.
 
 ## Counts per check
 
@@ -19,7 +19,7 @@ Inputs: `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom
 | pclk_rails | 332 | 0 | 0 | 0 |
 | gds_pins | 332 | 2 | 4 | 0 |
 | views | 332 | 71 | 224 | 0 |
-| liberty | 324 | 314 | 645 | 261 |
+| liberty | 324 | 314 | 643 | 284 |
 
 ## Findings, spot-checked
 
@@ -66,9 +66,8 @@ Each class of finding (check, rule, severity) with its count, its cells, one exa
 
 - `liberty.grid` (error) x628 in 314 cells (a211o_1, a211o_2, a211o_4, a211oi_1, a211oi_2, a211oi_4, a21bo_1, a21bo_2, ...). Example a211o_1: 32 of 32 tables of sky130_fd_sc_hdll__tt_025C_1v80 on another index grid than sky130_fd_sc_hdll__ss_n40C_1v44, e.g. A1->X (combinational, when (A2&!B1&!C1)) cell_fall input_net_transition 7 points 0.01..1.5 vs 7 points 0.01..5. **convention**: the slow corner is characterised on its own grid (input transition to 5 ns, against 1.5 ns in tt/ff), so no arc has the same index grid in every corner; the ordering check interpolates between them
 - `liberty.monotonic` (error) x15 in 15 cells (a211oi_4, a21boi_4, a221oi_2, a221oi_4, a22oi_4, a2bb2oi_4, a31oi_1, a31oi_2, ...). Example a211oi_4: 1 table(s) falling with load in sky130_fd_sc_hdll__ff_100C_1v95; worst B1->Y (combinational, when (!A1&!A2&!C1)) fall_transition: falls by 0.001345 ns from input_net_transition 1.5, total_output_net_capacitance 0.0005 to the next load. **real**: a transition table that falls with load at the largest input transition and the lightest load (a211oi_4 B1->Y fall_transition in ff: by 1.3 ps; the largest drop 23 ps): characterisation noise, harmless for STA but not physical
-- `liberty.corner_order` (error) x2 in 2 cells (einvp_8, nor4_8). Example einvp_8: tt (sky130_fd_sc_hdll__tt_025C_1v80) not slower than ff (sky130_fd_sc_hdll__ff_100C_1v95) at 6 of 252 delay table points; worst TE->Z (three_state_disable_rise, when (A)) cell_rise: 0.02629 vs 0.02807 ns at input_net_transition 0.0531329, total_output_net_capacitance 0.0152941. **real**: einvp_8 TE->Z three_state_disable_rise (when A): tt 25 C slower than ff 100 C at 6 of 252 points (0.0263 vs 0.0281 ns at 0.053 ns input, 15 fF), where the delay is not set by a slow input ramp; nor4_8 likewise
 - `liberty.negative` (warning) x219 in 157 cells (a211o_1, a211o_2, a211o_4, a211oi_1, a211oi_2, a211oi_4, a21boi_1, a21boi_2, ...). Example a211o_1: 6 table(s) negative delay/transition in sky130_fd_sc_hdll__ff_100C_1v95; worst C1->X (combinational, when (!A1&A2&!B1)) cell_rise: lowest -0.0357 ns at input_net_transition 1.5, total_output_net_capacitance 0.0005. **convention**: negative cell delays at the slowest input transition and the lightest load (the output crosses 50 % before a 1.5 ns input does); Liberty allows them and STA takes them
-- `liberty.corner_order` (warning) x42 in 21 cells (ebufn_1, ebufn_2, ebufn_4, ebufn_8, einvn_1, einvn_2, einvn_4, einvn_8, ...). Example ebufn_1: ss (sky130_fd_sc_hdll__ss_n40C_1v44) not slower than tt (sky130_fd_sc_hdll__tt_025C_1v80) at 14 of 294 delay table points (delay below 0.5 x the input transition: set by thresholds while the input ramps); worst TE_B->Z (three_state_disable_fall, when (A)) cell_fall: -0.3438 vs -0.06327 ns at input_net_transition 1.5, total_output_net_capacitance 0.0027434. **convention**: the faster corner is slower only where the delay is below half the input transition, at the slowest inputs: the switching thresholds, not the drive, set the delay there
+- `liberty.corner_order` (warning) x65 in 22 cells (ebufn_1, ebufn_2, ebufn_4, ebufn_8, einvn_1, einvn_2, einvn_4, einvn_8, ...). Example ebufn_1: ss (sky130_fd_sc_hdll__ss_n40C_1v44) not slower than tt (sky130_fd_sc_hdll__tt_025C_1v80) at 14 of 294 delay table points (delay below 0.5 x the input transition: set by thresholds while the input ramps); worst TE_B->Z (three_state_disable_fall, when (A)) cell_fall: -0.3438 vs -0.06327 ns at input_net_transition 1.5, total_output_net_capacitance 0.0027434. **convention**: the faster corner is slower only where the delay is below half the input transition, at the slowest inputs: the switching thresholds, not the drive, set the delay there
 
 dlygate4sd3_1 (skywater-pdk issue 363: its Liberty delay, about 0.5 ns at a small load, far above SPICE's): the liberty check finds `liberty.grid` for it; its tables are not negative, rising with load, ordered ss > tt > ff, finite and plausible. The anomaly of issue 363 is between the Liberty and the transistors, which only a re-characterisation shows (docs/audit.md).
 
@@ -76,13 +75,13 @@ Access points per signal pin (counted as OpenROAD counts them, points closer tha
 
 ## Pin access against OpenROAD
 
-OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/checks/pa_openroad.py, 2 threads, 631.2 s, result from the cache of an identical earlier run). A pin agrees when both find it reachable (or both not) and every point OpenROAD found is one of the audit's.
+OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/checks/pa_openroad.py, 2 threads, 208.4 s). A pin agrees when both find it reachable (or both not) and every point OpenROAD found is one of the audit's.
 
 - Pins compared: **1427**; agree: **1427 (100.0 %)**; reachability agrees on 1427; OpenROAD's points found by the audit: 8859 of 8859.
 - Pins OpenROAD cannot reach (DRT-0073; left unconnected in its run): `clkbuf_1/VPB`, `probe_p_8/X`.
 
 ## Run
 
-- Whole library, every check: **2.18 s** wall (pinned to cores 1,4, where other processes took 0.02 s of CPU meanwhile), CPU time of all its processes 4.13 s, largest resident set of one process 168 MB; machine load average 5.4 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores (reports/audit_scale.md).
-- Inside the tool 2.07 s; reading LEF (odb) + GDS 0.69 s, Liberty (in a worker beside them) + Verilog + CDL 1.24 s; seconds per check, summed over its tasks: abutment 1.44, pin_access 0.53, grid 0.12, wells 0.02, lef_vs_gds 0.35, pclk_rails 0.01, gds_pins 0.07, views 0.01, liberty 0.58.
+- Whole library, every check: **2.34 s** wall (pinned to cores 0,1, where other processes took 0.00 s of CPU meanwhile), CPU time of all its processes 4.45 s, largest resident set of one process 180 MB; machine load average 3.3 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores (reports/audit_scale.md).
+- Inside the tool 2.23 s; reading LEF (odb) + GDS 0.74 s, Liberty (in a worker beside them) + Verilog + CDL 1.22 s; seconds per check, summed over its tasks: abutment 1.60, pin_access 0.80, grid 0.10, wells 0.02, lef_vs_gds 0.27, pclk_rails 0.00, gds_pins 0.06, views 0.01, liberty 0.32.
 - Markers: `build/audit_hdll/<check>.lyrdb` (open in KLayout over the GDS).
