@@ -82,21 +82,25 @@ def test_readers_take_the_kit_files():
 
 
 def test_corner_order_compares_only_pairs_whose_conditions_agree(tmp_path):
-    """A slower process is held slower only where its voltage is no higher and its temperature
-    no lower; the conditions come from nom_temperature / nom_voltage, else the corner name."""
+    """A slower process is held slower (an error) only at the same temperature and a voltage no
+    higher; the conditions come from nom_temperature / nom_voltage, else the corner name."""
     from cellaudit.checks.liberty import comparable
     head = 'library (x__{n}) {{\n  time_unit : "1ns";\n{extra}}}\n'
     libs = {}
     for n, extra in (("ss_n40C_1v60", ""), ("tt_100C_1v80", ""), ("ss_100C_1v60", ""),
-                     ("tt_025C_1v80", ""), ("ss_hot", "  nom_temperature : 125;\n  nom_voltage : 1.6;\n")):
+                     ("tt_025C_1v80", ""), ("ss_hot", "  nom_temperature : 125;\n  nom_voltage : 1.6;\n"),
+                     ("ss_hot_hv", "  nom_temperature : 125;\n  nom_voltage : 1.95;\n"),
+                     ("tt_hot", "  nom_temperature : 125;\n  nom_voltage : 1.8;\n")):
         p = tmp_path / f"x__{n}.lib"
         p.write_text(head.format(n=n, extra=extra))
         libs[n] = viewread.read_liberty(str(p))
     assert (libs["ss_n40C_1v60"].temp, libs["ss_n40C_1v60"].voltage) == (-40.0, 1.6)
     assert (libs["ss_hot"].temp, libs["ss_hot"].voltage) == (125.0, 1.6)
-    assert comparable(libs["ss_100C_1v60"], libs["tt_025C_1v80"])
     assert comparable(libs["ss_100C_1v60"], libs["tt_100C_1v80"])
-    assert comparable(libs["ss_hot"], libs["tt_100C_1v80"])
-    # colder slow corner against a hotter typical one: not a pair to hold
+    # another temperature, either way: not a pair to hold
+    assert not comparable(libs["ss_100C_1v60"], libs["tt_025C_1v80"])
+    assert not comparable(libs["ss_hot"], libs["tt_100C_1v80"])
     assert not comparable(libs["ss_n40C_1v60"], libs["tt_100C_1v80"])
     assert not comparable(libs["ss_n40C_1v60"], libs["tt_025C_1v80"])
+    # the slower process at a higher voltage
+    assert not comparable(libs["ss_hot_hv"], libs["tt_hot"])

@@ -135,6 +135,41 @@ def cell_text(text: str, cell: str) -> str:
     return m.group(0)
 
 
+def _pins(cell: str):
+    """(pin name, direction, chunk) of each pin group of one cell group we wrote."""
+    for chunk in cell.split("\n    pin (")[1:]:
+        m = re.match(r"(\w+)\) \{\n\s+direction : (\w+);", chunk)
+        if m:
+            yield m.group(1), m.group(2), chunk
+
+
+_LIMIT = re.compile(r"max_transition : ([-+\d.eE]+);")
+
+
+def dscrl_input_limits(text: str) -> tuple[set, float]:
+    """(the max_transition values of every DSCRL input and power-clock pin, the largest DSCRL
+    output max_transition) of a Liberty text we wrote."""
+    ins, outs = set(), []
+    for name in re.findall(r"^  cell \((\S+__dscrl_\S+)\) \{", text, re.M):
+        for _, d, chunk in _pins(cell_text(text, name)):
+            m = _LIMIT.search(chunk)
+            if m:
+                (ins.add(float(m.group(1))) if d == "input" else outs.append(float(m.group(1))))
+    return ins, max(outs, default=0.0)
+
+
+def mask_dscrl_input_limits(cell: str) -> str:
+    """A DSCRL cell group with its input pins' max_transition masked: that limit is the whole
+    library's largest DSCRL output max_transition (a DSCRL output may drive any DSCRL input), not
+    the cell's, so a sample of cells cannot make it; test_dscrl_input_limit_is_the_librarys
+    checks it on the committed files."""
+    out = cell
+    for _, d, chunk in _pins(cell):
+        if d == "input":
+            out = out.replace(chunk, _LIMIT.sub("max_transition : LIBRARY;", chunk, count=1), 1)
+    return out
+
+
 def test_committed_liberty_equals_regenerated(regenerated):
     """Each sample cell's group at each of its corners, and every library header, equal a fresh
     characterisation."""
@@ -147,8 +182,24 @@ def test_committed_liberty_equals_regenerated(regenerated):
         assert same_liberty(head(fresh), head(committed)) == "", f"{lib.name}: header differs"
         for c in sample_cells():
             if corner in SAMPLE[c.name]:
-                diff = same_cell(cell_text(fresh, c.full_name), cell_text(committed, c.full_name))
+                a, b = cell_text(fresh, c.full_name), cell_text(committed, c.full_name)
+                if liberty_run.is_dscrl(c):
+                    a, b = mask_dscrl_input_limits(a), mask_dscrl_input_limits(b)
+                diff = same_cell(a, b)
                 assert diff == "", f"{lib.name} {c.name} is stale ({diff}): run make liberty"
+
+
+def test_dscrl_input_limit_is_the_librarys():
+    """Every DSCRL input and power-clock pin of a committed Liberty takes the library's largest
+    DSCRL output max_transition. Damaged: one input limit lowered is caught."""
+    for lib in LIBS:
+        ins, top = dscrl_input_limits(lib.read_text())
+        assert top > 0 and ins == {top}, f"{lib.name}: DSCRL input limits {sorted(ins)[:4]} against {top}"
+    text = LIBS[0].read_text()
+    _, top = dscrl_input_limits(text)
+    damaged = text.replace(f"max_transition : {top:g};", f"max_transition : {top / 2:g};", 1)
+    ins, _ = dscrl_input_limits(damaged)
+    assert ins != {top}
 
 
 def test_every_committed_cell_was_made_from_the_current_inputs():

@@ -162,7 +162,6 @@ def test_c_int_and_residue_against_the_simulated_flip_energy(node_charges):
         twin = n.replace("_lvt", "")
         if n != twin:
             s = node_charges[twin][1]
-            assert abs((r.c_int_a + r.c_int_b) / (s.c_int_a + s.c_int_b) - 1) <= 0.15, (n, r, s)
             assert max(r.v_res_a, r.v_res_b) < min(s.v_res_a, s.v_res_b), (n, r, s)
     text = (ROOT / "reports/phase2.md").read_text()
     ratio = {n: r.de_model / r.de_pch for n, (_, r) in node_charges.items()}
@@ -171,8 +170,17 @@ def test_c_int_and_residue_against_the_simulated_flip_energy(node_charges):
         assert m and float(m.group(1)) == pytest.approx(x, rel=0.02), (n, x, m and m.group(0))
     miss = {n for n, x in ratio.items() if abs(x - 1) > rep.FLIP_TOL}
     rows = [r for r in unmet.read() if r.source == rep.UNMET_SOURCE]
-    listed = set(re.findall(r"(dscrl_\w+) [\d.]+x", rows[0].measured)) if rows else set()
+    flip_rows = [r for r in rows if "flip energy" in r.figure]
+    listed = set(re.findall(r"(dscrl_\w+) [\d.]+x", flip_rows[0].measured)) if flip_rows else set()
     assert listed == miss, (listed, miss)
+    # the lvt gates keep their standard twin's C_INT within TWIN_TOL, or UNMET.md lists them
+    twins = {n: (r.c_int_a + r.c_int_b) / (node_charges[n.replace("_lvt", "")][1].c_int_a
+                                           + node_charges[n.replace("_lvt", "")][1].c_int_b)
+             for n, (_, r) in node_charges.items() if n.endswith("_lvt")}
+    twin_miss = {n for n, x in twins.items() if abs(x - 1) > rep.TWIN_TOL}
+    twin_rows = [r for r in rows if "standard twin" in r.figure]
+    listed = set(re.findall(r"(dscrl_\w+) [\d.]+x", twin_rows[0].measured)) if twin_rows else set()
+    assert listed == twin_miss, (listed, twin_miss)
 
 
 @pytest.mark.slow

@@ -87,6 +87,7 @@ def _fmt_c(x):
 
 
 FLIP_TOL = 0.25        # term 3 of Eq. (1) once a flip against the simulated flip energy
+TWIN_TOL = 0.15        # an lvt gate's C_INT against its standard twin's (only P1/P2 differ)
 UNMET_SOURCE = "make phase2"
 OLD_SOURCES = ("issue 17 item 6: make phase2 once phase2_params is reworked",)
 
@@ -100,6 +101,13 @@ def flip_checks(res, names) -> dict:
         if x:
             out[n] = (x["de_pch"], x["de_model"], x["de_model"] / x["de_pch"])
     return out
+
+
+def twin_checks(res, names) -> dict:
+    """{lvt cell: its C_INT (mean of A and B) / its standard twin's} for the twins both measured."""
+    p = res["params"]
+    return {n: p[n]["c_int"] / p[n.replace("_lvt", "")]["c_int"] for n in names
+            if n.endswith("_lvt") and p.get(n) and p.get(n.replace("_lvt", ""))}
 
 
 def flip_section(res, names) -> str:
@@ -132,8 +140,15 @@ def flip_section(res, names) -> str:
               "|---|---|---|"]
         L += [f"| {n} | {x['vtp']:.3f} / {x['v_res_long']:.3f} | {x['c_int'] * FJ:.2f} / {x['c_int_long'] * FJ:.2f} |"
               for n, x in long]
+    tw = twin_checks(res, names)
+    if tw:
+        L.append(f"\nC_INT of each lvt gate against its standard twin (only P1/P2 differ in the "
+                 f"schematic; the generator may place the twins differently; goal within {TWIN_TOL:.0%}): "
+                 + ", ".join(f"{n} {r:.3f}x" for n, r in tw.items()) + ".")
+    twin_miss = [n for n, r in tw.items() if abs(r - 1) > TWIN_TOL]
     L.append("\n" + (f"**Unmet**: {', '.join(miss)} outside {FLIP_TOL:.0%}." if miss else
-                      f"Every cell within {FLIP_TOL:.0%}.") + "\n")
+                      f"Every cell within {FLIP_TOL:.0%}.")
+             + (f" lvt twins outside {TWIN_TOL:.0%}: {', '.join(twin_miss)}." if twin_miss else "") + "\n")
     return "\n".join(L)
 
 
@@ -143,10 +158,16 @@ def record_unmet(res, names, where: str, path: Path | None = None) -> None:
     miss = {n: r for n, (_, _, r) in ch.items() if abs(r - 1) > FLIP_TOL}
     for old in OLD_SOURCES:
         unmet.record(old, [], path)
-    unmet.record(UNMET_SOURCE, [unmet.Row(
+    rows = [unmet.Row(
         "DSCRL C_INT and node residue from one definition (issue 17 item 6): term 3 once a flip "
         "against the simulated flip energy", f"within {FLIP_TOL:.0%} for every DSCRL cell",
-        ", ".join(f"{n} {r:.3f}x" for n, r in miss.items()), where)] if miss else [], path)
+        ", ".join(f"{n} {r:.3f}x" for n, r in miss.items()), where)] if miss else []
+    twin_miss = {n: r for n, r in twin_checks(res, names).items() if abs(r - 1) > TWIN_TOL}
+    if twin_miss:
+        rows.append(unmet.Row(
+            "DSCRL lvt gates: C_INT against the standard twin's", f"within {TWIN_TOL:.0%}",
+            ", ".join(f"{n} {r:.3f}x" for n, r in twin_miss.items()), where))
+    unmet.record(UNMET_SOURCE, rows, path)
 
 
 def write(out: Path, reports: Path) -> None:

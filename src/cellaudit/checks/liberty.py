@@ -6,11 +6,12 @@ the load axis (a template variable *_capacitance): a larger load never makes a g
 edge sharper. Across corners: every arc has the same tables on the same index grids in every
 corner, and at equal conditions (the same slew and load point) delays are ordered ss > tt > ff
 (the process corner is read from the library name, else the file name) for every pair of a
-slower and a faster process. A violation is an error where the other conditions do not favour
-the slower process (its voltage no higher and its temperature no lower: nom_voltage /
-nom_temperature, else the kit's corner naming), else a warning: a colder slow corner can be
-faster than a hotter typical one (the kit's own ss_n40C_1v60 is faster than its tt_100C_1v80 at
-light loads in 10 points of a222oi_1, 14 of einvp_8, 4 of o41ai_2). Where two corners use
+slower and a faster process. A violation is an error where the two libraries share their
+temperature and the slower one's voltage is no higher (nom_temperature / nom_voltage, else the
+kit's corner naming), else a warning: temperature moves the order both ways (colder raises the
+mobility and the threshold voltage: the kit's own ss_n40C_1v60 is faster than its tt_100C_1v80 at
+light loads in 10 points of a222oi_1, 14 of einvp_8, 4 of o41ai_2; our ff_n40C_1v95 is slower
+than our tt_100C_1v80 at the 1.5 ns input transition in 21 cells). Where two corners use
 different grids, the slower corner's table is interpolated (bilinear, as STA does) at the faster
 corner's grid points inside its own index range; nothing is extrapolated.
 
@@ -252,12 +253,12 @@ def _slew_grid(recs, ks, shape):
 
 
 def comparable(slow, fast) -> bool:
-    """Whether a slower-process library must be slower than a faster-process one: its voltage is
-    no higher and its temperature no lower (unknown conditions compare). Other pairs are still
+    """Whether a slower-process library must be slower than a faster-process one: the same
+    temperature and its voltage no higher (unknown conditions compare). Other pairs are still
     compared; their violations are warnings."""
     lower_v = slow.voltage is None or fast.voltage is None or slow.voltage <= fast.voltage + 1e-9
-    hotter = slow.temp is None or fast.temp is None or slow.temp >= fast.temp - 1e-9
-    return lower_v and hotter
+    same_t = slow.temp is None or fast.temp is None or abs(slow.temp - fast.temp) < 1e-9
+    return lower_v and same_t
 
 
 def _corner_order(rep, recs):
@@ -308,8 +309,8 @@ def _corner_order(rep, recs):
                         why = {"error": "",
                                "ramp": f" (delay below {RAMP_DOMINATED:g} x the input transition: set by "
                                        "thresholds while the input ramps)",
-                               "conditions": " (the slower process is colder or at a higher voltage: "
-                                             "those can reverse the order)"}[sev]
+                               "conditions": " (another temperature, or the slower process at a higher "
+                                             "voltage: those can reverse the order)"}[sev]
                         rep.add(cell, "liberty.corner_order", "error" if sev == "error" else "warning",
                                 f"{slow} ({ls.name}) not slower than {fast} ({lf.name}) at {bad} of "
                                 f"{total.get(cell, 0)} delay table points{why}; worst {worst[1]}")

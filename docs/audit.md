@@ -293,11 +293,13 @@ does) at the faster corner's grid points inside its own range; a violation is an
 warning where the delay is below half the input transition (the switching thresholds, not the
 drive, set the delay while the input ramps: ff at -40 C can be slower than tt at 25 C there).
 The process corner is read from the library name (`ss`/`tt`/`ff`), else the file name. Every pair
-of a slower and a faster process is compared; a violation is an error where the slower library's
-voltage is no higher and its temperature no lower than the faster one's (`nom_voltage`/
-`nom_temperature`, else the kit's naming, `ss_n40C_1v60` = -40 C, 1.6 V), else a warning: a
-colder slow corner may be faster than a hotter typical one, and is in the kit (its ss_n40C_1v60
-against its tt_100C_1v80: 10 light-load points of a222oi_1, 14 of einvp_8, 4 of o41ai_2).
+of a slower and a faster process is compared; a violation is an error where the two libraries
+share their temperature and the slower library's voltage is no higher (`nom_temperature`/
+`nom_voltage`, else the kit's naming, `ss_n40C_1v60` = -40 C, 1.6 V), else a warning:
+temperature moves the order both ways (colder raises mobility and threshold voltage). The kit's
+ss_n40C_1v60 is faster than its tt_100C_1v80 at light loads (10 points of a222oi_1, 14 of
+einvp_8, 4 of o41ai_2); our ff_n40C_1v95 is slower than our tt_100C_1v80 at the 1.5 ns input
+transition (21 cells, delays just above half the input transition).
 Tables of one shape are stacked and checked at once with numpy.
 
 hd's dlygate4sd3_1 (skywater-pdk issue 363: its Liberty delay, about 0.5 ns at a small load and

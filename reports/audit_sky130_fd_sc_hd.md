@@ -77,6 +77,6 @@ OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/
 
 ## Run
 
-- Whole library, every check: **2.34 s** wall (pinned to cores 0,1, where other processes took 0.00 s of CPU meanwhile), CPU time of all its processes 4.45 s, largest resident set of one process 178 MB; machine load average 3.5 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores (reports/audit_scale.md).
-- Inside the tool 2.23 s; reading LEF (odb) + GDS 0.72 s, Liberty (in a worker beside them) + Verilog + CDL 1.00 s; seconds per check, summed over its tasks: abutment 1.73, pin_access 0.61, grid 0.10, wells 0.02, lef_vs_gds 0.34, pclk_rails 0.00, gds_pins 0.06, views 0.01, liberty 0.22.
+- Whole library, every check: **2.34 s** wall (pinned to cores 0,1, where other processes took 0.03 s of CPU meanwhile), CPU time of all its processes 4.44 s, largest resident set of one process 176 MB; machine load average 0.5 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores (reports/audit_scale.md).
+- Inside the tool 2.23 s; reading LEF (odb) + GDS 0.73 s, Liberty (in a worker beside them) + Verilog + CDL 0.98 s; seconds per check, summed over its tasks: abutment 1.69, pin_access 0.61, grid 0.10, wells 0.02, lef_vs_gds 0.34, pclk_rails 0.00, gds_pins 0.06, views 0.02, liberty 0.23.
 - Markers: `build/audit_hd/<check>.lyrdb` (open in KLayout over the GDS).

@@ -160,7 +160,9 @@ The same definition at T = 30 ns (dscrl.t_values' longest part): the residue fal
 | dscrl_xor2_2 | 0.813 / 0.700 | 12.10 / 11.72 |
 | dscrl_xor2_lvt | 0.541 / 0.420 | 10.74 / 10.32 |
 
-**Unmet**: dscrl_maj3_lvt, dscrl_mux2_lvt, dscrl_xor2 outside 25%.
+C_INT of each lvt gate against its standard twin (only P1/P2 differ in the schematic; the generator may place the twins differently; goal within 15%): dscrl_and2_lvt 1.011x, dscrl_buf_lvt 0.927x, dscrl_maj3_lvt 1.000x, dscrl_mux2_lvt 0.977x, dscrl_or2_lvt 0.991x, dscrl_xor2_lvt 0.830x.
+
+**Unmet**: dscrl_maj3_lvt, dscrl_mux2_lvt, dscrl_xor2 outside 25%. lvt twins outside 15%: dscrl_xor2_lvt.
 
 ## Eq. (1) with the extracted values against the simulation (4-phase, buffers)
 

@@ -6,11 +6,11 @@ Goals: area <= 1.5x, delay within +-15 % at both points.
 
 | cell | hd peer | area ratio | delay 1 ours | delay 1 hd | ratio | delay 2 ours | delay 2 hd | ratio | leakage ours | leakage hd | energy ours | energy hd |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| a211oi_1 | a211oi_1 | 1.75 | 0.185 | 0.154 | 1.20 | 0.631 | 0.559 | 1.13 | 0.0148 | 0.000978 | 0.0119 | 0.0082 |
+| a211oi_1 | a211oi_1 | 1.50 | 0.168 | 0.154 | 1.09 | 0.610 | 0.559 | 1.09 | 0.0148 | 0.000978 | 0.0101 | 0.0082 |
 | a21o_1 | a21o_1 | 1.50 | 0.158 | 0.138 | 1.14 | 0.385 | 0.334 | 1.15 | 0.0163 | 0.0059 | 0.0140 | 0.0124 |
 | a21oi_1 | a21oi_1 | 1.87 | 0.116 | 0.108 | 1.07 | 0.466 | 0.431 | 1.08 | 0.012 | 0.00165 | 0.0072 | 0.0060 |
 | a21oi_2 | a21oi_2 | 1.50 | 0.095 | 0.086 | 1.11 | 0.317 | 0.298 | 1.06 | 0.0239 | 0.00179 | 0.0155 | 0.0110 |
-| a22oi_1 | a22oi_1 | 1.75 | 0.137 | 0.133 | 1.03 | 0.489 | 0.465 | 1.05 | 0.012 | 0.00258 | 0.0095 | 0.0093 |
+| a22oi_1 | a22oi_1 | 1.50 | 0.126 | 0.133 | 0.95 | 0.477 | 0.465 | 1.03 | 0.012 | 0.00258 | 0.0079 | 0.0093 |
 | a22oi_2 | a22oi_2 | 1.35 | 0.108 | 0.109 | 0.99 | 0.349 | 0.332 | 1.05 | 0.0239 | 0.00284 | 0.0148 | 0.0158 |
 | and2_1 | and2_1 | 1.50 | 0.155 | 0.142 | 1.10 | 0.426 | 0.358 | 1.19 | 0.0126 | 0.00267 | 0.0086 | 0.0098 |
 | and2_2 | and2_2 | 1.50 | 0.170 | 0.160 | 1.06 | 0.350 | 0.331 | 1.06 | 0.018 | 0.00337 | 0.0147 | 0.0142 |
@@ -61,11 +61,11 @@ Goals: area <= 1.5x, delay within +-15 % at both points.
 | nor3_2 | nor3_2 | 1.31 | 0.114 | 0.099 | 1.14 | 0.378 | 0.343 | 1.10 | 0.0157 | 0.00192 | 0.0143 | 0.0116 |
 | nor4_1 | nor4_1 | 1.50 | 0.213 | 0.169 | 1.26 | 0.748 | 0.641 | 1.17 | 0.00848 | 0.000501 | 0.0102 | 0.0075 |
 | nor4_2 | nor4_2 | 1.35 | 0.162 | 0.140 | 1.15 | 0.475 | 0.440 | 1.08 | 0.017 | 0.000964 | 0.0194 | 0.0147 |
-| o211ai_1 | o211ai_1 | 1.75 | 0.155 | 0.122 | 1.28 | 0.566 | 0.432 | 1.31 | 0.0139 | 0.000703 | 0.0093 | 0.0090 |
+| o211ai_1 | o211ai_1 | 1.50 | 0.144 | 0.122 | 1.19 | 0.553 | 0.432 | 1.28 | 0.0139 | 0.000703 | 0.0080 | 0.0090 |
 | o21a_1 | o21a_1 | 1.50 | 0.179 | 0.141 | 1.26 | 0.434 | 0.351 | 1.24 | 0.0165 | 0.00221 | 0.0108 | 0.0124 |
 | o21ai_1 | o21ai_1 | 1.87 | 0.108 | 0.100 | 1.08 | 0.438 | 0.403 | 1.09 | 0.0118 | 0.00105 | 0.0071 | 0.0056 |
 | o21ai_2 | o21ai_2 | 1.50 | 0.092 | 0.079 | 1.16 | 0.321 | 0.278 | 1.15 | 0.0234 | 0.00208 | 0.0133 | 0.0104 |
-| o22ai_1 | o22ai_1 | 2.10 | 0.144 | 0.121 | 1.19 | 0.503 | 0.452 | 1.11 | 0.0123 | 0.00131 | 0.0100 | 0.0073 |
+| o22ai_1 | o22ai_1 | 1.80 | 0.131 | 0.121 | 1.08 | 0.488 | 0.452 | 1.08 | 0.0123 | 0.00131 | 0.0080 | 0.0073 |
 | o22ai_2 | o22ai_2 | 1.35 | 0.109 | 0.101 | 1.08 | 0.332 | 0.318 | 1.04 | 0.0246 | 0.0039 | 0.0176 | 0.0147 |
 | or2_1 | or2_1 | 1.50 | 0.189 | 0.166 | 1.14 | 0.429 | 0.378 | 1.14 | 0.0114 | 0.00185 | 0.0099 | 0.0092 |
 | or2_2 | or2_2 | 1.80 | 0.218 | 0.198 | 1.10 | 0.400 | 0.368 | 1.08 | 0.0154 | 0.0024 | 0.0150 | 0.0131 |
@@ -75,9 +75,9 @@ Goals: area <= 1.5x, delay within +-15 % at both points.
 | or4_1 | or4_1 | 1.50 | 0.324 | 0.300 | 1.08 | 0.585 | 0.532 | 1.10 | 0.0127 | 0.000853 | 0.0120 | 0.0099 |
 | or4_2 | or4_2 | 1.50 | 0.389 | 0.368 | 1.06 | 0.589 | 0.553 | 1.06 | 0.0163 | 0.00123 | 0.0173 | 0.0143 |
 | tap_1 | tapvpwrvgnd_1 | 3.00 | - | - | - | - | - | - | - | - | - | - |
-| xnor2_1 | xnor2_1 | 1.71 | 0.136 | 0.125 | 1.09 | 0.443 | 0.415 | 1.07 | 0.0185 | 0.00207 | 0.0116 | 0.0130 |
+| xnor2_1 | xnor2_1 | 1.50 | 0.137 | 0.125 | 1.09 | 0.441 | 0.415 | 1.06 | 0.0185 | 0.00207 | 0.0118 | 0.0130 |
 | xnor2_2 | xnor2_2 | 1.04 | 0.150 | 0.110 | 1.36 | 0.370 | 0.301 | 1.23 | 0.03 | 0.00771 | 0.0195 | 0.0253 |
-| xor2_1 | xor2_1 | 1.71 | 0.162 | 0.138 | 1.17 | 0.505 | 0.438 | 1.15 | 0.0178 | 0.00428 | 0.0119 | 0.0080 |
+| xor2_1 | xor2_1 | 1.50 | 0.160 | 0.138 | 1.16 | 0.502 | 0.438 | 1.15 | 0.0178 | 0.00428 | 0.0118 | 0.0080 |
 | xor2_2 | xor2_2 | 1.15 | 0.150 | 0.122 | 1.23 | 0.370 | 0.331 | 1.12 | 0.0289 | 0.00559 | 0.0212 | 0.0141 |
 
 ## Sequential cells
@@ -99,11 +99,8 @@ Clock-to-output: mean of cell_rise and cell_fall of the clock's edge arcs at (0.
 
 ## Unmet figures
 
-- a211oi_1: area 1.75x a211oi_1 (goal <= 1.5)
-- a211oi_1: delay at 0.05 ns, 0.005 pF 1.20x hd (goal within +-15 %)
 - a21o_1: delay at 0.3 ns, 0.03 pF 1.15x hd (goal within +-15 %)
 - a21oi_1: area 1.87x a21oi_1 (goal <= 1.5)
-- a22oi_1: area 1.75x a22oi_1 (goal <= 1.5)
 - and2_1: delay at 0.3 ns, 0.03 pF 1.19x hd (goal within +-15 %)
 - and3_1: area 1.80x and3_1 (goal <= 1.5)
 - and3_1: delay at 0.3 ns, 0.03 pF 1.19x hd (goal within +-15 %)
@@ -146,25 +143,20 @@ Clock-to-output: mean of cell_rise and cell_fall of the clock's edge arcs at (0.
 - nor4_1: delay at 0.05 ns, 0.005 pF 1.26x hd (goal within +-15 %)
 - nor4_1: delay at 0.3 ns, 0.03 pF 1.17x hd (goal within +-15 %)
 - nor4_2: delay at 0.05 ns, 0.005 pF 1.15x hd (goal within +-15 %)
-- o211ai_1: area 1.75x o211ai_1 (goal <= 1.5)
-- o211ai_1: delay at 0.05 ns, 0.005 pF 1.28x hd (goal within +-15 %)
-- o211ai_1: delay at 0.3 ns, 0.03 pF 1.31x hd (goal within +-15 %)
+- o211ai_1: delay at 0.05 ns, 0.005 pF 1.19x hd (goal within +-15 %)
+- o211ai_1: delay at 0.3 ns, 0.03 pF 1.28x hd (goal within +-15 %)
 - o21a_1: delay at 0.05 ns, 0.005 pF 1.26x hd (goal within +-15 %)
 - o21a_1: delay at 0.3 ns, 0.03 pF 1.24x hd (goal within +-15 %)
 - o21ai_1: area 1.87x o21ai_1 (goal <= 1.5)
 - o21ai_2: delay at 0.05 ns, 0.005 pF 1.16x hd (goal within +-15 %)
 - o21ai_2: delay at 0.3 ns, 0.03 pF 1.15x hd (goal within +-15 %)
-- o22ai_1: area 2.10x o22ai_1 (goal <= 1.5)
-- o22ai_1: delay at 0.05 ns, 0.005 pF 1.19x hd (goal within +-15 %)
+- o22ai_1: area 1.80x o22ai_1 (goal <= 1.5)
 - or2_2: area 1.80x or2_2 (goal <= 1.5)
 - or3_1: area 1.80x or3_1 (goal <= 1.5)
 - tap_1: area 3.00x tapvpwrvgnd_1 (goal <= 1.5)
-- xnor2_1: area 1.71x xnor2_1 (goal <= 1.5)
 - xnor2_2: delay at 0.05 ns, 0.005 pF 1.36x hd (goal within +-15 %)
 - xnor2_2: delay at 0.3 ns, 0.03 pF 1.23x hd (goal within +-15 %)
-- xor2_1: area 1.71x xor2_1 (goal <= 1.5)
-- xor2_1: delay at 0.05 ns, 0.005 pF 1.17x hd (goal within +-15 %)
-- xor2_1: delay at 0.3 ns, 0.03 pF 1.15x hd (goal within +-15 %)
+- xor2_1: delay at 0.05 ns, 0.005 pF 1.16x hd (goal within +-15 %)
 - xor2_2: delay at 0.05 ns, 0.005 pF 1.23x hd (goal within +-15 %)
 - dfrbp_1: clock-to-output 1.17x hd (goal within +-15 %)
 - dfrtp_1: clock-to-output 1.23x hd (goal within +-15 %)
@@ -202,9 +194,9 @@ inv_1, nand2_1, a21oi_1, xor2_1 from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/
 | a21oi_1 | A1->Y | cell_fall | -5 % | 8 % | -41 % |
 | a21oi_1 | A1->Y | rise_transition | -1 % | 7 % | -18 % |
 | a21oi_1 | A1->Y | fall_transition | -5 % | 7 % | -20 % |
-| a21oi_1 | A1->Y | rise_power | -49 % | 54 % | -94 % |
+| a21oi_1 | A1->Y | rise_power | -49 % | 54 % | -93 % |
 | a21oi_1 | A1->Y | fall_power | +41 % | 79 % | +106 % |
-| a21oi_1 | A1->Y | rise+fall power | -29 % | 29 % | -33 % |
+| a21oi_1 | A1->Y | rise+fall power | -28 % | 28 % | -33 % |
 | a21oi_1 | A2->Y | cell_rise | -4 % | 7 % | -25 % |
 | a21oi_1 | A2->Y | cell_fall | -10 % | 10 % | -46 % |
 | a21oi_1 | A2->Y | rise_transition | -3 % | 7 % | -21 % |
@@ -225,7 +217,7 @@ inv_1, nand2_1, a21oi_1, xor2_1 from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/
 | xor2_1 | A->X when !B | fall_transition | -16 % | 16 % | -39 % |
 | xor2_1 | A->X when !B | rise_power | -93 % | 93 % | -98 % |
 | xor2_1 | A->X when !B | fall_power | +218 % | 218 % | +347 % |
-| xor2_1 | A->X when !B | rise+fall power | +9 % | 9 % | +29 % |
+| xor2_1 | A->X when !B | rise+fall power | +9 % | 9 % | +28 % |
 | xor2_1 | A->X when B | cell_rise | -6 % | 10 % | -30 % |
 | xor2_1 | A->X when B | cell_fall | -6 % | 10 % | -36 % |
 | xor2_1 | A->X when B | rise_transition | -5 % | 11 % | -32 % |
@@ -238,7 +230,7 @@ inv_1, nand2_1, a21oi_1, xor2_1 from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/
 | xor2_1 | B->X when !A | rise_transition | -7 % | 14 % | -37 % |
 | xor2_1 | B->X when !A | fall_transition | -16 % | 16 % | -39 % |
 | xor2_1 | B->X when !A | rise_power | -92 % | 92 % | -99 % |
-| xor2_1 | B->X when !A | fall_power | +199 % | 199 % | +302 % |
+| xor2_1 | B->X when !A | fall_power | +199 % | 199 % | +301 % |
 | xor2_1 | B->X when !A | rise+fall power | +10 % | 10 % | +34 % |
 | xor2_1 | B->X when A | cell_rise | -6 % | 11 % | -34 % |
 | xor2_1 | B->X when A | cell_fall | -4 % | 10 % | -43 % |
