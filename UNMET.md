@@ -8,8 +8,6 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | figure | goal | measured | where | source |
 |---|---|---|---|---|
 | characterisation engine speed against lctime and CharLib | >= 3x the faster peer's table points per CPU-second | no ratio: neither produced a table (CharLib: failed (exit 1): IndexError: prop_in_out; lctime: not installable) | reports/char_bench.md | make bench-char |
-| adder4: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.638x (124.12 fJ/op vs hd 194.45 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
-| cmp8: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.720x (220.08 fJ/op vs hd 305.55 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
 | gcd: clock period at tt | clock period at tt <= 1.15x sky130hd's | 1.578x (5.16 ns vs 3.27 ns) | reports/real_blocks.md (gcd) | make real-blocks |
 | DSCRL VDL with margin (issue 17 item 2) | one VDL that keeps the stated swing (>= 90 % of VDL, every CL) with VDH > VDL + Vtn (100 nA Vtn) at every shipped corner and at VDH - 5 %, and passes every DSCRL cell's function test there | none: the buffer passes every condition only at 0.8 and 0.85 V (VDH - 5 % caps VDL at 0.85 V through VDH > VDL + Vtn; ff_n40C needs >= 0.8 V); at 0.85 V dscrl_mux2_1 fails at ss_100C (18/36 checks, 5 failures in all), at 0.8 V 48 cell-condition failures; VDL stays 0.95 V (tt choice; VDL + Vtn = 1.775 V by 100 nA, 1.824 V extrapolated) | reports/dscrl_buf_sim.md | make dscrl-sim |
 | CI time, fresh clone on two cores | <= 30 min | 30.5 min on two shared cores (1832 s: cells 58, sign-off 315, audit 3, pytest 1454; 608 passed; pytest 2762 CPU-s against 3213 before; slowest: Liberty sample regeneration 376 s, DSCRL typical characterisation 359 s), taskset -c 4,6 at load average 16-18 on 8 cores; a second run, load 14: pytest 1683 s, 2650 CPU-s; blocks routed in the background, see README | .ci/run stage table, 7ddb697 (issue20) | .ci/run |
@@ -21,3 +19,5 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | sequential cells: clock-to-output against the hd peer | within +-15 % | 4 cells miss: dfrbp_1, dfrtp_1, dfxtp_1, edfxtp_1 | reports/static_vs_hd.md | make static-vs-hd |
 | DSCRL C_INT and node residue from one definition (issue 17 item 6): term 3 once a flip against the simulated flip energy | within 25% for every DSCRL cell | dscrl_maj3_lvt 0.732x, dscrl_mux2_lvt 0.724x, dscrl_xor2 1.334x | reports/phase2.md | make phase2 |
 | DSCRL lvt gates: C_INT against the standard twin's | within 15% | dscrl_xor2_lvt 0.830x | reports/phase2.md | make phase2 |
+| adder4: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.674x (131.07 fJ/op vs hd 194.45 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
+| cmp8: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.758x (231.48 fJ/op vs hd 305.55 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |

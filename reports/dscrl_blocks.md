@@ -20,18 +20,18 @@ input-to-output path of ORFS's sign-off timing (tt).
 
 | design | T ns | op period ns | DSCRL fJ/op | of it PCH / PCL | hd fJ/op | ratio | DSCRL VPWR fJ (run) | DSCRL rails right | hd outputs right | DSCRL latency ns | hd latency ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| adder4 | 30 | 240 | 124.12 | 134.61 / -10.49 | 194.45 | 0.638 | -109.043 | 160/160 | 80/80 | 480 | 1.77 |
-| adder4 | 4 | 32 | 181.26 | 187.82 / -6.55 | 193.14 | 0.939 | -118.659 | 160/160 | 80/80 | 64 | 1.77 |
-| cmp8 | 30 | 240 | 220.08 | 241.19 / -21.11 | 305.55 | 0.720 | -201.299 | 96/96 | 48/48 | 840 | 1.03 |
-| cmp8 | 4 | 32 | 314.25 | 330.69 / -16.44 | 304.33 | 1.033 | -221.946 | 96/96 | 48/48 | 112 | 1.03 |
+| adder4 | 30 | 240 | 131.07 | 143.25 / -12.19 | 194.45 | 0.674 | -126.912 | 160/160 | 80/80 | 480 | 1.77 |
+| adder4 | 4 | 32 | 190.07 | 198.14 / -8.07 | 193.14 | 0.984 | -129.375 | 160/160 | 80/80 | 64 | 1.77 |
+| cmp8 | 30 | 240 | 231.48 | 252.33 / -20.85 | 305.55 | 0.758 | -214.989 | 96/96 | 48/48 | 840 | 1.03 |
+| cmp8 | 4 | 32 | 329.94 | 345.73 / -15.78 | 304.33 | 1.084 | -231.654 | 96/96 | 48/48 | 112 | 1.03 |
 
 | design | DSCRL cells | DSCRL levels | DSCRL cell um2 | DSCRL core um2 | hd cells | hd cell um2 | hd core um2 |
 |---|---|---|---|---|---|---|---|
-| adder4 | 30 | 4 | 705.68 | 2002.55 | fa_1 4 | 80.08 | 1542.1 |
-| cmp8 | 58 | 7 | 1317.51 | 3744.22 | a21oi_1 2, and3_1 1, ha_1 5, inv_1 7, maj3_2 1, mux2_2 1, nand2b_1 2, nand3_1 1, nand4_1 1, nor2b_1 3, nor3_2 1, nor4_1 1, o2111ai_1 1, o21a_1 1, o21ai_0 1, xnor2_1 1, xor2_1 2 | 233.97 | 1542.1 |
+| adder4 | 30 | 4 | 664.39 | 906.49 | fa_1 4 | 80.08 | 1542.1 |
+| cmp8 | 58 | 7 | 1221.8 | 3363.23 | a21oi_1 2, and3_1 1, ha_1 5, inv_1 7, maj3_2 1, mux2_2 1, nand2b_1 2, nand3_1 1, nand4_1 1, nor2b_1 3, nor3_2 1, nor4_1 1, o2111ai_1 1, o21a_1 1, o21ai_0 1, xnor2_1 1, xor2_1 2 | 233.97 | 1542.1 |
 
 ## Goal: DSCRL energy per operation <= 0.1 x hd at T = 30 ns
 
 **Unmet**:
-- adder4: measured 124.12 fJ/op against hd 194.45 fJ/op, ratio 0.638 (goal <= 0.1).
-- cmp8: measured 220.08 fJ/op against hd 305.55 fJ/op, ratio 0.720 (goal <= 0.1).
+- adder4: measured 131.07 fJ/op against hd 194.45 fJ/op, ratio 0.674 (goal <= 0.1).
+- cmp8: measured 231.48 fJ/op against hd 305.55 fJ/op, ratio 0.758 (goal <= 0.1).
