@@ -171,15 +171,22 @@ def mask_dscrl_input_limits(cell: str) -> str:
 
 
 def test_committed_liberty_equals_regenerated(regenerated):
-    """Each sample cell's group at each of its corners, and every library header, equal a fresh
-    characterisation."""
+    """Each sample cell's group at each of its corners equals a fresh characterisation; so does
+    the library header at the typical corner, where the sample holds a cell of every kind; at the
+    other corners every line of the fresh header (operating conditions, the templates its cells
+    use) stands in the committed one."""
     out, _ = regenerated
     for lib in LIBS:
         assert lib.is_file(), f"{lib} missing: run make liberty"
         corner = lib.stem.split("__")[-1]
         fresh, committed = (out / lib.name).read_text(), lib.read_text()
         head = lambda s: s[:s.index("  cell (")]
-        assert same_liberty(head(fresh), head(committed)) == "", f"{lib.name}: header differs"
+        if corner == TT:
+            assert same_liberty(head(fresh), head(committed)) == "", f"{lib.name}: header differs"
+        else:
+            lines = set(head(committed).splitlines())
+            missing = [l for l in head(fresh).splitlines() if l not in lines]
+            assert not missing, f"{lib.name}: header lines differ, first {missing[:2]}"
         for c in sample_cells():
             if corner in SAMPLE[c.name]:
                 a, b = cell_text(fresh, c.full_name), cell_text(committed, c.full_name)
