@@ -141,3 +141,16 @@ def test_vtn_definitions_and_a_bad_method(tmp_path):
     assert 0.4 < cur[0.0] < ext[0.0] < 0.9
     with pytest.raises(CellAuditError, match="method 'gm' unknown"):
         b.measure_vtn(tmp_path, [0.0], method="gm")
+
+
+def test_vdl_margin_row_follows_the_sweep():
+    """make dscrl-sim writes the VDL-with-margin row from its own results: none when a VDL with
+    margin exists; otherwise the conditions no VDL passes and the cell failures of the candidates."""
+    from cellaudit.char import dscrl_sim
+    margin = {("tt_025C_1v80", 1.8): {"pass": [0.85, 0.9]}, ("ss_n40C_1v60", 1.71): {"pass": []}}
+    assert dscrl_sim.margin_misses(margin, 0.9, {}, 0.95) == []
+    rows = dscrl_sim.margin_misses(margin, None, {}, 0.95)
+    assert len(rows) == 1 and "none at ss_n40C_1v60 at VDH 1.71 V" in rows[0].measured
+    margin[("ss_n40C_1v60", 1.71)]["pass"] = [0.85]
+    rows = dscrl_sim.margin_misses(margin, None, {0.85: ["splitclock_sc12t__dscrl_mux2_1 at ss: FAIL"]}, 0.95)
+    assert "only at 0.85 V" in rows[0].measured and "1 cell-condition failures" in rows[0].measured

@@ -16,7 +16,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import oppoints
+from .. import oppoints, unmet
 from ..errors import CellAuditError
 from ..tools import ngspice
 from . import clocks
@@ -83,6 +83,25 @@ def margin_candidates(nominal: float | None, margin: dict) -> list[float]:
     """The VDLs not above the nominal choice that pass every margin condition, highest first."""
     common = set.intersection(*(set(r["pass"]) for r in margin.values())) if margin else set()
     return sorted((v for v in common if nominal is not None and v <= nominal + 1e-9), reverse=True)
+
+
+def margin_misses(margin: dict, vdl_margin: float | None, tried: dict, vdl_file: float) -> list:
+    """The UNMET row of the VDL with margin (issue 17 item 2), from this run's sweeps and cell
+    tests; none when a VDL with margin was found."""
+    if vdl_margin is not None:
+        return []
+    common = sorted(set.intersection(*(set(r["pass"]) for r in margin.values()))) if margin else []
+    empty = [f"{corner} at VDH {vdh:g} V" for (corner, vdh), r in margin.items() if not r["pass"]]
+    measured = ("none: " + (f"the buffer passes every condition only at {', '.join(f'{v:g}' for v in common)} V"
+                            if common else "no VDL passes the buffer at every condition"
+                            + (f" (none at {', '.join(empty)})" if empty else ""))
+                + "".join(f"; at {v:g} V {len(f)} cell-condition failures, first {f[0].split(':')[0]}"
+                          for v, f in tried.items() if f)
+                + f"; VDL stays {vdl_file:g} V (the typical choice)")
+    return [unmet.Row("DSCRL VDL with margin (issue 17 item 2)",
+                      "one VDL that keeps the stated swing (>= 90 % of VDL, every CL) with VDH > VDL + "
+                      "Vtn (100 nA Vtn) at every shipped corner and at VDH - 5 %, and passes every DSCRL "
+                      "cell's function test there", measured, "reports/dscrl_buf_sim.md")]
 
 
 CELL_SEQUENCES = ("sign-off", "alternate")   # dscrl_rc's input sequence; the energy/Liberty pattern
@@ -204,6 +223,7 @@ def run_all(out: Path, reports: Path, netlist_dir: Path, jobs: int, build: Path 
     _plot(reports / "dscrl_vdl_sweep.png", sweeps, vtn, vdl, vdh)
     _report(reports / "dscrl_buf_sim.md", netlist_dir, vtn, sweeps, sweep_secs, chosen_per_t, lowest,
             vdl, func, energy, total, jobs, cl_max, (vdl_nominal, margin, margin_secs, vdl_margin, tried))
+    unmet.record("make dscrl-sim", margin_misses(margin, vdl_margin, tried, vdl_file))
     if vdl_margin is None or abs(vdl_margin - vdl_file) > 1e-9:
         print(f"dscrl-sim: warning: VDL with margin: {'none' if vdl_margin is None else f'{vdl_margin:g} V'}; "
               f"tech/sky130/operating_points.yaml holds {vdl_file:g} V", file=sys.stderr)
