@@ -28,18 +28,19 @@ make        # venv from pyproject.toml, build every cell and view, run sign-off 
 make test   # the tests (pytest), which include sign-off of every cell and the damaged copies
 ```
 
-Time on two cores (`.ci/run` under `taskset -c 4,6` with build/ removed, on a machine shared at
-load average 16-18 on 8 cores, from the stage table `.ci/run` prints): `make` about 6.3 min
-(the venv kept; 97 cells drawn 58 s, sign-off of every cell 315 s, audit 3 s); `make test` about 30.5 min
-(the same, then pytest 24 min, 2762 CPU-s: the Liberty of a sample of 10 cells regenerated at
-every shipped corner and the input key of every cell checked, the DSCRL cells characterised at the
-typical corner once (the other corners read from the committed lib/*.lib, one arc per DSCRL cell
-re-simulated at a corner in turn), allcells and adder4 routed and signed off, gcd on both
-platforms, counter16 and the hd adder4 through ORFS, the damaged copies). The routed blocks are
-made in background worker processes while the other tests run (tests/background.py, conftest.py;
-their modules run last, `pytest` prints their CPU and wall seconds); each test's CPU seconds are in
-build/pytest.xml and the 15 slowest tests of the `.ci/run` list. UNMET.md holds the 30-minute
-goal. `make liberty` (every cell, every shipped corner) takes 8313 CPU-s, 26 min on 7 workers.
+Time on two cores (a fresh clone, `CI=true taskset -c 0,1 bash .ci/run`, with a second CI on the
+six other cores; from the stage table `.ci/run` prints): `make` about 7 min (venv, 97 cells drawn
+231 s: the width-ranked placement search, dscrl_xor2_2 alone about 165 s; sign-off of every cell
+180 s, audit 1 s); `make test` about 33 min (the same, then pytest 26 min: the Liberty of 30
+(cell, corner) pairs regenerated, 10 sample cells each at tt and two more shipped corners, and the
+input key of every cell-corner checked; the DSCRL cells characterised at the typical corner once
+(the other corners read from the committed lib/*.lib, one arc per DSCRL cell re-simulated at a
+corner in turn); allcells and adder4 routed and signed off, gcd on both platforms, counter16 and
+the hd adder4 through ORFS, the damaged copies). The routed blocks are made in background worker
+processes while the other tests run (tests/background.py, conftest.py; their modules run last,
+`pytest` prints their CPU and wall seconds); each test's CPU seconds are in build/pytest.xml and
+the 15 slowest tests of the `.ci/run` list. UNMET.md holds the 30-minute goal. `make liberty`
+(every cell at the six shipped corners) costs 16817 CPU-s, 2803 a corner (reports/liberty_run.txt).
 
 `make` creates `.venv/` from `pyproject.toml`; all build output goes under `build/` (never committed).
 Every entry point checks its tools and the kit before any work and stops with one line
