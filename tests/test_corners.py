@@ -15,10 +15,21 @@ def test_shipped_corners_are_the_liberty_corners():
     assert set(liberty_run.LIBERTY_CORNERS) == set(oppoints.corners())
 
 
+def unexplained() -> list[str]:
+    """Unshipped corners of operating_points.yaml without a stated reason (five words at least)."""
+    return [name for name, c in oppoints.corners(shipped_only=False).items()
+            if not c.ship and not (c.why and len(c.why.split()) >= 5)]
+
+
 def test_every_unshipped_corner_says_why():
-    for name, c in oppoints.corners(shipped_only=False).items():
-        if not c.ship:
-            assert c.why and len(c.why.split()) >= 5, f"{name}: unshipped without a stated reason"
+    assert unexplained() == []
+
+
+def test_an_unshipped_corner_without_a_reason_is_caught(monkeypatch):
+    data = dict(oppoints._data())
+    data["corners"] = {**data["corners"], "sf_025C_1v80": {"model": "sf", "temp": 25.0, "vdd": 1.8, "ship": False}}
+    monkeypatch.setattr(oppoints, "_data", lambda: data)
+    assert unexplained() == ["sf_025C_1v80"]
 
 
 def test_a_sample_on_an_unshipped_corner_is_refused(monkeypatch):
