@@ -123,7 +123,20 @@ def pytest_sessionfinish(session, exitstatus):
     LANES.stop()
 
 
+# Lines tests add to the end of the run's output (the fixture summary_lines), e.g. the LVS damage
+# table's totals.
+SUMMARY: list[str] = []
+
+
+@pytest.fixture(scope="session")
+def summary_lines() -> list[str]:
+    """A list; each line appended is printed at the end of the run."""
+    return SUMMARY
+
+
 def pytest_terminal_summary(terminalreporter):
+    for line in SUMMARY:
+        terminalreporter.write_line(line)
     if LANES.done:
         terminalreporter.write_line("background jobs: " + "; ".join(LANES.summary()))
 

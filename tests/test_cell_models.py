@@ -20,7 +20,7 @@ from cellaudit.tech import ROOT
 from cellaudit.tools import iverilog, ngspice
 from cellaudit.views import verilog
 
-CELLS = [sf.from_folder(p.parent) for p in sorted((ROOT / "cells").glob("*/cell.yaml"))]
+CELLS = [library.read_cell(p.parent) for p in sorted((ROOT / "cells").glob("*/cell.yaml"))]
 # static combinational cells (a DSCRL cell's model is clocked by its power clocks, and the kit has
 # no peer of it)
 COMB = [c for c in CELLS if verilog.functions(c.spec) and not verilog.sequential(c.spec)

@@ -32,7 +32,7 @@ def extract(c: library.CellSpec, tmp: Path) -> Path:
     tmp.mkdir(parents=True, exist_ok=True)
     gds = tmp / f"{c.full_name}.gds"
     library.draw(c).write_gds(gds)
-    ext = magic.extract(gds, c.full_name, tmp, port_spice=c.schematic, rc=True)
+    ext = magic.extract(gds, c.full_name, tmp, rc=True, port_order=library.pin_order(c))
     assert ext.rc_netlist is not None
     return ext.rc_netlist
 
@@ -164,7 +164,7 @@ def test_runner_records_rc_function_and_fails_a_damaged_cell(tmp_path, monkeypat
     gds = gds_dir / f"{c.full_name}.gds"
     real = rc.run_cell
     monkeypatch.setattr(rc, "run_cell", lambda s, n, w, **k: real(s, n, w, corners=("tt",)))
-    e = runner.signoff_cell(str(gds), str(tmp_path / "so"), str(c.schematic))
+    e = runner.signoff_cell(str(gds), str(tmp_path / "so"), str(c.folder))
     assert e["rc_function"] == {"tt": "pass"} and e["ok"], e["errors"]
 
     def damaged(s, n, w, **k):
@@ -172,6 +172,6 @@ def test_runner_records_rc_function_and_fails_a_damaged_cell(tmp_path, monkeypat
         cut.write_text(rc.cut_node_b(Path(n).read_text()))
         return real(s, cut, w, corners=("tt",))
     monkeypatch.setattr(rc, "run_cell", damaged)
-    e = runner.signoff_cell(str(gds), str(tmp_path / "so2"), str(c.schematic))
+    e = runner.signoff_cell(str(gds), str(tmp_path / "so2"), str(c.folder))
     assert e["rc_function"] == {"tt": "fail"} and not e["ok"]
-    assert any("rc function (DSCRL)" in x for x in e["errors"])
+    assert any(": rc_function: " in x for x in e["errors"])

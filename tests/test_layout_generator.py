@@ -45,8 +45,7 @@ def _folder(tmp_path: Path, name: str, spice: str, yaml_text: str) -> library.Ce
     d.mkdir(parents=True)
     (d / f"{name}.spice").write_text(spice)
     (d / "cell.yaml").write_text(yaml_text)
-    raw = __import__("yaml").safe_load(yaml_text)
-    return library.CellSpec(name, d, library._normalise(d / "cell.yaml", raw))
+    return library.read_cell(d)
 
 
 INV = """.subckt splitclock_sc12t__{name} A Y VPWR VGND VPB VNB
@@ -182,6 +181,25 @@ def test_unknown_cell_yaml_key_and_kind_are_errors(tmp_path):
     for text, match in (("kind: static\nsites: 3\n", "unknown keys"), ("kind: analog\n", "kind must be")):
         with pytest.raises(CellAuditError, match=match):
             _folder(tmp_path / match.replace(" ", "_"), "x_1", "", text)
+
+
+def test_declared_port_order_and_bad_supplies(tmp_path):
+    """The port order is the pins in cell.yaml order, then the kind's power ports (template.yaml
+    `ports`) or the cell's own `supplies`; supplies out of that order, unknown, or also a pin are
+    refused."""
+    pins = "pins: {B: input, A: input, Y: output}\n"
+    c = _folder(tmp_path / "p0", "x_1", "", "kind: static\n" + pins)
+    assert library.pin_order(c) == ["B", "A", "Y", "VPWR", "VGND", "VPB", "VNB"]
+    d = _folder(tmp_path / "p1", "x_1", "", "kind: dscrl\n" + pins)
+    assert library.pin_order(d) == ["B", "A", "Y", "PCH", "PCL", "VPWR", "VGND", "VPB", "VNB"]
+    t = _folder(tmp_path / "p2", "x_1", "", "kind: physical\nphysical: {type: tap, sites: 2}\nsupplies: [VPWR, VGND]\n")
+    assert library.pin_order(t) == ["VPWR", "VGND"]
+    for name, text in (("q1", "kind: static\nsupplies: [VGND, VPWR]\n"),
+                       ("q2", "kind: static\nsupplies: [VPWR, PCH]\n"),
+                       ("q3", "kind: static\nsupplies: VPWR\n"),
+                       ("q4", "kind: static\npins: {VPWR: input}\nsupplies: [VPWR, VGND]\n")):
+        with pytest.raises(CellAuditError, match="supplies"):
+            _folder(tmp_path / name, "x_1", "", text)
 
 
 def test_stage_is_declared_and_a_register_is_checked(tmp_path, monkeypatch):

@@ -8,7 +8,6 @@ from __future__ import annotations
 from pathlib import Path
 
 import pytest
-import yaml
 
 from cellaudit import library
 from cellaudit.signoff import arrays, runner
@@ -20,8 +19,7 @@ NAMES = ("nand3_1", "aoi22_1", "mux2_1", "dfxtp_1")
 
 
 def case(name: str) -> library.CellSpec:
-    d = CASES / name
-    return library.CellSpec(name, d, library._normalise(d / "cell.yaml", yaml.safe_load((d / "cell.yaml").read_text())))
+    return library.read_cell(CASES / name)
 
 
 @pytest.fixture(scope="module")
@@ -38,7 +36,7 @@ def gds_dir(tmp_path_factory) -> Path:
 @pytest.mark.parametrize("name", NAMES)
 def test_hard_cell_signs_off_from_its_gds(gds_dir, tmp_path, name):
     c = case(name)
-    entry = runner.signoff_cell(str(gds_dir / f"{c.full_name}.gds"), str(tmp_path), str(c.schematic))
+    entry = runner.signoff_cell(str(gds_dir / f"{c.full_name}.gds"), str(tmp_path), str(c.folder))
     assert (entry["drc_magic"], entry["drc_magic_boxes"], entry["drc_klayout"], entry["lvs"]) == (0, 0, 0, "match"), \
         (entry.get("drc_magic_rules"), entry.get("drc_klayout_rules"), entry.get("lvs_reason"), entry["errors"])
 

@@ -56,7 +56,7 @@ def test_signoff_lvs_fails_when_a_signal_pin_shape_is_missing(tmp_path):
     cell = _cell("inv_1")
     gds = _gds_without_pin_shape(cell, tmp_path / "gds", "A", "li1")
     library.draw(_cell("tap_1")).write_gds(tmp_path / "gds" / f"{_cell('tap_1').full_name}.gds")
-    entry = runner.signoff_cell(str(gds), str(tmp_path / "out"), str(cell.schematic))
+    entry = runner.signoff_cell(str(gds), str(tmp_path / "out"), str(cell.folder))
     assert entry["lvs"] == "mismatch" and not entry["ok"]
     assert "pin" in entry["lvs_reason"].lower()
     assert entry["drc_magic"] == 0 and entry["drc_klayout"] == 0      # only the pin view is damaged

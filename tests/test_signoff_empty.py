@@ -1,25 +1,10 @@
-"""Device-less cells (tap, fill): netgen skips them, so the wrapper compares devices and ports."""
+"""Device-less cells (tap, fill): LVS compares them too, inside the wrapper of declared ports."""
 from __future__ import annotations
 
 import pytest
 
 from cellaudit import library
 from cellaudit.tools import magic, netgen
-
-
-def _write(path, text):
-    path.write_text(text)
-    return path
-
-
-def test_compare_empty_ports_and_devices(tmp_path):
-    sch = _write(tmp_path / "s.spice", ".subckt c VPWR VGND VPB VNB\n.ends\n")
-    same = _write(tmp_path / "l1.spice", ".subckt c VGND VPWR VNB VPB\n.ends\n")
-    fewer = _write(tmp_path / "l2.spice", ".subckt c VPWR VGND VNB\n.ends\n")
-    device = _write(tmp_path / "l3.spice", ".subckt c VPWR VGND VPB VNB\nX0 VGND VPWR VGND VNB n w=1 l=1\n.ends\n")
-    assert netgen.compare_empty(same, "c", sch, "c")[0] == "match"
-    assert netgen.compare_empty(fewer, "c", sch, "c")[0] == "mismatch"
-    assert netgen.compare_empty(device, "c", sch, "c")[0] == "mismatch"
 
 
 @pytest.mark.parametrize("drop", [None, "VPB"])
@@ -30,6 +15,28 @@ def test_fill_lvs_catches_a_missing_body_label(tmp_path, drop):
         cv.labels = [lab for lab in cv.labels if lab[1] != drop]
     gds = tmp_path / f"{cv.name}.gds"
     cv.write_gds(gds)
-    ext = magic.extract(gds, cv.name, tmp_path, rc=False)   # from the GDS alone, as sign-off
-    res = netgen.lvs(ext.lvs_netlist, cv.name, cell.schematic, cv.name, tmp_path)
+    order = library.pin_order(cell)
+    ext = magic.extract(gds, cv.name, tmp_path, rc=False, port_order=order)   # from the GDS alone
+    res = netgen.lvs(ext.lvs_netlist, cv.name, cell.schematic, cv.name, tmp_path, port_order=order)
     assert res.result == ("match" if drop is None else "mismatch"), res.reason
+    if drop:
+        assert "missing ['VPB']" in res.reason
+
+
+def _write(path, text):
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("layout,result", [
+    (".subckt c VPWR VGND VPB VNB\n.ends\n", "match"),
+    (".subckt c VGND VPWR VNB VPB\n.ends\n", "mismatch"),          # order differs
+    (".subckt c VPWR VGND VNB\n.ends\n", "mismatch"),               # a port lost
+    (".subckt c VPWR VGND VPB VNB\nX0 VPWR VGND VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n",
+     "mismatch"),                                                   # a device the schematic lacks
+])
+def test_device_less_cell_by_position(tmp_path, layout, result):
+    sch = _write(tmp_path / "s.spice", ".subckt c VPWR VGND VPB VNB\n.ends\n")
+    lay = _write(tmp_path / "l.spice", layout)
+    res = netgen.lvs(lay, "c", sch, "c", tmp_path / "w", port_order=["VPWR", "VGND", "VPB", "VNB"])
+    assert res.result == result, res.reason

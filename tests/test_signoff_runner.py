@@ -1,7 +1,9 @@
-"""Sign-off layouts (between taps, abutment array) and the runner/summary on kit cells copied
-from $PDK_ROOT at run time into a tmp build dir."""
+"""Sign-off layouts (between taps, abutment array) on kit cells copied from $PDK_ROOT at run time
+into a tmp build dir, and the runner/summary on our cells (GDS of `make cells`, cell folders
+copied into a tmp cells folder, damaged copies renamed)."""
 import json
 import os
+import shutil
 import sys
 from argparse import ArgumentParser
 from pathlib import Path
@@ -9,6 +11,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from cellaudit import library
 from cellaudit import tech as techmod
 from cellaudit.errors import CellAuditError
 from cellaudit.signoff import arrays, cli_signoff
@@ -68,44 +71,87 @@ def test_abutment_array_rows_mirrored_taps_within_reach(tmp_path):
     assert (r.count, r.boxes) == (0, 0), r.rules
 
 
-def test_runner_summary_and_damaged_cells(tmp_path, monkeypatch):
-    build = kit_build(tmp_path)
-    t = techmod.load()
-    # a damaged inverter (gate contact gone) must fail LVS ...
-    kit.kit_cell_gds("inv_1", build / "gds", rename=f"{L}__invnc_1", drop=kit.gate_contact)
-    kit.kit_schematic("inv_1", tmp_path / "cells" / "invnc_1" / "invnc_1.spice", rename=f"{L}__invnc_1")
-    # ... and an inverter with an li1 sliver just below li.3 from an existing li1 shape must fail DRC
-    src = next(c for c in kit.kit_lib().cells if c.name == f"{L}__inv_1")
-    cell = src.copy(f"{L}__invli_1", deep_copy=True)
-    li = t.layer("li1")
-    top_li = max((p for p in cell.polygons if (p.layer, p.datatype) == li), key=lambda p: p.bounding_box()[1][1])
-    (x0, y0), (x1, y1) = top_li.bounding_box()
-    gap = t.rule("li.3") - t.grid
-    w = t.snap_up(t.rule("li.1"))
-    cell.add(gdstk.rectangle((x0, y1 + gap), (x1, y1 + gap + w), layer=li[0], datatype=li[1]))
-    lib = gdstk.Library()
-    lib.add(cell)
-    lib.write_gds(str(build / "gds" / f"{L}__invli_1.gds"))
-    kit.kit_schematic("inv_1", tmp_path / "cells" / "invli_1" / "invli_1.spice", rename=f"{L}__invli_1")
+OURS = techmod.load().template["library"]
+OUR_GDS = techmod.ROOT / "build" / "gds"
 
-    s = run_signoff(build, jobs=4, schematic_dir=tmp_path / "cells")
+
+def our_build(tmp_path, names=("inv_1", "buf_1", "nand2_1", "tap_1")):
+    """A build dir with our cells' GDS (from `make cells`) and a cells folder of their cell.yaml
+    and schematics, as `cellaudit signoff --schematics DIR` takes it."""
+    build = tmp_path / "build"
+    (build / "gds").mkdir(parents=True)
+    for n in names:
+        spec = library.read_cell(techmod.ROOT / "cells" / n)
+        shutil.copy(OUR_GDS / f"{spec.full_name}.gds", build / "gds")
+        shutil.copytree(spec.folder, tmp_path / "cells" / n)
+    return build
+
+
+def renamed_copy(tmp_path, build, src: str, new: str, edit=None):
+    """Cell `src` of our library as cell `new` (GDS top cell, cell.yaml `cell:`, schematic), its
+    layout changed by `edit(cell)` (a damaged copy)."""
+    lib = gdstk.read_gds(str(OUR_GDS / f"{OURS}__{src}.gds"))
+    cell = next(c for c in lib.cells if c.name == f"{OURS}__{src}")
+    cell.name = f"{OURS}__{new}"
+    if edit:
+        edit(cell)
+    lib.write_gds(str(build / "gds" / f"{OURS}__{new}.gds"))
+    folder = tmp_path / "cells" / new
+    folder.mkdir(parents=True)
+    (folder / "cell.yaml").write_text(f"cell: {new}\n" + (techmod.ROOT / "cells" / src / "cell.yaml").read_text())
+    (folder / f"{new}.spice").write_text(
+        (techmod.ROOT / "cells" / src / f"{src}.spice").read_text().replace(f"{OURS}__{src}", f"{OURS}__{new}"))
+
+
+def test_runner_summary_and_damaged_cells(tmp_path):
+    build = our_build(tmp_path)
+    t = techmod.load()
+
+    def no_gate_contact(cell):        # a damaged inverter (gate contact gone) must fail LVS ...
+        bad = [p for p in cell.polygons if kit.gate_contact(cell, p)]
+        assert bad
+        cell.remove(*bad)
+
+    def li1_sliver(cell):             # ... and one with an li1 sliver just below li.3 must fail DRC
+        li = t.layer("li1")
+        top_li = max((p for p in cell.polygons if (p.layer, p.datatype) == li),
+                     key=lambda p: p.bounding_box()[1][1])
+        (x0, y0), (x1, y1) = top_li.bounding_box()
+        gap = t.rule("li.3") - t.grid
+        cell.add(gdstk.rectangle((x0, y1 + gap), (x1, y1 + gap + t.snap_up(t.rule("li.1"))),
+                                 layer=li[0], datatype=li[1]))
+    renamed_copy(tmp_path, build, "inv_1", "invnc_1", no_gate_contact)
+    renamed_copy(tmp_path, build, "inv_1", "invli_1", li1_sliver)
+
+    s = run_signoff(build, jobs=2, schematic_dir=tmp_path / "cells")
     on_disk = json.loads((build / "signoff" / "summary.json").read_text())
     assert on_disk["ok"] is False and s["ok"] is False
     c = on_disk["cells"]
-    good = c[f"{L}__inv_1"]
+    good = c[f"{OURS}__inv_1"]
     assert (good["drc_magic"], good["drc_magic_boxes"], good["drc_klayout"], good["lvs"]) == (0, 0, 0, "match")
-    assert good["ok"] and Path(good["logs"]).is_dir() or (Path.cwd() / good["logs"]).is_dir()
-    assert c[f"{L}__nand2_1"]["ok"] and c[f"{L}__buf_1"]["ok"]
-    assert c[f"{L}__invnc_1"]["lvs"] == "mismatch" and not c[f"{L}__invnc_1"]["ok"]
-    bad = c[f"{L}__invli_1"]
+    assert good["rc_function"] == {"tt": "pass", "ss": "pass"}
+    assert good["ok"] and (Path(good["logs"]).is_dir() or (Path.cwd() / good["logs"]).is_dir())
+    assert c[f"{OURS}__nand2_1"]["ok"] and c[f"{OURS}__buf_1"]["ok"] and c[f"{OURS}__tap_1"]["ok"]
+    assert c[f"{OURS}__invnc_1"]["lvs"] == "mismatch" and not c[f"{OURS}__invnc_1"]["ok"]
+    bad = c[f"{OURS}__invli_1"]
     assert bad["drc_magic"] > 0 and bad["drc_klayout"] > 0 and not bad["ok"]
     assert "li.3" in bad["drc_klayout_rules"]
     arr = on_disk["array"]
     assert arr["drc_magic"] > 0 and not arr["ok"]      # the damaged cell is in the array too
 
 
+def test_schematics_dir_finds_cells_by_their_folder(tmp_path):
+    """--schematics DIR reads DIR as the default reads cells/: a DSCRL cell's folder has no drive
+    suffix (cells/dscrl_buf holds splitclock_sc12t__dscrl_buf_1)."""
+    build = our_build(tmp_path, names=("dscrl_buf", "tap_1"))
+    s = run_signoff(build, jobs=2, cells="dscrl_buf*", schematic_dir=tmp_path / "cells")
+    e = s["cells"][f"{OURS}__dscrl_buf_1"]
+    assert e["lvs"] == "match" and e["ok"], e["errors"]
+    assert list(s["cells"]) == [f"{OURS}__dscrl_buf_1"]
+
+
 def test_runner_records_tool_failure_and_goes_on(tmp_path, monkeypatch, capsys):
-    build = kit_build(tmp_path, names=("inv_1", "tap_1"))
+    build = our_build(tmp_path, names=("inv_1", "tap_1"))
     (tmp_path / "cells" / "tap_1" / "tap_1.spice").unlink()          # a missing schematic
     bindir = tmp_path / "bin"
     bindir.mkdir()
@@ -119,17 +165,33 @@ def test_runner_records_tool_failure_and_goes_on(tmp_path, monkeypatch, capsys):
                           "--schematics", str(tmp_path / "cells")])
     assert args.func(args) == 1
     s = json.loads((build / "signoff" / "summary.json").read_text())
-    inv = s["cells"][f"{L}__inv_1"]
+    inv = s["cells"][f"{OURS}__inv_1"]
     assert inv["drc_magic"] == 0 and inv["lvs"] == "match"          # the other tools still ran
     assert inv["drc_klayout"] is None and not inv["ok"]
-    assert any("klayout: exited with code 1" in e and "log: " in e for e in inv["errors"])
-    assert any("schematic missing" in e for e in s["cells"][f"{L}__tap_1"]["errors"])
-    assert "FAIL" in capsys.readouterr().out
+    assert any(e.startswith(f"{OURS}__inv_1: drc_klayout: ") and "klayout: exited with code 1" in e
+               and "log: " in e for e in inv["errors"])
+    assert any(e.startswith(f"{OURS}__tap_1: lvs: ") and "schematic file missing" in e
+               for e in s["cells"][f"{OURS}__tap_1"]["errors"])
+    out = capsys.readouterr().out
+    assert "FAIL" in out and "ok   KLayout deck" not in out
 
 
 def test_runner_with_no_cells(tmp_path):
     with pytest.raises(CellAuditError, match="no cell GDS"):
         run_signoff(tmp_path / "build", jobs=1)
+
+
+def test_schematics_dir_without_cell_folders_is_bad_input(tmp_path, capsys):
+    build = our_build(tmp_path, names=("inv_1",))
+    ap = ArgumentParser()
+    cli_signoff.register(ap.add_subparsers(dest="cmd"))
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(CellAuditError, match=r"empty: no cell folder \(<folder>/cell.yaml\) in it"):
+        run_signoff(build, schematic_dir=tmp_path / "empty")
+    from cellaudit import cli
+    assert cli.main(["signoff", "--build", str(build), "--schematics", str(tmp_path / "empty")]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "no cell folder" in err[0]
 
 
 def test_cells_pattern(tmp_path):

@@ -1,5 +1,6 @@
 """Tool wrappers (Magic DRC/extraction, KLayout deck, netgen LVS) on small self-made inputs."""
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -49,8 +50,11 @@ def test_lone_kit_inv_reports_tap_errors_count_and_boxes(tmp_path):
 
 
 def lvs_of(tmp_path, gds, top, sch):
-    ext = magic.extract(gds, top, tmp_path / "w", port_spice=sch, rc=True)
-    return ext, netgen.lvs(ext.lvs_netlist, top, sch, top, tmp_path / "w")
+    """Extraction from the GDS alone with the schematic's port order (kit cells declare no other),
+    then LVS by position and name in that order."""
+    order = netgen.subckt_body(sch, top)[0]
+    ext = magic.extract(gds, top, tmp_path / "w", rc=True, port_order=order)
+    return ext, netgen.lvs(ext.lvs_netlist, top, sch, top, tmp_path / "w", port_order=order)
 
 
 def test_extract_and_lvs_match_kit_inv(tmp_path):
@@ -59,7 +63,7 @@ def test_extract_and_lvs_match_kit_inv(tmp_path):
     ext, r = lvs_of(tmp_path, gds, gds.stem, sch)
     assert r.result == "match", r.reason
     rc = ext.rc_netlist.read_text()
-    # port order from the schematic, RC parasitics present, ngspice-clean (no **FLOATING)
+    # the port order asked for, RC parasitics present, ngspice-clean (no **FLOATING)
     assert f".subckt {gds.stem} A VGND VNB VPB VPWR Y" in rc
     assert any(line.startswith("R") for line in rc.splitlines())
     assert any(line.startswith("C") for line in rc.splitlines())
@@ -102,6 +106,43 @@ def test_netgen_report_parsing():
     # topology equal, sizes not: the report still says "match uniquely", then property errors
     assert netgen.parse_report("Final result: Circuits match uniquely.\nProperty errors were found.\n")[0] \
         == "mismatch"
+    # a cell compared inside the wrapper of declared ports: the errors are reported before and
+    # after the wrapper's final result
+    hier = ("Netlists match uniquely with property errors.\n w circuit1: 0.65 circuit2: 0.66 (delta=1.5%, cutoff=1%)\n"
+            "Final result: Circuits match uniquely.\n.\nThe following cells had property errors:\n c\n")
+    result, reason = netgen.parse_report(hier)
+    assert result == "mismatch" and "delta=1.5%" in reason
+
+
+def _fake_setup(tmp_path, monkeypatch, text):
+    setup = tmp_path / "pdk" / "sky130A" / "libs.tech" / "netgen" / "sky130A_setup.tcl"
+    setup.parent.mkdir(parents=True)
+    setup.write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+
+
+def test_setup_tolerances_are_read_per_device_list(tmp_path, monkeypatch):
+    _fake_setup(tmp_path, monkeypatch, "set devices {}\nlappend devices n1\nlappend devices n2\n"
+                "foreach dev $devices {\n property \"-circuit1 $dev\" tolerance {w 0.03} {l 0.04}\n"
+                " property \"-circuit2 $dev\" tolerance {w 9} {l 9}\n}\n"
+                "set devices {}\nlappend devices d1\n property \"-circuit1 $dev\" tolerance {area 0.05}\n")
+    assert netgen.setup_tolerances() == {"n1": {"w": 0.03, "l": 0.04}, "n2": {"w": 0.03, "l": 0.04},
+                                         "d1": {"area": 0.05}}
+
+
+def test_setup_without_tolerances_is_an_error(tmp_path, monkeypatch):
+    _fake_setup(tmp_path, monkeypatch, "permute default\n")
+    with pytest.raises(CellAuditError, match="no device tolerances in"):
+        netgen.setup_tolerances()
+
+
+def test_kit_setup_tolerances_of_our_devices():
+    """Every device model our schematics use has a tolerance in the kit setup (the damage test
+    scales past it)."""
+    tol = netgen.setup_tolerances()
+    models = set(re.findall(r"sky130_fd_pr__\w+", "".join(
+        p.read_text() for p in (Path(__file__).resolve().parents[1] / "cells").glob("*/*.spice"))))
+    assert models and all(m in tol and tol[m] for m in models), sorted(models - set(tol))
 
 
 def test_parasitics_written_in_one_order(tmp_path):

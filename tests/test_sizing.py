@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from cellaudit import oppoints
+from cellaudit import library, oppoints
 from cellaudit.char import sizing
 from cellaudit.char import static_func as sf
 from cellaudit.tech import ROOT
@@ -22,7 +22,7 @@ def test_interpolate_is_exact_on_the_grid_and_bilinear_between():
 
 
 def test_events_are_single_input_changes_that_flip_an_output():
-    cell = sf.from_folder(ROOT / "cells" / "nand2_1")
+    cell = library.read_cell(ROOT / "cells" / "nand2_1")
     steps = [{"A": 0, "B": 0}, {"A": 1, "B": 0}, {"A": 1, "B": 1}, {"A": 0, "B": 0}]
     expect = [{"Y": "1"}, {"Y": "1"}, {"Y": "0"}, {"Y": "1"}]
     ev = sizing.events(cell, steps, expect)
@@ -37,7 +37,7 @@ def hd():
 
 def test_inv_8_within_and_two_finger_copy_slow(hd, tmp_path):
     corner = oppoints.typical()
-    cell = sf.from_folder(ROOT / "cells" / "inv_8")
+    cell = library.read_cell(ROOT / "cells" / "inv_8")
     peer = hd.cell("sky130_fd_sc_hd__inv_8")
     good = sizing.size_cell(cell, peer, corner, tmp_path / "good")
     assert good.ok, good.points

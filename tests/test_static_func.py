@@ -66,7 +66,7 @@ CASES = Path(__file__).parent / "cases" / "func"
 
 
 def _cell(name):
-    return sf.from_folder(ROOT / "cells" / name)
+    return library.read_cell(ROOT / "cells" / name)
 
 
 @pytest.mark.parametrize("n", range(5))

@@ -1,6 +1,7 @@
 """Netlist and LEF views: lib/*.cdl and lib/*.spice equal a fresh generation from the
 schematics; netgen LVS of every cell's extracted layout against the CDL matches (a CDL copy with
-two device terminals swapped does not); the LEF antenna areas equal the areas traced in each
+two device terminals swapped does not; the comparison is by position in the declared port order
+as well as by name); the LEF antenna areas equal the areas traced in each
 cell's GDS (a copy with one gate area divided by 10 is caught)."""
 from __future__ import annotations
 
@@ -20,6 +21,7 @@ BUILD = ROOT / "build"
 CDL = ROOT / "lib" / f"{LIB}.cdl"
 LEF = ROOT / "lib" / f"{LIB}.lef"
 CELLS = library.shipped(library.discover())   # the cells of the library views
+CELLS_BY_NAME = {c.name: c for c in CELLS}
 
 
 def test_netlist_views_equal_a_fresh_generation():
@@ -37,7 +39,8 @@ def extracted():
 
 @pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
 def test_netgen_lvs_layout_against_cdl(extracted, cell, tmp_path):
-    res = netgen.lvs(extracted[cell.name]["lvs"], cell.full_name, CDL, cell.full_name, tmp_path)
+    res = netgen.lvs(extracted[cell.name]["lvs"], cell.full_name, CDL, cell.full_name, tmp_path,
+                     port_order=library.pin_order(cell))
     assert res.ok, f"{cell.name}: {res.reason} ({res.report})"
 
 
@@ -50,7 +53,8 @@ def test_damaged_cdl_is_caught(extracted, tmp_path):
     w[1], w[2] = w[2], w[1]
     damaged = tmp_path / "damaged.cdl"
     damaged.write_text(text.replace(block, block.replace(line, " ".join(w))))
-    res = netgen.lvs(extracted["buf_1"]["lvs"], f"{LIB}__buf_1", damaged, f"{LIB}__buf_1", tmp_path)
+    res = netgen.lvs(extracted["buf_1"]["lvs"], f"{LIB}__buf_1", damaged, f"{LIB}__buf_1", tmp_path,
+                     port_order=library.pin_order(CELLS_BY_NAME["buf_1"]))
     assert not res.ok
 
 

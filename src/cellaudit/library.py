@@ -3,7 +3,12 @@
 
 cell.yaml format: the brief agreed with the cell designers (README.md, "Cell folders"):
 cell, kind (static | dscrl | physical), schematic, order {nmos, pmos}, pins (direction or
-{dir, hint}), function, sequential, physical {type, sites}, stage. Nothing is inferred from names.
+{dir, hint}), supplies, function, sequential, physical {type, sites}, stage. Nothing is inferred
+from names.
+
+Port order (pin_order): declared once, by the library: the signal pins in cell.yaml `pins` order,
+then the power ports of the cell's kind (tech/sky130/template.yaml `ports`), or the cell's own
+`supplies` where it has fewer. Every view, extraction and LVS uses it.
 
 stage: `library` (the default) ships the cell in every library view (LEF, Verilog, Liberty, CDL,
 SPICE, the library GDS); `signoff` builds and signs the cell off (DRC, LVS, RC function) but keeps
@@ -31,7 +36,8 @@ KINDS = ("static", "dscrl", "physical")
 PHYSICAL = {"tap": "WELLTAP", "fill": "SPACER", "decap": "SPACER", "tie": "", "diode": "ANTENNACELL"}
 DIRS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 HINTS = ("left", "right", "top", "bottom")
-KEYS = {"cell", "kind", "schematic", "order", "pins", "function", "sequential", "physical", "search", "stage"}
+KEYS = {"cell", "kind", "schematic", "order", "pins", "supplies", "function", "sequential", "physical",
+        "search", "stage"}
 STAGES = ("library", "signoff")
 
 
@@ -110,6 +116,14 @@ def _normalise(path: Path, raw) -> dict:
     order = raw.get("order") or {}
     if not isinstance(order, dict) or set(order) - {"nmos", "pmos"}:
         raise bad("order must be a mapping with nmos / pmos device lists")
+    kind_ports = load().template["ports"][kind]
+    supplies = raw.get("supplies", kind_ports)
+    if (not isinstance(supplies, list) or not supplies
+            or [p for p in kind_ports if p in supplies] != supplies):
+        raise bad(f"supplies must list some of {kind_ports} in that order, got {supplies!r}")
+    if set(supplies) & set(pins):
+        raise bad(f"supplies {sorted(set(supplies) & set(pins))} are also signal pins")
+    spec["supplies"] = list(supplies)
     if raw.get("stage", "library") not in STAGES:
         raise bad(f"stage must be one of {STAGES}, got {raw.get('stage')!r}")
     if raw.get("sequential") is not None:
@@ -129,17 +143,26 @@ def shipped(cells: list[CellSpec]) -> list[CellSpec]:
     return [c for c in cells if c.shipped]
 
 
-def discover(pattern: str | None = None) -> list[CellSpec]:
+def read_cell(folder: Path | str) -> CellSpec:
+    """The cell of one folder <name>/cell.yaml (with its schematic beside it)."""
+    path = Path(folder) / "cell.yaml"
+    try:
+        raw = yaml.safe_load(path.read_text()) or {}
+    except FileNotFoundError:
+        raise CellAuditError(f"{path}: cell.yaml missing") from None
+    except yaml.YAMLError as exc:
+        raise CellAuditError(f"{path}: not valid YAML ({exc.__class__.__name__})") from None
+    return CellSpec(path.parent.name, path.parent, _normalise(path, raw))
+
+
+def discover(pattern: str | None = None, cells_dir: Path | str | None = None) -> list[CellSpec]:
+    """Every cell of `cells_dir` (default: the library's cells/), or those whose folder name
+    matches `pattern` (fnmatch)."""
     out = []
-    for path in sorted(CELLS_DIR.glob("*/cell.yaml")):
-        name = path.parent.name
-        if pattern and not fnmatch.fnmatch(name, pattern):
+    for path in sorted(Path(cells_dir or CELLS_DIR).glob("*/cell.yaml")):
+        if pattern and not fnmatch.fnmatch(path.parent.name, pattern):
             continue
-        try:
-            raw = yaml.safe_load(path.read_text()) or {}
-        except yaml.YAMLError as exc:
-            raise CellAuditError(f"{path}: not valid YAML ({exc.__class__.__name__})") from None
-        out.append(CellSpec(name, path.parent, _normalise(path, raw)))
+        out.append(read_cell(path.parent))
     return out
 
 
@@ -200,13 +223,5 @@ def _canvas_from(tech: Tech, name: str, doc: dict) -> Canvas:
 
 
 def pin_order(cell: CellSpec) -> list[str]:
-    """Port order of the hand-written schematic's .subckt line."""
-    try:
-        text = cell.schematic.read_text()
-    except FileNotFoundError:
-        raise CellAuditError(f"{cell.schematic}: hand-written schematic missing") from None
-    for line in text.splitlines():
-        parts = line.split()
-        if parts and parts[0].lower() == ".subckt" and parts[1] == cell.full_name:
-            return parts[2:]
-    raise CellAuditError(f"{cell.schematic}: no .subckt {cell.full_name}")
+    """The cell's declared port order: signal pins in cell.yaml order, then its power ports."""
+    return list(cell.spec["pins"]) + list(cell.spec["supplies"])

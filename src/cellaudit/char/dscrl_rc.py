@@ -185,7 +185,7 @@ def run_cell(cell: library.CellSpec, netlist: Path, work: Path,
 
 
 def is_dscrl(cell: library.CellSpec) -> bool:
-    return cell.name.startswith("dscrl")
+    return cell.cell_kind == "dscrl"
 
 
 # ------------------------------------------------------------------- damage helpers (tests)

@@ -3,7 +3,8 @@ lib/<lib>__<corner>.lib for every shipped corner (char/corners.py LIBERTY_CORNER
 
 All work goes through the engine (char/engine.py) on Dask, cached under build/char/cache:
   1. extraction: one Magic run per cell (RC netlist for simulation, LVS netlist for the CDL
-     check), keyed by the cell's GDS (timestamps zeroed), schematic and Magic version;
+     check) from the GDS alone, ports in the declared order (library.pin_order), keyed by the
+     cell's GDS (timestamps zeroed), that order, Magic and our wrapper's source;
   2. static cells: one ngspice run per corner and batch of cells (static_char.py);
   3. DSCRL cells: char/dscrl_lib.py (owned by the DSCRL bench), one run per cell and corner, at
      the corners of char/corners.py CORNERS only (dscrl_lib takes a model section, not a
@@ -23,7 +24,7 @@ from pathlib import Path
 from .. import library, oppoints, unmet
 from ..errors import CellAuditError
 from ..tech import ROOT, load
-from ..tools import magic
+from ..tools import magic, netgen
 from ..views import liberty
 from . import boolexpr, dscrl_lib, engine, static_char, static_seq
 from .corners import CORNERS, LIBERTY_CORNERS, LOAD_FRACTIONS, MAX_TRANSITION_NS, SLEWS_NS
@@ -93,9 +94,15 @@ def gds_digest(path: Path) -> str:
     return engine.digest(bytes(data))
 
 
-def _extract_job(gds: str, top: str, schematic: str, work: str, key: str) -> dict:
+def _extract_job(gds: str, top: str, port_order: list[str], work: str, key: str) -> dict:
+    """The cell's extraction from its GDS alone, ports in the library's declared order (as
+    sign-off extracts it)."""
     t = engine.child_cpu()
-    res = magic.extract(Path(gds), top, Path(work), port_spice=Path(schematic), rc=True)
+    res = magic.extract(Path(gds), top, Path(work), rc=True, port_order=port_order)
+    got = netgen.subckt_body(res.lvs_netlist, top)[0]
+    if got != port_order:
+        raise CellAuditError(f"{top}: magic: extracted ports {' '.join(got)} are not the declared "
+                             f"{' '.join(port_order)} (log: {res.log})")
     rc = Path(res.rc_netlist).read_text() if res.rc_netlist else None
     return {"results": {key: {"rc": rc, "lvs": Path(res.lvs_netlist).read_text()}},
             "cpu": engine.child_cpu() - t, "runs": 1}
@@ -105,7 +112,7 @@ def _extract_key(cell, build: Path) -> str:
     gds = build / "gds" / f"{cell.full_name}.gds"
     if not gds.is_file():
         raise CellAuditError(f"{cell.full_name}: GDS missing ({gds}): run `make cells` first")
-    return engine.digest("extract", gds_digest(gds), cell.schematic.read_text(),
+    return engine.digest("extract", gds_digest(gds), " ".join(library.pin_order(cell)),
                          engine.tool_version(["magic", "--version"]), engine.source_digest(magic))
 
 
@@ -129,7 +136,7 @@ def extract_all(cells, build: Path, cache: engine.Cache, stats: engine.Stats, da
     keys = {c.name: _extract_key(c, build) for c in cells}
     hit, miss = engine.fetch(keys.values(), cache, stats)
     jobs = [engine.Job(f"extract {c.name}", _extract_job,
-                       (str(build / "gds" / f"{c.full_name}.gds"), c.full_name, str(c.schematic),
+                       (str(build / "gds" / f"{c.full_name}.gds"), c.full_name, library.pin_order(c),
                         str(build / "char" / c.full_name), keys[c.name]), (keys[c.name],), 1.0)
             for c in cells if keys[c.name] in miss]
     hit.update(engine.run(jobs, cache=cache, dask_client=dask_client, scheduler=scheduler,
@@ -149,7 +156,7 @@ def extract_rc(cell, build: Path) -> Path:
     ex = cache.get(key)
     if ex is None:
         r = _extract_job(str(build / "gds" / f"{cell.full_name}.gds"), cell.full_name,
-                         str(cell.schematic), str(build / "char" / cell.full_name), key)
+                         library.pin_order(cell), str(build / "char" / cell.full_name), key)
         ex = r["results"][key]
         cache.put(key, ex, {"cpu": r["cpu"], "runs": r["runs"]})
     p = _write_netlists(cell, build, ex)
@@ -160,7 +167,7 @@ def extract_rc(cell, build: Path) -> Path:
 
 def input_key(cell, build: Path, corner: str) -> str:
     """What a cell's tables at a corner are made from, stable across checkouts: its GDS (time
-    stamps zeroed), schematic and Magic version (the extraction's key, not the extracted text,
+    stamps zeroed), declared port order and Magic version (the extraction's key, not the extracted text,
     whose last digit moves with the directory Magic runs in), its function and sequential
     description, the corner and operating points, the characteriser's source, ngspice's version
     and the model library.

@@ -236,7 +236,7 @@ def sizable_cells(pattern: str | None = None) -> list[library.CellSpec]:
     for path in sorted((ROOT / "cells").glob("*/cell.yaml")):
         if pattern and not fnmatch.fnmatch(path.parent.name, pattern):
             continue
-        c = sf.from_folder(path.parent)
+        c = library.read_cell(path.parent)
         if c.spec.get("kind") == "static" and sf.has_logic(c):
             out[c.name] = c
     return [out[k] for k in sorted(out)]

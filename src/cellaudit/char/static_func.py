@@ -27,8 +27,6 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
 from .. import library, oppoints
 from ..errors import CellAuditError
 from ..tools import iverilog, netgen, ngspice
@@ -52,28 +50,10 @@ class FuncResult:
     detail: str
 
 
-def from_folder(folder: Path) -> library.CellSpec:
-    """A cell described by cells/<name>/cell.yaml (read here until library.discover() reads it)."""
-    path = Path(folder) / "cell.yaml"
-    try:
-        spec = yaml.safe_load(path.read_text()) or {}
-    except FileNotFoundError:
-        raise CellAuditError(f"{path}: cell.yaml missing") from None
-    except yaml.YAMLError as exc:
-        raise CellAuditError(f"{path}: not valid YAML ({exc.__class__.__name__})") from None
-    if not isinstance(spec, dict) or spec.get("kind") not in ("static", "dscrl", "physical"):
-        raise CellAuditError(f"{path}: kind must be static, dscrl or physical")
-    return library.CellSpec(Path(folder).name, Path(folder), spec)
-
-
 def signal_pins(cell: library.CellSpec) -> tuple[list[str], list[str]]:
-    """(inputs, outputs) in the schematic's port order."""
+    """(inputs, outputs) in the declared port order (library.pin_order: cell.yaml `pins` first)."""
     dirs = verilog.pin_dirs(cell.spec, cell.full_name)
-    ports = [p for p in library.pin_order(cell) if p not in SUPPLY]
-    missing = sorted(set(dirs) - set(ports))
-    if missing:
-        raise CellAuditError(f"{cell.schematic}: pins {missing} of the cell spec are not ports of the schematic")
-    return [p for p in ports if dirs.get(p) == "input"], [p for p in ports if dirs.get(p) == "output"]
+    return [p for p, d in dirs.items() if d == "input"], [p for p, d in dirs.items() if d == "output"]
 
 
 def has_logic(cell: library.CellSpec) -> bool:
@@ -201,7 +181,7 @@ def logic_test(cell: library.CellSpec, netlist: Path, corner: str, work: Path) -
     got_ports = set(netlist_ports(cell, netlist))
     if got_ports != want_ports:
         return FuncResult(cell.full_name, corner, False, f"netlist ports {sorted(got_ports)} are not "
-                          f"the schematic's {sorted(want_ports)}")
+                          f"the declared {sorted(want_ports)}")
     steps = steps_of(cell)
     expect = verilog_expect(cell, steps, work / "verilog")
     lines = stimulus_deck(cell, netlist, op, steps, EDGE, [FUNC_LOAD_F])
@@ -245,7 +225,7 @@ def supply_test(cell: library.CellSpec, netlist: Path, work: Path) -> FuncResult
     got_ports = netlist_ports(cell, netlist)
     if set(got_ports) != set(ports):   # e.g. VPWR and VGND merged by a short
         return FuncResult(cell.full_name, "tt", False, f"extracted ports {got_ports} are not the "
-                          f"schematic's {ports}: supplies shorted or a pin lost")
+                          f"declared {ports}: supplies shorted or a pin lost")
     signals = [p for p in got_ports if p not in SUPPLY]
     conn = [{"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}.get(p, f"n_{p.lower()}") for p in got_ports]
     gates = _mos_count(cell.schematic, cell.full_name)
@@ -300,7 +280,7 @@ def main(argv=None) -> int:
     failed = 0
     for folder in map(Path, args.cells):
         try:
-            cell = from_folder(folder) if (folder / "cell.yaml").is_file() else \
+            cell = library.read_cell(folder) if (folder / "cell.yaml").is_file() else \
                 next(iter(library.discover(folder.name)))
             results = run_cell(cell, args.netlist or cell.schematic, args.out / cell.name,
                                tuple(args.corners.split(",")))

@@ -1,4 +1,6 @@
-"""`cellaudit signoff --build DIR --jobs N [--cells PATTERN]`: registered by cellaudit.cli."""
+"""`cellaudit signoff --build DIR --jobs N [--cells PATTERN] [--schematics DIR]`: registered by
+cellaudit.cli. Exit 0 when every cell, the array, the KLayout sheet and the kit XOR pass, else 1;
+each failure is one line naming the cell and the step."""
 from __future__ import annotations
 
 import argparse
@@ -43,7 +45,8 @@ def register(subparsers) -> argparse.ArgumentParser:
     p.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel cells (default: all cores)")
     p.add_argument("--cells", default=None, help="only cells whose name or <name> matches this glob")
     p.add_argument("--schematics", default=None,
-                   help="directory of hand-written schematics <name>/<name>.spice (default: cells/ of the repo)")
+                   help="a cells folder laid out as cells/ of the repo (default: that one): <folder>/cell.yaml "
+                        "with the schematic it names, read as the default is (a DSCRL folder has no drive suffix)")
     p.set_defaults(func=main)
     return p
 

@@ -1,8 +1,14 @@
 """The sign-off loop: per cell, Magic DRC(full) and the kit KLayout deck on the cell placed
 between two tap cells, Magic extraction + netgen LVS of the lone cell against its hand-written
-schematic; then both DRCs on the abutment array of the whole library. Cells run in a process
-pool. Results go to <build>/signoff/summary.json; a tool failure is recorded for its cell (one
-line naming cell, tool and log) and the other cells go on.
+schematic, by position and name in the library's declared port order (library.pin_order), and
+the function test of the RC-extracted netlist; then both DRCs on the abutment array of the whole
+library. Cells run in a process pool. Results go to <build>/signoff/summary.json.
+
+Sign-off fails closed: every cell of the library (cells/, or the folder given) must have its GDS,
+every GDS its cell.yaml, and every step its result; a step that cannot run or gives no result (a
+missing input, a tool failure, an empty count, a report without a final result, a deck ngspice
+refuses, a test that did not finish) is an error naming the cell and the step, and the other
+cells go on.
 """
 from __future__ import annotations
 
@@ -44,82 +50,91 @@ def tap_gds_for(gds: Path) -> Path:
     return gds.parent / f"{arrays.lib_prefix(gds.stem)}__tap_1.gds"
 
 
-def _step(entry: dict, name: str, fn):
+def _step(entry: dict, cell: str, name: str, fn):
+    """Run one step; any failure is recorded as '<cell>: <step>: <what>' and gives None."""
     t0 = time.monotonic()
     try:
         return fn()
     except CellAuditError as exc:
-        entry["errors"].append(str(exc))
+        msg = str(exc)
+        entry["errors"].append(f"{cell}: {name}: {msg[len(cell) + 2:] if msg.startswith(cell + ': ') else msg}")
+        return None
+    except Exception as exc:  # a crash of our own code is a failure of the step, not a traceback
+        entry["errors"].append(f"{cell}: {name}: crashed: {exc.__class__.__name__}: {exc}")
         return None
     finally:
         entry["times"][name] = round(time.monotonic() - t0, 2)
 
 
-def signoff_cell(gds: str, out_dir: str, schematic: str | None, timeout: float = TIMEOUTS["cell"],
+def signoff_cell(gds: str, out_dir: str, cell_folder: str, timeout: float = TIMEOUTS["cell"],
                  klayout_deck: bool = True) -> dict:
-    """DRC (between taps) and LVS of one cell; never raises CellAuditError, records it instead.
-    klayout_deck False: the KLayout deck runs later on the sheet of every cell (klayout_sheet)."""
+    """DRC (between taps), LVS and the RC function test of one cell, described by
+    `cell_folder`/cell.yaml (its declared ports, schematic and function); never raises,
+    records each failure instead. klayout_deck False: the KLayout deck runs later on the sheet of
+    every cell (klayout_sheet)."""
     gds_p = Path(gds)
     cell = gds_p.stem
     work = Path(out_dir) / cell
     work.mkdir(parents=True, exist_ok=True)
     entry: dict = {"drc_magic": None, "drc_magic_boxes": None, "drc_klayout": None, "lvs": None,
-                   "logs": _rel(work), "errors": [], "times": {}}
+                   "rc_function": None, "logs": _rel(work), "errors": [], "times": {}}
+    spec = _step(entry, cell, "cell.yaml", lambda: _spec_of(cell_folder, cell))
 
     def compose():
         return arrays.between_taps(gds_p, tap_gds_for(gds_p), work / f"{cell}__taps.gds")
-    taps = _step(entry, "compose", compose)
+    taps = _step(entry, cell, "compose", compose)
     if taps:
         tpath, ttop = taps
         entry["taps_gds"], entry["taps_top"] = str(tpath), ttop
-        r = _step(entry, "drc_magic", lambda: magic.drc(tpath, ttop, work, timeout=timeout))
+        r = _step(entry, cell, "drc_magic", lambda: magic.drc(tpath, ttop, work, timeout=timeout))
         if r:
             entry.update(drc_magic=r.count, drc_magic_boxes=r.boxes, drc_magic_rules=r.rules)
         if klayout_deck:
-            k = _step(entry, "drc_klayout", lambda: klayout.run_deck(tpath, ttop, work, timeout=timeout))
+            k = _step(entry, cell, "drc_klayout", lambda: klayout.run_deck(tpath, ttop, work, timeout=timeout))
             if k:
                 entry.update(drc_klayout=k.count, drc_klayout_rules=k.rules)
+    if spec is None:
+        entry["ok"] = False
+        return entry
 
     def do_lvs():
-        if schematic is None or not Path(schematic).is_file():
-            raise CellAuditError(f"{cell}: netgen: hand-written schematic missing: {schematic}")
-        # from the GDS alone: ports are the cell's pin shapes and labels (no schematic hints)
-        ext = magic.extract(gds_p, cell, work, rc=True, timeout=timeout,
-                            port_order=netgen.subckt_body(Path(schematic), cell)[0])
+        order = library.pin_order(spec)
+        # from the GDS alone: ports are the cell's pin shapes and labels (no schematic hints),
+        # written in the declared order; LVS compares by position and name
+        ext = magic.extract(gds_p, cell, work, rc=True, timeout=timeout, port_order=order)
         entry["rc_netlist"] = _rel(ext.rc_netlist or ext.lvs_netlist)
-        return netgen.lvs(ext.lvs_netlist, cell, schematic, cell, work, timeout=timeout)
-    lv = _step(entry, "lvs", do_lvs)
+        return netgen.lvs(ext.lvs_netlist, cell, spec.schematic, cell, work, timeout=timeout,
+                          port_order=order)
+    lv = _step(entry, cell, "lvs", do_lvs)
     if lv:
         entry["lvs"] = lv.result
         if not lv.ok:
             entry["lvs_report"] = _rel(lv.report)
             entry["lvs_reason"] = lv.reason
-    spec = next((c for c in library.discover() if c.full_name == cell), None)
-    if spec is not None and not spec.name.startswith("dscrl") and entry.get("rc_netlist"):
+            entry["errors"].append(f"{cell}: lvs: mismatch: {lv.reason} ({_rel(lv.report)})")
+    if entry.get("rc_netlist"):
         # static cells: extracted-netlist function (tt, ss) against the Verilog model, or the
-        # stated supply test for cells without logic; DSCRL cells run their own bench
-        def do_func():
-            return static_func.run_cell(spec, Path(entry["rc_netlist"]), work / "func")
-        fr = _step(entry, "rc_function", do_func)
+        # stated supply test for cells without logic; DSCRL cells: the 4-phase-clock function
+        # test (dscrl_bench.function_test) at tt and ss, VDL 0.95 V, T 4 ns, stated swing
+        dscrl = dscrl_rc.is_dscrl(spec)
+        test = dscrl_rc.run_cell if dscrl else static_func.run_cell
+        fr = _step(entry, cell, "rc_function",
+                   lambda: test(spec, Path(entry["rc_netlist"]), work / ("rc_func" if dscrl else "func")))
         if fr:
             entry["rc_function"] = {r.corner: "pass" if r.ok else "fail" for r in fr}
             entry["rc_function_detail"] = {r.corner: r.detail for r in fr}
             if not all(r.ok for r in fr):
-                entry["errors"].append(f"{cell}: rc function: " + "; ".join(r.detail for r in fr if not r.ok))
-    if spec is not None and dscrl_rc.is_dscrl(spec) and entry.get("rc_netlist"):
-        # DSCRL cells: the 4-phase-clock function test (dscrl_bench.function_test) on the RC
-        # netlist at tt and ss, VDL 0.95 V, T 4 ns, stated swing, every input value
-        def do_dscrl():
-            return dscrl_rc.run_cell(spec, Path(entry["rc_netlist"]), work / "rc_func")
-        fr = _step(entry, "rc_function", do_dscrl)
-        if fr:
-            entry["rc_function"] = {r.corner: "pass" if r.ok else "fail" for r in fr}
-            entry["rc_function_detail"] = {r.corner: r.detail for r in fr}
-            if not all(r.ok for r in fr):
-                entry["errors"].append(f"{cell}: rc function (DSCRL): " + "; ".join(
+                entry["errors"].append(f"{cell}: rc_function: " + "; ".join(
                     f"{r.corner} {r.detail}" for r in fr if not r.ok))
     entry["ok"] = _entry_ok(entry, lvs=True)
     return entry
+
+
+def _spec_of(cell_folder: str, cell: str) -> library.CellSpec:
+    spec = library.read_cell(cell_folder)
+    if spec.full_name != cell:
+        raise CellAuditError(f"{cell}: {Path(cell_folder) / 'cell.yaml'} describes {spec.full_name}")
+    return spec
 
 
 def signoff_array(gds_files: list[str], out_dir: str, timeout: float = TIMEOUTS["array"]) -> dict:
@@ -133,14 +148,14 @@ def signoff_array(gds_files: list[str], out_dir: str, timeout: float = TIMEOUTS[
         lib = arrays.lib_prefix(paths[0].stem)
         return arrays.abutment_array(paths, tap_gds_for(paths[0]), work / f"{lib}{ARRAY_TOP_SUFFIX}.gds",
                                      f"{lib}{ARRAY_TOP_SUFFIX}")
-    info = _step(entry, "compose", compose)
+    info = _step(entry, "array", "compose", compose)
     if info:
         entry.update(top=info.top, rows=info.rows, placements=info.placements,
                      width=info.width, height=info.height)
-        r = _step(entry, "drc_magic", lambda: magic.drc(info.path, info.top, work, timeout=timeout))
+        r = _step(entry, "array", "drc_magic", lambda: magic.drc(info.path, info.top, work, timeout=timeout))
         if r:
             entry.update(drc_magic=r.count, drc_magic_boxes=r.boxes, drc_magic_rules=r.rules)
-        k = _step(entry, "drc_klayout", lambda: klayout.run_deck(info.path, info.top, work, timeout=timeout))
+        k = _step(entry, "array", "drc_klayout", lambda: klayout.run_deck(info.path, info.top, work, timeout=timeout))
         if k:
             entry.update(drc_klayout=k.count, drc_klayout_rules=k.rules)
     entry["ok"] = _entry_ok(entry, lvs=False)
@@ -157,13 +172,18 @@ def klayout_sheet(results: dict, out_dir: Path, threads: int, timeout: float) ->
     top = f"{lib}__taps_sheet"
     entry: dict = {"logs": _rel(work), "errors": [], "times": {}, "unattributed": 0}
     units = {e["taps_top"]: name for name, e in results.items() if e.get("taps_top")}
-    spans = _step(entry, "compose", lambda: arrays.sheet(
+    if not units:
+        entry["errors"].append(f"{top}: klayout: no cell placed between taps: nothing to check")
+        return entry
+    spans = _step(entry, top, "compose", lambda: arrays.sheet(
         [(results[n]["taps_gds"], t) for t, n in units.items()], work / f"{top}.gds", top))
-    k = spans and _step(entry, "drc_klayout", lambda: klayout.run_deck(
+    k = spans and _step(entry, top, "drc_klayout", lambda: klayout.run_deck(
         work / f"{top}.gds", top, work, threads=threads, timeout=timeout))
     if not k:
+        if not entry["errors"]:
+            entry["errors"].append(f"{top}: klayout: the sheet gave no report")
         for n in units.values():
-            results[n]["errors"].append(f"{n}: klayout: the sheet run failed: {'; '.join(entry['errors'])}")
+            results[n]["errors"].append(f"{n}: drc_klayout: the sheet run failed: {'; '.join(entry['errors'])}")
         return entry
     for n in units.values():
         results[n].update(drc_klayout=0, drc_klayout_rules={})
@@ -184,34 +204,51 @@ def klayout_sheet(results: dict, out_dir: Path, threads: int, timeout: float) ->
 
 
 def _entry_ok(e: dict, lvs: bool) -> bool:
-    return (not e["errors"] and e["drc_magic"] == 0 and e["drc_magic_boxes"] == 0
-            and e["drc_klayout"] == 0 and (not lvs or e["lvs"] == "match"))
+    """Every step ran and passed: no error, both DRC counts 0; for a cell also LVS 'match' and
+    an RC function result at every corner it ran, each a pass."""
+    ok = (not e["errors"] and e["drc_magic"] == 0 and e["drc_magic_boxes"] == 0
+          and e["drc_klayout"] == 0)
+    if lvs:
+        ok = ok and e["lvs"] == "match" and bool(e.get("rc_function")) \
+            and all(v == "pass" for v in e["rc_function"].values())
+    return ok
 
 
 def run_signoff(build_dir: Path | str, jobs: int = 1, cells: str | None = None,
                 schematic_dir: Path | str | None = None, timeout: float | None = None) -> dict:
-    """Sign off every <build>/gds/<lib>__<name>.gds (or those matching `cells`); returns and writes
-    <build>/signoff/summary.json. `schematic_dir` holds <name>/<name>.spice (default: cells/)."""
+    """Sign off every cell of `schematic_dir` (a cells folder as cells/: <folder>/cell.yaml and
+    its schematic; default the library's cells/) from <build>/gds/<lib>__<name>.gds, or those
+    whose name, <name> or folder matches `cells`; returns and writes <build>/signoff/summary.json.
+    A cell without its GDS and a GDS without its cell.yaml are failures."""
     build = Path(build_dir)
     gds_dir = build / "gds"
-    files = find_cells(gds_dir, cells)
+    if schematic_dir is not None and not any(Path(schematic_dir).glob("*/cell.yaml")):
+        raise CellAuditError(f"{schematic_dir}: no cell folder (<folder>/cell.yaml) in it")
+    specs = {c.full_name: c for c in library.discover(cells_dir=schematic_dir)
+             if not cells or any(fnmatch.fnmatchcase(n, cells)
+                                 for n in (c.full_name, c.full_name.split("__", 1)[1], c.name))}
+    matched = {p.stem for p in find_cells(gds_dir, cells)}
+    files = {p.stem: p for p in find_cells(gds_dir) if p.stem in matched or p.stem in specs}
     if not files:
         raise CellAuditError(f"{gds_dir}: no cell GDS matching {cells or '*'}")
-    sch_dir = Path(schematic_dir) if schematic_dir else techmod.ROOT / "cells"
     out_dir = build / "signoff"
     out_dir.mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()
     results: dict = {}
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        fut_array = pool.submit(signoff_array, [str(f) for f in files], str(out_dir),
+        fut_array = pool.submit(signoff_array, [str(f) for f in files.values()], str(out_dir),
                                 timeout or TIMEOUTS["array"])
         futs = {}
-        known = {} if schematic_dir else {c.full_name: c.schematic for c in library.discover()}
-        for f in files:
-            short = f.stem.split("__", 1)[1]
-            sch = known.get(f.stem, sch_dir / short / f"{short}.spice")
-            futs[f.stem] = pool.submit(signoff_cell, str(f), str(out_dir), str(sch),
-                                       timeout or TIMEOUTS["cell"], False)
+        for name in sorted(set(files) | set(specs)):
+            if name not in files:
+                results[name] = _failed(name, f"{name}: gds: {gds_dir / (name + '.gds')} missing "
+                                        f"(run `make cells`)")
+            elif name not in specs:
+                results[name] = _failed(name, f"{name}: cell.yaml: no cell folder in "
+                                        f"{schematic_dir or library.CELLS_DIR} describes it")
+            else:
+                futs[name] = pool.submit(signoff_cell, str(files[name]), str(out_dir),
+                                         str(specs[name].folder), timeout or TIMEOUTS["cell"], False)
         for name, fut in futs.items():
             results[name] = _collect(fut, name)
         sheet = klayout_sheet(results, out_dir, max(1, jobs), timeout or TIMEOUTS["array"])
@@ -219,7 +256,8 @@ def run_signoff(build_dir: Path | str, jobs: int = 1, cells: str | None = None,
             if "drc_magic" in e and e.get("times") is not None:
                 e["ok"] = _entry_ok(e, lvs=True)
         array = _collect(fut_array, "array")
-    xor = _kit_xor(files, out_dir)
+    xor = _kit_xor(list(files.values()), out_dir)
+    results = dict(sorted(results.items()))
     summary = {"cells": results, "array": array, "kit_xor": xor, "klayout_sheet": sheet,
                "ok": (all(e["ok"] for e in results.values()) and array["ok"] and xor["ok"]
                       and not sheet["errors"]),
@@ -248,9 +286,13 @@ def _kit_xor(files: list[Path], out_dir: Path) -> dict:
             "smallest_pair": smallest and smallest["closest"], "report": _rel(out_dir / "kit_xor.json")}
 
 
+def _failed(name: str, error: str) -> dict:
+    return {"drc_magic": None, "drc_magic_boxes": None, "drc_klayout": None, "lvs": None,
+            "rc_function": None, "errors": [error], "ok": False}
+
+
 def _collect(fut, name: str) -> dict:
     try:
         return fut.result()
     except Exception as exc:  # a worker that died: record it, keep the others
-        return {"drc_magic": None, "drc_magic_boxes": None, "drc_klayout": None, "lvs": None,
-                "errors": [f"{name}: signoff worker failed: {exc.__class__.__name__}: {exc}"], "ok": False}
+        return _failed(name, f"{name}: signoff worker failed: {exc.__class__.__name__}: {exc}")

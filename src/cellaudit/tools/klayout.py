@@ -27,9 +27,17 @@ class KlayoutDrcResult:
     log: str = ""
 
 
-def count_lyrdb(path: Path | str) -> tuple[int, dict[str, int]]:
-    """Number of ./items/item in a KLayout report database, and per category."""
+def count_lyrdb(path: Path | str, top: str | None = None) -> tuple[int, dict[str, int]]:
+    """Number of ./items/item in a KLayout report database, and per category. A report that does
+    not show the deck ran (no rule categories, no items list, another top cell) raises
+    ValueError: a clean cell's report still lists every rule of the deck and an empty items list."""
     root = ET.parse(path).getroot()
+    if root.tag != "report-database" or root.find("./items") is None:
+        raise ValueError("no items list: not a report of a finished deck")
+    if root.find("./categories/category") is None:
+        raise ValueError("no rule categories: the deck checked nothing")
+    if top is not None and (root.findtext("top-cell") or "").strip() != top:
+        raise ValueError(f"top cell {root.findtext('top-cell')!r}, not {top}")
     cats: Counter = Counter()
     n = 0
     for item in root.findall("./items/item"):
@@ -56,9 +64,11 @@ def run_deck(gds: Path | str, top: str, work_dir: Path | str, threads: int = 1,
     if not report.exists():
         raise CellAuditError(f"{top}: {TOOL}: DRC deck wrote no report (log: {log})")
     try:
-        n, cats = count_lyrdb(report)
+        n, cats = count_lyrdb(report, top)
     except ET.ParseError:
         raise CellAuditError(f"{top}: {TOOL}: report {report.name} is not valid XML (log: {log})") from None
+    except ValueError as exc:
+        raise CellAuditError(f"{top}: {TOOL}: report {report.name}: {exc} (log: {log})") from None
     return KlayoutDrcResult(top, n, cats, str(report), str(log))
 
 

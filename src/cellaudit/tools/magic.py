@@ -3,7 +3,8 @@
 Each call writes a small Tcl script and the tool's log under `work_dir` (a directory under
 build/), runs `magic -dnull -noconsole` with the kit magicrc and parses marker lines the script
 prints. Any failure (missing tool/kit/GDS, crash, timeout, a cell not in the GDS, a missing
-marker) raises CellAuditError naming the cell, 'magic' and the log.
+marker, an empty or unparsed DRC count) raises CellAuditError naming the cell, 'magic' and the
+log.
 """
 from __future__ import annotations
 
@@ -35,9 +36,8 @@ drc style drc(full)
 drc on
 drc check
 drc catchup
-set ca_total [drc list count total]
-if {$ca_total eq ""} { set ca_total 0 }
-puts "CA_DRC_COUNT $ca_total"
+# a clean cell gives 0; an empty answer is no count (the Python side refuses it)
+puts "CA_DRC_COUNT [drc list count total]"
 foreach {why boxes} [drc listall why] {
     puts "CA_DRC_RULE [llength $boxes]\t$why"
 }
@@ -46,7 +46,6 @@ quit -noprompt
 """
 
 _EXTRACT = _LOAD + r"""
-if {$env(CA_PORTSPICE) ne ""} { readspice $env(CA_PORTSPICE) }
 # Without an RC netlist the capacitances are never written (ext2spice lvs drops them): skip
 # computing them (a routed block: 5 s against 2 min, the same LVS netlist).
 if {$env(CA_RC_OUT) eq ""} { extract no capacitance; extract no coupling }
@@ -122,34 +121,31 @@ def drc(gds: Path | str, top: str, work_dir: Path | str, timeout: float = DEFAUL
     out, log = _run(_DRC, "drc", top, Path(gds), Path(work_dir), {}, timeout)
     m = re.search(r"^CA_DRC_COUNT (\d+)\s*$", out, re.M)
     if not m:
-        raise CellAuditError(f"{top}: {TOOL}: no DRC count in output (log: {log})")
+        raise CellAuditError(f"{top}: {TOOL}: no DRC count in output, or one that is not a number "
+                             f"(log: {log})")
+    bad = [l for l in re.findall(r"^CA_DRC_RULE (.*)$", out, re.M) if not re.match(r"\d+\t", l)]
+    if bad:
+        raise CellAuditError(f"{top}: {TOOL}: unparsed DRC rule line '{bad[0][:60]}' (log: {log})")
     rules: dict[str, int] = {}
     for n, why in re.findall(r"^CA_DRC_RULE (\d+)\t(.*)$", out, re.M):
         rules[why.strip()] = rules.get(why.strip(), 0) + int(n)
     return DrcResult(top, int(m.group(1)), sum(rules.values()), rules, str(log))
 
 
-def extract(gds: Path | str, top: str, work_dir: Path | str, port_spice: Path | str | None = None,
-            rc: bool = True, timeout: float = DEFAULT_TIMEOUT,
-            port_order: list[str] | None = None) -> ExtractResult:
-    """Extract `top`: an `ext2spice lvs` netlist (<work_dir>/<top>.lvs.spice) and, with rc=True,
-    an RC-parasitic ngspice netlist (<work_dir>/<top>.rc.spice).
-
-    Sign-off extracts from the GDS alone, as a library user does (port_spice None): the ports
-    are the cell's pin shapes and labels. `port_order` then only reorders the finished netlists'
-    .subckt line (when it names exactly the extracted ports) so benches can connect by position.
-    With `port_spice`, Magic's readspice sets the ports from the schematic (a hint sign-off no
-    longer gives)."""
+def extract(gds: Path | str, top: str, work_dir: Path | str, rc: bool = True,
+            timeout: float = DEFAULT_TIMEOUT, port_order: list[str] | None = None) -> ExtractResult:
+    """Extract `top` from the GDS alone, as a library user does: an `ext2spice lvs` netlist
+    (<work_dir>/<top>.lvs.spice) and, with rc=True, an RC-parasitic ngspice netlist
+    (<work_dir>/<top>.rc.spice). The ports are the cell's pin shapes and labels; `port_order`
+    (a library cell's declared order) rewrites the finished netlists' .subckt line when it names
+    exactly the extracted ports (else the line stays as extracted and LVS reports the ports)."""
     work_dir = Path(work_dir).resolve()
-    if port_spice is not None:
-        port_spice = require_file(port_spice, top, TOOL, "schematic").resolve()
     lvs_out = work_dir / f"{top}.lvs.spice"
     rc_out = work_dir / f"{top}.rc.spice" if rc else None
     for p in (lvs_out, rc_out):
         if p is not None and p.exists():
             p.unlink()
-    env = {"CA_PORTSPICE": str(port_spice or ""), "CA_LVS_OUT": str(lvs_out),
-           "CA_RC_OUT": str(rc_out or "")}
+    env = {"CA_LVS_OUT": str(lvs_out), "CA_RC_OUT": str(rc_out or "")}
     out, log = _run(_EXTRACT, "extract", top, Path(gds), work_dir, env, timeout)
     devices = "CA_NO_DEVICES" not in out
     if not devices:

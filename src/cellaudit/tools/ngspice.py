@@ -27,7 +27,9 @@ _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE
 _FATAL = re.compile(
     r"(^[ \t]*Error[: ]|singular matrix|Timestep too small|simulation\(s\) aborted|"
     r"could not find a valid modelname|Unknown model type|unknown subckt|no such vector|"
-    r"measure .*failed|doAnalyses: )", re.I | re.M)
+    r"measure .*failed|doAnalyses: |"
+    # a netlist line ngspice cannot read is dropped with a warning, and the rest simulates
+    r"is not a valid \S+ instance line|unrecognized parameter|ignored!)", re.I | re.M)
 
 
 @dataclass
@@ -107,15 +109,18 @@ def run(deck: str, work_dir: Path | str, name: str, *, cell: str = "-",
     (work_dir / ".spiceinit").write_text(SPICEINIT)
     t0 = time.monotonic()
     proc = run_tool(TOOL, ["ngspice", "-b", deck_path.name], cwd=work_dir, log_path=log_path,
-                    timeout=timeout, cell=cell, env={"OMP_NUM_THREADS": "1"})
+                    timeout=timeout, cell=cell, env={"OMP_NUM_THREADS": "1"}, ok_returncodes=(0, 1))
     seconds = time.monotonic() - t0
     out = proc.stdout
+    # ngspice exits 1 on a deck it refuses: its own message (matched below) says why
     for m in _FATAL.finditer(out):
         text = m.group(0)
-        line = out[m.start():].splitlines()[0].strip()
+        line = out[out.rfind("\n", 0, m.start()) + 1:].splitlines()[0].strip()
         if allow_failed_measures and re.search(r"^(Error: measure |\.?measure .*failed)", line, re.I):
             continue
         raise CellAuditError(f"{cell}: {TOOL}: {line[:120]} (log: {log_path})")
+    if proc.returncode != 0:
+        raise CellAuditError(f"{cell}: {TOOL}: exited with code {proc.returncode} (log: {log_path})")
     measures = {k.lower(): float(v) for k, v in _MEAS.findall(out)}
     missing = [r for r in required if r.lower() not in measures]
     if missing:

@@ -4,7 +4,8 @@ CDL, in the kit's layout (.SUBCKT / *.PININFO pin:I|O / one device a line / .END
 one difference: devices stay X instances of the full model names (sky130_fd_pr__nfet_01v8 ...)
 as in the schematics, because netgen with the kit setup matches those against a Magic
 extraction while the kit's own `M... nfet_01v8` form does not match (tests/test_views.py).
-SPICE: the schematics' .subckt blocks as written, one file.
+SPICE: the schematics' .subckt blocks as written, one file. Both write each .subckt line in the
+library's declared port order (library.pin_order).
 
 `python -m cellaudit.views.cdl [--out lib]` rewrites both; `--check` compares instead."""
 from __future__ import annotations
@@ -22,7 +23,8 @@ SUPPLY = ("VPWR", "VGND", "VPB", "VNB")
 
 
 def _subckt(cell) -> tuple[list[str], list[str]]:
-    """(ports, device lines) of the cell's .subckt in its schematic (continuations joined)."""
+    """(ports in the declared order, device lines) of the cell's .subckt in its schematic
+    (continuations joined)."""
     try:
         text = cell.schematic.read_text()
     except OSError:
@@ -46,7 +48,11 @@ def _subckt(cell) -> tuple[list[str], list[str]]:
             devices.append(" ".join(w))
     if ports is None:
         raise CellAuditError(f"{cell.schematic}: no .subckt {cell.full_name}")
-    return ports, devices
+    declared = library.pin_order(cell)
+    if sorted(ports) != sorted(declared):
+        raise CellAuditError(f"{cell.schematic}: .subckt ports {ports} are not the declared ports {declared}")
+    # the declared order, whatever the schematic's line says (LVS holds the schematic to it)
+    return declared, devices
 
 
 def _direction(cell, pin: str) -> str:

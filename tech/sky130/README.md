@@ -7,7 +7,7 @@ or a layer number.
 |---|---|
 | `layers.yaml` | the kit's layer names (sky130A.tech `calma` lines) with GDS layer/datatype, and the label and pin purposes |
 | `rules.yaml` | the manufacturing grid (0.005 um) and the rule table, keyed by the sky130 rule IDs (li.3, m1.2, nwell.1, LU.2 ...), each value read off `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech` |
-| `template.yaml` | the splitclock_sc12t template: site, track plan, rails, n-well, power-clock bars, transistor rows, pin-access minimums, declared tap spacing |
+| `template.yaml` | the splitclock_sc12t template: site, track plan, rails, n-well, power-clock bars, transistor rows, pin-access minimums, declared tap spacing, the port order of every cell (`ports`) |
 
 Rule IDs follow the kit's periphery rule documentation (nsd.1 = implant width, nsd.2 = implant
 spacing); the kit's KLayout deck prints the same two checks as nsdm.2 / nsdm.1.
@@ -56,12 +56,20 @@ kind: static             # static | dscrl | physical
 schematic: nand2_1.spice # optional, default <folder>.spice
 order: {nmos: [XN1, XN2], pmos: [XP1, XP2]}   # optional device-order hint, left to right (ties of width only)
 pins: {A: input, B: input, Y: {dir: output, hint: right}}
+supplies: [VPWR, VGND]   # optional: the power ports where a cell has fewer than its kind (the tap)
 function: {Y: "~(A & B)"}
 physical: {type: tap, sites: 2}               # physical cells: tap | fill | decap | tie | diode
 sequential: {type: ff, clock: CLK, next_state: "D"}   # flip-flops, latches, clock gates
 stage: library           # library (default): in every view; signoff: built and signed off only
 search: {beam: 300, keep: 40, tries: 48, spare_sites: 2, escape_margin: 2}   # optional, defaults shown
 ```
+
+The port order of a cell is declared once, by the library: its `pins` in the order listed, then the power
+ports of its kind from template.yaml `ports` (static and physical `VPWR VGND VPB VNB`, DSCRL
+`PCH PCL VPWR VGND VPB VNB`) or its own `supplies`. LEF, Verilog, Liberty, CDL and SPICE views
+write that order (`cellaudit.library.pin_order`), sign-off and characterisation extract with it,
+and LVS compares by position as well as name (src/cellaudit/tools/netgen.py), so the hand-written
+schematic's `.subckt` line must list the ports in that order.
 
 `search` bounds the placement search by counts, never by seconds, so a cell comes out the same on
 any machine and load (the build cache keeps failures too). `escape_margin` applies to DSCRL cells:
