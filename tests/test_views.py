@@ -76,3 +76,51 @@ def test_gate_area_divided_by_ten_is_caught(tmp_path):
     damaged.write_text(text[:m.start(1)] + f"{float(m.group(1)) / 10:.4f}" + text[m.end(1):])
     bad = antenna.check_lef(damaged, BUILD / "gds")
     assert len(bad) == 1 and "ANTENNAGATEAREA" in bad[0], bad
+
+
+def _order_misses(views: dict[str, dict[str, list[str]]]) -> list[str]:
+    """'<view> <cell>: <ports>' for every cell of the library views whose ports a view lists in
+    another order than library.pin_order (or not at all)."""
+    return [f"{view} {c.name}: {got.get(c.full_name)}" for view, got in views.items() for c in CELLS
+            if got.get(c.full_name) != library.pin_order(c)]
+
+
+def _verilog_ports(path) -> dict[str, list[str]]:
+    from cellaudit.checks import viewread
+    return {m: list(p) for m, p in viewread.read_verilog(str(path)).items()}
+
+
+def test_every_view_lists_the_ports_in_the_declared_order():
+    """One port order, declared by the library (library.pin_order: cell.yaml pins, then the kind's
+    power ports): the LEF PINs (read by odb), the Verilog module ports with USE_POWER_PINS, the
+    pin and pg_pin groups of every shipped corner's Liberty, the CDL and SPICE .subckt lines."""
+    import os
+    from cellaudit import oppoints
+    from cellaudit.checks import lefread, viewread
+    tlef = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
+    lefs = [tlef, str(LEF)]
+    macros = lefread.finish_odb(lefs, lefread.start_odb(lefs))["macros"]
+    views = {"LEF": {m: list(d["pins"]) for m, d in macros.items()},
+             "Verilog": _verilog_ports(ROOT / "lib" / f"{LIB}.v"),
+             "CDL": {m: list(p) for m, p in viewread.read_cdl(str(CDL)).items()},
+             "SPICE": {m: list(p) for m, p in viewread.read_cdl(str(ROOT / "lib" / f"{LIB}.spice")).items()}}
+    shipped = list(oppoints.corners().values())
+    assert shipped
+    for corner in shipped:
+        path = ROOT / "lib" / f"{LIB}__{corner.name}.lib"
+        lib = viewread.parse_liberty_text(path.read_text(), str(path))
+        views[f"Liberty {corner.name}"] = {c.arg: [g.arg for g in c.groups if g.kind in ("pin", "pg_pin")]
+                                           for c in lib.sub("cell")}
+    bad = _order_misses(views)
+    assert not bad, f"{len(bad)} not in the declared order, first: {bad[:3]}"
+
+
+def test_a_view_out_of_order_is_caught(tmp_path):
+    """The order check on a damaged Verilog copy (two ports of nand2_1 exchanged in its header)
+    names that cell and no other."""
+    text = (ROOT / "lib" / f"{LIB}.v").read_text()
+    head = f"module {LIB}__nand2_1 (\n    input A,\n    input B,"
+    assert head in text
+    damaged = tmp_path / "damaged.v"
+    damaged.write_text(text.replace(head, f"module {LIB}__nand2_1 (\n    input B,\n    input A,"))
+    assert [m.split(":")[0] for m in _order_misses({"Verilog": _verilog_ports(damaged)})] == ["Verilog nand2_1"]

@@ -24,7 +24,8 @@ def site_lef(tech: Tech) -> str:
 
 
 def pin_geometry(cv: Canvas, pin_order: list[str]) -> list[str]:
-    """PIN blocks of the ports in schematic order, with the ANTENNA data of views/antenna.py."""
+    """PIN blocks of the ports in the declared order (library.pin_order), with the ANTENNA data
+    of views/antenna.py."""
     out = []
     for net in pin_order:
         info = cv.pins.get(net)

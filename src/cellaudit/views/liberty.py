@@ -1,9 +1,12 @@
 """Liberty writer: one library per corner, NLDM tables (slew x load), internal power, leakage,
-pg_pins (VPB nwell, VNB pwell), area equal to the LEF SIZE.
+pg_pins (VPB nwell, VNB pwell), area equal to the LEF SIZE. Each cell's pin and pg_pin groups
+come in the library's declared port order (library.pin_order), as in every other view.
 
 DSCRL cells (dscrl_cell_group) are written after the static cells: clocked arcs from the power
 clock PCL, PCH and PCL declared as clock pins (see DSCRL_NOTE)."""
 from __future__ import annotations
+
+from ..errors import CellAuditError
 
 
 def _row(vals) -> str:
@@ -21,18 +24,24 @@ PG = (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), (
 SENSE = {True: "positive_unate", False: "negative_unate"}
 
 
-def _pg_pins(ports, names: dict | None = None) -> list[str]:
-    """pg_pin groups; `names` maps a pg pin to another voltage_map name (DSCRL: DSCRL_VPWR)."""
-    out = []
-    for pg, typ in PG:
-        if pg in ports:
-            out += [f"    pg_pin ({pg}) {{", f"      pg_type : {typ};",
-                    f"      voltage_name : {(names or {}).get(pg, pg)};", "    }"]
-    return out
+def _pg_pins(ports, names: dict | None = None) -> dict[str, list[str]]:
+    """{pg pin: its pg_pin group}; `names` maps a pg pin to another voltage_map name (DSCRL:
+    DSCRL_VPWR)."""
+    return {pg: [f"    pg_pin ({pg}) {{", f"      pg_type : {typ};",
+                 f"      voltage_name : {(names or {}).get(pg, pg)};", "    }"]
+            for pg, typ in PG if pg in ports}
+
+
+def _in_port_order(ports: list[str], groups: dict[str, list[str]], cell: str) -> list[str]:
+    """The pin and pg_pin groups in the library's declared port order (library.pin_order), the
+    one order of every view."""
+    if set(groups) != set(ports):
+        raise CellAuditError(f"{cell}: Liberty pin groups {sorted(groups)} are not its ports {ports}")
+    return [line for p in ports for line in groups[p]]
 
 
 def cell_group(c: dict, max_transition: float) -> list[str]:
-    """c: name, area, ports (schematic order), pins {name: 'INPUT'|'OUTPUT'}, functions {out:
+    """c: name, area, ports (declared order), pins {name: 'INPUT'|'OUTPUT'}, functions {out:
     Liberty expression}, kind ('', WELLTAP, SPACER), char: None or the static characteriser's
     result (index_1, outputs {out: {max_capacitance, index_2}}, arcs [{pin, out, positive, when,
     tables}], capacitance {pin: {rise, fall}}, leakage [[when, nW]])."""
@@ -43,7 +52,7 @@ def cell_group(c: dict, max_transition: float) -> list[str]:
     if c.get("kind"):
         out.append("    dont_use : true;")
     out += _leakage(ch)
-    out += _pg_pins(c["ports"])
+    groups = _pg_pins(c["ports"])
     slews = ch.get("index_1")
     for pin, direction in c["pins"].items():
         lines = _pin_head(pin, direction, ch)
@@ -52,7 +61,8 @@ def cell_group(c: dict, max_transition: float) -> list[str]:
                 lines.append(f'      function : "{c["functions"][pin]}";')
             lines += _output_lines(ch, pin, max_transition, slews)
         lines.append("    }")
-        out += lines
+        groups[pin] = lines
+    out += _in_port_order(c["ports"], groups, c["name"])
     out.append("  }")
     return out
 
@@ -128,7 +138,7 @@ def seq_cell_group(c: dict, max_transition: float, cons_slews) -> list[str]:
     ch, seq = c.get("char") or {}, c["seq"]
     out = [f"  cell ({c['name']}) {{", *_inputs(c), f"    area : {c['area']:.4f};"]
     out += _leakage(ch)
-    out += _pg_pins(c["ports"])
+    groups = _pg_pins(c["ports"])
     if seq["type"] == "icg":
         out.append('    clock_gating_integrated_cell : "latch_posedge";')
     group = "ff" if seq["type"] == "ff" else "latch"
@@ -188,7 +198,8 @@ def seq_cell_group(c: dict, max_transition: float, cons_slews) -> list[str]:
                     lines.append("      clock_gate_out_pin : true;")
             lines += _output_lines(ch, pin, max_transition, slews)
         lines.append("    }")
-        out += lines
+        groups[pin] = lines
+    out += _in_port_order(c["ports"], groups, c["name"])
     out.append("  }")
     return out
 
@@ -286,18 +297,18 @@ def dscrl_cell_group(c: dict, slews, loads, in_max_transition: float) -> list[st
     tabs = c["tables"]
     out = [f"  cell ({c['name']}) {{", *_inputs(c), f"    /* {fn}, launched by PCL rise, zero while PCL is low */",
            f"    area : {c['area']:.4f};"]
-    out += _pg_pins(c["ports"], {"VPWR": DSCRL_RAIL, "VPB": DSCRL_RAIL})
+    groups = _pg_pins(c["ports"], {"VPWR": DSCRL_RAIL, "VPB": DSCRL_RAIL})
     cap = c.get("capacitance", {})
     for pin in ("PCH", "PCL"):
         half = [e / 2 for e in tabs[pin]["energy"]]
-        out += [f"    pin ({pin}) {{", "      direction : input;", "      clock : true;",
+        groups[pin] = g = [f"    pin ({pin}) {{", "      direction : input;", "      clock : true;",
                 '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";',
                 f"      capacitance : {cap.get(pin, 0.0):.6g};",
                 f"      max_transition : {in_max_transition:.6g};",
                 "      internal_power () {"]
         for k in ("rise_power", "fall_power"):
-            out += _table(k, "dscrl_energy", slews, loads, [half])
-        out += ["      }", "    }"]
+            g += _table(k, "dscrl_energy", slews, loads, [half])
+        g += ["      }", "    }"]
     cons = tabs["constraints"]
     load_energy = output_energy(tabs, loads)
     for pin, direction in c["pins"].items():
@@ -331,7 +342,8 @@ def dscrl_cell_group(c: dict, slews, loads, in_max_transition: float) -> list[st
                 lines += _table(k, "dscrl_energy", slews, loads, [load_energy])
             lines.append("      }")
         lines.append("    }")
-        out += lines
+        groups[pin] = lines
+    out += _in_port_order(c["ports"], groups, c["name"])
     out.append("  }")
     return out
 

@@ -1,4 +1,5 @@
-"""Verilog views: functional models with power pins under USE_POWER_PINS, as the kit writes them.
+"""Verilog views: functional models with power pins under USE_POWER_PINS, as the kit writes them,
+ports in the library's declared order (signal pins first, supplies last).
 
 A cell is described either by its layout.yaml (pins INPUT/OUTPUT, `logic:`) or by its cell.yaml
 (docs: the cell folder format; pins input/output or {dir: ...}, `function:`, `sequential:`);
@@ -75,17 +76,21 @@ def sequential(spec: dict, where: str = "-") -> dict | None:
 
 
 def _header(full_name: str, ports: list[str], spec: dict) -> list[str]:
+    """The port list in the declared order (library.pin_order): signal pins (and a DSCRL cell's
+    power clocks), then the supplies, which only USE_POWER_PINS brings in (as the kit's models
+    end with them), so a positional instance has one order with and without them."""
     sig = [p for p in ports if p not in SUPPLY]
     pwr = [p for p in ports if p in SUPPLY]
+    if ports != sig + pwr:
+        raise CellAuditError(f"{full_name}: supplies {pwr} must follow the signal pins in {ports}")
     pins = pin_dirs(spec, full_name)
-    decl = [f"    {pins.get(p, 'input')} {p}" for p in sig]
     lines = [f"module {full_name} ("]
+    if sig:
+        lines.append(",\n".join(f"    {pins.get(p, 'input')} {p}" for p in sig))
     if pwr:
         lines.append("`ifdef USE_POWER_PINS")
-        lines.append(",\n".join(f"    inout {p}" for p in pwr) + ("," if decl else ""))
+        lines.append(("  , " if sig else "    ") + ",\n    ".join(f"inout {p}" for p in pwr))
         lines.append("`endif")
-    if decl:
-        lines.append(",\n".join(decl))
     lines.append(");")
     return lines
 
