@@ -16,8 +16,8 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | DSCRL lvt gates: C_INT against the standard twin's | within 15% | dscrl_xor2_lvt 0.830x | reports/phase2.md | make phase2 |
 | adder4: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.674x (131.07 fJ/op vs hd 194.45 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
 | cmp8: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.758x (231.48 fJ/op vs hd 305.55 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
-| CI time, fresh clone on two cores | <= 30 min | 33.3 min (1996 s: cells 231, sign-off 180, audit 1, pytest 1565; 632 passed, 4 failed, since fixed; slowest: the shared typical DSCRL characterisation 561 s wall / 485 CPU-s, the Liberty sample of 30 cell-corners 416 s / 741 CPU-s), taskset -c 0,1 with a second CI on the six other cores; the cells stage grew from 60 s with the width-ranked layout search (dscrl_xor2_2 alone about 165 s) | .ci/run stage table, cb0d5d6 | .ci/run |
 | gcd: clock period at tt | clock period at tt <= 1.15x sky130hd's | 1.575x (5.15 ns vs 3.27 ns) | reports/real_blocks.md (gcd) | make real-blocks |
 | DSCRL VDL with margin (issue 17 item 2) | one VDL that keeps the stated swing (>= 90 % of VDL, every CL) with VDH > VDL + Vtn (100 nA Vtn) at every shipped corner and at VDH - 5 %, and passes every DSCRL cell's function test there | none: no VDL passes the buffer at every condition (none at ss_n40C_1v60 at VDH 1.71 V); VDL stays 0.95 V (the typical choice) | reports/dscrl_buf_sim.md | make dscrl-sim |
 | Liberty corners shipped (every LEF cell in each) | the kit's 7 PVT points: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v60, ss_n40C_1v28, ff_100C_1v95 | 6 (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v60, ff_100C_1v95); ss_n40C_1v28 not: fa_1 ran past make liberty's 1200 s job limit there (18 arcs in one deck); the registers characterise there (frames 3.5-4.5x) at about 3500 CPU-s (tech/sky130/operating_points.yaml); a corner of the whole library costs about 2746 CPU-s (23 min on two cores) | tech/sky130/operating_points.yaml (ship: true) | make liberty |
 | Liberty regenerated in CI | every committed cell re-simulated at every shipped corner | 30 of 582 cell-corners re-simulated (10 cells, each at 3 of 6 corners), the input key of every cell-corner checked; a full regeneration costs 16474 CPU-s (137 min on two cores) | reports/liberty_run.txt, tests/test_liberty.py | make liberty |
+| CI time, fresh clone on two cores | <= 30 min | 48.5 min (2909 s: cells 256, sign-off 218, audit 2, pytest 2410; 678 passed, 0 failed, 0 skipped; slowest: the DSCRL energy agreement 756 s wall / 686 CPU-s, the Liberty sample of 30 cell-corners 620 s / 1201 CPU-s), taskset -c 0,1 with an empty HOME, a second CI on two other cores during its first 10 minutes | .ci/run stage table, b8f4a51, 2026-12-17 | .ci/run |
