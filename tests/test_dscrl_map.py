@@ -1,4 +1,4 @@
-"""`cellaudit dscrl-map` (issue 16): the designs of tests/cases/dscrl_map and designs the mapper
+"""`cellaudit dscrl-map`: the designs of designs/dscrl_map and designs the mapper
 has never seen (random gate-level netlists written here) map with 0 phase problems and 0
 self-check mismatches; damaged copies are caught (one gate's rails swapped: self-check; one
 buffer removed: phase check); unsupported input is refused with the construct and its line."""
@@ -16,8 +16,9 @@ from cellaudit.block import lef as lefmod
 from cellaudit.dscrl_map import cells, cli, levels, phase, selfcheck
 from cellaudit.tech import ROOT
 
-CASES = ROOT / "tests" / "cases" / "dscrl_map"
-DESIGNS = sorted(p.stem for p in CASES.glob("*.v"))
+CASES = ROOT / "tests" / "cases" / "dscrl_map"      # the unsupported inputs
+DESIGNS_DIR = ROOT / "designs" / "dscrl_map"        # the designs `make dscrl-map` maps
+DESIGNS = sorted(p.stem for p in DESIGNS_DIR.glob("*.v"))
 MACROS = lefmod.read(cells.CELL_LEF)
 
 
@@ -30,9 +31,9 @@ def _tools():
 
 @pytest.fixture(scope="session")
 def mapped(tmp_path_factory):
-    """Every design of tests/cases/dscrl_map mapped once: {name: (Result, out dir)}."""
+    """Every design of designs/dscrl_map mapped once: {name: (Result, out dir)}."""
     base = tmp_path_factory.mktemp("dscrl_map")
-    return {d: (cli.map_design([CASES / f"{d}.v"], d, base / d), base / d) for d in DESIGNS}
+    return {d: (cli.map_design([DESIGNS_DIR / f"{d}.v"], d, base / d), base / d) for d in DESIGNS}
 
 
 def _selfcheck(r, out, verilog=None, **kw):
@@ -123,7 +124,7 @@ def test_constants_repeated_and_passed_through_outputs(tmp_path):
 
 
 def test_input_phase_2(tmp_path):
-    r = cli.map_design([CASES / "adder4.v"], "adder4", tmp_path / "p2", input_phase=2)
+    r = cli.map_design([DESIGNS_DIR / "adder4.v"], "adder4", tmp_path / "p2", input_phase=2)
     assert r.info["input_phase"] == "2"
     assert cli.phase_problems(r) == []
     assert _selfcheck(r, tmp_path / "p2") == (512, 0)
@@ -226,7 +227,7 @@ def test_bad_input_one_line(tmp_path, capsys):
 
 
 def test_cli_prints_and_exits(tmp_path, capsys):
-    rc = main_cli.main(["dscrl-map", str(CASES / "parity_gates.v"), "--top", "parity_gates", "--out", str(tmp_path)])
+    rc = main_cli.main(["dscrl-map", str(DESIGNS_DIR / "parity_gates.v"), "--top", "parity_gates", "--out", str(tmp_path)])
     out = capsys.readouterr().out
     assert rc == 0 and "256 vectors, 0 mismatches" in out and "phase check: 0 problems" in out
     assert (tmp_path / "parity_gates_dscrl.v").is_file() and (tmp_path / "parity_gates_dscrl.json").is_file()

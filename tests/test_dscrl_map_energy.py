@@ -69,7 +69,7 @@ def test_hd_adder_through_orfs(tmp_path_factory, hd_adder4_orfs):
     if not os.environ.get("FLOW_HOME") or not os.environ.get("PDK_ROOT"):
         pytest.fail("needs FLOW_HOME and PDK_ROOT")
     work = tmp_path_factory.mktemp("hd_adder4")
-    r = cli.map_design([ROOT / "tests" / "cases" / "dscrl_map" / "adder4.v"], "adder4", work / "map")
+    r = cli.map_design([ROOT / "designs" / "dscrl_map" / "adder4.v"], "adder4", work / "map")
     hd_adder4_orfs()
     hd = ROOT / "build" / "pytest_blocks" / "hd_adder4"
     fig = energy.hd_figures("adder4", hd)

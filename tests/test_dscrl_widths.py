@@ -32,7 +32,7 @@ def test_bound_never_above_the_built_width():
     r = Rules(load())
     w = _widths()
     specs = {c.spec.get("cell", c.name): c for c in library.discover() if c.spec["kind"] == "dscrl"}
-    assert len(specs) == len(area.ISSUE12_START) == 14
+    assert len(specs) == len(area.FIRST_WIDTHS) == 14
     for name, c in specs.items():
         units = place.pair(c.devices())
         nm, breaks = place.width_bound(r, units, library.pin_order(c))
@@ -63,12 +63,12 @@ def test_goal_row_written_and_cleared(tmp_path):
     site = load().site_w
     w = _widths()
     # damaged: buf one site wider than its start misses and is named
-    wide = dict(w, dscrl_buf_1=(area.ISSUE12_START["dscrl_buf_1"] + 1) * site)
+    wide = dict(w, dscrl_buf_1=(area.FIRST_WIDTHS["dscrl_buf_1"] + 1) * site)
     table, misses = area.dscrl_widths(wide, site)
     assert len(misses) == 1 and "buf_1 11 (goal 8" in misses[0].measured
     assert any(line.startswith("| dscrl_buf_1 | 10 | 8 | 11 |") for line in table)
     # every cell at its goal: no row
-    met = {n: (area.goal_sites(area.ISSUE12_START[n]) if n in area.ISSUE12_START else 0) * site
+    met = {n: (area.goal_sites(area.FIRST_WIDTHS[n]) if n in area.FIRST_WIDTHS else 0) * site
            if n.startswith("dscrl_") else v for n, v in w.items()}
     _, misses = area.dscrl_widths(met, site)
     assert misses == []

@@ -127,3 +127,19 @@ def test_lvs_fails_every_damaged_copy_and_passes_the_controls(summary_lines):
         assert {(kind, "w"), (kind, "l")} <= props, (kind, props)
     assert not misses, "\n".join(f"{r['cell']}: {r['damage']} {r['target']}: expected {r['expect']}, "
                                  f"got {r['lvs']}: {r['reason']} ({r['report']})" for r in misses[:10])
+
+
+def test_the_largest_merged_device_is_chosen_in_either_order(tmp_path):
+    """The damaged device is the merge class with the most fingers, wherever it stands: a
+    3-finger NMOS (two of them with drain and source exchanged, as netgen permutes them) beside
+    a 1-finger PMOS, listed in both orders."""
+    n = ["XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+         "XN2 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+         "XN3 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"]
+    p = ["XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15"]
+    for body in (n + p, p + n):
+        text = ".subckt c A Y VPWR VGND VPB VNB\n" + "\n".join(body) + "\n.ends\n"
+        group = damage.largest_group(damage.devices(text, "c", tmp_path / "c.spice"))
+        assert sorted(d.name for d in group) == ["XN1", "XN2", "XN3"]
+        scaled = damage.scale_merged(text, group, "w", 1.011)
+        assert "w=0.65715" in scaled and "w=0.42462" in scaled and "XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 " in scaled

@@ -20,7 +20,6 @@ BUILD = ROOT / "build"
 TT = "tt_025C_1v80"
 SLOW = "ss_n40C_1v28"       # the kit's slowest corner: its registers switch about 3.6 x slower
 LIB = "splitclock_sc12t"
-CASES = ROOT / "tests" / "cases"
 
 
 def _rc(name: str) -> tuple[library.CellSpec, str]:
@@ -97,11 +96,11 @@ def test_the_frame_of_a_slow_corner_stretches_until_the_register_switches_as_in_
 
 
 def test_counter_maps_onto_our_registers_and_opensta_checks_setup_and_hold(tmp_path):
-    """tests/cases/real_blocks/counter16.v through yosys (dfflibmap + abc on our typical Liberty)
+    """designs/real/counter16.v through yosys (dfflibmap + abc on our typical Liberty)
     onto our cells only, with an asynchronous-reset flip-flop of ours; OpenSTA at every shipped
     corner: no unconstrained endpoint, setup and hold both reported on register endpoints."""
     lib = ROOT / "lib" / f"{LIB}__{TT}.lib"
-    _, used = yosys.map_to_liberty(CASES / "real_blocks" / "counter16.v", "counter16", lib, tmp_path, 300)
+    _, used = yosys.map_to_liberty(ROOT / "designs" / "real" / "counter16.v", "counter16", lib, tmp_path, 300)
     assert used and all(u.startswith(f"{LIB}__") for u in used), set(used)
     assert sum(u.startswith(f"{LIB}__dfrtp") for u in used) == 16
     for corner in sorted(p.stem.split("__")[-1] for p in (ROOT / "lib").glob(f"{LIB}__*.lib")):

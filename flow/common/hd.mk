@@ -3,7 +3,7 @@
 # (reports/dscrl_blocks.md). cellaudit.dscrl_map.energy sets CELLAUDIT_ROOT and CELLAUDIT_SDC.
 export DESIGN_NICKNAME = $(DESIGN_NAME)_hd
 export PLATFORM        = sky130hd
-export VERILOG_FILES   = $(CELLAUDIT_ROOT)/tests/cases/dscrl_map/$(DESIGN_NAME).v
+export VERILOG_FILES   = $(CELLAUDIT_ROOT)/designs/dscrl_map/$(DESIGN_NAME).v
 export SDC_FILE        = $(CELLAUDIT_SDC)
 # a fixed die: a utilisation-sized core of these small blocks is narrower than the platform's
 # met4/met5 strap pitch (27 um) and pdngen refuses it (PDN-0185)

@@ -1,8 +1,8 @@
-# counter16: the register test design of issue 14 (tests/cases/real_blocks/counter16.v): a 16-bit
+# counter16: the register test design (designs/real/counter16.v): a 16-bit
 # counter with enable and active-low asynchronous reset, on both platforms with the same settings.
 export DESIGN_NAME = counter16
 export DESIGN_NICKNAME = counter16
-export VERILOG_FILES = $(REAL_DIR)/../../tests/cases/real_blocks/counter16.v
+export VERILOG_FILES = $(REAL_DIR)/../../designs/real/counter16.v
 export SDC_FILE = $(REAL_DIR)/counter16.sdc
 # a fixed floorplan: room for the power grid's met4/met5 straps (27 um pitch)
 export DIE_AREA = 0 0 90 90

@@ -13,9 +13,9 @@ from .errors import CellAuditError
 from .tech import load
 
 HD_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
-# issue 12: every DSCRL cell at least 15 % narrower (in sites) than at the issue's start, the
-# widths of reports/area.md at 0310ebe (the first report of all 14 DSCRL cells)
-ISSUE12_START = {"dscrl_buf_1": 10, "dscrl_buf_lvt_1": 10, "dscrl_and2_1": 12, "dscrl_and2_lvt_1": 12,
+# The goal of the DSCRL widths: every DSCRL cell at least 15 % narrower (in sites) than its first
+# built width, the widths of reports/area.md at 0310ebe (the first report of all 14 DSCRL cells)
+FIRST_WIDTHS = {"dscrl_buf_1": 10, "dscrl_buf_lvt_1": 10, "dscrl_and2_1": 12, "dscrl_and2_lvt_1": 12,
                  "dscrl_or2_1": 12, "dscrl_or2_lvt_1": 12, "dscrl_and2_2": 15, "dscrl_xor2_1": 15,
                  "dscrl_xor2_lvt_1": 17, "dscrl_xor2_2": 19, "dscrl_mux2_1": 17, "dscrl_mux2_lvt_1": 17,
                  "dscrl_maj3_1": 20, "dscrl_maj3_lvt_1": 20}
@@ -96,7 +96,7 @@ def goal_sites(start: int) -> int:
 
 
 def dscrl_widths(widths: dict[str, float], site: float) -> tuple[list[str], list[unmet.Row]]:
-    """Issue 12's DSCRL width goal: a table of every DSCRL cell (start, goal, built, and the lower
+    """The DSCRL width goal: a table of every DSCRL cell (start, goal, built, and the lower
     bound of any device order in the one-row template, layout.place.width_bound) and the UNMET
     row while a cell misses its goal. A DSCRL cell of the LEF without a start is an error."""
     from . import library
@@ -106,21 +106,21 @@ def dscrl_widths(widths: dict[str, float], site: float) -> tuple[list[str], list
     r = Rules(load())
     specs = {c.spec.get("cell", c.name): c for c in library.discover() if c.spec["kind"] == "dscrl"}
     names = sorted(n for n in widths if n.startswith("dscrl_"))
-    lines = ["## DSCRL cell widths against issue 12's goal (each at least 15 % narrower than its start)", "",
+    lines = ["## DSCRL cell widths against their goal (each at least 15 % narrower than its first width, at 0310ebe)", "",
              "The bound: no device order in the one-row template is narrower (every gate a shared-contact",
              "pitch from its neighbours, or poly.2 apart across a node that needs no contact; no width steps;",
              "edge clearance both sides; and the NMOS diffusion breaks the Euler count of its nets forces:",
              "a net graph with k odd nodes needs k/2 - 1 breaks).",
-             "", "| cell | start | goal | built | bound | NMOS | breaks forced | bound nm | met |",
+             "", "| cell | first | goal | built | bound | NMOS | breaks forced | bound nm | met |",
              "|---|---|---|---|---|---|---|---|---|"]
     missed = []
     for n in names:
-        if n not in ISSUE12_START:
-            raise CellAuditError(f"DSCRL cell {n}: no issue 12 start width (area.ISSUE12_START)")
+        if n not in FIRST_WIDTHS:
+            raise CellAuditError(f"DSCRL cell {n}: no first width (area.FIRST_WIDTHS)")
         if n not in specs:
             raise CellAuditError(f"DSCRL cell {n}: in the LEF but no cells/*/cell.yaml names it")
         built = round(widths[n] / site)
-        start, goal = ISSUE12_START[n], goal_sites(ISSUE12_START[n])
+        start, goal = FIRST_WIDTHS[n], goal_sites(FIRST_WIDTHS[n])
         units = place.pair(specs[n].devices())
         bound_nm, breaks = place.width_bound(r, units, library.pin_order(specs[n]))
         bound = math.ceil(bound_nm / r.site)
@@ -136,8 +136,8 @@ def dscrl_widths(widths: dict[str, float], site: float) -> tuple[list[str], list
         measured = ", ".join(f"{n.removeprefix('dscrl_')} {b} (goal {g}, bound {lb})" for n, s, g, b, lb in missed)
         misses.append(unmet.Row(
             "DSCRL cell widths (sites)",
-            "each at least 15 % narrower than issue 12's start (" +
-            ", ".join(f"{n.removeprefix('dscrl_')} {ISSUE12_START[n]}" for n in names) + ")",
+            "each at least 15 % narrower than its first width at 0310ebe (" +
+            ", ".join(f"{n.removeprefix('dscrl_')} {FIRST_WIDTHS[n]}" for n in names) + ")",
             f"{len(missed)} of {len(names)} miss: {measured}; {len(below)} of them cannot reach the goal "
             "in the one-row template (bound above goal)",
             "reports/area.md (LEF widths / 0.46 um; bound from layout.place.width_bound)"))

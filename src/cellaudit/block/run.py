@@ -32,7 +32,7 @@ CELL_LEF = ROOT / "lib" / "splitclock_sc12t.lef"
 LIBERTY = ROOT / "lib" / "splitclock_sc12t__tt_025C_1v80.lib"
 FLOW = ROOT / "flow"
 LIB = "splitclock_sc12t"
-# issue 12: placement utilisation a block must reach (DSCRL_PAD 0), routed clean and signed off;
+# The placement utilisation a block must reach (DSCRL_PAD 0), routed clean and signed off;
 # the miss is a row of UNMET.md written by `make block`
 UTIL_GOAL = {"adder4": 0.6}
 UNMET_SOURCE = "make block"

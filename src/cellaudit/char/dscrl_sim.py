@@ -27,7 +27,6 @@ CELLS = {
     "std": ("dscrl_buf/dscrl_buf.spice", "splitclock_sc12t__dscrl_buf_1"),
     "lvt": ("dscrl_buf_lvt/dscrl_buf_lvt.spice", "splitclock_sc12t__dscrl_buf_lvt_1"),
 }
-DAMAGED = ("tests/cases/sim/dscrl_buf_cutB.spice", "splitclock_sc12t__dscrl_buf_1")
 VDL_GRID = [round(0.60 + 0.05 * k, 2) for k in range(13)]     # 0.60 .. 1.20 V
 T_VALUES = tuple(oppoints.dscrl_t_values())
 T_SIGNOFF_NS = float(oppoints.dscrl("t_signoff")) * 1e9
@@ -86,7 +85,7 @@ def margin_candidates(nominal: float | None, margin: dict) -> list[float]:
 
 
 def margin_misses(margin: dict, vdl_margin: float | None, tried: dict, vdl_file: float) -> list:
-    """The UNMET row of the VDL with margin (issue 17 item 2), from this run's sweeps and cell
+    """The UNMET row of the VDL with margin, from this run's sweeps and cell
     tests; none when a VDL with margin was found."""
     if vdl_margin is not None:
         return []
@@ -98,7 +97,7 @@ def margin_misses(margin: dict, vdl_margin: float | None, tried: dict, vdl_file:
                 + "".join(f"; at {v:g} V {len(f)} cell-condition failures, first {f[0].split(':')[0]}"
                           for v, f in tried.items() if f)
                 + f"; VDL stays {vdl_file:g} V (the typical choice)")
-    return [unmet.Row("DSCRL VDL with margin (issue 17 item 2)",
+    return [unmet.Row("DSCRL VDL with margin",
                       "one VDL that keeps the stated swing (>= 90 % of VDL, every CL) with VDH > VDL + "
                       "Vtn (100 nA Vtn) at every shipped corner and at VDH - 5 %, and passes every DSCRL "
                       "cell's function test there", measured, "reports/dscrl_buf_sim.md")]
@@ -186,17 +185,16 @@ def run_all(out: Path, reports: Path, netlist_dir: Path, jobs: int, build: Path 
     lowest = {t: (min(passing[t]) if passing[t] else None) for t in T_VALUES}
     cl_max = {t: {v: max([p.cl_pf for p in sweeps[t] if p.vdl == v and p.reach >= b.TRACK_FRAC],
                          default=None) for v in VDL_GRID} for t in T_VALUES}
-    # 3. function tests (both variants, tt + ss, both T) and the damaged copy
+    # 3. function tests (both variants, tt + ss, both T); the damaged copy of the buffer (node B
+    # cut) is tests/test_dscrl_sim.py's
     jobs_list = [(v, c, t) for v in CELLS for c in ("tt", "ss") for t in T_VALUES]
-    dmg = b.GateSpec(ROOT / DAMAGED[0], DAMAGED[1], ["A"], lambda a: a)
 
     def ft(arg):
         v, c, t = arg
-        sp = dmg if v == "damaged" else specs[v]
-        return arg, b.function_test(sp, out / "func", oppoints.dscrl_point(c, t=t, vdl=vdl), 0.1,
+        return arg, b.function_test(specs[v], out / "func", oppoints.dscrl_point(c, t=t, vdl=vdl), 0.1,
                                     repeat=2, name=f"func_{v}_{c}_T{t * 1e9:g}ns")
     with ThreadPoolExecutor(jobs) as ex:
-        func = dict(ex.map(ft, jobs_list + [("damaged", "tt", 4e-9)]))
+        func = dict(ex.map(ft, jobs_list))
     # 4. energy per cycle of both variants at every T: the one bench (dscrl_bench.characterise)
     energy = {t: [b.characterise(specs[v], out / "energy", oppoints.dscrl_point(t=t, vdl=vdl),
                                  [CL_ENERGY], name=f"energy_{v}_T{t * 1e9:g}ns")[0] for v in CELLS]
@@ -227,7 +225,7 @@ def run_all(out: Path, reports: Path, netlist_dir: Path, jobs: int, build: Path 
     if vdl_margin is None or abs(vdl_margin - vdl_file) > 1e-9:
         print(f"dscrl-sim: warning: VDL with margin: {'none' if vdl_margin is None else f'{vdl_margin:g} V'}; "
               f"tech/sky130/operating_points.yaml holds {vdl_file:g} V", file=sys.stderr)
-    bad = [k for k, r in func.items() if (k[0] != "damaged") != r.passed]
+    bad = [k for k, r in func.items() if not r.passed]
     for k, r in func.items():
         print(f"  {'/'.join(map(str, k))}: {r.summary()}")
     print(f"dscrl-sim: VDL = {vdl:g} V, {total:.0f} s; reports/dscrl_buf_sim.md written")
@@ -361,14 +359,13 @@ def _report(path, netlist_dir, vtn, sweeps, sweep_secs, chosen_per_t, lowest, vd
     a("## Function tests\n")
     a(f"VDL = {vdl:g} V, CL = 0.1 pF on X and X_N. Inputs: every ordered pair of consecutive "
       "values (de Bruijn order, 0 0 1 1 0, repeated twice: 10 evaluation cycles), X = A and "
-      "X_N = not A checked every cycle. The damaged copy (`tests/cases/sim/dscrl_buf_cutB.spice`, "
-      "node B cut between P2/N1 and P1/N3/N6/N7/N8) must FAIL.\n")
+      "X_N = not A checked every cycle.\n")
     a("| cell | corner | T (ns) | result | min high (% VDL) | max low (mV) | run (s) |")
     a("|---|---|---|---|---|---|---|")
     for (v, c, t), r in func.items():
         hi = min(ch.value for ch in r.checks if ch.expect) / vdl * 100
         lo = max(ch.value for ch in r.checks if not ch.expect) * 1e3
-        a(f"| {r.cell}{' (damaged: node B cut)' if v == 'damaged' else ''} | {c} | {t * 1e9:g} | "
+        a(f"| {r.cell} | {c} | {t * 1e9:g} | "
           f"{'PASS' if r.passed else 'FAIL'} | {hi:.1f} | {lo:.1f} | {r.seconds:.1f} |")
     a("\n## Energy per cycle (tt, CL = 0.1 pF on each output)\n")
     a("E = integral of -v*i of the cell's own PCH1 (PCL1) source over two steady-state periods, / 2 "

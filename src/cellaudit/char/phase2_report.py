@@ -128,7 +128,7 @@ def flip_section(res, names) -> str:
     if lvt and std:
         L.append(f"\nC_INT (mean of A and B): lvt cells {min(lvt) * FJ:.2f}-{max(lvt) * FJ:.2f} fF, the others "
                  f"{min(std) * FJ:.2f}-{max(std) * FJ:.2f} fF. (The small-signal node capacitances of this "
-                 "report before issue 17 gave node B of the lvt and 3-input gates 17-27 fF: their AC deck "
+                 "report before 1b24ed4 gave node B of the lvt and 3-input gates 17-27 fF: their AC deck "
                  "drove VNB, the p-well, as node B where Magic wraps the port list onto a '+' line; "
                  "phase2_params.ported_copy now joins it.)")
     long = [(n, res["params"][n]) for n in ch if "v_res_long" in res["params"][n]]
@@ -159,7 +159,7 @@ def record_unmet(res, names, where: str, path: Path | None = None) -> None:
     for old in OLD_SOURCES:
         unmet.record(old, [], path)
     rows = [unmet.Row(
-        "DSCRL C_INT and node residue from one definition (issue 17 item 6): term 3 once a flip "
+        "DSCRL C_INT and node residue from one definition (phase2_params.node_charge): term 3 once a flip "
         "against the simulated flip energy", f"within {FLIP_TOL:.0%} for every DSCRL cell",
         ", ".join(f"{n} {r:.3f}x" for n, r in miss.items()), where)] if miss else []
     twin_miss = {n: r for n, r in twin_checks(res, names).items() if abs(r - 1) > TWIN_TOL}

@@ -1,6 +1,6 @@
 """Routed blocks from the mapper: flow/<block>/config.tcl names the design,
 
-    set DSCRL_MAP_SOURCES "tests/cases/dscrl_map/adder4.v"   ;# paths from the repository root
+    set DSCRL_MAP_SOURCES "designs/dscrl_map/adder4.v"   ;# paths from the repository root
     set DSCRL_MAP_TOP     adder4
 
 and block.run maps it (map_block) into build/block/<block>/map before the OpenROAD flow, then runs

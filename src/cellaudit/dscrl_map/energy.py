@@ -237,7 +237,7 @@ def report(rows: list[dict], path: Path, unmet_path: Path | None = None) -> Path
     t_goal = max(r["t_ns"] for r in rows[0]["runs"])
     L = ["# DSCRL blocks against sky130_fd_sc_hd: energy per operation (issue 16)", "",
          "Written by `make dscrl-blocks` (src/cellaudit/dscrl_map/energy.py) from fresh runs: each design",
-         "of tests/cases/dscrl_map mapped by `cellaudit dscrl-map`, routed and signed off by the block",
+         "of designs/dscrl_map mapped by `cellaudit dscrl-map`, routed and signed off by the block",
          "flow (flow/<design>/config.tcl), Magic-extracted (devices and parasitic C) and simulated in",
          "ngspice (tt) with the 4-phase power clock; the same Verilog synthesised on sky130_fd_sc_hd",
          "by OpenROAD-flow-scripts (flow/<design>/hd/config.mk, no port buffers), routed, Magic-extracted",

@@ -17,42 +17,24 @@ from pathlib import Path
 from .. import library
 from ..errors import CellAuditError
 from ..char.engine import write_atomic
+from ..tools import netgen
 from ..tech import ROOT, load
 
-SUPPLY = ("VPWR", "VGND", "VPB", "VNB")
 
 
 def _subckt(cell) -> tuple[list[str], list[str]]:
     """(ports in the declared order, device lines) of the cell's .subckt in its schematic
-    (continuations joined)."""
-    try:
-        text = cell.schematic.read_text()
-    except OSError:
-        raise CellAuditError(f"{cell.schematic}: hand-written schematic missing") from None
-    lines: list[str] = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.strip())
-    ports, devices, inside = None, [], False
-    for line in lines:
-        w = line.split()
-        if not w or w[0].startswith("*"):
-            continue
-        if w[0].lower() == ".subckt" and len(w) > 1 and w[1] == cell.full_name:
-            ports, inside = w[2:], True
-        elif inside and w[0].lower() == ".ends":
-            break
-        elif inside:
-            devices.append(" ".join(w))
-    if ports is None:
+    (netgen.subckt_body: continuations joined)."""
+    if not cell.schematic.is_file():
+        raise CellAuditError(f"{cell.schematic}: hand-written schematic missing")
+    if not netgen.has_subckt(cell.schematic, cell.full_name):
         raise CellAuditError(f"{cell.schematic}: no .subckt {cell.full_name}")
+    ports, devices = netgen.subckt_body(cell.schematic, cell.full_name)
     declared = library.pin_order(cell)
     if sorted(ports) != sorted(declared):
         raise CellAuditError(f"{cell.schematic}: .subckt ports {ports} are not the declared ports {declared}")
     # the declared order, whatever the schematic's line says (LVS holds the schematic to it)
-    return declared, devices
+    return declared, [" ".join(d.split()) for d in devices]
 
 
 def _direction(cell, pin: str) -> str:

@@ -61,6 +61,7 @@ Every entry point checks its tools and the kit before any work and stops with on
 | `src/cellaudit/tools/` | one thin wrapper per tool (magic, netgen, klayout, ngspice, openroad, yosys, iverilog, ORFS) with timeouts and logs under build/ |
 | `src/cellaudit/dscrl_map/` | `cellaudit dscrl-map`: a combinational Verilog design onto the DSCRL cells (Yosys + ABC, levels, balancing buffers, fan-out sizing, phase check, Icarus self-check) |
 | `flow/<block>/` | OpenROAD block configs; a mapped design names its source with `DSCRL_MAP_SOURCES`, its sky130_fd_sc_hd twin is `hd/config.mk` (ORFS) |
+| `designs/` | the RTL the flows use: `dscrl_map/` the combinational designs `make dscrl-map` maps and the mapped blocks route (adder4, cmp8, mul4), `real/counter16.v` the register test design of `make real-blocks` |
 | `src/cellaudit/signoff/` | DRC between taps and in an abutment array, LVS by position and name in the declared port order, the RC function test, `build/signoff/summary.json`; fails closed (a missing GDS or cell.yaml, an empty count, a report without a result, a deck ngspice refuses: one line naming the cell and the step) |
 | `src/cellaudit/checks/` | the audit kit (six placement-safety checks), see docs/audit.md |
 | `src/cellaudit/char/` | power-clock generator and ngspice benches (DSCRL) |
@@ -88,11 +89,11 @@ Other make targets (each rewrites its committed report from a fresh run):
 | `make dscrl-rc` | RC function test of every DSCRL cell at tt and ss, buffer energy RC beside schematic (reports/dscrl_buf.md) |
 | `make dscrl-sim`, `make bench-sim` | DSCRL buffer VDL sweep at every corner and VDH - 5 % (the VDL with margin), function, energy (reports/dscrl_buf_sim.md); simulation timing |
 | `make block` | the OpenROAD blocks in flow/ (allcells, adder4), merged-GDS sign-off, power-clock check (reports/blocks.md) |
-| `make dscrl-map` | `cellaudit dscrl-map` on every design of tests/cases/dscrl_map (phase check, self-check) |
+| `make dscrl-map` | `cellaudit dscrl-map` on every design of designs/dscrl_map (phase check, self-check) |
 | `make dscrl-blocks` | mapped blocks (adder4, cmp8) routed and signed off, the same designs on sky130_fd_sc_hd through ORFS, ngspice energy per operation side by side (reports/dscrl_blocks.md) |
 | `make dscrl-power` | the routed adder4: OpenSTA report_power (OpenRCX SPEF, the committed typical Liberty or `DSCRL_POWER_LIB=...`) against the ngspice steady-state energy per operation of its Magic-extracted GDS, unconstrained DSCRL inputs, slew / capacitance violators (reports/dscrl_power.md) |
 | `make phase2` | 4- vs 6-phase clock and the Eq. (1) fit, C_INT and the node residue of every DSCRL cell against its simulated flip energy (reports/phase2.md) |
-| `make real-blocks` | ORFS's gcd and counter16 (tests/cases/real_blocks/counter16.v, the register test design) on our ORFS platform (flow/platform/splitclock_sc12t) and on sky130hd, to the end, signed off on the merged GDS (Magic, KLayout, LVS, equivalence, STA at every corner, counter16 also 1000 cycles of the routed netlist against the RTL in Icarus); reports/real_blocks.md |
+| `make real-blocks` | ORFS's gcd and counter16 (designs/real/counter16.v, the register test design) on our ORFS platform (flow/platform/splitclock_sc12t) and on sky130hd, to the end, signed off on the merged GDS (Magic, KLayout, LVS, equivalence, STA at every corner, counter16 also 1000 cycles of the routed netlist against the RTL in Icarus); reports/real_blocks.md |
 
 ## Packages
 

@@ -326,7 +326,8 @@ Processes (src/cellaudit/checks/run.py), on two cores or more:
    are joined in task order (tests/test_audit_kit.py checks that each equals the check run once).
 3. The main process runs views on what was read, and writes the reports.
 
-What made it fast enough for issue 19's goals (on two cores, hd from 6.4 s to a median of 2.1 s,
+What made it fast enough for the audit's speed goals (src/cellaudit/checks/scale.py GOALS_S: hd with every
+check in 4 s, the tenfold library in 25 s, on two cores; hd from 6.4 s to a median of 2.1 s,
 hd x 10 from 60 s to a median of 17.3 s, reports/audit_scale.md):
 the cyclic garbage collector off during a run (every full collection walked the millions of
 objects a run keeps; 10 s of 68 s CPU on hd x 10); the Liberty statements cut by one regular

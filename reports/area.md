@@ -107,14 +107,14 @@ of sites is 1.5x the area. The extra height holds the two mid-row routing tracks
 DSCRL cells, the two met2 power-clock bars. A DSCRL cell is dual-rail: it gives both X and
 X_N, so it stands for the hd gate and its complement.
 
-## DSCRL cell widths against issue 12's goal (each at least 15 % narrower than its start)
+## DSCRL cell widths against their goal (each at least 15 % narrower than its first width, at 0310ebe)
 
 The bound: no device order in the one-row template is narrower (every gate a shared-contact
 pitch from its neighbours, or poly.2 apart across a node that needs no contact; no width steps;
 edge clearance both sides; and the NMOS diffusion breaks the Euler count of its nets forces:
 a net graph with k odd nodes needs k/2 - 1 breaks).
 
-| cell | start | goal | built | bound | NMOS | breaks forced | bound nm | met |
+| cell | first | goal | built | bound | NMOS | breaks forced | bound nm | met |
 |---|---|---|---|---|---|---|---|---|
 | dscrl_and2_1 | 12 | 10 | 11 | 11 | 10 | 0 | 4790 | no (bound above goal) |
 | dscrl_and2_2 | 15 | 12 | 14 | 14 | 12 | 1 | 6210 | no (bound above goal) |

@@ -139,7 +139,7 @@ What the node flips cost in the simulation: E_PCH with alternating data minus E_
 | dscrl_xor2_2 | 14.80 | 16.00 | 1.081 |
 | dscrl_xor2_lvt | 6.04 | 6.28 | 1.040 |
 
-C_INT (mean of A and B): lvt cells 8.28-10.74 fF, the others 8.93-12.94 fF. (The small-signal node capacitances of this report before issue 17 gave node B of the lvt and 3-input gates 17-27 fF: their AC deck drove VNB, the p-well, as node B where Magic wraps the port list onto a '+' line; phase2_params.ported_copy now joins it.)
+C_INT (mean of A and B): lvt cells 8.28-10.74 fF, the others 8.93-12.94 fF. (The small-signal node capacitances of this report before 1b24ed4 gave node B of the lvt and 3-input gates 17-27 fF: their AC deck drove VNB, the p-well, as node B where Magic wraps the port list onto a '+' line; phase2_params.ported_copy now joins it.)
 
 The same definition at T = 30 ns (dscrl.t_values' longest part): the residue falls as the ramp slows, C_INT hardly moves; Eq. (1) holds |Vtp| constant.
 
@@ -229,5 +229,5 @@ Paper: Table 1, HSPICE, 0.6 um, its own supply levels, an inverter; values as pr
 
 ## Run
 
-86 ngspice jobs (parameter, energy, held-out and function runs), 2 in parallel, each ngspice single-threaded (wrapper): 484 s wall for the simulations; summed run time per kind: energy 547 s, func 257 s, heldout 4 s, params 157 s. Errors: none.
+86 ngspice jobs (parameter, energy, held-out and function runs), 6 in parallel, each ngspice single-threaded (wrapper): 173 s wall for the simulations; summed run time per kind: energy 533 s, func 284 s, heldout 4 s, params 199 s. Errors: none.
 
