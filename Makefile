@@ -8,7 +8,7 @@ JOBS       ?= $(shell nproc)
 STAGE      := .ci/stage
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all venv cells signoff test pytest area liberty clean release
+.PHONY: all venv cells placements placements-check signoff test pytest area liberty clean release
 all: cells signoff audit area
 
 # The environment of an entry point (tools on PATH, $$PDK_ROOT, $$FLOW_HOME), checked once before
@@ -26,6 +26,15 @@ $(VENV)/.stamp: pyproject.toml
 # Every cell's GDS (build/gds/), the committed LEF and Verilog views (lib/).
 cells: venv
 	$(STAGE) cells $(PY) -m cellaudit.cli build --out $(BUILD) --jobs $(JOBS)
+
+# The placement search (counted in tries): rewrites the committed cells/*/placement.yaml, which
+# `make cells` draws as is (CELLS=<glob> for some cells); placements-check writes nothing and
+# fails where the search finds another placement than the committed one.
+CELLS ?=
+placements: venv
+	$(PY) -m cellaudit.cli place --jobs $(JOBS) $(if $(CELLS),--cells '$(CELLS)')
+placements-check: venv
+	$(PY) -m cellaudit.cli place --check --jobs $(JOBS) $(if $(CELLS),--cells '$(CELLS)')
 
 signoff: env-signoff cells
 	$(STAGE) signoff $(PY) -m cellaudit.cli signoff --build $(BUILD) --jobs $(JOBS)

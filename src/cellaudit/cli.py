@@ -18,6 +18,11 @@ def _build(args) -> int:
     return build(Path(args.out), args.cells, jobs=args.jobs)
 
 
+def _place(args) -> int:
+    from .placements import run
+    return run(args.cells, jobs=args.jobs, check=args.check)
+
+
 def _area(args) -> int:
     from .area import report
     print(report(Path(args.lef), Path(args.out)), end="")
@@ -41,6 +46,11 @@ def parser() -> argparse.ArgumentParser:
     b.add_argument("--jobs", type=int, default=None,
                    help="cells drawn in parallel (default: every core)")
     b.set_defaults(func=_build)
+    pl = sub.add_parser("place", help="search each cell's placement, write cells/*/placement.yaml "
+                        "(--check: compare, write nothing)")
+    from .placements import add_arguments as place_arguments
+    place_arguments(pl)
+    pl.set_defaults(func=_place)
     a = sub.add_parser("area", help="write the area table of our LEF beside sky130_fd_sc_hd")
     a.add_argument("--lef", default="lib/splitclock_sc12t.lef",
                    help="our library LEF (default: lib/splitclock_sc12t.lef)")

@@ -27,6 +27,7 @@ TOOLS = {
 # What each entry point needs: tools, and "pdk" / "flow" for $PDK_ROOT/sky130A and $FLOW_HOME.
 NEEDS = {
     "build": (),
+    "place": (),
     "area": ("pdk",),
     "signoff": ("pdk", "magic", "netgen", "klayout", "ngspice", "iverilog"),
     "audit": ("openroad",),

@@ -26,6 +26,7 @@ from pathlib import Path
 import yaml
 
 from .errors import CellAuditError
+from .layout import placement_file
 from .layout.canvas import Canvas
 from .layout.generate import CellInput, generate
 from .tech import ROOT, Tech, load
@@ -78,13 +79,24 @@ class CellSpec:
         from .layout import netlist
         return list(netlist.read(self.schematic, self.full_name).devices.values())
 
-    def generator_input(self) -> CellInput:
+    @property
+    def placement_path(self) -> Path:
+        return self.folder / placement_file.FILE
+
+    def placement(self) -> dict | None:
+        """The committed placement (placement.yaml, checked), or None where the cell has none."""
+        return placement_file.read(self.placement_path) if self.placement_path.is_file() else None
+
+    def generator_input(self, search: bool = False) -> CellInput:
+        """What the generator needs; search=True leaves out the committed placement (`cellaudit
+        place` searches again)."""
         s = self.spec
         clock = (s.get("sequential") or {}).get("clock")
         return CellInput(self.name, self.full_name, s["kind"], self.schematic,
                          {p: {"dir": d, "hint": s["hints"].get(p), "use": "CLOCK" if p == clock else "SIGNAL"}
                           for p, d in s["pins"].items()},
-                         s.get("order") or {}, s.get("physical") or {}, s.get("search") or {})
+                         s.get("order") or {}, s.get("physical") or {}, s.get("search") or {},
+                         None if search else self.placement(), str(self.placement_path))
 
 
 def _normalise(path: Path, raw) -> dict:
@@ -167,9 +179,10 @@ def discover(pattern: str | None = None, cells_dir: Path | str | None = None) ->
 
 
 def draw(cell: CellSpec, tech: Tech | None = None) -> Canvas:
-    """The cell's layout from the one generator. Results are kept in build/layout_cache/ keyed by
-    the hash of everything they depend on (cell.yaml, schematic, tech/sky130/*.yaml and the
-    generator's source), so an unchanged cell is not placed and routed again."""
+    """The cell's layout from the one generator, from its committed placement (placement.yaml).
+    Results are kept in build/layout_cache/ keyed by the hash of everything they depend on
+    (cell.yaml, schematic, placement.yaml, tech/sky130/*.yaml and the generator's source), so an
+    unchanged cell is not drawn again."""
     tech = tech or load()
     key = _cache_key(cell, tech)
     path = CACHE_DIR / f"{cell.full_name}.{key}.json"
@@ -201,7 +214,7 @@ CACHE_DIR = ROOT / "build" / "layout_cache"
 def _cache_key(cell: CellSpec, tech: Tech) -> str:
     h = hashlib.sha256()
     h.update(json.dumps([tech.layers, tech.rules, tech.grid, tech.template], sort_keys=True).encode())
-    files = [cell.folder / "cell.yaml", cell.schematic]
+    files = [cell.folder / "cell.yaml", cell.schematic, cell.placement_path]
     files += sorted((Path(__file__).parent / "layout").glob("*.py"))
     for f in files:
         h.update(f.name.encode())

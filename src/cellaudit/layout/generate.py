@@ -1,7 +1,9 @@
 """The one layout generator: every cell (static, DSCRL, physical) from its schematic and cell.yaml.
 
 1. read the schematic's devices (layout/netlist.py), check them against the row plan;
-2. pair, chain and order them (layout/place.py), narrowest placements first;
+2. take the cell's committed placement (cells/<name>/placement.yaml, layout/placement_file.py),
+   or, for the search (`cellaudit place`), pair, chain and order the devices (layout/place.py),
+   narrowest placements first;
 3. build a laygo2 Design on our laygo2 technology (layout/laygo_tech.py): the frame on the site
    grid, the transistor islands placed left to right, each right of the one before it in its row;
    the P/N gates of one net joined by a poly route;
@@ -9,8 +11,9 @@
    poly/li1/met1 grids; the rule fills the router adds (same-net gap bridges, merged npc, minimum
    area growths) are plain rectangles;
 5. export the Design to a Canvas: GDS through gdstk, LEF and the pin views from the same shapes.
-The first placement that routes is kept; a cell that cannot be placed, routed or reached raises a
-one-line CellAuditError naming the cell and the device, net or pin.
+The search keeps the first placement that routes; a cell that cannot be placed, routed or reached
+(or whose committed placement no longer routes) raises a one-line CellAuditError naming the cell
+and the device, net or pin.
 """
 from __future__ import annotations
 
@@ -46,16 +49,21 @@ class CellInput:
     physical: dict = field(default_factory=dict)   # {"type": ..., "sites": n}
     # {"beam": n, "keep": n, "tries": n, "spare_sites": n, "escape_margin": 1|2}
     search: dict = field(default_factory=dict)
+    # placement.yaml read (layout/placement_file.read), or None: search
+    placement: dict | None = None
+    placement_file: str = ""
 
 
 @dataclass
 class Result:
     canvas: Canvas
     placement: place.Placement | None
-    tried: int
+    tried: int                      # index (from 1) of the placement tried last
     seconds: float
-    profile: int = 0
-    sites: int = 0
+    profile: int = 0                # index into route.PROFILES
+    sites: int = 0                  # the cell's width in sites
+    escape_margin: int = 2
+    attempts: int = 0               # placement x router-profile attempts, the last one routed
 
 
 def generate(tech: Tech, cell: CellInput) -> Result:
@@ -81,6 +89,8 @@ def generate(tech: Tech, cell: CellInput) -> Result:
             if n not in sch.devices:
                 raise CellAuditError(f"{cell.full_name}: cell.yaml order.{row_key} names device {n}, "
                                      f"not in {cell.schematic.name}")
+    if cell.placement is not None:
+        return _draw_committed(tech, r, cell, sch, t0)
     units = place.pair(devices)
     search = cell.search or {}
     cands = place.search(r, units, beam=int(search.get("beam", 300)), keep=int(search.get("keep", 40)),
@@ -124,11 +134,30 @@ def generate(tech: Tech, cell: CellInput) -> Result:
                     break
                 try:
                     cv = build(tech, r, cell, sch, copy.deepcopy(p), sites, prof, margin)
-                    return Result(cv, p, k + 1, time.monotonic() - t0, PROFILES.index(prof), sites)
+                    return Result(cv, p, k + 1, time.monotonic() - t0, PROFILES.index(prof),
+                                  max(p.sites, sites), margin, len(errors) + 1)
                 except RouteError as exc:
                     errors.append(str(exc))
     worst = max(set(errors), key=errors.count) if errors else "no placement"
     raise CellAuditError(f"{cell.full_name}: no placement routes ({len(errors)} tried; most often: {worst})")
+
+
+def _draw_committed(tech: Tech, r: Rules, cell: CellInput, sch, t0: float) -> Result:
+    """One placement and one router profile, as placement.yaml states them."""
+    from . import placement_file
+    doc, where = cell.placement, cell.placement_file or cell.full_name
+    p = placement_file.placement(r, doc, sch.devices, where)
+    if doc["sites"] < int((cell.physical or {}).get("sites", 0)):
+        raise CellAuditError(f"{where}: sites {doc['sites']} is below cell.yaml physical.sites "
+                             f"{cell.physical['sites']}: run `make placements CELLS={cell.name}`")
+    try:
+        cv = build(tech, r, cell, sch, copy.deepcopy(p), doc["sites"], PROFILES[doc["router_profile"]],
+                   doc["escape_margin"])
+    except RouteError as exc:
+        raise CellAuditError(f"{where}: the committed placement no longer routes ({exc}): run "
+                             f"`make placements CELLS={cell.name}`") from None
+    return Result(cv, p, 1, time.monotonic() - t0, doc["router_profile"], doc["sites"],
+                  doc["escape_margin"], 1)
 
 
 def _check_ports(cell: CellInput, sch: netlist.Schematic) -> None:

@@ -52,6 +52,7 @@ class Placement:
     span: int
     islands: dict = field(default_factory=dict)   # row -> [IslandSpec]
     hinted: bool = False              # the column order of cell.yaml `order`
+    extra: dict = field(default_factory=dict)     # column index -> nm of routing space opened before it
 
     @property
     def key(self):
@@ -177,7 +178,7 @@ def positions(r: Rules, units: list[Unit], lefts: list[dict], extra: dict | None
         prev, breaks = u, breaks + b
     raw = max(t.gx + r.cg(t.l) + r.edge_clear for t in tails.values())
     sites = max(1, math.ceil(raw / r.site))
-    p = Placement(list(units), list(lefts), gx, sites * r.site, sites, raw, breaks, 0)
+    p = Placement(list(units), list(lefts), gx, sites * r.site, sites, raw, breaks, 0, extra=dict(extra or {}))
     shift = (p.width - raw) // 2 // r.grid * r.grid   # centre the devices in the sites
     p.gx = [g + shift for g in gx]
     p.span = _span(p)

@@ -72,7 +72,17 @@ and LVS compares by position as well as name (src/cellaudit/tools/netgen.py), so
 schematic's `.subckt` line must list the ports in that order.
 
 `search` bounds the placement search by counts, never by seconds, so a cell comes out the same on
-any machine and load (the build cache keeps failures too). `escape_margin` applies to DSCRL cells:
+any machine and load (the build cache keeps failures too). The search runs in `make placements`
+(`cellaudit place`), not in `make`: what it chooses is a design decision kept beside the cell as
+`placement.yaml` (written by that target, never by hand; src/cellaudit/layout/placement_file.py):
+the columns left to right with each device's left diffusion net (its flip), the width in sites,
+the sites of routing space opened before a column, the router profile and escape margin, and the
+count of attempts the search made. `make cells` draws a cell from it with one placement and one
+router run (all 97 cells: about 20 s on two cores; the search costs minutes, dscrl_xor2_2 alone
+over 3 CPU-minutes); a placement that no longer fits the schematic or no longer routes is one
+line naming the file and `make placements CELLS=<cell>`. `make placements-check` runs the search
+again and fails where it finds another placement than the committed one; tests/test_placements.py
+does so on a fixed list of cells. `escape_margin` applies to DSCRL cells:
 every signal pin gets an access point between the power-clock bars and this many tracks clear of
 each (2: a via1 and a met2 stub up to met3 clear both bars, so blocks route without free sites
 beside the cells; the generator falls back to 1 when no placement allows 2, and a cell may declare
@@ -91,7 +101,8 @@ Modules, each importing only those above it (no cycle; `prims` imports nothing o
 | `place.py` | pairing (same-gate P/N on one column; leftovers in split columns, as a transmission gate), diffusion sharing by chaining neighbours that meet on one net, and a beam search over column orders and device orientations ranked by width in sites, then wiring (the open nets across each column gap), breaks, width |
 | `route.py` | the in-cell router: a gate contact for every gate first (a depth-first search keeps them legal against each other and puts same-net neighbours on one track), then a rule-aware A* Steiner search per net over li1/met1 nodes (the 12 tracks x the device and site columns) with mcon and power-clock vias, every candidate shape checked against the rule table (li.3, m1.2, poly.2, poly.4, licon.2/4/9/14, ct.2, via.2, widths at joints, same-net gaps that cannot be bridged); rip-up and reroute with history costs; then each signal pin gets `pin_access.min_warning` on-grid access points (counted as the audit counts them) with a met1 keep-out over them; finally same-net gap bridges, npc merging, minimum areas |
 | `laygo_tech.py` | our laygo2 technology: grids and templates with pins (below) |
-| `generate.py` | the pipeline: every try (a placement, the best placements with one or two spare sites, or with a site of routing space opened where the diffusions break) ranked by the width it gives, narrowest first, each routed with up to four cost profiles; the first that routes is kept. `search.tries` bounds the attempts; the cell.yaml `order`, a tie-breaker among placements of one width, is tried even past the bound, so a cell never ends wider than its hint |
+| `placement_file.py` | the committed placement (cells/<name>/placement.yaml): read and checked, matched to the schematic, written |
+| `generate.py` | the pipeline: the committed placement drawn as is; for the search (`cellaudit place`), every try (a placement, the best placements with one or two spare sites, or with a site of routing space opened where the diffusions break) ranked by the width it gives, narrowest first, each routed with up to four cost profiles; the first that routes is kept. `search.tries` bounds the attempts; the cell.yaml `order`, a tie-breaker among placements of one width, is tried even past the bound, so a cell never ends wider than its hint |
 
 A schematic whose devices cannot be placed (W beyond the row, L below poly.1a, a device the
 cell.yaml order names but the schematic lacks), a pin that reaches no device or cannot get its
