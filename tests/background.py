@@ -67,8 +67,10 @@ class Lanes:
         self._stop = ctx.Event()
         for lane, jobs in self.jobs.items():
             q = ctx.Queue()
+            # not a daemon: a job may start processes of its own (the engine's Dask workers);
+            # stop() ends every lane
             p = ctx.Process(target=_lane, args=(jobs, q, str(self.log_dir / f"{lane}.log"), self._stop),
-                            name=f"background-{lane}", daemon=True)
+                            name=f"background-{lane}", daemon=False)
             p.start()
             self._procs[lane], self._queues[lane] = p, q
 

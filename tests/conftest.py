@@ -6,9 +6,11 @@
   itself at run time, fails.
 - Each test's CPU time (this process and the tools it waited for, setup to teardown) goes into
   the JUnit XML as the property cpu_s: wall times on a shared machine are noisy, CPU time is not.
-- Artifacts are made once a session here: the DSCRL characterisation, and the routed blocks,
-  which start in background worker processes (tests/background.py) as soon as the tests that
-  read them are collected, while the other tests run; the modules that read them run last.
+- Artifacts are made once a session here, in background worker processes (tests/background.py)
+  started as soon as the tests that read them are collected, while the other tests run: the
+  session's one characterisation (tests/liberty_session.py: the Liberty sample and every DSCRL
+  cell at the typical corner, no cache) and the routed blocks; the tests that read them run
+  last.
 """
 from __future__ import annotations
 
@@ -53,11 +55,20 @@ def _hd_adder4():
     return energy.run_hd, ("adder4", BLOCKS / "hd_adder4", 32, 0.01, 1800), {}
 
 
+def _liberty_session():
+    """tests/liberty_session.py in build/pytest_liberty, on two engine workers."""
+    import liberty_session
+    return liberty_session.characterise, (BUILD, BUILD / "pytest_liberty"), {}
+
+
 # session fixture: (lane, job, its function and arguments, what it is). A lane a block of our
 # flow; one lane for the ORFS runs (those of flow/real write the ORFS platform files in
 # build/real_blocks). Each fixture gives a function that waits for its job and returns the
 # job's result (run_block's summary, run_hd's results directory) or raises the job's error.
 BACKGROUND = {
+    "liberty_session": ("liberty", "liberty", _liberty_session,
+                        "the Liberty sample at its corners and every DSCRL cell at the typical corner, "
+                        "characterised afresh (tests/liberty_session.py)"),
     "allcells_block": ("allcells", "allcells", lambda: _our_block("allcells"),
                        "the allcells block (every cell, DSCRL cells on both phases), as `make block`"),
     "adder4_block": ("adder4", "adder4", lambda: _our_block("adder4"),
@@ -81,9 +92,11 @@ def pytest_sessionstart(session):
 
 @pytest.hookimpl(trylast=True)
 def pytest_collection_modifyitems(session, config, items):
-    # the modules that read a background artifact last (in their order), every other test first
-    waits = {i.path for i in items if set(getattr(i, "fixturenames", ())) & set(BACKGROUND)}
-    items[:] = [i for i in items if i.path not in waits] + [i for i in items if i.path in waits]
+    # the tests that read a background artifact last (in their order), every other test first;
+    # the module-scoped fixtures of a module are used by one of the two groups only (a fixture
+    # used by both would be set up twice)
+    waits = {i.nodeid for i in items if set(getattr(i, "fixturenames", ())) & set(BACKGROUND)}
+    items[:] = [i for i in items if i.nodeid not in waits] + [i for i in items if i.nodeid in waits]
     for item in items:
         for mark in item.iter_markers():
             if mark.name.startswith("skip"):     # both skip markers pytest knows
@@ -173,17 +186,10 @@ def pytest_runtest_makereport(item, call):
 
 
 @pytest.fixture(scope="session")
-def dscrl_typical_lib(tmp_path_factory):
-    """The DSCRL cells characterised at the typical corner by the Liberty flow (`cellaudit liberty
-    --cells 'dscrl_*'`, the build's engine cache build/char/cache), written into a session temp
-    dir: the one DSCRL characterisation of a CI run, read by tests/test_dscrl_liberty.py and
+def dscrl_typical_lib(liberty_session):
+    """The DSCRL cells characterised afresh at the typical corner (the session's one
+    characterisation, liberty_session), one Liberty: read by tests/test_dscrl_liberty.py and
     tests/test_dscrl_energy_agreement.py. The other shipped corners are read from the committed
     lib/*.lib (input keys: tests/test_liberty.py; one arc per cell re-simulated at a corner in
     turn: tests/test_dscrl_liberty.py)."""
-    from cellaudit import oppoints
-    from cellaudit.char import liberty_run
-    out = tmp_path_factory.mktemp("dscrl_lib")
-    corner = oppoints.typical().name
-    assert liberty_run.run(BUILD, jobs=3, lib_dir=out, pattern="dscrl_*", corners=[corner],
-                           progress=False) == 0
-    return out / f"splitclock_sc12t__{corner}.lib"
+    return liberty_session()["dscrl_lib"]

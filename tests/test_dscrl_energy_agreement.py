@@ -1,11 +1,11 @@
-"""One DSCRL bench (issue 17): the energies per cycle of the committed reports/cl_sweep.csv
-(`make sweep`), reports/phase2_energy.csv (`make phase2`), reports/datasheet.md (`make
-datasheet`) and of the DSCRL Liberty (`cellaudit liberty`, written into tmp from the build's
-engine cache once a session: conftest.py) agree to 1 % for every cell, load and T that two or
-more of them hold, and a fresh run of the bench (dscrl_bench.characterise, its 'alternate'
-input policy) gives them again. Damaged: the same bench with another input pattern (the last
-value with X = 1 instead of the first, as the old Liberty bench had it) is caught by the same
-comparison."""
+"""One DSCRL bench: the energies per cycle of the committed reports/cl_sweep.csv (`make sweep`),
+reports/phase2_energy.csv (`make phase2`), reports/datasheet.md (`make datasheet`) and of the
+DSCRL Liberty of the session's one characterisation (conftest.py dscrl_typical_lib: every DSCRL
+cell simulated afresh at the typical corner by the Liberty flow, dscrl_bench.characterise with
+its 'alternate' input policy, no cache) agree to 1 % for every cell, load and T that two or more
+of them hold. Damaged: the same bench with another input pattern (the last value with X = 1
+instead of the first, as the old Liberty bench had it) is caught by the same comparison against
+the committed reports."""
 from __future__ import annotations
 
 import csv
@@ -130,12 +130,22 @@ def _last_one(spec, op):
                                                       for k in range(len(good.values))))
 
 
+def reports() -> dict:
+    """The committed reports' sources (no Liberty): what the damaged bench is compared with, so
+    it runs while the session's characterisation is still being made."""
+    return {"cl_sweep": from_cl_sweep(), "phase2": from_phase2(), "datasheet": from_datasheet()}
+
+
 @pytest.mark.parametrize("name", ["dscrl_xor2", "dscrl_maj3_lvt"])
-def test_fresh_bench_reproduces_them_and_a_changed_input_pattern_is_caught(tmp_path, committed, name):
-    fresh = _fresh(tmp_path, name, lambda s, op: bench.stimulus(s, "alternate", op.system))
-    assert not disagreements({**committed, "fresh": fresh})
+def test_a_changed_input_pattern_is_caught(tmp_path, name):
+    """The good pattern is the session's Liberty (test_reports_and_liberty_agree_to_1_percent);
+    the damaged one, simulated here, disagrees with every committed report at its key."""
     damaged = _fresh(tmp_path, name, _last_one)
-    bad = disagreements({**committed, "damaged": damaged})
+    have = reports()
+    (key,) = damaged
+    assert all(key in s for s in have.values()), key
+    assert not disagreements({k: {key: v[key]} for k, v in have.items()}), key
+    bad = disagreements({**have, "damaged": damaged})
     assert bad and all("damaged" in b for b in bad), bad
 
 

@@ -4,9 +4,10 @@ equals a fresh characterisation (damaged copies: a leakage x10, a halved delay, 
 caught); a Dask scheduler in a second process gives the same tables as the local cluster; yosys
 maps a design onto our cells and OpenSTA times every path of it.
 
-The fresh characterisation is one run for the module (fixture `regenerated`), without the cache
-under build/char/cache: every table of the sample is simulated again, in the batches
-`make liberty` uses."""
+The fresh characterisation is the session's one run (conftest.py liberty_session, made in the
+background: tests/liberty_session.py), without the cache under build/char/cache: every table of
+the sample is simulated again, in the batches `make liberty` uses, together with every DSCRL cell
+at the typical corner (so the sample's DSCRL cells there are simulated once)."""
 from __future__ import annotations
 
 import dataclasses
@@ -95,18 +96,12 @@ def sample_cells():
 
 
 @pytest.fixture(scope="module")
-def regenerated(tmp_path_factory):
-    """The sample cells characterised afresh, each at its own corners of CI_SAMPLE, written to a
-    temp dir (one library a corner, holding the cells sampled there)."""
+def regenerated(liberty_session):
+    """The sample cells characterised afresh, each at its own corners of CI_SAMPLE (one library a
+    corner, holding the cells sampled there), and the run's result."""
     _need("ngspice", "magic")
-    out = tmp_path_factory.mktemp("liberty")
-    cells = sample_cells()
-    # no cache: every table of the sample is simulated again, as `make liberty` simulates it
-    res = liberty_run.characterise(cells, BUILD, workers=2, progress=False, cache_dir=False,
-                                   only=SAMPLE)
-    for corner in LIBERTY_CORNERS:
-        liberty_run.write_libs([c for c in cells if corner in SAMPLE[c.name]], res, out, [corner])
-    return out, res
+    made = liberty_session()
+    return made["sample"], made["result"]
 
 
 def test_the_sample_covers_every_corner_and_kind():

@@ -2,6 +2,7 @@
 per related pin, the NLDM tables with their axes."""
 from __future__ import annotations
 
+import hashlib
 import re
 from pathlib import Path
 
@@ -83,12 +84,27 @@ class Group:
 _TOK = re.compile(r'\s*(?:/\*.*?\*/|"((?:[^"\\]|\\.)*)"|([{}();:,])|\\\n|([^\s{}();:,"]+))', re.S)
 
 
+# The trees of the last files parsed, by content: a library read for every cell and pin (the
+# DSCRL energy tables) is parsed once. Callers read a tree, never change it.
+_PARSED: dict[bytes, "Group"] = {}
+_PARSED_MAX = 8
+
+
 def parse(path: Path | str) -> Group:
     """The whole file as a Group tree (comments dropped, line continuations joined)."""
     try:
         text = Path(path).read_text()
     except OSError as exc:
         raise CellAuditError(f"{path}: cannot read Liberty ({exc.strerror})") from None
+    key = hashlib.sha256(text.encode()).digest()
+    if key not in _PARSED:
+        if len(_PARSED) >= _PARSED_MAX:
+            _PARSED.pop(next(iter(_PARSED)))
+        _PARSED[key] = _parse_text(text, path)
+    return _PARSED[key]
+
+
+def _parse_text(text: str, path: Path | str) -> Group:
     toks = []
     for m in _TOK.finditer(text):
         s, p, w = m.groups()
