@@ -1,7 +1,7 @@
 """DSCRL cells in the Liberty views (char/dscrl_lib.py, views/liberty.py DSCRL groups), at every
-shipped corner: the typical corner's DSCRL library written by `cellaudit liberty --cells
-'dscrl_*'` into tmp (conftest.py dscrl_typical_lib; the build's engine cache holds the
-characterisation, build/char/cache), the other corners' committed lib/*.lib: clocked arcs from
+shipped corner: the typical corner's DSCRL library characterised afresh by the Liberty flow in
+the session's one characterisation (conftest.py dscrl_typical_lib, tests/liberty_session.py, no
+cache), the other corners' committed lib/*.lib: clocked arcs from
 PCL, internal_power on PCH and PCL, setup/hold of every input rail against PCH, max_transition /
 max_capacitance; OpenSTA on a DSCRL-only pipeline finds no unconstrained DSCRL input and no
 max-slew violation at the characterised conditions and its report_power is the tables' energy;

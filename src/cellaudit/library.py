@@ -188,13 +188,7 @@ def draw(cell: CellSpec, tech: Tech | None = None) -> Canvas:
     path = CACHE_DIR / f"{cell.full_name}.{key}.json"
     if os.environ.get("CELLAUDIT_LAYOUT_CACHE", "1") != "0" and path.is_file():
         return _canvas_from(tech, cell.full_name, json.loads(path.read_text()))
-    try:
-        cv = generate(tech, cell.generator_input()).canvas
-    except CellAuditError:
-        raise
-    except (KeyError, TypeError, ValueError) as exc:
-        raise CellAuditError(f"{cell.folder / 'cell.yaml'}: cell {cell.name} failed to generate "
-                             f"({exc.__class__.__name__}: {exc})") from None
+    cv = generate_cell(cell, tech).canvas
     try:
         CACHE_DIR.mkdir(parents=True, exist_ok=True)
         for old in CACHE_DIR.glob(f"{cell.full_name}.*.json"):
@@ -206,6 +200,18 @@ def draw(cell: CellSpec, tech: Tech | None = None) -> Canvas:
     except OSError:
         pass    # a read-only tree: no cache, same result
     return cv
+
+
+def generate_cell(cell: CellSpec, tech: Tech, search: bool = False):
+    """The generator's Result for a cell: from its committed placement, or (search=True) from the
+    placement search; a fault the generator did not name becomes one line naming cell.yaml."""
+    try:
+        return generate(tech, cell.generator_input(search=search))
+    except CellAuditError:
+        raise
+    except (KeyError, TypeError, ValueError) as exc:
+        raise CellAuditError(f"{cell.folder / 'cell.yaml'}: cell {cell.name} failed to generate "
+                             f"({exc.__class__.__name__}: {exc})") from None
 
 
 CACHE_DIR = ROOT / "build" / "layout_cache"

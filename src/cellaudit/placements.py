@@ -17,7 +17,6 @@ import yaml
 from . import library
 from .errors import CellAuditError
 from .layout import placement_file
-from .layout.generate import generate
 from .layout.prims import Rules
 from .tech import load
 
@@ -26,7 +25,7 @@ def searched(cell: library.CellSpec) -> dict:
     """Worker: {'text': placement.yaml text} of the search's choice, or {'error': line}."""
     try:
         tech = load()
-        res = generate(tech, cell.generator_input(search=True))
+        res = library.generate_cell(cell, tech, search=True)
         if res.placement is None:
             return {"none": True}
         return {"text": placement_file.dump(res.placement, res.sites, res.profile, res.escape_margin,

@@ -28,23 +28,26 @@ make        # venv from pyproject.toml, build every cell and view, run sign-off 
 make test   # the tests (pytest), which include sign-off of every cell and the damaged copies
 ```
 
-Time on two cores (a fresh clone of b8f4a51 on 2026-12-17, `CI=true taskset -c 0,1 bash .ci/run`
-with an empty HOME, a second CI on two other cores during its first 10 minutes; from the stage
-table `.ci/run` prints): `make` about 8 min (venv, 97 cells drawn 256 s: the width-ranked
-placement search, dscrl_xor2_2 alone about 165 s; sign-off of every cell 218 s, audit 2 s);
-`make test` 48.5 min in all (2909 s: the same, then pytest 2410 s, 678 tests: the Liberty of 30
-(cell, corner) pairs regenerated, 10 sample cells each at tt and two more shipped corners, and the
-input key of every cell-corner checked; the DSCRL cells characterised at the typical corner once
-(the other corners read from the committed lib/*.lib, one arc per DSCRL cell re-simulated at a
-corner in turn); allcells and adder4 routed and signed off, gcd on both platforms, counter16 and
-the hd adder4 through ORFS, the damaged copies: every cell's LVS against copies just past and just
-inside the netgen setup's size tolerance and with two ports swapped, build/lvs_damage/table.md;
-the fail-closed sign-off cases). The routed blocks are made in background worker
-processes while the other tests run (tests/background.py, conftest.py; their modules run last,
+Time on two cores (a fresh clone of d4ac8cc on 2026-12-17, `CI=true taskset -c 0,1 bash .ci/run`
+with an empty HOME on an otherwise idle machine; from the stage table `.ci/run` prints): `make`
+about 5 min (venv, 97 cells drawn 20 s from their committed placements, cells/*/placement.yaml;
+sign-off of every cell 216 s, audit 2 s); `make test` 37.5 min in all (2253 s: the same, then
+pytest 1983 s, 711 tests, 3858 CPU-s: 97 % of both cores). pytest holds the Liberty of 30 (cell,
+corner) pairs regenerated, 10 sample cells each at tt and two more shipped corners, and the input
+key of every cell-corner checked; every DSCRL cell characterised at the typical corner (the other
+corners read from the committed lib/*.lib, one arc per DSCRL cell re-simulated at a corner in
+turn), with the sample in one engine run without the cache (tests/liberty_session.py); allcells
+and adder4 routed and signed off, gcd on both platforms, counter16 and the hd adder4 through ORFS;
+the damaged copies: every cell's LVS against copies just past and just inside the netgen setup's
+size tolerance and with two ports swapped, build/lvs_damage/table.md; the fail-closed sign-off
+cases; the placement search again on a fixed list of cells (tests/test_placements.py). The
+characterisation and the routed blocks are made in background worker processes from the start
+while the other tests run (tests/background.py, conftest.py; the tests that read them run last,
 `pytest` prints their CPU and wall seconds); each test's CPU seconds are in build/pytest.xml and
-the 15 slowest tests of the `.ci/run` list. UNMET.md holds the 30-minute goal. `make liberty`
-(every cell at the six shipped corners) costs 16474 CPU-s, 2746 a corner (reports/liberty_run.txt;
-the run from scratch at b8f4a51: 2860 s wall on 6 workers).
+the 15 slowest tests in the `.ci/run` list. UNMET.md holds the 30-minute goal. `make placements`
+(the search for every cell) costs about 420 CPU-s (`make placements-check`, 3 min on 6 cores).
+`make liberty` (every cell at the six shipped corners) costs 16474 CPU-s, 2746 a corner
+(reports/liberty_run.txt; the run from scratch at b8f4a51: 2860 s wall on 6 workers).
 
 `make` creates `.venv/` from `pyproject.toml`; all build output goes under `build/` (never committed).
 Every entry point checks its tools and the kit before any work and stops with one line

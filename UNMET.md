@@ -16,8 +16,8 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | gcd: clock period at tt | clock period at tt <= 1.15x sky130hd's | 1.575x (5.15 ns vs 3.27 ns) | reports/real_blocks.md (gcd) | make real-blocks |
 | Liberty corners shipped (every LEF cell in each) | the kit's 7 PVT points: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v60, ss_n40C_1v28, ff_100C_1v95 | 6 (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v60, ff_100C_1v95); ss_n40C_1v28 not: fa_1 ran past make liberty's 1200 s job limit there (18 arcs in one deck); the registers characterise there (frames 3.5-4.5x) at about 3500 CPU-s (tech/sky130/operating_points.yaml); a corner of the whole library costs about 2746 CPU-s (23 min on two cores) | tech/sky130/operating_points.yaml (ship: true) | make liberty |
 | Liberty regenerated in CI | every committed cell re-simulated at every shipped corner | 30 of 582 cell-corners re-simulated (10 cells, each at 3 of 6 corners), the input key of every cell-corner checked; a full regeneration costs 16474 CPU-s (137 min on two cores) | reports/liberty_run.txt, tests/test_liberty.py | make liberty |
-| CI time, fresh clone on two cores | <= 30 min | 48.5 min (2909 s: cells 256, sign-off 218, audit 2, pytest 2410; 678 passed, 0 failed, 0 skipped; slowest: the DSCRL energy agreement 756 s wall / 686 CPU-s, the Liberty sample of 30 cell-corners 620 s / 1201 CPU-s), taskset -c 0,1 with an empty HOME, a second CI on two other cores during its first 10 minutes | .ci/run stage table, b8f4a51, 2026-12-17 | .ci/run |
 | DSCRL cell widths (sites) | each at least 15 % narrower than its first width at 0310ebe (and2_1 12, and2_2 15, and2_lvt_1 12, buf_1 10, buf_lvt_1 10, maj3_1 20, maj3_lvt_1 20, mux2_1 17, mux2_lvt_1 17, or2_1 12, or2_lvt_1 12, xor2_1 15, xor2_2 19, xor2_lvt_1 17) | 14 of 14 miss: and2_1 11 (goal 10, bound 11), and2_2 14 (goal 12, bound 14), and2_lvt_1 12 (goal 10, bound 12), buf_1 9 (goal 8, bound 9), buf_lvt_1 10 (goal 8, bound 10), maj3_1 18 (goal 17, bound 18), maj3_lvt_1 19 (goal 17, bound 18), mux2_1 17 (goal 14, bound 14), mux2_lvt_1 18 (goal 14, bound 15), or2_1 11 (goal 10, bound 11), or2_lvt_1 12 (goal 10, bound 12), xor2_1 15 (goal 12, bound 14), xor2_2 18 (goal 16, bound 17), xor2_lvt_1 15 (goal 14, bound 15); 13 of them cannot reach the goal in the one-row template (bound above goal) | reports/area.md (LEF widths / 0.46 um; bound from layout.place.width_bound) | make area |
 | DSCRL C_INT and node residue from one definition (phase2_params.node_charge): term 3 once a flip against the simulated flip energy | within 25% for every DSCRL cell | dscrl_maj3_lvt 0.732x, dscrl_mux2_lvt 0.724x, dscrl_xor2 1.334x | reports/phase2.md | make phase2 |
 | DSCRL lvt gates: C_INT against the standard twin's | within 15% | dscrl_xor2_lvt 0.830x | reports/phase2.md | make phase2 |
 | DSCRL VDL with margin | one VDL that keeps the stated swing (>= 90 % of VDL, every CL) with VDH > VDL + Vtn (100 nA Vtn) at every shipped corner and at VDH - 5 %, and passes every DSCRL cell's function test there | none: no VDL passes the buffer at every condition (none at ss_n40C_1v60 at VDH 1.71 V); VDL stays 0.95 V (the typical choice) | reports/dscrl_buf_sim.md | make dscrl-sim |
+| CI time, fresh clone on two cores | <= 30 min | 37.5 min (2253 s: cells 20, sign-off 216, audit 2, pytest 1983; 711 passed, 0 failed, 0 skipped; pytest 3858 CPU-s, 97 % of both cores; slowest: the session's characterisation (Liberty sample and DSCRL typical, in the background) 1731 CPU-s over 1928 s wall), taskset -c 0,1 with an empty HOME on an otherwise idle machine | .ci/run stage table, d4ac8cc, 2026-12-17 | .ci/run |
