@@ -28,14 +28,19 @@ def what(cells) -> dict[str, tuple[str, ...]]:
 
 
 def characterise(build: Path, out: Path, workers: int = 2) -> dict:
-    """{'sample': dir, 'dscrl_lib': path, 'result': liberty_run.RunResult}."""
+    """{'sample': dir, 'dscrl_lib': path, 'result': liberty_run.RunResult}. The run works in a
+    build folder of its own (out/build, the cells' GDS copied from build/gds): the tests running
+    beside it extract and simulate in build/char/<cell>, and Magic rewrites a cell's netlists
+    there while an ngspice deck of this run may be reading them."""
     shutil.rmtree(out, ignore_errors=True)
     out.mkdir(parents=True)
+    own = out / "build"
+    shutil.copytree(build / "gds", own / "gds")
     typical = oppoints.typical().name
     cells = liberty_run.liberty_cells(library.discover())
     only = what(cells)
     chosen = [c for c in cells if c.name in only]
-    res = liberty_run.characterise(chosen, build, workers=workers, progress=False, cache_dir=False,
+    res = liberty_run.characterise(chosen, own, workers=workers, progress=False, cache_dir=False,
                                    only=only)
     sample = liberty_run.ci_sample()
     for corner in LIBERTY_CORNERS:
