@@ -20,4 +20,4 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | DSCRL C_INT and node residue from one definition (phase2_params.node_charge): term 3 once a flip against the simulated flip energy | within 25% for every DSCRL cell | dscrl_maj3_lvt 0.732x, dscrl_mux2_lvt 0.724x, dscrl_xor2 1.334x | reports/phase2.md | make phase2 |
 | DSCRL lvt gates: C_INT against the standard twin's | within 15% | dscrl_xor2_lvt 0.830x | reports/phase2.md | make phase2 |
 | DSCRL VDL with margin | one VDL that keeps the stated swing (>= 90 % of VDL, every CL) with VDH > VDL + Vtn (100 nA Vtn) at every shipped corner and at VDH - 5 %, and passes every DSCRL cell's function test there | none: no VDL passes the buffer at every condition (none at ss_n40C_1v60 at VDH 1.71 V); VDL stays 0.95 V (the typical choice) | reports/dscrl_buf_sim.md | make dscrl-sim |
-| CI time, fresh clone on two cores | <= 30 min | 37.5 min (2253 s: cells 20, sign-off 216, audit 2, pytest 1983; 711 passed, 0 failed, 0 skipped; pytest 3858 CPU-s, 97 % of both cores; slowest: the session's characterisation (Liberty sample and DSCRL typical, in the background) 1731 CPU-s over 1928 s wall), taskset -c 0,1 with an empty HOME on an otherwise idle machine | .ci/run stage table, d4ac8cc, 2026-12-17 | .ci/run |
+| CI time, fresh clone on two cores | <= 30 min | 37.8 min (2269 s: cells 16, sign-off 236, audit 2, pytest 1990; 712 passed, 0 failed, 0 skipped; pytest 3826 CPU-s, 96 % of both cores; the session's characterisation (Liberty sample and every DSCRL cell at tt, in the background) 1588 CPU-s over 1853 s wall), taskset -c 0,1 with an empty HOME on an otherwise idle machine | .ci/run stage table, 1e98dfa, 2026-12-17 | .ci/run |

@@ -78,7 +78,7 @@ any machine and load (the build cache keeps failures too). The search runs in `m
 the columns left to right with each device's left diffusion net (its flip), the width in sites,
 the sites of routing space opened before a column, the router profile and escape margin, and the
 count of attempts the search made. `make cells` draws a cell from it with one placement and one
-router run (the cells stage of CI: 20 s on two cores, README.md; the search of every cell about
+router run (the cells stage of CI: under 20 s on two cores, README.md; the search of every cell about
 420 CPU-s, dscrl_xor2_2 alone over 3 CPU-minutes); a placement that no longer fits the schematic or no longer routes is one
 line naming the file and `make placements CELLS=<cell>`. `make placements-check` runs the search
 again and fails where it finds another placement than the committed one; tests/test_placements.py
