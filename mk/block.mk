@@ -1,4 +1,4 @@
-# Routed blocks (issue 7): plain OpenROAD flow in flow/, merged-GDS sign-off, power-clock check.
+# Routed blocks: plain OpenROAD flow in flow/, merged-GDS sign-off, power-clock check.
 # `make block` builds flow/allcells and flow/adder4 (mapped by `cellaudit dscrl-map`) from source
 # into $(BUILD)/block, writes $(BUILD)/block/summary.json
 # and rewrites reports/blocks.md + reports/block_<name>.png.

@@ -1,4 +1,4 @@
-# Characterisation views and reports (issue 6).
+# Characterisation views and reports.
 # `make sweep`: energy per cycle against CL (the paper's 20 steps 0.01-0.95 pF) for every DSCRL cell
 # (E_PCH, E_PCL, the one DSCRL bench) beside inv_1 and sky130_fd_sc_hd__inv_1 (full and equal swing),
 # at the typical operating point and every T of tech/sky130/operating_points.yaml (period 8T), on
@@ -16,7 +16,7 @@ sweep: env-char cells
 datasheet: env-pdk venv
 	$(PY) -m cellaudit.char.datasheet --out reports/datasheet.md
 
-# Characterisation engine and static views (issues 13, 18).
+# Characterisation engine and static views.
 # `make views`: lib/splitclock_sc12t.cdl and .spice from the hand-written schematics.
 # `make bench-char`: our engine beside CharLib (and lctime when installable) on inv_1, nand2_1,
 #   a21oi_1 at tt: reports/char_bench.md (needs `pip install -e '.[bench]'`, done here).

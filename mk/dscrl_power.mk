@@ -1,4 +1,4 @@
-# Issue 17: OpenSTA report_power of the routed DSCRL adder4 against the ngspice energy of its
+# OpenSTA report_power of the routed DSCRL adder4 against the ngspice energy of its
 # Magic-extracted GDS (src/cellaudit/block/power.py): routes and simulates the block (block.run),
 # OpenRCX SPEF, report_power with the Liberty below, reports/dscrl_power.md and its UNMET row.
 #   make dscrl-power [DSCRL_POWER_LIB=build/lib_dscrl/splitclock_sc12t__tt_025C_1v80.lib]

@@ -1,4 +1,4 @@
-# DSCRL buffer simulation (issue 4, simulation half): VDL sweep, function tests, energy.
+# DSCRL buffer simulation: VDL sweep, function tests, energy.
 # Outputs under $(BUILD)/sim; committed summary in reports/dscrl_buf_sim.md + CSV + PNG.
 SIM_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
@@ -9,7 +9,7 @@ dscrl-sim: env-char cells
 bench-sim: env-char venv
 	$(PY) -m cellaudit.char.dscrl_sim bench --out $(BUILD)/sim/bench
 
-# RC-extracted DSCRL cells (issue 4/5): sign-off function test of every cell (tt, ss), energy
+# RC-extracted DSCRL cells: sign-off function test of every cell (tt, ss), energy
 # per cycle of the buffers (RC beside schematic), reports/dscrl_buf.md (every cell's energy:
 # reports/datasheet.md, `make sweep`). Reads the sweep CSV that dscrl-sim writes.
 .PHONY: dscrl-rc dscrl-report

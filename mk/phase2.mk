@@ -1,4 +1,4 @@
-# Phase 2 (issue 9): 4-phase vs 6-phase power clock on every RC-extracted DSCRL cell, Eq. (1)
+# Phase 2: 4-phase vs 6-phase power clock on every RC-extracted DSCRL cell, Eq. (1)
 # parameters from the extraction, its fit; simulations under $(BUILD)/phase2 (not committed),
 # committed summary reports/phase2.md + phase2_*.csv/png + phase2_fit.json.
 PHASE2_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)

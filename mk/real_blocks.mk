@@ -1,4 +1,4 @@
-# Real blocks (issue 15): ORFS's gcd on our platform (flow/platform/splitclock_sc12t) and on
+# Real blocks: ORFS's gcd on our platform (flow/platform/splitclock_sc12t) and on
 # sky130hd, to the end, signed off on the merged GDS; writes build/real_blocks/summary.json,
 # reports/real_blocks.md + reports/real_blocks_<block>.png and the goals' misses in UNMET.md.
 .PHONY: real-blocks

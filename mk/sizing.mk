@@ -1,4 +1,4 @@
-# Pre-layout sizing (issues 13, 14): every static cell's hand-written schematic in ngspice at the
+# Pre-layout sizing: every static cell's hand-written schematic in ngspice at the
 # typical corner beside its sky130_fd_sc_hd peer (the kit's tt Liberty, and the kit's own netlist
 # in the same bench); rewrites reports/sizing_prelayout.md. Two ngspice runs at a time.
 .PHONY: sizing

@@ -11,6 +11,7 @@ on the extracted block, and a deck with the two rails of input a_0 swapped fails
 outputs whose value that swap changes."""
 from __future__ import annotations
 
+import copy
 import os
 import shutil
 from pathlib import Path
@@ -85,9 +86,6 @@ def test_bad_inputs_are_refused(tmp_path):
     with pytest.raises(CellAuditError, match="1 vectors but 0 expected"):
         asp.deck(sub, ["a_0", "s_0", "VGND"], ["a_0", "a_0_N"], ["s_0", "s_0_N"], INFO4, [{"a_0": 1}], [],
                  "tt", 4e-9, 0.95, 0.01)
-    with pytest.raises(CellAuditError, match="not an input bit: b_7"):
-        asp.deck(sub, ["a_0", "s_0", "VGND"], ["a_0", "a_0_N"], ["s_0", "s_0_N"], INFO4, [{"a_0": 1}],
-                 [{"s_0": 0}], "tt", 4e-9, 0.95, 0.01, swap_rails=("b_7",))
 
 
 # --- slow: the routed adder --------------------------------------------------------------
@@ -137,7 +135,9 @@ def test_extracted_adder_adds(clean):
 @pytest.mark.slow
 def test_swapped_operand_rails_fail(routed, clean, tmp_path):
     """a_0 and a_0_N exchanged in the deck: the block adds a ^ 1. Exactly the rails whose value
-    differs between the two results must fail (so the checks look at the right cycle)."""
+    differs between the two results must fail (so the checks look at the right cycle). The damage
+    is the test's: a copy of the mapper's rail pairs with a_0's true and complement rails
+    exchanged, so the deck drives the true rail with the complement's waveform."""
     from cellaudit.dscrl_map import blocks, selfcheck
     out, _, r = routed
     vecs, exp = blocks.spice_vectors(r, tmp_path / "ref")
@@ -146,8 +146,11 @@ def test_swapped_operand_rails_fail(routed, clean, tmp_path):
     flipped = [sum(int(v[b]) << k for k, b in enumerate(ins)) ^ (1 << ins.index("a_0")) for v in vecs]
     bad = selfcheck.reference(r.sources, r.graph, flipped, tmp_path / "ref_flipped")
     outs = [b for b, _ in r.graph.outputs]
-    res = asp.simulate_extracted(out / "adder4.gds", out / "adder4.v", tmp_path, r.info, vecs, exp,
-                                 swap_rails=("a_0",), extracted=clean["netlist"], name="adder4_swap_a0")
+    swapped = copy.deepcopy(r.info)
+    rt, rc = swapped["inputs"]["a_0"]
+    swapped["inputs"]["a_0"] = [rc, rt]
+    res = asp.simulate_extracted(out / "adder4.gds", out / "adder4.v", tmp_path, swapped, vecs, exp,
+                                 extracted=clean["netlist"], name="adder4_swap_a0")
     assert not res["ok"]
     want = set()
     for k in range(3):

@@ -388,3 +388,15 @@ def test_yosys_maps_onto_our_cells_and_opensta_times_every_path(tmp_path):
     assert "No paths found" not in out, out
     arrivals = [float(a) for a in re.findall(r"^\s+([\d.]+)\s+data arrival time", out, re.M)]
     assert len(arrivals) == len(outs) and all(a > 0 for a in arrivals), out
+
+
+def test_a_liberty_rewritten_in_place_is_parsed_again(tmp_path):
+    """views/liberty_read.parse keeps trees by content: a file rewritten at the same path (same
+    size) gives the new tree, not the kept one."""
+    from cellaudit.views.liberty_read import parse
+    path = tmp_path / "x.lib"
+    path.write_text("library (x) {\n  cell (a) {\n    area : 1;\n  }\n}\n")
+    assert parse(path).find("cell", "a")[0].attrs["area"] == "1"
+    path.write_text("library (x) {\n  cell (a) {\n    area : 2;\n  }\n}\n")
+    assert parse(path).find("cell", "a")[0].attrs["area"] == "2"
+    assert parse(path) is parse(path)

@@ -115,7 +115,10 @@ GARBLED = [
     (lambda t: t + "  - {pmos: [\n", "not valid YAML"),
     (lambda t: t.replace("attempts:", "tries:"), r"missing \['attempts'\], unknown \['tries'\]"),
     (lambda t: t.replace("escape_margin: 2", "escape_margin: 3"), "escape_margin must be 1 or 2"),
-    (lambda t: t.replace("router_profile: 0", "router_profile: 9"), "router_profile 9: the router has"),
+    (lambda t: t.replace("escape_margin: 2", "escape_margin: 0"), "escape_margin must be 1 or 2"),
+    (lambda t: t.replace("router_profile: 0", "router_profile: 4"), "router_profile 4: the router has 4"),
+    (lambda t: t.replace("router_profile: 0", "router_profile: -1"), "router_profile must be a whole number"),
+    (lambda t: t.replace("open_gaps: []", "open_gaps: [4]"), "open_gaps must list column indices 1..3"),
     (lambda t: t.replace("sites: 6", "sites: -6"), "sites must be a whole number"),
     (lambda t: t.replace("open_gaps: []", "open_gaps: [0]"), "open_gaps must list column indices"),
     (lambda t: t.replace("nmos: XN3,", "nmos: XN4,"), "device XN4 stands in two columns"),
@@ -151,6 +154,16 @@ def test_a_placement_that_does_not_fit_the_schematic_is_refused(tmp_path, edit, 
     with pytest.raises(CellAuditError, match=match) as exc:
         generate(load(), cell.generator_input())
     assert str(exc.value).startswith(f"{cell.placement_path}: ") and "\n" not in str(exc.value)
+
+
+def test_a_placement_narrower_than_the_stated_physical_width_is_refused(tmp_path):
+    """decap_8 is 8 sites by cell.yaml physical.sites; its columns need fewer."""
+    cell = _copy(tmp_path, "decap_8")
+    generate(load(), cell.generator_input())
+    _edit(cell, lambda d: d.update(sites=7))
+    with pytest.raises(CellAuditError, match=r"sites 7 is below cell.yaml physical.sites 8: run "
+                       r"`make placements CELLS=decap_8`"):
+        generate(load(), cell.generator_input())
 
 
 def test_a_placement_that_no_longer_routes_names_the_make_target(tmp_path):

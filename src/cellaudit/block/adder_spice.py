@@ -25,9 +25,6 @@ what it gives minus what the circuit returns to it) and VPWR's are integrated ov
 and over the steady-state window (`steady_window`: whole periods in which every level evaluates
 a vector, no pipeline fill or drain), whose energy per period is the block's energy per
 operation in a continuous stream (block/power.py compares it with OpenSTA's report_power).
-
-`swap_rails` (names of input bits) drives the true rail of each named input with its
-complement's waveform and vice versa: a damaged deck for the tests, which must fail.
 """
 from __future__ import annotations
 
@@ -113,8 +110,7 @@ def has_steady_window(n: int, info: dict) -> bool:
 
 def deck(subckt_netlist: Path, ports: list[str], inputs: list[str], outputs: list[str], info: dict,
          vectors: Sequence[dict], expected: Sequence[dict], corner: str, t: float, vdl: float,
-         cl_pf: float, swap_rails: Sequence[str] = (),
-         steps_per_part: int = STEPS_PER_PART) -> tuple[str, list[tuple], float]:
+         cl_pf: float, steps_per_part: int = STEPS_PER_PART) -> tuple[str, list[tuple], float]:
     """The ngspice deck, its check plan [(vector index, rail, expect, measure)] and its length (s).
     vectors[k] / expected[k]: {bit: 0/1} of every input / output bit of info."""
     top = info["top"]
@@ -135,9 +131,6 @@ def deck(subckt_netlist: Path, ports: list[str], inputs: list[str], outputs: lis
              ".option rshunt=1e12",
              f"Vvpwr vpwr 0 {op.vpwr:g}"]
     lines += clocks.source_lines(SYSTEM, t, op.vdh, vdl, cycles)
-    unknown = [s for s in swap_rails if s not in info["inputs"]]
-    if unknown:
-        raise CellAuditError(f"{top}: swap_rails: not an input bit: {', '.join(unknown)}")
     nets = {}
     for bit, (rt, rc) in info["inputs"].items():
         if bit not in vectors[0]:
@@ -145,8 +138,6 @@ def deck(subckt_netlist: Path, ports: list[str], inputs: list[str], outputs: lis
         bits = [bool(v[bit]) for v in vectors]
         true_pwl = clocks.data_pwl(SYSTEM, int(info["input_phase"]), t, vdl, bits)
         comp_pwl = clocks.data_pwl(SYSTEM, int(info["input_phase"]), t, vdl, [not x for x in bits])
-        if bit in swap_rails:
-            true_pwl, comp_pwl = comp_pwl, true_pwl
         for rail, pwl in ((rt, true_pwl), (rc, comp_pwl)):
             if rail not in inputs:
                 raise CellAuditError(f"{top}: input rail {rail} is not an input of the block Verilog")
@@ -199,7 +190,7 @@ def simulate_extracted(gds: Path | str, netlist_v: Path | str, work: Path | str,
                        vectors: Sequence[dict], expected: Sequence[dict], corner: str = "tt",
                        timeout: float = 1800.0, t: float = T_SIGNOFF, vdl: float | None = None,
                        cl_pf: float = CL_PF, parasitics: str = "c",
-                       swap_rails: Sequence[str] = (), name: str | None = None,
+                       name: str | None = None,
                        steps_per_part: int = STEPS_PER_PART,
                        extracted: Path | str | None = None) -> dict:
     """Extract `gds` (top cell info["top"]) into `work`, simulate `vectors` on it and check every
@@ -222,7 +213,7 @@ def simulate_extracted(gds: Path | str, netlist_v: Path | str, work: Path | str,
     t_ext = time.monotonic() - te
     ports = bench.subckt_ports(ext, top)
     text, plan, t_end = deck(ext, ports, inputs, outputs, info, vectors, expected, corner, t, vdl,
-                             cl_pf, swap_rails, steps_per_part)
+                             cl_pf, steps_per_part)
     window = has_steady_window(len(vectors), info)
     energies = [f"{k}_{s}" for s in PCLK + ("vpwr",) for k in (("e", "w") if window else ("e",))]
     res = ngspice.run(text, work, name or f"{top}_{corner}", cell=top, timeout=timeout,
