@@ -42,7 +42,7 @@ signoff: env-signoff cells
 area: env-area cells
 	$(PY) -m cellaudit.cli area --lef lib/splitclock_sc12t.lef --out reports/area.md
 
-# Characterise the static cells at three corners: rewrites the committed lib/*.lib.
+# Characterise every cell at every shipped corner (docs/spec.md section 4): rewrites lib/*.lib.
 liberty: env-liberty cells
 	$(PY) -m cellaudit.cli liberty --build $(BUILD) --jobs $(JOBS)
 

@@ -54,7 +54,7 @@ def test_damaged_view_is_caught(tmp_path, damage):
 
 
 def test_our_library_views_and_liberty_pass(tmp_path):
-    """lib/*.lib (three corners) and lib/splitclock_sc12t.v against lib/splitclock_sc12t.lef;
+    """lib/*.lib (every shipped corner) and lib/splitclock_sc12t.v against lib/splitclock_sc12t.lef;
     the GDS is the build's (make cells)."""
     gds = ROOT / "build/gds/splitclock_sc12t.gds"
     assert gds.is_file(), f"{gds}: missing (make cells)"

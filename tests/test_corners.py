@@ -27,7 +27,7 @@ def test_every_unshipped_corner_says_why():
 
 def test_an_unshipped_corner_without_a_reason_is_caught(monkeypatch):
     data = dict(oppoints._data())
-    data["corners"] = {**data["corners"], "sf_025C_1v80": {"model": "sf", "temp": 25.0, "vdd": 1.8, "ship": False}}
+    data["corners"] = {**data["corners"], "sf_025C_1v80": {"model": "sf", "temp": 25.0, "vdd": 1.8, "rc": "nom", "ship": False}}
     monkeypatch.setattr(oppoints, "_data", lambda: data)
     assert unexplained() == ["sf_025C_1v80"]
 

@@ -10,7 +10,8 @@ from . import env
 from .errors import CellAuditError
 
 # Subcommands that live in their own packages register themselves here.
-PLUGINS = ("cellaudit.signoff.cli_signoff", "cellaudit.checks.cli_audit", "cellaudit.dscrl_map.cli")
+PLUGINS = ("cellaudit.signoff.cli_signoff", "cellaudit.checks.cli_audit", "cellaudit.dscrl_map.cli",
+           "cellaudit.spec")
 
 
 def _build(args) -> int:

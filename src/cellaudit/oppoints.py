@@ -17,6 +17,7 @@ class Corner:
     model: str      # section of the combined sky130 model library
     temp: float     # C
     vdd: float      # V
+    rc: str         # RC-extraction corner of the real-block sign-off (max, nom, min)
     ship: bool
     why: str | None = None          # unshipped: what keeps the corner out
 
@@ -31,9 +32,9 @@ def corners(shipped_only: bool = True) -> dict[str, Corner]:
     for name, c in (_data().get("corners") or {}).items():
         try:
             out[name] = Corner(name, str(c["model"]), float(c["temp"]), float(c["vdd"]),
-                               bool(c.get("ship", False)), c.get("why"))
+                               str(c["rc"]), bool(c.get("ship", False)), c.get("why"))
         except (KeyError, TypeError, ValueError):
-            raise CellAuditError(f"{PATH}: corner {name}: needs model, temp and vdd") from None
+            raise CellAuditError(f"{PATH}: corner {name}: needs model, temp, vdd and rc") from None
     if not out:
         raise CellAuditError(f"{PATH}: no corners")
     return {k: v for k, v in out.items() if v.ship or not shipped_only}

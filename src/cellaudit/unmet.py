@@ -20,6 +20,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import CellAuditError
+from .formats.markdown import tables
 
 PATH = Path(__file__).resolve().parents[2] / "UNMET.md"
 COLUMNS = ("figure", "goal", "measured", "where", "source")
@@ -54,23 +55,15 @@ def read(path: Path | None = None) -> list[Row]:
     path = path or PATH
     if not path.is_file():
         raise CellAuditError(f"{path}: missing (the list of unmet figures must exist, even empty)")
-    rows, in_table = [], False
-    for n, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.startswith("|"):
-            in_table = False
-            continue
-        parts = [p.strip() for p in line.strip().strip("|").split("|")]
-        if not in_table:
-            if [p.lower() for p in parts] != list(COLUMNS):
-                raise CellAuditError(f"{path}:{n}: table header must be | {' | '.join(COLUMNS)} |")
-            in_table = True
-            continue
-        if set("".join(parts)) <= set("-: "):
-            continue
-        if len(parts) != len(COLUMNS) or not all(parts[:4]):
-            raise CellAuditError(f"{path}:{n}: a row needs a figure, a goal, a measured value and "
-                                 f"where it was measured: {line.strip()}")
-        rows.append(Row(*parts))
+    rows = []
+    for t in tables(path):
+        if t.header != list(COLUMNS):
+            raise CellAuditError(f"{path}:{t.line}: table header must be | {' | '.join(COLUMNS)} |")
+        for n, parts in t.rows:
+            if not all(parts[:4]):
+                raise CellAuditError(f"{path}:{n}: a row needs a figure, a goal, a measured value "
+                                     f"and where it was measured: | {' | '.join(parts)} |")
+            rows.append(Row(*parts))
     return rows
 
 

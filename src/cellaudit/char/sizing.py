@@ -28,7 +28,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import library, oppoints
+from .. import library, oppoints, unmet
 from ..errors import CellAuditError
 from ..tech import ROOT
 from ..tools import ngspice
@@ -280,6 +280,20 @@ def report(rows: list[Sized], failed: list[str], corner: oppoints.Corner, second
     return "\n".join(lines) + "\n"
 
 
+UNMET_SOURCE = "make sizing"
+
+
+def unmet_rows(rows: list[Sized], report: Path) -> list[unmet.Row]:
+    """The goal of docs/spec.md section 9 (prelayout delay): every cell within TOLERANCE of hd at
+    both loads; one row naming the cells that miss it."""
+    miss = [r.cell.split("__")[1] for r in rows if not r.ok]
+    if not miss:
+        return []
+    return [unmet.Row("static cells: pre-layout worst-arc delay against the hd peer at fo4 and drive "
+                      "loads", f"within +-{TOLERANCE:.0%}", f"{len(miss)} of {len(rows)} cells miss: "
+                      + ", ".join(miss), report.as_posix())]
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="Pre-layout sizing bench: worst arc delay of each static "
                                  "cell's schematic beside its sky130_fd_sc_hd peer (tt Liberty).")
@@ -330,6 +344,8 @@ def main(argv=None) -> int:
         tmp = args.report.with_suffix(".tmp")
         tmp.write_text(text)
         os.replace(tmp, args.report)
+        if not args.cells:          # the whole set measured: its misses are UNMET.md's rows
+            unmet.record(UNMET_SOURCE, unmet_rows(rows, args.report))
     else:
         print(text)
     return 1 if failed else 0

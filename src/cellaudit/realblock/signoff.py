@@ -26,10 +26,9 @@ from ..tools import abc, iverilog, magic, netgen, openroad, sta, yosys
 from ..tools import klayout as kl_tool
 from ..tools.common import pdk_file, require_file
 
-# the OpenRCX rules of each process corner of the kit (its *.calibre files; its *.spef_extractor
+# the OpenRCX rules of each RC corner of the kit (a corner's `rc` in operating_points.yaml) (its *.calibre files; its *.spef_extractor
 # files give about half the capacitance)
 RCX_RULES = "sky130A/libs.tech/openlane/rules.openrcx.sky130A.{}.calibre"
-RC_OF_MODEL = {"ss": "max", "tt": "nom", "ff": "min"}
 # switching activity of every input for the power figure, the same on both platforms
 INPUT_ACTIVITY = 0.1
 HD_DIR = "sky130A/libs.ref/sky130_fd_sc_hd"
@@ -269,14 +268,14 @@ def parasitics_and_power(odb: Path, sdc: Path, spec: LibSpec, top: str, work: Pa
     sdc = require_file(sdc, top, "openroad", "SDC").resolve()
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    rc = sorted({RC_OF_MODEL[c.model] for c in oppoints.corners().values()})
+    rc = sorted({c.rc for c in oppoints.corners().values()})
     rules = {r: pdk_file(RCX_RULES.format(r), top, "openroad") for r in rc}
     lines = [f"read_liberty {{{spec.typical}}}", f"read_db {{{odb}}}", f"read_sdc {{{sdc}}}",
              "set_propagated_clock [all_clocks]", "define_process_corner -ext_model_index 0 X"]
     for r in rc:
         lines += [f"extract_parasitics -ext_model_file {{{rules[r]}}}",
                   f"write_spef {{{work / (top + '.' + r + '.spef')}}}"]
-    typ_rc = RC_OF_MODEL[oppoints.typical().model]
+    typ_rc = oppoints.typical().rc
     lines += [f"read_spef {{{work / (top + '.' + typ_rc + '.spef')}}}",
               # the input activity is per clock period; a block without a clock keeps OpenSTA's default
               f"if {{[llength [all_clocks]]}} {{ set_power_activity -input -activity {INPUT_ACTIVITY} }}",
@@ -290,7 +289,7 @@ def parasitics_and_power(odb: Path, sdc: Path, spec: LibSpec, top: str, work: Pa
         raise CellAuditError(f"{top}: openroad: no 'Total' line in report_power (log: {res.log})")
     internal, switching, leakage, total = (float(v) for v in m.groups())
     clocked = re.search(r"^CA_CLOCKS (\d+)", res.output, re.M).group(1) != "0"
-    spefs = {c: work / f"{top}.{RC_OF_MODEL[k.model]}.spef" for c, k in oppoints.corners().items()}
+    spefs = {c: work / f"{top}.{k.rc}.spef" for c, k in oppoints.corners().items()}
     return spefs, {"power_total_w": total, "power_internal_w": internal, "power_switching_w": switching,
                    "power_leakage_w": leakage, "input_activity": INPUT_ACTIVITY if clocked else None}
 

@@ -1,4 +1,4 @@
-# The DSCRL gate family (issue 5)
+# The DSCRL gate family (docs/spec.md section 2.3)
 
 Dual-rail DSCRL gates built on the buffer of `cells/dscrl_buf/` (derivation: its README.md). The
 output stage is the buffer's, unchanged: P1/P2 (cross-coupled, sources on PCH), N3/N4 (pass PCL to
@@ -12,13 +12,13 @@ Dual-rail inputs make both trees plain NMOS networks: the complement tree is the
 the complement rails. Only one tree conducts while the inputs are valid, and none while they are 0
 (the return-to-zero phase).
 
-Sites: the generator's narrowest placement that routes (issue 12: placements ranked by width, the
-cell.yaml order only a tie-breaker); reports/area.md gives each beside the bound no device order
+Sites: the generator's narrowest placement that routes (placements ranked by width, the cell.yaml
+order only a tie-breaker; cells/<name>/placement.yaml); reports/area.md gives each beside the bound no device order
 of the one-row template goes below.
 
 | cell | trees (W 0.65 unless noted) | devices | sites | um^2 |
 |---|---|---|---|---|
-| dscrl_buf_1 / _lvt_1 (issue 4) | nb: A; na: A_N | 10 | 9 / 10 | 16.89 / 18.77 |
+| dscrl_buf_1 / _lvt_1 | nb: A; na: A_N | 10 | 9 / 10 | 16.89 / 18.77 |
 | dscrl_and2_1 / _lvt_1 | nb: A-B series; na: A_N \|\| B_N | 12 | 11 / 12 | 20.64 / 22.52 |
 | dscrl_or2_1 / _lvt_1 | nb: A \|\| B; na: A_N-B_N series | 12 | 11 / 12 | 20.64 / 22.52 |
 | dscrl_xor2_1 | shared bottom (DCVSL): p = A, q = A_N to VGND; nb: B_N over p or B over q; na: B over p or B_N over q | 14 | 15 | 28.15 |
@@ -28,19 +28,20 @@ of the one-row template goes below.
 | dscrl_and2_2 | as and2_1, N3/N4 two W 1.0 fingers each | 14 | 14 | 26.28 |
 | dscrl_xor2_2 | as xor2_1, N3/N4 two W 1.0 fingers each | 16 | 18 | 33.78 |
 
-16 DSCRL cells in all: the two buffers, the five gates in the standard and lvt (P1/P2
-`pfet_01v8_lvt`, L 0.35 as the buffer) version, and drive 2 of AND2 and XOR2.
+14 DSCRL cells in all (docs/spec.md section 2.3): the two buffers, the five gates in the
+standard and lvt (P1/P2 `pfet_01v8_lvt`, L 0.35 as the buffer) version, and drive 2 of AND2 and
+XOR2.
 
 ## Why these variants (provisional)
 
-The energy/delay data for the gates is not measured yet: a colleague's benches in
-`src/cellaudit/char/` (`dscrl_bench.py`, `dscrl_sim.py`) will run them on the extracted cells
-and this section should then be rewritten from their numbers. The reasoning for now:
+The reasoning below was written before the gates were measured; their energy and delay are now
+in reports/datasheet.md and reports/phase2.md (made by `make sweep` and `make phase2`), and the lvt
+twins' comparison is docs/spec.md section 9 (phase2 lvt twin). The reasoning:
 
 - **lvt for every gate.** The non-adiabatic term of the paper's Eq. (1) goes as |Vtp|^2 C_INT: the
   residue on the high internal node after PCH falls. It is a property of the P1/P2 stage, the same
   in every gate, so the lvt version is offered for all five and compared side by side with the
-  standard one (the buffer's pair of variants, issue 4). The L 0.35 lvt P1/P2 widen their two
+  standard one (the buffer's pair of variants). The L 0.35 lvt P1/P2 widen their two
   columns by 100 nm each side: one site in buf, and2, or2 and maj3, three in mux2 (whose narrower
   lvt placements do not route), none in xor2.
 - **Drive 2 for AND2 and XOR2.** N3/N4 carry the load current at the smallest gate overdrive
@@ -84,10 +85,8 @@ layout labels) fails LVS while the unswapped cell matches. Every cell builds and
 schematic ports. Widths and gates come from the schematic, and a changed W moves the layout. An
 `order` missing a device or splitting N8/N7 is an error.
 
-## Not done yet
+## Since built
 
-- RC-extracted function test at tt/ss under the 4-phase clock for the gates. This includes the
-  ngspice cases of issue 5: MUX2 S/S_N swapped and node B cut must fail. Energy and delay per cell
-  are also still to be measured. All of this belongs to the char benches (`src/cellaudit/char/`), not
-  written here.
-- Liberty/timing views for DSCRL cells (clocked; not static arcs).
+The RC-extracted function test of every gate at tt and ss under the 4-phase clock, with the damaged
+copies it must fail (MUX2 S/S_N swapped, node B cut), and the Liberty views: docs/spec.md sections
+5.8, 6.5 and 6.11.

@@ -36,9 +36,10 @@ Make targets (mk/audit.mk; the timed runs are pinned to two cores: `AUDIT_TASKSE
 default `auto`, the two least busy cores of the machine, picked before each run):
 
 - `make audit`: our library: hd tech LEF, `lib/splitclock_sc12t.lef`, `build/gds/splitclock_sc12t.gds`,
-  the three `lib/splitclock_sc12t__*.lib` corners and `lib/splitclock_sc12t.v`, into `build/audit/`.
-  Every check runs (this branch: 42 cells, 0 errors; warnings: 1 pin_access.min, 13 liberty; 1.3 s).
-  Our library has no CDL view.
+  every `lib/splitclock_sc12t__*.lib` (one a shipped corner, docs/spec.md section 4) and
+  `lib/splitclock_sc12t.v`, into `build/audit/`. Every check runs; the counts of a run are in its
+  report there. The CDL view (`lib/splitclock_sc12t.cdl`) is not passed: tests/test_views.py
+  holds it against the extracted cells instead.
 - `make audit-hd`, `make audit-hdll`: sky130_fd_sc_hd / sky130_fd_sc_hdll from `$PDK_ROOT` with
   every check (src/cellaudit/checks/kit_report.py), the pin access cross-check against OpenROAD,
   and their committed reports `reports/audit_sky130_fd_sc_hd.md` / `..._hdll.md`: counts per check,

@@ -38,7 +38,7 @@ spacing); the kit's KLayout deck prints the same two checks as nsdm.2 / nsdm.1.
   SYMMETRY Y; rows alternate N / FS and share rails.
 - Power-clock bars PCH (track 9) and PCL (track 2) are met2, inset from each cell edge by m2.2/2
   (0.07 um), so two cells of different phase side by side keep 0.14 um between their bars, and
-  they lie 0.99 um (PCH) and 0.47 um (PCL) from the nearest rail edge: they never touch a rail
+  each lies 0.47 um from the nearest rail edge: they never touch a rail
   or a rail via. met2 is otherwise free over a cell for vertical routing only where no bar runs.
 - Implants: logic cells nsdm below the n-well edge, psdm above; tap cells the opposite, pulled
   nsd.2 (0.38) back from the n-well edge so no implant of a tap meets the same implant of a
