@@ -415,3 +415,38 @@ def test_a_cell_the_document_does_not_list_is_caught(tmp_path, document):
     shutil.copytree(tmp_path / "cells/nand2_1", tmp_path / "cells/nand2_8")
     found = cell_differences(document, library.shipped(library.discover(cells_dir=tmp_path / "cells")))
     assert found == ["nand2_8: in the library, not in 2.1 or 2.3", "nand2_8: no row in 2.5"]
+
+
+# --- what the document names exists: its files and the tests its rows cite ----------------------
+
+_PATH = re.compile(r"(?<![\w/$.])((?:src|tests|flow|mk|tech|lib|reports|designs|cells|docs)/[\w./-]*\w)")
+_TEST = re.compile(r"(tests/[\w/]+\.py)::(\w+)")
+
+
+def missing_references(text: str, root: Path) -> list[str]:
+    """Repository paths the document names that do not exist (a path with a placeholder, <cell>
+    or *, is a pattern and left out), and `tests/x.py::name` citations whose function is gone."""
+    out = []
+    for m in _PATH.finditer(text):
+        rel = m.group(1).rstrip(".")
+        tail = text[m.end():m.end() + 1]
+        if tail in "<*{" and tail:
+            continue
+        if not (root / rel).exists():
+            out.append(rel)
+    for m in _TEST.finditer(text):
+        f = root / m.group(1)
+        if not f.is_file() or not re.search(rf"^def {m.group(2)}\(", f.read_text(), re.M):
+            out.append(f"{m.group(1)}::{m.group(2)}")
+    return sorted(set(out))
+
+
+def test_every_file_and_test_the_document_names_exists():
+    assert missing_references((ROOT / spec.PATH).read_text(), ROOT) == []
+
+
+def test_a_renamed_test_is_caught():
+    text = (ROOT / spec.PATH).read_text()
+    assert "tests/test_lvs_damage.py::test_lvs_fails_every_damaged_copy_and_passes_the_controls" in text
+    damaged = text.replace("test_lvs_fails_every_damaged_copy_and_passes_the_controls", "test_lvs_fails", 1)
+    assert missing_references(damaged, ROOT) == ["tests/test_lvs_damage.py::test_lvs_fails"]
