@@ -4,7 +4,9 @@
   and LU.2/LU.3 tap reach are those of a real row.
 - abutment_array(): the whole library in one GDS: a cell sequence in which every ordered pair of
   cells (a, b) sits side by side somewhere (an Eulerian circuit of the complete directed graph,
-  self-pairs included), cut into tap-bounded segments no wider than the tap pitch the template
+  self-pairs included) while n*n + 1 placements stay within max_placements; a larger library
+  (ours: 97 cells) gets each cell beside itself and its neighbours in library order only
+  (docs/spec.md 6.3, every ordered pair: not built). The sequence is cut into tap-bounded segments no wider than the tap pitch the template
   declares (and never more than twice the LU.2/LU.3 reach), segments filling rows of bounded width,
   every second row mirrored about x so rows share rails and wells; rows padded with tap cells to
   one width.
