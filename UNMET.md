@@ -20,7 +20,6 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | DSCRL C_INT and node residue from one definition (phase2_params.node_charge): term 3 once a flip against the simulated flip energy | within 25% for every DSCRL cell | dscrl_maj3_lvt 0.732x, dscrl_mux2_lvt 0.724x, dscrl_xor2 1.334x | reports/phase2.md | make phase2 |
 | DSCRL lvt gates: C_INT against the standard twin's | within 15% | dscrl_xor2_lvt 0.830x | reports/phase2.md | make phase2 |
 | DSCRL VDL with margin | one VDL that keeps the stated swing (>= 90 % of VDL, every CL) with VDH > VDL + Vtn (100 nA Vtn) at every shipped corner and at VDH - 5 %, and passes every DSCRL cell's function test there | none: no VDL passes the buffer at every condition (none at ss_n40C_1v60 at VDH 1.71 V); VDL stays 0.95 V (the typical choice) | reports/dscrl_buf_sim.md | make dscrl-sim |
-| CI time, fresh clone on two cores | <= 30 min | 37.8 min (2269 s: cells 16, sign-off 236, audit 2, pytest 1990; 712 passed, 0 failed, 0 skipped; pytest 3826 CPU-s, 96 % of both cores; the session's characterisation (Liberty sample and every DSCRL cell at tt, in the background) 1588 CPU-s over 1853 s wall), taskset -c 0,1 with an empty HOME on an otherwise idle machine | .ci/run stage table, 1e98dfa, 2026-12-17 | .ci/run |
 | static cells: pre-layout worst-arc delay against the hd peer at fo4 and drive loads | within +-15% | 28 of 75 cells miss: and2_1, and2_2, and3_1, and3_2, and4_1, and4_2, clkbuf_4, clkbuf_8, dfstp_1, dfxtp_1, dfxtp_2, dfxtp_4, dlxtp_1, edfxtp_1, fa_1, inv_1, maj3_1, mux2_1, mux2_2, nand4_2, nor2_4, or2_1, or3_1, or3_2, or4_1, or4_2, xnor2_1, xnor2_2 | reports/sizing_prelayout.md | make sizing |
 | docs/spec.md 6.3 every ordered pair | both decks on every ordered pair of our cells side by side (the audit's abutment check covers every pair geometrically, section 7.2) | not built | docs/spec.md section 6.3 | docs/spec.md |
 | docs/spec.md 6.6 per-net check | a check of the extracted netlist net by net | not built | docs/spec.md section 6.6 | docs/spec.md |
@@ -32,3 +31,4 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | docs/spec.md 8.11 max_capacitance violators | none at every shipped corner | not built | docs/spec.md section 8.11 | docs/spec.md |
 | docs/spec.md 8.12 period search | the smallest period met, found by a search, checked against report_clock_min_period at a relaxed target | not built | docs/spec.md section 8.12 | docs/spec.md |
 | docs/spec.md 8.13 every configured block routed | mul4 (configured, with an hd twin) routed and signed off by a make target | not built | docs/spec.md section 8.13 | docs/spec.md |
+| CI time, fresh clone on two cores | <= 30 min | 43.2 min (2593 s: cells 20, sign-off 234, audit 2, pytest 2308; 756 passed, 0 failed, 0 skipped; pytest 4550 CPU-s; the session's characterisation in the background 1971 CPU-s over 2252 s wall), taskset -c 0,1 with an empty HOME on an otherwise idle machine; 37.8 min at 1e98dfa, with unchanged work now costing 20-35 % more CPU-s | .ci/run stage table, dc48f2b, 2026-12-17 | .ci/run |
