@@ -13,7 +13,8 @@ from pathlib import Path
 
 import pytest
 
-from cellaudit.block import damage, defread, lef as lefmod, merge, netlist, pclk, run
+import faults
+from cellaudit.block import defread, lef as lefmod, merge, netlist, pclk, run
 from cellaudit.errors import CellAuditError
 from cellaudit.tech import ROOT, load
 
@@ -155,7 +156,7 @@ def test_pclk_clean_block_passes(routed):
 
 def test_pclk_short_pch1_pch2_is_caught(routed):
     d = defread.read(routed["def"])
-    text = damage.short(routed["def"].read_text(), d, lefmod.read(run.CELL_LEF), "PCH1", "PCH2")
+    text = faults.short(routed["def"].read_text(), d, lefmod.read(run.CELL_LEF), "PCH1", "PCH2")
     r = _damaged(routed, "short", text)
     assert not r.ok
     assert any("PCH1" in s and "PCH2" in s for s in r.shorts), r.shorts
@@ -163,14 +164,14 @@ def test_pclk_short_pch1_pch2_is_caught(routed):
 
 def test_pclk_short_to_rail_is_caught(routed):
     d = defread.read(routed["def"])
-    text = damage.short_to_rail(routed["def"].read_text(), d, lefmod.read(run.CELL_LEF), "PCL1")
+    text = faults.short_to_rail(routed["def"].read_text(), d, lefmod.read(run.CELL_LEF), "PCL1")
     r = _damaged(routed, "rail", text)
     assert not r.ok
     assert any("PCL1" in s and ("VGND" in s or "VPWR" in s) for s in r.shorts), r.shorts
 
 
 def test_pclk_open_is_caught(routed):
-    r = _damaged(routed, "open", damage.open_net(routed["def"].read_text(), "PCL1"))
+    r = _damaged(routed, "open", faults.open_net(routed["def"].read_text(), "PCL1"))
     assert not r.ok and not r.shorts
     assert any("PCL1" in o for o in r.opens), r.opens
 
@@ -178,7 +179,7 @@ def test_pclk_open_is_caught(routed):
 def test_wire_length_counts_routes(routed):
     full = defread.wire_length(routed["def"])
     cut = routed["out"] / "cut.def"
-    cut.write_text(damage.open_net(routed["def"].read_text(), "PCL1"))
+    cut.write_text(faults.open_net(routed["def"].read_text(), "PCL1"))
     assert full > defread.wire_length(cut) > 0
 
 

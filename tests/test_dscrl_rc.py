@@ -13,6 +13,8 @@ from pathlib import Path
 
 import pytest
 
+import faults
+
 from cellaudit import library
 from cellaudit.char import dscrl_bench as b
 from cellaudit.char import dscrl_rc as rc
@@ -90,17 +92,17 @@ X5 nb.t4 na.t3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 R0 A A.t0 10
 .ends g
 """
-    assert rc.node_b(text) == "nb"
-    cut = rc.cut_node_b(text)
+    assert faults.node_b(text) == "nb"
+    cut = faults.cut_node_b(text)
     lines = {l.split()[0]: l for l in cut.splitlines() if l.startswith("X")}
     assert "nb_cut" in lines["X1"] and "nb_cut" in lines["X4"]          # P2, tree: moved
     assert "nb_cut" not in lines["X0"] + lines["X2"] + lines["X5"]       # P1, N3, N7: kept
-    sw = rc.swap_nets(text, "g", "A", "B")
+    sw = faults.swap_nets(text, "g", "A", "B")
     assert "R0 B B.t0 10" in sw and ".subckt g A A_N B B_N" in sw and "B.t0 m" in sw
-    with pytest.raises(CellAuditError):
-        rc.swap_nets(text, "g", "S", "S_N")
-    with pytest.raises(CellAuditError):
-        rc.node_b(text.replace("PCL", "VGND"))
+    with pytest.raises(ValueError, match="no node S or S_N"):
+        faults.swap_nets(text, "g", "S", "S_N")
+    with pytest.raises(ValueError, match="no N3"):
+        faults.node_b(text.replace("PCL", "VGND"))
 
 
 # ------------------------------------------------------------------ slow (extraction + kit models)
@@ -124,7 +126,7 @@ def test_and2_rc_passes_and_node_b_cut_fails(tmp_path):
     assert good.ok, good.detail
     assert good.min_high_frac >= b.SWING_HIGH_FRAC and good.max_low_v <= b.SWING_LOW_V
     cut = tmp_path / "cut.spice"
-    cut.write_text(rc.cut_node_b(net.read_text()))
+    cut.write_text(faults.cut_node_b(net.read_text()))
     bad = rc.run_corner(c, cut, "tt", tmp_path / "bad")
     assert not bad.ok, bad.detail
 
@@ -136,7 +138,7 @@ def test_xor2_rc_ss_passes_and_node_b_cut_fails(tmp_path):
     good = rc.run_corner(c, net, "ss", tmp_path / "good")
     assert good.ok, good.detail
     cut = tmp_path / "cut.spice"
-    cut.write_text(rc.cut_node_b(net.read_text()))
+    cut.write_text(faults.cut_node_b(net.read_text()))
     assert not rc.run_corner(c, cut, "ss", tmp_path / "bad").ok
 
 
@@ -147,7 +149,7 @@ def test_mux2_rc_passes_and_select_rails_swapped_fails(tmp_path):
     good = rc.run_corner(c, net, "tt", tmp_path / "good")
     assert good.ok, good.detail
     sw = tmp_path / "swapped.spice"
-    sw.write_text(rc.swap_nets(net.read_text(), c.full_name, "S", "S_N"))
+    sw.write_text(faults.swap_nets(net.read_text(), c.full_name, "S", "S_N"))
     bad = rc.run_corner(c, sw, "tt", tmp_path / "bad")
     assert not bad.ok, bad.detail
 
@@ -169,7 +171,7 @@ def test_runner_records_rc_function_and_fails_a_damaged_cell(tmp_path, monkeypat
 
     def damaged(s, n, w, **k):
         cut = Path(w).parent / "cut.spice"
-        cut.write_text(rc.cut_node_b(Path(n).read_text()))
+        cut.write_text(faults.cut_node_b(Path(n).read_text()))
         return real(s, cut, w, corners=("tt",))
     monkeypatch.setattr(rc, "run_cell", damaged)
     e = runner.signoff_cell(str(gds), str(tmp_path / "so2"), str(c.folder))

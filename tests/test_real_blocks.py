@@ -19,7 +19,8 @@ import pytest
 
 from cellaudit import unmet
 from cellaudit.errors import CellAuditError
-from cellaudit.realblock import damage, platform, report, run, signoff
+import faults
+from cellaudit.realblock import platform, report, run, signoff
 from cellaudit.tech import ROOT
 
 CASES = ROOT / "tests" / "cases" / "real_blocks"
@@ -130,7 +131,7 @@ def test_gcd_on_hd_signed_off(gcd_hd):
 def test_cut_wire_in_merged_gds_caught_by_lvs(gcd_hd, tmp_path):
     s = gcd_hd
     cut = tmp_path / "cut.gds"
-    net = damage.cut_wire(s["merged_gds"], cut, s["design"])
+    net = faults.cut_wire(s["merged_gds"], cut, s["design"])
     assert net
     r = signoff.lvs(cut, Path(s["results"]) / "6_final.odb", signoff.lib_spec(s["platform"]),
                     s["design"], tmp_path / "lvs", timeout=600)

@@ -1,5 +1,5 @@
 # counter16 on both platforms: one clock of 10 ns, inputs and outputs 20 % of the period
-# (docs/spec.md section 8 holds these values; tests/test_spec.py compares them)
+# (the values of docs/spec.md section 8.3)
 current_design counter16
 set clk_period 10.0
 set clk_io_pct 0.2

@@ -1,5 +1,4 @@
-"""Function test of the DSCRL cells on their RC-extracted netlists (sign-off step), and the
-damage helpers its tests use.
+"""Function test of the DSCRL cells on their RC-extracted netlists (sign-off step).
 
 Per cell and corner (tt, ss): the one DSCRL bench's `function_test` on the Magic RC netlist
 (entry["rc_netlist"] of the sign-off), the cell a phase-1 cell of the asymmetric 4-phase clock,
@@ -22,7 +21,6 @@ cell's `logic` key is used instead and the detail says so. Where both answer the
 from __future__ import annotations
 
 import itertools
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -186,82 +184,3 @@ def run_cell(cell: library.CellSpec, netlist: Path, work: Path,
 
 def is_dscrl(cell: library.CellSpec) -> bool:
     return cell.cell_kind == "dscrl"
-
-
-# ------------------------------------------------------------------- damage helpers (tests)
-def _join(text: str) -> str:
-    return re.sub(r"\n\+", " ", text)
-
-
-def _base(node: str) -> str:
-    return node.split(".", 1)[0] if re.match(r".+\.(t|n)\d+$", node) else node
-
-
-def node_b(text: str) -> str:
-    """The extracted name of node B (nb): the gate net of N3, the NMOS between PCL and X_N."""
-    for line in _join(text).splitlines():
-        tok = line.split()
-        if tok and tok[0][0] in "Xx" and len(tok) > 5 and "nfet" in tok[5]:
-            d, g, s = (_base(x) for x in tok[1:4])
-            if {d, s} == {"PCL", "X_N"}:
-                return g
-    raise CellAuditError("-: no N3 (nfet between PCL and X_N) in the netlist")
-
-
-def cut_node_b(text: str) -> str:
-    """Cut node B in an extracted netlist as the schematic case does: the drains of P2 and of
-    the true-rail pull-down tree (devices with nb on drain/source that do not have node A as
-    gate, plus the PMOS) move to a new net; P1, N3, N6, N8 (gates) and N7 (drain) keep nb."""
-    nb = node_b(text)
-    na = None
-    for line in _join(text).splitlines():
-        tok = line.split()
-        if tok and tok[0][0] in "Xx" and len(tok) > 5 and "nfet" in tok[5]:
-            d, g, s = (_base(x) for x in tok[1:4])
-            if {d, s} == {"PCL", "X"}:
-                na = g
-    out, moved = [], 0
-    for line in _join(text).splitlines():
-        tok = line.split()
-        if tok and tok[0][0] in "Xx" and len(tok) > 5 and ("fet" in tok[5]):
-            d, g, s = (_base(x) for x in tok[1:4])
-            pmos = "pfet" in tok[5]
-            if nb in (d, s) and (pmos or g != na):
-                for k in (1, 3):
-                    if _base(tok[k]) == nb:
-                        tok[k] = "nb_cut"
-                        moved += 1
-                line = " ".join(tok)
-        out.append(line)
-    if not moved:
-        raise CellAuditError("-: cut_node_b: nothing to move")
-    return "\n".join(out) + "\n"
-
-
-def swap_nets(text: str, subckt: str, p: str, q: str) -> str:
-    """Exchange nets p and q inside the cell (as swapping the two pin labels in the layout):
-    every body node p[.suffix] becomes q[.suffix] and back; the .subckt line keeps its order,
-    so the source driving pin p now reaches what was net q."""
-    def sw(tok):
-        base, dot, rest = tok.partition(".")
-        if base == p:
-            return q + dot + rest
-        if base == q:
-            return p + dot + rest
-        return tok
-    out, inside, n = [], False, 0
-    for line in _join(text).splitlines():
-        tok = line.split()
-        if tok and tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1].lower() == subckt.lower():
-            inside = True
-        elif tok and tok[0].lower() == ".ends":
-            inside = False
-        elif inside and tok and tok[0][0] in "XxRrCc":
-            k = 4 if tok[0][0] in "Xx" else 2      # X: d g s b ; R/C: two nodes
-            new = [sw(x) for x in tok[1:k + 1]]
-            n += sum(a != c for a, c in zip(new, tok[1:k + 1]))
-            line = " ".join([tok[0]] + new + tok[k + 1:])
-        out.append(line)
-    if not n:
-        raise CellAuditError(f"-: swap_nets: no node {p} or {q} inside {subckt}")
-    return "\n".join(out) + "\n"

@@ -31,7 +31,7 @@ from .corners import CORNERS, LIBERTY_CORNERS, LOAD_FRACTIONS, MAX_TRANSITION_NS
 
 # One cell a run: its arcs share the transients' time steps, so a cell's tables depend on the
 # decks it shares. Alone, a cell gives the same tables whichever cells are characterised with it
-# (CI re-simulates a sample of the library: tests/test_liberty.py); a run costs a model load of
+# (CI re-simulates a sample of the library: docs/spec.md 6.8); a run costs a model load of
 # about 1.5 s (the combined model library) beyond its transients.
 BATCH_BENCHES = 1       # cells a run
 COST_REPORT = ROOT / "reports" / "liberty_run.txt"
@@ -172,7 +172,7 @@ def input_key(cell, build: Path, corner: str) -> str:
     description, the corner and operating points, the characteriser's source, ngspice's version
     and the model library.
     Written into every cell group of the Liberty; CI recomputes it for every cell
-    (tests/test_liberty.py): a committed table made from other inputs is stale."""
+    (docs/spec.md 6.8, input key): a committed table made from other inputs is stale."""
     from ..tools import ngspice
     from ..tools.common import pdk_file
     from . import clocks, dscrl_bench
@@ -534,7 +534,7 @@ def run(build: Path, jobs: int = 2, lib_dir: Path | None = None, pattern: str | 
     return 0
 
 
-# The (cell, corner) pairs CI characterises afresh (tests/test_liberty.py): one cell of each way a
+# The (cell, corner) pairs CI characterises afresh (docs/spec.md 6.8, sample): one cell of each way a
 # cell is characterised (a one-arc and a several-sensitisation combinational cell, tie, decap,
 # tap (no devices), the antenna diode (leakage only), a flip-flop with asynchronous clear, the
 # clock gate, two DSCRL cells), each at the typical corner (it sets every corner's load axes) and
@@ -591,7 +591,7 @@ def _misses(cells, cpu: float) -> list:
             f"{pairs} of {total} cell-corners re-simulated ({len(CI_SAMPLE)} cells, each at 3 of "
             f"{len(LIBERTY_CORNERS)} corners), the input key of every cell-corner checked; a full "
             f"regeneration costs {cpu:.0f} CPU-s ({cpu / 120:.0f} min on two cores)",
-            "reports/liberty_run.txt, tests/test_liberty.py"))
+            "reports/liberty_run.txt, docs/spec.md 6.8"))
     return rows
 
 

@@ -393,8 +393,8 @@ def write(out: Path, reports: Path) -> None:
         # held-out
         ho = [h for h in res.get("heldout", []) if h["name"] == n]
         if ho:
-            w(f"Held-out points (not in the fit grid; simulated in the same run; the test "
-              f"tests/test_phase2.py simulates them fresh; stated tolerance +-{100 * p2.HELD_OUT_TOL:.0f} % "
+            w(f"Held-out points (not in the fit grid; simulated in the same run; make test "
+              f"simulates them fresh; stated tolerance +-{100 * p2.HELD_OUT_TOL:.0f} % "
               "on E_PCH + E_PCL):\n")
             w("| CL (pF) | T (ns) | E sim (fJ) | fitted Eq. (1) (fJ) | error | extracted Eq. (1) (fJ) | error |")
             w("|---|---|---|---|---|---|---|")

@@ -3,7 +3,7 @@
 CDL, in the kit's layout (.SUBCKT / *.PININFO pin:I|O / one device a line / .ENDS name), with
 one difference: devices stay X instances of the full model names (sky130_fd_pr__nfet_01v8 ...)
 as in the schematics, because netgen with the kit setup matches those against a Magic
-extraction while the kit's own `M... nfet_01v8` form does not match (tests/test_views.py).
+extraction while the kit's own `M... nfet_01v8` form does not match (docs/spec.md 6.4, cdl view).
 SPICE: the schematics' .subckt blocks as written, one file. Both write each .subckt line in the
 library's declared port order (library.pin_order).
 

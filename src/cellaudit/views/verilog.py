@@ -23,7 +23,7 @@ DSCRL cells (ports PCH and PCL): behavioural dual-rail clocked models matching t
     rising_edge arcs from PCL) and each output is 0 while PCL is low (return to zero; the
     Liberty's falling_edge arcs);
   * each output's logic is its own `logic:` expression, so X_N = !X holds when evaluated if and
-    only if the two keys are complementary (tests/test_verilog_models.py checks it).
+    only if the two keys are complementary (make test checks it, docs/spec.md 6.11).
 """
 from __future__ import annotations
 

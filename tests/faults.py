@@ -1,0 +1,203 @@
+"""Deliberate test bugs: damaged copies of a routed block's DEF, of a merged GDS and of an
+extracted DSCRL netlist, for the tests that must catch them (test_blocks, test_real_blocks,
+test_dscrl_rc). Nothing here is used by the product; each function returns or writes a new
+copy and leaves its input alone.
+
+- short, open_net, short_to_rail: a power clock shorted to another, opened, shorted to a rail
+  (the routed DEF of a DSCRL block);
+- cut_wire: one routed signal wire of a merged GDS cut open;
+- cut_node_b, swap_nets: node B of a DSCRL cell cut, or two nets exchanged inside the cell (an
+  extracted netlist).
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from cellaudit import tech
+from cellaudit.block import defread
+from cellaudit.block.lef import Macro
+
+
+# ------------------------------------------------------------------ routed DEF of a DSCRL block
+def _bar_point(d: defread.Def, macros: dict[str, Macro], inst: str, pin: str) -> tuple[int, int]:
+    comp = d.components[inst]
+    m = macros[comp.macro]
+    layer, rect = next(s for s in m.pins[pin].shapes if s[0] == "met2")
+    px, py = (rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2
+    return defread.place_point(comp, round(m.width * d.dbu), round(m.height * d.dbu),
+                               round(px * d.dbu), round(py * d.dbu))
+
+
+def _in_nets(def_text: str, pat: re.Pattern, repl) -> tuple[str, int]:
+    """Apply `pat` once inside the regular NETS section only."""
+    m = re.search(r"^NETS\s+\d+\s*;.*?^END NETS", def_text, re.S | re.M)
+    if not m:
+        raise ValueError("damage: DEF has no NETS section")
+    body, n = pat.subn(repl, m.group(0), count=1)
+    return def_text[:m.start()] + body + def_text[m.end():], n
+
+
+def short(def_text: str, d: defread.Def, macros: dict[str, Macro], net_a: str = "PCH1",
+          net_b: str = "PCH2") -> str:
+    """Add to net_a's routing an L-shaped met2 wire from one of its DSCRL bars to a bar of net_b."""
+    pin_a = next((i, p) for i, p in d.nets[net_a] if i in d.components)
+    pin_b = next((i, p) for i, p in d.nets[net_b] if i in d.components)
+    (ax, ay), (bx, by) = _bar_point(d, macros, *pin_a), _bar_point(d, macros, *pin_b)
+    wire = f"\n      NEW met2 ( {ax} {ay} ) ( {bx} * )\n      NEW met2 ( {bx} {ay} ) ( * {by} )"
+    pat = re.compile(rf"(^\s*-\s+{re.escape(net_a)}\s[^;]*?\+\s+ROUTED[^;]*?)(\s*;)", re.S | re.M)
+    new, n = _in_nets(def_text, pat, lambda m: m.group(1) + wire + m.group(2))
+    if n != 1:
+        raise ValueError(f"damage: net {net_a} has no ROUTED section to extend")
+    return new
+
+
+def open_net(def_text: str, net: str = "PCL1") -> str:
+    """Remove every routed wire of `net` (its connections stay listed)."""
+    pat = re.compile(rf"(^\s*-\s+{re.escape(net)}\s[^;]*?)\s*\+\s+ROUTED[^;]*;", re.S | re.M)
+    new, n = _in_nets(def_text, pat, lambda m: m.group(1) + " ;")
+    if n != 1:
+        raise ValueError(f"damage: net {net} has no ROUTED section to remove")
+    return new
+
+
+def short_to_rail(def_text: str, d: defread.Def, macros: dict[str, Macro], net: str = "PCL1") -> str:
+    """Add to `net` a met2 wire from one of its DSCRL bars down to the cell's bottom rail, with a
+    met1-met2 via (the tech LEF's M1M2_PR) on the rail."""
+    inst, pin = next((i, p) for i, p in d.nets[net] if i in d.components)
+    x, y = _bar_point(d, macros, inst, pin)
+    rail_y = d.components[inst].y
+    wire = f"\n      NEW met2 ( {x} {y} ) ( * {rail_y} ) M1M2_PR"
+    pat = re.compile(rf"(^\s*-\s+{re.escape(net)}\s[^;]*?\+\s+ROUTED[^;]*?)(\s*;)", re.S | re.M)
+    new, n = _in_nets(def_text, pat, lambda m: m.group(1) + wire + m.group(2))
+    if n != 1:
+        raise ValueError(f"damage: net {net} has no ROUTED section to extend")
+    return new
+
+
+# ------------------------------------------------------------------ merged GDS
+SUPPLIES = ("VPWR", "VGND", "VDD", "VSS")
+
+
+def cut_wire(gds: Path | str, out: Path | str, top: str, layer: str = "met1",
+             gap_um: float = 0.6, min_length_um: float = 3.0) -> str:
+    """Write `out`: `gds` with a `gap_um` gap cut into the middle of the longest straight routed
+    wire (a path of `layer` in the top cell carrying a signal net's name) of `top`. Returns the
+    net's name."""
+    import klayout.db as db
+
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise ValueError(f"{gds}: no top cell {top}")
+    li = ly.find_layer(*tech.load().layer(layer))
+    if li is None:
+        raise ValueError(f"{gds}: no {layer} shapes")
+    best, best_len = None, 0.0
+    for sh in cell.shapes(li).each():
+        if not sh.is_path():
+            continue
+        net = str(sh.property(1) or "")
+        pts = list(sh.dpath.each_point())
+        if not net or net in SUPPLIES or len(pts) != 2:
+            continue
+        length = pts[0].distance(pts[1])
+        if length >= max(min_length_um, best_len):
+            best, best_len = sh, length
+    if best is None:
+        raise ValueError(f"{gds}: no straight {layer} signal wire of {min_length_um} um or more to cut")
+    net = str(best.property(1))
+    path = best.dpath
+    a, b = list(path.each_point())
+    mid = db.DPoint((a.x + b.x) / 2, (a.y + b.y) / 2)
+    unit = db.DVector((b.x - a.x) / best_len, (b.y - a.y) / best_len)
+    half = gap_um / 2                           # the pieces end flush at the gap (no extension)
+    pieces = [db.DPath([a, mid - unit * half], path.width, path.bgn_ext, 0),
+              db.DPath([mid + unit * half, b], path.width, 0, path.end_ext)]
+    cell.shapes(li).erase(best)
+    for p in pieces:
+        cell.shapes(li).insert(p)
+    ly.write(str(out))
+    return net
+
+
+# ------------------------------------------------------------------ extracted DSCRL netlist
+def _join(text: str) -> str:
+    """SPICE continuation lines joined to their element line."""
+    return re.sub(r"\n\+", " ", text)
+
+
+def _base(node: str) -> str:
+    """An extracted node's net name without Magic's resistor-split suffix (nb.t3 -> nb)."""
+    return node.split(".", 1)[0] if re.match(r".+\.(t|n)\d+$", node) else node
+
+
+def node_b(text: str) -> str:
+    """The extracted name of node B (nb): the gate net of N3, the NMOS between PCL and X_N."""
+    for line in _join(text).splitlines():
+        tok = line.split()
+        if tok and tok[0][0] in "Xx" and len(tok) > 5 and "nfet" in tok[5]:
+            d, g, s = (_base(x) for x in tok[1:4])
+            if {d, s} == {"PCL", "X_N"}:
+                return g
+    raise ValueError("-: no N3 (nfet between PCL and X_N) in the netlist")
+
+
+def cut_node_b(text: str) -> str:
+    """Cut node B in an extracted netlist as the schematic case does: the drains of P2 and of
+    the true-rail pull-down tree (devices with nb on drain/source that do not have node A as
+    gate, plus the PMOS) move to a new net; P1, N3, N6, N8 (gates) and N7 (drain) keep nb."""
+    nb = node_b(text)
+    na = None
+    for line in _join(text).splitlines():
+        tok = line.split()
+        if tok and tok[0][0] in "Xx" and len(tok) > 5 and "nfet" in tok[5]:
+            d, g, s = (_base(x) for x in tok[1:4])
+            if {d, s} == {"PCL", "X"}:
+                na = g
+    out, moved = [], 0
+    for line in _join(text).splitlines():
+        tok = line.split()
+        if tok and tok[0][0] in "Xx" and len(tok) > 5 and ("fet" in tok[5]):
+            d, g, s = (_base(x) for x in tok[1:4])
+            pmos = "pfet" in tok[5]
+            if nb in (d, s) and (pmos or g != na):
+                for k in (1, 3):
+                    if _base(tok[k]) == nb:
+                        tok[k] = "nb_cut"
+                        moved += 1
+                line = " ".join(tok)
+        out.append(line)
+    if not moved:
+        raise ValueError("-: cut_node_b: nothing to move")
+    return "\n".join(out) + "\n"
+
+
+def swap_nets(text: str, subckt: str, p: str, q: str) -> str:
+    """Exchange nets p and q inside the cell (as swapping the two pin labels in the layout):
+    every body node p[.suffix] becomes q[.suffix] and back; the .subckt line keeps its order,
+    so the source driving pin p now reaches what was net q."""
+    def sw(tok):
+        base, dot, rest = tok.partition(".")
+        if base == p:
+            return q + dot + rest
+        if base == q:
+            return p + dot + rest
+        return tok
+    out, inside, n = [], False, 0
+    for line in _join(text).splitlines():
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1].lower() == subckt.lower():
+            inside = True
+        elif tok and tok[0].lower() == ".ends":
+            inside = False
+        elif inside and tok and tok[0][0] in "XxRrCc":
+            k = 4 if tok[0][0] in "Xx" else 2      # X: d g s b ; R/C: two nodes
+            new = [sw(x) for x in tok[1:k + 1]]
+            n += sum(a != c for a, c in zip(new, tok[1:k + 1]))
+            line = " ".join([tok[0]] + new + tok[k + 1:])
+        out.append(line)
+    if not n:
+        raise ValueError(f"-: swap_nets: no node {p} or {q} inside {subckt}")
+    return "\n".join(out) + "\n"
