@@ -1,1 +1,1 @@
-"""Routed blocks (issue 7): netlist generation, DEF merge, power-clock check, block runner."""
+"""Routed blocks: netlist generation, DEF merge, power-clock check, block runner."""

@@ -256,8 +256,8 @@ def compare(bdir: Path, info: dict, sp: dict, lib: Path = LIBERTY, timeout: floa
 def report(r: dict, path: Path, unmet_path: Path | None = None) -> Path:
     w = r["spice"]["window"]
     chk = r["checks"]
-    figure = f"{r['block']}: OpenSTA report_power against the Magic-extracted ngspice energy (issue 17)"
-    L = [f"# {r['block']}: OpenSTA report_power against ngspice (issue 17)", "",
+    figure = f"{r['block']}: OpenSTA report_power against the Magic-extracted ngspice energy"
+    L = [f"# {r['block']}: OpenSTA report_power against ngspice", "",
          "Written by `make dscrl-power` (src/cellaudit/block/power.py) from fresh runs: the block",
          "routed and signed off by the block flow (flow/<block>/config.tcl), its wires extracted by",
          "OpenRCX (SPEF) and timed by OpenSTA (`sta`) with the Liberty below; the same routed GDS",

@@ -175,7 +175,7 @@ def run_block(block: str, build: Path, timeout: float = 600.0, cell_lef: Path | 
 
 
 def write_report(summaries: list[dict], reports: Path, build: Path, blocked: dict[str, str]) -> Path:
-    lines = ["# Routed blocks (issue 7)", "",
+    lines = ["# Routed blocks", "",
              "Written by `make block` (src/cellaudit/block/run.py) from a run of the plain OpenROAD flow",
              "in `flow/` on the library built from source; figures from `build/block/summary.json`.",
              "Sign-off on the merged GDS (our cell GDS in the routed DEF): Magic DRC(full), the kit",

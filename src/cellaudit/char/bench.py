@@ -158,10 +158,12 @@ def run_charlib(cells, ours: dict, work: Path) -> dict:
             "simulations": sims, "log": str(cfg / "charlib.log")}
 
 
-# The static cells of issue 13 (the library's target set), as sky130_fd_sc_hd netlists: what one
-# corner of the full library costs, measured on the kit's pre-layout netlists.
+# The static cells of the library's target set (docs/spec.md section 2.1), as sky130_fd_sc_hd netlists: what one
+# corner of the full library costs, measured on the kit's pre-layout netlists. conb_1 is left out:
+# the kit's netlist holds a poly resistor, and the decks load the FET and diode models only
+# (tools/ngspice.py); a tie cell has no arcs, its leakage is a DC point.
 TARGET_SET = ("inv_1 inv_2 inv_4 inv_8 buf_1 buf_2 buf_4 buf_8 clkbuf_1 clkbuf_2 clkbuf_4 clkbuf_8 "
-              "clkinv_1 clkinv_2 clkinv_4 conb_1 nand2_1 nand2_2 nand2_4 nand3_1 nand3_2 nand4_1 "
+              "clkinv_1 clkinv_2 clkinv_4 nand2_1 nand2_2 nand2_4 nand3_1 nand3_2 nand4_1 "
               "nand4_2 nor2_1 nor2_2 nor2_4 nor3_1 nor3_2 nor4_1 nor4_2 and2_1 and2_2 and2_4 and3_1 "
               "and3_2 and4_1 and4_2 or2_1 or2_2 or2_4 or3_1 or3_2 or4_1 or4_2 a21oi_1 a21oi_2 a22oi_1 "
               "a22oi_2 a211oi_1 o21ai_1 o21ai_2 o22ai_1 o22ai_2 o211ai_1 a21o_1 o21a_1 xor2_1 xor2_2 "
@@ -254,8 +256,8 @@ def report(cells, ours: dict, cl: dict, out: Path, proj: dict | None = None) -> 
         t, f = proj["target"], proj["rc_factor"]
         per_corner = t["runs"] * ours["load_cpu"] + (t["cpu"] - t["runs"] * ours["load_cpu"]) * f
         n = len(LIBERTY_CORNERS)
-        L += ["", "## What CI pays for the library of issue 13", "",
-              f"- the {t['cells']} static cells of issue 13 as sky130_fd_sc_hd netlists, one corner "
+        L += ["", "## What CI pays for the library's static target set", "",
+              f"- the {t['cells']} static cells of the target set as sky130_fd_sc_hd netlists, one corner "
               f"({CORNER}), {liberty_run.BATCH_BENCHES} cell a run, {workers_note(proj)}: "
               f"{t['arcs']} arcs, {t['arc_points']} arc-points, {t['runs']} ngspice runs, "
               f"{t['cpu']:.0f} CPU-s, wall {t['wall']:.0f} s;",

@@ -3,7 +3,7 @@ pinned to two cores with taskset when given), cross-check pin access against Ope
 the committed report reports/audit_<library>.md.
 
 The report's body (counts, findings and their verdicts) depends only on the inputs and the code;
-tests/test_audit_kits.py regenerates it and fails when the committed one differs. The sections
+make test regenerates it and fails when the committed one differs. The sections
 "Pin access against OpenROAD" and "Run" hold figures of the runs that wrote it (times, memory,
 OpenROAD's output)."""
 from __future__ import annotations
@@ -145,6 +145,7 @@ def crosscheck_section(res: dict) -> list:
 
 
 def main(argv=None) -> int:
+    from .scale import GOALS_S      # scale imports this module: import here
     from .kit_verdicts import VERDICTS
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--kit", required=True, choices=("hd", "hdll"), help="kit library to audit")
@@ -184,7 +185,8 @@ def main(argv=None) -> int:
               f"- Whole library, every check: **{run['wall']:.2f} s** wall ({pin}), CPU time of all its "
               f"processes {run['cpu']:.2f} s, largest resident set of one process {run['rss_mb']:.0f} MB; "
               f"machine load average {run['load']:.1f} at the start (other jobs on the same cores stretch the wall "
-              f"time). Goal (issue 19): hd with every check in 4 s on two cores (reports/audit_scale.md).",
+              f"time). Goal (docs/spec.md section 9, audit time hd): hd with every check in {GOALS_S[0]:g} s on two cores "
+              "(reports/audit_scale.md).",
               f"- Inside the tool {s['seconds']['total']:.2f} s; reading LEF (odb) + GDS {s['seconds']['load']:.2f} s, "
               f"Liberty (in a worker beside them) + Verilog + CDL {s['seconds']['views_read']:.2f} s; seconds per "
               "check, summed over its tasks: "

@@ -2,7 +2,7 @@
 sky130_fd_sc_hd ten times over (every view: LEF, GDS, the three Liberty corners, Verilog, CDL; the
 copies' cells renamed <cell>_x0 .. <cell>_x9), audits hd and the tenfold copy with every check, and
 writes reports/audit_scale.md with the wall time, CPU time and largest resident set of each run.
-Goals (issue 19): hd <= 4 s and the tenfold library <= 25 s on two cores."""
+Goals (docs/spec.md section 9): hd <= 4 s and the tenfold library <= 25 s on two cores."""
 from __future__ import annotations
 
 import argparse
@@ -19,7 +19,7 @@ from .. import unmet
 from .kit_report import audit_argv, kits
 from .timing import median, timed
 
-GOALS_S = (4.0, 25.0)      # issue 19: hd with every check, and hd copied ten times, on two cores
+GOALS_S = (4.0, 25.0)      # docs/spec.md section 9: hd with every check, and hd copied ten times, on two cores
 
 COPIES = 10
 SIX = ("abutment", "pin_access", "grid", "wells", "lef_vs_gds", "pclk_rails")
@@ -148,7 +148,8 @@ def main(argv=None) -> int:
                                     f"others' CPU on those cores {others} s)", str(args.report)))
     unmet.record("make audit-scale", misses)
     lines += ["", "The six placement checks (abutment, pin_access, grid, wells, lef_vs_gds, pclk_rails) are the "
-              "audit before issue 19 (which measured 3.3 s for hd and 28-44 s for the tenfold copy on two cores), "
+              "audit before its run time had a goal (docs/spec.md section 9; it measured 3.3 s for hd and 28-44 s "
+              "for the tenfold copy on two cores then), "
               "here with pin access the way OpenROAD generates it. The wall time on a shared machine is "
               "stretched by other jobs on the same cores (the load average), the CPU time less so.", ""]
     Path(args.report).write_text("\n".join(lines))

@@ -43,7 +43,7 @@ HD_COMMON = ROOT / "flow" / "common" / "hd.mk"
 HD_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 HD_EDGE_S = 100e-12          # input edge of the hd block (a register output's order of magnitude)
 HD_STEPS_PER_PERIOD = 400    # largest time step of the hd transient: the period / this
-GOAL_RATIO = 0.1             # issue 16: DSCRL energy per operation <= 0.1 x hd at T = 30 ns
+GOAL_RATIO = 0.1             # docs/spec.md section 9: DSCRL energy per operation <= 0.1 x hd at T = 30 ns
 NOT_CELLS = ("tapvpwrvgnd", "fill", "decap")
 
 
@@ -235,7 +235,7 @@ UNMET_SOURCE = "make dscrl-blocks"
 
 def report(rows: list[dict], path: Path, unmet_path: Path | None = None) -> Path:
     t_goal = max(r["t_ns"] for r in rows[0]["runs"])
-    L = ["# DSCRL blocks against sky130_fd_sc_hd: energy per operation (issue 16)", "",
+    L = ["# DSCRL blocks against sky130_fd_sc_hd: energy per operation", "",
          "Written by `make dscrl-blocks` (src/cellaudit/dscrl_map/energy.py) from fresh runs: each design",
          "of designs/dscrl_map mapped by `cellaudit dscrl-map`, routed and signed off by the block",
          "flow (flow/<design>/config.tcl), Magic-extracted (devices and parasitic C) and simulated in",

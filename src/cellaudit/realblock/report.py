@@ -112,7 +112,7 @@ def write(results: list[dict], reports: Path, unmet_path: Path | None = None) ->
     reports.mkdir(parents=True, exist_ok=True)
     by = {s["block"]: derived(s) for s in results}
     designs = sorted({b.rsplit("_", 1)[0] for b in by}, key=lambda d: (d != "gcd", d))
-    lines = ["# Real blocks on splitclock_sc12t beside sky130hd (issue 15)", "",
+    lines = ["# Real blocks on splitclock_sc12t beside sky130hd", "",
              "Written by `make real-blocks` (src/cellaudit/realblock/run.py) from one run; figures from",
              "`build/real_blocks/summary.json`. Each block runs OpenROAD-flow-scripts to the end",
              "(`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/real/<block>/config.mk`): our platform",

@@ -71,12 +71,12 @@ Access points per signal pin (counted as OpenROAD counts them, points closer tha
 
 ## Pin access against OpenROAD
 
-OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/checks/pa_openroad.py, 2 threads, 316.0 s, result from the cache of an identical earlier run). A pin agrees when both find it reachable (or both not) and every point OpenROAD found is one of the audit's.
+OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/checks/pa_openroad.py, 2 threads, 92.6 s). A pin agrees when both find it reachable (or both not) and every point OpenROAD found is one of the audit's.
 
 - Pins compared: **1755**; agree: **1755 (100.0 %)**; reachability agrees on 1755; OpenROAD's points found by the audit: 10293 of 10293.
 
 ## Run
 
-- Whole library, every check: **2.34 s** wall (pinned to cores 0,1, where other processes took 0.03 s of CPU meanwhile), CPU time of all its processes 4.44 s, largest resident set of one process 176 MB; machine load average 0.5 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores (reports/audit_scale.md).
-- Inside the tool 2.23 s; reading LEF (odb) + GDS 0.73 s, Liberty (in a worker beside them) + Verilog + CDL 0.98 s; seconds per check, summed over its tasks: abutment 1.69, pin_access 0.61, grid 0.10, wells 0.02, lef_vs_gds 0.34, pclk_rails 0.00, gds_pins 0.06, views 0.02, liberty 0.23.
+- Whole library, every check: **2.77 s** wall (pinned to cores 0,1, where other processes took 0.00 s of CPU meanwhile), CPU time of all its processes 5.17 s, largest resident set of one process 174 MB; machine load average 0.5 at the start (other jobs on the same cores stretch the wall time). Goal (docs/spec.md section 9, audit time hd): hd with every check in 4 s on two cores (reports/audit_scale.md).
+- Inside the tool 2.61 s; reading LEF (odb) + GDS 0.95 s, Liberty (in a worker beside them) + Verilog + CDL 1.47 s; seconds per check, summed over its tasks: abutment 1.62, pin_access 0.98, grid 0.11, wells 0.02, lef_vs_gds 0.35, pclk_rails 0.00, gds_pins 0.07, views 0.02, liberty 0.66.
 - Markers: `build/audit_hd/<check>.lyrdb` (open in KLayout over the GDS).

@@ -75,13 +75,13 @@ Access points per signal pin (counted as OpenROAD counts them, points closer tha
 
 ## Pin access against OpenROAD
 
-OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/checks/pa_openroad.py, 2 threads, 208.4 s, result from the cache of an identical earlier run). A pin agrees when both find it reachable (or both not) and every point OpenROAD found is one of the audit's.
+OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/checks/pa_openroad.py, 2 threads, 233.9 s). A pin agrees when both find it reachable (or both not) and every point OpenROAD found is one of the audit's.
 
 - Pins compared: **1427**; agree: **1427 (100.0 %)**; reachability agrees on 1427; OpenROAD's points found by the audit: 8859 of 8859.
 - Pins OpenROAD cannot reach (DRT-0073; left unconnected in its run): `clkbuf_1/VPB`, `probe_p_8/X`.
 
 ## Run
 
-- Whole library, every check: **2.30 s** wall (pinned to cores 0,1, where other processes took 0.01 s of CPU meanwhile), CPU time of all its processes 4.37 s, largest resident set of one process 172 MB; machine load average 0.7 at the start (other jobs on the same cores stretch the wall time). Goal (issue 19): hd with every check in 4 s on two cores (reports/audit_scale.md).
-- Inside the tool 2.19 s; reading LEF (odb) + GDS 0.71 s, Liberty (in a worker beside them) + Verilog + CDL 1.21 s; seconds per check, summed over its tasks: abutment 1.58, pin_access 0.81, grid 0.10, wells 0.02, lef_vs_gds 0.27, pclk_rails 0.00, gds_pins 0.06, views 0.01, liberty 0.31.
+- Whole library, every check: **2.62 s** wall (pinned to cores 0,1, where other processes took 0.01 s of CPU meanwhile), CPU time of all its processes 4.79 s, largest resident set of one process 195 MB; machine load average 5.5 at the start (other jobs on the same cores stretch the wall time). Goal (docs/spec.md section 9, audit time hd): hd with every check in 4 s on two cores (reports/audit_scale.md).
+- Inside the tool 2.48 s; reading LEF (odb) + GDS 0.73 s, Liberty (in a worker beside them) + Verilog + CDL 1.71 s; seconds per check, summed over its tasks: abutment 1.39, pin_access 0.92, grid 0.13, wells 0.02, lef_vs_gds 0.38, pclk_rails 0.00, gds_pins 0.08, views 0.01, liberty 0.60.
 - Markers: `build/audit_hdll/<check>.lyrdb` (open in KLayout over the GDS).

@@ -1,4 +1,4 @@
-# Routed blocks (issue 7)
+# Routed blocks
 
 Written by `make block` (src/cellaudit/block/run.py) from a run of the plain OpenROAD flow
 in `flow/` on the library built from source; figures from `build/block/summary.json`.
@@ -9,8 +9,8 @@ check (PCH1/PCL1/PCH2/PCL2 neither shorted nor open, src/cellaudit/block/pclk.py
 
 | block | instances | DSCRL (phase 1/2) | die (um) | core um2 | cell um2 | util | wire um | router viol | Magic DRC | KLayout DRC | LVS | power clocks | flow s | sign-off s | total s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| allcells | 683 | 28 (14/14) | 96.14 x 96.14 | 7527.84 | 2235.27 | 0.30 | 5679.9 | 0 | 0 | 0 | match | ok | 103.2 | 11.1 | 114.6 |
-| adder4 | 77 | 30 (17/13) | 40.13 x 40.13 | 906.49 | 698.17 | 0.77 | 2092.2 | 0 | 0 | 0 | match | ok | 89.8 | 5.7 | 96.5 |
+| allcells | 683 | 28 (14/14) | 96.14 x 96.14 | 7527.84 | 2235.27 | 0.30 | 5679.9 | 0 | 0 | 0 | match | ok | 86.9 | 12.9 | 100.1 |
+| adder4 | 77 | 30 (17/13) | 40.13 x 40.13 | 906.49 | 698.17 | 0.77 | 2092.2 | 0 | 0 | 0 | match | ok | 132.9 | 7.7 | 141.7 |
 
 ## allcells
 
@@ -24,6 +24,6 @@ Tap distance 12.42 um (tapcell -distance, from LU.2/LU.3).
 Cells: decap_4 11, decap_8 4, dscrl_buf_1 18, dscrl_maj3_1 4, dscrl_xor2_1 8, fill_1 11, fill_2 12, tap_1 9.
 Tap distance 12.42 um (tapcell -distance, from LU.2/LU.3).
 Mapped by `cellaudit dscrl-map` (adder4, 4 levels, input phase 1, 18 balancing buffers): phase check 0 problems; self-check on the library's clocked models 512 vectors, 0 mismatches.
-ngspice on the Magic-extracted routed block (devices and parasitic C, tt, 4-phase clock T = 4 ns, VDL 0.95 V, 10 fF on each output rail; src/cellaudit/block/adder_spice.py), 16 random vectors: 160/160 output rails right, the lowest 1 at 100.0 % of VDL, the highest 0 at 4.0 mV (pass mark >= 90 % / <= 100 mV); extraction 12 s, ngspice 26 s.
+ngspice on the Magic-extracted routed block (devices and parasitic C, tt, 4-phase clock T = 4 ns, VDL 0.95 V, 10 fF on each output rail; src/cellaudit/block/adder_spice.py), 16 random vectors: 160/160 output rails right, the lowest 1 at 100.0 % of VDL, the highest 0 at 4.0 mV (pass mark >= 90 % / <= 100 mV); extraction 13 s, ngspice 35 s.
 
 ![adder4](block_adder4.png)

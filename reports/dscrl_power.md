@@ -1,4 +1,4 @@
-# adder4: OpenSTA report_power against ngspice (issue 17)
+# adder4: OpenSTA report_power against ngspice
 
 Written by `make dscrl-power` (src/cellaudit/block/power.py) from fresh runs: the block
 routed and signed off by the block flow (flow/<block>/config.tcl), its wires extracted by

@@ -1,4 +1,4 @@
-# Real blocks on splitclock_sc12t beside sky130hd (issue 15)
+# Real blocks on splitclock_sc12t beside sky130hd
 
 Written by `make real-blocks` (src/cellaudit/realblock/run.py) from one run; figures from
 `build/real_blocks/summary.json`. Each block runs OpenROAD-flow-scripts to the end
@@ -37,8 +37,8 @@ Instances and cell area leave out tap and filler cells; utilisation is their are
 | STA tt_100C_1v80: setup / hold worst slack (ns) | 5.997 / 0.594 | 6.145 / 0.5738 |
 | STA ss_n40C_1v60: setup / hold worst slack (ns) | 1.698 / 1.046 | 1.656 / 1.208 |
 | STA ff_100C_1v95: setup / hold worst slack (ns) | 6.971 / 0.4492 | 7.5 / 0.354 |
-| ORFS flow time (s) | 68.7 | 60.7 |
-| sign-off time (s) | 13 | 14.3 |
+| ORFS flow time (s) | 62.7 | 59.9 |
+| sign-off time (s) | 14.8 | 16.5 |
 | signed off | yes | yes |
 
 Goals (splitclock_sc12t against sky130hd; a miss is recorded in UNMET.md):
@@ -78,8 +78,8 @@ Goals (splitclock_sc12t against sky130hd; a miss is recorded in UNMET.md):
 | STA tt_100C_1v80: setup / hold worst slack (ns) | 6.779 / 0.5908 | 6.624 / 0.4895 |
 | STA ss_n40C_1v60: setup / hold worst slack (ns) | 5.535 / 1.042 | 1.907 / 1.006 |
 | STA ff_100C_1v95: setup / hold worst slack (ns) | 7.098 / 0.4236 | 7.159 / 0.3178 |
-| ORFS flow time (s) | 40.1 | 45.3 |
-| sign-off time (s) | 8.6 | 11.9 |
+| ORFS flow time (s) | 45 | 48 |
+| sign-off time (s) | 8.8 | 11.7 |
 | signed off | yes | yes |
 
 Goals (splitclock_sc12t against sky130hd; a miss is recorded in UNMET.md):
