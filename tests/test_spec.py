@@ -253,16 +253,13 @@ def test_an_unstated_constraint_is_caught(tree, document, line, named):
     assert len(found) == 1 and named in found[0], found
 
 
-def liberty_transition_limits(text: str, static: set[str]) -> dict[str, set[float]]:
+def liberty_transition_limits(lib: Path, static: set[str]) -> dict[str, set[float]]:
     """{'header': {default_max_transition}, 'static': {every max_transition of a static cell}}."""
-    head, _, body = text.partition("  cell (")
-    out = {"header": {float(v) for v in re.findall(r"default_max_transition\s*:\s*([\d.eE+-]+)", head)},
-           "static": set()}
-    for chunk in ("  cell (" + body).split("\n  cell (")[0:]:
-        m = re.match(r"\s*(?:cell \()?\"?(\w+)\"?\)", chunk)
-        if m and m.group(1) in static:
-            out["static"] |= {float(v) for v in re.findall(r"\bmax_transition\s*:\s*([\d.eE+-]+)", chunk)}
-    return out
+    from cellaudit.views import liberty_read
+    head = liberty_read.parse(lib)
+    return {"header": {float(head.attrs["default_max_transition"])},
+            "static": {float(p.attrs["max_transition"]) for c in head.find("cell") if c.args[0] in static
+                       for p in c.find("pin") if "max_transition" in p.attrs}}
 
 
 @pytest.fixture(scope="module")
@@ -278,16 +275,17 @@ def test_every_liberty_holds_the_stated_transition_limit(document, static_cells)
     libs = sorted((ROOT / "lib").glob("*.lib"))
     assert libs
     for lib in libs:
-        found = liberty_transition_limits(lib.read_text(), static_cells)
+        found = liberty_transition_limits(lib, static_cells)
         assert found["header"] == {limit}, lib.name
         assert found["static"] == {limit}, lib.name
 
 
-def test_one_cell_with_another_transition_limit_is_caught(static_cells):
+def test_one_cell_with_another_transition_limit_is_caught(tmp_path, static_cells):
     text = (ROOT / "lib/splitclock_sc12t__ss_100C_1v60.lib").read_text()
     at = text.index("  cell (splitclock_sc12t__nand2_1)")
     at = text.index("max_transition : 1.5;", at)
-    damaged = text[:at] + "max_transition : 1.49;" + text[at + len("max_transition : 1.5;"):]
+    damaged = tmp_path / "damaged.lib"
+    damaged.write_text(text[:at] + "max_transition : 1.49;" + text[at + len("max_transition : 1.5;"):])
     assert liberty_transition_limits(damaged, static_cells)["static"] == {1.5, 1.49}
 
 

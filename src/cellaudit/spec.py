@@ -229,21 +229,19 @@ def _mk(root: Path, where: str):
 
 
 def _lib(root: Path, attribute: str):
+    from .views import liberty_read
     libs = sorted((root / "lib").glob("*.lib"))
     if not libs:
         raise Unresolved("lib/*.lib: no Liberty file")
     seen = {}
     for lib in libs:
-        with open(lib) as fh:       # the header comes before the first cell group
-            head = fh.read(1 << 16)
-        if "cell (" not in head:
-            raise Unresolved(f"lib/{lib.name}: no cell group after the library header")
-        head = head.split("cell (", 1)[0]
-        m = re.search(rf"^\s*{re.escape(attribute)}\s*(?::\s*\"?([^\";]*)\"?|\(([^)]*)\))\s*;",
-                      head, re.M)
-        if not m:
+        head = liberty_read.parse(lib)
+        if attribute in head.attrs:
+            seen[lib.name] = head.attrs[attribute]
+        elif attribute in head.complex:
+            seen[lib.name] = ", ".join(head.complex[attribute])
+        else:
             raise Unresolved(f"lib/{lib.name}: no {attribute} in the library header")
-        seen[lib.name] = (m.group(1) if m.group(1) is not None else m.group(2)).strip()
     if len(set(seen.values())) > 1:
         raise Unresolved(f"lib/*.lib: {attribute} differs: " +
                          ", ".join(f"{k} {v}" for k, v in seen.items()))

@@ -1438,14 +1438,14 @@ Each goal is one the project sets itself; `unmet` marks a figure UNMET.md lists 
 | phase2 held-out | within +- | 0.15 | fraction, fitted Eq. (1) E_PCH + E_PCL against simulation at held-out points | reports/phase2.md | make phase2 | py:src/cellaudit/char/phase2.py:HELD_OUT_TOL | built |
 | phase2 flip energy | within +- | 0.25 | fraction, term 3 of Eq. (1) once a flip against the simulated flip energy, every DSCRL cell | reports/phase2.md | make phase2 | py:src/cellaudit/char/phase2_report.py:FLIP_TOL | unmet |
 | phase2 lvt twin | within +- | 0.15 | fraction, an lvt gate's C_INT against its standard twin's | reports/phase2.md | make phase2 | py:src/cellaudit/char/phase2_report.py:TWIN_TOL | unmet |
-| adder4 utilisation | >= | 0.6 | placement utilisation, DSCRL cells only, with 0 router violations, DRC 0, LVS match, power clocks clean | reports/blocks.md | make block | - | built |
-| real-block core area | <= | 1.6 | ratio to sky130hd | reports/real_blocks.md | make real-blocks | - | built |
-| real-block clock period | <= | 1.15 | ratio to sky130hd, achieved period at the typical corner | reports/real_blocks.md | make real-blocks | - | unmet |
-| real-block power | <= | 1.2 | ratio to sky130hd, total power at the typical corner, same input activity | reports/real_blocks.md | make real-blocks | - | built |
+| adder4 utilisation | >= | 0.6 | placement utilisation, DSCRL cells only, with 0 router violations, DRC 0, LVS match, power clocks clean | reports/blocks.md | make block | py:src/cellaudit/block/run.py:UTIL_GOAL[adder4] | built |
+| real-block core area | <= | 1.6 | ratio to sky130hd | reports/real_blocks.md | make real-blocks | py:src/cellaudit/realblock/report.py:GOALS[0][2] | built |
+| real-block clock period | <= | 1.15 | ratio to sky130hd, achieved period at the typical corner | reports/real_blocks.md | make real-blocks | py:src/cellaudit/realblock/report.py:GOALS[1][2] | unmet |
+| real-block power | <= | 1.2 | ratio to sky130hd, total power at the typical corner, same input activity | reports/real_blocks.md | make real-blocks | py:src/cellaudit/realblock/report.py:GOALS[2][2] | built |
 | characterisation speed | >= | 20 | table points per CPU-second, static cells | reports/char_bench.md | make bench-char | - | built |
 | characterisation speed against peers | >= | 3 | ratio to the faster of lctime and CharLib, table points per CPU-second | reports/char_bench.md | make bench-char | - | unmet |
 | liberty corners | = | 7 | kit PVT points shipped, every LEF cell in each | tech/sky130/operating_points.yaml | make liberty | - | unmet |
 | liberty regenerated in ci | = | all | cell-corners re-simulated in CI, of every shipped corner | reports/liberty_run.txt | make liberty | - | unmet |
-| audit time hd | <= | 4 | s wall, median, two cores, every check | reports/audit_scale.md | make audit-scale | - | built |
-| audit time hd x10 | <= | 25 | s wall, median, two cores, every check | reports/audit_scale.md | make audit-scale | - | built |
+| audit time hd | <= | 4 | s wall, median, two cores, every check | reports/audit_scale.md | make audit-scale | py:src/cellaudit/checks/scale.py:GOALS_S[0] | built |
+| audit time hd x10 | <= | 25 | s wall, median, two cores, every check | reports/audit_scale.md | make audit-scale | py:src/cellaudit/checks/scale.py:GOALS_S[1] | built |
 | ci time | <= | 30 | min, fresh clone on two cores | .ci/run | .ci/run | - | unmet |
