@@ -38,18 +38,23 @@ def _in_nets(def_text: str, pat: re.Pattern, repl) -> tuple[str, int]:
     return def_text[:m.start()] + body + def_text[m.end():], n
 
 
+def _extend(def_text: str, net: str, wire: str) -> str:
+    """`wire` (DEF routing statements) added to the end of `net`'s ROUTED section."""
+    pat = re.compile(rf"(^\s*-\s+{re.escape(net)}\s[^;]*?\+\s+ROUTED[^;]*?)(\s*;)", re.S | re.M)
+    new, n = _in_nets(def_text, pat, lambda m: m.group(1) + wire + m.group(2))
+    if n != 1:
+        raise ValueError(f"damage: net {net} has no ROUTED section to extend")
+    return new
+
+
 def short(def_text: str, d: defread.Def, macros: dict[str, Macro], net_a: str = "PCH1",
           net_b: str = "PCH2") -> str:
     """Add to net_a's routing an L-shaped met2 wire from one of its DSCRL bars to a bar of net_b."""
     pin_a = next((i, p) for i, p in d.nets[net_a] if i in d.components)
     pin_b = next((i, p) for i, p in d.nets[net_b] if i in d.components)
     (ax, ay), (bx, by) = _bar_point(d, macros, *pin_a), _bar_point(d, macros, *pin_b)
-    wire = f"\n      NEW met2 ( {ax} {ay} ) ( {bx} * )\n      NEW met2 ( {bx} {ay} ) ( * {by} )"
-    pat = re.compile(rf"(^\s*-\s+{re.escape(net_a)}\s[^;]*?\+\s+ROUTED[^;]*?)(\s*;)", re.S | re.M)
-    new, n = _in_nets(def_text, pat, lambda m: m.group(1) + wire + m.group(2))
-    if n != 1:
-        raise ValueError(f"damage: net {net_a} has no ROUTED section to extend")
-    return new
+    return _extend(def_text, net_a,
+                   f"\n      NEW met2 ( {ax} {ay} ) ( {bx} * )\n      NEW met2 ( {bx} {ay} ) ( * {by} )")
 
 
 def open_net(def_text: str, net: str = "PCL1") -> str:
@@ -67,12 +72,7 @@ def short_to_rail(def_text: str, d: defread.Def, macros: dict[str, Macro], net: 
     inst, pin = next((i, p) for i, p in d.nets[net] if i in d.components)
     x, y = _bar_point(d, macros, inst, pin)
     rail_y = d.components[inst].y
-    wire = f"\n      NEW met2 ( {x} {y} ) ( * {rail_y} ) M1M2_PR"
-    pat = re.compile(rf"(^\s*-\s+{re.escape(net)}\s[^;]*?\+\s+ROUTED[^;]*?)(\s*;)", re.S | re.M)
-    new, n = _in_nets(def_text, pat, lambda m: m.group(1) + wire + m.group(2))
-    if n != 1:
-        raise ValueError(f"damage: net {net} has no ROUTED section to extend")
-    return new
+    return _extend(def_text, net, f"\n      NEW met2 ( {x} {y} ) ( * {rail_y} ) M1M2_PR")
 
 
 # ------------------------------------------------------------------ merged GDS
