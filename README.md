@@ -31,13 +31,14 @@ make        # venv from pyproject.toml, build every cell and view, run sign-off 
 make test   # the tests (pytest), which include sign-off of every cell and the damaged copies
 ```
 
-Time on two cores (a fresh clone of dc48f2b on 2026-12-17, `CI=true taskset -c 0,1 bash .ci/run`
+Time on two cores (a fresh clone of 55ea887 on 2026-12-17, `CI=true taskset -c 0,1 bash .ci/run`
 with an empty HOME on an otherwise idle machine; from the stage table `.ci/run` prints): `make`
-about 5 min (venv, 97 cells drawn 20 s from their committed placements, cells/*/placement.yaml;
-sign-off of every cell 234 s, audit 2 s); `make test` 43.2 min in all (2593 s: the same, then
-pytest 2308 s, 756 tests, 4550 CPU-s). The same clone of 1e98dfa took 37.8 min (pytest 1990 s,
-3826 CPU-s) earlier that day; work no commit since has changed (the liberty lane, test_views' LVS)
-cost 20-35 % more CPU-s in the later runs. pytest holds the Liberty of 30 (cell,
+about 4 min (venv, 97 cells drawn 14 s from their committed placements, cells/*/placement.yaml;
+sign-off of every cell 197 s, audit 1 s); `make test` 30.4 min in all (1822 s: the same, then
+pytest 1588 s, 756 tests, 3113 CPU-s). The same machine ran the clones of bfe65e8 and dc48f2b
+earlier that day in 43.1 and 43.2 min, with the same work costing 20-50 % more CPU-s (the
+background characterisation 1971 CPU-s there, 1318 here): the machine's speed varies between runs.
+pytest holds the Liberty of 30 (cell,
 corner) pairs regenerated, 10 sample cells each at tt and two more shipped corners, and the input
 key of every cell-corner checked; every DSCRL cell characterised at the typical corner (the other
 corners read from the committed lib/*.lib, one arc per DSCRL cell re-simulated at a corner in

@@ -26,9 +26,9 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | docs/spec.md 8.11 max_capacitance violators | none at every shipped corner | not built | docs/spec.md section 8.11 | docs/spec.md |
 | docs/spec.md 8.12 period search | the smallest period met, found by a search, checked against report_clock_min_period at a relaxed target | not built | docs/spec.md section 8.12 | docs/spec.md |
 | docs/spec.md 8.13 every configured block routed | mul4 (configured, with an hd twin) routed and signed off by a make target | not built | docs/spec.md section 8.13 | docs/spec.md |
-| CI time, fresh clone on two cores | <= 30 min | 43.2 min (2593 s: cells 20, sign-off 234, audit 2, pytest 2308; 756 passed, 0 failed, 0 skipped; pytest 4550 CPU-s; the session's characterisation in the background 1971 CPU-s over 2252 s wall), taskset -c 0,1 with an empty HOME on an otherwise idle machine; 37.8 min at 1e98dfa, with unchanged work now costing 20-35 % more CPU-s | .ci/run stage table, dc48f2b, 2026-12-17 | .ci/run |
 | characterisation engine speed against lctime and CharLib | >= 3x the faster peer's table points per CPU-second | no ratio: neither produced a table (CharLib: failed (exit 1): IndexError: prop_in_out; lctime: not installable) | reports/char_bench.md | make bench-char |
 | gcd: clock period at tt | clock period at tt <= 1.15x sky130hd's | 1.575x (5.15 ns vs 3.27 ns) | reports/real_blocks.md (gcd) | make real-blocks |
 | adder4: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.674x (131.07 fJ/op vs hd 194.45 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
 | cmp8: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.758x (231.48 fJ/op vs hd 305.55 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
 | DSCRL VDL with margin | one VDL that keeps the stated swing (>= 90 % of VDL, every CL) with VDH > VDL + Vtn (100 nA Vtn) at every shipped corner and at VDH - 5 %, and passes every DSCRL cell's function test there | none: no VDL passes the buffer at every condition (none at ss_n40C_1v60 at VDH 1.71 V); VDL stays 0.95 V (the typical choice) | reports/dscrl_buf_sim.md | make dscrl-sim |
+| CI time, fresh clone on two cores | <= 30 min | 30.4 min (1822 s: cells 14, sign-off 197, audit 1, pytest 1588; 756 passed, 0 failed, 0 skipped; pytest 3113 CPU-s; the session's characterisation in the background 1318 CPU-s over 1546 s wall), taskset -c 0,1 with an empty HOME on an otherwise idle machine; the clones of bfe65e8 and dc48f2b took 43.1 and 43.2 min the same day, the same work costing 20-50 % more CPU-s (the machine's speed varies) | .ci/run stage table, 55ea887, 2026-12-17 | .ci/run |
