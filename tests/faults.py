@@ -7,7 +7,10 @@ copy and leaves its input alone.
   (the routed DEF of a DSCRL block);
 - cut_wire: one routed signal wire of a merged GDS cut open;
 - cut_node_b, swap_nets: node B of a DSCRL cell cut, or two nets exchanged inside the cell (an
-  extracted netlist).
+  extracted netlist);
+- scale_net_capacitance, drop_capacitor, add_capacitor: a cell's RC netlist with one net's
+  capacitors scaled, one capacitor left out, or one capacitor more (the per-net check of the
+  one extraction, docs/spec.md 6.6).
 """
 from __future__ import annotations
 
@@ -201,3 +204,34 @@ def swap_nets(text: str, subckt: str, p: str, q: str) -> str:
     if not n:
         raise ValueError(f"-: swap_nets: no node {p} or {q} inside {subckt}")
     return "\n".join(out) + "\n"
+
+
+# ------------------------------------------------------------------ the RC netlist of a cell
+_C_LINE = re.compile(r"^(C\S+)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f\s*$")
+
+
+def scale_net_capacitance(text: str, net: str, factor: float) -> str:
+    """Every capacitor with a node of `net` (the net or one of its subnodes) times `factor`."""
+    out = []
+    for line in text.splitlines():
+        m = _C_LINE.match(line)
+        if m and net in (_base(m.group(2)), _base(m.group(3))):
+            line = f"{m.group(1)} {m.group(2)} {m.group(3)} {float(m.group(4)) * factor:.9g}f"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def drop_capacitor(text: str, name: str) -> str:
+    """The netlist without the capacitor `name`."""
+    lines = text.splitlines()
+    kept = [l for l in lines if not (l.split() and l.split()[0] == name)]
+    assert len(kept) == len(lines) - 1, f"no capacitor {name}"
+    return "\n".join(kept) + "\n"
+
+
+def add_capacitor(text: str, a: str, b: str, farads: float) -> str:
+    """The netlist with one more capacitor between nodes `a` and `b`, before its .ends."""
+    lines = text.splitlines()
+    end = max(i for i, l in enumerate(lines) if l.strip().lower() == ".ends")
+    lines.insert(end, f"Cplanted {a} {b} {farads * 1e15:.9g}f")
+    return "\n".join(lines) + "\n"

@@ -52,29 +52,6 @@ def test_result_window_is_two_periods_after_the_operands():
     assert w[1] == pytest.approx((8 + 8) * t)
 
 
-def test_lump_resistors_merges_nodes_and_keeps_ports():
-    text = """.subckt c A X PCL a_1_2#
-X0 X.t0 A.t0 PCL.t0 VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
-R0 X X.n0 10
-R1 X.n0 X.t0 5
-R2 A A.t0 3
-R3 PCL PCL.t0 1
-R4 A X 7
-C0 X.n0 0 1f
-C1 X.t0 X 2f
-C2 a_1_2.t0 0 1f
-.ends
-"""
-    out = asp.lump_resistors(text)
-    lines = out.splitlines()
-    assert lines[0] == ".subckt c A X PCL a_1_2#"
-    assert "X0 X A PCL VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15" in lines
-    assert "R4 A X 7" in lines                          # between two ports: kept
-    assert not any(l.startswith(("R0", "R1", "R2", "R3")) for l in lines)
-    assert "C0 X 0 1f" in lines and not any(l.startswith("C1") for l in lines)
-    assert "C2 a_1_2# 0 1f" in lines                    # Magic's a_x_y# port joins a_x_y.tN
-
-
 def test_bad_inputs_are_refused(tmp_path):
     with pytest.raises(CellAuditError, match="GDS file missing"):
         asp.simulate_extracted(tmp_path / "none.gds", tmp_path / "none.v", tmp_path, INFO4, [], [])

@@ -19,7 +19,7 @@ from cellaudit import library
 from cellaudit.char import dscrl_bench as b
 from cellaudit.char import dscrl_rc as rc
 from cellaudit.errors import CellAuditError
-from cellaudit.tools import magic
+from cellaudit.signoff import extraction
 
 have_tools = all(shutil.which(t) for t in ("ngspice", "magic", "iverilog"))
 have_pdk = (Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A").is_dir()
@@ -34,7 +34,7 @@ def extract(c: library.CellSpec, tmp: Path) -> Path:
     tmp.mkdir(parents=True, exist_ok=True)
     gds = tmp / f"{c.full_name}.gds"
     library.draw(c).write_gds(gds)
-    ext = magic.extract(gds, c.full_name, tmp, rc=True, port_order=library.pin_order(c))
+    ext = extraction.extract(gds, c.full_name, tmp, "rc", library.pin_order(c))
     assert ext.rc_netlist is not None
     return ext.rc_netlist
 

@@ -1,9 +1,9 @@
 """LVS alone must fail damaged copies of every cell, just past the kit netgen setup's limits, and
 pass the copies just inside them.
 
-For every cell of the library, on the netlist sign-off extracted from its GDS
-(build/signoff/<cell>/<cell>.lvs.spice, ports in the declared order; `make signoff` before
-pytest in `make test`), against copies of its hand-written schematic (tests/cases/lvs_damage/
+For every cell of the library, on the LVS netlist of the build's one extraction of its GDS
+(signoff/extraction.of_cell: build/extract/<cell>/<key>/<cell>.lvs.spice, ports in the declared
+order; made by `make signoff` before pytest in `make test`), against copies of its hand-written schematic (tests/cases/lvs_damage/
 damage.py, the deliberate bugs):
 - size: one merged device (the fingers the setup adds into one; the one with the most fingers)
   with every finger's W or L scaled to 1 + 1.1 t and 1 - 1.1 t, t the setup's tolerance for that
@@ -27,13 +27,13 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from cellaudit import library
+from cellaudit.signoff import extraction
 from cellaudit.tech import ROOT
 from cellaudit.tools import netgen
 
 sys.path.insert(0, str(Path(__file__).parent / "cases" / "lvs_damage"))
 import damage  # noqa: E402
 
-SIGNOFF = ROOT / "build" / "signoff"
 OUT = ROOT / "build" / "lvs_damage"
 PAST, INSIDE = 1.1, 0.9          # multiples of the setup's tolerance
 
@@ -58,7 +58,7 @@ def size_property(cell: library.CellSpec, group: list[damage.Device], index: int
 def cases_of(cell: library.CellSpec, index: int, tolerances: dict, work: Path) -> list[dict]:
     """The damaged copies of one cell: rows of the table, each with the texts to compare."""
     name = cell.full_name
-    layout = (SIGNOFF / name / f"{name}.lvs.spice").read_text()
+    layout = extraction.of_cell(cell, ROOT / "build").lvs_netlist.read_text()
     schematic = cell.schematic.read_text()
     rows = [dict(damage="none", target="-", expect="match", lay=layout, sch=schematic)]
     a, b = swap_pair(cell)
@@ -92,7 +92,7 @@ def run_case(cell: library.CellSpec, k: int, row: dict) -> dict:
 
 
 def test_lvs_fails_every_damaged_copy_and_passes_the_controls(summary_lines):
-    summary = SIGNOFF / "summary.json"
+    summary = ROOT / "build" / "signoff" / "summary.json"
     assert summary.is_file(), f"{summary} missing: sign-off must run first (`make signoff`)"
     signed = json.loads(summary.read_text())["cells"]
     cells = library.discover()

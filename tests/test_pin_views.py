@@ -9,7 +9,8 @@ import pytest
 from cellaudit import library
 from cellaudit.signoff import runner
 from cellaudit.tech import load
-from cellaudit.tools import magic, netgen
+from cellaudit.signoff import extraction
+from cellaudit.tools import netgen
 
 
 def _cell(name):
@@ -66,7 +67,7 @@ def test_signoff_lvs_fails_when_a_signal_pin_shape_is_missing(tmp_path):
 def test_body_pin_shape_missing_fails_lvs_from_gds_alone(tmp_path, net, layer):
     cell = _cell("inv_1")
     gds = _gds_without_pin_shape(cell, tmp_path, net, layer)
-    ext = magic.extract(gds, cell.full_name, tmp_path, rc=False)
+    ext = extraction.extract(gds, cell.full_name, tmp_path, "none")
     res = netgen.lvs(ext.lvs_netlist, cell.full_name, cell.schematic, cell.full_name, tmp_path)
     assert not res.ok and "pin" in res.reason.lower(), res.reason
 
@@ -75,7 +76,7 @@ def test_dscrl_cell_extracts_with_every_port_from_gds_alone(tmp_path):
     cell = _cell("dscrl_buf")
     gds = tmp_path / f"{cell.full_name}.gds"
     library.draw(cell).write_gds(gds)
-    ext = magic.extract(gds, cell.full_name, tmp_path, rc=False)
+    ext = extraction.extract(gds, cell.full_name, tmp_path, "none")
     ports, _ = netgen.subckt_body(ext.lvs_netlist, cell.full_name)
     assert sorted(ports) == sorted(library.pin_order(cell))
     res = netgen.lvs(ext.lvs_netlist, cell.full_name, cell.schematic, cell.full_name, tmp_path)

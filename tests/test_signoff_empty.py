@@ -4,7 +4,8 @@ from __future__ import annotations
 import pytest
 
 from cellaudit import library
-from cellaudit.tools import magic, netgen
+from cellaudit.signoff import extraction
+from cellaudit.tools import netgen
 
 
 @pytest.mark.parametrize("drop", [None, "VPB"])
@@ -16,7 +17,7 @@ def test_fill_lvs_catches_a_missing_body_label(tmp_path, drop):
     gds = tmp_path / f"{cv.name}.gds"
     cv.write_gds(gds)
     order = library.pin_order(cell)
-    ext = magic.extract(gds, cv.name, tmp_path, rc=False, port_order=order)   # from the GDS alone
+    ext = extraction.extract(gds, cv.name, tmp_path, "none", order)   # from the GDS alone
     res = netgen.lvs(ext.lvs_netlist, cv.name, cell.schematic, cv.name, tmp_path, port_order=order)
     assert res.result == ("match" if drop is None else "mismatch"), res.reason
     if drop:

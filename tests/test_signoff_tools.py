@@ -8,6 +8,7 @@ import pytest
 
 from cellaudit import tech as techmod
 from cellaudit.errors import CellAuditError
+from cellaudit.signoff import extraction
 from cellaudit.tools import common, klayout, magic, netgen
 
 sys.path.insert(0, str(Path(__file__).parent / "cases" / "signoff"))
@@ -53,7 +54,7 @@ def lvs_of(tmp_path, gds, top, sch):
     """Extraction from the GDS alone with the schematic's port order (kit cells declare no other),
     then LVS by position and name in that order."""
     order = netgen.subckt_body(sch, top)[0]
-    ext = magic.extract(gds, top, tmp_path / "w", rc=True, port_order=order)
+    ext = extraction.extract(gds, top, tmp_path / "w", "rc", order)
     return ext, netgen.lvs(ext.lvs_netlist, top, sch, top, tmp_path / "w", port_order=order)
 
 
@@ -143,22 +144,6 @@ def test_kit_setup_tolerances_of_our_devices():
     models = set(re.findall(r"sky130_fd_pr__\w+", "".join(
         p.read_text() for p in (Path(__file__).resolve().parents[1] / "cells").glob("*/*.spice"))))
     assert models and all(m in tol and tol[m] for m in models), sorted(models - set(tol))
-
-
-def test_parasitics_written_in_one_order(tmp_path):
-    """Magic writes the same parasitics in another order from run to run; the wrapper's canonical
-    order makes two such netlists equal, and still tells a changed value apart."""
-    head, tail = ".subckt c A Y VPWR\nX0 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n", ".ends\n"
-    a = ["R0 A A.t0 12.5", "C0 VPWR Y 0.07f", "C1 Y A 0.02f", "R1 Y.t0 Y 3.1"]
-    b = ["C0 A Y 0.02f", "R0 Y Y.t0 3.1", "C1 VPWR Y 0.07f", "R1 A A.t0 12.5"]
-    texts = []
-    for name, lines in (("a", a), ("b", b), ("c", a[:2] + ["C1 Y A 0.03f"] + a[3:])):
-        f = tmp_path / f"{name}.spice"
-        f.write_text(head + "\n".join(lines) + "\n" + tail)
-        magic.canonical_parasitics(f)
-        texts.append(f.read_text())
-    assert texts[0] == texts[1] and texts[0] != texts[2]
-    assert texts[0].startswith(head) and texts[0].endswith(tail)
 
 
 OUR_DIODE = OUR_INV.parent / "splitclock_sc12t__diode_2.gds"

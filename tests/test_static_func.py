@@ -9,7 +9,7 @@ import pytest
 from cellaudit import library
 from cellaudit.char.static_func import logic_test, supply_test
 from cellaudit.tech import load
-from cellaudit.tools import magic
+from cellaudit.signoff import extraction
 
 
 def _extract(cell, tmp_path, extra=None):
@@ -19,7 +19,7 @@ def _extract(cell, tmp_path, extra=None):
     tmp_path.mkdir(parents=True, exist_ok=True)
     gds = tmp_path / f"{cell.full_name}.gds"
     cv.write_gds(gds)
-    ext = magic.extract(gds, cell.full_name, tmp_path, rc=True, port_order=library.pin_order(cell))
+    ext = extraction.extract(gds, cell.full_name, tmp_path, "rc", library.pin_order(cell))
     return ext.rc_netlist or ext.lvs_netlist
 
 

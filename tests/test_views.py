@@ -31,15 +31,14 @@ def test_netlist_views_equal_a_fresh_generation():
 
 @pytest.fixture(scope="module")
 def extracted():
-    """Every cell's extraction (cached under build/char/cache, shared with make liberty)."""
+    """Every cell's one extraction (build/extract, shared with sign-off and make liberty)."""
     assert shutil.which("magic") and shutil.which("netgen"), "magic and netgen must be on PATH"
-    cache = engine.Cache(BUILD / "char" / "cache")
-    return liberty_run.extract_all(CELLS, BUILD, cache, engine.Stats(), workers=2, progress=False)
+    return liberty_run.extract_all(CELLS, BUILD, engine.Stats(), workers=2, progress=False)
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
 def test_netgen_lvs_layout_against_cdl(extracted, cell, tmp_path):
-    res = netgen.lvs(extracted[cell.name]["lvs"], cell.full_name, CDL, cell.full_name, tmp_path,
+    res = netgen.lvs(extracted[cell.name].lvs_netlist, cell.full_name, CDL, cell.full_name, tmp_path,
                      port_order=library.pin_order(cell))
     assert res.ok, f"{cell.name}: {res.reason} ({res.report})"
 
@@ -53,7 +52,7 @@ def test_damaged_cdl_is_caught(extracted, tmp_path):
     w[1], w[2] = w[2], w[1]
     damaged = tmp_path / "damaged.cdl"
     damaged.write_text(text.replace(block, block.replace(line, " ".join(w))))
-    res = netgen.lvs(extracted["buf_1"]["lvs"], f"{LIB}__buf_1", damaged, f"{LIB}__buf_1", tmp_path,
+    res = netgen.lvs(extracted["buf_1"].lvs_netlist, f"{LIB}__buf_1", damaged, f"{LIB}__buf_1", tmp_path,
                      port_order=library.pin_order(CELLS_BY_NAME["buf_1"]))
     assert not res.ok
 

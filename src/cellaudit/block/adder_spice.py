@@ -3,8 +3,8 @@ written for the hand-made adder4, generalised to any mapped block by the mapper:
 ports, levels and input phase come from its TOP_dscrl.json, the expected outputs from the caller).
 
 `simulate_extracted()` extracts the merged block GDS (build/block/<top>/<top>.gds, our cell GDS in
-the routed DEF) with Magic through tools.magic.extract (R and C; by default its resistors are then
-shorted, keeping devices and all parasitic capacitance: see PARASITICS) and runs one ngspice
+the routed DEF) with Magic through signoff/extraction.py (by default the plain C netlist: devices
+and every parasitic capacitance once, no resistance; see PARASITICS) and runs one ngspice
 transient (tools.ngspice):
 
   * the corner's DSCRL operating point (oppoints.dscrl_point, tech/sky130/operating_points.yaml,
@@ -38,7 +38,8 @@ from ..char import dscrl_bench as bench
 from .. import oppoints
 from ..char.dscrl_rc import T_SIGNOFF
 from ..errors import CellAuditError
-from ..tools import magic, ngspice
+from ..signoff import extraction
+from ..tools import ngspice
 from ..tools.common import require_file
 
 SYSTEM = "4phase"
@@ -47,9 +48,9 @@ CL_PF = 0.01            # 10 fF on each output rail
 # largest step it may; ~7 ms a step for the ~400 kit transistors). 50 points a 4 ns ramp; the
 # cell function tests use 200 (same results on the adder, see simulate_extracted's report).
 STEPS_PER_PART = 50
-# Simulation netlist: "c" Magic's RC extraction with its resistors shorted (devices and all
-# parasitic capacitance, the default: the full RC netlist runs ~20 min in ngspice), "rc" the
-# full RC netlist, "none" the LVS netlist (devices only).
+# Simulation netlist: "c" the plain C netlist of the extraction (devices and every parasitic
+# capacitance once, no resistance; the default: the full RC netlist runs ~20 min in ngspice), "rc"
+# the RC netlist (signoff/extraction.py), "none" the LVS netlist (devices only).
 PARASITICS = ("c", "rc", "none")
 # body / supply port names Magic may give the extracted block besides the Verilog ports
 POWER = {"vpwr": "vpwr", "vpb": "vpwr", "vgnd": "0", "vnb": "0", "vsubs": "0", "gnd": "0"}
@@ -255,99 +256,16 @@ def simulate_extracted(gds: Path | str, netlist_v: Path | str, work: Path | str,
     }
 
 
-def lump_resistors(text: str) -> str:
-    """The RC netlist with every parasitic resistor shorted (its two nodes merged, a port or a
-    named net kept as the name), so devices and all parasitic capacitance remain on far fewer
-    nodes. A resistor between two ports of a subckt is kept."""
-    text = re.sub(r"\n\+", " ", text)
-    out, block = [], []
-    for line in text.splitlines():
-        tok = line.split()
-        if tok and tok[0].lower() == ".subckt":
-            block = [line]
-        elif block:
-            block.append(line)
-            if tok and tok[0].lower() == ".ends":
-                out += _lump_block(block)
-                block = []
-        else:
-            out.append(line)
-    return "\n".join(out) + "\n"
-
-
-def _lump_block(lines: list[str]) -> list[str]:
-    ports = [t for t in lines[0].split()[2:] if "=" not in t]
-    pset = set(ports)
-    parent: dict[str, str] = {}
-
-    def find(x):
-        while parent.get(x, x) != x:
-            parent[x] = parent.get(parent[x], parent[x])
-            x = parent[x]
-        return x
-
-    def rank(x):        # lower is a better name: port, then a plain name, then Magic's a_..#/.n/.t
-        return (0 if x in pset else 1 if not re.search(r"[.#]", x) else 2, len(x), x)
-
-    # Magic names a cell-internal node exported as a port `a_x_y#` but its pieces inside the
-    # cell `a_x_y.tN`/`a_x_y.nN`: join them, so the parent's coupling to that node is kept
-    for p in ports:
-        if p.endswith("#"):
-            stem = p[:-1] + "."
-            for line in lines[1:-1]:
-                for x in line.split()[1:]:
-                    if x.startswith(stem) and find(x) != find(p):
-                        parent[find(x)] = find(p)
-    kept = []
-    for line in lines[1:-1]:
-        tok = line.split()
-        if tok and tok[0][0] in "Rr" and len(tok) >= 4:
-            a, b = find(tok[1]), find(tok[2])
-            if a == b:
-                continue
-            if a in pset and b in pset:
-                kept.append(line)
-                continue
-            lo, hi = sorted((a, b), key=rank)
-            parent[hi] = lo
-            continue
-        kept.append(line)
-    body = []
-    for line in kept:
-        tok = line.split()
-        if not tok or tok[0].startswith("*") or tok[0][0] in ".":
-            body.append(line)
-            continue
-        kind = tok[0][0].upper()
-        # node fields: X = all but the last (subckt name) and key=value; C/R = 2; V/I = 2
-        if kind == "X":
-            n_nodes = len([t for t in tok[1:] if "=" not in t]) - 1
-        elif kind in "CRVIDEGFH":
-            n_nodes = 2
-        else:
-            body.append(line)
-            continue
-        nodes = [find(x) for x in tok[1:1 + n_nodes]]
-        if kind == "C" and nodes[0] == nodes[1]:
-            continue
-        body.append(" ".join([tok[0], *nodes, *tok[1 + n_nodes:]]))
-    return [lines[0], *body, lines[-1]]
-
-
 def extract_netlist(gds: Path, top: str, ext_dir: Path, parasitics: str, timeout: float) -> Path:
     """The simulation netlist of the block (see PARASITICS)."""
     if parasitics not in PARASITICS:
         raise CellAuditError(f"{top}: parasitics '{parasitics}' unknown (known: {', '.join(PARASITICS)})")
-    ext = magic.extract(gds, top, ext_dir, rc=parasitics != "none", timeout=timeout)
+    ext = extraction.extract(gds, top, ext_dir, parasitics, timeout=timeout)
     if parasitics == "none":
         return ext.lvs_netlist
+    if parasitics == "c":
+        return ext.c_netlist
     if ext.rc_netlist is None:
         log = ext_dir / f"{top}.extract.magic.log"
         raise CellAuditError(f"{top}: magic: no RC netlist, the block has no devices (log: {log})")
-    if parasitics == "rc":
-        return ext.rc_netlist
-    out = ext_dir / f"{top}.c.spice"
-    out.write_text(f"* {top}: {ext.rc_netlist.name} with its resistors shorted "
-                   f"(cellaudit.block.adder_spice.lump_resistors)\n"
-                   + lump_resistors(ext.rc_netlist.read_text()))
-    return out
+    return ext.rc_netlist

@@ -130,7 +130,7 @@ def run_block(block: str, build: Path, timeout: float = 600.0, cell_lef: Path | 
     mdrc = magic.drc(gds, block, out / "drc_magic", timeout=timeout)
     kdrc = kl_tool.run_deck(gds, block, out / "drc_klayout", threads=2, timeout=timeout)
     sch = schematic_spice(out / f"{block}.pg.v", out / f"{block}.sch.spice")
-    ext = magic.extract(gds, block, out / "lvs", rc=False, timeout=timeout)
+    ext = magic.extract(gds, block, out / "lvs", parasitics="none", timeout=timeout)
     lvs = netgen.lvs(ext.lvs_netlist, block, sch, block, out / "lvs", timeout=timeout)
     pc = pclk.check(gds, def_path, cell_lef)
     t_so = time.monotonic() - t_so

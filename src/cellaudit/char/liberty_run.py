@@ -24,7 +24,7 @@ from pathlib import Path
 from .. import library, oppoints, unmet
 from ..errors import CellAuditError
 from ..tech import ROOT, load
-from ..tools import magic, netgen
+from ..signoff import extraction
 from ..views import liberty
 from . import boolexpr, dscrl_lib, engine, static_char, static_seq
 from .corners import CORNERS, LIBERTY_CORNERS, LOAD_FRACTIONS, MAX_TRANSITION_NS, SLEWS_NS
@@ -77,92 +77,39 @@ def dscrl_cells(pattern: str | None = None):
     return [c for c in library.discover(pattern) if is_dscrl(c)]
 
 
-# ---------------------------------------------------------------- extraction
+# ---------------------------------------------------------------- extraction (signoff/extraction.py)
 
-def gds_digest(path: Path) -> str:
-    """Hash of a GDS file with the BGNLIB/BGNSTR time stamps zeroed (the writer stamps the
-    time of each build)."""
-    data = bytearray(Path(path).read_bytes())
-    i = 0
-    while i + 4 <= len(data):
-        n = int.from_bytes(data[i:i + 2], "big")
-        if n < 4:
-            break
-        if data[i + 2] in (0x01, 0x05) and data[i + 3] == 0x02:      # BGNLIB, BGNSTR: 12 int16
-            data[i + 4:i + n] = bytes(n - 4)
-        i += n
-    return engine.digest(bytes(data))
-
-
-def _extract_job(gds: str, top: str, port_order: list[str], work: str, key: str) -> dict:
-    """The cell's extraction from its GDS alone, ports in the library's declared order (as
-    sign-off extracts it)."""
+def _extract_job(spec, build: str, key: str) -> dict:
+    """The cell's one extraction (signoff/extraction.py), made in a worker."""
     t = engine.child_cpu()
-    res = magic.extract(Path(gds), top, Path(work), rc=True, port_order=port_order)
-    got = netgen.subckt_body(res.lvs_netlist, top)[0]
-    if got != port_order:
-        raise CellAuditError(f"{top}: magic: extracted ports {' '.join(got)} are not the declared "
-                             f"{' '.join(port_order)} (log: {res.log})")
-    rc = Path(res.rc_netlist).read_text() if res.rc_netlist else None
-    return {"results": {key: {"rc": rc, "lvs": Path(res.lvs_netlist).read_text()}},
-            "cpu": engine.child_cpu() - t, "runs": 1}
+    extraction.of_cell(spec, Path(build))
+    return {"results": {key: True}, "cpu": engine.child_cpu() - t, "runs": 1}
 
 
 def _extract_key(cell, build: Path) -> str:
-    gds = build / "gds" / f"{cell.full_name}.gds"
-    if not gds.is_file():
-        raise CellAuditError(f"{cell.full_name}: GDS missing ({gds}): run `make cells` first")
-    return engine.digest("extract", gds_digest(gds), " ".join(library.pin_order(cell)),
-                         engine.tool_version(["magic", "--version"]), engine.source_digest(magic))
+    return extraction.key_of(cell, build / "gds" / f"{cell.full_name}.gds")
 
 
-def _write_netlists(cell, build: Path, ex: dict) -> dict:
-    """Netlists of one cell under build/char/<cell>/ (for the DSCRL bench and the CDL check)."""
-    d = build / "char" / cell.full_name
-    d.mkdir(parents=True, exist_ok=True)
-    paths = {}
-    for kind in ("rc", "lvs"):
-        p = d / f"{cell.full_name}.{kind}.spice"
-        if ex.get(kind) is not None:
-            if not p.exists() or p.read_text() != ex[kind]:
-                engine.write_atomic(p, ex[kind])
-            paths[kind] = p
-    return paths
-
-
-def extract_all(cells, build: Path, cache: engine.Cache, stats: engine.Stats, dask_client=None,
-                scheduler=None, workers: int = 2, progress: bool = True) -> dict:
-    """{cell name: {'rc': Path|None, 'lvs': Path, 'rc_text': str|None}} for every cell."""
-    keys = {c.name: _extract_key(c, build) for c in cells}
-    hit, miss = engine.fetch(keys.values(), cache, stats)
-    jobs = [engine.Job(f"extract {c.name}", _extract_job,
-                       (str(build / "gds" / f"{c.full_name}.gds"), c.full_name, library.pin_order(c),
-                        str(build / "char" / c.full_name), keys[c.name]), (keys[c.name],), 1.0)
-            for c in cells if keys[c.name] in miss]
-    hit.update(engine.run(jobs, cache=cache, dask_client=dask_client, scheduler=scheduler,
-                          workers=workers, label="extract", progress=progress, stats=stats))
-    out = {}
-    for c in cells:
-        ex = hit[keys[c.name]]
-        p = _write_netlists(c, build, ex)
-        out[c.name] = {"rc": p.get("rc"), "lvs": p["lvs"], "rc_text": ex["rc"]}
-    return out
+def extract_all(cells, build: Path, stats: engine.Stats, dask_client=None, scheduler=None,
+                workers: int = 2, progress: bool = True) -> dict:
+    """{cell name: extraction.Extraction} for every cell: the build's one extraction, made on the
+    engine's workers where build/extract does not hold it yet."""
+    jobs = [engine.Job(f"extract {c.name}", _extract_job, (c, str(build), _extract_key(c, build)),
+                       (_extract_key(c, build),), 1.0)
+            for c in cells if not extraction.stored(c, build)]
+    engine.run(jobs, cache=engine.Cache(None), dask_client=dask_client, scheduler=scheduler,
+               workers=workers, label="extract", progress=progress, stats=stats)
+    if stats.errors:
+        raise CellAuditError(stats.errors[0])
+    return {c.name: extraction.of_cell(c, build) for c in cells}
 
 
 def extract_rc(cell, build: Path) -> Path:
-    """The RC-extracted netlist of one cell (cached; no Dask): build/char/<cell>/<cell>.rc.spice."""
-    cache = engine.Cache(build / "char" / "cache")
-    key = _extract_key(cell, build)
-    ex = cache.get(key)
-    if ex is None:
-        r = _extract_job(str(build / "gds" / f"{cell.full_name}.gds"), cell.full_name,
-                         library.pin_order(cell), str(build / "char" / cell.full_name), key)
-        ex = r["results"][key]
-        cache.put(key, ex, {"cpu": r["cpu"], "runs": r["runs"]})
-    p = _write_netlists(cell, build, ex)
-    if "rc" not in p:
+    """The RC netlist of the build's one extraction of a cell (build/extract/<cell>/<key>/)."""
+    rc = extraction.of_cell(cell, build).rc_netlist
+    if rc is None:
         raise CellAuditError(f"{cell.full_name}: no devices extracted, nothing to simulate")
-    return p["rc"]
+    return rc
 
 
 def input_key(cell, build: Path, corner: str) -> str:
@@ -365,12 +312,12 @@ def characterise(cells, build: Path, corners=None, *, scheduler: str | None = No
     import contextlib
     with contextlib.ExitStack() as stack:
         dc = dask_client or stack.enter_context(engine.client(scheduler, workers))
-        ex = extract_all(cells, build, cache, stats, dask_client=dc, progress=progress)
+        ex = extract_all(cells, build, stats, dask_client=dc, progress=progress)
         dkeys, static_keys, ccells = {}, {}, {}
         for c in cells:
-            rc = ex[c.name]["rc_text"]
+            rc = ex[c.name].rc_netlist.read_text() if ex[c.name].rc_netlist else None
             if is_dscrl(c):
-                dscrl_lib.gate_spec(c, ex[c.name]["rc"])   # ports and logic checked before any run
+                dscrl_lib.gate_spec(c, ex[c.name].rc_netlist)   # ports and logic checked before any run
                 for co in at[c.name]:
                     if co in CORNERS:
                         dkeys[(c.name, co)] = _dscrl_key(rc, co)
@@ -424,7 +371,7 @@ def characterise(cells, build: Path, corners=None, *, scheduler: str | None = No
             if k in miss:
                 c = by_name[name]
                 jobs.append(engine.Job(f"dscrl {name} {co}", _dscrl_job,
-                                       (name, str(ex[name]["rc"]), c.full_name, co,
+                                       (name, str(ex[name].rc_netlist), c.full_name, co,
                                         str(build / "char" / c.full_name), k), (k,), 250.0))
         points = 4 * sum(len(static_char.arcs_of(c)) * static_char.points_per_arc()
                          for j in t_jobs + jobs if j.fn is static_char.run_batch for c in j.args[0])

@@ -123,7 +123,7 @@ def routed_cdl(odb: Path, spec: LibSpec, top: str, work: Path, timeout: float) -
 def lvs(gds: Path, odb: Path, spec: LibSpec, top: str, work: Path, timeout: float) -> dict:
     t = time.monotonic()
     sch = routed_cdl(odb, spec, top, work, timeout)
-    ext = magic.extract(gds, top, work, rc=False, timeout=timeout)
+    ext = magic.extract(gds, top, work, parasitics="none", timeout=timeout)
     res = netgen.lvs(ext.lvs_netlist, top, sch, top, work, timeout=timeout)
     return {"lvs": res.result, "lvs_reason": res.reason, "lvs_report": res.report,
             "time_lvs_s": round(time.monotonic() - t, 1)}

@@ -14,6 +14,7 @@ def _fmt(v) -> str:
 
 
 def main(args: argparse.Namespace) -> int:
+    from .extraction import NET_C_TOLERANCE
     from .runner import run_signoff  # heavy imports only when the command runs
     s = run_signoff(args.build, jobs=args.jobs, cells=args.cells, schematic_dir=args.schematics)
     for name, e in list(s["cells"].items()) + [("array", s["array"])]:
@@ -24,6 +25,16 @@ def main(args: argparse.Namespace) -> int:
         print(line)
         for err in e.get("errors", []):
             print(f"cellaudit signoff: error: {err}", file=sys.stderr)
+    cells = s["cells"].values()
+    ran = sum(e.get("extracted") == "magic" for e in cells)
+    back = sum(e.get("extracted") == "read back" for e in cells)
+    par = [e["parasitics"] for e in cells if e.get("parasitics")]
+    worst = max((p["worst"] for p in par), default=[0.0, "-"])
+    print(f"extraction: {ran} cells by one Magic run each, {back} read back "
+          f"({os.path.join(args.build, 'extract')}); capacitance per net against the plain "
+          f"netlist: {len(par)} cells, {sum(len(p['over']) for p in par)} nets over "
+          f"{NET_C_TOLERANCE:.0%}, largest difference {worst[0]:.2%} (net {worst[1]}); "
+          f"{sum(bool(e.get('split_pins')) for e in cells)} cells with a split pin")
     sh = s.get("klayout_sheet") or {}
     if sh:
         print(f"{'ok  ' if not sh['errors'] else 'FAIL'} KLayout deck on the sheet of every cell: "

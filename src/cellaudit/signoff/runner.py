@@ -24,7 +24,7 @@ from .. import tech as techmod
 from ..errors import CellAuditError
 from ..tools import klayout, magic, netgen
 from ..char import dscrl_rc, static_func
-from . import arrays, kit_xor
+from . import arrays, extraction, kit_xor
 
 ARRAY_TOP_SUFFIX = "__abutment_array"
 TIMEOUTS = {"cell": 300.0, "array": 1800.0}
@@ -67,17 +67,19 @@ def _step(entry: dict, cell: str, name: str, fn):
 
 
 def signoff_cell(gds: str, out_dir: str, cell_folder: str, timeout: float = TIMEOUTS["cell"],
-                 klayout_deck: bool = True) -> dict:
-    """DRC (between taps), LVS and the RC function test of one cell, described by
-    `cell_folder`/cell.yaml (its declared ports, schematic and function); never raises,
-    records each failure instead. klayout_deck False: the KLayout deck runs later on the sheet of
-    every cell (klayout_sheet)."""
+                 klayout_deck: bool = True, store: str | None = None) -> dict:
+    """DRC (between taps), the one extraction (split pins, the RC netlist's capacitance per net
+    against the plain netlist's: docs/spec.md 6.5), LVS and the RC function test of one cell,
+    described by `cell_folder`/cell.yaml (its declared ports, schematic and function); never
+    raises, records each failure instead. klayout_deck False: the KLayout deck runs later on the
+    sheet of every cell (klayout_sheet). `store`: the folder holding the build's extractions
+    (default `out_dir`), read back where made from the same inputs."""
     gds_p = Path(gds)
     cell = gds_p.stem
     work = Path(out_dir) / cell
     work.mkdir(parents=True, exist_ok=True)
     entry: dict = {"drc_magic": None, "drc_magic_boxes": None, "drc_klayout": None, "lvs": None,
-                   "rc_function": None, "logs": _rel(work), "errors": [], "times": {}}
+                   "rc_function": None, "parasitics": None, "logs": _rel(work), "errors": [], "times": {}}
     spec = _step(entry, cell, "cell.yaml", lambda: _spec_of(cell_folder, cell))
 
     def compose():
@@ -97,15 +99,30 @@ def signoff_cell(gds: str, out_dir: str, cell_folder: str, timeout: float = TIME
         entry["ok"] = False
         return entry
 
-    def do_lvs():
-        order = library.pin_order(spec)
+    order = library.pin_order(spec)
+
+    def do_extract():
         # from the GDS alone: ports are the cell's pin shapes and labels (no schematic hints),
-        # written in the declared order; LVS compares by position and name
-        ext = magic.extract(gds_p, cell, work, rc=True, timeout=timeout, port_order=order)
-        entry["rc_netlist"] = _rel(ext.rc_netlist or ext.lvs_netlist)
-        return netgen.lvs(ext.lvs_netlist, cell, spec.schematic, cell, work, timeout=timeout,
-                          port_order=order)
-    lv = _step(entry, cell, "lvs", do_lvs)
+        # written in the declared order; one Magic run per cell and GDS (extraction.py)
+        return extraction.of_gds(spec, gds_p, Path(store or out_dir) / extraction.STORE, timeout)
+    ex = _step(entry, cell, "extract", do_extract)
+    if ex:
+        entry.update(extracted="magic" if ex.ran else "read back", devices=ex.devices,
+                     rc_netlist=_rel(ex.rc_netlist or ex.lvs_netlist))
+        entry["split_pins"] = extraction.split_pin_errors(ex, order)
+        entry["errors"] += [f"{cell}: extract: {e}" for e in entry["split_pins"]]
+        if ex.rc_netlist is not None:
+            par = _step(entry, cell, "parasitics",
+                        lambda: extraction.compare(ex.c_netlist, ex.rc_netlist, cell))
+            if par:
+                worst = largest_difference(par["nets"])
+                entry["parasitics"] = {"nets": len(par["nets"]), "over": par["over"],
+                                       "devices": par["devices"], "worst": [round(worst[0], 6), worst[1]]}
+                entry["errors"] += [f"{cell}: parasitics: {x}" for x in par["over"] + par["devices"]]
+        lv = _step(entry, cell, "lvs", lambda: netgen.lvs(ex.lvs_netlist, cell, spec.schematic, cell,
+                                                          work, timeout=timeout, port_order=order))
+    else:
+        lv = None
     if lv:
         entry["lvs"] = lv.result
         if not lv.ok:
@@ -128,6 +145,12 @@ def signoff_cell(gds: str, out_dir: str, cell_folder: str, timeout: float = TIME
                     f"{r.corner} {r.detail}" for r in fr if not r.ok))
     entry["ok"] = _entry_ok(entry, lvs=True)
     return entry
+
+
+def largest_difference(nets: dict[str, tuple[float, float]]) -> tuple[float, str]:
+    """(relative difference, net) of the net whose RC total differs most from its plain total
+    ({net: (plain, rc)}, as extraction.compare gives them); (0.0, '-') for no net."""
+    return max(((abs(g - w) / w, n) for n, (w, g) in nets.items() if w), default=(0.0, "-"))
 
 
 def _spec_of(cell_folder: str, cell: str) -> library.CellSpec:
@@ -204,12 +227,14 @@ def klayout_sheet(results: dict, out_dir: Path, threads: int, timeout: float) ->
 
 
 def _entry_ok(e: dict, lvs: bool) -> bool:
-    """Every step ran and passed: no error, both DRC counts 0; for a cell also LVS 'match' and
-    an RC function result at every corner it ran, each a pass."""
+    """Every step ran and passed: no error, both DRC counts 0; for a cell also LVS 'match', the
+    parasitics compared where it has devices, and an RC function result at every corner it
+    ran, each a pass."""
     ok = (not e["errors"] and e["drc_magic"] == 0 and e["drc_magic_boxes"] == 0
           and e["drc_klayout"] == 0)
     if lvs:
         ok = ok and e["lvs"] == "match" and bool(e.get("rc_function")) \
+            and (e.get("parasitics") is not None or e.get("devices") is False) \
             and all(v == "pass" for v in e["rc_function"].values())
     return ok
 
@@ -248,7 +273,8 @@ def run_signoff(build_dir: Path | str, jobs: int = 1, cells: str | None = None,
                                         f"{schematic_dir or library.CELLS_DIR} describes it")
             else:
                 futs[name] = pool.submit(signoff_cell, str(files[name]), str(out_dir),
-                                         str(specs[name].folder), timeout or TIMEOUTS["cell"], False)
+                                         str(specs[name].folder), timeout or TIMEOUTS["cell"], False,
+                                         str(build))
         for name, fut in futs.items():
             results[name] = _collect(fut, name)
         sheet = klayout_sheet(results, out_dir, max(1, jobs), timeout or TIMEOUTS["array"])
@@ -288,7 +314,7 @@ def _kit_xor(files: list[Path], out_dir: Path) -> dict:
 
 def _failed(name: str, error: str) -> dict:
     return {"drc_magic": None, "drc_magic_boxes": None, "drc_klayout": None, "lvs": None,
-            "rc_function": None, "errors": [error], "ok": False}
+            "rc_function": None, "parasitics": None, "errors": [error], "ok": False}
 
 
 def _collect(fut, name: str) -> dict:

@@ -46,31 +46,38 @@ quit -noprompt
 """
 
 _EXTRACT = _LOAD + r"""
-# Without an RC netlist the capacitances are never written (ext2spice lvs drops them): skip
-# computing them (a routed block: 5 s against 2 min, the same LVS netlist).
-if {$env(CA_RC_OUT) eq ""} { extract no capacitance; extract no coupling }
+# Capacitance is computed only for the C and RC netlists (ext2spice lvs drops it): a routed block
+# extracted for LVS alone takes 5 s instead of 2 min, with the same LVS netlist.
+if {$env(CA_PARASITICS) eq "none"} { extract no capacitance; extract no coupling }
 extract do local
+# Pieces of one label that the layout does not connect stay apart (X and X_uq0): without this the
+# netlist writer joins them by name, and a pin whose only contact is missing passes LVS.
+extract unique
 extract all
 ext2spice lvs
 ext2spice subcircuit top on
 ext2spice -o $env(CA_LVS_OUT)
 puts "CA_LVS_DONE"
-# extresist crashes Magic 8.3 on a cell without devices (tap, fill): no RC netlist for those,
-# the LVS netlist (ports only) is then the simulation netlist as well.
 set ca_fh [open $env(CA_LVS_OUT) r]
 set ca_devices [regexp -line -nocase {^\s*[xmrcdq]} [read $ca_fh]]
 close $ca_fh
 if {!$ca_devices} { puts "CA_NO_DEVICES" }
-if {$env(CA_RC_OUT) ne "" && $ca_devices} {
+if {$env(CA_PARASITICS) ne "none"} {
+    # every capacitance once, no resistance, flat (ext2spice lvs left hierarchy on)
     ext2spice format ngspice
+    ext2spice hierarchy off
     ext2spice cthresh 0
     ext2spice rthresh 0
+    ext2spice -o $env(CA_C_OUT)
+    puts "CA_C_DONE"
+}
+# extresist crashes Magic 8.3 on a cell without devices (tap, fill): no RC netlist for those.
+if {$env(CA_PARASITICS) eq "rc" && $ca_devices} {
     ext2sim labels on
     ext2sim
     extresist tolerance 10
     extresist all
     ext2spice extresist on
-    ext2spice subcircuit top on
     ext2spice -o $env(CA_RC_OUT)
     puts "CA_RC_DONE"
 }
@@ -88,11 +95,18 @@ class DrcResult:
     log: str = ""
 
 
+PARASITICS = ("none", "c", "rc")
+
+
 @dataclass
 class ExtractResult:
+    """The files of one Magic extraction run, all from the same .ext."""
     cell: str
-    lvs_netlist: Path
-    rc_netlist: Path | None          # None when rc=False or the cell has no devices
+    lvs_netlist: Path                # ext2spice lvs
+    c_netlist: Path | None           # every capacitance once, no resistance (parasitics c, rc)
+    rc_raw: Path | None              # ext2spice after extresist, as Magic writes it (rc, devices)
+    res_ext: Path | None             # extresist's subnodes with their capacitance share
+    substrate: str | None            # the .ext's substrate node
     devices: bool = True
     log: str = ""
 
@@ -132,37 +146,46 @@ def drc(gds: Path | str, top: str, work_dir: Path | str, timeout: float = DEFAUL
     return DrcResult(top, int(m.group(1)), sum(rules.values()), rules, str(log))
 
 
-def extract(gds: Path | str, top: str, work_dir: Path | str, rc: bool = True,
-            timeout: float = DEFAULT_TIMEOUT, port_order: list[str] | None = None) -> ExtractResult:
-    """Extract `top` from the GDS alone, as a library user does: an `ext2spice lvs` netlist
-    (<work_dir>/<top>.lvs.spice) and, with rc=True, an RC-parasitic ngspice netlist
-    (<work_dir>/<top>.rc.spice). The ports are the cell's pin shapes and labels; `port_order`
-    (a library cell's declared order) rewrites the finished netlists' .subckt line when it names
-    exactly the extracted ports (else the line stays as extracted and LVS reports the ports)."""
+def extract(gds: Path | str, top: str, work_dir: Path | str, parasitics: str = "rc",
+            timeout: float = DEFAULT_TIMEOUT) -> ExtractResult:
+    """One Magic run on `top` from the GDS alone, as a library user does, labels kept unique
+    (`extract unique`): <work_dir>/<top>.lvs.spice (ext2spice lvs); with parasitics 'c' or 'rc'
+    also <top>.c.spice (every capacitance, no resistance); with 'rc' and devices also
+    <top>.rc_raw.spice and extresist's <top>.res.ext. The files are Magic's, unchanged:
+    signoff/extraction.py makes the netlists the flows use from them."""
+    if parasitics not in PARASITICS:
+        raise CellAuditError(f"{top}: {TOOL}: parasitics '{parasitics}' unknown (known: {', '.join(PARASITICS)})")
     work_dir = Path(work_dir).resolve()
-    lvs_out = work_dir / f"{top}.lvs.spice"
-    rc_out = work_dir / f"{top}.rc.spice" if rc else None
-    for p in (lvs_out, rc_out):
+    outs = {"lvs": work_dir / f"{top}.lvs.spice",
+            "c": work_dir / f"{top}.c.spice" if parasitics != "none" else None,
+            "rc": work_dir / f"{top}.rc_raw.spice" if parasitics == "rc" else None}
+    res_ext = work_dir / f"{top}.res.ext"
+    for p in (*outs.values(), res_ext, work_dir / f"{top}.ext"):
         if p is not None and p.exists():
             p.unlink()
-    env = {"CA_LVS_OUT": str(lvs_out), "CA_RC_OUT": str(rc_out or "")}
+    env = {"CA_LVS_OUT": str(outs["lvs"]), "CA_C_OUT": str(outs["c"] or ""),
+           "CA_RC_OUT": str(outs["rc"] or ""), "CA_PARASITICS": parasitics}
     out, log = _run(_EXTRACT, "extract", top, Path(gds), work_dir, env, timeout)
     devices = "CA_NO_DEVICES" not in out
     if not devices:
-        rc_out = None
-    for p in (lvs_out, rc_out):
+        outs["rc"] = None
+    for p in outs.values():
         if p is not None and (not p.exists() or ".subckt" not in p.read_text().lower()):
             raise CellAuditError(f"{top}: {TOOL}: extraction wrote no netlist {p.name} (log: {log})")
-    for p in (lvs_out, rc_out):
+    if outs["rc"] is not None and not res_ext.is_file():
+        raise CellAuditError(f"{top}: {TOOL}: extresist wrote no {res_ext.name} (log: {log})")
+    substrate = None
+    if parasitics != "none":
+        ext = work_dir / f"{top}.ext"
+        m = ext.is_file() and re.search(r'^substrate "([^"]+)"', ext.read_text(), re.M)
+        if not m:
+            raise CellAuditError(f"{top}: {TOOL}: no substrate node in {ext.name} (log: {log})")
+        substrate = m.group(1)
+    for p in outs.values():
         if p is not None:
             diode_units(p)
-    if rc_out is not None:
-        canonical_parasitics(rc_out)
-    if port_order:
-        for p in (lvs_out, rc_out):
-            if p is not None:
-                reorder_ports(p, top, port_order)
-    return ExtractResult(top, lvs_out, rc_out, devices, str(log))
+    return ExtractResult(top, outs["lvs"], outs["c"], outs["rc"],
+                         res_ext if outs["rc"] is not None else None, substrate, devices, str(log))
 
 
 # Magic's sky130A tech writes a diode's area and perimeter as area*1E12 and perim*1E6 of its
@@ -189,36 +212,6 @@ def diode_units(netlist: Path) -> bool:
     tmp.write_text(new)
     tmp.replace(netlist)
     return True
-
-
-_RC_LINE = re.compile(r"^([RC])\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
-
-
-def canonical_parasitics(netlist: Path) -> None:
-    """Write the R and C lines of each subckt in one order, nodes of each in one order, named
-    R0.. / C0.. in that order, just before its .ends. Magic lists the same parasitics in a
-    different order from run to run (its hash tables), and ngspice's rounding follows the element
-    order: an internal energy at the largest load moved by up to 0.6 % between two extractions
-    of one GDS."""
-    out, rc, inside = [], [], False
-    for line in netlist.read_text().splitlines():
-        low = line.strip().lower()
-        m = _RC_LINE.match(line.strip()) if inside else None
-        if low.startswith(".subckt"):
-            inside = True
-        if m:
-            a, b = sorted((m.group(2), m.group(3)))
-            rc.append((m.group(1).upper(), a, b, m.group(4)))
-            continue
-        if low.startswith(".ends"):
-            for kind in ("R", "C"):
-                out += [f"{kind}{k} {a} {b} {v}"
-                        for k, (_, a, b, v) in enumerate(sorted(x for x in rc if x[0] == kind))]
-            rc, inside = [], False
-        out.append(line)
-    tmp = netlist.with_suffix(netlist.suffix + ".tmp")
-    tmp.write_text("\n".join(out) + "\n")
-    tmp.replace(netlist)
 
 
 def reorder_ports(netlist: Path, top: str, order: list[str]) -> bool:

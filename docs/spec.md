@@ -721,8 +721,9 @@ the clock gate carries none.
 
 ## 6 Sign-off gates and tolerances
 
-A cell is signed off when `cellaudit signoff` finds it clean in both DRC decks, matched in LVS and
-right in the function test of its extracted netlist; the library is signed off when every cell,
+A cell is signed off when `cellaudit signoff` finds it clean in both DRC decks, its extraction
+without a split pin and with each net's capacitance that of the plain netlist (6.6), matched in
+LVS and right in the function test of its extracted netlist; the library is signed off when every cell,
 the abutment array, the KLayout sheet and the kit XOR pass. `make test` runs that sign-off, then
 the audit (section 7), then pytest, which holds the view, Liberty and energy gates and the damaged
 copies below.
@@ -734,7 +735,7 @@ any work.
 
 | target | runs | fails when | held by |
 |---|---|---|---|
-| make signoff | `make cells`, then `cellaudit signoff` on every cell of build/gds: DRC between taps, LVS, function test, abutment array, KLayout sheet, kit XOR; writes build/signoff/summary.json | any cell, the array, the sheet or the kit XOR fails | - |
+| make signoff | `make cells`, then `cellaudit signoff` on every cell of build/gds: DRC between taps, the one extraction (split pins, capacitance per net), LVS, function test, abutment array, KLayout sheet, kit XOR; writes build/signoff/summary.json | any cell, the array, the sheet or the kit XOR fails | - |
 | make audit | `cellaudit audit` on lib/splitclock_sc12t.lef, build/gds/splitclock_sc12t.gds, every lib/splitclock_sc12t__*.lib and lib/splitclock_sc12t.v (section 7) | any finding of severity error | - |
 | make test | env-test, make signoff, make audit, make pytest | any of the three | - |
 | make pytest | pytest on tests/ (slow tests included), junit report in build/pytest.xml | any test fails | - |
@@ -827,17 +828,46 @@ test load; the pass mark is the stated swing of 3.3 in every evaluation cycle. C
 
 ### 6.6 Extraction
 
-Magic extracts the RC netlist the function test and the characterisation simulate, with its
-parasitic lines written in one order. No check compares an extracted netlist's parasitics net by
-net with anything.
+One Magic run per cell and GDS (src/cellaudit/signoff/extraction.py, Magic's script in
+src/cellaudit/tools/magic.py) gives three netlists from the same .ext: the LVS netlist
+(`ext2spice lvs`), the plain C netlist (every capacitance once, no resistance) and the RC netlist
+the function test and the characterisation simulate, ports in the declared order. They are kept
+in build/extract/<cell>/<key>, the key made of the GDS (time stamps zeroed), the declared port
+order, Magic's version and the source of the extraction and its SPICE reader; sign-off, `make
+liberty`, the sweeps, the benches and the tests read them from there, so a build extracts each
+cell once (`cellaudit signoff` prints how many it ran and read back). The blocks run the same
+Magic script on their merged GDS: the LVS netlist, and for the energy of a mapped block the plain
+C netlist.
+
+Each capacitance is counted once. Magic 8.3.629's extresist spreads each split net's coupling
+capacitance over the net's subnodes as capacitance to the substrate; ext2spice (`extresist on`)
+then keeps the coupling capacitors of a net that keeps its name, counted twice, and drops the
+substrate capacitance and the coupling capacitors of a net whose name no subnode keeps (Magic's
+tracker, issue 550: inv_1 Y, 0.254 fF coupling and 0.217 fF to the substrate in the plain
+netlist, 0.254 fF and 0.471 fF in Magic's RC netlist). No option of extresist or ext2spice and no
+order of the commands avoids it, so the RC netlist is made from Magic's two outputs of the same
+.ext: the resistors of extresist's netlist; its devices with the plain netlist's parameters
+(extresist writes as = ps = 0 for a device whose source and drain are one net); every capacitor of
+the plain netlist once: a net's capacitance to the substrate spread over its subnodes in the
+shares extresist gave them (by layout area; a negative share taken as 0), and a coupling capacitor
+between the two nets' named nodes (the label, where Magic keeps it) or, for a net no subnode of
+which keeps its name, the subnode with the largest share. The coupling is not spread along the
+wires: Magic gives no place for it.
+
+Nothing is joined by a label: the script runs `extract unique` after `extract do local`, so two
+pieces of one label that the layout does not connect come out as two nets (X and X_uq0), never
+joined by name in the netlists; sign-off fails such a cell, naming the pin.
 
 | gate | checks | value | unit | runs in | held by | status |
 |---|---|---|---|---|---|---|
 | cthresh | ext2spice capacitance threshold: every capacitance written | 0 | fF | make signoff | - | built |
 | rthresh | ext2spice resistance threshold: every resistance written | 0 | ohm | make signoff | - | built |
 | extresist tolerance | Magic extresist tolerance | 10 | none | make signoff | - | built |
-| per-net check | a check of the extracted netlist net by net | none | none | - | - | not built |
-| capacitance once | the extracted netlist counts each capacitance once | none | none | - | - | not built |
+| per-net check | every cell with devices, every net: its total capacitance in the RC netlist (to the substrate plus each coupling once) against the plain netlist's, relative; a capacitor within one net, a resistor joining two nets or a name used twice is an error | 0.01 | fraction | make signoff; tests/test_extraction.py | py:src/cellaudit/signoff/extraction.py:NET_C_TOLERANCE | built |
+| devices | every device of the RC netlist on the nets and with the parameters (w, l, ad, as, pd, ps) of its twin in the plain netlist | exact | none | make signoff; tests/test_extraction.py | - | built |
+| capacitance once | the RC netlist against a plain Magic extraction run by the test itself: per net, capacitance to the substrate and coupling each within the per-net check's fraction (inv_1, dscrl_buf, dfxtp_1) | 0.01 | fraction | tests/test_extraction.py::test_rc_netlist_equals_an_independent_plain_extraction | - | built |
+| split pin | pieces of one label the layout does not connect, in the extracted netlist: a cell holding one fails, naming the pin | 0 | labels | make signoff; tests/test_split_pins.py | - | built |
+| one extraction | Magic runs a cell's extraction once a build; a changed GDS is a new key | 1 | runs | make signoff; tests/test_extraction.py::test_one_magic_run_per_cell_and_build | - | built |
 
 ### 6.7 LEF, Verilog and netlist views
 
@@ -927,6 +957,13 @@ cell's damaged copies is written to build/lvs_damage/table.md.
 | cell without gds | a library cell without its GDS is an error entry | tests/test_signoff_fail_closed.py::test_library_cell_without_gds_is_an_error_entry | - | built |
 | gds without cell.yaml | a GDS without its cell.yaml is an error entry | tests/test_signoff_fail_closed.py::test_gds_without_cell_yaml_is_an_error_entry | - | built |
 | cell.yaml removed | a cell signed off without its cell.yaml fails after its DRC | tests/test_signoff_fail_closed.py::test_signoff_cell_without_cell_yaml_fails_the_cell | - | built |
+| net capacitance doubled | sign-off's per-net check fails nand2_1 with every capacitor of net Y doubled in its RC netlist | tests/test_extraction.py::test_one_net_doubled_is_caught | - | built |
+| coupling capacitor dropped | the per-net check fails nand2_1 without its largest coupling capacitor, naming both nets | tests/test_extraction.py::test_one_coupling_capacitor_dropped_is_caught | - | built |
+| one net just past | the per-net check fails net Y of nand2_1 alone with 1.02 times the fraction more or less capacitance, and passes every net at 0.98 times it | tests/test_extraction.py::test_one_net_just_past_the_limit_fails_alone | - | built |
+| rc device changed | the per-net check fails an RC netlist whose device differs from the plain netlist's | tests/test_extraction.py::test_devices_differing_from_the_plain_netlist_are_caught | - | built |
+| rc netlist garbled | an unparsed line, a resistor joining two nets, a capacitor within one net, a name used twice or no .ends is an error naming the file; a missing plain netlist fails the cell | tests/test_extraction.py::test_garbled_rc_netlist_is_an_error_naming_the_file | - | built |
+| only contact of a pin removed | every contact that alone joins two labelled pieces of one pin (listed from the layout, tests/only_links.py: 107 mcons in 79 cells), removed on a copy, fails the extraction naming the pin | tests/test_split_pins.py::test_each_only_link_removed_fails_naming_the_pin | - | built |
+| split pin in sign-off | sign-off fails clkbuf_2 without the mcon between X's li1 and met1, naming pin X | tests/test_extraction.py::test_split_pin_fails_signoff_naming_the_pin | - | built |
 | inner node cut | static function test fails buf_1 extracted with its inner node's gate contacts removed | tests/test_static_func.py::test_buf_passes_and_cut_inner_node_fails | - | built |
 | filler supply short | supply test fails fill_2 with an li1 strap from VGND to VPWR | tests/test_static_func.py::test_filler_supply_short_fails | - | built |
 | nand2 gates crossed | static function test fails nand2_1 with A and B crossed between its networks | tests/test_static_func.py::test_nand2_schematic_passes_and_crossed_gates_fail | - | built |
