@@ -29,9 +29,9 @@ def what(cells) -> dict[str, tuple[str, ...]]:
 
 def characterise(build: Path, out: Path, workers: int = 2) -> dict:
     """{'sample': dir, 'dscrl_lib': path, 'result': liberty_run.RunResult}. The run works in a
-    build folder of its own (out/build, the cells' GDS copied from build/gds): the tests running
-    beside it extract and simulate in build/char/<cell>, and Magic rewrites a cell's netlists
-    there while an ngspice deck of this run may be reading them."""
+    build folder of its own (out/build, the cells' GDS copied from build/gds): nothing is taken
+    from the main build, its extractions included (out/build/extract), and the tests running
+    beside it simulate in build/char/<cell> without touching this run's files."""
     shutil.rmtree(out, ignore_errors=True)
     out.mkdir(parents=True)
     own = out / "build"

@@ -32,6 +32,7 @@ from pathlib import Path
 import klayout.db as db
 
 from cellaudit.errors import CellAuditError
+from cellaudit.formats.gds import read_cell
 from cellaudit.tech import ROOT, load
 
 GDS_DIR = ROOT / "build" / "gds"
@@ -119,16 +120,7 @@ def only_links(gds: Path | str, top: str | None = None) -> list[OnlyLink]:
     (a layout this cannot see into must not pass as 'nothing found')."""
     gds = Path(gds)
     top = top or gds.stem
-    if not gds.is_file():
-        raise CellAuditError(f"{gds}: GDS missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as exc:
-        raise CellAuditError(f"{gds}: not readable by KLayout ({exc})") from None
-    cell = layout.cell(top)
-    if cell is None:
-        raise CellAuditError(f"{gds}: no cell {top}")
+    layout, cell = read_cell(gds, top)
     nums = _layer_numbers()
     dbu = layout.dbu
 

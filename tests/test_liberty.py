@@ -43,7 +43,7 @@ NUM = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 def same_liberty(a: str, b: str, rel: float = 1e-3, abs_tol: float = 1e-9) -> str:
     """'' when the texts are equal but for numbers within rel/abs tolerance, else the first
     difference. The same batches on the same extraction give the same numbers (the extraction
-    writes its parasitics in one order: tools/magic.canonical_parasitics; before that an internal
+    writes its parasitics in one order: signoff/extraction.build_rc; before that an internal
     energy moved by up to 0.6 % between two extractions of one GDS). Magic still moves a parasitic
     by one unit of its 4th digit with the directory it runs in (nand2_2: 0.08547 against 0.08548
     fF, the same GDS), which moved Liberty numbers by up to 1.1e-5 between a fresh clone and the

@@ -2,9 +2,8 @@
 lib/<lib>__<corner>.lib for every shipped corner (char/corners.py LIBERTY_CORNERS).
 
 All work goes through the engine (char/engine.py) on Dask, cached under build/char/cache:
-  1. extraction: one Magic run per cell (RC netlist for simulation, LVS netlist for the CDL
-     check) from the GDS alone, ports in the declared order (library.pin_order), keyed by the
-     cell's GDS (timestamps zeroed), that order, Magic and our wrapper's source;
+  1. extraction: the build's one extraction of each cell (signoff/extraction.py, kept in
+     build/extract by its own key; made on the engine's workers where missing);
   2. static cells: one ngspice run per corner and batch of cells (static_char.py);
   3. DSCRL cells: char/dscrl_lib.py (owned by the DSCRL bench), one run per cell and corner, at
      the corners of char/corners.py CORNERS only (dscrl_lib takes a model section, not a

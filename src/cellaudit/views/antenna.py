@@ -14,6 +14,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ..errors import CellAuditError
+from ..formats.gds import read_cell
 from ..tech import Tech, load
 
 CONDUCTORS = ("poly", "licon1", "li1", "mcon", "met1", "via", "met2")
@@ -79,14 +80,7 @@ def from_canvas(cv) -> dict[str, tuple[float, float]]:
 
 
 def from_gds(path: Path | str, cell: str, tech: Tech | None = None) -> dict[str, tuple[float, float]]:
-    ly = kdb.Layout()
-    try:
-        ly.read(str(path))
-    except RuntimeError as exc:
-        raise CellAuditError(f"{path}: GDS not readable ({str(exc).splitlines()[0]})") from None
-    top = ly.cell(cell)
-    if top is None:
-        raise CellAuditError(f"{path}: no cell {cell}")
+    ly, top = read_cell(path, cell)
     return _areas(ly, top, tech or load(), str(path))
 
 

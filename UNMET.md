@@ -16,9 +16,13 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | DSCRL C_INT and node residue from one definition (phase2_params.node_charge): term 3 once a flip against the simulated flip energy | within 25% for every DSCRL cell | dscrl_maj3_lvt 0.732x, dscrl_mux2_lvt 0.724x, dscrl_xor2 1.334x | reports/phase2.md | make phase2 |
 | DSCRL lvt gates: C_INT against the standard twin's | within 15% | dscrl_xor2_lvt 0.830x | reports/phase2.md | make phase2 |
 | static cells: pre-layout worst-arc delay against the hd peer at fo4 and drive loads | within +-15% | 28 of 75 cells miss: and2_1, and2_2, and3_1, and3_2, and4_1, and4_2, clkbuf_4, clkbuf_8, dfstp_1, dfxtp_1, dfxtp_2, dfxtp_4, dlxtp_1, edfxtp_1, fa_1, inv_1, maj3_1, mux2_1, mux2_2, nand4_2, nor2_4, or2_1, or3_1, or3_2, or4_1, or4_2, xnor2_1, xnor2_2 | reports/sizing_prelayout.md | make sizing |
+| characterisation engine speed against lctime and CharLib | >= 3x the faster peer's table points per CPU-second | no ratio: neither produced a table (CharLib: failed (exit 1): IndexError: prop_in_out; lctime: not installable) | reports/char_bench.md | make bench-char |
+| gcd: clock period at tt | clock period at tt <= 1.15x sky130hd's | 1.575x (5.15 ns vs 3.27 ns) | reports/real_blocks.md (gcd) | make real-blocks |
+| adder4: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.674x (131.07 fJ/op vs hd 194.45 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
+| cmp8: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.758x (231.48 fJ/op vs hd 305.55 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
+| DSCRL VDL with margin | one VDL that keeps the stated swing (>= 90 % of VDL, every CL) with VDH > VDL + Vtn (100 nA Vtn) at every shipped corner and at VDH - 5 %, and passes every DSCRL cell's function test there | none: no VDL passes the buffer at every condition (none at ss_n40C_1v60 at VDH 1.71 V); VDL stays 0.95 V (the typical choice) | reports/dscrl_buf_sim.md | make dscrl-sim |
+| CI time, fresh clone on two cores | <= 30 min | 30.4 min (1822 s: cells 14, sign-off 197, audit 1, pytest 1588; 756 passed, 0 failed, 0 skipped; pytest 3113 CPU-s; the session's characterisation in the background 1318 CPU-s over 1546 s wall), taskset -c 0,1 with an empty HOME on an otherwise idle machine; the clones of bfe65e8 and dc48f2b took 43.1 and 43.2 min the same day, the same work costing 20-50 % more CPU-s (the machine's speed varies) | .ci/run stage table, 55ea887, 2026-12-17 | .ci/run |
 | docs/spec.md 6.3 every ordered pair | both decks on every ordered pair of our cells side by side (the audit's abutment check covers every pair geometrically, section 7.2) | not built | docs/spec.md section 6.3 | docs/spec.md |
-| docs/spec.md 6.6 per-net check | a check of the extracted netlist net by net | not built | docs/spec.md section 6.6 | docs/spec.md |
-| docs/spec.md 6.6 capacitance once | the extracted netlist counts each capacitance once | not built | docs/spec.md section 6.6 | docs/spec.md |
 | docs/spec.md 6.8 static arc resim | one arc of every static cell re-simulated against its committed table | not built | docs/spec.md section 6.8 | docs/spec.md |
 | docs/spec.md 8.1 every configured block runs | inv8_sc12t and inv8_hd (configured) run by make real-blocks and a test | not built | docs/spec.md section 8.1 | docs/spec.md |
 | docs/spec.md 8.11 missing slack | fails the block at that corner, unless the block has no such path (inv8: no clock) | not built | docs/spec.md section 8.11 | docs/spec.md |
@@ -26,9 +30,3 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | docs/spec.md 8.11 max_capacitance violators | none at every shipped corner | not built | docs/spec.md section 8.11 | docs/spec.md |
 | docs/spec.md 8.12 period search | the smallest period met, found by a search, checked against report_clock_min_period at a relaxed target | not built | docs/spec.md section 8.12 | docs/spec.md |
 | docs/spec.md 8.13 every configured block routed | mul4 (configured, with an hd twin) routed and signed off by a make target | not built | docs/spec.md section 8.13 | docs/spec.md |
-| characterisation engine speed against lctime and CharLib | >= 3x the faster peer's table points per CPU-second | no ratio: neither produced a table (CharLib: failed (exit 1): IndexError: prop_in_out; lctime: not installable) | reports/char_bench.md | make bench-char |
-| gcd: clock period at tt | clock period at tt <= 1.15x sky130hd's | 1.575x (5.15 ns vs 3.27 ns) | reports/real_blocks.md (gcd) | make real-blocks |
-| adder4: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.674x (131.07 fJ/op vs hd 194.45 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
-| cmp8: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.758x (231.48 fJ/op vs hd 305.55 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
-| DSCRL VDL with margin | one VDL that keeps the stated swing (>= 90 % of VDL, every CL) with VDH > VDL + Vtn (100 nA Vtn) at every shipped corner and at VDH - 5 %, and passes every DSCRL cell's function test there | none: no VDL passes the buffer at every condition (none at ss_n40C_1v60 at VDH 1.71 V); VDL stays 0.95 V (the typical choice) | reports/dscrl_buf_sim.md | make dscrl-sim |
-| CI time, fresh clone on two cores | <= 30 min | 30.4 min (1822 s: cells 14, sign-off 197, audit 1, pytest 1588; 756 passed, 0 failed, 0 skipped; pytest 3113 CPU-s; the session's characterisation in the background 1318 CPU-s over 1546 s wall), taskset -c 0,1 with an empty HOME on an otherwise idle machine; the clones of bfe65e8 and dc48f2b took 43.1 and 43.2 min the same day, the same work costing 20-50 % more CPU-s (the machine's speed varies) | .ci/run stage table, 55ea887, 2026-12-17 | .ci/run |
