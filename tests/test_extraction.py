@@ -319,3 +319,23 @@ def test_one_magic_run_per_cell_and_build(tmp_path):
     assert first.ran and not again.ran and again.rc_netlist == first.rc_netlist
     assert again.rc_netlist.read_text() == first.rc_netlist.read_text()
     assert len(list((build / extraction.STORE / c.full_name).iterdir())) == 1
+
+
+def test_a_floating_shape_is_one_net_with_unique_names(tmp_path):
+    """inv_1 with a floating met2 strip over it (no label, no contact): the former RC netlist
+    (Magic's, its parasitics renamed line by line) gave two capacitors one name and ngspice
+    refused the deck; the RC netlist here holds the strip as one more net, every name once, each
+    capacitance once, and the function test passes."""
+    import klayout.db as db
+    from cellaudit.char import static_func
+    c = cell("inv_1")
+    ly = db.Layout()
+    ly.read(str(BUILD / "gds" / f"{c.full_name}.gds"))
+    ly.cell(c.full_name).shapes(ly.layer(69, 20)).insert(db.Box(100, 1000, 300, 3000))
+    gds = tmp_path / f"{c.full_name}.gds"
+    ly.write(str(gds))
+    ex = extraction.extract(gds, c.full_name, tmp_path / "x", "rc", library.pin_order(c))
+    r = extraction.compare(ex.c_netlist, ex.rc_netlist, c.full_name)
+    floating = [n for n in r["nets"] if n.startswith("m2_")]
+    assert len(floating) == 1 and r["over"] == [] and r["devices"] == []
+    assert all(res.ok for res in static_func.run_cell(c, ex.rc_netlist, tmp_path / "f"))
