@@ -487,16 +487,16 @@ def run(build: Path, jobs: int = 2, lib_dir: Path | None = None, pattern: str | 
 # at two more, so that every shipped corner is re-simulated for cells of several kinds. Every
 # other pair is checked by its input key (input_key).
 CI_SAMPLE = {
-    "inv_1": ("tt_100C_1v80", "ss_n40C_1v60"),
+    "inv_1": ("tt_100C_1v80", "ss_100C_1v60"),
     "xor2_1": ("ss_100C_1v60", "ff_n40C_1v95"),
-    "dfrtp_1": ("ss_n40C_1v60", "ff_100C_1v95"),
+    "dfrtp_1": ("ss_100C_1v60", "ff_100C_1v95"),
     "dlclkp_1": ("tt_100C_1v80", "ff_n40C_1v95"),
     "conb_1": ("ss_100C_1v60", "ff_100C_1v95"),
-    "decap_4": ("ff_n40C_1v95", "ss_n40C_1v60"),
+    "decap_4": ("ff_n40C_1v95", "tt_100C_1v80"),
     "tap_1": ("tt_100C_1v80", "ss_100C_1v60"),
     "diode_2": ("ff_100C_1v95", "ss_100C_1v60"),
     "dscrl_buf": ("tt_100C_1v80", "ff_n40C_1v95"),
-    "dscrl_xor2": ("ss_n40C_1v60", "ff_100C_1v95"),
+    "dscrl_xor2": ("ss_100C_1v60", "ff_100C_1v95"),
 }
 
 

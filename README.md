@@ -52,8 +52,10 @@ while the other tests run (tests/background.py, conftest.py; the tests that read
 `pytest` prints their CPU and wall seconds); each test's CPU seconds are in build/pytest.xml and
 the 15 slowest tests in the `.ci/run` list. UNMET.md holds the 30-minute goal. `make placements`
 (the search for every cell) costs about 420 CPU-s (`make placements-check`, 3 min on 6 cores).
-`make liberty` (every cell at the six shipped corners) costs 16474 CPU-s, 2746 a corner
-(reports/liberty_run.txt; the run from scratch at b8f4a51: 2860 s wall on 6 workers).
+`make liberty` (every cell at the five shipped corners) costs 15765 CPU-s, 3153 a corner
+(reports/liberty_run.txt; regenerated on 2026-12-18 from the netlists of 2b0f6ec's one extraction, on
+6 workers in two runs: 498 s until an error after the typical corner's static cells, then 2729 s
+for the rest, ss_n40C_1v60 included until its two DSCRL failures).
 
 `make` creates `.venv/` from `pyproject.toml`; all build output goes under `build/` (never committed).
 Every entry point checks its tools and the kit before any work and stops with one line
@@ -92,7 +94,7 @@ Other make targets (each rewrites its committed report from a fresh run):
 | `make audit LEF=cells.lef GDS=cells.gds [LIB="a.lib b.lib"] [VERILOG=cells.v]` | the same checks on any library, over the kit's tech LEF found from $PDK_ROOT; reports in build/audit_other (exit 0 clean, 1 findings, 2 bad input) |
 | `make placements [CELLS=glob]` / `make placements-check` | the width-ranked placement search (counted in tries) for every cell with transistors: rewrites cells/*/placement.yaml / writes nothing and fails where the search finds another placement than the committed one |
 | `make area` | reports/area.md: LEF areas beside the hd cells |
-| `make liberty` | characterise every cell (combinational: NLDM arcs per sensitisation; registers, latch, clock gate: char/static_seq.py, clock-to-output, setup/hold/recovery/removal by bisection, pulse widths) on its RC-extracted netlist and rewrite lib/*.lib at the shipped corners of tech/sky130/operating_points.yaml (six of the kit's: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v60, ff_100C_1v95; ss_n40C_1v28 is left out, its reason stated there; register bench frames stretch with each corner's probed slow-down) (our engine, src/cellaudit/char/engine.py: ngspice batches on Dask, cached under build/char/cache; `cellaudit liberty --scheduler ADDRESS` runs on any Dask scheduler), cost in reports/liberty_run.txt |
+| `make liberty` | characterise every cell (combinational: NLDM arcs per sensitisation; registers, latch, clock gate: char/static_seq.py, clock-to-output, setup/hold/recovery/removal by bisection, pulse widths) on its RC-extracted netlist and rewrite lib/*.lib at the shipped corners of tech/sky130/operating_points.yaml (five of the kit's: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ff_100C_1v95; ss_n40C_1v60 and ss_n40C_1v28 are left out, their reasons stated there; register bench frames stretch with each corner's probed slow-down) (our engine, src/cellaudit/char/engine.py: ngspice batches on Dask, cached under build/char/cache; `cellaudit liberty --scheduler ADDRESS` runs on any Dask scheduler), cost in reports/liberty_run.txt |
 | `make views` | lib/splitclock_sc12t.cdl and lib/splitclock_sc12t.spice from the hand-written schematics |
 | `make bench-char` | our engine beside CharLib/lctime on inv_1, nand2_1, a21oi_1 (reports/char_bench.md; installs `.[bench]`) |
 | `make static-vs-hd` | every static cell beside its sky130_fd_sc_hd peer, and our characteriser on kit netlists against the kit's Liberty (reports/static_vs_hd.md) |

@@ -478,7 +478,7 @@ Only the settings the bench states as limits are listed; Gear integration and th
 
 ### 4.1 PVT points
 
-These are the kit's PVT points under its naming (<process>_<temp>C_<volts>). `model` is the section of the kit's combined sky130 model library, and `vdd` is VPWR = VPB of the static cells (the DSCRL levels are 3.1's at every corner). `rc` is the RC-extraction corner the real-block sign-off times the corner with (section 8.7): it extracts the routed block with OpenRCX once per RC corner of the shipped corners, with the kit's rules of that name (4.3). A shipped corner has a committed Liberty holding every LEF cell; the one unshipped corner states why, and is neither extracted for nor timed.
+These are the kit's PVT points under its naming (<process>_<temp>C_<volts>). `model` is the section of the kit's combined sky130 model library, and `vdd` is VPWR = VPB of the static cells (the DSCRL levels are 3.1's at every corner). `rc` is the RC-extraction corner the real-block sign-off times the corner with (section 8.7): it extracts the routed block with OpenRCX once per RC corner of the shipped corners, with the kit's rules of that name (4.3). A shipped corner has a committed Liberty holding every LEF cell; an unshipped corner states why, and is neither extracted for nor timed.
 
 | corner | model | temp (C) | vdd (V) | rc | ship | why | held by |
 |---|---|---|---|---|---|---|---|
@@ -486,7 +486,7 @@ These are the kit's PVT points under its naming (<process>_<temp>C_<volts>). `mo
 | ss_100C_1v60 | ss | 100 | 1.6 | max | true | none | yaml:tech/sky130/operating_points.yaml:corners.ss_100C_1v60 |
 | ff_n40C_1v95 | ff | -40 | 1.95 | min | true | none | yaml:tech/sky130/operating_points.yaml:corners.ff_n40C_1v95 |
 | tt_100C_1v80 | tt | 100 | 1.8 | nom | true | none | yaml:tech/sky130/operating_points.yaml:corners.tt_100C_1v80 |
-| ss_n40C_1v60 | ss | -40 | 1.6 | max | true | none | yaml:tech/sky130/operating_points.yaml:corners.ss_n40C_1v60 |
+| ss_n40C_1v60 | ss | -40 | 1.6 | max | false | on netlists that count each capacitance once (docs/spec.md 6.6) make liberty stops on dscrl_mux2_lvt_1 (X) and dscrl_or2_1 (X_N) there, an output never crossing 50 % of VDL at any load, and the sign-off DSCRL function test run there (T 4 ns, CL 0.1 pF) fails those two and dscrl_xor2_2, a rail that should stay low rising to 0.88 V; all three pass at tt_025C_1v80 and ss_100C_1v60, and passed here on the former netlists | yaml:tech/sky130/operating_points.yaml:corners.ss_n40C_1v60 |
 | ss_n40C_1v28 | ss | -40 | 1.28 | max | false | fa_1 ran past make liberty's 1200 s job limit there (18 arcs in one deck); the registers characterise there (frames 3.5-4.5x) at about 3500 CPU-s | yaml:tech/sky130/operating_points.yaml:corners.ss_n40C_1v28 |
 | ff_100C_1v95 | ff | 100 | 1.95 | min | true | none | yaml:tech/sky130/operating_points.yaml:corners.ff_100C_1v95 |
 

@@ -37,10 +37,10 @@ E = integral of -v*i of the cell's own PCH1 (PCL1) source over two steady-state 
 
 | cell | T (ns) | f (MHz) | E_PCH RC (fJ) | E_PCL RC (fJ) | E_PCH schematic (fJ) | E_PCL schematic (fJ) | paper Table 1, 0.6 um HSPICE, comparison only: E_PCH / E_PCL (fJ) |
 |---|---|---|---|---|---|---|---|
-| splitclock_sc12t__dscrl_buf_1 | 30 | 4.167 | 4.06 | 1.85 | 2.09 | 1.61 | 30.9 / 6.42 |
-| splitclock_sc12t__dscrl_buf_lvt_1 | 30 | 4.167 | 2.88 | 1.84 | 1.95 | 1.61 | 30.9 / 6.42 |
-| splitclock_sc12t__dscrl_buf_1 | 4 | 31.25 | 6.47 | 10.24 | 3.25 | 8.68 | 97.2 / 44.40 |
-| splitclock_sc12t__dscrl_buf_lvt_1 | 4 | 31.25 | 4.54 | 10.16 | 2.34 | 8.69 | 97.2 / 44.40 |
+| splitclock_sc12t__dscrl_buf_1 | 30 | 4.167 | 5.28 | 1.85 | 2.09 | 1.61 | 30.9 / 6.42 |
+| splitclock_sc12t__dscrl_buf_lvt_1 | 30 | 4.167 | 3.78 | 1.84 | 1.95 | 1.61 | 30.9 / 6.42 |
+| splitclock_sc12t__dscrl_buf_1 | 4 | 31.25 | 8.44 | 10.22 | 3.25 | 8.68 | 97.2 / 44.40 |
+| splitclock_sc12t__dscrl_buf_lvt_1 | 4 | 31.25 | 5.96 | 10.14 | 2.34 | 8.69 | 97.2 / 44.40 |
 
 The paper's figures (Table 1, 4-phase, CL = 0.1 pF; 0.6 um process, HSPICE, its own supply levels) are for comparison only, never a pass mark. Its columns are printed as 4.1625 MHz (T = 30 ns) and 31.21875 MHz (T = 4 ns). We name each figure by the source it is measured on.
 
@@ -50,38 +50,38 @@ The paper's figures (Table 1, 4-phase, CL = 0.1 pF; 0.6 um process, HSPICE, its 
 
 | cell | corner | result | cycles | min high (% VDL) | max low (mV) | reference | run (s) |
 |---|---|---|---|---|---|---|---|
-| splitclock_sc12t__dscrl_and2_1 | tt | PASS | 17 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 2.9 |
-| splitclock_sc12t__dscrl_and2_1 | ss | PASS | 17 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 2.9 |
-| splitclock_sc12t__dscrl_and2_2 | tt | PASS | 17 | 99.6 | 0.3 | Verilog model (Icarus), = logic key | 3.4 |
-| splitclock_sc12t__dscrl_and2_2 | ss | PASS | 17 | 99.5 | 0.4 | Verilog model (Icarus), = logic key | 3.5 |
-| splitclock_sc12t__dscrl_and2_lvt_1 | tt | PASS | 17 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 2.9 |
-| splitclock_sc12t__dscrl_and2_lvt_1 | ss | PASS | 17 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 2.9 |
-| splitclock_sc12t__dscrl_buf_1 | tt | PASS | 10 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 1.5 |
-| splitclock_sc12t__dscrl_buf_1 | ss | PASS | 10 | 97.8 | 0.1 | Verilog model (Icarus), = logic key | 1.5 |
-| splitclock_sc12t__dscrl_buf_lvt_1 | tt | PASS | 10 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 1.6 |
-| splitclock_sc12t__dscrl_buf_lvt_1 | ss | PASS | 10 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 1.5 |
-| splitclock_sc12t__dscrl_maj3_1 | tt | PASS | 18 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 4.9 |
-| splitclock_sc12t__dscrl_maj3_1 | ss | PASS | 18 | 97.8 | 0.1 | Verilog model (Icarus), = logic key | 5.1 |
-| splitclock_sc12t__dscrl_maj3_lvt_1 | tt | PASS | 18 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 5.1 |
-| splitclock_sc12t__dscrl_maj3_lvt_1 | ss | PASS | 18 | 97.8 | 0.1 | Verilog model (Icarus), = logic key | 4.9 |
-| splitclock_sc12t__dscrl_mux2_1 | tt | PASS | 18 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 3.8 |
-| splitclock_sc12t__dscrl_mux2_1 | ss | PASS | 18 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 3.9 |
-| splitclock_sc12t__dscrl_mux2_lvt_1 | tt | PASS | 18 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 4.0 |
-| splitclock_sc12t__dscrl_mux2_lvt_1 | ss | PASS | 18 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 4.1 |
-| splitclock_sc12t__dscrl_or2_1 | tt | PASS | 17 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 3.0 |
-| splitclock_sc12t__dscrl_or2_1 | ss | PASS | 17 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 3.0 |
-| splitclock_sc12t__dscrl_or2_lvt_1 | tt | PASS | 17 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 3.4 |
-| splitclock_sc12t__dscrl_or2_lvt_1 | ss | PASS | 17 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 3.1 |
-| splitclock_sc12t__dscrl_xor2_1 | tt | PASS | 17 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 4.2 |
-| splitclock_sc12t__dscrl_xor2_1 | ss | PASS | 17 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 4.1 |
+| splitclock_sc12t__dscrl_and2_1 | tt | PASS | 17 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 4.0 |
+| splitclock_sc12t__dscrl_and2_1 | ss | PASS | 17 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 3.6 |
+| splitclock_sc12t__dscrl_and2_2 | tt | PASS | 17 | 99.6 | 0.3 | Verilog model (Icarus), = logic key | 4.8 |
+| splitclock_sc12t__dscrl_and2_2 | ss | PASS | 17 | 99.5 | 0.4 | Verilog model (Icarus), = logic key | 4.5 |
+| splitclock_sc12t__dscrl_and2_lvt_1 | tt | PASS | 17 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 4.7 |
+| splitclock_sc12t__dscrl_and2_lvt_1 | ss | PASS | 17 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 3.4 |
+| splitclock_sc12t__dscrl_buf_1 | tt | PASS | 10 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 1.9 |
+| splitclock_sc12t__dscrl_buf_1 | ss | PASS | 10 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 2.0 |
+| splitclock_sc12t__dscrl_buf_lvt_1 | tt | PASS | 10 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 1.8 |
+| splitclock_sc12t__dscrl_buf_lvt_1 | ss | PASS | 10 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 2.0 |
+| splitclock_sc12t__dscrl_maj3_1 | tt | PASS | 18 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 6.1 |
+| splitclock_sc12t__dscrl_maj3_1 | ss | PASS | 18 | 97.8 | 0.1 | Verilog model (Icarus), = logic key | 8.1 |
+| splitclock_sc12t__dscrl_maj3_lvt_1 | tt | PASS | 18 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 5.8 |
+| splitclock_sc12t__dscrl_maj3_lvt_1 | ss | PASS | 18 | 97.8 | 0.1 | Verilog model (Icarus), = logic key | 6.2 |
+| splitclock_sc12t__dscrl_mux2_1 | tt | PASS | 18 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 4.6 |
+| splitclock_sc12t__dscrl_mux2_1 | ss | PASS | 18 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 4.6 |
+| splitclock_sc12t__dscrl_mux2_lvt_1 | tt | PASS | 18 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 5.2 |
+| splitclock_sc12t__dscrl_mux2_lvt_1 | ss | PASS | 18 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 4.8 |
+| splitclock_sc12t__dscrl_or2_1 | tt | PASS | 17 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 3.6 |
+| splitclock_sc12t__dscrl_or2_1 | ss | PASS | 17 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 3.5 |
+| splitclock_sc12t__dscrl_or2_lvt_1 | tt | PASS | 17 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 4.2 |
+| splitclock_sc12t__dscrl_or2_lvt_1 | ss | PASS | 17 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 3.3 |
+| splitclock_sc12t__dscrl_xor2_1 | tt | PASS | 17 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 4.4 |
+| splitclock_sc12t__dscrl_xor2_1 | ss | PASS | 17 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 4.3 |
 | splitclock_sc12t__dscrl_xor2_2 | tt | PASS | 17 | 99.6 | 0.3 | Verilog model (Icarus), = logic key | 4.6 |
-| splitclock_sc12t__dscrl_xor2_2 | ss | PASS | 17 | 99.5 | 0.5 | Verilog model (Icarus), = logic key | 4.4 |
-| splitclock_sc12t__dscrl_xor2_lvt_1 | tt | PASS | 17 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 3.5 |
-| splitclock_sc12t__dscrl_xor2_lvt_1 | ss | PASS | 17 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 3.7 |
+| splitclock_sc12t__dscrl_xor2_2 | ss | PASS | 17 | 99.5 | 0.5 | Verilog model (Icarus), = logic key | 4.8 |
+| splitclock_sc12t__dscrl_xor2_lvt_1 | tt | PASS | 17 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 3.9 |
+| splitclock_sc12t__dscrl_xor2_lvt_1 | ss | PASS | 17 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 4.0 |
 
 Damaged cases (make test, docs/spec.md 6.11): node B cut in the extracted netlist of AND2 (tt) and XOR2 (ss) fails; MUX2 with its S and S_N nets exchanged inside the cell fails; the sign-off entry of a buffer with node B cut fails.
 
 Energy per cycle of every DSCRL cell: reports/datasheet.md (`make sweep`, the same bench).
 
 
-RC run: 52 s wall (2 ngspice runs in parallel; function tests 50 s). The run (s) column and these totals are wall times and depend on the machine's load (this run: a shared machine, other sessions' simulations running beside it).
+RC run: 65 s wall (2 ngspice runs in parallel; function tests 62 s). The run (s) column and these totals are wall times and depend on the machine's load (this run: a shared machine, other sessions' simulations running beside it).

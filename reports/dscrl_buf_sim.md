@@ -24,10 +24,10 @@ sky130_fd_pr__nfet_01v8 W 1.0 / L 0.15 (the N3/N4 size), tt 25 C, body at 0 V, s
 
 Criterion: the output that should be 1 reaches >= 95 % of VDL on the PCL plateau (max over t5 of a steady-state cycle; X and X_N both checked), and VDH > VDL + Vtn(Vsb = VDL). The chosen VDL is the highest grid value (0.6-1.2 V, 0.05 V steps; first contiguous passing range) that meets it for every one of the paper's 20 CL values 0.01-0.95 pF at T = 30 ns, and at T = 4 ns for CL <= 0.1 pF (the load of the function and energy runs). At T = 4 ns the 1.0 um N3/N4 cannot charge 0.95 pF within one 4 ns plateau at any VDL: the table gives the largest CL tracked there (heavier loads are for the drive-2 cells). Full table: `reports/dscrl_vdl_sweep.csv`; plot: `reports/dscrl_vdl_sweep.png`.
 
-| T (ns) | period (ns) | highest VDL tracking all CL (V) | lowest (V) | worst reach at chosen VDL | sweep wall time (s, 5 ngspice runs in parallel) |
+| T (ns) | period (ns) | highest VDL tracking all CL (V) | lowest (V) | worst reach at chosen VDL | sweep wall time (s, 2 ngspice runs in parallel) |
 |---|---|---|---|---|---|
-| 30 | 240 | 0.95 | 0.65 | 97.6 % | 35 |
-| 4 | 32 | none | none | 81.6 % | 27 |
+| 30 | 240 | 0.95 | 0.65 | 97.6 % | 54 |
+| 4 | 32 | none | none | 81.6 % | 60 |
 
 Largest CL (pF) at which the output still reaches 95 % of VDL:
 
@@ -60,7 +60,7 @@ The same sweep (VDL 0.6-1 V; T = 30 ns over the 20 CL, the faster T up to 0.1 pF
 Every buffer-passing VDL (highest first, up to the typical choice) is then tried on every DSCRL cell's RC-extracted netlist under every condition above: the function test (T = 4 ns, CL 0.1 pF) with the sign-off input sequence (char/dscrl_rc.py) and with the energy/Liberty pattern (the bench's 'alternate' policy).
 
 
-**VDL with margin: none** (282 s of sweeps and cell tests). tech/sky130/operating_points.yaml holds dscrl.vdl = 0.95 V, the typical choice: every figure of the reports is at that VDL; the margin is unmet (UNMET.md).
+**VDL with margin: none** (607 s of sweeps and cell tests). tech/sky130/operating_points.yaml holds dscrl.vdl = 0.95 V, the typical choice: every figure of the reports is at that VDL; the margin is unmet (UNMET.md).
 
 Below the lowest passing VDL the inputs (which swing only to VDL, being a previous stage's outputs) no longer turn the input pair N1/N2 on far enough to discharge the node left at |Vtp| within one part T: dual-swing logic needs VDL well above the input devices' Vtn (about 0.69 V at Vsb = 0; more margin at the shorter T) as well as below VDH - Vtn.
 
@@ -76,14 +76,14 @@ VDL = 0.95 V, CL = 0.1 pF on X and X_N. Inputs: every ordered pair of consecutiv
 
 | cell | corner | T (ns) | result | min high (% VDL) | max low (mV) | run (s) |
 |---|---|---|---|---|---|---|
-| splitclock_sc12t__dscrl_buf_1 | tt | 30 | PASS | 100.0 | 0.0 | 0.9 |
-| splitclock_sc12t__dscrl_buf_1 | tt | 4 | PASS | 98.3 | 0.0 | 0.9 |
-| splitclock_sc12t__dscrl_buf_1 | ss | 30 | PASS | 100.0 | 0.0 | 0.9 |
+| splitclock_sc12t__dscrl_buf_1 | tt | 30 | PASS | 100.0 | 0.0 | 1.2 |
+| splitclock_sc12t__dscrl_buf_1 | tt | 4 | PASS | 98.3 | 0.0 | 1.2 |
+| splitclock_sc12t__dscrl_buf_1 | ss | 30 | PASS | 100.0 | 0.0 | 1.0 |
 | splitclock_sc12t__dscrl_buf_1 | ss | 4 | PASS | 98.0 | 0.0 | 1.2 |
-| splitclock_sc12t__dscrl_buf_lvt_1 | tt | 30 | PASS | 100.0 | 0.0 | 0.9 |
-| splitclock_sc12t__dscrl_buf_lvt_1 | tt | 4 | PASS | 98.3 | 0.0 | 0.9 |
-| splitclock_sc12t__dscrl_buf_lvt_1 | ss | 30 | PASS | 100.0 | 0.0 | 0.9 |
-| splitclock_sc12t__dscrl_buf_lvt_1 | ss | 4 | PASS | 98.0 | 0.0 | 0.9 |
+| splitclock_sc12t__dscrl_buf_lvt_1 | tt | 30 | PASS | 100.0 | 0.0 | 1.0 |
+| splitclock_sc12t__dscrl_buf_lvt_1 | tt | 4 | PASS | 98.3 | 0.0 | 1.1 |
+| splitclock_sc12t__dscrl_buf_lvt_1 | ss | 30 | PASS | 100.0 | 0.0 | 1.0 |
+| splitclock_sc12t__dscrl_buf_lvt_1 | ss | 4 | PASS | 98.0 | 0.0 | 1.1 |
 
 ## Energy per cycle (tt, CL = 0.1 pF on each output)
 
@@ -98,7 +98,7 @@ E = integral of -v*i of the cell's own PCH1 (PCL1) source over two steady-state 
 
 The paper's values (Table 1, 0.6 um HSPICE, its own supply levels) are its 4-phase, CL = 0.1 pF entries: the column printed as 4.1625 MHz (T = 30 ns; recomputed 1/(8 x 30 ns) = 4.1667 MHz) and the one printed as 31.21875 MHz (T = 4 ns; recomputed 1/(8 x 4 ns) = 31.25 MHz). are for comparison only, never a pass mark. In the paper's text the first term of Eq. (1) (N3/N4 charging CL from PCL) is called E_PCH, but its table's E_PCL is the column that grows with CL; we name each figure by the source it is measured on.
 
-Whole `make dscrl-sim` run: 348 s (5 parallel ngspice runs).
+Whole `make dscrl-sim` run: 729 s (2 parallel ngspice runs).
 
 ## Not covered here
 

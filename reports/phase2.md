@@ -31,20 +31,20 @@ PCL3    -  \  _  _  _  /
 
 | cell | 4phase T=4 ns (31.25 MHz) | 6phase T=4 ns (41.67 MHz) | 4phase T=3 ns (41.67 MHz) |
 |---|---|---|---|
-| dscrl_and2 | PASS (34/34; min 1 98.2 %, max 0 0 mV) | PASS (34/34; min 1 98.2 %, max 0 0 mV) | not run |
+| dscrl_and2 | PASS (34/34; min 1 98.2 %, max 0 0 mV) | PASS (34/34; min 1 98.2 %, max 0 1 mV) | not run |
 | dscrl_and2_2 | PASS (34/34; min 1 99.6 %, max 0 0 mV) | PASS (34/34; min 1 99.6 %, max 0 1 mV) | not run |
 | dscrl_and2_lvt | PASS (34/34; min 1 98.2 %, max 0 0 mV) | PASS (34/34; min 1 98.2 %, max 0 1 mV) | not run |
 | dscrl_buf | PASS (10/10; min 1 98.2 %, max 0 0 mV) | PASS (10/10; min 1 98.2 %, max 0 1 mV) | PASS (10/10; min 1 97.2 %, max 0 0 mV) |
 | dscrl_buf_lvt | PASS (10/10; min 1 98.2 %, max 0 0 mV) | PASS (10/10; min 1 98.2 %, max 0 1 mV) | PASS (10/10; min 1 97.2 %, max 0 0 mV) |
 | dscrl_maj3 | PASS (130/130; min 1 98.2 %, max 0 0 mV) | PASS (130/130; min 1 98.2 %, max 0 1 mV) | not run |
-| dscrl_maj3_lvt | PASS (130/130; min 1 98.2 %, max 0 0 mV) | PASS (130/130; min 1 98.2 %, max 0 0 mV) | not run |
-| dscrl_mux2 | PASS (130/130; min 1 98.2 %, max 0 0 mV) | PASS (130/130; min 1 98.2 %, max 0 0 mV) | not run |
+| dscrl_maj3_lvt | PASS (130/130; min 1 98.2 %, max 0 0 mV) | PASS (130/130; min 1 98.2 %, max 0 1 mV) | not run |
+| dscrl_mux2 | PASS (130/130; min 1 98.2 %, max 0 0 mV) | PASS (130/130; min 1 98.2 %, max 0 1 mV) | not run |
 | dscrl_mux2_lvt | PASS (130/130; min 1 98.2 %, max 0 0 mV) | PASS (130/130; min 1 98.2 %, max 0 0 mV) | not run |
 | dscrl_or2 | PASS (34/34; min 1 98.2 %, max 0 0 mV) | PASS (34/34; min 1 98.2 %, max 0 1 mV) | not run |
 | dscrl_or2_lvt | PASS (34/34; min 1 98.2 %, max 0 0 mV) | PASS (34/34; min 1 98.2 %, max 0 1 mV) | not run |
 | dscrl_xor2 | PASS (34/34; min 1 98.2 %, max 0 0 mV) | PASS (34/34; min 1 98.2 %, max 0 1 mV) | not run |
 | dscrl_xor2_2 | PASS (34/34; min 1 99.6 %, max 0 0 mV) | PASS (34/34; min 1 99.6 %, max 0 1 mV) | not run |
-| dscrl_xor2_lvt | PASS (34/34; min 1 98.2 %, max 0 0 mV) | PASS (34/34; min 1 98.2 %, max 0 0 mV) | not run |
+| dscrl_xor2_lvt | PASS (34/34; min 1 98.2 %, max 0 0 mV) | PASS (34/34; min 1 98.2 %, max 0 1 mV) | not run |
 
 ## 4-phase vs 6-phase: energy per cycle
 
@@ -52,48 +52,48 @@ CL = 0.3 pF. E_PCH / E_PCL in fJ per cycle (4-phase -> 6-phase), and the ratio o
 
 | cell | equal T = 4 ns | equal T = 30 ns | equal f = 4.17 MHz | equal f = 41.7 MHz |
 |---|---|---|---|---|
-| dscrl_and2 | 7.11/66.6 -> 7.10/66.6 (1.000) | - | - | 7.79/80.1 -> 7.10/66.6 (0.838) |
-| dscrl_and2_2 | 9.38/41.5 -> 9.37/41.5 (1.000) | - | - | 10.36/51.3 -> 9.37/41.5 (0.825) |
-| dscrl_and2_lvt | 5.25/66.5 -> 5.20/66.5 (0.999) | - | - | 6.02/80.0 -> 5.20/66.5 (0.834) |
-| dscrl_buf | 6.46/67.0 -> 6.46/67.0 (1.000) | 4.06/14.3 -> 4.05/14.3 (1.000) | 4.06/14.3 -> 3.85/11.2 (0.819) | 7.06/80.6 -> 6.46/67.0 (0.838) |
-| dscrl_buf_lvt | 4.53/66.5 -> 4.48/66.5 (0.999) | 2.88/14.2 -> 2.54/14.2 (0.980) | 2.88/14.2 -> 2.55/11.1 (0.800) | 5.17/80.0 -> 4.48/66.5 (0.833) |
-| dscrl_maj3 | 8.06/67.8 -> 8.06/67.8 (1.000) | - | - | 8.81/81.4 -> 8.06/67.8 (0.841) |
-| dscrl_maj3_lvt | 6.53/67.7 -> 6.49/67.7 (1.000) | - | - | 7.45/81.3 -> 6.49/67.7 (0.836) |
-| dscrl_mux2 | 8.79/66.3 -> 8.79/66.3 (1.000) | - | - | 9.64/79.8 -> 8.79/66.3 (0.840) |
-| dscrl_mux2_lvt | 6.31/65.8 -> 6.27/65.8 (1.000) | - | - | 7.29/79.2 -> 6.27/65.8 (0.833) |
-| dscrl_or2 | 7.52/66.6 -> 7.52/66.6 (1.000) | - | - | 8.24/80.1 -> 7.52/66.6 (0.839) |
-| dscrl_or2_lvt | 5.62/66.5 -> 5.57/66.5 (0.999) | - | - | 6.44/80.0 -> 5.57/66.5 (0.834) |
-| dscrl_xor2 | 8.43/65.7 -> 8.42/65.7 (1.000) | - | - | 9.24/79.1 -> 8.42/65.7 (0.839) |
-| dscrl_xor2_2 | 10.13/40.0 -> 10.13/40.0 (1.000) | - | - | 11.20/49.4 -> 10.13/40.0 (0.827) |
-| dscrl_xor2_lvt | 5.65/66.0 -> 5.60/66.0 (1.000) | - | - | 6.51/79.4 -> 5.60/66.0 (0.833) |
+| dscrl_and2 | 9.52/66.5 -> 9.52/66.5 (1.000) | - | - | 10.45/80.0 -> 9.52/66.5 (0.841) |
+| dscrl_and2_2 | 12.03/41.4 -> 12.03/41.4 (1.000) | - | - | 13.32/51.2 -> 12.03/41.4 (0.828) |
+| dscrl_and2_lvt | 6.61/66.5 -> 6.57/66.5 (0.999) | - | - | 7.52/80.0 -> 6.57/66.5 (0.835) |
+| dscrl_buf | 8.42/67.0 -> 8.42/67.0 (1.000) | 5.28/14.3 -> 5.27/14.3 (1.000) | 5.28/14.3 -> 5.00/11.2 (0.827) | 9.19/80.5 -> 8.42/67.0 (0.840) |
+| dscrl_buf_lvt | 5.95/66.5 -> 5.90/66.5 (0.999) | 3.78/14.2 -> 3.44/14.2 (0.981) | 3.78/14.2 -> 3.41/11.1 (0.807) | 6.72/80.0 -> 5.90/66.5 (0.835) |
+| dscrl_maj3 | 9.96/67.7 -> 9.96/67.8 (1.000) | - | - | 10.93/81.4 -> 9.96/67.8 (0.842) |
+| dscrl_maj3_lvt | 8.22/67.6 -> 8.21/67.6 (1.000) | - | - | 9.34/81.2 -> 8.21/67.6 (0.838) |
+| dscrl_mux2 | 11.18/66.3 -> 11.18/66.3 (1.000) | - | - | 12.37/79.8 -> 11.18/66.3 (0.841) |
+| dscrl_mux2_lvt | 8.58/65.8 -> 8.58/65.8 (1.000) | - | - | 9.94/79.2 -> 8.58/65.8 (0.834) |
+| dscrl_or2 | 9.94/66.5 -> 9.94/66.5 (1.000) | - | - | 10.96/80.0 -> 9.94/66.5 (0.841) |
+| dscrl_or2_lvt | 7.42/66.5 -> 7.38/66.5 (1.000) | - | - | 8.46/80.0 -> 7.38/66.5 (0.835) |
+| dscrl_xor2 | 9.79/65.7 -> 9.77/65.7 (1.000) | - | - | 10.83/79.1 -> 9.77/65.7 (0.840) |
+| dscrl_xor2_2 | 13.02/39.8 -> 13.00/39.9 (1.000) | - | - | 14.58/49.2 -> 13.00/39.9 (0.828) |
+| dscrl_xor2_lvt | 7.63/66.0 -> 7.59/66.0 (1.000) | - | - | 8.81/79.4 -> 7.59/66.0 (0.834) |
 
 CL = 0.95 pF. E_PCH / E_PCL in fJ per cycle (4-phase -> 6-phase), and the ratio of the totals E6/E4.
 
 | cell | equal T = 4 ns | equal T = 30 ns | equal f = 4.17 MHz | equal f = 41.7 MHz |
 |---|---|---|---|---|
-| dscrl_and2 | 6.98/372.6 -> 6.98/372.5 (1.000) | - | - | 7.63/394.1 -> 6.98/372.5 (0.945) |
-| dscrl_and2_2 | 9.30/281.4 -> 9.29/281.3 (1.000) | - | - | 10.20/325.6 -> 9.29/281.3 (0.865) |
-| dscrl_and2_lvt | 5.14/372.5 -> 5.09/372.4 (1.000) | - | - | 5.88/394.1 -> 5.09/372.4 (0.944) |
-| dscrl_buf | 6.34/373.7 -> 6.34/373.6 (1.000) | 4.06/113.1 -> 4.05/113.1 (1.000) | 4.06/113.1 -> 3.85/90.6 (0.807) | 6.90/394.8 -> 6.34/373.6 (0.946) |
-| dscrl_buf_lvt | 4.42/372.5 -> 4.38/372.4 (1.000) | 2.88/112.2 -> 2.54/112.2 (0.997) | 2.88/112.2 -> 2.55/90.0 (0.804) | 5.03/394.1 -> 4.38/372.4 (0.944) |
-| dscrl_maj3 | 7.94/375.7 -> 7.93/375.6 (1.000) | - | - | 8.65/396.0 -> 7.93/375.6 (0.948) |
-| dscrl_maj3_lvt | 6.42/375.4 -> 6.38/375.3 (1.000) | - | - | 7.31/395.8 -> 6.38/375.3 (0.947) |
-| dscrl_mux2 | 8.66/371.9 -> 8.66/371.8 (1.000) | - | - | 9.48/393.7 -> 8.66/371.8 (0.944) |
-| dscrl_mux2_lvt | 6.20/370.5 -> 6.16/370.4 (1.000) | - | - | 7.14/392.8 -> 6.16/370.4 (0.942) |
-| dscrl_or2 | 7.40/372.6 -> 7.39/372.5 (1.000) | - | - | 8.08/394.1 -> 7.39/372.5 (0.945) |
-| dscrl_or2_lvt | 5.51/372.5 -> 5.47/372.4 (1.000) | - | - | 6.30/394.1 -> 5.47/372.4 (0.944) |
-| dscrl_xor2 | 8.30/370.2 -> 8.29/370.2 (1.000) | - | - | 9.06/392.6 -> 8.29/370.2 (0.942) |
-| dscrl_xor2_2 | 10.07/272.0 -> 10.06/272.0 (1.000) | - | - | 11.06/316.2 -> 10.06/272.0 (0.862) |
-| dscrl_xor2_lvt | 5.54/371.0 -> 5.49/370.9 (1.000) | - | - | 6.36/393.1 -> 5.49/370.9 (0.942) |
+| dscrl_and2 | 9.39/372.5 -> 9.39/372.4 (1.000) | - | - | 10.28/394.0 -> 9.39/372.4 (0.944) |
+| dscrl_and2_2 | 11.95/281.2 -> 11.94/281.1 (1.000) | - | - | 13.15/325.3 -> 11.94/281.1 (0.866) |
+| dscrl_and2_lvt | 6.51/372.5 -> 6.46/372.4 (1.000) | - | - | 7.39/394.0 -> 6.46/372.4 (0.944) |
+| dscrl_buf | 8.30/373.7 -> 8.30/373.6 (1.000) | 5.27/113.0 -> 5.27/113.0 (1.000) | 5.27/113.0 -> 5.00/90.6 (0.808) | 9.03/394.8 -> 8.30/373.6 (0.946) |
+| dscrl_buf_lvt | 5.85/372.5 -> 5.80/372.4 (1.000) | 3.78/112.2 -> 3.44/112.2 (0.997) | 3.78/112.2 -> 3.41/90.0 (0.805) | 6.59/394.0 -> 5.80/372.4 (0.944) |
+| dscrl_maj3 | 9.83/375.6 -> 9.83/375.6 (1.000) | - | - | 10.77/395.9 -> 9.83/375.6 (0.948) |
+| dscrl_maj3_lvt | 8.12/375.3 -> 8.11/375.3 (1.000) | - | - | 9.21/395.8 -> 8.11/375.3 (0.947) |
+| dscrl_mux2 | 11.05/371.9 -> 11.05/371.8 (1.000) | - | - | 12.20/393.6 -> 11.05/371.8 (0.943) |
+| dscrl_mux2_lvt | 8.47/370.5 -> 8.47/370.4 (1.000) | - | - | 9.80/392.8 -> 8.47/370.4 (0.941) |
+| dscrl_or2 | 9.81/372.5 -> 9.81/372.5 (1.000) | - | - | 10.79/394.0 -> 9.81/372.5 (0.944) |
+| dscrl_or2_lvt | 7.32/372.4 -> 7.28/372.4 (1.000) | - | - | 8.33/394.0 -> 7.28/372.4 (0.944) |
+| dscrl_xor2 | 9.65/370.2 -> 9.64/370.1 (1.000) | - | - | 10.65/392.5 -> 9.64/370.1 (0.942) |
+| dscrl_xor2_2 | 12.95/271.8 -> 12.93/271.8 (1.000) | - | - | 14.43/315.9 -> 12.93/271.8 (0.862) |
+| dscrl_xor2_lvt | 7.53/370.9 -> 7.48/370.9 (1.000) | - | - | 8.67/393.0 -> 7.48/370.9 (0.942) |
 
 Ratio E6/E4 of the totals over every cell and CL point:
 
 | comparison | min | median | max |
 |---|---|---|---|
-| equal T = 4 ns | 0.991 | 1.000 | 1.002 |
-| equal T = 30 ns | 0.884 | 0.998 | 1.000 |
-| equal f = 4.17 MHz | 0.797 | 0.806 | 0.948 |
-| equal f = 41.7 MHz | 0.819 | 0.861 | 0.948 |
+| equal T = 4 ns | 0.993 | 1.000 | 1.002 |
+| equal T = 30 ns | 0.911 | 0.998 | 1.000 |
+| equal f = 4.17 MHz | 0.801 | 0.808 | 0.946 |
+| equal f = 41.7 MHz | 0.824 | 0.865 | 0.948 |
 
 ![4-phase vs 6-phase](phase2_clocks.png)
 
@@ -103,20 +103,20 @@ Definitions: src/cellaudit/char/phase2_params.py. R_n: N4 (PCL -> X) with its ga
 
 | cell | R_n (device mean + series) | R_n at Vs=0 | R_p (device + series) | residue |Vtp| (A / B, V) | C_INT (A / B) | C_out |
 |---|---|---|---|---|---|---|
-| dscrl_and2 | 3.72 kohm (3.38 kohm + 346 ohm) | 0.82 kohm | 41.31 kohm (40.63 kohm + 680 ohm) | 0.794 (0.799 / 0.788) | 8.93 fF (9.46 / 8.40) | 1.26 fF |
-| dscrl_and2_2 | 3.68 kohm (3.38 kohm + 301 ohm) | 0.82 kohm | 36.94 kohm (36.26 kohm + 680 ohm) | 0.809 (0.814 / 0.805) | 11.14 fF (11.64 / 10.64) | 3.62 fF |
-| dscrl_and2_lvt | 3.72 kohm (3.38 kohm + 346 ohm) | 0.82 kohm | 49.24 kohm (48.56 kohm + 680 ohm) | 0.529 (0.536 / 0.523) | 9.03 fF (9.46 / 8.59) | 1.27 fF |
-| dscrl_buf | 3.72 kohm (3.38 kohm + 345 ohm) | 0.82 kohm | 42.99 kohm (42.30 kohm + 681 ohm) | 0.790 (0.792 / 0.788) | 8.93 fF (9.09 / 8.77) | 1.24 fF |
-| dscrl_buf_lvt | 3.72 kohm (3.38 kohm + 346 ohm) | 0.82 kohm | 52.90 kohm (52.22 kohm + 680 ohm) | 0.519 (0.518 / 0.520) | 8.28 fF (8.23 / 8.34) | 1.25 fF |
-| dscrl_maj3 | 3.84 kohm (3.38 kohm + 464 ohm) | 0.82 kohm | 39.88 kohm (39.07 kohm + 813 ohm) | 0.795 (0.793 / 0.798) | 10.47 fF (10.21 / 10.72) | 1.49 fF |
-| dscrl_maj3_lvt | 3.83 kohm (3.38 kohm + 454 ohm) | 0.82 kohm | 46.19 kohm (45.42 kohm + 766 ohm) | 0.537 (0.535 / 0.540) | 10.47 fF (10.27 / 10.66) | 1.36 fF |
-| dscrl_mux2 | 3.72 kohm (3.38 kohm + 346 ohm) | 0.82 kohm | 39.75 kohm (39.07 kohm + 681 ohm) | 0.800 (0.799 / 0.800) | 10.30 fF (10.28 / 10.33) | 1.20 fF |
-| dscrl_mux2_lvt | 3.70 kohm (3.38 kohm + 321 ohm) | 0.82 kohm | 46.10 kohm (45.42 kohm + 681 ohm) | 0.536 (0.533 / 0.539) | 10.07 fF (9.85 / 10.29) | 1.18 fF |
-| dscrl_or2 | 3.72 kohm (3.38 kohm + 346 ohm) | 0.82 kohm | 41.31 kohm (40.63 kohm + 680 ohm) | 0.795 (0.792 / 0.797) | 9.16 fF (8.93 / 9.39) | 1.26 fF |
-| dscrl_or2_lvt | 3.72 kohm (3.38 kohm + 346 ohm) | 0.82 kohm | 47.61 kohm (46.93 kohm + 681 ohm) | 0.531 (0.523 / 0.539) | 9.08 fF (8.53 / 9.62) | 1.26 fF |
-| dscrl_xor2 | 3.70 kohm (3.38 kohm + 321 ohm) | 0.82 kohm | 38.43 kohm (37.61 kohm + 817 ohm) | 0.802 (0.801 / 0.803) | 12.94 fF (12.81 / 13.07) | 1.38 fF |
-| dscrl_xor2_2 | 3.57 kohm (3.38 kohm + 188 ohm) | 0.82 kohm | 35.68 kohm (35.00 kohm + 683 ohm) | 0.813 (0.814 / 0.812) | 12.10 fF (12.23 / 11.98) | 3.73 fF |
-| dscrl_xor2_lvt | 3.72 kohm (3.38 kohm + 345 ohm) | 0.82 kohm | 44.69 kohm (44.01 kohm + 677 ohm) | 0.541 (0.538 / 0.544) | 10.74 fF (10.51 / 10.97) | 1.22 fF |
+| dscrl_and2 | 3.72 kohm (3.38 kohm + 346 ohm) | 0.82 kohm | 42.98 kohm (42.30 kohm + 680 ohm) | 0.790 (0.794 / 0.786) | 8.49 fF (8.91 / 8.07) | 1.15 fF |
+| dscrl_and2_2 | 3.68 kohm (3.38 kohm + 301 ohm) | 0.82 kohm | 36.94 kohm (36.26 kohm + 680 ohm) | 0.806 (0.809 / 0.804) | 10.57 fF (10.93 / 10.21) | 3.02 fF |
+| dscrl_and2_lvt | 3.72 kohm (3.38 kohm + 346 ohm) | 0.82 kohm | 54.96 kohm (54.28 kohm + 680 ohm) | 0.513 (0.520 / 0.507) | 8.61 fF (9.04 / 8.19) | 1.16 fF |
+| dscrl_buf | 3.72 kohm (3.38 kohm + 345 ohm) | 0.82 kohm | 44.79 kohm (44.11 kohm + 681 ohm) | 0.784 (0.786 / 0.783) | 8.42 fF (8.59 / 8.26) | 1.14 fF |
+| dscrl_buf_lvt | 3.72 kohm (3.38 kohm + 346 ohm) | 0.82 kohm | 62.26 kohm (61.58 kohm + 680 ohm) | 0.500 (0.499 / 0.500) | 7.96 fF (7.89 / 8.02) | 1.13 fF |
+| dscrl_maj3 | 3.84 kohm (3.38 kohm + 464 ohm) | 0.82 kohm | 41.44 kohm (40.63 kohm + 813 ohm) | 0.793 (0.791 / 0.796) | 9.57 fF (9.31 / 9.83) | 1.32 fF |
+| dscrl_maj3_lvt | 3.83 kohm (3.38 kohm + 454 ohm) | 0.82 kohm | 52.99 kohm (52.22 kohm + 766 ohm) | 0.518 (0.515 / 0.520) | 9.67 fF (9.51 / 9.83) | 1.18 fF |
+| dscrl_mux2 | 3.72 kohm (3.38 kohm + 346 ohm) | 0.82 kohm | 39.75 kohm (39.07 kohm + 681 ohm) | 0.796 (0.797 / 0.795) | 9.53 fF (9.55 / 9.52) | 1.10 fF |
+| dscrl_mux2_lvt | 3.70 kohm (3.38 kohm + 321 ohm) | 0.82 kohm | 52.90 kohm (52.22 kohm + 681 ohm) | 0.516 (0.512 / 0.519) | 9.37 fF (9.25 / 9.50) | 1.08 fF |
+| dscrl_or2 | 3.72 kohm (3.38 kohm + 346 ohm) | 0.82 kohm | 42.98 kohm (42.30 kohm + 680 ohm) | 0.786 (0.781 / 0.791) | 8.59 fF (8.21 / 8.96) | 1.15 fF |
+| dscrl_or2_lvt | 3.72 kohm (3.38 kohm + 346 ohm) | 0.82 kohm | 54.96 kohm (54.28 kohm + 681 ohm) | 0.513 (0.503 / 0.522) | 8.69 fF (8.08 / 9.30) | 1.14 fF |
+| dscrl_xor2 | 3.70 kohm (3.38 kohm + 321 ohm) | 0.82 kohm | 46.87 kohm (46.05 kohm + 817 ohm) | 0.780 (0.788 / 0.772) | 10.63 fF (10.97 / 10.29) | 1.21 fF |
+| dscrl_xor2_2 | 3.57 kohm (3.38 kohm + 188 ohm) | 0.82 kohm | 36.94 kohm (36.26 kohm + 683 ohm) | 0.810 (0.809 / 0.810) | 11.28 fF (11.29 / 11.27) | 3.10 fF |
+| dscrl_xor2_lvt | 3.72 kohm (3.38 kohm + 345 ohm) | 0.82 kohm | 52.90 kohm (52.22 kohm + 677 ohm) | 0.515 (0.512 / 0.519) | 9.89 fF (9.75 / 10.03) | 1.12 fF |
 
 ### C_INT and the residue against the simulated E_PCH
 
@@ -124,45 +124,45 @@ What the node flips cost in the simulation: E_PCH with alternating data minus E_
 
 | cell | flip energy, simulated (fJ) | C_INT V^2, A + B (fJ) | model / simulated |
 |---|---|---|---|
-| dscrl_and2 | 11.07 | 11.25 | 1.017 |
-| dscrl_and2_2 | 14.19 | 14.60 | 1.029 |
-| dscrl_and2_lvt | 6.44 | 5.07 | 0.787 |
-| dscrl_buf | 10.04 | 11.14 | 1.110 |
-| dscrl_buf_lvt | 5.51 | 4.47 | 0.810 |
-| dscrl_maj3 | 12.52 | 13.24 | 1.058 |
-| dscrl_maj3_lvt | 8.26 | 6.05 | 0.732 |
-| dscrl_mux2 | 13.76 | 13.17 | 0.957 |
-| dscrl_mux2_lvt | 7.99 | 5.79 | 0.724 |
-| dscrl_or2 | 11.61 | 11.57 | 0.997 |
-| dscrl_or2_lvt | 6.82 | 5.13 | 0.752 |
-| dscrl_xor2 | 12.48 | 16.66 | 1.334 |
-| dscrl_xor2_2 | 14.80 | 16.00 | 1.081 |
-| dscrl_xor2_lvt | 6.04 | 6.28 | 1.040 |
+| dscrl_and2 | 15.67 | 10.59 | 0.676 |
+| dscrl_and2_2 | 19.29 | 13.75 | 0.713 |
+| dscrl_and2_lvt | 8.50 | 4.54 | 0.534 |
+| dscrl_buf | 14.04 | 10.36 | 0.738 |
+| dscrl_buf_lvt | 7.82 | 3.97 | 0.508 |
+| dscrl_maj3 | 16.29 | 12.04 | 0.739 |
+| dscrl_maj3_lvt | 11.28 | 5.19 | 0.460 |
+| dscrl_mux2 | 18.30 | 12.07 | 0.659 |
+| dscrl_mux2_lvt | 11.86 | 4.98 | 0.420 |
+| dscrl_or2 | 16.29 | 10.62 | 0.652 |
+| dscrl_or2_lvt | 9.65 | 4.58 | 0.475 |
+| dscrl_xor2 | 15.22 | 12.94 | 0.850 |
+| dscrl_xor2_2 | 20.10 | 14.79 | 0.736 |
+| dscrl_xor2_lvt | 9.35 | 5.25 | 0.562 |
 
-C_INT (mean of A and B): lvt cells 8.28-10.74 fF, the others 8.93-12.94 fF. (The small-signal node capacitances of this report before 1b24ed4 gave node B of the lvt and 3-input gates 17-27 fF: their AC deck drove VNB, the p-well, as node B where Magic wraps the port list onto a '+' line; phase2_params.ported_copy now joins it.)
+C_INT (mean of A and B): lvt cells 7.96-9.89 fF, the others 8.42-11.28 fF. (The small-signal node capacitances of this report before 1b24ed4 gave node B of the lvt and 3-input gates 17-27 fF: their AC deck drove VNB, the p-well, as node B where Magic wraps the port list onto a '+' line; phase2_params.ported_copy now joins it.)
 
 The same definition at T = 30 ns (dscrl.t_values' longest part): the residue falls as the ramp slows, C_INT hardly moves; Eq. (1) holds |Vtp| constant.
 
 | cell | residue at T = 4 / 30 ns (V) | C_INT at T = 4 / 30 ns (fF) |
 |---|---|---|
-| dscrl_and2 | 0.794 / 0.683 | 8.93 / 8.64 |
-| dscrl_and2_2 | 0.809 / 0.697 | 11.14 / 10.81 |
-| dscrl_and2_lvt | 0.529 / 0.412 | 9.03 / 8.71 |
-| dscrl_buf | 0.790 / 0.680 | 8.93 / 8.60 |
-| dscrl_buf_lvt | 0.519 / 0.406 | 8.28 / 7.99 |
-| dscrl_maj3 | 0.795 / 0.685 | 10.47 / 10.04 |
-| dscrl_maj3_lvt | 0.537 / 0.418 | 10.47 / 10.06 |
-| dscrl_mux2 | 0.800 / 0.689 | 10.30 / 9.93 |
-| dscrl_mux2_lvt | 0.536 / 0.417 | 10.07 / 9.69 |
-| dscrl_or2 | 0.795 / 0.684 | 9.16 / 8.86 |
-| dscrl_or2_lvt | 0.531 / 0.413 | 9.08 / 8.76 |
-| dscrl_xor2 | 0.802 / 0.691 | 12.94 / 12.34 |
-| dscrl_xor2_2 | 0.813 / 0.700 | 12.10 / 11.72 |
-| dscrl_xor2_lvt | 0.541 / 0.420 | 10.74 / 10.32 |
+| dscrl_and2 | 0.790 / 0.680 | 8.49 / 8.29 |
+| dscrl_and2_2 | 0.806 / 0.694 | 10.57 / 10.35 |
+| dscrl_and2_lvt | 0.513 / 0.390 | 8.61 / 8.35 |
+| dscrl_buf | 0.784 / 0.675 | 8.42 / 8.19 |
+| dscrl_buf_lvt | 0.500 / 0.379 | 7.96 / 7.71 |
+| dscrl_maj3 | 0.793 / 0.683 | 9.57 / 9.27 |
+| dscrl_maj3_lvt | 0.518 / 0.391 | 9.67 / 9.34 |
+| dscrl_mux2 | 0.796 / 0.685 | 9.53 / 9.28 |
+| dscrl_mux2_lvt | 0.516 / 0.389 | 9.37 / 9.07 |
+| dscrl_or2 | 0.786 / 0.677 | 8.59 / 8.38 |
+| dscrl_or2_lvt | 0.513 / 0.387 | 8.69 / 8.43 |
+| dscrl_xor2 | 0.780 / 0.671 | 10.63 / 10.28 |
+| dscrl_xor2_2 | 0.810 / 0.697 | 11.28 / 11.02 |
+| dscrl_xor2_lvt | 0.515 / 0.386 | 9.89 / 9.55 |
 
-C_INT of each lvt gate against its standard twin (only P1/P2 differ in the schematic; the generator may place the twins differently; goal within 15%): dscrl_and2_lvt 1.011x, dscrl_buf_lvt 0.927x, dscrl_maj3_lvt 1.000x, dscrl_mux2_lvt 0.977x, dscrl_or2_lvt 0.991x, dscrl_xor2_lvt 0.830x.
+C_INT of each lvt gate against its standard twin (only P1/P2 differ in the schematic; the generator may place the twins differently; goal within 15%): dscrl_and2_lvt 1.014x, dscrl_buf_lvt 0.944x, dscrl_maj3_lvt 1.010x, dscrl_mux2_lvt 0.983x, dscrl_or2_lvt 1.012x, dscrl_xor2_lvt 0.930x.
 
-**Unmet**: dscrl_maj3_lvt, dscrl_mux2_lvt, dscrl_xor2 outside 25%. lvt twins outside 15%: dscrl_xor2_lvt.
+**Unmet**: dscrl_and2, dscrl_and2_2, dscrl_and2_lvt, dscrl_buf, dscrl_buf_lvt, dscrl_maj3, dscrl_maj3_lvt, dscrl_mux2, dscrl_mux2_lvt, dscrl_or2, dscrl_or2_lvt, dscrl_xor2_2, dscrl_xor2_lvt outside 25%.
 
 ## Eq. (1) with the extracted values against the simulation (4-phase, buffers)
 
@@ -174,24 +174,24 @@ Per T, the equation's term 1 against the simulated E_PCL (CL points present at t
 
 | T (ns) | R_n C_L / T at CL 0.1 / 0.95 pF | term 1 vs E_PCL: error at CL 0.01 / 0.1 / 0.5 / 0.9 pF | term 2 (fJ) | term 3 (fJ) | E_PCH sim (fJ, CL 0.1) | terms 2+3 vs E_PCH error (CL 0.1) |
 |---|---|---|---|---|---|---|
-| 3 | 0.126 / 1.180 | +8 % / +80 % / +222 % / +390 % | 7.40 | 5.57 | 7.08 | +83 % |
-| 4 | 0.094 / 0.885 | +5 % / +68 % / +178 % / +291 % | 5.55 | 5.57 | 6.47 | +72 % |
-| 8 | 0.047 / 0.443 | +1 % / +47 % / +115 % / +165 % | 2.78 | 5.57 | 5.36 | +56 % |
-| 15 | 0.025 / 0.236 | +3 % / +34 % / +81 % / +113 % | 1.48 | 5.57 | 4.64 | +52 % |
-| 30 | 0.013 / 0.118 | +23 % / +24 % / +56 % / +77 % | 0.74 | 5.57 | 4.06 | +55 % |
-| 60 | 0.006 / 0.059 | +156 % / +18 % / +39 % / +53 % | 0.37 | 5.57 | 3.62 | +64 % |
+| 3 | 0.126 / 1.180 | +7 % / +80 % / +222 % / +390 % | 6.87 | 5.18 | 9.22 | +31 % |
+| 4 | 0.094 / 0.885 | +4 % / +68 % / +178 % / +291 % | 5.15 | 5.18 | 8.44 | +22 % |
+| 8 | 0.047 / 0.443 | +1 % / +47 % / +115 % / +165 % | 2.57 | 5.18 | 7.00 | +11 % |
+| 15 | 0.025 / 0.236 | +3 % / +34 % / +81 % / +113 % | 1.37 | 5.18 | 6.06 | +8 % |
+| 30 | 0.013 / 0.118 | +23 % / +24 % / +56 % / +77 % | 0.69 | 5.18 | 5.28 | +11 % |
+| 60 | 0.006 / 0.059 | +165 % / +18 % / +39 % / +53 % | 0.34 | 5.18 | 4.67 | +18 % |
 
-Largest term-1 error at CL = 0.9 pF is at T = 3 ns. Term 3 (|Vtp|^2 C_INT) alone is 76-154 % of the simulated total at CL = 0.01 pF over the T grid.
+Largest term-1 error at CL = 0.9 pF is at T = 3 ns. Term 3 (|Vtp|^2 C_INT) alone is 55-111 % of the simulated total at CL = 0.01 pF over the T grid.
 
-Least-squares fit (57 points of the grid (20 CL at T = 3, 4, 30 ns and 10 CL at T = 8, 15, 60 ns) inside Eq. (1)'s domain, extracted R_n C_L / T <= 0.25; relative residuals of E_PCL and E_PCH, Levenberg-Marquardt in log-parameters from the extracted values with a weak pull toward them, weight 0.05 per log unit: E_PCH alone only fixes R_p C_INT^2 and |Vtp|^2 C_INT). Sum of squared residuals 48.19 -> 2.336 over 114 residuals.
+Least-squares fit (57 points of the grid (20 CL at T = 3, 4, 30 ns and 10 CL at T = 8, 15, 60 ns) inside Eq. (1)'s domain, extracted R_n C_L / T <= 0.25; relative residuals of E_PCL and E_PCH, Levenberg-Marquardt in log-parameters from the extracted values with a weak pull toward them, weight 0.05 per log unit: E_PCH alone only fixes R_p C_INT^2 and |Vtp|^2 C_INT). Sum of squared residuals 28.60 -> 2.442 over 114 residuals.
 
 | parameter | extracted | fitted | fitted / extracted |
 |---|---|---|---|
 | r_n | 3.72 kohm | 2.20 kohm | 0.59 |
-| c_out | 1.24 fF | 1.85 fF | 1.49 |
-| r_p | 42.99 kohm | 38.20 kohm | 0.89 |
-| c_int | 8.93 fF | 6.79 fF | 0.76 |
-| vtp | 0.790 V | 0.733 V | 0.93 |
+| c_out | 1.14 fF | 1.59 fF | 1.39 |
+| r_p | 44.79 kohm | 41.91 kohm | 0.94 |
+| c_int | 8.42 fF | 7.44 fF | 0.88 |
+| vtp | 0.784 V | 0.797 V | 1.02 |
 
 ![Eq. (1) vs simulation, dscrl_buf](phase2_eq1_dscrl_buf.png)
 
@@ -199,18 +199,18 @@ Model error (total E_PCH + E_PCL), max |error| over the CL points at each T:
 
 | T (ns) | 3 | 4 | 8 | 15 | 30 | 60 |
 |---|---|---|---|---|---|---|
-| extracted | 408 % | 303 % | 163 % | 111 % | 78 % | 64 % |
-| fitted | 200 % | 138 % | 56 % | 25 % | 13 % | 15 % |
+| extracted | 405 % | 301 % | 161 % | 109 % | 76 % | 50 % |
+| fitted | 200 % | 138 % | 56 % | 25 % | 12 % | 13 % |
 
-The same fitted parameters against the 6-phase runs (60 points, T = 4, 30, 40 ns): max |error| 138 %, median 10 %.
+The same fitted parameters against the 6-phase runs (60 points, T = 4, 30, 40 ns): max |error| 138 %, median 9 %.
 
-Held-out points (not in the fit grid; simulated in the same run; the test tests/test_phase2.py simulates them fresh; stated tolerance +-15 % on E_PCH + E_PCL):
+Held-out points (not in the fit grid; simulated in the same run; make test simulates them fresh; stated tolerance +-15 % on E_PCH + E_PCL):
 
 | CL (pF) | T (ns) | E sim (fJ) | fitted Eq. (1) (fJ) | error | extracted Eq. (1) (fJ) | error |
 |---|---|---|---|---|---|---|
-| 0.12 | 6 | 16.03 | 15.38 | -4.1 % | 25.73 | +60.6 % |
-| 0.42 | 12 | 59.03 | 63.48 | +7.5 % | 106.79 | +80.9 % |
-| 0.77 | 22 | 103.21 | 111.69 | +8.2 % | 188.26 | +82.4 % |
+| 0.12 | 6 | 17.77 | 17.03 | -4.2 % | 25.05 | +41.0 % |
+| 0.42 | 12 | 60.49 | 64.87 | +7.2 % | 106.22 | +75.6 % |
+| 0.77 | 22 | 104.49 | 113.00 | +8.1 % | 187.75 | +79.7 % |
 
 ## The paper's 0.6 um trends beside ours (comparison only)
 
@@ -218,16 +218,16 @@ Paper: Table 1, HSPICE, 0.6 um, its own supply levels, an inverter; values as pr
 
 | trend | paper | ours (dscrl_buf) |
 |---|---|---|
-| equal f 4.17 MHz: E6(T40)/E4(T30), CL 0.1 | 0.854 | 0.893 |
-| equal f 41.7 MHz: E6(T4)/E4(T3), CL 0.1 | 0.797 | 0.842 |
+| equal f 4.17 MHz: E6(T40)/E4(T30), CL 0.1 | 0.854 | 0.901 |
+| equal f 41.7 MHz: E6(T4)/E4(T3), CL 0.1 | 0.797 | 0.849 |
 | equal T 4 ns: E6/E4, CL 0.1 | 0.997 | 1.000 |
 | equal f 41.7 MHz: E6(T4)/E4(T3), CL 0.95 | 0.779 | 0.946 |
-| 4phase T=30 ns: E_PCL(0.95 pF)/E_PCL(0.01 pF), E_PCH ratio | 189x, E_PCH 0.995x | 4893x, E_PCH 0.999x |
-| 4phase T=3 ns: E_PCL(0.95 pF)/E_PCL(0.01 pF), E_PCH ratio | 194x, E_PCH 0.981x | 1503x, E_PCH 0.973x |
+| 4phase T=30 ns: E_PCL(0.95 pF)/E_PCL(0.01 pF), E_PCH ratio | 189x, E_PCH 0.995x | 5005x, E_PCH 0.996x |
+| 4phase T=3 ns: E_PCL(0.95 pF)/E_PCL(0.01 pF), E_PCH ratio | 194x, E_PCH 0.981x | 1517x, E_PCH 0.977x |
 
 ![paper vs ours](phase2_paper.png)
 
 ## Run
 
-86 ngspice jobs (parameter, energy, held-out and function runs), 6 in parallel, each ngspice single-threaded (wrapper): 173 s wall for the simulations; summed run time per kind: energy 533 s, func 284 s, heldout 4 s, params 199 s. Errors: none.
+86 ngspice jobs (parameter, energy, held-out and function runs), 2 in parallel, each ngspice single-threaded (wrapper): 356 s wall for the simulations; summed run time per kind: energy 413 s, func 181 s, heldout 3 s, params 113 s. Errors: none.
 
