@@ -10,7 +10,6 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | DSCRL cell widths (sites) | each at least 15 % narrower than its first width at 0310ebe (and2_1 12, and2_2 15, and2_lvt_1 12, buf_1 10, buf_lvt_1 10, maj3_1 20, maj3_lvt_1 20, mux2_1 17, mux2_lvt_1 17, or2_1 12, or2_lvt_1 12, xor2_1 15, xor2_2 19, xor2_lvt_1 17) | 14 of 14 miss: and2_1 11 (goal 10, bound 11), and2_2 14 (goal 12, bound 14), and2_lvt_1 12 (goal 10, bound 12), buf_1 9 (goal 8, bound 9), buf_lvt_1 10 (goal 8, bound 10), maj3_1 18 (goal 17, bound 18), maj3_lvt_1 19 (goal 17, bound 18), mux2_1 17 (goal 14, bound 14), mux2_lvt_1 18 (goal 14, bound 15), or2_1 11 (goal 10, bound 11), or2_lvt_1 12 (goal 10, bound 12), xor2_1 15 (goal 12, bound 14), xor2_2 18 (goal 16, bound 17), xor2_lvt_1 15 (goal 14, bound 15); 13 of them cannot reach the goal in the one-row template (bound above goal) | reports/area.md (LEF widths / 0.46 um; bound from layout.place.width_bound) | make area |
 | static cells: pre-layout worst-arc delay against the hd peer at fo4 and drive loads | within +-15% | 28 of 75 cells miss: and2_1, and2_2, and3_1, and3_2, and4_1, and4_2, clkbuf_4, clkbuf_8, dfstp_1, dfxtp_1, dfxtp_2, dfxtp_4, dlxtp_1, edfxtp_1, fa_1, inv_1, maj3_1, mux2_1, mux2_2, nand4_2, nor2_4, or2_1, or3_1, or3_2, or4_1, or4_2, xnor2_1, xnor2_2 | reports/sizing_prelayout.md | make sizing |
 | characterisation engine speed against lctime and CharLib | >= 3x the faster peer's table points per CPU-second | no ratio: neither produced a table (CharLib: failed (exit 1): IndexError: prop_in_out; lctime: not installable) | reports/char_bench.md | make bench-char |
-| gcd: clock period at tt | clock period at tt <= 1.15x sky130hd's | 1.575x (5.15 ns vs 3.27 ns) | reports/real_blocks.md (gcd) | make real-blocks |
 | CI time, fresh clone on two cores | <= 30 min | 30.4 min (1822 s: cells 14, sign-off 197, audit 1, pytest 1588; 756 passed, 0 failed, 0 skipped; pytest 3113 CPU-s; the session's characterisation in the background 1318 CPU-s over 1546 s wall), taskset -c 0,1 with an empty HOME on an otherwise idle machine; the clones of bfe65e8 and dc48f2b took 43.1 and 43.2 min the same day, the same work costing 20-50 % more CPU-s (the machine's speed varies) | .ci/run stage table, 55ea887, 2026-12-17 | .ci/run |
 | docs/spec.md 6.3 every ordered pair | both decks on every ordered pair of our cells side by side (the audit's abutment check covers every pair geometrically, section 7.2) | not built | docs/spec.md section 6.3 | docs/spec.md |
 | docs/spec.md 6.8 static arc resim | one arc of every static cell re-simulated against its committed table | not built | docs/spec.md section 6.8 | docs/spec.md |
@@ -29,3 +28,4 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | static cells: area against the hd peer | <= 1.5x | 20 cells miss: a21oi_1, and3_1, buf_1, buf_2, clkbuf_1, clkbuf_2, clkinv_1, clkinv_2, inv_2, maj3_1, mux2_2, nand2_1, nand3_1, nor2_1, nor3_1, o21ai_1, o22ai_1, or2_2, or3_1, tap_1 | reports/static_vs_hd.md | make static-vs-hd |
 | static cells: delay against the hd peer at 2 points | within +-15 % | 32 cells miss: a21o_1, and2_1, and2_4, and3_1, and3_2, and4_1, and4_2, buf_1, buf_2, buf_4, buf_8, clkbuf_1, fa_1, ha_1, inv_1, maj3_1, mux2_1, mux2_2, nand2_1, nand4_1, nor2_1, nor4_1, o211ai_1, o21a_1, or2_1, or2_2, or3_1, or3_2, or4_1, xnor2_2, xor2_1, xor2_2 | reports/static_vs_hd.md | make static-vs-hd |
 | sequential cells: clock-to-output against the hd peer | within +-15 % | 8 cells miss: dfrbp_1, dfrtp_1, dfrtp_2, dfstp_1, dfxtp_1, dfxtp_2, dlxtp_1, edfxtp_1 | reports/static_vs_hd.md | make static-vs-hd |
+| gcd: clock period at tt | clock period at tt <= 1.15x sky130hd's | 1.492x (4.88 ns vs 3.27 ns) | reports/real_blocks.md (gcd) | make real-blocks |
