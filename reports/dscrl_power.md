@@ -21,10 +21,10 @@ sources over the 14 whole periods in which every level evaluates a vector
 
 | block | Liberty | report_power fJ/op (internal / switching) | ngspice fJ/op (steady state) | ratio | ngspice fJ/op (whole run / vectors) | rails right |
 |---|---|---|---|---|---|---|
-| adder4 | lib/splitclock_sc12t__tt_025C_1v80.lib | 139.48 (-552.07 / 691.54) | 147.08 | 0.948 | 190.07 | 160/160 |
+| adder4 | lib/splitclock_sc12t__tt_025C_1v80.lib | 168.14 (-499.05 / 667.19) | 188.09 | 0.894 | 234.42 | 160/160 |
 
 DSCRL instances 30; other cells (taps, fillers) 0.000 nW, not counted (ngspice counts the power clocks only).
-Timing of the routed block (same run): DSCRL inputs among the unconstrained endpoints: 0; max_slew / max_capacitance violators: 0; worst setup / hold slack 2.0494 / 2.757 ns.
+Timing of the routed block (same run): DSCRL inputs among the unconstrained endpoints: 0; max_slew / max_capacitance violators: 0; worst setup / hold slack 2.0494 / 2.2565 ns.
 
 ## Goal: report_power within 15% of the ngspice energy
 
