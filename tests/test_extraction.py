@@ -339,3 +339,18 @@ def test_a_floating_shape_is_one_net_with_unique_names(tmp_path):
     floating = [n for n in r["nets"] if n.startswith("m2_")]
     assert len(floating) == 1 and r["over"] == [] and r["devices"] == []
     assert all(res.ok for res in static_func.run_cell(c, ex.rc_netlist, tmp_path / "f"))
+
+
+def test_characterisation_refuses_a_split_pin(tmp_path):
+    """make liberty's extraction step (liberty_run.extract_all) on a build whose clkbuf_2 lacks
+    its only mcon between X's li1 and met1: an error naming the cell and its ports, never tables
+    of a netlist whose ports are not the declared ones."""
+    import only_links
+    from cellaudit.char import engine, liberty_run
+    c = cell("clkbuf_2")
+    build = tmp_path / "build"
+    (build / "gds").mkdir(parents=True)
+    link = only_links.OnlyLink(c.full_name, "mcon", (1280, 765, 1450, 935), "X")
+    only_links.rewrite(BUILD / "gds" / f"{c.full_name}.gds", build / "gds" / f"{c.full_name}.gds", link)
+    with pytest.raises(CellAuditError, match=rf"{c.full_name}: magic: extracted ports .*X_uq0"):
+        liberty_run.extract_all([c], build, engine.Stats(), workers=1, progress=False)

@@ -100,7 +100,13 @@ def extract_all(cells, build: Path, stats: engine.Stats, dask_client=None, sched
                workers=workers, label="extract", progress=progress, stats=stats)
     if stats.errors:
         raise CellAuditError(stats.errors[0])
-    return {c.name: extraction.of_cell(c, build) for c in cells}
+    out = {c.name: extraction.of_cell(c, build) for c in cells}
+    for c in cells:
+        ex, order = out[c.name], library.pin_order(c)
+        if ex.ports != order or ex.split:
+            raise CellAuditError(f"{c.full_name}: magic: extracted ports {' '.join(ex.ports)} are not the "
+                                 f"declared {' '.join(order)} (log: {ex.log})")
+    return out
 
 
 def extract_rc(cell, build: Path) -> Path:

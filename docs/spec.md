@@ -964,6 +964,7 @@ cell's damaged copies is written to build/lvs_damage/table.md.
 | rc netlist garbled | an unparsed line, a resistor joining two nets, a capacitor within one net, a name used twice or no .ends is an error naming the file; a missing plain netlist fails the cell | tests/test_extraction.py::test_garbled_rc_netlist_is_an_error_naming_the_file | - | built |
 | only contact of a pin removed | every contact that alone joins two labelled pieces of one pin (listed from the layout, tests/only_links.py: 107 mcons in 79 cells), removed on a copy, fails the extraction naming the pin | tests/test_split_pins.py::test_each_only_link_removed_fails_naming_the_pin | - | built |
 | split pin in sign-off | sign-off fails clkbuf_2 without the mcon between X's li1 and met1, naming pin X | tests/test_extraction.py::test_split_pin_fails_signoff_naming_the_pin | - | built |
+| split pin in the characterisation | make liberty's extraction step refuses the same clkbuf_2, naming the cell and its extracted ports | tests/test_extraction.py::test_characterisation_refuses_a_split_pin | - | built |
 | inner node cut | static function test fails buf_1 extracted with its inner node's gate contacts removed | tests/test_static_func.py::test_buf_passes_and_cut_inner_node_fails | - | built |
 | filler supply short | supply test fails fill_2 with an li1 strap from VGND to VPWR | tests/test_static_func.py::test_filler_supply_short_fails | - | built |
 | nand2 gates crossed | static function test fails nand2_1 with A and B crossed between its networks | tests/test_static_func.py::test_nand2_schematic_passes_and_crossed_gates_fail | - | built |
