@@ -354,3 +354,20 @@ def test_characterisation_refuses_a_split_pin(tmp_path):
     only_links.rewrite(BUILD / "gds" / f"{c.full_name}.gds", build / "gds" / f"{c.full_name}.gds", link)
     with pytest.raises(CellAuditError, match=rf"{c.full_name}: magic: extracted ports .*X_uq0"):
         liberty_run.extract_all([c], build, engine.Stats(), workers=1, progress=False)
+
+
+def test_one_gds_extracts_byte_for_byte_wherever_it_runs(tmp_path, monkeypatch):
+    """The same GDS in folders of other path lengths and under another environment gives the
+    same three netlists byte for byte (Magic run as tools/magic.py says): the Liberty CI
+    regenerates is made from the committed Liberty's netlists. dlclkp_1: its extresist shares
+    moved in their last digit from run to run before, and one internal energy of its Liberty by
+    0.28 %."""
+    c = cell("dlclkp_1")
+    gds = BUILD / "gds" / f"{c.full_name}.gds"
+    texts = []
+    for k, d in enumerate((tmp_path / "a", tmp_path / "a_much_longer_folder" / "b")):
+        if k:
+            monkeypatch.setenv("CELLAUDIT_PADDING", "x" * 700)
+        ex = extraction.extract(gds, c.full_name, d, "rc", library.pin_order(c))
+        texts.append([p.read_text() for p in (ex.lvs_netlist, ex.c_netlist, ex.rc_netlist)])
+    assert texts[0] == texts[1]

@@ -54,8 +54,10 @@ def run_tool(
     cell: str = "-",
     env: Mapping[str, str] | None = None,
     ok_returncodes: Sequence[int] = (0,),
+    clean_env: bool = False,
 ) -> subprocess.CompletedProcess:
-    """Run `argv` in `cwd`; stdout+stderr go to `log_path` (kept in every case).
+    """Run `argv` in `cwd`; stdout+stderr go to `log_path` (kept in every case). The tool sees
+    this process's environment updated by `env`, or with clean_env `env` alone.
 
     Raises CellAuditError for a missing executable, a timeout or a return code not in
     `ok_returncodes`. Returns the CompletedProcess with `.stdout` holding the combined output.
@@ -64,7 +66,7 @@ def run_tool(
     log_path.parent.mkdir(parents=True, exist_ok=True)
     Path(cwd).mkdir(parents=True, exist_ok=True)
     exe = argv[0]
-    full_env = dict(os.environ)
+    full_env = {} if clean_env else dict(os.environ)
     if env:
         full_env.update(env)
     if shutil.which(exe, path=full_env.get("PATH")) is None:

@@ -2,18 +2,27 @@
 
 Each call writes a small Tcl script and the tool's log under `work_dir` (a directory under
 build/), runs `magic -dnull -noconsole` with the kit magicrc and parses marker lines the script
-prints. Any failure (missing tool/kit/GDS, crash, timeout, a cell not in the GDS, a missing
+prints. Magic runs the same way every time, so that one GDS gives the same files byte for byte
+wherever it is extracted: address randomisation off (setarch -R), an environment of its own, the
+GDS copied into a scratch folder of one path length. Magic's hash tables follow its heap
+addresses, which move with the environment's and the working folder's size; without this the
+subnodes' capacitance shares of extresist came out different in their last digit from run to
+run, and the Liberty of a regenerated cell with them. Any failure (missing tool/kit/GDS, crash, timeout, a cell not in the GDS, a missing
 marker, an empty or unparsed DRC count) raises CellAuditError naming the cell, 'magic' and the
 log.
 """
 from __future__ import annotations
 
+import os
+import platform
 import re
+import shutil
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import CellAuditError
-from .common import DEFAULT_TIMEOUT, pdk_file, require_file, run_tool
+from .common import DEFAULT_TIMEOUT, pdk_file, pdk_root, require_file, run_tool
 
 TOOL = "magic"
 MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
@@ -112,19 +121,34 @@ class ExtractResult:
 
 
 def _run(script: str, tag: str, top: str, gds: Path, work_dir: Path, env: dict, timeout: float):
+    """Run `script` on `gds` (see the module's docstring); the files Magic writes (named
+    relative to its folder in `env`) are moved to `work_dir`."""
     gds = require_file(gds, top, TOOL, "GDS")
     rc = pdk_file(MAGICRC, top, TOOL)
     work_dir = Path(work_dir).resolve()
     work_dir.mkdir(parents=True, exist_ok=True)
-    tcl = work_dir / f"{top}.{tag}.tcl"
-    tcl.write_text(script)
+    (work_dir / f"{top}.{tag}.tcl").write_text(script)
     log = work_dir / f"{top}.{tag}.magic.log"
-    env = {"CA_GDS": str(Path(gds).resolve()), "CA_TOP": top, **env}
-    proc = run_tool(TOOL, ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)],
-                    cwd=work_dir, log_path=log, timeout=timeout, cell=top, env=env)
+    exe = shutil.which(TOOL)
+    if exe is None:
+        log.write_text(f"{TOOL}: not found on PATH\n")
+        raise CellAuditError(f"{top}: {TOOL}: executable '{TOOL}' not found on PATH (log: {log})")
+    with tempfile.TemporaryDirectory(prefix="cellaudit_magic_") as tmp:
+        scratch = Path(tmp)
+        shutil.copyfile(gds, scratch / "in.gds")
+        (scratch / "run.tcl").write_text(script)
+        own = {"PATH": os.pathsep.join((str(Path(exe).parent), "/usr/bin", "/bin")), "HOME": tmp,
+               "PDK_ROOT": str(pdk_root(top, TOOL)), "LC_ALL": "C", "CA_GDS": "in.gds", "CA_TOP": top,
+               **env}
+        proc = run_tool(TOOL, ["setarch", platform.machine(), "-R", TOOL, "-dnull", "-noconsole",
+                               "-rcfile", str(rc), "run.tcl"],
+                        cwd=scratch, log_path=log, timeout=timeout, cell=top, env=own, clean_env=True)
+        for f in scratch.iterdir():
+            if f.name not in ("in.gds", "run.tcl"):
+                shutil.move(str(f), str(work_dir / f.name))
     m = re.search(r"^CA_ERROR (.*)$", proc.stdout, re.M)
     if m:
-        raise CellAuditError(f"{top}: {TOOL}: {m.group(1)} (log: {log})")
+        raise CellAuditError(f"{top}: {TOOL}: {m.group(1).replace('in.gds', str(gds))} (log: {log})")
     if "CA_DONE" not in proc.stdout:
         raise CellAuditError(f"{top}: {TOOL}: {tag} script did not finish (log: {log})")
     return proc.stdout, log
@@ -163,8 +187,8 @@ def extract(gds: Path | str, top: str, work_dir: Path | str, parasitics: str = "
     for p in (*outs.values(), res_ext, work_dir / f"{top}.ext"):
         if p is not None and p.exists():
             p.unlink()
-    env = {"CA_LVS_OUT": str(outs["lvs"]), "CA_C_OUT": str(outs["c"] or ""),
-           "CA_RC_OUT": str(outs["rc"] or ""), "CA_PARASITICS": parasitics}
+    env = {"CA_LVS_OUT": outs["lvs"].name, "CA_C_OUT": outs["c"].name if outs["c"] else "",
+           "CA_RC_OUT": outs["rc"].name if outs["rc"] else "", "CA_PARASITICS": parasitics}
     out, log = _run(_EXTRACT, "extract", top, Path(gds), work_dir, env, timeout)
     devices = "CA_NO_DEVICES" not in out
     if not devices:

@@ -854,6 +854,12 @@ between the two nets' named nodes (the label, where Magic keeps it) or, for a ne
 which keeps its name, the subnode with the largest share. The coupling is not spread along the
 wires: Magic gives no place for it.
 
+Magic runs the same way every time (address randomisation off with setarch -R, an environment of
+its own, the GDS copied into a scratch folder of one path length): its hash tables follow its heap
+addresses, and extresist's capacitance shares otherwise moved in their last digit from run to run,
+enough to move a regenerated Liberty number by 0.28 % (dlclkp_1's internal energy at the largest
+load). One GDS gives the same netlists byte for byte wherever it is extracted.
+
 Nothing is joined by a label: the script runs `extract unique` after `extract do local`, so two
 pieces of one label that the layout does not connect come out as two nets (X and X_uq0), never
 joined by name in the netlists; sign-off fails such a cell, naming the pin.
@@ -868,6 +874,7 @@ joined by name in the netlists; sign-off fails such a cell, naming the pin.
 | capacitance once | the RC netlist against a plain Magic extraction run by the test itself: per net, capacitance to the substrate and coupling each within the per-net check's fraction (inv_1, dscrl_buf, dfxtp_1) | 0.01 | fraction | tests/test_extraction.py::test_rc_netlist_equals_an_independent_plain_extraction | - | built |
 | split pin | pieces of one label the layout does not connect, in the extracted netlist: a cell holding one fails, naming the pin | 0 | labels | make signoff; tests/test_split_pins.py | - | built |
 | one extraction | Magic runs a cell's extraction once a build; a changed GDS is a new key | 1 | runs | make signoff; tests/test_extraction.py::test_one_magic_run_per_cell_and_build | - | built |
+| reproducible | one GDS extracted in folders of other path lengths and under another environment: the three netlists byte for byte | exact | none | tests/test_extraction.py::test_one_gds_extracts_byte_for_byte_wherever_it_runs | - | built |
 
 ### 6.7 LEF, Verilog and netlist views
 
