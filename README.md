@@ -52,10 +52,11 @@ while the other tests run (tests/background.py, conftest.py; the tests that read
 `pytest` prints their CPU and wall seconds); each test's CPU seconds are in build/pytest.xml and
 the 15 slowest tests in the `.ci/run` list. UNMET.md holds the 30-minute goal. `make placements`
 (the search for every cell) costs about 420 CPU-s (`make placements-check`, 3 min on 6 cores).
-`make liberty` (every cell at the five shipped corners) costs 15765 CPU-s, 3153 a corner
-(reports/liberty_run.txt; regenerated on 2026-12-18 from the netlists of 2b0f6ec's one extraction, on
-6 workers in two runs: 498 s until an error after the typical corner's static cells, then 2729 s
-for the rest, ss_n40C_1v60 included until its two DSCRL failures).
+`make liberty` (every cell at the five shipped corners) costs 16291 CPU-s, 3258 a corner
+(reports/liberty_run.txt; regenerated on 2026-12-18 from the netlists of 9137761's one,
+reproducible extraction: 1364 s wall on 6 workers; 830 results simulated, 534 read from the
+cache, which keys a result by the cell's netlist text, where a cell's netlist came out as in the
+run on the extraction before).
 
 `make` creates `.venv/` from `pyproject.toml`; all build output goes under `build/` (never committed).
 Every entry point checks its tools and the kit before any work and stops with one line

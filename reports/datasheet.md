@@ -73,7 +73,7 @@ Largest CL of the sweep at which the output that evaluates to 1 still reaches 90
 
 ## Against static CMOS, per evaluation (make sweep)
 
-`make sweep: 30 ngspice runs, --jobs 2, taskset -c 6,7, wall time 316 s, CPU time 618 s, ngspice wall time summed over runs 622 s, load average at the end 10.6 (tt_025C_1v80, 25 C, VDH = 1.8 V, VDL = 0.95 V, DSCRL VPWR = VPB = 1.8 V; DSCRL CL on X and on X_N; static inverters at 1.8 V, 0.95 V)`
+`make sweep: 30 ngspice runs, --jobs 2, taskset -c 6,7, wall time 324 s, CPU time 623 s, ngspice wall time summed over runs 634 s, load average at the end 8.0 (tt_025C_1v80, 25 C, VDH = 1.8 V, VDL = 0.95 V, DSCRL VPWR = VPB = 1.8 V; DSCRL CL on X and on X_N; static inverters at 1.8 V, 0.95 V)`
 
 Energy per evaluation (fJ). DSCRL: dscrl_buf_1's E_PCH + E_PCL per cycle (CL on X and on X_N; one evaluation a cycle, one output pulses every cycle whatever the data). Static: sky130_fd_sc_hd__inv_1 (kit spice netlist) on its own supply, CL on its output, driven by a square wave of the DSCRL period; a period holds two output transitions, so one evaluation with one output transition (activity 1) is half the period's supply energy, and activity 0.5 half of that. Full swing: the typical corner's VDD (1.8 V); equal swing: the inverter on a VDL = 0.95 V supply (the DSCRL outputs' swing). Not counted: the loss of the power-clock generator (DSCRL), the input driver (both). Our inv_1 is in reports/cl_sweep.csv beside the kit's.
 
@@ -174,6 +174,10 @@ Paper: 0.6 um HSPICE, its own supply levels and devices, comparison only (never 
 
 ## Cost
 
-- `make sweep`: make sweep: 30 ngspice runs, --jobs 2, taskset -c 6,7, wall time 316 s, CPU time 618 s, ngspice wall time summed over runs 622 s, load average at the end 10.6 (tt_025C_1v80, 25 C, VDH = 1.8 V, VDL = 0.95 V, DSCRL VPWR = VPB = 1.8 V; DSCRL CL on X and on X_N; static inverters at 1.8 V, 0.95 V).
-- `make liberty`: cellaudit liberty: 97 cells at 5 corners; 0 tool runs in 0 jobs (0 results computed, 1364 from the cache); LocalCluster of 6 workers on 8 cores; wall 5 s, CPU of the tool runs 0 s (+ 15765 s recorded with the cached results when they were made: 15765 CPU-s for every table of this run); static table points simulated 0; load average at the end 1.4.
+- `make sweep`: make sweep: 30 ngspice runs, --jobs 2, taskset -c 6,7, wall time 324 s, CPU time 623 s, ngspice wall time summed over runs 634 s, load average at the end 8.0 (tt_025C_1v80, 25 C, VDH = 1.8 V, VDL = 0.95 V, DSCRL VPWR = VPB = 1.8 V; DSCRL CL on X and on X_N; static inverters at 1.8 V, 0.95 V).
+- `make liberty`: cellaudit liberty: 97 cells at 5 corners; 830 tool runs in 830 jobs (830 results computed, 534 from the cache); LocalCluster of 6 workers on 8 cores; wall 1364 s, CPU of the tool runs 7255 s (+ 9037 s recorded with the cached results when they were made: 16291 CPU-s for every table of this run); static table points simulated 36500 (5.0 a CPU-second over the whole run); load average at the end 8.9
+  liberty_run._dscrl_job: 40 jobs, 40 runs, CPU 1485 s
+  liberty_run._seq_cons_job: 655 jobs, 655 runs, CPU 3270 s
+  liberty_run._seq_timing_job: 40 jobs, 40 runs, CPU 1271 s
+  static_char.run_batch: 95 jobs, 95 runs, CPU 1229 s.
 

@@ -50,38 +50,38 @@ The paper's figures (Table 1, 4-phase, CL = 0.1 pF; 0.6 um process, HSPICE, its 
 
 | cell | corner | result | cycles | min high (% VDL) | max low (mV) | reference | run (s) |
 |---|---|---|---|---|---|---|---|
-| splitclock_sc12t__dscrl_and2_1 | tt | PASS | 17 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 4.0 |
+| splitclock_sc12t__dscrl_and2_1 | tt | PASS | 17 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 3.6 |
 | splitclock_sc12t__dscrl_and2_1 | ss | PASS | 17 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 3.6 |
-| splitclock_sc12t__dscrl_and2_2 | tt | PASS | 17 | 99.6 | 0.3 | Verilog model (Icarus), = logic key | 4.8 |
-| splitclock_sc12t__dscrl_and2_2 | ss | PASS | 17 | 99.5 | 0.4 | Verilog model (Icarus), = logic key | 4.5 |
-| splitclock_sc12t__dscrl_and2_lvt_1 | tt | PASS | 17 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 4.7 |
-| splitclock_sc12t__dscrl_and2_lvt_1 | ss | PASS | 17 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 3.4 |
+| splitclock_sc12t__dscrl_and2_2 | tt | PASS | 17 | 99.6 | 0.3 | Verilog model (Icarus), = logic key | 4.2 |
+| splitclock_sc12t__dscrl_and2_2 | ss | PASS | 17 | 99.5 | 0.4 | Verilog model (Icarus), = logic key | 3.8 |
+| splitclock_sc12t__dscrl_and2_lvt_1 | tt | PASS | 17 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 3.0 |
+| splitclock_sc12t__dscrl_and2_lvt_1 | ss | PASS | 17 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 3.2 |
 | splitclock_sc12t__dscrl_buf_1 | tt | PASS | 10 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 1.9 |
-| splitclock_sc12t__dscrl_buf_1 | ss | PASS | 10 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 2.0 |
-| splitclock_sc12t__dscrl_buf_lvt_1 | tt | PASS | 10 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 1.8 |
-| splitclock_sc12t__dscrl_buf_lvt_1 | ss | PASS | 10 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 2.0 |
-| splitclock_sc12t__dscrl_maj3_1 | tt | PASS | 18 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 6.1 |
-| splitclock_sc12t__dscrl_maj3_1 | ss | PASS | 18 | 97.8 | 0.1 | Verilog model (Icarus), = logic key | 8.1 |
-| splitclock_sc12t__dscrl_maj3_lvt_1 | tt | PASS | 18 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 5.8 |
-| splitclock_sc12t__dscrl_maj3_lvt_1 | ss | PASS | 18 | 97.8 | 0.1 | Verilog model (Icarus), = logic key | 6.2 |
-| splitclock_sc12t__dscrl_mux2_1 | tt | PASS | 18 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 4.6 |
-| splitclock_sc12t__dscrl_mux2_1 | ss | PASS | 18 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 4.6 |
-| splitclock_sc12t__dscrl_mux2_lvt_1 | tt | PASS | 18 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 5.2 |
-| splitclock_sc12t__dscrl_mux2_lvt_1 | ss | PASS | 18 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 4.8 |
-| splitclock_sc12t__dscrl_or2_1 | tt | PASS | 17 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 3.6 |
-| splitclock_sc12t__dscrl_or2_1 | ss | PASS | 17 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 3.5 |
-| splitclock_sc12t__dscrl_or2_lvt_1 | tt | PASS | 17 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 4.2 |
-| splitclock_sc12t__dscrl_or2_lvt_1 | ss | PASS | 17 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 3.3 |
-| splitclock_sc12t__dscrl_xor2_1 | tt | PASS | 17 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 4.4 |
-| splitclock_sc12t__dscrl_xor2_1 | ss | PASS | 17 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 4.3 |
-| splitclock_sc12t__dscrl_xor2_2 | tt | PASS | 17 | 99.6 | 0.3 | Verilog model (Icarus), = logic key | 4.6 |
-| splitclock_sc12t__dscrl_xor2_2 | ss | PASS | 17 | 99.5 | 0.5 | Verilog model (Icarus), = logic key | 4.8 |
+| splitclock_sc12t__dscrl_buf_1 | ss | PASS | 10 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 1.7 |
+| splitclock_sc12t__dscrl_buf_lvt_1 | tt | PASS | 10 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 1.7 |
+| splitclock_sc12t__dscrl_buf_lvt_1 | ss | PASS | 10 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 2.1 |
+| splitclock_sc12t__dscrl_maj3_1 | tt | PASS | 18 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 5.5 |
+| splitclock_sc12t__dscrl_maj3_1 | ss | PASS | 18 | 97.8 | 0.1 | Verilog model (Icarus), = logic key | 5.8 |
+| splitclock_sc12t__dscrl_maj3_lvt_1 | tt | PASS | 18 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 5.6 |
+| splitclock_sc12t__dscrl_maj3_lvt_1 | ss | PASS | 18 | 97.8 | 0.1 | Verilog model (Icarus), = logic key | 5.9 |
+| splitclock_sc12t__dscrl_mux2_1 | tt | PASS | 18 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 4.2 |
+| splitclock_sc12t__dscrl_mux2_1 | ss | PASS | 18 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 4.3 |
+| splitclock_sc12t__dscrl_mux2_lvt_1 | tt | PASS | 18 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 4.3 |
+| splitclock_sc12t__dscrl_mux2_lvt_1 | ss | PASS | 18 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 4.0 |
+| splitclock_sc12t__dscrl_or2_1 | tt | PASS | 17 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 3.2 |
+| splitclock_sc12t__dscrl_or2_1 | ss | PASS | 17 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 3.3 |
+| splitclock_sc12t__dscrl_or2_lvt_1 | tt | PASS | 17 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 3.2 |
+| splitclock_sc12t__dscrl_or2_lvt_1 | ss | PASS | 17 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 3.2 |
+| splitclock_sc12t__dscrl_xor2_1 | tt | PASS | 17 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 3.8 |
+| splitclock_sc12t__dscrl_xor2_1 | ss | PASS | 17 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 3.7 |
+| splitclock_sc12t__dscrl_xor2_2 | tt | PASS | 17 | 99.6 | 0.3 | Verilog model (Icarus), = logic key | 5.1 |
+| splitclock_sc12t__dscrl_xor2_2 | ss | PASS | 17 | 99.5 | 0.5 | Verilog model (Icarus), = logic key | 5.2 |
 | splitclock_sc12t__dscrl_xor2_lvt_1 | tt | PASS | 17 | 98.2 | 0.1 | Verilog model (Icarus), = logic key | 3.9 |
-| splitclock_sc12t__dscrl_xor2_lvt_1 | ss | PASS | 17 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 4.0 |
+| splitclock_sc12t__dscrl_xor2_lvt_1 | ss | PASS | 17 | 97.9 | 0.1 | Verilog model (Icarus), = logic key | 3.8 |
 
 Damaged cases (make test, docs/spec.md 6.11): node B cut in the extracted netlist of AND2 (tt) and XOR2 (ss) fails; MUX2 with its S and S_N nets exchanged inside the cell fails; the sign-off entry of a buffer with node B cut fails.
 
 Energy per cycle of every DSCRL cell: reports/datasheet.md (`make sweep`, the same bench).
 
 
-RC run: 65 s wall (2 ngspice runs in parallel; function tests 62 s). The run (s) column and these totals are wall times and depend on the machine's load (this run: a shared machine, other sessions' simulations running beside it).
+RC run: 59 s wall (2 ngspice runs in parallel; function tests 55 s). The run (s) column and these totals are wall times and depend on the machine's load (this run: a shared machine, other sessions' simulations running beside it).

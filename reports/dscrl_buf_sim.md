@@ -26,8 +26,8 @@ Criterion: the output that should be 1 reaches >= 95 % of VDL on the PCL plateau
 
 | T (ns) | period (ns) | highest VDL tracking all CL (V) | lowest (V) | worst reach at chosen VDL | sweep wall time (s, 2 ngspice runs in parallel) |
 |---|---|---|---|---|---|
-| 30 | 240 | 0.95 | 0.65 | 97.6 % | 59 |
-| 4 | 32 | none | none | 81.6 % | 59 |
+| 30 | 240 | 0.95 | 0.65 | 97.6 % | 62 |
+| 4 | 32 | none | none | 81.6 % | 60 |
 
 Largest CL (pF) at which the output still reaches 95 % of VDL:
 
@@ -60,7 +60,7 @@ Every buffer-passing VDL (highest first, up to the typical choice) is then tried
 - VDL 0.85 V: 26 failures, first: splitclock_sc12t__dscrl_and2_1 at ff_n40C_1v95, VDH 1.8 V, sign-off inputs: splitclock_sc12t__dscrl_and2_1 ff_n40C_1v95 VDL=0.85: FAIL (26/34 checks; min high 0.0% VDL, max low 850.0 mV)
 - VDL 0.8 V: 130 failures, first: splitclock_sc12t__dscrl_and2_1 at tt_025C_1v80, VDH 1.8 V, sign-off inputs: splitclock_sc12t__dscrl_and2_1 tt_025C_1v80 VDL=0.8: FAIL (26/34 checks; min high 0.0% VDL, max low 800.0 mV)
 
-**VDL with margin: none** (1247 s of sweeps and cell tests). tech/sky130/operating_points.yaml holds dscrl.vdl = 0.95 V, the typical choice: every figure of the reports is at that VDL; the margin is unmet (UNMET.md).
+**VDL with margin: none** (1308 s of sweeps and cell tests). tech/sky130/operating_points.yaml holds dscrl.vdl = 0.95 V, the typical choice: every figure of the reports is at that VDL; the margin is unmet (UNMET.md).
 
 Below the lowest passing VDL the inputs (which swing only to VDL, being a previous stage's outputs) no longer turn the input pair N1/N2 on far enough to discharge the node left at |Vtp| within one part T: dual-swing logic needs VDL well above the input devices' Vtn (about 0.69 V at Vsb = 0; more margin at the shorter T) as well as below VDH - Vtn.
 
@@ -76,14 +76,14 @@ VDL = 0.95 V, CL = 0.1 pF on X and X_N. Inputs: every ordered pair of consecutiv
 
 | cell | corner | T (ns) | result | min high (% VDL) | max low (mV) | run (s) |
 |---|---|---|---|---|---|---|
-| splitclock_sc12t__dscrl_buf_1 | tt | 30 | PASS | 100.0 | 0.0 | 0.9 |
-| splitclock_sc12t__dscrl_buf_1 | tt | 4 | PASS | 98.3 | 0.0 | 0.9 |
-| splitclock_sc12t__dscrl_buf_1 | ss | 30 | PASS | 100.0 | 0.0 | 0.9 |
-| splitclock_sc12t__dscrl_buf_1 | ss | 4 | PASS | 98.0 | 0.0 | 1.1 |
-| splitclock_sc12t__dscrl_buf_lvt_1 | tt | 30 | PASS | 100.0 | 0.0 | 0.9 |
+| splitclock_sc12t__dscrl_buf_1 | tt | 30 | PASS | 100.0 | 0.0 | 1.3 |
+| splitclock_sc12t__dscrl_buf_1 | tt | 4 | PASS | 98.3 | 0.0 | 2.0 |
+| splitclock_sc12t__dscrl_buf_1 | ss | 30 | PASS | 100.0 | 0.0 | 1.3 |
+| splitclock_sc12t__dscrl_buf_1 | ss | 4 | PASS | 98.0 | 0.0 | 2.0 |
+| splitclock_sc12t__dscrl_buf_lvt_1 | tt | 30 | PASS | 100.0 | 0.0 | 1.0 |
 | splitclock_sc12t__dscrl_buf_lvt_1 | tt | 4 | PASS | 98.3 | 0.0 | 1.1 |
-| splitclock_sc12t__dscrl_buf_lvt_1 | ss | 30 | PASS | 100.0 | 0.0 | 1.0 |
-| splitclock_sc12t__dscrl_buf_lvt_1 | ss | 4 | PASS | 98.0 | 0.0 | 1.0 |
+| splitclock_sc12t__dscrl_buf_lvt_1 | ss | 30 | PASS | 100.0 | 0.0 | 1.4 |
+| splitclock_sc12t__dscrl_buf_lvt_1 | ss | 4 | PASS | 98.0 | 0.0 | 1.7 |
 
 ## Energy per cycle (tt, CL = 0.1 pF on each output)
 
@@ -98,7 +98,7 @@ E = integral of -v*i of the cell's own PCH1 (PCL1) source over two steady-state 
 
 The paper's values (Table 1, 0.6 um HSPICE, its own supply levels) are its 4-phase, CL = 0.1 pF entries: the column printed as 4.1625 MHz (T = 30 ns; recomputed 1/(8 x 30 ns) = 4.1667 MHz) and the one printed as 31.21875 MHz (T = 4 ns; recomputed 1/(8 x 4 ns) = 31.25 MHz). are for comparison only, never a pass mark. In the paper's text the first term of Eq. (1) (N3/N4 charging CL from PCL) is called E_PCH, but its table's E_PCL is the column that grows with CL; we name each figure by the source it is measured on.
 
-Whole `make dscrl-sim` run: 1372 s (2 parallel ngspice runs).
+Whole `make dscrl-sim` run: 1440 s (2 parallel ngspice runs).
 
 ## Not covered here
 

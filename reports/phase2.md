@@ -229,5 +229,5 @@ Paper: Table 1, HSPICE, 0.6 um, its own supply levels, an inverter; values as pr
 
 ## Run
 
-86 ngspice jobs (parameter, energy, held-out and function runs), 2 in parallel, each ngspice single-threaded (wrapper): 356 s wall for the simulations; summed run time per kind: energy 413 s, func 181 s, heldout 3 s, params 113 s. Errors: none.
+86 ngspice jobs (parameter, energy, held-out and function runs), 2 in parallel, each ngspice single-threaded (wrapper): 357 s wall for the simulations; summed run time per kind: energy 368 s, func 210 s, heldout 3 s, params 132 s. Errors: none.
 

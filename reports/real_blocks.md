@@ -36,8 +36,8 @@ Instances and cell area leave out tap and filler cells; utilisation is their are
 | STA ff_n40C_1v95: setup / hold worst slack (ns) | 7.075 / 0.4487 | 7.521 / 0.348 |
 | STA tt_100C_1v80: setup / hold worst slack (ns) | 6.09 / 0.5773 | 6.145 / 0.5738 |
 | STA ff_100C_1v95: setup / hold worst slack (ns) | 7.06 / 0.4416 | 7.5 / 0.354 |
-| ORFS flow time (s) | 68.1 | 64.6 |
-| sign-off time (s) | 15.6 | 16.8 |
+| ORFS flow time (s) | 64.5 | 73 |
+| sign-off time (s) | 13.6 | 18.6 |
 | signed off | yes | yes |
 
 Goals (splitclock_sc12t against sky130hd; a miss is recorded in UNMET.md):
@@ -76,8 +76,8 @@ Goals (splitclock_sc12t against sky130hd; a miss is recorded in UNMET.md):
 | STA ff_n40C_1v95: setup / hold worst slack (ns) | 7.192 / 0.432 | 7.17 / 0.3057 |
 | STA tt_100C_1v80: setup / hold worst slack (ns) | 6.862 / 0.5797 | 6.624 / 0.4895 |
 | STA ff_100C_1v95: setup / hold worst slack (ns) | 7.177 / 0.4226 | 7.159 / 0.3178 |
-| ORFS flow time (s) | 48.3 | 61.4 |
-| sign-off time (s) | 10.8 | 16 |
+| ORFS flow time (s) | 51.6 | 51.8 |
+| sign-off time (s) | 11.4 | 13.3 |
 | signed off | yes | yes |
 
 Goals (splitclock_sc12t against sky130hd; a miss is recorded in UNMET.md):
