@@ -19,8 +19,6 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | docs/spec.md 8.11 max_capacitance violators | none at every shipped corner | not built | docs/spec.md section 8.11 | docs/spec.md |
 | docs/spec.md 8.12 period search | the smallest period met, found by a search, checked against report_clock_min_period at a relaxed target | not built | docs/spec.md section 8.12 | docs/spec.md |
 | docs/spec.md 8.13 every configured block routed | mul4 (configured, with an hd twin) routed and signed off by a make target | not built | docs/spec.md section 8.13 | docs/spec.md |
-| adder4: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.771x (152.00 fJ/op vs hd 197.11 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
-| cmp8: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.878x (270.86 fJ/op vs hd 308.62 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
 | DSCRL C_INT and node residue from one definition (phase2_params.node_charge): term 3 once a flip against the simulated flip energy | within 25% for every DSCRL cell | dscrl_and2 0.676x, dscrl_and2_2 0.713x, dscrl_and2_lvt 0.534x, dscrl_buf 0.738x, dscrl_buf_lvt 0.508x, dscrl_maj3 0.739x, dscrl_maj3_lvt 0.460x, dscrl_mux2 0.659x, dscrl_mux2_lvt 0.420x, dscrl_or2 0.652x, dscrl_or2_lvt 0.475x, dscrl_xor2_2 0.736x, dscrl_xor2_lvt 0.562x | reports/phase2.md | make phase2 |
 | Liberty corners shipped (every LEF cell in each) | the kit's 7 PVT points: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v60, ss_n40C_1v28, ff_100C_1v95 | 5 (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ff_100C_1v95); ss_n40C_1v60 not: on netlists that count each capacitance once (docs/spec.md 6.6) make liberty stops on dscrl_mux2_lvt_1 (X) and dscrl_or2_1 (X_N) there, an output never crossing 50 % of VDL at any load, and the sign-off DSCRL function test run there (T 4 ns, CL 0.1 pF) fails those two and dscrl_xor2_2, a rail that should stay low rising to 0.88 V; all three pass at tt_025C_1v80 and ss_100C_1v60, and passed here on the former netlists; ss_n40C_1v28 not: fa_1 ran past make liberty's 1200 s job limit there (18 arcs in one deck); the registers characterise there (frames 3.5-4.5x) at about 3500 CPU-s (tech/sky130/operating_points.yaml); a corner of the whole library costs about 3258 CPU-s (27 min on two cores) | tech/sky130/operating_points.yaml (ship: true) | make liberty |
 | Liberty regenerated in CI | every committed cell re-simulated at every shipped corner | 30 of 485 cell-corners re-simulated (10 cells, each at 3 of 5 corners), the input key of every cell-corner checked; a full regeneration costs 16291 CPU-s (136 min on two cores) | reports/liberty_run.txt, docs/spec.md 6.8 | make liberty |
@@ -29,3 +27,5 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | sequential cells: clock-to-output against the hd peer | within +-15 % | 8 cells miss: dfrbp_1, dfrtp_1, dfrtp_2, dfstp_1, dfxtp_1, dfxtp_2, dlxtp_1, edfxtp_1 | reports/static_vs_hd.md | make static-vs-hd |
 | gcd: clock period at tt | clock period at tt <= 1.15x sky130hd's | 1.492x (4.88 ns vs 3.27 ns) | reports/real_blocks.md (gcd) | make real-blocks |
 | DSCRL VDL with margin | one VDL that keeps the stated swing (>= 90 % of VDL, every CL) with VDH > VDL + Vtn (100 nA Vtn) at every shipped corner and at VDH - 5 %, and passes every DSCRL cell's function test there | none: the buffer passes every condition only at 0.8, 0.85 V; at 0.85 V 26 cell-condition failures, first splitclock_sc12t__dscrl_and2_1 at ff_n40C_1v95, VDH 1.8 V, sign-off inputs; at 0.8 V 130 cell-condition failures, first splitclock_sc12t__dscrl_and2_1 at tt_025C_1v80, VDH 1.8 V, sign-off inputs; VDL stays 0.95 V (the typical choice) | reports/dscrl_buf_sim.md | make dscrl-sim |
+| adder4: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.777x (153.12 fJ/op vs hd 197.11 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
+| cmp8: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.878x (271.03 fJ/op vs hd 308.62 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |

@@ -20,9 +20,9 @@ input-to-output path of ORFS's sign-off timing (tt).
 
 | design | T ns | op period ns | DSCRL fJ/op | of it PCH / PCL | hd fJ/op | ratio | DSCRL VPWR fJ (run) | DSCRL rails right | hd outputs right | DSCRL latency ns | hd latency ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| adder4 | 30 | 240 | 152.00 | 169.39 / -17.39 | 197.11 | 0.771 | -177.677 | 160/160 | 80/80 | 480 | 1.77 |
+| adder4 | 30 | 240 | 153.12 | 170.69 / -17.56 | 197.11 | 0.777 | -177.490 | 160/160 | 80/80 | 480 | 1.77 |
 | adder4 | 4 | 32 | 234.42 | 246.04 / -11.61 | 195.36 | 1.200 | -174.973 | 160/160 | 80/80 | 64 | 1.77 |
-| cmp8 | 30 | 240 | 270.86 | 300.77 / -29.91 | 308.62 | 0.878 | -314.641 | 96/96 | 48/48 | 840 | 1.03 |
+| cmp8 | 30 | 240 | 271.03 | 300.94 / -29.91 | 308.62 | 0.878 | -314.388 | 96/96 | 48/48 | 840 | 1.03 |
 | cmp8 | 4 | 32 | 406.42 | 429.51 / -23.10 | 307.28 | 1.323 | -318.428 | 96/96 | 48/48 | 112 | 1.03 |
 
 | design | DSCRL cells | DSCRL levels | DSCRL cell um2 | DSCRL core um2 | hd cells | hd cell um2 | hd core um2 |
@@ -33,5 +33,5 @@ input-to-output path of ORFS's sign-off timing (tt).
 ## Goal: DSCRL energy per operation <= 0.1 x hd at T = 30 ns
 
 **Unmet**:
-- adder4: measured 152.00 fJ/op against hd 197.11 fJ/op, ratio 0.771 (goal <= 0.1).
-- cmp8: measured 270.86 fJ/op against hd 308.62 fJ/op, ratio 0.878 (goal <= 0.1).
+- adder4: measured 153.12 fJ/op against hd 197.11 fJ/op, ratio 0.777 (goal <= 0.1).
+- cmp8: measured 271.03 fJ/op against hd 308.62 fJ/op, ratio 0.878 (goal <= 0.1).
