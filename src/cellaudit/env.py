@@ -23,21 +23,22 @@ TOOLS = {
     "sta": ("OpenSTA timing of the Liberty views", "3.1.0"),
     "yosys": ("synthesis and the DSCRL mapper", "0.69"),
     "iverilog": ("function tests against the Verilog models", "13.0"),
+    "setarch": ("Magic run the same way every time (util-linux)", "2.41.5"),
 }
 # What each entry point needs: tools, and "pdk" / "flow" for $PDK_ROOT/sky130A and $FLOW_HOME.
 NEEDS = {
     "build": (),
     "place": (),
     "area": ("pdk",),
-    "signoff": ("pdk", "magic", "netgen", "klayout", "ngspice", "iverilog"),
+    "signoff": ("pdk", "magic", "setarch", "netgen", "klayout", "ngspice", "iverilog"),
     "audit": ("openroad",),
-    "liberty": ("pdk", "magic", "ngspice"),
-    "char": ("pdk", "magic", "ngspice"),   # the sweep, DSCRL and phase-2 make targets
-    "block": ("pdk", "openroad", "magic", "netgen", "klayout", "ngspice", "iverilog"),
-    "dscrl-power": ("pdk", "flow", "openroad", "yosys", "magic", "netgen", "klayout", "ngspice",
+    "liberty": ("pdk", "magic", "setarch", "ngspice"),
+    "char": ("pdk", "magic", "setarch", "ngspice"),   # the sweep, DSCRL and phase-2 make targets
+    "block": ("pdk", "openroad", "magic", "setarch", "netgen", "klayout", "ngspice", "iverilog"),
+    "dscrl-power": ("pdk", "flow", "openroad", "yosys", "magic", "setarch", "netgen", "klayout", "ngspice",
                     "iverilog", "sta"),
-    "real-blocks": ("pdk", "flow", "openroad", "yosys", "magic", "netgen", "klayout", "sta"),
-    "test": ("pdk", "magic", "netgen", "klayout", "ngspice", "openroad", "sta", "yosys", "iverilog"),
+    "real-blocks": ("pdk", "flow", "openroad", "yosys", "magic", "setarch", "netgen", "klayout", "sta"),
+    "test": ("pdk", "magic", "setarch", "netgen", "klayout", "ngspice", "openroad", "sta", "yosys", "iverilog"),
 }
 
 

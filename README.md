@@ -25,6 +25,7 @@ measured with; `make env-test` checks them all at once):
 | sta | OpenSTA timing of the Liberty views | 3.1.0 |
 | yosys | synthesis and the DSCRL mapper | 0.69 |
 | iverilog | function tests against the Verilog models | 13.0 |
+| setarch | Magic run the same way every time (util-linux) | 2.41.5 |
 
 ```sh
 make        # venv from pyproject.toml, build every cell and view, run sign-off and the audit
