@@ -32,13 +32,13 @@ make        # venv from pyproject.toml, build every cell and view, run sign-off 
 make test   # the tests (pytest), which include sign-off of every cell and the damaged copies
 ```
 
-Time on two cores (a fresh clone of 55ea887 on 2026-12-17, `CI=true taskset -c 0,1 bash .ci/run`
+Time on two cores (a fresh clone of ed25d0f on 2026-12-18, `CI=true taskset -c 0,1 bash .ci/run`
 with an empty HOME on an otherwise idle machine; from the stage table `.ci/run` prints): `make`
-about 4 min (venv, 97 cells drawn 14 s from their committed placements, cells/*/placement.yaml;
-sign-off of every cell 197 s, audit 1 s); `make test` 30.4 min in all (1822 s: the same, then
-pytest 1588 s, 756 tests, 3113 CPU-s). The same machine ran the clones of bfe65e8 and dc48f2b
-earlier that day in 43.1 and 43.2 min, with the same work costing 20-50 % more CPU-s (the
-background characterisation 1971 CPU-s there, 1318 here): the machine's speed varies between runs.
+about 4 min (venv, 97 cells drawn 13 s from their committed placements, cells/*/placement.yaml;
+sign-off of every cell 190 s, one Magic extraction each, audit 1 s); `make test` 31.3 min in all
+(1876 s: the same, then pytest 1651 s, 782 tests, 3212 CPU-s). A clone of c5c878f (the same code
+but for setarch in the environment check) took 35.5 min (2127 s) 40 minutes earlier on the same
+machine: its speed varies between runs.
 pytest holds the Liberty of 30 (cell,
 corner) pairs regenerated, 10 sample cells each at tt and two more shipped corners, and the input
 key of every cell-corner checked; every DSCRL cell characterised at the typical corner (the other
@@ -46,7 +46,9 @@ corners read from the committed lib/*.lib, one arc per DSCRL cell re-simulated a
 turn), with the sample in one engine run without the cache (tests/liberty_session.py); allcells
 and adder4 routed and signed off, gcd on both platforms, counter16 and the hd adder4 through ORFS;
 the damaged copies: every cell's LVS against copies just past and just inside the netgen setup's
-size tolerance and with two ports swapped, build/lvs_damage/table.md; the fail-closed sign-off
+size tolerance and with two ports swapped, build/lvs_damage/table.md; the one extraction's per-net
+check against damaged RC netlists, and every contact that alone joins two labelled pieces of a
+pin removed in turn (tests/test_extraction.py, tests/test_split_pins.py); the fail-closed sign-off
 cases; the placement search again on a fixed list of cells (tests/test_placements.py). The
 characterisation and the routed blocks are made in background worker processes from the start
 while the other tests run (tests/background.py, conftest.py; the tests that read them run last,

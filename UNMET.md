@@ -10,7 +10,6 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | DSCRL cell widths (sites) | each at least 15 % narrower than its first width at 0310ebe (and2_1 12, and2_2 15, and2_lvt_1 12, buf_1 10, buf_lvt_1 10, maj3_1 20, maj3_lvt_1 20, mux2_1 17, mux2_lvt_1 17, or2_1 12, or2_lvt_1 12, xor2_1 15, xor2_2 19, xor2_lvt_1 17) | 14 of 14 miss: and2_1 11 (goal 10, bound 11), and2_2 14 (goal 12, bound 14), and2_lvt_1 12 (goal 10, bound 12), buf_1 9 (goal 8, bound 9), buf_lvt_1 10 (goal 8, bound 10), maj3_1 18 (goal 17, bound 18), maj3_lvt_1 19 (goal 17, bound 18), mux2_1 17 (goal 14, bound 14), mux2_lvt_1 18 (goal 14, bound 15), or2_1 11 (goal 10, bound 11), or2_lvt_1 12 (goal 10, bound 12), xor2_1 15 (goal 12, bound 14), xor2_2 18 (goal 16, bound 17), xor2_lvt_1 15 (goal 14, bound 15); 13 of them cannot reach the goal in the one-row template (bound above goal) | reports/area.md (LEF widths / 0.46 um; bound from layout.place.width_bound) | make area |
 | static cells: pre-layout worst-arc delay against the hd peer at fo4 and drive loads | within +-15% | 28 of 75 cells miss: and2_1, and2_2, and3_1, and3_2, and4_1, and4_2, clkbuf_4, clkbuf_8, dfstp_1, dfxtp_1, dfxtp_2, dfxtp_4, dlxtp_1, edfxtp_1, fa_1, inv_1, maj3_1, mux2_1, mux2_2, nand4_2, nor2_4, or2_1, or3_1, or3_2, or4_1, or4_2, xnor2_1, xnor2_2 | reports/sizing_prelayout.md | make sizing |
 | characterisation engine speed against lctime and CharLib | >= 3x the faster peer's table points per CPU-second | no ratio: neither produced a table (CharLib: failed (exit 1): IndexError: prop_in_out; lctime: not installable) | reports/char_bench.md | make bench-char |
-| CI time, fresh clone on two cores | <= 30 min | 30.4 min (1822 s: cells 14, sign-off 197, audit 1, pytest 1588; 756 passed, 0 failed, 0 skipped; pytest 3113 CPU-s; the session's characterisation in the background 1318 CPU-s over 1546 s wall), taskset -c 0,1 with an empty HOME on an otherwise idle machine; the clones of bfe65e8 and dc48f2b took 43.1 and 43.2 min the same day, the same work costing 20-50 % more CPU-s (the machine's speed varies) | .ci/run stage table, 55ea887, 2026-12-17 | .ci/run |
 | docs/spec.md 6.3 every ordered pair | both decks on every ordered pair of our cells side by side (the audit's abutment check covers every pair geometrically, section 7.2) | not built | docs/spec.md section 6.3 | docs/spec.md |
 | docs/spec.md 6.8 static arc resim | one arc of every static cell re-simulated against its committed table | not built | docs/spec.md section 6.8 | docs/spec.md |
 | docs/spec.md 8.1 every configured block runs | inv8_sc12t and inv8_hd (configured) run by make real-blocks and a test | not built | docs/spec.md section 8.1 | docs/spec.md |
@@ -29,3 +28,4 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | DSCRL VDL with margin | one VDL that keeps the stated swing (>= 90 % of VDL, every CL) with VDH > VDL + Vtn (100 nA Vtn) at every shipped corner and at VDH - 5 %, and passes every DSCRL cell's function test there | none: the buffer passes every condition only at 0.8, 0.85 V; at 0.85 V 26 cell-condition failures, first splitclock_sc12t__dscrl_and2_1 at ff_n40C_1v95, VDH 1.8 V, sign-off inputs; at 0.8 V 130 cell-condition failures, first splitclock_sc12t__dscrl_and2_1 at tt_025C_1v80, VDH 1.8 V, sign-off inputs; VDL stays 0.95 V (the typical choice) | reports/dscrl_buf_sim.md | make dscrl-sim |
 | adder4: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.777x (153.12 fJ/op vs hd 197.11 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
 | cmp8: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.878x (271.03 fJ/op vs hd 308.62 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
+| CI time, fresh clone on two cores | <= 30 min | 31.3 min (1876 s: cells 13, sign-off 190, audit 1, pytest 1651; 782 passed, 0 failed, 0 skipped; pytest 3212 CPU-s; the session's characterisation in the background 1345 CPU-s over 1614 s wall), taskset -c 0,1 with an empty HOME on an otherwise idle machine; a clone of c5c878f (the same code but for the environment check of setarch, whose test failed there) took 35.5 min (2127 s) 40 minutes earlier on the same machine: its speed varies between runs | .ci/run stage table, ed25d0f, 2026-12-18 | .ci/run |
