@@ -1,4 +1,4 @@
-"""Bad input and failures of `cellaudit audit` (issue 19): every case of
+"""Bad input and failures of `cellaudit audit`: every case of
 tests/cases/audit/bad_inputs.py exits with its code (2 bad input or usage, 3 internal error) and
 one line naming the file and what is wrong, without a traceback; a complete report of an earlier
 run in the same directory does not survive; the table in docs/audit.md is the one these cases

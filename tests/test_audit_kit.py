@@ -218,7 +218,7 @@ def test_hd_cells(tmp_path):
     is VGND/VPWR (traced through the via to the labelled met1 rail), so a neighbour's rail stack
     merges with it: no abutment error; its power pins have no met1 rail, which grid reports.
     macro_sparecell's own texts name only its pins: the labels A/B/HI/Y inside it are its child
-    cells' (the false label.no_pin of issue 19)."""
+    cells' (a false label.no_pin seen before)."""
     out = tmp_path / "hd"
     rc = run_audit([TLEF, HD / "lef/sky130_fd_sc_hd.lef"], HD / "gds/sky130_fd_sc_hd.gds", out,
                    "--cells", "sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__tapvpwrvgnd_1,sky130_fd_sc_hd__probec_p_8,"

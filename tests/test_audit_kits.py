@@ -1,4 +1,4 @@
-"""The kit libraries (issue 19): the committed reports/audit_sky130_fd_sc_hd.md and
+"""The kit libraries: the committed reports/audit_sky130_fd_sc_hd.md and
 ..._hdll.md equal a fresh audit's (everything above their OpenROAD and run figures), and the
 audit's pin access points agree with OpenROAD's own pin_access on a sample of hd cells: the ones
 whose pins are a single small pad, L-shaped, next to OBS, on met1, or near the cell edge."""

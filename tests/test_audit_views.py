@@ -1,4 +1,4 @@
-"""views and liberty (issue 19): the synthetic library's LEF, GDS, three Liberty corners, Verilog
+"""views and liberty: the synthetic library's LEF, GDS, three Liberty corners, Verilog
 and CDL agree and its tables are sound; each damaged view is caught by its check and rule, on the
 damaged cell; our own library's Liberty and Verilog views pass both checks; the readers take the
 kits' files (hd: its Verilog with `ifdef branches, its CDL with *.PININFO)."""

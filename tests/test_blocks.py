@@ -1,4 +1,4 @@
-"""Routed blocks (issue 7): netlist generation, tap distance, DEF reading, the power-clock check
+"""Routed blocks: netlist generation, tap distance, DEF reading, the power-clock check
 on a routed allcells block (clean, PCH1-PCH2 short, PCL1-rail short, PCL1 open), and (slow) the
 full sign-off of the block with damaged DRC and LVS copies.
 

@@ -1,4 +1,4 @@
-"""Energy comparison of issue 16 (cellaudit.dscrl_map.energy): the report states the goal as met
+"""Energy comparison of a mapped block with its hd twin (cellaudit.dscrl_map.energy): the report states the goal as met
 or unmet from the figures; the hd deck refuses ports it cannot place; (slow) the same adder on
 sky130_fd_sc_hd through ORFS, extracted and simulated, adds right and a wrong expectation is
 caught."""

@@ -54,7 +54,7 @@ def test_logic_key_parser():
 
 def test_every_dscrl_cell_has_dual_rail_pins_and_a_truth_table():
     cells = [c for c in library.discover("dscrl*")]
-    assert 12 <= len(cells) <= 16          # issue 5: 12 to 16 DSCRL cells (14 now)
+    assert 12 <= len(cells) <= 16          # 12 to 16 DSCRL cells (docs/spec.md 2; 14 now)
     for c in cells:
         t = rc.logic_truth(c)
         assert len(t) == 2 ** len(rc.dual_rail_inputs(c)) and len(set(t.values())) == 2

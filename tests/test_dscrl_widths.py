@@ -1,4 +1,4 @@
-"""Issue 12's DSCRL width goal (cellaudit.area.dscrl_widths) and the width bound it reports
+"""The DSCRL width goal of docs/spec.md section 9 (cellaudit.area.dscrl_widths) and the width bound it reports
 (layout.place.width_bound, min_breaks): the bound never exceeds what the generator built, a cell
 wider than its goal writes the UNMET row, a narrower one clears it, a DSCRL cell without a start
 is an error, and the forced breaks follow the Euler count of the diffusion nets."""

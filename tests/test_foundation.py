@@ -1,5 +1,5 @@
 """Foundation: every cell builds, the committed views equal the regenerated ones, and the damaged
-copies of issue 2 fail sign-off (the rail check lives in the audit's grid check)."""
+copies of the foundation fail sign-off (the rail check lives in the audit's grid check)."""
 from __future__ import annotations
 
 import dataclasses

@@ -1,4 +1,4 @@
-"""Phase 2 (issue 9): Eq. (1) model, its committed fit (reports/phase2_fit.json, written by
+"""Phase 2: Eq. (1) model, its committed fit (reports/phase2_fit.json, written by
 `make phase2`), and the fitted model against fresh simulations at three held-out (CL, T) points
 that are not in the fit grid. The slow test runs ngspice (3 runs, 2 in parallel)."""
 import json

@@ -1,7 +1,7 @@
-"""Real blocks (issue 15): the ORFS platform of splitclock_sc12t and ORFS's gcd on it, to the end.
+"""Real blocks: the ORFS platform of splitclock_sc12t and ORFS's gcd on it, to the end.
 
 The slow parts are three session fixtures: gcd on our platform and on sky130hd, and counter16
-(the register test design of issue 14) on ours, through ORFS (NUM_CORES 2) and our sign-off, in
+(designs/real/counter16.v, the register test design) on ours, through ORFS (NUM_CORES 2) and our sign-off, in
 build/real_blocks/<block>, made in the background while the other tests run (conftest.py). Every sign-off check has a damaged case cut from a routed block: a
 routed wire cut in the merged GDS (LVS), a cell input moved to another net (equivalence), a clock
 far too fast (STA), a register input moved (the co-simulation against the RTL). The rest is quick: the
@@ -80,7 +80,7 @@ def test_gcd_on_sc12t_signed_off(gcd_sc12t):
 
 @pytest.fixture(scope="session")
 def counter16_sc12t(counter16_sc12t_block):
-    """The register test design of issue 14 on our platform: ORFS to the end, the sign-off and
+    """The register test design (designs/real/counter16.v) on our platform: ORFS to the end, the sign-off and
     1000 cycles of the routed netlist against the RTL in Icarus."""
     if not LIB_GDS.is_file():
         pytest.fail(f"{LIB_GDS} missing: run `make cells` first")

@@ -45,7 +45,6 @@ TOLERANCE = 0.15
 LIBERTY = ROOT / "lib" / "splitclock_sc12t__tt_025C_1v80.lib"
 RCX_RULES = "platforms/sky130hd/rcx_patterns.rules"
 UNMET_SOURCE = "make dscrl-power"
-OLD_SOURCES = ("issue 17: no make target compares report_power with ngspice yet",)
 
 
 def clock_sdc(t_ns: float) -> str:
@@ -298,8 +297,6 @@ def report(r: dict, path: Path, unmet_path: Path | None = None) -> Path:
     L.append("")
     path.write_text("\n".join(L))
     where = str(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path)
-    for old in OLD_SOURCES:
-        unmet.record(old, [], unmet_path)
     unmet.record(UNMET_SOURCE, [] if ok else [unmet.Row(
         figure, f"within {TOLERANCE:.0%}",
         f"{r['ratio']:.3f}x ({r['sta_fj_per_op']:.2f} fJ/op report_power vs {r['spice_fj_per_op']:.2f} "

@@ -22,7 +22,7 @@ cells/dscrl_buf/README.md):
      PCH2/PCL2: the same shifted by 4 parts (PCH2 up t5 during the PCL1 plateau).
   The clock is asymmetric: PCH is high 5T per 8T, PCL only T.
 
-6-phase clock (for issue 9; period 6T, three phases shifted by 2T, each stage evaluating on the
+6-phase clock (the comparison of `make phase2`; period 6T, three phases shifted by 2T, each stage evaluating on the
 plateau of the previous stage's PCL in the same way):
   PCHk: up t(1+2(k-1)), high 3 parts, down, low 1 part.  PCLk: up t(2+2(k-1)), high 1, down 1.
 

@@ -114,7 +114,7 @@ def max_capacitances(lib: Path) -> dict[str, float]:
 def swing_verdict(cmax: float | None, cl: float = 0.1) -> str:
     """'pass' when the corner's Liberty gives both outputs the stated swing up to `cl` (their
     max_capacitance, the largest load that keeps it, at or above cl), 'FAIL' when not, '-' when
-    the Liberty carries no max_capacitance for the cell (older than `make liberty` of issue 17)."""
+    the Liberty carries no max_capacitance for the cell (a Liberty written before max_capacitance was characterised)."""
     if cmax is None:
         return "-"
     return f"pass ({cmax:g})" if cmax >= cl - 1e-12 else f"FAIL ({cmax:g})"

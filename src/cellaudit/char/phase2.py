@@ -1,4 +1,4 @@
-"""`make phase2` (issue 9): every DSCRL cell, RC-extracted, at the typical operating point of
+"""`make phase2`: every DSCRL cell, RC-extracted, at the typical operating point of
 tech/sky130/operating_points.yaml (VDL, VDH, temperature), under
 the 4-phase (period 8T) and the 6-phase (period 6T) power clock; Eq. (1) parameters from the
 extracted netlist, its prediction against the simulated energy, and a least-squares fit.

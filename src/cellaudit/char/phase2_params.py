@@ -1,4 +1,4 @@
-"""Eq. (1) parameters of a DSCRL cell taken from its RC-extracted netlist (issue 9), not fitted:
+"""Eq. (1) parameters of a DSCRL cell taken from its RC-extracted netlist, not fitted:
 
   R_n    on-resistance of N4 (PCL -> X, gate node A at VDH): DC run of the extracted device
          (its W, L, ad/as/pd/ps), source swept over the output swing 0..VDL with 10 mV Vds;
@@ -219,7 +219,7 @@ def ported_copy(netlist: Path, cell: str, topo: Topology, out: Path) -> Path:
     ports NA_P NB_P appended to the .subckt line."""
     # the port list may go on over '+' lines (Magic wraps long ones): join them, so the node
     # ports come last (appended to the first line they landed before VNB, which the AC deck
-    # then drove as node B: the 17-27 fF "node B" of reports/phase2.md before issue 17)
+    # then drove as node B: the 17-27 fF "node B" of an older reports/phase2.md)
     text = re.sub(r"\n\+", " ", Path(netlist).read_text())
     pat = re.compile(rf"^(\.subckt\s+{re.escape(cell)}\b[^\n]*)$", re.M | re.I)
     if not pat.search(text):

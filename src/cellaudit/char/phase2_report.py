@@ -89,7 +89,6 @@ def _fmt_c(x):
 FLIP_TOL = 0.25        # term 3 of Eq. (1) once a flip against the simulated flip energy
 TWIN_TOL = 0.15        # an lvt gate's C_INT against its standard twin's (only P1/P2 differ)
 UNMET_SOURCE = "make phase2"
-OLD_SOURCES = ("issue 17 item 6: make phase2 once phase2_params is reworked",)
 
 
 def flip_checks(res, names) -> dict:
@@ -156,8 +155,6 @@ def record_unmet(res, names, where: str, path: Path | None = None) -> None:
     from .. import unmet
     ch = flip_checks(res, names)
     miss = {n: r for n, (_, _, r) in ch.items() if abs(r - 1) > FLIP_TOL}
-    for old in OLD_SOURCES:
-        unmet.record(old, [], path)
     rows = [unmet.Row(
         "DSCRL C_INT and node residue from one definition (phase2_params.node_charge): term 3 once a flip "
         "against the simulated flip energy", f"within {FLIP_TOL:.0%} for every DSCRL cell",

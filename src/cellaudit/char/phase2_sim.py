@@ -1,4 +1,4 @@
-"""Phase-2 benches on RC-extracted DSCRL cells (issue 9): energy per cycle over CL under a
+"""Phase-2 benches on RC-extracted DSCRL cells: energy per cycle over CL under a
 clock system and part length T, through the one DSCRL bench (dscrl_bench.characterise: one
 ngspice run per cell, a `.control` loop over CL, inputs under the 'alternate' policy), at the
 operating point of tech/sky130/operating_points.yaml with the system and T of the run. Energy

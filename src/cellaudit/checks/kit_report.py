@@ -106,7 +106,7 @@ def body(kit: dict, out: Path, pdk_root: str, verdicts: dict) -> list:
                                          ("liberty.value", "finite and plausible")) if rule not in rules]
         lines += [f"dlygate4sd3_1 (skywater-pdk issue 363: its Liberty delay, about 0.5 ns at a small load, far "
                   f"above SPICE's): the liberty check finds {', '.join(f'`{r}`' for r in rules) or 'nothing'} for it; "
-                  f"its tables are {', '.join(holds) or 'faulty'}. The anomaly of issue 363 is between the Liberty "
+                  f"its tables are {', '.join(holds) or 'faulty'}. The anomaly lies between the Liberty "
                   "and the transistors, which only a re-characterisation shows (docs/audit.md).", ""]
     if "pin_access" in s["checks"]:
         pa = json.loads((out / "pin_access.json").read_text())

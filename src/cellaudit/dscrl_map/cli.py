@@ -1,4 +1,4 @@
-"""`cellaudit dscrl-map`: a combinational Verilog design onto the DSCRL cells (issue 16).
+"""`cellaudit dscrl-map`: a combinational Verilog design onto the DSCRL cells.
 
     cellaudit dscrl-map DESIGN.v [MORE.v ...] --top TOP --out DIR
 

@@ -1,5 +1,5 @@
 """The mapper's outputs: the structural netlist (block.netlist.Netlist, our cells only) and the
-JSON summary of issue 16.
+JSON summary of the mapping.
 
 Ports: every primary input and output bit as a rail pair `<bit>` / `<bit>_N` (bus bits
 `<name>_<i>`), then PCH1 PCL1 PCH2 PCL2. Level k is clocked by `input_phase` when k is odd, by the

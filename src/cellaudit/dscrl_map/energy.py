@@ -1,4 +1,4 @@
-"""Energy per operation, DSCRL block against the same design on sky130_fd_sc_hd (issue 16).
+"""Energy per operation, DSCRL block against the same design on sky130_fd_sc_hd.
 
     python -m cellaudit.dscrl_map.energy --build build --designs adder4 cmp8 --report reports/dscrl_blocks.md
 

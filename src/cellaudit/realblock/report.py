@@ -1,5 +1,5 @@
 """reports/real_blocks.md: each design on splitclock_sc12t beside sky130hd, with the goals of
-issue 15 against the measured values; a miss goes to UNMET.md (source `make real-blocks`)."""
+docs/spec.md section 9 against the measured values; a miss goes to UNMET.md (source `make real-blocks`)."""
 from __future__ import annotations
 
 import shutil

@@ -5,8 +5,8 @@ Each block is flow/real/<design>_<platform>/config.mk (<platform>: sc12t = our p
 flow/platform/splitclock_sc12t, hd = ORFS's sky130hd as installed). A block runs ORFS to the end
 (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=...`, WORK_HOME build/real_blocks/<block>), then our
 sign-off on its merged GDS (cellaudit.realblock.signoff). Writes build/real_blocks/summary.json
-and, with --report, reports/real_blocks.md with a picture of each layout; the goals of issue 15
-are compared there and a miss is recorded in UNMET.md (cellaudit.unmet).
+and, with --report, reports/real_blocks.md with a picture of each layout; the goals of docs/spec.md
+section 9 are compared there and a miss is recorded in UNMET.md (cellaudit.unmet).
 
     python -m cellaudit.realblock.run --build build --blocks gcd_sc12t gcd_hd --report reports
 """

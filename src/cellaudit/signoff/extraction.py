@@ -10,8 +10,8 @@ pieces of one label come out as two nets, X and X_uq0; `split_pin_errors` names 
 Each capacitance counted once. Magic 8.3's extresist spreads each split net's coupling
 capacitance over the net's subnodes as capacitance to the substrate, while ext2spice keeps the
 coupling capacitors of a net that keeps its name (counted twice) and drops the substrate
-capacitance and the coupling capacitors of a net whose name no subnode keeps (Magic's tracker,
-issue 550); no option of extresist or ext2spice avoids it. So the RC netlist is made here from
+capacitance and the coupling capacitors of a net whose name no subnode keeps
+(Magic's tracker, issue 550); no option of extresist or ext2spice avoids it. So the RC netlist is made here from
 Magic's two outputs of the same .ext: the resistors of extresist's netlist, its devices with the
 plain C netlist's parameters (extresist writes as=ps=0 for a device whose source and drain are
 one net), and every capacitor of the plain C netlist once:

@@ -55,11 +55,12 @@ while the other tests run (tests/background.py, conftest.py; the tests that read
 `pytest` prints their CPU and wall seconds); each test's CPU seconds are in build/pytest.xml and
 the 15 slowest tests in the `.ci/run` list. UNMET.md holds the 30-minute goal. `make placements`
 (the search for every cell) costs about 420 CPU-s (`make placements-check`, 3 min on 6 cores).
-`make liberty` (every cell at the five shipped corners) costs 16291 CPU-s, 3258 a corner
-(reports/liberty_run.txt; regenerated on 2026-12-18 from the netlists of 9137761's one,
-reproducible extraction: 1364 s wall on 6 workers; 830 results simulated, 534 read from the
-cache, which keys a result by the cell's netlist text, where a cell's netlist came out as in the
-run on the extraction before).
+`make liberty` (every cell at the five shipped corners) costs 16031 CPU-s, 3206 a corner
+(reports/liberty_run.txt). It was regenerated on 2026-12-18 from the netlists of 9137761's one,
+reproducible extraction (1364 s wall on 6 workers; 830 results simulated, 534 read from the cache,
+which keys a result by the cell's netlist text), then run again for the input keys after comment
+changes to the extraction and the clock generator (484 s: the 70 DSCRL cell-corners simulated
+again, equal numbers; every static result from the cache).
 
 `make` creates `.venv/` from `pyproject.toml`; all build output goes under `build/` (never committed).
 Every entry point checks its tools and the kit before any work and stops with one line

@@ -65,18 +65,18 @@ Each class of finding (check, rule, severity) with its count, its cells, one exa
 - `liberty.negative` (warning) x304 in 234 cells (a2111o_1, a2111o_2, a2111o_4, a2111oi_0, a2111oi_1, a2111oi_2, a2111oi_4, a211o_1, ...). Example a2111o_1: 4 table(s) negative delay/transition in sky130_fd_sc_hd__ff_n40C_1v95; worst D1->X (combinational) cell_rise: lowest -0.1087 ns at input_net_transition 1.5, total_output_net_capacitance 0.0005. **convention**: negative cell delays at the slowest input transition and the lightest load (the output crosses 50 % before a 1.5 ns input does); Liberty allows them and STA takes them
 - `liberty.corner_order` (warning) x88 in 58 cells (clkinv_1, clkinv_16, clkinv_2, clkinv_4, clkinv_8, ebufn_1, ebufn_2, ebufn_4, ...). Example clkinv_1: tt (sky130_fd_sc_hd__tt_025C_1v80) not slower than ff (sky130_fd_sc_hd__ff_n40C_1v95) at 1 of 84 delay table points (delay below 0.5 x the input transition: set by thresholds while the input ramps); worst A->Y (combinational) cell_rise: 0.1268 vs 0.1274 ns at input_net_transition 1.5, total_output_net_capacitance 0.0005. **convention**: the faster corner is slower only where the delay is below half the input transition, at the slowest inputs: the switching thresholds, not the drive, set the delay there
 
-dlygate4sd3_1 (skywater-pdk issue 363: its Liberty delay, about 0.5 ns at a small load, far above SPICE's): the liberty check finds `liberty.grid` for it; its tables are not negative, rising with load, ordered ss > tt > ff, finite and plausible. The anomaly of issue 363 is between the Liberty and the transistors, which only a re-characterisation shows (docs/audit.md).
+dlygate4sd3_1 (skywater-pdk issue 363: its Liberty delay, about 0.5 ns at a small load, far above SPICE's): the liberty check finds `liberty.grid` for it; its tables are not negative, rising with load, ordered ss > tt > ff, finite and plausible. The anomaly lies between the Liberty and the transistors, which only a re-characterisation shows (docs/audit.md).
 
 Access points per signal pin (counted as OpenROAD counts them, points closer than half a wire width count once): 1: 102, 2: 118, 3: 247, 4: 151, 5: 150, 6: 94, 7: 131, 8+: 762, n/a: 2 pins (n/a: pins on met2 and above, not evaluated).
 
 ## Pin access against OpenROAD
 
-OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/checks/pa_openroad.py, 2 threads, 92.6 s). A pin agrees when both find it reachable (or both not) and every point OpenROAD found is one of the audit's.
+OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/checks/pa_openroad.py, 2 threads, 92.8 s). A pin agrees when both find it reachable (or both not) and every point OpenROAD found is one of the audit's.
 
 - Pins compared: **1755**; agree: **1755 (100.0 %)**; reachability agrees on 1755; OpenROAD's points found by the audit: 10293 of 10293.
 
 ## Run
 
-- Whole library, every check: **2.77 s** wall (pinned to cores 0,1, where other processes took 0.00 s of CPU meanwhile), CPU time of all its processes 5.17 s, largest resident set of one process 174 MB; machine load average 0.5 at the start (other jobs on the same cores stretch the wall time). Goal (docs/spec.md section 9, audit time hd): hd with every check in 4 s on two cores (reports/audit_scale.md).
-- Inside the tool 2.61 s; reading LEF (odb) + GDS 0.95 s, Liberty (in a worker beside them) + Verilog + CDL 1.47 s; seconds per check, summed over its tasks: abutment 1.62, pin_access 0.98, grid 0.11, wells 0.02, lef_vs_gds 0.35, pclk_rails 0.00, gds_pins 0.07, views 0.02, liberty 0.66.
+- Whole library, every check: **2.47 s** wall (pinned to cores 3,5, where other processes took 0.04 s of CPU meanwhile), CPU time of all its processes 4.69 s, largest resident set of one process 171 MB; machine load average 0.2 at the start (other jobs on the same cores stretch the wall time). Goal (docs/spec.md section 9, audit time hd): hd with every check in 4 s on two cores (reports/audit_scale.md).
+- Inside the tool 2.34 s; reading LEF (odb) + GDS 0.80 s, Liberty (in a worker beside them) + Verilog + CDL 0.92 s; seconds per check, summed over its tasks: abutment 1.70, pin_access 0.63, grid 0.10, wells 0.02, lef_vs_gds 0.40, pclk_rails 0.00, gds_pins 0.07, views 0.02, liberty 0.27.
 - Markers: `build/audit_hd/<check>.lyrdb` (open in KLayout over the GDS).

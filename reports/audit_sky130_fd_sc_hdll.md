@@ -69,19 +69,19 @@ Each class of finding (check, rule, severity) with its count, its cells, one exa
 - `liberty.negative` (warning) x219 in 157 cells (a211o_1, a211o_2, a211o_4, a211oi_1, a211oi_2, a211oi_4, a21boi_1, a21boi_2, ...). Example a211o_1: 6 table(s) negative delay/transition in sky130_fd_sc_hdll__ff_100C_1v95; worst C1->X (combinational, when (!A1&A2&!B1)) cell_rise: lowest -0.0357 ns at input_net_transition 1.5, total_output_net_capacitance 0.0005. **convention**: negative cell delays at the slowest input transition and the lightest load (the output crosses 50 % before a 1.5 ns input does); Liberty allows them and STA takes them
 - `liberty.corner_order` (warning) x65 in 22 cells (ebufn_1, ebufn_2, ebufn_4, ebufn_8, einvn_1, einvn_2, einvn_4, einvn_8, ...). Example ebufn_1: ss (sky130_fd_sc_hdll__ss_n40C_1v44) not slower than tt (sky130_fd_sc_hdll__tt_025C_1v80) at 14 of 294 delay table points (delay below 0.5 x the input transition: set by thresholds while the input ramps); worst TE_B->Z (three_state_disable_fall, when (A)) cell_fall: -0.3438 vs -0.06327 ns at input_net_transition 1.5, total_output_net_capacitance 0.0027434. **convention**: the faster corner is slower only where the delay is below half the input transition, at the slowest inputs: the switching thresholds, not the drive, set the delay there
 
-dlygate4sd3_1 (skywater-pdk issue 363: its Liberty delay, about 0.5 ns at a small load, far above SPICE's): the liberty check finds `liberty.grid` for it; its tables are not negative, rising with load, ordered ss > tt > ff, finite and plausible. The anomaly of issue 363 is between the Liberty and the transistors, which only a re-characterisation shows (docs/audit.md).
+dlygate4sd3_1 (skywater-pdk issue 363: its Liberty delay, about 0.5 ns at a small load, far above SPICE's): the liberty check finds `liberty.grid` for it; its tables are not negative, rising with load, ordered ss > tt > ff, finite and plausible. The anomaly lies between the Liberty and the transistors, which only a re-characterisation shows (docs/audit.md).
 
 Access points per signal pin (counted as OpenROAD counts them, points closer than half a wire width count once): 1: 82, 2: 72, 3: 188, 4: 141, 5: 96, 6: 118, 7: 94, 8+: 636, n/a: 3 pins (n/a: pins on met2 and above, not evaluated).
 
 ## Pin access against OpenROAD
 
-OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/checks/pa_openroad.py, 2 threads, 233.9 s). A pin agrees when both find it reachable (or both not) and every point OpenROAD found is one of the audit's.
+OpenROAD 26Q2 `pin_access` on one instance of every audited cell (src/cellaudit/checks/pa_openroad.py, 2 threads, 225.2 s). A pin agrees when both find it reachable (or both not) and every point OpenROAD found is one of the audit's.
 
 - Pins compared: **1427**; agree: **1427 (100.0 %)**; reachability agrees on 1427; OpenROAD's points found by the audit: 8859 of 8859.
 - Pins OpenROAD cannot reach (DRT-0073; left unconnected in its run): `clkbuf_1/VPB`, `probe_p_8/X`.
 
 ## Run
 
-- Whole library, every check: **2.62 s** wall (pinned to cores 0,1, where other processes took 0.01 s of CPU meanwhile), CPU time of all its processes 4.79 s, largest resident set of one process 195 MB; machine load average 5.5 at the start (other jobs on the same cores stretch the wall time). Goal (docs/spec.md section 9, audit time hd): hd with every check in 4 s on two cores (reports/audit_scale.md).
-- Inside the tool 2.48 s; reading LEF (odb) + GDS 0.73 s, Liberty (in a worker beside them) + Verilog + CDL 1.71 s; seconds per check, summed over its tasks: abutment 1.39, pin_access 0.92, grid 0.13, wells 0.02, lef_vs_gds 0.38, pclk_rails 0.00, gds_pins 0.08, views 0.01, liberty 0.60.
+- Whole library, every check: **2.50 s** wall (pinned to cores 2,4, where other processes took 0.22 s of CPU meanwhile), CPU time of all its processes 4.57 s, largest resident set of one process 169 MB; machine load average 5.7 at the start (other jobs on the same cores stretch the wall time). Goal (docs/spec.md section 9, audit time hd): hd with every check in 4 s on two cores (reports/audit_scale.md).
+- Inside the tool 2.37 s; reading LEF (odb) + GDS 0.77 s, Liberty (in a worker beside them) + Verilog + CDL 1.53 s; seconds per check, summed over its tasks: abutment 1.50, pin_access 0.88, grid 0.13, wells 0.04, lef_vs_gds 0.35, pclk_rails 0.00, gds_pins 0.12, views 0.02, liberty 0.61.
 - Markers: `build/audit_hdll/<check>.lyrdb` (open in KLayout over the GDS).

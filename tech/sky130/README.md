@@ -134,6 +134,6 @@ per column (360 nm across a node that needs no contact; 530 nm beside an L 0.35 
 a 560 nm diffusion break for every pair of odd nodes of the NMOS net graph beyond the first (xor2,
 mux2, maj3: four odd nodes, one break forced). `make area` writes it beside every DSCRL cell
 (reports/area.md): both buffers, and2, or2 (both flavours), and2_2, maj3_1 and xor2_lvt are built at
-the bound, xor2, xor2_2, mux2 and maj3_lvt one site above it, mux2_lvt three; 13 of issue 12's 14
-goals lie below the bound, so reaching them needs another template (NMOS devices of one gate net
+the bound, xor2, xor2_2, mux2 and maj3_lvt one site above it, mux2_lvt three; 13 of the 14 DSCRL width
+goals (docs/spec.md section 9) lie below the bound, so reaching them needs another template (NMOS devices of one gate net
 stacked in one column, say), not another order.
