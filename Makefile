@@ -8,7 +8,7 @@ JOBS       ?= $(shell nproc)
 STAGE      := .ci/stage
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all venv cells placements placements-check signoff test pytest area liberty clean release
+.PHONY: all venv cells placements placements-check signoff test pytest area liberty resim clean release
 all: cells signoff audit area
 
 # The environment of an entry point (tools on PATH, $$PDK_ROOT, $$FLOW_HOME), checked once before
@@ -45,6 +45,11 @@ area: env-area cells
 # Characterise every cell at every shipped corner (docs/spec.md section 4): rewrites lib/*.lib.
 liberty: env-liberty cells
 	$(PY) -m cellaudit.cli liberty --build $(BUILD) --jobs $(JOBS)
+
+# One arc of every cell re-simulated at one table point against lib/*.lib (docs/spec.md 6.8):
+# build/resim/arcs.md.
+resim: env-resim cells
+	$(PY) -m cellaudit.cli resim --build $(BUILD) --jobs $(JOBS)
 
 # The tests: sign-off of every cell (fails on any DRC error or LVS mismatch), the audit of our
 # library (fails on any error finding), then pytest.

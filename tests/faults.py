@@ -1,7 +1,7 @@
-"""Deliberate test bugs: damaged copies of a routed block's DEF, of a merged GDS and of an
-extracted DSCRL netlist, for the tests that must catch them (test_blocks, test_real_blocks,
-test_dscrl_rc). Nothing here is used by the product; each function returns or writes a new
-copy and leaves its input alone.
+"""Deliberate test bugs: damaged copies of a routed block's DEF, of a merged GDS, of an
+extracted netlist and of a Liberty, for the tests that must catch them (test_blocks,
+test_real_blocks, test_dscrl_rc, test_extraction, test_resim). Nothing here is used by the
+product; each function returns or writes a new copy and leaves its input alone.
 
 - short, open_net, short_to_rail: a power clock shorted to another, opened, shorted to a rail
   (the routed DEF of a DSCRL block);
@@ -10,7 +10,14 @@ copy and leaves its input alone.
   extracted netlist);
 - scale_net_capacitance, drop_capacitor, add_capacitor: a cell's RC netlist with one net's
   capacitors scaled, one capacitor left out, or one capacitor more (the per-net check of the
-  one extraction, docs/spec.md 6.6).
+  one extraction, docs/spec.md 6.6);
+- scale_arc_table, swap_rise_fall, retype_arc, rewhen_arc, drop_related_pin, drop_cell,
+  scale_pin_energy, shift_slew_axis: a Liberty copy with one arc's table scaled, its cell_rise
+  and cell_fall exchanged, its timing_type or `when` replaced, its related_pin left out, one
+  cell left out, a DSCRL power clock's energy scaled at one load, or one slew of an arc's axis
+  moved (the arc resim gate, docs/spec.md 6.8, and the Liberty reader);
+- tie_input_low, garble_device: a cell's RC netlist with the transistors on one input moved to
+  VGND, or one transistor line cut short (the same gate's fail-closed cases).
 """
 from __future__ import annotations
 
@@ -234,4 +241,141 @@ def add_capacitor(text: str, a: str, b: str, farads: float) -> str:
     lines = text.splitlines()
     end = max(i for i, l in enumerate(lines) if l.strip().lower() == ".ends")
     lines.insert(end, f"Cplanted {a} {b} {farads * 1e15:.9g}f")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------ a Liberty we wrote
+# Text edits of our own writer's layout (views/liberty.py): two-space cell groups, four-space pin
+# groups, six-space timing and internal_power groups.
+
+def _cell_span(text: str, full: str) -> tuple[int, int]:
+    a = text.index(f"\n  cell ({full}) {{\n") + 1
+    b = text.find("\n  cell (", a)
+    return a, (b + 1 if b > 0 else text.rindex("\n}"))
+
+
+def _groups_of(text: str, start: int, end: int, head: str) -> list[tuple[int, int]]:
+    """(start, end) of every group opened by the line `head` between start and end."""
+    out, i = [], text.find(head, start)
+    indent = head[:len(head) - len(head.lstrip())]
+    while 0 <= i < end:
+        j = text.index(f"\n{indent}}}\n", i) + len(indent) + 3
+        out.append((i, j))
+        i = text.find(head, j)
+    return out
+
+
+def _timing_span(text: str, full: str, out: str, related: str, when: str | None,
+                 timing_type: str) -> tuple[int, int]:
+    a, b = _cell_span(text, full)
+    (pa, pb), = _groups_of(text, a, b, f"    pin ({out}) {{\n")
+    for ta, tb in _groups_of(text, pa, pb, "      timing () {\n"):
+        g = text[ta:tb]
+        typ = re.search(r"timing_type : (\w+);", g)
+        w = re.search(r'\n        when : "([^"]*)";', g)
+        if (f'related_pin : "{related}";' in g and (typ.group(1) if typ else "combinational") == timing_type
+                and (w.group(1) if w else None) == when):
+            return ta, tb
+    raise ValueError(f"damage: {full} has no timing group {out} {related} {when} {timing_type}")
+
+
+def _values_span(text: str, a: int, b: int, kind: str) -> tuple[int, int]:
+    k = text.index(f" {kind} (", a)
+    assert k < b, f"damage: no {kind} table"
+    v = text.index("values (", k) + len("values (")
+    return v, text.index(");", v)
+
+
+def _scaled(values: str, factor: float) -> str:
+    return re.sub(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda m: f"{float(m.group(0)) * factor:.6g}", values)
+
+
+def scale_arc_table(text: str, full: str, arc: tuple, kind: str, factor: float) -> str:
+    """One table (kind) of one timing group (arc: out, related, when, timing_type) times factor."""
+    a, b = _timing_span(text, full, *arc)
+    va, vb = _values_span(text, a, b, kind)
+    return text[:va] + _scaled(text[va:vb], factor) + text[vb:]
+
+
+def swap_rise_fall(text: str, full: str, arc: tuple) -> str:
+    """cell_rise and cell_fall of one timing group exchanged."""
+    a, b = _timing_span(text, full, *arc)
+    (ra, rb), (fa, fb) = _values_span(text, a, b, "cell_rise"), _values_span(text, a, b, "cell_fall")
+    (x0, x1), (y0, y1) = sorted([(ra, rb), (fa, fb)])
+    return text[:x0] + text[y0:y1] + text[x1:y0] + text[x0:x1] + text[y1:]
+
+
+def retype_arc(text: str, full: str, arc: tuple, timing_type: str) -> str:
+    """One timing group's timing_type replaced."""
+    a, b = _timing_span(text, full, *arc)
+    g = re.sub(r"timing_type : \w+;", f"timing_type : {timing_type};", text[a:b], count=1)
+    return text[:a] + g + text[b:]
+
+
+def rewhen_arc(text: str, full: str, arc: tuple, when: str) -> str:
+    """One timing group's `when` (and sdf_cond) replaced: two groups of one key."""
+    a, b = _timing_span(text, full, *arc)
+    g = re.sub(r'(when|sdf_cond) : "[^"]*";', lambda m: f'{m.group(1)} : "{when}";', text[a:b])
+    return text[:a] + g + text[b:]
+
+
+def drop_related_pin(text: str, full: str, arc: tuple) -> str:
+    """One timing group without its related_pin."""
+    a, b = _timing_span(text, full, *arc)
+    g = re.sub(r'\n *related_pin : "[^"]*";', "", text[a:b], count=1)
+    return text[:a] + g + text[b:]
+
+
+def drop_cell(text: str, full: str) -> str:
+    """The library without the cell group of `full`."""
+    a, b = _cell_span(text, full)
+    return text[:a] + text[b:]
+
+
+def scale_pin_energy(text: str, full: str, pin: str, index: int, factor: float) -> str:
+    """The internal_power (rise_power and fall_power) of input pin `pin` at load index `index` times
+    factor (a DSCRL cell's PCH or PCL: one row of loads)."""
+    a, b = _cell_span(text, full)
+    (pa, pb), = _groups_of(text, a, b, f"    pin ({pin}) {{\n")
+    for kind in ("rise_power", "fall_power"):
+        va, vb = _values_span(text, pa, pb, kind)
+        row = text[va:vb]
+        nums = re.findall(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", row)
+        assert len(nums) > index and row.count('"') == 2, f"damage: {pin} {kind} is not one row"
+        nums[index] = f"{float(nums[index]) * factor:.6g}"
+        text = text[:va] + '"' + ", ".join(nums) + '"' + text[vb:]
+    return text
+
+
+def shift_slew_axis(text: str, full: str, arc: tuple, index: int, factor: float) -> str:
+    """index_1[index] of every table of one timing group times factor (the point moved)."""
+    a, b = _timing_span(text, full, *arc)
+    g = text[a:b]
+
+    def move(m):
+        nums = [n.strip() for n in m.group(1).split(",")]
+        nums[index] = f"{float(nums[index]) * factor:.6g}"
+        return f'index_1 ("{", ".join(nums)}")'
+    return text[:a] + re.sub(r'index_1 \("([^"]*)"\)', move, g) + text[b:]
+
+
+# ------------------------------------------------------------------ a cell's RC netlist (inputs)
+def tie_input_low(text: str, pin: str) -> str:
+    """Every transistor terminal on net `pin` (or one of its subnodes) moved to VGND: the port
+    stays, the cell no longer hears it, the output never moves (a measure with no crossing)."""
+    out = []
+    for line in text.splitlines():
+        w = line.split()
+        if w and w[0][:1] in "Xx":
+            line = " ".join([w[0]] + ["VGND" if _base(x) == pin else x for x in w[1:]])
+        out.append(line)
+    assert out != text.splitlines(), f"damage: no transistor on {pin}"
+    return "\n".join(out) + "\n"
+
+
+def garble_device(text: str) -> str:
+    """The first transistor line cut to its name and one node: a deck ngspice refuses."""
+    lines = text.splitlines()
+    k = next(i for i, l in enumerate(lines) if l[:1] in "XxMm" and not l.startswith(".subckt"))
+    lines[k] = " ".join(lines[k].split()[:2])
     return "\n".join(lines) + "\n"

@@ -5,16 +5,13 @@ cache), the other corners' committed lib/*.lib: clocked arcs from
 PCL, internal_power on PCH and PCL, setup/hold of every input rail against PCH, max_transition /
 max_capacitance; OpenSTA on a DSCRL-only pipeline finds no unconstrained DSCRL input and no
 max-slew violation at the characterised conditions and its report_power is the tables' energy;
-one arc and both energies per DSCRL cell re-simulate from scratch (delay within 10 %, energy
-within 1 %), each cell at one shipped corner, the corners in turn (RESIM_CORNER: one simulation a
-cell however many corners ship). Damaged copies: a halved delay, a halved E_PCL, the DSCRL
-max_transition removed, the setup/hold arcs removed, are each caught. (The committed lib/*.lib
+Damaged copies: the DSCRL max_transition removed, the setup/hold arcs removed, are each caught.
+(One arc and both energies of every DSCRL cell re-simulated: tests/test_resim.py.) (The committed lib/*.lib
 against a fresh characterisation: tests/test_liberty.py's regeneration test; the static+DSCRL
 netlist on the committed libraries: test_opensta_times_*.)"""
 from __future__ import annotations
 
 import re
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -29,7 +26,6 @@ from cellaudit.tools import sta
 from cellaudit.views.liberty_read import tables
 
 LIBS = [ROOT / "lib" / f"splitclock_sc12t__{c}.lib" for c in CORNERS]
-BUILD = ROOT / "build"
 DSCRL = [c for c in library.discover() if c.name.startswith("dscrl")]
 
 
@@ -42,15 +38,6 @@ def dlibs(dscrl_typical_lib):
             for c in CORNERS}
 
 
-def _resim_corners() -> dict:
-    """{DSCRL cell: the shipped corner its arc is re-simulated at}: the corners in turn, rotated
-    so that dscrl_buf, the cell the damaged copies below are cut from, falls on the typical one."""
-    order = [oppoints.typical().name] + [c for c in CORNERS if c != oppoints.typical().name]
-    k0 = [c.name for c in DSCRL].index("dscrl_buf")
-    return {c.name: order[(k - k0) % len(order)] for k, c in enumerate(DSCRL)}
-
-
-RESIM_CORNER = _resim_corners()
 
 
 # in the static + DSCRL netlist: in -> inv_1 -> (A, via inv_2 A_N) DSCRL buf (PCH1/PCL1) -> X ->
@@ -125,8 +112,10 @@ def test_every_dscrl_cell_has_clocked_arcs_energy_constraints_and_limits(dlibs):
             assert body.count("timing_type : hold_rising;") == n_in
             assert body.count('related_pin : "PCH";') == 2 * n_in
             for out in ("X", "X_N"):
-                t = tabs[c.full_name][(out, "PCL")]
-                assert set(t) == {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}
+                rise = tabs[c.full_name][(out, "PCL", None, "rising_edge")]
+                fall = tabs[c.full_name][(out, "PCL", None, "falling_edge")]
+                assert set(rise) == {"cell_rise", "rise_transition"} and set(fall) == {"cell_fall", "fall_transition"}
+                t = {**rise, **fall}
                 d = t["cell_rise"]["values"][0]
                 assert len(d) == len(dscrl_lib.LOADS_PF) and all(x > 0 for x in d)
                 assert d == sorted(d), (c.name, out, d)        # heavier load, longer delay
@@ -308,97 +297,6 @@ def test_report_power_is_the_tables_energy_at_the_loads_and_halved_e_pch_shows(t
     bad = _report_power(tmp_path, damaged, "halved", True)
     assert bad < got * 0.95
     assert bad == pytest.approx(_chain_energy(damaged, True), rel=1e-3)
-
-
-_SIMS: dict = {}      # the re-simulations' decks and results, for the damaged copies
-
-
-def _sim_key(spec, work, op, loads, name) -> tuple:
-    return (spec.cell, spec.netlist.read_text(), str(work), op, tuple(loads), name)
-
-
-@pytest.fixture(scope="module")
-def resims(dlibs):
-    """One arc (PCL rise -> X, PCL fall -> X) and both energies per DSCRL cell at the middle load,
-    every cell a new deck at its RESIM_CORNER; two runs at a time. Each simulation is kept
-    (_SIMS): the damaged copies are compared with the same deck's result."""
-    real = dscrl_lib.bench.characterise
-
-    def recorded(spec, work, op, loads, name=None, **kw):
-        res = real(spec, work, op, loads, name=name, **kw)
-        _SIMS[_sim_key(spec, work, op, loads, name)] = res
-        return res
-    with pytest.MonkeyPatch.context() as mp, ThreadPoolExecutor(2) as ex:
-        mp.setattr(dscrl_lib.bench, "characterise", recorded)
-        res = list(ex.map(lambda c: dscrl_lib.resim_point(dlibs[RESIM_CORNER[c.name]], c.name, BUILD,
-                                                          corner=RESIM_CORNER[c.name]), DSCRL))
-    return dict(zip((c.name for c in DSCRL), res))
-
-
-@pytest.fixture
-def same_resim(resims, monkeypatch):
-    """dscrl_lib.resim_point on a damaged copy takes the simulation resims made of the same deck
-    (the same netlist, corner, load and name) instead of running it again."""
-    real = dscrl_lib.bench.characterise
-
-    def kept(spec, work, op, loads, name=None, **kw):
-        key = _sim_key(spec, work, op, loads, name)
-        return _SIMS[key] if key in _SIMS and not kw else real(spec, work, op, loads, name=name, **kw)
-    monkeypatch.setattr(dscrl_lib.bench, "characterise", kept)
-
-
-def test_resim_corners_cover_every_shipped_corner():
-    assert set(RESIM_CORNER) == {c.name for c in DSCRL}
-    assert set(RESIM_CORNER.values()) == set(CORNERS) or len(DSCRL) < len(CORNERS)
-    assert RESIM_CORNER["dscrl_buf"] == oppoints.typical().name
-
-
-@pytest.mark.parametrize("cell", [c.name for c in DSCRL])
-def test_dscrl_arc_and_energy_resimulate(resims, cell):
-    assert set(resims[cell]) == {"cell_rise", "cell_fall", "E_PCH", "E_PCL"}
-    assert all(ok for *_, ok in resims[cell].values()), resims[cell]
-
-
-def _damaged_copy(tmp_path, lib, full, pin_kind: str, table: str, index: int):
-    """A copy of `lib` with one value of the first `table` group after `pin_kind` of cell `full`
-    halved (index into its values)."""
-    text = lib.read_text()
-    start = text.index(f"cell ({full})")
-    pin = text.index(pin_kind, start)
-    vals = text.index("values (", text.index(table, pin))
-    row = re.search(r'"([^"]+)"', text[vals:vals + 300])
-    nums = row.group(1).split(", ")
-    nums[index] = f"{float(nums[index]) / 2:.6g}"
-    a, b = vals + row.start(1), vals + row.end(1)
-    damaged = tmp_path / lib.name
-    damaged.write_text(text[:a] + ", ".join(nums) + text[b:])
-    return damaged
-
-
-def test_dscrl_halved_delay_is_caught(tmp_path, dlibs, same_resim):
-    lib = dlibs[oppoints.typical().name]
-    full = "splitclock_sc12t__dscrl_buf_1"
-    damaged = _damaged_copy(tmp_path, lib, full, "pin (X) {", "cell_rise", 2)
-    assert tables(damaged)[full][("X", "PCL")]["cell_rise"]["values"][0][2] == pytest.approx(
-        tables(lib)[full][("X", "PCL")]["cell_rise"]["values"][0][2] / 2, rel=1e-5)
-    res = dscrl_lib.resim_point(damaged, "dscrl_buf", BUILD)
-    assert not res["cell_rise"][3]
-    assert res["cell_fall"][3] and res["E_PCL"][3] and res["E_PCH"][3]
-
-
-def test_dscrl_halved_e_pcl_is_caught(tmp_path, dlibs, same_resim):
-    """E_PCL halved (its rise_power and fall_power at the middle load) in a Liberty copy: caught
-    against a re-simulation, E_PCH and the delays still agree."""
-    lib = dlibs[oppoints.typical().name]
-    full = "splitclock_sc12t__dscrl_buf_1"
-    d1 = _damaged_copy(tmp_path, lib, full, "pin (PCL) {", "rise_power", 2)
-    (tmp_path / "b").mkdir()
-    damaged = _damaged_copy(tmp_path / "b", d1, full, "pin (PCL) {", "fall_power", 2)
-    e, e0 = (dscrl_lib.energy_table(p, full, "PCL")["values"][0][2] for p in (damaged, lib))
-    assert e == pytest.approx(e0 / 2, rel=1e-5)
-    res = dscrl_lib.resim_point(damaged, "dscrl_buf", BUILD)
-    assert not res["E_PCL"][3] and res["E_PCL"][2] == pytest.approx(0.5, abs=0.01)
-    assert res["E_PCH"][3] and res["cell_rise"][3] and res["cell_fall"][3]
 
 
 def test_energy_table_of_a_pin_without_internal_power_is_refused(tmp_path, dlibs):

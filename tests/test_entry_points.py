@@ -19,15 +19,16 @@ COMMANDS = {
     "audit": ["audit", "--lef", "lib/splitclock_sc12t.lef", "--gds", "{tmp}/x.gds", "--out", "{tmp}/a"],
     "area": ["area", "--out", "{tmp}/area.md"],
     "liberty": ["liberty", "--build", "{tmp}/b"],
+    "resim": ["resim", "--build", "{tmp}/b"],
 }
 # the tool each entry point needs first (removed from PATH in the missing-tool case)
-TOOL_OF = {"signoff": "magic", "audit": "openroad", "liberty": "ngspice"}
+TOOL_OF = {"signoff": "magic", "audit": "openroad", "liberty": "ngspice", "resim": "ngspice"}
 EMPTY = {"build": ["build", "--out", "{tmp}/b", "--cells", "zzz*"],
          "signoff": ["signoff", "--build", "{tmp}/b", "--cells", "zzz*"],
          "liberty": ["liberty", "--build", "{tmp}/b", "--cells", "zzz*", "--out", "{tmp}/lib"]}
 # make targets and the tool they need
 MAKE_TARGETS = {"block": "openroad", "sweep": "ngspice", "dscrl-rc": "ngspice", "phase2": "ngspice",
-                "liberty": "ngspice", "signoff": "netgen"}
+                "liberty": "ngspice", "resim": "ngspice", "signoff": "netgen"}
 
 
 def path_without(tool: str, tmp: Path) -> str:

@@ -35,6 +35,11 @@ def _liberty(args) -> int:
     return cli(args)
 
 
+def _resim(args) -> int:
+    from .char.resim import cli
+    return cli(args)
+
+
 def parser() -> argparse.ArgumentParser:
     ap = argparse.ArgumentParser(prog="cellaudit", description=__doc__)
     ap.add_argument("--debug", action="store_true",
@@ -61,6 +66,11 @@ def parser() -> argparse.ArgumentParser:
     from .char.liberty_run import add_arguments
     add_arguments(lb)
     lb.set_defaults(func=_liberty)
+    rs = sub.add_parser("resim", help="re-simulate one arc of every cell at one table point against "
+                        "lib/*.lib (docs/spec.md 6.8), write BUILD/resim/arcs.md")
+    from .char.resim import add_arguments as resim_arguments
+    resim_arguments(rs)
+    rs.set_defaults(func=_resim)
     for mod in PLUGINS:
         try:
             importlib.import_module(mod).register(sub)

@@ -33,6 +33,7 @@ NEEDS = {
     "signoff": ("pdk", "magic", "setarch", "netgen", "klayout", "ngspice", "iverilog"),
     "audit": ("openroad",),
     "liberty": ("pdk", "magic", "setarch", "ngspice"),
+    "resim": ("pdk", "magic", "setarch", "ngspice"),
     "char": ("pdk", "magic", "setarch", "ngspice"),   # the sweep, DSCRL and phase-2 make targets
     "block": ("pdk", "openroad", "magic", "setarch", "netgen", "klayout", "ngspice", "iverilog"),
     "dscrl-power": ("pdk", "flow", "openroad", "yosys", "magic", "setarch", "netgen", "klayout", "ngspice",

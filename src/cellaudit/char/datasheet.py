@@ -194,7 +194,9 @@ def build(out: Path, lib_dir: Path = ROOT / "lib", reports: Path = ROOT / "repor
             peer_s = f"{hd_peer(short)}, {pw * ph:.2f}, {w * h / (pw * ph):.2f}"
         else:
             peer_s = "-"
-        d = {k: libs[k][full][("X", "PCL")] for k in CORNERS}
+        # PCL rising_edge: cell_rise; falling_edge (the return to zero): cell_fall
+        d = {k: {**libs[k][full][("X", "PCL", None, "rising_edge")],
+                 **libs[k][full][("X", "PCL", None, "falling_edge")]} for k in CORNERS}
 
         def at(k, kind, cl):
             tab = d[k][kind]

@@ -150,35 +150,6 @@ def characterise(spec: GateSpec, corner: str, work: Path, loads=LOADS_PF, t: flo
                        time.monotonic() - t0)
 
 
-def resim_point(lib_path: Path, cell_short: str, build: Path, corner: str = "tt", j: int = 2,
-                out: str = "X", tol: float = 0.10) -> dict:
-    """Table values vs a fresh simulation (a new deck with that one load) of a DSCRL cell at load
-    index j: the PCL -> `out` delays and E_PCH, E_PCL of the power-clock pins' internal_power:
-    {kind: (table, simulated, rel_error, ok)}."""
-    from .. import library
-    from ..views.liberty_read import tables
-    from .liberty_run import extract_rc
-    cell = library.discover(cell_short)[0]
-    tab = tables(lib_path)[cell.full_name]
-    lib = tab[(out, "PCL")]
-    load = lib["cell_rise"]["index_2"][j]
-    spec = gate_spec(cell, extract_rc(cell, build))
-    op = oppoints.dscrl_point(corner)
-    (fresh,) = bench.characterise(spec, build / "char" / "resim" / cell.full_name, op, (load,),
-                                  name=f"{cell.full_name}_resim_{op.corner}")
-    res = {}
-    for kind in ("cell_rise", "cell_fall"):
-        want, got = lib[kind]["values"][0][j], fresh.timing[out][kind] * 1e9
-        err = abs(want - got) / abs(got)
-        res[kind] = (want, got, err, err <= tol)
-    for pin, got in (("PCH", fresh.e_pch), ("PCL", fresh.e_pcl)):
-        e = energy_table(lib_path, cell.full_name, pin)
-        want = e["values"][0][e["index_2"].index(load)]
-        err = abs(want - got * 1e12) / abs(got * 1e12)
-        res[f"E_{pin}"] = (want, got * 1e12, err, err <= 0.01)
-    return res
-
-
 def energy_table(lib_path: Path, full: str, pin: str) -> dict:
     """{index_1, index_2, values} of the energy per cycle (pJ) of `pin` (PCH or PCL) of DSCRL
     cell `full` in a Liberty: the sum of its internal_power rise_power and fall_power tables."""

@@ -24,6 +24,7 @@ cell, corner, arc and point."""
 from __future__ import annotations
 
 import hashlib
+import itertools
 import re
 import statistics
 from dataclasses import dataclass, field
@@ -48,6 +49,8 @@ OPTIONS = "* default solver options"
 # HOLD_SETTLE x (delay + 2 transitions), at least HOLD_BASE); the output settles to the rail after
 # the first ramp (it starts the second edge) and after the second (the energy windows end there)
 HOLD_BASE, HOLD_SETTLE = 20e-12, 1.5
+# every grid point (slew index i, load index j), in the order the decks run them
+GRID = tuple(itertools.product(range(len(SLEWS_NS)), range(len(LOAD_FRACTIONS))))
 
 
 class CellPins:
@@ -197,6 +200,7 @@ class Plan:
     # (cell name, output) -> max_capacitance (pF) the load axis is scaled to; an output not
     # named here takes this corner's own probe (the typical corner, which sets the axes)
     axes: dict = field(default_factory=dict)
+    points: tuple = GRID                         # the grid points (i, j) the deck runs
 
 
 def _timing(i: int, j: int) -> tuple[float, float, float]:
@@ -222,13 +226,14 @@ def _pulse(v1: float, v2: float, ramp: float, hold: float) -> str:
 
 
 def deck(cells: list[CharCell], corner: str, only: list[Arc] | None = None,
-         axes: dict | None = None) -> tuple[str, Plan]:
+         axes: dict | None = None, points=GRID) -> tuple[str, Plan]:
     """The batch deck (model line left as {MODEL_LIB}, filled in by the worker that runs it).
     `only`: simulate these arcs (of a one-cell batch) alone, to pin down a failure. `axes`:
     {(cell, output): max_capacitance pF} of the typical corner, so every corner's tables share
-    one load axis (index_2); this corner's own max_capacitance is still probed."""
+    one load axis (index_2); this corner's own max_capacitance is still probed. `points`: the
+    grid points (i, j) to run (every one for a table; one to re-simulate a table's point)."""
     model, temp, vdd = LIBERTY_CORNERS[corner]
-    plan = Plan(corner, cells, axes=dict(axes or {}))
+    plan = Plan(corner, cells, axes=dict(axes or {}), points=tuple(points))
     lines = [f"* static characterisation, corner {corner}: {', '.join(c.name for c in cells)}",
              "{MODEL_LIB}", f".temp {temp:g}", OPTIONS]
     for c in cells:
@@ -412,34 +417,33 @@ def _grid_lines(plan: Plan, vdd: float) -> list[str]:
     oid = {b.k: list(outs).index((b.cell.name, b.arc.out)) for b in benches}
     th = DELAY_TH * vdd
     out = []
-    for i in range(len(SLEWS_NS)):
-        for j in range(len(LOAD_FRACTIONS)):
-            ramp, tr, tmax = _timing(i, j)
-            out += [f"echo CA_POINT {i} {j}"] + _settle_lines(plan, j) + [
-                    f"let h = s + {0.5 * ramp:g}", "set vh = \"$&h\"",
-                    f"let x = {T0 + ramp:g} + h", "set vtf = \"$&x\"",
-                    f"let x = {T0 + 2 * ramp:g} + h", "set vtfe = \"$&x\"",
-                    f"let x = {T0 + 2 * ramp:g} + 2 * h", "set vst = \"$&x\""]
-            for b in benches:
-                out += [f"alter {_src(b, b.arc.pin)} = [ 0 {vdd:g} {T0:g} {ramp:g} {ramp:g} $vh 1 ]",
-                        f"alter cl{b.k} = $ld{oid[b.k]}_{j}"]
-            out.append(f"tran {tmax / 2:g} $vst 0 {tmax:g}")
-            for b in benches:
-                n = f"_{i}_{j}"
-                vin, vout = f"v({_node(b.k, b.arc.pin)})", f"v({_node(b.k, b.arc.out)})"
-                up, down = ("rise", "fall") if b.arc.positive else ("fall", "rise")
-                pin_src = f"vi{b.k}_{b.arc.pin.lower()}"
-                out += [
-                    f"meas tran du{b.k}{n} trig {vin} val={th:g} rise=1 targ {vout} val={th:g} {up}=1",
-                    f"meas tran dd{b.k}{n} trig {vin} val={th:g} fall=1 targ {vout} val={th:g} {down}=1",
-                    f"meas tran tr{b.k}{n} trig {vout} val={SLEW_LO * vdd:g} rise=1 targ {vout} val={SLEW_HI * vdd:g} rise=1",
-                    f"meas tran tf{b.k}{n} trig {vout} val={SLEW_HI * vdd:g} fall=1 targ {vout} val={SLEW_LO * vdd:g} fall=1",
-                    f"meas tran qa{b.k}{n} integ i(vp{b.k}) from={T0:g} to=$vtf",
-                    f"meas tran qb{b.k}{n} integ i(vp{b.k}) from=$vtf to=$vst",
-                    (f"meas tran ql{b.k}{n} integ i(vl{b.k}) from={T0:g} to=$vtf" if b.arc.positive
-                     else f"meas tran ql{b.k}{n} integ i(vl{b.k}) from=$vtf to=$vst"),
-                    f"meas tran qr{b.k}{n} integ i({pin_src}) from={T0:g} to={T0 + ramp:g}",
-                    f"meas tran qf{b.k}{n} integ i({pin_src}) from=$vtf to=$vtfe"]
+    for i, j in plan.points:
+        ramp, tr, tmax = _timing(i, j)
+        out += [f"echo CA_POINT {i} {j}"] + _settle_lines(plan, j) + [
+                f"let h = s + {0.5 * ramp:g}", "set vh = \"$&h\"",
+                f"let x = {T0 + ramp:g} + h", "set vtf = \"$&x\"",
+                f"let x = {T0 + 2 * ramp:g} + h", "set vtfe = \"$&x\"",
+                f"let x = {T0 + 2 * ramp:g} + 2 * h", "set vst = \"$&x\""]
+        for b in benches:
+            out += [f"alter {_src(b, b.arc.pin)} = [ 0 {vdd:g} {T0:g} {ramp:g} {ramp:g} $vh 1 ]",
+                    f"alter cl{b.k} = $ld{oid[b.k]}_{j}"]
+        out.append(f"tran {tmax / 2:g} $vst 0 {tmax:g}")
+        for b in benches:
+            n = f"_{i}_{j}"
+            vin, vout = f"v({_node(b.k, b.arc.pin)})", f"v({_node(b.k, b.arc.out)})"
+            up, down = ("rise", "fall") if b.arc.positive else ("fall", "rise")
+            pin_src = f"vi{b.k}_{b.arc.pin.lower()}"
+            out += [
+                f"meas tran du{b.k}{n} trig {vin} val={th:g} rise=1 targ {vout} val={th:g} {up}=1",
+                f"meas tran dd{b.k}{n} trig {vin} val={th:g} fall=1 targ {vout} val={th:g} {down}=1",
+                f"meas tran tr{b.k}{n} trig {vout} val={SLEW_LO * vdd:g} rise=1 targ {vout} val={SLEW_HI * vdd:g} rise=1",
+                f"meas tran tf{b.k}{n} trig {vout} val={SLEW_HI * vdd:g} fall=1 targ {vout} val={SLEW_LO * vdd:g} fall=1",
+                f"meas tran qa{b.k}{n} integ i(vp{b.k}) from={T0:g} to=$vtf",
+                f"meas tran qb{b.k}{n} integ i(vp{b.k}) from=$vtf to=$vst",
+                (f"meas tran ql{b.k}{n} integ i(vl{b.k}) from={T0:g} to=$vtf" if b.arc.positive
+                 else f"meas tran ql{b.k}{n} integ i(vl{b.k}) from=$vtf to=$vst"),
+                f"meas tran qr{b.k}{n} integ i({pin_src}) from={T0:g} to={T0 + ramp:g}",
+                f"meas tran qf{b.k}{n} integ i({pin_src}) from=$vtf to=$vtfe"]
     return out
 
 
@@ -455,10 +459,10 @@ def measure_names(plan: Plan) -> dict[str, tuple[Bench, str]]:
                 names[f"{n}{e}{b.k}"] = (b, f"max_capacitance probe {n}")
                 names[f"ps{e}{b.k}"] = (b, "settling probe")
                 names[f"pt{e}{b.k}"] = (b, "settling probe")
-        for i, s in enumerate(SLEWS_NS):
-            for j, f in enumerate(LOAD_FRACTIONS):
-                for key in GRID_KEYS:
-                    names[f"{key}{b.k}_{i}_{j}"] = (b, f"point slew {s:g} ns, load {f:g} x max_capacitance")
+        for i, j in plan.points:
+            for key in GRID_KEYS:
+                names[f"{key}{b.k}_{i}_{j}"] = (b, f"point slew {SLEWS_NS[i]:g} ns, load "
+                                                   f"{LOAD_FRACTIONS[j]:g} x max_capacitance")
     for name, (k, states) in plan.leak.items():
         for s, (_, when) in enumerate(states):
             names[f"lk{k}_{s}"] = (plan.benches[k], f"leakage state {when or '(no inputs)'}")
@@ -479,10 +483,22 @@ def check_measures(plan: Plan, m: dict, log: str, failed: list[str] = ()) -> Non
                                  f"{name} found no value (log: {log})")
 
 
+def timing_at(b: Bench, m: dict, i: int, j: int) -> dict[str, float]:
+    """Delays and output transitions (ns) of bench b's arc at grid point (i, j), by the output's
+    edge: du is the output edge after the input rise, the output's rise for a positive arc."""
+    n = f"{b.k}_{i}_{j}"
+    rise_d, fall_d = (m[f"du{n}"], m[f"dd{n}"]) if b.arc.positive else (m[f"dd{n}"], m[f"du{n}"])
+    return {"cell_rise": rise_d * 1e9, "cell_fall": fall_d * 1e9,
+            "rise_transition": m[f"tr{n}"] * 1e9, "fall_transition": m[f"tf{n}"] * 1e9}
+
+
 def tables(plan: Plan, m: dict) -> dict[str, dict]:
     """Per cell (name -> result): index_1 (slews, ns), outputs {out: {max_capacitance, index_2}},
     arcs [{pin, out, positive, when, tables}], capacitance {pin: {rise, fall}} (pF), leakage
-    [[when, nW]]. Delays/transitions in ns, energies in pJ."""
+    [[when, nW]]. Delays/transitions in ns, energies in pJ. The plan runs every grid point."""
+    if plan.points != GRID:
+        raise CellAuditError(f"corner {plan.corner}: tables need every grid point, the deck ran "
+                             f"{len(plan.points)}")
     vdd = LIBERTY_CORNERS[plan.corner][2]
     outs = _outputs(plan)
     res: dict[str, dict] = {}
@@ -508,14 +524,10 @@ def tables(plan: Plan, m: dict) -> dict[str, dict]:
         for i in range(n_s):
             for j in range(n_l):
                 g = {key: m[f"{key}{b.k}_{i}_{j}"] for key in GRID_KEYS}
-                # du: output edge after the input rise; the output rises then for a positive arc
-                rise_d, fall_d = (g["du"], g["dd"]) if a.positive else (g["dd"], g["du"])
+                for kind, v in timing_at(b, m, i, j).items():
+                    tab[kind][i][j] = v
                 q_rise, q_fall = (g["qa"], g["qb"]) if a.positive else (g["qb"], g["qa"])
                 e_load = g["ql"] * vdd        # supply energy that went into the load
-                tab["cell_rise"][i][j] = rise_d * 1e9
-                tab["cell_fall"][i][j] = fall_d * 1e9
-                tab["rise_transition"][i][j] = g["tr"] * 1e9
-                tab["fall_transition"][i][j] = g["tf"] * 1e9
                 tab["rise_power"][i][j] = (-q_rise * vdd - e_load) * 1e12
                 tab["fall_power"][i][j] = -q_fall * vdd * 1e12
                 qr.append(abs(g["qr"]))
@@ -546,11 +558,12 @@ _SOLVER = re.compile(r"singular matrix|timestep too small|simulation\(s\) aborte
 _FAILED_MEAS = re.compile(r"^\s*meas\s+\w+\s+(\S+)\s.*failed!", re.M | re.I)
 
 
-def _run_deck(text: str, plan: Plan, work: Path, name: str) -> dict:
+def run_deck(text: str, plan: Plan, work: Path, name: str) -> dict:
+    """The measures of a deck; an error names the cells, corner, arc(s) and point."""
     model = LIBERTY_CORNERS[plan.corner][0]
     who = plan.cells[0].name if len(plan.cells) == 1 else f"batch {name}"
     text = text.replace("{MODEL_LIB}", ngspice.model_line(model, who))
-    n_points = len(_arc_benches(plan)) * len(SLEWS_NS) * len(LOAD_FRACTIONS)
+    n_points = len(_arc_benches(plan)) * len(plan.points)
     log = work / f"{name}.log"
     try:
         res = ngspice.run(text, work, name, cell=who, timeout=300 + 2.0 * n_points,
@@ -576,7 +589,7 @@ def simulate(cells: list[CharCell], corner: str, work: Path, name: str,
     cell, the arc and the point."""
     text, plan = deck(cells, corner, only, axes)
     try:
-        return tables(plan, _run_deck(text, plan, work, name)), 1
+        return tables(plan, run_deck(text, plan, work, name)), 1
     except SolverError:
         if len(cells) > 1:
             for c in cells:

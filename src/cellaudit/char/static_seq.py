@@ -56,7 +56,8 @@ from ..views.verilog import SEQ_TYPES
 from . import boolexpr
 from .corners import (DELAY_TH, LOAD_FRACTIONS, MAX_TRANSITION_NS, SLEW_HI,
                       SLEW_LO, SLEWS_NS)
-from .static_char import CellPins, EDGE_MIN, PROBE_LOADS_PF, RAMP, STEPS_PER_EDGE, SUPPLY, subckt_text
+from .static_char import (CellPins, EDGE_MIN, GRID, PROBE_LOADS_PF, RAMP, STEPS_PER_EDGE, SUPPLY,
+                          subckt_text)
 
 CONS_SLEWS_NS = (0.01, 0.5, 1.5)      # constrained pin and clock slews of the constraint tables
 MPW_SLEW_NS = SLEWS_NS[0]             # pulse-width benches: the fastest edges
@@ -530,9 +531,10 @@ def _schedule(benches: list[Bench], fr: Frame, slew: float | None, vdd: float) -
 
 
 def timing_deck(cell: SeqCell, corner: str, axis: dict | None = None,
-                part: str = "arcs", scale: float = 1.0) -> tuple[str, list[Bench]]:
+                part: str = "arcs", scale: float = 1.0, points=GRID) -> tuple[str, list[Bench]]:
     """Deck A: max_capacitance probes and the (slew, load) grid of every arc and pin-power bench.
     `axis`: {output: max_capacitance pF} of the typical corner (else this corner's own).
+    `points`: the grid points (i, j) to run (every one for a table; one to re-simulate a point).
 
     Each point's schedule is as short as its load allows (the small loads' fast edges set a time
     step of a few ps for the whole transient): the outputs settle within h (_settle_lines) after
@@ -600,39 +602,39 @@ def timing_deck(cell: SeqCell, corner: str, axis: dict | None = None,
             c += [f"let r = {axis[o] * 1e-12:.6g} / $vcm{oi}", "if r > sc", " let sc = r", "end"]
     c.append("set vsc = \"$&sc\"")
     from .static_char import _timing
-    for i, s in enumerate(SLEWS_NS):
+    for i, j in points:
+        s = SLEWS_NS[i]
         r = _ramp(s)
-        for j in range(len(LOAD_FRACTIONS)):
-            _, tr, tmax = _timing(i, j)
-            # h: settling after an event at this load; the pin-power benches toggle back h after
-            # their first ramp ($vsh scales the offsets of the steps after t_test)
-            c += [f"echo CA_POINT {i} {j}"] + _settle_lines(cell, arcs, j, ca, cb) + [
-                  "set vh = \"$&h\"",
-                  f"let x = {init_end:g} + h", "set vtp = \"$&x\"",
-                  f"let x = {init_end:g} + 2 * h", "set vtt = \"$&x\"",
-                  f"let x = ({r:g} + h) / {fr.t_back - fr.t_test:g}", "set vsh = \"$&x\"",
-                  f"let x = {init_end:g} + 3 * h + 2 * {r:g} + h", "set vst = \"$&x\"",
-                  f"let x = {init_end:g} + 3 * h + {r:g}", "set vtb = \"$&x\""]
-            c += _schedule(benches, fr, s, vdd)
-            for b in benches:
-                if b.role == "arc":
-                    c += [f"alter cl{b.k}_{o.lower()} = $ld{oi}_{j}" for oi, o in enumerate(cell.outputs)]
-            c.append(f"tran {tmax / 2:g} $vst 0 {tmax:g}")
-            for b in benches:
-                n = f"{b.k}_{i}_{j}"
-                if b.role == "arc":
-                    rel = f"v({_node(b.k, b.info['related'])})"
-                    for o, e in _changed(b):
-                        v, ol = f"v({_node(b.k, o)})", o.lower()
-                        a, z = (lo, hi) if e == "rise" else (hi, lo)
-                        c += [f"meas tran d{n}_{ol} trig {rel} val={th:g} cross=1 td=$vtt "
-                              f"targ {v} val={th:g} {e}=1 td=$vtt",
-                              f"meas tran t{n}_{ol} trig {v} val={a:g} {e}=1 td=$vtt "
-                              f"targ {v} val={z:g} {e}=1 td=$vtt",
-                              f"meas tran ql{n}_{ol} integ i(vl{b.k}_{ol}) from=$vtt to=$vst"]
-                    c += [f"meas tran q{n} integ i(vp{b.k}) from=$vtt to=$vst",
-                          f"let x = $vtt + {r:g}", "set vx = \"$&x\"",
-                          f"meas tran qi{n} integ i(vi{b.k}_{b.info['related'].lower()}) from=$vtt to=$vx"]
+        _, tr, tmax = _timing(i, j)
+        # h: settling after an event at this load; the pin-power benches toggle back h after
+        # their first ramp ($vsh scales the offsets of the steps after t_test)
+        c += [f"echo CA_POINT {i} {j}"] + _settle_lines(cell, arcs, j, ca, cb) + [
+              "set vh = \"$&h\"",
+              f"let x = {init_end:g} + h", "set vtp = \"$&x\"",
+              f"let x = {init_end:g} + 2 * h", "set vtt = \"$&x\"",
+              f"let x = ({r:g} + h) / {fr.t_back - fr.t_test:g}", "set vsh = \"$&x\"",
+              f"let x = {init_end:g} + 3 * h + 2 * {r:g} + h", "set vst = \"$&x\"",
+              f"let x = {init_end:g} + 3 * h + {r:g}", "set vtb = \"$&x\""]
+        c += _schedule(benches, fr, s, vdd)
+        for b in benches:
+            if b.role == "arc":
+                c += [f"alter cl{b.k}_{o.lower()} = $ld{oi}_{j}" for oi, o in enumerate(cell.outputs)]
+        c.append(f"tran {tmax / 2:g} $vst 0 {tmax:g}")
+        for b in benches:
+            n = f"{b.k}_{i}_{j}"
+            if b.role == "arc":
+                rel = f"v({_node(b.k, b.info['related'])})"
+                for o, e in _changed(b):
+                    v, ol = f"v({_node(b.k, o)})", o.lower()
+                    a, z = (lo, hi) if e == "rise" else (hi, lo)
+                    c += [f"meas tran d{n}_{ol} trig {rel} val={th:g} cross=1 td=$vtt "
+                          f"targ {v} val={th:g} {e}=1 td=$vtt",
+                          f"meas tran t{n}_{ol} trig {v} val={a:g} {e}=1 td=$vtt "
+                          f"targ {v} val={z:g} {e}=1 td=$vtt",
+                          f"meas tran ql{n}_{ol} integ i(vl{b.k}_{ol}) from=$vtt to=$vst"]
+                c += [f"meas tran q{n} integ i(vp{b.k}) from=$vtt to=$vst",
+                      f"let x = $vtt + {r:g}", "set vx = \"$&x\"",
+                      f"meas tran qi{n} integ i(vi{b.k}_{b.info['related'].lower()}) from=$vtt to=$vx"]
     c += ["quit", ".endc", ".end"]
     return "\n".join(lines + c) + "\n", benches
 
@@ -950,14 +952,16 @@ def run_constraints(cell: SeqCell, corner: str, group, work: Path, name: str) ->
 
 
 def run_timing(cell: SeqCell, corner: str, work: Path, name: str, axis: dict | None = None,
-               part: str = "arcs") -> dict:
+               part: str = "arcs", points=GRID) -> dict:
     """Deck A: outputs {o: {max_capacitance, index_2}}, arcs [{pin, out, type, sense, tables}],
-    pin_power {pin: {rise: [], fall: []}} (pJ over SLEWS_NS), capacitance {pin: {rise, fall}}."""
+    pin_power {pin: {rise: [], fall: []}} (pJ over SLEWS_NS), capacitance {pin: {rise, fall}}.
+    `points`: the grid points run (the tables hold None elsewhere; the input capacitance, taken
+    over every slew, only when every point runs)."""
     _, _, vdd = _conditions(corner)
     scale = frame_scale(cell, corner, work, name)
-    text, benches = timing_deck(cell, corner, axis, part, scale)
-    res = _run(cell, corner, text, work, name, f"timing ({part})", 3 + len(SLEWS_NS) * len(LOAD_FRACTIONS),
-               scale)
+    points = tuple(points)
+    text, benches = timing_deck(cell, corner, axis, part, scale, points)
+    res = _run(cell, corner, text, work, name, f"timing ({part})", 3 + len(points), scale)
     m, log = res.measures, res.log_path
     need = lambda key, what: _need(m, key, cell, corner, what, log)
     out: dict = {"index_1": list(SLEWS_NS), "outputs": {}, "arcs": [], "pin_power": {},
@@ -968,7 +972,7 @@ def run_timing(cell: SeqCell, corner: str, work: Path, name: str, axis: dict | N
         out["outputs"][o] = {"max_capacitance": cm,
                              "index_2": [float(f"{ax * f * 1e-12:.6g}") * 1e12 for f in LOAD_FRACTIONS]}
     n_s, n_l = len(SLEWS_NS), len(LOAD_FRACTIONS)
-    grid = lambda: [[0.0] * n_l for _ in range(n_s)]
+    grid = lambda: [[None] * n_l for _ in range(n_s)]
     arcs: dict = {}
     caps: dict = {}
     for b in benches:
@@ -986,19 +990,18 @@ def run_timing(cell: SeqCell, corner: str, work: Path, name: str, axis: dict | N
             t = a["tables"]
             for key in (f"cell_{e}", f"{e}_transition", f"{e}_power"):
                 t.setdefault(key, grid())
-            for i in range(n_s):
-                for j in range(n_l):
-                    n = f"{b.k}_{i}_{j}"
-                    what = f"arc {rel}->{o} ({typ}) point slew {SLEWS_NS[i]:g} ns, load {LOAD_FRACTIONS[j]:g}"
-                    t[f"cell_{e}"][i][j] = need(f"d{n}_{o.lower()}", what) * 1e9
-                    t[f"{e}_transition"][i][j] = need(f"t{n}_{o.lower()}", what) * 1e9
-                    e_int = -need(f"q{n}", what) * vdd
-                    for o2, e2 in changed:
-                        if e2 == "rise":
-                            e_int -= need(f"ql{n}_{o2.lower()}", what) * vdd
-                    # one event moves every changed output: its internal energy is split evenly
-                    t[f"{e}_power"][i][j] = e_int / len(changed) * 1e12
-        if rel not in caps and b.waves[rel].steps:
+            for i, j in points:
+                n = f"{b.k}_{i}_{j}"
+                what = f"arc {rel}->{o} ({typ}) point slew {SLEWS_NS[i]:g} ns, load {LOAD_FRACTIONS[j]:g}"
+                t[f"cell_{e}"][i][j] = need(f"d{n}_{o.lower()}", what) * 1e9
+                t[f"{e}_transition"][i][j] = need(f"t{n}_{o.lower()}", what) * 1e9
+                e_int = -need(f"q{n}", what) * vdd
+                for o2, e2 in changed:
+                    if e2 == "rise":
+                        e_int -= need(f"ql{n}_{o2.lower()}", what) * vdd
+                # one event moves every changed output: its internal energy is split evenly
+                t[f"{e}_power"][i][j] = e_int / len(changed) * 1e12
+        if rel not in caps and b.waves[rel].steps and points == GRID:
             caps[rel] = [abs(need(f"qi{b.k}_{i}_0", f"input charge of {rel}")) / vdd * 1e12 for i in range(n_s)]
     out["arcs"] = list(arcs.values())
     for b in benches:

@@ -104,7 +104,7 @@ def _lag_table(tables: dict, cell: str) -> tuple[list[float], list[float]]:
     arcs = tables.get(cell)
     if not arcs:
         raise CellAuditError(f"{LIBERTY_TT}: no timing tables for {cell}")
-    rows = [a["cell_rise"] for (pin, rel), a in arcs.items() if rel == "PCL" and "cell_rise" in a]
+    rows = [a["cell_rise"] for (pin, rel, _, _), a in arcs.items() if rel == "PCL" and "cell_rise" in a]
     if not rows:
         raise CellAuditError(f"{LIBERTY_TT}: {cell} has no cell_rise related to PCL")
     loads = rows[0]["index_2"]

@@ -1,5 +1,6 @@
-"""Read back the few things our tests need from a Liberty file we wrote: per cell, per output pin,
-per related pin, the NLDM tables with their axes."""
+"""Read a Liberty file: `parse` gives the whole file as a tree of groups (ours and the kit's);
+`tables` every timing group's delay and transition tables by (output, related pin, when,
+timing_type); `pin_capacitances` the input pins' capacitance of a file we wrote."""
 from __future__ import annotations
 
 import hashlib
@@ -31,28 +32,51 @@ def _groups(text: str, kind: str):
         yield m.group(1), body
 
 
+ARC_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def arc_key(timing: "Group") -> tuple[str, str | None, str]:
+    """(related_pin, when or None, timing_type) of a timing group; timing_type defaults to
+    combinational, as in Liberty."""
+    unq = lambda v: v.strip().strip('"') if v is not None else None
+    return (unq(timing.attrs.get("related_pin")), unq(timing.attrs.get("when")) or None,
+            unq(timing.attrs.get("timing_type")) or "combinational")
+
+
 def tables(path: Path | str) -> dict:
-    """{cell: {(out_pin, related_pin): {kind: {"index_1": [...], "index_2": [...], "values": [[...]]}}}}"""
-    try:
-        text = Path(path).read_text()
-    except OSError as exc:
-        raise CellAuditError(f"{path}: cannot read Liberty ({exc.strerror})") from None
+    """{cell: {(out_pin, related_pin, when, timing_type): {kind: {"index_1": [...], "index_2":
+    [...], "values": [[...]]}}}} of every timing group with a delay or transition table (kind in
+    ARC_TABLES); `when` is None where the group has none. Two groups of one cell with the same
+    key, a timing group without related_pin, or a table whose values do not fill its axes: an
+    error naming the file, cell and arc (no group is dropped)."""
     out: dict = {}
-    try:
-        for cell, cbody in _groups(text, "cell"):
-            for pin, pbody in _groups(cbody, "pin"):
-                for _, tbody in _groups(pbody, "timing"):
-                    rel = re.search(r'related_pin\s*:\s*"([^"]+)"', tbody).group(1)
-                    arcs = out.setdefault(cell, {}).setdefault((pin, rel), {})
-                    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                        for _, kb in _groups(tbody, kind):
-                            i1 = [float(v) for v in _NUMS.findall(re.search(r"index_1\s*\(([^)]*)\)", kb).group(1))]
-                            i2 = [float(v) for v in _NUMS.findall(re.search(r"index_2\s*\(([^)]*)\)", kb).group(1))]
-                            vals = [float(v) for v in _NUMS.findall(re.search(r"values\s*\((.*)\)", kb, re.S).group(1))]
-                            arcs[kind] = {"index_1": i1, "index_2": i2,
-                                          "values": [vals[k * len(i2):(k + 1) * len(i2)] for k in range(len(i1))]}
-    except (AttributeError, ValueError) as exc:
-        raise CellAuditError(f"{path}: Liberty not in the form we write ({exc})") from None
+    for cell in parse(path).find("cell"):
+        name = cell.args[0] if cell.args else "?"
+        arcs = out.setdefault(name, {})
+        for pin in cell.find("pin"):
+            for timing in pin.find("timing"):
+                rel, when, typ = arc_key(timing)
+                key = (pin.args[0] if pin.args else "?", rel, when, typ)
+                where = f"{path}: cell {name}: pin {key[0]}: timing {rel} {typ}" + (f" when {when}" if when else "")
+                if rel is None:
+                    raise CellAuditError(f"{path}: cell {name}: pin {key[0]}: a timing group without related_pin")
+                if key in arcs:
+                    raise CellAuditError(f"{where}: two timing groups with this key")
+                kinds = {}
+                for kind in ARC_TABLES:
+                    groups = timing.find(kind)
+                    if len(groups) > 1:
+                        raise CellAuditError(f"{where}: {len(groups)} {kind} tables")
+                    if groups:
+                        tab = groups[0].table()
+                        # a scalar table (no index_1) holds one value
+                        n = max(len(tab["index_1"]), 1) * max(len(tab["index_2"]), 1)
+                        if sum(len(r) for r in tab["values"]) != n or any(
+                                len(r) != len(tab["index_2"]) for r in tab["values"] if tab["index_2"]):
+                            raise CellAuditError(f"{where}: {kind}: values do not fill index_1 x index_2")
+                        kinds[kind] = tab
+                if kinds:
+                    arcs[key] = kinds
     return out
 
 
@@ -154,6 +178,9 @@ def _parse_text(text: str, path: Path | str) -> Group:
             i += 1
     except IndexError:
         raise CellAuditError(f"{path}: Liberty ends inside a group") from None
+    if len(stack) != 1:                                  # a file cut short: never a partial tree
+        raise CellAuditError(f"{path}: Liberty ends inside a group ({stack[-1].name} "
+                             f"{' '.join(stack[-1].args)})")
     libs = root.find("library")
     if not libs:
         raise CellAuditError(f"{path}: no library group")

@@ -42,8 +42,10 @@ machine: its speed varies between runs.
 pytest holds the Liberty of 30 (cell,
 corner) pairs regenerated, 10 sample cells each at tt and two more shipped corners, and the input
 key of every cell-corner checked; every DSCRL cell characterised at the typical corner (the other
-corners read from the committed lib/*.lib, one arc per DSCRL cell re-simulated at a corner in
-turn), with the sample in one engine run without the cache (tests/liberty_session.py); allcells
+corners read from the committed lib/*.lib), with the sample in one engine run without the cache
+(tests/liberty_session.py); one arc of every cell with timing groups (89) re-simulated at one
+table point against the committed tables, within 10 % (tests/test_resim.py, build/resim/arcs.md;
+docs/spec.md 6.8 arc resim); allcells
 and adder4 routed and signed off, gcd on both platforms, counter16 and the hd adder4 through ORFS;
 the damaged copies: every cell's LVS against copies just past and just inside the netgen setup's
 size tolerance and with two ports swapped, build/lvs_damage/table.md; the one extraction's per-net
@@ -55,12 +57,12 @@ while the other tests run (tests/background.py, conftest.py; the tests that read
 `pytest` prints their CPU and wall seconds); each test's CPU seconds are in build/pytest.xml and
 the 15 slowest tests in the `.ci/run` list. UNMET.md holds the 30-minute goal. `make placements`
 (the search for every cell) costs about 420 CPU-s (`make placements-check`, 3 min on 6 cores).
-`make liberty` (every cell at the five shipped corners) costs 16031 CPU-s, 3206 a corner
-(reports/liberty_run.txt). It was regenerated on 2026-12-18 from the netlists of 9137761's one,
-reproducible extraction (1364 s wall on 6 workers; 830 results simulated, 534 read from the cache,
-which keys a result by the cell's netlist text), then run again for the input keys after comment
-changes to the extraction and the clock generator (484 s: the 70 DSCRL cell-corners simulated
-again, equal numbers; every static result from the cache).
+`make liberty` (every cell at the five shipped corners) costs 13368 CPU-s, about 2670 a corner
+(reports/liberty_run.txt). It was last regenerated on 2026-12-18, when the deck writers learned to
+run one grid point (char/static_char.py, char/static_seq.py) and the DSCRL re-simulation left
+char/dscrl_lib.py, which changed every input key: every cell simulated again at every corner
+(2228 s wall on 6 workers; 1285 results computed, the 79 typical-corner results the other corners
+take their load axes from read back from the cache), every number equal to the tables before.
 
 `make` creates `.venv/` from `pyproject.toml`; all build output goes under `build/` (never committed).
 Every entry point checks its tools and the kit before any work and stops with one line
@@ -103,6 +105,7 @@ Other make targets (each rewrites its committed report from a fresh run):
 | `make views` | lib/splitclock_sc12t.cdl and lib/splitclock_sc12t.spice from the hand-written schematics |
 | `make bench-char` | our engine beside CharLib/lctime on inv_1, nand2_1, a21oi_1 (reports/char_bench.md; installs `.[bench]`) |
 | `make static-vs-hd` | every static cell beside its sky130_fd_sc_hd peer, and our characteriser on kit netlists against the kit's Liberty (reports/static_vs_hd.md) |
+| `make resim` | one arc of every cell with timing groups re-simulated by the engine at one table point (a fixed rule over the sorted cells: corner, arc and point, docs/spec.md 6.8) against lib/*.lib, delay and transition within 10 %, a DSCRL cell's energies within 1 %; build/resim/arcs.md; one line a cell that fails or cannot be checked |
 | `make sweep`, `make datasheet` | CL sweep of every DSCRL cell (the one DSCRL bench, src/cellaudit/char/dscrl_bench.py) beside inv_1 and hd inv_1 at full and equal swing (reports/cl_sweep.csv/png, on 2 cores); reports/datasheet.md (energy per evaluation against static CMOS) |
 | `make dscrl-rc` | RC function test of every DSCRL cell at tt and ss, buffer energy RC beside schematic (reports/dscrl_buf.md) |
 | `make dscrl-sim`, `make bench-sim` | DSCRL buffer VDL sweep at every corner and VDH - 5 % (the VDL with margin), function, energy (reports/dscrl_buf_sim.md); simulation timing |

@@ -739,6 +739,7 @@ any work.
 | make audit | `cellaudit audit` on lib/splitclock_sc12t.lef, build/gds/splitclock_sc12t.gds, every lib/splitclock_sc12t__*.lib and lib/splitclock_sc12t.v (section 7) | any finding of severity error | - |
 | make test | env-test, make signoff, make audit, make pytest | any of the three | - |
 | make pytest | pytest on tests/ (slow tests included), junit report in build/pytest.xml | any test fails | - |
+| make resim | `make cells`, then `cellaudit resim`: one arc of every cell with timing groups re-simulated against lib/*.lib (section 6.8, arc resim); writes build/resim/arcs.md | a cell past its tolerance, or one the rule cannot check | - |
 | make dscrl-rc | the DSCRL function test of every DSCRL cell on its RC netlist and reports/dscrl_buf.md | a DSCRL cell fails | - |
 | make release | tags a version | UNMET.md holds a row, or VERSION is not given | - |
 | make env-* | the environment check of an entry point (make env-signoff, env-test ...: tools on PATH, PDK_ROOT, FLOW_HOME) | a tool or the kit is missing | - |
@@ -891,9 +892,24 @@ The committed views are regenerated in pytest and must equal the files in lib/.
 ### 6.8 Liberty
 
 CI regenerates a sample of (cell, corner) pairs without the cache and checks every other pair by
-its input key; the DSCRL cells each re-simulate one arc and both energies at one shipped corner,
-the corners in turn. A full regeneration of every cell at every shipped corner is `make liberty`,
-not CI (section 9, liberty regenerated in ci).
+its input key; every cell with timing groups re-simulates one arc at one table point against the
+committed table (arc resim, src/cellaudit/char/resim.py, `make resim` or `cellaudit resim`; the
+table of every cell goes to build/resim/arcs.md). A full regeneration of every cell at every
+shipped corner is `make liberty`, not CI (section 9, liberty regenerated in ci).
+
+The arc resim rule, fixed over the library's cells whose model has arcs, sorted by full name
+(position n; k shipped corners): corner `n mod k` of the shipped corners in the order of
+tech/sky130/operating_points.yaml; arc `(n div k) mod (arcs)` of the cell's arcs from its model,
+sorted by (output, related pin, when): a combinational cell's every (output, input, when) of its
+function, a register's or latch's clock to each output (rising_edge), the clock gate's CLK to GCLK
+(combinational), a DSCRL cell's PCL to X and to X_N (rising_edge for the rise tables,
+falling_edge for the fall tables); point: slew index `1 + n mod 4` and load index
+`1 + (n div 4) mod 4` for a static cell, load index `1 + n mod 5` at the one PCL slew for a DSCRL
+cell. The arc is read by (output, related pin, when, timing_type); the fresh deck is the engine's
+(char/static_char.py with only that arc and point, char/static_seq.py's timing deck at that point,
+char/dscrl_bench.py at that load) at the table's own slew and load. The deviation is the
+difference of the fresh value and the table's, over the table's, both taken positive. A cell the
+rule cannot check fails with one line naming the cell, corner and arc.
 
 | gate | checks | value | unit | runs in | held by | status |
 |---|---|---|---|---|---|---|
@@ -902,9 +918,10 @@ not CI (section 9, liberty regenerated in ci).
 | leakage abs | leakage values compared within this as well (a register's transient-window leakage moves with the extraction) | 5e-4 | nW | tests/test_liberty.py::test_committed_liberty_equals_regenerated | py:tests/test_liberty.py:LEAK_ABS_NW | built |
 | sample | the cells regenerated, each at the typical corner and two more shipped corners, every shipped corner for at least two cells | inv_1, xor2_1, dfrtp_1, dlclkp_1, conb_1, decap_4, tap_1, diode_2, dscrl_buf, dscrl_xor2 | none | tests/test_liberty.py | - | built |
 | input key | every cell of every committed Liberty carries the key of its current GDS, schematic, function, corner, characteriser and tools | exact | none | tests/test_liberty.py::test_every_committed_cell_was_made_from_the_current_inputs | - | built |
-| dscrl delay resim | per DSCRL cell, PCL to X rise and fall delay at the table's third load against a fresh deck, relative | 0.10 | fraction | tests/test_dscrl_liberty.py::test_dscrl_arc_and_energy_resimulate | - | built |
-| dscrl energy resim | per DSCRL cell, E_PCH and E_PCL at that load against the same fresh deck, relative | 0.01 | fraction | tests/test_dscrl_liberty.py::test_dscrl_arc_and_energy_resimulate | - | built |
-| static arc resim | one arc of every static cell re-simulated against its committed table | none | none | - | - | not built |
+| arc resim | every cell with timing groups (static and DSCRL): cell_rise, cell_fall, rise_transition, fall_transition of the rule's arc at the rule's point against a fresh deck, deviation relative to the table | 0.10 | fraction | tests/test_resim.py::test_every_cell_resimulates_within_the_tolerance | py:src/cellaudit/char/resim.py:TOLERANCE | built |
+| dscrl energy resim | per DSCRL cell, E_PCH and E_PCL at the rule's load against the same fresh deck, deviation relative to the table | 0.01 | fraction | tests/test_resim.py::test_every_cell_resimulates_within_the_tolerance | py:src/cellaudit/char/resim.py:ENERGY_TOLERANCE | built |
+| arc resim corners | every shipped corner is the corner of at least this many cells | 10 | cells | tests/test_resim.py::test_every_shipped_corner_is_used_by_at_least_ten_cells | - | built |
+| arc resim cost | the whole gate, two ngspice runs at a time, on the extraction sign-off made (89 cells: 65 combinational, 10 sequential, 14 DSCRL) | 120 | CPU-s | tests/test_resim.py (fixture gate) RUN_TBD | - | built |
 
 ### 6.9 Kit XOR
 
@@ -997,8 +1014,12 @@ cell's damaged copies is written to build/lvs_damage/table.md.
 | input key changed | the input-key check names a cell whose key changed | tests/test_liberty.py::test_a_changed_input_key_is_caught | - | built |
 | dscrl input limit lowered | a DSCRL input max_transition below the library's largest DSCRL output max_transition is caught | tests/test_liberty.py::test_dscrl_input_limit_is_the_librarys | - | built |
 | thin sample | a sample leaving a shipped corner with fewer than two cells is refused | tests/test_liberty.py::test_a_sample_that_leaves_a_corner_thin_is_refused | - | built |
-| dscrl delay halved | the re-simulation fails a DSCRL delay halved, the other three values still agree | tests/test_dscrl_liberty.py::test_dscrl_halved_delay_is_caught | - | built |
-| dscrl e_pcl halved | the re-simulation fails E_PCL halved, the delays and E_PCH still agree | tests/test_dscrl_liberty.py::test_dscrl_halved_e_pcl_is_caught | - | built |
+| arc table just past the tolerance | arc resim fails inv_1, dfxtp_1 and dscrl_buf_1, each alone, with its picked cell_rise table scaled to sit 0.105 below and 0.105 above its fresh value; at 0.095 on either side every cell passes | tests/test_resim.py::test_a_delay_table_scaled_just_past_the_tolerance_is_caught | - | built |
+| arc rise and fall exchanged | arc resim fails the one cell whose picked arc has cell_rise and cell_fall exchanged (the picked arc whose two delays differ most, by more than 25 %) | tests/test_resim.py::test_rise_and_fall_exchanged_are_caught | - | built |
+| register arc retyped | arc resim fails dfxtp_1 with its clock-to-output timing_type falling_edge in place of rising_edge, as an arc the Liberty lacks | tests/test_resim.py::test_a_register_arc_retyped_falling_edge_is_caught | - | built |
+| dscrl e_pcl halved | arc resim fails dscrl_buf_1's E_PCL halved at the picked load, its delays, transitions and E_PCH still agree | tests/test_resim.py::test_a_halved_dscrl_energy_is_caught | - | built |
+| arc slew axis moved | arc resim fails inv_1 whose picked arc's slew at the point moved by 1 % | tests/test_resim.py::test_a_moved_slew_axis_is_caught | - | built |
+| arc resim fail closed | a LEF cell missing from a Liberty, a Liberty cut short, a deck ngspice refuses (a transistor line cut), a measure with no crossing (inv_1's transistors moved off A), a missing Liberty file: one line each naming the cell, corner and arc (the file for the command) | tests/test_resim.py::test_a_lef_cell_missing_from_the_liberty_fails, tests/test_resim.py::test_a_liberty_that_does_not_parse_fails_every_pick_of_its_corner, tests/test_resim.py::test_a_deck_ngspice_refuses_fails_with_one_line, tests/test_resim.py::test_a_measure_that_never_triggers_fails_with_one_line, tests/test_resim.py::test_the_command_refuses_a_missing_liberty_with_one_line | - | built |
 | dscrl e_pch halved | report_power of the DSCRL pipeline shows E_PCH halved in one cell | tests/test_dscrl_liberty.py::test_report_power_is_the_tables_energy_at_the_loads_and_halved_e_pch_shows | - | built |
 | dscrl limits removed | OpenSTA finds slew violations without the DSCRL max_transition and unconstrained DSCRL inputs without the setup/hold arcs | tests/test_dscrl_liberty.py::test_damaged_libraries_are_caught_by_sta | - | built |
 | input pattern changed | the energy agreement fails the DSCRL bench with another input pattern | tests/test_dscrl_energy_agreement.py::test_a_changed_input_pattern_is_caught | - | built |

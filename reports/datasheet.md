@@ -175,9 +175,9 @@ Paper: 0.6 um HSPICE, its own supply levels and devices, comparison only (never 
 ## Cost
 
 - `make sweep`: make sweep: 30 ngspice runs, --jobs 2, taskset -c 6,7, wall time 324 s, CPU time 623 s, ngspice wall time summed over runs 634 s, load average at the end 8.0 (tt_025C_1v80, 25 C, VDH = 1.8 V, VDL = 0.95 V, DSCRL VPWR = VPB = 1.8 V; DSCRL CL on X and on X_N; static inverters at 1.8 V, 0.95 V).
-- `make liberty`: cellaudit liberty: 97 cells at 5 corners; 830 tool runs in 830 jobs (830 results computed, 534 from the cache); LocalCluster of 6 workers on 8 cores; wall 1364 s, CPU of the tool runs 7255 s (+ 9037 s recorded with the cached results when they were made: 16291 CPU-s for every table of this run); static table points simulated 36500 (5.0 a CPU-second over the whole run); load average at the end 8.9
-  liberty_run._dscrl_job: 40 jobs, 40 runs, CPU 1485 s
-  liberty_run._seq_cons_job: 655 jobs, 655 runs, CPU 3270 s
-  liberty_run._seq_timing_job: 40 jobs, 40 runs, CPU 1271 s
-  static_char.run_batch: 95 jobs, 95 runs, CPU 1229 s.
+- `make liberty`: cellaudit liberty: 97 cells at 5 corners; 1285 tool runs in 1285 jobs (1285 results computed, 79 from the cache); LocalCluster of 6 workers on 8 cores; wall 2228 s, CPU of the tool runs 12133 s (+ 1235 s recorded with the cached results when they were made: 13368 CPU-s for every table of this run); static table points simulated 126500 (10.4 a CPU-second over the whole run); load average at the end 6.4
+  liberty_run._dscrl_job: 70 jobs, 70 runs, CPU 2083 s
+  liberty_run._seq_cons_job: 820 jobs, 820 runs, CPU 3781 s
+  liberty_run._seq_timing_job: 50 jobs, 50 runs, CPU 1459 s
+  static_char.run_batch: 345 jobs, 345 runs, CPU 4810 s.
 
