@@ -32,13 +32,13 @@ make        # venv from pyproject.toml, build every cell and view, run sign-off 
 make test   # the tests (pytest), which include sign-off of every cell and the damaged copies
 ```
 
-Time on two cores (a fresh clone of ed25d0f on 2026-12-18, `CI=true taskset -c 0,1 bash .ci/run`
+Time on two cores (a fresh clone of 7cbd675 on 2026-12-18, `CI=true taskset -c 0,1 bash .ci/run`
 with an empty HOME on an otherwise idle machine; from the stage table `.ci/run` prints): `make`
 about 4 min (venv, 97 cells drawn 13 s from their committed placements, cells/*/placement.yaml;
-sign-off of every cell 190 s, one Magic extraction each, audit 1 s); `make test` 31.3 min in all
-(1876 s: the same, then pytest 1651 s, 782 tests, 3212 CPU-s). A clone of c5c878f (the same code
-but for setarch in the environment check) took 35.5 min (2127 s) 40 minutes earlier on the same
-machine: its speed varies between runs.
+sign-off of every cell 189 s, one Magic extraction each, audit 1 s); `make test` 35.3 min in all
+(2117 s: the same, then pytest 1896 s, 799 tests, 3565 CPU-s; the arc resim gate 140 CPU-s of
+it). The run before, a clone of ed25d0f, took 31.3 min (1876 s, 782 tests) on the same machine;
+a clone of c5c878f 35.5 min (2127 s): its speed varies between runs.
 pytest holds the Liberty of 30 (cell,
 corner) pairs regenerated, 10 sample cells each at tt and two more shipped corners, and the input
 key of every cell-corner checked; every DSCRL cell characterised at the typical corner (the other

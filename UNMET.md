@@ -18,7 +18,6 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | DSCRL VDL with margin | one VDL that keeps the stated swing (>= 90 % of VDL, every CL) with VDH > VDL + Vtn (100 nA Vtn) at every shipped corner and at VDH - 5 %, and passes every DSCRL cell's function test there | none: the buffer passes every condition only at 0.8, 0.85 V; at 0.85 V 26 cell-condition failures, first splitclock_sc12t__dscrl_and2_1 at ff_n40C_1v95, VDH 1.8 V, sign-off inputs; at 0.8 V 130 cell-condition failures, first splitclock_sc12t__dscrl_and2_1 at tt_025C_1v80, VDH 1.8 V, sign-off inputs; VDL stays 0.95 V (the typical choice) | reports/dscrl_buf_sim.md | make dscrl-sim |
 | adder4: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.777x (153.12 fJ/op vs hd 197.11 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
 | cmp8: DSCRL energy per operation at T = 30 ns | <= 0.1 x the same design on sky130_fd_sc_hd | 0.878x (271.03 fJ/op vs hd 308.62 fJ/op) | reports/dscrl_blocks.md | make dscrl-blocks |
-| CI time, fresh clone on two cores | <= 30 min | 31.3 min (1876 s: cells 13, sign-off 190, audit 1, pytest 1651; 782 passed, 0 failed, 0 skipped; pytest 3212 CPU-s; the session's characterisation in the background 1345 CPU-s over 1614 s wall), taskset -c 0,1 with an empty HOME on an otherwise idle machine; a clone of c5c878f (the same code but for the environment check of setarch, whose test failed there) took 35.5 min (2127 s) 40 minutes earlier on the same machine: its speed varies between runs | .ci/run stage table, ed25d0f, 2026-12-18 | .ci/run |
 | docs/spec.md 6.3 every ordered pair | both decks on every ordered pair of our cells side by side (the audit's abutment check covers every pair geometrically, section 7.2) | not built | docs/spec.md section 6.3 | docs/spec.md |
 | docs/spec.md 8.1 every configured block runs | inv8_sc12t and inv8_hd (configured) run by make real-blocks and a test | not built | docs/spec.md section 8.1 | docs/spec.md |
 | docs/spec.md 8.11 missing slack | fails the block at that corner, unless the block has no such path (inv8: no clock) | not built | docs/spec.md section 8.11 | docs/spec.md |
@@ -28,3 +27,4 @@ it again). Written through `cellaudit.unmet` only; `.ci/run` prints this list ev
 | docs/spec.md 8.13 every configured block routed | mul4 (configured, with an hd twin) routed and signed off by a make target | not built | docs/spec.md section 8.13 | docs/spec.md |
 | Liberty corners shipped (every LEF cell in each) | the kit's 7 PVT points: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v60, ss_n40C_1v28, ff_100C_1v95 | 5 (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ff_100C_1v95); ss_n40C_1v60 not: on netlists that count each capacitance once (docs/spec.md 6.6) make liberty stops on dscrl_mux2_lvt_1 (X) and dscrl_or2_1 (X_N) there, an output never crossing 50 % of VDL at any load, and the sign-off DSCRL function test run there (T 4 ns, CL 0.1 pF) fails those two and dscrl_xor2_2, a rail that should stay low rising to 0.88 V; all three pass at tt_025C_1v80 and ss_100C_1v60, and passed here on the former netlists; ss_n40C_1v28 not: fa_1 ran past make liberty's 1200 s job limit there (18 arcs in one deck); the registers characterise there (frames 3.5-4.5x) at about 3500 CPU-s (tech/sky130/operating_points.yaml); a corner of the whole library costs about 2674 CPU-s (22 min on two cores) | tech/sky130/operating_points.yaml (ship: true) | make liberty |
 | Liberty regenerated in CI | every committed cell re-simulated at every shipped corner | 30 of 485 cell-corners re-simulated (10 cells, each at 3 of 5 corners), the input key of every cell-corner checked; a full regeneration costs 13368 CPU-s (111 min on two cores) | reports/liberty_run.txt, docs/spec.md 6.8 | make liberty |
+| CI time, fresh clone on two cores | <= 30 min | 35.3 min (2117 s: cells 13, sign-off 189, audit 1, pytest 1896; 799 passed, 0 failed, 0 skipped; pytest 3565 CPU-s, of which the arc resim gate 140 CPU-s over 137 s wall and tests/test_dscrl_sim.py::test_vtn_body_effect_and_vdl_choice 283 CPU-s over 760 s wall; the session's characterisation in the background 1339 CPU-s over 1657 s wall), taskset -c 0,1 with an empty HOME on an otherwise idle machine; the run before, of ed25d0f, took 31.3 min (1876 s, 782 passed) | .ci/run stage table, 7cbd675, 2026-12-18 | .ci/run |

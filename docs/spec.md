@@ -921,7 +921,7 @@ rule cannot check fails with one line naming the cell, corner and arc.
 | arc resim | every cell with timing groups (static and DSCRL): cell_rise, cell_fall, rise_transition, fall_transition of the rule's arc at the rule's point against a fresh deck, deviation relative to the table | 0.10 | fraction | tests/test_resim.py::test_every_cell_resimulates_within_the_tolerance | py:src/cellaudit/char/resim.py:TOLERANCE | built |
 | dscrl energy resim | per DSCRL cell, E_PCH and E_PCL at the rule's load against the same fresh deck, deviation relative to the table | 0.01 | fraction | tests/test_resim.py::test_every_cell_resimulates_within_the_tolerance | py:src/cellaudit/char/resim.py:ENERGY_TOLERANCE | built |
 | arc resim corners | every shipped corner is the corner of at least this many cells | 10 | cells | tests/test_resim.py::test_every_shipped_corner_is_used_by_at_least_ten_cells | - | built |
-| arc resim cost | the whole gate, two ngspice runs at a time, on the extraction sign-off made (89 cells: 65 combinational, 10 sequential, 14 DSCRL) | 120 | CPU-s | tests/test_resim.py (fixture gate) RUN_TBD | - | built |
+| arc resim cost | the whole gate, two ngspice runs at a time, on the extraction sign-off made (89 cells: 65 combinational, 10 sequential, 14 DSCRL); measured in the fresh-clone `CI=true taskset -c 0,1 bash .ci/run` of 7cbd675 on 2026-12-18 (137.3 s wall beside the background characterisation, 140.2 CPU-s in build/pytest.xml, 133.2 of them ngspice's) and by `make resim JOBS=2` alone on the same tree (64.2 s wall, 116.8 CPU-s of ngspice) | 140 | CPU-s | tests/test_resim.py (fixture gate) | - | built |
 
 ### 6.9 Kit XOR
 
