@@ -208,6 +208,27 @@ def test_a_register_arc_retyped_falling_edge_is_caught(gate, tmp_path):
     assert "no timing group (Q, CLK, None, rising_edge)" in failing["dfxtp_1"][0]
 
 
+@pytest.mark.parametrize("side", ("below", "above"))
+@pytest.mark.parametrize("deviation, caught", ((0.0105, True), (0.0095, False)))
+def test_a_dscrl_energy_just_past_its_tolerance_is_caught(gate, tmp_path, side, deviation, caught):
+    """dscrl_buf_1's E_PCL at the picked load set `deviation` (of itself) below or above the fresh
+    value: 0.0105 fails that cell alone, 0.0095 passes."""
+    from cellaudit.char import dscrl_lib
+    p = _pick(gate, "dscrl_buf")
+    path = resim.lib_path(LIB_DIR, p.corner)
+    fresh = gate.fresh[p.cell].values["E_PCL"]
+    e = dscrl_lib.energy_table(path, p.cell, "PCL")
+    now = e["values"][0][e["index_2"].index(gate.fresh[p.cell].load)]
+    want = fresh / (1 + deviation) if side == "below" else fresh / (1 - deviation)
+    text = faults.scale_pin_energy(path.read_text(), p.cell, "PCL", p.j, want / now)
+    failing = _failing_cells(gate, _damaged_dir(tmp_path, p.corner, text))
+    if caught:
+        assert list(failing) == ["dscrl_buf"] and len(failing["dscrl_buf"]) == 1, failing
+        assert "E_PCL" in failing["dscrl_buf"][0]
+    else:
+        assert failing == {}, failing
+
+
 def test_a_halved_dscrl_energy_is_caught(gate, tmp_path):
     p = _pick(gate, "dscrl_buf")
     text = faults.scale_pin_energy(resim.lib_path(LIB_DIR, p.corner).read_text(), p.cell, "PCL", p.j, 0.5)
@@ -264,6 +285,7 @@ def test_a_deck_ngspice_refuses_fails_with_one_line(gate, tmp_path, monkeypatch)
     fresh = resim.simulate_all([p], LIB_DIR, BUILD, jobs=1)
     line = fresh[p.cell]
     assert isinstance(line, str) and line.startswith(f"inv_1: corner {p.corner}: arc A->Y"), line
+    assert "ngspice: Error: unknown subckt" in line, line         # ngspice ran and refused it
     assert resim.failures(resim.check([p], LIB_DIR, fresh)) == [line]
 
 

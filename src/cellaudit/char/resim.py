@@ -93,9 +93,12 @@ class Row:
     load: float | None = None
 
     @property
+    def limit(self) -> float:
+        return ENERGY_TOLERANCE if self.kind.startswith("E_") else TOLERANCE
+
+    @property
     def ok(self) -> bool:
-        limit = ENERGY_TOLERANCE if self.kind.startswith("E_") else TOLERANCE
-        return self.fault is None and self.deviation is not None and self.deviation <= limit
+        return self.fault is None and self.deviation is not None and self.deviation <= self.limit
 
 
 # ---------------------------------------------------------------- the rule
@@ -186,9 +189,10 @@ def _engine_slew(p: Pick) -> float:
 
 # ---------------------------------------------------------------- the fresh simulation
 
-def simulate(p: Pick, path: Path, build: Path) -> Fresh:
-    """The pick re-simulated by the engine at its table point (the committed table's load)."""
-    point = table_point(p, tables(path), path)
+def simulate(p: Pick, lib_tables: dict, path: Path, build: Path) -> Fresh:
+    """The pick re-simulated by the engine at its table point (the load of `path`'s table, whose
+    tables() are `lib_tables`)."""
+    point = table_point(p, lib_tables, path)
     slews = {s for _, s, _ in point.values()}
     loads = {ld for _, _, ld in point.values()}
     if len(slews) != 1 or len(loads) != 1:
@@ -206,7 +210,7 @@ def simulate(p: Pick, path: Path, build: Path) -> Fresh:
         if p.kind == "dscrl":
             values = _dscrl(p, cell, rc, work, name, load)
         elif p.kind == "seq":
-            values = _seq(p, cell, rc, work, name, path)
+            values = _seq(p, cell, rc, work, name, lib_tables[p.cell], path)
         else:
             values = _static(p, cell, rc, work, name, load)
     except Fault:
@@ -217,6 +221,8 @@ def simulate(p: Pick, path: Path, build: Path) -> Fresh:
 
 
 def _static(p: Pick, cell, rc: Path, work: Path, name: str, load: float) -> dict:
+    """The arc alone at the point. The deck scales its load axis from a max_capacitance (axes):
+    the one whose LOAD_FRACTIONS[j] is the table's load puts load index j at that load."""
     cc = liberty_run.char_cell(cell, rc.read_text())
     arc = next((a for a in static_char.arcs_of(cc) if (a.out, a.pin, a.when) == (p.out, p.related, p.when)), None)
     if arc is None:
@@ -226,10 +232,10 @@ def _static(p: Pick, cell, rc: Path, work: Path, name: str, load: float) -> dict
     return static_char.timing_at(plan.benches[0], static_char.run_deck(text, plan, work, name), p.i, p.j)
 
 
-def _seq(p: Pick, cell, rc: Path, work: Path, name: str, path: Path) -> dict:
-    """Clock to output; every output loaded as its own clock-to-output table says."""
+def _seq(p: Pick, cell, rc: Path, work: Path, name: str, arcs: dict, path: Path) -> dict:
+    """Clock to output; every output loaded as its own clock-to-output table (in `arcs`, the
+    cell's tables) says, by the same axis scaling as _static's."""
     cc = liberty_run.char_cell(cell, rc.read_text())
-    arcs = tables(path)[p.cell]
     axis = {}
     for o in cc.outputs:
         key = (o, p.related, None, dict(p.types)["cell_rise"])
@@ -255,13 +261,14 @@ def _dscrl(p: Pick, cell, rc: Path, work: Path, name: str, load: float) -> dict:
 
 # ---------------------------------------------------------------- the verdict
 
-def compare(p: Pick, path: Path, fresh: Fresh | str, lib_tables: dict | None = None) -> list[Row]:
-    """The pick's rows against a Liberty: one a table kind (and E_PCH, E_PCL for DSCRL), or one
-    fault row. `fresh` is the simulation, or the fault line it raised."""
+def compare(p: Pick, path: Path, lib_tables: dict, fresh: Fresh | str) -> list[Row]:
+    """The pick's rows against a Liberty (`path`, its tables() `lib_tables`): one a table kind
+    (and E_PCH, E_PCL for DSCRL), or one fault row. `fresh` is the simulation, or the fault line
+    it raised."""
     if isinstance(fresh, str):
         return [Row(p, "-", fault=fresh)]
     try:
-        point = table_point(p, lib_tables if lib_tables is not None else tables(path), path)
+        point = table_point(p, lib_tables, path)
         energy = energy_point(p, path, fresh.load) if p.kind == "dscrl" else {}
     except Fault as exc:
         return [Row(p, "-", fault=str(exc))]
@@ -294,19 +301,34 @@ def failures(rows: list[Row]) -> list[str]:
         p = r.pick
         out.append(r.fault or (f"{p.short}: corner {p.corner}: arc {p.arc}: {r.kind} at "
                                f"({r.slew:g} ns, {r.load:g} pF): table {r.table:.6g}, fresh "
-                               f"{r.fresh:.6g}, deviation {r.deviation:.4f} > "
-                               f"{ENERGY_TOLERANCE if r.kind.startswith('E_') else TOLERANCE:g}"))
+                               f"{r.fresh:.6g}, deviation {r.deviation:.4f} > {r.limit:g}"))
     return out
 
 
-def lef_faults(lef: Path, lib_dir: Path) -> list[str]:
-    """A cell of the LEF missing from a shipped Liberty: one line each."""
+def read_libs(lib_dir: Path) -> dict:
+    """{corner: tables() of its Liberty in lib_dir, or the line saying why it cannot be read}:
+    each file read once for the whole gate."""
+    out = {}
+    for corner in LIBERTY_CORNERS:
+        try:
+            out[corner] = tables(lib_path(lib_dir, corner))
+        except CellAuditError as exc:
+            out[corner] = str(exc)
+    return out
+
+
+def lef_faults(lef: Path, lib_dir: Path, libs: dict | None = None) -> list[str]:
+    """A cell of the LEF missing from a shipped Liberty (or a Liberty that cannot be read): one
+    line each. `libs`: read_libs(lib_dir), when the caller has it."""
     from ..block import lef as lefmod
     macros = lefmod.read(lef)
+    libs = libs if libs is not None else read_libs(lib_dir)
     out = []
-    for corner in LIBERTY_CORNERS:
+    for corner, have in libs.items():
         path = lib_path(lib_dir, corner)
-        have = tables(path)
+        if isinstance(have, str):
+            out.append(have)
+            continue
         out += [f"{m}: corner {corner}: in {lef}, not in {path}" for m in sorted(macros) if m not in have]
     return out
 
@@ -327,32 +349,33 @@ class Result:
         return self.lef + failures(self.rows)
 
 
-def simulate_all(ps: list[Pick], lib_dir: Path, build: Path, jobs: int = 2) -> dict:
-    """{cell: Fresh, or the fault line} of every pick, `jobs` ngspice runs at a time."""
+def simulate_all(ps: list[Pick], lib_dir: Path, build: Path, jobs: int = 2,
+                 libs: dict | None = None) -> dict:
+    """{cell: Fresh, or the fault line} of every pick, `jobs` ngspice runs at a time. `libs`:
+    read_libs(lib_dir), when the caller has it."""
+    libs = libs if libs is not None else read_libs(lib_dir)
+
     def one(p):
+        if isinstance(libs[p.corner], str):
+            return str(_fault(p, libs[p.corner]))
         try:
-            return simulate(p, lib_path(lib_dir, p.corner), build)
+            return simulate(p, libs[p.corner], lib_path(lib_dir, p.corner), build)
         except CellAuditError as exc:
             return str(exc) if isinstance(exc, Fault) else str(_fault(p, str(exc)))
     with ThreadPoolExecutor(max(1, jobs)) as ex:
         return dict(zip((p.cell for p in ps), ex.map(one, ps)))
 
 
-def check(ps: list[Pick], lib_dir: Path, fresh: dict) -> list[Row]:
-    """Every pick's rows against the Liberty files in lib_dir (each corner's read once)."""
-    read = {}
+def check(ps: list[Pick], lib_dir: Path, fresh: dict, libs: dict | None = None) -> list[Row]:
+    """Every pick's rows against the Liberty files in lib_dir. `libs`: read_libs(lib_dir), when
+    the caller has it."""
+    libs = libs if libs is not None else read_libs(lib_dir)
     rows = []
     for p in ps:
-        path = lib_path(lib_dir, p.corner)
-        if path not in read:
-            try:
-                read[path] = tables(path)
-            except CellAuditError as exc:
-                read[path] = str(exc)
-        if isinstance(read[path], str):
-            rows.append(Row(p, "-", fault=f"{p.short}: corner {p.corner}: arc {p.arc}: {read[path]}"))
+        if isinstance(libs[p.corner], str):
+            rows.append(Row(p, "-", fault=str(_fault(p, libs[p.corner]))))
             continue
-        rows += compare(p, path, fresh[p.cell], read[path])
+        rows += compare(p, lib_path(lib_dir, p.corner), libs[p.corner], fresh[p.cell])
     return rows
 
 
@@ -360,9 +383,10 @@ def run(build: Path, lib_dir: Path, lef: Path, jobs: int = 2) -> Result:
     t0 = time.monotonic()
     c0 = _child_cpu()
     ps = picks()
-    res = Result(ps, simulate_all(ps, lib_dir, build, jobs))
-    res.rows = check(ps, lib_dir, res.fresh)
-    res.lef = lef_faults(lef, lib_dir)
+    libs = read_libs(lib_dir)
+    res = Result(ps, simulate_all(ps, lib_dir, build, jobs, libs))
+    res.rows = check(ps, lib_dir, res.fresh, libs)
+    res.lef = lef_faults(lef, lib_dir, libs)
     res.wall, res.cpu = time.monotonic() - t0, _child_cpu() - c0
     return res
 

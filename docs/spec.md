@@ -1017,6 +1017,7 @@ cell's damaged copies is written to build/lvs_damage/table.md.
 | arc table just past the tolerance | arc resim fails inv_1, dfxtp_1 and dscrl_buf_1, each alone, with its picked cell_rise table scaled to sit 0.105 below and 0.105 above its fresh value; at 0.095 on either side every cell passes | tests/test_resim.py::test_a_delay_table_scaled_just_past_the_tolerance_is_caught | - | built |
 | arc rise and fall exchanged | arc resim fails the one cell whose picked arc has cell_rise and cell_fall exchanged (the picked arc whose two delays differ most, by more than 25 %) | tests/test_resim.py::test_rise_and_fall_exchanged_are_caught | - | built |
 | register arc retyped | arc resim fails dfxtp_1 with its clock-to-output timing_type falling_edge in place of rising_edge, as an arc the Liberty lacks | tests/test_resim.py::test_a_register_arc_retyped_falling_edge_is_caught | - | built |
+| dscrl energy just past the tolerance | arc resim fails dscrl_buf_1 alone with its E_PCL at the picked load set 0.0105 below and 0.0105 above its fresh value; at 0.0095 on either side every cell passes | tests/test_resim.py::test_a_dscrl_energy_just_past_its_tolerance_is_caught | - | built |
 | dscrl e_pcl halved | arc resim fails dscrl_buf_1's E_PCL halved at the picked load, its delays, transitions and E_PCH still agree | tests/test_resim.py::test_a_halved_dscrl_energy_is_caught | - | built |
 | arc slew axis moved | arc resim fails inv_1 whose picked arc's slew at the point moved by 1 % | tests/test_resim.py::test_a_moved_slew_axis_is_caught | - | built |
 | arc resim fail closed | a LEF cell missing from a Liberty, a Liberty cut short, a deck ngspice refuses (a transistor line cut), a measure with no crossing (inv_1's transistors moved off A), a missing Liberty file: one line each naming the cell, corner and arc (the file for the command) | tests/test_resim.py::test_a_lef_cell_missing_from_the_liberty_fails, tests/test_resim.py::test_a_liberty_that_does_not_parse_fails_every_pick_of_its_corner, tests/test_resim.py::test_a_deck_ngspice_refuses_fails_with_one_line, tests/test_resim.py::test_a_measure_that_never_triggers_fails_with_one_line, tests/test_resim.py::test_the_command_refuses_a_missing_liberty_with_one_line | - | built |
